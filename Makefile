@@ -1,0 +1,45 @@
+# ourquad make targets
+
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG = signoff/ourquad.toml
+
+.PHONY: all build loop test kat signoff pending ring-core ring-start loop-behavioural clean
+
+all: build
+
+# Check the netlists and scripts parse
+build:
+	$(PYTHON) -m py_compile ourquad/*.py benches/loop.py tools/rundeck
+	signoff validate $(CONFIG)
+
+# Run the closed loop at one corner and print its figures
+loop: build
+	$(PYTHON) benches/loop.py --corner $(CORNER)
+
+# Run the known-answer tests, then every sign-off check
+test: kat build
+	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+kat:
+	$(PYTHON) -m unittest discover -s tests -v
+
+signoff: build
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Design decks, run one at a time while designing
+ring-core:
+	tools/rundeck design/ring_core.sp --corner $(CORNER)
+
+ring-start:
+	tools/rundeck design/ring_start.sp --corner $(CORNER)
+
+loop-behavioural:
+	tools/rundeck design/loop_behavioural.sp --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,370 @@
+#!/usr/bin/env python3
+"""Closed-loop bench"""
+
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ourquad import measure, spice  # noqa: E402
+
+ROOT = spice.ROOT
+PHASES = ("I", "Q", "Ib", "Qb")
+PHASE_NETS = {"I": "i", "Q": "q", "Ib": "ib", "Qb": "qb"}
+FORWARDED_HZ = 8e9
+BANDS = 16
+TRIM_BASE = 16
+TRIM_MAX = 31
+DUTY_BITS = 6
+PROBE_DUTY_CODE = 8
+PROBE_VQ = 0.03
+QUAD_OFFSET = 10e-12
+RELEASE = 20e-9
+SETTLE = 30e-9
+WINDOW_CYCLES = 64
+PREP_CYCLES = 16
+BAND_NS = 3
+PREP_NS = 10
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(f"loop: {text}", flush=True)
+
+
+# Corner set-up
+
+class Setup:
+    def __init__(self, folder, header, netlist, vdd, corner):
+        self.folder, self.header, self.netlist = Path(folder), header, netlist
+        self.vdd, self.corner = vdd, corner
+        self.instances_ns = 0.0
+
+
+def setup(arguments):
+    if os.environ.get("SIGNOFF_HEADER"):
+        for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+            if not os.environ.get(name):
+                raise BenchError(f"{name} is not set although SIGNOFF_HEADER is")
+        return Setup(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                     float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
+    overrides = dict(item.split("=", 1) for item in arguments.set)
+    overrides = {key: float(value) for key, value in overrides.items()}
+    folder = ROOT / "build" / "design" / f"loop-{arguments.corner}"
+    spice.prepare_folder(folder, spice.corner_header(arguments.corner, overrides), spice.leaf_cells())
+    vdd = overrides.get("vdd", spice.corners()[arguments.corner]["vdd"])
+    return Setup(folder, str(folder / "header.spice"), str(folder / "cells.spice"), vdd, arguments.corner)
+
+
+# Deck text
+
+def top_ports():
+    text = (ROOT / "circuits" / "ourquad.sp").read_text()
+    match = re.search(r"^\.subckt ourquad((?:.*\n)(?:\+.*\n)*)", text, re.MULTILINE)
+    if not match:
+        raise BenchError("circuits/ourquad.sp has no .subckt ourquad line")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def thermometer(band):
+    return {f"band_t{k}": k < band for k in range(BANDS - 1)}
+
+
+def trim_bits(trims):
+    levels = {}
+    for index, phase in enumerate(PHASES):
+        rise, fall = trims[phase]
+        for bit in range(5):
+            levels[f"trim_rise{5 * index + bit}"] = bool(rise >> bit & 1)
+            levels[f"trim_fall{5 * index + bit}"] = bool(fall >> bit & 1)
+    return levels
+
+
+def instance_count(text):
+    return sum(1 for line in text.splitlines() if line[:1].upper() in "NRC")
+
+
+def cell_instances():
+    """Device and passive instances inside one ourquad, counted from the netlists."""
+    cells = {}
+    for path in (ROOT / "circuits").glob("*.sp"):
+        body = path.read_text()
+        for name, inner in re.findall(r"^\.subckt (\S+).*?\n(.*?)^\.ends", body, re.MULTILINE | re.DOTALL):
+            cells[name] = inner
+    sampler = (ROOT / "benches" / "loads" / "sampler.sp").read_text()
+    for name, inner in re.findall(r"^\.subckt (\S+).*?\n(.*?)^\.ends", sampler, re.MULTILINE | re.DOTALL):
+        cells[name] = inner
+
+    def count(name):
+        total = 0
+        for line in cells[name].splitlines():
+            if line[:1].upper() in "NRC":
+                total += 1
+            elif line[:1].upper() == "X":
+                total += count(line.split()[-1])
+        return total
+    return count("ourquad"), count("sampler")
+
+
+def deck(setup, title, band, trims, injen, vq_start, stop, release=None, step="1p"):
+    vdd = setup.vdd
+    levels = {"en": True, "injen": injen, "qrst": False, "sel0": False, "sel1": False, "sel2": False,
+              "chop": False, "mon_sel0": False, "mon_sel1": False, "cmp_clk": False}
+    levels |= {f"dac{k}": k == 7 for k in range(8)}
+    levels |= thermometer(band) | trim_bits(trims)
+    nets = {"ckp": "ckp", "ckn": "ckn", "i": "i", "q": "q", "ib": "ib", "qb": "qb",
+            "qhold": "qhold", "cmp_outp": "cmp_outp", "cmp_outn": "cmp_outn",
+            "clk_ring": "clk_ring", "clk_ref": "clk_ref", "vdd": "vdd_ip", "vss": "0"}
+    connections = []
+    for port in top_ports():
+        if port in nets:
+            connections.append(nets[port])
+        elif port in levels:
+            connections.append("vdd_ip" if levels[port] else "0")
+        else:
+            raise BenchError(f"top port {port} has no connection in the loop bench")
+    period = 1 / FORWARDED_HZ
+    edge = 25e-12
+    low, high = vdd / 2 - 0.2, vdd / 2 + 0.2
+    hold = (f"pwl(0 {vdd} {release:.6e} {vdd} {release + 20e-12:.6e} 0)" if release is not None
+            else f"dc {vdd}")
+    lines = [f"* {title}",
+             f".include {setup.header}",
+             f".include {setup.netlist}",
+             f".include {ROOT}/circuits/ourquad.sp",
+             f".include {ROOT}/benches/loads/sampler.sp",
+             "",
+             "* supplies, the IP's own measured for power",
+             f"Vdd_ip vdd_ip 0 {vdd}",
+             f"Vdd_load vdd_load 0 {vdd}",
+             "",
+             "* forwarded clock, 50 ohm legs with pad capacitance",
+             f"Vckp ckp_source 0 pulse({low} {high} 0 {edge} {edge} {period / 2 - edge:.6e} {period:.6e})",
+             f"Vckn ckn_source 0 pulse({high} {low} 0 {edge} {edge} {period / 2 - edge:.6e} {period:.6e})",
+             "Rckp ckp_source ckp 50",
+             "Rckn ckn_source ckn 50",
+             "Cpadp ckp 0 50f",
+             "Cpadn ckn 0 50f",
+             "",
+             "* quadrature hold from a logic-like driver",
+             f"Vhold hold_source 0 {hold}",
+             "Nhold_p1 hold_mid hold_source vdd_load vdd_load pmos_lvt nfin=2 l=20n",
+             "Nhold_n1 hold_mid hold_source 0 0 nmos_lvt nfin=2 l=20n",
+             "Nhold_p2 qhold hold_mid vdd_load vdd_load pmos_lvt nfin=2 l=20n",
+             "Nhold_n2 qhold hold_mid 0 0 nmos_lvt nfin=2 l=20n",
+             "",
+             "* IP",
+             "Xdut " + " ".join(connections) + " ourquad",
+             "",
+             "* lane samplers",
+             "Xsample_i i vdd_load 0 sampler",
+             "Xsample_q q vdd_load 0 sampler",
+             "Xsample_ib ib vdd_load 0 sampler",
+             "Xsample_qb qb vdd_load 0 sampler",
+             "",
+             "* start the ring out of its common-mode state",
+             f".ic v(xdut.a_p)={vdd} v(xdut.a_n)=0 v(xdut.b_p)={vdd / 2} v(xdut.b_n)={vdd / 2} v(xdut.vq)={vq_start:.5f}",
+             ".option method=trap",
+             ".control",
+             "save v(i) v(q) v(ib) v(qb) v(xdut.ck) i(vdd_ip)",
+             f"tran {step} {stop:.6e} 0 {step}",
+             'echo "ourquad: tran done"',
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "wrdata waves.txt v(i) v(q) v(ib) v(qb) v(xdut.ck) i(vdd_ip)",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# One run
+
+class Run:
+    def __init__(self, setup, name, text, stop):
+        self.folder = setup.folder / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        log(f"{name}: {stop * 1e9:.0f} ns of the whole deck")
+        spice.run(text, self.folder, name="deck", header=setup.header, netlist=setup.netlist)
+        waves = measure.read_wrdata(self.folder / "waves.txt",
+                                    ["v(i)", "v(q)", "v(ib)", "v(qb)", "v(xdut.ck)", "i(vdd_ip)"])
+        self.time = waves["time"]
+        self.edges = measure.output_edges(self.time, {phase: waves[f"v({PHASE_NETS[phase]})"] for phase in PHASES},
+                                          setup.vdd)
+        self.clock = measure.crossings(self.time, waves["v(xdut.ck)"], setup.vdd / 2, "rise")
+        self.current = -waves["i(vdd_ip)"]
+        self.stop = stop
+
+
+def run_all(jobs):
+    with ThreadPoolExecutor(min(3, len(jobs))) as pool:
+        futures = [pool.submit(*job) for job in jobs]
+    return [future.result() for future in futures]
+
+
+# Band search, the logic's rule on measured free-running frequencies
+
+def band_frequency(setup, band, cache):
+    if band not in cache:
+        stop = BAND_NS * 1e-9
+        base = {phase: (TRIM_BASE, TRIM_BASE) for phase in PHASES}
+        run = Run(setup, f"band{band:02d}", deck(setup, f"Free-running ring, band {band}", band, base, False,
+                                                  setup.vdd / 2, stop), stop)
+        rises = run.edges["I"].rise
+        rises = rises[rises > stop / 2]
+        if len(rises) < 3:
+            raise BenchError(f"band {band}: the ring gave {len(rises)} rising edges of I in the last "
+                             f"{BAND_NS / 2:.1f} ns, so it does not oscillate")
+        cache[band] = (len(rises) - 1) / (rises[-1] - rises[0])
+        log(f"band {band}: free-running at {cache[band] / 1e9:.4f} GHz")
+    return cache[band]
+
+
+def search_band(setup):
+    target = FORWARDED_HZ / 2
+    cache = {}
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if band_frequency(setup, code | bit, cache) > target:
+            code |= bit
+    if band_frequency(setup, code, cache) <= target:
+        raise BenchError(f"band {code} runs at {cache[code] / 1e9:.4f} GHz, below the target, "
+                         "so no band reaches the forwarded clock")
+    if code + 1 < BANDS and abs(np.log(band_frequency(setup, code + 1, cache) / target)) < abs(np.log(cache[code] / target)):
+        code += 1
+    log(f"band search chose band {code}, {(cache[code] / target - 1) * 100:+.2f}% from half the forwarded clock")
+    return code, cache
+
+
+# Duty codes, the logic's successive approximation on the measured duty slope
+
+def duty_trims(code):
+    if code >= 0:
+        fall, rise = TRIM_BASE + (code + 1) // 2, TRIM_BASE - code // 2
+    else:
+        rise, fall = TRIM_BASE + (-code + 1) // 2, TRIM_BASE - (-code) // 2
+    return rise, fall
+
+
+def approximate(duty_at_base, slope):
+    offset = 0
+    for bit in reversed(range(DUTY_BITS)):
+        trial = offset | 1 << bit
+        if duty_at_base + slope * (trial - 2 ** (DUTY_BITS - 1)) < 50:
+            offset = trial
+    return offset - 2 ** (DUTY_BITS - 1)
+
+
+def prepare(setup, band):
+    stop = PREP_NS * 1e-9
+    base = {phase: (TRIM_BASE, TRIM_BASE) for phase in PHASES}
+    probe = {phase: duty_trims(PROBE_DUTY_CODE) for phase in PHASES}
+    middle = setup.vdd / 2
+    runs = run_all([
+        (Run, setup, f"prep_b{band:02d}_base", deck(setup, "Locked ring, base trims", band, base, True, middle, stop), stop),
+        (Run, setup, f"prep_b{band:02d}_skew", deck(setup, "Locked ring, skewed", band, base, True, middle + PROBE_VQ, stop), stop),
+        (Run, setup, f"prep_b{band:02d}_trim", deck(setup, "Locked ring, probe trims", band, probe, True, middle, stop), stop)])
+    window = (stop / 2, stop)
+    figures = []
+    for run in runs:
+        lock = measure.lock(run.edges, run.clock, window, PREP_CYCLES)
+        figures.append({"lock": lock,
+                        "quad": measure.quadrature(run.edges, window, PREP_CYCLES),
+                        "duty": measure.duty(run.edges, window, PREP_CYCLES)})
+    return figures
+
+
+# Figures of the main run
+
+def figures(setup, run):
+    window = (RELEASE, run.stop)
+    lock = measure.lock(run.edges, run.clock, window, WINDOW_CYCLES)
+    quad = measure.quadrature(run.edges, window, WINDOW_CYCLES)
+    duty = measure.duty(run.edges, window, WINDOW_CYCLES)
+    order = measure.phase_order(run.edges, window, WINDOW_CYCLES)
+    step = measure.quadrature_step(run.edges, RELEASE)
+    rises = run.edges["I"].rise
+    last = rises[-(WINDOW_CYCLES + 1):]
+    power = measure.power(run.time, run.current, setup.vdd, (last[0], last[-1]))
+    log(f"lock: period ratio {lock.ratio_error_ppm:+.1f} ppm, drift {lock.drift * 1e12:.3f} ps")
+    log("spacing deviations: " + ", ".join(f"{name} {value * 1e12:+.3f} ps" for name, value in quad.deviations.items()))
+    log("duty: " + ", ".join(f"{name} {value:.3f}%" for name, value in duty.percent.items()))
+    try:
+        tau = measure.settling_time_constant(run.edges, RELEASE, WINDOW_CYCLES)
+        log(f"settling time constant {tau * 1e9:.2f} ns")
+    except measure.MeasurementError as error:
+        log(f"settling time constant not measured: {error}")
+    return {"locked": int(lock.locked), "quad_step_ps": step * 1e12, "quad_error_ps": quad.error * 1e12,
+            "duty_min_pct": duty.low, "duty_max_pct": duty.high, "phase_order_ok": int(order),
+            "power_mw": power * 1e3}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", help="corner for a design run outside sign-off")
+    parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
+    arguments = parser.parse_args()
+    try:
+        bench = setup(arguments)
+        log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
+
+        # Pick the band with injection parked, then check the count with it on
+        band, frequencies = search_band(bench)
+        prep = prepare(bench, band)
+        if not prep[0]["lock"].locked:
+            band += 1 if frequencies[band] > FORWARDED_HZ / 2 else -1
+            log(f"band {band}: retried after the count disagreed with injection on")
+            prep = prepare(bench, band)
+        base, skewed, probed = prep
+        for name, figure in zip(("base", "skewed", "probe trims"), prep):
+            log(f"prep {name}: locked {figure['lock'].locked}, I-Q {figure['quad'].deviations['I-Q'] * 1e12:+.3f} ps, "
+                + ", ".join(f"{p} {v:.2f}%" for p, v in figure["duty"].percent.items()))
+        if not base["lock"].locked:
+            raise BenchError(f"band {band} does not lock at {FORWARDED_HZ / 1e9:g} GHz after the retry")
+
+        # Derive the skew gain and the duty codes
+        gain = (skewed["quad"].deviations["I-Q"] - base["quad"].deviations["I-Q"]) / PROBE_VQ
+        if abs(gain) < 1e-12:
+            raise BenchError(f"skew gain {gain * 1e12:.3f} ps/V is too small to set the quadrature offset")
+        trims, codes = {}, {}
+        for phase in PHASES:
+            slope = (probed["duty"].percent[phase] - base["duty"].percent[phase]) / PROBE_DUTY_CODE
+            if slope <= 0:
+                raise BenchError(f"{phase}: duty moved {slope:+.4f}% a code, the trim acts the wrong way")
+            codes[phase] = approximate(base["duty"].percent[phase], slope)
+            trims[phase] = duty_trims(codes[phase])
+            if not all(0 <= value <= TRIM_MAX for value in trims[phase]):
+                raise BenchError(f"{phase}: duty code {codes[phase]} runs a trim off its range")
+        period = 2 / FORWARDED_HZ
+        step_per_code = np.mean([(probed["duty"].percent[p] - base["duty"].percent[p]) / PROBE_DUTY_CODE
+                                 for p in PHASES]) / 100 * period
+        trim_shift = step_per_code * ((trims["Q"][0] - TRIM_BASE) - (trims["I"][0] - TRIM_BASE))
+        vq_start = bench.vdd / 2 + (QUAD_OFFSET - base["quad"].deviations["I-Q"] - trim_shift) / gain
+        log(f"skew gain {gain * 1e12 / 1e3:.2f} ps/mV, duty codes "
+            + ", ".join(f"{p} {codes[p]:+d} (rise {trims[p][0]}, fall {trims[p][1]})" for p in PHASES)
+            + f", vq preset {vq_start:.4f} V")
+
+        # Run the whole deck from the preset codes
+        stop = RELEASE + SETTLE + (WINDOW_CYCLES + 2) * period
+        main_run = Run(bench, "closed_loop", deck(bench, "Closed loop from preset codes", band, trims, True,
+                                                  vq_start, stop, release=RELEASE), stop)
+        results = figures(bench, main_run)
+        ip, sampler = cell_instances()
+        instances = ip + 4 * sampler
+        log(f"{instances} instances in the deck, {instances * stop * 1e9:.0f} instance-ns in the closed-loop run")
+    except (BenchError, spice.SimulationError, measure.MeasurementError) as error:
+        print(f"loop: error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,43 @@
+* StrongARM comparator with SR latch
+.subckt strongarm inp inn clk outp outn vdd vss
+
+* clocked tail
+Ntail tail clk vss vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two fins discharge the drains in a few ps yet keep the clock load small
+
+* input pair
+Ninp_a drain_p inp tail vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ each side two two-fin fingers, so the offset sigma is about the 15 mV of one device
+Ninp_b drain_p inp tail vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ second finger of the inp side
+Ninn_a drain_n inn tail vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ first finger of the inn side
+Ninn_b drain_n inn tail vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ second finger of the inn side
+
+* cross-coupled pair
+Nlatch_np latch_p latch_n drain_p vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two fins, regeneration well under 10 ps
+Nlatch_nn latch_n latch_p drain_n vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ mirror of Nlatch_np
+Nlatch_pp latch_p latch_n vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two fins restore the winning side to the rail
+Nlatch_pn latch_n latch_p vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ mirror of Nlatch_pp
+
+* precharge
+Npre_lp latch_p clk vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ one fin resets about 1 fF well inside a quarter period at 4.4 GHz
+Npre_ln latch_n clk vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ mirror of Npre_lp
+Npre_dp drain_p clk vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ resets the drain too, so no charge is left from the last decision
+Npre_dn drain_n clk vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ mirror of Npre_dp
+
+* SR latch, NAND pair
+Nsr_pa outp latch_p vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum gate, the logic input is the only load
+Nsr_pb outp outn vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum gate
+Nsr_na outp latch_p stack_p vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ latch node on the top device on both sides, so both sides load alike
+Nsr_nb stack_p outn vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum gate
+Nsr_qa outn latch_n vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ mirror of Nsr_pa
+Nsr_qb outn outp vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ mirror of Nsr_pb
+Nsr_ma outn latch_n stack_n vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ mirror of Nsr_na
+Nsr_mb stack_n outp vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ mirror of Nsr_nb
+
+* wire loads
+Cw_tail tail vss {0.15f*wire_scale}
+Cw_drain_p drain_p vss {0.15f*wire_scale}
+Cw_drain_n drain_n vss {0.15f*wire_scale}
+Cw_latch_p latch_p vss {0.15f*wire_scale}
+Cw_latch_n latch_n vss {0.15f*wire_scale}
+Cw_stack_p stack_p vss {0.15f*wire_scale}
+Cw_stack_n stack_n vss {0.15f*wire_scale}
+.ends strongarm

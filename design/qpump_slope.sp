@@ -1,0 +1,109 @@
+Detector and pump net current against skew and vq at 4 GHz
+.include $HEADER
+.include $NETLIST
+.option method=trap reltol=1e-4
+
+.param period=250p edge=15p skew=0 vforce=0.35
+
+* phase driver, three inverters like the output buffer tail
+.subckt phase_drv in out vdd vss
+Nn1 a in vss vss nmos_lvt nfin=1 l=20n
+Np1 a in vdd vdd pmos_lvt nfin=1 l=20n
+Nn2 b a vss vss nmos_lvt nfin=2 l=20n
+Np2 b a vdd vdd pmos_lvt nfin=2 l=20n
+Nn3 out b vss vss nmos_lvt nfin=4 l=20n
+Np3 out b vdd vdd pmos_lvt nfin=4 l=20n
+Cw_a a vss {0.15f*wire_scale}
+Cw_b b vss {0.15f*wire_scale}
+* other lane loads on the phase: sampler clock, monitor XOR, divider and duty detector
+Clane out vss {2f*cap_scale}
+.ends phase_drv
+
+* supplies, each block on its own source
+Vdrv vdrv 0 {vdd}
+Vdet vdet 0 {vdd}
+Vpump vpump 0 {vdd}
+Vbias vbias 0 {vdd}
+
+* phases, Q and Qb moved by skew
+Vsi si 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
+Vsq sq 0 pulse(0 {vdd} {3*period/4+skew} {edge} {edge} {period/2-edge} {period})
+Vsib sib 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})
+Vsqb sqb 0 pulse({vdd} 0 {3*period/4+skew} {edge} {edge} {period/2-edge} {period})
+Xdi si i vdrv 0 phase_drv
+Xdq sq q vdrv 0 phase_drv
+Xdib sib ib vdrv 0 phase_drv
+Xdqb sqb qb vdrv 0 phase_drv
+
+Xbias vbias vstarve ibias vref vbias 0 bias
+Xdet i q ib qb up dn vdet 0 qdet
+* hold for the first 3 ns so the replica loop settles as it does before release in the loop
+Vshold shold 0 pulse(0 {vdd} 3n 50p 50p 1u 2u)
+Nhold_n hold shold 0 0 nmos_lvt nfin=1 l=20n
+Nhold_p hold shold vdrv vdrv pmos_lvt nfin=1 l=20n
+Cw_hold hold 0 {0.15f*wire_scale}
+
+Xpump up dn hold 0 vq ibias vpump 0 qpump
+
+* vq held through an ammeter
+Vforce vf 0 {vforce}
+Vam vf vq 0
+
+Cw_i i 0 {0.15f*wire_scale}
+Cw_q q 0 {0.15f*wire_scale}
+Cw_ib ib 0 {0.15f*wire_scale}
+Cw_qb qb 0 {0.15f*wire_scale}
+Cw_up up 0 {0.15f*wire_scale}
+Cw_dn dn 0 {0.15f*wire_scale}
+Cw_vq vq 0 {0.15f*wire_scale}
+Cw_ibias ibias 0 {0.15f*wire_scale}
+
+.control
+let cq = 20e-15
+let tper = 250e-12
+
+* net current against skew at mid-rail, hold released at 3 ns
+foreach sk -2e-12 0 2e-12
+  alterparam skew=$sk
+  reset
+  tran 0.5p 8n 0 0.5p
+  meas tran inet avg i(Vam) from=4n to=8n
+  let slope_mv_per_ns = -inet/cq*1e-6
+  print slope_mv_per_ns
+  meas tran ipump avg i(Vpump) from=4n to=8n
+  meas tran idet avg i(Vdet) from=4n to=8n
+  let pump_uw = -ipump*0.7e6
+  let det_uw = -idet*0.7e6
+  print pump_uw det_uw
+end
+alterparam skew=0
+
+* source and sink currents mid-pulse, and the net, over the vq range
+foreach vf 0.15 0.25 0.35 0.45 0.55
+  alterparam vforce=$vf
+  reset
+  tran 0.5p 8n 0 0.5p
+  meas tran inet avg i(Vam) from=4n to=8n
+  let slope_mv_per_ns = -inet/cq*1e-6
+  let isrc = 0
+  let isnk = 0
+  let k = 1
+  while k <= 8
+    meas tran tu when v(up)=0.35 rise=$&k from=4n
+    let tmid = tu + tper/8
+    meas tran iu find i(Vam) at=$&tmid
+    meas tran td when v(dn)=0.35 rise=$&k from=4n
+    let tmid = td + tper/8
+    meas tran idn find i(Vam) at=$&tmid
+    let isrc = isrc - iu/8
+    let isnk = isnk + idn/8
+    let k = k + 1
+  end
+  let mismatch_pct = 200*(isrc - isnk)/(isrc + isnk)
+  print vf slope_mv_per_ns isrc isnk mismatch_pct
+  meas tran vdmean avg v(xpump.vd) from=4n to=8n
+  meas tran vxmean avg v(xpump.x) from=4n to=8n
+end
+echo "ourquad: tran done"
+.endc
+.end

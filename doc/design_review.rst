@@ -1,0 +1,241 @@
+Design review
+=============
+
+The architecture was reviewed against the specification before any block was
+designed. The reviewers had no part in the plan. They worked concrete cases
+through it by hand (headroom, range, stability and start-up at the worst corner
+with real loads, the logic's sequences, and the CPU time of the longest run),
+recomputed its budgets and kept only the faults that a failing case could show.
+Rows 1 to 12 come from that review, and the architecture carries their fixes.
+Rows 13 to 18 come from a second review of the same plan and specification,
+also made by reading and without simulation. Their fixes in the logic are
+written into Calibration, whose logic and model are not built yet.
+
+The figures in the failing cases are hand estimates from the reviews, not
+simulation results. A run marked pending belongs to a part that is not built
+yet, and the entry names that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 33 12 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The bands spanned about 2.2:1 at every corner, so clocks of 6.5 and
+       9.5 GHz found a band within 3% at tt and locked, and the fail flag for
+       them changed from corner to corner. At ss_hot an 8.45 GHz clock sat
+       about 4% from both neighbours and was flagged, though one of them
+       locks.
+     - Blocks out_of_range_flag and part of the lock range.
+     - Band steps of equal ratio (about 5.4%), so the nearest band is at most
+       2.7% away. The fail threshold of 3.6% lies between that and the 4.5%
+       lock half-range, and the flag means that no band locks. It is tested
+       at 3.6 and 17.6 GHz, outside the tuning span at every corner, and the
+       datasheet states that a clock between the range and the span can lock.
+     - Pending: model bench (clocks at 3.6 and 17.6 GHz, cold start midway
+       between bands), ring bench (band_overlap_pct) and logic bench.
+   * - 2
+     - An injection device in parallel with each tail added 12 to 16% to the
+       mean stage current when injection started. The ring then ran 6 to 8%
+       faster, beyond its lock range, and the band found with injection off
+       did not lock.
+     - Blocks cold start on silicon.
+     - Injection through a current-steering pair with its own tail, so the
+       mean stage current does not move. The count is checked with injection
+       on, and a failed check steps one band and retries once.
+     - loop bench at tt, ss_hot and ff_cold (the band found with injection
+       parked must lock with it on, one retry allowed). Pending: ring bench
+       (injection_shift_pct), logic bench retry case.
+   * - 3
+     - I alone drove the /8 divider and mon_xor, and Q also drove mon_xor, so
+       I and Q ran about 2 ps and 1 ps late against Ib and Qb. The loop nulled
+       the sum of the centre spacings and left Qb to I about 1.5 ps long.
+     - Blocks quad_error.
+     - Each phase drives the same loads: its sampler, a qdet input, a mon_xor
+       input and a divider input, with dummy dividers on Q, Ib and Qb.
+     - loop bench (quad_error_ps at tt, ss_hot and ff_cold, and at tt with
+       the wire loads doubled).
+   * - 4
+     - The four phases were trimmed in parallel with the comparator swapped
+       on alternate decisions, so I was never swapped and Q always was. I
+       settled at vref less the offset and Q at vref plus it, 2.9% of duty
+       apart, or 3.6 ps of rising-edge error.
+     - Blocks duty and quad_error on silicon.
+     - Each decision made twice, with chop low and high, the step following
+       the sum. The sum leaves a dead zone as wide as the offset, and row 13
+       replaces it.
+     - Pending: logic bench case with a comparator offset, mismatch bench.
+   * - 5
+     - One rdac step of the XOR average is 1/2048 of the period and was read
+       as 1/1024, so the monitor reported twice the error. mon_xor also
+       measured the centre spacing that qdet nulls, so it read zero with I at
+       50.8% and Q at 49.2%, which is 2 ps of rising-edge error.
+     - Blocks monitor_quad.
+     - Quadrature read in steps of 1/2048 of the period. mon_xor selects each
+       adjacent pair in turn, and the logic subtracts half the two phases'
+       duty difference to give the rising-edge spacing. The reset limit first
+       set to 11 is raised in row 14.
+     - Pending: monitor bench cases with unequal duty trims and unequal
+       output load.
+   * - 6
+     - With Cq preset and the loop running from the start, the 10 ps offset
+       fell below 9 ps within three cycles while the ring was still pulling
+       in. quad_step read about 1 ps, and the settling fit started inside
+       start-up.
+     - Blocks quad_step and model_agreement.
+     - qpump has hold and rst. The run holds Cq 10 ps off quadrature for
+       20 ns while the ring locks, takes the step over the 8 cycles before
+       release and fits from release.
+     - loop bench (quad_step_ps). Pending: model bench
+       (model_settle_error_pct).
+   * - 7
+     - Nothing held the ring inside its lock range after calibration. At
+       0.12%/K a band chosen 0.5% inside its lock edge lost lock after 4 K of
+       warming, and the sequencer had no retry.
+     - Degrades lock margin. No row covers drift.
+     - Equal band steps and the count check with injection on (row 2). The
+       bias holds each band within ±2% from -40 to 125 °C, and loss of lock
+       restarts calibration. Frequency tracking on the common-mode starve is
+       the first addition beyond the specification. Row 15 shows that ±2%
+       does not hold lock over the whole temperature range.
+     - Pending: crossing runs, model drift case (8% after lock must drop
+       lock and relock).
+   * - 8
+     - The mismatch bench had no duty trim. A trip-point offset in a buffer
+       moves its two edges apart, which the XOR does not see, for 2.4 ps sigma
+       on the rising-edge spacing and a worst of 10 seeds near 4 to 5 ps. The
+       row takes the worst of 40 draws (about 2.4 sigma), so the budget's
+       0.77 ps sigma would fail about a quarter of the time.
+     - Blocks quad_error_mismatch.
+     - Each seed gets its own duty codes from the duty loop's algorithm on
+       that seed's measured offsets. Pump and buffer inputs are built of
+       repeated instances, and the budget aims at 0.65 ps sigma.
+     - Pending: mismatch bench (quad_error_ps).
+   * - 9
+     - A ring just outside its lock limit slips 0.41 count a window, so a ±1
+       check on each window never trips. With the logic and the SPI port both
+       on clk_ref, a forwarded clock that stopped froze both with lock high.
+     - Breaks loss-of-lock detection.
+     - The logic runs on clk_ring and counts clk_ref in Gray code. The lock
+       detector accumulates the count difference and drops lock at ±2 or when
+       clk_ref stops. The register block runs on SCLK.
+     - Pending: logic bench cases (slow beat, stopped clock), model
+       assertions.
+   * - 10
+     - At the estimated 25 ms of CPU per instance-ns, the ring bench's edge
+       bisection needed about 4.75 h a corner, the monitor bench 80 min and
+       the mismatch bench 143 min, about 28 CPU-hours in all.
+     - Blocks every row (CI past 120 min).
+     - Benches are budgeted in instance-ns and re-budgeted from the first
+       measured run. The ring bench uses Adler's relation at one detuning and
+       go/no-go runs with the first buffer stage as load, the mismatch bench
+       finds each seed's balance point, and full sweeps are make targets.
+     - CI time of each run. The loop bench logs the instance-ns of its
+       closed-loop run.
+   * - 11
+     - Five search steps on 4-bit trims left up to ±0.6 ps of high-time error
+       on each phase, which the XOR turns into 0.6 ps of rising-edge error,
+       and the quadrature budget then summed to the whole 1.5 ps.
+     - Degrades quad_error to no margin.
+     - 5-bit rise and fall trims with steps of at most 0.6 ps, one edge moved
+       per duty-code step.
+     - loop bench (quad_error_ps, duty_min_pct and duty_max_pct at tt, ss_hot
+       and ff_cold).
+   * - 12
+     - cmp_clk is locked to the outputs, so the comparator sampled each RC
+       average at the same point of its ripple. At ff_cold that was ±0.54% of
+       duty, leaving 0.11% for offset and kickback.
+     - Degrades monitor_duty and the duty margin.
+     - Two RC sections of about 5 ns in duty_det and in mon_xor.
+     - loop bench (duty rows). Pending: monitor bench (duty_error_pct).
+   * - 13
+     - Summing a chop-low and a chop-high decision gives zero whenever the
+       error is smaller than the comparator offset. With 15 mV of offset, an
+       average 10 mV above mid-rail reads high with chop low and low with
+       chop high. Any error within ±15 mV (±2.1% of duty at 0.7 V) goes
+       unseen, and the search can stop at the edge of that zone, near 52%, in
+       the duty trim and in the monitor alike. No bench runs either with a
+       comparator offset.
+     - Blocks duty_low, duty_high and monitor_duty on a part with comparator
+       offset.
+     - One complete successive approximation in each chop state, and the
+       mean of the two codes, for the duty trim and for each monitor reading
+       (Calibration, Duty correction and Monitor).
+     - Pending: logic bench and monitor bench cases with a comparator offset
+       of each sign.
+   * - 14
+     - At 8.8 GHz a quadrature step is 227 ps / 2048 = 0.111 ps, so the reset
+       LIMIT_QUAD of 11 is 1.22 ps. A part at 1.6 ps after trim, the worst
+       mismatch figure of the budget and inside the 2 ps row, reads 14 and
+       never locks, and the budgeted 1.2 ps with 1.16 ps of monitor error can
+       read 2.36 ps. LIMIT_DUTY of 15 fails the same way against 1.5% of
+       allowed duty error plus 1% of monitor error.
+     - Blocks lock on parts that meet the specification.
+     - Reset limits equal to the allowed error plus the allowed monitor
+       error, LIMIT_QUAD 32 (3.5 ps at 8.8 GHz) and LIMIT_DUTY 26 (2.5%)
+       (Calibration, Monitor limits).
+     - Pending: model bench cold start with 2 ps of residual quadrature
+       error, logic bench reset values.
+   * - 15
+     - The band is chosen at -40 °C with the clock midway between two bands,
+       2.7% from the chosen one. The bias allows each band ±2% over
+       temperature, so warming to 125 °C can move the ring 4% further off,
+       6.7% in all against a lock half-range of 4.5%. Lock drops on a live
+       link, and the samplers have no locked clock for the 2.2 us that
+       recalibration takes.
+     - Degrades a live link. No row covers drift.
+     - None in this version, because no row of the specification asks for
+       lock to hold through a temperature change and the plan leaves drift to
+       the frequency-tracking loop. Loss of lock is detected and calibration
+       reruns, and the datasheet must state that a temperature change after
+       calibration can force a relock. A lock range of ±7.5% would remove the
+       relock but needs about 1.7 times the injection strength, and is left
+       to the ring and injection design to weigh.
+     - Pending: ring bench case that picks the band at one temperature
+       extreme and checks lock at the other, model drift case.
+   * - 16
+     - When injection starts, the ring moves as much as 62 ps (half an input
+       period at 8 GHz) to its lock phase. If a clk_ref edge crosses the
+       clk_ring sampling edge during the move, or rests within jitter of it,
+       the 128-cycle count reads 127 or 129 though the ring is locked. The
+       search then steps to a band that can be 5.9% away, the retry fails,
+       and band fail rises for a valid clock in roughly 1 to 2% of starts.
+     - Blocks cold start for a valid clock in 1 to 2% of starts.
+     - The phase settles for 32 cycles, then the count difference is
+       accumulated over 256 cycles and rejected only at ±2, the same rule as
+       loss of lock (Calibration, Injection check).
+     - Pending: logic bench case that sweeps the starting phase of the
+       forwarded clock.
+   * - 17
+     - At power-up the starve bias rises from zero, and the unstarved
+       cross-coupled latches can resolve before the starved inverters have
+       any drive. One stage must then overpower its latch statically. No run
+       in the plan starts the ring from rest, so all rows can pass with a
+       ring that never starts.
+     - Can block every row.
+     - The ring bench ramps the bias from zero with the ring nodes in each
+       latched state and at common mode, at every corner and both skew
+       extremes, and requires oscillation before any other ring figure
+       counts. RESULT-TO-FILL
+     - design/ring_start.sp, a start-up run at tt (pending in the ring bench
+       at every corner)
+   * - 18
+     - Locked with MON_QUAD_IQ at 8 and LIMIT_QUAD at 11, clear monitor
+       enable and write 5 to LIMIT_QUAD. The stored reading is now out of
+       limit, but lock falls only when an out-of-limit reading is stored, so
+       lock stays high and the invariant that lock is never high while the
+       monitor reads out of limit fails.
+     - Breaks an invariant of the specification.
+     - Each stored reading is compared with the active limits on every
+       clk_ring cycle, with the monitor enabled or not, and lock is gated
+       with the result (Calibration, Lock and loss of lock).
+     - Pending: logic bench case that lowers each limit after lock with the
+       monitor on and off, model assertion on lock against the monitor.
+
+No finding eased a requirement. One printed row was added to the limits
+(injection_shift), and the period limit of the logic clocks was tightened to
+1000 ps because the logic runs on the ring's divided clock.

@@ -1,0 +1,1 @@
+"""ourquad receive-clock IP: design scripts and measurements."""
