@@ -3,7 +3,7 @@
 
 * input stage
 Nin_n inb in vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ one fin keeps the ring-node load small
-Nin_p inb in vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 1:1 trips within 15 mV of mid-rail at every corner
+Nin_p inb in vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 1:1 trips within 18 mV of mid-rail at every corner
 Nclean_n clean inb vss vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ restores the edge the one-fin stage leaves slow
 Nclean_p clean inb vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ restores the edge the one-fin stage leaves slow
 

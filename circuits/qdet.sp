@@ -39,9 +39,9 @@ Nyd_p8 yd qb pd2 vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  
 
 * output inverters
 Nup_n up yu vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ one fin drives the pump switch gates
-Nup_p up yu vdd vdd pmos_lvt nfin=1 l=33n delvtrand={dvt_sigma*agauss(0,1,1)}  $ its rise-fall skew offsets the gate's, so the pulse width keeps its length
+Nup_p up yu vdd vdd pmos_lvt nfin=1 l=35n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 35 nm delays the rise by the 1.2 ps the gate's PMOS stacks lose, for 50% duty at tt
 Ndn_n dn yd vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same as the up inverter
-Ndn_p dn yd vdd vdd pmos_lvt nfin=1 l=33n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same as the up inverter
+Ndn_p dn yd vdd vdd pmos_lvt nfin=1 l=35n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same as the up inverter
 
 * wire loads
 Cw_yu yu vss {0.15f*wire_scale}

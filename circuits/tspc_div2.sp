@@ -2,7 +2,7 @@
 .subckt tspc_div2 clk q qb vdd vss
 
 * sample d while clk is low
-Np1 a d vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ one fin: the stage still toggles at 17 GHz at ss_hot, and d stays light
+Np1 a d vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ one fin still divides 11 GHz at ss_hot, and d stays light
 Np2 x clk a vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ one fin keeps the clk load at four fins in all
 Nn1 x d vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ one fin pulls x low within either phase
 Cw_a a vss {0.15f*wire_scale}

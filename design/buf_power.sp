@@ -5,10 +5,10 @@ buf power, edges and duty over the output band
 .option method=trap
 .csparam vddv={vdd}
 
-* supplies
-Vbuf vdd_buf 0 {vdd}
-Vsrc vdd_src 0 {vdd}
-Vload vdd_load 0 {vdd}
+* supplies, ramped so that each run starts from a power-up instead of an operating point
+Vbuf vdd_buf 0 pwl(0 0 50p {vdd})
+Vsrc vdd_src 0 pwl(0 0 50p {vdd})
+Vload vdd_load 0 pwl(0 0 50p {vdd})
 
 * ring-like source, 4 GHz with 40 ps edges and a reduced swing
 Vpulse pulse 0 pulse(0 {vdd} 100p 20p 20p 105p 250p)
@@ -36,23 +36,27 @@ Vf4 f4 0 0
 * buffer under test
 Xbuf in out r0 r1 r2 r3 r4 f0 f1 f2 f3 f4 vdd_buf 0 buf
 
-* lane loads, an inverter standing in for mon_xor, which is not yet built
+* lane loads, the other detector inputs tied
 Xsampler out vdd_load 0 sampler
 Xtspc out tspc_q tspc_qb vdd_load 0 tspc_div2
 Xqdet out 0 vdd_load vdd_load qdet_up qdet_dn vdd_load 0 qdet
+Xmon out 0 vdd_load vdd_load 0 0 mon_out vdd_load 0 mon_xor
 Xduty out duty_avg vdd_load 0 duty_det
-Nmon_n mon_in out 0 0 nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
-Nmon_p mon_in out vdd_load vdd_load pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
+
+* start the averaging filters at mid-rail, where they settle
+.ic v(xduty.mid)={vdd/2} v(duty_avg)={vdd/2}
 
 * wire loads
+Cw_sa sa 0 {0.15f*wire_scale}
+Cw_sb sb 0 {0.15f*wire_scale}
 Cw_in in 0 {0.15f*wire_scale}
 Cw_out out 0 {0.15f*wire_scale}
 Cw_tspc_q tspc_q 0 {0.15f*wire_scale}
 Cw_tspc_qb tspc_qb 0 {0.15f*wire_scale}
 Cw_qdet_up qdet_up 0 {0.15f*wire_scale}
 Cw_qdet_dn qdet_dn 0 {0.15f*wire_scale}
+Cw_mon_out mon_out 0 {0.15f*wire_scale}
 Cw_duty_avg duty_avg 0 {0.15f*wire_scale}
-Cw_mon_in mon_in 0 {0.15f*wire_scale}
 
 .control
 let half = vddv/2
@@ -90,7 +94,7 @@ while run < 6
   let width = period/2 - 20e-12
   let stop = 100e-12 + 12*period
   alter @vpulse[pulse] = [ 0 $&vddv 100p 20p 20p $&width $&period ]
-  tran 0.5p $&stop
+  tran 0.5p $&stop uic
 
   * mean supply current over eight whole cycles
   let begin = 100e-12 + 4*period
@@ -99,20 +103,20 @@ while run < 6
   let const.power_mw[const.run] = -current*vddv*1e3
 
   * output edges and duty, input swing and edge
-  meas tran t_rise_start when v(out)=$&low rise=6
-  meas tran t_rise_end when v(out)=$&high rise=6
-  meas tran t_fall_start when v(out)=$&high fall=6
-  meas tran t_fall_end when v(out)=$&low fall=6
-  meas tran t_up1 when v(out)=$&half rise=6
-  meas tran t_down when v(out)=$&half fall=6
-  meas tran t_up2 when v(out)=$&half rise=7
-  meas tran t_in_up1 when v(in)=$&half rise=6
-  meas tran t_in_down when v(in)=$&half fall=6
-  meas tran t_in_up2 when v(in)=$&half rise=7
+  meas tran t_rise_start when v(out)=$&low rise=1 td=$&begin
+  meas tran t_rise_end when v(out)=$&high rise=1 td=$&t_rise_start
+  meas tran t_fall_start when v(out)=$&high fall=1 td=$&t_rise_end
+  meas tran t_fall_end when v(out)=$&low fall=1 td=$&t_fall_start
+  meas tran t_up1 when v(out)=$&half rise=1 td=$&begin
+  meas tran t_down when v(out)=$&half fall=1 td=$&t_up1
+  meas tran t_up2 when v(out)=$&half rise=1 td=$&t_down
+  meas tran t_in_up1 when v(in)=$&half rise=1 td=$&begin
+  meas tran t_in_down when v(in)=$&half fall=1 td=$&t_in_up1
+  meas tran t_in_up2 when v(in)=$&half rise=1 td=$&t_in_down
   meas tran in_min min v(in) from=$&begin to=$&end
   meas tran in_max max v(in) from=$&begin to=$&end
-  meas tran in_rise_start when v(in)=$&low rise=6
-  meas tran in_rise_end when v(in)=$&high rise=6
+  meas tran in_rise_start when v(in)=$&low rise=1 td=$&begin
+  meas tran in_rise_end when v(in)=$&high rise=1 td=$&in_rise_start
   let const.rise_ps[const.run] = (t_rise_end - t_rise_start)*1e12
   let const.fall_ps[const.run] = (t_fall_end - t_fall_start)*1e12
   let const.duty_pct[const.run] = (t_down - t_up1)/(t_up2 - t_up1)*100
@@ -139,41 +143,41 @@ echo "power_mw_4400mhz_code0 = $&value"
 let value = power_mw[5]
 echo "power_mw_4400mhz_code31 = $&value"
 let value = rise_ps[0]
-echo "rise_ps_3600mhz_code0 = $&value"
+echo "out_rise_20_80_ps_3600mhz_code0 = $&value"
 let value = rise_ps[1]
-echo "rise_ps_3600mhz_code31 = $&value"
+echo "out_rise_20_80_ps_3600mhz_code31 = $&value"
 let value = rise_ps[2]
-echo "rise_ps_4000mhz_code0 = $&value"
+echo "out_rise_20_80_ps_4000mhz_code0 = $&value"
 let value = rise_ps[3]
-echo "rise_ps_4000mhz_code31 = $&value"
+echo "out_rise_20_80_ps_4000mhz_code31 = $&value"
 let value = rise_ps[4]
-echo "rise_ps_4400mhz_code0 = $&value"
+echo "out_rise_20_80_ps_4400mhz_code0 = $&value"
 let value = rise_ps[5]
-echo "rise_ps_4400mhz_code31 = $&value"
+echo "out_rise_20_80_ps_4400mhz_code31 = $&value"
 let value = fall_ps[0]
-echo "fall_ps_3600mhz_code0 = $&value"
+echo "out_fall_80_20_ps_3600mhz_code0 = $&value"
 let value = fall_ps[1]
-echo "fall_ps_3600mhz_code31 = $&value"
+echo "out_fall_80_20_ps_3600mhz_code31 = $&value"
 let value = fall_ps[2]
-echo "fall_ps_4000mhz_code0 = $&value"
+echo "out_fall_80_20_ps_4000mhz_code0 = $&value"
 let value = fall_ps[3]
-echo "fall_ps_4000mhz_code31 = $&value"
+echo "out_fall_80_20_ps_4000mhz_code31 = $&value"
 let value = fall_ps[4]
-echo "fall_ps_4400mhz_code0 = $&value"
+echo "out_fall_80_20_ps_4400mhz_code0 = $&value"
 let value = fall_ps[5]
-echo "fall_ps_4400mhz_code31 = $&value"
+echo "out_fall_80_20_ps_4400mhz_code31 = $&value"
 let value = duty_pct[0]
-echo "duty_pct_3600mhz_code0 = $&value"
+echo "out_duty_pct_3600mhz_code0 = $&value"
 let value = duty_pct[1]
-echo "duty_pct_3600mhz_code31 = $&value"
+echo "out_duty_pct_3600mhz_code31 = $&value"
 let value = duty_pct[2]
-echo "duty_pct_4000mhz_code0 = $&value"
+echo "out_duty_pct_4000mhz_code0 = $&value"
 let value = duty_pct[3]
-echo "duty_pct_4000mhz_code31 = $&value"
+echo "out_duty_pct_4000mhz_code31 = $&value"
 let value = duty_pct[4]
-echo "duty_pct_4400mhz_code0 = $&value"
+echo "out_duty_pct_4400mhz_code0 = $&value"
 let value = duty_pct[5]
-echo "duty_pct_4400mhz_code31 = $&value"
+echo "out_duty_pct_4400mhz_code31 = $&value"
 let value = in_duty_pct[0]
 echo "in_duty_pct_3600mhz_code0 = $&value"
 let value = in_duty_pct[2]
@@ -193,11 +197,11 @@ echo "in_high_v_4000mhz_code0 = $&value"
 let value = in_high_v[4]
 echo "in_high_v_4400mhz_code0 = $&value"
 let value = in_rise_ps[0]
-echo "in_rise_ps_3600mhz_code0 = $&value"
+echo "in_rise_20_80_ps_3600mhz_code0 = $&value"
 let value = in_rise_ps[2]
-echo "in_rise_ps_4000mhz_code0 = $&value"
+echo "in_rise_20_80_ps_4000mhz_code0 = $&value"
 let value = in_rise_ps[4]
-echo "in_rise_ps_4400mhz_code0 = $&value"
+echo "in_rise_20_80_ps_4400mhz_code0 = $&value"
 echo "ourquad: tran done"
 .endc
 .end

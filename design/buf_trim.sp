@@ -5,10 +5,10 @@ buf edge trim sweep
 .option method=trap
 .csparam vddv={vdd}
 
-* supplies
-Vbuf vdd_buf 0 {vdd}
-Vsrc vdd_src 0 {vdd}
-Vload vdd_load 0 {vdd}
+* supplies, ramped so that each run starts from a power-up instead of an operating point
+Vbuf vdd_buf 0 pwl(0 0 50p {vdd})
+Vsrc vdd_src 0 pwl(0 0 50p {vdd})
+Vload vdd_load 0 pwl(0 0 50p {vdd})
 
 * ring-like source, 4 GHz with 40 ps edges and a reduced swing
 Vpulse pulse 0 pulse(0 {vdd} 100p 20p 20p 105p 250p)
@@ -36,23 +36,27 @@ Vf4 f4 0 0
 * buffer under test
 Xbuf in out r0 r1 r2 r3 r4 f0 f1 f2 f3 f4 vdd_buf 0 buf
 
-* lane loads, an inverter standing in for mon_xor, which is not yet built
+* lane loads, the other detector inputs tied
 Xsampler out vdd_load 0 sampler
 Xtspc out tspc_q tspc_qb vdd_load 0 tspc_div2
 Xqdet out 0 vdd_load vdd_load qdet_up qdet_dn vdd_load 0 qdet
+Xmon out 0 vdd_load vdd_load 0 0 mon_out vdd_load 0 mon_xor
 Xduty out duty_avg vdd_load 0 duty_det
-Nmon_n mon_in out 0 0 nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
-Nmon_p mon_in out vdd_load vdd_load pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
+
+* start the averaging filters at mid-rail, where they settle
+.ic v(xduty.mid)={vdd/2} v(duty_avg)={vdd/2}
 
 * wire loads
+Cw_sa sa 0 {0.15f*wire_scale}
+Cw_sb sb 0 {0.15f*wire_scale}
 Cw_in in 0 {0.15f*wire_scale}
 Cw_out out 0 {0.15f*wire_scale}
 Cw_tspc_q tspc_q 0 {0.15f*wire_scale}
 Cw_tspc_qb tspc_qb 0 {0.15f*wire_scale}
 Cw_qdet_up qdet_up 0 {0.15f*wire_scale}
 Cw_qdet_dn qdet_dn 0 {0.15f*wire_scale}
+Cw_mon_out mon_out 0 {0.15f*wire_scale}
 Cw_duty_avg duty_avg 0 {0.15f*wire_scale}
-Cw_mon_in mon_in 0 {0.15f*wire_scale}
 
 .control
 let half = vddv/2
@@ -84,11 +88,11 @@ while trim < 2
       alter vf3 dc = $&level3
       alter vf4 dc = $&level4
     end
-    tran 0.25p 0.65n
-    meas tran t_in_r when v(in)=$&half rise=2
-    meas tran t_in_f when v(in)=$&half fall=2
-    meas tran t_out_r when v(out)=$&half rise=2
-    meas tran t_out_f when v(out)=$&half fall=2
+    tran 0.5p 0.9n uic
+    meas tran t_in_r when v(in)=$&half rise=2 td=0.3n
+    meas tran t_in_f when v(in)=$&half fall=2 td=0.3n
+    meas tran t_out_r when v(out)=$&half rise=1 td=$&t_in_r
+    meas tran t_out_f when v(out)=$&half fall=1 td=$&t_in_f
     if trim = 0
       let const.rise_of_r[const.code] = (t_out_r - t_in_r)*1e12
       let const.fall_of_r[const.code] = (t_out_f - t_in_f)*1e12

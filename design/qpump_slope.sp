@@ -3,7 +3,7 @@ Detector and pump net current against skew and vq at 4 GHz
 .include $NETLIST
 .option method=trap reltol=1e-4
 
-.param period=250p edge=15p skew=0 vforce=0.35
+.param period=250p edge=15p qskew=0 vforce=0.35
 
 * phase driver, three inverters like the output buffer tail
 .subckt phase_drv in out vdd vss
@@ -27,9 +27,9 @@ Vbias vbias 0 {vdd}
 
 * phases, Q and Qb moved by skew
 Vsi si 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
-Vsq sq 0 pulse(0 {vdd} {3*period/4+skew} {edge} {edge} {period/2-edge} {period})
+Vsq sq 0 pulse(0 {vdd} {3*period/4+qskew} {edge} {edge} {period/2-edge} {period})
 Vsib sib 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})
-Vsqb sqb 0 pulse({vdd} 0 {3*period/4+skew} {edge} {edge} {period/2-edge} {period})
+Vsqb sqb 0 pulse({vdd} 0 {3*period/4+qskew} {edge} {edge} {period/2-edge} {period})
 Xdi si i vdrv 0 phase_drv
 Xdq sq q vdrv 0 phase_drv
 Xdib sib ib vdrv 0 phase_drv
@@ -43,6 +43,8 @@ Nhold_n hold shold 0 0 nmos_lvt nfin=1 l=20n
 Nhold_p hold shold vdrv vdrv pmos_lvt nfin=1 l=20n
 Cw_hold hold 0 {0.15f*wire_scale}
 
+* the skew block is the pump's load on vq
+Xskew vq vsa vsb ibias vbias 0 skew
 Xpump up dn hold 0 vq ibias vpump 0 qpump
 
 * vq held through an ammeter
@@ -56,51 +58,51 @@ Cw_qb qb 0 {0.15f*wire_scale}
 Cw_up up 0 {0.15f*wire_scale}
 Cw_dn dn 0 {0.15f*wire_scale}
 Cw_vq vq 0 {0.15f*wire_scale}
+
+* corner capacitor scale, read back for the slope
+Vcs cs 0 {cap_scale}
 Cw_ibias ibias 0 {0.15f*wire_scale}
 
 .control
-let cq = 20e-15
 let tper = 250e-12
 
 * net current against skew at mid-rail, hold released at 3 ns
+let inet_skew = vector(3)
+let k = 0
 foreach sk -2e-12 0 2e-12
-  alterparam skew=$sk
+  alterparam qskew=$sk
   reset
   tran 0.5p 8n 0 0.5p
   meas tran inet avg i(Vam) from=4n to=8n
-  let slope_mv_per_ns = -inet/cq*1e-6
-  print slope_mv_per_ns
+  let inet_skew[k] = -inet
+  let k = k + 1
   meas tran ipump avg i(Vpump) from=4n to=8n
-  meas tran idet avg i(Vdet) from=4n to=8n
-  let pump_uw = -ipump*0.7e6
-  let det_uw = -idet*0.7e6
-  print pump_uw det_uw
+  meas tran vdmean avg v(xpump.vd) from=4n to=8n
+  meas tran vxmean avg v(xpump.x) from=4n to=8n
 end
-alterparam skew=0
+let vsup = v(vpump)[0]
+let cq = 20e-15*v(cs)[0]
+let gain_mv_per_ns_per_ps = (inet_skew[2] - inet_skew[0])/4/cq*1e-6
+let residual_mv_per_ns = inet_skew[1]/cq*1e-6
+let residual_ps = residual_mv_per_ns/gain_mv_per_ns_per_ps
+let pump_ua = (inet_skew[2] - inet_skew[0])/4e-12*tper/4*1e6
+let pump_uw = -ipump*vsup*1e6
+print gain_mv_per_ns_per_ps residual_mv_per_ns residual_ps pump_ua pump_uw
+* keep the scale factors as strings, the next reset starts a new plot
+set cq_value = "$&cq"
+set pump_value = "$&pump_ua"
+alterparam qskew=0
 
-* source and sink currents mid-pulse, and the net, over the vq range
-foreach vf 0.15 0.25 0.35 0.45 0.55
-  alterparam vforce=$vf
+* net current at quadrature over the vq range, as a mismatch of the two pump currents
+foreach level 0.15 0.25 0.45 0.55
+  alterparam vforce=$level
   reset
   tran 0.5p 8n 0 0.5p
   meas tran inet avg i(Vam) from=4n to=8n
-  let slope_mv_per_ns = -inet/cq*1e-6
-  let isrc = 0
-  let isnk = 0
-  let k = 1
-  while k <= 8
-    meas tran tu when v(up)=0.35 rise=$&k from=4n
-    let tmid = tu + tper/8
-    meas tran iu find i(Vam) at=$&tmid
-    meas tran td when v(dn)=0.35 rise=$&k from=4n
-    let tmid = td + tper/8
-    meas tran idn find i(Vam) at=$&tmid
-    let isrc = isrc - iu/8
-    let isnk = isnk + idn/8
-    let k = k + 1
-  end
-  let mismatch_pct = 200*(isrc - isnk)/(isrc + isnk)
-  print vf slope_mv_per_ns isrc isnk mismatch_pct
+  let slope_mv_per_ns = -inet/$cq_value*1e-6
+  let mismatch_pct = -200*inet/($pump_value*1e-6)
+  echo "vq = $level"
+  print slope_mv_per_ns mismatch_pct
   meas tran vdmean avg v(xpump.vd) from=4n to=8n
   meas tran vxmean avg v(xpump.x) from=4n to=8n
 end

@@ -28,24 +28,24 @@ Cw_logic_n logic_n 0 {0.15f*wire_scale}
 * clk, small signal in each phase
 ac lin 1 4e9 4e9
 let clk_low_ff = -imag(i(vclk))/(2*pi*4e9)*1e15
+echo "clk_cin_low_ff = $&clk_low_ff"
 alter vclk dc = $&vddv
 ac lin 1 4e9 4e9
 let clk_high_ff = -imag(i(vclk))/(2*pi*4e9)*1e15
-alter vclk dc = 0
-echo "clk_cin_low_ff = $&clk_low_ff"
 echo "clk_cin_high_ff = $&clk_high_ff"
+alter vclk dc = 0
 
 * data input, small signal in each phase
 alter vclk ac = 0
 alter vinp ac = 1
 ac lin 1 4e9 4e9
 let inp_low_ff = -imag(i(vinp))/(2*pi*4e9)*1e15
+echo "inp_cin_precharge_ff = $&inp_low_ff"
 alter vclk dc = $&vddv
 ac lin 1 4e9 4e9
 let inp_high_ff = -imag(i(vinp))/(2*pi*4e9)*1e15
-alter vclk dc = 0
-echo "inp_cin_precharge_ff = $&inp_low_ff"
 echo "inp_cin_evaluate_ff = $&inp_high_ff"
+alter vclk dc = 0
 
 * clk, charge drawn on each edge
 tran 0.5p 2.5n

@@ -18,7 +18,7 @@ Ncb_p clk clk_b vdd_clk vdd_clk pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agaus
 Cw_clk_b clk_b 0 {0.15f*wire_scale}
 Cw_clk clk 0 {0.15f*wire_scale}
 
-* eight comparators, each input a DC level through 20k and 10 fF standing in for the sense mux and the last RC section, which are not yet built
+* eight comparators, each pin driven from its own DC level through 20k and 10 fF, near the source the sense mux and duty filter present
 Vp0 src_p0 0 {vdd/2}
 Vn0 src_n0 0 {vdd/2}
 Rp0 src_p0 inp0 {20k*res_scale}
@@ -197,7 +197,7 @@ end
 
 * report
 let last_draw = @n.x0.ninp_a[delvtrand]
-let draws_kept = abs(last_draw - first_draw) < 1e-12
+let draws_kept = abs(last_draw - first_draw) lt 1e-12
 let offset_mv = offset*1e3
 print offset_mv
 let k = 0

@@ -3,15 +3,14 @@ strongarm hysteresis, decision time and power on slow input ramps
 .include $NETLIST
 .option method=trap
 .csparam vddv={vdd}
-.param ramp=2m
-.param span=80n
-.csparam rampv={ramp}
-.csparam spanv={span}
+.param ramp=1.95m
+.param span=78n
 
 * supplies, one a comparator
 Vup vdd_up 0 {vdd}
 Vdown vdd_down 0 {vdd}
 Vclk vdd_clk 0 {vdd}
+Vpath vdd_path 0 {vdd}
 Vload vdd_load 0 {vdd}
 
 * cmp_clk at 500 MHz through two inverters
@@ -21,19 +20,21 @@ Nca_p clk_b pulse vdd_clk vdd_clk pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*aga
 Ncb_n clk clk_b 0 0 nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
 Ncb_p clk clk_b vdd_clk vdd_clk pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
 
-* input ramps of 0.1 mV a cycle, through 20k and 10 fF standing in for the sense mux and the last RC section, which are not yet built
+* input ramps of 0.1 mV a cycle at the sources, set so that no clock edge sees exactly zero
 Vup_p src_up_p 0 pwl(0 {vdd/2-ramp/2} 0.5n {vdd/2-ramp/2} {0.5n+span} {vdd/2+ramp/2})
 Vup_n src_up_n 0 pwl(0 {vdd/2+ramp/2} 0.5n {vdd/2+ramp/2} {0.5n+span} {vdd/2-ramp/2})
 Vdown_p src_down_p 0 pwl(0 {vdd/2+ramp/2} 0.5n {vdd/2+ramp/2} {0.5n+span} {vdd/2-ramp/2})
 Vdown_n src_down_n 0 pwl(0 {vdd/2-ramp/2} 0.5n {vdd/2-ramp/2} {0.5n+span} {vdd/2+ramp/2})
-Rup_p src_up_p up_p {20k*res_scale}
-Rup_n src_up_n up_n {20k*res_scale}
-Rdown_p src_down_p down_p {20k*res_scale}
-Rdown_n src_down_n down_n {20k*res_scale}
-Cup_p up_p 0 {10f*cap_scale}
-Cup_n up_n 0 {10f*cap_scale}
-Cdown_p down_p 0 {10f*cap_scale}
-Cdown_n down_n 0 {10f*cap_scale}
+
+* each ramp through a duty filter and the sense mux at sel 0, the unused mux inputs at mid-rail
+Xfilt_up_p src_up_p avg_up_p vdd_path 0 duty_det
+Xfilt_up_n src_up_n avg_up_n vdd_path 0 duty_det
+Xfilt_down_p src_down_p avg_down_p vdd_path 0 duty_det
+Xfilt_down_n src_down_n avg_down_n vdd_path 0 duty_det
+Rmid_top vdd_path mid {100k*res_scale}
+Rmid_bottom mid 0 {100k*res_scale}
+Xsense_up avg_up_p mid mid mid mid mid avg_up_n 0 0 0 0 up_p up_n vdd_path 0 sense
+Xsense_down avg_down_p mid mid mid mid mid avg_down_n 0 0 0 0 down_p down_n vdd_path 0 sense
 
 * comparators under test
 Xup up_p up_n clk up_outp up_outn vdd_up 0 strongarm
@@ -52,6 +53,11 @@ Ndm_p down_logic_n down_outn vdd_load vdd_load pmos_lvt nfin=2 l=20n delvtrand={
 * wire loads
 Cw_clk_b clk_b 0 {0.15f*wire_scale}
 Cw_clk clk 0 {0.15f*wire_scale}
+Cw_mid mid 0 {0.15f*wire_scale}
+Cw_avg_up_p avg_up_p 0 {0.15f*wire_scale}
+Cw_avg_up_n avg_up_n 0 {0.15f*wire_scale}
+Cw_avg_down_p avg_down_p 0 {0.15f*wire_scale}
+Cw_avg_down_n avg_down_n 0 {0.15f*wire_scale}
 Cw_up_p up_p 0 {0.15f*wire_scale}
 Cw_up_n up_n 0 {0.15f*wire_scale}
 Cw_down_p down_p 0 {0.15f*wire_scale}
@@ -69,29 +75,38 @@ Cw_down_logic_n down_logic_n 0 {0.15f*wire_scale}
 let half = vddv/2
 let period = 2e-9
 let start = 0.5e-9
-let slope = 2*rampv/spanv
-tran 1p 81n
+tran 1p 79n
 
-* trip points, taken half a ramp step before the clock edge that flipped
+* input difference at the comparator pins on the clock edge that first decides the new way, and on the edge before
 meas tran flip_up when v(up_outp)=$&half rise=1 td=1n
 meas tran flip_down when v(down_outp)=$&half fall=1 td=1n
 let edge_up = start + floor((flip_up - start)/period)*period
 let edge_down = start + floor((flip_down - start)/period)*period
-let trip_up = (-rampv + slope*(edge_up - start) - slope*period/2)*1e3
-let trip_down = (rampv - slope*(edge_down - start) + slope*period/2)*1e3
-let offset = (trip_up + trip_down)/2
+let before_up = edge_up - period
+let before_down = edge_down - period
+meas tran at_up find v(up_p,up_n) at=$&edge_up
+meas tran at_down find v(down_p,down_n) at=$&edge_down
+meas tran prior_up find v(up_p,up_n) at=$&before_up
+meas tran prior_down find v(down_p,down_n) at=$&before_down
+let trip_up = at_up*1e3
+let trip_down = at_down*1e3
+let miss_up = prior_up*1e3
+let miss_down = prior_down*1e3
+let offset = (trip_up + miss_up + trip_down + miss_down)/4
 let hysteresis = trip_up - trip_down
 let decide_up = (flip_up - edge_up)*1e12
 let decide_down = (flip_down - edge_down)*1e12
-echo "trip_rising_mv = $&trip_up"
-echo "trip_falling_mv = $&trip_down"
+echo "rising_decided_at_mv = $&trip_up"
+echo "rising_missed_at_mv = $&miss_up"
+echo "falling_decided_at_mv = $&trip_down"
+echo "falling_missed_at_mv = $&miss_down"
 echo "offset_mv = $&offset"
-echo "hysteresis_mv = $&hysteresis"
-echo "decision_time_under_0p1mv_ps = $&decide_up"
-echo "decision_time_under_0p1mv_falling_ps = $&decide_down"
+echo "hysteresis_bound_mv = $&hysteresis"
+echo "decision_time_rising_ps = $&decide_up"
+echo "decision_time_falling_ps = $&decide_down"
 
 * power over whole cycles
-meas tran current_up avg i(vup) from=2.5n to=80.5n
+meas tran current_up avg i(vup) from=2.5n to=78.5n
 let power = -current_up*vddv*1e3
 echo "power_mw = $&power"
 echo "ourquad: tran done"

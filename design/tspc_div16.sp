@@ -59,6 +59,8 @@ foreach fck 8.0e9 8.8e9 11.0e9
   let supply = v(vdd_rx)[0]
   let vm = supply / 2
   let vhigh = 0.8 * supply
+  let vlow = 0.05 * supply
+  let vtop = 0.95 * supply
   let f_ghz = $fck / 1e9
   print f_ghz
 
@@ -109,16 +111,29 @@ foreach fck 8.0e9 8.8e9 11.0e9
   let div16_ok = ok
   print div16_ok
 
-  * measure power and clk capacitance over four output cycles
+  * measure power over four output cycles, and clk capacitance from the charge of three rising edges
   let tw = tstop - 64 * period
   let total_uw = 0
   let stage = 1
   while stage <= 4
     meas tran idd avg i(vd$&stage) from=$&tw to=$&tstop
-    let probe = abs(i(vs$&stage))
-    meas tran iclk avg probe from=$&tw to=$&tstop
+    let charge = 0
+    let swing = 0
+    let k = 1
+    while k <= 3
+      meas tran edge_start when v(c$&stage)=$&vlow rise=$&k td=$&tw
+      meas tran edge_end when v(c$&stage)=$&vtop rise=1 td=$&edge_start
+      let t_from = edge_start - 5e-12
+      let t_to = edge_end + 10e-12
+      meas tran edge_charge integ i(vs$&stage) from=$&t_from to=$&t_to
+      meas tran v_from find v(c$&stage) at=$&t_from
+      meas tran v_to find v(c$&stage) at=$&t_to
+      let charge = charge + edge_charge
+      let swing = swing + v_to - v_from
+      let k = k + 1
+    end
     let power_uw = -1e6 * idd * supply
-    let cclk_ff = 1e15 * iclk * period * 2^(stage - 1) / (2 * supply)
+    let cclk_ff = 1e15 * charge / swing
     let total_uw = total_uw + power_uw
     print stage power_uw cclk_ff
     let stage = stage + 1

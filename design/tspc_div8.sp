@@ -1,7 +1,8 @@
 * Divide-by-8 chain bench
 .include $HEADER
 .include $NETLIST
-.option method=trap
+.option method=trap rshunt=1e12
+* Shunt every node with 1 Tohm, so the operating point with the stage supplies at zero is not singular.
 .param fck=4g
 .param tck={1/fck}
 
@@ -53,6 +54,8 @@ while run < 3
   let supply = v(vdd_drv)[0]
   let vm = supply / 2
   let vhigh = 0.8 * supply
+  let vlow = 0.05 * supply
+  let vtop = 0.95 * supply
   let f_ghz = fck / 1e9
   print f_ghz
 
@@ -101,16 +104,29 @@ while run < 3
   let div8_ok = wrong_total eq 0
   print div8_ok
 
-  * measure power and clk capacitance over three output cycles
+  * measure power over three output cycles, and clk capacitance from the charge of three rising edges
   let tw = tstop - 24 * period
   let total_uw = 0
   let stage = 1
   while stage <= 3
     meas tran idd avg i(vd$&stage) from=$&tw to=$&tstop
-    let probe = abs(i(vs$&stage))
-    meas tran iclk avg probe from=$&tw to=$&tstop
+    let charge = 0
+    let swing = 0
+    let k = 1
+    while k <= 3
+      meas tran edge_start when v(c$&stage)=$&vlow rise=$&k td=$&tw
+      meas tran edge_end when v(c$&stage)=$&vtop rise=1 td=$&edge_start
+      let t_from = edge_start - 5e-12
+      let t_to = edge_end + 10e-12
+      meas tran edge_charge integ i(vs$&stage) from=$&t_from to=$&t_to
+      meas tran v_from find v(c$&stage) at=$&t_from
+      meas tran v_to find v(c$&stage) at=$&t_to
+      let charge = charge + edge_charge
+      let swing = swing + v_to - v_from
+      let k = k + 1
+    end
     let power_uw = -1e6 * idd * supply
-    let cclk_ff = 1e15 * iclk * period * 2^(stage - 1) / (2 * supply)
+    let cclk_ff = 1e15 * charge / swing
     let total_uw = total_uw + power_uw
     print stage power_uw cclk_ff
     let stage = stage + 1

@@ -8,12 +8,13 @@ Calibration
    on the figures of the architecture.
 
 Once enable is set in CTRL, and again after a restart written to CTRL or a
-loss of lock, the logic calibrates the receive clock in a fixed order: band search with
-injection parked, the injection check, duty correction and a first monitor
-pass. Lock is then asserted when the conditions under Lock and loss of lock
-hold. The quadrature loop is analog and runs by itself whenever injection is
-on. With force band or force trim set in CTRL, the band search or the duty
-correction is skipped and BAND or the TRIM registers are used as written.
+loss of lock, the logic calibrates the receive clock in a fixed order: band
+search with injection parked, the injection check, duty correction and a first
+monitor pass. Lock is then asserted when the conditions under Lock and loss
+of lock hold. The quadrature loop is analog and runs by itself whenever
+injection is on. With force band or force trim set in CTRL, the band search
+or the duty correction is skipped and BAND or the TRIM registers are used as
+written.
 
 The logic runs on clk_ring (I divided by 8), so it keeps running when the
 forwarded clock stops and can report the missing clock. It counts clk_ref (the
@@ -78,8 +79,9 @@ the duty average of each phase with the mid-rail reference (vref).
 
 The code is found by two complete successive approximations of 6 steps, the
 first with chop low and the second with chop high. At each step the trial code
-is applied to all four phases at once, the logic waits 32 cycles for the
-averages to settle, and the comparator decides once for each phase. A trial bit
+is applied to all four phases at once, the logic waits 32 cycles (58 ns at
+8.8 GHz, where cycles are shortest) for the averages to settle, and the
+comparator decides once for each phase. A trial bit
 is kept while the average is below the reference. A comparator offset moves the
 end points of the two searches by equal amounts in opposite directions, so the
 duty code is their mean, rounded to the nearest code with a half rounded
@@ -181,8 +183,8 @@ the result gates lock directly. Lock therefore falls in the same cycle as an
 out-of-limit reading is stored or a lower limit takes effect. Monitor out of
 limit in STATUS shows the same comparison.
 
-Lock falls, the sticky loss-of-lock bit is set and calibration starts again
-from band search when any of these happens:
+Once lock has been asserted, lock falls, the sticky loss-of-lock bit is set
+and calibration starts again from band search when any of these happens:
 
 - the accumulator reaches ±2, which also catches a beat too slow for the
   injection check,
@@ -190,7 +192,9 @@ from band search when any of these happens:
   also sets no clock,
 - a reading goes out of its limit.
 
-Only restart in CTRL clears the loss-of-lock bit. With monitor enable clear,
+Before lock is first asserted, an accumulator that reaches ±2 after the
+injection check has passed restarts calibration in the same way. Only restart
+in CTRL clears the loss-of-lock bit. With monitor enable clear,
 the stored readings are not refreshed by the new calibration, so a limit
 written below one of them keeps lock low until you raise the limit or enable
 the monitor.

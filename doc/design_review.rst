@@ -8,8 +8,9 @@ with real loads, the logic's sequences, and the CPU time of the longest run),
 recomputed its budgets and kept only the faults that a failing case could show.
 Rows 1 to 12 come from that review, and the architecture carries their fixes.
 Rows 13 to 18 come from a second review of the same plan and specification,
-also made by reading and without simulation. Their fixes in the logic are
-written into Calibration, whose logic and model are not built yet.
+also made by reading and without simulation. Their fixes to the logic are
+written into Calibration, and the logic and model that will follow those rules
+are not built yet.
 
 The figures in the failing cases are hand estimates from the reviews, not
 simulation results. A run marked pending belongs to a part that is not built
@@ -19,7 +20,7 @@ yet, and the entry names that part.
    :header-rows: 1
    :widths: 3 33 12 32 20
 
-   * - #
+   * - Row
      - Failing case
      - Severity
      - Fix, or reason for none

@@ -1,0 +1,203 @@
+* mon_xor bench: XOR edge asymmetry at exact quadrature, input loads
+.include $HEADER
+.include $NETLIST
+.option method=trap
+.param fout=4.4g
+.param tout={1/fout}
+.csparam vddv={vdd}
+
+* supplies
+Vss vss 0 0
+Vdrv vdd_drv 0 {vdd}
+Vmon vdd_mon 0 {vdd}
+
+* four phases, exactly a quarter period apart, through identical stages shaped like the buffer's last two
+Vsrc_i src_i vss pulse(0 {vdd} 0 25p 25p {tout/2-25p} {tout})
+Vsrc_q src_q vss pulse(0 {vdd} {tout/4} 25p 25p {tout/2-25p} {tout})
+Vsrc_ib src_ib vss pulse(0 {vdd} {tout/2} 25p 25p {tout/2-25p} {tout})
+Vsrc_qb src_qb vss pulse(0 {vdd} {3*tout/4} 25p 25p {tout/2-25p} {tout})
+Ndrv_i_n drive_i src_i vss vss nmos_lvt nfin=2 l=20n
+Ndrv_i_p drive_i src_i vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nout_i_n phase_i drive_i vss vss nmos_lvt nfin=4 l=20n
+Nout_i_p phase_i drive_i vdd_drv vdd_drv pmos_lvt nfin=4 l=20n
+Ndrv_q_n drive_q src_q vss vss nmos_lvt nfin=2 l=20n
+Ndrv_q_p drive_q src_q vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nout_q_n phase_q drive_q vss vss nmos_lvt nfin=4 l=20n
+Nout_q_p phase_q drive_q vdd_drv vdd_drv pmos_lvt nfin=4 l=20n
+Ndrv_ib_n drive_ib src_ib vss vss nmos_lvt nfin=2 l=20n
+Ndrv_ib_p drive_ib src_ib vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nout_ib_n phase_ib drive_ib vss vss nmos_lvt nfin=4 l=20n
+Nout_ib_p phase_ib drive_ib vdd_drv vdd_drv pmos_lvt nfin=4 l=20n
+Ndrv_qb_n drive_qb src_qb vss vss nmos_lvt nfin=2 l=20n
+Ndrv_qb_p drive_qb src_qb vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nout_qb_n phase_qb drive_qb vss vss nmos_lvt nfin=4 l=20n
+Nout_qb_p phase_qb drive_qb vdd_drv vdd_drv pmos_lvt nfin=4 l=20n
+
+* other lane loads on each phase, as two-fin inverter inputs (sampler clock, qdet, divider)
+Nload_i_n1 load_i phase_i vss vss nmos_lvt nfin=2 l=20n
+Nload_i_p1 load_i phase_i vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nload_i_n2 load_i phase_i vss vss nmos_lvt nfin=2 l=20n
+Nload_i_p2 load_i phase_i vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nload_i_n3 load_i phase_i vss vss nmos_lvt nfin=2 l=20n
+Nload_i_p3 load_i phase_i vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nload_q_n1 load_q phase_q vss vss nmos_lvt nfin=2 l=20n
+Nload_q_p1 load_q phase_q vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nload_q_n2 load_q phase_q vss vss nmos_lvt nfin=2 l=20n
+Nload_q_p2 load_q phase_q vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nload_q_n3 load_q phase_q vss vss nmos_lvt nfin=2 l=20n
+Nload_q_p3 load_q phase_q vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nload_ib_n1 load_ib phase_ib vss vss nmos_lvt nfin=2 l=20n
+Nload_ib_p1 load_ib phase_ib vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nload_ib_n2 load_ib phase_ib vss vss nmos_lvt nfin=2 l=20n
+Nload_ib_p2 load_ib phase_ib vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nload_ib_n3 load_ib phase_ib vss vss nmos_lvt nfin=2 l=20n
+Nload_ib_p3 load_ib phase_ib vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nload_qb_n1 load_qb phase_qb vss vss nmos_lvt nfin=2 l=20n
+Nload_qb_p1 load_qb phase_qb vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nload_qb_n2 load_qb phase_qb vss vss nmos_lvt nfin=2 l=20n
+Nload_qb_p2 load_qb phase_qb vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+Nload_qb_n3 load_qb phase_qb vss vss nmos_lvt nfin=2 l=20n
+Nload_qb_p3 load_qb phase_qb vdd_drv vdd_drv pmos_lvt nfin=2 l=20n
+
+* current probes into the block's inputs
+Vprobe_i phase_i i 0
+Vprobe_q phase_q q 0
+Vprobe_ib phase_ib ib 0
+Vprobe_qb phase_qb qb 0
+
+* pair select, set by the loop below
+Vs0 s0 vss 0
+Vs1 s1 vss 0
+
+* block under test
+Xmon i q ib qb s0 s1 out vdd_mon vss mon_xor
+
+* wire loads
+Cw_drive_i drive_i vss {0.15f*wire_scale}
+Cw_drive_q drive_q vss {0.15f*wire_scale}
+Cw_drive_ib drive_ib vss {0.15f*wire_scale}
+Cw_drive_qb drive_qb vss {0.15f*wire_scale}
+Cw_i i vss {0.15f*wire_scale}
+Cw_q q vss {0.15f*wire_scale}
+Cw_ib ib vss {0.15f*wire_scale}
+Cw_qb qb vss {0.15f*wire_scale}
+Cw_out out vss {0.15f*wire_scale}
+Cw_load_i load_i vss {0.15f*wire_scale}
+Cw_load_q load_q vss {0.15f*wire_scale}
+Cw_load_ib load_ib vss {0.15f*wire_scale}
+Cw_load_qb load_qb vss {0.15f*wire_scale}
+
+* start the filter at mid-rail, where it settles at quadrature
+.ic v(xmon.mid)={vdd/2} v(out)={vdd/2}
+
+.control
+let period = 1 / 4.4e9
+let tstop = 24 * period
+let t1 = tstop - 8 * period
+let worst = 0
+let pair = 0
+while pair lt 4
+  if pair = 0
+    let v_s0 = 0
+    let v_s1 = 0
+  end
+  if pair = 1
+    let v_s0 = vddv
+    let v_s1 = 0
+  end
+  if pair = 2
+    let v_s0 = 0
+    let v_s1 = vddv
+  end
+  if pair = 3
+    let v_s0 = vddv
+    let v_s1 = vddv
+  end
+  alter vs0 dc = $&v_s0
+  alter vs1 dc = $&v_s1
+  tran 0.5p $&tstop
+  let supply = v(vdd_mon)[0]
+  let vm = supply / 2
+
+  * crossings of the pair, first phase then the next one
+  if pair = 0
+    let first = v(i)
+    let second = v(q)
+  end
+  if pair = 1
+    let first = v(q)
+    let second = v(ib)
+  end
+  if pair = 2
+    let first = v(ib)
+    let second = v(qb)
+  end
+  if pair = 3
+    let first = v(qb)
+    let second = v(i)
+  end
+  meas tran ra when first=$&vm rise=1 td=$&t1
+  meas tran fa when first=$&vm fall=1 td=$&ra
+  meas tran rb when second=$&vm rise=1 td=$&ra
+  meas tran fb when second=$&vm fall=1 td=$&rb
+  let spacing = (rb + fb) / 2 - (ra + fa) / 2
+  let expected_pct = 100 * 2 * spacing / period
+
+  * XOR duty over whole periods, before the filter
+  let t2 = t1 + 8 * period
+  meas tran product_mean avg v(xmon.product) from=$&t1 to=$&t2
+  let xor_pct = 100 * product_mean / supply
+  let asymmetry_pct = xor_pct - expected_pct
+
+  * delay of each phase from its source, so a load that follows the selection shows as skew
+  let vh = supply / 2
+  meas tran src_i_r when v(src_i)=$&vh rise=1 td=$&t1
+  meas tran src_i_f when v(src_i)=$&vh fall=1 td=$&t1
+  meas tran out_i_f when v(i)=$&vm fall=1 td=$&src_i_r
+  meas tran out_i_r when v(i)=$&vm rise=1 td=$&src_i_f
+  let delay_i = (out_i_f - src_i_r + out_i_r - src_i_f) / 2
+  meas tran src_q_r when v(src_q)=$&vh rise=1 td=$&t1
+  meas tran src_q_f when v(src_q)=$&vh fall=1 td=$&t1
+  meas tran out_q_f when v(q)=$&vm fall=1 td=$&src_q_r
+  meas tran out_q_r when v(q)=$&vm rise=1 td=$&src_q_f
+  let delay_q = (out_q_f - src_q_r + out_q_r - src_q_f) / 2
+  let skew_q_i_fs = 1e15 * (delay_q - delay_i)
+
+  * input loads as charge per edge, and power drawn from the phases
+  let ci = abs(i(vprobe_i))
+  let cq = abs(i(vprobe_q))
+  let cib = abs(i(vprobe_ib))
+  let cqb = abs(i(vprobe_qb))
+  meas tran qi avg ci from=$&t1 to=$&t2
+  meas tran qq avg cq from=$&t1 to=$&t2
+  meas tran qib avg cib from=$&t1 to=$&t2
+  meas tran qqb avg cqb from=$&t1 to=$&t2
+  let cin_i_ff = 1e15 * qi * period / (2 * supply)
+  let cin_q_ff = 1e15 * qq * period / (2 * supply)
+  let cin_ib_ff = 1e15 * qib * period / (2 * supply)
+  let cin_qb_ff = 1e15 * qqb * period / (2 * supply)
+  let drawn = v(i) * i(vprobe_i) + v(q) * i(vprobe_q) + v(ib) * i(vprobe_ib) + v(qb) * i(vprobe_qb)
+  meas tran p_inputs avg drawn from=$&t1 to=$&t2
+  meas tran i_own avg i(vmon) from=$&t1 to=$&t2
+  let power_inputs_uw = 1e6 * p_inputs
+  let power_own_uw = -1e6 * i_own * supply
+  echo "expected_pct_pair$&pair = $&expected_pct"
+  echo "xor_pct_pair$&pair = $&xor_pct"
+  echo "asymmetry_pct_pair$&pair = $&asymmetry_pct"
+  echo "skew_q_i_fs_pair$&pair = $&skew_q_i_fs"
+  echo "cin_i_ff_pair$&pair = $&cin_i_ff"
+  echo "cin_q_ff_pair$&pair = $&cin_q_ff"
+  echo "cin_ib_ff_pair$&pair = $&cin_ib_ff"
+  echo "cin_qb_ff_pair$&pair = $&cin_qb_ff"
+  echo "power_inputs_uw_pair$&pair = $&power_inputs_uw"
+  echo "power_own_uw_pair$&pair = $&power_own_uw"
+  if abs(asymmetry_pct) gt worst
+    let worst = abs(asymmetry_pct)
+  end
+  let pair = pair + 1
+end
+let worst_asymmetry_pct = worst
+print worst_asymmetry_pct
+echo "ourquad: tran done"
+.endc
+.end

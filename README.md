@@ -1,0 +1,48 @@
+# ourquad
+
+ourquad is receive-clock IP for the die-to-die link of an accelerator chiplet, on the ASAP7 predictive PDK (LVT FinFETs, 0.7 V ±5%, -40 to 125 °C). It takes the forwarded clock at 7.2 to 8.8 GHz and gives the lane samplers four phases at half that rate, I, Q, Ib and Qb, 90 degrees apart with 50% duty cycle. The divider is a two-stage pseudo-differential ring injection-locked at its tails, following the multi-phase injection principle of programmable ring injection-locked dividers (Yu et al., "Sub-mW Multi-GHz CMOS Dual-Modulus Prescalers Based on Programmable Injection-Locked Frequency Dividers", 2008, Section II). An analog loop trims quadrature by skewing the two stages' starve currents, and 5-bit rise and fall trims in the output buffers correct the duty cycle.
+
+```
+ckp ─┤rx├─ ck  ─┐                 ┌► buf ─ I  ─┐
+ckn ─┤rx├─ ckb ─┴► inject ─► ilro ┼► buf ─ Q  ─┼─► lane samplers (one each)
+                   vsa, vsb ▲     ├► buf ─ Ib ─┤   every phase also drives qdet,
+                            │     └► buf ─ Qb ─┘   a mon_xor input and a TSPC input
+            skew ◄── qpump ◄── qdet (XOR of I, Q and XNOR of Ib, Qb)
+duty_det x4 ─► sense ─► strongarm ─► logic ◄── mon_xor, rdac (monitor)
+I ─► tspc /8 ─► clk_ring (logic clock)     ck ─► tspc /16 ─► clk_ref (counted)
+```
+
+Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device. `circuits/ourquad.sp` joins them. The logic, the real-number model and the flow are not built yet (see `signoff/pending`).
+
+## Results
+
+These figures come from the schematic (no block is drawn on ASAP7), from the closed-loop bench `loop` (`benches/loop.py`) run at the typical corner. The run is named beside each figure.
+
+RESULTS-TABLE
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the build machine (`signoff help`). `signoff run signoff/ourquad.toml` runs every bench at the corners of the specification and holds each figure to its limit. Only a last line reading SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason. The limits in `signoff/ourquad.limits.toml` are a copy of the locked limits and are never edited here.
+
+## Using it
+
+You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with NumPy, and `signoff`.
+
+| Command | What it does |
+|---|---|
+| `make loop` | runs the closed loop on transistors at tt (set `CORNER=ss_hot` or `ff_cold` for another) and prints its figures |
+| `make test` | runs the measurement code's known-answer tests, then `signoff run signoff/ourquad.toml` whole, then prints `signoff/pending` |
+| `make ring-core`, `make ring-start`, `make loop-behavioural` | design decks of the ring, its start from rest, and the quadrature loop with behavioural detector and pump |
+
+`.ci/run` installs what the project uses and runs `make test`. CI's wall time is CI-TIME.
+
+## Files
+
+| Folder | Content |
+|---|---|
+| `circuits/` | one subcircuit per block, and the top netlist |
+| `benches/` | the closed-loop bench and the sampler that loads each output |
+| `design/` | design decks, run with `tools/rundeck DECK --corner CORNER` |
+| `ourquad/` | deck running and waveform measurement, with tests in `tests/` |
+| `signoff/` | the sign-off configuration, the locked limits' copy and the pending list |
+| `doc/` | the design review, the calibration rules, the CPU cost and a note for each design failure |
