@@ -27,9 +27,9 @@ QUAD_OFFSET = 10e-12
 RELEASE = 20e-9
 SETTLE = 20e-9
 WINDOW_CYCLES = 64
-PREP_CYCLES = 12
+PREP_CYCLES = 16
 BAND_NS = 2
-PREP_NS = 7
+PREP_NS = 10
 
 
 class BenchError(RuntimeError):
@@ -46,7 +46,8 @@ class Setup:
     def __init__(self, folder, header, netlist, vdd, corner):
         self.folder, self.header, self.netlist = Path(folder), header, netlist
         self.vdd, self.corner = vdd, corner
-        self.instances_ns = 0.0
+        self.seconds = 0.0
+        self.simulated_ns = 0.0
 
 
 def setup(arguments):
@@ -93,24 +94,25 @@ def instance_count(text):
 
 
 def cell_instances():
-    """Device and passive instances inside one ourquad, counted from the netlists."""
+    """Transistors and all element instances in one ourquad and in one sampler."""
     cells = {}
-    for path in (ROOT / "circuits").glob("*.sp"):
+    for path in list((ROOT / "circuits").glob("*.sp")) + [ROOT / "benches" / "loads" / "sampler.sp"]:
         body = path.read_text()
         for name, inner in re.findall(r"^\.subckt (\S+).*?\n(.*?)^\.ends", body, re.MULTILINE | re.DOTALL):
             cells[name] = inner
-    sampler = (ROOT / "benches" / "loads" / "sampler.sp").read_text()
-    for name, inner in re.findall(r"^\.subckt (\S+).*?\n(.*?)^\.ends", sampler, re.MULTILINE | re.DOTALL):
-        cells[name] = inner
 
     def count(name):
-        total = 0
+        transistors = elements = 0
         for line in cells[name].splitlines():
-            if line[:1].upper() in "NRC":
-                total += 1
-            elif line[:1].upper() == "X":
-                total += count(line.split()[-1])
-        return total
+            kind = line[:1].upper()
+            if kind in "NRC":
+                elements += 1
+                transistors += kind == "N"
+            elif kind == "X":
+                inner = count(line.split()[-1])
+                transistors += inner[0]
+                elements += inner[1]
+        return transistors, elements
     return count("ourquad"), count("sampler")
 
 
@@ -228,6 +230,7 @@ def deck(setup, title, band, trims, injen, vq_start, stop, release=None, step="1
              "save v(i) v(q) v(ib) v(qb) v(xdut.ck) i(vdd_ip)",
              f"tran {step} {stop:.6e} 0 {step} uic",
              'echo "ourquad: tran done"',
+             "rusage everything",
              "set wr_singlescale",
              "set wr_vecnames",
              "wrdata waves.txt v(i) v(q) v(ib) v(qb) v(xdut.ck) i(vdd_ip)",
@@ -243,7 +246,13 @@ class Run:
         self.folder = setup.folder / name
         self.folder.mkdir(parents=True, exist_ok=True)
         log(f"{name}: {stop * 1e9:.0f} ns of the whole deck")
-        spice.run(text, self.folder, name="deck", header=setup.header, netlist=setup.netlist)
+        output = spice.run(text, self.folder, name="deck", header=setup.header, netlist=setup.netlist)
+        match = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.MULTILINE)
+        if not match:
+            raise BenchError(f"{name}: ngspice printed no analysis time; see {self.folder / 'deck.log'}")
+        self.seconds = float(match.group(1))
+        setup.seconds += self.seconds
+        setup.simulated_ns += stop * 1e9
         waves = measure.read_wrdata(self.folder / "waves.txt",
                                     ["v(i)", "v(q)", "v(ib)", "v(qb)", "v(xdut.ck)", "i(vdd_ip)"])
         self.time = waves["time"]
@@ -413,8 +422,11 @@ def main():
                                                   vq_start, stop, release=RELEASE), stop)
         results = figures(bench, main_run)
         ip, sampler = cell_instances()
-        instances = ip + 4 * sampler
-        log(f"{instances} instances in the deck, {instances * stop * 1e9:.0f} instance-ns in the closed-loop run")
+        transistors, instances = ip[0] + 4 * sampler[0], ip[1] + 4 * sampler[1]
+        cost = main_run.seconds / (instances * stop * 1e9)
+        log(f"{instances} instances in the deck, {transistors} of them transistors; closed-loop run {stop * 1e9:.1f} ns in {main_run.seconds:.0f} s "
+            f"of analysis, {cost * 1e3:.1f} ms per instance-ns; all runs {bench.simulated_ns:.0f} ns in "
+            f"{bench.seconds:.0f} s")
     except (BenchError, spice.SimulationError, measure.MeasurementError) as error:
         print(f"loop: error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

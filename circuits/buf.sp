@@ -2,10 +2,12 @@
 .subckt buf in out r0 r1 r2 r3 r4 f0 f1 f2 f3 f4 vdd vss
 
 * input stage
-Nin_n inb in vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ one fin keeps the ring-node load small
-Nin_p inb in vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 1:1 trips within 18 mV of mid-rail at every corner
-Nclean_n clean inb vss vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ restores the edge the one-fin stage leaves slow
-Nclean_p clean inb vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ restores the edge the one-fin stage leaves slow
+Nin_na inb in vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two one-fin fingers average the trip-point mismatch that the slow ring edge turns into delay
+Nin_nb inb in vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ second finger, and no more, so the ring node sees under 0.3 fF
+Nin_pa inb in vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 1:1 with the NMOS trips within 18 mV of mid-rail at every corner
+Nin_pb inb in vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ second finger
+Nrestore_n clean inb vss vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ restores the edge that the input stage leaves slow
+Nrestore_p clean inb vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ restores the edge that the input stage leaves slow
 
 * rising-edge delay line
 Nrmid_n rise_mid clean vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum stage, only adds the base lead
@@ -25,8 +27,10 @@ Ncr4c r4 rise_late r4 vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,
 Ncr4d r4 rise_late r4 vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ weight 16 as four four-fin fingers
 
 * rising-edge gate
-Nrcut_na rise_cut rise_late rise_stack vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ late input at the top of the stack for the fastest release
-Nrcut_nb rise_stack clean vss vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ early input, already on when rise_late arrives
+Nrcut_na rise_cut rise_late rise_stack vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ late input at the top of the stack for the fastest release, two one-fin fingers for matching
+Nrcut_nb rise_cut rise_late rise_stack vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ second finger of the late input
+Nrcut_nc rise_stack clean vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ early input, already on when rise_late arrives
+Nrcut_nd rise_stack clean vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ second finger of the early input
 Nrcut_pa rise_cut rise_late vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ parallel pull-up, off before the trimmed edge
 Nrcut_pb rise_cut clean vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ untrimmed edge, two fins so it is done before rise_late falls
 
@@ -48,8 +52,10 @@ Ncf4c f4 fall_late f4 vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,
 Ncf4d f4 fall_late f4 vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ weight 16 as four four-fin fingers
 
 * falling-edge gate
-Nfcut_na trimmed fall_late fall_stack vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ late input at the top of the stack for the fastest release
-Nfcut_nb fall_stack rise_cut vss vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ early input, already on when fall_late arrives
+Nfcut_na trimmed fall_late fall_stack vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ late input at the top of the stack for the fastest release, two one-fin fingers for matching
+Nfcut_nb trimmed fall_late fall_stack vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ second finger of the late input
+Nfcut_nc fall_stack rise_cut vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ early input, already on when fall_late arrives
+Nfcut_nd fall_stack rise_cut vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ second finger of the early input
 Nfcut_pa trimmed fall_late vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ parallel pull-up, off before the trimmed edge
 Nfcut_pb trimmed rise_cut vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ untrimmed edge, two fins so it is done before fall_late falls
 

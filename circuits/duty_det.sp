@@ -7,7 +7,7 @@ C1 mid vss {40f*cap_scale}  $ 8 ns with R1
 
 * second section
 R2 mid avg {200k*res_scale}  $ equal to R1, so C2 costs only 8 ns of interaction in the settling
-C2 avg vss {40f*cap_scale}  $ 8 ns with R2, and ten times the comparator input so kickback and charge sharing stay small
+C2 avg vss {40f*cap_scale}  $ 8 ns with R2, large against the comparator input so kickback and charge sharing stay small
 
 * wire loads
 Cw_mid mid vss {0.15f*wire_scale}

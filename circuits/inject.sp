@@ -16,9 +16,9 @@ Nsa tail_a ga src vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)} 
 Nsb tail_b gb src vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ mirror of Nsa
 
 * own tail source, so parking moves no mean current
-Rref vdd ref {50k*res_scale}  $ about 6 uA into the reference diode
+Rref vdd ref {30k*res_scale}  $ about 11 uA into the reference diode; 50k left the lock range too narrow to pull in band 9 at tt
 Nref ref ref vss vss nmos_lvt nfin=2 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ reference diode at the source's length
-Nsrc src ref vss vss nmos_lvt nfin=16 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ eight times the diode, about 40 uA when saturated
+Nsrc src ref vss vss nmos_lvt nfin=16 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ eight times the diode, about 90 uA when saturated
 
 * wire load
 Cw_ga ga vss {0.15f*wire_scale}

@@ -1,6 +1,66 @@
 * Monitor XOR of one adjacent phase pair, averaged
 .subckt mon_xor i q ib qb s0 s1 out vdd vss
 
+* local complements
+* Each XOR inverts its own phases rather than take the opposite phases, so a pair reads only its own two edges.
+Ni_bar_n i_bar i vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 1 fins drive two XORs
+Ni_bar_p i_bar i vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 1 fins, rise matched to fall
+Nq_bar_n q_bar q vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as i_bar
+Nq_bar_p q_bar q vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as i_bar
+Nib_bar_n ib_bar ib vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as i_bar
+Nib_bar_p ib_bar ib vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as i_bar
+Nqb_bar_n qb_bar qb vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as i_bar
+Nqb_bar_p qb_bar qb vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as i_bar
+
+* four symmetric XORs, one for each adjacent pair, all running so every phase sees the same load whatever the selection
+* Each input is the data of one switch and the gate of one NMOS and one PMOS.
+* i with q
+Nx0_a_n i q_bar pair0_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 1 fins, passes i while q is low
+Nx0_a_p i q pair0_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 1 fins, rise matched to fall
+Nx0_ab_n i_bar q pair0_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ passes i_bar while q is high
+Nx0_ab_p i_bar q_bar pair0_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as x0_a_p
+Nx0_b_n q i_bar pair0_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ passes q while i is low
+Nx0_b_p q i pair0_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as x0_a_p
+Nx0_bb_n q_bar i pair0_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ passes q_bar while i is high
+Nx0_bb_p q_bar i_bar pair0_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as x0_a_p
+* q with ib
+Nx1_a_n q ib_bar pair1_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx1_a_p q ib pair1_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx1_ab_n q_bar ib pair1_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx1_ab_p q_bar ib_bar pair1_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx1_b_n ib q_bar pair1_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx1_b_p ib q pair1_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx1_bb_n ib_bar q pair1_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx1_bb_p ib_bar q_bar pair1_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+* ib with qb
+Nx2_a_n ib qb_bar pair2_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx2_a_p ib qb pair2_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx2_ab_n ib_bar qb pair2_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx2_ab_p ib_bar qb_bar pair2_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx2_b_n qb ib_bar pair2_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx2_b_p qb ib pair2_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx2_bb_n qb_bar ib pair2_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx2_bb_p qb_bar ib_bar pair2_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+* qb with i
+Nx3_a_n qb i_bar pair3_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx3_a_p qb i pair3_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx3_ab_n qb_bar i pair3_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx3_ab_p qb_bar i_bar pair3_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx3_b_n i qb_bar pair3_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx3_b_p i qb pair3_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx3_bb_n i_bar qb pair3_xor vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+Nx3_bb_p i_bar qb_bar pair3_xor vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair 0
+
+* first sections, one for each XOR
+R1_0 pair0_xor pair0_mid {400k*res_scale}  $ 400k keeps the pass path's drive resistance out of the average
+C1_0 pair0_mid vss {20f*cap_scale}  $ 8 ns with R1, the ripple is at twice the phase frequency
+R1_1 pair1_xor pair1_mid {400k*res_scale}  $ as R1_0
+C1_1 pair1_mid vss {20f*cap_scale}  $ as C1_0
+R1_2 pair2_xor pair2_mid {400k*res_scale}  $ as R1_0
+C1_2 pair2_mid vss {20f*cap_scale}  $ as C1_0
+R1_3 pair3_xor pair3_mid {400k*res_scale}  $ as R1_0
+C1_3 pair3_mid vss {20f*cap_scale}  $ as C1_0
+
 * select complements
 Ns0_bar_n s0_bar s0 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ static select, minimum size
 Ns0_bar_p s0_bar s0 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ static select, minimum size
@@ -8,106 +68,71 @@ Ns1_bar_n s1_bar s1 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,
 Ns1_bar_p s1_bar s1 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as s0
 
 * pair decode, NOR2
-Npair0_na pair0 s1 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ static select, minimum size
-Npair0_nb pair0 s0 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum
-Npair0_pa pair0_stack s1 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two in series are slow but the line is static
-Npair0_pb pair0 s0 pair0_stack vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum
-Npair0_bar_n pair0_bar pair0 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ complement for the PMOS gates
-Npair0_bar_p pair0_bar pair0 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum
-Npair1_na pair1 s1 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair1_nb pair1 s0_bar vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair1_pa pair1_stack s1 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair1_pb pair1 s0_bar pair1_stack vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair1_bar_n pair1_bar pair1 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair1_bar_p pair1_bar pair1 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair2_na pair2 s1_bar vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair2_nb pair2 s0 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair2_pa pair2_stack s1_bar vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair2_pb pair2 s0 pair2_stack vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair2_bar_n pair2_bar pair2 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair2_bar_p pair2_bar pair2 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair3_na pair3 s1_bar vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair3_nb pair3 s0_bar vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair3_pa pair3_stack s1_bar vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair3_pb pair3 s0_bar pair3_stack vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair3_bar_n pair3_bar pair3 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
-Npair3_bar_p pair3_bar pair3 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pair0
+Nuse0_na use0 s1 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ static select, minimum size
+Nuse0_nb use0 s0 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum
+Nuse0_pa use0_stack s1 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two in series are slow but the line is static
+Nuse0_pb use0 s0 use0_stack vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum
+Nuse0_bar_n use0_bar use0 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ complement for the PMOS gate
+Nuse0_bar_p use0_bar use0 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum
+Nuse1_na use1 s1 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse1_nb use1 s0_bar vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse1_pa use1_stack s1 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse1_pb use1 s0_bar use1_stack vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse1_bar_n use1_bar use1 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse1_bar_p use1_bar use1 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse2_na use2 s1_bar vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse2_nb use2 s0 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse2_pa use2_stack s1_bar vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse2_pb use2 s0 use2_stack vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse2_bar_n use2_bar use2 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse2_bar_p use2_bar use2 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse3_na use3 s1_bar vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse3_nb use3 s0_bar vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse3_pa use3_stack s1_bar vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse3_pb use3 s0_bar use3_stack vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse3_bar_n use3_bar use3 vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
+Nuse3_bar_p use3_bar use3 vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as use0
 
-* rotation mux
-* Pair k puts phase k on first, the next phase on second and the opposite phases on the bars.
-* Every phase always drives exactly one role through one switch, whatever the selection.
-Nm_first_i_n i pair0 first vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two fins, about 2.6k at the rails
-Nm_first_i_p i pair0_bar first vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins, twice the NMOS, which centres the XOR's rising edges on its falling ones at every corner
-Nm_first_q_n q pair1 first vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_first_q_p q pair1_bar first vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_first_ib_n ib pair2 first vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_first_ib_p ib pair2_bar first vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_first_qb_n qb pair3 first vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_first_qb_p qb pair3_bar first vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_i_n i pair3 second vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_i_p i pair3_bar second vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_q_n q pair0 second vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_q_p q pair0_bar second vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_ib_n ib pair1 second vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_ib_p ib pair1_bar second vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_qb_n qb pair2 second vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_qb_p qb pair2_bar second vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_first_bar_i_n i pair2 first_bar vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_first_bar_i_p i pair2_bar first_bar vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_first_bar_q_n q pair3 first_bar vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_first_bar_q_p q pair3_bar first_bar vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_first_bar_ib_n ib pair0 first_bar vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_first_bar_ib_p ib pair0_bar first_bar vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_first_bar_qb_n qb pair1 first_bar vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_first_bar_qb_p qb pair1_bar first_bar vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_bar_i_n i pair1 second_bar vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_bar_i_p i pair1_bar second_bar vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_bar_q_n q pair2 second_bar vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_bar_q_p q pair2_bar second_bar vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_bar_ib_n ib pair3 second_bar vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_bar_ib_p ib pair3_bar second_bar vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_bar_qb_n qb pair0 second_bar vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-Nm_second_bar_qb_p qb pair0_bar second_bar vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as the first mux switch
-
-* symmetric XOR
-* Each role is the data of one switch and the gate of one NMOS and one PMOS, and a rising output
-* through one switch mirrors a falling output through another.
-Nx_first_n first second_bar product vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two fins, passes first while second is low
-Nx_first_p first second product vdd pmos_lvt nfin=3 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ three fins match the NMOS at the rails
-Nx_first_bar_n first_bar second product vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ passes first_bar while second is high
-Nx_first_bar_p first_bar second_bar product vdd pmos_lvt nfin=3 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as x_first
-Nx_second_n second first_bar product vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ passes second while first is low
-Nx_second_p second first product vdd pmos_lvt nfin=3 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as x_first
-Nx_second_bar_n second_bar first product vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ passes second_bar while first is high
-Nx_second_bar_p second_bar first_bar product vdd pmos_lvt nfin=3 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as x_first
-
-* first section
-R1 product mid {400k*res_scale}  $ 400k keeps the pass path's drive resistance out of the average
-C1 mid vss {20f*cap_scale}  $ 8 ns with R1, and the ripple is at twice the phase frequency
+* selection after the first sections, where every node is near mid-rail and carries no switching current
+Npick0_n pair0_mid use0 chosen vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ one fin, its 8k is small against R2
+Npick0_p pair0_mid use0_bar chosen vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ equal to the NMOS for a full gate near mid-rail
+Npick1_n pair1_mid use1 chosen vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pick0
+Npick1_p pair1_mid use1_bar chosen vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pick0
+Npick2_n pair2_mid use2 chosen vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pick0
+Npick2_p pair2_mid use2_bar chosen vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pick0
+Npick3_n pair3_mid use3 chosen vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pick0
+Npick3_p pair3_mid use3_bar chosen vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as pick0
 
 * second section
-R2 mid out {400k*res_scale}  $ equal to R1, so C2 adds only 8 ns of interaction
-C2 out vss {20f*cap_scale}  $ 8 ns with R2, still several times the comparator input
+R2 chosen out {200k*res_scale}  $ 8 ns with C2
+C2 out vss {40f*cap_scale}  $ as duty_det, so the comparator's kickback moves mon as much as an average
 
 * wire loads
+Cw_i_bar i_bar vss {0.15f*wire_scale}
+Cw_q_bar q_bar vss {0.15f*wire_scale}
+Cw_ib_bar ib_bar vss {0.15f*wire_scale}
+Cw_qb_bar qb_bar vss {0.15f*wire_scale}
+Cw_pair0_xor pair0_xor vss {0.15f*wire_scale}
+Cw_pair1_xor pair1_xor vss {0.15f*wire_scale}
+Cw_pair2_xor pair2_xor vss {0.15f*wire_scale}
+Cw_pair3_xor pair3_xor vss {0.15f*wire_scale}
+Cw_pair0_mid pair0_mid vss {0.15f*wire_scale}
+Cw_pair1_mid pair1_mid vss {0.15f*wire_scale}
+Cw_pair2_mid pair2_mid vss {0.15f*wire_scale}
+Cw_pair3_mid pair3_mid vss {0.15f*wire_scale}
 Cw_s0_bar s0_bar vss {0.15f*wire_scale}
 Cw_s1_bar s1_bar vss {0.15f*wire_scale}
-Cw_pair0 pair0 vss {0.15f*wire_scale}
-Cw_pair0_stack pair0_stack vss {0.15f*wire_scale}
-Cw_pair0_bar pair0_bar vss {0.15f*wire_scale}
-Cw_pair1 pair1 vss {0.15f*wire_scale}
-Cw_pair1_stack pair1_stack vss {0.15f*wire_scale}
-Cw_pair1_bar pair1_bar vss {0.15f*wire_scale}
-Cw_pair2 pair2 vss {0.15f*wire_scale}
-Cw_pair2_stack pair2_stack vss {0.15f*wire_scale}
-Cw_pair2_bar pair2_bar vss {0.15f*wire_scale}
-Cw_pair3 pair3 vss {0.15f*wire_scale}
-Cw_pair3_stack pair3_stack vss {0.15f*wire_scale}
-Cw_pair3_bar pair3_bar vss {0.15f*wire_scale}
-Cw_first first vss {0.15f*wire_scale}
-Cw_second second vss {0.15f*wire_scale}
-Cw_first_bar first_bar vss {0.15f*wire_scale}
-Cw_second_bar second_bar vss {0.15f*wire_scale}
-Cw_product product vss {0.15f*wire_scale}
-Cw_mid mid vss {0.15f*wire_scale}
+Cw_use0 use0 vss {0.15f*wire_scale}
+Cw_use0_stack use0_stack vss {0.15f*wire_scale}
+Cw_use0_bar use0_bar vss {0.15f*wire_scale}
+Cw_use1 use1 vss {0.15f*wire_scale}
+Cw_use1_stack use1_stack vss {0.15f*wire_scale}
+Cw_use1_bar use1_bar vss {0.15f*wire_scale}
+Cw_use2 use2 vss {0.15f*wire_scale}
+Cw_use2_stack use2_stack vss {0.15f*wire_scale}
+Cw_use2_bar use2_bar vss {0.15f*wire_scale}
+Cw_use3 use3 vss {0.15f*wire_scale}
+Cw_use3_stack use3_stack vss {0.15f*wire_scale}
+Cw_use3_bar use3_bar vss {0.15f*wire_scale}
+Cw_chosen chosen vss {0.15f*wire_scale}
 .ends mon_xor

@@ -10,16 +10,18 @@ Vbuf vdd_buf 0 pwl(0 0 50p {vdd})
 Vsrc vdd_src 0 pwl(0 0 50p {vdd})
 Vload vdd_load 0 pwl(0 0 50p {vdd})
 
-* ring-like source, 4 GHz with 40 ps edges and a reduced swing
+* ring-like source, 4 GHz with 40 ps edges (10 to 90% of a 0.57 V swing) and 50% duty, Cs less the five extra buffer inputs
 Vpulse pulse 0 pulse(0 {vdd} 100p 20p 20p 105p 250p)
-Nsa_n sa pulse 0 0 nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
-Nsa_p sa pulse vdd_src vdd_src pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
-Nsb_n sb sa 0 0 nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
-Nsb_p sb sa vdd_src vdd_src pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
+Nsa_n sa pulse 0 0 nmos_lvt nfin=3 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
+Nsa_p sa pulse vdd_src vdd_src pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
+Nsb_na sb sa 0 0 nmos_lvt nfin=3 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
+Nsb_nb sb sa 0 0 nmos_lvt nfin=3 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
+Nsb_pa sb sa vdd_src vdd_src pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
+Nsb_pb sb sa vdd_src vdd_src pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
 Rs sb in {1.5k*res_scale}
 Rup vdd_src in {20k*res_scale}
 Rdn in 0 {20k*res_scale}
-Cs in 0 {14f*cap_scale}
+Cs in 0 {7f*cap_scale}
 
 * six buffers at mid code, each with its own lane loads, the other detector inputs tied
 Xbuf0 in out0 0 0 0 0 vdd_buf 0 0 0 0 vdd_buf vdd_buf 0 buf
@@ -124,8 +126,8 @@ let k = 0
 while k < count
   meas tran t_out_r when v(out$&k)=$&half rise=1 td=$&t_in_r
   meas tran t_out_f when v(out$&k)=$&half fall=1 td=$&t_in_f
-  let const.rise[const.k] = (t_out_r - t_in_r)*1e12
-  let const.fall[const.k] = (t_out_f - t_in_f)*1e12
+  let const.rise[k] = (t_out_r - t_in_r)*1e12
+  let const.fall[k] = (t_out_f - t_in_f)*1e12
   let k = k + 1
 end
 setplot const

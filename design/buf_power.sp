@@ -10,16 +10,18 @@ Vbuf vdd_buf 0 pwl(0 0 50p {vdd})
 Vsrc vdd_src 0 pwl(0 0 50p {vdd})
 Vload vdd_load 0 pwl(0 0 50p {vdd})
 
-* ring-like source, 4 GHz with 40 ps edges and a reduced swing
+* ring-like source, 4 GHz with 40 ps edges (10 to 90% of a 0.57 V swing) and 50% duty
 Vpulse pulse 0 pulse(0 {vdd} 100p 20p 20p 105p 250p)
-Nsa_n sa pulse 0 0 nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
-Nsa_p sa pulse vdd_src vdd_src pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
-Nsb_n sb sa 0 0 nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
-Nsb_p sb sa vdd_src vdd_src pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
+Nsa_n sa pulse 0 0 nmos_lvt nfin=3 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
+Nsa_p sa pulse vdd_src vdd_src pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
+Nsb_na sb sa 0 0 nmos_lvt nfin=3 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
+Nsb_nb sb sa 0 0 nmos_lvt nfin=3 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
+Nsb_pa sb sa vdd_src vdd_src pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
+Nsb_pb sb sa vdd_src vdd_src pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}
 Rs sb in {1.5k*res_scale}
 Rup vdd_src in {20k*res_scale}
 Rdn in 0 {20k*res_scale}
-Cs in 0 {14f*cap_scale}
+Cs in 0 {8.5f*cap_scale}
 
 * code bits
 Vr0 r0 0 0
@@ -115,8 +117,10 @@ while run < 6
   meas tran t_in_up2 when v(in)=$&half rise=1 td=$&t_in_down
   meas tran in_min min v(in) from=$&begin to=$&end
   meas tran in_max max v(in) from=$&begin to=$&end
-  meas tran in_rise_start when v(in)=$&low rise=1 td=$&begin
-  meas tran in_rise_end when v(in)=$&high rise=1 td=$&in_rise_start
+  let in_low = in_min + 0.1*(in_max - in_min)
+  let in_high = in_min + 0.9*(in_max - in_min)
+  meas tran in_rise_start when v(in)=$&in_low rise=1 td=$&begin
+  meas tran in_rise_end when v(in)=$&in_high rise=1 td=$&in_rise_start
   let const.rise_ps[const.run] = (t_rise_end - t_rise_start)*1e12
   let const.fall_ps[const.run] = (t_fall_end - t_fall_start)*1e12
   let const.duty_pct[const.run] = (t_down - t_up1)/(t_up2 - t_up1)*100
@@ -197,11 +201,11 @@ echo "in_high_v_4000mhz_code0 = $&value"
 let value = in_high_v[4]
 echo "in_high_v_4400mhz_code0 = $&value"
 let value = in_rise_ps[0]
-echo "in_rise_20_80_ps_3600mhz_code0 = $&value"
+echo "in_rise_10_90_of_swing_ps_3600mhz_code0 = $&value"
 let value = in_rise_ps[2]
-echo "in_rise_20_80_ps_4000mhz_code0 = $&value"
+echo "in_rise_10_90_of_swing_ps_4000mhz_code0 = $&value"
 let value = in_rise_ps[4]
-echo "in_rise_20_80_ps_4400mhz_code0 = $&value"
+echo "in_rise_10_90_of_swing_ps_4400mhz_code0 = $&value"
 echo "ourquad: tran done"
 .endc
 .end

@@ -1,10 +1,11 @@
-* mon_xor bench: XOR edge asymmetry at exact quadrature, input loads
+* mon_xor bench: XOR edge asymmetry at exact quadrature, gain, input loads and power
 .include $HEADER
 .include $NETLIST
 .option method=trap
 .param fout=4.4g
 .param tout={1/fout}
 .csparam vddv={vdd}
+.param qshift=0
 
 * supplies
 Vss vss 0 0
@@ -13,7 +14,7 @@ Vmon vdd_mon 0 {vdd}
 
 * four phases, exactly a quarter period apart, through identical stages shaped like the buffer's last two
 Vsrc_i src_i vss pulse(0 {vdd} 0 25p 25p {tout/2-25p} {tout})
-Vsrc_q src_q vss pulse(0 {vdd} {tout/4} 25p 25p {tout/2-25p} {tout})
+Vsrc_q src_q vss pulse(0 {vdd} {tout/4+qshift} 25p 25p {tout/2-25p} {tout})
 Vsrc_ib src_ib vss pulse(0 {vdd} {tout/2} 25p 25p {tout/2-25p} {tout})
 Vsrc_qb src_qb vss pulse(0 {vdd} {3*tout/4} 25p 25p {tout/2-25p} {tout})
 Ndrv_i_n drive_i src_i vss vss nmos_lvt nfin=2 l=20n
@@ -88,82 +89,71 @@ Cw_load_ib load_ib vss {0.15f*wire_scale}
 Cw_load_qb load_qb vss {0.15f*wire_scale}
 
 * start the filter at mid-rail, where it settles at quadrature
-.ic v(xmon.mid)={vdd/2} v(out)={vdd/2}
+* start the filters at mid-rail, where they settle at quadrature
+.ic v(xmon.pair0_mid)={vdd/2} v(xmon.pair1_mid)={vdd/2} v(xmon.pair2_mid)={vdd/2} v(xmon.pair3_mid)={vdd/2} v(out)={vdd/2}
 
 .control
 let period = 1 / 4.4e9
 let tstop = 24 * period
 let t1 = tstop - 8 * period
+let t2 = tstop
+
+* all four XORs run whatever the selection, so one run gives every pair
 let worst = 0
-let pair = 0
-while pair lt 4
-  if pair = 0
-    let v_s0 = 0
-    let v_s1 = 0
-  end
-  if pair = 1
-    let v_s0 = vddv
-    let v_s1 = 0
-  end
-  if pair = 2
-    let v_s0 = 0
-    let v_s1 = vddv
-  end
-  if pair = 3
-    let v_s0 = vddv
-    let v_s1 = vddv
-  end
+let selection = 0
+while selection lt 2
+  let v_s0 = selection * vddv
   alter vs0 dc = $&v_s0
-  alter vs1 dc = $&v_s1
   tran 0.5p $&tstop
   let supply = v(vdd_mon)[0]
   let vm = supply / 2
 
-  * crossings of the pair, first phase then the next one
-  if pair = 0
-    let first = v(i)
-    let second = v(q)
+  * each pair's centre spacing from its crossings, against its XOR duty before the filter
+  let pair = 0
+  while pair lt 4
+    if pair = 0
+      let first = v(i)
+      let second = v(q)
+      let product = v(xmon.pair0_xor)
+    end
+    if pair = 1
+      let first = v(q)
+      let second = v(ib)
+      let product = v(xmon.pair1_xor)
+    end
+    if pair = 2
+      let first = v(ib)
+      let second = v(qb)
+      let product = v(xmon.pair2_xor)
+    end
+    if pair = 3
+      let first = v(qb)
+      let second = v(i)
+      let product = v(xmon.pair3_xor)
+    end
+    meas tran ra when first=$&vm rise=1 td=$&t1
+    meas tran fa when first=$&vm fall=1 td=$&ra
+    meas tran rb when second=$&vm rise=1 td=$&ra
+    meas tran fb when second=$&vm fall=1 td=$&rb
+    let spacing = (rb + fb) / 2 - (ra + fa) / 2
+    let expected_pct = 100 * 2 * spacing / period
+    let t3 = ra + 8 * period
+    meas tran xor_mean avg product from=$&ra to=$&t3
+    let xor_pct = 100 * xor_mean / supply
+    let asymmetry_pct = xor_pct - expected_pct
+    if selection = 0
+      echo "asymmetry_pct_pair$&pair = $&asymmetry_pct"
+      if abs(asymmetry_pct) gt worst
+        let worst = abs(asymmetry_pct)
+      end
+      if pair = 0
+        set xor_first = "$&xor_pct"
+      end
+    end
+    let pair = pair + 1
   end
-  if pair = 1
-    let first = v(q)
-    let second = v(ib)
-  end
-  if pair = 2
-    let first = v(ib)
-    let second = v(qb)
-  end
-  if pair = 3
-    let first = v(qb)
-    let second = v(i)
-  end
-  meas tran ra when first=$&vm rise=1 td=$&t1
-  meas tran fa when first=$&vm fall=1 td=$&ra
-  meas tran rb when second=$&vm rise=1 td=$&ra
-  meas tran fb when second=$&vm fall=1 td=$&rb
-  let spacing = (rb + fb) / 2 - (ra + fa) / 2
-  let expected_pct = 100 * 2 * spacing / period
 
-  * XOR duty over whole periods, before the filter
-  let t2 = t1 + 8 * period
-  meas tran product_mean avg v(xmon.product) from=$&t1 to=$&t2
-  let xor_pct = 100 * product_mean / supply
-  let asymmetry_pct = xor_pct - expected_pct
-
-  * delay of each phase from its source, so a load that follows the selection shows as skew
-  let vh = supply / 2
-  meas tran src_i_r when v(src_i)=$&vh rise=1 td=$&t1
-  meas tran src_i_f when v(src_i)=$&vh fall=1 td=$&t1
-  meas tran out_i_f when v(i)=$&vm fall=1 td=$&src_i_r
-  meas tran out_i_r when v(i)=$&vm rise=1 td=$&src_i_f
-  let delay_i = (out_i_f - src_i_r + out_i_r - src_i_f) / 2
-  meas tran src_q_r when v(src_q)=$&vh rise=1 td=$&t1
-  meas tran src_q_f when v(src_q)=$&vh fall=1 td=$&t1
-  meas tran out_q_f when v(q)=$&vm fall=1 td=$&src_q_r
-  meas tran out_q_r when v(q)=$&vm rise=1 td=$&src_q_f
-  let delay_q = (out_q_f - src_q_r + out_q_r - src_q_f) / 2
-  let skew_q_i_fs = 1e15 * (delay_q - delay_i)
-
-  * input loads as charge per edge, and power drawn from the phases
+  * input loads as charge per edge
   let ci = abs(i(vprobe_i))
   let cq = abs(i(vprobe_q))
   let cib = abs(i(vprobe_ib))
@@ -176,28 +166,47 @@ while pair lt 4
   let cin_q_ff = 1e15 * qq * period / (2 * supply)
   let cin_ib_ff = 1e15 * qib * period / (2 * supply)
   let cin_qb_ff = 1e15 * qqb * period / (2 * supply)
+  echo "cin_i_ff_sel$&selection = $&cin_i_ff"
+  echo "cin_q_ff_sel$&selection = $&cin_q_ff"
+  echo "cin_ib_ff_sel$&selection = $&cin_ib_ff"
+  echo "cin_qb_ff_sel$&selection = $&cin_qb_ff"
+
+  * delay of I and Q from their sources, so a load that follows the selection shows as skew
+  meas tran src_i_r when v(src_i)=$&vm rise=1 td=$&t1
+  meas tran src_i_f when v(src_i)=$&vm fall=1 td=$&t1
+  meas tran out_i_f when v(i)=$&vm fall=1 td=$&src_i_r
+  meas tran out_i_r when v(i)=$&vm rise=1 td=$&src_i_f
+  meas tran src_q_r when v(src_q)=$&vm rise=1 td=$&t1
+  meas tran src_q_f when v(src_q)=$&vm fall=1 td=$&t1
+  meas tran out_q_f when v(q)=$&vm fall=1 td=$&src_q_r
+  meas tran out_q_r when v(q)=$&vm rise=1 td=$&src_q_f
+  let skew_q_i_fs = 1e15 * ((out_q_f - src_q_r + out_q_r - src_q_f) - (out_i_f - src_i_r + out_i_r - src_i_f)) / 2
+  echo "skew_q_i_fs_sel$&selection = $&skew_q_i_fs"
+
+  * power from the block's own supply and from the phases
   let drawn = v(i) * i(vprobe_i) + v(q) * i(vprobe_q) + v(ib) * i(vprobe_ib) + v(qb) * i(vprobe_qb)
   meas tran p_inputs avg drawn from=$&t1 to=$&t2
   meas tran i_own avg i(vmon) from=$&t1 to=$&t2
   let power_inputs_uw = 1e6 * p_inputs
   let power_own_uw = -1e6 * i_own * supply
-  echo "expected_pct_pair$&pair = $&expected_pct"
-  echo "xor_pct_pair$&pair = $&xor_pct"
-  echo "asymmetry_pct_pair$&pair = $&asymmetry_pct"
-  echo "skew_q_i_fs_pair$&pair = $&skew_q_i_fs"
-  echo "cin_i_ff_pair$&pair = $&cin_i_ff"
-  echo "cin_q_ff_pair$&pair = $&cin_q_ff"
-  echo "cin_ib_ff_pair$&pair = $&cin_ib_ff"
-  echo "cin_qb_ff_pair$&pair = $&cin_qb_ff"
-  echo "power_inputs_uw_pair$&pair = $&power_inputs_uw"
-  echo "power_own_uw_pair$&pair = $&power_own_uw"
-  if abs(asymmetry_pct) gt worst
-    let worst = abs(asymmetry_pct)
-  end
-  let pair = pair + 1
+  echo "power_own_uw_sel$&selection = $&power_own_uw"
+  echo "power_inputs_uw_sel$&selection = $&power_inputs_uw"
+  let selection = selection + 1
 end
 let worst_asymmetry_pct = worst
 print worst_asymmetry_pct
+
+* gain, with Q alone late by 8/2048 of the period the I-Q pair must read 8 steps of vdd/1024 higher
+alterparam qshift = 0.88778409e-12
+reset
+alter vs0 dc = 0
+tran 0.5p $&tstop
+let supply = v(vdd_mon)[0]
+meas tran xor_mean avg v(xmon.pair0_xor) from=$&t1 to=$&t2
+let shifted_pct = 100 * xor_mean / supply
+let gain_steps = (shifted_pct - $xor_first) / (100 / 1024)
+let gain_error_pct = 100 * (gain_steps / 8 - 1)
+print gain_steps gain_error_pct
 echo "ourquad: tran done"
 .endc
 .end

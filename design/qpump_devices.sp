@@ -3,7 +3,7 @@ Pump device characterisation
 .include $NETLIST
 .option method=trap
 
-* bias diode as the bias block draws it
+* the bias block's pump reference, modelled by its diode fed from an ideal 4 uA
 Ibias vdd_ nb 4u
 Vdd vdd_ 0 {vdd}
 Ndio nb nb 0 0 nmos_lvt nfin=2 l=100n

@@ -1,7 +1,9 @@
 Detector and pump residual at quadrature over fixed mismatch seeds
 .include $HEADER
 .include $NETLIST
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 rshunt=1e12
+* rshunt gives the detector's stack nodes that sit between two off devices a 1 Tohm path,
+* without which the operating point at ff_cold starts from a singular matrix
 
 .param period=250p edge=15p qskew=0 vforce=0.35
 

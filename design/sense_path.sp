@@ -140,15 +140,25 @@ while k lt 9
 end
 let wrong_decisions = wrong
 let sample_error_uv = 1e6 * worst_sample
-meas tran qb_max max v(avg_qb) from=11e-9 to=30e-9
-meas tran qb_min min v(avg_qb) from=11e-9 to=30e-9
-meas tran dac_max max v(dac) from=11e-9 to=30e-9
-meas tran dac_min min v(dac) from=11e-9 to=30e-9
+* kickback, and the bias it leaves at the sampling edge against the period average
+meas tran qb_max max v(avg_qb) from=27e-9 to=29e-9
+meas tran qb_min min v(avg_qb) from=27e-9 to=29e-9
+meas tran dac_max max v(dac) from=27e-9 to=29e-9
+meas tran dac_min min v(dac) from=27e-9 to=29e-9
+meas tran inp_max max v(inp) from=27e-9 to=29e-9
+meas tran inp_min min v(inp) from=27e-9 to=29e-9
 let kick_avg_mv = 1e3 * (qb_max - qb_min)
 let kick_dac_mv = 1e3 * (dac_max - dac_min)
+let kick_inp_mv = 1e3 * (inp_max - inp_min)
+meas tran qb_mean avg v(avg_qb) from=27e-9 to=29e-9
+meas tran dac_mean avg v(dac) from=27e-9 to=29e-9
+meas tran qb_edge find v(avg_qb) at=28.998e-9
+meas tran dac_edge find v(dac) at=28.998e-9
+let bias_avg_mv = 1e3 * (qb_edge - qb_mean)
+let bias_dac_mv = 1e3 * (dac_edge - dac_mean)
 meas tran mux_current avg i(vmux) from=0 to=30e-9
 let mux_power_nw = -1e9 * mux_current * supply
-print wrong_decisions sample_error_uv kick_avg_mv kick_dac_mv mux_power_nw
+print wrong_decisions sample_error_uv kick_inp_mv kick_avg_mv kick_dac_mv bias_avg_mv bias_dac_mv mux_power_nw
 echo "ourquad: tran done"
 .endc
 .end

@@ -9,7 +9,7 @@ Calibration
 
 Once enable is set in CTRL, and again after a restart written to CTRL or a
 loss of lock, the logic calibrates the receive clock in a fixed order: band
-search with injection parked, the injection check, duty correction and a first
+search with injection on, the injection check, duty correction and a first
 monitor pass. Lock is then asserted when the conditions under Lock and loss
 of lock hold. The quadrature loop is analog and runs by itself whenever
 injection is on. With force band or force trim set in CTRL, the band search
@@ -26,8 +26,14 @@ clk_ring cycles.
 Band search
 -----------
 
-The search runs with injection parked (injen low). qrst sets vq to mid-rail at
-the start of calibration, and qhold keeps it there while the ring runs free.
+The search runs with injection on (injen high). Parking the injection pair
+with both gates high joins the two stages' tails through it, and that moved
+band 11 at tt by about 10% from its frequency with injection on (the first
+closed-loop design run at tt, schematic), far more than a band's lock range.
+A band near the clock pulls in and counts exactly the target, and the others
+count their injected frequency, so the search needs no correction for the
+shift. qrst sets vq to mid-rail at the start of calibration, and qhold keeps it
+there during the search.
 The logic counts clk_ref over 64 cycles of clk_ring, and a ring at half the
 forwarded clock gives a count of 64. A higher band code switches in more
 capacitance and slows the ring.

@@ -47,9 +47,12 @@ yet, and the entry names that part.
      - Blocks cold start on silicon.
      - Injection through a current-steering pair with its own tail, so the
        mean stage current does not move. The count is checked with injection
-       on, and a failed check steps one band and retries once.
+       on, and a failed check steps one band and retries once. The built pair
+       still shifted the ring by about 10% when parked, because both gates
+       high join the two tails, so the band search now counts with injection
+       on.
      - loop bench at tt, ss_hot and ff_cold (the band found with injection
-       parked must lock with it on, one retry allowed). Pending: ring bench
+       on must lock, one retry allowed). Pending: ring bench
        (injection_shift_pct), logic bench retry case.
    * - 3
      - I alone drove the /8 divider and mon_xor, and Q also drove mon_xor, so
@@ -221,7 +224,11 @@ yet, and the entry names that part.
      - The ring bench ramps the bias from zero with the ring nodes in each
        latched state and at common mode, at every corner and both skew
        extremes, and requires oscillation before any other ring figure
-       counts. RESULT-TO-FILL
+       counts. Run at tt with design/ring_start.sp, the ring
+       started from both latched states and from both common-mode states
+       (with a 1 mV imbalance) at vq of 0.15 V and 0.55 V, once the latch
+       NMOS was moved from the tail to vss. The same runs at ss_hot and
+       ff_cold are pending in the ring bench.
      - design/ring_start.sp, a start-up run at tt (pending in the ring bench
        at every corner)
    * - 18
