@@ -29,6 +29,7 @@ SETTLE = 20e-9
 WINDOW_CYCLES = 64
 PREP_CYCLES = 16
 BAND_NS = 2
+BAND_FAIL = 0.036
 PREP_NS = 10
 
 
@@ -181,7 +182,7 @@ def deck(setup, title, band, trims, injen, vq_start, stop, release=None, step="1
     period = 1 / FORWARDED_HZ
     edge = 25e-12
 
-    # The coupling capacitors start charged to the sources' first level
+    # Start the coupling capacitors charged to the sources' first level, pads included
     ics = dict(bias_point(setup, vq_start))
     ics["xrxp.g"] += -0.2
     ics["xrxn.g"] += 0.2
@@ -225,6 +226,7 @@ def deck(setup, title, band, trims, injen, vq_start, stop, release=None, step="1
              "* start from the bias point, the ring out of its common-mode state",
              f".ic v(xdut.a_p)={vdd} v(xdut.a_n)=0 v(xdut.b_p)={vdd / 2} v(xdut.b_n)={vdd / 2} v(xdut.vq)={vq_start:.5f}",
              ".ic " + " ".join(f"v(xdut.{node})={value:.5f}" for node, value in ics.items()),
+             f".ic v(ckp)={low:.5f} v(ckn)={high:.5f} v(ckp_source)={low:.5f} v(ckn_source)={high:.5f}",
              ".option method=trap",
              ".control",
              "save v(i) v(q) v(ib) v(qb) v(xdut.ck) i(vdd_ip)",
@@ -305,6 +307,9 @@ def search_band(setup):
     if code + 1 < BANDS and abs(np.log(band_frequency(setup, code + 1, cache) / target)) < abs(np.log(cache[code] / target)):
         code += 1
     log(f"band search chose band {code}, {(cache[code] / target - 1) * 100:+.2f}% from half the forwarded clock with injection on")
+    if abs(cache[code] / target - 1) > BAND_FAIL:
+        raise BenchError(f"band fail: the nearest band, {code}, is {(cache[code] / target - 1) * 100:+.2f}% "
+                         f"from the target, beyond {BAND_FAIL * 100:.1f}%")
     return code, cache
 
 
@@ -385,6 +390,8 @@ def main():
         prep = prepare(bench, band)
         if not prep[0]["lock"].locked:
             band += 1 if frequencies[band] > FORWARDED_HZ / 2 else -1
+            if not 0 <= band < BANDS:
+                raise BenchError(f"band fail: the retry would need band {band}, outside 0 to {BANDS - 1}")
             log(f"band {band}: retried after the count disagreed with injection on")
             prep = prepare(bench, band)
         base, skewed, probed = prep

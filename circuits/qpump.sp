@@ -115,8 +115,8 @@ Nra_on vpg ra_na vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,
 Nra_ofp vpg ra_fp vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sources the current of Nra_pm
 Nra_op vpg ra_pa vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sinks the current of Nra_pp
 Nra_ofn vpg ra_fn vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sinks the current of Nra_nm
-Cc vpg cz {20f*cap_scale}  $ Miller capacitor across the replica PMOS, dominant pole of the replica loop
-Rz cz x {100k*res_scale}  $ well above 1/gm of the replica PMOS, so the Miller zero lies in the left half plane
+Cc vpg cz {50f*cap_scale}  $ Miller capacitor, puts the replica loop's unity gain near 1.5 GHz at ff_cold, under a quarter of the second pole set by the 10 fF of array gates on vpg
+Rz cz x {20k*res_scale}  $ near 1/gm of the replica PMOS, which moves the Miller zero far out
 
 * dummy follower, vd tracks vq, both input pairs for the full range
 Nfa_np fa_a vq fa_tn vss nmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail

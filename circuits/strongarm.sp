@@ -11,7 +11,7 @@ Ninn_a drain_n inn tail vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,
 Ninn_b drain_n inn tail vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ second finger of the inn side
 
 * cross-coupled pair
-Nlatch_np latch_p latch_n drain_p vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two fins, regeneration well under 10 ps
+Nlatch_np latch_p latch_n drain_p vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two fins resolve 0.1 mV within about 110 ps at tt
 Nlatch_nn latch_n latch_p drain_n vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ mirror of Nlatch_np
 Nlatch_pp latch_p latch_n vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two fins restore the winning side to the rail
 Nlatch_pn latch_n latch_p vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ mirror of Nlatch_pp

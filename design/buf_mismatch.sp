@@ -135,10 +135,14 @@ let high_time = fall - rise
 print rise fall high_time
 let rise_mean = mean(rise)
 let rise_sigma = sqrt(mean((rise - rise_mean)^2)*count/(count - 1))
+let centre = (rise + fall)/2
+let centre_mean = mean(centre)
+let centre_sigma = sqrt(mean((centre - centre_mean)^2)*count/(count - 1))
 let high_mean = mean(high_time)
 let high_sigma = sqrt(mean((high_time - high_mean)^2)*count/(count - 1))
 echo "rise_delay_mean_ps = $&rise_mean"
 echo "rise_delay_sigma_ps = $&rise_sigma"
+echo "centre_delay_sigma_ps = $&centre_sigma"
 echo "high_time_shift_mean_ps = $&high_mean"
 echo "high_time_shift_sigma_ps = $&high_sigma"
 echo "ourquad: tran done"

@@ -94,9 +94,9 @@ Cw_load_qb load_qb vss {0.15f*wire_scale}
 
 .control
 let period = 1 / 4.4e9
-let tstop = 24 * period
-let t1 = tstop - 8 * period
-let t2 = tstop
+let tstop = 26 * period
+let t1 = 16 * period
+let t2 = 24 * period
 
 * all four XORs run whatever the selection, so one run gives every pair
 let worst = 0
@@ -104,7 +104,7 @@ let selection = 0
 while selection lt 2
   let v_s0 = selection * vddv
   alter vs0 dc = $&v_s0
-  tran 0.5p $&tstop
+  tran 0.5p $&tstop uic
   let supply = v(vdd_mon)[0]
   let vm = supply / 2
 
@@ -137,8 +137,7 @@ while selection lt 2
     meas tran fb when second=$&vm fall=1 td=$&rb
     let spacing = (rb + fb) / 2 - (ra + fa) / 2
     let expected_pct = 100 * 2 * spacing / period
-    let t3 = ra + 8 * period
-    meas tran xor_mean avg product from=$&ra to=$&t3
+    meas tran xor_mean avg product from=$&t1 to=$&t2
     let xor_pct = 100 * xor_mean / supply
     let asymmetry_pct = xor_pct - expected_pct
     if selection = 0
@@ -200,7 +199,7 @@ print worst_asymmetry_pct
 alterparam qshift = 0.88778409e-12
 reset
 alter vs0 dc = 0
-tran 0.5p $&tstop
+tran 0.5p $&tstop uic
 let supply = v(vdd_mon)[0]
 meas tran xor_mean avg v(xmon.pair0_xor) from=$&t1 to=$&t2
 let shifted_pct = 100 * xor_mean / supply

@@ -1,7 +1,7 @@
 Knee of the pump unit arrays at 2 uA
 .include $HEADER
 .include $NETLIST
-.option method=trap
+.option method=trap rshunt=1e12
 
 Vsup vsup 0 {vdd}
 
@@ -36,15 +36,18 @@ Vd4 d4 0 0.35
 alter Vd2 dc=0.22
 alter Vd4 dc=0.22
 op
+* keep the references as strings, each op starts a new plot
 let i2ref = i(Vd2)
 let i4ref = i(Vd4)
+set i2_value = "$&i2ref"
+set i4_value = "$&i4ref"
 print v(g2) v(g4)
 foreach vds 0.08 0.1 0.12 0.14 0.16 0.18
   alter Vd2 dc=$vds
   alter Vd4 dc=$vds
   op
-  let two_wide = i(Vd2)/i2ref
-  let four_wide = i(Vd4)/i4ref
+  let two_wide = i(Vd2)/($i2_value)
+  let four_wide = i(Vd4)/($i4_value)
   echo "vds = $vds"
   print two_wide four_wide
 end

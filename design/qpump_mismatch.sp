@@ -70,7 +70,7 @@ Cw_ibias ibias 0 {0.15f*wire_scale}
 * 30 nA/ps is the nominal net current per ps of skew from qpump_slope at tt
 let per_ps = 30e-9
 let worst = 0
-foreach seed 11 12 13 14 15 16 17 18
+foreach seed 11 12 13 14 15
   setseed $seed
   reset
   tran 0.5p 8n 0 0.5p

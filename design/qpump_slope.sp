@@ -101,8 +101,8 @@ foreach level 0.15 0.25 0.45 0.55
   reset
   tran 0.5p 8n 0 0.5p
   meas tran inet avg i(Vam) from=4n to=8n
-  let slope_mv_per_ns = -inet/$cq_value*1e-6
-  let mismatch_pct = -200*inet/($pump_value*1e-6)
+  let slope_mv_per_ns = -inet/($cq_value)*1e-6
+  let mismatch_pct = -200*inet/(($pump_value)*1e-6)
   echo "vq = $level"
   print slope_mv_per_ns mismatch_pct
   meas tran vdmean avg v(xpump.vd) from=4n to=8n

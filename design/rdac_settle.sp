@@ -22,8 +22,8 @@ Vsrc4 src4 vss pulse(0 {vdd} {tcode} 20p 20p {tback-tcode} 1)
 Vsrc5 src5 vss pulse(0 {vdd} {tcode} 20p 20p {tback-tcode} 1)
 Vsrc6 src6 vss pulse(0 {vdd} {tcode} 20p 20p {tback-tcode} 1)
 Vsrc7 src7 vss pulse({vdd} 0 {tcode} 20p 20p {tback-tcode} 1)
-Nline0_n d0 src0 vss vss nmos_lvt nfin=1 l=20n
-Nline0_p d0 src0 vdd_logic vdd_logic pmos_lvt nfin=1 l=20n
+Nline0_n line0 src0 vss vss nmos_lvt nfin=1 l=20n
+Nline0_p line0 src0 vdd_logic vdd_logic pmos_lvt nfin=1 l=20n
 Nline1_n d1 src1 vss vss nmos_lvt nfin=1 l=20n
 Nline1_p d1 src1 vdd_logic vdd_logic pmos_lvt nfin=1 l=20n
 Nline2_n d2 src2 vss vss nmos_lvt nfin=1 l=20n
@@ -36,8 +36,12 @@ Nline5_n d5 src5 vss vss nmos_lvt nfin=1 l=20n
 Nline5_p d5 src5 vdd_logic vdd_logic pmos_lvt nfin=1 l=20n
 Nline6_n d6 src6 vss vss nmos_lvt nfin=1 l=20n
 Nline6_p d6 src6 vdd_logic vdd_logic pmos_lvt nfin=1 l=20n
-Nline7_n d7 src7 vss vss nmos_lvt nfin=1 l=20n
-Nline7_p d7 src7 vdd_logic vdd_logic pmos_lvt nfin=1 l=20n
+Nline7_n line7 src7 vss vss nmos_lvt nfin=1 l=20n
+Nline7_p line7 src7 vdd_logic vdd_logic pmos_lvt nfin=1 l=20n
+
+* current probes on the LSB and MSB lines
+Vprobe0 line0 d0 0
+Vprobe7 line7 d7 0
 
 * block under test
 Xdac d0 d1 d2 d3 d4 d5 d6 d7 dac vdd_dac vss rdac
@@ -51,14 +55,14 @@ Xcmp inp inn cmp_clk cmp_p cmp_n vdd_cmp vss strongarm
 Vclk cmp_clk vss 0
 
 * wire loads
-Cw_d0 d0 vss {0.15f*wire_scale}
+Cw_line0 line0 vss {0.15f*wire_scale}
 Cw_d1 d1 vss {0.15f*wire_scale}
 Cw_d2 d2 vss {0.15f*wire_scale}
 Cw_d3 d3 vss {0.15f*wire_scale}
 Cw_d4 d4 vss {0.15f*wire_scale}
 Cw_d5 d5 vss {0.15f*wire_scale}
 Cw_d6 d6 vss {0.15f*wire_scale}
-Cw_d7 d7 vss {0.15f*wire_scale}
+Cw_line7 line7 vss {0.15f*wire_scale}
 Cw_dac dac vss {0.15f*wire_scale}
 Cw_mid mid vss {0.15f*wire_scale}
 Cw_inp inp vss {0.15f*wire_scale}
@@ -101,6 +105,15 @@ meas tran glitch_max max v(dac) from=1e-9 to=5e-9
 meas tran glitch_min min v(dac) from=1e-9 to=5e-9
 let glitch_lsb = (glitch_max - glitch_min) / lsb
 print step_lsb code128_error_uv settle_up_ps settle_down_ps glitch_lsb
+
+* code-line input capacitance from the charge of one edge
+let q0 = abs(i(vprobe0))
+let q7 = abs(i(vprobe7))
+meas tran charge0 integ q0 from=0.9e-9 to=3e-9
+meas tran charge7 integ q7 from=0.9e-9 to=3e-9
+let cin_d0_ff = 1e15 * charge0 / supply
+let cin_d7_ff = 1e15 * charge7 / supply
+print cin_d0_ff cin_d7_ff
 echo "ourquad: tran done"
 .endc
 .end

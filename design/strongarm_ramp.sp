@@ -84,10 +84,12 @@ let edge_up = start + floor((flip_up - start)/period)*period
 let edge_down = start + floor((flip_down - start)/period)*period
 let before_up = edge_up - period
 let before_down = edge_down - period
-meas tran at_up find v(up_p,up_n) at=$&edge_up
-meas tran at_down find v(down_p,down_n) at=$&edge_down
-meas tran prior_up find v(up_p,up_n) at=$&before_up
-meas tran prior_down find v(down_p,down_n) at=$&before_down
+let diff_up = v(up_p) - v(up_n)
+let diff_down = v(down_p) - v(down_n)
+meas tran at_up find diff_up at=$&edge_up
+meas tran at_down find diff_down at=$&edge_down
+meas tran prior_up find diff_up at=$&before_up
+meas tran prior_down find diff_down at=$&before_down
 let trip_up = at_up*1e3
 let trip_down = at_down*1e3
 let miss_up = prior_up*1e3
