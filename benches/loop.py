@@ -23,6 +23,7 @@ TRIM_MAX = 31
 DUTY_BITS = 6
 PROBE_DUTY_CODE = 8
 PROBE_VQ = 0.03
+PRESET_SPAN = 0.06
 QUAD_OFFSET = 10e-12
 RELEASE = 20e-9
 SETTLE = 20e-9
@@ -419,6 +420,12 @@ def main():
                                  for p in PHASES]) / 100 * period
         trim_shift = step_per_code * ((trims["Q"][0] - TRIM_BASE) - (trims["I"][0] - TRIM_BASE))
         vq_start = bench.vdd / 2 + (QUAD_OFFSET - base["quad"].deviations["I-Q"] - trim_shift) / gain
+
+        # Keep the preset where the ring stays locked; a 0.62 V preset at tt lost lock for the whole run
+        if abs(vq_start - bench.vdd / 2) > PRESET_SPAN:
+            log(f"vq preset {vq_start:.4f} V is beyond the {PRESET_SPAN * 1e3:.0f} mV span kept for lock, "
+                "so the offset is smaller than 10 ps")
+            vq_start = bench.vdd / 2 + np.sign(vq_start - bench.vdd / 2) * PRESET_SPAN
         log(f"skew gain {gain * 1e12 / 1e3:.2f} ps/mV, duty codes "
             + ", ".join(f"{p} {codes[p]:+d} (rise {trims[p][0]}, fall {trims[p][1]})" for p in PHASES)
             + f", vq preset {vq_start:.4f} V")

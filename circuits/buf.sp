@@ -62,8 +62,8 @@ Nfcut_pb trimmed rise_cut vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*aga
 * output driver
 Ndrive_n drive trimmed vss vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ taper of two into the output stage
 Ndrive_p drive trimmed vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ taper of two into the output stage
-Nout_n out drive vss vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ drives the five lane loads with edges near 10 ps
-Nout_p out drive vdd vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ drives the five lane loads with edges near 10 ps
+Nout_n out drive vss vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ drives the five lane loads with 20-80% edges of 6 to 8 ps
+Nout_p out drive vdd vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ drives the five lane loads with 20-80% edges of 6 to 8 ps
 
 * wire loads
 Cw_inb inb vss {0.15f*wire_scale}

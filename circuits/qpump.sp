@@ -99,23 +99,23 @@ Nnrep_b4 nrep_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,
 * near 0.4 V whichever pair is conducting.
 Nra_np ra_na x ra_tn vss nmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
 Nra_nm ra_nb vq ra_tn vss nmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
-Nra_nt ra_tn ibias vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 2 uA tail from the bias diode
+Nra_nt ra_tn ibias vss vss nmos_lvt nfin=1 l=1600n delvtrand={dvt_sigma*agauss(0,1,1)}  $ long tail for about 0.1 uA, which keeps the amplifier's gm near 3 uS
 Nra_pp ra_pa x ra_tp vdd pmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
 Nra_pm ra_pb vq ra_tp vdd pmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
-Nra_pt ra_tp vp vdd vdd pmos_lvt nfin=2 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 2 uA tail, a copy of Npdio
-Nra_dna ra_na ra_na vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode load, four long fins match the output mirrors
-Nra_dnb ra_nb ra_nb vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode load, four long fins match the output mirrors
-Nra_dpa ra_pa ra_pa vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode load, four long fins match the output mirrors
-Nra_dpb ra_pb ra_pb vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode load, four long fins match the output mirrors
-Nra_fn ra_fn ra_nb vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ turns the current of Nra_nm into a sink
-Nra_fnd ra_fn ra_fn vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ turns the current of Nra_nm into a sink
-Nra_fp ra_fp ra_pb vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ turns the current of Nra_pm into a source
-Nra_fpd ra_fp ra_fp vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ turns the current of Nra_pm into a source
-Nra_on vpg ra_na vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sources the current of Nra_np
-Nra_ofp vpg ra_fp vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sources the current of Nra_pm
-Nra_op vpg ra_pa vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sinks the current of Nra_pp
-Nra_ofn vpg ra_fn vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sinks the current of Nra_nm
-Cc vpg cz {50f*cap_scale}  $ Miller capacitor, puts the replica loop's unity gain near 1.5 GHz at ff_cold, under a quarter of the second pole set by the 10 fF of array gates on vpg
+Nra_pt ra_tp vp vdd vdd pmos_lvt nfin=1 l=1600n delvtrand={dvt_sigma*agauss(0,1,1)}  $ long tail for about 0.1 uA, which keeps the amplifier's gm near 3 uS
+Nra_dna ra_na ra_na vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode load, one fin keeps its pole well above the loop's unity gain
+Nra_dnb ra_nb ra_nb vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode load, one fin keeps its pole well above the loop's unity gain
+Nra_dpa ra_pa ra_pa vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode load, one fin keeps its pole well above the loop's unity gain
+Nra_dpb ra_pb ra_pb vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode load, one fin keeps its pole well above the loop's unity gain
+Nra_fn ra_fn ra_nb vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ turns the current of Nra_nm into a sink
+Nra_fnd ra_fn ra_fn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ turns the current of Nra_nm into a sink
+Nra_fp ra_fp ra_pb vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ turns the current of Nra_pm into a source
+Nra_fpd ra_fp ra_fp vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ turns the current of Nra_pm into a source
+Nra_on vpg ra_na vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sources the current of Nra_np
+Nra_ofp vpg ra_fp vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sources the current of Nra_pm
+Nra_op vpg ra_pa vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sinks the current of Nra_pp
+Nra_ofn vpg ra_fn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sinks the current of Nra_nm
+Cc vpg cz {3f*cap_scale}  $ small Miller capacitor, because the replica PMOS must supply its charge as x follows vq and Npsrc copies that current into vq
 Rz cz x {20k*res_scale}  $ near 1/gm of the replica PMOS, which moves the Miller zero far out
 
 * dummy follower, vd tracks vq, both input pairs for the full range

@@ -11,7 +11,8 @@ Vss vss 0 0
 Vdrv vdd_drv 0 {vdd}
 Vdet vdd_det 0 {vdd}
 
-* A is the 50% clock, B widens it to 60% from tstep on
+* A is the 50% clock, and from tstep on B widens its high time to 60%
+* The phase comes three inversions later, so it steps from 50% to 40% duty.
 Va src_a vss pulse(0 {vdd} 0 25p 25p {tout/2-25p} {tout})
 Vb src_b vss pulse(0 {vdd} {tstep+0.45*tout} 25p 25p {0.15*tout-25p} {tout})
 

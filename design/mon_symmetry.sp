@@ -78,17 +78,16 @@ Cw_drive_i drive_i vss {0.15f*wire_scale}
 Cw_drive_q drive_q vss {0.15f*wire_scale}
 Cw_drive_ib drive_ib vss {0.15f*wire_scale}
 Cw_drive_qb drive_qb vss {0.15f*wire_scale}
-Cw_i i vss {0.15f*wire_scale}
-Cw_q q vss {0.15f*wire_scale}
-Cw_ib ib vss {0.15f*wire_scale}
-Cw_qb qb vss {0.15f*wire_scale}
+Cw_phase_i phase_i vss {0.15f*wire_scale}
+Cw_phase_q phase_q vss {0.15f*wire_scale}
+Cw_phase_ib phase_ib vss {0.15f*wire_scale}
+Cw_phase_qb phase_qb vss {0.15f*wire_scale}
 Cw_out out vss {0.15f*wire_scale}
 Cw_load_i load_i vss {0.15f*wire_scale}
 Cw_load_q load_q vss {0.15f*wire_scale}
 Cw_load_ib load_ib vss {0.15f*wire_scale}
 Cw_load_qb load_qb vss {0.15f*wire_scale}
 
-* start the filter at mid-rail, where it settles at quadrature
 * start the filters at mid-rail, where they settle at quadrature
 .ic v(xmon.pair0_mid)={vdd/2} v(xmon.pair1_mid)={vdd/2} v(xmon.pair2_mid)={vdd/2} v(xmon.pair3_mid)={vdd/2} v(out)={vdd/2}
 
@@ -152,23 +151,16 @@ while selection lt 2
     let pair = pair + 1
   end
 
-  * input loads as charge per edge
-  let ci = abs(i(vprobe_i))
-  let cq = abs(i(vprobe_q))
-  let cib = abs(i(vprobe_ib))
-  let cqb = abs(i(vprobe_qb))
-  meas tran qi avg ci from=$&t1 to=$&t2
-  meas tran qq avg cq from=$&t1 to=$&t2
-  meas tran qib avg cib from=$&t1 to=$&t2
-  meas tran qqb avg cqb from=$&t1 to=$&t2
-  let cin_i_ff = 1e15 * qi * period / (2 * supply)
-  let cin_q_ff = 1e15 * qq * period / (2 * supply)
-  let cin_ib_ff = 1e15 * qib * period / (2 * supply)
-  let cin_qb_ff = 1e15 * qqb * period / (2 * supply)
-  echo "cin_i_ff_sel$&selection = $&cin_i_ff"
-  echo "cin_q_ff_sel$&selection = $&cin_q_ff"
-  echo "cin_ib_ff_sel$&selection = $&cin_ib_ff"
-  echo "cin_qb_ff_sel$&selection = $&cin_qb_ff"
+  * input loads as the charge of one rising edge, with the port wiring ahead of the probes
+  let reach = period / 8
+  foreach phase i q ib qb
+    meas tran edge when v($phase)=$&vm rise=1 td=$&t1
+    let from_t = edge - reach
+    let to_t = edge + reach
+    meas tran charge integ i(vprobe_$phase) from=$&from_t to=$&to_t
+    let cin_ff = 1e15 * charge / supply
+    echo "cin_ff_{$phase}_sel$&selection = $&cin_ff"
+  end
 
   * delay of I and Q from their sources, so a load that follows the selection shows as skew
   meas tran src_i_r when v(src_i)=$&vm rise=1 td=$&t1

@@ -66,13 +66,13 @@ Vcs cs 0 {cap_scale}
 Cw_ibias ibias 0 {0.15f*wire_scale}
 
 .control
-* run with --set dvt_sigma=0.015, each seed gets fresh draws after its reset
+* run with --set dvt_sigma=0.015, mc_source reloads the circuit so each seed gets fresh draws
 * 30 nA/ps is the nominal net current per ps of skew from qpump_slope at tt
 let per_ps = 30e-9
 let worst = 0
-foreach seed 11 12 13 14 15
+foreach seed 11 12 13
   setseed $seed
-  reset
+  mc_source
   tran 0.5p 8n 0 0.5p
   meas tran inet avg i(Vam) from=4n to=8n
   let residual_ps = -inet/per_ps

@@ -107,12 +107,10 @@ let glitch_lsb = (glitch_max - glitch_min) / lsb
 print step_lsb code128_error_uv settle_up_ps settle_down_ps glitch_lsb
 
 * code-line input capacitance from the charge of one edge
-let q0 = abs(i(vprobe0))
-let q7 = abs(i(vprobe7))
-meas tran charge0 integ q0 from=0.9e-9 to=3e-9
-meas tran charge7 integ q7 from=0.9e-9 to=3e-9
-let cin_d0_ff = 1e15 * charge0 / supply
-let cin_d7_ff = 1e15 * charge7 / supply
+meas tran charge0 integ i(vprobe0) from=0.9e-9 to=3e-9
+meas tran charge7 integ i(vprobe7) from=0.9e-9 to=3e-9
+let cin_d0_ff = 1e15 * abs(charge0) / supply
+let cin_d7_ff = 1e15 * abs(charge7) / supply
 print cin_d0_ff cin_d7_ff
 echo "ourquad: tran done"
 .endc

@@ -43,15 +43,17 @@ Cw_inp inp vss {0.15f*wire_scale}
 Cw_inn inn vss {0.15f*wire_scale}
 
 .control
-tran 1p 9n
-let supply = v(vdd_mux)[0]
+tran 1p 5n uic
 
-* charge moved per edge over two whole periods, wire loads sit before the probes
-let window = 8e-9
+* charge of the rising edge after the start-up one, wire loads sit before the probes
+let supply = v(vdd_mux)[0]
+let vm = supply / 2
 foreach line sel0 sel1 sel2 chop
-  let drawn = abs(i(vprobe_$line))
-  meas tran mean_current avg drawn from=1e-9 to=9e-9
-  let cin_ff = 1e15 * mean_current * window / (4 * supply)
+  meas tran edge when v($line)=$&vm rise=2
+  let from_t = edge - 0.2e-9
+  let to_t = edge + 0.3e-9
+  meas tran charge integ i(vprobe_$line) from=$&from_t to=$&to_t
+  let cin_ff = 1e15 * charge / supply
   echo "cin_ff_$line = $&cin_ff"
 end
 echo "ourquad: tran done"

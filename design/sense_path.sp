@@ -24,7 +24,7 @@ Vin_avg_qb in_avg_qb vss {0.5*vdd+vdd/1024}
 Xavg_qb in_avg_qb avg_qb vdd_det vss duty_det
 Vin_mon in_mon vss {0.52*vdd}
 Xmon in_mon mon vdd_det vss duty_det
-* mon_xor has the same output filter, so a duty_det stands in for its output
+* mon_xor ends in the same 200k and 40 fF section, so a duty_det stands in for its output
 
 * mid-rail reference, a divider standing in for the bias block
 Rref_top vdd_det ref {100k*res_scale}

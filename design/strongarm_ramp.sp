@@ -6,12 +6,12 @@ strongarm hysteresis, decision time and power on slow input ramps
 .param ramp=1.95m
 .param span=78n
 
-* supplies, one a comparator
-Vup vdd_up 0 {vdd}
-Vdown vdd_down 0 {vdd}
-Vclk vdd_clk 0 {vdd}
-Vpath vdd_path 0 {vdd}
-Vload vdd_load 0 {vdd}
+* supplies, one a comparator, ramped so that the run starts from a power-up instead of an operating point
+Vup vdd_up 0 pwl(0 0 50p {vdd})
+Vdown vdd_down 0 pwl(0 0 50p {vdd})
+Vclk vdd_clk 0 pwl(0 0 50p {vdd})
+Vpath vdd_path 0 pwl(0 0 50p {vdd})
+Vload vdd_load 0 pwl(0 0 50p {vdd})
 
 * cmp_clk at 500 MHz through two inverters
 Vpulse pulse 0 pulse(0 {vdd} 0.5n 20p 20p 0.98n 2n)
@@ -35,6 +35,11 @@ Rmid_top vdd_path mid {100k*res_scale}
 Rmid_bottom mid 0 {100k*res_scale}
 Xsense_up avg_up_p mid mid mid mid mid avg_up_n 0 0 0 0 up_p up_n vdd_path 0 sense
 Xsense_down avg_down_p mid mid mid mid mid avg_down_n 0 0 0 0 down_p down_n vdd_path 0 sense
+
+* start the filters at the levels the ramps start from
+.ic v(xfilt_up_p.mid)={vdd/2-ramp/2} v(avg_up_p)={vdd/2-ramp/2} v(xfilt_up_n.mid)={vdd/2+ramp/2} v(avg_up_n)={vdd/2+ramp/2}
+.ic v(xfilt_down_p.mid)={vdd/2+ramp/2} v(avg_down_p)={vdd/2+ramp/2} v(xfilt_down_n.mid)={vdd/2-ramp/2} v(avg_down_n)={vdd/2-ramp/2}
+.ic v(mid)={vdd/2}
 
 * comparators under test
 Xup up_p up_n clk up_outp up_outn vdd_up 0 strongarm
@@ -75,7 +80,7 @@ Cw_down_logic_n down_logic_n 0 {0.15f*wire_scale}
 let half = vddv/2
 let period = 2e-9
 let start = 0.5e-9
-tran 1p 79n
+tran 1p 79n uic
 
 * input difference at the comparator pins on the clock edge that first decides the new way, and on the edge before
 meas tran flip_up when v(up_outp)=$&half rise=1 td=1n

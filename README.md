@@ -16,9 +16,25 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-These figures come from the schematic (no block is drawn on ASAP7), from the closed-loop bench `loop` (`benches/loop.py`) run at the typical corner. The run is named beside each figure.
+These figures come from the schematic (no block is drawn on ASAP7), from the closed-loop bench `loop` (`benches/loop.py`) in the CI sign-off run at the typical corner. The run is named beside each figure.
 
-RESULTS-TABLE
+The closed loop does not yet hold lock. In the last CI sign-off run the ring locked in every 10 ns locked run at tt, but the closed-loop run's 10 ps quadrature preset pushed the skew past the ring's lock range, so the run never locked. The bench now clips the preset to keep lock; that change has not yet been through CI. Every unmet row is in `signoff/pending`.
+
+| Figure | Value at tt | Limit | Run |
+|---|---|---|---|
+| band chosen, with injection on | band 10, 4.0044 GHz (+0.11%) | | CI sign-off run, loop tt, band runs |
+| locked, 10 ns locked run at band 10 | yes | | CI sign-off run, loop tt, prep_b10_base |
+| duty before trim, locked run | 50.48 to 51.12% | | CI sign-off run, loop tt, prep_b10_base |
+| I to Q offset, locked run, vq at mid-rail | +0.38 ps | | CI sign-off run, loop tt, prep_b10_base |
+| skew gain, I to Q rising edge | 39 ps/V | | CI sign-off run, loop tt, prep runs |
+| locked, closed-loop run | 0 | 1 | CI sign-off run, loop tt, closed_loop |
+| quad_step_ps | 7.22 | at least 9 | CI sign-off run, loop tt, closed_loop |
+| quad_error_ps | 9.48 (ring unlocked) | at most 1.5 | CI sign-off run, loop tt, closed_loop |
+| duty_min_pct, duty_max_pct | 46.06, 55.87 (ring unlocked) | 48.5, 51.5 | CI sign-off run, loop tt, closed_loop |
+| phase_order_ok | 1 | 1 | CI sign-off run, loop tt, closed_loop |
+| power_mw | 0.276 | at most 4 | CI sign-off run, loop tt, closed_loop |
+
+At ss_hot no band reaches the clock (band 0 runs at 3.66 GHz with injection on), and at ff_cold the slowest band runs 38% fast, because the bias is not yet designed for the extremes. The deck's CPU cost is in `doc/simulation-cost.md`.
 
 ## Sign-off
 
@@ -34,7 +50,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 | `make test` | runs the measurement code's known-answer tests, then `signoff run signoff/ourquad.toml` whole, then prints `signoff/pending` |
 | `make ring-core`, `make ring-start`, `make loop-behavioural` | design decks of the ring, its start from rest, and the quadrature loop with behavioural detector and pump |
 
-`.ci/run` installs what the project uses and runs `make test`. CI's wall time is CI-TIME.
+`.ci/run` installs what the project uses and runs `make test`. CI's wall time is 50 minutes on 8 cores for the last run, most of it the closed-loop bench at tt and at tt with doubled wire loads running side by side.
 
 ## Files
 

@@ -9,4 +9,6 @@ The closed-loop run presets the quadrature 10 ps off, and quad_step must be at l
 | 3 | 16 uA against 2 uA fixed | 70 kohm (weaker injection) | 8.9 ps | 8.6 ps |
 | 4 | 24 uA against 2 uA fixed | 70 kohm | 8.5 ps | 9.6 ps, barely locked |
 
-The design keeps attempt 2, because weaker injection narrows the lock range that the ring rows need, and a fourth of the skew current bought little. The step row stays unmet and pending with its figure. A stage that is starved on both rails, so the skew moves both edges, is the next attempt.
+The design kept attempt 2's skew, because weaker injection narrows the lock range that the ring rows need, and a fourth of the skew current bought little. The whole deck then showed that the 50 kohm injection could not pull in a band at tt, so the injection reference went to 30 kohm, which shrinks the skew's reach further. In the CI sign-off run at tt (benches/loop.py, schematic) the held I to Q offset moved from +0.38 ps at 0.35 V to +1.56 ps at 0.38 V, 39 ps/V, so the 10 ps preset asks for 0.62 V, beyond the pump's linear range.
+
+The step row stays unmet and pending with its figure. A stage that is starved on both rails, so that the skew moves both edges of a stage together, is the next attempt.
