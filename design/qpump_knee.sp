@@ -25,32 +25,27 @@ Nb4 m g vss vss nmos_lvt nfin=1 l=100n
 I2 vsup g2 2u
 Xd2 g2 g2 0 narr
 Xo2 d2 g2 0 narr
-Vd2 d2 0 0.35
+Vd2 d2 0 pwl(0 0.22 0.2n 0.22 2.2n 0.08)
 I4 vsup g4 2u
 Xd4 g4 g4 0 narr4
 Xo4 d4 g4 0 narr4
-Vd4 d4 0 0.35
+Vd4 d4 0 pwl(0 0.22 0.2n 0.22 2.2n 0.08)
 
 .control
-* drain current against drain voltage, relative to 0.22 V
-alter Vd2 dc=0.22
-alter Vd4 dc=0.22
-op
-* keep the references as strings, each op starts a new plot
-let i2ref = i(Vd2)
-let i4ref = i(Vd4)
-set i2_value = "$&i2ref"
-set i4_value = "$&i4ref"
-print v(g2) v(g4)
-foreach vds 0.08 0.1 0.12 0.14 0.16 0.18
-  alter Vd2 dc=$vds
-  alter Vd4 dc=$vds
-  op
-  let two_wide = i(Vd2)/($i2_value)
-  let four_wide = i(Vd4)/($i4_value)
+* drain stepped down slowly from 0.22 V, currents relative to their value at 0.22 V
+tran 1p 2.2n 0 1p
+meas tran i2ref find i(Vd2) at=0.1n
+meas tran i4ref find i(Vd4) at=0.1n
+foreach vds 0.18 0.16 0.14 0.12 0.1 0.08
+  let tvds = 0.2e-9 + (0.22 - $vds)/0.14*2e-9
+  meas tran i2 find i(Vd2) at=$&tvds
+  meas tran i4 find i(Vd4) at=$&tvds
+  let two_wide = i2/i2ref
+  let four_wide = i4/i4ref
   echo "vds = $vds"
   print two_wide four_wide
 end
-echo "ourquad: op done"
+print v(g2)[0] v(g4)[0]
+echo "ourquad: tran done"
 .endc
 .end

@@ -1,4 +1,4 @@
-Detector and pump residual at quadrature over fixed mismatch seeds
+Detector and pump residual at quadrature with mismatch, one fixed draw
 .include $HEADER
 .include $NETLIST
 .option method=trap reltol=1e-4 rshunt=1e12
@@ -66,24 +66,15 @@ Vcs cs 0 {cap_scale}
 Cw_ibias ibias 0 {0.15f*wire_scale}
 
 .control
-* run with --set dvt_sigma=0.015, mc_source reloads the circuit so each seed gets fresh draws
+* run with --set dvt_sigma=0.015
+* The header sets the seed at every load of the circuit, so setseed, reset and mc_source all
+* give the same draw. Each further draw needs its own run with another seed.
 * 30 nA/ps is the nominal net current per ps of skew from qpump_slope at tt
 let per_ps = 30e-9
-let worst = 0
-foreach seed 11 12 13
-  setseed $seed
-  mc_source
-  tran 0.5p 8n 0 0.5p
-  meas tran inet avg i(Vam) from=4n to=8n
-  let residual_ps = -inet/per_ps
-  echo "seed = $seed"
-  print residual_ps
-  if abs(residual_ps) > worst
-    let worst = abs(residual_ps)
-  end
-end
-let worst_residual_ps = worst
-print worst_residual_ps
+tran 0.5p 8n 0 0.5p
+meas tran inet avg i(Vam) from=4n to=8n
+let residual_ps = -inet/per_ps
+print residual_ps
 echo "ourquad: tran done"
 .endc
 .end

@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 These figures come from the schematic (no block is drawn on ASAP7), from the closed-loop bench `loop` (`benches/loop.py`) in the CI sign-off run at the typical corner. The run is named beside each figure.
 
-The closed loop does not yet hold lock. In the last CI sign-off run the ring locked in every 10 ns locked run at tt, but the closed-loop run's 10 ps quadrature preset pushed the skew past the ring's lock range, so the run never locked. The bench now clips the preset to keep lock; that change has not yet been through CI. Every unmet row is in `signoff/pending`.
+The closed loop does not yet hold lock. In the last CI sign-off run the ring locked in every 10 ns locked run at tt, but the closed-loop run's 10 ps quadrature preset pushed the skew past the ring's lock range, so the run never locked. The bench now clips the preset to keep lock; that change has not yet been through CI. A design run of the clipped closed-loop run at tt (`closed_loop` alone, from the CI run's band and trim codes, schematic) stayed near lock and settled quadrature and duty, but the loop was still settling in the last 64 cycles, so I drifted 1.58 ps against ck and the period ratio was 104 ppm off, just outside the lock definition. Every unmet row is in `signoff/pending`.
 
 | Figure | Value at tt | Limit | Run |
 |---|---|---|---|
@@ -33,6 +33,12 @@ The closed loop does not yet hold lock. In the last CI sign-off run the ring loc
 | duty_min_pct, duty_max_pct | 46.06, 55.87 (ring unlocked) | 48.5, 51.5 | CI sign-off run, loop tt, closed_loop |
 | phase_order_ok | 1 | 1 | CI sign-off run, loop tt, closed_loop |
 | power_mw | 0.276 | at most 4 | CI sign-off run, loop tt, closed_loop |
+| locked, clipped preset | 0 (104 ppm, 1.58 ps drift) | 1 | design run, closed_loop at tt, vq preset 0.41 V |
+| quad_step_ps, clipped preset | 1.58 | at least 9 | design run, closed_loop at tt |
+| quad_error_ps, clipped preset | 0.52 | at most 1.5 | design run, closed_loop at tt |
+| duty_min_pct, duty_max_pct, clipped preset | 49.93, 49.99 | 48.5, 51.5 | design run, closed_loop at tt |
+| phase_order_ok, clipped preset | 1 | 1 | design run, closed_loop at tt |
+| power_mw, clipped preset | 0.295 | at most 4 | design run, closed_loop at tt |
 
 At ss_hot no band reaches the clock (band 0 runs at 3.66 GHz with injection on), and at ff_cold the slowest band runs 38% fast, because the bias is not yet designed for the extremes. The deck's CPU cost is in `doc/simulation-cost.md`.
 
