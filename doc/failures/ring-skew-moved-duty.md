@@ -5,3 +5,5 @@ With the latch NMOS sourced at the tail, the behavioural loop deck (design/loop_
 The cause is that more tail current both speeds the starved pull-down and strengthens the tail-sourced latch NMOS that the unstarved pull-up must overcome. The stage's switching instant stays where the injection puts it and only the edge shapes change.
 
 The fix sources the latch at the rails, so the starve sets the drive against a fixed latch and moves the switching instant. The centre gain became about 50 ps/V at the balance point and the behavioural loop settled from a 5 ps offset to 0.2 ps.
+
+Every run named in this note simulates the schematic; nothing is drawn or extracted.
