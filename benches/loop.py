@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -122,7 +123,20 @@ BIAS_NODES = ("vstarve", "ibias", "vref", "vsa", "vsb", "xskew.pref", "xskew.vmi
               "xskew.spair", "xrxp.g", "xrxp.x", "xrxn.g", "xrxn.x", "xbias.enb", "xbias.rst", "xbias.rpb")
 
 
+BIAS_CACHE = {}
+BIAS_LOCK = threading.Lock()
+
+
 def bias_point(setup, vq):
+    """Return the bias operating point at vq, solved once, since parallel runs share its folder."""
+    key = round(vq, 4)
+    with BIAS_LOCK:
+        if key not in BIAS_CACHE:
+            BIAS_CACHE[key] = solve_bias(setup, key)
+        return BIAS_CACHE[key]
+
+
+def solve_bias(setup, vq):
     """Solve the bias, skew and receiver operating point on their own.
 
     The whole deck's operating point does not converge in ngspice (Newton fails
