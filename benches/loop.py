@@ -26,13 +26,14 @@ PROBE_DUTY_CODE = 8
 PROBE_VQ = 0.03
 PRESET_SPAN = 0.06
 QUAD_OFFSET = 10e-12
-RELEASE = 20e-9
-SETTLE = 20e-9
+RELEASE = 10e-9
+SETTLE = 24e-9
 WINDOW_CYCLES = 64
 PREP_CYCLES = 16
 BAND_NS = 2
 BAND_FAIL = 0.036
-PREP_NS = 10
+PREP_NS = 26
+GAIN_SPAN = 0.01
 
 
 class BenchError(RuntimeError):
@@ -119,8 +120,12 @@ def cell_instances():
     return count("ourquad"), count("sampler")
 
 
+PUMP_NODES = ("vp", "vn", "ndio_m", "nsnk_m", "psrc_m", "vpg", "sp", "sn", "m1", "m2", "m3", "m4", "vd", "prep_m",
+              "srp", "mr1", "x", "mr3", "snr", "nrep_m", "ra_na", "ra_nb", "ra_pa", "ra_pb", "ra_fn", "ra_fp", "ra_tn",
+              "ra_tp", "cz", "fa_a", "fa_b", "fa_tn", "fa_tp", "holdb", "run", "frozen", "rstb", "vmid")
 BIAS_NODES = ("vstarve", "ibias", "vref", "vsa", "vsb", "xskew.pref", "xskew.vmid", "xskew.d1", "xskew.d2",
-              "xskew.spair", "xrxp.g", "xrxp.x", "xrxn.g", "xrxn.x", "xbias.enb", "xbias.rst", "xbias.rpb")
+              "xskew.spair", "xrxp.g", "xrxp.x", "xrxn.g", "xrxn.x", "xbias.enb", "xbias.rst", "xbias.rpb"
+              ) + tuple(f"xqpump.{node}" for node in PUMP_NODES)
 
 
 BIAS_CACHE = {}
@@ -137,11 +142,13 @@ def bias_point(setup, vq):
 
 
 def solve_bias(setup, vq):
-    """Solve the bias, skew and receiver operating point on their own.
+    """Solve the bias, skew, pump and receiver operating point on their own.
 
     The whole deck's operating point does not converge in ngspice (Newton fails
     even with gmin and source stepping and pseudo-transient), so the transient
     runs start with uic from these values, the ring preset and the rest at zero.
+    The pump is solved in hold, because its replica loop takes nanoseconds to
+    settle from zero and a free loop would take that charge on Cq.
     """
     vdd = setup.vdd
     lines = ["* Bias operating point",
@@ -154,6 +161,7 @@ def solve_bias(setup, vq):
              f"Vq vq 0 {vq:.5f}",
              "Xbias vdd_ip vstarve ibias vref vdd_ip 0 bias",
              "Xskew vq vsa vsb vstarve vdd_ip 0 skew",
+             "Xqpump vdd_ip 0 vdd_ip 0 vq ibias vdd_ip 0 qpump",
              "Xrxp ckp ck vdd_ip 0 rx",
              "Xrxn ckn ckb vdd_ip 0 rx",
              "Ninp ckpad ck vdd_ip vdd_ip pmos_lvt nfin=2 l=20n",
@@ -242,15 +250,17 @@ def deck(setup, title, band, trims, injen, vq_start, stop, release=None, step="1
              f".ic v(xdut.a_p)={vdd} v(xdut.a_n)=0 v(xdut.b_p)={vdd / 2} v(xdut.b_n)={vdd / 2} v(xdut.vq)={vq_start:.5f}",
              ".ic " + " ".join(f"v(xdut.{node})={value:.5f}" for node, value in ics.items()),
              f".ic v(ckp)={low:.5f} v(ckn)={high:.5f} v(ckp_source)={low:.5f} v(ckn_source)={high:.5f}",
+             "* start with the pump held, since a qhold at zero lets the pump kick Cq at the first step",
+             f".ic v(qhold)={vdd} v(hold_mid)=0",
              ".option method=trap",
              ".control",
-             "save v(i) v(q) v(ib) v(qb) v(xdut.ck) i(vdd_ip)",
+             "save v(i) v(q) v(ib) v(qb) v(xdut.ck) v(xdut.vq) i(vdd_ip)",
              f"tran {step} {stop:.6e} 0 {step} uic",
              'echo "ourquad: tran done"',
              "rusage everything",
              "set wr_singlescale",
              "set wr_vecnames",
-             "wrdata waves.txt v(i) v(q) v(ib) v(qb) v(xdut.ck) i(vdd_ip)",
+             "wrdata waves.txt v(i) v(q) v(ib) v(qb) v(xdut.ck) v(xdut.vq) i(vdd_ip)",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -271,13 +281,20 @@ class Run:
         setup.seconds += self.seconds
         setup.simulated_ns += stop * 1e9
         waves = measure.read_wrdata(self.folder / "waves.txt",
-                                    ["v(i)", "v(q)", "v(ib)", "v(qb)", "v(xdut.ck)", "i(vdd_ip)"])
+                                    ["v(i)", "v(q)", "v(ib)", "v(qb)", "v(xdut.ck)", "v(xdut.vq)", "i(vdd_ip)"])
         self.time = waves["time"]
         self.edges = measure.output_edges(self.time, {phase: waves[f"v({PHASE_NETS[phase]})"] for phase in PHASES},
                                           setup.vdd)
         self.clock = measure.crossings(self.time, waves["v(xdut.ck)"], setup.vdd / 2, "rise")
         self.current = -waves["i(vdd_ip)"]
+        self.vq = waves["v(xdut.vq)"]
         self.stop = stop
+
+    def mean_vq(self, window):
+        inside = (self.time >= window[0]) & (self.time <= window[1])
+        if not np.any(inside):
+            raise BenchError(f"{self.folder.name}: no vq sample in {window[0] * 1e9:.2f} to {window[1] * 1e9:.2f} ns")
+        return float(np.mean(self.vq[inside]))
 
 
 def run_all(jobs):
@@ -348,22 +365,38 @@ def approximate(duty_at_base, slope):
 
 
 def prepare(setup, band):
+    """Run the locked ring held at a skew and then released, with base trims and with probe trims.
+
+    The count is checked in the held part of the base run, where vq is still
+    and the ring's phase against ck is steady, and the skew gain comes from the
+    held and settled parts. The
+    duty codes are found where the loop settles, as the logic trims them while
+    the loop runs, because the skew moves each stage's duty. The hold is as
+    long as the closed-loop run's, because the pump's replica loop needs it to
+    settle from the bias point.
+    """
     stop = PREP_NS * 1e-9
     base = {phase: (TRIM_BASE, TRIM_BASE) for phase in PHASES}
     probe = {phase: duty_trims(PROBE_DUTY_CODE) for phase in PHASES}
-    middle = setup.vdd / 2
-    runs = run_all([
-        (Run, setup, f"prep_b{band:02d}_base", deck(setup, "Locked ring, base trims", band, base, True, middle, stop), stop),
-        (Run, setup, f"prep_b{band:02d}_skew", deck(setup, "Locked ring, skewed", band, base, True, middle + PROBE_VQ, stop), stop),
-        (Run, setup, f"prep_b{band:02d}_trim", deck(setup, "Locked ring, probe trims", band, probe, True, middle, stop), stop)])
-    window = (stop / 2, stop)
-    figures = []
-    for run in runs:
-        lock = measure.lock(run.edges, run.clock, window, PREP_CYCLES)
-        figures.append({"lock": lock,
-                        "quad": measure.quadrature(run.edges, window, PREP_CYCLES),
-                        "duty": measure.duty(run.edges, window, PREP_CYCLES)})
-    return figures
+    skewed = setup.vdd / 2 + PROBE_VQ
+    base_run, probe_run = run_all([
+        (Run, setup, f"prep_b{band:02d}_base", deck(setup, "Locked ring, base trims", band, base, True,
+                                                     skewed, stop, release=RELEASE), stop),
+        (Run, setup, f"prep_b{band:02d}_trim", deck(setup, "Locked ring, probe trims", band, probe, True,
+                                                     skewed, stop, release=RELEASE), stop)])
+    held = (RELEASE / 2, RELEASE)
+    settled = ((RELEASE + stop) / 2, stop)
+    return {"held": window_figures(base_run, held), "settled": window_figures(base_run, settled),
+            "probe": window_figures(probe_run, settled)}
+
+
+def window_figures(run, window):
+    rises = run.edges["I"].rise
+    last = rises[(rises >= window[0]) & (rises <= window[1])][-(PREP_CYCLES + 1):]
+    return {"lock": measure.lock(run.edges, run.clock, window, PREP_CYCLES),
+            "quad": measure.quadrature(run.edges, window, PREP_CYCLES),
+            "duty": measure.duty(run.edges, window, PREP_CYCLES),
+            "vq": run.mean_vq((last[0], last[-1]))}
 
 
 # Figures of the main run
@@ -378,7 +411,8 @@ def figures(setup, run):
     rises = run.edges["I"].rise
     last = rises[-(WINDOW_CYCLES + 1):]
     power = measure.power(run.time, run.current, setup.vdd, (last[0], last[-1]))
-    log(f"lock: period ratio {lock.ratio_error_ppm:+.1f} ppm, drift {lock.drift * 1e12:.3f} ps")
+    log(f"lock: period ratio {lock.ratio_error_ppm:+.1f} ppm, drift {lock.drift * 1e12:.3f} ps, "
+        f"vq {run.mean_vq((last[0], last[-1])):.4f} V")
     log("spacing deviations: " + ", ".join(f"{name} {value * 1e12:+.3f} ps" for name, value in quad.deviations.items()))
     log("duty: " + ", ".join(f"{name} {value:.3f}%" for name, value in duty.percent.items()))
     try:
@@ -400,24 +434,28 @@ def main():
         bench = setup(arguments)
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
 
-        # Pick the band with injection parked, then check the count with it on
+        # Pick the band with injection on, then check the count in a locked run
         band, frequencies = search_band(bench)
         prep = prepare(bench, band)
-        if not prep[0]["lock"].locked:
+        if not prep["held"]["lock"].locked:
             band += 1 if frequencies[band] > FORWARDED_HZ / 2 else -1
             if not 0 <= band < BANDS:
                 raise BenchError(f"band fail: the retry would need band {band}, outside 0 to {BANDS - 1}")
             log(f"band {band}: retried after the count disagreed with injection on")
             prep = prepare(bench, band)
-        base, skewed, probed = prep
-        for name, figure in zip(("base", "skewed", "probe trims"), prep):
-            log(f"prep {name}: locked {figure['lock'].locked}, I-Q {figure['quad'].deviations['I-Q'] * 1e12:+.3f} ps, "
+        held, base, probed = prep["held"], prep["settled"], prep["probe"]
+        for name, figure in (("held", held), ("settled", base), ("probe trims, settled", probed)):
+            log(f"prep {name}: locked {figure['lock'].locked}, vq {figure['vq']:.4f} V, "
+                f"I-Q {figure['quad'].deviations['I-Q'] * 1e12:+.3f} ps, "
                 + ", ".join(f"{p} {v:.2f}%" for p, v in figure["duty"].percent.items()))
-        if not base["lock"].locked:
+        if not held["lock"].locked:
             raise BenchError(f"band {band} does not lock at {FORWARDED_HZ / 1e9:g} GHz after the retry")
 
         # Derive the skew gain and the duty codes
-        gain = (skewed["quad"].deviations["I-Q"] - base["quad"].deviations["I-Q"]) / PROBE_VQ
+        if abs(held["vq"] - base["vq"]) < GAIN_SPAN:
+            raise BenchError(f"vq moved only {(held['vq'] - base['vq']) * 1e3:+.1f} mV from hold to settling, "
+                             "too little to measure the skew gain")
+        gain = (held["quad"].deviations["I-Q"] - base["quad"].deviations["I-Q"]) / (held["vq"] - base["vq"])
         if abs(gain) < 1e-12:
             raise BenchError(f"skew gain {gain * 1e12:.3f} ps/V is too small to set the quadrature offset")
         trims, codes = {}, {}
@@ -433,7 +471,7 @@ def main():
         step_per_code = np.mean([(probed["duty"].percent[p] - base["duty"].percent[p]) / PROBE_DUTY_CODE
                                  for p in PHASES]) / 100 * period
         trim_shift = step_per_code * ((trims["Q"][0] - TRIM_BASE) - (trims["I"][0] - TRIM_BASE))
-        vq_start = bench.vdd / 2 + (QUAD_OFFSET - base["quad"].deviations["I-Q"] - trim_shift) / gain
+        vq_start = base["vq"] + (QUAD_OFFSET - base["quad"].deviations["I-Q"] - trim_shift) / gain
 
         # Keep the preset where the ring stays locked; a 0.62 V preset at tt lost lock for the whole run
         if abs(vq_start - bench.vdd / 2) > PRESET_SPAN:

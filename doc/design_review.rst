@@ -8,7 +8,9 @@ with real loads, the logic's sequences, and the CPU time of the longest run),
 recomputed its budgets and kept only the faults that a failing case could show.
 Rows 1 to 12 come from that review, and the architecture carries their fixes.
 Rows 13 to 18 come from a second review of the same plan and specification,
-also made by reading and without simulation. Their fixes to the logic are
+also made by reading and without simulation. Row 21 comes from the review of
+the first closed loop, which reran the loop bench at tt, and keeps that
+review's number. Their fixes to the logic are
 written into Calibration, and the logic and model that will follow those rules
 are not built yet.
 
@@ -243,6 +245,18 @@ yet, and the entry names that part.
        with the result (Calibration, Lock and loss of lock).
      - Pending: logic bench case that lowers each limit after lock with the
        monitor on and off, model assertion on lock against the monitor.
+   * - 21
+     - With 2 uA of pump current, 20 fF of Cq, 39 ps/V of skew gain and 0.8%
+       of XOR duty a picosecond, the quadrature loop's time constant was
+       about 16 ns. The 56.5 ns closed-loop run still held 13% of its step in
+       its last 64 cycles, so I drifted 1.58 ps against ck and lock read 0.
+     - Blocks lock_typical.
+     - Cq and its dummy are 5 fF, which gave a time constant of 3.96 ns at tt.
+       The hold is 10 ns, and the duty codes are found with the loop settled
+       (design failures "Quadrature loop too slow for the closed-loop run"
+       and "Duty codes found with vq held at mid-rail").
+     - loop bench at tt (locked, quad_error_ps and the settling time constant
+       in its log). Pending: model_agreement, with the model.
 
 No finding eased a requirement. One printed row was added to the limits
 (injection_shift), and the period limit of the logic clocks was tightened to
