@@ -365,29 +365,29 @@ def approximate(duty_at_base, slope):
 
 
 def prepare(setup, band):
-    """Run the locked ring held at a skew and then released, with base trims and with probe trims.
+    """Run the locked ring held and then released, with base trims at mid-rail and with probe trims at a skew.
 
     The count is checked in the held part of the base run, where vq is still
-    and the ring's phase against ck is steady, and the skew gain comes from the
-    held and settled parts. The
-    duty codes are found where the loop settles, as the logic trims them while
-    the loop runs, because the skew moves each stage's duty. The hold is as
-    long as the closed-loop run's, because the pump's replica loop needs it to
-    settle from the bias point.
+    and the ring's phase against ck is steady. The probe trims are the same on
+    every phase, so the held parts of the two runs also give the skew gain.
+    The duty codes are found where the loop settles, as the logic trims them
+    while the loop runs, because the skew moves each stage's duty. The hold is
+    as long as the closed-loop run's, because the pump's replica loop needs it
+    to settle from the bias point.
     """
     stop = PREP_NS * 1e-9
     base = {phase: (TRIM_BASE, TRIM_BASE) for phase in PHASES}
     probe = {phase: duty_trims(PROBE_DUTY_CODE) for phase in PHASES}
-    skewed = setup.vdd / 2 + PROBE_VQ
+    middle = setup.vdd / 2
     base_run, probe_run = run_all([
         (Run, setup, f"prep_b{band:02d}_base", deck(setup, "Locked ring, base trims", band, base, True,
-                                                     skewed, stop, release=RELEASE), stop),
-        (Run, setup, f"prep_b{band:02d}_trim", deck(setup, "Locked ring, probe trims", band, probe, True,
-                                                     skewed, stop, release=RELEASE), stop)])
+                                                     middle, stop, release=RELEASE), stop),
+        (Run, setup, f"prep_b{band:02d}_trim", deck(setup, "Locked ring, probe trims, skewed", band, probe, True,
+                                                     middle + PROBE_VQ, stop, release=RELEASE), stop)])
     held = (RELEASE / 2, RELEASE)
     settled = ((RELEASE + stop) / 2, stop)
-    return {"held": window_figures(base_run, held), "settled": window_figures(base_run, settled),
-            "probe": window_figures(probe_run, settled)}
+    return {"held": window_figures(base_run, held), "skewed": window_figures(probe_run, held),
+            "settled": window_figures(base_run, settled), "probe": window_figures(probe_run, settled)}
 
 
 def window_figures(run, window):
@@ -443,8 +443,9 @@ def main():
                 raise BenchError(f"band fail: the retry would need band {band}, outside 0 to {BANDS - 1}")
             log(f"band {band}: retried after the count disagreed with injection on")
             prep = prepare(bench, band)
-        held, base, probed = prep["held"], prep["settled"], prep["probe"]
-        for name, figure in (("held", held), ("settled", base), ("probe trims, settled", probed)):
+        held, skewed, base, probed = prep["held"], prep["skewed"], prep["settled"], prep["probe"]
+        for name, figure in (("held", held), ("probe trims, held at a skew", skewed), ("settled", base),
+                             ("probe trims, settled", probed)):
             log(f"prep {name}: locked {figure['lock'].locked}, vq {figure['vq']:.4f} V, "
                 f"I-Q {figure['quad'].deviations['I-Q'] * 1e12:+.3f} ps, "
                 + ", ".join(f"{p} {v:.2f}%" for p, v in figure["duty"].percent.items()))
@@ -452,10 +453,10 @@ def main():
             raise BenchError(f"band {band} does not lock at {FORWARDED_HZ / 1e9:g} GHz after the retry")
 
         # Derive the skew gain and the duty codes
-        if abs(held["vq"] - base["vq"]) < GAIN_SPAN:
-            raise BenchError(f"vq moved only {(held['vq'] - base['vq']) * 1e3:+.1f} mV from hold to settling, "
+        if abs(skewed["vq"] - held["vq"]) < GAIN_SPAN:
+            raise BenchError(f"the held vq of the two locked runs differ by only {(skewed['vq'] - held['vq']) * 1e3:+.1f} mV, "
                              "too little to measure the skew gain")
-        gain = (held["quad"].deviations["I-Q"] - base["quad"].deviations["I-Q"]) / (held["vq"] - base["vq"])
+        gain = (skewed["quad"].deviations["I-Q"] - held["quad"].deviations["I-Q"]) / (skewed["vq"] - held["vq"])
         if abs(gain) < 1e-12:
             raise BenchError(f"skew gain {gain * 1e12:.3f} ps/V is too small to set the quadrature offset")
         trims, codes = {}, {}
@@ -478,7 +479,7 @@ def main():
             log(f"vq preset {vq_start:.4f} V is beyond the {PRESET_SPAN * 1e3:.0f} mV span kept for lock, "
                 "so the offset is smaller than 10 ps")
             vq_start = bench.vdd / 2 + np.sign(vq_start - bench.vdd / 2) * PRESET_SPAN
-        log(f"skew gain {gain * 1e12 / 1e3:.2f} ps/mV, duty codes "
+        log(f"skew gain {gain * 1e12:.1f} ps/V, duty codes "
             + ", ".join(f"{p} {codes[p]:+d} (rise {trims[p][0]}, fall {trims[p][1]})" for p in PHASES)
             + f", vq preset {vq_start:.4f} V")
 

@@ -16,31 +16,25 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-These figures come from the schematic (no block is drawn on ASAP7), from the closed-loop bench `loop` (`benches/loop.py`) in the CI sign-off run at the typical corner. The run is named beside each figure.
+These figures come from the schematic (no block is drawn on ASAP7), from the closed-loop bench `loop` (`benches/loop.py`) in the CI sign-off run of commit 5adcdb5 at the typical corner, run with `.ci/run` in a clean clone. The run or part of it is named beside each figure.
 
-The closed loop does not yet hold lock. In the last CI sign-off run the ring locked in every 10 ns locked run at tt, but the closed-loop run's 10 ps quadrature preset pushed the skew past the ring's lock range, so the run never locked. The bench now clips the preset to keep lock; that change has not yet been through CI. A design run of the clipped closed-loop run at tt (`closed_loop` alone, from the CI run's band and trim codes, schematic) stayed near lock and settled quadrature and duty, but the loop was still settling in the last 64 cycles, so I drifted 1.58 ps against ck and the period ratio was 104 ppm off, just outside the lock definition. Every unmet row is in `signoff/pending`.
+The closed loop holds injection lock at tt. The band search picks band 10 with injection on, two locked runs held at a skew for 10 ns and then released give the skew gain and the duty codes, and the closed-loop run starts from those codes with the quadrature preset off and releases the loop after 10 ns. The 10 ps preset would need vq = 0.63 V, which takes the ring out of lock, so the bench clips the preset to 60 mV from mid-rail and the step is 3.5 ps. That row stays unmet in `signoff/pending` with every other unmet row.
 
 | Figure | Value at tt | Limit | Run |
 |---|---|---|---|
-| band chosen, with injection on | band 10, 4.0044 GHz (+0.11%) | | CI sign-off run, loop tt, band runs |
-| locked, 10 ns locked run at band 10 | yes | | CI sign-off run, loop tt, prep_b10_base |
-| duty before trim, locked run | 50.48 to 51.12% | | CI sign-off run, loop tt, prep_b10_base |
-| I to Q offset, locked run, vq at mid-rail | +0.38 ps | | CI sign-off run, loop tt, prep_b10_base |
-| skew gain, I to Q rising edge | 39 ps/V | | CI sign-off run, loop tt, prep runs |
-| locked, closed-loop run | 0 | 1 | CI sign-off run, loop tt, closed_loop |
-| quad_step_ps | 7.22 | at least 9 | CI sign-off run, loop tt, closed_loop |
-| quad_error_ps | 9.48 (ring unlocked) | at most 1.5 | CI sign-off run, loop tt, closed_loop |
-| duty_min_pct, duty_max_pct | 46.06, 55.87 (ring unlocked) | 48.5, 51.5 | CI sign-off run, loop tt, closed_loop |
-| phase_order_ok | 1 | 1 | CI sign-off run, loop tt, closed_loop |
-| power_mw | 0.276 | at most 4 | CI sign-off run, loop tt, closed_loop |
-| locked, clipped preset | 0 (104 ppm, 1.58 ps drift) | 1 | design run, closed_loop at tt, vq preset 0.41 V |
-| quad_step_ps, clipped preset | 1.58 | at least 9 | design run, closed_loop at tt |
-| quad_error_ps, clipped preset | 0.52 | at most 1.5 | design run, closed_loop at tt |
-| duty_min_pct, duty_max_pct, clipped preset | 49.93, 49.99 | 48.5, 51.5 | design run, closed_loop at tt |
-| phase_order_ok, clipped preset | 1 | 1 | design run, closed_loop at tt |
-| power_mw, clipped preset | 0.295 | at most 4 | design run, closed_loop at tt |
+| band chosen, with injection on | band 10, 4.0055 GHz (+0.14%) | | loop tt, band runs |
+| locked, held part of the locked run | yes | | loop tt, prep_b10_base, 6 to 10 ns |
+| duty before trim, loop settled | 50.75 to 50.94% | | loop tt, prep_b10_base, 22 to 26 ns |
+| skew gain, I to Q rising edge | 36 ps/V | | loop tt, prep_b10_base, held against settled |
+| settling time constant | 3.29 ns | near 4 ns | loop tt, closed_loop |
+| locked | 1 (+5.9 ppm, 0.024 ps drift) | 1 | loop tt, closed_loop |
+| quad_step_ps | 3.49 (preset clipped) | at least 9 | loop tt, closed_loop |
+| quad_error_ps | 0.28 | at most 1.5 | loop tt, closed_loop |
+| duty_min_pct, duty_max_pct | 49.72, 50.01 | 48.5, 51.5 | loop tt, closed_loop |
+| phase_order_ok | 1 | 1 | loop tt, closed_loop |
+| power_mw | 0.294 | at most 4 | loop tt, closed_loop |
 
-At ss_hot no band reaches the clock (band 0 runs at 3.66 GHz with injection on), and at ff_cold the slowest band runs 38% fast, because the bias is not yet designed for the extremes. The deck's CPU cost is in `doc/simulation-cost.md`.
+At ss_hot no band reaches the clock (band 0 runs at 3.66 GHz with injection on), and at ff_cold the slowest band runs 38% fast, because the bias is not yet designed for the extremes. The bench stops at its band search at both. The deck's CPU cost is in `doc/simulation-cost.md`.
 
 ## Sign-off
 

@@ -8,8 +8,9 @@ The logic trims the duty while the quadrature loop runs, so the bench now finds 
 |---|---|---|
 | 1 | loop free from the start | vq fell from 0.35 V to 0.2 V in 10 ns and band 10 failed its count, because the pump's replica loop started from zero and put its start-up charge on the 5 fF Cq |
 | 2 | pump solved at the bias point in hold, loop held for 2 ns and then for 4 ns | vq still rose for 2 ns after release and then fell slowly, and band 10 failed its count in both, because the replica loop settles over about 10 ns from the static bias point to its switching balance |
-| 3 | held for 10 ns, as the closed-loop run is, then free to 26 ns | kept |
+| 3 | both held at mid-rail plus 30 mV for 10 ns, as long as the closed-loop run's hold, then free to 26 ns | locked at tt, but with every wire load doubled band 9 and band 10 both failed the count in the hold (113 ppm against 100 over 16 cycles), because the skewed hold narrowed the lock range |
+| 4 | base trims held at mid-rail and probe trims held at mid-rail plus 30 mV, each for 10 ns, then free to 26 ns | kept |
 
-The bench now runs two locked runs, with base and probe trims, each held at mid-rail plus 30 mV for 10 ns and then released. The count is checked over the last 16 cycles of the hold, where vq is still, and the skew gain comes from the I to Q offset and vq in the held and settled parts of the base run. The duty codes come from the settled parts. The third run with vq held at a skew is no longer needed.
+The bench now runs two locked runs. The base run is held at mid-rail, as the band search holds it, and its count is checked over the last 16 cycles of the hold, where vq is still. The probe trims are the same on every phase, so they leave the I to Q offset alone, and the held parts of the two runs give the skew gain. The duty codes come from the settled parts, 12 to 16 ns after release. The third locked run with vq held at a skew is no longer needed.
 
-Every run named in this note is a run of benches/loop.py at tt, band 10, on the schematic; nothing is drawn or extracted.
+Every run named in this note is a run of benches/loop.py at tt (attempts 1 to 3 at band 10, attempt 3 also in a CI sign-off run with every wire load doubled), on the schematic; nothing is drawn or extracted.
