@@ -16,23 +16,26 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-These figures come from the schematic (no block is drawn on ASAP7), from the closed-loop bench `loop` (`benches/loop.py`) in the CI sign-off run of commit 5adcdb5 at the typical corner, run with `.ci/run` in a clean clone. The run or part of it is named beside each figure.
+These figures come from the schematic (no block is drawn on ASAP7), from the closed-loop bench `loop` (`benches/loop.py`) in the CI sign-off run of commit b0ae907, run with `.ci/run` in a clean clone. The corner and the part of the bench are named beside each figure.
 
-The closed loop holds injection lock at tt. The band search picks band 10 with injection on, two locked runs held at a skew for 10 ns and then released give the skew gain and the duty codes, and the closed-loop run starts from those codes with the quadrature preset off and releases the loop after 10 ns. The 10 ps preset would need vq = 0.63 V, which takes the ring out of lock, so the bench clips the preset to 60 mV from mid-rail and the step is 3.5 ps. That row stays unmet in `signoff/pending` with every other unmet row.
+The closed loop holds injection lock at tt, with every wire load as drawn and with every wire load doubled. The band search picks the band with injection on. Two locked runs, held for 10 ns and then released, check the count and give the skew gain and the duty codes, and the closed-loop run starts from those codes with the quadrature preset off and releases the loop after 10 ns. The 10 ps preset would need vq = 0.58 V, which takes the ring out of lock, so the bench clips the preset to 60 mV from mid-rail and the step is 4.4 ps. That row stays unmet in `signoff/pending` with every other unmet row.
 
-| Figure | Value at tt | Limit | Run |
-|---|---|---|---|
-| band chosen, with injection on | band 10, 4.0055 GHz (+0.14%) | | loop tt, band runs |
-| locked, held part of the locked run | yes | | loop tt, prep_b10_base, 6 to 10 ns |
-| duty before trim, loop settled | 50.75 to 50.94% | | loop tt, prep_b10_base, 22 to 26 ns |
-| skew gain, I to Q rising edge | 36 ps/V | | loop tt, prep_b10_base, held against settled |
-| settling time constant | 3.29 ns | near 4 ns | loop tt, closed_loop |
-| locked | 1 (+5.9 ppm, 0.024 ps drift) | 1 | loop tt, closed_loop |
-| quad_step_ps | 3.49 (preset clipped) | at least 9 | loop tt, closed_loop |
-| quad_error_ps | 0.28 | at most 1.5 | loop tt, closed_loop |
-| duty_min_pct, duty_max_pct | 49.72, 50.01 | 48.5, 51.5 | loop tt, closed_loop |
-| phase_order_ok | 1 | 1 | loop tt, closed_loop |
-| power_mw | 0.294 | at most 4 | loop tt, closed_loop |
+| Figure | tt | tt, wire loads doubled | Limit | Part of the loop bench |
+|---|---|---|---|---|
+| band chosen, with injection on | band 10, +0.14% | band 9, +0.20% | | band runs |
+| count in the held locked run, vq | agrees, 0.382 V | agrees, 0.382 V | | prep_bNN_base, 6 to 10 ns |
+| duty before trim, loop settled | 50.81 to 50.87% | 50.51 to 50.63% | | prep_bNN_base, 22 to 26 ns |
+| skew gain, I to Q rising edge | 39.1 ps/V | 40.2 ps/V | | prep runs, held parts |
+| duty codes (I and Ib, Q and Qb) | -4, -7 | -3, -4 | | from the settled prep runs |
+| settling time constant | 2.84 ns | 4.91 ns | near 4 ns | closed_loop |
+| locked | 1 (+4.3 ppm, 0.048 ps drift) | 1 (+9.6 ppm, 0.020 ps drift) | 1 | closed_loop |
+| quad_step_ps | 4.41 (preset clipped) | 3.83 (preset clipped) | at least 9 | closed_loop |
+| quad_error_ps | 1.20 | 0.41 | at most 1.5 | closed_loop |
+| duty_min_pct, duty_max_pct | 49.31, 50.42 | 49.72, 50.15 | 48.5, 51.5 | closed_loop |
+| phase_order_ok | 1 | 1 | 1 | closed_loop |
+| power_mw | 0.295 | 0.331 | at most 4 | closed_loop |
+
+The quadrature error at tt depends on how the duty codes round. The skew moves the duty of the two stages in opposite directions (31%/V on I and -33%/V on Q, from the held and settled parts of prep_b10_base), and an odd code moves a pulse centre by half a trim step, which the quadrature loop answers with vq. With codes -5 and -6 the loop at tt settled at 0.343 V with 0.28 ps of error and duty from 49.72 to 50.01% (CI sign-off run of commit 5adcdb5, whose locked runs were both held at a skew, schematic), and with -4 and -7 the run above settled 15 mV higher, at 0.358 V, with 1.20 ps. A starve on both rails, so that the skew moves both edges of a stage together, is the fix.
 
 At ss_hot no band reaches the clock (band 0 runs at 3.66 GHz with injection on), and at ff_cold the slowest band runs 38% fast, because the bias is not yet designed for the extremes. The bench stops at its band search at both. The deck's CPU cost is in `doc/simulation-cost.md`.
 
@@ -50,7 +53,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 | `make test` | runs the measurement code's known-answer tests, then `signoff run signoff/ourquad.toml` whole, then prints `signoff/pending` |
 | `make ring-core`, `make ring-start`, `make loop-behavioural` | design decks of the ring, its start from rest, and the quadrature loop with behavioural detector and pump |
 
-`.ci/run` installs what the project uses and runs `make test`. CI's wall time is 50 minutes on 8 cores for the last run, most of it the closed-loop bench at tt and at tt with doubled wire loads running side by side.
+`.ci/run` installs what the project uses and runs `make test`. CI's wall time was about 25 minutes on 8 cores for commit b0ae907, most of it the loop bench at tt and at tt with doubled wire loads running side by side.
 
 ## Files
 
