@@ -250,7 +250,7 @@ def deck(setup, title, band, trims, injen, vq_start, stop, release=None, step="1
              f".ic v(xdut.a_p)={vdd} v(xdut.a_n)=0 v(xdut.b_p)={vdd / 2} v(xdut.b_n)={vdd / 2} v(xdut.vq)={vq_start:.5f}",
              ".ic " + " ".join(f"v(xdut.{node})={value:.5f}" for node, value in ics.items()),
              f".ic v(ckp)={low:.5f} v(ckn)={high:.5f} v(ckp_source)={low:.5f} v(ckn_source)={high:.5f}",
-             "* start with the pump held, since a qhold at zero lets the pump kick Cq at the first step",
+             "* start the hold driver in its held state",
              f".ic v(qhold)={vdd} v(hold_mid)=0",
              ".option method=trap",
              ".control",
