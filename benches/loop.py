@@ -147,8 +147,9 @@ def solve_bias(setup, vq):
     The whole deck's operating point does not converge in ngspice (Newton fails
     even with gmin and source stepping and pseudo-transient), so the transient
     runs start with uic from these values, the ring preset and the rest at zero.
-    The pump is solved in hold, because its replica loop takes nanoseconds to
-    settle from zero and a free loop would take that charge on Cq.
+    The pump is solved in hold, so its nodes start near their working levels.
+    Its replica loop still needs about 10 ns to reach its switching balance,
+    which is why every run holds the loop that long before release.
     """
     vdd = setup.vdd
     lines = ["* Bias operating point",

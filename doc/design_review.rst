@@ -251,7 +251,9 @@ yet, and the entry names that part.
        about 16 ns. The 56.5 ns closed-loop run still held 13% of its step in
        its last 64 cycles, so I drifted 1.58 ps against ck and lock read 0.
      - Blocks lock_typical.
-     - Cq and its dummy are 5 fF, which gave a time constant of 3.96 ns at tt.
+     - Cq and its dummy are 5 fF, which gave a time constant of 3.96 ns in
+       a design run of the closed-loop deck at tt and 2.84 ns in the CI
+       sign-off run of the loop bench at tt (both schematic).
        The hold is 10 ns, and the duty codes are found with the loop settled
        (design failures "Quadrature loop too slow for the closed-loop run"
        and "Duty codes found with vq held at mid-rail").

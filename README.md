@@ -53,7 +53,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 | `make test` | runs the measurement code's known-answer tests, then `signoff run signoff/ourquad.toml` whole, then prints `signoff/pending` |
 | `make ring-core`, `make ring-start`, `make loop-behavioural` | design decks of the ring, its start from rest, and the quadrature loop with behavioural detector and pump |
 
-`.ci/run` installs what the project uses and runs `make test`. CI's wall time was about 25 minutes on 8 cores for commit b0ae907, most of it the loop bench at tt and at tt with doubled wire loads running side by side.
+`.ci/run` installs what the project uses and runs `make test`. CI's wall time was about 25 minutes on 8 cores for commit b0ae907 and 23 minutes for f2bcb7c, most of it the loop bench at tt and at tt with doubled wire loads running side by side.
 
 ## Files
 

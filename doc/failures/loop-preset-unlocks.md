@@ -6,4 +6,4 @@ The skew gain measured in the locked runs was only 39 ps/V of I to Q rising-edge
 
 The bench now keeps the preset within 60 mV of mid-rail and says so when it clips. The quadrature step row then reads a few ps and stays pending until the skew reaches 10 ps inside the lock range (see the note on the skew range).
 
-A design run of the closed-loop run alone at tt, with the CI run's band and trim codes and the preset clipped to 0.41 V (schematic), held the ring near lock and settled the quadrature error to 0.52 ps and the duty to 49.93 to 49.99%. It still read locked = 0: the loop's error had fallen only to 13% of its step when the last 64 cycles began, so I drifted 1.58 ps against ck in them and the period ratio was 104 ppm off. The loop's time constant was well above the plan's 8 ns. Cq is now 5 fF, and the clipped closed-loop run at tt locks (see "Quadrature loop too slow for the closed-loop run").
+A design run of the closed-loop run alone at tt, with the CI run's band and trim codes and the preset clipped to 0.41 V (schematic), held the ring near lock and settled the quadrature error to 0.52 ps and the duty to 49.93 to 49.99%. It still read locked = 0: the loop's error had fallen only to 13% of its step when the last 64 cycles began, so I drifted 1.58 ps against ck in them and the period ratio was 104 ppm off. The loop's time constant was well above the plan's 8 ns. Cq is now 5 fF, and the clipped closed-loop run at tt locks (loop bench in the CI sign-off run, schematic) (see "Quadrature loop too slow for the closed-loop run").
