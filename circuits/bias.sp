@@ -1,16 +1,66 @@
-* Bias references
-.subckt bias en vstarve ibias vref vdd vss
+* Bias references and starve range DAC
+.subckt bias en g0 g1 g2 g3 g4 g5 g6 vsn vsp vinj ibias vref vdd vss
 
 * enable
 Npen enb en vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum inverter for the enable
 Nnen enb en vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum inverter for the enable
 
-* starve reference
-Nswst rst enb vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ supply switch, drops about 1 mV at 4 uA
-Rst rst vstarve {85k*res_scale}  $ sets 4 uA with the diode near 0.35 V
-Ndst vstarve vstarve vss vss nmos_lvt nfin=2 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ reference diode the skew mirrors
-Noffst vstarve enb vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ turns every mirror off when disabled
-Cst vstarve vss {100f*cap_scale}  $ holds the reference against coupling from the mirrors
+* range reference
+Nswdr rdr enb vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ supply switch
+Rdr rdr nref {85k*res_scale}  $ sets 4 uA with the diode near 0.3 V
+Ndrefa nref nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 32 fins at 4 uA, so a unit fin carries 0.125 uA
+Ndrefb nref nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Ndrefc nref nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Ndrefd nref nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Ndrefe nref nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Ndreff nref nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Ndrefg nref nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Ndrefh nref nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Noffdr nref enb vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ turns the DAC off when disabled
+Cdr nref vss {50f*cap_scale}  $ holds the reference while units switch
+
+* range units into the vsp diode, a thermometer of rising steps
+Nbasea vsp nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ range 0 current, 18 units
+Nbaseb vsp nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Nbasec vsp nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Nbased vsp nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Nbasee vsp nref vss vss nmos_lvt nfin=2 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Nsw0 d0 g0 vsp vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit switch, a few mV at most
+Nu0 d0 nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 4 units, range 1 at 1.222 times range 0
+Nsw1 d1 g1 vsp vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit switch, a few mV at most
+Nu1a d1 nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 5 units, range 2 at 1.227 times range 1
+Nu1b d1 nref vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Nsw2 d2 g2 vsp vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit switch, a few mV at most
+Nu2a d2 nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 5 units, range 3 at 1.185 times range 2
+Nu2b d2 nref vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Nsw3 d3 g3 vsp vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit switch, a few mV at most
+Nu3a d3 nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 7 units, range 4 at 1.219 times range 3
+Nu3b d3 nref vss vss nmos_lvt nfin=3 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Nsw4 d4 g4 vsp vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit switch, a few mV at most
+Nu4a d4 nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 9 units, range 5 at 1.231 times range 4
+Nu4b d4 nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Nu4c d4 nref vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Nsw5 d5 g5 vsp vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit switch, a few mV at most
+Nu5a d5 nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 10 units, range 6 at 1.208 times range 5
+Nu5b d5 nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Nu5c d5 nref vss vss nmos_lvt nfin=2 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Nsw6 d6 g6 vsp vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit switch, a few mV at most
+Nu6a d6 nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 12 units, range 7 at 1.207 times range 6
+Nu6b d6 nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+Nu6c d6 nref vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ next finger
+
+* starve and injection references
+Ndsp vsp vsp vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ PMOS reference, the skew's diodes copy it
+Noffsp vsp en vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ turns the heads off when disabled
+Nmsn vsn vsp vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copies the DAC current into the NMOS reference
+Ndsn vsn vsn vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ NMOS reference at the tail's length
+Noffsn vsn enb vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ turns the tails off when disabled
+Nminj vinj vsp vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copies the DAC current for the injection source
+Ndinj vinj vinj vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ injection reference at the source's length
+Noffinj vinj enb vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ turns the injection off when disabled
+Csp vsp vdd {50f*cap_scale}  $ holds the reference against head ripple
+Csn vsn vss {50f*cap_scale}  $ holds the reference against tail ripple
+Cinj vinj vss {50f*cap_scale}  $ holds the reference against injection ripple
 
 * pump reference
 Nswpb rpb enb vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ supply switch
@@ -26,6 +76,14 @@ Cvr vref vss {200f*cap_scale}  $ holds vref while the comparator samples it
 
 * wire load
 Cw_enb enb vss {0.15f*wire_scale}
-Cw_rst rst vss {0.15f*wire_scale}
+Cw_rdr rdr vss {0.15f*wire_scale}
+Cw_nref nref vss {0.15f*wire_scale}
 Cw_rpb rpb vss {0.15f*wire_scale}
+Cw_d0 d0 vss {0.15f*wire_scale}
+Cw_d1 d1 vss {0.15f*wire_scale}
+Cw_d2 d2 vss {0.15f*wire_scale}
+Cw_d3 d3 vss {0.15f*wire_scale}
+Cw_d4 d4 vss {0.15f*wire_scale}
+Cw_d5 d5 vss {0.15f*wire_scale}
+Cw_d6 d6 vss {0.15f*wire_scale}
 .ends bias

@@ -1,6 +1,7 @@
 * ourquad receive clock, top netlist
 .subckt ourquad ckp ckn i q ib qb en injen qhold qrst
 + band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7 band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14
++ range_t0 range_t1 range_t2 range_t3 range_t4 range_t5 range_t6
 + trim_rise0 trim_rise1 trim_rise2 trim_rise3 trim_rise4 trim_rise5 trim_rise6 trim_rise7 trim_rise8 trim_rise9 trim_rise10 trim_rise11 trim_rise12 trim_rise13 trim_rise14 trim_rise15 trim_rise16 trim_rise17 trim_rise18 trim_rise19
 + trim_fall0 trim_fall1 trim_fall2 trim_fall3 trim_fall4 trim_fall5 trim_fall6 trim_fall7 trim_fall8 trim_fall9 trim_fall10 trim_fall11 trim_fall12 trim_fall13 trim_fall14 trim_fall15 trim_fall16 trim_fall17 trim_fall18 trim_fall19
 + sel0 sel1 sel2 chop mon_sel0 mon_sel1 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 cmp_clk
@@ -9,15 +10,15 @@
 * receiver and injection
 Xrxp ckp ck vdd vss rx
 Xrxn ckn ckb vdd vss rx
-Xinject ck ckb injen ta tb vdd vss inject
+Xinject ck ckb injen vinj ta tb vdd vss inject
 
 * bias and starve skew
-Xbias en vstarve ibias vref vdd vss bias
-Xskew vq vsa vsb vstarve vdd vss skew
+Xbias en range_t0 range_t1 range_t2 range_t3 range_t4 range_t5 range_t6 vsn vsp vinj ibias vref vdd vss bias
+Xskew vq vsn vsp vsna vspa vsnb vspb ibias vdd vss skew
 
 * ring, stage B takes stage A crossed so the pair oscillates
-Xstage_a b_n b_p a_p a_n ta vsa band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7 band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14 vdd vss ilro_stage
-Xstage_b a_p a_n b_p b_n tb vsb band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7 band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14 vdd vss ilro_stage
+Xstage_a b_n b_p a_p a_n ta vsna vspa band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7 band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14 vdd vss ilro_stage
+Xstage_b a_p a_n b_p b_n tb vsnb vspb band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7 band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14 vdd vss ilro_stage
 
 * output buffers
 Xbuf_i a_p i trim_rise0 trim_rise1 trim_rise2 trim_rise3 trim_rise4 trim_fall0 trim_fall1 trim_fall2 trim_fall3 trim_fall4 vdd vss buf
@@ -61,11 +62,15 @@ Cw_ck ck vss {0.15f*wire_scale}
 Cw_ckb ckb vss {0.15f*wire_scale}
 Cw_ta ta vss {0.15f*wire_scale}
 Cw_tb tb vss {0.15f*wire_scale}
-Cw_vstarve vstarve vss {0.15f*wire_scale}
+Cw_vsn vsn vss {0.15f*wire_scale}
+Cw_vsp vsp vss {0.15f*wire_scale}
+Cw_vinj vinj vss {0.15f*wire_scale}
 Cw_ibias ibias vss {0.15f*wire_scale}
 Cw_vref vref vss {0.15f*wire_scale}
-Cw_vsa vsa vss {0.15f*wire_scale}
-Cw_vsb vsb vss {0.15f*wire_scale}
+Cw_vsna vsna vss {0.15f*wire_scale}
+Cw_vspa vspa vss {0.15f*wire_scale}
+Cw_vsnb vsnb vss {0.15f*wire_scale}
+Cw_vspb vspb vss {0.15f*wire_scale}
 Cw_vq vq vss {0.15f*wire_scale}
 Cw_a_p a_p vss {0.15f*wire_scale}
 Cw_a_n a_n vss {0.15f*wire_scale}

@@ -37,7 +37,7 @@ Xdq sq q vdrv 0 phase_drv
 Xdib sib ib vdrv 0 phase_drv
 Xdqb sqb qb vdrv 0 phase_drv
 
-Xbias vbias vstarve ibias vref vbias 0 bias
+Xbias vbias 0 0 0 0 0 0 0 vsn vsp vinj ibias vref vbias 0 bias
 Xdet i q ib qb up dn vdet 0 qdet
 * reset until 4 ns, run until 9 ns, then hold
 Vsrst srst 0 pulse(0 {vdd} 4n 50p 50p 1u 2u)
@@ -48,7 +48,7 @@ Nhold_n hold shold 0 0 nmos_lvt nfin=1 l=20n
 Nhold_p hold shold vdrv vdrv pmos_lvt nfin=1 l=20n
 
 * the skew block is the pump's load on vq
-Xskew vq vsa vsb ibias vbias 0 skew
+Xskew vq vsn vsp vsna vspa vsnb vspb ibias vbias 0 skew
 Xpump up dn hold rst vq ibias vpump 0 qpump
 
 Cw_i i 0 {0.15f*wire_scale}

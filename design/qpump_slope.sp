@@ -37,7 +37,7 @@ Xdq sq q vdrv 0 phase_drv
 Xdib sib ib vdrv 0 phase_drv
 Xdqb sqb qb vdrv 0 phase_drv
 
-Xbias vbias vstarve ibias vref vbias 0 bias
+Xbias vbias 0 0 0 0 0 0 0 vsn vsp vinj ibias vref vbias 0 bias
 Xdet i q ib qb up dn vdet 0 qdet
 * hold for the first 3 ns so the replica loop settles as it does before release in the loop
 Vshold shold 0 pulse(0 {vdd} 3n 50p 50p 1u 2u)
@@ -46,7 +46,7 @@ Nhold_p hold shold vdrv vdrv pmos_lvt nfin=1 l=20n
 Cw_hold hold 0 {0.15f*wire_scale}
 
 * the skew block is the pump's load on vq
-Xskew vq vsa vsb ibias vbias 0 skew
+Xskew vq vsn vsp vsna vspa vsnb vspb ibias vbias 0 skew
 Xpump up dn hold 0 vq ibias vpump 0 qpump
 
 * vq held through an ammeter

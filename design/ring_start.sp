@@ -4,7 +4,7 @@
 .include $ROOT/circuits/inject.sp
 .include $ROOT/circuits/skew.sp
 .include $ROOT/circuits/bias.sp
-.param band=8 injon=0 fin=8e9 vqset=0.35 ap=0.7 an=0 bp=0.7 bn=0
+.param range=4 band=8 injon=0 fin=8e9 vqset=0.35 ap=0.7 an=0 bp=0.7 bn=0
 
 * stand-in for each buffer's first stage, one fin a side
 .subckt firststage in vdd vss
@@ -23,6 +23,13 @@ Nen_p2 en en_mid vdd vdd pmos_lvt nfin=1 l=20n
 Nen_n2 en en_mid 0 0 nmos_lvt nfin=1 l=20n
 Vinj injen 0 {vdd*injon}
 Vq vq 0 {vqset}
+Vg0 g0 0 {vdd*(range>0)}
+Vg1 g1 0 {vdd*(range>1)}
+Vg2 g2 0 {vdd*(range>2)}
+Vg3 g3 0 {vdd*(range>3)}
+Vg4 g4 0 {vdd*(range>4)}
+Vg5 g5 0 {vdd*(range>5)}
+Vg6 g6 0 {vdd*(range>6)}
 Vt0 t0 0 {vdd*(band>0)}
 Vt1 t1 0 {vdd*(band>1)}
 Vt2 t2 0 {vdd*(band>2)}
@@ -49,11 +56,11 @@ Np3 ckb ck vdd vdd pmos_lvt nfin=2 l=20n
 Nn3 ckb ck 0 0 nmos_lvt nfin=2 l=20n
 
 * IP core
-Xbias en vstarve ibias vref vddr 0 bias
-Xskew vq vsa vsb vstarve vddr 0 skew
-Xinj ck ckb injen ta tb vddr 0 inject
-XA b_n b_p a_p a_n ta vsa t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddr 0 ilro_stage
-XB a_p a_n b_p b_n tb vsb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddr 0 ilro_stage
+Xbias en g0 g1 g2 g3 g4 g5 g6 vsn vsp vinj ibias vref vddr 0 bias
+Xskew vq vsn vsp vsna vspa vsnb vspb ibias vddr 0 skew
+Xinj ck ckb injen vinj ta tb vddr 0 inject
+XA b_n b_p a_p a_n ta vsna vspa t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddr 0 ilro_stage
+XB a_p a_n b_p b_n tb vsnb vspb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddr 0 ilro_stage
 XL1 a_p vdd 0 firststage
 XL2 a_n vdd 0 firststage
 XL3 b_p vdd 0 firststage
@@ -65,15 +72,15 @@ Cw4 b_n 0 {0.15f*wire_scale}
 Cw5 ta 0 {0.15f*wire_scale}
 Cw6 tb 0 {0.15f*wire_scale}
 
-.ic v(a_p)={ap} v(a_n)={an} v(b_p)={bp} v(b_n)={bn} v(vstarve)=0 v(ibias)=0 v(vsa)=0 v(vsb)=0
+.ic v(a_p)={ap} v(a_n)={an} v(b_p)={bp} v(b_n)={bn} v(vsna)=0 v(vsnb)=0 v(vspa)={vdd} v(vspb)={vdd}
 .option method=trap
 .control
 tran 1p 15n 0 1p
 echo "ourquad: tran done"
 let iring=-i(vring)
 meas tran iavg avg iring from=12n to=15n
-meas tran vsa_v avg v(vsa) from=12n to=15n
-meas tran vsb_v avg v(vsb) from=12n to=15n
+meas tran vsa_v avg v(vsna) from=12n to=15n
+meas tran vsb_v avg v(vsnb) from=12n to=15n
 meas tran vta avg v(ta) from=12n to=15n
 set wr_singlescale
 set wr_vecnames

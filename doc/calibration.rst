@@ -1,146 +1,349 @@
 Calibration
 ===========
 
+The calibration logic (logic/, SystemVerilog, top module ``ourquad_logic``)
+brings the receive clock into lock from reset without a register write, and
+keeps it there. After reset, after a restart written to CTRL and after a loss
+of lock, it runs the same sequence: a range search and a band search with
+injection on, the injection check, duty correction alongside the check, and a
+first monitor pass. Lock is then asserted while the conditions under Lock and
+loss of lock hold. The quadrature loop is analog and runs by itself whenever
+injection is on and qhold is low.
+
 .. note::
 
-   The logic and the model that implement these rules are not built yet.
-   Nothing in this section has been simulated, and its times are arithmetic
-   on the figures of the architecture.
+   The cycle counts below are those of the RTL. The times in microseconds are
+   arithmetic on those counts at the stated forwarded clock, except where a
+   run is named.
 
-Once enable is set in CTRL, and again after a restart written to CTRL or a
-loss of lock, the logic calibrates the receive clock in a fixed order: band
-search with injection on, the injection check, duty correction and a first
-monitor pass. Lock is then asserted when the conditions under Lock and loss
-of lock hold. The quadrature loop is analog and runs by itself whenever
-injection is on. With force band or force trim set in CTRL, the band search
-or the duty correction is skipped and BAND or the TRIM registers are used as
-written.
+Clocks and reset
+----------------
 
 The logic runs on clk_ring (I divided by 8), so it keeps running when the
 forwarded clock stops and can report the missing clock. It counts clk_ref (the
-receiver output divided by 16) in its own domain and brings the count across in
-Gray code. In lock both clocks run at 1/16 of the forwarded clock, 500 MHz at
-8 GHz. The register block runs on SCLK. Waits and windows below are counted in
-clk_ring cycles.
+receiver output divided by 16) in the clk_ref domain and brings the count across
+in Gray code through a two-stage synchroniser. In lock both clocks run at 1/16
+of the forwarded clock, 450 MHz at 7.2 GHz and 550 MHz at 8.8 GHz. Waits and
+windows below are counted in clk_ring cycles.
+
+Both logic clocks are constrained at 800 ps. That covers clk_ring at the fastest
+state that calibration visits (the first range trial at ff_cold, about 1 GHz)
+and clk_ref for a 17.6 GHz forwarded clock. The register port runs on SCLK.
+
+rst_n is asynchronous and active low. It is released into the clk_ring and
+clk_ref domains through their own reset synchronisers, so the logic leaves reset
+two cycles after the first clock edges. The register port's flip-flops take
+rst_n directly, so you must release rst_n while SCLK is idle. Clearing enable in
+CTRL turns the bias off and holds the clk_ring domain in reset, and setting it
+again starts calibration from the top.
+
+The outputs after reset are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Output
+     - Reset value
+     - Meaning
+   * - enable
+     - 1
+     - bias on, so the ring runs and clk_ring ticks
+   * - range_t, band_t
+     - 0, all ones
+     - range 0 and band 15, the slowest state
+   * - injen, qhold, qrst
+     - 0, 1, 1
+     - injection parked, vq held at mid-rail
+   * - trim_rise, trim_fall
+     - 16 each
+     - base code of every trim
+   * - sel, chop, dac, mon_sel, cmp_clk
+     - 0, 0, 128, 0, 0
+     - comparator idle, rdac at mid-rail
+   * - lock, miso
+     - 0, 0
+     -
+
+Every output is known after reset with the clocks stopped and with them
+running, as the reset test (benches/reset.py) checks.
+
+Range search
+------------
+
+The ring's free-running frequency spreads about 3.3:1 over the corners, more
+than the 16 bands cover, so a 3-bit starve range is chosen first. Calibration
+starts with a wait of 16 cycles for the bias, and does not leave it while no
+clock is set. The range search then holds band 8, turns injection on and sets
+the range code from the MSB over three trials. A higher range code gives more
+starve current and a faster ring.
+
+Each trial waits 4 cycles after the code changes, so the count pipeline and the
+bias settle, and then counts clk_ref over 16 cycles of clk_ring. A ring at half
+the forwarded clock counts 16. The trial bit is kept while the count stays above
+16, that is while the ring is still slow. The range steps are about 9.6% of
+frequency and band search reaches about ±48% about band 8, so a range one step
+off is harmless and the short window, whose resolution is one count in 16, is
+enough.
 
 Band search
 -----------
 
-The search runs with injection on (injen high). Parking the injection pair
-with both gates high joins the two stages' tails through it, and that moved
-band 11 at tt by about 10% from its frequency with injection on (the first
-closed-loop design run at tt, schematic), far more than a band's lock range.
-A band near the clock pulls in and counts exactly the target, and the others
-count their injected frequency, so the search needs no correction for the
-shift. qrst sets vq to mid-rail at the start of calibration, and qhold keeps it
-there during the search.
-The logic counts clk_ref over 64 cycles of clk_ring, and a ring at half the
-forwarded clock gives a count of 64. A higher band code switches in more
-capacitance and slows the ring.
+The band search also runs with injection on. Parking the injection pair joins
+the two stages' tails through it, and that moved band 11 at tt by about 10% from
+its frequency with injection on (the first closed-loop design run at tt,
+schematic), far more than a band's lock range. A band near the clock pulls in
+and counts exactly the target, and the others count their injected frequency,
+so the search needs no correction for the shift. qrst holds vq at mid-rail
+during both searches. A higher band code switches in more capacitance and slows
+the ring.
 
-The 4-bit band code is set from the MSB down. Each trial bit is kept while the
-count stays below 64, that is while the ring is still faster than the target.
-The two bands either side of the target are then compared over 128 cycles, and
-the nearer is kept.
+The 4-bit band code is set from the MSB down in four trials, each a 4-cycle
+wait and a 32-cycle window. The trial bit is kept while the count stays below
+32, that is while the ring is still faster than the target. A band within its
+lock range (±4.5%) counts exactly 32, and any other band is at least 4.5% off,
+which a 32-cycle window resolves with the ±1 count of edge placement.
 
-The band steps are equal in frequency ratio (about 5.4%), so the nearest band
-is never more than 2.7% from the target. Band fail rises when the kept band is
-more than 3.6% away, or when the retry of the injection check also fails. Note
-that the IP has no time reference of its own, so a forwarded clock outside 7.2
-to 8.8 GHz but within the tuning span of the bands at that corner will lock.
-The flag is tested at 3.6 and 17.6 GHz, which lie outside the span at every
-corner.
+The search leaves band b as the slowest band found fast and b+1 as the first
+band that is not. The band that the search never measured on its own (band 0
+when no bit was kept, band 15 when every bit was kept), or otherwise b+1, is
+then counted over 128 cycles, and its error is compared with the other
+neighbour's 32-cycle error scaled by four. The nearer band is kept, the measured
+one on a tie. The band steps are equal in frequency ratio (about 5.4%), so the
+nearest band is never more than 2.7% from the target. Band fail rises when the
+kept band is more than 4 counts of 128 away (3.1%, and 5 counts is 3.9%, so the
+threshold sits at the 3.6% between the farthest band and the lock half-range),
+or when the retry of the injection check also fails.
+
+Note that the IP has no time reference of its own, so a forwarded clock outside
+7.2 to 8.8 GHz but within the tuning span at that corner will lock. Band fail is
+tested with clocks 10% beyond each end of the span.
 
 Injection check
 ---------------
 
-Injection is turned on in the kept band, and qhold and qrst are released. The
-ring then moves to its lock phase, which can lie up to half an input period
-(62 ps at 8 GHz) from where it ran free, so the logic waits 32 cycles before it
-counts. The same wait gives the quadrature loop, whose time constant is near
-8 ns, eight time constants to settle.
+Injection stays on in the kept band, and qhold and qrst are released (qhold
+stays high while the quadrature loop enable in CTRL is clear). The ring moves to
+its lock phase, which can lie up to half an input period from where it ran, so
+the check waits 32 cycles before it counts. The quadrature loop, whose time
+constant is near 4 ns, settles in the same wait.
 
-The logic then clears an accumulator, and on each cycle adds the increase of
-the clk_ref count and subtracts one. The check passes when the accumulator has
-stayed within ±1 for 256 cycles, and fails as soon as it reaches ±2. A shift of
-the lock phase, or a clk_ref edge that rests within jitter of the sampling
-edge, moves the accumulator by one at most, so a locked ring cannot fail. A
-ring that slips two counts in 256 cycles (a mean frequency error of 0.8%)
-fails within the window, and a slower beat is caught later by the lock
-detector.
+The check then clears an accumulator, and on each cycle adds the increase of
+the clk_ref count and subtracts one. It passes when the accumulator has stayed
+within ±1 for 256 cycles and fails as soon as it reaches ±2. A shift of the lock
+phase, or a clk_ref edge within jitter of the sampling edge, moves the
+accumulator by one at most, so a locked ring cannot fail. A ring that slips two
+counts in 256 cycles (0.8% of frequency) fails within the window, and a slower
+beat is caught later by the lock detector. The last 128 cycles of the check are
+the two 64-cycle lock windows. Their counts agree with clk_ring because the
+accumulator held within ±1 through them, so lock needs no further count.
 
-When the check fails, the band steps one code towards the count, to a lower
-code when the accumulator is positive because the ring is then slow. The check
-runs again from the 32-cycle wait. If the retry also fails, band fail rises and
-calibration stops with lock low until you write restart.
+When the check fails, the band steps one code towards the count, to a lower code
+when the accumulator is positive because the ring is then slow, and the check
+runs again from the 32-cycle wait. The duty correction is held for that step and
+wait and then carries on from the start of the step it was in. Its decisions so
+far stand, because one band step moves a buffer's duty error by 5.4% of itself,
+under two codes even at the end of the code range. This keeps a cold start with
+one retry within 3 us. If the retry also fails, or the band is already at the
+end it would step past, or the band is forced, band fail rises and calibration
+stops with lock low until you write restart.
 
 Duty correction
 ---------------
 
-Duty correction starts after the 32-cycle wait and runs alongside the count
-check. Each phase has a signed 6-bit duty code. Each code step moves one edge
-trim of that phase by one trim step, alternating between the rise and fall
-trims, and a positive code lengthens the high time. The comparator compares
-the duty average of each phase with the mid-rail reference (vref).
+Duty correction starts when injection starts in the kept band and runs
+alongside the check. Each phase has a signed duty code from -32 to 31. The
+trims follow from the code: a code c gives rise 16 - c//2 and fall
+16 + (c+1)//2 for c of 0 or more, and rise 16 + (1-c)//2 and fall 16 - (-c)//2
+for c below 0, so each code step moves one edge trim by one step, alternating
+between the rise and fall trims, and a positive code lengthens the high time.
 
 The code is found by two complete successive approximations of 6 steps, the
 first with chop low and the second with chop high. At each step the trial code
-is applied to all four phases at once, the logic waits 32 cycles (58 ns at
-8.8 GHz, where cycles are shortest) for the averages to settle, and the
-comparator decides once for each phase. A trial bit
-is kept while the average is below the reference. A comparator offset moves the
-end points of the two searches by equal amounts in opposite directions, so the
-duty code is their mean, rounded to the nearest code with a half rounded
-towards zero.
+is applied to all four phases at once. After the wait for that step the
+comparator decides once for each phase against rdac at mid-rail (code 128), and
+the trial bit is kept while the average is below the reference. A decision
+takes two cycles (sel and chop set, cmp_clk high for one cycle, cmp read in the
+cycle after the pulse), and the four decisions overlap, so a step's decisions
+take about 11 cycles.
 
-Note that the two chop decisions of one step must not be summed in place of
-the two searches. The sum is zero for any error smaller than the offset, which
-leaves a dead zone of ±2.1% of duty for a 15 mV offset at 0.7 V.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - Step
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - code change before the step, codes
+     - up to 31
+     - 16
+     - 8
+     - 4
+     - 2
+     - 1
+   * - wait before deciding, cycles
+     - 40
+     - 36
+     - 28
+     - 20
+     - 14
+     - 10
+
+The waits shrink with the code change because each decision needs the average
+to have settled to about one code of that change. The duty averager is two
+equal RC sections of 8 ns, whose slower mode has a time constant of 21 ns at tt
+and 30 ns at ss_hot. The first step of the chop-low search counts its wait from
+the start of injection, so it also covers the check's 32-cycle wait. At tt and
+7.2 GHz the residual at each decision is under half a code. At ss_hot and
+8.8 GHz, where clk_ring cycles are shortest and the averager slowest, it can
+reach about two codes at step 2, about 0.45% of duty. The waits were set at
+that level to keep the cold start with one retry within 3 us.
+
+A comparator offset moves the end points of the two searches by equal amounts
+in opposite directions, so the duty code is their mean, rounded to the nearest
+code with a half rounded towards zero. Note that the two chop decisions of one
+step must not be summed in place of the two searches. The sum is zero for any
+error smaller than the offset, which leaves a dead zone of ±2.1% of duty for a
+15 mV offset at 0.7 V.
 
 Each search must reach the duty error of its phase plus the comparator offset,
-so a large offset narrows the range left for the phase. If either search ends
-at an end of the code range, or the mean code puts a trim at 0 or 31, duty fail
-rises and lock is never asserted.
+so a large offset narrows the range left for the phase. If either search ends at
+an end of the code range, or the mean code puts a trim at 0 or 31, duty fail
+rises and lock is never asserted. With force trim set in CTRL the trims are
+taken from the TRIM registers, and with the duty loop enable clear every trim
+stays at 16, and in both cases the duty correction is skipped.
 
 Monitor
 -------
 
-The monitor converts the four duty averages and the four mon_xor pair averages
-against rdac by 8-step successive approximation. As in the duty correction,
-each reading is two complete conversions, one with chop low and one with chop
-high. The stored reading is the mean of the two codes less the mid-rail code
-(128), rounded with a half towards zero. This takes 16 comparator decisions a
-reading, as many as summed decisions would. A pass takes the four duty readings
-first and then the four pairs in turn (mon_sel), and passes repeat while
-monitor enable is set. With monitor enable clear no readings are taken, and the
-stored ones stand.
+The monitor starts when the duty correction ends, or when the check's wait ends
+if the correction is skipped. It converts the four duty averages (sel 0 to 3)
+and then the four mon_xor pair averages (sel 4, mon_sel 0 to 3 for I to Q,
+Q to Ib, Ib to Qb and Qb to I) against rdac by 8-step successive approximation.
+Each reading is two complete conversions, one with chop low and one with chop
+high, whose decisions alternate so that each conversion's next trial is ready
+when its previous decision arrives. A reading takes 16 decisions in about 35
+cycles. The monitor waits 24 cycles before the first reading of a pass and 20
+cycles after each change of mon_sel. mon_sel moves to the first pair when the
+pass starts, so that pair's averager settles during the duty readings. Passes
+repeat while monitor enable is set. With monitor enable clear no readings are
+taken, and the stored ones stand.
 
-One rdac step is vdd/1024. A duty average is the duty cycle times vdd, so a
-duty reading is in steps of 1/1024 of the period (about 0.098%), positive when
-the phase is high for more than half the period. The XOR of two adjacent
-phases has a duty cycle of twice their centre spacing over the period, so a
-pair reading is the centre-spacing error in steps of 1/2048 of the output
-period. The logic turns it into the rising-edge spacing error by subtracting
-half the duty difference of the two phases, which in these units is the
-difference of their duty readings. For the pair X to Y, where X rises first:
+The stored reading is the mean of the two codes less the mid-scale code (128),
+rounded with a half towards zero. One rdac step is vdd/1024. A duty average is
+the duty cycle times vdd, so a duty reading is in steps of 1/1024 of the period
+(about 0.098%), positive when the phase is high for more than half the period.
+The XOR of two adjacent phases has a duty cycle of twice their centre spacing
+over the period, so a pair reading is the centre-spacing error in steps of
+1/2048 of the output period. The logic turns it into the rising-edge spacing
+error by subtracting half the duty difference of the two phases, which in these
+units is the difference of their duty readings read earlier in the same pass.
+For the pair X to Y, where X rises first:
 
    MON_QUAD_XY = pair reading − (MON_DUTY_Y − MON_DUTY_X)
 
-To convert a quadrature reading to ps, multiply it by the output period over
-2048 (0.111 ps at 8.8 GHz, 0.136 ps at 7.2 GHz).
+and the result is held to -128 to 127. To convert a quadrature reading to ps,
+multiply it by the output period over 2048 (0.111 ps at 8.8 GHz, 0.136 ps at
+7.2 GHz).
 
-Monitor limits
---------------
+A reading is within its limit when its magnitude is at most the limit. The
+reset limits admit any part that meets the specification. LIMIT_DUTY is the
+1.5% of duty error that the specification allows plus the 1% it allows the
+monitor, 2.5% or 25.6 steps, rounded up to 26. LIMIT_QUAD is the 2 ps of
+quadrature error allowed under mismatch plus the 1.5 ps allowed the monitor,
+3.5 ps or 31.5 steps of 0.111 ps at 8.8 GHz where the step is smallest, rounded
+up to 32 (4.3 ps at 7.2 GHz). You can write tighter limits for screening, and
+lock follows them as described below.
+
+Lock and loss of lock
+---------------------
+
+Lock in STATUS, and the lock output, is asserted when all of these hold:
+
+- the injection check has passed and its accumulator is within ±1,
+- band fail and duty fail are clear, and the duty correction has ended or is
+  skipped,
+- the first monitor pass of this calibration is complete, or monitor enable is
+  clear,
+- every stored reading is within its active limit.
+
+The active limits are LIMIT_DUTY and LIMIT_QUAD as held in the clk_ring domain,
+which follow a register write within 4 cycles. Every stored reading is compared
+with them on every cycle, whether the monitor is enabled or not, and the result
+gates lock without a register. Lock therefore falls in the same cycle as an
+out-of-limit reading is stored or a lower limit takes effect. Monitor out of
+limit in STATUS shows the same comparison.
+
+Once lock has been asserted, lock falls, the sticky loss-of-lock bit is set and
+calibration starts again from the 16-cycle wait when any of these happens:
+
+- the accumulator reaches ±2, which also catches a beat too slow for the
+  injection check,
+- clk_ref stops, which takes the accumulator to -2 within three cycles, and no
+  clock is set after 8 cycles without a clk_ref edge,
+- a reading goes out of its limit.
+
+Before lock is first asserted, an accumulator that reaches ±2 after the
+injection check has passed restarts calibration in the same way, without
+setting loss of lock. Only restart in CTRL clears the loss-of-lock bit. With
+monitor enable clear, the stored readings are not refreshed by the new
+calibration, so a limit written below one of them keeps lock low until you raise
+the limit or enable the monitor. While no clock is set, calibration waits at its
+start for clk_ref to return.
+
+Register port
+-------------
+
+The register port is 4-wire SPI in mode 0 (SCLK idle low, data sampled on the
+rising edge and changed on the falling edge). A frame is 16 bits, MSB first,
+framed by cs_n low: a read bit (1 to read), a 7-bit address and 8 data bits. A
+write takes effect on the sixteenth rising edge. In a read, miso carries the
+register from the falling edge after the eighth rising edge, and is low
+otherwise. cs_n must return high between frames.
+
+Values from the clk_ring domain (STATUS, BAND, the TRIM registers and the
+monitor readings) are copied into a holding register on every clk_ring cycle
+while cs_n is high, and held while it is low, so a read sees one consistent
+snapshot. The copy stops within 3 clk_ring cycles of cs_n falling (17 ns at the
+slowest clk_ring of a calibration), so the eighth falling SCLK edge must come
+later than that, which any SCLK up to 100 MHz meets. Written registers cross the other way on a toggle that is
+synchronised into the clk_ring domain, and take effect within 4 cycles. While
+clk_ring is stopped (enable clear), reads return the last copy.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 8 8 36
+   :widths: 30 14 8 10 38
 
    * - Register
      - Address
      - Access
      - Reset
      - Content
+   * - CTRL
+     - 0x00
+     - rw
+     - 0x71
+     - control bits, below
+   * - STATUS
+     - 0x01
+     - r
+     - 0x40
+     - status bits, below
+   * - BAND
+     - 0x02
+     - rw
+     - 0x0F
+     - band in use (bits 3:0) and range in use (bits 6:4), or the forced ones
+   * - TRIM_I_R, TRIM_I_F, TRIM_Q_R, TRIM_Q_F, TRIM_IB_R, TRIM_IB_F,
+       TRIM_QB_R, TRIM_QB_F
+     - 0x03 to 0x0A
+     - rw
+     - 16
+     - 5-bit rise and fall trims in use, or the forced ones
    * - MON_DUTY_I, MON_DUTY_Q, MON_DUTY_IB, MON_DUTY_QB
      - 0x0B to 0x0E
      - r
@@ -162,51 +365,84 @@ Monitor limits
      - 32
      - limit on the magnitude of each quadrature reading
 
-A reading is within its limit when its magnitude is at most the limit. The
-reset limits admit any part that meets the specification. LIMIT_DUTY is the
-1.5% of duty error that the specification allows plus the 1% it allows the
-monitor, 2.5% or 25.6 steps, rounded up to 26. LIMIT_QUAD is the 2 ps of
-quadrature error allowed under mismatch plus the 1.5 ps allowed the monitor,
-3.5 ps or 31.5 steps of 0.111 ps at 8.8 GHz where the step is smallest, rounded
-up to 32 (4.3 ps at 7.2 GHz). You can write tighter limits for screening, and
-lock follows them as described under Lock and loss of lock.
+Other addresses read 0 and ignore writes. BAND and the TRIM registers always
+read the values in use. A value written to them is stored and used while force
+band or force trim is set, so to read back what you wrote, set the force bit
+first.
 
-Lock and loss of lock
----------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 10 56
 
-Lock in STATUS is asserted when all of these hold:
+   * - Bit
+     - CTRL
+     - Reset
+     - Effect
+   * - 0
+     - enable
+     - 1
+     - bias enable; clear holds the calibration in reset
+   * - 1
+     - restart
+     - 0
+     - writing 1 restarts calibration and clears loss of lock; reads 0
+   * - 2
+     - force band
+     - 0
+     - skip both searches and use BAND as written; a failed check then sets
+       band fail without a retry
+   * - 3
+     - force trim
+     - 0
+     - skip duty correction and use the TRIM registers as written
+   * - 4
+     - quadrature loop enable
+     - 1
+     - clear holds qhold high
+   * - 5
+     - duty loop enable
+     - 1
+     - clear skips duty correction with every trim at 16
+   * - 6
+     - monitor enable
+     - 1
+     - monitor passes repeat while set
 
-- the accumulator of the injection check has stayed within ±1 since the check
-  began, for at least 256 cycles,
-- band fail and duty fail are clear,
-- the first monitor pass is complete, or monitor enable is clear,
-- every stored reading is within its active limit.
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 66
 
-The active limits are LIMIT_DUTY and LIMIT_QUAD as held in the clk_ring
-domain, which follow a register write within 4 cycles. Every stored reading is
-compared with them on every cycle, whether the monitor is enabled or not, and
-the result gates lock directly. Lock therefore falls in the same cycle as an
-out-of-limit reading is stored or a lower limit takes effect. Monitor out of
-limit in STATUS shows the same comparison.
-
-Once lock has been asserted, lock falls, the sticky loss-of-lock bit is set
-and calibration starts again from band search when any of these happens:
-
-- the accumulator reaches ±2, which also catches a beat too slow for the
-  injection check,
-- clk_ref stops, which takes the accumulator to -2 within three cycles and
-  also sets no clock,
-- a reading goes out of its limit.
-
-Before lock is first asserted, an accumulator that reaches ±2 after the
-injection check has passed restarts calibration in the same way. Only restart
-in CTRL clears the loss-of-lock bit. With monitor enable clear,
-the stored readings are not refreshed by the new calibration, so a limit
-written below one of them keeps lock low until you raise the limit or enable
-the monitor.
+   * - Bit
+     - STATUS
+     - Meaning
+   * - 0
+     - lock
+     - the lock output
+   * - 1
+     - loss of lock
+     - sticky, cleared by restart
+   * - 2
+     - band fail
+     - no band locks, or the retry failed
+   * - 3
+     - duty fail
+     - a search or a trim reached an end of its range
+   * - 4
+     - monitor out of limit
+     - a stored reading exceeds its active limit
+   * - 5
+     - no clock
+     - no clk_ref edge in the last 8 cycles
+   * - 6
+     - busy
+     - calibration in progress, or lock conditions not yet met
 
 Cold start
 ----------
+
+The budget is worked at 7.2 GHz, where a clk_ring cycle is 2.22 ns in lock. The
+wait and the searches run at the ring frequency of each trial, which is taken
+here as 2.1 to 3.6 GHz, as at ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -214,33 +450,135 @@ Cold start
 
    * - Step
      - clk_ring cycles
-     - At 8 GHz
-   * - reset release and bias settling
+     - At 7.2 GHz
+   * - reset synchroniser and bias wait
+     - 18
+     - 0.09 us
+   * - range search, 3 trials of 4 + 16 cycles
+     - 60
+     - 0.18 us
+   * - band search, 4 trials of 4 + 32 cycles and a comparison of 4 + 128
+     - 276
+     - 0.62 us
+   * - injection check, 32 + 256 cycles, with duty correction alongside
+     - (288)
      -
-     - 0.10 us
-   * - band search, 4 windows of 64 cycles and a comparison over 128
-     - 384
-     - 0.77 us
-   * - injection on, wait for the lock phase and the quadrature loop
-     - 32
-     - 0.06 us
-   * - duty correction, 2 searches of 6 steps of 32 cycles, with the
-       256-cycle count check alongside
-     - 384
-     - 0.77 us
-   * - first monitor pass, 8 readings of 16 decisions of 2 cycles
-     - 256
-     - 0.51 us
+   * - duty correction, 2 searches of 6 steps, from injection on
+     - 440
+     - 0.98 us
+   * - first monitor pass, 8 readings, from the end of duty correction
+     - 390
+     - 0.87 us
    * - total, against 3 us
-     - 1056
-     - 2.21 us
+     -
+     - 2.74 us
+   * - a failed check and its retry: band step, held duty step and the
+       retry's wait
+     - up to 87
+     - up to 0.19 us
+   * - total with one retry
+     -
+     - up to 2.93 us
 
-The count check ends 288 cycles after injection starts, inside the duty
-correction, so lock can be asserted as soon as the monitor pass ends. A check
-that fails at the end of its window costs those 288 cycles (0.58 us at 8 GHz),
-so a start with one retry takes 2.79 us. Counted steps are 11% longer at
-7.2 GHz, where a start takes 2.45 us and a start with one late retry takes
-3.09 us, over the 3 us of the specification. A cold start at 7.2 GHz therefore
-meets the specification only if the band found by the search locks without
-the retry, as it does while the injection shift stays below 1.8% (the margin
-between the 2.7% farthest band and the 4.5% lock half-range).
+The retry case has about 2% of margin. A check fails as soon as its accumulator
+reaches ±2, so a failed check always ends before the duty correction does, and
+the retry adds only the held part of the duty correction.
+
+The logic bench (benches/logic.py) counted the same steps on the model at
+7.2 GHz, with the model's development parameter table, which is set by hand and
+not fitted to a corner. The searches ended 355 cycles (0.82 us) after reset
+release, the check passed 289 cycles after it began, duty correction ended 440
+cycles after injection started, and the monitor pass took 390 cycles. Lock came
+2.67 us after reset release. In the case that forces one retry, the first check
+failed 64 cycles after it began and lock came at 2.77 us.
+
+Testbenches
+-----------
+
+The reset test (benches/reset.py) compiles the logic in Icarus with every input
+driven, asserts reset and checks every output bit for x or z, once with the
+clocks stopped and once after eight clock edges in reset. It prints
+unknown_bits and checked_bits.
+
+The logic bench (benches/logic.py) closes the logic's loops around the model,
+whose parameters it takes from tests/cases/model_params_tt.svh, and prints PASS
+or FAIL with the reason for each case, then failures and cases. A case that
+starts from the state an earlier case left runs in the same simulation, and
+fails when that state was not reached.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Passes when
+   * - cold_7g2, cold_8g0, cold_8g8
+     - lock comes within 3 us of reset release, holds for 0.2 us, and STATUS
+       shows lock with no fail, loss or no-clock bit
+   * - retry_7g2
+     - with the ring detuned half a band step beyond its lock range when the
+       check starts, one retry moves the band one code slower and lock still
+       comes within 3 us
+   * - span_high, span_low
+     - with a clock 10% beyond the fastest or slowest state, band fail is set
+       and lock never rises
+   * - offset_pos, offset_neg
+     - with ±15 mV of comparator offset, lock comes within 3 us and every phase
+       is within 0.5% of 50% duty
+   * - slow_beat
+     - as the clock glides 8% at 2% a microsecond, lock falls with the
+       accumulator at ±2, after the counts have slipped, and loss of lock is set
+   * - clock_stop
+     - lock falls within 8 cycles of the clock stopping, and no clock and loss
+       of lock are set
+   * - limit_duty_monitor_on, limit_quad_monitor_on, limit_duty_monitor_off,
+       limit_quad_monitor_off
+     - a limit written one below the largest reading takes effect in the same
+       cycle as lock falls, loss of lock and monitor out of limit are set, lock
+       stays low through a new calibration with the monitor off, and returns
+       once the limit is raised. The quadrature cases hold the quadrature loop
+       3 ps off first, so that a reading lies above zero
+   * - phase_0 to phase_7
+     - with the clock started at eight phases spread over a clk_ref period and
+       the nearest band forced, the count check passes and lock comes within
+       1.5 us
+   * - registers
+     - on the logic alone, every register reads its reset value, and every
+       writable register reads back what was written
+
+Every case also fails on a failed model assertion or a lock pulse of zero
+width.
+
+Logic blocks
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Module
+     - Function
+   * - ourquad_logic
+     - top level, codes in use, output registers
+   * - ourquad_reset_sync, ourquad_sync
+     - reset synchroniser and two-stage synchroniser
+   * - ourquad_refcount
+     - clk_ref counter in its own domain, Gray crossing and decode
+   * - ourquad_search
+     - range and band search and the band comparison
+   * - ourquad_check
+     - injection check, count accumulator and no clock
+   * - ourquad_sequencer
+     - calibration order, retry, band fail, lock and loss of lock
+   * - ourquad_compare
+     - comparator port shared by the duty loop and the monitor
+   * - ourquad_duty
+     - duty correction
+   * - ourquad_monitor
+     - monitor conversions, stored readings and the limit comparison
+   * - ourquad_spi
+     - SPI frames and the SCLK-domain registers
+   * - ourquad_regsync
+     - register crossings into the clk_ring domain and the read snapshot
+   * - ourquad_pkg
+     - the duty-code mapping and the rounding of means

@@ -92,8 +92,10 @@ def expand(deck_text, folder, header=None, netlist=None):
             .replace("$NETLIST", netlist))
 
 
+# A singular matrix that ngspice reports as a warning at the operating point is
+# followed by gmin stepping, and a failure there prints its own error.
 FATAL = re.compile(r"^(Error|ERROR)\b|\berror:|Fatal|simulation\(s\) aborted|"
-                   r"Timestep too small|singular matrix|doAnalyses", re.MULTILINE)
+                   r"Timestep too small|(?<!Warning: )singular matrix|doAnalyses", re.MULTILINE)
 
 
 def run(deck_text, folder, name="deck", header=None, netlist=None, expect="tran"):

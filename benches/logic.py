@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Self-checking logic bench around the model, in Icarus"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.svh"
+BENCH = ROOT / "benches" / "logic_tb.sv"
+
+# Runs on the model and the cases each one prints; a later case of a run starts from the state the earlier left
+MODEL_RUNS = {
+    "cold_7g2": ["cold_7g2"],
+    "cold_8g0": ["cold_8g0", "clock_stop"],
+    "cold_8g8": ["cold_8g8", "slow_beat"],
+    "retry_7g2": ["retry_7g2"],
+    "span": ["span_high", "span_low"],
+    "offsets": ["offset_pos", "offset_neg"],
+    "limits_on": ["limit_duty_monitor_on", "limit_quad_monitor_on"],
+    "limits_off": ["limit_duty_monitor_off", "limit_quad_monitor_off"],
+    "phases": [f"phase_{step}" for step in range(8)],
+}
+BARE_RUNS = {"registers": ["registers"]}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(f"logic: {text}", flush=True)
+
+
+def sources(folder):
+    """Return a folder's SystemVerilog files with its packages first."""
+    files = sorted(path for path in (ROOT / folder).glob("*.sv") if not path.name.endswith("_tb.sv"))
+    if not files:
+        raise BenchError(f"{folder}/ holds no SystemVerilog source")
+    packages = [path for path in files if re.search(r"^\s*package\s", path.read_text(), re.MULTILINE)]
+    return packages + [path for path in files if path not in packages]
+
+
+def compile_image(folder, name, files, defines):
+    image = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-I", str(folder), "-I", str(ROOT / "model"), "-s", "logic_tb", "-o", str(image)]
+    command += [f"-D{define}" for define in defines] + [str(path) for path in files]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    (folder / f"{name}_compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed for the {name} image:\n{compiled.stderr.strip()}")
+    return image
+
+
+def run(folder, image, name, cases):
+    """Run one simulation; return {case: (passed, reason)}, whether it crashed, and its CPU seconds."""
+    before = os.times()
+    result = subprocess.run(["vvp", "-n", str(image), f"+run={name}"], capture_output=True, text=True, cwd=folder)
+    output, code = result.stdout, result.returncode
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    after = os.times()
+    cpu = after.children_user - before.children_user + after.children_system - before.children_system
+    for line in output.splitlines():
+        if line.startswith("logic_tb:   ") or line.startswith("logic_tb: case"):
+            log(f"  {line[len('logic_tb: '):].strip()}")
+    crashed = code != 0
+    verdicts = {}
+    for case in cases:
+        found = re.findall(rf"^logic_tb: (PASS|FAIL) {re.escape(case)}(?:: (.*))?$", output, re.MULTILINE)
+        if len(found) != 1:
+            verdicts[case] = (False, f"{len(found)} verdict lines in run {name}; see {folder / (name + '.log')}")
+            crashed = True
+        else:
+            verdicts[case] = (found[0][0] == "PASS", found[0][1])
+    return verdicts, crashed, cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--parameters", type=Path, default=PARAMETERS,
+                        help="model parameter include for a design run (default: the tt table in tests/cases)")
+    arguments = parser.parse_args()
+    parameters = arguments.parameters.resolve()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic-bench")
+    folder.mkdir(parents=True, exist_ok=True)
+    crashed = False
+    results = []
+    try:
+        for tool in ("iverilog", "vvp"):
+            if not shutil.which(tool):
+                raise BenchError(f"{tool} is not on PATH")
+        if not parameters.is_file():
+            raise BenchError(f"the model parameters {parameters} are missing")
+        shutil.copyfile(parameters, folder / "model_params.svh")
+
+        # Build the model image and the bare register image
+        logic = sources("logic")
+        log(f"compiling in {folder}, model parameters from {parameters}")
+        model_image = compile_image(folder, "model", logic + sources("model") + [BENCH], [])
+        bare_image = compile_image(folder, "bare", logic + [BENCH], ["BARE"])
+
+        # Run every simulation, one at a time
+        total_cpu = 0.0
+        for image, runs in ((model_image, MODEL_RUNS), (bare_image, BARE_RUNS)):
+            for name, cases in runs.items():
+                log(f"run {name}")
+                verdicts, broke, cpu = run(folder, image, name, cases)
+                total_cpu += cpu
+                crashed |= broke
+                for case in cases:
+                    passed, reason = verdicts[case]
+                    results.append((case, passed, reason))
+                    log(f"{'PASS' if passed else 'FAIL'} {case}" + ("" if passed else f": {reason}"))
+                log(f"run {name} took {cpu:.1f} s of CPU")
+        log(f"{total_cpu:.0f} s of simulator CPU in all")
+    except (BenchError, OSError) as error:
+        log(f"failed: {error}")
+        return 1
+
+    print(f"failures = {sum(1 for _, passed, _ in results if not passed)}")
+    print(f"cases = {len(results)}")
+    return 1 if crashed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

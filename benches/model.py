@@ -1,0 +1,621 @@
+#!/usr/bin/env python3
+"""Model bench"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ourquad import blocks, measure, spice  # noqa: E402
+
+try:
+    from ourquad import ring
+    RING_IMPORT_ERROR = None
+except ImportError as error:
+    ring = None
+    RING_IMPORT_ERROR = error
+
+ROOT = spice.ROOT
+PHASES = ("I", "Q", "Ib", "Qb")
+RANGES = 8
+BANDS = 16
+SEARCH_BAND = 8
+NOMINAL_HZ = 8e9
+COLD_GHZ = (7.2, 8.0, 8.8)
+LOW_GHZ, HIGH_GHZ = 3.6, 17.6
+OUT_OF_RANGE = 0.10
+DRIFT_PER_US = 0.08
+QUAD_STEP = 10e-12
+WORKERS = 2
+CASE_LIMIT_US = 6.0
+RANGE_LIMIT_US = 8.0
+STOP_US = 24.0
+SETTLE_CYCLES = 64
+MODEL_CASE = ROOT / "tests" / "cases" / "model_params_tt.svh"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(f"model: {text}", flush=True)
+
+
+# Corner set-up
+
+class Setup:
+    def __init__(self, folder, header, netlist, vdd, corner):
+        self.folder, self.header, self.netlist = Path(folder), header, netlist
+        self.vdd, self.corner = vdd, corner
+        self.seconds = 0.0
+        self.simulated_ns = 0.0
+
+
+def setup(arguments):
+    if os.environ.get("SIGNOFF_HEADER"):
+        for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+            if not os.environ.get(name):
+                raise BenchError(f"{name} is not set although SIGNOFF_HEADER is")
+        return Setup(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                     float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
+    overrides = dict(item.split("=", 1) for item in arguments.set)
+    overrides = {key: float(value) for key, value in overrides.items()}
+    folder = ROOT / "build" / f"model-{arguments.corner}"
+    spice.prepare_folder(folder, spice.corner_header(arguments.corner, overrides), spice.leaf_cells())
+    vdd = overrides.get("vdd", spice.corners()[arguments.corner]["vdd"])
+    return Setup(folder, str(folder / "header.spice"), str(folder / "cells.spice"), vdd, arguments.corner)
+
+
+# Ring table
+
+def fit_table(measured):
+    """Return every (range, band) frequency from a log-separable fit, f = A(range) B(band), and its worst error.
+
+    Measured states keep their own values. Every range and every band must
+    appear in some measured state, and the states must link every range to
+    every band, or the fit can't place them.
+    """
+    if not measured:
+        raise BenchError("no measured ring frequencies to fit")
+    for state, hertz in measured.items():
+        if not (0 <= state[0] < RANGES and 0 <= state[1] < BANDS):
+            raise BenchError(f"state {state} is outside ranges 0 to {RANGES - 1} and bands 0 to {BANDS - 1}")
+        if not (isinstance(hertz, (int, float)) and math.isfinite(hertz) and hertz > 0):
+            raise BenchError(f"state {state} has frequency {hertz!r}, not a positive number")
+    missing_ranges = sorted(set(range(RANGES)) - {state[0] for state in measured})
+    missing_bands = sorted(set(range(BANDS)) - {state[1] for state in measured})
+    if missing_ranges or missing_bands:
+        raise BenchError(f"the ring table has no measured state in ranges {missing_ranges} or bands {missing_bands}")
+
+    # Solve log f = a[range] + b[band] by least squares
+    states = sorted(measured)
+    design = np.zeros((len(states), RANGES + BANDS))
+    for row, (range_code, band) in enumerate(states):
+        design[row, range_code] = 1
+        design[row, RANGES + band] = 1
+    values = np.log([measured[state] for state in states])
+    if np.linalg.matrix_rank(design) < RANGES + BANDS - 1:
+        raise BenchError("the measured states do not link every range with every band")
+    solution = np.linalg.lstsq(design, values, rcond=None)[0]
+    fitted = {(r, b): float(np.exp(solution[r] + solution[RANGES + b])) for r in range(RANGES) for b in range(BANDS)}
+    worst = max(abs(fitted[state] / measured[state] - 1) for state in states)
+    table = dict(fitted)
+    table.update(measured)
+    return table, worst
+
+
+def lock_table(measured, table, signed=False):
+    """Return a figure of every state, linear in range code between the measured states.
+
+    The injection-to-stage current ratio is set by the range code, so the lock
+    half-range and the injection shift follow the range and not the band.
+    The figure is a half-range, a fraction between 0 and 1, or with signed set
+    a frequency shift between -1 and 1. States measured in one range are averaged.
+    """
+    if not measured:
+        raise BenchError("no measured lock figure")
+    for state, value in measured.items():
+        if not (math.isfinite(value) and (-1 < value < 1 if signed else 0 < value < 1)):
+            raise BenchError(f"state {state} has {value!r}, not a fraction {'from -1' if signed else 'from 0'} to 1")
+        if state not in table:
+            raise BenchError(f"state {state} has a lock figure but no frequency")
+    ranges = sorted({state[0] for state in measured})
+    levels = [float(np.mean([value for state, value in measured.items() if state[0] == code])) for code in ranges]
+    return {state: float(np.interp(state[0], ranges, levels)) for state in table}
+
+
+def skew_points(figures):
+    """Return the skew's measured spacings for the model, replacing an unlocked end by the linear gain."""
+    gain = figures["gain_s_per_v"]
+    span = ring.PUMP_SPAN
+    up = figures["reach_up_s"] if figures["locked_high"] else gain * span
+    down = figures["reach_down_s"] if figures["locked_low"] else -gain * span
+    for name, locked in (("high", figures["locked_high"]), ("low", figures["locked_low"])):
+        if not locked:
+            log(f"skew: the ring left lock at the pump's {name} end, so the model takes the gain there")
+    return up, down
+
+
+def node_duty(setup, state):
+    """Return each ring node's duty at mid-rail vq, from the skew's locked run at that state."""
+    nodes = ring.Ring().phases
+    folder = Path(setup.folder) / "ring" / f"skew_r{state[0]}_b{state[1]:02d}_middle"
+    waves = measure.read_wrdata(folder / "waves.txt", [f"v({nodes[phase]})" for phase in PHASES])
+    edges = measure.output_edges(waves["time"], {phase: waves[f"v({nodes[phase]})"] for phase in PHASES}, setup.vdd)
+    duty = measure.duty(edges, (0.0, waves["time"][-1]), ring.LOCK_CYCLES)
+    return {phase: value / 100 for phase, value in duty.percent.items()}
+
+
+def ring_parameters(setup, workers=WORKERS):
+    """Measure the ring at this corner through ourquad/ring.py."""
+    if ring is None:
+        raise BenchError(f"ourquad/ring.py could not be imported ({RING_IMPORT_ERROR}), and the ring's "
+                         "frequencies, lock range, injection shift and skew come from it")
+    if hasattr(ring, "limit_processes"):
+        ring.limit_processes(workers)
+    corners = [(0, BANDS - 1), (0, 0), (RANGES - 1, 0), (RANGES - 1, BANDS - 1)]
+    first = [(r, SEARCH_BAND) for r in range(RANGES)] + corners
+    log(f"ring: free-running frequency of {len(first)} states, injection parked")
+    measured = ring.free_running(setup, first, workers)
+    middle = ring.choose_range({r: measured[(r, SEARCH_BAND)] for r in range(RANGES)}, NOMINAL_HZ / 2)
+    sweep = [(middle, b) for b in range(BANDS) if (middle, b) not in measured]
+    log(f"ring: every band of range {middle}, {len(sweep)} more states")
+    measured.update(ring.free_running(setup, sweep, workers))
+    table, worst = fit_table(measured)
+    log(f"ring: separable fit of {len(measured)} measured states, worst error {worst * 100:.2f}%")
+
+    # Injection shift and lock range at both ends of the span and at 8 GHz. Each
+    # state is taken alone, so no more than the given workers run at once.
+    state = ring.choose_state(table, NOMINAL_HZ)
+    lock_states = list(dict.fromkeys([(0, BANDS - 1), (RANGES - 1, 0), state]))
+    log(f"ring: injection shift and lock half-range at {lock_states}")
+    shifts = {point: ring.injection_shift(setup, point, workers, table=table) for point in lock_states}
+    locks = ring.lock_ranges(setup, table, lock_states, workers, centres=shifts)
+    half = {point: lock.half_range for point, lock in locks.items()}
+    for point in lock_states:
+        log(f"ring: range {point[0]} band {point[1]}: injection shift {shifts[point] * 100:+.2f}%, "
+            f"lock half-range {half[point] * 100:.2f}%")
+    skew = ring.skew(setup, state, workers, table=table)
+    up, down = skew_points(skew)
+    duty = node_duty(setup, state)
+    log(f"ring: skew gain {skew['gain_s_per_v'] * 1e12:+.1f} ps/V, reach {up * 1e12:+.2f} and {down * 1e12:+.2f} ps "
+        f"at the pump's ends, frequency {skew['frequency_shift_high'] * 100:+.2f}% and "
+        f"{skew['frequency_shift_low'] * 100:+.2f}%, duty per volt "
+        + ", ".join(f"{p} {skew['duty_shift'][p] * 100:+.1f}%" for p in PHASES))
+    log("ring: node duty at mid-rail vq " + ", ".join(f"{p} {duty[p] * 100:.2f}%" for p in PHASES))
+    cost = ring.cost(setup)
+    log(f"ring: {cost.runs} runs, {cost.simulated_ns:.0f} ns, {cost.instance_ns:.0f} instance-ns, "
+        f"{cost.seconds:.0f} s of analysis")
+    return {"free_running_hz": table, "measured_states": sorted(measured), "table_fit_error": worst,
+            "lock_half_range": lock_table(half, table), "lock_states": sorted(half), "nominal_state": state,
+            "injection_shift": lock_table(shifts, table, signed=True), "skew_gain_s_per_v": skew["gain_s_per_v"], "skew_step_v": ring.GAIN_STEP,
+            "skew_span_v": ring.PUMP_SPAN, "skew_reach_up_s": up, "skew_reach_down_s": down,
+            "skew_frequency_shift_up": skew["frequency_shift_high"],
+            "skew_frequency_shift_down": skew["frequency_shift_low"], "skew_duty_per_v": skew["duty_shift"],
+            "ring_duty": duty,
+            "ring_seconds": cost.seconds, "ring_instance_ns": cost.instance_ns}
+
+
+def measure_parameters(setup, workers=WORKERS):
+    """Measure every model parameter at this corner: blocks first, then the ring."""
+    log(f"block runs at {setup.corner} in {setup.folder}")
+    found = blocks.measure_all(setup, workers)
+    found |= ring_parameters(setup, workers)
+    found["vdd"] = setup.vdd
+    found["corner"] = setup.corner
+    found["folder"] = str(setup.folder)
+    return found
+
+
+# Parameter include
+
+def include_text(p, source):
+    """Return model_params.svh for the parameters p, naming the run they came from."""
+    def real(value):
+        if not math.isfinite(value):
+            raise BenchError(f"parameter value {value!r} is not finite")
+        return f"{value:.9e}"
+
+    lines = [f"// Model parameters at {p['corner']}, written by benches/model.py from {source}",
+             "// Every value comes from that run's block and ring simulations (schematic).",
+             "",
+             f"localparam real VDD = {real(p['vdd'])};",
+             f"localparam real VREF_V = {real(p['vref_v'])};",
+             f"localparam real BIAS_START_S = {real(p['bias_start_s'])};",
+             "",
+             "// ring",
+             f"localparam real SKEW_GAIN_S_PER_V = {real(p['skew_gain_s_per_v'])};",
+             f"localparam real SKEW_STEP_V = {real(p['skew_step_v'])};",
+             f"localparam real SKEW_SPAN_V = {real(p['skew_span_v'])};",
+             f"localparam real SKEW_REACH_UP_S = {real(p['skew_reach_up_s'])};",
+             f"localparam real SKEW_REACH_DOWN_S = {real(p['skew_reach_down_s'])};",
+             f"localparam real SKEW_FREQUENCY_SHIFT_UP = {real(p['skew_frequency_shift_up'])};",
+             f"localparam real SKEW_FREQUENCY_SHIFT_DOWN = {real(p['skew_frequency_shift_down'])};",
+             "",
+             "// pump, buffers, detectors, DAC and comparator",
+             f"localparam real PUMP_CURRENT_A = {real(p['pump_current_a'])};",
+             f"localparam real PUMP_OFFSET_A = {real(p['pump_offset_a'])};",
+             f"localparam real PUMP_CQ_F = {real(p['pump_cq_f'])};",
+             f"localparam real BUFFER_DELAY_S = {real(float(np.mean(list(p['buffer_delay_s'].values()))))};",
+             f"localparam real DUTY_R1C1_S = {real(p['duty_rc_s'][0])};",
+             f"localparam real DUTY_R2C1_S = {real(p['duty_rc_s'][1])};",
+             f"localparam real DUTY_R2C2_S = {real(p['duty_rc_s'][2])};",
+             f"localparam real MON_R1C1_S = {real(p['monitor_rc_s'][0])};",
+             f"localparam real MON_R2C1_S = {real(p['monitor_rc_s'][1])};",
+             f"localparam real MON_R2C2_S = {real(p['monitor_rc_s'][2])};",
+             f"localparam real RDAC_MID_V = {real(p['rdac_mid_v'])};",
+             f"localparam real RDAC_STEP_V = {real(p['rdac_step_v'])};",
+             f"localparam real COMPARATOR_OFFSET_V = {real(p['comparator_offset_v'])};",
+             ""]
+
+    # Per-phase figures
+    for name, key in (("ring_duty", "ring_duty"), ("skew_duty_per_v", "skew_duty_per_v"), ("fall_offset_s", "fall_offset_s"),
+                      ("trim_rise_step_s", "trim_rise_step_s"), ("trim_fall_step_s", "trim_fall_step_s")):
+        lines += [f"function automatic real {name}(input integer phase);",
+                  "  case (phase)"]
+        lines += [f"    {index}: return {real(p[key][phase])};  // {phase}" for index, phase in enumerate(PHASES)]
+        lines += ["    default: return 0.0;", "  endcase", "endfunction", ""]
+
+    # Ring tables, measured states marked
+    measured = set(map(tuple, p["measured_states"]))
+    lock_measured = set(map(tuple, p["lock_states"]))
+    for name, key, marked in (("free_running_hz", "free_running_hz", measured),
+                              ("lock_half_range", "lock_half_range", lock_measured),
+                              ("injection_shift", "injection_shift", lock_measured)):
+        lines += [f"function automatic real {name}(input integer range_code, input integer band);",
+                  f"  case (range_code * {BANDS} + band)"]
+        for r in range(RANGES):
+            for b in range(BANDS):
+                note = "measured" if (r, b) in marked else ("fit" if key == "free_running_hz" else "by range")
+                lines.append(f"    {r * BANDS + b}: return {real(p[key][(r, b)])};  // range {r} band {b}, {note}")
+        lines += ["    default: return 0.0;", "  endcase", "endfunction", ""]
+    return "\n".join(lines)
+
+
+# Model runs
+
+class Model:
+    """The model compiled with the logic around one corner's parameter include."""
+
+    def __init__(self, setup, parameters, source=None):
+        self.setup, self.parameters = setup, parameters
+        self.folder = Path(setup.folder) / "model"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.include = self.folder / "model_params.svh"
+        folder = Path(setup.folder).resolve()
+        named = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+        self.include.write_text(include_text(parameters, source or f"the run in {named}") + "\n")
+        self.binary = self.folder / "ourquad_model.vvp"
+        compile_model(self.folder, self.binary)
+
+    def run(self, name, arguments):
+        """Run one case and return its results; raise on any failure to run."""
+        command = ["vvp", "-n", str(self.binary), f"+stop_us={STOP_US}"] + [f"+{item}" for item in arguments]
+        result = subprocess.run(command, cwd=self.folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        (self.folder / f"{name}.log").write_text(result.stdout)
+        if result.returncode != 0:
+            raise BenchError(f"case {name}: vvp exited with {result.returncode}; see {self.folder / name}.log")
+        return parse_results(result.stdout, name)
+
+
+def model_sources():
+    files = [ROOT / "model" / "rc_sections.sv"]
+    files += sorted(path for path in (ROOT / "model").glob("*.sv") if path.name != "rc_sections.sv")
+    logic = sorted((ROOT / "logic").glob("*.sv"))
+    if not any(path.name == "ourquad_logic.sv" for path in logic):
+        raise BenchError("logic/ourquad_logic.sv is missing, and the model wraps the real logic")
+    package = [path for path in logic if path.name.endswith("_pkg.sv")]
+    return files + package + [path for path in logic if path not in package]
+
+
+def compile_model(folder, binary):
+    command = ["iverilog", "-g2012", "-s", "ourquad_model_tb", "-I", str(folder), "-o", str(binary)]
+    command += [str(path) for path in model_sources()]
+    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "compile.log").write_text(result.stdout)
+    if result.returncode != 0 or not binary.exists():
+        raise BenchError(f"iverilog failed ({result.returncode}); see {folder / 'compile.log'}:\n{result.stdout[-2000:]}")
+    log(f"compiled the model and the logic into {binary}")
+
+
+RESULT = re.compile(r"^result (\S+) (\S+)$")
+
+
+def parse_results(text, name):
+    """Return the 'result NAME VALUE' lines of a case; fail on an error line or an unparsed result."""
+    errors = [line for line in text.splitlines() if line.startswith("model: error")]
+    if errors:
+        raise BenchError(f"case {name}: {errors[0]}")
+    results = {}
+    for line in text.splitlines():
+        if line.startswith("result"):
+            match = RESULT.match(line)
+            if not match:
+                raise BenchError(f"case {name}: can't read '{line}'")
+            try:
+                results[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"case {name}: '{match.group(2)}' in '{line}' is not a number") from None
+    for key in ("lock_us", "lock", "band_fail", "lock_rises", "lock_glitches", "assertion_failures", "end_us"):
+        if key not in results:
+            raise BenchError(f"case {name}: no {key} in its results")
+    return results
+
+
+def read_edges(path):
+    """Return the rising edges of each phase and the release time written by the settle case."""
+    edges = {phase: [] for phase in PHASES}
+    release = None
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: can't read the settle case's edges ({error.strerror})") from None
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if len(fields) != 2 or (fields[0] not in edges and fields[0] != "release"):
+            raise BenchError(f"{path}, line {number}: '{line}' is not a phase and a time")
+        try:
+            value = float(fields[1]) * 1e-12
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: '{fields[1]}' is not a time") from None
+        if fields[0] == "release":
+            release = value
+        else:
+            edges[fields[0]].append(value)
+    if release is None:
+        raise BenchError(f"{path}: no release time")
+    return {phase: measure.Edges(np.array(times), np.array([])) for phase, times in edges.items()}, release
+
+
+def centre_gain(p, forwarded_hz):
+    """Return the skew's gain on the I-to-Q pulse-centre spacing, which the XOR detector sees, in s/V."""
+    period = 2 / forwarded_hz
+    duty = p["skew_duty_per_v"]
+    return p["skew_gain_s_per_v"] + (duty["Q"] - duty["I"]) * period / 2
+
+
+def expected_tau(p, forwarded_hz):
+    """Return the quadrature loop's time constant from the block figures, T Cq / (4 |centre gain| I)."""
+    period = 2 / forwarded_hz
+    return period * p["pump_cq_f"] / (4 * abs(centre_gain(p, forwarded_hz)) * p["pump_current_a"])
+
+
+def injected_table(p):
+    return {state: hertz * (1 + p["injection_shift"][state]) for state, hertz in p["free_running_hz"].items()}
+
+
+def middle_clock(p, forwarded_hz=NOMINAL_HZ):
+    """Return a forwarded clock midway (in ratio) between the two band centres around forwarded_hz."""
+    table = injected_table(p)
+    range_code, band = ring.choose_state(table, forwarded_hz)
+    target = forwarded_hz / 2
+    neighbour = band + 1 if table[(range_code, band)] > target else band - 1
+    if not 0 <= neighbour < BANDS:
+        neighbour = band - 1 if neighbour >= BANDS else band + 1
+    return 2 * math.sqrt(table[(range_code, band)] * table[(range_code, neighbour)])
+
+
+def out_of_range_clocks(p):
+    table = injected_table(p)
+    return 2 * table[(0, BANDS - 1)] * (1 - OUT_OF_RANGE), 2 * table[(RANGES - 1, 0)] * (1 + OUT_OF_RANGE)
+
+
+def settle_figures(model, results, forwarded_hz):
+    edges, release = read_edges(model.folder / "settle_edges.txt")
+    step = measure.quadrature_step(edges, release)
+    tau = measure.settling_time_constant(edges, release, SETTLE_CYCLES)
+    log(f"settle: step {step * 1e12:.2f} ps at release, time constant {tau * 1e9:.3f} ns, "
+        f"{expected_tau(model.parameters, forwarded_hz) * 1e9:.3f} ns from T Cq / (4 gain I) with the pulse-centre gain")
+    return step, tau
+
+
+def settle_case(forwarded_hz, step_s=QUAD_STEP):
+    return ("settle", ["case=settle", f"ghz={forwarded_hz / 1e9:.6f}", f"step_ps={step_s * 1e12:.4f}",
+                       "edges=settle_edges.txt", f"limit_us={CASE_LIMIT_US}"])
+
+
+def prepare(setup, workers=WORKERS, parameters=None):
+    """Measure this corner's parameters (unless given) and compile the model."""
+    parameters = parameters or measure_parameters(setup, workers)
+    return Model(setup, parameters)
+
+
+def calibrate(setup, forwarded_hz, model=None, workers=WORKERS):
+    """Return the model's calibration at this corner for a forwarded clock.
+
+    The result holds range, band, trims {phase: (rise, fall)}, vq (its mean
+    over 64 locked cycles), skew_gain_s_per_v and model_tau_s, the model's
+    settling time constant after a 10 ps quadrature step from that state.
+    """
+    model = model or prepare(setup, workers)
+    name, arguments = settle_case(forwarded_hz)
+    results = model.run(name, arguments)
+    if results["lock_us"] < 0:
+        raise BenchError(f"the model did not lock at {forwarded_hz / 1e9:g} GHz in {CASE_LIMIT_US} us")
+    _, tau = settle_figures(model, results, forwarded_hz)
+    trims = {phase: (int(results[f"trim_rise{k}"]), int(results[f"trim_fall{k}"])) for k, phase in enumerate(PHASES)}
+    return {"range": int(results["range"]), "band": int(results["band"]), "trims": trims, "vq": results["vq"],
+            "skew_gain_s_per_v": model.parameters["skew_gain_s_per_v"], "model_tau_s": tau}
+
+
+def settle_tau(setup, forwarded_hz, step_s=QUAD_STEP, model=None, workers=WORKERS):
+    """Return the model's quadrature settling time constant after a step from the calibrated state."""
+    model = model or prepare(setup, workers)
+    name, arguments = settle_case(forwarded_hz, step_s)
+    return settle_figures(model, model.run(name, arguments), forwarded_hz)[1]
+
+
+# The bench's cases
+
+def cases(p):
+    low, high = out_of_range_clocks(p)
+    middle = middle_clock(p)
+    log(f"cases: midway clock {middle / 1e9:.4f} GHz, out-of-range clocks {low / 1e9:.4f} and {high / 1e9:.4f} GHz")
+    limit = f"limit_us={CASE_LIMIT_US}"
+    table = [(f"cold_{ghz:g}", ["case=cold", f"ghz={ghz}", limit]) for ghz in COLD_GHZ]
+    table += [("cold_midway", ["case=cold", f"ghz={middle / 1e9:.6f}", limit]),
+              ("cold_retry", ["case=cold", f"ghz={COLD_GHZ[0]}", "retry", limit]),
+              ("range_low", ["case=range", f"ghz={low / 1e9:.6f}", f"limit_us={RANGE_LIMIT_US}"]),
+              ("range_high", ["case=range", f"ghz={high / 1e9:.6f}", f"limit_us={RANGE_LIMIT_US}"]),
+              ("state_3.6", ["case=range", f"ghz={LOW_GHZ}", f"limit_us={RANGE_LIMIT_US}"]),
+              ("state_17.6", ["case=range", f"ghz={HIGH_GHZ}", f"limit_us={RANGE_LIMIT_US}"]),
+              ("stop", ["case=stop", f"ghz={NOMINAL_HZ / 1e9:g}", limit]),
+              ("drift", ["case=drift", f"ghz={NOMINAL_HZ / 1e9:g}", f"drift_per_us={DRIFT_PER_US}",
+                         f"limit_us={RANGE_LIMIT_US}"]),
+              settle_case(NOMINAL_HZ)]
+    return table
+
+
+def run_cases(model, table, workers=WORKERS):
+    def one(name, arguments):
+        log(f"{name}: running " + " ".join(arguments))
+        try:
+            results = model.run(name, arguments)
+        except BenchError as error:
+            log(f"{name}: failed to run: {error}")
+            return name, {"error": str(error)}
+        log(f"{name}: lock at {results['lock_us']:.3f} us, range {results.get('range', -1):.0f} band "
+            f"{results.get('band', -1):.0f}, lock {results['lock']:.0f}, band fail {results['band_fail']:.0f}, "
+            f"{results['assertion_failures']:.0f} assertion failures")
+        return name, results
+
+    with ThreadPoolExecutor(workers) as pool:
+        futures = [pool.submit(one, name, arguments) for name, arguments in table]
+    return dict(future.result() for future in futures)
+
+
+def bench_figures(model, results):
+    """Return the bench's printed figures and the cases that could not give theirs."""
+    figures, failures = {}, []
+
+    def usable(name):
+        if "error" in results[name]:
+            failures.append(f"{name}: {results[name]['error']}")
+            return False
+        return True
+
+    # Cold starts, a start that never locks printed as the span it ran
+    names = [f"cold_{ghz:g}" for ghz in COLD_GHZ] + ["cold_midway", "cold_retry"]
+    times = {}
+    for name in names:
+        if not usable(name):
+            continue
+        result = results[name]
+        if result["lock_us"] < 0:
+            log(f"{name}: never locked in {CASE_LIMIT_US} us, printed as {CASE_LIMIT_US} us")
+        times[name] = result["lock_us"] if result["lock_us"] >= 0 else CASE_LIMIT_US
+        figures[f"{name.replace('.', 'g')}_us"] = times[name]
+    if "cold_retry" in times and results["cold_retry"]["lock_us"] >= 0:
+        retries = results["cold_retry"].get("retries", 0)
+        figures["cold_retry_band_steps"] = retries
+        if retries < 1:
+            failures.append("cold_retry: the detuned ring locked without a band retry, so no retry was timed")
+            del times["cold_retry"]
+    if len(times) == len(names):
+        figures["cold_start_us"] = max(times.values())
+
+    # Clocks beyond the span
+    if usable("range_low") & usable("range_high"):
+        flagged = 0
+        for name in ("range_low", "range_high"):
+            result = results[name]
+            log(f"{name}: band fail {result['band_fail']:.0f}, lock rose {result['lock_rises']:.0f} times")
+            flagged += result["band_fail"] == 1 and result["lock_rises"] == 0 and result["lock"] == 0
+        figures["out_of_range_flagged"] = flagged
+
+    # States at 3.6 and 17.6 GHz
+    for name, label in (("state_3.6", "low_3g6"), ("state_17.6", "high_17g6")):
+        if usable(name):
+            for key in ("range", "band", "lock", "band_fail"):
+                figures[f"{label}_{key}"] = results[name][key]
+
+    # Stopped clock and drift, each from lock at 8 GHz
+    for name in ("stop", "drift", "settle"):
+        if usable(name) and results[name]["lock_us"] < 0:
+            failures.append(f"{name}: the model never locked at {NOMINAL_HZ / 1e9:g} GHz, so the case did not run")
+            results[name]["error"] = "no lock"
+    if "error" not in results["stop"]:
+        figures["stop_lock_dropped"] = int(results["stop"]["drop_ns"] >= 0 and results["stop"]["lock"] == 0)
+        figures["stop_no_clock"] = int(results["stop"]["no_clock"])
+    if "error" not in results["drift"]:
+        drift = results["drift"]
+        log(f"drift: clock moved {8 * drift['drift_sign']:+.0f}%, away from the kept band's centre")
+        figures["drift_lock_dropped"] = int(drift["drop_us"] >= 0)
+        if drift["drop_us"] >= 0:
+            figures["drift_relock_us"] = drift["relock_us"]
+
+    # Quadrature settling
+    if "error" not in results["settle"]:
+        try:
+            step, tau = settle_figures(model, results["settle"], NOMINAL_HZ)
+            figures["settle_step_ps"] = step * 1e12
+            figures["model_tau_ns"] = tau * 1e9
+        except measure.MeasurementError as error:
+            failures.append(f"settle: no time constant ({error})")
+    figures["expected_tau_ns"] = expected_tau(model.parameters, NOMINAL_HZ) * 1e9
+    figures["centre_gain_ps_per_v"] = centre_gain(model.parameters, NOMINAL_HZ) * 1e12
+
+    # Assertions over every case that ran
+    ran = [result for result in results.values() if "assertion_failures" in result]
+    if len(ran) == len(results):
+        figures["assertion_failures"] = sum(result["assertion_failures"] for result in ran)
+    else:
+        failures.append(f"assertion_failures: {len(results) - len(ran)} cases did not finish, so their assertions "
+                        "are not counted")
+    figures["lock_glitches"] = sum(result.get("lock_glitches", 0) for result in ran)
+    return figures, failures
+
+
+def write_case(model):
+    """Copy the tt include into tests/cases, saying which run wrote it."""
+    if model.setup.corner != "tt":
+        raise BenchError(f"--write-case takes the tt parameters, not {model.setup.corner}")
+    source = model.include.resolve()
+    named = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
+    header = ["// Model parameters at tt for the logic bench, copied by benches/model.py --write-case",
+              f"// from {named}, which follows unchanged."]
+    MODEL_CASE.write_text("\n".join(header) + "\n" + model.include.read_text())
+    log(f"wrote {MODEL_CASE.relative_to(ROOT)}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", help="corner for a design run outside sign-off")
+    parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
+    parser.add_argument("--write-case", action="store_true",
+                        help="copy the tt parameter include to tests/cases/model_params_tt.svh")
+    arguments = parser.parse_args()
+    try:
+        bench = setup(arguments)
+        log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
+        model = prepare(bench)
+        p = model.parameters
+        log(f"block runs {p['seconds']:.0f} s, ring runs {p['ring_seconds']:.0f} s of analysis")
+        if arguments.write_case:
+            write_case(model)
+        results = run_cases(model, cases(p))
+        figures, failures = bench_figures(model, results)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}", flush=True)
+        if failures:
+            raise BenchError("cases that did not run to their figures:\n  " + "\n  ".join(failures))
+    except (BenchError, blocks.BlockError, spice.SimulationError, measure.MeasurementError) as error:
+        print(f"model: error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+    except Exception as error:
+        if ring is not None and isinstance(error, ring.RingError):
+            print(f"model: error: {error}", file=sys.stderr, flush=True)
+            sys.exit(1)
+        raise
+
+
+if __name__ == "__main__":
+    main()

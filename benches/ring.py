@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+"""Ring and injection bench"""
+
+import argparse
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.loop import BenchError, Setup  # noqa: E402
+from ourquad import measure, ring, spice  # noqa: E402
+
+ROOT = spice.ROOT
+LOW_HZ = 7.2e9
+HIGH_HZ = 8.8e9
+CENTRE_HZ = 8.0e9
+GRID_HZ = 10e6
+RANGE_BAND = 8
+OVERLAP_CHECK = 0.005
+
+
+def log(text):
+    print(f"ring bench: {text}", flush=True)
+
+
+def setup(arguments):
+    if os.environ.get("SIGNOFF_HEADER"):
+        for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+            if not os.environ.get(name):
+                raise BenchError(f"{name} is not set although SIGNOFF_HEADER is")
+        return Setup(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                     float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
+    overrides = {}
+    for item in arguments.set:
+        key, _, value = item.partition("=")
+        if not value:
+            raise BenchError(f"'--set {item}' is not KEY=VALUE")
+        overrides[key] = float(value)
+    folder = ROOT / "build" / f"ringbench-{arguments.corner}"
+    spice.prepare_folder(folder, spice.corner_header(arguments.corner, overrides), spice.leaf_cells())
+    vdd = overrides.get("vdd", spice.corners()[arguments.corner]["vdd"])
+    return Setup(folder, str(folder / "header.spice"), str(folder / "cells.spice"), vdd, arguments.corner)
+
+
+def ghz(hertz):
+    return f"{hertz / 1e9:.4f} GHz"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", help="corner for a design run outside sign-off")
+    parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
+    parser.add_argument("--workers", type=int, default=4, help="ngspice processes at once")
+    arguments = parser.parse_args()
+    wall = time.time()
+    try:
+        bench = setup(arguments)
+        ring.limit_processes(arguments.workers)
+        workers = arguments.workers
+        circuit = ring.Ring()
+        log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}, {workers} workers")
+        all_states = [(code, band) for code in range(ring.RANGES) for band in range(ring.BANDS)]
+
+        # Start the long start-up runs beside the parked table
+        with ThreadPoolExecutor(2) as pool:
+            starting = pool.submit(ring.start_from_rest, bench, workers, ring.RESET_STATE, circuit)
+            table = ring.free_running(bench, all_states, workers, ring=circuit)
+            log("parked frequencies, forwarded-clock GHz, ranges down, bands across:")
+            for code in range(ring.RANGES):
+                log(f"  range {code}: " + " ".join(f"{2 * table[(code, band)] / 1e9:6.3f}"
+                                                     for band in range(ring.BANDS)))
+            slowest = min(table, key=table.get)
+            fastest = max(table, key=table.get)
+            log(f"span {ghz(2 * table[slowest])} at range {slowest[0]} band {slowest[1]} to "
+                f"{ghz(2 * table[fastest])} at range {fastest[0]} band {fastest[1]}")
+
+            # Find each range's lock centre, then fit the lock range of every state calibration can keep
+            states = ring.chosen_states(table, LOW_HZ, HIGH_HZ, GRID_HZ)
+            log("calibration keeps " + ", ".join(f"range {c} band {b}" for c, b in states)
+                + f" for clocks from {ghz(LOW_HZ)} to {ghz(HIGH_HZ)}")
+            centre_state = ring.choose_state(table, CENTRE_HZ)
+            extremes = [(0, RANGE_BAND), (ring.RANGES - 1, RANGE_BAND)]
+            fitted = list(dict.fromkeys(states + extremes))
+            shifts = {centre_state[0]: ring.injection_shift(bench, centre_state, workers, table, None, circuit)}
+            others = [state for state in fitted if state[0] not in shifts]
+            shifts |= ring.range_centres(bench, table, others, workers, circuit) if others else {}
+            for code, shift in sorted(shifts.items()):
+                log(f"range {code}: mean frequency {shift * 100:+.2f}% off the parked one with injection on")
+            locks = ring.lock_ranges(bench, table, fitted, workers, circuit,
+                                     {state: shifts[state[0]] for state in fitted})
+            for state, lock in locks.items():
+                low, high = lock.interval()
+                log(f"range {state[0]} band {state[1]}: parked {ghz(2 * lock.parked_hz)}, centre "
+                    f"{ghz(2 * lock.centre_hz)}, half range {lock.half_range * 100:.2f}%, locks "
+                    f"{ghz(low)} to {ghz(high)} by Adler's relation")
+            started = starting.result()
+
+        # Estimate the locked range and the overlaps
+        intervals = {state: locks[state].interval() for state in states}
+        estimate = ring.contiguous(intervals.values(), CENTRE_HZ)
+        if estimate is None:
+            log(f"no state calibration keeps locks {ghz(CENTRE_HZ)} by Adler's relation")
+            estimate = (CENTRE_HZ, CENTRE_HZ)
+        pairs = [pair for pair in ring.overlaps(intervals) if LOW_HZ <= pair[3] <= HIGH_HZ]
+        if not pairs:
+            raise BenchError(f"no two adjacent states meet between {ghz(LOW_HZ)} and {ghz(HIGH_HZ)}, "
+                             "so the band overlap is not measured")
+        for slower, faster, fraction, point in pairs:
+            log(f"range {slower[0]} band {slower[1]} and range {faster[0]} band {faster[1]} overlap by "
+                f"{fraction * 100:+.2f}% about {ghz(point)}")
+
+        # Check lock at the range ends and the overlap points, and measure injection and skew
+        cases = [(ring.choose_state(table, LOW_HZ), LOW_HZ), (ring.choose_state(table, HIGH_HZ), HIGH_HZ)]
+
+        # Lock each pair half the specification's 1% overlap either side of its overlap's centre
+        for slower, faster, _, point in pairs:
+            cases += [(slower, point * (1 + OVERLAP_CHECK)), (faster, point * (1 - OVERLAP_CHECK))]
+        with ThreadPoolExecutor(2) as pool:
+            checking = pool.submit(ring.go_no_go, bench, cases, workers, locks, circuit)
+            skewing = pool.submit(ring.skew, bench, centre_state, workers, table, locks[centre_state], circuit)
+            checks, skew = checking.result(), skewing.result()
+        for state, clock, result in checks:
+            log(f"range {state[0]} band {state[1]} at {ghz(clock)}: locked {int(result.locked)}, period ratio "
+                f"{result.ratio_error_ppm:+.1f} ppm, drift {result.drift * 1e12:.3f} ps")
+        for state, clock, result in checks:
+            if not result.locked:
+                log(f"range {state[0]} band {state[1]} does not lock at {ghz(clock)} although its Adler fit "
+                    f"spans {ghz(intervals[state][0])} to {ghz(intervals[state][1])}")
+        low, high, overlap = ring.reconcile(estimate, checks, pairs, LOW_HZ, HIGH_HZ, CENTRE_HZ, OVERLAP_CHECK)
+        if (low, high) != estimate:
+            log(f"locked range cut back to the locked runs, {ghz(low)} to {ghz(high)}")
+        for (slower, faster, fraction, _), kept in zip(pairs, overlap):
+            if kept != fraction:
+                log(f"overlap of range {slower[0]} band {slower[1]} and range {faster[0]} band {faster[1]} is not "
+                    "confirmed by its locked runs, so it is reported as no overlap")
+        log(f"skew at range {centre_state[0]} band {centre_state[1]}: {skew['gain_s_per_v'] * 1e12:.1f} ps/V, "
+            f"reach {skew['reach_down_s'] * 1e12:+.2f} and {skew['reach_up_s'] * 1e12:+.2f} ps at the pump's ends "
+            f"(locked {int(skew['locked_low'])} and {int(skew['locked_high'])}), free-running shift "
+            f"{skew['frequency_shift_low'] * 100:+.2f}% and {skew['frequency_shift_high'] * 100:+.2f}%, duty "
+            + ", ".join(f"{p} {v * 100:+.2f}%/V" for p, v in skew["duty_shift"].items()))
+
+        # Report the cost
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        ledger = ring.cost(bench)
+        log(f"{ledger.runs} runs, {ledger.simulated_ns:.1f} ns simulated, {ledger.instance_ns:.0f} instance-ns, "
+            f"{ledger.seconds:.0f} s of ngspice analysis, {children.ru_utime + children.ru_stime:.0f} s of CPU, "
+            f"{time.time() - wall:.0f} s of wall time")
+    except (BenchError, ring.RingError, spice.SimulationError, measure.MeasurementError) as error:
+        print(f"ring bench: error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+    results = {"lock_low_ghz": low / 1e9, "lock_high_ghz": high / 1e9, "band_overlap_pct": min(overlap) * 100,
+               "injection_shift_pct": shifts[centre_state[0]] * 100,
+               "span_low_ghz": 2 * table[slowest] / 1e9, "span_high_ghz": 2 * table[fastest] / 1e9,
+               "lock_half_range_r0_pct": locks[extremes[0]].half_range * 100,
+               "lock_half_range_r7_pct": locks[extremes[1]].half_range * 100,
+               "skew_gain_ps_per_v": skew["gain_s_per_v"] * 1e12,
+               "skew_reach_ps": skew["reach_s"] * 1e12,
+               "skew_frequency_shift_pct": skew["frequency_shift"] * 100,
+               "lock_checks_failed": sum(not result.locked for _, _, result in checks)}
+    for (case, level), value in started.items():
+        side = "low" if level < bench.vdd / 2 else "high"
+        results[f"start_{case}_vq_{side}"] = value
+    results |= {"cpu_s": children.ru_utime + children.ru_stime, "wall_s": time.time() - wall,
+                "instance_ns": ledger.instance_ns}
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,156 @@
+// Calibration sequencer, lock and loss of lock
+module ourquad_sequencer #(
+  parameter int START_WAIT = 16,
+  parameter int STEP_WAIT = 4
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       restart,
+  input  logic       force_band,
+  input  logic       force_trim,
+  input  logic       quad_en,
+  input  logic       duty_en,
+  input  logic       mon_en,
+  input  logic       no_clock,
+  input  logic       search_done,
+  input  logic       search_fail,
+  input  logic [3:0] band,
+  input  logic       check_settling,
+  input  logic       check_passed,
+  input  logic       check_fail,
+  input  logic       check_slow,
+  input  logic       check_slip,
+  input  logic       duty_done,
+  input  logic       duty_fail,
+  input  logic       mon_pass_done,
+  input  logic       in_limit,
+  output logic       injen,
+  output logic       qrst,
+  output logic       qhold,
+  output logic       search_start,
+  output logic       search_stop,
+  output logic       step_down,
+  output logic       step_up,
+  output logic       check_start,
+  output logic       check_stop,
+  output logic       duty_start,
+  output logic       duty_stop,
+  output logic       duty_hold,
+  output logic       mon_run,
+  output logic       lock,
+  output logic       loss_of_lock,
+  output logic       band_fail,
+  output logic       busy
+);
+
+  typedef enum logic [2:0] {START, SEARCH, CHECK, STEP, TRACK, FAIL} state_t;
+
+  state_t state;
+  logic [4:0] timer;
+  logic retried, mon_allowed, mon_first, lock_seen;
+  logic duty_finished, lock_ready, can_step, lost, begin_check, to_fail;
+
+  assign duty_finished = force_trim || !duty_en || duty_done;
+  assign lock_ready = state == TRACK && duty_finished && !duty_fail && (mon_first || !mon_en);
+  assign lock = lock_ready && in_limit && !check_slip;
+  assign lost = state == TRACK && (check_slip || (lock_seen && !in_limit));
+  assign can_step = !retried && !force_band && (check_slow ? band != 4'd0 : band != 4'd15);
+  assign begin_check = (state == START && timer == 0 && !no_clock && force_band)
+                    || (state == SEARCH && search_done && !search_fail);
+  assign to_fail = (state == SEARCH && search_done && search_fail) || (state == CHECK && check_fail && !can_step);
+  assign busy = state != FAIL && !lock_ready;
+  assign mon_run = mon_allowed && mon_en;
+
+  // Hold the duty loop while a retry steps the band and settles
+  assign duty_hold = state == STEP || (state == CHECK && retried && check_settling);
+
+  // Start and stop the blocks on state changes
+  always_comb begin
+    search_start = state == START && timer == 0 && !no_clock && !force_band && !restart;
+    check_start = !restart && (begin_check || (state == STEP && timer == 0));
+    duty_start = !restart && begin_check && duty_en && !force_trim;
+    step_down = !restart && state == CHECK && check_fail && can_step && check_slow;
+    step_up = !restart && state == CHECK && check_fail && can_step && !check_slow;
+    search_stop = restart || lost;
+    check_stop = restart || lost;
+    duty_stop = restart || lost || to_fail;
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= START;
+      timer <= 5'(START_WAIT - 1);
+      retried <= 1'b0;
+      mon_allowed <= 1'b0;
+      mon_first <= 1'b0;
+      lock_seen <= 1'b0;
+      loss_of_lock <= 1'b0;
+      band_fail <= 1'b0;
+      injen <= 1'b0;
+      qrst <= 1'b1;
+      qhold <= 1'b1;
+    end else begin
+
+      // Drive the analog controls from the state
+      injen <= state != START;
+      qrst <= state == START || state == SEARCH || state == STEP;
+      qhold <= state == START || state == SEARCH || state == STEP || state == FAIL || !quad_en;
+
+      if (lock) lock_seen <= 1'b1;
+      if (mon_pass_done) mon_first <= 1'b1;
+      if ((state == CHECK || state == TRACK) && duty_finished && !check_settling) mon_allowed <= 1'b1;
+
+      if (restart || lost) begin
+
+        // Calibrate again from the top
+        state <= START;
+        timer <= 5'(START_WAIT - 1);
+        retried <= 1'b0;
+        mon_allowed <= 1'b0;
+        mon_first <= 1'b0;
+        lock_seen <= 1'b0;
+        band_fail <= 1'b0;
+        if (restart) loss_of_lock <= 1'b0;
+        else if (lock_seen) loss_of_lock <= 1'b1;
+      end else begin
+        case (state)
+          START:
+            if (timer != 0) timer <= timer - 1'b1;
+            else if (!no_clock && force_band) state <= CHECK;
+            else if (!no_clock) state <= SEARCH;
+
+          SEARCH:
+            if (search_done) begin
+              if (search_fail) begin
+                state <= FAIL;
+                band_fail <= 1'b1;
+              end else begin
+                state <= CHECK;
+              end
+            end
+
+          CHECK:
+            if (check_fail) begin
+              mon_allowed <= 1'b0;
+              if (can_step) begin
+                state <= STEP;
+                timer <= 5'(STEP_WAIT - 1);
+                retried <= 1'b1;
+              end else begin
+                state <= FAIL;
+                band_fail <= 1'b1;
+              end
+            end else if (check_passed) begin
+              state <= TRACK;
+            end
+
+          STEP:
+            if (timer != 0) timer <= timer - 1'b1;
+            else state <= CHECK;
+
+          default: ;
+        endcase
+      end
+    end
+
+endmodule

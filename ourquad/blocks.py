@@ -1,0 +1,671 @@
+"""Block measurements for the real-number model."""
+
+import math
+import re
+from time import monotonic
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from ourquad import measure, spice
+
+ROOT = spice.ROOT
+PHASES = ("I", "Q", "Ib", "Qb")
+OUTPUT_HZ = 4e9
+TRIM_BASE = 16
+TRIM_PROBE = 8
+PUMP_SKEW = 5e-12
+DUTY_STEP_AT = 1e-9
+DUTY_STOP = 120e-9
+BIAS_STOP = 40e-9
+BIAS_SETTLED = 0.01
+COMPARATOR_PASSES = 9
+COMPARATOR_START = 0.016
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(f"blocks: {text}", flush=True)
+
+
+# Netlist reading
+
+def subcircuit(cell):
+    """Return the port list and body of one block's subcircuit."""
+    path = ROOT / "circuits" / f"{cell}.sp"
+    text = path.read_text()
+    match = re.search(rf"^\.subckt {cell}((?:[^\n]*\n)(?:\+[^\n]*\n)*)(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BlockError(f"{path} has no .subckt {cell}")
+    return match.group(1).replace("\n+", " ").split(), match.group(2)
+
+
+def instance(name, cell, nets):
+    """Return an instance line with every port of the block named in nets."""
+    ports, _ = subcircuit(cell)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise BlockError(f"{cell} has ports {', '.join(missing)} that the {name} deck does not connect")
+    return f"X{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+def nominal(cell, element):
+    """Return the nominal value of a resistor or capacitor, before the corner scale."""
+    _, body = subcircuit(cell)
+    match = re.search(rf"^{re.escape(element)}\s+\S+\s+\S+\s+\{{([0-9.]+)([kf])\*(?:res|cap)_scale\}}", body,
+                      re.MULTILINE)
+    if not match:
+        raise BlockError(f"no scaled value for {element} in circuits/{cell}.sp")
+    return float(match.group(1)) * {"k": 1e3, "f": 1e-15}[match.group(2)]
+
+
+def bias_nets(supply):
+    nets = {"en": supply, "vsn": "vsn", "vsp": "vsp", "vinj": "vinj", "ibias": "ibias", "vref": "vref",
+            "vstarve": "vstarve", "vdd": supply, "vss": "0"}
+    nets |= {f"g{k}": supply if k < 4 else "0" for k in range(7)}
+    return nets
+
+
+def skew_nets(supply):
+    return {"vq": "vq", "vsn": "vsn", "vsp": "vsp", "vsna": "vsna", "vspa": "vspa", "vsnb": "vsnb", "vspb": "vspb",
+            "vsa": "vsa", "vsb": "vsb", "ibias": "ibias", "vdd": supply, "vss": "0"}
+
+
+def figures(text, names, deck):
+    """Return the 'ourquad: NAME = VALUE' lines a deck echoed, each required."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^ourquad: {re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BlockError(f"{deck}: {len(found)} values printed for {name}, one expected")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise BlockError(f"{deck}: {name} = {found[0]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise BlockError(f"{deck}: {name} = {found[0]} is not finite")
+    return values
+
+
+def run(setup, name, lines, expect="tran"):
+    folder = Path(setup.folder) / "blocks" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    log(f"{name}: running in {folder}")
+    start = monotonic()
+    text = spice.run("\n".join(lines) + "\n", folder, name=name, header=setup.header, netlist=setup.netlist,
+                     expect=expect)
+    return text, folder, monotonic() - start
+
+
+def deck_head(setup, title):
+    return [f"* {title}", f".include {setup.header}", f".include {setup.netlist}",
+            f".include {ROOT}/benches/loads/sampler.sp", ".option method=trap", f".csparam vddv={{vdd}}"]
+
+
+def wire(*nets):
+    return [f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in nets]
+
+
+# Pump current, offset and Cq
+
+PHASE_DRIVER = [".subckt phase_drv in out vdd vss",
+                "Nn1 a in vss vss nmos_lvt nfin=1 l=20n",
+                "Np1 a in vdd vdd pmos_lvt nfin=1 l=20n",
+                "Nn2 b a vss vss nmos_lvt nfin=2 l=20n",
+                "Np2 b a vdd vdd pmos_lvt nfin=2 l=20n",
+                "Nn3 out b vss vss nmos_lvt nfin=4 l=20n",
+                "Np3 out b vdd vdd pmos_lvt nfin=4 l=20n",
+                "Cw_a a vss {0.15f*wire_scale}",
+                "Cw_b b vss {0.15f*wire_scale}",
+                "* other lane loads on the phase: sampler clock, monitor XOR, divider and duty detector",
+                "Clane out vss {2f*cap_scale}",
+                ".ends phase_drv"]
+
+
+def pump_deck(setup):
+    """Detector and pump at 4 GHz with the skew as the load on vq, as in the qpump design decks.
+
+    Two runs hold vq at mid-rail through an ammeter with Q late and early by
+    the probe skew, which gives the pump current and its offset. The third
+    resets vq, releases it at 4 ns with Q late, and gives Cq from the slope.
+    """
+    period = 1 / OUTPUT_HZ
+    lines = deck_head(setup, "Pump current, offset and Cq at 4 GHz") + [
+        ".option reltol=1e-4 rshunt=1e12",
+        f".param period={period:.6e} edge=15p qskew={PUMP_SKEW:.3e} forced=1",
+        *PHASE_DRIVER,
+        "Vdrv vdrv 0 {vdd}",
+        "Vdet vdet 0 {vdd}",
+        "Vpump vpump 0 {vdd}",
+        "Vbias vbias 0 {vdd}",
+        "Vsi si 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})",
+        "Vsq sq 0 pulse(0 {vdd} {3*period/4+qskew} {edge} {edge} {period/2-edge} {period})",
+        "Vsib sib 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})",
+        "Vsqb sqb 0 pulse({vdd} 0 {3*period/4+qskew} {edge} {edge} {period/2-edge} {period})",
+        "Xdi si i vdrv 0 phase_drv",
+        "Xdq sq q vdrv 0 phase_drv",
+        "Xdib sib ib vdrv 0 phase_drv",
+        "Xdqb sqb qb vdrv 0 phase_drv",
+        instance("bias", "bias", bias_nets("vbias")),
+        instance("skew", "skew", skew_nets("vbias")),
+        instance("det", "qdet", {"i": "i", "q": "q", "ib": "ib", "qb": "qb", "up": "up", "dn": "dn",
+                                 "vdd": "vdet", "vss": "0"}),
+        instance("pump", "qpump", {"up": "up", "dn": "dn", "hold": "0", "rst": "rst", "vq": "vq",
+                                   "ibias": "ibias", "vdd": "vpump", "vss": "0"}),
+        "* reset from a logic inverter until 4 ns in the free run",
+        "Vsrst srst 0 pulse(0 {vdd} 4n 50p 50p 1u 2u)",
+        "Nrst_n rst srst 0 0 nmos_lvt nfin=1 l=20n",
+        "Nrst_p rst srst vdrv vdrv pmos_lvt nfin=1 l=20n",
+        "* vq held through an ammeter in the forced runs",
+        "Vforce vf 0 {vdd/2}",
+        "Vam vf vforced 0",
+        "Rforce vforced vq {1m + (1-forced)*1e15}",
+        *wire("i", "q", "ib", "qb", "up", "dn", "vq", "ibias", "rst", "vforced"),
+        ".control",
+        "alterparam forced=1",
+        "alterparam qskew=" + f"{PUMP_SKEW:.3e}",
+        "reset",
+        "tran 1p 8n 0 1p",
+        "meas tran late avg i(Vam) from=5n to=7.9n",
+        'echo "ourquad: late_a = $&late"',
+        "alterparam qskew=" + f"{-PUMP_SKEW:.3e}",
+        "reset",
+        "tran 1p 8n 0 1p",
+        "meas tran early avg i(Vam) from=5n to=7.9n",
+        'echo "ourquad: early_a = $&early"',
+        "alterparam forced=0",
+        "alterparam qskew=" + f"{PUMP_SKEW:.3e}",
+        "reset",
+        "tran 1p 8n 0 1p",
+        "meas tran v_start find v(vq) at=5n",
+        "meas tran v_stop find v(vq) at=7.9n",
+        "meas tran v_reset find v(vq) at=3.9n",
+        'echo "ourquad: v_start = $&v_start"',
+        'echo "ourquad: v_stop = $&v_stop"',
+        'echo "ourquad: v_reset = $&v_reset"',
+        'echo "ourquad: tran done"',
+        "rusage everything",
+        ".endc",
+        ".end"]
+    return lines
+
+
+def pump_fit(late_a, early_a, slope_v_per_s, skew_s, period_s):
+    """Return the pump current, its offset at quadrature and the effective Cq.
+
+    The ammeter currents are positive into the forcing source, so the current
+    into vq is their negative. A skew e of Q moves the XOR duty by 2e/T and the
+    net current by I x 4e/T. The free run's slope is that current over Cq.
+    """
+    into_late, into_early = -late_a, -early_a
+    gain = 4 * skew_s / period_s
+    current = (into_late - into_early) / (2 * gain)
+    offset = (into_late + into_early) / 2
+    if current <= 0:
+        raise BlockError(f"pump current {current * 1e6:+.3f} uA from the forced runs: the net current does not "
+                         "rise with Q late, so the detector or pump acts the wrong way")
+    if slope_v_per_s <= 0:
+        raise BlockError(f"vq slope {slope_v_per_s * 1e-6:+.3f} mV/ns with Q late, so the free run's pump did not "
+                         "charge Cq")
+    capacitance = (current * gain + offset) / slope_v_per_s
+    return current, offset, capacitance
+
+
+def pump(setup):
+    text, folder, seconds = run(setup, "pump", pump_deck(setup))
+    values = figures(text, ("late_a", "early_a", "v_start", "v_stop", "v_reset"), "pump")
+    slope = (values["v_stop"] - values["v_start"]) / 2.9e-9
+    current, offset, capacitance = pump_fit(values["late_a"], values["early_a"], slope, PUMP_SKEW, 1 / OUTPUT_HZ)
+    log(f"pump: {current * 1e6:.3f} uA, offset {offset * 1e9:+.2f} nA, Cq {capacitance * 1e15:.2f} fF, "
+        f"reset level {values['v_reset']:.4f} V ({seconds:.0f} s)")
+    return {"pump_current_a": current, "pump_offset_a": offset, "pump_cq_f": capacitance,
+            "runs": {"pump": str(folder)}, "seconds": seconds}
+
+
+# Buffers, duty at base trim and trim steps
+
+def buffer_deck(setup):
+    """Four buffers from ring-like 4 GHz phases, each with its lane loads.
+
+    The trims are at base until 1.5 ns, every rise trim is 8 below base until
+    3 ns, and every fall trim 8 above base until 4.5 ns.
+    """
+    period = 1 / OUTPUT_HZ
+    window = 1.5e-9
+    lines = deck_head(setup, "Buffer duty at base trim and trim steps at 4 GHz") + [
+        "Vbuf vdd_buf 0 pwl(0 0 50p {vdd})",
+        "Vsrc vdd_src 0 pwl(0 0 50p {vdd})",
+        "Vload vdd_load 0 pwl(0 0 50p {vdd})"]
+    nets = {"I": "i", "Q": "q", "Ib": "ib", "Qb": "qb"}
+    for index, phase in enumerate(PHASES):
+        net = nets[phase]
+        delay = 100e-12 + index * period / 4
+        lines += [f"* ring-like source of {phase}, 40 ps edges",
+                  f"Vpulse_{net} pulse_{net} 0 pulse(0 {{vdd}} {delay:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
+                  f"Nsa_n_{net} sa_{net} pulse_{net} 0 0 nmos_lvt nfin=3 l=20n",
+                  f"Nsa_p_{net} sa_{net} pulse_{net} vdd_src vdd_src pmos_lvt nfin=4 l=20n",
+                  f"Nsb_n_{net} sb_{net} sa_{net} 0 0 nmos_lvt nfin=6 l=20n",
+                  f"Nsb_p_{net} sb_{net} sa_{net} vdd_src vdd_src pmos_lvt nfin=8 l=20n",
+                  f"Rs_{net} sb_{net} node_{net} {{1.5k*res_scale}}",
+                  f"Rup_{net} vdd_src node_{net} {{20k*res_scale}}",
+                  f"Rdn_{net} node_{net} 0 {{20k*res_scale}}",
+                  f"Cs_{net} node_{net} 0 {{8.5f*cap_scale}}"]
+        buffer = {"in": f"node_{net}", "out": net, "vdd": "vdd_buf", "vss": "0"}
+        base = 5 * index
+        buffer |= {f"r{bit}": f"rise{base + bit}" for bit in range(5)}
+        buffer |= {f"f{bit}": f"fall{base + bit}" for bit in range(5)}
+        lines.append(instance(f"buf_{net}", "buf", buffer))
+        lines.append(f"Xsampler_{net} {net} vdd_load 0 sampler")
+        lines.append(instance(f"tspc_{net}", "tspc_div2", {"clk": net, "q": f"div_{net}", "qb": f"divb_{net}",
+                                                              "vdd": "vdd_load", "vss": "0"}))
+        lines.append(instance(f"duty_{net}", "duty_det", {"in": net, "avg": f"avg_{net}", "vdd": "vdd_load",
+                                                             "vss": "0"}))
+        lines += wire(f"sa_{net}", f"sb_{net}", f"node_{net}", net, f"div_{net}", f"divb_{net}", f"avg_{net}")
+        # Trim lines: base, rise 8 below, fall 8 above
+        for bit in range(5):
+            levels = []
+            for code in (TRIM_BASE, TRIM_BASE - TRIM_PROBE, TRIM_BASE):
+                levels.append(code >> bit & 1)
+            rise = levels
+            fall = [TRIM_BASE >> bit & 1, TRIM_BASE >> bit & 1, (TRIM_BASE + TRIM_PROBE) >> bit & 1]
+            lines.append(f"Vrise{base + bit} rise{base + bit} 0 " + pwl(rise, window, setup.vdd))
+            lines.append(f"Vfall{base + bit} fall{base + bit} 0 " + pwl(fall, window, setup.vdd))
+    lines += [instance("det", "qdet", {"i": "i", "q": "q", "ib": "ib", "qb": "qb", "up": "up", "dn": "dn",
+                                       "vdd": "vdd_load", "vss": "0"}),
+              instance("mon", "mon_xor", {"i": "i", "q": "q", "ib": "ib", "qb": "qb", "s0": "0", "s1": "0",
+                                          "out": "mon", "vdd": "vdd_load", "vss": "0"}),
+              *wire("up", "dn", "mon"),
+              ".control",
+              f"tran 1p {3 * window:.6e} 0 1p uic",
+              'echo "ourquad: tran done"',
+              "rusage everything",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata waves.txt " + " ".join(f"v({nets[p]}) v(node_{nets[p]})" for p in PHASES),
+              ".endc",
+              ".end"]
+    return lines, window
+
+
+def pwl(levels, window, vdd):
+    points = ["0", f"{vdd if levels[0] else 0}"]
+    for index in range(1, len(levels)):
+        at = index * window
+        points += [f"{at:.6e}", f"{vdd if levels[index - 1] else 0}",
+                   f"{at + 20e-12:.6e}", f"{vdd if levels[index] else 0}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def buffer_fit(duty_in, duty_base, duty_rise, duty_fall, period_s, probe=TRIM_PROBE):
+    """Return the falling edge's offset at base trim and the rise and fall trim steps, in seconds.
+
+    Duties are fractions. A rise trim lowered by probe codes lengthens the high
+    time by probe rise steps, and a fall trim raised by probe codes lengthens
+    it by probe fall steps.
+    """
+    offset = (duty_base - duty_in) * period_s
+    rise_step = (duty_rise - duty_base) * period_s / probe
+    fall_step = (duty_fall - duty_base) * period_s / probe
+    for name, step in (("rise", rise_step), ("fall", fall_step)):
+        if step <= 0:
+            raise BlockError(f"{name} trim step {step * 1e12:+.4f} ps: the trim moves the edge the wrong way")
+    return offset, rise_step, fall_step
+
+
+def buffers(setup):
+    lines, window = buffer_deck(setup)
+    text, folder, seconds = run(setup, "buffers", lines)
+    nets = {"I": "i", "Q": "q", "Ib": "ib", "Qb": "qb"}
+    names = [f"v({nets[p]})" for p in PHASES] + [f"v(node_{nets[p]})" for p in PHASES]
+    waves = measure.read_wrdata(folder / "waves.txt", names)
+    period = 1 / OUTPUT_HZ
+    result = {"runs": {"buffers": str(folder)}, "seconds": seconds, "fall_offset_s": {}, "trim_rise_step_s": {},
+              "trim_fall_step_s": {}, "buffer_delay_s": {}}
+    for phase in PHASES:
+        net = nets[phase]
+        out = measure.output_edges(waves["time"], {phase: waves[f"v({net})"]}, setup.vdd)[phase]
+        source = measure.output_edges(waves["time"], {phase: waves[f"v(node_{net})"]}, setup.vdd)[phase]
+        duties = [edge_duty(out, (k + 0.5) * window, (k + 1) * window, period) for k in range(3)]
+        duty_in = edge_duty(source, 0.5 * window, window, period)
+        offset, rise, fall = buffer_fit(duty_in, *duties, period)
+        delay = edge_delay(source.rise, out.rise, 0.5 * window, window)
+        result["fall_offset_s"][phase] = offset
+        result["trim_rise_step_s"][phase] = rise
+        result["trim_fall_step_s"][phase] = fall
+        result["buffer_delay_s"][phase] = delay
+        log(f"buffer {phase}: input duty {duty_in * 100:.2f}%, output {duties[0] * 100:.2f}% at base trim, "
+            f"rise step {rise * 1e12:.3f} ps, fall step {fall * 1e12:.3f} ps, delay {delay * 1e12:.1f} ps")
+    log(f"buffers: {seconds:.0f} s")
+    return result
+
+
+def edge_delay(inputs, outputs, start, stop):
+    """Return the mean delay from each input edge to the first output edge after it, over the window."""
+    chosen = inputs[(inputs >= start) & (inputs <= stop)]
+    delays = []
+    for edge in chosen:
+        later = outputs[outputs > edge]
+        if len(later):
+            delays.append(later[0] - edge)
+    if not delays:
+        raise BlockError(f"no buffer edge follows an input edge from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return float(np.mean(delays))
+
+
+def edge_duty(edges, start, stop, period):
+    """Return the mean duty over the whole cycles whose rising edges fall in the window."""
+    rises = edges.rise[(edges.rise >= start) & (edges.rise <= stop)]
+    if len(rises) < 2:
+        raise BlockError(f"{len(rises)} rising edges from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, at least 2 needed")
+    duties = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        falls = edges.fall[(edges.fall > begin) & (edges.fall < end)]
+        if len(falls) != 1:
+            raise BlockError(f"{len(falls)} falling edges in the cycle at {begin * 1e9:.3f} ns, one expected")
+        if abs((end - begin) / period - 1) > 0.02:
+            raise BlockError(f"cycle at {begin * 1e9:.3f} ns lasts {(end - begin) * 1e12:.1f} ps, not the "
+                             f"source's {period * 1e12:.1f} ps")
+        duties.append((falls[0] - begin) / (end - begin))
+    return float(np.mean(duties))
+
+
+# Duty detector time constant
+
+def duty_deck(setup):
+    lines = deck_head(setup, "Duty detector step response") + [
+        "Vdrv vdd_drv 0 {vdd}",
+        "Vdet vdd_det 0 {vdd}",
+        f"Vsrc src 0 pwl(0 0 {DUTY_STEP_AT:.6e} 0 {DUTY_STEP_AT + 25e-12:.6e} {{vdd}})",
+        "* the buffer's last two stages drive the detector",
+        "Ndrv_n drive src 0 0 nmos_lvt nfin=2 l=20n",
+        "Ndrv_p drive src vdd_drv vdd_drv pmos_lvt nfin=2 l=20n",
+        "Nout_n phase drive 0 0 nmos_lvt nfin=4 l=20n",
+        "Nout_p phase drive vdd_drv vdd_drv pmos_lvt nfin=4 l=20n",
+        instance("det", "duty_det", {"in": "phase", "avg": "avg", "vdd": "vdd_det", "vss": "0"}),
+        *wire("drive", "phase", "avg"),
+        ".ic v(xdet.mid)=0 v(avg)=0",
+        ".control",
+        f"tran 1p {DUTY_STOP:.6e} 0 1p",
+        'echo "ourquad: tran done"',
+        "rusage everything",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "linearize v(avg) v(phase)",
+        "wrdata waves.txt v(avg) v(phase)",
+        ".endc",
+        ".end"]
+    return lines
+
+
+def two_section_step(time, a, b, c):
+    """Return the second capacitor's response to a unit step at time 0 from rest.
+
+    a = 1/(R1 C1), b = 1/(R2 C1), c = 1/(R2 C2), the rates of the model's two RC sections.
+    """
+    time = np.asarray(time, dtype=float)
+    trace = -(a + b + c)
+    root = math.sqrt(trace * trace - 4 * a * c)
+    first, second = (trace + root) / 2, (trace - root) / 2
+    # Unit step from rest: v2 = 1 + k1 e^(l1 t) + k2 e^(l2 t), with v2(0) = 0 and v2'(0) = 0
+    k1 = second / (first - second)
+    k2 = -first / (first - second)
+    return np.where(time > 0, 1 + k1 * np.exp(first * time) + k2 * np.exp(second * time), 0.0)
+
+
+def duty_time_scale(time, response, nominal_rates):
+    """Return the factor k by which the nominal RC times scale to fit a unit step response.
+
+    The rates are the nominal (a, b, c) of the two sections. The fit is a
+    golden-section search on log k over 0.25 to 4, on the normalised response.
+    """
+    time = np.asarray(time, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if time.shape != response.shape or len(time) < 20:
+        raise BlockError(f"step response has {len(time)} samples and {len(response)} values, at least 20 needed")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(response))):
+        raise BlockError("step response holds a non-finite sample")
+    if response[-1] < 0.95 or response[-1] > 1.05:
+        raise BlockError(f"step response ends at {response[-1]:.3f} of its step, so it has not settled")
+
+    def error(log_scale):
+        scale = math.exp(log_scale)
+        rates = [rate / scale for rate in nominal_rates]
+        return float(np.mean((two_section_step(time, *rates) - response) ** 2))
+
+    low, high = math.log(0.25), math.log(4.0)
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if error(left) < error(right):
+            high = right
+        else:
+            low = left
+    scale = math.exp((low + high) / 2)
+    residual = math.sqrt(error(math.log(scale)))
+    if residual > 0.02:
+        raise BlockError(f"two-section fit leaves {residual * 100:.1f}% rms of the step, so the response is not "
+                         "the detector's")
+    return scale, residual
+
+
+def section_rates(cell, first_r, first_c, second_r, second_c):
+    r1, c1 = nominal(cell, first_r), nominal(cell, first_c)
+    r2, c2 = nominal(cell, second_r), nominal(cell, second_c)
+    return 1 / (r1 * c1), 1 / (r2 * c1), 1 / (r2 * c2)
+
+
+def duty_filter(setup):
+    text, folder, seconds = run(setup, "duty_det", duty_deck(setup))
+    waves = measure.read_wrdata(folder / "waves.txt", ["v(avg)", "v(phase)"])
+    level = float(waves["v(phase)"][-1])
+    if level < 0.9 * setup.vdd:
+        raise BlockError(f"duty_det: the driver ends at {level:.3f} V, not at the supply")
+    after = waves["time"] > DUTY_STEP_AT
+    time = waves["time"][after] - DUTY_STEP_AT
+    response = waves["v(avg)"][after] / level
+    nominal_duty = section_rates("duty_det", "R1", "C1", "R2", "C2")
+    scale, residual = duty_time_scale(time, response, nominal_duty)
+    duty_rc = [1 / (rate / scale) for rate in nominal_duty]
+    monitor_rc = [1 / (rate / scale) for rate in section_rates("mon_xor", "R1_0", "C1_0", "R2", "C2")]
+    log(f"duty_det: sections {duty_rc[0] * 1e9:.2f} and {duty_rc[2] * 1e9:.2f} ns, {scale:.3f} of nominal "
+        f"({residual * 100:.2f}% rms fit, {seconds:.0f} s)")
+    return {"duty_rc_s": duty_rc, "monitor_rc_s": monitor_rc, "duty_scale": scale,
+            "runs": {"duty_det": str(folder)}, "seconds": seconds}
+
+
+# Reference DAC steps and the mid-rail reference
+
+def rdac_deck(setup):
+    bits = {f"d{k}": f"d{k}" for k in range(8)} | {"out": "out", "vdd": "vdd_dac", "vss": "0"}
+    lines = deck_head(setup, "Reference DAC levels and mid-rail reference") + [
+        "Vdac vdd_dac 0 {vdd}",
+        "Vbias vdd_bias 0 {vdd}",
+        *[f"Vd{k} d{k} 0 0" for k in range(8)],
+        instance("dac", "rdac", bits),
+        instance("bias", "bias", bias_nets("vdd_bias")),
+        "* comparator input on out and on vref as in the chip",
+        "Ccmp_out out 0 {0.3f*cap_scale}",
+        ".control"]
+    for code in (0, 128, 255):
+        lines += [f"alter vd{k} dc = {setup.vdd if code >> k & 1 else 0}" for k in range(8)]
+        lines += ["op", f"let level{code} = v(out)", f'echo "ourquad: code{code} = $&level{code}"']
+    lines += ["let reference = v(vref)", 'echo "ourquad: vref = $&reference"', 'echo "ourquad: op done"',
+              ".endc", ".end"]
+    return lines
+
+
+def rdac(setup):
+    text, folder, seconds = run(setup, "rdac", rdac_deck(setup), expect="op")
+    values = figures(text, ("code0", "code128", "code255", "vref"), "rdac")
+    step = (values["code255"] - values["code0"]) / 255
+    if step <= 0:
+        raise BlockError(f"rdac step {step * 1e6:+.1f} uV: the level does not rise with the code")
+    log(f"rdac: code 128 at {values['code128']:.5f} V, step {step * 1e6:.1f} uV ({step / (setup.vdd / 1024):.3f} "
+        f"of vdd/1024), vref {values['vref']:.5f} V")
+    return {"rdac_mid_v": values["code128"], "rdac_step_v": step, "vref_v": values["vref"],
+            "runs": {"rdac": str(folder)}, "seconds": seconds}
+
+
+# Comparator offset
+
+def comparator_deck(setup):
+    lines = deck_head(setup, "Comparator offset by successive approximation") + [
+        "Vcmp vdd_cmp 0 {vdd}",
+        "Vclk vdd_clk 0 {vdd}",
+        "Vload vdd_load 0 {vdd}",
+        "* cmp_clk at 500 MHz through two inverters",
+        "Vpulse pulse 0 pulse(0 {vdd} 0.5n 20p 20p 0.98n 2n)",
+        "Nca_n clk_b pulse 0 0 nmos_lvt nfin=2 l=20n",
+        "Nca_p clk_b pulse vdd_clk vdd_clk pmos_lvt nfin=2 l=20n",
+        "Ncb_n clk clk_b 0 0 nmos_lvt nfin=4 l=20n",
+        "Ncb_p clk clk_b vdd_clk vdd_clk pmos_lvt nfin=4 l=20n",
+        "* each input from a DC level through the sense mux's and filter's 20k and 10 fF",
+        "Vp src_p 0 {vdd/2}",
+        "Vn src_n 0 {vdd/2}",
+        "Rp src_p inp {20k*res_scale}",
+        "Rn src_n inn {20k*res_scale}",
+        "Cp inp 0 {10f*cap_scale}",
+        "Cn inn 0 {10f*cap_scale}",
+        instance("cmp", "strongarm", {"inp": "inp", "inn": "inn", "clk": "clk", "outp": "outp", "outn": "outn",
+                                      "vdd": "vdd_cmp", "vss": "0"}),
+        "* logic inputs on both outputs",
+        "Nlp_n logic_p outp 0 0 nmos_lvt nfin=2 l=20n",
+        "Nlp_p logic_p outp vdd_load vdd_load pmos_lvt nfin=2 l=20n",
+        "Nln_n logic_n outn 0 0 nmos_lvt nfin=2 l=20n",
+        "Nln_p logic_n outn vdd_load vdd_load pmos_lvt nfin=2 l=20n",
+        *wire("clk_b", "clk", "inp", "inn", "outp", "outn", "logic_p", "logic_n"),
+        ".control",
+        "let half = vddv/2",
+        "let offset = 0",
+        f"let step = {COMPARATOR_START}",
+        "let failures = 0",
+        "* move the input difference towards the trip point, halving the step each pass",
+        "let pass = 0",
+        f"while pass < {COMPARATOR_PASSES}",
+        "  let up = half + offset/2",
+        "  let down = half - offset/2",
+        "  alter vp dc = $&up",
+        "  alter vn dc = $&down",
+        "  tran 1p 4n",
+        "  let decision = -1",
+        "  meas tran decision find v(outp) at=3.9n",
+        "  if decision < 0",
+        "    let const.failures = const.failures + 1",
+        "  end",
+        "  if decision > half",
+        "    let const.offset = const.offset - const.step",
+        "  else",
+        "    let const.offset = const.offset + const.step",
+        "  end",
+        "  setplot const",
+        "  destroy all",
+        "  let step = step/2",
+        "  let pass = pass + 1",
+        "end",
+        'echo "ourquad: tran done"',
+        "rusage everything",
+        'echo "ourquad: offset_v = $&offset"',
+        'echo "ourquad: resolution_v = $&step"',
+        'echo "ourquad: meas_failures = $&failures"',
+        ".endc",
+        ".end"]
+    return lines
+
+
+def comparator(setup):
+    text, folder, seconds = run(setup, "strongarm", comparator_deck(setup))
+    values = figures(text, ("offset_v", "resolution_v", "meas_failures"), "strongarm")
+    if values["meas_failures"]:
+        raise BlockError(f"strongarm: {values['meas_failures']:.0f} decisions were not read")
+    if abs(values["offset_v"]) >= COMPARATOR_START * 2 - 2 * values["resolution_v"]:
+        raise BlockError(f"strongarm: offset {values['offset_v'] * 1e3:+.2f} mV ran to the end of the search")
+    log(f"strongarm: offset {values['offset_v'] * 1e3:+.3f} mV, resolution {values['resolution_v'] * 1e3:.3f} mV "
+        f"({seconds:.0f} s)")
+    return {"comparator_offset_v": values["offset_v"], "runs": {"strongarm": str(folder)}, "seconds": seconds}
+
+
+# Bias start-up
+
+def bias_deck(setup):
+    ports, _ = subcircuit("bias")
+    outputs = [port for port in ("vsn", "vsp", "vinj", "vstarve") if port in ports]
+    if not outputs:
+        raise BlockError("bias has none of the starve outputs vsn, vsp, vinj or vstarve")
+    nets = bias_nets("vdd_bias") | {"en": "en"}
+    lines = deck_head(setup, "Bias start-up from enable") + [
+        "* supplies ramped, so the run starts from rest and needs no operating point with en low",
+        "Vbias vdd_bias 0 pwl(0 0 50p {vdd})",
+        "Vskew vdd_skew 0 pwl(0 0 50p {vdd})",
+        "Ven en_source 0 pwl(0 0 2n 0 2.02n {vdd})",
+        "* enable from a logic inverter pair",
+        "Nen1_n en_mid en_source 0 0 nmos_lvt nfin=1 l=20n",
+        "Nen1_p en_mid en_source vdd_bias vdd_bias pmos_lvt nfin=1 l=20n",
+        "Nen2_n en en_mid 0 0 nmos_lvt nfin=1 l=20n",
+        "Nen2_p en en_mid vdd_bias vdd_bias pmos_lvt nfin=1 l=20n",
+        instance("bias", "bias", nets),
+        instance("skew", "skew", skew_nets("vdd_skew")),
+        "Vq vq 0 pwl(0 0 50p {vdd/2})",
+        *wire("en_mid", "en"),
+        ".control",
+        f"tran 1p {BIAS_STOP:.6e} 0 1p uic",
+        'echo "ourquad: tran done"',
+        "rusage everything",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "linearize " + " ".join(f"v({net})" for net in outputs),
+        "wrdata waves.txt " + " ".join(f"v({net})" for net in outputs),
+        ".endc",
+        ".end"]
+    return lines, outputs
+
+
+def settle_time(time, value, start, fraction):
+    """Return the time after start at which value last leaves a band of fraction x its step around its end."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    before = value[time <= start]
+    if not len(before):
+        raise BlockError(f"no sample before {start * 1e9:.2f} ns")
+    final = value[-1]
+    step = final - before[-1]
+    if abs(step) < 1e-3:
+        raise BlockError(f"the level moves {step * 1e3:+.2f} mV after {start * 1e9:.2f} ns, too little to time")
+    outside = np.flatnonzero(np.abs(value - final) > fraction * abs(step))
+    last = time[outside[-1]] if len(outside) else start
+    tail = time > time[-1] - 0.25 * (time[-1] - start)
+    if np.ptp(value[tail]) > fraction * abs(step):
+        raise BlockError(f"the level still moves {np.ptp(value[tail]) * 1e3:.2f} mV in the last quarter of the run")
+    return max(last - start, 0.0)
+
+
+def bias_start(setup):
+    lines, outputs = bias_deck(setup)
+    text, folder, seconds = run(setup, "bias", lines)
+    waves = measure.read_wrdata(folder / "waves.txt", [f"v({net})" for net in outputs])
+    times = {net: settle_time(waves["time"], waves[f"v({net})"], 2.0e-9, BIAS_SETTLED) for net in outputs}
+    worst = max(times.values())
+    log("bias: settled to 1% after enable in " + ", ".join(f"{net} {value * 1e9:.2f} ns" for net, value in times.items())
+        + f" ({seconds:.0f} s)")
+    return {"bias_start_s": worst, "runs": {"bias": str(folder)}, "seconds": seconds}
+
+
+# All blocks
+
+MEASUREMENTS = (buffers, pump, comparator, duty_filter, rdac, bias_start)
+
+
+def measure_all(setup, workers=2):
+    """Run every block measurement, the longest first, and merge the results."""
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        futures = [pool.submit(step, setup) for step in MEASUREMENTS]
+        results = [future.result() for future in futures]
+    merged = {"runs": {}, "seconds": 0.0}
+    for result in results:
+        merged["runs"] |= result.pop("runs")
+        merged["seconds"] += result.pop("seconds")
+        merged |= result
+    return merged

@@ -1,0 +1,1110 @@
+"""Ring measurements on transistors."""
+
+import math
+import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ourquad import measure, spice
+
+ROOT = spice.ROOT
+RANGES = 8
+BANDS = 16
+PHASES = measure.PHASES
+RING_CELLS = {"rx": 2, "inject": 1, "bias": 1, "skew": 1, "ilro_stage": 2}
+BUFFER_OUTPUTS = {"i": "I", "q": "Q", "ib": "Ib", "qb": "Qb"}
+RESET_STATE = (0, 15)
+
+PAD_OHMS = 50
+PAD_FARADS = 50e-15
+CLOCK_SWING = 0.4
+CLOCK_EDGE = 25e-12
+FIRST_EDGE = 5e-12
+STEP = "1p"
+PARK_CLOCK_HZ = 8e9
+
+PUMP_SPAN = 0.2
+GAIN_STEP = 0.03
+DETUNING = 0.02
+RETRY_DETUNING = 0.01
+FREE_SKIP = 1
+FREE_PERIODS = 1.75
+FREE_FIRST_NS = 1.6
+FREE_ATTEMPTS = 3
+ZERO_CYCLES = 24
+STEP_CYCLES = 18
+SETTLE_CYCLES = 16
+LOCK_CYCLES = 8
+SKEW_SETTLE_CYCLES = 32
+BEAT_OFFSET = 0.4
+BEAT_RING_CYCLES = 11
+START_NS = 16.0
+START_WINDOW = 0.25
+START_EVENTS = 8
+ENABLE_AT = 0.2e-9
+IMBALANCE = 1e-3
+WRAP_GUARD = 0.15
+SETTLED_STEP = 3e-4
+
+
+class RingError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(f"ring: {text}", flush=True)
+
+
+# Ring part of the top netlist
+
+class Ring:
+    """The ring's blocks as circuits/ourquad.sp wires them, with each buffer's input node."""
+
+    def __init__(self, path=None):
+        path = Path(path or ROOT / "circuits" / "ourquad.sp")
+        text = path.read_text()
+        match = re.search(r"^\.subckt\s+ourquad\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not match:
+            raise RingError(f"{path} has no .subckt ourquad")
+        lines = re.sub(r"\n\+", " ", match.group(1)).splitlines()
+        self.ports = lines[0].split()
+        self.instances, self.phases, self.wires = [], {}, []
+        counts = dict.fromkeys(RING_CELLS, 0)
+        for line in lines[1:]:
+            tokens = line.split()
+            if not tokens or tokens[0][:1].upper() != "X":
+                continue
+            cell = tokens[-1]
+            if cell in RING_CELLS:
+                self.instances.append(tokens)
+                counts[cell] += 1
+            elif cell == "buf" and tokens[2] in BUFFER_OUTPUTS:
+                self.phases[BUFFER_OUTPUTS[tokens[2]]] = tokens[1]
+        for cell, count in counts.items():
+            if count != RING_CELLS[cell]:
+                raise RingError(f"{path}: {count} instances of {cell}, {RING_CELLS[cell]} expected")
+        if set(self.phases) != set(PHASES):
+            raise RingError(f"{path}: buffers found for {sorted(self.phases)}, all of {PHASES} expected")
+
+        # Find the clock leg, the skew input and the nets that need sources
+        receivers = [tokens for tokens in self.instances if tokens[-1] == "rx"]
+        legs = {tokens[1]: tokens[2] for tokens in receivers}
+        if "ckp" not in legs:
+            raise RingError(f"{path}: no receiver takes ckp")
+        self.clock = legs["ckp"]
+        self.vq = next(tokens for tokens in self.instances if tokens[-1] == "skew")[1]
+        nets = {net for tokens in self.instances for net in tokens[1:-1]} | set(self.phases.values())
+        self.controls = sorted(net for net in nets & set(self.ports)
+                               if net not in ("ckp", "ckn", "vdd", "vss"))
+        for net in self.controls:
+            if not (net in ("en", "injen") or re.fullmatch(r"(band|range)_t\d+", net)):
+                raise RingError(f"{path}: top port {net} reaches the ring's blocks but has no source in the ring bench")
+        for line in lines[1:]:
+            tokens = line.split()
+            if tokens and tokens[0].lower().startswith("cw_") and tokens[1] in nets:
+                self.wires.append(tokens)
+
+    def text(self):
+        """Return the instances and wire loads with vss as ground."""
+        def ground(tokens):
+            return " ".join("0" if token == "vss" else token for token in tokens)
+        lines = [ground(tokens) for tokens in self.instances]
+        lines += [f"Xload_{phase.lower()} {node} vdd 0 buf_input" for phase, node in self.phases.items()]
+        lines += [ground(tokens) for tokens in self.wires]
+        return "\n".join(lines)
+
+
+def thermometer(prefix, code, width):
+    return {f"{prefix}{k}": k < code for k in range(width)}
+
+
+# Clock source
+
+@dataclass
+class Clock:
+    """A forwarded clock whose frequency steps at given times, phase-continuous.
+
+    segments holds (start time, Hz) pairs, the first starting at 0. Both legs
+    sit at mid-rail for the operating point, so the receivers' coupling
+    capacitors start charged as in steady running, and the first edge of ckp
+    rises at delay.
+    """
+    segments: list
+    delay: float = FIRST_EDGE
+
+    def crossings(self, stop):
+        """Return the mid-rail crossing times of ckp up to stop, rising first."""
+        starts = [start for start, _ in self.segments]
+        if starts[0] != 0 or any(b <= a for a, b in zip(starts, starts[1:])):
+            raise RingError(f"clock segments must start at 0 and increase, got {starts}")
+        if any(hertz <= 0 for _, hertz in self.segments):
+            raise RingError(f"clock frequencies must be positive, got {[h for _, h in self.segments]}")
+        times, time = [], self.delay
+        while time < stop:
+            times.append(time)
+
+            # Advance half a cycle across any segment bound
+            remaining = 0.5
+            while True:
+                index = int(np.searchsorted(starts, time, "right")) - 1
+                hertz = self.segments[index][1]
+                end = starts[index + 1] if index + 1 < len(starts) else math.inf
+                if time + remaining / hertz <= end:
+                    time += remaining / hertz
+                    break
+                remaining -= (end - time) * hertz
+                time = end
+        return np.array(times)
+
+    def sources(self, vdd, stop):
+        middle, low, high = vdd / 2, vdd / 2 - CLOCK_SWING / 2, vdd / 2 + CLOCK_SWING / 2
+        lines = []
+        for leg, first in (("ckp", (low, high)), ("ckn", (high, low))):
+            points = [(0.0, middle)]
+            levels = first
+            for index, time in enumerate(self.crossings(stop)):
+                before, after = levels if index % 2 == 0 else levels[::-1]
+                if index == 0:
+                    points.append((time, middle))
+                else:
+                    points.append((time - CLOCK_EDGE / 2, before))
+                points.append((time + CLOCK_EDGE / 2, after))
+            text = " ".join(f"{time:.5e} {value:.4f}" for time, value in points)
+            body = re.sub(r"((?:\S+ \S+ ){6})", "\\1\n+ ", text)
+            lines.append(f"V{leg} {leg}_source 0 pwl({body})")
+            lines.append(f"R{leg} {leg}_source {leg} {PAD_OHMS}")
+            lines.append(f"Cpad_{leg} {leg} 0 {PAD_FARADS:.3e}")
+        return lines
+
+
+# Decks and runs
+
+@dataclass
+class Job:
+    """One transient run of the ring deck.
+
+    injection is True (injen high) or False (parked). enable_at, when set,
+    starts the bias from rest and raises en then. preset maps phase names or nets to starting volts; by default I is
+    high, Ib low and stage B at mid-rail, so the ring starts at once.
+    """
+    name: str
+    state: tuple
+    stop: float
+    clock: Clock
+    injection: bool = True
+    vq: float = None
+    preset: dict = None
+    enable_at: float = None
+
+
+@dataclass
+class Waves:
+    time: np.ndarray
+    nodes: dict
+    clock: np.ndarray
+    seconds: float
+    job: Job
+    vdd: float
+
+    def differential(self, positive="I", negative="Ib"):
+        return self.nodes[positive] - self.nodes[negative]
+
+
+@dataclass
+class Cost:
+    runs: int = 0
+    seconds: float = 0.0
+    simulated_ns: float = 0.0
+    instance_ns: float = 0.0
+    lock: threading.Lock = field(default_factory=threading.Lock)
+
+
+COSTS = {}
+COSTS_LOCK = threading.Lock()
+
+
+def cost(setup):
+    """Return the running total of runs, analysis seconds and instance-ns made for this setup."""
+    with COSTS_LOCK:
+        return COSTS.setdefault(id(setup), Cost())
+
+
+def driven(net, level, vdd, at=None):
+    """Return a source for a control net, stepped through two kit inverters when it moves."""
+    if at is None:
+        return [f"V{net} {net} 0 {vdd if level else 0}"]
+    start, end = (0, vdd) if level else (vdd, 0)
+    return [f"V{net}_source {net}_source 0 pwl(0 {start} {at:.5e} {start} {at + 20e-12:.5e} {end})",
+            f"N{net}_p1 {net}_mid {net}_source vdd vdd pmos_lvt nfin=2 l=20n",
+            f"N{net}_n1 {net}_mid {net}_source 0 0 nmos_lvt nfin=2 l=20n",
+            f"N{net}_p2 {net} {net}_mid vdd vdd pmos_lvt nfin=2 l=20n",
+            f"N{net}_n2 {net} {net}_mid 0 0 nmos_lvt nfin=2 l=20n"]
+
+
+def deck(setup, ring, job):
+    """Return the deck text for one job."""
+    vdd = setup.vdd
+    code, band = job.state
+    if not (0 <= code < RANGES and 0 <= band < BANDS):
+        raise RingError(f"state {job.state} is outside ranges 0 to {RANGES - 1} and bands 0 to {BANDS - 1}")
+    levels = thermometer("band_t", band, BANDS - 1) | thermometer("range_t", code, RANGES - 1)
+    vq = vdd / 2 if job.vq is None else job.vq
+    lines = [f"* Ring, range {code} band {band}, {job.name}",
+             f".include {setup.header}",
+             f".include {setup.netlist}",
+             f".include {ROOT}/benches/loads/buf_input.sp",
+             "",
+             "* supply and control levels",
+             f"Vdd vdd 0 {vdd}",
+             f"Vq {ring.vq} 0 {vq:.5f}"]
+    for net in ring.controls:
+        if net == "en":
+            lines += driven("en", True, vdd, job.enable_at)
+        elif net == "injen":
+            lines += driven("injen", job.injection, vdd)
+        else:
+            lines += driven(net, levels[net], vdd)
+    lines += ["", "* forwarded clock, 50 ohm legs with pad capacitance"]
+    lines += job.clock.sources(vdd, job.stop)
+    lines += ["", "* receivers, injection, bias, skew and ring as the top netlist wires them, buffer inputs as load",
+              ring.text(), ""]
+
+    # Start the ring away from its balanced state
+    preset = job.preset or {"I": vdd, "Ib": 0.0, "Q": vdd / 2, "Qb": vdd / 2}
+    nodes = {ring.phases.get(name, name): value for name, value in preset.items()}
+    lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()))
+    vectors = " ".join(f"v({ring.phases[phase]})" for phase in PHASES) + f" v({ring.clock})"
+    # Put 1e-18 F from every node to ground, because at ss_hot with injection parked ngspice otherwise failed
+    # the first time step (trouble at xinject.pga, between two off devices); rshunt upset the operating point
+    lines += [".option method=trap cshunt=1e-18",
+              ".control",
+              f"save {vectors}",
+              f"tran {STEP} {job.stop:.6e} 0 {STEP}",
+              'echo "ourquad: tran done"',
+              "rusage everything",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata waves.txt {vectors}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+INSTANCE_COUNTS = {}
+
+
+def instance_count(setup, ring):
+    """Return the element instances (transistors, resistors, capacitors) in one ring deck."""
+    key = (setup.netlist, id(ring))
+    if key in INSTANCE_COUNTS:
+        return INSTANCE_COUNTS[key]
+    cells = {}
+    for path in (Path(setup.netlist), ROOT / "benches" / "loads" / "buf_input.sp"):
+        text = re.sub(r"\n\+", " ", path.read_text())
+        for name, inner in re.findall(r"^\.subckt\s+(\S+).*?\n(.*?)^\.ends", text, re.MULTILINE | re.DOTALL):
+            cells[name] = inner
+
+    def count(body):
+        total = 0
+        for line in body.splitlines():
+            kind = line[:1].upper()
+            if kind in "NRC":
+                total += 1
+            elif kind == "X":
+                name = line.split()[-1]
+                if name not in cells:
+                    raise RingError(f"subcircuit {name} is not in {setup.netlist}")
+                total += count(cells[name])
+        return total
+    total = count(ring.text()) + 4
+    INSTANCE_COUNTS[key] = total
+    return total
+
+
+PROCESSES = {"limit": None}
+
+
+def limit_processes(count):
+    """Cap the ngspice processes of every call in this process, so callers may run steps side by side."""
+    if count < 1:
+        raise RingError(f"the process limit must be at least 1, got {count}")
+    PROCESSES["limit"] = threading.BoundedSemaphore(count)
+
+
+def simulate(setup, ring, job):
+    """Run one job in its own folder and return its waves; raise on any failure."""
+    folder = Path(setup.folder) / "ring" / job.name
+    folder.mkdir(parents=True, exist_ok=True)
+    text = deck(setup, ring, job)
+    gate = PROCESSES["limit"]
+    if gate is None:
+        output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist)
+    else:
+        with gate:
+            output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist)
+    match = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.MULTILINE)
+    if not match:
+        raise RingError(f"{job.name}: ngspice printed no analysis time; see {folder / 'deck.log'}")
+    seconds = float(match.group(1))
+    names = [f"v({ring.phases[phase]})" for phase in PHASES] + [f"v({ring.clock})"]
+    data = measure.read_wrdata(folder / "waves.txt", names)
+    if data["time"][-1] < job.stop * (1 - 1e-6):
+        raise RingError(f"{job.name}: the run ended at {data['time'][-1] * 1e9:.4f} ns, "
+                        f"short of {job.stop * 1e9:.4f} ns; see {folder / 'deck.log'}")
+    ledger = cost(setup)
+    with ledger.lock:
+        ledger.runs += 1
+        ledger.seconds += seconds
+        ledger.simulated_ns += job.stop * 1e9
+        ledger.instance_ns += job.stop * 1e9 * instance_count(setup, ring)
+        if hasattr(setup, "seconds"):
+            setup.seconds += seconds
+        if hasattr(setup, "simulated_ns"):
+            setup.simulated_ns += job.stop * 1e9
+    return Waves(data["time"], {phase: data[f"v({ring.phases[phase]})"] for phase in PHASES},
+                 data[f"v({ring.clock})"], seconds, job, setup.vdd)
+
+
+def run_jobs(setup, ring, jobs, workers):
+    """Run jobs on up to workers ngspice processes and return their waves in order."""
+    if not jobs:
+        return []
+    if workers < 1:
+        raise RingError(f"workers must be at least 1, got {workers}")
+    with ThreadPoolExecutor(min(workers, len(jobs))) as pool:
+        futures = [pool.submit(simulate, setup, ring, job) for job in jobs]
+    return [future.result() for future in futures]
+
+
+# Ring crossings
+
+def events(time, nodes, vdd):
+    """Return the zero crossings of both stages' differential outputs, in order.
+
+    Each stage crosses twice a cycle and the two stages a quarter cycle apart,
+    so successive events are a quarter period apart in steady running.
+    """
+    hysteresis = 0.1 * vdd
+    found = []
+    for positive, negative in (("I", "Ib"), ("Q", "Qb")):
+        difference = nodes[positive] - nodes[negative]
+        for edge in ("rise", "fall"):
+            found.append(measure.crossings(time, difference, 0.0, edge, hysteresis))
+    return np.sort(np.concatenate(found))
+
+
+def period_from_events(times, skip=FREE_SKIP):
+    """Return the ring period as the span of four quarter-period events after the first skip ones."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or len(times) < skip + 5:
+        raise measure.MeasurementError(f"{len(times)} ring crossings, at least {skip + 5} needed for one period "
+                                       f"after {skip} skipped")
+    if np.any(np.diff(times) <= 0):
+        raise measure.MeasurementError("ring crossings do not increase")
+    return float(times[skip + 4] - times[skip])
+
+
+def clock_phases(ring_times, clock_rises):
+    """Return each ring crossing's delay after the latest clock rise, in clock periods (0 to 1)."""
+    ring_times = np.asarray(ring_times, dtype=float)
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    if len(clock_rises) < 2 or np.any(np.diff(clock_rises) <= 0):
+        raise measure.MeasurementError(f"{len(clock_rises)} clock rises, at least 2 increasing needed")
+    latest = np.searchsorted(clock_rises, ring_times, "right") - 1
+    inside = (latest >= 0) & (latest + 1 < len(clock_rises))
+    latest = latest[inside]
+    periods = clock_rises[latest + 1] - clock_rises[latest]
+    return ring_times[inside], (ring_times[inside] - clock_rises[latest]) / periods
+
+
+def wrap(cycles):
+    """Wrap a phase difference in cycles into [-0.5, 0.5)."""
+    return (np.asarray(cycles) + 0.5) % 1.0 - 0.5
+
+
+def steady_phase(phases, block=2):
+    """Return the settled phase of a converging sequence of phases, in cycles.
+
+    The last three blocks of samples are averaged, which removes the small
+    alternation between a ring's rising and falling crossings, and the block
+    means are extrapolated to their limit by Aitken's method, since an
+    injection-locked ring's phase settles geometrically after a step in the
+    clock frequency. A run can therefore stop before the phase has fully
+    settled. Block means that do not shrink towards a limit (a beat) raise
+    MeasurementError.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or len(phases) < 3 * block:
+        raise measure.MeasurementError(f"{len(phases)} phase samples, at least {3 * block} needed")
+    tail = phases[-1] + wrap(phases[-3 * block:] - phases[-1])
+    first, second, third = tail.reshape(3, block).mean(axis=1)
+    early, late = second - first, third - second
+    if abs(late) < SETTLED_STEP and abs(early) < 2 * SETTLED_STEP:
+        return float(third % 1.0)
+    ratio = late / early if early else math.inf
+    if not 0 <= ratio < 0.9:
+        raise measure.MeasurementError("the phase does not converge over the last samples "
+                                       f"(block means {first:.4f}, {second:.4f}, {third:.4f} cycles)")
+    correction = late * ratio / (1 - ratio)
+    if abs(correction) > 0.05:
+        raise measure.MeasurementError(f"the phase is {correction:+.4f} cycles from its limit at the last sample, "
+                                       "too far to extrapolate")
+    return float((third + correction) % 1.0)
+
+
+def adler_fit(detunings, phases, centre=None):
+    """Fit Adler's relation, sin(2 pi (phase - reference)) = (detuning - centre) / half_range.
+
+    detunings are clock frequencies over twice a reference ring frequency,
+    less 1. phases are the ring's settled delays after the clock, in clock
+    periods, which grow as the clock gets faster. With centre given (from the
+    ring's mean frequency under injection), the half range and reference
+    phase are fitted by least squares to two or more points. Without it,
+    three points give all three, and two points, one of them at zero
+    detuning, assume the centre at the reference frequency. Returns
+    (half_range, centre, reference) as fractions and cycles.
+    """
+    detunings = np.asarray(detunings, dtype=float)
+    angles = 2 * np.pi * np.asarray(phases, dtype=float)
+    if detunings.shape != angles.shape or detunings.ndim != 1:
+        raise measure.MeasurementError("detunings and phases differ in shape")
+    if not (np.all(np.isfinite(detunings)) and np.all(np.isfinite(angles))):
+        raise measure.MeasurementError("a detuning or phase is not finite")
+    if len(set(detunings.tolist())) != len(detunings):
+        raise measure.MeasurementError(f"detunings repeat: {detunings.tolist()}")
+    order = np.argsort(detunings)
+    detunings, angles = detunings[order], angles[order]
+    if centre is not None:
+        return _adler_fit_centred(detunings, angles, float(centre))
+    if len(detunings) == 2:
+        if 0.0 not in detunings:
+            raise measure.MeasurementError("a two-point fit needs one run at zero detuning")
+        candidates = [angles[detunings == 0.0][0]]
+    elif len(detunings) == 3:
+        d1, d2, d3 = detunings
+        a1, a2, a3 = angles
+        x = (np.sin(a2) - np.sin(a1)) * (d3 - d1) - (np.sin(a3) - np.sin(a1)) * (d2 - d1)
+        y = (np.cos(a2) - np.cos(a1)) * (d3 - d1) - (np.cos(a3) - np.cos(a1)) * (d2 - d1)
+        reference = math.atan2(x, y)
+        candidates = [reference, reference + np.pi]
+    else:
+        raise measure.MeasurementError(f"{len(detunings)} points, two or three needed")
+
+    # Keep the reference about which every point is a stable lock point
+    for reference in candidates:
+        offsets = (angles - reference + np.pi) % (2 * np.pi) - np.pi
+        if np.all(np.abs(offsets) < np.pi / 2):
+            break
+    else:
+        raise measure.MeasurementError("no reference phase puts every point on the stable side of Adler's relation "
+                                       f"(phases {', '.join(f'{a / 2 / np.pi:.4f}' for a in angles)} cycles)")
+    sines = np.sin(offsets)
+    slope = (sines[-1] - sines[0]) / (detunings[-1] - detunings[0])
+    if slope <= 0:
+        raise _against(detunings, angles)
+    half_range = 1 / slope
+    centre = float(np.mean(detunings - half_range * sines)) if len(detunings) == 3 else 0.0
+    return float(half_range), centre, float((reference / (2 * np.pi)) % 1.0)
+
+
+def _against(detunings, angles):
+    return measure.MeasurementError("the ring's phase moves against the detuning "
+                                    f"(phases {', '.join(f'{a / 2 / np.pi:.4f}' for a in angles)} cycles at "
+                                    f"detunings {', '.join(f'{d:+.4f}' for d in detunings)})")
+
+
+def _adler_fit_centred(detunings, angles, centre, steps=3600):
+    """Fit half range and reference with the centre held, by least squares over the reference."""
+    if len(detunings) < 2:
+        raise measure.MeasurementError(f"{len(detunings)} points, at least two needed")
+    if np.all(np.diff(angles) == 0) or (angles[-1] - angles[0] + np.pi) % (2 * np.pi) - np.pi <= 0:
+        raise _against(detunings, angles)
+    offsets = detunings - centre
+    best = None
+    grid = np.linspace(0.0, 2 * np.pi, steps, endpoint=False)
+    for span in (grid, None):
+        if span is None:
+            span = best[1] + np.linspace(-2 * np.pi / steps, 2 * np.pi / steps, 201)
+        for reference in span:
+            shifted = (angles - reference + np.pi) % (2 * np.pi) - np.pi
+            if np.any(np.abs(shifted) >= np.pi / 2):
+                continue
+            sines = np.sin(shifted)
+            gain = float(sines @ offsets / (offsets @ offsets))
+            if gain <= 0:
+                continue
+            error = float(np.sum((sines - gain * offsets) ** 2))
+            if best is None or error < best[0]:
+                best = (error, reference, gain)
+        if best is None:
+            raise measure.MeasurementError("no reference phase puts every point on the stable side of Adler's "
+                                           f"relation with the centre at {centre:+.4f}")
+    return float(1 / best[2]), centre, float((best[1] / (2 * np.pi)) % 1.0)
+
+
+def beat_frequency(ring_rises, clock_hz, skip=2, harmonics=3):
+    """Return the mean frequency of an unlocked ring beating against a steady clock.
+
+    The ring's slip against half the clock, s, is sampled at its rising
+    edges. Each rise's time is a linear function of s plus a ripple that is
+    periodic in the beat phase, 4 pi s, so a least-squares fit of time on s
+    and the first harmonics of the beat phase gives the mean slip rate
+    without the ripple. At least one whole slip is needed.
+    """
+    rises = np.asarray(ring_rises, dtype=float)[skip:]
+    if len(rises) < 2 * harmonics + 4 or np.any(np.diff(rises) <= 0):
+        raise measure.MeasurementError(f"{len(rises)} usable ring rises, at least {2 * harmonics + 4} "
+                                       "increasing needed")
+    if clock_hz <= 0:
+        raise measure.MeasurementError(f"clock frequency must be positive, got {clock_hz}")
+    slip = np.arange(len(rises)) - (rises - rises[0]) * clock_hz / 2
+    if abs(slip[-1]) < 1:
+        raise measure.MeasurementError(f"the run holds {abs(slip[-1]):.2f} slips of the ring against the clock, "
+                                       "at least one needed")
+    columns = [np.ones_like(slip), slip]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(4 * np.pi * order * slip), np.sin(4 * np.pi * order * slip)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), rises - rises[0], rcond=None)
+    return float(clock_hz / 2 + 1 / coefficients[1])
+
+
+def pulled_centre(mean_hz, clock_hz, half_range_hz):
+    """Return an unlocked ring's own frequency from its mean beat frequency, by Adler's relation."""
+    offset = clock_hz / 2 - mean_hz
+    if offset == 0:
+        raise measure.MeasurementError("the mean frequency equals half the clock, so the ring is locked")
+    return float(clock_hz / 2 - np.sign(offset) * math.hypot(offset, half_range_hz))
+
+
+# Calibration's choice and the locked range
+
+def choose_range(band8_hz, target_hz):
+    """Return the range code the range search keeps at band 8, MSB first.
+
+    A trial bit is kept while the ring is slower than target_hz (half the
+    forwarded clock), as the count of clk_ref then stays above its target.
+    """
+    code = 0
+    for bit in (4, 2, 1):
+        trial = code | bit
+        if trial not in band8_hz:
+            raise measure.MeasurementError(f"no band 8 frequency for range {trial}")
+        if band8_hz[trial] < target_hz:
+            code = trial
+    return code
+
+
+def choose_band(band_hz, target_hz):
+    """Return the band the band search keeps: MSB first while the ring is faster, then the nearer neighbour."""
+    missing = [band for band in range(BANDS) if band not in band_hz]
+    if missing:
+        raise measure.MeasurementError(f"no frequency for bands {missing}")
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if band_hz[code | bit] > target_hz:
+            code |= bit
+    if code + 1 < BANDS and abs(target_hz / band_hz[code + 1] - 1) < abs(target_hz / band_hz[code] - 1):
+        code += 1
+    return code
+
+
+def choose_state(table, clock_hz):
+    """Return the (range, band) that calibration keeps for a forwarded clock."""
+    target = clock_hz / 2
+    code = choose_range({key[0]: value for key, value in table.items() if key[1] == 8}, target)
+    return code, choose_band({key[1]: value for key, value in table.items() if key[0] == code}, target)
+
+
+def chosen_states(table, low_hz, high_hz, step_hz):
+    """Return the states calibration keeps for forwarded clocks from low_hz to high_hz, in order."""
+    if not (0 < low_hz <= high_hz and step_hz > 0):
+        raise measure.MeasurementError(f"clock range {low_hz:.6g} to {high_hz:.6g} Hz in steps of {step_hz:.6g}")
+    states = []
+    for clock in np.arange(low_hz, high_hz + step_hz / 2, step_hz):
+        state = choose_state(table, clock)
+        if state not in states:
+            states.append(state)
+    return states
+
+
+def reconcile(estimate, checks, pairs, low_hz, high_hz, centre_hz, margin):
+    """Return the locked range and each pair's overlap, cut back wherever a locked run contradicts them.
+
+    estimate is the (low, high) locked range by Adler's relation, checks the
+    (state, clock, measure.Lock) of the locked runs and pairs the output of
+    overlaps. A failed run at low_hz or high_hz moves that end to the nearest
+    clock inside that did lock, or to centre_hz. A pair whose run at its
+    overlap's centre shifted by margin fails gets no overlap.
+    """
+    low, high = estimate
+    failed = {(tuple(state), clock) for state, clock, result in checks if not result.locked}
+    passed = sorted(clock for _, clock, result in checks if result.locked)
+    if any(clock == low_hz for _, clock in failed):
+        above = [clock for clock in passed if clock > low_hz]
+        low = max(low, above[0] if above else centre_hz)
+    if any(clock == high_hz for _, clock in failed):
+        below = [clock for clock in passed if clock < high_hz]
+        high = min(high, below[-1] if below else centre_hz)
+    overlap = []
+    for slower, faster, fraction, point in pairs:
+        if (tuple(slower), point * (1 + margin)) in failed or (tuple(faster), point * (1 - margin)) in failed:
+            fraction = min(fraction, 0.0)
+        overlap.append(fraction)
+    return low, high, overlap
+
+
+def contiguous(intervals, point):
+    """Return the (low, high) of the union of intervals that contains point, or None."""
+    spans = sorted((float(low), float(high)) for low, high in intervals)
+    for low, high in spans:
+        if not low < high:
+            raise measure.MeasurementError(f"interval {low:.6g} to {high:.6g} is empty")
+    merged = []
+    for low, high in spans:
+        if merged and low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    for low, high in merged:
+        if low <= point <= high:
+            return low, high
+    return None
+
+
+def overlaps(intervals):
+    """Return (slower, faster, overlap over the clock, clock at the overlap's centre) for each adjacent pair.
+
+    intervals maps a state to its (low, high) lock range; states are paired in
+    order of their range centres. A gap gives a negative overlap.
+    """
+    order = sorted(intervals, key=lambda state: sum(intervals[state]))
+    pairs = []
+    for slower, faster in zip(order, order[1:]):
+        top, bottom = intervals[slower][1], intervals[faster][0]
+        centre = (top + bottom) / 2
+        pairs.append((slower, faster, (top - bottom) / centre, centre))
+    return pairs
+
+
+# Measurements for the ring bench and the model
+
+FIRST_RISES = {}
+FIRST_RISES_LOCK = threading.Lock()
+
+
+def _vq(setup, vq):
+    return round(setup.vdd / 2 if vq is None else vq, 5)
+
+
+def _label(state):
+    return f"r{state[0]}_b{state[1]:02d}"
+
+
+def _ring(ring):
+    return ring if ring is not None else Ring()
+
+
+def ring_edges(waves):
+    """Return the rising and falling zero crossings of I - Ib as the I phase's edges."""
+    difference = waves.differential()
+    hysteresis = 0.1 * waves.vdd
+    return measure.Edges(measure.crossings(waves.time, difference, 0.0, "rise", hysteresis),
+                         measure.crossings(waves.time, difference, 0.0, "fall", hysteresis))
+
+
+def clock_rises(waves):
+    return measure.crossings(waves.time, waves.clock, waves.vdd / 2, "rise")
+
+
+def judge_lock(waves, cycles=LOCK_CYCLES):
+    """Return measure.lock over the last cycles, judged against ck.
+
+    measure.lock reads an I edge within jitter of a clock edge as a slip, so
+    when the ring sits within 15% of a clock period of a clock edge, the
+    clock's rises are moved by half a period first. That changes no period,
+    only where the offsets wrap.
+    """
+    edges = ring_edges(waves)
+    rises = clock_rises(waves)
+    last = edges.rise[-(cycles + 1):]
+    _, phases = clock_phases(last, rises)
+    if len(phases) and np.all(np.abs(wrap(phases - phases[-1])) < 0.25):
+        mean = phases[-1] % 1.0
+        if mean < WRAP_GUARD or mean > 1 - WRAP_GUARD:
+            rises = rises[:-1] + np.diff(rises) / 2
+    return measure.lock({"I": edges}, rises, (0.0, waves.time[-1]), cycles)
+
+
+def settled(waves, cycles=LOCK_CYCLES):
+    """Return True when the ring is locked by measure.lock, or its phase against ck converges to within
+    0.003 cycles of its limit over the last cycles."""
+    if judge_lock(waves, cycles).locked:
+        return True
+    edges = ring_edges(waves)
+    _, phases = clock_phases(edges.rise[-(cycles + 1):], clock_rises(waves))
+    try:
+        limit = steady_phase(phases)
+    except measure.MeasurementError:
+        return False
+    return bool(abs(wrap(limit - phases[-1])) < 0.003)
+
+
+def _simulate_all(setup, ring, jobs, workers):
+    return run_jobs(setup, ring, jobs, workers)
+
+
+def free_running(setup, states, workers=4, vq=None, ring=None):
+    """Return {(range, band): Hz}, the ring frequency of each state with injection parked.
+
+    The frequency is the ring's own, half the forwarded clock it locks to.
+    Each run starts from preset node voltages (I high, Ib low, stage B at
+    mid-rail) with the forwarded clock at 8 GHz and injen low, and lasts about
+    1.75 ring periods. The period is taken over four successive zero crossings
+    of the two stages' differential outputs after the first, which the ring
+    reaches within 0.2% of its long-run period. The bias references then
+    still carry the operating point's ripple-free level, which moved the
+    period by about 0.2% over the next 3 ns at range 7 band 0 at tt.
+    The first runs, at the extreme states asked for, size the others from a
+    log-linear fit in range and band, and a run that ends too early is
+    repeated twice as long, at most three times.
+    """
+    ring = _ring(ring)
+    states = list(dict.fromkeys(tuple(state) for state in states))
+    if not states:
+        return {}
+    level = _vq(setup, vq)
+    periods = {}
+    lengths = {}
+
+    # Run the extreme states first, long enough for any
+    ranges = [state[0] for state in states]
+    bands = [state[1] for state in states]
+    anchors = [state for state in states if state[0] in (min(ranges), max(ranges))
+               and state[1] in (min(bands), max(bands))]
+    lengths = {state: FREE_FIRST_NS * 1e-9 for state in anchors}
+    retries = dict.fromkeys(states, 0)
+    pending = anchors
+    for round_number in range(2 * (FREE_ATTEMPTS + 1)):
+        if not pending:
+            pending = [state for state in states if state not in periods]
+            if not pending:
+                break
+            for state in pending:
+                lengths[state] = FREE_PERIODS * 1.1 * _period_estimate(periods, state) + 30e-12
+        jobs = [Job(f"free_{_label(state)}_vq{level:.3f}_{retries[state]}", state, lengths[state],
+                    Clock([(0.0, PARK_CLOCK_HZ)]), injection=False, vq=level) for state in pending]
+        waves = _simulate_all(setup, ring, jobs, workers)
+        retry = []
+        for state, wave in zip(pending, waves):
+            crossings = events(wave.time, wave.nodes, setup.vdd)
+            if len(crossings) < FREE_SKIP + 5:
+                retries[state] += 1
+                if retries[state] > FREE_ATTEMPTS:
+                    raise RingError(f"range {state[0]} band {state[1]} gave {len(crossings)} ring crossings in "
+                                    f"{lengths[state] * 1e9:.2f} ns after {FREE_ATTEMPTS} longer runs, "
+                                    "so the ring does not oscillate there")
+                lengths[state] *= 2
+                retry.append(state)
+                continue
+            periods[state] = period_from_events(crossings)
+            first = ring_edges(wave).rise
+            if len(first):
+                with FIRST_RISES_LOCK:
+                    FIRST_RISES[(id(setup), state, level)] = (float(first[0]), periods[state])
+        pending = retry
+    missing = [state for state in states if state not in periods]
+    if missing:
+        raise RingError(f"states {missing} were not measured")
+    return {state: 1 / periods[state] for state in states}
+
+
+def _period_estimate(periods, state):
+    """Return a period estimate from a log-linear fit in range and band, or from the nearest state."""
+    known = list(periods.items())
+    design = np.array([[1.0, key[0], key[1]] for key, _ in known])
+    if len(known) >= 3 and np.linalg.matrix_rank(design) == 3:
+        coefficients, *_ = np.linalg.lstsq(design, np.log([period for _, period in known]), rcond=None)
+        return float(np.exp(np.array([1.0, state[0], state[1]]) @ coefficients))
+    nearest = min(known, key=lambda item: abs(item[0][0] - state[0]) + abs(item[0][1] - state[1]))
+    return nearest[1]
+
+
+@dataclass
+class Lock:
+    """Adler fit of one state: half range and centre as fractions, centre and parked frequency in Hz."""
+    half_range: float
+    centre_hz: float
+    parked_hz: float
+    reference_phase: float
+    detuning: float
+
+    def interval(self):
+        """Return the forwarded-clock span (low, high) in Hz over which the state locks."""
+        return 2 * self.centre_hz * (1 - self.half_range), 2 * self.centre_hz * (1 + self.half_range)
+
+    def phase_at(self, clock_hz):
+        """Return the predicted settled phase at a forwarded clock, or None outside the lock range."""
+        ratio = (clock_hz / (2 * self.centre_hz) - 1) / self.half_range
+        if abs(ratio) >= 1:
+            return None
+        return (self.reference_phase + math.asin(ratio) / (2 * math.pi)) % 1.0
+
+
+def preset_clock(setup, state, clock_hz, phase, vq=None):
+    """Return a clock whose first cycles put the ring near a given phase, from its parked start."""
+    key = (id(setup), tuple(state), _vq(setup, vq))
+    with FIRST_RISES_LOCK:
+        known = FIRST_RISES.get(key)
+    if known is None or phase is None:
+        return Clock([(0.0, clock_hz)])
+    period = 1 / clock_hz
+    delay = (known[0] - phase * period) % period
+    if delay < FIRST_EDGE:
+        delay += period
+    return Clock([(0.0, clock_hz)], delay=delay)
+
+
+def lock_ranges(setup, table, states, workers=4, ring=None, centres=None):
+    """Return {state: Lock} from Adler's relation, one run a state.
+
+    Each run holds the clock at twice the parked frequency for 24 clock
+    cycles, then 2% above it and 2% below it for 18 cycles each, and takes the
+    ring's settled phase against ck at the end of each step. centres maps a
+    state to its lock centre as a fraction off the parked frequency (from
+    injection_shift); the half range is then fitted with the centre held.
+    Without it the three phases give the centre too, which at tt put the
+    slow edge about 3% beyond the locked runs while the fast edge agreed
+    within 0.3%. A state whose ring does not settle at 2% is run once more
+    at 1% with the steps half as long again.
+    """
+    ring = _ring(ring)
+    centres = centres or {}
+    states = list(dict.fromkeys(tuple(state) for state in states))
+    found = {}
+    pending = states
+    for attempt, detuning in enumerate((DETUNING, RETRY_DETUNING)):
+        scale = 1.5 ** attempt
+        jobs = []
+        for state in pending:
+            centre = 2 * table[state]
+            zero = ZERO_CYCLES * scale / centre
+            plus = zero + STEP_CYCLES * scale / (centre * (1 + detuning))
+            stop = plus + STEP_CYCLES * scale / (centre * (1 - detuning))
+            clock = Clock([(0.0, centre), (zero, centre * (1 + detuning)), (plus, centre * (1 - detuning))])
+            jobs.append((Job(f"adler_{_label(state)}_{attempt}", state, stop, clock), (zero, plus, stop)))
+        waves = _simulate_all(setup, ring, [job for job, _ in jobs], workers)
+        retry = []
+        for state, (job, bounds), wave in zip(pending, jobs, waves):
+            try:
+                found[state] = _fit(table[state], wave, bounds, detuning, centres.get(state))
+            except measure.MeasurementError as error:
+                log(f"{_label(state)}: Adler fit at {detuning * 100:g}% failed ({error})")
+                retry.append(state)
+        pending = retry
+        if not pending:
+            break
+    if pending:
+        raise RingError(f"states {pending} gave no Adler fit at {DETUNING * 100:g}% or {RETRY_DETUNING * 100:g}% "
+                        "detuning, so their lock range is not measured")
+    return {state: found[state] for state in states}
+
+
+def _fit(parked, wave, bounds, detuning, centre=None):
+    edges = ring_edges(wave)
+    times = np.sort(np.concatenate((edges.rise, edges.fall)))
+    times, phases = clock_phases(times, clock_rises(wave))
+    settled = []
+    start = 0.0
+    for end in bounds:
+        inside = phases[(times > start) & (times <= end)]
+        settled.append(steady_phase(inside))
+        start = end
+    half, centre, reference = adler_fit([0.0, detuning, -detuning], settled, centre)
+    return Lock(half / (1 + centre), parked * (1 + centre), parked, reference, detuning)
+
+
+def range_centres(setup, table, states, workers=4, ring=None):
+    """Return {range: lock centre as a fraction off the parked frequency}, one injection_shift a range.
+
+    Each range is measured at the middle one of its states asked for.
+    """
+    ring = _ring(ring)
+    chosen = {}
+    for code in sorted({state[0] for state in states}):
+        bands = sorted(state[1] for state in states if state[0] == code)
+        chosen[code] = (code, bands[len(bands) // 2])
+    with ThreadPoolExecutor(len(chosen)) as pool:
+        futures = {code: pool.submit(injection_shift, setup, state, workers, table, None, ring)
+                   for code, state in chosen.items()}
+    return {code: future.result() for code, future in futures.items()}
+
+
+def lock_half_range(setup, states, workers=4, table=None, ring=None):
+    """Return {(range, band): lock half range as a fraction of the centre}, from Adler's relation.
+
+    table holds the parked frequencies from free_running; the states missing
+    from it are measured first. The lock centre of each range comes from
+    injection_shift at one of its states, and each state's half range from
+    one Adler run (lock_ranges) with that centre held. Use lock_ranges
+    directly for the centres in Hz.
+    """
+    ring = _ring(ring)
+    states = [tuple(state) for state in states]
+    table = dict(table or {})
+    missing = [state for state in states if state not in table]
+    table.update(free_running(setup, missing, workers, ring=ring))
+    shifts = range_centres(setup, table, states, workers, ring)
+    centres = {state: shifts[state[0]] for state in states}
+    return {state: lock.half_range for state, lock in lock_ranges(setup, table, states, workers, ring,
+                                                                 centres).items()}
+
+
+def injection_shift(setup, state, workers=4, table=None, half_range=None, ring=None):
+    """Return the change of the ring's mean frequency when injection starts, as a fraction.
+
+    Two runs with injection on and the clock 40% above and 40% below twice
+    the parked frequency give the mean frequency over whole beats. The clock
+    pulls each towards itself by about half_range squared over 0.8, in
+    opposite directions, so their mean is compared with the parked
+    frequency; with half_range given, each is first corrected by Adler's
+    relation. The result is also the lock centre that lock_ranges holds.
+    """
+    ring = _ring(ring)
+    state = tuple(state)
+    table = dict(table or {})
+    if state not in table:
+        table.update(free_running(setup, [state], workers, ring=ring))
+    parked = table[state]
+    jobs = []
+    for sign in (1, -1):
+        clock = 2 * parked * (1 + sign * BEAT_OFFSET)
+        stop = (2 + BEAT_RING_CYCLES) / parked
+        jobs.append(Job(f"beat_{_label(state)}_{'above' if sign > 0 else 'below'}", state, stop,
+                        Clock([(0.0, clock)])))
+    waves = _simulate_all(setup, ring, jobs, workers)
+    means = []
+    for job, wave in zip(jobs, waves):
+        clock = job.clock.segments[0][1]
+        mean = beat_frequency(ring_edges(wave).rise, clock)
+        if half_range is not None:
+            mean = pulled_centre(mean, clock, half_range * parked)
+        means.append(mean)
+    return float(np.mean(means) / parked - 1)
+
+
+def _locked_run(setup, ring, name, state, clock_hz, vq, lock, settle=SETTLE_CYCLES):
+    phase = lock.phase_at(clock_hz) if lock is not None else None
+    clock = preset_clock(setup, state, clock_hz, phase, vq)
+    stop = clock.delay + settle / clock_hz + (LOCK_CYCLES + 1) * 2 / clock_hz
+    return Job(name, state, stop, clock, vq=vq)
+
+
+def go_no_go(setup, cases, workers=4, locks=None, ring=None):
+    """Return [(state, clock Hz, measure.Lock)] for locked runs of each (state, clock) case.
+
+    Each run settles for 16 clock cycles and is judged by measure.lock over
+    the last 8 ring cycles. With the state's Adler fit in locks, the clock
+    starts where the parked ring's first edge meets the predicted phase.
+    """
+    ring = _ring(ring)
+    locks = locks or {}
+    unique = list(dict.fromkeys((tuple(state), float(clock)) for state, clock in cases))
+    jobs = [_locked_run(setup, ring, f"lock_{_label(state)}_{clock / 1e9:.4f}", state, clock, None,
+                        locks.get(state)) for state, clock in unique]
+    results = dict(zip(unique, (judge_lock(wave) for wave in _simulate_all(setup, ring, jobs, workers))))
+    return [(tuple(state), clock, results[(tuple(state), float(clock))]) for state, clock in cases]
+
+
+def skew(setup, state, workers=4, table=None, lock=None, ring=None):
+    """Return the skew's effect on the ring at one state, from locked and parked runs.
+
+    Locked runs at the state's centre (twice lock.centre_hz, or twice the
+    parked frequency) at vq of mid-rail, mid-rail plus 30 mV and the pump's
+    ends (mid-rail plus and minus 0.2 V) give the I-to-Q rising-edge spacing
+    at the ring nodes (gain_s_per_v, from the 30 mV step), its change at
+    either end (reach_up_s, reach_down_s and the smaller, reach_s, zero for
+    an end where the ring does not stay locked), and each phase's duty
+    change per volt (duty_shift, a fraction of the period per volt). Parked
+    runs at the pump's ends give the free-running frequency change
+    (frequency_shift, the larger of the two, signed).
+    """
+    ring = _ring(ring)
+    state = tuple(state)
+    middle = _vq(setup, None)
+    levels = {"middle": middle, "step": middle + GAIN_STEP, "high": middle + PUMP_SPAN, "low": middle - PUMP_SPAN}
+    table = dict(table or {})
+    if state not in table:
+        table.update(free_running(setup, [state], workers, ring=ring))
+    ends = {name: free_running(setup, [state], workers, vq=levels[name], ring=ring)[state]
+            for name in ("high", "low")}
+    centre = lock.centre_hz if lock is not None else table[state]
+    jobs = [_locked_run(setup, ring, f"skew_{_label(state)}_{name}", state, 2 * centre, level,
+                        lock, SKEW_SETTLE_CYCLES) for name, level in levels.items()]
+    waves = dict(zip(levels, _simulate_all(setup, ring, jobs, workers)))
+    figures = {}
+    for name, wave in waves.items():
+        locked = settled(wave)
+        edges = measure.output_edges(wave.time, wave.nodes, setup.vdd)
+        window = (0.0, wave.time[-1])
+        figures[name] = {"locked": locked}
+        if locked:
+            figures[name]["spacing"] = measure.quadrature(edges, window, LOCK_CYCLES).deviations["I-Q"]
+            figures[name]["duty"] = measure.duty(edges, window, LOCK_CYCLES).percent
+    for name in ("middle", "step"):
+        if not figures[name]["locked"]:
+            raise RingError(f"{_label(state)}: the ring is not locked at vq {levels[name]:.3f} V, "
+                            "so the skew gain is not measured")
+    base = figures["middle"]["spacing"]
+    reach = {name: figures[name]["spacing"] - base if figures[name]["locked"] else 0.0 for name in ("high", "low")}
+    shifts = {name: ends[name] / table[state] - 1 for name in ends}
+    return {"gain_s_per_v": (figures["step"]["spacing"] - base) / GAIN_STEP,
+            "reach_s": min(abs(reach["high"]), abs(reach["low"])),
+            "reach_up_s": reach["high"], "reach_down_s": reach["low"],
+            "locked_high": figures["high"]["locked"], "locked_low": figures["low"]["locked"],
+            "frequency_shift": max(shifts.values(), key=abs),
+            "frequency_shift_high": shifts["high"], "frequency_shift_low": shifts["low"],
+            "duty_shift": {phase: (figures["step"]["duty"][phase] - figures["middle"]["duty"][phase]) / 100 / GAIN_STEP
+                           for phase in PHASES}}
+
+
+START_CASES = ("latched_same", "latched_opposite", "common_a_high", "common_a_low")
+
+
+def start_presets(vdd):
+    high, low = vdd, 0.0
+    return {"latched_same": {"I": high, "Ib": low, "Q": high, "Qb": low},
+            "latched_opposite": {"I": high, "Ib": low, "Q": low, "Qb": high},
+            "common_a_high": {"I": high, "Ib": high - IMBALANCE, "Q": low + IMBALANCE, "Qb": low},
+            "common_a_low": {"I": low, "Ib": low + IMBALANCE, "Q": high, "Qb": high - IMBALANCE}}
+
+
+def start_from_rest(setup, workers=4, state=RESET_STATE, ring=None):
+    """Return {(case, vq): 1 or 0}, whether the ring oscillates after the bias starts from rest.
+
+    Each case presets the ring nodes in a latched or a common-mode state (the
+    latter 1 mV off balance) at either end of the pump's range of vq, holds
+    en low for the operating point, raises it at 0.2 ns through two kit
+    inverters and runs 16 ns with injection on at 8 GHz. The ring has started
+    when the last quarter of the run holds at least eight zero crossings of
+    the stage outputs with a differential swing of half the supply. At tt the
+    bias took about 8.4 ns to start the ring at range 0 band 15.
+    """
+    ring = _ring(ring)
+    presets = start_presets(setup.vdd)
+    levels = (_vq(setup, setup.vdd / 2 - PUMP_SPAN), _vq(setup, setup.vdd / 2 + PUMP_SPAN))
+    cases = [(name, level) for level in levels for name in START_CASES]
+    jobs = [Job(f"start_{name}_vq{level:.3f}", tuple(state), START_NS * 1e-9, Clock([(0.0, PARK_CLOCK_HZ)]),
+                vq=level, preset=presets[name], enable_at=ENABLE_AT) for name, level in cases]
+    waves = _simulate_all(setup, ring, jobs, workers)
+    results = {}
+    for case, wave in zip(cases, waves):
+        begin = wave.time[-1] * (1 - START_WINDOW)
+        late = wave.time >= begin
+        crossings = events(wave.time, wave.nodes, setup.vdd)
+        swing = np.ptp(wave.differential()[late])
+        results[case] = int(np.sum(crossings >= begin) >= START_EVENTS and swing >= setup.vdd / 2)
+    return results

@@ -1,0 +1,213 @@
+"""Known-answer tests of the model bench's fits and readers."""
+
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from ourquad import blocks, measure  # noqa: E402
+import model  # noqa: E402
+
+
+def separable(range_code, band):
+    return 3.0e9 * 1.1 ** range_code / 1.054 ** band
+
+
+class RingTable(unittest.TestCase):
+    def measured(self):
+        states = [(r, 8) for r in range(8)] + [(3, b) for b in range(16)] + [(0, 15), (7, 0)]
+        return {state: separable(*state) for state in states}
+
+    def test_fit_recovers_unmeasured_states(self):
+        print("ring table: separable fit from 25 states", flush=True)
+        table, worst = model.fit_table(self.measured())
+        self.assertLess(worst, 1e-9)
+        self.assertEqual(len(table), 128)
+        self.assertAlmostEqual(table[(6, 13)] / separable(6, 13), 1, places=9)
+        self.assertAlmostEqual(table[(1, 2)] / separable(1, 2), 1, places=9)
+
+    def test_measured_values_stand(self):
+        measured = self.measured()
+        measured[(7, 0)] *= 1.02
+        table, worst = model.fit_table(measured)
+        self.assertEqual(table[(7, 0)], measured[(7, 0)])
+        self.assertGreater(worst, 0.005)
+
+    def test_missing_band_fails(self):
+        measured = {state: value for state, value in self.measured().items() if state[1] != 11}
+        with self.assertRaises(model.BenchError):
+            model.fit_table(measured)
+
+    def test_garbled_frequency_fails(self):
+        measured = self.measured()
+        measured[(3, 4)] = float("nan")
+        with self.assertRaises(model.BenchError):
+            model.fit_table(measured)
+        measured[(3, 4)] = -1.0
+        with self.assertRaises(model.BenchError):
+            model.fit_table(measured)
+
+    def test_lock_interpolates_in_range_code(self):
+        table = {(r, b): separable(r, b) for r in range(8) for b in range(16)}
+        lock = model.lock_table({(0, 15): 0.18, (7, 0): 0.06, (5, 8): 0.08}, table)
+        self.assertAlmostEqual(lock[(0, 3)], 0.18)
+        self.assertAlmostEqual(lock[(6, 9)], 0.07)
+        self.assertAlmostEqual(lock[(1, 0)], 0.18 - 0.10 / 5)
+        shift = model.lock_table({(0, 15): -0.04, (7, 0): -0.02}, table, signed=True)
+        self.assertAlmostEqual(shift[(7, 5)], -0.02)
+        with self.assertRaises(model.BenchError):
+            model.lock_table({(0, 0): 1.5}, table)
+        with self.assertRaises(model.BenchError):
+            model.lock_table({(0, 0): -0.1}, table)
+
+
+class PumpFit(unittest.TestCase):
+    def test_known_pump(self):
+        print("pump fit: 2 uA, -10 nA offset, 5 fF", flush=True)
+        current, offset, cq = 2e-6, -10e-9, 5e-15
+        skew, period = 5e-12, 250e-12
+        gain = 4 * skew / period
+        late_a = -(current * gain + offset)
+        early_a = -(-current * gain + offset)
+        slope = (current * gain + offset) / cq
+        found = blocks.pump_fit(late_a, early_a, slope, skew, period)
+        self.assertAlmostEqual(found[0] / current, 1, places=9)
+        self.assertAlmostEqual(found[1] / offset, 1, places=9)
+        self.assertAlmostEqual(found[2] / cq, 1, places=9)
+
+    def test_swapped_sign_fails(self):
+        with self.assertRaises(blocks.BlockError):
+            blocks.pump_fit(1e-7, -1e-7, 1e7, 5e-12, 250e-12)
+        with self.assertRaises(blocks.BlockError):
+            blocks.pump_fit(-1e-7, 1e-7, -1e7, 5e-12, 250e-12)
+
+
+class BufferFit(unittest.TestCase):
+    def test_known_steps(self):
+        print("buffer fit: 0.5 ps rise step, 0.4 ps fall step, 1 ps late fall", flush=True)
+        period = 250e-12
+        base = 0.5 + 1e-12 / period
+        offset, rise, fall = blocks.buffer_fit(0.5, base, base + 8 * 0.5e-12 / period, base + 8 * 0.4e-12 / period,
+                                               period)
+        self.assertAlmostEqual(offset * 1e12, 1.0, places=9)
+        self.assertAlmostEqual(rise * 1e12, 0.5, places=9)
+        self.assertAlmostEqual(fall * 1e12, 0.4, places=9)
+
+    def test_backwards_trim_fails(self):
+        with self.assertRaises(blocks.BlockError):
+            blocks.buffer_fit(0.5, 0.5, 0.49, 0.51, 250e-12)
+
+    def test_edge_duty(self):
+        rises = np.arange(10) * 250e-12
+        edges = measure.Edges(rises, rises + 100e-12)
+        self.assertAlmostEqual(blocks.edge_duty(edges, 0, 2.3e-9, 250e-12), 0.4)
+        broken = measure.Edges(rises, (rises + 100e-12)[::2])
+        with self.assertRaises(blocks.BlockError):
+            blocks.edge_duty(broken, 0, 2.3e-9, 250e-12)
+
+
+class DutyFilterFit(unittest.TestCase):
+    def test_known_scale(self):
+        print("duty filter fit: sections 1.2 times nominal", flush=True)
+        nominal = (1 / 8e-9, 1 / 8e-9, 1 / 8e-9)
+        time = np.linspace(0, 120e-9, 2000)
+        response = blocks.two_section_step(time, *(rate / 1.2 for rate in nominal))
+        scale, residual = blocks.duty_time_scale(time, response, nominal)
+        self.assertAlmostEqual(scale, 1.2, places=4)
+        self.assertLess(residual, 1e-6)
+
+    def test_step_response_shape(self):
+        # Two equal loaded sections: slow pole at 0.382 / RC
+        time = np.array([0.0, 1e-3, 200e-9])
+        value = blocks.two_section_step(time, 1 / 8e-9, 1 / 8e-9, 1 / 8e-9)
+        self.assertAlmostEqual(value[0], 0.0)
+        self.assertAlmostEqual(value[2], 1.0, places=3)
+        late = blocks.two_section_step(np.array([80e-9]), 1 / 8e-9, 1 / 8e-9, 1 / 8e-9)[0]
+        slow = (3 - math.sqrt(5)) / 2 / 8e-9
+        fast = (3 + math.sqrt(5)) / 2 / 8e-9
+        self.assertAlmostEqual(1 - late, fast / (fast - slow) * math.exp(-slow * 80e-9), places=6)
+
+    def test_unsettled_or_garbled_fails(self):
+        time = np.linspace(0, 20e-9, 200)
+        response = blocks.two_section_step(time, 1 / 8e-9, 1 / 8e-9, 1 / 8e-9)
+        with self.assertRaises(blocks.BlockError):
+            blocks.duty_time_scale(time, response, (1 / 8e-9,) * 3)
+        with self.assertRaises(blocks.BlockError):
+            blocks.duty_time_scale(time[:5], response[:5], (1 / 8e-9,) * 3)
+
+
+class SettleTime(unittest.TestCase):
+    def test_known_settling(self):
+        time = np.linspace(0, 40e-9, 4001)
+        value = np.where(time > 2e-9, 0.3 * (1 - np.exp(-(time - 2e-9) / 1e-9)), 0.0)
+        found = blocks.settle_time(time, value, 2e-9, 0.01)
+        self.assertAlmostEqual(found * 1e9, math.log(100), delta=0.02)
+
+    def test_flat_fails(self):
+        time = np.linspace(0, 40e-9, 100)
+        with self.assertRaises(blocks.BlockError):
+            blocks.settle_time(time, np.zeros(100), 2e-9, 0.01)
+
+
+class Readers(unittest.TestCase):
+    def test_deck_figures(self):
+        text = "ourquad: late_a = -1.5e-07\nourquad: early_a = 1.2e-07\n"
+        self.assertEqual(blocks.figures(text, ("late_a",), "pump"), {"late_a": -1.5e-07})
+        for bad in ("ourquad: late_a = \n", "ourquad: late_a = abc\n", text + text, ""):
+            with self.assertRaises(blocks.BlockError):
+                blocks.figures(bad, ("late_a",), "pump")
+
+    def test_case_results(self):
+        good = "\n".join(f"result {key} 1" for key in ("lock_us", "lock", "band_fail", "lock_rises", "lock_glitches",
+                                                       "assertion_failures", "end_us"))
+        self.assertEqual(model.parse_results(good, "cold")["lock_us"], 1.0)
+        for bad in (good.replace("result lock 1", ""), good + "\nresult range", good + "\nresult range x",
+                    good + "\nmodel: error: the case ran past 20 us"):
+            with self.assertRaises(model.BenchError):
+                model.parse_results(bad, "cold")
+
+    def test_edges(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "edges.txt"
+            path.write_text("I 0\nQ 62.5\nrelease 100\n")
+            edges, release = model.read_edges(path)
+            self.assertAlmostEqual(release, 100e-12)
+            self.assertAlmostEqual(edges["Q"].rise[0], 62.5e-12)
+            path.write_text("I 0\nQ x\nrelease 100\n")
+            with self.assertRaises(model.BenchError):
+                model.read_edges(path)
+            path.write_text("I 0\n")
+            with self.assertRaises(model.BenchError):
+                model.read_edges(path)
+            with self.assertRaises(model.BenchError):
+                model.read_edges(Path(folder) / "missing.txt")
+
+
+class Include(unittest.TestCase):
+    def test_missing_or_garbled_parameter_fails(self):
+        with self.assertRaises(KeyError):
+            model.include_text({"corner": "tt", "vdd": 0.7}, "a test")
+        with self.assertRaises(model.BenchError):
+            model.include_text({"corner": "tt", "vdd": float("nan")}, "a test")
+
+    def test_expected_tau(self):
+        # 250 ps output period, 5 fF, 39 ps/V, 2 uA gives 4.0 ns
+        duty = {"I": 0.0, "Q": 0.0, "Ib": 0.0, "Qb": 0.0}
+        p = {"pump_cq_f": 5e-15, "skew_gain_s_per_v": -39e-12, "pump_current_a": 2e-6, "skew_duty_per_v": duty}
+        self.assertAlmostEqual(model.expected_tau(p, 8e9) * 1e9, 4.006, places=3)
+
+    def test_centre_gain(self):
+        # Q's duty falling 16%/V against I's 4.6%/V takes 14.25 ps/V off the centre spacing at 8 GHz
+        p = {"skew_gain_s_per_v": 29.8e-12, "skew_duty_per_v": {"I": -0.046, "Q": -0.16, "Ib": -0.046, "Qb": -0.16}}
+        self.assertAlmostEqual(model.centre_gain(p, 8e9) * 1e12, 15.55, places=2)
+
+
+if __name__ == "__main__":
+    unittest.main()

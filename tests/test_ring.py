@@ -1,0 +1,317 @@
+"""Known-answer tests for the ring measurements."""
+
+import math
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ourquad import measure, ring  # noqa: E402
+from ourquad.measure import MeasurementError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def lock_result(locked):
+    return measure.Lock(locked, 0.0 if locked else 5000.0, 0.0 if locked else 1e-11)
+
+
+def adler_phases(detunings, half_range, centre, reference):
+    return [reference + math.asin((detuning - centre) / half_range) / (2 * math.pi) for detuning in detunings]
+
+
+def adler_beat(ring_hz, clock_hz, half_range_hz, stop, points=50000):
+    """Return rising times of an unlocked ring that obeys Adler's equation.
+
+    theta, the phase of the clock against the ring's second harmonic,
+    advances at 2 pi (clock - 2 ring) - 2 pi 2 half_range sin(theta). Time is
+    found by integrating dt = dtheta / theta' on a fine grid of theta, and
+    the ring's own cycles are half the clock's less theta over 4 pi.
+    """
+    detuning = 2 * math.pi * (clock_hz - 2 * ring_hz)
+    strength = 2 * math.pi * 2 * half_range_hz
+    turns = math.ceil(stop * math.sqrt(detuning ** 2 - strength ** 2) / (2 * math.pi)) + 2
+    theta = np.linspace(0.0, math.copysign(2 * math.pi * turns, detuning), points * turns + 1)
+    speed = detuning - strength * np.sin(theta)
+    time = np.concatenate(([0.0], np.cumsum(np.diff(theta) * (1 / speed[1:] + 1 / speed[:-1]) / 2)))
+    cycles = clock_hz / 2 * time - theta / (4 * math.pi)
+    count = int(cycles[time <= stop][-1])
+    return np.interp(np.arange(1, count + 1), cycles, time)
+
+
+class AdlerFit(unittest.TestCase):
+    def test_three_points_give_half_range_and_centre(self):
+        print("three-point Adler fit", flush=True)
+        phases = adler_phases([0.0, 0.02, -0.02], 0.05, -0.01, 0.2)
+        half, centre, reference = ring.adler_fit([0.0, 0.02, -0.02], phases)
+        self.assertAlmostEqual(half, 0.05, places=9)
+        self.assertAlmostEqual(centre, -0.01, places=9)
+        self.assertAlmostEqual(reference, 0.2, places=9)
+
+    def test_point_order_does_not_matter(self):
+        phases = adler_phases([0.03, -0.01, 0.0], 0.06, 0.005, 0.9)
+        half, centre, reference = ring.adler_fit([0.03, -0.01, 0.0], phases)
+        self.assertAlmostEqual(half, 0.06, places=9)
+        self.assertAlmostEqual(centre, 0.005, places=9)
+        self.assertAlmostEqual(reference, 0.9, places=9)
+
+    def test_doubled_detuning_doubles_half_range(self):
+        phases = adler_phases([0.0, 0.02, -0.02], 0.05, 0.0, 0.3)
+        half, _, _ = ring.adler_fit([0.0, 0.04, -0.04], phases)
+        self.assertAlmostEqual(half, 0.10, places=9)
+
+    def test_two_points_at_zero_and_one_detuning(self):
+        print("two-point Adler fit", flush=True)
+        half, centre, reference = ring.adler_fit([0.0, 0.02], [0.25, 0.25 + math.asin(0.4) / (2 * math.pi)])
+        self.assertAlmostEqual(half, 0.05, places=9)
+        self.assertEqual(centre, 0.0)
+        self.assertAlmostEqual(reference, 0.25, places=9)
+
+    def test_held_centre(self):
+        print("Adler fit with the centre held", flush=True)
+        phases = adler_phases([0.0, 0.02, -0.02], 0.05, -0.017, 0.2)
+        half, centre, reference = ring.adler_fit([0.0, 0.02, -0.02], phases, centre=-0.017)
+        self.assertAlmostEqual(half, 0.05, places=6)
+        self.assertEqual(centre, -0.017)
+        self.assertAlmostEqual(reference, 0.2, places=5)
+        half, _, _ = ring.adler_fit([0.02, 0.0], phases[1::-1], centre=-0.017)
+        self.assertAlmostEqual(half, 0.05, places=6)
+        half, _, _ = ring.adler_fit([0.0, 0.04, -0.04], phases, centre=-0.034)
+        self.assertAlmostEqual(half, 0.10, places=5)
+
+    def test_held_centre_against_detuning_fails(self):
+        phases = adler_phases([0.0, 0.02, -0.02], 0.05, -0.017, 0.2)
+        with self.assertRaises(MeasurementError):
+            ring.adler_fit([0.0, 0.02, -0.02], [phases[0], phases[2], phases[1]], centre=-0.017)
+        with self.assertRaises(MeasurementError):
+            ring.adler_fit([0.0], [0.2], centre=0.0)
+
+    def test_phase_moving_against_detuning_fails(self):
+        phases = adler_phases([0.0, 0.02, -0.02], 0.05, -0.01, 0.2)
+        with self.assertRaises(MeasurementError):
+            ring.adler_fit([0.0, 0.02, -0.02], [phases[0], phases[2], phases[1]])
+        with self.assertRaises(MeasurementError):
+            ring.adler_fit([0.0, 0.02], [0.25, 0.25 - math.asin(0.4) / (2 * math.pi)])
+
+    def test_missing_or_garbled_points_fail(self):
+        with self.assertRaises(MeasurementError):
+            ring.adler_fit([0.02, -0.02], [0.3, 0.2])
+        with self.assertRaises(MeasurementError):
+            ring.adler_fit([0.0, 0.02, -0.02], [0.2, float("nan"), 0.1])
+        with self.assertRaises(MeasurementError):
+            ring.adler_fit([0.0, 0.02, 0.02], [0.2, 0.25, 0.25])
+        with self.assertRaises(MeasurementError):
+            ring.adler_fit([0.0], [0.2])
+
+    def test_lock_interval_and_predicted_phase(self):
+        lock = ring.Lock(half_range=0.05, centre_hz=4e9, parked_hz=4.1e9, reference_phase=0.2, detuning=0.02)
+        low, high = lock.interval()
+        self.assertAlmostEqual(low, 7.6e9, delta=1)
+        self.assertAlmostEqual(high, 8.4e9, delta=1)
+        self.assertAlmostEqual(lock.phase_at(8.2e9), 0.2 + math.asin(0.5) / (2 * math.pi), places=9)
+        self.assertAlmostEqual(lock.phase_at(7.8e9), 0.2 - math.asin(0.5) / (2 * math.pi), places=9)
+        self.assertIsNone(lock.phase_at(8.5e9))
+
+
+class SteadyPhase(unittest.TestCase):
+    def test_geometric_settling_is_extrapolated(self):
+        print("settled phase", flush=True)
+        steps = np.arange(12)
+        phases = 0.3 + 0.04 * 0.8 ** steps + 1e-5 * (-1) ** steps
+        self.assertAlmostEqual(ring.steady_phase(phases), 0.3, delta=2e-4)
+        self.assertGreater(abs(phases[-1] - 0.3), 2e-3)
+
+    def test_settling_from_above_and_below(self):
+        steps = np.arange(12)
+        self.assertAlmostEqual(ring.steady_phase(0.6 - 0.03 * 0.7 ** steps), 0.6, delta=2e-4)
+        self.assertAlmostEqual(ring.steady_phase(0.6 + 0.03 * 0.7 ** steps), 0.6, delta=2e-4)
+
+    def test_wraps_through_zero(self):
+        steps = np.arange(12)
+        phases = (1.002 - 0.02 * 0.75 ** steps) % 1.0
+        self.assertAlmostEqual(float(ring.wrap(ring.steady_phase(phases) - 0.002)), 0.0, delta=2e-4)
+
+    def test_beat_fails(self):
+        with self.assertRaises(MeasurementError):
+            ring.steady_phase(np.arange(12) * 0.013 % 1.0)
+        with self.assertRaises(MeasurementError):
+            ring.steady_phase([0.3, 0.31, 0.32])
+
+
+class Beat(unittest.TestCase):
+    def test_mean_over_whole_beats_matches_adler(self):
+        print("beat frequency against Adler's equation", flush=True)
+        ring_hz, clock_hz, half_hz = 4.0e9, 2 * 4.0e9 * 0.8, 0.05 * 4.0e9
+        rises = adler_beat(ring_hz, clock_hz, half_hz, 6e-9)
+        offset = clock_hz / 2 - ring_hz
+        expected = clock_hz / 2 - math.copysign(math.sqrt(offset ** 2 - half_hz ** 2), offset)
+        mean = ring.beat_frequency(rises, clock_hz)
+        self.assertAlmostEqual(mean / expected, 1.0, delta=2e-5)
+        self.assertGreater(mean, ring_hz * 0.99)
+        self.assertAlmostEqual(ring.pulled_centre(mean, clock_hz, half_hz) / ring_hz, 1.0, delta=2e-5)
+
+    def test_clock_above_ring(self):
+        ring_hz, clock_hz, half_hz = 4.0e9, 2 * 4.0e9 * 1.3, 0.06 * 4.0e9
+        rises = adler_beat(ring_hz, clock_hz, half_hz, 6e-9)
+        mean = ring.beat_frequency(rises, clock_hz)
+        self.assertGreater(mean, ring_hz * 1.005)
+        self.assertAlmostEqual(ring.pulled_centre(mean, clock_hz, half_hz) / ring_hz, 1.0, delta=2e-5)
+
+    def test_too_short_or_garbled_fails(self):
+        with self.assertRaises(MeasurementError):
+            ring.beat_frequency(np.arange(8) * 250e-12, 8e9 * 0.99)
+        with self.assertRaises(MeasurementError):
+            ring.beat_frequency([1e-9, 0.9e-9, 1.2e-9, 1.5e-9, 1.8e-9], 6e9)
+        with self.assertRaises(MeasurementError):
+            ring.pulled_centre(4e9, 8e9, 0.2e9)
+
+
+class Choice(unittest.TestCase):
+    def table(self):
+        return {(code, band): 3.0e9 * 1.15 ** code / 1.05 ** band for code in range(8) for band in range(16)}
+
+    def test_range_search_keeps_the_fastest_slow_range(self):
+        print("range and band choice", flush=True)
+        band8 = {code: 3e9 * 1.1 ** code for code in range(8)}
+        self.assertEqual(ring.choose_range(band8, 3.8e9), 2)
+        self.assertEqual(ring.choose_range(band8, 2.9e9), 0)
+        self.assertEqual(ring.choose_range(band8, 9e9), 7)
+
+    def test_band_search_keeps_the_nearer_neighbour(self):
+        bands = {band: 4.4e9 / 1.05 ** band for band in range(16)}
+        self.assertEqual(ring.choose_band(bands, 4.0e9), 2)
+        self.assertEqual(ring.choose_band(bands, 4.15e9), 1)
+        self.assertEqual(ring.choose_band(bands, 5e9), 0)
+        self.assertEqual(ring.choose_band(bands, 1e9), 15)
+
+    def test_state_for_a_clock(self):
+        table = self.table()
+        self.assertEqual(ring.choose_state(table, 8.0e9), (4, 6))
+        self.assertEqual(ring.choose_state(table, 7.2e9), (4, 8))
+
+    def test_missing_states_fail(self):
+        table = self.table()
+        del table[(4, 8)]
+        with self.assertRaises(MeasurementError):
+            ring.choose_state(table, 8.0e9)
+        with self.assertRaises(MeasurementError):
+            ring.choose_band({band: 4e9 for band in range(15)}, 4e9)
+
+
+class Ranges(unittest.TestCase):
+    def test_contiguous_union_in_any_order(self):
+        print("locked range and overlaps", flush=True)
+        spans = [(7.0, 7.6), (7.5, 8.1), (8.0, 8.7), (8.9, 9.2)]
+        self.assertEqual(ring.contiguous(spans, 8.0), (7.0, 8.7))
+        self.assertEqual(ring.contiguous(spans[::-1], 8.0), (7.0, 8.7))
+        self.assertEqual(ring.contiguous(spans, 9.0), (8.9, 9.2))
+        self.assertIsNone(ring.contiguous(spans, 8.8))
+
+    def test_empty_interval_fails(self):
+        with self.assertRaises(MeasurementError):
+            ring.contiguous([(7.0, 7.6), (8.1, 8.1)], 7.2)
+
+    def test_overlap_and_gap(self):
+        pairs = ring.overlaps({"b": (7.5, 8.1), "a": (7.0, 7.6), "c": (8.2, 8.8)})
+        self.assertEqual([(slower, faster) for slower, faster, _, _ in pairs], [("a", "b"), ("b", "c")])
+        self.assertAlmostEqual(pairs[0][2], 0.1 / 7.55, places=12)
+        self.assertAlmostEqual(pairs[0][3], 7.55, places=12)
+        self.assertAlmostEqual(pairs[1][2], -0.1 / 8.15, places=12)
+        worst = min(pairs, key=lambda pair: pair[2])
+        self.assertEqual(worst[:2], ("b", "c"))
+        reordered = ring.overlaps({"c": (8.2, 8.8), "b": (7.5, 8.1), "a": (7.0, 7.6)})
+        self.assertEqual(pairs, reordered)
+
+
+class Reconcile(unittest.TestCase):
+    def checks(self, failing=()):
+        cases = [((7, 5), 7.2e9), ((7, 0), 8.8e9), ((7, 3), 7.5e9 * 1.005), ((7, 2), 7.5e9 * 0.995),
+                 ((7, 2), 8.1e9 * 1.005), ((7, 1), 8.1e9 * 0.995)]
+        return [(state, clock, lock_result(index not in failing)) for index, (state, clock) in enumerate(cases)]
+
+    def pairs(self):
+        return [((7, 3), (7, 2), 0.05, 7.5e9), ((7, 2), (7, 1), 0.03, 8.1e9)]
+
+    def test_passing_runs_keep_the_estimate(self):
+        print("locked range against the locked runs", flush=True)
+        low, high, overlap = ring.reconcile((7.0e9, 9.0e9), self.checks(), self.pairs(), 7.2e9, 8.8e9, 8e9, 0.005)
+        self.assertEqual((low, high), (7.0e9, 9.0e9))
+        self.assertEqual(overlap, [0.05, 0.03])
+
+    def test_failed_ends_move_inside(self):
+        low, high, _ = ring.reconcile((7.0e9, 9.0e9), self.checks({0}), self.pairs(), 7.2e9, 8.8e9, 8e9, 0.005)
+        self.assertAlmostEqual(low, 7.5e9 * 0.995, delta=1)
+        self.assertEqual(high, 9.0e9)
+        low, high, _ = ring.reconcile((7.0e9, 9.0e9), self.checks({1}), self.pairs(), 7.2e9, 8.8e9, 8e9, 0.005)
+        self.assertEqual(low, 7.0e9)
+        self.assertAlmostEqual(high, 8.1e9 * 1.005, delta=1)
+        low, high, _ = ring.reconcile((7.0e9, 9.0e9), self.checks({0, 1, 2, 3, 4, 5}), self.pairs(),
+                                      7.2e9, 8.8e9, 8e9, 0.005)
+        self.assertEqual((low, high), (8e9, 8e9))
+
+    def test_failed_pair_loses_its_overlap(self):
+        _, _, overlap = ring.reconcile((7.0e9, 9.0e9), self.checks({3}), self.pairs(), 7.2e9, 8.8e9, 8e9, 0.005)
+        self.assertEqual(overlap, [0.0, 0.03])
+        _, _, overlap = ring.reconcile((7.0e9, 9.0e9), self.checks({4}), self.pairs(), 7.2e9, 8.8e9, 8e9, 0.005)
+        self.assertEqual(overlap, [0.05, 0.0])
+        self.assertEqual(min(overlap), 0.0)
+
+    def test_chosen_states_follow_the_clock(self):
+        table = {(code, band): 3.0e9 * 1.15 ** code / 1.05 ** band for code in range(8) for band in range(16)}
+        states = ring.chosen_states(table, 7.2e9, 8.8e9, 10e6)
+        self.assertEqual(states[0], (4, 8))
+        self.assertEqual(states[-1], ring.choose_state(table, 8.8e9))
+        self.assertIn((4, 6), states)
+        with self.assertRaises(MeasurementError):
+            ring.chosen_states(table, 8.8e9, 7.2e9, 10e6)
+
+
+class Crossings(unittest.TestCase):
+    def test_period_from_quarter_events(self):
+        print("ring crossings and clock", flush=True)
+        events = 20e-12 + np.arange(10) * 62.5e-12
+        events[0] += 7e-12
+        self.assertAlmostEqual(ring.period_from_events(events), 250e-12, delta=1e-18)
+        with self.assertRaises(MeasurementError):
+            ring.period_from_events(events[:5])
+        with self.assertRaises(MeasurementError):
+            ring.period_from_events(events[::-1])
+
+    def test_clock_phase(self):
+        clock = np.arange(20) * 125e-12
+        times, phases = ring.clock_phases([300e-12, 430e-12, 3e-9], clock)
+        np.testing.assert_allclose(phases, [0.4, 0.44], atol=1e-9)
+        self.assertEqual(len(times), 2)
+        with self.assertRaises(MeasurementError):
+            ring.clock_phases([1e-10], [1e-10])
+
+    def test_clock_steps_frequency_in_phase(self):
+        clock = ring.Clock([(0.0, 8e9), (1e-9, 4e9)])
+        crossings = clock.crossings(2e-9)
+        self.assertAlmostEqual(crossings[15], 942.5e-12, delta=1e-18)
+        self.assertAlmostEqual(crossings[16], 1010e-12, delta=1e-18)
+        self.assertAlmostEqual(crossings[17] - crossings[16], 125e-12, delta=1e-18)
+        with self.assertRaises(ring.RingError):
+            ring.Clock([(1e-9, 8e9)]).crossings(2e-9)
+        with self.assertRaises(ring.RingError):
+            ring.Clock([(0.0, -8e9)]).crossings(2e-9)
+
+
+class Netlist(unittest.TestCase):
+    def test_top_netlist_gives_the_ring(self):
+        print("ring blocks from the top netlist", flush=True)
+        circuit = ring.Ring()
+        self.assertEqual(set(circuit.phases), {"I", "Q", "Ib", "Qb"})
+        self.assertEqual(len(set(circuit.phases.values())), 4)
+        self.assertIn("injen", circuit.controls)
+        self.assertIn("range_t6", circuit.controls)
+
+    def test_missing_stage_fails(self):
+        with self.assertRaises(ring.RingError):
+            ring.Ring(CASES / "ring_top_one_stage.sp")
+
+
+if __name__ == "__main__":
+    unittest.main()
