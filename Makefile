@@ -4,18 +4,31 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG = signoff/ourquad.toml
 
-.PHONY: all build loop test kat signoff pending ring-core ring-start loop-behavioural clean
+.PHONY: all build loop ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural clean
 
 all: build
 
 # Check the netlists and scripts parse
 build:
-	$(PYTHON) -m py_compile ourquad/*.py benches/loop.py tools/rundeck
+	$(PYTHON) -m py_compile ourquad/*.py benches/*.py tools/rundeck
 	signoff validate $(CONFIG)
 
-# Run the closed loop at one corner and print its figures
+# Run one bench at one corner and print its figures
 loop: build
 	$(PYTHON) benches/loop.py --corner $(CORNER)
+
+ring: build
+	$(PYTHON) benches/ring.py --corner $(CORNER)
+
+model: build
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# Run the logic bench around the model, and the reset test, in Icarus
+logic: build
+	$(PYTHON) benches/logic.py
+
+reset: build
+	$(PYTHON) benches/reset.py
 
 # Run the known-answer tests, then every sign-off check
 test: kat build

@@ -538,9 +538,12 @@ def bench_figures(model, results):
                 figures[f"{label}_{key}"] = results[name][key]
 
     # Stopped clock and drift, each from lock at 8 GHz
+    # A model that never locks has already failed cold_start_us, so these
+    # printed-only cases are left out with a log line rather than an error.
     for name in ("stop", "drift", "settle"):
         if usable(name) and results[name]["lock_us"] < 0:
-            failures.append(f"{name}: the model never locked at {NOMINAL_HZ / 1e9:g} GHz, so the case did not run")
+            log(f"{name}: not run, because the model never locked at {NOMINAL_HZ / 1e9:g} GHz "
+                f"(cold_start_us shows it)")
             results[name]["error"] = "no lock"
     if "error" not in results["stop"]:
         figures["stop_lock_dropped"] = int(results["stop"]["drop_ns"] >= 0 and results["stop"]["lock"] == 0)

@@ -61,8 +61,8 @@ Nb2 vd frozen sn vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  
 Nk3 vd frozen m3 vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ holds m3 at the dummy level while frozen, so Nh3 leaks nothing and m3 never floats
 
 * loop capacitor and dummy node
-Cq vq vss {5f*cap_scale}  $ 2 uA into 5 fF at 39 ps/V of skew gain settles the loop in about 4 ns; 20 fF took 12 to 16 ns
-Cd vd vss {5f*cap_scale}  $ equal to Cq, so the dummy node rides the switching ripple as vq does
+Cq vq vss {3.2f*cap_scale}  $ 2 uA into 3.2 fF at 25 ps/V of pulse-centre skew gain (tt, the 8 GHz state) gives a time constant near 4 ns
+Cd vd vss {3.2f*cap_scale}  $ equal to Cq, so the dummy node rides the switching ripple as vq does
 
 * replica branch, the output stage of the replica loop
 Nprep_t1 prep_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array

@@ -37,14 +37,14 @@ Nl2d d2 d2 vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 
 * NMOS references, the range current plus a quarter of the steered difference
 Nfa vsna vsp vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ the range current, at the same drain level as the bias's copy into vsn
 Nfb vsnb vsp vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ the range current for stage B
-Nca vsna d2 vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ adds a quarter of the reference side to stage A
-Ncb vsnb d1 vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ adds a quarter of the vq side to stage B, so raising vq speeds stage B
+Nca vsna d1 vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ adds a quarter of the vq side to stage A, so raising vq speeds stage A and shortens I to Q
+Ncb vsnb d2 vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ adds a quarter of the reference side to stage B
 Nce1 e1 d1 vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the vq side for the NMOS copies
 Nde1 e1 e1 vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ its diode
 Nce2 e2 d2 vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the reference side for the NMOS copies
 Nde2 e2 e2 vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ its diode
-Nka vsna e1 vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ takes a quarter of the vq side from stage A, which slows it
-Nkb vsnb e2 vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ takes a quarter of the reference side from stage B
+Nka vsna e2 vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ takes a quarter of the reference side from stage A
+Nkb vsnb e1 vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ takes a quarter of the vq side from stage B, which slows it
 Nda vsna vsna vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same as the bias's NMOS reference, so vsna equals vsn at balance
 Ndb vsnb vsnb vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same as Nda
 

@@ -83,7 +83,7 @@ foreach sk -2e-12 0 2e-12
   meas tran vxmean avg v(xpump.x) from=4n to=8n
 end
 let vsup = v(vpump)[0]
-let cq = 20e-15*v(cs)[0]
+let cq = 3.2e-15*v(cs)[0]
 let gain_mv_per_ns_per_ps = (inet_skew[2] - inet_skew[0])/4/cq*1e-6
 let residual_mv_per_ns = inet_skew[1]/cq*1e-6
 let residual_ps = residual_mv_per_ns/gain_mv_per_ns_per_ps

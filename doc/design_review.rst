@@ -8,11 +8,11 @@ with real loads, the logic's sequences, and the CPU time of the longest run),
 recomputed its budgets and kept only the faults that a failing case could show.
 Rows 1 to 12 come from that review, and the architecture carries their fixes.
 Rows 13 to 18 come from a second review of the same plan and specification,
-also made by reading and without simulation. Row 21 comes from the review of
-the first closed loop, which reran the loop bench at tt, and keeps that
-review's number. Their fixes to the logic are
-written into Calibration, and the logic and model that will follow those rules
-are not built yet.
+also made by reading and without simulation. Rows 19 to 28 come from the
+review of the first closed loop, which reran the loop bench at tt and ran the
+extreme bands at ss_hot and ff_cold, and from a reading of the revised plan.
+The logic and the model that follow the fixes are built, and the fixes to the
+logic are written into Calibration.
 
 The figures in the failing cases are hand estimates from the reviews, not
 simulation results. A run marked pending belongs to a part that is not built
@@ -245,6 +245,37 @@ yet, and the entry names that part.
        with the result (Calibration, Lock and loss of lock).
      - Pending: logic bench case that lowers each limit after lock with the
        monitor on and off, model assertion on lock against the monitor.
+   * - 19
+     - Band 0 at ss_hot ran at 3.66 GHz and band 15 at ff_cold at 5.51 GHz
+       (whole deck, schematic, injection on). The ring's frequency spread
+       about 3.3:1 over the corners because the starve current came from a
+       resistor and the band capacitors move 20% with the corner, while the
+       16 bands spanned 2.2:1, so no band reached an 8 GHz clock at either
+       corner.
+     - Blocks lock_every_corner, lock_range_low and lock_range_high.
+     - A 3-bit starve range code drives a thermometer current DAC in bias,
+       searched before the band at band 8 from the slowest state (range 0,
+       band 15). The design runs of design/ring_span.sp (schematic,
+       injection on) put range 7 band 0 at ss_hot at 6.17 GHz and range 0
+       band 15 at ff_cold at 2.11 GHz, against 4.4 and 3.6 GHz.
+     - ring bench (tuning span, lock_low_ghz and lock_high_ghz at every
+       corner), model bench cold starts, loop bench at ss_hot and ff_cold.
+   * - 20
+     - The 10 ps preset asked for vq = 0.62 V at 39 ps/V, and the ring left
+       lock beyond about 0.27 V off mid-rail, so the preset was clipped and
+       quad_step read 1.6 to 7.2 ps. Stage delay is convex in current, so a
+       plain differential skew slows the ring by y²/2 to y² for a
+       fractional skew y.
+     - Blocks quad_step, and lock at every corner once a preset or a real
+       error needs the reach.
+     - The skew acts on both rails of each stage and adds a common-mode
+       current that grows with the square of the steered difference, so the
+       ring's mean delay holds (design failure "Skew compensation tuned against the ring").
+       At range 0 it reaches ±13 ps within 1% of frequency at every corner.
+       At range 7 the ring answers a starve skew by only a few ps, which is
+       still open.
+     - ring bench (skew reach and its frequency shift), loop bench
+       quad_step_ps with the full 10 ps preset at every corner.
    * - 21
      - With 2 uA of pump current, 20 fF of Cq, 39 ps/V of skew gain and 0.8%
        of XOR duty a picosecond, the quadrature loop's time constant was
@@ -259,6 +290,71 @@ yet, and the entry names that part.
        and "Duty codes found with vq held at mid-rail").
      - loop bench at tt (locked, quad_error_ps and the settling time constant
        in its log). Pending: model_agreement, with the model.
+
+   * - 22
+     - The loop bench took about one hour of CPU a corner in CI (20 ms per
+       element-ns with six runs sharing the machine), and CI took 50
+       minutes.
+     - Blocks the 30-minute corner budget and the 60-minute CI.
+     - The loop bench takes its preset codes from the model's calibration
+       at the corner, whose parameters come from block runs at that corner,
+       and no longer runs whole-deck band and preparation runs. Each
+       corner's run is sized from the model's time constant there.
+     - CI wall time and each run's analysis time, recorded in the README.
+   * - 23
+     - With the range code, the first range trial at ff_cold runs the ring
+       near 8 GHz, so clk_ring runs near 1 GHz, faster than the 1000 ps the
+       logic was to be constrained at.
+     - Breaks the logic's timing during calibration.
+     - Both logic clocks are constrained at 800 ps.
+     - Pending: the flow rows at slow and fast.
+   * - 24
+     - With the range code the tuning span at one corner reaches about 3.7
+       to 17.5 GHz of forwarded clock, so the planned out-of-range clocks at
+       3.6 and 17.6 GHz lock at some corner and band fail stays low.
+     - Blocks out_of_range_flag.
+     - The flag is tested with clocks 10% beyond each end of that corner's
+       measured span. 3.6 and 17.6 GHz are printed with the state they end
+       in.
+     - model bench (out_of_range_flagged at every corner).
+   * - 25
+     - The range DAC moved the stage current 2.2:1 but the injection tail
+       kept its fixed reference, so the injection-to-stage ratio fell with
+       the range code, and at ss_hot range 7 a clock 2.7% from its band did
+       not lock.
+     - Blocks band_overlap and lock_range_high at ss_hot.
+     - inject mirrors vinj from the range DAC. The injection-to-head ratio
+       is 0.32 to 0.36 at range codes 0 and 7 at every corner (replica
+       runs, schematic), and lock held at ±4.5% of the centre at range 0
+       band 0 and range 7 band 15 at every corner (14 ns go/no-go runs of
+       design/ring_span.sp, schematic).
+     - ring bench (lock range at range codes 0 and 7, every corner).
+   * - 26
+     - A DAC on the NMOS tail alone moves only the falling edges, so a 2.2:1
+       current span gives 1.38:1 of frequency.
+     - Blocks lock_range_high at ss_hot and lock_range_low at ff_cold.
+     - Both rails are starved from the same DAC, which gives 2.24:1 (ss_hot)
+       to 2.62:1 (ff_cold) of frequency over the eight range codes at band 0
+       (design/ring_span.sp, schematic).
+     - ring bench (tuning span at every corner).
+   * - 27
+     - At 7.2 GHz a clk_ring cycle is 2.22 ns, and with one band retry the
+       cold start took 3.31 us.
+     - Blocks cold_start when a retry is needed.
+     - Lock windows come from the check's last agreeing cycles, the monitor
+       pass starts when the duty trim ends, and the range and band windows
+       are 16 and 32 cycles (Calibration, Cold start).
+     - model bench, a 7.2 GHz cold start that forces one retry.
+   * - 28
+     - In the locked runs at tt, 30 mV of skew moved I's duty from 51.1% to
+       52.1% and Q's from 50.5% to 49.5%, because only the NMOS tail was
+       starved and the skew moved one edge.
+     - Degrades duty_low, duty_high and quad_error.
+     - Both rails are starved. The skew still moves duty by about 0.3% per
+       ps of I-to-Q spacing in design runs (design failure
+       "Skew compensation tuned against the ring"), which is open.
+     - loop bench (duty rows with the 10 ps preset), ring bench (duty
+       against skew, in its log).
 
 No finding eased a requirement. One printed row was added to the limits
 (injection_shift), and the period limit of the logic clocks was tightened to

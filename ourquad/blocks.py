@@ -200,18 +200,24 @@ def pump_fit(late_a, early_a, slope_v_per_s, skew_s, period_s):
     The ammeter currents are positive into the forcing source, so the current
     into vq is their negative. A skew e of Q moves the XOR duty by 2e/T and the
     net current by I x 4e/T. The free run's slope is that current over Cq.
+    A pump that acts the wrong way gives a negative current, which the model
+    carries, so the loop's sign follows the transistors. Only a free run that
+    disagrees with the forced runs, which no capacitor explains, is an error.
     """
     into_late, into_early = -late_a, -early_a
     gain = 4 * skew_s / period_s
     current = (into_late - into_early) / (2 * gain)
     offset = (into_late + into_early) / 2
-    if current <= 0:
-        raise BlockError(f"pump current {current * 1e6:+.3f} uA from the forced runs: the net current does not "
-                         "rise with Q late, so the detector or pump acts the wrong way")
-    if slope_v_per_s <= 0:
-        raise BlockError(f"vq slope {slope_v_per_s * 1e-6:+.3f} mV/ns with Q late, so the free run's pump did not "
-                         "charge Cq")
+    if current == 0 or slope_v_per_s == 0:
+        raise BlockError("the pump gave no net current or no vq slope with Q late")
     capacitance = (current * gain + offset) / slope_v_per_s
+    if capacitance <= 0:
+        raise BlockError(f"vq slope {slope_v_per_s * 1e-6:+.3f} mV/ns with Q late against a net current of "
+                         f"{(current * gain + offset) * 1e9:+.2f} nA from the forced runs, so no capacitance "
+                         "explains the free run")
+    if current < 0:
+        log(f"pump: the net current falls with Q late ({current * 1e6:+.3f} uA), so the detector or pump acts "
+            "the wrong way and the quadrature loop is positive feedback")
     return current, offset, capacitance
 
 

@@ -37,7 +37,7 @@ FREE_FIRST_NS = 1.6
 FREE_ATTEMPTS = 3
 ZERO_CYCLES = 24
 STEP_CYCLES = 18
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 40
 LOCK_CYCLES = 8
 SKEW_SETTLE_CYCLES = 32
 BEAT_OFFSET = 0.4
@@ -278,9 +278,16 @@ def deck(setup, ring, job):
     nodes = {ring.phases.get(name, name): value for name, value in preset.items()}
     lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()))
     vectors = " ".join(f"v({ring.phases[phase]})" for phase in PHASES) + f" v({ring.clock})"
+
     # Put 1e-18 F from every node to ground, because at ss_hot with injection parked ngspice otherwise failed
     # the first time step (trouble at xinject.pga, between two off devices); rshunt upset the operating point
-    lines += [".option method=trap cshunt=1e-18",
+    options = "method=trap cshunt=1e-18"
+
+    # Hold nodes of the disabled bias through 1 Gohm, because at ff_cold with en low they are held only by off
+    # devices and the operating point failed; each draws under 1 nA against microamps of bias current
+    if job.enable_at is not None:
+        options += " rshunt=1e9"
+    lines += [f".option {options}",
               ".control",
               f"save {vectors}",
               f"tran {STEP} {job.stop:.6e} 0 {STEP}",
@@ -1006,9 +1013,12 @@ def _locked_run(setup, ring, name, state, clock_hz, vq, lock, settle=SETTLE_CYCL
 def go_no_go(setup, cases, workers=4, locks=None, ring=None):
     """Return [(state, clock Hz, measure.Lock)] for locked runs of each (state, clock) case.
 
-    Each run settles for 16 clock cycles and is judged by measure.lock over
+    Each run settles for 40 clock cycles and is judged by measure.lock over
     the last 8 ring cycles. With the state's Adler fit in locks, the clock
     starts where the parked ring's first edge meets the predicted phase.
+    The bias references still drift for a few ns after the operating point,
+    and at ss_hot a 16-cycle settle left two runs inside their fitted lock
+    range at 100 and 121 ppm of period ratio with under 0.21 ps of drift.
     """
     ring = _ring(ring)
     locks = locks or {}

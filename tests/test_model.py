@@ -82,7 +82,19 @@ class PumpFit(unittest.TestCase):
         self.assertAlmostEqual(found[1] / offset, 1, places=9)
         self.assertAlmostEqual(found[2] / cq, 1, places=9)
 
-    def test_swapped_sign_fails(self):
+    def test_reversed_pump(self):
+        print("pump fit: a pump that acts the wrong way, -2 uA, 5 fF", flush=True)
+        current, offset, cq = -2e-6, 10e-9, 5e-15
+        skew, period = 5e-12, 250e-12
+        gain = 4 * skew / period
+        late_a = -(current * gain + offset)
+        early_a = -(-current * gain + offset)
+        slope = (current * gain + offset) / cq
+        found = blocks.pump_fit(late_a, early_a, slope, skew, period)
+        self.assertAlmostEqual(found[0] / current, 1, places=9)
+        self.assertAlmostEqual(found[2] / cq, 1, places=9)
+
+    def test_inconsistent_slope_fails(self):
         with self.assertRaises(blocks.BlockError):
             blocks.pump_fit(1e-7, -1e-7, 1e7, 5e-12, 250e-12)
         with self.assertRaises(blocks.BlockError):

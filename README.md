@@ -12,32 +12,23 @@ duty_det x4 ─► sense ─► strongarm ─► logic ◄── mon_xor, rdac (
 I ─► tspc /8 ─► clk_ring (logic clock)     ck ─► tspc /16 ─► clk_ref (counted)
 ```
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device. `circuits/ourquad.sp` joins them. The logic, the real-number model and the flow are not built yet (see `signoff/pending`).
+Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device. `circuits/ourquad.sp` joins them. The logic is SystemVerilog in `logic/`, and the real-number model in `model/`. The flow is not built yet (see `signoff/pending`).
 
 ## Results
 
-These figures come from the schematic (no block is drawn on ASAP7), from the closed-loop bench `loop` (`benches/loop.py`) in the CI sign-off run of commit b0ae907, run with `.ci/run` in a clean clone. The corner and the part of the bench are named beside each figure.
+The ring was redesigned for the corners. A thermometer range DAC in bias (range codes 0 to 7) sets the starve of both rails of each stage and the injection tail together, and the stages are starved at both rails. In design runs of `design/ring_span.sp` (schematic, receivers from 50 ohm, injection on) the tuning span in ring frequency is:
 
-The closed loop holds injection lock at tt, with every wire load as drawn and with every wire load doubled. The band search picks the band with injection on. Two locked runs, held for 10 ns and then released, check the count and give the skew gain and the duty codes, and the closed-loop run starts from those codes with the quadrature preset off and releases the loop after 10 ns. The 10 ps preset would need vq = 0.58 V, which takes the ring out of lock, so the bench clips the preset to 60 mV from mid-rail and the step is 4.4 ps. That row stays unmet in `signoff/pending` with every other unmet row.
+| Corner | range 0 band 15 | range 0 band 0 | range 7 band 15 | range 7 band 0 | mean band step |
+|---|---|---|---|---|---|
+| tt | 1.513 GHz | 3.002 GHz | 3.935 GHz | 7.502 GHz | 4.4 to 4.7% |
+| ss_hot | 1.276 GHz | 2.770 GHz | 2.954 GHz | 6.166 GHz | 5.0 to 5.3% |
+| ff_cold | 2.108 GHz | 3.699 GHz | 5.680 GHz | 9.637 GHz | 3.6 to 3.8% |
 
-| Figure | tt | tt, wire loads doubled | Limit | Part of the loop bench |
-|---|---|---|---|---|
-| band chosen, with injection on | band 10, +0.14% | band 9, +0.20% | | band runs |
-| count in the held locked run, vq | agrees, 0.382 V | agrees, 0.382 V | | prep_bNN_base, 6 to 10 ns |
-| duty before trim, loop settled | 50.81 to 50.87% | 50.51 to 50.63% | | prep_bNN_base, 22 to 26 ns |
-| skew gain, I to Q rising edge | 39.1 ps/V | 40.2 ps/V | | prep runs, held parts |
-| duty codes (I and Ib, Q and Qb) | -4, -7 | -3, -4 | | from the settled prep runs |
-| settling time constant | 2.84 ns | 4.91 ns | near 4 ns | closed_loop |
-| locked | 1 (+4.3 ppm, 0.048 ps drift) | 1 (+9.6 ppm, 0.020 ps drift) | 1 | closed_loop |
-| quad_step_ps | 4.41 (preset clipped) | 3.83 (preset clipped) | at least 9 | closed_loop |
-| quad_error_ps | 1.20 | 0.41 | at most 1.5 | closed_loop |
-| duty_min_pct, duty_max_pct | 49.31, 50.42 | 49.72, 50.15 | 48.5, 51.5 | closed_loop |
-| phase_order_ok | 1 | 1 | 1 | closed_loop |
-| power_mw | 0.295 | 0.331 | at most 4 | closed_loop |
+Lock held at 4.5% either side of the centre at range 0 band 0 and range 7 band 15 at every corner (14 ns go/no-go runs, schematic), and the injection shift was at most -0.83%.
 
-The quadrature error at tt depends on how the duty codes round. The skew moves the duty of the two stages in opposite directions (31%/V on I and -33%/V on Q, from the held and settled parts of prep_b10_base), and an odd code moves a pulse centre by half a trim step, which the quadrature loop answers with vq. With codes -5 and -6 the loop at tt settled at 0.343 V with 0.28 ps of error and duty from 49.72 to 50.01% (CI sign-off run of commit 5adcdb5, whose locked runs were both held at a skew, schematic), and with -4 and -7 the run above settled 15 mV higher, at 0.358 V, with 1.20 ps. A starve on both rails, so that the skew moves both edges of a stage together, is the fix.
+The logic, the real-number model and their benches are built. On the model at tt (model bench run with the skew's sign fixed, parameters from schematic block runs at tt) cold start takes 2.44 us at 8.0 GHz, 2.71 us at 7.2 GHz, 2.24 us at 8.8 GHz, 2.41 us midway between two bands and 2.85 us at 7.2 GHz with one band retry, against 3 us. Both clocks 10% beyond the span raised band fail, and no assertion failed. The logic bench gave 23 cases and no failure, and the reset test 0 unknown bits of 83, both run outside CI on this commit.
 
-At ss_hot no band reaches the clock (band 0 runs at 3.66 GHz with injection on), and at ff_cold the slowest band runs 38% fast, because the bias is not yet designed for the extremes. The bench stops at its band search at both. The deck's CPU cost is in `doc/simulation-cost.md`.
+The closed loop on transistors has not been run on the new ring. The skew's loop sign is corrected, but its compensation runs the ring 7 to 11% fast at the pump's ends and its gain spreads 17:1 over the corners, so the quadrature rows stay open in `signoff/pending`. The first ring's figures at tt are in the history of this file (CI run of commit b0ae907).
 
 ## Sign-off
 
@@ -45,22 +36,23 @@ The project needs the `signoff` command, which is installed on the build machine
 
 ## Using it
 
-You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with NumPy, and `signoff`.
+You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with NumPy, Icarus Verilog, and `signoff`.
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the closed loop on transistors at tt (set `CORNER=ss_hot` or `ff_cold` for another) and prints its figures |
+| `make loop`, `make ring`, `make model` | run that bench at tt (set `CORNER=ss_hot` or `ff_cold` for another) and print its figures |
+| `make logic`, `make reset` | run the logic bench around the model and the reset test in Icarus |
 | `make test` | runs the measurement code's known-answer tests, then `signoff run signoff/ourquad.toml` whole, then prints `signoff/pending` |
 | `make ring-core`, `make ring-start`, `make loop-behavioural` | design decks of the ring, its start from rest, and the quadrature loop with behavioural detector and pump |
 
-`.ci/run` installs what the project uses and runs `make test`. CI's wall time was about 25 minutes on 8 cores for commit b0ae907 and 23 minutes for f2bcb7c, most of it the loop bench at tt and at tt with doubled wire loads running side by side.
+`.ci/run` installs what the project uses (Icarus Verilog and python3-venv from apt when missing) and runs `make test`. CI took 23 to 25 minutes on 8 cores with the first ring, when only the loop bench ran. The ring, model, logic and reset benches are new, and a CI run with them has not finished yet, so its time is not recorded.
 
 ## Files
 
 | Folder | Content |
 |---|---|
 | `circuits/` | one subcircuit per block, and the top netlist |
-| `benches/` | the closed-loop bench and the sampler that loads each output |
+| `benches/` | the loop, ring, model, logic and reset benches, and the loads they use |
 | `design/` | design decks, run with `tools/rundeck DECK --corner CORNER` |
 | `ourquad/` | deck running and waveform measurement, with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits' copy and the pending list |

@@ -51,3 +51,23 @@ At range 0 the frequency holds within 1% past 13 ps of I-to-Q at every corner. A
 The duty of I and Q moves by about 0.3% for each ps of I-to-Q with every variant, the plain skew included, and trimming the head's share of the skew left that ratio unchanged. The skew gives the head and tail references the same fractional step, so this follows the ring, where the rising edges take most of the skew. At the 13 ps reach that is 3 to 5% of duty, against the architecture's expectation that the duty stays put.
 
 The skew gain near mid-rail is 350 to 430 ps/V at range 0 and 30 to 55 ps/V at range 7, because the doublet works in weak inversion at these currents. The quadrature loop was sized for 39 ps/V, so its pump current or Cq must be set again from these figures.
+
+## Attempts on the stage with 32-fin inverters and the latch at the head and tail
+
+On this stage the three-pair compensation overshoots at every range code. Free-running runs on the top netlist's ring (ourquad/ring.py's deck, injection parked, 3 ns, figures over the last 1.8 ns with ourquad/measure.py, tt, schematic, scripts and folders under build/loopfix/) gave the I-to-Q rising-edge change and the frequency change at vq of mid-rail -/+ 0.2 V, the pump's ends. The skew's sense is the corrected one (vq speeds stage A).
+
+| Variant, tt | range 0 band 4 | range 4 band 6 | range 7 band 12 |
+|---|---|---|---|
+| quarter steering, 3 stack pairs | +0.6 / -6.9 ps, +10.8 / +8.9% | -1.5 / +0.7 ps, +8.3 / +8.5% | -2.2 / +2.2 ps, +7.2 / +7.8% |
+| quarter steering, no compensation | -11.4 / +59.6 ps, -1.9 / -25.8% | -9.5 / +15.2 ps, -5.2 / -9.7% | -6.6 / +8.6 ps, -4.0 / -5.6% |
+| quarter steering, 1 stack pair | -4.8 / +23.1 ps, +3.2 / -9.9% | -6.3 / +8.6 ps, -0.2 / -2.4% | -4.6 / +5.7 ps, +0.1 / -0.6% |
+| quarter steering, 2 stack pairs | not run | -3.2 / +3.8 ps, +4.3 / +3.6% | -3.2 / +3.7 ps, +3.8 / +3.8% |
+| three eighths steering, 2 stack pairs | -5.0 / +39.2 ps, +3.1 / -16.2% | -9.5 / +14.3 ps, -1.3 / -5.5% | -6.9 / +9.0 ps, -0.4 / -2.0% |
+
+The range 0 figures come from about four cycles, and the ring there sat at 58% duty of I and 17 ps of I-to-Q error at mid-rail, so they are less settled than the others. The duty of I and Q moves by 2 to 10% at the pump's ends with every variant.
+
+The variants with less compensation fail at ff_cold, range 0 band 4. With vq at mid-rail plus 0.2 V, stage B's references fall far enough that the ring drops into the common-mode state (stage A's outputs both near 0.57 V, stage B's near 0.22 V) and stops, with one stack pair and with three eighths steering and two pairs. Three pairs gave -7.1 / +4.7 ps with +13.1 / +2.3% there, and two pairs -11.4 / +22.3 ps with +8.3 / -11.5%. At ss_hot, range 7 band 8 (4.17 GHz), three eighths steering with two pairs moved I to Q by only -2.4 / +3.7 ps.
+
+With three eighths steering and two pairs, skew() at tt, range 4 band 6 (locked at 7.85 GHz) gave +85.3 ps/V on the rising edges and -45.4 ps/V on the pulse centres. Neither end of the pump's span stayed locked in that run, nor in the same run with quarter steering and three pairs.
+
+No variant holds the frequency within 1% over ±13 ps at every code, and the ones that come closer stop the ring at ff_cold. circuits/skew.sp therefore keeps quarter steering and three stack pairs, with only the sense corrected. Two pairs is the nearest candidate, but its lock at the pump's ends and its corners other than ff_cold range 0 were not run.
