@@ -355,6 +355,14 @@ def main():
             + ", ".join(f"{p} rise {trims[p][0]} fall {trims[p][1]}" for p in PHASES)
             + f", vq {calibration['vq']:.4f} V, skew gain {gain * 1e12:.1f} ps/V, time constant {model_tau * 1e9:.2f} ns")
         log(f"vq preset {vq_start:.4f} V for {QUAD_OFFSET * 1e12:.0f} ps off quadrature")
+        span = fitted.parameters["skew_span_v"]
+        if abs(vq_start - bench.vdd / 2) > span:
+            raise BenchError(f"the {QUAD_OFFSET * 1e12:.0f} ps preset needs vq = {vq_start:.3f} V at the model's skew gain of "
+                             f"{gain * 1e12:.1f} ps/V from the calibrated {calibration['vq']:.4f} V, beyond the pump's range of "
+                             f"mid-rail {bench.vdd / 2:.4f} V plus or minus {span:.2f} V (the skew reaches "
+                             f"{fitted.parameters['skew_reach_up_s'] * 1e12:+.2f} and "
+                             f"{fitted.parameters['skew_reach_down_s'] * 1e12:+.2f} ps at its ends), so the closed-loop "
+                             "run is not made; the preset is never clipped")
 
         # Run the whole deck from the preset codes, sized from the model's time constant
         period = 2 / FORWARDED_HZ

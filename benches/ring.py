@@ -9,7 +9,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import model as model_bench  # noqa: E402
 from benches.loop import BenchError, Setup  # noqa: E402
 from ourquad import measure, ring, spice  # noqa: E402
 
@@ -62,15 +65,29 @@ def main():
         workers = arguments.workers
         circuit = ring.Ring()
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}, {workers} workers")
-        all_states = [(code, band) for code in range(ring.RANGES) for band in range(ring.BANDS)]
+        # Band 8 of every range and the four corner states first, then every band of the ranges that
+        # calibration keeps for clocks in the specification's range; the other states come from a
+        # log-separable fit, f = A(range) B(band), of the measured ones
+        first = [(code, RANGE_BAND) for code in range(ring.RANGES)]
+        first += [(code, band) for code in (0, ring.RANGES - 1) for band in (0, ring.BANDS - 1)]
 
         # Start the long start-up runs beside the parked table
         with ThreadPoolExecutor(2) as pool:
             starting = pool.submit(ring.start_from_rest, bench, workers, ring.RESET_STATE, circuit)
-            table = ring.free_running(bench, all_states, workers, ring=circuit)
-            log("parked frequencies, forwarded-clock GHz, ranges down, bands across:")
+            measured = ring.free_running(bench, first, workers, ring=circuit)
+            band8 = {code: measured[(code, RANGE_BAND)] for code in range(ring.RANGES)}
+            kept = sorted({ring.choose_range(band8, clock / 2)
+                           for clock in np.arange(LOW_HZ, HIGH_HZ + GRID_HZ / 2, GRID_HZ)})
+            sweep = [(code, band) for code in kept for band in range(ring.BANDS) if (code, band) not in measured]
+            log(f"ranges {kept} hold clocks from {ghz(LOW_HZ)} to {ghz(HIGH_HZ)} at band {RANGE_BAND}; "
+                f"every band of them is measured, {len(first) + len(sweep)} states in all")
+            measured |= ring.free_running(bench, sweep, workers, ring=circuit)
+            table, worst = model_bench.fit_table(measured)
+            log(f"separable fit of the {len(measured)} measured states, worst error {worst * 100:.2f}%")
+            log("parked frequencies, forwarded-clock GHz, ranges down, bands across (* fitted):")
             for code in range(ring.RANGES):
                 log(f"  range {code}: " + " ".join(f"{2 * table[(code, band)] / 1e9:6.3f}"
+                                                     + (" " if (code, band) in measured else "*")
                                                      for band in range(ring.BANDS)))
             slowest = min(table, key=table.get)
             fastest = max(table, key=table.get)
@@ -148,12 +165,13 @@ def main():
         log(f"{ledger.runs} runs, {ledger.simulated_ns:.1f} ns simulated, {ledger.instance_ns:.0f} instance-ns, "
             f"{ledger.seconds:.0f} s of ngspice analysis, {children.ru_utime + children.ru_stime:.0f} s of CPU, "
             f"{time.time() - wall:.0f} s of wall time")
-    except (BenchError, ring.RingError, spice.SimulationError, measure.MeasurementError) as error:
+    except (BenchError, model_bench.BenchError, ring.RingError, spice.SimulationError, measure.MeasurementError) as error:
         print(f"ring bench: error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
 
     results = {"lock_low_ghz": low / 1e9, "lock_high_ghz": high / 1e9, "band_overlap_pct": min(overlap) * 100,
                "injection_shift_pct": shifts[centre_state[0]] * 100,
+               "table_fit_error_pct": worst * 100, "measured_states": len(measured),
                "span_low_ghz": 2 * table[slowest] / 1e9, "span_high_ghz": 2 * table[fastest] / 1e9,
                "lock_half_range_r0_pct": locks[extremes[0]].half_range * 100,
                "lock_half_range_r7_pct": locks[extremes[1]].half_range * 100,

@@ -55,8 +55,10 @@ Npa vspa vspa vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)} 
 Npb vspb vspb vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same as Npa
 
 * frequency compensation
-* Series pairs of PMOS, gated by both loads, pass a soft minimum of the two pair currents, which falls
-* with the square of the steering. The same stacks gated by a balanced replica give the level at balance.
+* One pair of PMOS series stacks, gated by both loads, passes a soft minimum of the two pair currents, which falls
+* with the square of the steering; one pair holds the free-running frequency within 1.7% at the pump's ends over
+* ranges 4 to 7 at every corner, where two and three pairs ran the ring 4 to 11% fast (design failure note
+* "Skew compensation tuned against the ring"). The same stacks gated by a balanced replica give the level at balance.
 * Each stage gets the replica level less half the real one, so the added current is zero at balance, even
 * in vq, and a ratio of the range current at every code.
 Nre1 r e1 vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the vq side into the replica
@@ -67,15 +69,7 @@ Ns1t x1 d1 vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 
 Ns1b m d2 x1 vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ lower device of the stack
 Nr1t w1 d2 vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ stack gated the other way round, so the sum is even
 Nr1b m d1 w1 vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ lower device of the stack
-Ns2t x2 d1 vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ stack gated by the vq side, then the reference side
-Ns2b m d2 x2 vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ lower device of the stack
-Nr2t w2 d2 vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ stack gated the other way round, so the sum is even
-Nr2b m d1 w2 vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ lower device of the stack
-Ns3t x3 d1 vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ stack gated by the vq side, then the reference side
-Ns3b m d2 x3 vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ lower device of the stack
-Nr3t w3 d2 vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ stack gated the other way round, so the sum is even
-Nr3b m d1 w3 vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ lower device of the stack
-Ndma m m vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode of the real stacks, 8 fins so a 4-fin copy takes half
+Ndma m m vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode of the real stack pair, 8 fins so a 4-fin copy takes half
 Ndmb m m vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ finger 2 of Ndma
 Nkma vsna m vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ takes half the real stacks from stage A
 Nkmb vsnb m vss vss nmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ takes half the real stacks from stage B
@@ -83,14 +77,6 @@ Nqa1t ya1 r vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $
 Nqa1b vsna r ya1 vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ lower device of the replica stack
 Nqb1t yb1 r vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ replica stack into stage B
 Nqb1b vsnb r yb1 vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ lower device of the replica stack
-Nqa2t ya2 r vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ replica stack into stage A
-Nqa2b vsna r ya2 vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ lower device of the replica stack
-Nqb2t yb2 r vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ replica stack into stage B
-Nqb2b vsnb r yb2 vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ lower device of the replica stack
-Nqa3t ya3 r vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ replica stack into stage A
-Nqa3b vsna r ya3 vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ lower device of the replica stack
-Nqb3t yb3 r vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ replica stack into stage B
-Nqb3b vsnb r yb3 vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ lower device of the replica stack
 
 * filter the stages' kickback
 Cna vsna vss {50f*cap_scale}
@@ -110,15 +96,7 @@ Cw_e2 e2 vss {0.15f*wire_scale}
 Cw_r r vss {0.15f*wire_scale}
 Cw_m m vss {0.15f*wire_scale}
 Cw_x1 x1 vss {0.15f*wire_scale}
-Cw_x2 x2 vss {0.15f*wire_scale}
-Cw_x3 x3 vss {0.15f*wire_scale}
 Cw_w1 w1 vss {0.15f*wire_scale}
-Cw_w2 w2 vss {0.15f*wire_scale}
-Cw_w3 w3 vss {0.15f*wire_scale}
 Cw_ya1 ya1 vss {0.15f*wire_scale}
-Cw_ya2 ya2 vss {0.15f*wire_scale}
-Cw_ya3 ya3 vss {0.15f*wire_scale}
 Cw_yb1 yb1 vss {0.15f*wire_scale}
-Cw_yb2 yb2 vss {0.15f*wire_scale}
-Cw_yb3 yb3 vss {0.15f*wire_scale}
 .ends skew

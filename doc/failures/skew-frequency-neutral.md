@@ -71,3 +71,20 @@ The variants with less compensation fail at ff_cold, range 0 band 4. With vq at 
 With three eighths steering and two pairs, skew() at tt, range 4 band 6 (locked at 7.85 GHz) gave +85.3 ps/V on the rising edges and -45.4 ps/V on the pulse centres. Neither end of the pump's span stayed locked in that run, nor in the same run with quarter steering and three pairs.
 
 No variant holds the frequency within 1% over ±13 ps at every code, and the ones that come closer stop the ring at ff_cold. circuits/skew.sp therefore keeps quarter steering and three stack pairs, with only the sense corrected. Two pairs is the nearest candidate, but its lock at the pump's ends and its corners other than ff_cold range 0 were not run.
+
+## One stack pair on the stage with 32-fin inverters, at every corner
+
+With three pairs, the model bench at ss_hot (benches/model.py --corner ss_hot, schematic block and ring runs) measured a skew gain of -5.3 ps/V and a reach of only ±1.07 ps at range 6 band 7, with the ring +6.7 to +7.3% fast at the pump's ends. The 7.2 GHz cold start then failed its band search: once the quadrature loop was released, the detector's residual error drove vq to the pump's end, the ring left lock, the injection check rejected band 3 and then band 4, and band fail rose (the model's own trace of range, band, vq and frequency factor, read at 60 ns steps).
+
+Free-running runs of ring.free_running on the top netlist's ring with one and two pairs (injection parked, vq at mid-rail and mid-rail -/+ 0.2 V, schematic; runs in a design folder outside the project) gave the frequency change at the pump's low and high ends:
+
+| Pairs, corner | r0 b4 | r2 b8 | r4 b6 | r6 b6 | r7 b8 |
+|---|---|---|---|---|---|
+| 1, tt | +3.48 / -2.16% | +2.29 / -0.78% | +1.69 / +0.04% | +1.32 / +0.19% | +1.32 / +0.05% |
+| 1, ss_hot | +2.32 / -0.76% | +1.67 / -0.03% | +1.20 / +0.50% | +0.98 / +0.44% | +1.01 / +0.23% |
+| 1, ff_cold | +5.65 / -4.90% | +3.42 / -2.44% | +2.58 / -1.03% | +1.90 / -0.41% | +1.75 / -0.41% |
+| 2, tt | +7.36 / +3.75% | +6.13 / +4.37% | +5.27 / +4.79% | +4.68 / +4.47% | +4.56 / +4.09% |
+| 2, ss_hot | +5.72 / +4.17% | +5.10 / +4.35% | +4.40 / +4.54% | +3.89 / +4.03% | +3.76 / +3.59% |
+| 2, ff_cold | +9.62 / +1.74% | +7.36 / +3.29% | +6.22 / +4.21% | +5.35 / +4.25% | +5.14 / +3.97% |
+
+Each pair adds about 3.5% at the pump's ends. circuits/skew.sp now has one pair, which keeps the ring within 1.7% at the ranges that hold 7.2 to 8.8 GHz at tt and ss_hot, and within 3.4% at ff_cold, inside the lock half-range of 4.3 to 5.7% that the model bench measured. This is not the frequency-neutral skew that the plan asks for: the shift is still above 1% at the pump's ends, the low end runs fast and the high end slow at ff_cold, and the reach is not yet measured on this variant, so the skew-reach row stays pending.
