@@ -406,6 +406,17 @@ module logic_tb;
     end_case();
   endtask
 
+  // A forwarded clock at least the given one, and 3% of the centre above the kept band's lock range
+  function automatic real beyond_lock(input real at_least_hz);
+    int range_now, band_now;
+    real centre, edge_hz;
+    range_now = range_code();
+    band_now = band_code();
+    centre = dut.core.free_running_hz(range_now, band_now) * (1.0 + dut.core.injection_shift(range_now, band_now));
+    edge_hz = 2.0 * centre * (1.0 + dut.core.lock_half_range(range_now, band_now) + 0.03);
+    return edge_hz > at_least_hz ? edge_hz : at_least_hz;
+  endfunction
+
   // Detune that puts the ring just fast of its lock range, half a band step out
   function automatic real retry_detune();
     int range_now, band_now;
@@ -587,8 +598,9 @@ module logic_tb;
       end else begin
         ring_edges = 0;
         ref_edges = 0;
+        // Glide 8% up, or to 3% of the centre beyond the kept band's fitted lock edge if that is further
         drift_per_us = 0.02;
-        forwarded_hz = forwarded_hz * 1.08;
+        forwarded_hz = beyond_lock(forwarded_hz * 1.08);
         glide_ps = $realtime;
         fork
           forever @(posedge clk_ring) ring_edges++;

@@ -184,6 +184,9 @@ def ring_parameters(setup, workers=WORKERS):
         log(f"ring: range {point[0]} band {point[1]}: injection shift {shifts[point] * 100:+.2f}%, "
             f"lock half-range {half[point] * 100:.2f}%")
     skew = ring.skew(setup, state, workers, table=table)
+    if skew["gain_s_per_v"] is None:
+        raise BenchError(f"the ring left lock at range {state[0]} band {state[1]} with vq at mid-rail or "
+                         f"{ring.GAIN_STEP * 1e3:.0f} mV above it, so the model has no skew gain at this corner")
     up, down = skew_points(skew)
     duty = node_duty(setup, state)
     log(f"ring: skew gain {skew['gain_s_per_v'] * 1e12:+.1f} ps/V, reach {up * 1e12:+.2f} and {down * 1e12:+.2f} ps "

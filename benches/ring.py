@@ -153,11 +153,17 @@ def main():
             if kept != fraction:
                 log(f"overlap of range {slower[0]} band {slower[1]} and range {faster[0]} band {faster[1]} is not "
                     "confirmed by its locked runs, so it is reported as no overlap")
-        log(f"skew at range {centre_state[0]} band {centre_state[1]}: {skew['gain_s_per_v'] * 1e12:.1f} ps/V, "
-            f"reach {skew['reach_down_s'] * 1e12:+.2f} and {skew['reach_up_s'] * 1e12:+.2f} ps at the pump's ends "
-            f"(locked {int(skew['locked_low'])} and {int(skew['locked_high'])}), free-running shift "
-            f"{skew['frequency_shift_low'] * 100:+.2f}% and {skew['frequency_shift_high'] * 100:+.2f}%, duty "
-            + ", ".join(f"{p} {v * 100:+.2f}%/V" for p, v in skew["duty_shift"].items()))
+        if skew["gain_s_per_v"] is None:
+            log(f"skew at range {centre_state[0]} band {centre_state[1]}: the ring left lock at mid-rail or at the "
+                f"{ring.GAIN_STEP * 1e3:.0f} mV step (locked {int(skew['locked_middle'])} and "
+                f"{int(skew['locked_step'])}), so no gain, reach or duty change is printed; free-running shift "
+                f"{skew['frequency_shift_low'] * 100:+.2f}% and {skew['frequency_shift_high'] * 100:+.2f}%")
+        else:
+            log(f"skew at range {centre_state[0]} band {centre_state[1]}: {skew['gain_s_per_v'] * 1e12:.1f} ps/V, "
+                f"reach {skew['reach_down_s'] * 1e12:+.2f} and {skew['reach_up_s'] * 1e12:+.2f} ps at the pump's ends "
+                f"(locked {int(skew['locked_low'])} and {int(skew['locked_high'])}), free-running shift "
+                f"{skew['frequency_shift_low'] * 100:+.2f}% and {skew['frequency_shift_high'] * 100:+.2f}%, duty "
+                + ", ".join(f"{p} {v * 100:+.2f}%/V" for p, v in skew["duty_shift"].items()))
 
         # Report the cost
         children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -175,10 +181,11 @@ def main():
                "span_low_ghz": 2 * table[slowest] / 1e9, "span_high_ghz": 2 * table[fastest] / 1e9,
                "lock_half_range_r0_pct": locks[extremes[0]].half_range * 100,
                "lock_half_range_r7_pct": locks[extremes[1]].half_range * 100,
-               "skew_gain_ps_per_v": skew["gain_s_per_v"] * 1e12,
-               "skew_reach_ps": skew["reach_s"] * 1e12,
+               "skew_step_locked": int(skew["locked_middle"] and skew["locked_step"]),
                "skew_frequency_shift_pct": skew["frequency_shift"] * 100,
                "lock_checks_failed": sum(not result.locked for _, _, result in checks)}
+    if skew["gain_s_per_v"] is not None:
+        results |= {"skew_gain_ps_per_v": skew["gain_s_per_v"] * 1e12, "skew_reach_ps": skew["reach_s"] * 1e12}
     for (case, level), value in started.items():
         side = "low" if level < bench.vdd / 2 else "high"
         results[f"start_{case}_vq_{side}"] = value

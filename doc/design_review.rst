@@ -226,13 +226,14 @@ yet, and the entry names that part.
      - The ring bench ramps the bias from zero with the ring nodes in each
        latched state and at common mode, at every corner and both skew
        extremes, and requires oscillation before any other ring figure
-       counts. Run at tt with design/ring_start.sp, the ring
+       counts. Run at tt with design/ring_start.sp, the first stage
        started from both latched states and from both common-mode states
        (with a 1 mV imbalance) at vq of 0.15 V and 0.55 V, once the latch
-       NMOS was moved from the tail to vss. The same runs at ss_hot and
-       ff_cold are pending in the ring bench.
-     - design/ring_start.sp, a start-up run at tt (pending in the ring bench
-       at every corner)
+       NMOS was moved from the tail to vss. The both-rail stage has its
+       latch at the head and tail, and the ring bench's start from rest
+       ends common-mode in all 8 cases at every corner (design failure
+       "Ring that does not start from rest"), which is open.
+     - ring bench (start_* figures at every corner), pending.
    * - 18
      - Locked with MON_QUAD_IQ at 8 and LIMIT_QUAD at 11, clear monitor
        enable and write 5 to LIMIT_QUAD. The stored reading is now out of
@@ -271,9 +272,13 @@ yet, and the entry names that part.
      - The skew acts on both rails of each stage and adds a common-mode
        current that grows with the square of the steered difference, so the
        ring's mean delay holds (design failure "Skew compensation tuned against the ring").
-       At range 0 it reaches ±13 ps within 1% of frequency at every corner.
-       At range 7 the ring answers a starve skew by only a few ps, which is
-       still open.
+       With one compensation pair the ring stays within 1.7% of its
+       frequency at the pump's ends at the ranges that hold 7.2 to 8.8 GHz
+       at tt and ss_hot, but the locked reach there is under 0.5 ps at
+       ss_hot, while at ff_cold the gain is about 400 times larger and the
+       duty loop fails. The reach and the gain spread are open (design
+       failures "Skew compensation tuned against the ring" and
+       "Closed-loop preset beyond the pump's range").
      - ring bench (skew reach and its frequency shift), loop bench
        quad_step_ps with the full 10 ps preset at every corner.
    * - 21

@@ -1040,7 +1040,8 @@ def skew(setup, state, workers=4, table=None, lock=None, ring=None):
     an end where the ring does not stay locked), and each phase's duty
     change per volt (duty_shift, a fraction of the period per volt). Parked
     runs at the pump's ends give the free-running frequency change
-    (frequency_shift, the larger of the two, signed).
+    (frequency_shift, the larger of the two, signed). Where the ring is not
+    locked at mid-rail or at the step, gain, reach and duty change are None.
     """
     ring = _ring(ring)
     state = tuple(state)
@@ -1064,19 +1065,25 @@ def skew(setup, state, workers=4, table=None, lock=None, ring=None):
         if locked:
             figures[name]["spacing"] = measure.quadrature(edges, window, LOCK_CYCLES).deviations["I-Q"]
             figures[name]["duty"] = measure.duty(edges, window, LOCK_CYCLES).percent
+    shifts = {name: ends[name] / table[state] - 1 for name in ends}
+    common = {"locked_middle": figures["middle"]["locked"], "locked_step": figures["step"]["locked"],
+              "locked_high": figures["high"]["locked"], "locked_low": figures["low"]["locked"],
+              "frequency_shift": max(shifts.values(), key=abs),
+              "frequency_shift_high": shifts["high"], "frequency_shift_low": shifts["low"]}
+
+    # A ring that leaves lock at mid-rail or at the 30 mV step has no skew gain to give
     for name in ("middle", "step"):
         if not figures[name]["locked"]:
-            raise RingError(f"{_label(state)}: the ring is not locked at vq {levels[name]:.3f} V, "
-                            "so the skew gain is not measured")
+            log(f"{_label(state)}: the ring is not locked at vq {levels[name]:.3f} V, so the skew gain, reach "
+                "and duty change are not measured")
+            return common | {"gain_s_per_v": None, "reach_s": None, "reach_up_s": None, "reach_down_s": None,
+                             "duty_shift": None}
     base = figures["middle"]["spacing"]
     reach = {name: figures[name]["spacing"] - base if figures[name]["locked"] else 0.0 for name in ("high", "low")}
-    shifts = {name: ends[name] / table[state] - 1 for name in ends}
-    return {"gain_s_per_v": (figures["step"]["spacing"] - base) / GAIN_STEP,
+    return common | {
+            "gain_s_per_v": (figures["step"]["spacing"] - base) / GAIN_STEP,
             "reach_s": min(abs(reach["high"]), abs(reach["low"])),
             "reach_up_s": reach["high"], "reach_down_s": reach["low"],
-            "locked_high": figures["high"]["locked"], "locked_low": figures["low"]["locked"],
-            "frequency_shift": max(shifts.values(), key=abs),
-            "frequency_shift_high": shifts["high"], "frequency_shift_low": shifts["low"],
             "duty_shift": {phase: (figures["step"]["duty"][phase] - figures["middle"]["duty"][phase]) / 100 / GAIN_STEP
                            for phase in PHASES}}
 

@@ -88,3 +88,9 @@ Free-running runs of ring.free_running on the top netlist's ring with one and tw
 | 2, ff_cold | +9.62 / +1.74% | +7.36 / +3.29% | +6.22 / +4.21% | +5.35 / +4.25% | +5.14 / +3.97% |
 
 Each pair adds about 3.5% at the pump's ends. circuits/skew.sp now has one pair, which keeps the ring within 1.7% at the ranges that hold 7.2 to 8.8 GHz at tt and ss_hot, and within 3.4% at ff_cold, inside the lock half-range of 4.3 to 5.7% that the model bench measured. This is not the frequency-neutral skew that the plan asks for: the shift is still above 1% at the pump's ends, the low end runs fast and the high end slow at ff_cold, and the reach is not yet measured on this variant, so the skew-reach row stays pending.
+
+### The one-pair skew at ff_cold, and two pairs
+
+The one-pair skew that rescued ss_hot fails at ff_cold, where the ranges that hold 7.2 to 8.8 GHz are codes 1 to 3 and the ring runs on a small current. The model bench at ff_cold (benches/model.py --corner ff_cold, schematic block and ring runs) measured a rising-edge gain of +187.9 ps/V and a pulse-centre gain of -72.7 ps/V at range 2 band 5, with each phase's duty moving by about 100% per volt, against -5.3 ps/V and 2% per volt at ss_hot. Every cold start there ended with duty fail: the quadrature loop moved vq by a few mV, each mV moved the duty of I and Q by about 1%, and the duty trims ran to their ends (I at rise 1 and fall 31, Q at rise 29 and fall 4, at 8.0 GHz). The ring bench at ff_cold found the ring out of lock 30 mV above mid-rail at range 2 band 5. The skew's gain therefore spans about 400:1 over the corners and range codes, and no number of compensation pairs fixes that; the steering needs to follow the stage's sensitivity, not a fixed fraction of the range current.
+
+Two pairs were tried at all three corners in the model bench. At tt it gave +42.3 ps/V with a reach of +3.68 and -3.14 ps and the ring 4.8 to 5.3% fast at the pump's ends; at ss_hot a parked run (range 4 band 8) stopped with "timestep too small" in ngspice, and at ff_cold the pump block's operating point failed, so two pairs was not pursued. circuits/skew.sp keeps one pair.

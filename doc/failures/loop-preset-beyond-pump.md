@@ -1,0 +1,17 @@
+# Closed-loop preset beyond the pump's range
+
+The closed-loop transistor run presets vq for a quadrature offset of 10 ps from the model's skew gain at the corner, holds it 10 ns and releases the loop. The preset is never clipped. The skew's gain at the states that hold 7.2 to 8.8 GHz is too small at tt and ss_hot for 10 ps within the pump's range of mid-rail ±0.2 V, and at ff_cold the ring leaves lock or the duty loop fails before a preset means anything. The loop bench therefore stops after the model's calibration and says why, and lock_every_corner, lock_typical, model_agreement and the other loop rows stay pending.
+
+These are the three recorded attempts at a skew that can give the preset with lock held:
+
+| Attempt | Skew | Result | Run |
+|---|---|---|---|
+| 1 | plain skew on the NMOS tail, 8 to 24 uA pair tails, injection reference 50 or 70 kohm | 5.8 to 9.6 ps held with the ring barely locked; 39 ps/V in CI, so 10 ps asked for vq = 0.62 V | held-ring design runs of design/loop_behavioural.sp at tt and the CI run of the loop bench at tt (design failure "Skew range short of the 10 ps step") |
+| 2 | both rails starved, quarter steering, three compensation pairs | ring 7 to 11% fast at the pump's ends and out of lock there; 10 ps asked for vq beyond the pump, and the closed-loop runs at tt stopped with fewer than 8 output cycles before release | ring bench at tt and ring.skew() design runs (design failure "Skew compensation tuned against the ring"), CI run of commit eb06eee |
+| 3 | both rails starved, quarter steering, one compensation pair | frequency within 1.7% at the pump's ends at tt and ss_hot, but a locked reach of +0.08 / +0.24 ps at ss_hot range 6 band 6 (model bench) and +0.40 / -0.10 ps at range 6 band 7 (ring bench); at ff_cold a centre gain of -72.7 ps/V with duty fail in every cold start | model and ring benches at ss_hot and ff_cold (design failure "Skew compensation tuned against the ring") |
+
+The best closed-loop figure on transistors is still the first ring's at tt (locked = 1 with a clipped preset, CI run of commit b0ae907, schematic). No closed-loop run of the both-rail ring has locked, and no model_agreement figure exists for it.
+
+The analysis in the design failure on the skew says where the fix lies: the skew's authority in the locked ring varies about 400:1 with the corner and the range code, because the injection pins the stage whose current is large and the doublet steers a fixed fraction of a small current into a stage that answers it steeply. A skew whose steering follows the stage's sensitivity, or a quadrature correction that acts on the injection phase rather than the starve, is the next attempt.
+
+Every run named in this note simulates the schematic; nothing is drawn or extracted.
