@@ -16,19 +16,32 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The ring was redesigned for the corners. A thermometer range DAC in bias (range codes 0 to 7) sets the starve of both rails of each stage and the injection tail together, and the stages are starved at both rails. In design runs of `design/ring_span.sp` (schematic, receivers from 50 ohm, injection on) the tuning span in ring frequency is:
+Every figure below is from the CI sign-off run of commit 67a37f0 (`.ci/run` in a clean clone, `signoff run signoff/ourquad.toml`), and every one simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors; the model bench on the real-number model, with its parameters from schematic block and ring runs at the same corner. Nothing is drawn or extracted.
 
-| Corner | range 0 band 15 | range 0 band 0 | range 7 band 15 | range 7 band 0 | mean band step |
+Ring bench (lock by Adler fits of each kept state, confirmed by locked transistor runs at the range ends and at every band overlap):
+
+| Corner | lock_low_ghz | lock_high_ghz | band_overlap_pct | injection_shift_pct | span (forwarded clock) |
 |---|---|---|---|---|---|
-| tt | 1.513 GHz | 3.002 GHz | 3.935 GHz | 7.502 GHz | 4.4 to 4.7% |
-| ss_hot | 1.276 GHz | 2.770 GHz | 2.954 GHz | 6.166 GHz | 5.0 to 5.3% |
-| ff_cold | 2.108 GHz | 3.699 GHz | 5.680 GHz | 9.637 GHz | 3.6 to 3.8% |
+| tt | 6.786 | 9.115 | 5.95 | +0.76 | 3.00 to 14.72 GHz |
+| ss_hot | 6.679 | 9.103 | 4.95 | -0.34 | 2.52 to 12.11 GHz |
+| ff_cold | 6.853 | 9.453 | 7.27 | +1.55 | 4.16 to 18.89 GHz |
 
-Lock held at 4.5% either side of the centre at range 0 band 0 and range 7 band 15 at every corner (14 ns go/no-go runs, schematic), and the injection shift was at most -0.83%.
+Model bench (cold start includes band search, duty trim and the monitor pass; the worst of 7.2, 8.0 and 8.8 GHz, midway between two bands, and a 7.2 GHz start that forces one band retry):
 
-The logic, the real-number model and their benches are built. On the model at tt (model bench run with the skew's sign fixed, parameters from schematic block runs at tt) cold start takes 2.44 us at 8.0 GHz, 2.71 us at 7.2 GHz, 2.24 us at 8.8 GHz, 2.41 us midway between two bands and 2.85 us at 7.2 GHz with one band retry, against 3 us. Both clocks 10% beyond the span raised band fail, and no assertion failed. The logic bench gave 23 cases and no failure, and the reset test 0 unknown bits of 83, both run outside CI on this commit.
+| Corner | cold_start_us | out_of_range_flagged | assertion_failures | model time constant |
+|---|---|---|---|---|
+| tt | 2.86 | 2 | 0 | 3.29 ns |
+| ss_hot | 2.85 | 2 | 0 | 8.37 ns |
+| ff_cold | 6 (the case limit: every cold start ends in duty fail) | 2 | 0 | none, no lock at 8 GHz |
 
-The closed loop on transistors has not been run on the new ring. The skew's loop sign is corrected, but its compensation runs the ring 7 to 11% fast at the pump's ends and its gain spreads 17:1 over the corners, so the quadrature rows stay open in `signoff/pending`. The first ring's figures at tt are in the history of this file (CI run of commit b0ae907).
+The logic bench gave 23 cases and 0 failures around the model with the tt parameters in tests/cases (copied from the model bench's design run at tt with the one-pair skew), and the reset test 0 unknown bits of 83 checked. The planted logic fault (loss of lock one count late) made the logic bench fail, so the faults check passed.
+
+What is not met, each with its figure and reason in `signoff/pending`:
+
+- The closed loop on transistors gave no figure at any corner. At tt the run was made from the 10 ps preset, but vq left its preset at the deck's start and the ring stopped; at ss_hot the skew's gain, -0.46 ps/V, is too small to set the preset; at ff_cold the model does not lock (design failure "Closed-loop preset beyond the pump's range").
+- Cold start at ff_cold: the quadrature loop settles where the skew moves the duty of I and Q beyond the trims' reach, so duty fail rises (design failure "Skew compensation tuned against the ring").
+- The skew's reach: under 0.5 ps at ss_hot and +6.5 / -5.2 ps at tt, against ±13 ps, and its gain spans about 10:1 over the corners (centre gain -6.6 ps/V at ss_hot, -30.3 at tt, -72.7 at ff_cold).
+- The start from rest: the ring ends common-mode in all 8 start cases at every corner (design failure "Ring that does not start from rest").
 
 ## Sign-off
 
@@ -45,7 +58,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 | `make test` | runs the measurement code's known-answer tests, then `signoff run signoff/ourquad.toml` whole, then prints `signoff/pending` |
 | `make ring-core`, `make ring-start`, `make loop-behavioural` | design decks of the ring, its start from rest, and the quadrature loop with behavioural detector and pump |
 
-`.ci/run` installs what the project uses (Icarus Verilog and python3-venv from apt when missing) and runs `make test`. CI took 23 to 25 minutes on 8 cores with the first ring, when only the loop bench ran. The ring, model, logic and reset benches are new, and a CI run with them has not finished yet, so its time is not recorded.
+`.ci/run` installs what the project uses (Icarus Verilog and python3-venv from apt when missing) and runs `make test`. The CI run of commit 67a37f0 took 60 min 54 s of wall time on 8 cores (357 min of user CPU), just over the 60-minute aim; `signoff run`'s spec check took 3,428 s and the faults check 216 s. From the start and end times of each run's log, the ring bench took about 33 to 34 minutes a corner (its own count: 2,000 to 2,050 s of wall time and 2,800 to 3,100 s of CPU), the model bench 18 to 29 minutes, and the loop bench 21 to 23 minutes at ss_hot and ff_cold, where it stops after the model's calibration, and about 44 minutes at tt, where it also made the 43 ns closed-loop run. The tt loop bench is over the 30 minutes a corner after which the plan calls for the two-run form, which is not built (see `signoff/pending`).
 
 ## Files
 

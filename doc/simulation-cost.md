@@ -15,3 +15,9 @@ These are the runs of the loop bench at tt in the CI sign-off run of commit b0ae
 The short band runs cost more per nanosecond because the first picoseconds after the start take many small steps. The closed-loop run took 1,006 s in the CI run of commit 5adcdb5 and 1,136 s in a design run alone on the machine (`make loop` at tt, schematic), so the figures move by 10 to 30% from run to run with the load on the machine.
 
 A corner of the loop bench is four band runs one after another, two locked runs side by side and the closed-loop run, 110 ns of the whole deck. At tt that was 1,962 s of analysis and 1,491 s of wall time in the CI run, inside the 30 minutes a corner that the specification allows for the transistor run, and it set the CI run's wall time of about 25 minutes. A band retry adds two more locked runs, about 8 minutes. Where a corner's bench runs over 30 minutes, the specification's two-run form takes the place of the closed transistor run there: the settling run with a behavioural oscillator and dividers fitted at the corner, and ten reference cycles of the transistor deck started in lock.
+
+## Benches of the both-rail ring, CI run of commit 67a37f0
+
+In the CI sign-off run of commit 67a37f0 (`.ci/run` in a clean clone, 8 cores, schematic) the whole run took 60 min 54 s and 357 min of user CPU. The ring bench's own count at each corner was 2,776 to 3,099 s of CPU and 1,994 to 2,048 s of wall time, with four ngspice processes (262,803 instance-ns at ss_hot in a design run alone, where it took 625 s of wall time). The ring deck holds 667 element instances. Of the ring bench's analysis at tt in a design run alone, the eight 16 ns start-from-rest runs took 620 s, the locked go/no-go runs 697 s, the Adler runs 441 s, the parked free-running runs 505 s for all 128 states (now about 55 states are measured and the rest fitted, which cut that by about 60%), the beat runs 196 s and the skew runs 137 s.
+
+The model bench's ring runs took 1,716 s of analysis at tt in CI against 556 to 639 s alone, so the machine ran each ngspice process about 2.8 times slower with the four benches at three corners and the doubled-wire runs sharing it.

@@ -91,6 +91,6 @@ Each pair adds about 3.5% at the pump's ends. circuits/skew.sp now has one pair,
 
 ### The one-pair skew at ff_cold, and two pairs
 
-The one-pair skew that rescued ss_hot fails at ff_cold, where the ranges that hold 7.2 to 8.8 GHz are codes 1 to 3 and the ring runs on a small current. The model bench at ff_cold (benches/model.py --corner ff_cold, schematic block and ring runs) measured a rising-edge gain of +187.9 ps/V and a pulse-centre gain of -72.7 ps/V at range 2 band 5, with each phase's duty moving by about 100% per volt, against -5.3 ps/V and 2% per volt at ss_hot. Every cold start there ended with duty fail: the quadrature loop moved vq by a few mV, each mV moved the duty of I and Q by about 1%, and the duty trims ran to their ends (I at rise 1 and fall 31, Q at rise 29 and fall 4, at 8.0 GHz). The ring bench at ff_cold found the ring out of lock 30 mV above mid-rail at range 2 band 5. The skew's gain therefore spans about 400:1 over the corners and range codes, and no number of compensation pairs fixes that; the steering needs to follow the stage's sensitivity, not a fixed fraction of the range current.
+The one-pair skew that rescued ss_hot fails at ff_cold, where the ranges that hold 7.2 to 8.8 GHz are codes 1 to 3 and the ring runs on a small current. The model bench at ff_cold (benches/model.py --corner ff_cold, schematic block and ring runs) measured a rising-edge gain of +187.9 ps/V and a pulse-centre gain of -72.7 ps/V at range 2 band 5, with each phase's duty moving by about 100% per volt, against -5.3 ps/V and 2% per volt at ss_hot. Every cold start there ended with duty fail. A trace of the model at 8.0 GHz (the duty averages, vq and trims read every 20 ns) shows why: before the quadrature loop is released, I's average sits at 52.5% of the supply; once released, the loop settles vq about 16 mV below mid-rail to null the XOR's error, and I's average falls to 45.7% and Q's rises to 53.9%. The duty search then runs the trims to their ends (I at rise 1 and fall 31, Q at rise 29 and fall 4) and still leaves I at 49.4%, so duty fail rises. The ring bench at ff_cold found the ring out of lock 30 mV above mid-rail at range 2 band 5. The skew's gain therefore spans about 400:1 over the corners and range codes, and no number of compensation pairs fixes that; the steering needs to follow the stage's sensitivity, not a fixed fraction of the range current.
 
 Two pairs were tried at all three corners in the model bench. At tt it gave +42.3 ps/V with a reach of +3.68 and -3.14 ps and the ring 4.8 to 5.3% fast at the pump's ends; at ss_hot a parked run (range 4 band 8) stopped with "timestep too small" in ngspice, and at ff_cold the pump block's operating point failed, so two pairs was not pursued. circuits/skew.sp keeps one pair.
