@@ -12,7 +12,7 @@ These are the three recorded attempts at a skew that can give the preset with lo
 
 ## The closed-loop run at tt in CI
 
-In the CI run of commit 67a37f0 the tt preset fell just inside the pump's range: the model calibrated vq at 0.306 V with 47.5 ps/V of rising-edge gain, so the 10 ps preset asked for 0.516 V against a limit of 0.55 V, and the 43 ns closed-loop run was made. It gave no figure. vq read 0.60 V at the first time step and 0.67 V by 1.8 ns, while the pump was in hold: the deck starts with uic from the bias, skew, pump and receiver operating point, every other node at 0 V, and the 3.2 fF Cq takes the charge that the start couples into it. At 0.67 V the skew starves stage B so far that the ring stopped, with I and Ib high and Q and Qb low, and no cycle of I followed the release at 10 ns. The start of the closed-loop deck needs an operating point for the whole deck, or a hold that also clamps vq, before a preset near the pump's end can mean anything.
+In the CI run of commit 67a37f0 the tt preset fell just inside the pump's range: the model calibrated vq at 0.306 V with 47.5 ps/V of rising-edge gain, so the 10 ps preset asked for 0.516 V against a limit of 0.55 V, and the 43 ns closed-loop run was made. It gave no figure. vq read 0.60 V at the first time step and 0.67 V by 1.8 ns, while the pump was in hold: the deck starts with uic from the bias, skew, pump and receiver operating point, every other node at 0 V, and the 3.2 fF Cq takes the charge that the start couples into it. At 0.67 V the skew starves stage B so far that the ring stopped, with I and Ib high and Q and Qb low, and no cycle of I followed the release at 10 ns. Two short design runs of the same deck at tt (benches/loop.py's deck with the CI run's codes, schematic, in a design folder outside the project) show that the preset's size is not the cause. Started at vq = 0.516 V, vq read 0.603 V at the first time step; started at mid-rail, 0.35 V, it read 0.420 V at the first step and 0.439 V at 0.3 ns, still in hold. Without uic ngspice could not find the deck's operating point (gmin and source stepping failed). The start of the closed-loop deck therefore needs an operating point for the whole deck, or a hold that also clamps vq, before any preset can mean anything; neither is built.
 
 The best closed-loop figure on transistors is still the first ring's at tt (locked = 1 with a clipped preset, CI run of commit b0ae907, schematic). No closed-loop run of the both-rail ring has locked, and no model_agreement figure exists for it.
 
