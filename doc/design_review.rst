@@ -231,8 +231,9 @@ yet, and the entry names that part.
        (with a 1 mV imbalance) at vq of 0.15 V and 0.55 V, once the latch
        NMOS was moved from the tail to vss. The both-rail stage has its
        latch at the head and tail, and the ring bench's start from rest
-       ends common-mode in all 8 cases at every corner (design failure
-       "Ring that does not start from rest"), which is open.
+       ends common-mode in all 8 cases at every corner (ring bench, CI run
+       of commit 507fe45, schematic; design failure "Ring that does not
+       start from rest"), which is open.
      - ring bench (start_* figures at every corner), pending.
    * - 18
      - Locked with MON_QUAD_IQ at 8 and LIMIT_QUAD at 11, clear monitor
@@ -274,9 +275,11 @@ yet, and the entry names that part.
        ring's mean delay holds (design failure "Skew compensation tuned against the ring").
        With one compensation pair the ring stays within 1.7% of its
        frequency at the pump's ends at the ranges that hold 7.2 to 8.8 GHz
-       at tt and ss_hot, but the locked reach there is under 0.5 ps at
-       ss_hot, while at ff_cold the gain is about 400 times larger and the
-       duty loop fails. The reach and the gain spread are open (design
+       at tt and ss_hot (ring.free_running design runs, schematic), but the
+       locked reach is under 0.5 ps at ss_hot, while at ff_cold the
+       pulse-centre gain is -72.7 ps/V against -6.6 ps/V at ss_hot and the
+       duty loop fails (ring and model benches, CI run of commit 507fe45,
+       schematic). The reach and the gain spread are open (design
        failures "Skew compensation tuned against the ring" and
        "Closed-loop preset beyond the pump's range").
      - ring bench (skew reach and its frequency shift), loop bench
