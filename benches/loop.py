@@ -197,13 +197,13 @@ def solve_bias(setup, vq, range_code):
 
 def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release=None, step="1p"):
     vdd = setup.vdd
-    levels = {"en": True, "injen": injen, "qrst": False, "sel0": False, "sel1": False, "sel2": False,
+    levels = {"en": True, "kick": False, "injen": injen, "qrst": False, "sel0": False, "sel1": False, "sel2": False,
               "chop": False, "mon_sel0": False, "mon_sel1": False, "cmp_clk": False}
     levels |= {f"dac{k}": k == 7 for k in range(8)}
     levels |= range_levels(range_code) | thermometer(band) | trim_bits(trims)
     nets = {"ckp": "ckp", "ckn": "ckn", "i": "i", "q": "q", "ib": "ib", "qb": "qb",
             "qhold": "qhold", "cmp_outp": "cmp_outp", "cmp_outn": "cmp_outn",
-            "clk_ring": "clk_ring", "clk_ref": "clk_ref", "vdd": "vdd_ip", "vss": "0"}
+            "clk_ring": "clk_ring", "clk_ref": "clk_ref", "vq": "vq_test", "vdd": "vdd_ip", "vss": "0"}
     connections = []
     for port in top_ports():
         if port in nets:
