@@ -99,7 +99,7 @@ class Ring:
         self.vq = next(tokens for tokens in self.instances if tokens[-1] == "skew")[1]
         nets = {net for tokens in self.instances for net in tokens[1:-1]} | set(self.phases.values())
         self.controls = sorted(net for net in nets & set(self.ports)
-                               if net not in ("ckp", "ckn", "vdd", "vss"))
+                               if net not in ("ckp", "ckn", "vdd", "vss", self.vq))
         for net in self.controls:
             if not (net in ("en", "injen") or re.fullmatch(r"(band|range)_t\d+", net)):
                 raise RingError(f"{path}: top port {net} reaches the ring's blocks but has no source in the ring bench")
