@@ -132,86 +132,188 @@ def lock_table(measured, table, signed=False):
     return {state: float(np.interp(state[0], ranges, levels)) for state in table}
 
 
-def skew_points(figures):
-    """Return the skew's measured spacings for the model, replacing an unlocked end by the linear gain."""
-    gain = figures["gain_s_per_v"]
-    span = ring.PUMP_SPAN
-    up = figures["reach_up_s"] if figures["locked_high"] else gain * span
-    down = figures["reach_down_s"] if figures["locked_low"] else -gain * span
-    for name, locked in (("high", figures["locked_high"]), ("low", figures["locked_low"])):
-        if not locked:
-            log(f"skew: the ring left lock at the pump's {name} end, so the model takes the gain there")
-    return up, down
+SKEW_LEVELS = (("low", -1), ("down", -2), ("middle", 0), ("step", 2), ("high", 1))
 
 
-def node_duty(setup, state):
-    """Return each ring node's duty at mid-rail vq, from the skew's locked run at that state."""
-    nodes = ring.Ring().phases
-    folder = Path(setup.folder) / "ring" / f"skew_r{state[0]}_b{state[1]:02d}_middle"
-    waves = measure.read_wrdata(folder / "waves.txt", [f"v({nodes[phase]})" for phase in PHASES])
-    edges = measure.output_edges(waves["time"], {phase: waves[f"v({nodes[phase]})"] for phase in PHASES}, setup.vdd)
-    duty = measure.duty(edges, (0.0, waves["time"][-1]), ring.LOCK_CYCLES)
-    return {phase: value / 100 for phase, value in duty.percent.items()}
+def skew_offsets():
+    """Return {name: vq offset from mid-rail} of the skew's locked runs: the pump's ends and a small step either side."""
+    return {name: {-1: -ring.PUMP_SPAN, -2: -ring.GAIN_STEP, 0: 0.0, 2: ring.GAIN_STEP, 1: ring.PUMP_SPAN}[key]
+            for name, key in SKEW_LEVELS}
+
+
+def skew_table(points):
+    """Return the skew's piecewise-linear table from its locked runs.
+
+    points maps each run name of SKEW_LEVELS to None (not locked) or a dict
+    with offset_v, spacing_s and duty {phase: fraction}. Spacing and duty are
+    taken relative to mid-rail. A run that left lock is replaced by the line
+    through its inner neighbour with the slope of the next segment in, so
+    an unlocked end takes the small-step gain of its own side, and an
+    unlocked small step takes the other side's. Mid-rail and at least one
+    small step must be locked.
+    """
+    names = [name for name, _ in SKEW_LEVELS]
+    offsets = skew_offsets()
+    middle = points.get("middle")
+    if middle is None:
+        raise BenchError("the ring left lock with vq at mid-rail, so the model has no skew at this corner")
+    if points.get("step") is None and points.get("down") is None:
+        raise BenchError(f"the ring left lock {ring.GAIN_STEP * 1e3:.0f} mV either side of mid-rail, so the model "
+                         "has no skew gain at this corner")
+
+    def relative(point):
+        return {"spacing_s": point["spacing_s"] - middle["spacing_s"],
+                "duty": {phase: point["duty"][phase] - middle["duty"][phase] for phase in PHASES}}
+
+    table = {name: relative(points[name]) for name in names if points.get(name) is not None}
+    filled = []
+
+    # Mirror an unlocked small step through mid-rail
+    for near, far in (("step", "down"), ("down", "step")):
+        if near not in table:
+            scale = offsets[near] / offsets[far]
+            table[near] = {"spacing_s": table[far]["spacing_s"] * scale,
+                           "duty": {phase: table[far]["duty"][phase] * scale for phase in PHASES}}
+            filled.append(near)
+
+    # Extend an unlocked end along its own side's small-step slope
+    for end, near in (("high", "step"), ("low", "down")):
+        if end not in table:
+            scale = offsets[end] / offsets[near]
+            table[end] = {"spacing_s": table[near]["spacing_s"] * scale,
+                          "duty": {phase: table[near]["duty"][phase] * scale for phase in PHASES}}
+            filled.append(end)
+    for name in filled:
+        log(f"skew: the ring left lock at vq {offsets[name] * 1e3:+.0f} mV from mid-rail, so the model extends the "
+            "next segment in there")
+    return [(offsets[name], table[name]["spacing_s"], table[name]["duty"]) for name in
+            sorted(names, key=lambda item: offsets[item])], filled
+
+
+def locked_skew_job(state, clock_hz, vq, name):
+    """Return a locked run of the ring at one vq, timed as the ring bench's skew runs."""
+    clock = ring.Clock([(0.0, clock_hz)])
+    stop = clock.delay + ring.SKEW_SETTLE_CYCLES / clock_hz + (ring.LOCK_CYCLES + 1) * 2 / clock_hz
+    return ring.Job(name, state, stop, clock, vq=vq)
+
+
+def skew_runs(setup, state, table, workers):
+    """Measure the skew at one state: locked runs at the SKEW_LEVELS, parked runs at the pump's ends.
+
+    Locked runs give the I-to-Q rising-edge spacing and each node's duty at
+    every level, and parked runs the free-running frequency change at
+    either end. All runs go at once, and the process gate set by
+    ring.limit_processes keeps no more than the bench's workers running.
+    """
+    core = ring.Ring()
+    middle = setup.vdd / 2
+    offsets = skew_offsets()
+    clock_hz = 2 * table[state]
+    jobs = [locked_skew_job(state, clock_hz, middle + offsets[name], f"skew_{state_label(state)}_{name}")
+            for name, _ in SKEW_LEVELS]
+    with ThreadPoolExecutor(3) as pool:
+        parked = {name: pool.submit(ring.free_running, setup, [state], 1, middle + offsets[name], core)
+                  for name in ("high", "low")}
+        waves = dict(zip([name for name, _ in SKEW_LEVELS], ring.run_jobs(setup, core, jobs, len(jobs))))
+        ends = {name: future.result()[state] for name, future in parked.items()}
+    points = {}
+    for name, wave in waves.items():
+        if not ring.settled(wave):
+            log(f"skew: not locked at vq {offsets[name] * 1e3:+.0f} mV from mid-rail")
+            points[name] = None
+            continue
+        edges = measure.output_edges(wave.time, wave.nodes, setup.vdd)
+        window = (0.0, wave.time[-1])
+        points[name] = {"offset_v": offsets[name],
+                        "spacing_s": measure.quadrature(edges, window, ring.LOCK_CYCLES).deviations["I-Q"],
+                        "duty": {phase: value / 100 for phase, value in
+                                 measure.duty(edges, window, ring.LOCK_CYCLES).percent.items()}}
+    shifts = {name: ends[name] / table[state] - 1 for name in ends}
+    return points, shifts
+
+
+def state_label(state):
+    return f"r{state[0]}_b{state[1]:02d}"
 
 
 def ring_parameters(setup, workers=WORKERS):
-    """Measure the ring at this corner through ourquad/ring.py."""
+    """Measure the ring at this corner through ourquad/ring.py.
+
+    The model needs every state's free-running frequency, and the lock range,
+    injection shift, skew and node duty at the state an 8 GHz clock picks.
+    The lock figures of that state stand for every range, because the
+    injection tail copies the range DAC.
+    """
     if ring is None:
         raise BenchError(f"ourquad/ring.py could not be imported ({RING_IMPORT_ERROR}), and the ring's "
                          "frequencies, lock range, injection shift and skew come from it")
-    if hasattr(ring, "limit_processes"):
-        ring.limit_processes(workers)
-    corners = [(0, BANDS - 1), (0, 0), (RANGES - 1, 0), (RANGES - 1, BANDS - 1)]
-    first = [(r, SEARCH_BAND) for r in range(RANGES)] + corners
+    queue = 64
+    first = [(r, SEARCH_BAND) for r in range(RANGES)] + [(0, BANDS - 1), (RANGES - 1, 0)]
     log(f"ring: free-running frequency of {len(first)} states, injection parked")
-    measured = ring.free_running(setup, first, workers)
+    measured = ring.free_running(setup, first, queue)
     middle = ring.choose_range({r: measured[(r, SEARCH_BAND)] for r in range(RANGES)}, NOMINAL_HZ / 2)
     sweep = [(middle, b) for b in range(BANDS) if (middle, b) not in measured]
     log(f"ring: every band of range {middle}, {len(sweep)} more states")
-    measured.update(ring.free_running(setup, sweep, workers))
+    measured.update(ring.free_running(setup, sweep, queue))
     table, worst = fit_table(measured)
     log(f"ring: separable fit of {len(measured)} measured states, worst error {worst * 100:.2f}%")
 
-    # Injection shift and lock range at both ends of the span and at 8 GHz. Each
-    # state is taken alone, so no more than the given workers run at once.
+    # Lock figures and skew at the 8 GHz state, side by side
     state = ring.choose_state(table, NOMINAL_HZ)
-    lock_states = list(dict.fromkeys([(0, BANDS - 1), (RANGES - 1, 0), state]))
-    log(f"ring: injection shift and lock half-range at {lock_states}")
-    shifts = {point: ring.injection_shift(setup, point, workers, table=table) for point in lock_states}
-    locks = ring.lock_ranges(setup, table, lock_states, workers, centres=shifts)
-    half = {point: lock.half_range for point, lock in locks.items()}
-    for point in lock_states:
-        log(f"ring: range {point[0]} band {point[1]}: injection shift {shifts[point] * 100:+.2f}%, "
-            f"lock half-range {half[point] * 100:.2f}%")
-    skew = ring.skew(setup, state, workers, table=table)
-    if skew["gain_s_per_v"] is None:
-        raise BenchError(f"the ring left lock at range {state[0]} band {state[1]} with vq at mid-rail or "
-                         f"{ring.GAIN_STEP * 1e3:.0f} mV above it, so the model has no skew gain at this corner")
-    up, down = skew_points(skew)
-    duty = node_duty(setup, state)
-    log(f"ring: skew gain {skew['gain_s_per_v'] * 1e12:+.1f} ps/V, reach {up * 1e12:+.2f} and {down * 1e12:+.2f} ps "
-        f"at the pump's ends, frequency {skew['frequency_shift_high'] * 100:+.2f}% and "
-        f"{skew['frequency_shift_low'] * 100:+.2f}%, duty per volt "
-        + ", ".join(f"{p} {skew['duty_shift'][p] * 100:+.1f}%" for p in PHASES))
+    log(f"ring: injection shift, lock half-range and skew at range {state[0]} band {state[1]}")
+
+    def lock_figures():
+        shift = ring.injection_shift(setup, state, queue, table=table)
+        lock = ring.lock_ranges(setup, table, [state], queue, centres={state: shift})[state]
+        return shift, lock.half_range
+
+    with ThreadPoolExecutor(2) as pool:
+        locking = pool.submit(lock_figures)
+        points, frequency_shifts = skew_runs(setup, state, table, queue)
+        shift, half = locking.result()
+    log(f"ring: range {state[0]} band {state[1]}: injection shift {shift * 100:+.2f}%, "
+        f"lock half-range {half * 100:.2f}%")
+    skew_points, filled = skew_table(points)
+    step = dict((offset, (spacing, duty)) for offset, spacing, duty in skew_points)
+    gain = step[ring.GAIN_STEP][0] / ring.GAIN_STEP
+    duty_gain = {phase: step[ring.GAIN_STEP][1][phase] / ring.GAIN_STEP for phase in PHASES}
+    duty = points["middle"]["duty"]
+    for offset, spacing, change in skew_points:
+        log(f"ring: skew at {offset * 1e3:+4.0f} mV: I-to-Q {spacing * 1e12:+7.2f} ps, duty "
+            + ", ".join(f"{p} {change[p] * 100:+6.2f}%" for p in PHASES))
+    log(f"ring: skew gain {gain * 1e12:+.1f} ps/V, frequency {frequency_shifts['high'] * 100:+.2f}% and "
+        f"{frequency_shifts['low'] * 100:+.2f}% at the pump's ends")
     log("ring: node duty at mid-rail vq " + ", ".join(f"{p} {duty[p] * 100:.2f}%" for p in PHASES))
     cost = ring.cost(setup)
     log(f"ring: {cost.runs} runs, {cost.simulated_ns:.0f} ns, {cost.instance_ns:.0f} instance-ns, "
         f"{cost.seconds:.0f} s of analysis")
+    one = {state: half}
     return {"free_running_hz": table, "measured_states": sorted(measured), "table_fit_error": worst,
-            "lock_half_range": lock_table(half, table), "lock_states": sorted(half), "nominal_state": state,
-            "injection_shift": lock_table(shifts, table, signed=True), "skew_gain_s_per_v": skew["gain_s_per_v"], "skew_step_v": ring.GAIN_STEP,
-            "skew_span_v": ring.PUMP_SPAN, "skew_reach_up_s": up, "skew_reach_down_s": down,
-            "skew_frequency_shift_up": skew["frequency_shift_high"],
-            "skew_frequency_shift_down": skew["frequency_shift_low"], "skew_duty_per_v": skew["duty_shift"],
-            "ring_duty": duty,
+            "lock_half_range": lock_table(one, table), "lock_states": [state], "nominal_state": state,
+            "injection_shift": lock_table({state: shift}, table, signed=True),
+            "skew_gain_s_per_v": gain, "skew_step_v": ring.GAIN_STEP, "skew_span_v": ring.PUMP_SPAN,
+            "skew_points": skew_points, "skew_filled": filled,
+            "skew_reach_up_s": step[ring.PUMP_SPAN][0], "skew_reach_down_s": step[-ring.PUMP_SPAN][0],
+            "skew_frequency_shift_up": frequency_shifts["high"], "skew_frequency_shift_down": frequency_shifts["low"],
+            "skew_duty_per_v": duty_gain, "ring_duty": duty,
             "ring_seconds": cost.seconds, "ring_instance_ns": cost.instance_ns}
 
 
 def measure_parameters(setup, workers=WORKERS):
-    """Measure every model parameter at this corner: blocks first, then the ring."""
-    log(f"block runs at {setup.corner} in {setup.folder}")
-    found = blocks.measure_all(setup, workers)
-    found |= ring_parameters(setup, workers)
+    """Measure every model parameter at this corner, the blocks and the ring side by side.
+
+    One process gate holds the block and ring runs together to the bench's
+    workers, so neither waits for the other to finish.
+    """
+    if ring is None:
+        raise BenchError(f"ourquad/ring.py could not be imported ({RING_IMPORT_ERROR}), and the ring's "
+                         "frequencies, lock range, injection shift and skew come from it")
+    ring.limit_processes(workers)
+    log(f"block and ring runs at {setup.corner} in {setup.folder}, {workers} ngspice processes at most")
+    with ThreadPoolExecutor(1) as pool:
+        block_runs = pool.submit(blocks.measure_all, setup, len(blocks.MEASUREMENTS), ring.PROCESSES["limit"])
+        found = ring_parameters(setup, workers)
+        found |= block_runs.result()
     found["vdd"] = setup.vdd
     found["corner"] = setup.corner
     found["folder"] = str(setup.folder)
@@ -259,8 +361,21 @@ def include_text(p, source):
              f"localparam real COMPARATOR_OFFSET_V = {real(p['comparator_offset_v'])};",
              ""]
 
+    # Skew table, offsets from mid-rail in rising order
+    points = p["skew_points"]
+    lines += [f"localparam integer SKEW_POINTS = {len(points)};", ""]
+    for name, pick in (("skew_offset_v", lambda point: point[0]), ("skew_spacing_s", lambda point: point[1])):
+        lines += [f"function automatic real {name}(input integer k);", "  case (k)"]
+        lines += [f"    {k}: return {real(pick(point))};" for k, point in enumerate(points)]
+        lines += ["    default: return 0.0;", "  endcase", "endfunction", ""]
+    lines += ["function automatic real skew_duty(input integer phase, input integer k);",
+              f"  case (phase * {len(points)} + k)"]
+    lines += [f"    {index * len(points) + k}: return {real(point[2][phase])};  // {phase}"
+              for index, phase in enumerate(PHASES) for k, point in enumerate(points)]
+    lines += ["    default: return 0.0;", "  endcase", "endfunction", ""]
+
     # Per-phase figures
-    for name, key in (("ring_duty", "ring_duty"), ("skew_duty_per_v", "skew_duty_per_v"), ("fall_offset_s", "fall_offset_s"),
+    for name, key in (("ring_duty", "ring_duty"), ("fall_offset_s", "fall_offset_s"),
                       ("trim_rise_step_s", "trim_rise_step_s"), ("trim_fall_step_s", "trim_fall_step_s")):
         lines += [f"function automatic real {name}(input integer phase);",
                   "  case (phase)"]

@@ -238,6 +238,21 @@ module ourquad_model_tb;
     end
   end
 
+  // Print the loops' state every trace_ns when asked, for design runs
+  real trace_ns;
+
+  initial begin
+    if ($value$plusargs("trace_ns=%f", trace_ns)) begin
+      forever begin
+        #(trace_ns * 1000.0);
+        $display("trace %0.3f us vq %0.4f duty %0.2f %0.2f %0.2f %0.2f %% rise %h fall %h injen %b qhold %b lock %b",
+                 $realtime / 1.0e6, dut.vq, 100.0 * dut.avg_i / dut.VDD, 100.0 * dut.avg_q / dut.VDD,
+                 100.0 * dut.avg_ib / dut.VDD, 100.0 * dut.avg_qb / dut.VDD, dut.trim_rise, dut.trim_fall,
+                 dut.injen, dut.qhold, lock);
+      end
+    end
+  end
+
   // Stop at the time limit whatever the case
   real stop_us;
 

@@ -61,11 +61,20 @@ module ring (
     return clock_count + (t - clock_last_s) / clock_period_s;
   endfunction
 
+  // Look the state's figures up once a code change, not at every step
+  real state_hz, state_shift, state_half;
+
+  always @(range_t or band_t) begin
+    state_hz = free_running_hz(ones({8'b0, range_t}), ones(band_t));
+    state_shift = injection_shift(ones({8'b0, range_t}), ones(band_t));
+    state_half = lock_half_range(ones({8'b0, range_t}), ones(band_t));
+  end
+
   // Centre frequency, with the injection's shift while injen is high
   function automatic real centre_hz();
     real centre;
-    centre = free_running_hz(ones({8'b0, range_t}), ones(band_t)) * frequency_factor * (1.0 + detune);
-    if (injen) centre = centre * (1.0 + injection_shift(ones({8'b0, range_t}), ones(band_t)));
+    centre = state_hz * frequency_factor * (1.0 + detune);
+    if (injen) centre = centre * (1.0 + state_shift);
     return centre;
   endfunction
 
@@ -75,8 +84,7 @@ module ring (
     real centre;
     centre = centre_hz();
     if (injen && clock_running(t))
-      return centre - lock_half_range(ones({8'b0, range_t}), ones(band_t)) * centre
-             * $sin(TWO_PI * (2.0 * p - clock_phase(t)));
+      return centre - state_half * centre * $sin(TWO_PI * (2.0 * p - clock_phase(t)));
     return centre;
   endfunction
 

@@ -14,29 +14,63 @@ module skew (
   `include "model_params.svh"
 
   real offset_v, end_v;
+  real offsets [0:SKEW_POINTS - 1];
+  real spacings [0:SKEW_POINTS - 1];
+  real duties [0:4 * SKEW_POINTS - 1];
+  integer n;
+  logic loaded;
 
-  // Spacing through the measured points: the pump's ends, mid-rail and the small step
-  function automatic real spacing_at(input real offset);
-    if (offset >= 0.0 && offset <= SKEW_STEP_V) return SKEW_GAIN_S_PER_V * offset;
-    if (offset < 0.0 && offset >= -SKEW_STEP_V) return SKEW_GAIN_S_PER_V * offset;
-    if (offset > 0.0)
-      return SKEW_GAIN_S_PER_V * SKEW_STEP_V
-             + (SKEW_REACH_UP_S - SKEW_GAIN_S_PER_V * SKEW_STEP_V) * (offset - SKEW_STEP_V) / (SKEW_SPAN_V - SKEW_STEP_V);
-    return -SKEW_GAIN_S_PER_V * SKEW_STEP_V
-           + (SKEW_REACH_DOWN_S + SKEW_GAIN_S_PER_V * SKEW_STEP_V) * (offset + SKEW_STEP_V) / (SKEW_STEP_V - SKEW_SPAN_V);
+  // Copy the measured table once: the pump's ends, a small step either side and mid-rail
+  initial begin
+    for (n = 0; n < SKEW_POINTS; n++) begin
+      offsets[n] = skew_offset_v(n);
+      spacings[n] = skew_spacing_s(n);
+    end
+    for (n = 0; n < 4 * SKEW_POINTS; n++) duties[n] = skew_duty(n / SKEW_POINTS, n % SKEW_POINTS);
+    loaded = 1'b1;
+  end
+
+  // Interpolate the table, for the bench's preset
+  function automatic integer segment(input real offset);
+    integer k;
+    segment = 0;
+    for (k = 1; k < SKEW_POINTS - 1; k++)
+      if (offset >= skew_offset_v(k)) segment = k;
   endfunction
 
-  always @(vq) begin
+  function automatic real fraction(input real offset, input integer k);
+    return (offset - skew_offset_v(k)) / (skew_offset_v(k + 1) - skew_offset_v(k));
+  endfunction
+
+  function automatic real spacing_at(input real offset);
+    integer k;
+    k = segment(offset);
+    return skew_spacing_s(k) + (skew_spacing_s(k + 1) - skew_spacing_s(k)) * fraction(offset, k);
+  endfunction
+
+  function automatic real duty_at(input integer phase, input integer k, input real part);
+    return duties[phase * SKEW_POINTS + k]
+           + (duties[phase * SKEW_POINTS + k + 1] - duties[phase * SKEW_POINTS + k]) * part;
+  endfunction
+
+  integer at;
+  real part;
+
+  always @(vq or loaded) begin
     // Hold vq within the pump's ends
     offset_v = vq - VDD / 2.0;
     if (offset_v > SKEW_SPAN_V) offset_v = SKEW_SPAN_V;
     if (offset_v < -SKEW_SPAN_V) offset_v = -SKEW_SPAN_V;
 
-    spacing_s = spacing_at(offset_v);
-    duty_i = skew_duty_per_v(0) * offset_v;
-    duty_q = skew_duty_per_v(1) * offset_v;
-    duty_ib = skew_duty_per_v(2) * offset_v;
-    duty_qb = skew_duty_per_v(3) * offset_v;
+    at = 0;
+    for (n = 1; n < SKEW_POINTS - 1; n++)
+      if (offset_v >= offsets[n]) at = n;
+    part = (offset_v - offsets[at]) / (offsets[at + 1] - offsets[at]);
+    spacing_s = spacings[at] + (spacings[at + 1] - spacings[at]) * part;
+    duty_i = duty_at(0, at, part);
+    duty_q = duty_at(1, at, part);
+    duty_ib = duty_at(2, at, part);
+    duty_qb = duty_at(3, at, part);
 
     // Residual frequency change, square in the skew, as measured at either end
     end_v = offset_v / SKEW_SPAN_V;

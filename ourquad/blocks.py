@@ -2,6 +2,7 @@
 
 import math
 import re
+from contextlib import nullcontext
 from time import monotonic
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -91,13 +92,18 @@ def figures(text, names, deck):
     return values
 
 
+GATE = {"processes": None}
+
+
 def run(setup, name, lines, expect="tran"):
     folder = Path(setup.folder) / "blocks" / name
     folder.mkdir(parents=True, exist_ok=True)
-    log(f"{name}: running in {folder}")
-    start = monotonic()
-    text = spice.run("\n".join(lines) + "\n", folder, name=name, header=setup.header, netlist=setup.netlist,
-                     expect=expect)
+    gate = GATE["processes"] or nullcontext()
+    with gate:
+        log(f"{name}: running in {folder}")
+        start = monotonic()
+        text = spice.run("\n".join(lines) + "\n", folder, name=name, header=setup.header, netlist=setup.netlist,
+                         expect=expect)
     return text, folder, monotonic() - start
 
 
@@ -661,11 +667,16 @@ def bias_start(setup):
 
 # All blocks
 
-MEASUREMENTS = (buffers, pump, comparator, duty_filter, rdac, bias_start)
+MEASUREMENTS = (pump, buffers, bias_start, comparator, duty_filter, rdac)
 
 
-def measure_all(setup, workers=2):
-    """Run every block measurement, the longest first, and merge the results."""
+def measure_all(setup, workers=2, gate=None):
+    """Run every block measurement, the longest first, and merge the results.
+
+    gate, a semaphore shared with other runs of the bench, caps the ngspice
+    processes in place of workers.
+    """
+    GATE["processes"] = gate
     with ThreadPoolExecutor(max(1, workers)) as pool:
         futures = [pool.submit(step, setup) for step in MEASUREMENTS]
         results = [future.result() for future in futures]

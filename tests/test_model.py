@@ -202,6 +202,59 @@ class Readers(unittest.TestCase):
                 model.read_edges(Path(folder) / "missing.txt")
 
 
+class SkewTable(unittest.TestCase):
+    def points(self):
+        # Spacing and I's duty at each run, Q's duty moving the other way
+        runs = {"low": (-0.2, 20e-12, 0.40), "down": (-0.03, 24e-12, 0.47), "middle": (0.0, 25e-12, 0.50),
+                "step": (0.03, 27e-12, 0.52), "high": (0.2, 31e-12, 0.56)}
+        return {name: {"offset_v": offset, "spacing_s": spacing,
+                       "duty": {"I": duty, "Q": 1 - duty, "Ib": duty, "Qb": 1 - duty}}
+                for name, (offset, spacing, duty) in runs.items()}
+
+    def test_known_table(self):
+        print("skew table: five locked runs", flush=True)
+        table, filled = model.skew_table(self.points())
+        self.assertEqual(filled, [])
+        self.assertEqual([round(offset, 3) for offset, _, _ in table], [-0.2, -0.03, 0.0, 0.03, 0.2])
+        spacings = [spacing * 1e12 for _, spacing, _ in table]
+        for found, expected in zip(spacings, [-5, -1, 0, 2, 6]):
+            self.assertAlmostEqual(found, expected, places=6)
+        self.assertAlmostEqual(table[0][2]["I"], -0.10, places=9)
+        self.assertAlmostEqual(table[0][2]["Q"], 0.10, places=9)
+        self.assertAlmostEqual(table[3][2]["Qb"], -0.02, places=9)
+
+    def test_unlocked_end_takes_its_own_side(self):
+        points = self.points()
+        points["high"] = None
+        table, filled = model.skew_table(points)
+        self.assertEqual(filled, ["high"])
+        self.assertAlmostEqual(table[4][1] * 1e12, 2 * 0.2 / 0.03, places=6)
+        self.assertAlmostEqual(table[4][2]["I"], 0.02 * 0.2 / 0.03, places=9)
+        points = self.points()
+        points["low"] = None
+        table, filled = model.skew_table(points)
+        self.assertEqual(filled, ["low"])
+        self.assertAlmostEqual(table[0][1] * 1e12, -1 * 0.2 / 0.03, places=6)
+
+    def test_unlocked_step_mirrors_the_other(self):
+        points = self.points()
+        points["down"] = None
+        table, filled = model.skew_table(points)
+        self.assertEqual(filled, ["down"])
+        self.assertAlmostEqual(table[1][1] * 1e12, -2, places=6)
+        self.assertAlmostEqual(table[1][2]["I"], -0.02, places=9)
+
+    def test_unlocked_middle_or_steps_fail(self):
+        points = self.points()
+        points["middle"] = None
+        with self.assertRaises(model.BenchError):
+            model.skew_table(points)
+        points = self.points()
+        points["step"] = points["down"] = None
+        with self.assertRaises(model.BenchError):
+            model.skew_table(points)
+
+
 class Include(unittest.TestCase):
     def test_missing_or_garbled_parameter_fails(self):
         with self.assertRaises(KeyError):
