@@ -146,11 +146,13 @@ def skew_table(points):
 
     points maps each run name of SKEW_LEVELS to None (not locked) or a dict
     with offset_v, spacing_s and duty {phase: fraction}. Spacing and duty are
-    taken relative to mid-rail. A run that left lock is replaced by the line
-    through its inner neighbour with the slope of the next segment in, so
-    an unlocked end takes the small-step gain of its own side, and an
-    unlocked small step takes the other side's. Mid-rail and at least one
-    small step must be locked.
+    taken relative to mid-rail. An unlocked small step mirrors the other
+    side's through mid-rail. An unlocked end holds its own side's small-step
+    values, because beyond the last locked run the ring was seen to leave
+    lock and the table has nothing to draw a line through; extending the
+    small-step slope to the pump's end at ff_cold put stage B's edges past
+    stage A's in the model. Mid-rail and at least one small step must be
+    locked.
     """
     names = [name for name, _ in SKEW_LEVELS]
     offsets = skew_offsets()
@@ -176,39 +178,41 @@ def skew_table(points):
                            "duty": {phase: table[far]["duty"][phase] * scale for phase in PHASES}}
             filled.append(near)
 
-    # Extend an unlocked end along its own side's small-step slope
+    # Hold an unlocked end at its own side's small step
     for end, near in (("high", "step"), ("low", "down")):
         if end not in table:
-            scale = offsets[end] / offsets[near]
-            table[end] = {"spacing_s": table[near]["spacing_s"] * scale,
-                          "duty": {phase: table[near]["duty"][phase] * scale for phase in PHASES}}
+            table[end] = {"spacing_s": table[near]["spacing_s"], "duty": dict(table[near]["duty"])}
             filled.append(end)
     for name in filled:
-        log(f"skew: the ring left lock at vq {offsets[name] * 1e3:+.0f} mV from mid-rail, so the model extends the "
-            "next segment in there")
+        log(f"skew: the ring left lock at vq {offsets[name] * 1e3:+.0f} mV from mid-rail, so the model takes the "
+            "next point in there")
     return [(offsets[name], table[name]["spacing_s"], table[name]["duty"]) for name in
             sorted(names, key=lambda item: offsets[item])], filled
 
 
-def locked_skew_job(state, clock_hz, vq, name):
-    """Return a locked run of the ring at one vq, timed as the ring bench's skew runs."""
+SKEW_LONG_SETTLE = 3
+
+
+def locked_skew_job(state, clock_hz, vq, name, settle=1):
+    """Return a locked run of the ring at one vq, timed as the ring bench's skew runs or settle times longer."""
     clock = ring.Clock([(0.0, clock_hz)])
-    stop = clock.delay + ring.SKEW_SETTLE_CYCLES / clock_hz + (ring.LOCK_CYCLES + 1) * 2 / clock_hz
+    stop = clock.delay + settle * ring.SKEW_SETTLE_CYCLES / clock_hz + (ring.LOCK_CYCLES + 1) * 2 / clock_hz
     return ring.Job(name, state, stop, clock, vq=vq)
 
 
-def skew_runs(setup, state, table, workers):
+def skew_runs(setup, state, table, centre_hz, workers):
     """Measure the skew at one state: locked runs at the SKEW_LEVELS, parked runs at the pump's ends.
 
-    Locked runs give the I-to-Q rising-edge spacing and each node's duty at
-    every level, and parked runs the free-running frequency change at
-    either end. All runs go at once, and the process gate set by
-    ring.limit_processes keeps no more than the bench's workers running.
+    Locked runs with the clock at twice the lock centre give the I-to-Q
+    rising-edge spacing and each node's duty at every level, and parked runs
+    the free-running frequency change at either end. All runs go at once,
+    and the process gate set by ring.limit_processes keeps no more than the
+    bench's workers running.
     """
     core = ring.Ring()
     middle = setup.vdd / 2
     offsets = skew_offsets()
-    clock_hz = 2 * table[state]
+    clock_hz = 2 * centre_hz
     jobs = [locked_skew_job(state, clock_hz, middle + offsets[name], f"skew_{state_label(state)}_{name}")
             for name, _ in SKEW_LEVELS]
     with ThreadPoolExecutor(3) as pool:
@@ -216,6 +220,15 @@ def skew_runs(setup, state, table, workers):
                   for name in ("high", "low")}
         waves = dict(zip([name for name, _ in SKEW_LEVELS], ring.run_jobs(setup, core, jobs, len(jobs))))
         ends = {name: future.result()[state] for name, future in parked.items()}
+
+    # Run a small step again, three times longer, where the ring's phase was still moving
+    slow = [name for name in ("down", "step") if not ring.settled(waves[name])]
+    if slow:
+        log(f"skew: the ring's phase still moved at the end of the run at {', '.join(slow)}, so it runs "
+            f"{SKEW_LONG_SETTLE} times longer there")
+        longer = [locked_skew_job(state, clock_hz, middle + offsets[name], f"skew_{state_label(state)}_{name}_long",
+                                  SKEW_LONG_SETTLE) for name in slow]
+        waves.update(zip(slow, ring.run_jobs(setup, core, longer, len(longer))))
     points = {}
     for name, wave in waves.items():
         if not ring.settled(wave):
@@ -258,19 +271,15 @@ def ring_parameters(setup, workers=WORKERS):
     table, worst = fit_table(measured)
     log(f"ring: separable fit of {len(measured)} measured states, worst error {worst * 100:.2f}%")
 
-    # Lock figures and skew at the 8 GHz state, side by side
+    # Lock figures and skew at the 8 GHz state, the skew at the lock centre
     state = ring.choose_state(table, NOMINAL_HZ)
     log(f"ring: injection shift, lock half-range and skew at range {state[0]} band {state[1]}")
 
-    def lock_figures():
-        shift = ring.injection_shift(setup, state, queue, table=table)
-        lock = ring.lock_ranges(setup, table, [state], queue, centres={state: shift})[state]
-        return shift, lock.half_range
-
-    with ThreadPoolExecutor(2) as pool:
-        locking = pool.submit(lock_figures)
-        points, frequency_shifts = skew_runs(setup, state, table, queue)
-        shift, half = locking.result()
+    shift = ring.injection_shift(setup, state, queue, table=table)
+    with ThreadPoolExecutor(1) as pool:
+        locking = pool.submit(ring.lock_ranges, setup, table, [state], queue, centres={state: shift})
+        points, frequency_shifts = skew_runs(setup, state, table, table[state] * (1 + shift), queue)
+        half = locking.result()[state].half_range
     log(f"ring: range {state[0]} band {state[1]}: injection shift {shift * 100:+.2f}%, "
         f"lock half-range {half * 100:.2f}%")
     skew_points, filled = skew_table(points)
@@ -344,6 +353,7 @@ def include_text(p, source):
              f"localparam real SKEW_REACH_DOWN_S = {real(p['skew_reach_down_s'])};",
              f"localparam real SKEW_FREQUENCY_SHIFT_UP = {real(p['skew_frequency_shift_up'])};",
              f"localparam real SKEW_FREQUENCY_SHIFT_DOWN = {real(p['skew_frequency_shift_down'])};",
+             f"localparam real SKEW_RESPONSE_S = {real(p['skew_response_s'])};",
              "",
              "// pump, buffers, detectors, DAC and comparator",
              f"localparam real PUMP_CURRENT_A = {real(p['pump_current_a'])};",

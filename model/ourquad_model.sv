@@ -41,7 +41,7 @@ module ourquad_model (
   wire [1:0] mon_sel;
   wire [7:0] dac;
   wire a_p, a_n, b_p, b_n, up, dn;
-  real spacing_s, duty_i, duty_q, duty_ib, duty_qb, frequency_factor;
+  real vq_area_vs, spacing_s, duty_i, duty_q, duty_ib, duty_qb, frequency_factor;
   real avg_i, avg_q, avg_ib, avg_qb, mon, dac_v, reference_v, inp, inn;
 
   // Clock and receivers
@@ -50,11 +50,11 @@ module ourquad_model (
   receiver rx_n (.pad(ckn), .out(ckb));
 
   // Ring and quadrature loop
-  skew skew_stages (.vq, .spacing_s, .duty_i, .duty_q, .duty_ib, .duty_qb, .frequency_factor);
+  skew skew_stages (.vq, .vq_area_vs, .spacing_s, .duty_i, .duty_q, .duty_ib, .duty_qb, .frequency_factor);
   ring core (.enable, .range_t, .band_t, .injen, .ck, .spacing_s, .duty_i, .duty_q, .duty_ib, .duty_qb,
              .frequency_factor, .detune(ring_detune), .a_p, .a_n, .b_p, .b_n);
   quadrature_detector qdet (.i, .q, .ib, .qb, .up, .dn);
-  quadrature_pump pump (.up, .dn, .hold(qhold), .rst(qrst), .vq);
+  quadrature_pump pump (.up, .dn, .hold(qhold), .rst(qrst), .vq, .area_vs(vq_area_vs));
 
   // Output buffers
   output_buffer #(.PHASE(0)) buffer_i  (.in(a_p), .trim_rise(trim_rise[4:0]),   .trim_fall(trim_fall[4:0]),   .out(i));

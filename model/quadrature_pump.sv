@@ -6,14 +6,14 @@ module quadrature_pump (
   input  logic dn,
   input  logic hold,
   input  logic rst,
-  output real  vq
+  output real  vq,
+  output real  area_vs  // time integral of vq, for its mean
 );
 
   `include "model_params.svh"
 
   real last_s, now_s, previous_v;
   real current_a;
-  real area_vs;        // time integral of vq, for its mean
 
   initial begin
     vq = 0.0;

@@ -3,6 +3,7 @@
 
 module skew (
   input  real vq,
+  input  real vq_area_vs,         // time integral of vq from the pump
   output real spacing_s,          // change of the I-to-Q rising-edge spacing at the ring nodes
   output real duty_i,             // change of each node's duty, fraction of the period
   output real duty_q,
@@ -56,9 +57,27 @@ module skew (
   integer at;
   real part;
 
-  always @(vq or loaded) begin
+  // Follow vq through the skew's own response, fed with vq's mean since the
+  // last pump event. The pump's triangle runs at the ring's second harmonic,
+  // and a skew that took vq as it stands at each event would hand each stage
+  // one corner of it.
+  real seen_v, last_s, last_area, now_s, mean_v;
+
+  initial begin
+    seen_v = VDD / 2.0;
+    last_s = 0.0;
+    last_area = 0.0;
+  end
+
+  always @(vq or vq_area_vs or loaded) begin
+    now_s = $realtime * 1.0e-12;
+    mean_v = now_s > last_s && vq_area_vs != last_area ? (vq_area_vs - last_area) / (now_s - last_s) : vq;
+    seen_v = mean_v + (seen_v - mean_v) * $exp(-(now_s - last_s) / SKEW_RESPONSE_S);
+    last_s = now_s;
+    last_area = vq_area_vs;
+
     // Hold vq within the pump's ends
-    offset_v = vq - VDD / 2.0;
+    offset_v = seen_v - VDD / 2.0;
     if (offset_v > SKEW_SPAN_V) offset_v = SKEW_SPAN_V;
     if (offset_v < -SKEW_SPAN_V) offset_v = -SKEW_SPAN_V;
 

@@ -665,9 +665,82 @@ def bias_start(setup):
     return {"bias_start_s": worst, "runs": {"bias": str(folder)}, "seconds": seconds}
 
 
+# Skew response to vq
+
+SKEW_STEP_AT = 1e-9
+SKEW_STOP = 4e-9
+SKEW_PROBE_V = 0.02
+SKEW_OUTPUTS = ("vsna", "vspa", "vsnb", "vspb")
+
+
+def stage_nets(prefix, vsn, vsp, supply):
+    """Return a held ring stage's nets: inputs static, bands off, starve from the skew."""
+    nets = {"inp": supply, "inn": "0", "outp": f"{prefix}_outp", "outn": f"{prefix}_outn", "tail": f"{prefix}_tail",
+            "vsn": vsn, "vsp": vsp, "rst": "0", "vdd": supply, "vss": "0"}
+    return nets | {f"t{k}": "0" for k in range(15)}
+
+
+def skew_deck(setup):
+    """Skew between the bias and both stages' starve gates, vq stepped down from mid-rail."""
+    lines = deck_head(setup, "Skew response to a vq step") + [
+        "Vbias vdd_bias 0 {vdd}",
+        "Vskew vdd_skew 0 {vdd}",
+        "Vstage vdd_stage 0 {vdd}",
+        f"Vq vq 0 pwl(0 {{vdd/2}} {SKEW_STEP_AT:.6e} {{vdd/2}} {SKEW_STEP_AT + 25e-12:.6e} {{vdd/2-{SKEW_PROBE_V}}})",
+        instance("bias", "bias", bias_nets("vdd_bias")),
+        instance("skew", "skew", skew_nets("vdd_skew")),
+        "* both stages held still, so the skew drives the gate load it has in the ring",
+        instance("stage_a", "ilro_stage", stage_nets("a", "vsna", "vspa", "vdd_stage")),
+        instance("stage_b", "ilro_stage", stage_nets("b", "vsnb", "vspb", "vdd_stage")),
+        *wire(*SKEW_OUTPUTS, "a_outp", "a_outn", "a_tail", "b_outp", "b_outn", "b_tail"),
+        ".control",
+        f"tran 1p {SKEW_STOP:.6e} 0 1p",
+        'echo "ourquad: tran done"',
+        "rusage everything",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "linearize " + " ".join(f"v({net})" for net in SKEW_OUTPUTS),
+        "wrdata waves.txt " + " ".join(f"v({net})" for net in SKEW_OUTPUTS),
+        ".endc",
+        ".end"]
+    return lines
+
+
+def response_time(time, value, start):
+    """Return the time after start at which value first covers 1 - 1/e of its step, or None for no step."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    before = value[time <= start]
+    if not len(before):
+        raise BlockError(f"no sample before {start * 1e9:.2f} ns")
+    step = value[-1] - before[-1]
+    if abs(step) < 1e-4:
+        return None
+    tail = time > time[-1] - 0.25 * (time[-1] - start)
+    if np.ptp(value[tail]) > 0.05 * abs(step):
+        raise BlockError(f"the level still moves {np.ptp(value[tail]) * 1e3:.3f} mV in the last quarter of the run")
+    reached = np.flatnonzero((time > start) & (np.abs(value - before[-1]) >= (1 - math.exp(-1)) * abs(step)))
+    if not len(reached):
+        raise BlockError("the level never covers 63% of its step")
+    return float(time[reached[0]] - start)
+
+
+def skew_response(setup):
+    text, folder, seconds = run(setup, "skew", skew_deck(setup))
+    waves = measure.read_wrdata(folder / "waves.txt", [f"v({net})" for net in SKEW_OUTPUTS])
+    times = {net: response_time(waves["time"], waves[f"v({net})"], SKEW_STEP_AT) for net in SKEW_OUTPUTS}
+    moved = {net: value for net, value in times.items() if value is not None}
+    if not moved:
+        raise BlockError(f"no skew output moves by 0.1 mV for a {SKEW_PROBE_V * 1e3:.0f} mV step of vq")
+    mean = float(np.mean(list(moved.values())))
+    log("skew: 63% of a vq step in " + ", ".join(f"{net} {value * 1e12:.1f} ps" for net, value in moved.items())
+        + f", {mean * 1e12:.1f} ps on average ({seconds:.0f} s)")
+    return {"skew_response_s": mean, "runs": {"skew": str(folder)}, "seconds": seconds}
+
+
 # All blocks
 
-MEASUREMENTS = (pump, buffers, bias_start, comparator, duty_filter, rdac)
+MEASUREMENTS = (pump, buffers, bias_start, comparator, skew_response, duty_filter, rdac)
 
 
 def measure_all(setup, workers=2, gate=None):

@@ -223,18 +223,20 @@ class SkewTable(unittest.TestCase):
         self.assertAlmostEqual(table[0][2]["Q"], 0.10, places=9)
         self.assertAlmostEqual(table[3][2]["Qb"], -0.02, places=9)
 
-    def test_unlocked_end_takes_its_own_side(self):
+    def test_unlocked_end_holds_its_own_side(self):
         points = self.points()
         points["high"] = None
         table, filled = model.skew_table(points)
         self.assertEqual(filled, ["high"])
-        self.assertAlmostEqual(table[4][1] * 1e12, 2 * 0.2 / 0.03, places=6)
-        self.assertAlmostEqual(table[4][2]["I"], 0.02 * 0.2 / 0.03, places=9)
+        self.assertAlmostEqual(table[4][0], 0.2, places=9)
+        self.assertAlmostEqual(table[4][1] * 1e12, 2, places=6)
+        self.assertAlmostEqual(table[4][2]["I"], 0.02, places=9)
         points = self.points()
         points["low"] = None
         table, filled = model.skew_table(points)
         self.assertEqual(filled, ["low"])
-        self.assertAlmostEqual(table[0][1] * 1e12, -1 * 0.2 / 0.03, places=6)
+        self.assertAlmostEqual(table[0][1] * 1e12, -1, places=6)
+        self.assertAlmostEqual(table[0][2]["Q"], 0.03, places=9)
 
     def test_unlocked_step_mirrors_the_other(self):
         points = self.points()
@@ -253,6 +255,22 @@ class SkewTable(unittest.TestCase):
         points["step"] = points["down"] = None
         with self.assertRaises(model.BenchError):
             model.skew_table(points)
+
+
+class SkewResponse(unittest.TestCase):
+    def test_known_time_constant(self):
+        print("skew response: 300 ps and 600 ps steps of either sign", flush=True)
+        time = np.linspace(0, 6e-9, 6001)
+        for tau, sign in ((300e-12, 1), (600e-12, -1)):
+            value = 0.3 + sign * 0.003 * np.where(time > 1e-9, 1 - np.exp(-(time - 1e-9) / tau), 0.0)
+            self.assertAlmostEqual(blocks.response_time(time, value, 1e-9) / tau, 1, places=2)
+
+    def test_flat_is_none_and_unsettled_fails(self):
+        time = np.linspace(0, 4e-9, 4001)
+        self.assertIsNone(blocks.response_time(time, np.full_like(time, 0.3), 1e-9))
+        ramp = 0.3 + 0.01 * np.clip(time - 1e-9, 0, None) / 3e-9
+        with self.assertRaises(blocks.BlockError):
+            blocks.response_time(time, ramp, 1e-9)
 
 
 class Include(unittest.TestCase):
