@@ -668,7 +668,7 @@ def bias_start(setup):
 # Skew response to vq
 
 SKEW_STEP_AT = 1e-9
-SKEW_STOP = 4e-9
+SKEW_STOP = 10e-9
 SKEW_PROBE_V = 0.02
 SKEW_OUTPUTS = ("vsna", "vspa", "vsnb", "vspb")
 
