@@ -21,3 +21,18 @@ A corner of the loop bench is four band runs one after another, two locked runs 
 In the CI sign-off run of commit 67a37f0 (`.ci/run` in a clean clone, 8 cores, schematic) the whole run took 60 min 54 s and 357 min of user CPU. The ring bench's own count at each corner was 2,776 to 3,099 s of CPU and 1,994 to 2,048 s of wall time, with four ngspice processes (262,803 instance-ns at ss_hot in a design run alone, where it took 625 s of wall time). The ring deck holds 667 element instances. Of the ring bench's analysis at tt in a design run alone, the eight 16 ns start-from-rest runs took 620 s, the locked go/no-go runs 697 s, the Adler runs 441 s, the parked free-running runs 505 s for all 128 states (now about 55 states are measured and the rest fitted, which cut that by about 60%), the beat runs 196 s and the skew runs 137 s.
 
 The model bench's ring runs took 1,716 s of analysis at tt in CI against 556 to 639 s alone, so the machine ran each ngspice process about 2.8 times slower with the four benches at three corners and the doubled-wire runs sharing it.
+
+## Model bench
+
+The model bench measures only what the model's parameters need. The ring's free-running frequency is measured at band 8 of every range, at every band of the range an 8 GHz clock picks, and at the slowest and fastest states, and the rest of the table comes from the separable fit. The injection shift, the lock half-range, the skew and the node duty are measured at the state an 8 GHz clock picks, and the lock figures stand for every range, because the injection tail copies the range DAC. The slowest state's Adler and beat runs, the longest runs of the bench, are no longer made. The block decks and the ring runs share one limit of two ngspice processes and run side by side, and the model's ring looks up a state's frequency, shift and lock range once a code change instead of at every quarter step, which cut the model cases' CPU about threefold.
+
+These are design runs of `python3 benches/model.py --corner CORNER`, one at a time on a machine shared with other work (schematic block and ring runs). The times are the process's wall and user CPU time, and the ngspice analysis time that the bench prints.
+
+| Run | Wall | User CPU | Block analysis | Ring analysis | Ring instance-ns |
+|---|---|---|---|---|---|
+| tt, before (commit 8e1f903's bench) | 10 min 12 s | 1,110 s | 203 s | 626 s, 42 runs | 69,911 |
+| tt | 5 min 53 s | 680 s | 187 s | 379 s, 37 runs | 44,924 |
+| ss_hot | 7 min 2 s | 756 s | 256 s | 429 s, 39 runs | 47,972 |
+| ff_cold | 8 min 2 s | 944 s | 236 s | 554 s, 39 runs | 61,265 |
+
+The tt run above measured the skew's response in a 4 ns deck; the ss_hot and ff_cold runs used the 10 ns deck that the bench now runs. At ss_hot and ff_cold the ring's phase was still moving at the end of both 30 mV skew runs, so each was run again three times longer, which is most of the difference from tt. The bench before these changes was not rerun alone at ss_hot or ff_cold. The loop bench runs the same block and ring measurements through the model bench's code before its own deck, so it gains the same cut.
