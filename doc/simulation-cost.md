@@ -31,8 +31,9 @@ These are design runs of `python3 benches/model.py --corner CORNER`, one at a ti
 | Run | Wall | User CPU | Block analysis | Ring analysis | Ring instance-ns |
 |---|---|---|---|---|---|
 | tt, before (commit 8e1f903's bench) | 10 min 12 s | 1,110 s | 203 s | 626 s, 42 runs | 69,911 |
-| tt | 5 min 53 s | 680 s | 187 s | 379 s, 37 runs | 44,924 |
+| tt, skew response in a 4 ns deck | 5 min 53 s | 680 s | 187 s | 379 s, 37 runs | 44,924 |
+| tt | 6 min 57 s | 810 s | 232 s | 429 s, 37 runs | 44,924 |
 | ss_hot | 7 min 2 s | 756 s | 256 s | 429 s, 39 runs | 47,972 |
 | ff_cold | 8 min 2 s | 944 s | 236 s | 554 s, 39 runs | 61,265 |
 
-The tt run above measured the skew's response in a 4 ns deck; the ss_hot and ff_cold runs used the 10 ns deck that the bench now runs. At ss_hot and ff_cold the ring's phase was still moving at the end of both 30 mV skew runs, so each was run again three times longer, which is most of the difference from tt. The bench before these changes was not rerun alone at ss_hot or ff_cold. The loop bench runs the same block and ring measurements through the model bench's code before its own deck, so it gains the same cut.
+The bench now runs the skew's response deck for 10 ns. The two tt runs made the same runs apart from that deck and gave the same figures, and the second ran while other work loaded the machine, so the difference between them is mostly the load. At ss_hot and ff_cold the ring's phase was still moving at the end of both 30 mV skew runs, so each was run again three times longer, which is most of the difference from tt. The bench before these changes was not rerun alone at ss_hot or ff_cold. The loop bench runs the same block and ring measurements through the model bench's code before its own deck, so it gains the same cut.

@@ -6,12 +6,13 @@ The model's skew turns vq into the change of the I-to-Q spacing and of each ring
 
 The skew took vq as the pump model left it at its last switching event. The pump moves vq at every edge of the detector's outputs, so vq is a triangle at the ring's second harmonic, 55 mV from peak to peak at ff_cold (2.59 uA into 2.84 fF over a quarter of a 250 ps period). Stage A's edges are scheduled at one corner of the triangle and stage B's at the other. With a print of the vq each stage read, added to a copy of the model for one 8 GHz cold start at ff_cold, stage A read 0.2952 V and stage B 0.3506 V while the pump's mean was 0.3519 V. The skew's duty gain of about 107% per volt at ff_cold then took 7.8% off I's duty, against 1.7% at the mean vq.
 
-The transistor skew cannot follow that triangle. In a block run of the bias, the skew and both stages held still as its load, a 20 mV step of vq reached 63% of its final change on the starve references in the times below (benches/model.py's skew block run, schematic).
+The transistor skew cannot follow that triangle. In a block run of the bias, the skew and both stages held still as its load, a 20 mV step of vq reached 63% of its final change on the starve references in the times below (the skew block run of the model bench's design runs of commit 0190eee, schematic).
 
 | Corner | vsna | vspa | vsnb | vspb |
 |---|---|---|---|---|
-| tt | 428 ps | 977 ps | 416 ps | 947 ps |
-| ff_cold | 249 ps | 550 ps | 243 ps | 529 ps |
+| tt | 430 ps | 993 ps | 418 ps | 959 ps |
+| ss_hot | 710 ps | 1,715 ps | 692 ps | 1,665 ps |
+| ff_cold | 250 ps | 552 ps | 244 ps | 531 ps |
 
 A 125 ps triangle reaches the stages about ten times smaller than it leaves the pump, and both stages see nearly the same vq.
 
@@ -34,3 +35,5 @@ Every run below is a design run of the model bench (benches/model.py --corner ff
 ## What stays open
 
 At 8.8 GHz the clock period is 227 ps and the trims reach 28 codes of 0.408 ps, 5.0% of duty. Q's node duty at mid-rail was 52.8% at the 8 GHz state, and the skew moves it by about 90% per volt where the loop settles, so Q needs more than the trims reach. The duty the skew adds and the node duty the ring starts from both belong to the skew and stage, which are being redesigned. The model takes one node duty for every state, measured at the 8 GHz state, so the 8.8 GHz state's own node duty is not measured.
+
+The trims' reach in the model is not yet faithful either. The model takes each trim as a linear step, measured from base code 16 to code 8 (rising edge) and 24 (falling edge). The same buffer deck with the probe at 14 codes, to codes 2 and 30, gave 0.709 ps a code at ff_cold and 0.813 ps at tt, against 0.409 and 0.464 ps a code from the 8-code probe (benches/model.py's buffer deck with its probe set to 14, design runs, schematic). Moving the rising trim from 16 to 2 therefore moves the edge 9.9 ps at ff_cold, where the model's line gives 5.7 ps, so the buffer reaches further at the low codes than the model allows, and its steps there are larger than the 0.6 ps the plan gives. The Q trim that ran out at 8.8 GHz sat at rise 31 and fall 2, in that region. The model's buffer needs each trim bit's own weight, measured at the corner, before the 8.8 GHz duty fail can be taken as the transistors' result.
