@@ -2,16 +2,18 @@
 """Closed-loop bench"""
 
 import argparse
+import math
 import os
 import re
 import sys
 import threading
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ourquad import measure, spice  # noqa: E402
+from ourquad import blocks, measure, ring, spice  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as model_bench  # noqa: E402
@@ -24,9 +26,21 @@ BANDS = 16
 RANGES = 8
 QUAD_OFFSET = 10e-12
 RELEASE = 10e-9
-SETTLE_TAUS = 5
-SETTLE_MIN = 12e-9
+SETTLE_TAUS = 3
+TWO_RUN_TAU = 6e-9
+TAU_CAP = 12e-9
 WINDOW_CYCLES = 64
+STEP_CYCLES = 8
+DUTY_CYCLES = 32
+HELD_SETTLE = 2e-9
+HELD_CYCLES = 32
+AVERAGE_TAU = 2e-9
+EDGE = 25e-12
+TRIM_BASE = 16
+TRIM_MAX = 31
+CODE_BITS = 6
+FIGURES = ("locked", "quad_step_ps", "quad_error_ps", "duty_min_pct", "duty_max_pct", "phase_order_ok", "power_mw",
+           "model_settle_error_pct")
 
 
 class BenchError(RuntimeError):
@@ -195,7 +209,20 @@ def solve_bias(setup, vq, range_code):
     return values
 
 
-def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release=None, step="1p"):
+def control_wave(vdd, intervals, edge=EDGE):
+    """Return a pwl source that is high over each (start, stop) interval, with real edges."""
+    points = [(0.0, 0.0)]
+    for start, stop in intervals:
+        if start <= 0:
+            points = [(0.0, vdd)]
+        else:
+            points += [(start, 0.0), (start + edge, vdd)]
+        if stop is not None:
+            points += [(stop, vdd), (stop + edge, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+
+
+def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, held_from=None, step="1p"):
     vdd = setup.vdd
     levels = {"en": True, "kick": False, "injen": injen, "qrst": False, "sel0": False, "sel1": False, "sel2": False,
               "chop": False, "mon_sel0": False, "mon_sel1": False, "cmp_clk": False}
@@ -213,15 +240,13 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release=N
         else:
             raise BenchError(f"top port {port} has no connection in the loop bench")
     period = 1 / FORWARDED_HZ
-    edge = 25e-12
 
     # Start the coupling capacitors charged to the sources' first level, pads included
     ics = dict(bias_point(setup, vq_start, range_code))
     ics["xrxp.g"] += -0.2
     ics["xrxn.g"] += 0.2
     low, high = vdd / 2 - 0.2, vdd / 2 + 0.2
-    hold = (f"pwl(0 {vdd} {release:.6e} {vdd} {release + 20e-12:.6e} 0)" if release is not None
-            else f"dc {vdd}")
+    intervals = [(0.0, release)] + ([(held_from, None)] if held_from is not None else [])
     lines = [f"* {title}",
              f".include {setup.header}",
              f".include {setup.netlist}",
@@ -233,19 +258,36 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release=N
              f"Vdd_load vdd_load 0 {vdd}",
              "",
              "* forwarded clock, 50 ohm legs with pad capacitance",
-             f"Vckp ckp_source 0 pulse({low} {high} 0 {edge} {edge} {period / 2 - edge:.6e} {period:.6e})",
-             f"Vckn ckn_source 0 pulse({high} {low} 0 {edge} {edge} {period / 2 - edge:.6e} {period:.6e})",
+             f"Vckp ckp_source 0 pulse({low} {high} 0 {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
+             f"Vckn ckn_source 0 pulse({high} {low} 0 {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
              "Rckp ckp_source ckp 50",
              "Rckn ckn_source ckn 50",
              "Cpadp ckp 0 50f",
              "Cpadn ckn 0 50f",
              "",
              "* quadrature hold from a logic-like driver",
-             f"Vhold hold_source 0 {hold}",
+             f"Vhold hold_source 0 {control_wave(vdd, intervals)}",
              "Nhold_p1 hold_mid hold_source vdd_load vdd_load pmos_lvt nfin=2 l=20n",
              "Nhold_n1 hold_mid hold_source 0 0 nmos_lvt nfin=2 l=20n",
              "Nhold_p2 qhold hold_mid vdd_load vdd_load pmos_lvt nfin=2 l=20n",
              "Nhold_n2 qhold hold_mid 0 0 nmos_lvt nfin=2 l=20n",
+             "",
+             "* vq bench switch, closed while the pump holds, driven from the same source",
+             "Nswitch_p1 switch_off hold_source vdd_load vdd_load pmos_lvt nfin=2 l=20n",
+             "Nswitch_n1 switch_off hold_source 0 0 nmos_lvt nfin=2 l=20n",
+             "Nswitch_p2 switch_on switch_off vdd_load vdd_load pmos_lvt nfin=2 l=20n",
+             "Nswitch_n2 switch_on switch_off 0 0 nmos_lvt nfin=2 l=20n",
+             "* one fin each, so the open switch adds little to Cq",
+             "Nswitch_n vq_test switch_on vq_level 0 nmos_lvt nfin=1 l=20n",
+             "Nswitch_p vq_test switch_off vq_level vdd_load pmos_lvt nfin=1 l=20n",
+             "",
+             "* switch level: the preset until release, then vq's own average over about 2 ns",
+             "* Once the switch closes again, vq and its average hold each other, so vq stays at",
+             "* the settled value it had; the averager is bench instrumentation, read through Esense.",
+             "Esense vq_copy 0 vq_test 0 1",
+             f"Raverage vq_copy vq_average {AVERAGE_TAU / 1e-12:.0f}",
+             "Caverage vq_average 0 1p",
+             f"Blevel vq_level 0 v = time < {release:.6e} ? {vq_start:.5f} : v(vq_average)",
              "",
              "* IP",
              "Xdut " + " ".join(connections) + " ourquad",
@@ -258,20 +300,20 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release=N
              "",
              "* start from the bias point, the ring out of its common-mode state but off the rails",
              f".ic v(xdut.a_p)={0.9 * vdd:.4f} v(xdut.a_n)={0.1 * vdd:.4f} v(xdut.b_p)={vdd / 2} v(xdut.b_n)={vdd / 2} "
-             f"v(xdut.vq)={vq_start:.5f}",
+             f"v(vq_test)={vq_start:.5f} v(vq_average)={vq_start:.5f}",
              ".ic " + " ".join(f"v(xdut.{node})={value:.5f}" for node, value in ics.items()),
              f".ic v(ckp)={low:.5f} v(ckn)={high:.5f} v(ckp_source)={low:.5f} v(ckn_source)={high:.5f}",
-             "* start the hold driver in its held state",
-             f".ic v(qhold)={vdd} v(hold_mid)=0",
+             "* start the hold driver and the switch in their held state",
+             f".ic v(qhold)={vdd} v(hold_mid)=0 v(switch_on)={vdd} v(switch_off)=0",
              ".option method=trap",
              ".control",
-             "save v(i) v(q) v(ib) v(qb) v(xdut.ck) v(xdut.vq) i(vdd_ip)",
+             "save v(i) v(q) v(ib) v(qb) v(xdut.ck) v(vq_test) i(vdd_ip)",
              f"tran {step} {stop:.6e} 0 {step} uic",
              'echo "ourquad: tran done"',
              "rusage everything",
              "set wr_singlescale",
              "set wr_vecnames",
-             "wrdata waves.txt v(i) v(q) v(ib) v(qb) v(xdut.ck) v(xdut.vq) i(vdd_ip)",
+             "wrdata waves.txt v(i) v(q) v(ib) v(qb) v(xdut.ck) v(vq_test) i(vdd_ip)",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -281,10 +323,13 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release=N
 
 class Run:
     def __init__(self, setup, name, text, stop):
+        self.name = name
         self.folder = setup.folder / name
         self.folder.mkdir(parents=True, exist_ok=True)
-        log(f"{name}: {stop * 1e9:.0f} ns of the whole deck")
+        log(f"{name}: {stop * 1e9:.1f} ns of the whole deck in {self.folder}")
+        started = time.monotonic()
         output = spice.run(text, self.folder, name="deck", header=setup.header, netlist=setup.netlist)
+        self.wall = time.monotonic() - started
         match = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.MULTILINE)
         if not match:
             raise BenchError(f"{name}: ngspice printed no analysis time; see {self.folder / 'deck.log'}")
@@ -292,46 +337,390 @@ class Run:
         setup.seconds += self.seconds
         setup.simulated_ns += stop * 1e9
         waves = measure.read_wrdata(self.folder / "waves.txt",
-                                    ["v(i)", "v(q)", "v(ib)", "v(qb)", "v(xdut.ck)", "v(xdut.vq)", "i(vdd_ip)"])
+                                    ["v(i)", "v(q)", "v(ib)", "v(qb)", "v(xdut.ck)", "v(vq_test)", "i(vdd_ip)"])
         self.time = waves["time"]
+        if self.time[-1] < stop * (1 - 1e-6):
+            raise BenchError(f"{name}: the run ended at {self.time[-1] * 1e9:.4f} ns, short of {stop * 1e9:.4f} ns; "
+                             f"see {self.folder / 'deck.log'}")
         self.edges = measure.output_edges(self.time, {phase: waves[f"v({PHASE_NETS[phase]})"] for phase in PHASES},
                                           setup.vdd)
         self.clock = measure.crossings(self.time, waves["v(xdut.ck)"], setup.vdd / 2, "rise")
         self.current = -waves["i(vdd_ip)"]
-        self.vq = waves["v(xdut.vq)"]
+        self.vq = waves["v(vq_test)"]
         self.stop = stop
+        log(f"{name}: {self.seconds:.0f} s of analysis, {self.wall:.0f} s of wall time")
 
     def mean_vq(self, window):
         inside = (self.time >= window[0]) & (self.time <= window[1])
         if not np.any(inside):
-            raise BenchError(f"{self.folder.name}: no vq sample in {window[0] * 1e9:.2f} to {window[1] * 1e9:.2f} ns")
+            raise BenchError(f"{self.name}: no vq sample in {window[0] * 1e9:.2f} to {window[1] * 1e9:.2f} ns")
         return float(np.mean(self.vq[inside]))
 
+    def last_cycles(self, window, cycles):
+        """Return the first and last I rising edge of the last cycles in the window."""
+        rises = self.edges["I"].rise
+        inside = rises[(rises >= window[0]) & (rises <= window[1])]
+        if len(inside) < cycles + 1:
+            raise measure.MeasurementError(f"{self.name}: {max(len(inside) - 1, 0)} cycles of I between "
+                                           f"{window[0] * 1e9:.2f} and {window[1] * 1e9:.2f} ns, {cycles} needed")
+        return inside[-(cycles + 1)], inside[-1]
 
-# Figures of the main run
 
-def figures(setup, run):
-    window = (RELEASE, run.stop)
-    lock = measure.lock(run.edges, run.clock, window, WINDOW_CYCLES)
-    quad = measure.quadrature(run.edges, window, WINDOW_CYCLES)
-    duty = measure.duty(run.edges, window, WINDOW_CYCLES)
-    order = measure.phase_order(run.edges, window, WINDOW_CYCLES)
-    step = measure.quadrature_step(run.edges, RELEASE)
-    rises = run.edges["I"].rise
-    last = rises[-(WINDOW_CYCLES + 1):]
-    power = measure.power(run.time, run.current, setup.vdd, (last[0], last[-1]))
-    log(f"lock: period ratio {lock.ratio_error_ppm:+.1f} ppm, drift {lock.drift * 1e12:.3f} ps, "
-        f"vq {run.mean_vq((last[0], last[-1])):.4f} V")
-    log("spacing deviations: " + ", ".join(f"{name} {value * 1e12:+.3f} ps" for name, value in quad.deviations.items()))
-    log("duty: " + ", ".join(f"{name} {value:.3f}%" for name, value in duty.percent.items()))
+# Calibration
+
+def model_calibration(bench, fitted):
+    """Return range, band, trims and vq from the model's calibration, and its time constant if it settled.
+
+    Where the model does not lock, or locks but gives no time constant, the
+    settle case is run once more for the state its search reached, and the
+    bench goes on from there.
+    """
+    p = fitted.parameters
     try:
-        tau = measure.settling_time_constant(run.edges, RELEASE, WINDOW_CYCLES)
-        log(f"settling time constant {tau * 1e9:.2f} ns")
+        calibration = model_bench.calibrate(bench, FORWARDED_HZ, model=fitted)
+        calibration["source"] = "the model's calibration"
+        return calibration
+    except (model_bench.BenchError, measure.MeasurementError) as error:
+        log(f"model calibration did not finish: {error}")
+    name, arguments = model_bench.settle_case(FORWARDED_HZ)
+    calibration = {"skew_gain_s_per_v": p["skew_gain_s_per_v"], "model_tau_s": None,
+                   "trims": {phase: (TRIM_BASE, TRIM_BASE) for phase in PHASES}, "vq": bench.vdd / 2}
+    try:
+        results = fitted.run(name, arguments)
+    except model_bench.BenchError as error:
+        results = {}
+        log(f"model settle case did not run again: {error}")
+    if "range" in results and "band" in results and results.get("band_fail") == 0:
+        calibration |= {"range": int(results["range"]), "band": int(results["band"]),
+                        "source": "the model's search, which ended without lock"}
+        if results.get("lock_us", -1) >= 0:
+            calibration["vq"] = results["vq"]
+            calibration["trims"] = {phase: (int(results[f"trim_rise{k}"]), int(results[f"trim_fall{k}"]))
+                                    for k, phase in enumerate(PHASES)}
+    else:
+        calibration["range"], calibration["band"] = p["nominal_state"]
+        calibration["source"] = "the ring table's state for 8 GHz, because the model's search gave none"
+    return calibration
+
+
+def skew_ends_locked(bench, state):
+    """Return whether the ring bench's locked runs at the pump's ends stayed locked."""
+    nodes = ring.Ring()
+    locked = {}
+    for end in ("high", "low"):
+        folder = Path(bench.folder) / "ring" / f"skew_r{state[0]}_b{state[1]:02d}_{end}"
+        names = [f"v({nodes.phases[phase]})" for phase in PHASES] + [f"v({nodes.clock})"]
+        data = measure.read_wrdata(folder / "waves.txt", names)
+        waves = ring.Waves(data["time"], {phase: data[f"v({nodes.phases[phase]})"] for phase in PHASES},
+                           data[f"v({nodes.clock})"], 0.0, None, bench.vdd)
+        locked[end] = ring.settled(waves)
+    return locked
+
+
+def skew_curve(p, vdd, locked):
+    """Return (vq, spacing) points of the ring bench's I-to-Q rising-edge spacing, the model's curve
+    cut at any pump end where the ring left lock."""
+    middle, step, span, gain = vdd / 2, p["skew_step_v"], p["skew_span_v"], p["skew_gain_s_per_v"]
+    points = [(middle - step, -gain * step), (middle, 0.0), (middle + step, gain * step)]
+    if locked["low"]:
+        points.insert(0, (middle - span, p["skew_reach_down_s"]))
+    if locked["high"]:
+        points.append((middle + span, p["skew_reach_up_s"]))
+    return points
+
+
+def preset_level(points, balance, offset=QUAD_OFFSET, resolution=1e-4):
+    """Return the vq nearest the balance point that moves the spacing by offset either way along the
+    curve, or else the vq of the largest move the curve holds, and the move it gives."""
+    levels = np.array([point[0] for point in points])
+    spacings = np.array([point[1] for point in points])
+    if len(levels) < 2 or np.any(np.diff(levels) <= 0):
+        raise BenchError(f"the skew curve needs two or more points in rising vq, got {points}")
+    grid = np.arange(levels[0], levels[-1] + resolution / 2, resolution)
+    moves = np.interp(grid, levels, spacings) - np.interp(balance, levels, spacings)
+    reaching = np.flatnonzero(np.abs(moves) >= offset - 1e-15)
+    if reaching.size:
+        best = reaching[np.argmin(np.abs(grid[reaching] - balance))]
+    else:
+        best = int(np.argmax(np.abs(moves)))
+    return float(grid[best]), float(moves[best])
+
+
+def duty_trims(code):
+    """Return the (rise, fall) trims of a signed duty code, as the logic maps them."""
+    magnitude = abs(code)
+    half_down, half_up = magnitude // 2, (magnitude + 1) // 2
+    if code >= 0:
+        rise, fall = TRIM_BASE - half_down, TRIM_BASE + half_up
+    else:
+        rise, fall = TRIM_BASE + half_up, TRIM_BASE - half_down
+    return min(rise, TRIM_MAX), min(fall, TRIM_MAX)
+
+
+def duty_search(duty_at):
+    """Return the signed code that the duty loop's successive approximation finds, and whether it
+    ends at either end of its range or of the trims.
+
+    duty_at(code) gives the phase's duty in percent at a code. A bit is kept
+    while the duty is below 50%, the average then being below the mid-rail
+    reference. The chopped second search gives the same code with an ideal
+    comparator, so their mean is that code.
+    """
+    kept = 0
+    for bit in reversed(range(CODE_BITS)):
+        trial = kept | 1 << bit
+        if duty_at(trial - (1 << CODE_BITS - 1)) < 50.0:
+            kept = trial
+    code = kept - (1 << CODE_BITS - 1)
+    rise, fall = duty_trims(code)
+    at_end = kept in (0, (1 << CODE_BITS) - 1) or rise in (0, TRIM_MAX) or fall in (0, TRIM_MAX)
+    return code, at_end
+
+
+def trims_from_duty(percent, trims, rise_steps, fall_steps, period):
+    """Return the duty loop's trims for each phase from its duty measured at the given trims.
+
+    A trim delays its edge by its step per code, so the duty at other trims
+    follows from the measured one and the block steps.
+    """
+    for name, table in (("duty", percent), ("trims", trims), ("rise steps", rise_steps), ("fall steps", fall_steps)):
+        missing = [phase for phase in PHASES if phase not in table]
+        if missing:
+            raise BenchError(f"no {name} for {', '.join(missing)}")
+    for phase in PHASES:
+        values = (percent[phase], rise_steps[phase], fall_steps[phase], *trims[phase])
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise BenchError(f"{phase}: duty, trims and steps must be finite numbers, got {values}")
+    if not (math.isfinite(period) and period > 0):
+        raise BenchError(f"period {period!r} is not a positive time")
+    found, ends = {}, []
+    for phase in PHASES:
+        rise_now, fall_now = trims[phase]
+
+        def duty_at(code, phase=phase, rise_now=rise_now, fall_now=fall_now):
+            rise, fall = duty_trims(code)
+            moved = (fall - fall_now) * fall_steps[phase] - (rise - rise_now) * rise_steps[phase]
+            return percent[phase] + 100 * moved / period
+
+        code, at_end = duty_search(duty_at)
+        found[phase] = duty_trims(code)
+        if at_end:
+            ends.append(phase)
+    return found, ends
+
+
+# Figures
+
+def clipped(edges, stop):
+    return {name: measure.Edges(edge.rise[edge.rise <= stop], edge.fall[edge.fall <= stop])
+            for name, edge in edges.items()}
+
+
+class Figures:
+    """Collect each figure, or the reason it could not be measured."""
+
+    def __init__(self):
+        self.values, self.missing = {}, {}
+
+    def take(self, name, compute):
+        try:
+            self.values[name] = compute()
+        except (measure.MeasurementError, BenchError) as error:
+            self.missing[name] = str(error)
+            log(f"{name} not measured: {error}")
+
+    def report(self):
+        for name in FIGURES:
+            if name in self.values:
+                print(f"{name} = {self.values[name]:.6g}", flush=True)
+        for name in FIGURES:
+            if name in self.missing:
+                log(f"{name} not printed: {self.missing[name]}")
+        for name, value in self.values.items():
+            if name not in FIGURES:
+                print(f"{name} = {value:.6g}", flush=True)
+
+
+def duty_run_figures(bench, run, trims, p, period):
+    """Return the trims that the duty loop's algorithm finds from the duty run, and the balance vq."""
+    window = (RELEASE, run.stop)
+    duty = measure.duty(run.edges, window, DUTY_CYCLES)
+    first, last = run.last_cycles(window, DUTY_CYCLES)
+    balance = run.mean_vq((first, last))
+    output_period = measure.mean_period(run.edges, window, DUTY_CYCLES)
+    try:
+        lock = measure.lock(run.edges, run.clock, window, DUTY_CYCLES)
+        log(f"duty run: period ratio {lock.ratio_error_ppm:+.1f} ppm, drift {lock.drift * 1e12:.3f} ps over "
+            f"{DUTY_CYCLES} cycles")
     except measure.MeasurementError as error:
-        log(f"settling time constant not measured: {error}")
-    return {"locked": int(lock.locked), "quad_step_ps": step * 1e12, "quad_error_ps": quad.error * 1e12,
-            "duty_min_pct": duty.low, "duty_max_pct": duty.high, "phase_order_ok": int(order),
-            "power_mw": power * 1e3}
+        log(f"duty run: lock not judged: {error}")
+    log(f"duty run: vq settled at {balance:.4f} V, duty " + ", ".join(f"{phase} {value:.3f}%"
+                                                                      for phase, value in duty.percent.items()))
+    found, ends = trims_from_duty(duty.percent, trims, p["trim_rise_step_s"], p["trim_fall_step_s"], output_period)
+    for phase in ends:
+        log(f"duty run: the duty loop's search for {phase} ends at the end of its range, which the chip "
+            "flags as duty fail")
+    return found, balance
+
+
+def closed_figures(bench, run, release, held_from, model_tau):
+    figures = Figures()
+    running = (release, held_from)
+    edges = clipped(run.edges, held_from)
+
+    # Lock, read as unlocked when I has no 64 cycles to judge
+    def locked():
+        try:
+            lock = measure.lock(edges, run.clock, running, WINDOW_CYCLES)
+        except measure.MeasurementError as error:
+            log(f"lock: {error}, so the loop is not locked")
+            return 0
+        log(f"lock: period ratio {lock.ratio_error_ppm:+.1f} ppm, drift {lock.drift * 1e12:.3f} ps")
+        return int(lock.locked)
+
+    figures.take("locked", locked)
+
+    # Step over the cycles before release
+    def step():
+        value = measure.quadrature_step(edges, release)
+        log(f"I-to-Q spacing {value * 1e12:+.3f} ps off a quarter period over the "
+            f"{STEP_CYCLES} cycles before release")
+        return abs(value) * 1e12
+
+    figures.take("quad_step_ps", step)
+
+    quadrature = {}
+
+    def quad_error():
+        quadrature["running"] = measure.quadrature(edges, running, WINDOW_CYCLES)
+        log("spacing deviations, loop running: " + ", ".join(
+            f"{name} {value * 1e12:+.3f} ps" for name, value in quadrature["running"].deviations.items()))
+        return quadrature["running"].error * 1e12
+
+    figures.take("quad_error_ps", quad_error)
+
+    def duty(kind):
+        result = measure.duty(edges, running, WINDOW_CYCLES)
+        log("duty: " + ", ".join(f"{name} {value:.3f}%" for name, value in result.percent.items()))
+        return result.low if kind == "low" else result.high
+
+    figures.take("duty_min_pct", lambda: duty("low"))
+    figures.take("duty_max_pct", lambda: duty("high"))
+    figures.take("phase_order_ok", lambda: int(measure.phase_order(edges, running, WINDOW_CYCLES)))
+
+    # Power over the running window's last cycles, or its last 16 ns without them
+    def power():
+        try:
+            window = run.last_cycles(running, WINDOW_CYCLES)
+        except measure.MeasurementError as error:
+            window = (held_from - WINDOW_CYCLES * 2 / FORWARDED_HZ, held_from)
+            log(f"power: {error}, so it is taken over {window[0] * 1e9:.2f} to {window[1] * 1e9:.2f} ns")
+        log(f"vq {run.mean_vq(window):.4f} V over the power window")
+        return measure.power(run.time, run.current, bench.vdd, window) * 1e3
+
+    figures.take("power_mw", power)
+
+    # Time constant against the model's
+    def agreement():
+        tau = measure.settling_time_constant(edges, release, WINDOW_CYCLES)
+        log(f"settling time constant: transistors {tau * 1e9:.3f} ns"
+            + (f", model {model_tau * 1e9:.3f} ns" if model_tau else ""))
+        if model_tau is None:
+            raise BenchError("the model gave no settling time constant at this corner")
+        return abs(model_tau - tau) / tau * 100
+
+    figures.take("model_settle_error_pct", agreement)
+
+    # Ripple check, vq held at its settled value against the loop running
+    def held():
+        window = (held_from + HELD_SETTLE, run.stop)
+        result = measure.quadrature(run.edges, window, HELD_CYCLES)
+        first, last = run.last_cycles(window, HELD_CYCLES)
+        log(f"vq held at {run.mean_vq((first, last)):.4f} V: spacing deviations " + ", ".join(
+            f"{name} {value * 1e12:+.3f} ps" for name, value in result.deviations.items()))
+        quadrature["held"] = result
+        return result.error * 1e12
+
+    figures.take("quad_error_held_ps", held)
+
+    def ripple_shift():
+        if "running" not in quadrature or "held" not in quadrature:
+            raise BenchError("needs both the running and the held quadrature")
+        return max(abs(quadrature["running"].deviations[name] - quadrature["held"].deviations[name])
+                   for name in measure.SPACINGS) * 1e12
+
+    figures.take("ripple_quad_shift_ps", ripple_shift)
+    return figures
+
+
+def run_corner(bench, fitted, started):
+    """Run the duty and closed-loop decks from the prepared model and return their figures."""
+    p = fitted.parameters
+    calibration = model_calibration(bench, fitted)
+    range_code, band, model_trims = calibration["range"], calibration["band"], calibration["trims"]
+    model_tau = calibration["model_tau_s"]
+    log(f"range {range_code}, band {band} from {calibration['source']}; model trims "
+        + ", ".join(f"{phase} {model_trims[phase][0]}/{model_trims[phase][1]}" for phase in PHASES)
+        + f", model vq {calibration['vq']:.4f} V"
+        + (f", model time constant {model_tau * 1e9:.2f} ns" if model_tau else ", no model time constant"))
+
+    # Size the runs from the corner's time constant
+    period = 2 / FORWARDED_HZ
+    tau = model_tau or model_bench.expected_tau(p, FORWARDED_HZ)
+    if not model_tau:
+        log(f"runs sized from the block figures' time constant, {tau * 1e9:.2f} ns")
+    if tau > TWO_RUN_TAU:
+        log(f"time constant {tau * 1e9:.2f} ns is over {TWO_RUN_TAU * 1e9:.0f} ns, where the two-run form "
+            "should take the place of the closed run; it is not built, so the closed run is made")
+    if tau > TAU_CAP:
+        log(f"settling run cut to three times {TAU_CAP * 1e9:.0f} ns, the longest time constant the plan allows")
+        tau = TAU_CAP
+    settle = SETTLE_TAUS * tau
+
+    # Find the trims with vq at its balance point
+    duty_stop = RELEASE + settle + (DUTY_CYCLES + 2) * period
+    trims, balance = model_trims, calibration["vq"]
+    try:
+        duty_run = Run(bench, "duty", deck(bench, "Loop settled for the duty codes", range_code, band, model_trims,
+                                           True, calibration["vq"], duty_stop, RELEASE), duty_stop)
+        trims, balance = duty_run_figures(bench, duty_run, model_trims, p, period)
+        log("trims from the duty run: " + ", ".join(f"{phase} {trims[phase][0]}/{trims[phase][1]}"
+                                                    for phase in PHASES))
+    except measure.MeasurementError as error:
+        log(f"duty run gave no duty ({error}), so the model's trims and vq are kept")
+
+    # Preset the largest step up to 10 ps that the skew holds locked
+    try:
+        locked_ends = skew_ends_locked(bench, p["nominal_state"])
+    except (measure.MeasurementError, ring.RingError) as error:
+        log(f"the ring bench's runs at the pump's ends could not be read ({error}), so the preset stays "
+            "within the 30 mV step")
+        locked_ends = {"high": False, "low": False}
+    points = skew_curve(p, bench.vdd, locked_ends)
+    vq_preset, move = preset_level(points, balance)
+    log("skew curve from the ring bench at range {} band {}: ".format(*p["nominal_state"])
+        + ", ".join(f"{level:.3f} V {spacing * 1e12:+.2f} ps" for level, spacing in points)
+        + f"; ends locked: high {locked_ends['high']}, low {locked_ends['low']}")
+    if abs(move) < QUAD_OFFSET - 1e-15:
+        log(f"the skew holds no {QUAD_OFFSET * 1e12:.0f} ps step from vq {balance:.4f} V; the largest it holds "
+            f"locked is {move * 1e12:+.2f} ps at vq {vq_preset:.4f} V")
+    log(f"vq preset {vq_preset:.4f} V, {move * 1e12:+.2f} ps from the balance point {balance:.4f} V on the curve")
+
+    # Closed loop: hold, three time constants, the 64-cycle window, then vq held
+    held_from = RELEASE + settle + (WINDOW_CYCLES + 2) * period
+    stop = held_from + HELD_SETTLE + (HELD_CYCLES + 2) * period
+    main_run = Run(bench, "closed_loop", deck(bench, "Closed loop from preset codes", range_code, band, trims,
+                                              True, vq_preset, stop, RELEASE, held_from=held_from), stop)
+    figures = closed_figures(bench, main_run, RELEASE, held_from, model_tau)
+
+    # Cost
+    ip, sampler = cell_instances()
+    instances = ip[1] + 4 * sampler[1]
+    cost = bench.seconds / (instances * bench.simulated_ns)
+    log(f"{instances} instances in the deck; whole-deck runs {bench.simulated_ns:.1f} ns in {bench.seconds:.0f} s "
+        f"of analysis, {cost * 1e3:.1f} ms per instance-ns, {instances * bench.simulated_ns:.0f} instance-ns")
+    log(f"bench wall time {time.monotonic() - started:.0f} s")
+    return figures
 
 
 def main():
@@ -339,51 +728,18 @@ def main():
     parser.add_argument("--corner", default="tt", help="corner for a design run outside sign-off")
     parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
     arguments = parser.parse_args()
+    started = time.monotonic()
     try:
         bench = setup(arguments)
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
-
-        # Calibrate the model at this corner and take its codes
         fitted = model_bench.prepare(bench)
-        calibration = model_bench.calibrate(bench, FORWARDED_HZ, model=fitted)
-        range_code, band, trims = calibration["range"], calibration["band"], calibration["trims"]
-        gain, model_tau = calibration["skew_gain_s_per_v"], calibration["model_tau_s"]
-        if abs(gain) < 1e-12:
-            raise BenchError(f"skew gain {gain * 1e12:.3f} ps/V is too small to set the quadrature offset")
-        vq_start = calibration["vq"] + QUAD_OFFSET / gain
-        log(f"model calibration: range {range_code}, band {band}, trims "
-            + ", ".join(f"{p} rise {trims[p][0]} fall {trims[p][1]}" for p in PHASES)
-            + f", vq {calibration['vq']:.4f} V, skew gain {gain * 1e12:.1f} ps/V, time constant {model_tau * 1e9:.2f} ns")
-        log(f"vq preset {vq_start:.4f} V for {QUAD_OFFSET * 1e12:.0f} ps off quadrature")
-        span = fitted.parameters["skew_span_v"]
-        if abs(vq_start - bench.vdd / 2) > span:
-            raise BenchError(f"the {QUAD_OFFSET * 1e12:.0f} ps preset needs vq = {vq_start:.3f} V at the model's skew gain of "
-                             f"{gain * 1e12:.1f} ps/V from the calibrated {calibration['vq']:.4f} V, beyond the pump's range of "
-                             f"mid-rail {bench.vdd / 2:.4f} V plus or minus {span:.2f} V (the skew reaches "
-                             f"{fitted.parameters['skew_reach_up_s'] * 1e12:+.2f} and "
-                             f"{fitted.parameters['skew_reach_down_s'] * 1e12:+.2f} ps at its ends), so the closed-loop "
-                             "run is not made; the preset is never clipped")
-
-        # Run the whole deck from the preset codes, sized from the model's time constant
-        period = 2 / FORWARDED_HZ
-        settle = max(SETTLE_MIN, SETTLE_TAUS * model_tau)
-        stop = RELEASE + settle + (WINDOW_CYCLES + 2) * period
-        main_run = Run(bench, "closed_loop", deck(bench, "Closed loop from preset codes", range_code, band, trims, True,
-                                                  vq_start, stop, release=RELEASE), stop)
-        results = figures(bench, main_run)
-        tau = measure.settling_time_constant(main_run.edges, RELEASE, WINDOW_CYCLES)
-        results["model_settle_error_pct"] = abs(model_tau - tau) / tau * 100
-        log(f"settling time constant: transistors {tau * 1e9:.2f} ns, model {model_tau * 1e9:.2f} ns")
-        ip, sampler = cell_instances()
-        transistors, instances = ip[0] + 4 * sampler[0], ip[1] + 4 * sampler[1]
-        cost = main_run.seconds / (instances * stop * 1e9)
-        log(f"{instances} instances in the deck, {transistors} of them transistors; closed-loop run {stop * 1e9:.1f} ns "
-            f"in {main_run.seconds:.0f} s of analysis, {cost * 1e3:.1f} ms per instance-ns")
-    except (BenchError, model_bench.BenchError, spice.SimulationError, measure.MeasurementError) as error:
+        log(f"model prepared in {time.monotonic() - started:.0f} s of wall time")
+        figures = run_corner(bench, fitted, started)
+    except (BenchError, model_bench.BenchError, blocks.BlockError, ring.RingError, spice.SimulationError,
+            measure.MeasurementError) as error:
         print(f"loop: error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    figures.report()
 
 
 if __name__ == "__main__":
