@@ -25,14 +25,17 @@ FORWARDED_HZ = 8e9
 BANDS = 16
 RANGES = 8
 QUAD_OFFSET = 10e-12
-RELEASE = 10e-9
+HOLD = 10e-9
 SETTLE_TAUS = 3
 TWO_RUN_TAU = 6e-9
 TAU_CAP = 12e-9
 WINDOW_CYCLES = 64
 STEP_CYCLES = 8
-DUTY_CYCLES = 32
+DUTY_CYCLES = 16
 HELD_SETTLE = 2e-9
+PRESET_MOVE = (2e-9, 5e-9)
+SUPPLY_RAMP = 1e-9
+BIAS_MARGIN = 1.2
 HELD_CYCLES = 32
 AVERAGE_TAU = 2e-9
 EDGE = 25e-12
@@ -131,8 +134,9 @@ def cell_instances():
     return count("ourquad"), count("sampler")
 
 
-BIAS_BLOCKS = ("bias", "skew", "qpump", "rx")
-BIAS_PORTS = {"en": True, "qhold": True, "qrst": False}
+BIAS_BLOCKS = ("bias", "skew", "qpump", "rx", "inject", "ilro_stage")
+BIAS_PORTS = {"en": True, "qhold": True, "qrst": False, "injen": True}
+RING_NODES = ("a_p", "a_n", "b_p", "b_n")
 
 
 def top_instances(cells):
@@ -146,29 +150,33 @@ BIAS_CACHE = {}
 BIAS_LOCK = threading.Lock()
 
 
-def bias_point(setup, vq, range_code):
-    """Return the bias operating point at vq and range code, solved once, since parallel runs share its folder."""
-    key = (round(vq, 4), range_code)
+def ring_preset(vdd):
+    """Return the ring nodes' start, as the ring bench starts its locked runs: I high, Ib low, stage B at mid-rail."""
+    return {"a_p": vdd, "a_n": 0.0, "b_p": vdd / 2, "b_n": vdd / 2}
+
+
+def bias_point(setup, vq, range_code, band):
+    """Return the operating point at vq, range code and band, solved once, since parallel runs share its folder."""
+    key = (round(vq, 4), range_code, band)
     with BIAS_LOCK:
         if key not in BIAS_CACHE:
             BIAS_CACHE[key] = solve_bias(setup, *key)
         return BIAS_CACHE[key]
 
 
-def solve_bias(setup, vq, range_code):
-    """Solve the bias, skew, pump and receiver operating point on their own.
+def solve_bias(setup, vq, range_code, band):
+    """Solve the operating point of the bias, skew, pump, receivers, injection and ring on their own,
+    with the ring nodes held at their preset.
 
     The whole deck's operating point does not converge in ngspice (Newton fails
     even with gmin and source stepping and pseudo-transient), so the transient
-    runs start with uic from these values, the ring preset and the rest at zero.
-    The blocks are placed with the top netlist's own instance lines, so every
-    internal node is solved. The pump is solved in hold, so its nodes start near
-    their working levels. Its replica loop still needs about 10 ns to reach its
-    switching balance, which is why every run holds the loop that long before
-    release.
+    runs start from rest with uic, and only the receivers' coupling capacitors
+    are charged from this point. The blocks are placed with the top netlist's
+    own instance lines, so every internal node is solved; the other values are
+    kept in the log for reference.
     """
     vdd = setup.vdd
-    levels = BIAS_PORTS | range_levels(range_code)
+    levels = BIAS_PORTS | range_levels(range_code) | thermometer(band)
     nets = {"vdd": "vdd_ip", "vss": "0", "ckp": "ckp", "ckn": "ckn", "vq": "vq"}
     lines = ["* Bias operating point",
              f".include {setup.header}",
@@ -178,6 +186,7 @@ def solve_bias(setup, vq, range_code):
              "Rckp mid_source ckp 50",
              "Rckn mid_source ckn 50",
              f"Vq vq 0 {vq:.5f}"]
+    lines += [f"Vring_{node} {node} 0 {level:.5f}" for node, level in ring_preset(vdd).items()]
     for words in top_instances(BIAS_BLOCKS):
         ports = []
         for net in words[1:-1]:
@@ -195,11 +204,11 @@ def solve_bias(setup, vq, range_code):
               "print all",
               ".endc",
               ".end"]
-    folder = setup.folder / f"bias_{vq:.4f}_r{range_code}"
+    folder = setup.folder / f"bias_{vq:.4f}_r{range_code}_b{band:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     text = spice.run("\n".join(lines) + "\n", folder, name="bias", header=setup.header, netlist=setup.netlist,
                      expect="op")
-    sources = {"vq", "vdd_ip", "mid_source", "ckp", "ckn", "ckpad"}
+    sources = {"vq", "vdd_ip", "mid_source", "ckp", "ckn", "ckpad", *RING_NODES}
     values = {}
     for node, value in re.findall(r"^([a-z_][\w.]*) = (\S+)$", text, re.MULTILINE | re.IGNORECASE):
         if node.lower() not in sources:
@@ -222,8 +231,19 @@ def control_wave(vdd, intervals, edge=EDGE):
     return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
 
 
-def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, held_from=None, step="1p"):
+def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, ring_release, held_from=None,
+         vq_preset=None, step="1p"):
+    """Return the whole deck's text.
+
+    vq is held at vq_start through the ring's reset and until it has locked,
+    then moved to vq_preset (if given) while the ring runs, and held there
+    until release.
+    """
     vdd = setup.vdd
+    vq_preset = vq_start if vq_preset is None else vq_preset
+    move = (ring_release + PRESET_MOVE[0], ring_release + PRESET_MOVE[1])
+    if move[1] > release:
+        raise BenchError(f"the preset move ends at {move[1] * 1e9:.2f} ns, after the release at {release * 1e9:.2f} ns")
     levels = {"en": True, "kick": False, "injen": injen, "qrst": False, "sel0": False, "sel1": False, "sel2": False,
               "chop": False, "mon_sel0": False, "mon_sel1": False, "cmp_clk": False}
     levels |= {f"dac{k}": k == 7 for k in range(8)}
@@ -241,10 +261,9 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
             raise BenchError(f"top port {port} has no connection in the loop bench")
     period = 1 / FORWARDED_HZ
 
-    # Start the coupling capacitors charged to the sources' first level, pads included
-    ics = dict(bias_point(setup, vq_start, range_code))
-    ics["xrxp.g"] += -0.2
-    ics["xrxn.g"] += 0.2
+    # Start the receivers' coupling capacitors charged to the sources' first level, pads included
+    bias = bias_point(setup, vq_start, range_code, band)
+    ics = {"xrxp.g": bias["xrxp.g"] - 0.2, "xrxn.g": bias["xrxn.g"] + 0.2}
     low, high = vdd / 2 - 0.2, vdd / 2 + 0.2
     intervals = [(0.0, release)] + ([(held_from, None)] if held_from is not None else [])
     lines = [f"* {title}",
@@ -253,9 +272,9 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
              f".include {ROOT}/circuits/ourquad.sp",
              f".include {ROOT}/benches/loads/sampler.sp",
              "",
-             "* supplies, the IP's own measured for power",
-             f"Vdd_ip vdd_ip 0 {vdd}",
-             f"Vdd_load vdd_load 0 {vdd}",
+             "* supplies ramped from zero, the IP's own measured for power",
+             f"Vdd_ip vdd_ip 0 pwl(0 0 {SUPPLY_RAMP:.6e} {vdd})",
+             f"Vdd_load vdd_load 0 pwl(0 0 {SUPPLY_RAMP:.6e} {vdd})",
              "",
              "* forwarded clock, 50 ohm legs with pad capacitance",
              f"Vckp ckp_source 0 pulse({low} {high} 0 {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
@@ -282,12 +301,29 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
              "Nswitch_p vq_test switch_off vq_level vdd_load pmos_lvt nfin=1 l=20n",
              "",
              "* switch level: the preset until release, then vq's own average over about 2 ns",
+             "* The ring stopped with I and Ib high when let go from reset with vq at the pump's end,",
+             "* so vq starts at its balance point and moves to the preset once the ring has locked.",
              "* Once the switch closes again, vq and its average hold each other, so vq stays at",
              "* the settled value it had; the averager is bench instrumentation, read through Esense.",
              "Esense vq_copy 0 vq_test 0 1",
              f"Raverage vq_copy vq_average {AVERAGE_TAU / 1e-12:.0f}",
              "Caverage vq_average 0 1p",
-             f"Blevel vq_level 0 v = time < {release:.6e} ? {vq_start:.5f} : v(vq_average)",
+             f"Vpreset vq_preset 0 pwl(0 {vq_start:.5f} {move[0]:.6e} {vq_start:.5f} {move[1]:.6e} {vq_preset:.5f})",
+             f"Blevel vq_level 0 v = time < {release:.6e} ? v(vq_preset) : v(vq_average)",
+             "",
+             "* ring reset, a bench switch from each stage's outputs to the rails until ring_release",
+             "* The stages have no reset of their own yet, and from rest the ring falls into its",
+             "* common-mode state, so the bench holds it differential until the bias has settled.",
+             f"Vring_rst ring_rst_source 0 {control_wave(vdd, [(0.0, ring_release)])}",
+             "Nring_rst_p1 ring_rst_mid ring_rst_source vdd_load vdd_load pmos_lvt nfin=2 l=20n",
+             "Nring_rst_n1 ring_rst_mid ring_rst_source 0 0 nmos_lvt nfin=2 l=20n",
+             "Nring_rst_p2 ring_rst ring_rst_mid vdd_load vdd_load pmos_lvt nfin=2 l=20n",
+             "Nring_rst_n2 ring_rst ring_rst_mid 0 0 nmos_lvt nfin=2 l=20n",
+             "* four fins, since two lost to the stage's own inverters",
+             "Nring_rst_ap xdut.a_p ring_rst_mid vdd_load vdd_load pmos_lvt nfin=4 l=20n",
+             "Nring_rst_an xdut.a_n ring_rst 0 0 nmos_lvt nfin=4 l=20n",
+             "Nring_rst_bp xdut.b_p ring_rst_mid vdd_load vdd_load pmos_lvt nfin=4 l=20n",
+             "Nring_rst_bn xdut.b_n ring_rst 0 0 nmos_lvt nfin=4 l=20n",
              "",
              "* IP",
              "Xdut " + " ".join(connections) + " ourquad",
@@ -298,13 +334,12 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
              "Xsample_ib ib vdd_load 0 sampler",
              "Xsample_qb qb vdd_load 0 sampler",
              "",
-             "* start from the bias point, the ring out of its common-mode state but off the rails",
-             f".ic v(xdut.a_p)={0.9 * vdd:.4f} v(xdut.a_n)={0.1 * vdd:.4f} v(xdut.b_p)={vdd / 2} v(xdut.b_n)={vdd / 2} "
-             f"v(vq_test)={vq_start:.5f} v(vq_average)={vq_start:.5f}",
+             "* start from rest with vq at its preset",
+             "* An operating-point start with uic left the devices' internal nodes at zero, and their",
+             "* first step kicked the skew's outputs 0.7 V off, which starved the stages for tens of ns.",
+             f".ic v(vq_test)={vq_start:.5f} v(vq_average)={vq_start:.5f}",
              ".ic " + " ".join(f"v(xdut.{node})={value:.5f}" for node, value in ics.items()),
              f".ic v(ckp)={low:.5f} v(ckn)={high:.5f} v(ckp_source)={low:.5f} v(ckn_source)={high:.5f}",
-             "* start the hold driver and the switch in their held state",
-             f".ic v(qhold)={vdd} v(hold_mid)=0 v(switch_on)={vdd} v(switch_off)=0",
              ".option method=trap",
              ".control",
              "save v(i) v(q) v(ib) v(qb) v(xdut.ck) v(vq_test) i(vdd_ip)",
@@ -541,9 +576,9 @@ class Figures:
                 print(f"{name} = {value:.6g}", flush=True)
 
 
-def duty_run_figures(bench, run, trims, p, period):
+def duty_run_figures(bench, run, release, trims, p, period):
     """Return the trims that the duty loop's algorithm finds from the duty run, and the balance vq."""
-    window = (RELEASE, run.stop)
+    window = (release, run.stop)
     duty = measure.duty(run.edges, window, DUTY_CYCLES)
     first, last = run.last_cycles(window, DUTY_CYCLES)
     balance = run.mean_vq((first, last))
@@ -677,13 +712,19 @@ def run_corner(bench, fitted, started):
         tau = TAU_CAP
     settle = SETTLE_TAUS * tau
 
+    # Hold the ring differential until the bias has settled, then hold vq 10 ns while the ring locks
+    ring_release = SUPPLY_RAMP + BIAS_MARGIN * p["bias_start_s"]
+    release = ring_release + HOLD
+    log(f"supplies ramped over {SUPPLY_RAMP * 1e9:.1f} ns, ring reset released at {ring_release * 1e9:.2f} ns "
+        f"(bias settles in {p['bias_start_s'] * 1e9:.2f} ns), vq released at {release * 1e9:.2f} ns")
+
     # Find the trims with vq at its balance point
-    duty_stop = RELEASE + settle + (DUTY_CYCLES + 2) * period
+    duty_stop = release + settle + (DUTY_CYCLES + 2) * period
     trims, balance = model_trims, calibration["vq"]
     try:
         duty_run = Run(bench, "duty", deck(bench, "Loop settled for the duty codes", range_code, band, model_trims,
-                                           True, calibration["vq"], duty_stop, RELEASE), duty_stop)
-        trims, balance = duty_run_figures(bench, duty_run, model_trims, p, period)
+                                           True, calibration["vq"], duty_stop, release, ring_release), duty_stop)
+        trims, balance = duty_run_figures(bench, duty_run, release, model_trims, p, period)
         log("trims from the duty run: " + ", ".join(f"{phase} {trims[phase][0]}/{trims[phase][1]}"
                                                     for phase in PHASES))
     except measure.MeasurementError as error:
@@ -707,11 +748,12 @@ def run_corner(bench, fitted, started):
     log(f"vq preset {vq_preset:.4f} V, {move * 1e12:+.2f} ps from the balance point {balance:.4f} V on the curve")
 
     # Closed loop: hold, three time constants, the 64-cycle window, then vq held
-    held_from = RELEASE + settle + (WINDOW_CYCLES + 2) * period
+    held_from = release + settle + (WINDOW_CYCLES + 2) * period
     stop = held_from + HELD_SETTLE + (HELD_CYCLES + 2) * period
     main_run = Run(bench, "closed_loop", deck(bench, "Closed loop from preset codes", range_code, band, trims,
-                                              True, vq_preset, stop, RELEASE, held_from=held_from), stop)
-    figures = closed_figures(bench, main_run, RELEASE, held_from, model_tau)
+                                              True, balance, stop, release, ring_release, held_from=held_from,
+                                              vq_preset=vq_preset), stop)
+    figures = closed_figures(bench, main_run, release, held_from, model_tau)
 
     # Cost
     ip, sampler = cell_instances()

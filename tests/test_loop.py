@@ -1,5 +1,7 @@
 """Known-answer tests for the loop bench's calibration steps."""
 
+import contextlib
+import io
 import sys
 import unittest
 from pathlib import Path
@@ -164,6 +166,32 @@ class ControlWaveTest(unittest.TestCase):
         points = self.levels(loop.control_wave(0.7, [(0.0, 10e-9)], edge=25e-12))
         self.assertEqual(points[-1], (10.025e-9, 0.0))
         self.assertEqual(len(points), 3)
+
+
+class FiguresTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        print("\nloop: figures", flush=True)
+
+    def test_missing_figure_named_and_others_printed(self):
+        figures = loop.Figures()
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            figures.take("locked", lambda: 1)
+            figures.take("model_settle_error_pct", lambda: (_ for _ in ()).throw(loop.BenchError("no model tau")))
+            figures.take("power_mw", lambda: 0.5)
+            figures.report()
+        lines = output.getvalue().splitlines()
+        self.assertIn("locked = 1", lines)
+        self.assertIn("power_mw = 0.5", lines)
+        self.assertFalse(any(line.startswith("model_settle_error_pct =") for line in lines))
+        self.assertTrue(any("model_settle_error_pct not printed: no model tau" in line for line in lines))
+
+    def test_other_errors_are_not_swallowed(self):
+        figures = loop.Figures()
+        with self.assertRaises(ZeroDivisionError):
+            figures.take("locked", lambda: 1 / 0)
 
 
 if __name__ == "__main__":
