@@ -582,6 +582,9 @@ def duty_run_figures(bench, run, release, trims, p, period):
     duty = measure.duty(run.edges, window, DUTY_CYCLES)
     first, last = run.last_cycles(window, DUTY_CYCLES)
     balance = run.mean_vq((first, last))
+    middle = (first + last) / 2
+    drift = run.mean_vq((middle, last)) - run.mean_vq((first, middle))
+    log(f"duty run: vq moved {drift * 1e3:+.2f} mV between the two halves of the duty window")
     output_period = measure.mean_period(run.edges, window, DUTY_CYCLES)
     try:
         lock = measure.lock(run.edges, run.clock, window, DUTY_CYCLES)

@@ -19,3 +19,16 @@ The best closed-loop figure on transistors is still the first ring's at tt (lock
 The analysis in the design failure on the skew says where the fix lies: the skew's authority in the locked ring varies about 400:1 with the corner and the range code, because the injection pins the stage whose current is large and the doublet steers a fixed fraction of a small current into a stage that answers it steeply. A skew whose steering follows the stage's sensitivity, or a quadrature correction that acts on the injection phase rather than the starve, is the next attempt.
 
 Every run named in this note simulates the schematic; nothing is drawn or extracted.
+
+## Closed-loop runs with the bench switch
+
+vq is now a port of the top netlist, and the loop bench ties it to its level through a transmission gate of kit devices (one fin each, driven through two kit inverters from the hold's own source) while `qhold` holds the pump. The deck starts from rest with the ring held differential by bench switches until the bias has settled (design failure "Closed-loop deck that stalled at its start"). The trims come from a duty run, in which the loop settles from the model's calibration and the duty loop's successive approximation is applied to the measured duty with the block runs' trim steps. The preset is then the largest rising-edge step up to 10 ps that the ring bench's skew curve holds locked from the duty run's balance point.
+
+| Attempt at lock_typical | Result | Run |
+|---|---|---|
+| 1. vq tied to the preset (0.550 V, the pump's high end, +8.24 ps on the ring bench's curve from the balance point 0.306 V) from the start | The ring left reset into the stopped state of the CI run, I and Ib high, Q and Qb low, and never ran. vq rose to 0.687 V after release. locked = 0 and power_mw = 0.215; no other figure | loop bench closed-loop run at tt, 57 ns, 1,149 s of analysis (schematic) |
+| 2. vq held at the balance point through the reset and the ring's lock, moved to 0.550 V over 3 ns, held 5 ns, released | The step was made: quad_step_ps = 10.71. After release vq fell through its balance point and on to the pump's low end (0.107 V by 45 ns, about 11 mV/ns), with a phase step of the ring against ck at 25 to 27 ns. The 64-cycle window caught vq still falling: locked = 0 (+280 ppm, 4.2 ps of drift), quad_error_ps = 4.15, duty 47.87 to 50.66%, phase order kept, power_mw = 0.321, and the settling fit found no decay to 10% (it ended at 15.5%). With vq held at its settled 0.107 V the error read 4.81 ps | loop bench closed-loop run at tt, 57 ns, 1,149 s of analysis (schematic) |
+
+The second run shows why the loop cannot hold its balance. The I-to-Q pulse-centre spacing at the outputs was 63.7 ps with vq at 0.550 V and 61.85 to 61.90 ps everywhere from 0.255 V down to 0.096 V, so the skew's centre reach over the whole pump range is about 1.8 ps and its centre gain below 0.25 V is under 0.5 ps/V. In the duty run, with the model's trims, the detector nulled at a centre spacing of 62.09 ps with vq at 0.306 V, and even there vq crept down by about 0.35 mV/ns. The duty run's trims (I 20/12 and Q 25/8 against the model's 15/17 and 22/10) move the detector's null by a few tenths of a picosecond, which the skew cannot follow, so the pump integrates a fixed error to its end. The ring stays injection-locked there, with the rising edges 4.8 ps off quadrature. This is the stiffness of the pulse centres under tail injection (design review finding 46) met at the outputs, and it is a property of the skew and ring, not of the bench.
+
+At ss_hot the same bench gave every figure: locked = 1, quad_step_ps = 0.86, quad_error_ps = 0.28, duty 48.70 to 50.30%, phase order kept, power_mw = 0.307, and a settling fit of 1.30 ns against the model's 8.37 ns (model_settle_error_pct = 543). The step is the largest the skew holds there (+0.25 ps on the ring bench's curve, vq 0.133 V), and vq stayed within 6 mV of it after release, so the fitted constant is the ring's own phase relaxation after a sub-picosecond step, not the loop's. In the duty run at ss_hot vq was still rising by about 2 mV/ns after 25 ns of settling (loop bench runs at ss_hot, 53 and 76 ns, 966 s and 1,476 s of analysis, schematic).
