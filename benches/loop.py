@@ -742,6 +742,9 @@ def run_corner(bench, fitted, started):
         locked_ends = {"high": False, "low": False}
     points = skew_curve(p, bench.vdd, locked_ends)
     vq_preset, move = preset_level(points, balance)
+    if not points[0][0] <= balance <= points[-1][0]:
+        log(f"the balance point {balance:.4f} V lies outside the curve's locked span, {points[0][0]:.3f} to "
+            f"{points[-1][0]:.3f} V, so the step is reckoned from the curve's nearer end")
     log("skew curve from the ring bench at range {} band {}: ".format(*p["nominal_state"])
         + ", ".join(f"{level:.3f} V {spacing * 1e12:+.2f} ps" for level, spacing in points)
         + f"; ends locked: high {locked_ends['high']}, low {locked_ends['low']}")

@@ -21,3 +21,15 @@ A corner of the loop bench is four band runs one after another, two locked runs 
 In the CI sign-off run of commit 67a37f0 (`.ci/run` in a clean clone, 8 cores, schematic) the whole run took 60 min 54 s and 357 min of user CPU. The ring bench's own count at each corner was 2,776 to 3,099 s of CPU and 1,994 to 2,048 s of wall time, with four ngspice processes (262,803 instance-ns at ss_hot in a design run alone, where it took 625 s of wall time). The ring deck holds 667 element instances. Of the ring bench's analysis at tt in a design run alone, the eight 16 ns start-from-rest runs took 620 s, the locked go/no-go runs 697 s, the Adler runs 441 s, the parked free-running runs 505 s for all 128 states (now about 55 states are measured and the rest fitted, which cut that by about 60%), the beat runs 196 s and the skew runs 137 s.
 
 The model bench's ring runs took 1,716 s of analysis at tt in CI against 556 to 639 s alone, so the machine ran each ngspice process about 2.8 times slower with the four benches at three corners and the doubled-wire runs sharing it.
+
+## Loop bench with the bench switch, design runs
+
+The loop bench now makes two whole-deck runs a corner after the model's calibration: a duty run (start from rest, ring reset until the bias settles, the 10 ns hold, three time constants, 16 cycles) and the closed-loop run (the same start, three time constants, the 64-cycle window, then 2 ns and 32 cycles with vq held). The deck has 2,058 element instances with the bench's switches and samplers, as benches/loop.py counts them. These are design runs (`benches/loop.py`'s steps at one corner, schematic) on the shared 8-core machine, with one or two of them and up to four other designers' ngspice runs at once.
+
+| Corner | Model preparation | Duty run | Closed-loop run | Whole-deck total |
+|---|---|---|---|---|
+| tt | 448 s wall, 846 s CPU (two workers) | 34.5 ns, 682 s | 57.0 ns, 1,149 s | 91.4 ns, 1,831 s, 188,203 instance-ns |
+| ss_hot | 832 s wall (one worker) | 53.2 ns, 966 s | 75.7 ns, 1,476 s | 128.8 ns, 2,443 s, 265,117 instance-ns |
+| ff_cold | 692 s wall (one worker) | 24.2 ns, 507 s | 46.7 ns | |
+
+The whole-deck runs cost 9.2 to 9.7 ms of CPU per instance-ns. The two runs follow each other, because the closed-loop run needs the duty run's trims, so the bench at tt takes about 38 minutes and at ss_hot about 49 minutes with two workers for the model, over the 30 minutes a corner after which the plan's two-run form takes the place of the closed transistor run. The start from rest and the ring's reset add 7 to 14 ns to each run, and the duty run repeats the closed run's start.
