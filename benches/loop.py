@@ -637,10 +637,13 @@ def closed_figures(bench, run, release, held_from, model_tau):
 
     figures.take("quad_error_ps", quad_error)
 
+    duties = {}
+
     def duty(kind):
-        result = measure.duty(edges, running, WINDOW_CYCLES)
-        log("duty: " + ", ".join(f"{name} {value:.3f}%" for name, value in result.percent.items()))
-        return result.low if kind == "low" else result.high
+        if "running" not in duties:
+            duties["running"] = measure.duty(edges, running, WINDOW_CYCLES)
+            log("duty: " + ", ".join(f"{name} {value:.3f}%" for name, value in duties["running"].percent.items()))
+        return duties["running"].low if kind == "low" else duties["running"].high
 
     figures.take("duty_min_pct", lambda: duty("low"))
     figures.take("duty_max_pct", lambda: duty("high"))
