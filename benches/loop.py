@@ -31,6 +31,7 @@ TWO_RUN_TAU = 6e-9
 TAU_CAP = 12e-9
 WINDOW_CYCLES = 64
 STEP_CYCLES = 8
+STEP_LOCK_PPM = 1000
 DUTY_CYCLES = 16
 HELD_SETTLE = 2e-9
 PRESET_MOVE = (2e-9, 5e-9)
@@ -618,9 +619,16 @@ def closed_figures(bench, run, release, held_from, model_tau):
 
     figures.take("locked", locked)
 
-    # Step over the cycles before release
+    # Step over the cycles before release, only from a ring locked there
     def step():
-        value = measure.quadrature_step(edges, release)
+        before = measure.lock(edges, run.clock, (0.0, release), STEP_CYCLES)
+        log(f"before release: period ratio {before.ratio_error_ppm:+.1f} ppm, drift {before.drift * 1e12:.3f} ps "
+            f"over {STEP_CYCLES} cycles")
+        if abs(before.ratio_error_ppm) > STEP_LOCK_PPM:
+            raise BenchError(f"the ring's period over the {STEP_CYCLES} cycles before release is "
+                             f"{before.ratio_error_ppm:+.0f} ppm off twice the clock's, so it was not locked at "
+                             "the preset and the step means nothing")
+        value = measure.quadrature_step(edges, release, STEP_CYCLES)
         log(f"I-to-Q spacing {value * 1e12:+.3f} ps off a quarter period over the "
             f"{STEP_CYCLES} cycles before release")
         return abs(value) * 1e12

@@ -30,6 +30,6 @@ The loop bench now makes two whole-deck runs a corner after the model's calibrat
 |---|---|---|---|---|
 | tt | 448 s wall, 846 s CPU (two workers) | 34.5 ns, 682 s | 57.0 ns, 1,149 s | 91.4 ns, 1,831 s, 188,203 instance-ns |
 | ss_hot | 832 s wall (one worker) | 53.2 ns, 966 s | 75.7 ns, 1,476 s | 128.8 ns, 2,443 s, 265,117 instance-ns |
-| ff_cold | 692 s wall (one worker) | 24.2 ns, 507 s | 46.7 ns | |
+| ff_cold | 692 s wall (one worker) | 24.2 ns, 507 s | 46.7 ns, 1,035 s | 70.8 ns, 1,542 s, 145,770 instance-ns |
 
-The whole-deck runs cost 9.2 to 9.7 ms of CPU per instance-ns. The two runs follow each other, because the closed-loop run needs the duty run's trims, so the bench at tt takes about 38 minutes and at ss_hot about 49 minutes with two workers for the model, over the 30 minutes a corner after which the plan's two-run form takes the place of the closed transistor run. The start from rest and the ring's reset add 7 to 14 ns to each run, and the duty run repeats the closed run's start.
+The whole-deck runs cost 9.2 to 10.6 ms of CPU per instance-ns. The two runs follow each other, because the closed-loop run needs the duty run's trims, so the bench took about 38 minutes at tt, and about 55 minutes at ss_hot and 37 minutes at ff_cold with one worker for the model, over the 30 minutes a corner after which the plan's two-run form takes the place of the closed transistor run. The start from rest and the ring's reset add 7 to 14 ns to each run, and the duty run repeats the closed run's start.

@@ -28,7 +28,12 @@ vq is now a port of the top netlist, and the loop bench ties it to its level thr
 |---|---|---|
 | 1. vq tied to the preset (0.550 V, the pump's high end, +8.24 ps on the ring bench's curve from the balance point 0.306 V) from the start | The ring left reset into the stopped state of the CI run, I and Ib high, Q and Qb low, and never ran. vq rose to 0.687 V after release. locked = 0 and power_mw = 0.215; no other figure | loop bench closed-loop run at tt, 57 ns, 1,149 s of analysis (schematic) |
 | 2. vq held at the balance point through the reset and the ring's lock, moved to 0.550 V over 3 ns, held 5 ns, released | The step was made: quad_step_ps = 10.71. After release vq fell through its balance point and on to the pump's low end (0.107 V by 45 ns, about 11 mV/ns), with a phase step of the ring against ck at 25 to 27 ns. The 64-cycle window caught vq still falling: locked = 0 (+280 ppm, 4.2 ps of drift), quad_error_ps = 4.15, duty 47.87 to 50.66%, phase order kept, power_mw = 0.321, and the settling fit found no decay to 10% (it ended at 15.5%). With vq held at its settled 0.107 V the error read 4.81 ps | loop bench closed-loop run at tt, 57 ns, 1,149 s of analysis (schematic) |
+| 3. As attempt 2, with the model's trims (I 15/17, Q 22/10) kept in place of the duty run's, as a diagnostic outside the bench's rule | quad_step_ps = 11.68. vq came back to 0.31 V by 27 ns and then crept up to 0.341 V by 47 ns: locked = 0 (-125.7 ppm, 0.974 ps of drift against limits of 100 ppm and 1 ps), quad_error_ps = 0.82, duty 51.06 to 51.81%, phase order kept, power_mw = 0.319, a settling fit of 37.0 ns against the model's 3.29 ns. With vq held at 0.341 V the error read 2.72 ps, so while vq walks the held check also measures the walk | design run of the loop bench's closed-loop deck at tt, 57 ns (schematic) |
 
 The second run shows why the loop cannot hold its balance. The I-to-Q pulse-centre spacing at the outputs was 63.7 ps with vq at 0.550 V and 61.85 to 61.90 ps everywhere from 0.255 V down to 0.096 V, so the skew's centre reach over the whole pump range is about 1.8 ps and its centre gain below 0.25 V is under 0.5 ps/V. In the duty run, with the model's trims, the detector nulled at a centre spacing of 62.09 ps with vq at 0.306 V, and even there vq crept down by about 0.35 mV/ns. The duty run's trims (I 20/12 and Q 25/8 against the model's 15/17 and 22/10) move the detector's null by a few tenths of a picosecond, which the skew cannot follow, so the pump integrates a fixed error to its end. The ring stays injection-locked there, with the rising edges 4.8 ps off quadrature. This is the stiffness of the pulse centres under tail injection (design review finding 46) met at the outputs, and it is a property of the skew and ring, not of the bench.
 
+Attempt 3 shows the same walk with the model's trims, only slower and upwards: the pulse centres answered vq between 0.31 and 0.34 V by about 12 ps/V, short of what the detector's offset and the pump's 19 nA of mismatch ask for, so no trim choice gives a stable balance. lock_typical stays open until the skew gives the loop a centre gain near the balance point that holds it against those offsets; three attempts are recorded above.
+
 At ss_hot the same bench gave every figure: locked = 1, quad_step_ps = 0.86, quad_error_ps = 0.28, duty 48.70 to 50.30%, phase order kept, power_mw = 0.307, and a settling fit of 1.30 ns against the model's 8.37 ns (model_settle_error_pct = 543). The step is the largest the skew holds there (+0.25 ps on the ring bench's curve, vq 0.133 V), and vq stayed within 6 mV of it after release, so the fitted constant is the ring's own phase relaxation after a sub-picosecond step, not the loop's. In the duty run at ss_hot vq was still rising by about 2 mV/ns after 25 ns of settling (loop bench runs at ss_hot, 53 and 76 ns, 966 s and 1,476 s of analysis, schematic).
+
+At ff_cold the model's search ended without lock at range 1 band 0 (duty fail), and the bench went on from there with the block figures' time constant of 0.94 ns. The duty run did not lock (+1,615 ppm, 8.6 ps of drift over 16 cycles, vq moving 35 mV in the window), the duty loop's search ran to the end of its range for I and Ib (I at 56.0% and Q at 52.9%), and in the closed-loop run the ring ran 52 cycles of I in 19 ns after release. The bench printed locked = 0 and power_mw = 0.289, and named every other figure as not measured with its reason (loop bench runs at ff_cold, 24 and 47 ns, 507 s and 1,035 s of analysis, schematic). The first version of the bench printed quad_step_ps = 584.7 from that run, a spacing taken from a ring that was not running at twice the clock's period, so the step is now measured only when the period over the 8 cycles before release is within 1,000 ppm of twice the clock's.
