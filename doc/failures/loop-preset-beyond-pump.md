@@ -32,7 +32,7 @@ vq is now a port of the top netlist, and the loop bench ties it to its level thr
 
 The second run shows why the loop cannot hold its balance. The I-to-Q pulse-centre spacing at the outputs was 63.7 ps with vq at 0.550 V and 61.85 to 61.90 ps everywhere from 0.255 V down to 0.096 V, so the skew's centre reach over the whole pump range is about 1.8 ps and its centre gain below 0.25 V is under 0.5 ps/V. In the duty run, with the model's trims, the detector nulled at a centre spacing of 62.09 ps with vq at 0.306 V, and even there vq crept down by about 0.35 mV/ns. The duty run's trims (I 20/12 and Q 25/8 against the model's 15/17 and 22/10) move the detector's null by a few tenths of a picosecond, which the skew cannot follow, so the pump integrates a fixed error to its end. The ring stays injection-locked there, with the rising edges 4.8 ps off quadrature. This is the stiffness of the pulse centres under tail injection (design review finding 46) met at the outputs, and it is a property of the skew and ring, not of the bench.
 
-Attempt 3 shows the same walk with the model's trims, only slower and upwards: the pulse centres answered vq between 0.31 and 0.34 V by about 12 ps/V, short of what the detector's offset and the pump's 19 nA of mismatch ask for, so no trim choice gives a stable balance. lock_typical stays open until the skew gives the loop a centre gain near the balance point that holds it against those offsets; three attempts are recorded above.
+Attempt 3 shows the other side of the same cause. With the model's trims the detector's null lies inside the centres' reach, and vq did settle, at 0.341 V with a centre spacing of 62.52 ps, but only about 29 ns after release, while the bench's window starts three of the model's 3.29 ns time constants after it. Between 0.31 and 0.34 V the centres moved by about +17 ps/V, and between 0.41 and 0.32 V by about +26 ps/V, where the model takes -30.3 ps/V from the ring bench's rising-edge gain and duty change at the ring nodes, so the model's time constant does not describe the transistor loop. lock_typical stays open until the skew gives the loop a centre reach at the outputs that covers the detector's null after the duty trims, with a gain near the balance point that settles within the window; three attempts are recorded above.
 
 At ss_hot the same bench gave every figure: locked = 1, quad_step_ps = 0.86, quad_error_ps = 0.28, duty 48.70 to 50.30%, phase order kept, power_mw = 0.307, and a settling fit of 1.30 ns against the model's 8.37 ns (model_settle_error_pct = 543). The step is the largest the skew holds there (+0.25 ps on the ring bench's curve, vq 0.133 V), and vq stayed within 6 mV of it after release, so the fitted constant is the ring's own phase relaxation after a sub-picosecond step, not the loop's. In the duty run at ss_hot vq was still rising by about 2 mV/ns after 25 ns of settling (loop bench runs at ss_hot, 53 and 76 ns, 966 s and 1,476 s of analysis, schematic).
 
