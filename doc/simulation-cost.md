@@ -37,3 +37,15 @@ These are design runs of `python3 benches/model.py --corner CORNER`, one at a ti
 | ff_cold | 8 min 2 s | 944 s | 236 s | 554 s, 39 runs | 61,265 |
 
 The bench now runs the skew's response deck for 10 ns. The two tt runs made the same runs apart from that deck and gave the same figures, and the second ran while other work loaded the machine, so the difference between them is mostly the load. At ss_hot and ff_cold the ring's phase was still moving at the end of both 30 mV skew runs, so each was run again three times longer, which is most of the difference from tt. The bench before these changes was not rerun alone at ss_hot or ff_cold. The loop bench runs the same block and ring measurements through the model bench's code before its own deck, so it gains the same cut.
+
+## Loop bench with the bench switch, design runs
+
+The loop bench now makes two whole-deck runs a corner after the model's calibration: a duty run (start from rest, ring reset until the bias settles, the 10 ns hold, three time constants, 16 cycles) and the closed-loop run (the same start, three time constants, the 64-cycle window, then 2 ns and 32 cycles with vq held). The deck has 2,058 element instances with the bench's switches and samplers, as benches/loop.py counts them. These are design runs (`benches/loop.py`'s steps at one corner, schematic) on the shared 8-core machine, with one or two of them and up to four other designers' ngspice runs at once.
+
+| Corner | Model preparation | Duty run | Closed-loop run | Whole-deck total |
+|---|---|---|---|---|
+| tt | 448 s wall, 846 s CPU (two workers) | 34.5 ns, 682 s | 57.0 ns, 1,149 s | 91.4 ns, 1,831 s, 188,203 instance-ns |
+| ss_hot | 832 s wall (one worker) | 53.2 ns, 966 s | 75.7 ns, 1,476 s | 128.8 ns, 2,443 s, 265,117 instance-ns |
+| ff_cold | 692 s wall (one worker) | 24.2 ns, 507 s | 46.7 ns, 1,035 s | 70.8 ns, 1,542 s, 145,770 instance-ns |
+
+The whole-deck runs cost 9.2 to 10.6 ms of CPU per instance-ns. The two runs follow each other, because the closed-loop run needs the duty run's trims, so the bench took about 38 minutes at tt, and about 55 minutes at ss_hot and 37 minutes at ff_cold with one worker for the model, over the 30 minutes a corner after which the plan's two-run form takes the place of the closed transistor run. The start from rest and the ring's reset add 7 to 14 ns to each run, and the duty run repeats the closed run's start.
