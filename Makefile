@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+WORKERS ?= 2
 CONFIG = signoff/ourquad.toml
 
 .PHONY: all build loop ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural clean
@@ -19,6 +20,10 @@ loop: build
 
 ring: build
 	$(PYTHON) benches/ring.py --corner $(CORNER)
+
+# Run every latched and common-mode start case through ring_rst at both pump ends
+ring-start: build
+	$(PYTHON) benches/ring_start.py --corner $(CORNER) --workers $(WORKERS)
 
 model: build
 	$(PYTHON) benches/model.py --corner $(CORNER)
@@ -47,9 +52,6 @@ pending:
 # Design decks, run one at a time while designing
 ring-core:
 	tools/rundeck design/ring_core.sp --corner $(CORNER)
-
-ring-start:
-	tools/rundeck design/ring_start.sp --corner $(CORNER)
 
 loop-behavioural:
 	tools/rundeck design/loop_behavioural.sp --corner $(CORNER)

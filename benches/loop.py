@@ -118,7 +118,7 @@ def cell_instances():
 
 
 BIAS_BLOCKS = ("bias", "skew", "qpump", "rx")
-BIAS_PORTS = {"en": True, "qhold": True, "qrst": False}
+BIAS_PORTS = {"en": True, "kick": False, "qhold": True, "qrst": False}
 
 
 def top_instances(cells):
@@ -192,6 +192,11 @@ def solve_bias(setup, vq, range_code):
             values[node.lower()] = float(value)
     if not values:
         raise BenchError(f"the bias operating point printed no node voltage; see {folder / 'bias.log'}")
+
+    # Check the reset delay has run out, so a run that starts in lock is not held in reset
+    if values.get("ring_rst", vdd) > 0.1 * vdd:
+        raise BenchError(f"ring_rst is {values.get('ring_rst', float('nan')):.3f} V at the bias operating point "
+                         f"with en high, so the ring would start in reset; see {folder / 'bias.log'}")
     return values
 
 

@@ -22,14 +22,17 @@ HIGH_HZ = 8.8e9
 CENTRE_HZ = 8.0e9
 GRID_HZ = 10e6
 RANGE_BAND = 8
+SLOWEST = (0, 15)
+FASTEST = (7, 0)
 OVERLAP_CHECK = 0.005
+CHECK_SETTLE = 28
 
 
 def log(text):
     print(f"ring bench: {text}", flush=True)
 
 
-def setup(arguments):
+def setup(arguments, name="ringbench"):
     if os.environ.get("SIGNOFF_HEADER"):
         for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
             if not os.environ.get(name):
@@ -42,7 +45,7 @@ def setup(arguments):
         if not value:
             raise BenchError(f"'--set {item}' is not KEY=VALUE")
         overrides[key] = float(value)
-    folder = ROOT / "build" / f"ringbench-{arguments.corner}"
+    folder = ROOT / "build" / f"{name}-{arguments.corner}"
     spice.prepare_folder(folder, spice.corner_header(arguments.corner, overrides), spice.leaf_cells())
     vdd = overrides.get("vdd", spice.corners()[arguments.corner]["vdd"])
     return Setup(folder, str(folder / "header.spice"), str(folder / "cells.spice"), vdd, arguments.corner)
@@ -50,6 +53,18 @@ def setup(arguments):
 
 def ghz(hertz):
     return f"{hertz / 1e9:.4f} GHz"
+
+
+def start_text(start):
+    if start.release is None:
+        return "ring_rst did not fall"
+    text = (f"ring_rst fell {(start.release - ring.ENABLE_AT) * 1e9:.2f} ns after en, oscillates "
+            f"{int(start.oscillates)}, locked {int(start.locked)}")
+    if start.lock_time is not None:
+        text += f", locked {start.lock_time * 1e9:.2f} ns after the fall"
+    if start.frequency is not None:
+        text += f", ring at {start.frequency / 1e9:.4f} GHz (forwarded-clock {2 * start.frequency / 1e9:.4f} GHz)"
+    return text
 
 
 def main():
@@ -65,55 +80,68 @@ def main():
         workers = arguments.workers
         circuit = ring.Ring()
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}, {workers} workers")
-        # Band 8 of every range and the four corner states first, then every band of the ranges that
-        # calibration keeps for clocks in the specification's range; the other states come from a
-        # log-separable fit, f = A(range) B(band), of the measured ones
-        first = [(code, RANGE_BAND) for code in range(ring.RANGES)]
-        first += [(code, band) for code in (0, ring.RANGES - 1) for band in (0, ring.BANDS - 1)]
+        # Band 8 of every range and the two ends of the tuning span first, then the bands that the band
+        # search visits for clocks in the specification's range
+        first = [(code, RANGE_BAND) for code in range(ring.RANGES)] + [SLOWEST, FASTEST]
 
-        # Start the long start-up runs beside the parked table
+        # Start the long start-up run beside the parked runs
         with ThreadPoolExecutor(2) as pool:
-            starting = pool.submit(ring.start_from_rest, bench, workers, ring.RESET_STATE, circuit)
-            measured = ring.free_running(bench, first, workers, ring=circuit)
-            band8 = {code: measured[(code, RANGE_BAND)] for code in range(ring.RANGES)}
+            starting = pool.submit(ring.start_cases, bench, [ring.WORST_START], workers, ring.RESET_STATE, circuit)
+            table = ring.free_running(bench, first, workers, ring=circuit)
+            band8 = {code: table[(code, RANGE_BAND)] for code in range(ring.RANGES)}
             kept = sorted({ring.choose_range(band8, clock / 2)
                            for clock in np.arange(LOW_HZ, HIGH_HZ + GRID_HZ / 2, GRID_HZ)})
-            sweep = [(code, band) for code in kept for band in range(ring.BANDS) if (code, band) not in measured]
             log(f"ranges {kept} hold clocks from {ghz(LOW_HZ)} to {ghz(HIGH_HZ)} at band {RANGE_BAND}; "
-                f"every band of them is measured, {len(first) + len(sweep)} states in all")
-            measured |= ring.free_running(bench, sweep, workers, ring=circuit)
-            table, worst = model_bench.fit_table(measured)
-            log(f"separable fit of the {len(measured)} measured states, worst error {worst * 100:.2f}%")
-            log("parked frequencies, forwarded-clock GHz, ranges down, bands across (* fitted):")
+                "the bands their searches visit are measured")
+            for _ in range(ring.BANDS):
+                sweep = ring.unvisited(table, LOW_HZ, HIGH_HZ, GRID_HZ)
+                if not sweep:
+                    break
+                table |= ring.free_running(bench, sweep, workers, ring=circuit)
+            log(f"{len(table)} states measured")
+            log("parked frequencies, forwarded-clock GHz, ranges down, bands across (- not measured):")
             for code in range(ring.RANGES):
-                log(f"  range {code}: " + " ".join(f"{2 * table[(code, band)] / 1e9:6.3f}"
-                                                     + (" " if (code, band) in measured else "*")
-                                                     for band in range(ring.BANDS)))
+                log(f"  range {code}: " + " ".join(f"{2 * table[(code, band)] / 1e9:6.3f}" if (code, band) in table
+                                                     else f"{'-':>6}" for band in range(ring.BANDS)))
             slowest = min(table, key=table.get)
             fastest = max(table, key=table.get)
             log(f"span {ghz(2 * table[slowest])} at range {slowest[0]} band {slowest[1]} to "
                 f"{ghz(2 * table[fastest])} at range {fastest[0]} band {fastest[1]}")
 
-            # Find each range's lock centre, then fit the lock range of every state calibration can keep
+            # Find the lock centre of each range calibration keeps, then fit the lock range of its states
             states = ring.chosen_states(table, LOW_HZ, HIGH_HZ, GRID_HZ)
             log("calibration keeps " + ", ".join(f"range {c} band {b}" for c, b in states)
                 + f" for clocks from {ghz(LOW_HZ)} to {ghz(HIGH_HZ)}")
             centre_state = ring.choose_state(table, CENTRE_HZ)
-            extremes = [(0, RANGE_BAND), (ring.RANGES - 1, RANGE_BAND)]
-            fitted = list(dict.fromkeys(states + extremes))
             shifts = {centre_state[0]: ring.injection_shift(bench, centre_state, workers, table, None, circuit)}
-            others = [state for state in fitted if state[0] not in shifts]
+            others = [state for state in states if state[0] not in shifts]
             shifts |= ring.range_centres(bench, table, others, workers, circuit) if others else {}
             for code, shift in sorted(shifts.items()):
                 log(f"range {code}: mean frequency {shift * 100:+.2f}% off the parked one with injection on")
-            locks = ring.lock_ranges(bench, table, fitted, workers, circuit,
-                                     {state: shifts[state[0]] for state in fitted})
+
+            # The ends of the range codes are printed for the datasheet, so their centres come from the
+            # three-point fit rather than from beat runs of their own
+            extremes = [(0, RANGE_BAND), (ring.RANGES - 1, RANGE_BAND)]
+            ends = [state for state in extremes if state not in states]
+            centres = {state: shifts[state[0]] for state in states}
+            centres |= {state: shifts[state[0]] for state in extremes if state[0] in shifts}
+            locks = ring.lock_ranges(bench, table, states + ends, workers, circuit, centres, one_side=True)
             for state, lock in locks.items():
                 low, high = lock.interval()
                 log(f"range {state[0]} band {state[1]}: parked {ghz(2 * lock.parked_hz)}, centre "
-                    f"{ghz(2 * lock.centre_hz)}, half range {lock.half_range * 100:.2f}%, locks "
-                    f"{ghz(low)} to {ghz(high)} by Adler's relation")
-            started = starting.result()
+                    f"{ghz(2 * lock.centre_hz)}{'' if state in centres else ' (three-point fit)'}, half range "
+                    f"{lock.half_range * 100:.2f}%, locks {ghz(low)} to {ghz(high)} by Adler's relation")
+            try:
+                start = starting.result()[ring.WORST_START]
+            except (ring.RingError, spice.SimulationError, measure.MeasurementError) as error:
+                log(f"the start from rest was not measured: {error}")
+                start = None
+
+        # Report the start through ring_rst
+        case, end = ring.WORST_START
+        if start is not None:
+            log(f"start from rest, {case} preset, vq at the pump's {'low' if end < 0 else 'high'} end, range "
+                f"{ring.RESET_STATE[0]} band {ring.RESET_STATE[1]}, 8 GHz: " + start_text(start))
 
         # Estimate the locked range and the overlaps
         intervals = {state: locks[state].interval() for state in states}
@@ -136,7 +164,8 @@ def main():
         for slower, faster, _, point in pairs:
             cases += [(slower, point * (1 + OVERLAP_CHECK)), (faster, point * (1 - OVERLAP_CHECK))]
         with ThreadPoolExecutor(2) as pool:
-            checking = pool.submit(ring.go_no_go, bench, cases, workers, locks, circuit)
+            checking = pool.submit(ring.go_no_go, bench, cases, workers, locks, circuit, CHECK_SETTLE,
+                                   ring.SETTLE_CYCLES)
             skewing = pool.submit(ring.skew, bench, centre_state, workers, table, locks[centre_state], circuit)
             checks, skew = checking.result(), skewing.result()
         for state, clock, result in checks:
@@ -168,6 +197,8 @@ def main():
         # Report the cost
         children = resource.getrusage(resource.RUSAGE_CHILDREN)
         ledger = ring.cost(bench)
+        for kind, (runs, instance_ns, seconds) in sorted(ledger.kinds.items()):
+            log(f"  {kind} runs: {runs}, {instance_ns:.0f} instance-ns, {seconds:.0f} s of ngspice analysis")
         log(f"{ledger.runs} runs, {ledger.simulated_ns:.1f} ns simulated, {ledger.instance_ns:.0f} instance-ns, "
             f"{ledger.seconds:.0f} s of ngspice analysis, {children.ru_utime + children.ru_stime:.0f} s of CPU, "
             f"{time.time() - wall:.0f} s of wall time")
@@ -176,8 +207,7 @@ def main():
         sys.exit(1)
 
     results = {"lock_low_ghz": low / 1e9, "lock_high_ghz": high / 1e9, "band_overlap_pct": min(overlap) * 100,
-               "injection_shift_pct": shifts[centre_state[0]] * 100,
-               "table_fit_error_pct": worst * 100, "measured_states": len(measured),
+               "injection_shift_pct": shifts[centre_state[0]] * 100, "measured_states": len(table),
                "span_low_ghz": 2 * table[slowest] / 1e9, "span_high_ghz": 2 * table[fastest] / 1e9,
                "lock_half_range_r0_pct": locks[extremes[0]].half_range * 100,
                "lock_half_range_r7_pct": locks[extremes[1]].half_range * 100,
@@ -186,9 +216,10 @@ def main():
                "lock_checks_failed": sum(not result.locked for _, _, result in checks)}
     if skew["gain_s_per_v"] is not None:
         results |= {"skew_gain_ps_per_v": skew["gain_s_per_v"] * 1e12, "skew_reach_ps": skew["reach_s"] * 1e12}
-    for (case, level), value in started.items():
-        side = "low" if level < bench.vdd / 2 else "high"
-        results[f"start_{case}_vq_{side}"] = value
+    if start is not None:
+        results |= {"start_oscillates": int(start.oscillates), "start_locked": int(start.locked)}
+    if start is not None and start.lock_time is not None:
+        results["start_lock_ns"] = start.lock_time * 1e9
     results |= {"cpu_s": children.ru_utime + children.ru_stime, "wall_s": time.time() - wall,
                 "instance_ns": ledger.instance_ns}
     for name, value in results.items():

@@ -1,9 +1,32 @@
 * Bias references and starve range DAC
-.subckt bias en g0 g1 g2 g3 g4 g5 g6 vsn vsp vinj ibias vref vdd vss
+.subckt bias en kick g0 g1 g2 g3 g4 g5 g6 vsn vsp vinj ibias vref ring_rst vdd vss
 
 * enable
 Npen enb en vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum inverter for the enable
 Nnen enb en vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum inverter for the enable
+
+* ring reset, high from en's rise for the delay and while kick is high
+* Holding both stages passes current through stage A's latch and inverter that no head or tail limits,
+* so ring_rst stays low while en is low and the ring is unpowered.
+Npdl rcs enb vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ feeds the delay only while enabled, so it draws nothing when off
+Rdl rcs dly {370k*res_scale}  $ with Cdl, crosses the Schmitt threshold about 50 ns after en rises at tt
+Cdl dly vss {120f*cap_scale}  $ delay capacitor
+Nndl dly enb vss vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ empties the delay within a nanosecond when en falls
+* A slow ramp into a plain inverter would let supply noise toggle ring_rst, so the input is a Schmitt trigger.
+Nsp1 sp dly vdd vdd pmos_lvt nfin=1 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ long, to keep the crowbar current small on the ramp
+Nsp2 dlyb dly sp vdd pmos_lvt nfin=1 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ stacked with Nsp1
+Nsn2 dlyb dly sn vss nmos_lvt nfin=1 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ mirror of Nsp2
+Nsn1 sn dly vss vss nmos_lvt nfin=1 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ mirror of Nsp1
+Nsfn sn dlyb vdd vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ raises the upper threshold while the output is high
+Nsfp sp dlyb vss vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ lowers the lower threshold while the output is low
+Nkp1 kx kick vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ AOI of en and the delay, or kick, stacked PMOS at twice the NMOS
+Nkp2 rstn en kx vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ en side of the parallel pair
+Nkp3 rstn dlyb kx vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ delay side of the parallel pair
+Nkn1 rstn kick vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ kick pull-down
+Nkn2 rstn en ky vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ stacked with Nkn3, so twice the single pull-down
+Nkn3 ky dlyb vss vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ delay side of the stack
+Nrop ring_rst rstn vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ drives both stages' switch gates and complements within tens of ps
+Nron ring_rst rstn vss vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ matched to Nrop
 
 * range reference
 Nswdr rdr enb vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ supply switch
@@ -76,6 +99,14 @@ Cvr vref vss {200f*cap_scale}  $ holds vref while the comparator samples it
 
 * wire load
 Cw_enb enb vss {0.15f*wire_scale}
+Cw_rcs rcs vss {0.15f*wire_scale}
+Cw_dly dly vss {0.15f*wire_scale}
+Cw_sp sp vss {0.15f*wire_scale}
+Cw_sn sn vss {0.15f*wire_scale}
+Cw_dlyb dlyb vss {0.15f*wire_scale}
+Cw_kx kx vss {0.15f*wire_scale}
+Cw_ky ky vss {0.15f*wire_scale}
+Cw_rstn rstn vss {0.15f*wire_scale}
 Cw_rdr rdr vss {0.15f*wire_scale}
 Cw_nref nref vss {0.15f*wire_scale}
 Cw_rpb rpb vss {0.15f*wire_scale}

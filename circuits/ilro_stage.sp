@@ -1,5 +1,5 @@
 * Injection-locked ring stage
-.subckt ilro_stage inp inn outp outn tail vsn vsp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdd vss
+.subckt ilro_stage inp inn outp outn tail vsn vsp rst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdd vss
 
 * head and tail starve
 Nheada head vsp vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 48 fins against the 4-fin reference diodes, twelve times the range current
@@ -84,6 +84,17 @@ Nlnnc outn outp tail vss nmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1
 Nlnnd outn outp tail vss nmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ finger 4 of Nlnn
 Nlnne outn outp tail vss nmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ finger 5 of Nlnn
 Nlnnf outn outp tail vss nmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ finger 6 of Nlnn
+
+* reset switches
+* A stage starved at both rails has a stable common-mode state, so rst high holds it differential.
+* With both stages held alike, stage A's inputs oppose its state, and its switches then pass current
+* through its latch and inverter devices, which no head or tail limits (about 0.3 mA at range 7).
+Nrip rstb rst vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ local complement for the PMOS switch
+Nrin rstb rst vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ minimum inverter, with Nrip
+Nrsp outp rstb vdd vdd pmos_lvt nfin=6 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ holds outp high against the stage's inverter, where 4 fins lost at ss_hot range 7
+Nrsn outn rst vss vss nmos_lvt nfin=6 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ holds outn low, matched to Nrsp
+Nrdp outn vdd vdd vdd pmos_lvt nfin=6 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ off dummy, so outn carries the same junctions as outp
+Nrdn outp vss vss vss nmos_lvt nfin=6 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ off dummy, so outp carries the same junctions as outn
 
 * band capacitors, thermometer coded
 Cfp outp vss {2.5f*cap_scale}  $ small, so the switched capacitors set most of the node
@@ -182,4 +193,5 @@ Cw_bank14n bank14n vss {0.15f*wire_scale}
 * wire load
 Cw_head head vss {0.15f*wire_scale}
 Cw_tail tail vss {0.15f*wire_scale}
+Cw_rstb rstb vss {0.15f*wire_scale}
 .ends ilro_stage

@@ -13,12 +13,12 @@ Xrxn ckn ckb vdd vss rx
 Xinject ck ckb injen vinj ta tb vdd vss inject
 
 * bias and starve skew
-Xbias en range_t0 range_t1 range_t2 range_t3 range_t4 range_t5 range_t6 vsn vsp vinj ibias vref vdd vss bias
+Xbias en kick range_t0 range_t1 range_t2 range_t3 range_t4 range_t5 range_t6 vsn vsp vinj ibias vref ring_rst vdd vss bias
 Xskew vq vsn vsp vsna vspa vsnb vspb ibias vdd vss skew
 
-* ring, stage B takes stage A crossed so the pair oscillates
-Xstage_a b_n b_p a_p a_n ta vsna vspa band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7 band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14 vdd vss ilro_stage
-Xstage_b a_p a_n b_p b_n tb vsnb vspb band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7 band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14 vdd vss ilro_stage
+* ring, stage B takes stage A crossed so the pair oscillates, both held differential by ring_rst
+Xstage_a b_n b_p a_p a_n ta vsna vspa ring_rst band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7 band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14 vdd vss ilro_stage
+Xstage_b a_p a_n b_p b_n tb vsnb vspb ring_rst band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7 band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14 vdd vss ilro_stage
 
 * output buffers
 Xbuf_i a_p i trim_rise0 trim_rise1 trim_rise2 trim_rise3 trim_rise4 trim_fall0 trim_fall1 trim_fall2 trim_fall3 trim_fall4 vdd vss buf
@@ -67,6 +67,7 @@ Cw_vsp vsp vss {0.15f*wire_scale}
 Cw_vinj vinj vss {0.15f*wire_scale}
 Cw_ibias ibias vss {0.15f*wire_scale}
 Cw_vref vref vss {0.15f*wire_scale}
+Cw_ring_rst ring_rst vss {0.15f*wire_scale}
 Cw_vsna vsna vss {0.15f*wire_scale}
 Cw_vspa vspa vss {0.15f*wire_scale}
 Cw_vsnb vsnb vss {0.15f*wire_scale}

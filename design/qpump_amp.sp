@@ -4,7 +4,7 @@ Follower offset of the pump amplifier over the vq range
 .option method=trap
 
 Vsup vsup 0 {vdd}
-Xbias vsup 0 0 0 0 0 0 0 vsn vsp vinj ibias vref vsup 0 bias
+Xbias vsup 0 0 0 0 0 0 0 0 vsn vsp vinj ibias vref ring_rst vsup 0 bias
 
 * amplifier copied from the pump, input swept, output unloaded
 Nref vp ibias 0 0 nmos_lvt nfin=1 l=100n

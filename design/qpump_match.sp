@@ -8,7 +8,7 @@ Vbias vbias 0 {vdd}
 Vpump vpump 0 {vdd}
 
 * bias block supplies ibias
-Xbias vbias 0 0 0 0 0 0 0 vsn vsp vinj ibias vref vbias 0 bias
+Xbias vbias 0 0 0 0 0 0 0 0 vsn vsp vinj ibias vref ring_rst vbias 0 bias
 
 * static controls, set per case below
 .param up_on=1 hold_on=0

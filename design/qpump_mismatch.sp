@@ -37,7 +37,7 @@ Xdq sq q vdrv 0 phase_drv
 Xdib sib ib vdrv 0 phase_drv
 Xdqb sqb qb vdrv 0 phase_drv
 
-Xbias vbias 0 0 0 0 0 0 0 vsn vsp vinj ibias vref vbias 0 bias
+Xbias vbias 0 0 0 0 0 0 0 0 vsn vsp vinj ibias vref ring_rst vbias 0 bias
 Xdet i q ib qb up dn vdet 0 qdet
 * hold for the first 3 ns so the replica loop settles as it does before release in the loop
 Vshold shold 0 pulse(0 {vdd} 3n 50p 50p 1u 2u)

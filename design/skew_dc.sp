@@ -16,7 +16,7 @@ Vg5 g5 0 0
 Vg6 g6 0 0
 
 * bias and skew
-Xbias vdd g0 g1 g2 g3 g4 g5 g6 vsn vsp vinj ibias vref vdd 0 bias
+Xbias vdd 0 g0 g1 g2 g3 g4 g5 g6 vsn vsp vinj ibias vref ring_rst vdd 0 bias
 Xskew vq vsn vsp vsna vspa vsnb vspb ibias vdds 0 skew
 
 * At range codes 0 and 7, sweep vq over the pump's range. Each sweep writes dc_r<code>.txt.

@@ -18,7 +18,7 @@ TRIM_PROBE = 8
 PUMP_SKEW = 5e-12
 DUTY_STEP_AT = 1e-9
 DUTY_STOP = 120e-9
-BIAS_STOP = 40e-9
+BIAS_STOP = 100e-9
 BIAS_SETTLED = 0.01
 COMPARATOR_PASSES = 9
 COMPARATOR_START = 0.016
@@ -64,8 +64,8 @@ def nominal(cell, element):
 
 
 def bias_nets(supply):
-    nets = {"en": supply, "vsn": "vsn", "vsp": "vsp", "vinj": "vinj", "ibias": "ibias", "vref": "vref",
-            "vstarve": "vstarve", "vdd": supply, "vss": "0"}
+    nets = {"en": supply, "kick": "0", "vsn": "vsn", "vsp": "vsp", "vinj": "vinj", "ibias": "ibias", "vref": "vref",
+            "vstarve": "vstarve", "ring_rst": "ring_rst", "vdd": supply, "vss": "0"}
     nets |= {f"g{k}": supply if k < 4 else "0" for k in range(7)}
     return nets
 
@@ -615,15 +615,15 @@ def bias_deck(setup):
         instance("bias", "bias", nets),
         instance("skew", "skew", skew_nets("vdd_skew")),
         "Vq vq 0 pwl(0 0 50p {vdd/2})",
-        *wire("en_mid", "en"),
+        *wire("en_mid", "en", "ring_rst"),
         ".control",
         f"tran 1p {BIAS_STOP:.6e} 0 1p uic",
         'echo "ourquad: tran done"',
         "rusage everything",
         "set wr_singlescale",
         "set wr_vecnames",
-        "linearize " + " ".join(f"v({net})" for net in outputs),
-        "wrdata waves.txt " + " ".join(f"v({net})" for net in outputs),
+        "linearize " + " ".join(f"v({net})" for net in outputs + ["ring_rst"]),
+        "wrdata waves.txt " + " ".join(f"v({net})" for net in outputs + ["ring_rst"]),
         ".endc",
         ".end"]
     return lines, outputs
@@ -649,14 +649,20 @@ def settle_time(time, value, start, fraction):
 
 
 def bias_start(setup):
+    """Return the time from en's rise until the ring runs: the later of the references' settling and
+    ring_rst's fall."""
     lines, outputs = bias_deck(setup)
     text, folder, seconds = run(setup, "bias", lines)
-    waves = measure.read_wrdata(folder / "waves.txt", [f"v({net})" for net in outputs])
+    waves = measure.read_wrdata(folder / "waves.txt", [f"v({net})" for net in outputs + ["ring_rst"]])
     times = {net: settle_time(waves["time"], waves[f"v({net})"], 2.0e-9, BIAS_SETTLED) for net in outputs}
-    worst = max(times.values())
+    falls = measure.crossings(waves["time"], waves["v(ring_rst)"], setup.vdd / 2, "fall")
+    falls = falls[falls > 2.0e-9]
+    if not len(falls) or waves["v(ring_rst)"][-1] > setup.vdd / 2:
+        raise BlockError(f"bias: ring_rst did not fall within {BIAS_STOP * 1e9:.0f} ns of en")
+    release = float(falls[-1]) - 2.0e-9
     log("bias: settled to 1% after enable in " + ", ".join(f"{net} {value * 1e9:.2f} ns" for net, value in times.items())
-        + f" ({seconds:.0f} s)")
-    return {"bias_start_s": worst, "runs": {"bias": str(folder)}, "seconds": seconds}
+        + f", ring_rst fell after {release * 1e9:.2f} ns ({seconds:.0f} s)")
+    return {"bias_start_s": max(max(times.values()), release), "runs": {"bias": str(folder)}, "seconds": seconds}
 
 
 # All blocks

@@ -42,7 +42,10 @@ LOCK_CYCLES = 8
 SKEW_SETTLE_CYCLES = 32
 BEAT_OFFSET = 0.4
 BEAT_RING_CYCLES = 11
-START_NS = 16.0
+RESET_NS = 49.7
+RESET_MARGIN = 1.02
+AFTER_RESET_NS = 10.0
+START_TOLERANCE = 0.02
 START_WINDOW = 0.25
 START_EVENTS = 8
 ENABLE_AT = 0.2e-9
@@ -97,16 +100,26 @@ class Ring:
             raise RingError(f"{path}: no receiver takes ckp")
         self.clock = legs["ckp"]
         self.vq = next(tokens for tokens in self.instances if tokens[-1] == "skew")[1]
+        resets = {cell_net(tokens, "rst") for tokens in self.instances if tokens[-1] == "ilro_stage"}
+        if len(resets) != 1 or resets != {cell_net(self._bias(path), "ring_rst")}:
+            raise RingError(f"{path}: the stages' rst nets {sorted(resets)} are not the one ring_rst of the bias")
+        self.reset = resets.pop()
         nets = {net for tokens in self.instances for net in tokens[1:-1]} | set(self.phases.values())
         self.controls = sorted(net for net in nets & set(self.ports)
                                if net not in ("ckp", "ckn", "vdd", "vss", self.vq))
         for net in self.controls:
-            if not (net in ("en", "injen") or re.fullmatch(r"(band|range)_t\d+", net)):
+            if not (net in ("en", "injen", "kick") or re.fullmatch(r"(band|range)_t\d+", net)):
                 raise RingError(f"{path}: top port {net} reaches the ring's blocks but has no source in the ring bench")
         for line in lines[1:]:
             tokens = line.split()
             if tokens and tokens[0].lower().startswith("cw_") and tokens[1] in nets:
                 self.wires.append(tokens)
+
+    def _bias(self, path):
+        found = [tokens for tokens in self.instances if tokens[-1] == "bias"]
+        if len(found) != 1:
+            raise RingError(f"{path}: {len(found)} bias instances, one expected")
+        return found[0]
 
     def text(self):
         """Return the instances and wire loads with vss as ground."""
@@ -116,6 +129,30 @@ class Ring:
         lines += [f"Xload_{phase.lower()} {node} vdd 0 buf_input" for phase, node in self.phases.items()]
         lines += [ground(tokens) for tokens in self.wires]
         return "\n".join(lines)
+
+
+CELL_PORTS = {}
+
+
+def cell_ports(cell):
+    """Return the port list of a block's subcircuit in circuits/."""
+    if cell not in CELL_PORTS:
+        path = ROOT / "circuits" / f"{cell}.sp"
+        text = re.sub(r"\n\+", " ", path.read_text())
+        match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise RingError(f"{path} has no .subckt {cell}")
+        CELL_PORTS[cell] = match.group(1).split()
+    return CELL_PORTS[cell]
+
+
+def cell_net(tokens, port):
+    """Return the net an instance line connects to a named port of its cell."""
+    ports = cell_ports(tokens[-1])
+    if port not in ports or len(ports) != len(tokens) - 2:
+        raise RingError(f"{tokens[0]}: {tokens[-1]} has no port {port}, or the instance has "
+                        f"{len(tokens) - 2} nets for {len(ports)} ports")
+    return tokens[1 + ports.index(port)]
 
 
 def thermometer(prefix, code, width):
@@ -188,8 +225,10 @@ class Job:
     """One transient run of the ring deck.
 
     injection is True (injen high) or False (parked). enable_at, when set,
-    starts the bias from rest and raises en then. preset maps phase names or nets to starting volts; by default I is
-    high, Ib low and stage B at mid-rail, so the ring starts at once.
+    starts the bias from rest and raises en then. kick, when set, is the
+    (rise, fall) of a kick pulse, and kick is otherwise low. preset maps phase
+    names or nets to starting volts; by default I is high, Ib low and stage B
+    at mid-rail, so the ring starts at once.
     """
     name: str
     state: tuple
@@ -199,6 +238,7 @@ class Job:
     vq: float = None
     preset: dict = None
     enable_at: float = None
+    kick: tuple = None
 
 
 @dataclass
@@ -209,6 +249,7 @@ class Waves:
     seconds: float
     job: Job
     vdd: float
+    reset: np.ndarray = None
 
     def differential(self, positive="I", negative="Ib"):
         return self.nodes[positive] - self.nodes[negative]
@@ -220,6 +261,7 @@ class Cost:
     seconds: float = 0.0
     simulated_ns: float = 0.0
     instance_ns: float = 0.0
+    kinds: dict = field(default_factory=dict)
     lock: threading.Lock = field(default_factory=threading.Lock)
 
 
@@ -239,6 +281,18 @@ def driven(net, level, vdd, at=None):
         return [f"V{net} {net} 0 {vdd if level else 0}"]
     start, end = (0, vdd) if level else (vdd, 0)
     return [f"V{net}_source {net}_source 0 pwl(0 {start} {at:.5e} {start} {at + 20e-12:.5e} {end})",
+            f"N{net}_p1 {net}_mid {net}_source vdd vdd pmos_lvt nfin=2 l=20n",
+            f"N{net}_n1 {net}_mid {net}_source 0 0 nmos_lvt nfin=2 l=20n",
+            f"N{net}_p2 {net} {net}_mid vdd vdd pmos_lvt nfin=2 l=20n",
+            f"N{net}_n2 {net} {net}_mid 0 0 nmos_lvt nfin=2 l=20n"]
+
+
+def pulsed(net, rise, fall, vdd):
+    """Return a source for a control net that is high from rise to fall, through two kit inverters."""
+    if not 0 < rise < fall:
+        raise RingError(f"{net} pulse from {rise:.4e} to {fall:.4e} s is not a pulse after 0")
+    return [f"V{net}_source {net}_source 0 pwl(0 0 {rise:.5e} 0 {rise + 20e-12:.5e} {vdd} "
+            f"{fall:.5e} {vdd} {fall + 20e-12:.5e} 0)",
             f"N{net}_p1 {net}_mid {net}_source vdd vdd pmos_lvt nfin=2 l=20n",
             f"N{net}_n1 {net}_mid {net}_source 0 0 nmos_lvt nfin=2 l=20n",
             f"N{net}_p2 {net} {net}_mid vdd vdd pmos_lvt nfin=2 l=20n",
@@ -266,6 +320,8 @@ def deck(setup, ring, job):
             lines += driven("en", True, vdd, job.enable_at)
         elif net == "injen":
             lines += driven("injen", job.injection, vdd)
+        elif net == "kick":
+            lines += driven("kick", False, vdd) if job.kick is None else pulsed("kick", *job.kick, vdd)
         else:
             lines += driven(net, levels[net], vdd)
     lines += ["", "* forwarded clock, 50 ohm legs with pad capacitance"]
@@ -277,7 +333,7 @@ def deck(setup, ring, job):
     preset = job.preset or {"I": vdd, "Ib": 0.0, "Q": vdd / 2, "Qb": vdd / 2}
     nodes = {ring.phases.get(name, name): value for name, value in preset.items()}
     lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()))
-    vectors = " ".join(f"v({ring.phases[phase]})" for phase in PHASES) + f" v({ring.clock})"
+    vectors = " ".join(f"v({ring.phases[phase]})" for phase in PHASES) + f" v({ring.clock}) v({ring.reset})"
 
     # Put 1e-18 F from every node to ground, because at ss_hot with injection parked ngspice otherwise failed
     # the first time step (trouble at xinject.pga, between two off devices); rshunt upset the operating point
@@ -357,7 +413,7 @@ def simulate(setup, ring, job):
     if not match:
         raise RingError(f"{job.name}: ngspice printed no analysis time; see {folder / 'deck.log'}")
     seconds = float(match.group(1))
-    names = [f"v({ring.phases[phase]})" for phase in PHASES] + [f"v({ring.clock})"]
+    names = [f"v({ring.phases[phase]})" for phase in PHASES] + [f"v({ring.clock})", f"v({ring.reset})"]
     data = measure.read_wrdata(folder / "waves.txt", names)
     if data["time"][-1] < job.stop * (1 - 1e-6):
         raise RingError(f"{job.name}: the run ended at {data['time'][-1] * 1e9:.4f} ns, "
@@ -368,12 +424,16 @@ def simulate(setup, ring, job):
         ledger.seconds += seconds
         ledger.simulated_ns += job.stop * 1e9
         ledger.instance_ns += job.stop * 1e9 * instance_count(setup, ring)
+        kind = ledger.kinds.setdefault(job.name.split("_")[0], [0, 0.0, 0.0])
+        kind[0] += 1
+        kind[1] += job.stop * 1e9 * instance_count(setup, ring)
+        kind[2] += seconds
         if hasattr(setup, "seconds"):
             setup.seconds += seconds
         if hasattr(setup, "simulated_ns"):
             setup.simulated_ns += job.stop * 1e9
     return Waves(data["time"], {phase: data[f"v({ring.phases[phase]})"] for phase in PHASES},
-                 data[f"v({ring.clock})"], seconds, job, setup.vdd)
+                 data[f"v({ring.clock})"], seconds, job, setup.vdd, data[f"v({ring.reset})"])
 
 
 def run_jobs(setup, ring, jobs, workers):
@@ -605,18 +665,45 @@ def choose_range(band8_hz, target_hz):
     return code
 
 
+class MissingBand(measure.MeasurementError):
+    def __init__(self, band):
+        super().__init__(f"no frequency for band {band}, which the band search visits")
+        self.band = band
+
+
 def choose_band(band_hz, target_hz):
-    """Return the band the band search keeps: MSB first while the ring is faster, then the nearer neighbour."""
-    missing = [band for band in range(BANDS) if band not in band_hz]
-    if missing:
-        raise measure.MeasurementError(f"no frequency for bands {missing}")
+    """Return the band the band search keeps: MSB first while the ring is faster, then the nearer neighbour.
+
+    Only the bands the search visits need a frequency; a missing one raises MissingBand.
+    """
+    def frequency(band):
+        if band not in band_hz:
+            raise MissingBand(band)
+        return band_hz[band]
     code = 0
     for bit in (8, 4, 2, 1):
-        if band_hz[code | bit] > target_hz:
+        if frequency(code | bit) > target_hz:
             code |= bit
-    if code + 1 < BANDS and abs(target_hz / band_hz[code + 1] - 1) < abs(target_hz / band_hz[code] - 1):
+    if code + 1 < BANDS and abs(target_hz / frequency(code + 1) - 1) < abs(target_hz / frequency(code) - 1):
         code += 1
     return code
+
+
+def unvisited(table, low_hz, high_hz, step_hz):
+    """Return the states the band search visits for clocks from low_hz to high_hz that table lacks.
+
+    The search visits one band after another, so the list holds only the next band of each clock's search;
+    measure them and ask again until it is empty.
+    """
+    band8 = {key[0]: value for key, value in table.items() if key[1] == 8}
+    missing = set()
+    for clock in np.arange(low_hz, high_hz + step_hz / 2, step_hz):
+        code = choose_range(band8, clock / 2)
+        try:
+            choose_band({key[1]: value for key, value in table.items() if key[0] == code}, clock / 2)
+        except MissingBand as error:
+            missing.add((code, error.band))
+    return sorted(missing)
 
 
 def choose_state(table, clock_hz):
@@ -875,7 +962,7 @@ def preset_clock(setup, state, clock_hz, phase, vq=None):
     return Clock([(0.0, clock_hz)], delay=delay)
 
 
-def lock_ranges(setup, table, states, workers=4, ring=None, centres=None):
+def lock_ranges(setup, table, states, workers=4, ring=None, centres=None, one_side=False):
     """Return {state: Lock} from Adler's relation, one run a state.
 
     Each run holds the clock at twice the parked frequency for 24 clock
@@ -885,8 +972,10 @@ def lock_ranges(setup, table, states, workers=4, ring=None, centres=None):
     injection_shift); the half range is then fitted with the centre held.
     Without it the three phases give the centre too, which at tt put the
     slow edge about 3% beyond the locked runs while the fast edge agreed
-    within 0.3%. A state whose ring does not settle at 2% is run once more
-    at 1% with the steps half as long again.
+    within 0.3%. With one_side, a state whose centre is held gets only the
+    step away from its centre, and its half range comes from that one
+    detuning. A state whose ring does not settle at 2% is run once more at
+    1% with the steps half as long again.
     """
     ring = _ring(ring)
     centres = centres or {}
@@ -899,15 +988,21 @@ def lock_ranges(setup, table, states, workers=4, ring=None, centres=None):
         for state in pending:
             centre = 2 * table[state]
             zero = ZERO_CYCLES * scale / centre
-            plus = zero + STEP_CYCLES * scale / (centre * (1 + detuning))
-            stop = plus + STEP_CYCLES * scale / (centre * (1 - detuning))
-            clock = Clock([(0.0, centre), (zero, centre * (1 + detuning)), (plus, centre * (1 - detuning))])
-            jobs.append((Job(f"adler_{_label(state)}_{attempt}", state, stop, clock), (zero, plus, stop)))
+            if one_side and state in centres:
+                steps = [-detuning if centres[state] > 0 else detuning]
+            else:
+                steps = [detuning, -detuning]
+            segments, bounds = [(0.0, centre)], [zero]
+            for step in steps:
+                segments.append((bounds[-1], centre * (1 + step)))
+                bounds.append(bounds[-1] + STEP_CYCLES * scale / (centre * (1 + step)))
+            jobs.append((Job(f"adler_{_label(state)}_{attempt}", state, bounds[-1], Clock(segments)),
+                         (bounds, [0.0] + steps)))
         waves = _simulate_all(setup, ring, [job for job, _ in jobs], workers)
         retry = []
-        for state, (job, bounds), wave in zip(pending, jobs, waves):
+        for state, (job, (bounds, steps)), wave in zip(pending, jobs, waves):
             try:
-                found[state] = _fit(table[state], wave, bounds, detuning, centres.get(state))
+                found[state] = _fit(table[state], wave, bounds, steps, detuning, centres.get(state))
             except measure.MeasurementError as error:
                 log(f"{_label(state)}: Adler fit at {detuning * 100:g}% failed ({error})")
                 retry.append(state)
@@ -920,7 +1015,7 @@ def lock_ranges(setup, table, states, workers=4, ring=None, centres=None):
     return {state: found[state] for state in states}
 
 
-def _fit(parked, wave, bounds, detuning, centre=None):
+def _fit(parked, wave, bounds, steps, detuning, centre=None):
     edges = ring_edges(wave)
     times = np.sort(np.concatenate((edges.rise, edges.fall)))
     times, phases = clock_phases(times, clock_rises(wave))
@@ -930,7 +1025,7 @@ def _fit(parked, wave, bounds, detuning, centre=None):
         inside = phases[(times > start) & (times <= end)]
         settled.append(steady_phase(inside))
         start = end
-    half, centre, reference = adler_fit([0.0, detuning, -detuning], settled, centre)
+    half, centre, reference = adler_fit(steps, settled, centre)
     return Lock(half / (1 + centre), parked * (1 + centre), parked, reference, detuning)
 
 
@@ -1010,22 +1105,30 @@ def _locked_run(setup, ring, name, state, clock_hz, vq, lock, settle=SETTLE_CYCL
     return Job(name, state, stop, clock, vq=vq)
 
 
-def go_no_go(setup, cases, workers=4, locks=None, ring=None):
+def go_no_go(setup, cases, workers=4, locks=None, ring=None, settle=SETTLE_CYCLES, retry_settle=None):
     """Return [(state, clock Hz, measure.Lock)] for locked runs of each (state, clock) case.
 
-    Each run settles for 40 clock cycles and is judged by measure.lock over
-    the last 8 ring cycles. With the state's Adler fit in locks, the clock
-    starts where the parked ring's first edge meets the predicted phase.
-    The bias references still drift for a few ns after the operating point,
-    and at ss_hot a 16-cycle settle left two runs inside their fitted lock
-    range at 100 and 121 ppm of period ratio with under 0.21 ps of drift.
+    Each run settles for 40 clock cycles (settle) and is judged by
+    measure.lock over the last 8 ring cycles. With the state's Adler fit in
+    locks, the clock starts where the parked ring's first edge meets the
+    predicted phase. The bias references still drift for a few ns after the
+    operating point, and at ss_hot a 16-cycle settle left two runs inside
+    their fitted lock range at 100 and 121 ppm of period ratio with under
+    0.21 ps of drift. With retry_settle, a case that does not lock is run
+    once more with that settle, and the second run decides.
     """
     ring = _ring(ring)
     locks = locks or {}
     unique = list(dict.fromkeys((tuple(state), float(clock)) for state, clock in cases))
     jobs = [_locked_run(setup, ring, f"lock_{_label(state)}_{clock / 1e9:.4f}", state, clock, None,
-                        locks.get(state)) for state, clock in unique]
+                        locks.get(state), settle) for state, clock in unique]
     results = dict(zip(unique, (judge_lock(wave) for wave in _simulate_all(setup, ring, jobs, workers))))
+    failed = [case for case in unique if not results[case].locked]
+    if retry_settle and failed:
+        log(f"{len(failed)} locked runs failed after a {settle}-cycle settle and are run again with {retry_settle}")
+        jobs = [_locked_run(setup, ring, f"lock_{_label(state)}_{clock / 1e9:.4f}_long", state, clock, None,
+                            locks.get(state), retry_settle) for state, clock in failed]
+        results |= dict(zip(failed, (judge_lock(wave) for wave in _simulate_all(setup, ring, jobs, workers))))
     return [(tuple(state), clock, results[(tuple(state), float(clock))]) for state, clock in cases]
 
 
@@ -1090,6 +1193,10 @@ def skew(setup, state, workers=4, table=None, lock=None, ring=None):
 
 START_CASES = ("latched_same", "latched_opposite", "common_a_high", "common_a_low")
 
+# Stage A low and stage B high is the common-mode state the ring stopped in without a reset. The reset holds
+# stage A against its own inputs, so stage A moves first at release, and low vq slows it.
+WORST_START = ("common_a_low", -1)
+
 
 def start_presets(vdd):
     high, low = vdd, 0.0
@@ -1099,29 +1206,93 @@ def start_presets(vdd):
             "common_a_low": {"I": low, "Ib": low + IMBALANCE, "Q": high, "Qb": high - IMBALANCE}}
 
 
-def start_from_rest(setup, workers=4, state=RESET_STATE, ring=None):
-    """Return {(case, vq): 1 or 0}, whether the ring oscillates after the bias starts from rest.
+def passive_scale(setup):
+    """Return res_scale times cap_scale from the run's header, which sets the reset delay's spread."""
+    text = Path(setup.header).read_text()
+    values = {}
+    for name in ("res_scale", "cap_scale"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
+        if not match:
+            raise RingError(f"{setup.header} sets no {name}, so the reset delay can't be sized")
+        values[name] = float(match.group(1))
+    return values["res_scale"] * values["cap_scale"]
+
+
+@dataclass
+class Start:
+    """One start through ring_rst: when it fell, whether the ring then oscillated and locked, how soon, and
+    the ring's frequency over its last cycles."""
+    release: float
+    oscillates: bool
+    locked: bool
+    lock_time: float
+    frequency: float = None
+
+
+def start_job(setup, name, level, state=RESET_STATE):
+    """Return the job of one start case: preset name, vq level, the bias from rest and en raised."""
+    presets = start_presets(setup.vdd)
+    stop = ENABLE_AT + RESET_NS * 1e-9 * passive_scale(setup) * RESET_MARGIN + AFTER_RESET_NS * 1e-9
+    return Job(f"start_{name}_vq{level:.3f}", tuple(state), stop, Clock([(0.0, PARK_CLOCK_HZ)]),
+               vq=level, preset=presets[name], enable_at=ENABLE_AT)
+
+
+def judge_start(wave):
+    """Return the Start of one run: ring_rst's fall, oscillation and lock after it, and the time to lock.
+
+    The ring oscillates when the last quarter of the time after the fall
+    holds at least eight zero crossings of the stage outputs with a
+    differential swing of half the supply. It is locked when measure.lock
+    passes over the last 8 ring cycles, and the time to lock runs from the
+    fall to the first rise of I from which every later rise stays within 2%
+    of a clock period of its final phase against ck.
+    """
+    vdd = wave.vdd
+    falls = measure.crossings(wave.time, wave.reset, vdd / 2, "fall")
+    falls = falls[falls > ENABLE_AT]
+    if not len(falls) or wave.reset[-1] > vdd / 2:
+        return Start(None, False, False, None)
+    release = float(falls[-1])
+    begin = release + (wave.time[-1] - release) * (1 - START_WINDOW)
+    late = wave.time >= begin
+    crossings = events(wave.time, wave.nodes, vdd)
+    swing = np.ptp(wave.differential()[late])
+    oscillates = bool(np.sum(crossings >= begin) >= START_EVENTS and swing >= vdd / 2)
+    if not oscillates:
+        return Start(release, False, False, None)
+    rises = ring_edges(wave).rise
+    last = rises[-(LOCK_CYCLES + 1):]
+    frequency = float(LOCK_CYCLES / (last[-1] - last[0])) if len(last) == LOCK_CYCLES + 1 else None
+    try:
+        locked = judge_lock(wave).locked
+    except measure.MeasurementError as error:
+        log(f"{wave.job.name}: lock not judged ({error})")
+        locked = False
+    if not locked:
+        return Start(release, True, False, None, frequency)
+    times, phases = clock_phases(rises[rises > release], clock_rises(wave))
+    outside = np.flatnonzero(np.abs(wrap(phases - phases[-1])) >= START_TOLERANCE)
+    first = times[outside[-1] + 1] if len(outside) else times[0]
+    return Start(release, True, True, float(first - release), frequency)
+
+
+def start_cases(setup, cases, workers=4, state=RESET_STATE, ring=None):
+    """Return {(preset, pump end): Start} for starts through ring_rst with the bias from rest.
 
     Each case presets the ring nodes in a latched or a common-mode state (the
-    latter 1 mV off balance) at either end of the pump's range of vq, holds
-    en low for the operating point, raises it at 0.2 ns through two kit
-    inverters and runs 16 ns with injection on at 8 GHz. The ring has started
-    when the last quarter of the run holds at least eight zero crossings of
-    the stage outputs with a differential swing of half the supply. At tt the
-    bias took about 8.4 ns to start the ring at range 0 band 15.
+    latter 1 mV off balance), sets vq at the low (-1) or high (+1) end of the
+    pump's range, holds en low for the operating point, raises it at 0.2 ns
+    through two kit inverters and runs with injection on at 8 GHz until
+    10 ns after ring_rst is expected to fall. The expected fall is the
+    delay measured at tt scaled by the corner's resistor and capacitor
+    spread, which it followed within 1% at ss_hot and ff_cold.
     """
     ring = _ring(ring)
-    presets = start_presets(setup.vdd)
-    levels = (_vq(setup, setup.vdd / 2 - PUMP_SPAN), _vq(setup, setup.vdd / 2 + PUMP_SPAN))
-    cases = [(name, level) for level in levels for name in START_CASES]
-    jobs = [Job(f"start_{name}_vq{level:.3f}", tuple(state), START_NS * 1e-9, Clock([(0.0, PARK_CLOCK_HZ)]),
-                vq=level, preset=presets[name], enable_at=ENABLE_AT) for name, level in cases]
+    levels = {-1: _vq(setup, setup.vdd / 2 - PUMP_SPAN), 1: _vq(setup, setup.vdd / 2 + PUMP_SPAN)}
+    jobs = [start_job(setup, name, levels[end], state) for name, end in cases]
     waves = _simulate_all(setup, ring, jobs, workers)
-    results = {}
-    for case, wave in zip(cases, waves):
-        begin = wave.time[-1] * (1 - START_WINDOW)
-        late = wave.time >= begin
-        crossings = events(wave.time, wave.nodes, setup.vdd)
-        swing = np.ptp(wave.differential()[late])
-        results[case] = int(np.sum(crossings >= begin) >= START_EVENTS and swing >= setup.vdd / 2)
-    return results
+    return {tuple(case): judge_start(wave) for case, wave in zip(cases, waves)}
+
+
+def all_start_cases():
+    return [(name, end) for end in (-1, 1) for name in START_CASES]

@@ -4,6 +4,7 @@ import math
 import sys
 import unittest
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -196,8 +197,21 @@ class Choice(unittest.TestCase):
         del table[(4, 8)]
         with self.assertRaises(MeasurementError):
             ring.choose_state(table, 8.0e9)
-        with self.assertRaises(MeasurementError):
-            ring.choose_band({band: 4e9 for band in range(15)}, 4e9)
+        with self.assertRaises(ring.MissingBand):
+            ring.choose_band({band: 4e9 for band in range(16) if band != 8}, 4e9)
+
+    def test_unvisited_bands_are_not_needed(self):
+        table = self.table()
+        clock = 8.0e9
+        state = ring.choose_state(table, clock)
+        visited = {key: value for key, value in table.items() if key[1] == 8}
+        for _ in range(ring.BANDS):
+            missing = ring.unvisited(visited, clock, clock, 1e6)
+            if not missing:
+                break
+            visited |= {key: table[key] for key in missing}
+        self.assertEqual(ring.choose_state(visited, clock), state)
+        self.assertLess(len(visited), len(table))
 
 
 class Ranges(unittest.TestCase):
@@ -299,6 +313,61 @@ class Crossings(unittest.TestCase):
             ring.Clock([(0.0, -8e9)]).crossings(2e-9)
 
 
+def start_waves(release, lock_after, stop=40e-9, step=1e-12, vdd=0.7, settle=1e-9):
+    """Return Waves of a ring held until release, then running at half an 8 GHz clock.
+
+    Its phase against the clock starts 0.2 clock cycles off and decays with
+    time constant settle, so it stays within 0.02 cycles from
+    settle * ln(10) after the release; lock_after=None leaves it beating.
+    """
+    time = np.arange(0.0, stop, step)
+    clock = vdd / 2 + 0.2 * np.sin(2 * np.pi * 8e9 * time)
+    after = np.clip(time - release, 0.0, None)
+    if lock_after is None:
+        phase = 0.01 * 8e9 * after
+    else:
+        phase = 0.2 * np.exp(-after / settle)
+    ring_phase = 2 * np.pi * 4e9 * time - np.pi * phase
+    held = time < release
+    nodes = {"I": np.where(held, vdd, vdd / 2 + vdd / 2 * np.sin(ring_phase)),
+             "Ib": np.where(held, 0.0, vdd / 2 - vdd / 2 * np.sin(ring_phase)),
+             "Q": np.where(held, vdd, vdd / 2 + vdd / 2 * np.cos(ring_phase)),
+             "Qb": np.where(held, 0.0, vdd / 2 - vdd / 2 * np.cos(ring_phase))}
+    reset = np.where(held, vdd, 0.0)
+    job = ring.Job("start_synthetic", (0, 15), stop, ring.Clock([(0.0, 8e9)]))
+    return ring.Waves(time, nodes, clock, 0.0, job, vdd, reset)
+
+
+class Start(unittest.TestCase):
+    def test_release_oscillation_and_time_to_lock(self):
+        print("start through ring_rst, synthetic waves", flush=True)
+        start = ring.judge_start(start_waves(10e-9, 1e-9))
+        self.assertAlmostEqual(start.release, 10e-9, delta=2e-12)
+        self.assertTrue(start.oscillates)
+        self.assertTrue(start.locked)
+        self.assertAlmostEqual(start.lock_time, 1e-9 * np.log(10), delta=0.3e-9)
+
+    def test_beating_ring_is_not_locked(self):
+        start = ring.judge_start(start_waves(10e-9, None))
+        self.assertTrue(start.oscillates)
+        self.assertFalse(start.locked)
+        self.assertIsNone(start.lock_time)
+
+    def test_reset_that_never_falls(self):
+        start = ring.judge_start(start_waves(50e-9, 1e-9))
+        self.assertIsNone(start.release)
+        self.assertFalse(start.oscillates)
+
+    def test_held_ring_does_not_oscillate(self):
+        waves = start_waves(10e-9, 1e-9)
+        for name in waves.nodes:
+            waves.nodes[name] = np.full_like(waves.time, 0.35)
+        start = ring.judge_start(waves)
+        self.assertEqual(start.release is not None, True)
+        self.assertFalse(start.oscillates)
+        self.assertFalse(start.locked)
+
+
 class Netlist(unittest.TestCase):
     def test_top_netlist_gives_the_ring(self):
         print("ring blocks from the top netlist", flush=True)
@@ -307,6 +376,21 @@ class Netlist(unittest.TestCase):
         self.assertEqual(len(set(circuit.phases.values())), 4)
         self.assertIn("injen", circuit.controls)
         self.assertIn("range_t6", circuit.controls)
+        self.assertIn("kick", circuit.controls)
+        self.assertEqual(circuit.reset, "ring_rst")
+
+    def test_kick_is_low_unless_driven(self):
+        print("kick source in the ring deck", flush=True)
+        circuit = ring.Ring()
+        setup = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=0.7)
+        job = ring.Job("idle", (0, 15), 1e-9, ring.Clock([(0.0, 8e9)]))
+        self.assertIn("Vkick kick 0 0\n", ring.deck(setup, circuit, job))
+        job.kick = (2e-10, 4e-10)
+        text = ring.deck(setup, circuit, job)
+        self.assertIn("Vkick_source kick_source 0 pwl(0 0 2.00000e-10 0 2.20000e-10 0.7 4.00000e-10 0.7", text)
+        self.assertIn("Nkick_p2 kick kick_mid vdd vdd pmos_lvt", text)
+        with self.assertRaises(ring.RingError):
+            ring.pulsed("kick", 4e-10, 2e-10, 0.7)
 
     def test_missing_stage_fails(self):
         with self.assertRaises(ring.RingError):

@@ -1,5 +1,5 @@
 * ourquad receive clock, top netlist
-.subckt ourquad ckp ckn i q ib qb en injen qhold qrst
+.subckt ourquad ckp ckn i q ib qb en kick injen qhold qrst
 + band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7 band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14
 + range_t0 range_t1 range_t2 range_t3 range_t4 range_t5 range_t6
 + trim_rise0 trim_rise1 trim_rise2 trim_rise3 trim_rise4 trim_rise5 trim_rise6 trim_rise7 trim_rise8 trim_rise9 trim_rise10 trim_rise11 trim_rise12 trim_rise13 trim_rise14 trim_rise15 trim_rise16 trim_rise17 trim_rise18 trim_rise19
@@ -13,11 +13,11 @@ Xrxn ckn ckb vdd vss rx
 Xinject ck ckb injen vinj ta tb vdd vss inject
 
 * bias and starve skew
-Xbias en range_t0 range_t1 range_t2 range_t3 range_t4 range_t5 range_t6 vsn vsp vinj ibias vref vdd vss bias
+Xbias en kick range_t0 range_t1 range_t2 range_t3 range_t4 range_t5 range_t6 vsn vsp vinj ibias vref ring_rst vdd vss bias
 Xskew vq vsn vsp vsna vspa vsnb vspb ibias vdd vss skew
 
 * ring, stage B takes stage A crossed so the pair oscillates
-Xstage_a b_n b_p a_p a_n ta vsna vspa band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7 band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14 vdd vss ilro_stage
+Xstage_a b_n b_p a_p a_n ta vsna vspa ring_rst band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7 band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14 vdd vss ilro_stage
 
 * output buffers
 Xbuf_i a_p i trim_rise0 trim_rise1 trim_rise2 trim_rise3 trim_rise4 trim_fall0 trim_fall1 trim_fall2 trim_fall3 trim_fall4 vdd vss buf

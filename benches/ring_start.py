@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Ring start cases through ring_rst"""
+
+import argparse
+import resource
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import ring as ring_bench  # noqa: E402
+from benches.loop import BenchError  # noqa: E402
+from ourquad import measure, ring, spice  # noqa: E402
+
+
+def log(text):
+    print(f"ring start: {text}", flush=True)
+
+
+def describe(case, start):
+    name, end = case
+    head = f"{name}, vq at the pump's {'low' if end < 0 else 'high'} end"
+    if start.release is None:
+        return f"{head}: ring_rst did not fall"
+    text = f"{head}: ring_rst fell at {start.release * 1e9:.2f} ns, oscillates {int(start.oscillates)}, " \
+           f"locked {int(start.locked)}"
+    if start.lock_time is not None:
+        text += f", locked {start.lock_time * 1e9:.2f} ns after the fall"
+    if start.frequency is not None:
+        text += f", ring at {start.frequency / 1e9:.4f} GHz (forwarded-clock {2 * start.frequency / 1e9:.4f} GHz)"
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--case", action="append", default=[], metavar="PRESET:END",
+                        help="run only this case, such as common_a_low:-1 (default every case)")
+    arguments = parser.parse_args()
+    wall = time.time()
+    try:
+        bench = ring_bench.setup(arguments, "ringstart")
+        ring.limit_processes(arguments.workers)
+        cases = ring.all_start_cases()
+        if arguments.case:
+            cases = []
+            for item in arguments.case:
+                name, _, end = item.partition(":")
+                if name not in ring.START_CASES or end not in ("-1", "1"):
+                    raise BenchError(f"'--case {item}' is not PRESET:END with a preset of "
+                                     f"{', '.join(ring.START_CASES)} and an end of -1 or 1")
+                cases.append((name, int(end)))
+        log(f"corner {bench.corner}, {len(cases)} cases at range {ring.RESET_STATE[0]} band "
+            f"{ring.RESET_STATE[1]}, folder {bench.folder}")
+        results = ring.start_cases(bench, cases, arguments.workers)
+        for case, start in results.items():
+            log(describe(case, start))
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        ledger = ring.cost(bench)
+        log(f"{ledger.runs} runs, {ledger.simulated_ns:.1f} ns simulated, {ledger.instance_ns:.0f} instance-ns, "
+            f"{ledger.seconds:.0f} s of ngspice analysis, {children.ru_utime + children.ru_stime:.0f} s of CPU, "
+            f"{time.time() - wall:.0f} s of wall time")
+    except (BenchError, ring.RingError, spice.SimulationError, measure.MeasurementError) as error:
+        print(f"ring start: error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+    failed = [case for case, start in results.items() if not start.locked]
+    print(f"start_cases = {len(results)}", flush=True)
+    print(f"start_cases_failed = {len(failed)}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
