@@ -264,6 +264,8 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release=N
              "* start from the bias point, the ring out of its common-mode state but off the rails",
              f".ic v(xdut.a_p)={0.9 * vdd:.4f} v(xdut.a_n)={0.1 * vdd:.4f} v(xdut.b_p)={vdd / 2} v(xdut.b_n)={vdd / 2} "
              f"v(xdut.vq)={vq_start:.5f}",
+             "* start the stages' reset complements high, as ring_rst is low",
+             f".ic v(xdut.xstage_a.rstb)={vdd} v(xdut.xstage_b.rstb)={vdd}",
              ".ic " + " ".join(f"v(xdut.{node})={value:.5f}" for node, value in ics.items()),
              f".ic v(ckp)={low:.5f} v(ckn)={high:.5f} v(ckp_source)={low:.5f} v(ckn_source)={high:.5f}",
              "* start the hold driver in its held state",

@@ -60,6 +60,8 @@ def start_text(start):
         return "ring_rst did not fall"
     text = (f"ring_rst fell {(start.release - ring.ENABLE_AT) * 1e9:.2f} ns after en, oscillates "
             f"{int(start.oscillates)}, locked {int(start.locked)}")
+    if start.swing_time is not None:
+        text += f", first ring cycle {start.swing_time * 1e9:.2f} ns after the fall"
     if start.lock_time is not None:
         text += f", locked {start.lock_time * 1e9:.2f} ns after the fall"
     if start.frequency is not None:

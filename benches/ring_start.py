@@ -24,6 +24,8 @@ def describe(case, start):
         return f"{head}: ring_rst did not fall"
     text = f"{head}: ring_rst fell at {start.release * 1e9:.2f} ns, oscillates {int(start.oscillates)}, " \
            f"locked {int(start.locked)}"
+    if start.swing_time is not None:
+        text += f", first ring cycle {start.swing_time * 1e9:.2f} ns after the fall"
     if start.lock_time is not None:
         text += f", locked {start.lock_time * 1e9:.2f} ns after the fall"
     if start.frequency is not None:
@@ -36,6 +38,11 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
     parser.add_argument("--workers", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--judge-only", action="store_true", help="judge the waves an earlier run left")
+    parser.add_argument("--state", default=None, metavar="RANGE,BAND",
+                        help="range and band (default the reset state, range 0 band 15)")
+    parser.add_argument("--clock", type=float, default=ring.PARK_CLOCK_HZ / 1e9, metavar="GHZ",
+                        help="forwarded clock (default 8 GHz)")
     parser.add_argument("--case", action="append", default=[], metavar="PRESET:END",
                         help="run only this case, such as common_a_low:-1 (default every case)")
     arguments = parser.parse_args()
@@ -52,9 +59,18 @@ def main():
                     raise BenchError(f"'--case {item}' is not PRESET:END with a preset of "
                                      f"{', '.join(ring.START_CASES)} and an end of -1 or 1")
                 cases.append((name, int(end)))
-        log(f"corner {bench.corner}, {len(cases)} cases at range {ring.RESET_STATE[0]} band "
-            f"{ring.RESET_STATE[1]}, folder {bench.folder}")
-        results = ring.start_cases(bench, cases, arguments.workers)
+        state = ring.RESET_STATE
+        if arguments.state:
+            try:
+                state = tuple(int(part) for part in arguments.state.split(","))
+            except ValueError:
+                state = ()
+            if len(state) != 2:
+                raise BenchError(f"'--state {arguments.state}' is not RANGE,BAND")
+        log(f"corner {bench.corner}, {len(cases)} cases at range {state[0]} band {state[1]}, "
+            f"{arguments.clock:g} GHz, folder {bench.folder}")
+        results = ring.start_cases(bench, cases, arguments.workers, state, judge_only=arguments.judge_only,
+                                   clock_hz=arguments.clock * 1e9)
         for case, start in results.items():
             log(describe(case, start))
         children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -65,9 +81,9 @@ def main():
     except (BenchError, ring.RingError, spice.SimulationError, measure.MeasurementError) as error:
         print(f"ring start: error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
-    failed = [case for case, start in results.items() if not start.locked]
     print(f"start_cases = {len(results)}", flush=True)
-    print(f"start_cases_failed = {len(failed)}", flush=True)
+    print(f"start_cases_oscillating = {sum(start.oscillates for start in results.values())}", flush=True)
+    print(f"start_cases_locked = {sum(start.locked for start in results.values())}", flush=True)
 
 
 if __name__ == "__main__":

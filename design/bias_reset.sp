@@ -26,7 +26,7 @@ Cw_kick_mid kick_mid 0 {0.15f*wire_scale}
 .option method=trap rshunt=1e12
 .csparam vddv={vdd}
 .control
-tran 1p 220n 0 2p
+tran 1p 250n 0 2p
 echo "ourquad: tran done"
 let half = vddv/2
 meas tran en_up when v(en)=half rise=1

@@ -63,7 +63,8 @@ Cw_b_n b_n 0 {0.15f*wire_scale}
 op
 echo "ourquad: op done"
 echo "range 0 held levels and stage current"
-print v(a_p) v(a_n) v(b_p) v(b_n) v(ring_rst) -i(vddr)
+let stages = -i(vddr)
+print v(a_p) v(a_n) v(b_p) v(b_n) v(ring_rst) stages
 alter vg0 dc = $&vddv
 alter vg1 dc = $&vddv
 alter vg2 dc = $&vddv
@@ -73,6 +74,7 @@ alter vg5 dc = $&vddv
 alter vg6 dc = $&vddv
 op
 echo "range 7 held levels and stage current"
-print v(a_p) v(a_n) v(b_p) v(b_n) v(ring_rst) -i(vddr)
+let stages = -i(vddr)
+print v(a_p) v(a_n) v(b_p) v(b_n) v(ring_rst) stages
 .endc
 .end

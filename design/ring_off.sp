@@ -69,12 +69,20 @@ Cw_b_n b_n 0 {0.15f*wire_scale}
 op
 echo "ourquad: op done"
 echo "currents with en low: bias, skew and injection, stages, receivers, loads"
-print -i(vdd) -i(vddr) -i(vddx) -i(vddl)
+let blocks = -i(vdd)
+let stages = -i(vddr)
+let receivers = -i(vddx)
+let loads = -i(vddl)
+print blocks stages receivers loads
 print v(a_p) v(a_n) v(b_p) v(b_n) v(ring_rst) v(vsna) v(vspa) v(vsnb) v(vspb)
 alter vkick dc = $&vddv
 op
 echo "the same with kick high, so ring_rst holds the unpowered stages"
-print -i(vdd) -i(vddr) -i(vddx) -i(vddl)
+let blocks = -i(vdd)
+let stages = -i(vddr)
+let receivers = -i(vddx)
+let loads = -i(vddl)
+print blocks stages receivers loads
 print v(a_p) v(a_n) v(b_p) v(b_n) v(ring_rst)
 .endc
 .end

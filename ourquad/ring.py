@@ -413,11 +413,7 @@ def simulate(setup, ring, job):
     if not match:
         raise RingError(f"{job.name}: ngspice printed no analysis time; see {folder / 'deck.log'}")
     seconds = float(match.group(1))
-    names = [f"v({ring.phases[phase]})" for phase in PHASES] + [f"v({ring.clock})", f"v({ring.reset})"]
-    data = measure.read_wrdata(folder / "waves.txt", names)
-    if data["time"][-1] < job.stop * (1 - 1e-6):
-        raise RingError(f"{job.name}: the run ended at {data['time'][-1] * 1e9:.4f} ns, "
-                        f"short of {job.stop * 1e9:.4f} ns; see {folder / 'deck.log'}")
+    waves = read_waves(setup, ring, job, seconds)
     ledger = cost(setup)
     with ledger.lock:
         ledger.runs += 1
@@ -432,6 +428,17 @@ def simulate(setup, ring, job):
             setup.seconds += seconds
         if hasattr(setup, "simulated_ns"):
             setup.simulated_ns += job.stop * 1e9
+    return waves
+
+
+def read_waves(setup, ring, job, seconds=0.0):
+    """Return the waves a job's run left in its folder."""
+    folder = Path(setup.folder) / "ring" / job.name
+    names = [f"v({ring.phases[phase]})" for phase in PHASES] + [f"v({ring.clock})", f"v({ring.reset})"]
+    data = measure.read_wrdata(folder / "waves.txt", names)
+    if data["time"][-1] < job.stop * (1 - 1e-6):
+        raise RingError(f"{job.name}: the run ended at {data['time'][-1] * 1e9:.4f} ns, "
+                        f"short of {job.stop * 1e9:.4f} ns; see {folder / 'deck.log'}")
     return Waves(data["time"], {phase: data[f"v({ring.phases[phase]})"] for phase in PHASES},
                  data[f"v({ring.clock})"], seconds, job, setup.vdd, data[f"v({ring.reset})"])
 
@@ -1227,13 +1234,16 @@ class Start:
     locked: bool
     lock_time: float
     frequency: float = None
+    swing_time: float = None
 
 
-def start_job(setup, name, level, state=RESET_STATE):
+def start_job(setup, name, level, state=RESET_STATE, clock_hz=PARK_CLOCK_HZ):
     """Return the job of one start case: preset name, vq level, the bias from rest and en raised."""
     presets = start_presets(setup.vdd)
     stop = ENABLE_AT + RESET_NS * 1e-9 * passive_scale(setup) * RESET_MARGIN + AFTER_RESET_NS * 1e-9
-    return Job(f"start_{name}_vq{level:.3f}", tuple(state), stop, Clock([(0.0, PARK_CLOCK_HZ)]),
+    label = "" if (tuple(state), clock_hz) == (RESET_STATE, PARK_CLOCK_HZ) else \
+        f"_{_label(state)}_{clock_hz / 1e9:.3f}"
+    return Job(f"start_{name}_vq{level:.3f}{label}", tuple(state), stop, Clock([(0.0, clock_hz)]),
                vq=level, preset=presets[name], enable_at=ENABLE_AT)
 
 
@@ -1242,10 +1252,11 @@ def judge_start(wave):
 
     The ring oscillates when the last quarter of the time after the fall
     holds at least eight zero crossings of the stage outputs with a
-    differential swing of half the supply. It is locked when measure.lock
-    passes over the last 8 ring cycles, and the time to lock runs from the
-    fall to the first rise of I from which every later rise stays within 2%
-    of a clock period of its final phase against ck.
+    differential swing of half the supply, and swing_time runs from the
+    fall to the fourth crossing, one ring cycle. It is locked when
+    measure.lock passes over the last 8 ring cycles, and the time to lock
+    runs from the fall to the first rise of I from which every later rise
+    stays within 2% of a clock period of its final phase against ck.
     """
     vdd = wave.vdd
     falls = measure.crossings(wave.time, wave.reset, vdd / 2, "fall")
@@ -1260,6 +1271,8 @@ def judge_start(wave):
     oscillates = bool(np.sum(crossings >= begin) >= START_EVENTS and swing >= vdd / 2)
     if not oscillates:
         return Start(release, False, False, None)
+    swings = crossings[crossings > release]
+    swing_time = float(swings[3] - release) if len(swings) >= 4 else None
     rises = ring_edges(wave).rise
     last = rises[-(LOCK_CYCLES + 1):]
     frequency = float(LOCK_CYCLES / (last[-1] - last[0])) if len(last) == LOCK_CYCLES + 1 else None
@@ -1269,28 +1282,34 @@ def judge_start(wave):
         log(f"{wave.job.name}: lock not judged ({error})")
         locked = False
     if not locked:
-        return Start(release, True, False, None, frequency)
+        return Start(release, True, False, None, frequency, swing_time)
     times, phases = clock_phases(rises[rises > release], clock_rises(wave))
     outside = np.flatnonzero(np.abs(wrap(phases - phases[-1])) >= START_TOLERANCE)
     first = times[outside[-1] + 1] if len(outside) else times[0]
-    return Start(release, True, True, float(first - release), frequency)
+    return Start(release, True, True, float(first - release), frequency, swing_time)
 
 
-def start_cases(setup, cases, workers=4, state=RESET_STATE, ring=None):
+def start_cases(setup, cases, workers=4, state=RESET_STATE, ring=None, judge_only=False,
+                clock_hz=PARK_CLOCK_HZ):
     """Return {(preset, pump end): Start} for starts through ring_rst with the bias from rest.
 
     Each case presets the ring nodes in a latched or a common-mode state (the
     latter 1 mV off balance), sets vq at the low (-1) or high (+1) end of the
     pump's range, holds en low for the operating point, raises it at 0.2 ns
-    through two kit inverters and runs with injection on at 8 GHz until
+    through two kit inverters and runs with injection on at 8 GHz (clock_hz)
+    in the reset state (state) until
     10 ns after ring_rst is expected to fall. The expected fall is the
     delay measured at tt scaled by the corner's resistor and capacitor
-    spread, which it followed within 1% at ss_hot and ff_cold.
+    spread, which it followed within 1% at ss_hot and ff_cold. judge_only
+    reads the waves an earlier run of the same cases left.
     """
     ring = _ring(ring)
     levels = {-1: _vq(setup, setup.vdd / 2 - PUMP_SPAN), 1: _vq(setup, setup.vdd / 2 + PUMP_SPAN)}
-    jobs = [start_job(setup, name, levels[end], state) for name, end in cases]
-    waves = _simulate_all(setup, ring, jobs, workers)
+    jobs = [start_job(setup, name, levels[end], state, clock_hz) for name, end in cases]
+    if judge_only:
+        waves = [read_waves(setup, ring, job) for job in jobs]
+    else:
+        waves = _simulate_all(setup, ring, jobs, workers)
     return {tuple(case): judge_start(wave) for case, wave in zip(cases, waves)}
 
 

@@ -346,6 +346,8 @@ class Start(unittest.TestCase):
         self.assertTrue(start.oscillates)
         self.assertTrue(start.locked)
         self.assertAlmostEqual(start.lock_time, 1e-9 * np.log(10), delta=0.3e-9)
+        self.assertLess(start.swing_time, 0.3e-9)
+        self.assertAlmostEqual(start.frequency, 4e9, delta=4e7)
 
     def test_beating_ring_is_not_locked(self):
         start = ring.judge_start(start_waves(10e-9, None))
