@@ -21,3 +21,20 @@ A corner of the loop bench is four band runs one after another, two locked runs 
 In the CI sign-off run of commit 67a37f0 (`.ci/run` in a clean clone, 8 cores, schematic) the whole run took 60 min 54 s and 357 min of user CPU. The ring bench's own count at each corner was 2,776 to 3,099 s of CPU and 1,994 to 2,048 s of wall time, with four ngspice processes (262,803 instance-ns at ss_hot in a design run alone, where it took 625 s of wall time). The ring deck holds 667 element instances. Of the ring bench's analysis at tt in a design run alone, the eight 16 ns start-from-rest runs took 620 s, the locked go/no-go runs 697 s, the Adler runs 441 s, the parked free-running runs 505 s for all 128 states (now about 55 states are measured and the rest fitted, which cut that by about 60%), the beat runs 196 s and the skew runs 137 s.
 
 The model bench's ring runs took 1,716 s of analysis at tt in CI against 556 to 639 s alone, so the machine ran each ngspice process about 2.8 times slower with the four benches at three corners and the doubled-wire runs sharing it.
+
+## Ring bench with one start case
+
+The ring bench now runs one start through `ring_rst` in place of the eight start-from-rest runs. It measures only the parked states that the range and band searches visit for clocks from 7.2 to 8.8 GHz, fits the lock range of each kept state from Adler's relation at one detuning with the range's centre held, and settles its go/no-go runs for 28 cycles, rerunning any that fail with 40. The ring deck holds 687 element instances. The bench counts its own instance-ns by kind of run, and the table gives its design runs with two ngspice processes (`python3 benches/ring.py --corner CORNER --workers 2`, schematic), on a machine that other designers' runs shared.
+
+| Kind of run, instance-ns (analysis s) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| parked runs, with the skew's two | 18,046 (164) | 21,064 (188) | not counted |
+| beat runs, the centre of each kept range | 8,564 (76) | 13,760 (137) | not counted |
+| Adler runs, kept states and range codes 0 and 7 | 58,286 (493) | 33,380 (282) | not counted |
+| go/no-go locked runs | 63,319 (572) | 48,583 (434) | not counted |
+| skew's locked runs | 17,013 (152) | 17,773 (157) | not counted |
+| start through `ring_rst` | 41,834 (315) | 57,158 (477) | not counted |
+| whole bench | 207,063 | 191,717 | not counted |
+| CPU, wall time | 1,770 s, 978 s | 1,674 s, 891 s | not counted |
+
+Calibration keeps 8, 6 and 9 states at tt, ss_hot and ff_cold for clocks from 7.2 to 8.8 GHz, so the go/no-go runs (two at the ends of the range and two at each overlap) and the Adler runs take more than half of the count. At tt the three-point fit of range 0 band 8 did not settle at 2% and was run again at 1%. At ff_cold 3 go/no-go runs were run again with the 40-cycle settle, and then the bench stopped after about 20 minutes, before its count, because the operating point of one of the skew's locked runs (range 2 band 5, vq 30 mV above mid-rail) failed at the first time step. A second run, with the reset delay's settled state given as a nodeset, failed the operating point of a parked run instead (range 4 band 8), so the nodeset was taken out again and the ring bench has no figure at ff_cold. The start run is the longest single run and sets the bench's wall time with four workers, because the reset delay alone is 50 ns at tt and 71 ns at ss_hot. The count stays above the 120,000 instance-ns that the plan budgets. Confirming only the smallest overlap by locked runs would save 12 runs (about 48,000 instance-ns at tt), and starting the CI start case from the bias operating point with kick high, instead of from rest, would save about 35,000, but neither was made, because the plan asks for both.
