@@ -136,7 +136,7 @@ def cell_instances():
 
 
 BIAS_BLOCKS = ("bias", "skew", "qpump", "rx", "inject", "ilro_stage")
-BIAS_PORTS = {"en": True, "qhold": True, "qrst": False, "injen": True}
+BIAS_PORTS = {"en": True, "kick": False, "qhold": True, "qrst": False, "injen": True}
 RING_NODES = ("a_p", "a_n", "b_p", "b_n")
 
 
@@ -216,6 +216,11 @@ def solve_bias(setup, vq, range_code, band):
             values[node.lower()] = float(value)
     if not values:
         raise BenchError(f"the bias operating point printed no node voltage; see {folder / 'bias.log'}")
+
+    # Check the reset delay has run out, so a run that starts in lock is not held in reset
+    if values.get("ring_rst", vdd) > 0.1 * vdd:
+        raise BenchError(f"ring_rst is {values.get('ring_rst', float('nan')):.3f} V at the bias operating point "
+                         f"with en high, so the ring would start in reset; see {folder / 'bias.log'}")
     return values
 
 
@@ -245,13 +250,13 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
     move = (ring_release + PRESET_MOVE[0], ring_release + PRESET_MOVE[1])
     if move[1] > release:
         raise BenchError(f"the preset move ends at {move[1] * 1e9:.2f} ns, after the release at {release * 1e9:.2f} ns")
-    levels = {"en": True, "kick": False, "injen": injen, "qrst": False, "sel0": False, "sel1": False, "sel2": False,
+    levels = {"en": True, "injen": injen, "qrst": False, "sel0": False, "sel1": False, "sel2": False,
               "chop": False, "mon_sel0": False, "mon_sel1": False, "cmp_clk": False}
     levels |= {f"dac{k}": k == 7 for k in range(8)}
     levels |= range_levels(range_code) | thermometer(band) | trim_bits(trims)
     nets = {"ckp": "ckp", "ckn": "ckn", "i": "i", "q": "q", "ib": "ib", "qb": "qb",
             "qhold": "qhold", "cmp_outp": "cmp_outp", "cmp_outn": "cmp_outn",
-            "clk_ring": "clk_ring", "clk_ref": "clk_ref", "vq": "vq_test", "vdd": "vdd_ip", "vss": "0"}
+            "clk_ring": "clk_ring", "clk_ref": "clk_ref", "vq": "vq_test", "kick": "kick", "vdd": "vdd_ip", "vss": "0"}
     connections = []
     for port in top_ports():
         if port in nets:
@@ -312,19 +317,12 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
              f"Vpreset vq_preset 0 pwl(0 {vq_start:.5f} {move[0]:.6e} {vq_start:.5f} {move[1]:.6e} {vq_preset:.5f})",
              f"Blevel vq_level 0 v = time < {release:.6e} ? v(vq_preset) : v(vq_average)",
              "",
-             "* ring reset, a bench switch from each stage's outputs to the rails until ring_release",
-             "* The stages have no reset of their own yet, and from rest the ring falls into its",
-             "* common-mode state, so the bench holds it differential until the bias has settled.",
-             f"Vring_rst ring_rst_source 0 {control_wave(vdd, [(0.0, ring_release)])}",
-             "Nring_rst_p1 ring_rst_mid ring_rst_source vdd_load vdd_load pmos_lvt nfin=2 l=20n",
-             "Nring_rst_n1 ring_rst_mid ring_rst_source 0 0 nmos_lvt nfin=2 l=20n",
-             "Nring_rst_p2 ring_rst ring_rst_mid vdd_load vdd_load pmos_lvt nfin=2 l=20n",
-             "Nring_rst_n2 ring_rst ring_rst_mid 0 0 nmos_lvt nfin=2 l=20n",
-             "* four fins, since two lost to the stage's own inverters",
-             "Nring_rst_ap xdut.a_p ring_rst_mid vdd_load vdd_load pmos_lvt nfin=4 l=20n",
-             "Nring_rst_an xdut.a_n ring_rst 0 0 nmos_lvt nfin=4 l=20n",
-             "Nring_rst_bp xdut.b_p ring_rst_mid vdd_load vdd_load pmos_lvt nfin=4 l=20n",
-             "Nring_rst_bn xdut.b_n ring_rst 0 0 nmos_lvt nfin=4 l=20n",
+             "* ring reset through the bias's kick input until ring_release, from a logic-like driver",
+             f"Vkick kick_source 0 {control_wave(vdd, [(0.0, ring_release)])}",
+             "Nkick_p1 kick_mid kick_source vdd_load vdd_load pmos_lvt nfin=2 l=20n",
+             "Nkick_n1 kick_mid kick_source 0 0 nmos_lvt nfin=2 l=20n",
+             "Nkick_p2 kick kick_mid vdd_load vdd_load pmos_lvt nfin=2 l=20n",
+             "Nkick_n2 kick kick_mid 0 0 nmos_lvt nfin=2 l=20n",
              "",
              "* IP",
              "Xdut " + " ".join(connections) + " ourquad",
@@ -339,6 +337,9 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
              "* An operating-point start with uic left the devices' internal nodes at zero, and their",
              "* first step kicked the skew's outputs 0.7 V off, which starved the stages for tens of ns.",
              f".ic v(vq_test)={vq_start:.5f} v(vq_average)={vq_start:.5f}",
+             "* Start the bias's reset delay run out, so kick alone sets the ring's reset and the deck",
+             "* does not spend the delay's 30 to 70 ns of whole-deck time with the ring held.",
+             f".ic v(xdut.xbias.dly)={vdd}",
              ".ic " + " ".join(f"v(xdut.{node})={value:.5f}" for node, value in ics.items()),
              f".ic v(ckp)={low:.5f} v(ckn)={high:.5f} v(ckp_source)={low:.5f} v(ckn_source)={high:.5f}",
              ".option method=trap",
@@ -727,10 +728,10 @@ def run_corner(bench, fitted, started):
     settle = SETTLE_TAUS * tau
 
     # Hold the ring differential until the bias has settled, then hold vq 10 ns while the ring locks
-    ring_release = SUPPLY_RAMP + BIAS_MARGIN * p["bias_start_s"]
+    ring_release = SUPPLY_RAMP + BIAS_MARGIN * p["bias_settle_s"]
     release = ring_release + HOLD
     log(f"supplies ramped over {SUPPLY_RAMP * 1e9:.1f} ns, ring reset released at {ring_release * 1e9:.2f} ns "
-        f"(bias settles in {p['bias_start_s'] * 1e9:.2f} ns), vq released at {release * 1e9:.2f} ns")
+        f"(bias references settle in {p['bias_settle_s'] * 1e9:.2f} ns), vq released at {release * 1e9:.2f} ns")
 
     # Find the trims with vq at its balance point
     duty_stop = release + settle + (DUTY_CYCLES + 2) * period

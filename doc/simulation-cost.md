@@ -49,3 +49,20 @@ The loop bench now makes two whole-deck runs a corner after the model's calibrat
 | ff_cold | 692 s wall (one worker) | 24.2 ns, 507 s | 46.7 ns, 1,035 s | 70.8 ns, 1,542 s, 145,770 instance-ns |
 
 The whole-deck runs cost 9.2 to 10.6 ms of CPU per instance-ns. The two runs follow each other, because the closed-loop run needs the duty run's trims, so the bench took about 38 minutes at tt, and about 55 minutes at ss_hot and 37 minutes at ff_cold with one worker for the model, over the 30 minutes a corner after which the plan's two-run form takes the place of the closed transistor run. The start from rest and the ring's reset add 7 to 14 ns to each run, and the duty run repeats the closed run's start.
+
+## Ring bench with one start case
+
+The ring bench now runs one start through `ring_rst` in place of the eight start-from-rest runs. It measures only the parked states that the range and band searches visit for clocks from 7.2 to 8.8 GHz, fits the lock range of each kept state from Adler's relation at one detuning with the range's centre held, and settles its go/no-go runs for 28 cycles, rerunning any that fail with 40. The ring deck holds 687 element instances. The bench counts its own instance-ns by kind of run, and the table gives its design runs with two ngspice processes (`python3 benches/ring.py --corner CORNER --workers 2`, schematic), on a machine that other designers' runs shared.
+
+| Kind of run, instance-ns (analysis s) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| parked runs, with the skew's two | 18,046 (164) | 21,064 (188) | not counted |
+| beat runs, the centre of each kept range | 8,564 (76) | 13,760 (137) | not counted |
+| Adler runs, kept states and range codes 0 and 7 | 58,286 (493) | 33,380 (282) | not counted |
+| go/no-go locked runs | 63,319 (572) | 48,583 (434) | not counted |
+| skew's locked runs | 17,013 (152) | 17,773 (157) | not counted |
+| start through `ring_rst` | 41,834 (315) | 57,158 (477) | not counted |
+| whole bench | 207,063 | 191,717 | not counted |
+| CPU, wall time | 1,770 s, 978 s | 1,674 s, 891 s | not counted |
+
+Calibration keeps 8, 6 and 9 states at tt, ss_hot and ff_cold for clocks from 7.2 to 8.8 GHz, so the go/no-go runs (two at the ends of the range and two at each overlap) and the Adler runs take more than half of the count. At tt the three-point fit of range 0 band 8 did not settle at 2% and was run again at 1%. At ff_cold 3 go/no-go runs were run again with the 40-cycle settle, and then the bench stopped after about 20 minutes, before its count, because the operating point of one of the skew's locked runs (range 2 band 5, vq 30 mV above mid-rail) failed at the first time step. A second run, with the reset delay's settled state given as a nodeset, failed the operating point of a parked run instead (range 4 band 8), so the nodeset was taken out again and the ring bench has no figure at ff_cold. The start run is the longest single run and sets the bench's wall time with four workers, because the reset delay alone is 50 ns at tt and 71 ns at ss_hot. The count stays above the 120,000 instance-ns that the plan budgets. Confirming only the smallest overlap by locked runs would save 12 runs (about 48,000 instance-ns at tt), and starting the CI start case from the bias operating point with kick high, instead of from rest, would save about 35,000, but neither was made, because the plan asks for both.
