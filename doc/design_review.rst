@@ -11,6 +11,11 @@ Rows 13 to 18 come from a second review of the same plan and specification,
 also made by reading and without simulation. Rows 19 to 28 come from the
 review of the first closed loop, which reran the loop bench at tt and ran the
 extreme bands at ss_hot and ff_cold, and from a reading of the revised plan.
+Rows 29 to 34, 41, 42 and 44 to 46 come from the review of the corners work,
+which read the ring, skew, bias and injection netlists, the loop bench's log at
+each corner and the design-failure notes, and ran ring decks with ideal
+per-stage starve references in place of the skew. Rows 35 to 40 and 43 of that
+review concern the logic and the model and are not in this table yet.
 The logic and the model that follow the fixes are built, and the fixes to the
 logic are written into Calibration.
 
@@ -363,6 +368,130 @@ yet, and the entry names that part.
        "Skew compensation tuned against the ring"), which is open.
      - loop bench (duty rows with the 10 ps preset), ring bench (duty
        against skew, in its log).
+
+   * - 29
+     - A stage starved at both rails, with its latch at the head and tail,
+       has a stable common-mode state. All 8 start cases ended in it at
+       every corner, the ring fell into it at ff_cold with vq 0.2 V off
+       mid-rail, and the tt closed-loop run stopped in it with I and Ib
+       high.
+     - Blocks every loop row and the start at power-up.
+     - Each stage has ``rst``, which holds outp high and outn low through
+       6-fin rail switches (4 fins turned over at ss_hot range 7).
+       ``ring_rst`` from bias rises with en and falls after an RC delay
+       into a Schmitt trigger, 49.7 ns at tt, 70.8 ns at ss_hot and
+       32.0 ns at ff_cold (design/bias_reset.sp, schematic), and is high
+       while ``kick`` is high. It stays low while en is low, because
+       holding the unpowered stages alike drew 109 to 210 uA through stage
+       A's latch and inverter (design/ring_off.sp, schematic). Disabled,
+       the stages draw 0.11 to 0.73 uA.
+     - ring bench start case at every corner; ``make ring-start`` (all 8
+       cases oscillated at tt after ``ring_rst`` fell; none locks at the
+       reset state, range 0 band 15, which runs near 2.7 GHz of forwarded
+       clock). Design failure "Ring that does not start from rest".
+   * - 30
+     - The skew's locked pulse-centre gain spanned -6.6 ps/V (ss_hot, range
+       6) to -72.7 ps/V (ff_cold, range 2), its reach was +6.5/-5.2 ps at
+       tt and under 0.5 ps at ss_hot, and at ff_cold it moved duty by
+       about 100% per volt, so every ff_cold cold start ended in duty fail.
+     - Blocks quad_step, cold_start at ff_cold and the loop rows at ss_hot
+       and ff_cold.
+     - The model's skew now follows vq through its measured response, which
+       removed a model fault that gave each stage one corner of the pump's
+       ripple. Four of the five ff_cold cold starts then lock. A range DAC
+       topped at two thirds of the old current and a stronger steering were
+       tried and not kept (design failure "Skew reach in the locked ring").
+       The 10 ps rising-edge preset in lock and the 3 to 12 ns time
+       constant are open.
+     - model bench cold starts at ff_cold; ring bench (reach and gain at
+       the 8 GHz state). Pending: cold_start at ff_cold, quad_step.
+   * - 31
+     - Under the uic start of the whole deck vq left its preset by 70 to
+       90 mV at the first step and reached 0.67 V during the hold, although
+       the pump was holding.
+     - Blocks every loop row.
+     - vq is a port of the top netlist, tied to its level through a bench
+       transmission gate of kit devices until release. The kick came from
+       the devices' internal nodes, which uic starts at zero and ``.ic``
+       cannot reach, and the same kick drove the skew's PMOS outputs 0.7 V
+       high and stopped the ring. The deck therefore starts from rest with
+       ramped supplies, the ring held through ``kick`` until the
+       references settle.
+     - loop bench at every corner (design failure "Closed-loop deck that
+       stalled at its start").
+   * - 32
+     - With a skew too short for the 10 ps preset, the loop bench stopped
+       with no figure, so power, duty, phase order and lock went
+       unmeasured too.
+     - Hides every loop row.
+     - The preset is the largest step up to 10 ps that the skew holds
+       locked. quad_step_ps is measured over the 8 cycles before release,
+       only from a ring locked there, and every other figure is printed or
+       named in the log with its reason.
+     - loop bench at every corner.
+   * - 33
+     - The pending row on vq ripple quoted 2.4 ps by arithmetic, but the
+       ripple runs at the ring's own second harmonic.
+     - None if so, 2.4 ps of quadrature if not.
+     - After the 64-cycle window the pump is held and vq tied to its own
+       2 ns average for 32 cycles, and quad_error_held_ps and
+       ripple_quad_shift_ps are printed beside quad_error_ps. A design run
+       at ss_hot gave 0.029 ps; at tt vq was still moving in the window.
+     - loop bench (printed).
+   * - 34
+     - CI took 71 minutes with the ring bench at 33 to 34 minutes a corner,
+       before the mismatch, monitor, noise and flow benches are added.
+     - Blocks CI once the rest is built.
+     - The ring bench runs one start case, only the states the searches
+       visit and Adler's relation at one detuning, and the model bench
+       measures its lock and skew figures at the 8 GHz state only. The
+       full start set is ``make ring-start``.
+     - CI wall time and each bench's time, recorded in the README.
+   * - 41
+     - Presetting the 10 ps in the trims would end the run where the ring
+       is skewed about 10 ps with no re-trim.
+     - Would fail duty and quadrature in every run.
+     - The preset stays on vq, and release returns the ring towards the vq
+       where the trims were found.
+     - loop bench duty rows.
+   * - 42
+     - The skew's reach and gain were stated on I-to-Q spacing, but the
+       rising-edge and pulse-centre gains have opposite signs at tt.
+     - The requirement could be met on one and missed on the other.
+     - Reach is stated on rising edges and the gain on pulse centres. The
+       ring bench prints the rising-edge gain and reach at the 8 GHz state
+       and the loop bench the centre response it sees. Printing both at
+       every picked state cost 280,000 to 370,000 instance-ns a corner and
+       is not in the committed bench.
+     - ring bench; design failure "Skew reach in the locked ring".
+   * - 44
+     - A run of five time constants starts the window one time constant
+       after release, with 37% of the step left.
+     - Blocks lock at tt and the budget at ss_hot.
+     - The run is the hold, three time constants and the 64-cycle window,
+       with the constant capped at the plan's 12 ns. The two-run form is
+       not built.
+     - loop bench, time constant and cost in the log.
+   * - 45
+     - The ring bench's 25,000 instance-ns could not hold one start case,
+       and it measured 262,803.
+     - The CI budget would not close.
+     - The bench counts its own instance-ns by kind of run. It measured
+       207,063 at tt and 191,717 at ss_hot (design runs, schematic),
+       against about 120,000, so the budget stays open.
+     - ring bench count, CI wall time.
+   * - 46
+     - With ideal per-stage starve references the locked pulse-centre
+       spacing of I and Q moved at most 2.27, 1.87 and 2.22 ps at tt,
+       ss_hot and ff_cold, while the rising edges moved 6 to 8 ps with the
+       duty.
+     - The loop can null only about 2 ps of centre error at the outputs.
+     - The skew is specified by the rows. The runs of this revision show the
+       same stiffness: at tt the loop bench saw about 1.8 ps of centre reach
+       over the whole pump range. The rising-edge offset comes from the
+       cut stage's common-mode shift, which also loses lock (design failure
+       "Skew reach in the locked ring"). The mismatch bench is not built.
+     - ring and loop benches. Pending: quad_step, skew-reach.
 
 No finding eased a requirement. One printed row was added to the limits
 (injection_shift), and the period limit of the logic clocks was tightened to
