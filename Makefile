@@ -5,7 +5,7 @@ CORNER ?= tt
 WORKERS ?= 2
 CONFIG = signoff/ourquad.toml
 
-.PHONY: all build loop ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural clean
+.PHONY: all build loop loop-duty ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural clean
 
 all: build
 
@@ -17,6 +17,9 @@ build:
 # Run one bench at one corner and print its figures
 loop: build
 	$(PYTHON) benches/loop.py --corner $(CORNER)
+
+loop-duty: build
+	$(PYTHON) benches/loop.py --corner $(CORNER) --duty-run
 
 ring: build
 	$(PYTHON) benches/ring.py --corner $(CORNER)
