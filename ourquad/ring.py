@@ -25,6 +25,7 @@ CLOCK_SWING = 0.4
 CLOCK_EDGE = 25e-12
 FIRST_EDGE = 5e-12
 STEP = "1p"
+PRESET_MARGIN = 5e-3
 PARK_CLOCK_HZ = 8e9
 
 PUMP_SPAN = 0.2
@@ -331,6 +332,11 @@ def deck(setup, ring, job):
 
     # Start the ring away from its balanced state
     preset = job.preset or {"I": vdd, "Ib": 0.0, "Q": vdd / 2, "Qb": vdd / 2}
+
+    # Keep preset nodes 5 mV inside the rails. A stage output forced to exactly vdd or vss puts its reset
+    # switch at exactly zero drain-source voltage, and at ff_cold the operating point then failed with
+    # singular matrices at the switches' internal nodes (skew_r2_b05_step).
+    preset = {name: min(max(value, PRESET_MARGIN), vdd - PRESET_MARGIN) for name, value in preset.items()}
     nodes = {ring.phases.get(name, name): value for name, value in preset.items()}
     lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()))
     vectors = " ".join(f"v({ring.phases[phase]})" for phase in PHASES) + f" v({ring.clock}) v({ring.reset})"

@@ -56,13 +56,13 @@ The ring bench now runs one start through `ring_rst` in place of the eight start
 
 | Kind of run, instance-ns (analysis s) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| parked runs, with the skew's two | 18,046 (164) | 21,064 (188) | not counted |
-| beat runs, the centre of each kept range | 8,564 (76) | 13,760 (137) | not counted |
-| Adler runs, kept states and range codes 0 and 7 | 58,286 (493) | 33,380 (282) | not counted |
-| go/no-go locked runs | 63,319 (572) | 48,583 (434) | not counted |
-| skew's locked runs | 17,013 (152) | 17,773 (157) | not counted |
-| start through `ring_rst` | 41,834 (315) | 57,158 (477) | not counted |
-| whole bench | 207,063 | 191,717 | not counted |
-| CPU, wall time | 1,770 s, 978 s | 1,674 s, 891 s | not counted |
+| parked runs, with the skew's two | 18,046 (164) | 21,064 (188) | 17,295 (194) |
+| beat runs, the centre of each kept range | 8,564 (76) | 13,760 (137) | 13,522 (120) |
+| Adler runs, kept states and range codes 0 and 7 | 58,286 (493) | 33,380 (282) | 43,526 (383) |
+| go/no-go locked runs | 63,319 (572) | 48,583 (434) | 88,022 (844) |
+| skew's locked runs | 17,013 (152) | 17,773 (157) | 17,005 (194) |
+| start through `ring_rst` | 41,834 (315) | 57,158 (477) | 29,297 (238) |
+| whole bench | 207,063 | 191,717 | 208,667 |
+| CPU, wall time | 1,770 s, 978 s | 1,674 s, 891 s | 1,973 s, 1,026 s |
 
-Calibration keeps 8, 6 and 9 states at tt, ss_hot and ff_cold for clocks from 7.2 to 8.8 GHz, so the go/no-go runs (two at the ends of the range and two at each overlap) and the Adler runs take more than half of the count. At tt the three-point fit of range 0 band 8 did not settle at 2% and was run again at 1%. At ff_cold 3 go/no-go runs were run again with the 40-cycle settle, and then the bench stopped after about 20 minutes, before its count, because the operating point of one of the skew's locked runs (range 2 band 5, vq 30 mV above mid-rail) failed at the first time step. A second run, with the reset delay's settled state given as a nodeset, failed the operating point of a parked run instead (range 4 band 8), so the nodeset was taken out again and the ring bench has no figure at ff_cold. The start run is the longest single run and sets the bench's wall time with four workers, because the reset delay alone is 50 ns at tt and 71 ns at ss_hot. The count stays above the 120,000 instance-ns that the plan budgets. Confirming only the smallest overlap by locked runs would save 12 runs (about 48,000 instance-ns at tt), and starting the CI start case from the bias operating point with kick high, instead of from rest, would save about 35,000, but neither was made, because the plan asks for both.
+Calibration keeps 8, 6 and 9 states at tt, ss_hot and ff_cold for clocks from 7.2 to 8.8 GHz, so the go/no-go runs (two at the ends of the range and two at each overlap) and the Adler runs take more than half of the count. At tt the three-point fit of range 0 band 8 did not settle at 2% and was run again at 1%. At ff_cold 3 go/no-go runs were run again with the 40-cycle settle, which makes the go/no-go count the largest of the three corners. The first ff_cold runs stopped at the operating point of the skew's locked run at range 2 band 5 with vq 30 mV above mid-rail, because the deck preset stage A's outputs at exactly the rails that the reset switches tie them to (design failure "Ring operating point lost with the outputs preset at the rails"). With the preset 5 mV inside the rails the bench ran to the end and gave lock_low_ghz 6.974, lock_high_ghz 9.396 and band_overlap_pct 7.40. In that run the skew's 30 mV step run at range 2 band 5 slipped one cycle and was still converging by 0.003 to 0.005 cycles a ring cycle at the end of its 32-cycle settle, so the bench printed no skew gain at ff_cold (skew_step_locked 0). The start run is the longest single run and sets the bench's wall time with four workers, because the reset delay alone is 50 ns at tt and 71 ns at ss_hot. The count stays above the 120,000 instance-ns that the plan budgets. Confirming only the smallest overlap by locked runs would save 12 runs (about 48,000 instance-ns at tt), and starting the CI start case from the bias operating point with kick high, instead of from rest, would save about 35,000, but neither was made, because the plan asks for both.

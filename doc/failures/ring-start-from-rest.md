@@ -53,7 +53,7 @@ The same current flows with en low, because it passes no head or tail. With kick
 
 The bias and skew current is their two mid-rail dividers, which stay on. The receivers have no enable. With the stages unpowered the ring nodes float (0.27 V at tt, 0.59 V at ss_hot, 0.21 V at ff_cold), so the first stage of each buffer draws crowbar current. Pulling every output low while disabled would stop that, but it needs en in the stage, whose ports carry only `rst`, so it is left open.
 
-At ff_cold one ring bench run (a locked skew run at range 2 band 5) failed its operating point at the first time step, and ngspice's warnings name the internal nodes of stage A's reset switches. Giving the reset delay's settled state as a nodeset let that run start but made a parked run fail instead, so the cause is open and the ring bench has no figure at ff_cold.
+At ff_cold one ring bench run (a locked skew run at range 2 band 5) failed its operating point at the first time step, and ngspice's warnings name the internal nodes of stage A's reset switches. Giving the reset delay's settled state as a nodeset let that run start but made a parked run fail instead. The cause was the deck's preset, which put stage A's outputs at exactly the rails their reset switches tie them to, and the deck now keeps the preset 5 mV inside the rails (design failure "Ring operating point lost with the outputs preset at the rails").
 
 The switches and dummies add junction capacitance to every output. In the ring bench's parked runs at tt the ring ran 0.6% slower at range 0 band 15 (2.981 against 3.00 GHz of forwarded clock), 0.8% at range 4 band 8 and 1.1% at range 7 band 0 than the figures in the table above.
 
