@@ -152,8 +152,13 @@ BIAS_LOCK = threading.Lock()
 
 
 def ring_preset(vdd):
-    """Return the ring nodes' start, as the ring bench starts its locked runs: I high, Ib low, stage B at mid-rail."""
-    return {"a_p": vdd, "a_n": 0.0, "b_p": vdd / 2, "b_n": vdd / 2}
+    """Return the ring nodes' start, as the ring bench starts its locked runs: I high, Ib low, stage B at mid-rail.
+
+    The levels stay inside the rails by the ring bench's margin, because the stages' reset switches at
+    exactly zero drain-source voltage lost the operating point at ff_cold.
+    """
+    margin = ring.PRESET_MARGIN
+    return {"a_p": vdd - margin, "a_n": margin, "b_p": vdd / 2, "b_n": vdd / 2}
 
 
 def bias_point(setup, vq, range_code, band):
