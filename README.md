@@ -16,32 +16,43 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-Every figure below is from the CI sign-off run of commit 67a37f0 (`.ci/run` in a clean clone, `signoff run signoff/ourquad.toml`), and every one simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors; the model bench on the real-number model, with its parameters from schematic block and ring runs at the same corner. Nothing is drawn or extracted.
+The figures below are from design runs of this revision's benches at one corner each (`python3 benches/BENCH.py --corner CORNER`, two ngspice processes), and every one simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. `signoff/pending` gives the figure of every row that is not met.
 
-Ring bench (lock by Adler fits of each kept state, confirmed by locked transistor runs at the range ends and at every band overlap):
+Ring bench (lock by Adler fits of each kept state, confirmed by locked runs at the range ends and at every band overlap; the start through `ring_rst` from rest in the worst case, the common-mode preset at the pump's low end):
 
-| Corner | lock_low_ghz | lock_high_ghz | band_overlap_pct | injection_shift_pct | span (forwarded clock) |
-|---|---|---|---|---|---|
-| tt | 6.786 | 9.115 | 5.95 | +0.76 | 3.00 to 14.72 GHz |
-| ss_hot | 6.679 | 9.103 | 4.95 | -0.34 | 2.52 to 12.11 GHz |
-| ff_cold | 6.853 | 9.453 | 7.27 | +1.55 | 4.16 to 18.89 GHz |
+| Corner | lock_low_ghz | lock_high_ghz | band_overlap_pct | injection_shift_pct | span (forwarded clock) | start |
+|---|---|---|---|---|---|---|
+| tt | 6.835 | 9.417 | 5.60 | +0.75 | 2.98 to 14.56 GHz | oscillates 0.62 ns after `ring_rst` falls (49.7 ns after en) |
+| ss_hot | 6.990 | 9.081 | 5.99 | -0.35 | 2.51 to 11.99 GHz | oscillates 0.73 ns after the fall (70.7 ns after en) |
+| ff_cold | 6.974 | 9.396 | 7.40 | +1.48 | 4.13 to 18.70 GHz | oscillates 0.45 ns after the fall (32.0 ns after en) |
+
+The tt and ss_hot ring runs were made before the ring decks' presets were moved 5 mV inside the rails, the change that let ff_cold run (design failure "Ring operating point lost with the outputs preset at the rails").
 
 Model bench (cold start includes band search, duty trim and the monitor pass; the worst of 7.2, 8.0 and 8.8 GHz, midway between two bands, and a 7.2 GHz start that forces one band retry):
 
 | Corner | cold_start_us | out_of_range_flagged | assertion_failures | model time constant |
 |---|---|---|---|---|
-| tt | 2.86 | 2 | 0 | 3.29 ns |
-| ss_hot | 2.85 | 2 | 0 | 8.37 ns |
-| ff_cold | 6 (the case limit: every cold start ends in duty fail) | 2 | 0 | none, no lock at 8 GHz |
+| tt | 2.838 | 2 | 0 | 6.86 ns |
+| ss_hot | 2.856 | 2 | 0 | 29.1 ns |
+| ff_cold | 6, the case limit: 8.8 GHz ends in duty fail, the other four starts lock at 2.37 to 2.78 us | 2 | 0 | 1.63 ns |
 
-The logic bench gave 23 cases and 0 failures around the model with the tt parameters in tests/cases (copied from the model bench's design run at tt with the one-pair skew), and the reset test 0 unknown bits of 83 checked. The planted logic fault (loss of lock one count late) made the logic bench fail, so the faults check passed.
+Loop bench (the whole deck from rest, the ring held through `kick` until the bias references settle, vq tied to the preset by a bench switch for the 10 ns hold, then three time constants and the 64-cycle window):
+
+| Corner | locked | quad_step_ps | quad_error_ps | duty | power_mw | model_settle_error_pct |
+|---|---|---|---|---|---|---|
+| tt | in the CI run's log | +8.04 preset, the most the skew holds | in the CI run's log | in the CI run's log | about 0.32 | in the CI run's log |
+| ss_hot | 1 | 0.86 | 0.28 | 48.70 to 50.30% | 0.307 | 543 |
+| ff_cold | 0 | not measured, the ring was not locked before release | not measured | not measured | 0.289 | not measured |
+
+The ss_hot and ff_cold loop runs were made with the bench's own ring-node switches before the stages had their reset, and the tt run with the reset through `kick`. The logic bench gave 23 cases and 0 failures around the model with the tt parameters in tests/cases (copied from the model bench's design run at tt), and the reset test 0 unknown bits of 83 checked.
 
 What is not met, each with its figure and reason in `signoff/pending`:
 
-- The closed loop on transistors gave no figure at any corner. At tt the run was made from the 10 ps preset, but vq left its preset at the deck's start and the ring stopped; at ss_hot the skew's gain, -0.46 ps/V, is too small to set the preset; at ff_cold the model does not lock (design failure "Closed-loop preset beyond the pump's range").
-- Cold start at ff_cold: the quadrature loop settles where the skew moves the duty of I and Q beyond the trims' reach, so duty fail rises (design failure "Skew compensation tuned against the ring").
-- The skew's reach: under 0.5 ps at ss_hot and +6.5 / -5.2 ps at tt, against ±13 ps, and its gain spans about 10:1 over the corners (centre gain -6.6 ps/V at ss_hot, -30.3 at tt, -72.7 at ff_cold).
-- The start from rest: the ring ends common-mode in all 8 start cases at every corner (design failure "Ring that does not start from rest").
+- The skew cannot give the plan's 10 ps rising-edge preset in lock at any corner, its centre gain puts the loop's time constant outside 3 to 12 ns at ss_hot and ff_cold, and at ff_cold the ring locks at neither end of the pump's range (design failure "Skew reach in the locked ring"). The loop bench therefore presets the largest step the skew holds.
+- At ff_cold the closed-loop ring does not lock, so quadrature, duty, phase order and the model's agreement have no figure there.
+- Cold start at ff_cold: the 8.8 GHz start ends in duty fail (design failure "Model skew that handed each stage one corner of the pump's ripple").
+- The start case oscillates at every corner but cannot lock, because the reset state runs near 2.7 GHz of forwarded clock.
+- The ring bench counts about 200,000 instance-ns a corner against the plan's 120,000, and the loop bench's two-run form is not built.
 
 ## Sign-off
 
@@ -54,9 +65,11 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 | Command | What it does |
 |---|---|
 | `make loop`, `make ring`, `make model` | run that bench at tt (set `CORNER=ss_hot` or `ff_cold` for another) and print its figures |
+| `make loop-duty` | the loop bench with the trims found by the duty loop's algorithm from a transistor duty run, as the plan asks; sign-off takes them from the model because of the bench's time |
 | `make logic`, `make reset` | run the logic bench around the model and the reset test in Icarus |
 | `make test` | runs the measurement code's known-answer tests, then `signoff run signoff/ourquad.toml` whole, then prints `signoff/pending` |
-| `make ring-core`, `make ring-start`, `make loop-behavioural` | design decks of the ring, its start from rest, and the quadrature loop with behavioural detector and pump |
+| `make ring-start` | every latched and common-mode start through `ring_rst` at both ends of the pump's range |
+| `make ring-core`, `make loop-behavioural` | design decks of the ring and of the quadrature loop with behavioural detector and pump |
 
 `.ci/run` installs what the project uses (Icarus Verilog and python3-venv from apt when missing) and runs `make test`. The CI run of commit 67a37f0 took 60 min 54 s of wall time on 8 cores (357 min of user CPU), just over the 60-minute aim; `signoff run`'s spec check took 3,428 s and the faults check 216 s. The CI run of commit 507fe45, which changed only documents and the pending list, took 58 min 58 s (342 min of user CPU, spec check 3,322 s, faults check 207 s) and gave the same figures and the same verdict, SIGNOFF OPEN. From the start and end times of each run's log, the ring bench took about 33 to 34 minutes a corner (its own count: 2,000 to 2,050 s of wall time and 2,800 to 3,100 s of CPU), the model bench 18 to 29 minutes, and the loop bench 21 to 23 minutes at ss_hot and ff_cold, where it stops after the model's calibration, and about 44 minutes at tt, where it also made the 43 ns closed-loop run. The tt loop bench is over the 30 minutes a corner after which the plan calls for the two-run form, which is not built (see `signoff/pending`).
 
