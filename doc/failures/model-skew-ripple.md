@@ -36,4 +36,10 @@ Every run below is a design run of the model bench (benches/model.py --corner ff
 
 At 8.8 GHz the clock period is 227 ps and the trims reach 28 codes of 0.408 ps, 5.0% of duty. Q's node duty at mid-rail was 52.8% at the 8 GHz state, and the skew moves it by about 90% per volt where the loop settles, so Q needs more than the trims reach. The duty the skew adds and the node duty the ring starts from both belong to the skew and stage, which are being redesigned. The model takes one node duty for every state, measured at the 8 GHz state, so the 8.8 GHz state's own node duty is not measured.
 
-The trims' reach in the model is not yet faithful either. The model takes each trim as a linear step, measured from base code 16 to code 8 (rising edge) and 24 (falling edge). The same buffer deck with the probe at 14 codes, to codes 2 and 30, gave 0.709 ps a code at ff_cold and 0.813 ps at tt, against 0.409 and 0.464 ps a code from the 8-code probe (benches/model.py's buffer deck with its probe set to 14, design runs, schematic). Moving the rising trim from 16 to 2 therefore moves the edge 9.9 ps at ff_cold, where the model's line gives 5.7 ps, so the buffer reaches further at the low codes than the model allows, and its steps there are larger than the 0.6 ps the plan gives. The Q trim that ran out at 8.8 GHz sat at rise 31 and fall 2, in that region. The model's buffer needs each trim bit's own weight, measured at the corner, before the 8.8 GHz duty fail can be taken as the transistors' result.
+The trims' reach in the model was questioned after a buffer deck probing 14 codes gave 0.709 ps a code at ff_cold and 0.813 ps at tt. That figure was a slip in the fit, which kept the 8-code probe's divisor: the same deck with the fit divided by 14 gave 0.404 to 0.406 ps a code at ff_cold (design run, schematic), and 0.405 x 14 / 8 is 0.709.
+
+## Trim bit weights
+
+A design branch gave the model's buffer each trim bit's own weight, measured in one buffer block run that steps the rise and fall trims of all four buffers through the codes 16, 17, 18, 20, 24, 0, 31 and 2. At ff_cold the weights were binary to within the 1 ps time step's error in the crossing times (bit 0 0.381 to 0.465 ps, bit 4 6.44 to 6.60 ps), and their sum matched the measured delay at codes 31 and 2 within 0.14 ps. At the code where Q ran out at 8.8 GHz (rise 31, fall 2) they shorten Q's high time by 11.4 ps, 5.0% of the 227 ps period, as the linear step does, so the 8.8 GHz duty fail is not a trim that the model cuts short. It stays with the node duty and the skew's duty gain described above.
+
+With the weights the model bench gave cold_start_us 2.885 at tt and 2.929 at ss_hot (design runs, schematic block and ring runs), against 2.838 and 2.856 with the linear step, and at ss_hot the falling weights overstated code 31 by about 7%. The branch's ff_cold run stopped in a ring operating point that the rail preset lost (design failure "Ring operating point lost with the outputs preset at the rails"). The weights are not in the product, because they did not change the ff_cold result and took margin from tt and ss_hot.
