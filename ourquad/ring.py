@@ -25,7 +25,7 @@ CLOCK_SWING = 0.4
 CLOCK_EDGE = 25e-12
 FIRST_EDGE = 5e-12
 STEP = "1p"
-PRESET_MARGIN = 5e-3
+PRESET_MARGIN = 20e-3
 PARK_CLOCK_HZ = 8e9
 
 PUMP_SPAN = 0.2
@@ -333,9 +333,10 @@ def deck(setup, ring, job):
     # Start the ring away from its balanced state
     preset = job.preset or {"I": vdd, "Ib": 0.0, "Q": vdd / 2, "Qb": vdd / 2}
 
-    # Keep preset nodes 5 mV inside the rails. A stage output forced to exactly vdd or vss puts its reset
+    # Keep preset nodes 20 mV inside the rails. A stage output forced to exactly vdd or vss puts its reset
     # switch at exactly zero drain-source voltage, and at ff_cold the operating point then failed with
-    # singular matrices at the switches' internal nodes (skew_r2_b05_step).
+    # singular matrices at the switches' internal nodes (skew_r2_b05_step). A 5 mV margin in turn lost the
+    # first time step of parked runs at ss_hot (free_r6_b04, trouble at xinject.pga), where 20 mV held.
     preset = {name: min(max(value, PRESET_MARGIN), vdd - PRESET_MARGIN) for name, value in preset.items()}
     nodes = {ring.phases.get(name, name): value for name, value in preset.items()}
     lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()))

@@ -26,7 +26,7 @@ Ring bench (lock by Adler fits of each kept state, confirmed by locked runs at t
 | ss_hot | 6.990 | 9.081 | 5.99 | -0.35 | 2.51 to 11.99 GHz | oscillates 0.73 ns after the fall (70.7 ns after en) |
 | ff_cold | 6.974 | 9.396 | 7.40 | +1.48 | 4.13 to 18.70 GHz | oscillates 0.45 ns after the fall (32.0 ns after en) |
 
-The tt and ss_hot ring runs were made before the ring decks' presets were moved 5 mV inside the rails, the change that let ff_cold run (design failure "Ring operating point lost with the outputs preset at the rails").
+The tt and ss_hot ring runs were made with the ring decks' presets at the rails and the ff_cold run with them 5 mV inside, before the margin became 20 mV, which lets every corner run (design failure "Ring operating point lost with the outputs preset at the rails").
 
 Model bench (cold start includes band search, duty trim and the monitor pass; the worst of 7.2, 8.0 and 8.8 GHz, midway between two bands, and a 7.2 GHz start that forces one band retry):
 
