@@ -26,6 +26,8 @@ CLOCK_EDGE = 25e-12
 FIRST_EDGE = 5e-12
 STEP = "1p"
 PRESET_MARGIN = 20e-3
+PRESET_RETRIES = (5e-3, 0.0)
+FIRST_STEP_FAILURES = ("initial timepoint", "Transient op failed", "operating point could not be simulated")
 PARK_CLOCK_HZ = 8e9
 
 PUMP_SPAN = 0.2
@@ -300,7 +302,7 @@ def pulsed(net, rise, fall, vdd):
             f"N{net}_n2 {net} {net}_mid 0 0 nmos_lvt nfin=2 l=20n"]
 
 
-def deck(setup, ring, job):
+def deck(setup, ring, job, margin=PRESET_MARGIN):
     """Return the deck text for one job."""
     vdd = setup.vdd
     code, band = job.state
@@ -333,11 +335,11 @@ def deck(setup, ring, job):
     # Start the ring away from its balanced state
     preset = job.preset or {"I": vdd, "Ib": 0.0, "Q": vdd / 2, "Qb": vdd / 2}
 
-    # Keep preset nodes 20 mV inside the rails. A stage output forced to exactly vdd or vss puts its reset
-    # switch at exactly zero drain-source voltage, and at ff_cold the operating point then failed with
-    # singular matrices at the switches' internal nodes (skew_r2_b05_step). A 5 mV margin in turn lost the
-    # first time step of parked runs at ss_hot (free_r6_b04, trouble at xinject.pga), where 20 mV held.
-    preset = {name: min(max(value, PRESET_MARGIN), vdd - PRESET_MARGIN) for name, value in preset.items()}
+    # Keep preset nodes inside the rails by the margin. A stage output forced to exactly vdd or vss puts its
+    # reset switch at exactly zero drain-source voltage, and at ff_cold the operating point then failed with
+    # singular matrices at the switches' internal nodes (skew_r2_b05_step), while 5 mV lost the first time
+    # step of parked runs at ss_hot (free_r6_b04) and 20 mV that of a parked run at ff_cold (free_r4_b08).
+    preset = {name: min(max(value, margin), vdd - margin) for name, value in preset.items()}
     nodes = {ring.phases.get(name, name): value for name, value in preset.items()}
     lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()))
     vectors = " ".join(f"v({ring.phases[phase]})" for phase in PHASES) + f" v({ring.clock}) v({ring.reset})"
@@ -409,13 +411,27 @@ def simulate(setup, ring, job):
     """Run one job in its own folder and return its waves; raise on any failure."""
     folder = Path(setup.folder) / "ring" / job.name
     folder.mkdir(parents=True, exist_ok=True)
-    text = deck(setup, ring, job)
     gate = PROCESSES["limit"]
-    if gate is None:
-        output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist)
-    else:
-        with gate:
-            output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist)
+
+    # Retry a run whose operating point fails at its first time step with the preset nearer the rails
+    # The preset only chooses which way the ring starts, and no one margin converged at every corner.
+    margins = (PRESET_MARGIN,) + PRESET_RETRIES
+    for attempt, margin in enumerate(margins):
+        text = deck(setup, ring, job, margin)
+        try:
+            if gate is None:
+                output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist)
+            else:
+                with gate:
+                    output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist)
+            break
+        except spice.SimulationError:
+            log_text = (folder / "deck.log").read_text(errors="replace") if (folder / "deck.log").exists() else ""
+            if attempt + 1 == len(margins) or not any(words in log_text for words in FIRST_STEP_FAILURES):
+                raise
+            (folder / "deck.log").rename(folder / f"deck_margin_{margin * 1e3:.0f}mV.log")
+            log(f"{job.name}: the operating point failed with the preset {margin * 1e3:.0f} mV inside the rails, "
+                f"so the run is made again with {margins[attempt + 1] * 1e3:.0f} mV")
     match = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.MULTILINE)
     if not match:
         raise RingError(f"{job.name}: ngspice printed no analysis time; see {folder / 'deck.log'}")

@@ -18,7 +18,7 @@ A single 6-fin switch of each type biased at zero drain-source voltage at ff_col
 
 ## Fix
 
-The ring deck now keeps every preset node at least 20 mV inside the rails (`PRESET_MARGIN` in the ring deck writer). A first margin of 5 mV let ff_cold run, but in the CI run of commit aded8e1 it lost the first time step of the parked runs at ss_hot (free_r6_b03 and free_r6_b04, trouble at xinject.pga), which had run with the outputs at the rails, so the ring, model and loop benches stopped there. Short runs of those decks (20 ps, schematic) converged at ss_hot with the rails and with 20 mV and failed with 5 mV, and the ff_cold decks above converged with 5, 10 and 20 mV and failed with the rails. Twenty decks of the CI run at tt, ss_hot and ff_cold (parked, Adler, beat and locked runs) then converged with 20 mV. The preset only chooses which way the ring starts, so the margin is not expected to move a figure. The circuit is unchanged, and `rshunt` is still set only for the runs that start the bias from rest, because on the parked runs at ss_hot it upset the operating point.
+The ring deck now keeps every preset node at least 20 mV inside the rails (`PRESET_MARGIN` in the ring deck writer). A first margin of 5 mV let ff_cold run, but in the CI run of commit aded8e1 it lost the first time step of the parked runs at ss_hot (free_r6_b03 and free_r6_b04, trouble at xinject.pga), which had run with the outputs at the rails, so the ring, model and loop benches stopped there. Short runs of those decks (20 ps, schematic) converged at ss_hot with the rails and with 20 mV and failed with 5 mV, and the ff_cold decks above converged with 5, 10 and 20 mV and failed with the rails. Twenty decks of the CI run at tt, ss_hot and ff_cold (parked, Adler, beat and locked runs) then converged with 20 mV, and the ring bench at ss_hot ran through with it, but at ff_cold the parked run free_r4_b08 lost its first time step with 20 mV (ring and model benches at ff_cold, design runs). No one margin converged at every corner, so the ring deck writer starts at 20 mV and makes a run again with 5 mV and then with the rails when its operating point fails at the first time step, and logs each retry. The preset only chooses which way the ring starts, so the margin is not expected to move a figure. The circuit is unchanged, and `rshunt` is still set only for the runs that start the bias from rest, because on the parked runs at ss_hot it upset the operating point.
 
 With the deck writer's margin the skew's 30 mV step run at range 2 band 5 also ran at tt and ss_hot (8 GHz clock, no phase preset, so only the operating point and the run's completion were checked, 34.9 and 34.1 s of analysis). The ring bench then ran to the end at ff_cold (`python3 benches/ring.py --corner ff_cold --workers 2`, schematic); its figures and cost are given under "Ring bench with one start case" in the simulation cost notes.
 
