@@ -40,7 +40,7 @@ Loop bench (the whole deck from rest, the ring held through `kick` until the bia
 
 | Corner | locked | quad_step_ps | quad_error_ps | duty | power_mw | model_settle_error_pct |
 |---|---|---|---|---|---|---|
-| tt | in the CI run's log | +8.04 preset, the most the skew holds | in the CI run's log | in the CI run's log | about 0.32 | in the CI run's log |
+| tt | 1 | 10.27 | 5.35 | 48.27 to 51.76% | 0.320 | 27.8 |
 | ss_hot | 1 | 0.86 | 0.28 | 48.70 to 50.30% | 0.307 | 543 |
 | ff_cold | 0 | not measured, the ring was not locked before release | not measured | not measured | 0.289 | not measured |
 
