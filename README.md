@@ -71,7 +71,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 | `make ring-start` | every latched and common-mode start through `ring_rst` at both ends of the pump's range |
 | `make ring-core`, `make loop-behavioural` | design decks of the ring and of the quadrature loop with behavioural detector and pump |
 
-`.ci/run` installs what the project uses (Icarus Verilog and python3-venv from apt when missing) and runs `make test`. The CI run of commit 67a37f0 took 60 min 54 s of wall time on 8 cores (357 min of user CPU), just over the 60-minute aim; `signoff run`'s spec check took 3,428 s and the faults check 216 s. The CI run of commit 507fe45, which changed only documents and the pending list, took 58 min 58 s (342 min of user CPU, spec check 3,322 s, faults check 207 s) and gave the same figures and the same verdict, SIGNOFF OPEN. From the start and end times of each run's log, the ring bench took about 33 to 34 minutes a corner (its own count: 2,000 to 2,050 s of wall time and 2,800 to 3,100 s of CPU), the model bench 18 to 29 minutes, and the loop bench 21 to 23 minutes at ss_hot and ff_cold, where it stops after the model's calibration, and about 44 minutes at tt, where it also made the 43 ns closed-loop run. The tt loop bench is over the 30 minutes a corner after which the plan calls for the two-run form, which is not built (see `signoff/pending`).
+`.ci/run` installs what the project uses (Icarus Verilog and python3-venv from apt when missing) and runs `make test`. The CI run of commit aded8e1 took 68 min 22 s of wall time on 8 cores (315 min of user CPU; spec check 3,405 s, faults check 687 s) and ended SIGNOFF FAIL, because its 5 mV ring preset margin stopped the ring, model and loop benches at ss_hot, which later commits mend; in it the ring bench took about 26 minutes at tt and the loop bench 52 minutes at tt and 47 at ff_cold, over the 30 minutes a corner. No CI run covers the later commits. Earlier runs: The CI run of commit 67a37f0 took 60 min 54 s of wall time on 8 cores (357 min of user CPU), just over the 60-minute aim; `signoff run`'s spec check took 3,428 s and the faults check 216 s. The CI run of commit 507fe45, which changed only documents and the pending list, took 58 min 58 s (342 min of user CPU, spec check 3,322 s, faults check 207 s) and gave the same figures and the same verdict, SIGNOFF OPEN. From the start and end times of each run's log, the ring bench took about 33 to 34 minutes a corner (its own count: 2,000 to 2,050 s of wall time and 2,800 to 3,100 s of CPU), the model bench 18 to 29 minutes, and the loop bench 21 to 23 minutes at ss_hot and ff_cold, where it stops after the model's calibration, and about 44 minutes at tt, where it also made the 43 ns closed-loop run. The tt loop bench is over the 30 minutes a corner after which the plan calls for the two-run form, which is not built (see `signoff/pending`).
 
 ## Files
 
