@@ -86,9 +86,7 @@ def main():
         # search visits for clocks in the specification's range
         first = [(code, RANGE_BAND) for code in range(ring.RANGES)] + [SLOWEST, FASTEST]
 
-        # Start the long start-up run beside the parked runs
         with ThreadPoolExecutor(2) as pool:
-            starting = pool.submit(ring.start_cases, bench, [ring.WORST_START], workers, ring.RESET_STATE, circuit)
             table = ring.free_running(bench, first, workers, ring=circuit)
             band8 = {code: table[(code, RANGE_BAND)] for code in range(ring.RANGES)}
             kept = sorted({ring.choose_range(band8, clock / 2)
@@ -115,6 +113,10 @@ def main():
             log("calibration keeps " + ", ".join(f"range {c} band {b}" for c, b in states)
                 + f" for clocks from {ghz(LOW_HZ)} to {ghz(HIGH_HZ)}")
             centre_state = ring.choose_state(table, CENTRE_HZ)
+            # The start is run at the state the search picks for the centre clock, as a kick restarts a
+            # calibrated ring there, so its lock can be judged; the long run starts beside the lock fits
+            starting = pool.submit(ring.start_cases, bench, [ring.WORST_START], workers, centre_state, circuit,
+                                   clock_hz=CENTRE_HZ)
             shifts = {centre_state[0]: ring.injection_shift(bench, centre_state, workers, table, None, circuit)}
             others = [state for state in states if state[0] not in shifts]
             shifts |= ring.range_centres(bench, table, others, workers, circuit) if others else {}
@@ -143,7 +145,7 @@ def main():
         case, end = ring.WORST_START
         if start is not None:
             log(f"start from rest, {case} preset, vq at the pump's {'low' if end < 0 else 'high'} end, range "
-                f"{ring.RESET_STATE[0]} band {ring.RESET_STATE[1]}, 8 GHz: " + start_text(start))
+                f"{centre_state[0]} band {centre_state[1]}, {ghz(CENTRE_HZ)}: " + start_text(start))
 
         # Estimate the locked range and the overlaps
         intervals = {state: locks[state].interval() for state in states}

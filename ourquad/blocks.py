@@ -607,11 +607,15 @@ def bias_deck(setup):
     outputs = [port for port in ("vsn", "vsp", "vinj", "vstarve") if port in ports]
     if not outputs:
         raise BlockError("bias has none of the starve outputs vsn, vsp, vinj or vstarve")
-    nets = bias_nets("vdd_bias") | {"en": "en"}
+    # Range 0 carries the least reference current, so its references slew slowest: the time found
+    # there bounds every range the search can pick.
+    nets = bias_nets("vdd_bias") | {"en": "en"} | {f"g{k}": "0" for k in range(7)}
+    outputs += list(SKEW_OUTPUTS)
     lines = deck_head(setup, "Bias start-up from enable") + [
         "* supplies ramped, so the run starts from rest and needs no operating point with en low",
         "Vbias vdd_bias 0 pwl(0 0 50p {vdd})",
         "Vskew vdd_skew 0 pwl(0 0 50p {vdd})",
+        "Vstage vdd_stage 0 pwl(0 0 50p {vdd})",
         "Ven en_source 0 pwl(0 0 2n 0 2.02n {vdd})",
         "* enable from a logic inverter pair",
         "Nen1_n en_mid en_source 0 0 nmos_lvt nfin=1 l=20n",
@@ -620,8 +624,11 @@ def bias_deck(setup):
         "Nen2_p en en_mid vdd_bias vdd_bias pmos_lvt nfin=1 l=20n",
         instance("bias", "bias", nets),
         instance("skew", "skew", skew_nets("vdd_skew")),
+        "* both stages held still, so the skew's outputs slew into the gate load they have in the ring",
+        instance("stage_a", "ilro_stage", stage_nets("a", "vsna", "vspa", "vdd_stage")),
+        instance("stage_b", "ilro_stage", stage_nets("b", "vsnb", "vspb", "vdd_stage")),
         "Vq vq 0 pwl(0 0 50p {vdd/2})",
-        *wire("en_mid", "en", "ring_rst"),
+        *wire("en_mid", "en", "ring_rst", *SKEW_OUTPUTS, "a_outp", "a_outn", "a_tail", "b_outp", "b_outn", "b_tail"),
         ".control",
         f"tran 1p {BIAS_STOP:.6e} 0 1p uic",
         'echo "ourquad: tran done"',
