@@ -37,6 +37,8 @@ HELD_SETTLE = 2e-9
 PRESET_MOVE = (2e-9, 5e-9)
 SUPPLY_RAMP = 1e-9
 BIAS_MARGIN = 1.2
+# At ff_cold a preset on the ring bench's last locked 30 mV step unlocked the whole deck's ring
+PRESET_INSIDE = 0.5
 HELD_CYCLES = 32
 AVERAGE_TAU = 2e-9
 EDGE = 25e-12
@@ -461,9 +463,15 @@ def skew_ends_locked(bench, state):
 
 def skew_curve(p, vdd, locked):
     """Return (vq, spacing) points of the ring bench's I-to-Q rising-edge spacing, the model's curve
-    cut at any pump end where the ring left lock."""
+    cut at any pump end where the ring left lock.
+
+    On a side whose pump end left lock, the lock edge lies somewhere beyond
+    the step, so the curve stops halfway to it.
+    """
     middle, step, span, gain = vdd / 2, p["skew_step_v"], p["skew_span_v"], p["skew_gain_s_per_v"]
-    points = [(middle - step, -gain * step), (middle, 0.0), (middle + step, gain * step)]
+    low = step if locked["low"] else PRESET_INSIDE * step
+    high = step if locked["high"] else PRESET_INSIDE * step
+    points = [(middle - low, -gain * low), (middle, 0.0), (middle + high, gain * high)]
     if locked["low"]:
         points.insert(0, (middle - span, p["skew_reach_down_s"]))
     if locked["high"]:

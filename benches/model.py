@@ -343,7 +343,7 @@ def include_text(p, source):
              "",
              f"localparam real VDD = {real(p['vdd'])};",
              f"localparam real VREF_V = {real(p['vref_v'])};",
-             f"localparam real BIAS_START_S = {real(p['bias_start_s'])};",
+             f"localparam real BIAS_START_S = {real(max(p['bias_start_s'], p['bias_settle_s']))};",
              "",
              "// ring",
              f"localparam real SKEW_GAIN_S_PER_V = {real(p['skew_gain_s_per_v'])};",

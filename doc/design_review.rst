@@ -385,10 +385,16 @@ yet, and the entry names that part.
        holding the unpowered stages alike drew 109 to 210 uA through stage
        A's latch and inverter (design/ring_off.sp, schematic). Disabled,
        the stages draw 0.11 to 0.73 uA.
-     - ring bench start case at every corner; ``make ring-start`` (all 8
-       cases oscillated at tt after ``ring_rst`` fell; none locks at the
-       reset state, range 0 band 15, which runs near 2.7 GHz of forwarded
-       clock). Design failure "Ring that does not start from rest".
+     - ring bench start case at every corner, now at the state picked for
+       8 GHz so that its lock is judged; ``make ring-start`` (all 8 cases
+       oscillated at tt after ``ring_rst`` fell at the reset state, range 0
+       band 15, which runs near 2.7 GHz of forwarded clock and cannot lock).
+       At ff_cold the worst case at range 2 band 5 oscillates but runs 15%
+       slow with vq at the pump's low end, beyond lock, and range 1 band 0
+       still falls into the common-mode state from it (ring bench and
+       ``benches/ring_start.py`` design runs, schematic). Design failures
+       "Ring that does not start from rest" and "Ring let go before the
+       skew's outputs had settled".
    * - 30
      - The skew's locked pulse-centre gain spanned -6.6 ps/V (ss_hot, range
        6) to -72.7 ps/V (ff_cold, range 2), its reach was +6.5/-5.2 ps at

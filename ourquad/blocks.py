@@ -20,6 +20,7 @@ PUMP_SKEW = 5e-12
 DUTY_STEP_AT = 1e-9
 DUTY_STOP = 120e-9
 BIAS_STOP = 100e-9
+BIAS_SETTLE_STOP = 50e-9
 BIAS_SETTLED = 0.01
 COMPARATOR_PASSES = 9
 COMPARATOR_START = 0.016
@@ -602,20 +603,34 @@ def comparator(setup):
 
 # Bias start-up
 
-def bias_deck(setup):
+def bias_deck(setup, loaded=False):
+    """Return the bias start-up deck and the outputs it times.
+
+    The plain deck runs the bias and skew at range 4 until ring_rst falls.
+    The loaded deck holds both stages as the skew's gate load and times the
+    skew's outputs too, at range 0, whose references carry the least current
+    and slew slowest, so its time bounds every range the search can pick.
+    """
     ports, _ = subcircuit("bias")
     outputs = [port for port in ("vsn", "vsp", "vinj", "vstarve") if port in ports]
     if not outputs:
         raise BlockError("bias has none of the starve outputs vsn, vsp, vinj or vstarve")
-    # Range 0 carries the least reference current, so its references slew slowest: the time found
-    # there bounds every range the search can pick.
-    nets = bias_nets("vdd_bias") | {"en": "en"} | {f"g{k}": "0" for k in range(7)}
-    outputs += list(SKEW_OUTPUTS)
+    nets = bias_nets("vdd_bias") | {"en": "en"}
+    stages, extra = [], []
+    if loaded:
+        nets |= {f"g{k}": "0" for k in range(7)}
+        outputs += list(SKEW_OUTPUTS)
+        stages = ["Vstage vdd_stage 0 pwl(0 0 50p {vdd})",
+                  "* both stages held still, so the skew's outputs slew into the gate load they have in the ring",
+                  instance("stage_a", "ilro_stage", stage_nets("a", "vsna", "vspa", "vdd_stage")),
+                  instance("stage_b", "ilro_stage", stage_nets("b", "vsnb", "vspb", "vdd_stage"))]
+        extra = [*SKEW_OUTPUTS, "a_outp", "a_outn", "a_tail", "b_outp", "b_outn", "b_tail"]
+    probes = outputs + ([] if loaded else ["ring_rst"])
+    stop = BIAS_SETTLE_STOP if loaded else BIAS_STOP
     lines = deck_head(setup, "Bias start-up from enable") + [
         "* supplies ramped, so the run starts from rest and needs no operating point with en low",
         "Vbias vdd_bias 0 pwl(0 0 50p {vdd})",
         "Vskew vdd_skew 0 pwl(0 0 50p {vdd})",
-        "Vstage vdd_stage 0 pwl(0 0 50p {vdd})",
         "Ven en_source 0 pwl(0 0 2n 0 2.02n {vdd})",
         "* enable from a logic inverter pair",
         "Nen1_n en_mid en_source 0 0 nmos_lvt nfin=1 l=20n",
@@ -624,19 +639,17 @@ def bias_deck(setup):
         "Nen2_p en en_mid vdd_bias vdd_bias pmos_lvt nfin=1 l=20n",
         instance("bias", "bias", nets),
         instance("skew", "skew", skew_nets("vdd_skew")),
-        "* both stages held still, so the skew's outputs slew into the gate load they have in the ring",
-        instance("stage_a", "ilro_stage", stage_nets("a", "vsna", "vspa", "vdd_stage")),
-        instance("stage_b", "ilro_stage", stage_nets("b", "vsnb", "vspb", "vdd_stage")),
+        *stages,
         "Vq vq 0 pwl(0 0 50p {vdd/2})",
-        *wire("en_mid", "en", "ring_rst", *SKEW_OUTPUTS, "a_outp", "a_outn", "a_tail", "b_outp", "b_outn", "b_tail"),
+        *wire("en_mid", "en", "ring_rst", *extra),
         ".control",
-        f"tran 1p {BIAS_STOP:.6e} 0 1p uic",
+        f"tran 1p {stop:.6e} 0 1p uic",
         'echo "ourquad: tran done"',
         "rusage everything",
         "set wr_singlescale",
         "set wr_vecnames",
-        "linearize " + " ".join(f"v({net})" for net in outputs + ["ring_rst"]),
-        "wrdata waves.txt " + " ".join(f"v({net})" for net in outputs + ["ring_rst"]),
+        "linearize " + " ".join(f"v({net})" for net in probes),
+        "wrdata waves.txt " + " ".join(f"v({net})" for net in probes),
         ".endc",
         ".end"]
     return lines, outputs
@@ -675,8 +688,19 @@ def bias_start(setup):
     release = float(falls[-1]) - 2.0e-9
     log("bias: settled to 1% after enable in " + ", ".join(f"{net} {value * 1e9:.2f} ns" for net, value in times.items())
         + f", ring_rst fell after {release * 1e9:.2f} ns ({seconds:.0f} s)")
-    return {"bias_start_s": max(max(times.values()), release), "bias_settle_s": max(times.values()),
-            "runs": {"bias": str(folder)}, "seconds": seconds}
+    return {"bias_start_s": max(max(times.values()), release), "runs": {"bias": str(folder)}, "seconds": seconds}
+
+
+def bias_settle(setup):
+    """Return the time from en's rise until the bias's and the skew's outputs settle into the stages' load."""
+    lines, outputs = bias_deck(setup, loaded=True)
+    name = "bias_settle"
+    text, folder, seconds = run(setup, name, lines)
+    waves = measure.read_wrdata(folder / "waves.txt", [f"v({net})" for net in outputs])
+    times = {net: settle_time(waves["time"], waves[f"v({net})"], 2.0e-9, BIAS_SETTLED) for net in outputs}
+    log(f"{name}: settled to 1% after enable at range 0, stages loading the skew, in "
+        + ", ".join(f"{net} {value * 1e9:.2f} ns" for net, value in times.items()) + f" ({seconds:.0f} s)")
+    return {"bias_settle_s": max(times.values()), "runs": {name: str(folder)}, "seconds": seconds}
 
 
 # Skew response to vq
@@ -754,7 +778,7 @@ def skew_response(setup):
 
 # All blocks
 
-MEASUREMENTS = (pump, buffers, bias_start, comparator, skew_response, duty_filter, rdac)
+MEASUREMENTS = (pump, buffers, bias_start, bias_settle, comparator, skew_response, duty_filter, rdac)
 
 
 def measure_all(setup, workers=2, gate=None):

@@ -105,10 +105,12 @@ class PresetTest(unittest.TestCase):
                            "skew_reach_up_s": 6.5 * PS, "skew_reach_down_s": -5.2 * PS}
 
     def test_curve_cut_at_unlocked_end(self):
+        # The unlocked side stops halfway to the 30 mV step
         points = loop.skew_curve(self.parameters, 0.7, {"high": False, "low": True})
         self.assertAlmostEqual(points[0][0], 0.15)
-        self.assertAlmostEqual(points[-1][0], 0.38)
-        self.assertAlmostEqual(points[-1][1] / PS, 1.425)
+        self.assertAlmostEqual(points[-1][0], 0.365)
+        self.assertAlmostEqual(points[-1][1] / PS, 0.7125)
+        self.assertAlmostEqual(points[1][0], 0.32)
 
     def test_full_step_held(self):
         # A 40 ps/V line reaches 10 ps 0.25 V from balance, on the nearer side

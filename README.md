@@ -16,43 +16,43 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below are from design runs of this revision's benches at one corner each (`python3 benches/BENCH.py --corner CORNER`, two ngspice processes), and every one simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. `signoff/pending` gives the figure of every row that is not met.
+The figures below come from the CI run of commit 561f6ae (`.ci/run` in a clean clone with an empty HOME, 8 cores), unless a row names another run. Every one simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. `signoff/pending` gives the figure of every row that is not met.
 
-Ring bench (lock by Adler fits of each kept state, confirmed by locked runs at the range ends and at every band overlap; the start through `ring_rst` from rest in the worst case, the common-mode preset at the pump's low end):
+Ring bench (lock by Adler fits of each kept state, confirmed by locked runs at the range ends and at every band overlap; the start through `ring_rst` from rest in the worst case, the common-mode preset at the pump's low end, at the state picked for 8 GHz with the 8 GHz clock):
 
-| Corner | lock_low_ghz | lock_high_ghz | band_overlap_pct | injection_shift_pct | span (forwarded clock) | start |
-|---|---|---|---|---|---|---|
-| tt | 6.835 | 9.417 | 5.60 | +0.75 | 2.98 to 14.56 GHz | oscillates 0.62 ns after `ring_rst` falls (49.7 ns after en) |
-| ss_hot | 6.990 | 9.081 | 5.99 | -0.35 | 2.51 to 11.99 GHz | oscillates 0.73 ns after the fall (70.7 ns after en) |
-| ff_cold | 6.974 | 9.396 | 7.40 | +1.48 | 4.13 to 18.70 GHz | oscillates 0.45 ns after the fall (32.0 ns after en) |
-
-The tt and ss_hot ring runs were made with the ring decks' presets at the rails and the ff_cold run with them 5 mV inside, before the margin became 20 mV, which lets every corner run (design failure "Ring operating point lost with the outputs preset at the rails").
+| Corner | lock_low_ghz | lock_high_ghz | band_overlap_pct | injection_shift_pct | span (forwarded clock) | start | wall time |
+|---|---|---|---|---|---|---|---|
+| tt | 6.832 | 9.067 | 5.98 | +0.56 | 2.98 to 14.61 GHz | range 4 band 5: oscillates, locked 2.91 ns after `ring_rst` falls (49.7 ns after en) | 1,492 s |
+| ss_hot | 6.937 | 9.082 | 5.98 | -0.41 | 2.50 to 12.03 GHz | range 6 band 7: oscillates, locked 1.89 ns after the fall (70.7 ns after en) | 1,747 s |
+| ff_cold | 6.787 | 9.399 | 7.17 | +1.22 | 4.13 to 18.74 GHz | range 2 band 5: oscillates, not locked, at 6.86 GHz of forwarded clock | 1,521 s |
 
 Model bench (cold start includes band search, duty trim and the monitor pass; the worst of 7.2, 8.0 and 8.8 GHz, midway between two bands, and a 7.2 GHz start that forces one band retry):
 
 | Corner | cold_start_us | out_of_range_flagged | assertion_failures | model time constant |
 |---|---|---|---|---|
-| tt | 2.838 | 2 | 0 | 6.86 ns |
-| ss_hot | 2.856 | 2 | 0 | 29.1 ns |
-| ff_cold | 6, the case limit: 8.8 GHz ends in duty fail, the other four starts lock at 2.37 to 2.78 us | 2 | 0 | 1.63 ns |
+| tt | 2.885 | 2 | 0 | 7.08 ns |
+| ss_hot | 2.925 | 2 | 0 | 29.5 ns |
+| ff_cold | 6, the case limit: 8.8 GHz ends in duty fail, the other four starts lock at 2.42 to 2.82 us | 2 | 0 | 1.66 ns |
 
-Loop bench (the whole deck from rest, the ring held through `kick` until the bias references settle, vq tied to the preset by a bench switch for the 10 ns hold, then three time constants and the 64-cycle window):
+Loop bench (the whole deck from rest, the ring held through `kick` until the bias and skew outputs settle, vq tied to the preset by a bench switch for the 10 ns hold, then three time constants, the 64-cycle window and a window with vq held at its settled value):
 
-| Corner | locked | quad_step_ps | quad_error_ps | duty | power_mw | model_settle_error_pct |
-|---|---|---|---|---|---|---|
-| tt | 1 | 10.27 | 5.35 | 48.27 to 51.76% | 0.320 | 27.8 |
-| ss_hot | 1 | 0.86 | 0.28 | 48.70 to 50.30% | 0.307 | 543 |
-| ff_cold | 0 | not measured, the ring was not locked before release | not measured | not measured | 0.289 | not measured |
+| Corner | locked | quad_step_ps | quad_error_ps (vq held) | duty | power_mw | model_settle_error_pct | wall time |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 10.05 | 5.36 (5.35) | 48.28 to 51.76% | 0.320 | 25.9 | 3,710 s |
+| ss_hot | 1 | 0.57 | 0.80 (0.78) | 49.70 to 50.29% | 0.306 | not measured, the step is within 10% by the first cycle | 4,166 s |
+| ff_cold | 0 | not measured, the ring was 1,149 ppm off lock at the preset | 8.85 (0.05) | 47.52 to 54.31% | 0.359 | not measured | 3,518 s |
+| ff_cold, design run with the preset halfway to the last locked step | 0 | 7.77 | 10.00 (7.12) | 47.45 to 54.69% | 0.357 | not measured | 2,520 s |
+| tt, wire_scale 2 | 1 | 10.48 | 9.44 (9.56) | 46.77 to 53.64% | 0.358 | not measured, the error crosses its final value at 42.5 ns | 2,821 s |
 
-The ss_hot and ff_cold loop runs were made with the bench's own ring-node switches before the stages had their reset, and the tt run with the reset through `kick`. The logic bench gave 23 cases and 0 failures around the model with the tt parameters in tests/cases (copied from the model bench's design run at tt), and the reset test 0 unknown bits of 83 checked.
+At ff_cold the ring locks with vq held near its balance point, where the quadrature is 0.05 ps, and leaves lock once the loop runs, because the skew's gain there (about 200 ps/V against 55 ps/V at tt and 2 ps/V at ss_hot) turns the pump's ripple into several ps. The logic bench gave 23 cases and 0 failures around the model with the tt parameters in tests/cases (copied from the model bench's design run at tt), and the reset test 0 unknown bits of 83 checked.
 
 What is not met, each with its figure and reason in `signoff/pending`:
 
-- The skew cannot give the plan's 10 ps rising-edge preset in lock at any corner, its centre gain puts the loop's time constant outside 3 to 12 ns at ss_hot and ff_cold, and at ff_cold the ring locks at neither end of the pump's range (design failure "Skew reach in the locked ring"). The loop bench therefore presets the largest step the skew holds.
-- At ff_cold the closed-loop ring does not lock, so quadrature, duty, phase order and the model's agreement have no figure there.
+- The skew cannot give the plan's 10 ps rising-edge preset in lock at ss_hot or ff_cold, its gain spans about two decades over the corners, which puts the loop's time constant outside 3 to 12 ns at ss_hot and ff_cold, and at ff_cold the ring locks at neither end of the pump's range (design failure "Skew reach in the locked ring").
+- At ff_cold the closed loop leaves lock once it runs, so quadrature and duty fail there, and the model's agreement has no figure at ss_hot or ff_cold.
 - Cold start at ff_cold: the 8.8 GHz start ends in duty fail (design failure "Model skew that handed each stage one corner of the pump's ripple").
-- The start case oscillates at every corner but cannot lock, because the reset state runs near 2.7 GHz of forwarded clock.
-- The ring bench counts about 200,000 instance-ns a corner against the plan's 120,000, and the loop bench's two-run form is not built.
+- The worst start case locks at tt and ss_hot, and at ff_cold it oscillates 15% slow with vq at the pump's low end, beyond the state's lock range.
+- The ring bench counts 170,000 to 208,000 instance-ns and 25 to 29 minutes a corner in CI against the plan's 120,000 and 15 minutes, and the loop bench takes 59 to 69 minutes a corner against 30, with its two-run form not built.
 
 ## Sign-off
 
@@ -71,7 +71,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 | `make ring-start` | every latched and common-mode start through `ring_rst` at both ends of the pump's range |
 | `make ring-core`, `make loop-behavioural` | design decks of the ring and of the quadrature loop with behavioural detector and pump |
 
-`.ci/run` installs what the project uses (Icarus Verilog and python3-venv from apt when missing) and runs `make test`. The CI run of commit aded8e1 took 68 min 22 s of wall time on 8 cores (315 min of user CPU; spec check 3,405 s, faults check 687 s) and ended SIGNOFF FAIL, because its 5 mV ring preset margin stopped the ring, model and loop benches at ss_hot, which later commits mend; in it the ring bench took about 26 minutes at tt and the loop bench 52 minutes at tt and 47 at ff_cold, over the 30 minutes a corner. No CI run covers the later commits. Earlier runs: The CI run of commit 67a37f0 took 60 min 54 s of wall time on 8 cores (357 min of user CPU), just over the 60-minute aim; `signoff run`'s spec check took 3,428 s and the faults check 216 s. The CI run of commit 507fe45, which changed only documents and the pending list, took 58 min 58 s (342 min of user CPU, spec check 3,322 s, faults check 207 s) and gave the same figures and the same verdict, SIGNOFF OPEN. From the start and end times of each run's log, the ring bench took about 33 to 34 minutes a corner (its own count: 2,000 to 2,050 s of wall time and 2,800 to 3,100 s of CPU), the model bench 18 to 29 minutes, and the loop bench 21 to 23 minutes at ss_hot and ff_cold, where it stops after the model's calibration, and about 44 minutes at tt, where it also made the 43 ns closed-loop run. The tt loop bench is over the 30 minutes a corner after which the plan calls for the two-run form, which is not built (see `signoff/pending`).
+`.ci/run` installs what the project uses (Icarus Verilog and python3-venv from apt when missing) and runs `make test`. The CI run of commit 561f6ae took 86 min 7 s of wall time on 8 cores (494 min of user CPU; spec check 4,313 s, faults check 844 s) and ended SIGNOFF OPEN, with every failure listed in `signoff/pending`. From its logs, the ring bench took 1,492 s at tt, 1,747 s at ss_hot, 1,521 s at ff_cold and 936 s at tt with wire_scale 2, which started 25 minutes in, once a slot was free; the model bench about 23 minutes at tt and ss_hot and 43 at ff_cold, where its bias block run took 1,281 s before it was split in two; and the loop bench 3,710 s at tt, 4,166 s at ss_hot, 3,518 s at ff_cold and 2,821 s at tt with wire_scale 2. The loop and ring benches are over the plan's 30 and 15 minutes a corner (see `signoff/pending`), and `signoff run` is within 4 minutes of its 90-minute hold. Earlier runs: the CI run of commit aded8e1 took 68 min 22 s and ended SIGNOFF FAIL, because its 5 mV ring preset margin stopped the ring, model and loop benches at ss_hot, and the CI runs of commits 67a37f0 and 507fe45 took 60 min 54 s and 58 min 58 s before the loop bench ran at every corner.
 
 ## Files
 
