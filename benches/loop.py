@@ -744,7 +744,8 @@ def run_corner(bench, fitted, started, duty_run=False):
     ring_release = SUPPLY_RAMP + BIAS_MARGIN * p["bias_settle_s"]
     release = ring_release + HOLD
     log(f"supplies ramped over {SUPPLY_RAMP * 1e9:.1f} ns, ring reset released at {ring_release * 1e9:.2f} ns "
-        f"(bias references settle in {p['bias_settle_s'] * 1e9:.2f} ns), vq released at {release * 1e9:.2f} ns")
+        f"(bias and skew outputs settle in {p['bias_settle_s'] * 1e9:.2f} ns at range 0), vq released at "
+        f"{release * 1e9:.2f} ns")
 
     # Find the trims with vq at its balance point
     duty_stop = release + settle + (DUTY_CYCLES + 2) * period

@@ -343,7 +343,8 @@ def include_text(p, source):
              "",
              f"localparam real VDD = {real(p['vdd'])};",
              f"localparam real VREF_V = {real(p['vref_v'])};",
-             f"localparam real BIAS_START_S = {real(max(p['bias_start_s'], p['bias_settle_s']))};",
+             # the ring runs once ring_rst has fallen and the starve references have settled
+             f"localparam real BIAS_START_S = {real(max(p['ring_rst_fall_s'], p['bias_settle_s']))};",
              "",
              "// ring",
              f"localparam real SKEW_GAIN_S_PER_V = {real(p['skew_gain_s_per_v'])};",

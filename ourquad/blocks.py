@@ -675,20 +675,17 @@ def settle_time(time, value, start, fraction):
 
 
 def bias_start(setup):
-    """Return the time from en's rise until the ring runs: the later of the references' settling and
-    ring_rst's fall."""
-    lines, outputs = bias_deck(setup)
+    """Return the time from en's rise until ring_rst falls."""
+    lines, _ = bias_deck(setup)
     text, folder, seconds = run(setup, "bias", lines)
-    waves = measure.read_wrdata(folder / "waves.txt", [f"v({net})" for net in outputs + ["ring_rst"]])
-    times = {net: settle_time(waves["time"], waves[f"v({net})"], 2.0e-9, BIAS_SETTLED) for net in outputs}
+    waves = measure.read_wrdata(folder / "waves.txt", ["v(ring_rst)"])
     falls = measure.crossings(waves["time"], waves["v(ring_rst)"], setup.vdd / 2, "fall")
     falls = falls[falls > 2.0e-9]
     if not len(falls) or waves["v(ring_rst)"][-1] > setup.vdd / 2:
         raise BlockError(f"bias: ring_rst did not fall within {BIAS_STOP * 1e9:.0f} ns of en")
     release = float(falls[-1]) - 2.0e-9
-    log("bias: settled to 1% after enable in " + ", ".join(f"{net} {value * 1e9:.2f} ns" for net, value in times.items())
-        + f", ring_rst fell after {release * 1e9:.2f} ns ({seconds:.0f} s)")
-    return {"bias_start_s": max(max(times.values()), release), "runs": {"bias": str(folder)}, "seconds": seconds}
+    log(f"bias: ring_rst fell after {release * 1e9:.2f} ns ({seconds:.0f} s)")
+    return {"ring_rst_fall_s": release, "runs": {"bias": str(folder)}, "seconds": seconds}
 
 
 def bias_settle(setup):

@@ -71,7 +71,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 | `make ring-start` | every latched and common-mode start through `ring_rst` at both ends of the pump's range |
 | `make ring-core`, `make loop-behavioural` | design decks of the ring and of the quadrature loop with behavioural detector and pump |
 
-`.ci/run` installs what the project uses (Icarus Verilog and python3-venv from apt when missing) and runs `make test`. The CI run of commit 561f6ae took 86 min 7 s of wall time on 8 cores (494 min of user CPU; spec check 4,313 s, faults check 844 s) and ended SIGNOFF OPEN, with every failure listed in `signoff/pending`. From its logs, the ring bench took 1,492 s at tt, 1,747 s at ss_hot, 1,521 s at ff_cold and 936 s at tt with wire_scale 2, which started 25 minutes in, once a slot was free; the model bench about 23 minutes at tt and ss_hot and 43 at ff_cold, where its bias block run took 1,281 s before it was split in two; and the loop bench 3,710 s at tt, 4,166 s at ss_hot, 3,518 s at ff_cold and 2,821 s at tt with wire_scale 2. The loop and ring benches are over the plan's 30 and 15 minutes a corner (see `signoff/pending`), and `signoff run` is within 4 minutes of its 90-minute hold. Earlier runs: the CI run of commit aded8e1 took 68 min 22 s and ended SIGNOFF FAIL, because its 5 mV ring preset margin stopped the ring, model and loop benches at ss_hot, and the CI runs of commits 67a37f0 and 507fe45 took 60 min 54 s and 58 min 58 s before the loop bench ran at every corner.
+`.ci/run` installs what the project uses (Icarus Verilog and python3-venv from apt when missing) and runs `make test`. The CI run of commit 4821a48 took 82 min 42 s of wall time on 8 cores (493 min of user CPU; spec check 4,275 s, faults check 676 s) and ended SIGNOFF OPEN with the same row verdicts as the run of 561f6ae. Its figures differ only at ss_hot (quad_step 0.53 ps, quad_error 0.77 ps) and in tt's model_settle_error (25.6%), and at ff_cold its loop gave the design run's row of the table above. Its ring bench took 1,751, 2,007 and 1,807 s at tt, ss_hot and ff_cold, and its loop bench 3,730, 4,111, 3,453 and 2,532 s (tt with wire_scale 2 last). The later commit that takes the starve references' settling from the loaded run alone has no CI run of its own; its model bench at tt, run once in a design run, printed every figure exactly as that CI run did. The CI run of commit 561f6ae took 86 min 7 s of wall time on 8 cores (494 min of user CPU; spec check 4,313 s, faults check 844 s) and ended SIGNOFF OPEN, with every failure listed in `signoff/pending`. From its logs, the ring bench took 1,492 s at tt, 1,747 s at ss_hot, 1,521 s at ff_cold and 936 s at tt with wire_scale 2, which started 25 minutes in, once a slot was free; the model bench about 23 minutes at tt and ss_hot and 43 at ff_cold, where its bias block run took 1,281 s before it was split in two; and the loop bench 3,710 s at tt, 4,166 s at ss_hot, 3,518 s at ff_cold and 2,821 s at tt with wire_scale 2. The loop and ring benches are over the plan's 30 and 15 minutes a corner (see `signoff/pending`), and `signoff run` is within 4 minutes of its 90-minute hold. Earlier runs: the CI run of commit aded8e1 took 68 min 22 s and ended SIGNOFF FAIL, because its 5 mV ring preset margin stopped the ring, model and loop benches at ss_hot, and the CI runs of commits 67a37f0 and 507fe45 took 60 min 54 s and 58 min 58 s before the loop bench ran at every corner.
 
 ## Files
 

@@ -8,7 +8,7 @@ The bias block run timed the bias's own outputs (vsn, vsp and vinj) at range cod
 
 ## Fix
 
-The bias block run now holds both stages still as the skew's gate load and times the skew's four outputs with the bias's own, at range code 0, where the references slew slowest, so its time bounds every range that the search can pick. It gave 11.71 ns at ff_cold (vspb the last), 18.15 ns at tt and 25.06 ns at ss_hot (block runs, schematic), against 4.87 ns at ff_cold before. This loaded run is its own 50 ns deck, because the stages made the 100 ns deck that times `ring_rst` cost 776 to 1,281 s under CI's load. The same deck at the range codes the loop bench used (2 at ff_cold, 4 at tt, 6 at ss_hot) gave 9.27, 14.06 and 21.01 ns, because the skew's own outputs settle slowest at every range. The 2 to 4 ns it would save is worth less than the extra run, so the loop bench takes the range-0 time.
+The bias block run now holds both stages still as the skew's gate load and times the skew's four outputs with the bias's own, at range code 0, where the references slew slowest, so its time bounds every range that the search can pick. It gave 11.71 ns at ff_cold (vspb the last), 18.15 ns at tt and 25.06 ns at ss_hot (block runs, schematic), against 4.87 ns at ff_cold before. This loaded run is its own 50 ns deck, because the stages made the 100 ns deck that times `ring_rst` cost 776 to 1,281 s under CI's load. The same deck at the range codes the loop bench used (2 at ff_cold, 4 at tt, 6 at ss_hot) gave 9.27, 14.06 and 21.01 ns, because the skew's own outputs settle slowest at every range. The 2 to 4 ns it would save is worth less than the extra run, so the loop bench takes the range-0 time. A coarser time step in the loaded deck (20 ps and 5 ps maximum) lost convergence at the enable edge at tt and at the fall of `ring_rst` at ff_cold ("timestep too small"), so it keeps the 1 ps step of the other decks. The 100 ns deck now times only the fall of `ring_rst`, and the model starts its ring at the later of that fall and the loaded deck's settling.
 
 | Run | Release | Result |
 |---|---|---|
