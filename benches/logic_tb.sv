@@ -18,12 +18,12 @@ module logic_tb;
   localparam real QUAD_STEP_S = 3.0e-12;
 
   real forwarded_hz, drift_per_us, comparator_offset_v, ring_detune, vq;
-  logic clock_stop, rst_n, sclk, cs_n, mosi, miso, lock, i, q, ib, qb, clk_ring, clk_ref;
+  logic clock_stop, ring_stop, rst_n, sclk, cs_n, mosi, miso, lock, i, q, ib, qb, clk_ring, clk_ref;
   integer assertion_failures;
 
 `ifdef BARE
   // Register port alone, with bench clocks
-  logic enable, injen, qhold, qrst, chop, cmp_clk;
+  logic enable, kick, injen, qhold, qrst, chop, cmp_clk;
   logic [6:0] range_t;
   logic [14:0] band_t;
   logic [19:0] trim_rise, trim_fall;
@@ -45,12 +45,12 @@ module logic_tb;
   end
 
   ourquad_logic bare (
-    .clk_ring, .clk_ref, .rst_n, .sclk, .cs_n, .mosi, .miso, .cmp(1'b0), .enable, .range_t, .band_t, .injen, .qhold,
+    .clk_ring, .clk_ref, .rst_n, .sclk, .cs_n, .mosi, .miso, .cmp(1'b0), .enable, .kick, .range_t, .band_t, .injen, .qhold,
     .qrst, .trim_rise, .trim_fall, .sel, .chop, .mon_sel, .dac, .cmp_clk, .lock
   );
 `else
   ourquad_model dut (
-    .forwarded_hz, .drift_per_us, .clock_stop, .comparator_offset_v, .ring_detune, .rst_n, .sclk, .cs_n, .mosi,
+    .forwarded_hz, .drift_per_us, .clock_stop, .comparator_offset_v, .ring_detune, .ring_stop, .rst_n, .sclk, .cs_n, .mosi,
     .miso, .lock, .i, .q, .ib, .qb, .clk_ring, .clk_ref, .vq, .assertion_failures
   );
 `endif
@@ -528,6 +528,7 @@ module logic_tb;
     comparator_offset_v = 0.0;
     ring_detune = 0.0;
     clock_stop = 1'b0;
+    ring_stop = 1'b0;
     rst_n = 1'b1;
     sclk = 1'b0;
     cs_n = 1'b1;

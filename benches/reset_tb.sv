@@ -4,7 +4,7 @@ module reset_tb;
 
   logic clk_ring, clk_ref, rst_n, sclk, cs_n, mosi, cmp;
 
-  logic miso, enable, injen, qhold, qrst, chop, cmp_clk, lock;
+  logic miso, enable, kick, injen, qhold, qrst, chop, cmp_clk, lock;
   logic [6:0] range_t;
   logic [14:0] band_t;
   logic [19:0] trim_rise, trim_fall;
@@ -15,7 +15,7 @@ module reset_tb;
   int unknown, checked, total_unknown;
 
   ourquad_logic dut (
-    .clk_ring, .clk_ref, .rst_n, .sclk, .cs_n, .mosi, .miso, .cmp, .enable, .range_t, .band_t,
+    .clk_ring, .clk_ref, .rst_n, .sclk, .cs_n, .mosi, .miso, .cmp, .enable, .kick, .range_t, .band_t,
     .injen, .qhold, .qrst, .trim_rise, .trim_fall, .sel, .chop, .mon_sel, .dac, .cmp_clk, .lock
   );
 
@@ -35,6 +35,7 @@ module reset_tb;
     checked = 0;
     check("miso", 32'(miso), 1);
     check("enable", 32'(enable), 1);
+    check("kick", 32'(kick), 1);
     check("range_t", 32'(range_t), 7);
     check("band_t", 32'(band_t), 15);
     check("injen", 32'(injen), 1);

@@ -11,6 +11,7 @@ module ourquad_logic
   output logic        miso,
   input  logic        cmp,
   output logic        enable,
+  output logic        kick,
   output logic [6:0]  range_t,
   output logic [14:0] band_t,
   output logic        injen,
@@ -73,6 +74,7 @@ module ourquad_logic
 
   // Bias enable straight from CTRL, which also holds the calibration in reset
   assign enable = ctrl_enable;
+  assign kick = 1'b0;
   assign core_arst_n = rst_n && ctrl_enable;
 
   ourquad_reset_sync u_ring_reset (.clk(clk_ring), .arst_n(core_arst_n), .rst_n(ring_rst_n));

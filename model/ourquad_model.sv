@@ -10,6 +10,7 @@ module ourquad_model (
   // test knobs
   input  real    comparator_offset_v,
   input  real    ring_detune,
+  input  logic   ring_stop,
 
   // reset and register port
   input  logic   rst_n,
@@ -33,7 +34,7 @@ module ourquad_model (
   `include "model_params.svh"
 
   wire ckp, ckn, ck, ckb;
-  wire enable, injen, qhold, qrst, chop, cmp_clk, cmp;
+  wire enable, kick, injen, qhold, qrst, chop, cmp_clk, cmp;
   wire [6:0] range_t;
   wire [14:0] band_t;
   wire [19:0] trim_rise, trim_fall;
@@ -51,7 +52,7 @@ module ourquad_model (
 
   // Ring and quadrature loop
   skew skew_stages (.vq, .vq_area_vs, .spacing_s, .duty_i, .duty_q, .duty_ib, .duty_qb, .frequency_factor);
-  ring core (.enable, .range_t, .band_t, .injen, .ck, .spacing_s, .duty_i, .duty_q, .duty_ib, .duty_qb,
+  ring core (.enable, .kick, .stop(ring_stop), .range_t, .band_t, .injen, .ck, .spacing_s, .duty_i, .duty_q, .duty_ib, .duty_qb,
              .frequency_factor, .detune(ring_detune), .a_p, .a_n, .b_p, .b_n);
   quadrature_detector qdet (.i, .q, .ib, .qb, .up, .dn);
   quadrature_pump pump (.up, .dn, .hold(qhold), .rst(qrst), .vq, .area_vs(vq_area_vs));
@@ -81,7 +82,7 @@ module ourquad_model (
   // Logic
   ourquad_logic control (
     .clk_ring, .clk_ref, .rst_n, .sclk, .cs_n, .mosi, .miso,
-    .cmp, .enable, .range_t, .band_t, .injen, .qhold, .qrst, .trim_rise, .trim_fall,
+    .cmp, .enable, .kick, .range_t, .band_t, .injen, .qhold, .qrst, .trim_rise, .trim_fall,
     .sel, .chop, .mon_sel, .dac, .cmp_clk, .lock
   );
 

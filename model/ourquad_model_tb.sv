@@ -17,13 +17,13 @@ module ourquad_model_tb;
   localparam real SCLK_HALF_PS = 10000.0;
 
   real forwarded_hz, drift_per_us, comparator_offset_v, ring_detune;
-  logic clock_stop, rst_n, sclk, cs_n, mosi, miso;
+  logic clock_stop, ring_stop, rst_n, sclk, cs_n, mosi, miso;
   logic lock, i, q, ib, qb, clk_ring, clk_ref;
   real vq;
   integer assertion_failures;
 
   ourquad_model dut (
-    .forwarded_hz, .drift_per_us, .clock_stop, .comparator_offset_v, .ring_detune,
+    .forwarded_hz, .drift_per_us, .clock_stop, .comparator_offset_v, .ring_detune, .ring_stop,
     .rst_n, .sclk, .cs_n, .mosi, .miso,
     .lock, .i, .q, .ib, .qb, .clk_ring, .clk_ref, .vq, .assertion_failures
   );
@@ -270,6 +270,7 @@ module ourquad_model_tb;
     comparator_offset_v = 0.0;
     ring_detune = 0.0;
     clock_stop = 1'b0;
+    ring_stop = 1'b0;
     sclk = 1'b0;
     cs_n = 1'b1;
     mosi = 1'b0;

@@ -3,6 +3,8 @@
 
 module ring (
   input  logic        enable,
+  input  logic        kick,            // held differential while high, restarts a stopped ring
+  input  logic        stop,            // a rising edge drops the ring into its common-mode state
   input  logic [6:0]  range_t,
   input  logic [14:0] band_t,
   input  logic        injen,
@@ -135,10 +137,25 @@ module ring (
   end
 
   // Step a quarter cycle at a time, midpoint rule on the Adler equation
+  // Common-mode state, left only through kick or a fresh enable
+  logic stopped = 1'b0;
+
+  always @(posedge stop) stopped = 1'b1;
+  always @(posedge kick or posedge enable) stopped = 1'b0;
+
+  always @(posedge stop) begin
+    a_p <= 1'b1;
+    a_n <= 1'b1;
+    b_p <= 1'b1;
+    b_n <= 1'b1;
+  end
+
   always begin
-    if (enable !== 1'b1) begin
-      wait (enable === 1'b1);
+    if (enable !== 1'b1 || kick === 1'b1) begin
+      wait (enable === 1'b1 && kick !== 1'b1);
       #(BIAS_START_S * 1.0e12);
+    end else if (stopped) begin
+      @(negedge stopped);
     end else if (^{range_t, band_t, injen} === 1'bx) begin
       @(range_t or band_t or injen);
     end else begin
