@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import pickle
 import re
 import subprocess
 import sys
@@ -355,6 +356,8 @@ def include_text(p, source):
              f"localparam real SKEW_FREQUENCY_SHIFT_UP = {real(p['skew_frequency_shift_up'])};",
              f"localparam real SKEW_FREQUENCY_SHIFT_DOWN = {real(p['skew_frequency_shift_down'])};",
              f"localparam real SKEW_RESPONSE_S = {real(p['skew_response_s'])};",
+             f"localparam integer SKEW_RANGE = {p['nominal_state'][0]};  // state of the skew's locked runs",
+             f"localparam integer SKEW_BAND = {p['nominal_state'][1]};",
              "",
              "// pump, buffers, detectors, DAC and comparator",
              f"localparam real PUMP_CURRENT_A = {real(p['pump_current_a'])};",
@@ -428,11 +431,21 @@ class Model:
     def run(self, name, arguments):
         """Run one case and return its results; raise on any failure to run."""
         command = ["vvp", "-n", str(self.binary), f"+stop_us={STOP_US}"] + [f"+{item}" for item in arguments]
-        result = subprocess.run(command, cwd=self.folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout)
-        if result.returncode != 0:
-            raise BenchError(f"case {name}: vvp exited with {result.returncode}; see {self.folder / name}.log")
-        return parse_results(result.stdout, name)
+        process = subprocess.Popen(command, cwd=self.folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        output = process.stdout.read()
+        process.stdout.close()
+
+        # Reap the run here, so its own CPU time is known even with cases side by side
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        cpu_s = usage.ru_utime + usage.ru_stime
+        (self.folder / f"{name}.log").write_text(output)
+        log(f"{name}: Icarus {cpu_s:.1f} s of CPU")
+        if process.returncode != 0:
+            raise BenchError(f"case {name}: vvp exited with {process.returncode}; see {self.folder / name}.log")
+        results = parse_results(output, name)
+        results["cpu_s"] = cpu_s
+        return results
 
 
 def model_sources():
@@ -724,17 +737,34 @@ def main():
     parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
     parser.add_argument("--write-case", action="store_true",
                         help="copy the tt parameter include to tests/cases/model_params_tt.svh")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice and Icarus runs at once")
+    parser.add_argument("--reuse", action="store_true",
+                        help="design runs only: take the block and ring results saved by the last run at this corner")
     arguments = parser.parse_args()
     try:
         bench = setup(arguments)
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
-        model = prepare(bench)
+        saved = Path(bench.folder) / "parameters.pickle"
+        if arguments.reuse:
+            if os.environ.get("SIGNOFF_HEADER"):
+                raise BenchError("--reuse is for design runs, and sign-off measures every parameter afresh")
+            log(f"reusing the block and ring results of {saved}")
+            try:
+                parameters = pickle.loads(saved.read_bytes())
+            except OSError as error:
+                raise BenchError(f"{saved}: can't read the saved parameters ({error.strerror})") from None
+            model = prepare(bench, parameters=parameters)
+        else:
+            model = prepare(bench, arguments.workers)
+            if not os.environ.get("SIGNOFF_HEADER"):
+                saved.write_bytes(pickle.dumps(model.parameters))
         p = model.parameters
         log(f"block runs {p['seconds']:.0f} s, ring runs {p['ring_seconds']:.0f} s of analysis")
         if arguments.write_case:
             write_case(model)
-        results = run_cases(model, cases(p))
+        results = run_cases(model, cases(p), arguments.workers)
         figures, failures = bench_figures(model, results)
+        log(f"Icarus CPU of the cases {sum(result.get('cpu_s', 0.0) for result in results.values()):.1f} s")
         for name, value in figures.items():
             print(f"{name} = {value:.6g}", flush=True)
         if failures:

@@ -42,7 +42,7 @@ module ourquad_model (
   wire [1:0] mon_sel;
   wire [7:0] dac;
   wire a_p, a_n, b_p, b_n, up, dn;
-  real vq_area_vs, spacing_s, duty_i, duty_q, duty_ib, duty_qb, frequency_factor;
+  real vq_area_vs, stage_detune, duty_i, duty_q, duty_ib, duty_qb, frequency_factor;
   real avg_i, avg_q, avg_ib, avg_qb, mon, dac_v, reference_v, inp, inn;
 
   // Clock and receivers
@@ -51,8 +51,8 @@ module ourquad_model (
   receiver rx_n (.pad(ckn), .out(ckb));
 
   // Ring and quadrature loop
-  skew skew_stages (.vq, .vq_area_vs, .spacing_s, .duty_i, .duty_q, .duty_ib, .duty_qb, .frequency_factor);
-  ring core (.enable, .kick, .stop(ring_stop), .range_t, .band_t, .injen, .ck, .spacing_s, .duty_i, .duty_q, .duty_ib, .duty_qb,
+  skew skew_stages (.vq, .vq_area_vs, .stage_detune, .duty_i, .duty_q, .duty_ib, .duty_qb, .frequency_factor);
+  ring core (.enable, .kick, .stop(ring_stop), .range_t, .band_t, .injen, .ck, .stage_detune, .duty_i, .duty_q, .duty_ib, .duty_qb,
              .frequency_factor, .detune(ring_detune), .a_p, .a_n, .b_p, .b_n);
   quadrature_detector qdet (.i, .q, .ib, .qb, .up, .dn);
   quadrature_pump pump (.up, .dn, .hold(qhold), .rst(qrst), .vq, .area_vs(vq_area_vs));
@@ -87,11 +87,6 @@ module ourquad_model (
   );
 
   // Assertions
-  model_checks checks (
-    .enable, .i, .q, .ib, .qb, .clk_ring, .lock,
-    .duty_readings(control.duty_readings), .quad_readings(control.quad_readings),
-    .limit_duty(control.limit_duty_ring), .limit_quad(control.limit_quad_ring),
-    .failures(assertion_failures)
-  );
+  model_checks checks (.enable, .kick, .stop(ring_stop), .i, .q, .ib, .qb, .failures(assertion_failures));
 
 endmodule

@@ -6,6 +6,9 @@ module ourquad_model_tb;
   // Register map
   localparam logic [6:0] CTRL = 7'h00;
   localparam logic [6:0] STATUS = 7'h01;
+  localparam logic [6:0] MON_DUTY_I = 7'h0B;
+  localparam logic [6:0] LIMIT_DUTY = 7'h13;
+  localparam logic [6:0] LIMIT_QUAD = 7'h14;
   localparam integer CTRL_ENABLE = 0;
   localparam integer CTRL_QUADRATURE = 4;
   localparam integer CTRL_DUTY = 5;
@@ -39,11 +42,16 @@ module ourquad_model_tb;
     $display("result %s %0.6g", name, value);
   endtask
 
-  // Send one SPI frame, mode 0, MSB first
+  // Send one SPI frame, mode 0, MSB first. The case and the monitor check
+  // share the port, so a frame waits for the one in progress.
+  logic port_busy = 1'b0;
+
   task automatic frame(input logic read, input logic [6:0] address, input logic [7:0] data,
                        output logic [7:0] returned);
     logic [15:0] bits;
     integer k;
+    while (port_busy) @(negedge port_busy);
+    port_busy = 1'b1;
     bits = {read, address, data};
     returned = 8'h00;
     cs_n = 1'b0;
@@ -59,6 +67,7 @@ module ourquad_model_tb;
     #(SCLK_HALF_PS);
     cs_n = 1'b1;
     #(SCLK_HALF_PS);
+    port_busy = 1'b0;
   endtask
 
   task automatic write_register(input logic [6:0] address, input logic [7:0] data);
@@ -179,13 +188,57 @@ module ourquad_model_tb;
 
   // The cold start is timed from reset release. The bias starts with enable,
   // which is set during reset, so reset is kept shorter than the bias start.
+  // The limits are written after enable, long before the first monitor pass,
+  // and the copy kept here holds the same values as the reset ones meanwhile.
+  logic [7:0] limit_duty, limit_quad;
+  integer limit;
+  logic checking = 1'b0;
+
   task automatic start();
     rst_n = 1'b0;
     #1000.0;
     rst_n = 1'b1;
     start_ps = $realtime;
+    limit_duty = 8'd26;
+    limit_quad = 8'd32;
+    if ($value$plusargs("limit_duty=%d", limit)) limit_duty = limit;
+    if ($value$plusargs("limit_quad=%d", limit)) limit_quad = limit;
     write_register(CTRL, 8'h00 | (1 << CTRL_ENABLE) | (1 << CTRL_QUADRATURE) | (1 << CTRL_DUTY) | (1 << CTRL_MONITOR));
+    write_register(LIMIT_DUTY, limit_duty);
+    write_register(LIMIT_QUAD, limit_quad);
+    checking = 1'b1;
   endtask
+
+  // Read the monitor through the port, one register after another, for the
+  // whole case. A reading is held from the start of its frame, and lock falls
+  // in the cycle an out-of-limit reading is stored and takes microseconds to
+  // rise again, so lock high at the end of the frame that returned an
+  // out-of-limit reading is a failure.
+  integer limit_failures, limit_reported, register;
+  logic [6:0] address;
+  logic [7:0] reading, magnitude;
+
+  initial begin
+    limit_failures = 0;
+    limit_reported = 0;
+    wait (checking);
+    forever begin
+      for (register = 0; register < 8; register++) begin
+        address = MON_DUTY_I + register;
+        read_register(address, reading);
+        magnitude = reading[7] ? -reading : reading;
+        if (lock === 1'b1 && magnitude > (register < 4 ? limit_duty : limit_quad)) begin
+          limit_failures = limit_failures + 1;
+          if (limit_reported < 20)
+            $display("model: assertion failed at %0.3f ns: lock is high while register 0x%h reads %0d against %0d",
+                     $realtime / 1000.0, address, $signed(reading),
+                     register < 4 ? limit_duty : limit_quad);
+          limit_reported = limit_reported + 1;
+        end
+        #(4.0 * SCLK_HALF_PS);
+      end
+    end
+  end
 
   // Wait for lock up to a limit; return its time after start, or -1
   task automatic wait_lock(input real limit_ps, output real elapsed_ps);
@@ -365,7 +418,7 @@ module ourquad_model_tb;
     result("lock_rises", lock_rises);
     result("lock_glitches", lock_glitches);
     if (retries >= 0) result("retries", retries);
-    result("assertion_failures", assertion_failures);
+    result("assertion_failures", assertion_failures + limit_failures);
     result("end_us", $realtime / 1.0e6);
     $finish;
   end

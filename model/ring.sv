@@ -1,4 +1,4 @@
-// Injection-locked two-stage ring, Adler phase model
+// Injection-locked two-stage ring, coupled Adler stages
 `timescale 1ps / 1fs
 
 module ring (
@@ -9,7 +9,7 @@ module ring (
   input  logic [14:0] band_t,
   input  logic        injen,
   input  logic        ck,
-  input  real         spacing_s,
+  input  real         stage_detune,    // stage A runs this fraction faster than the ring, stage B as much slower
   input  real         duty_i,
   input  real         duty_q,
   input  real         duty_ib,
@@ -25,15 +25,18 @@ module ring (
   `include "model_params.svh"
 
   localparam real TWO_PI = 6.283185307179586;
+  localparam real PI = 3.141592653589793;
 
-  real phase;          // ring cycles
-  real now_s;
-  real period_s;
-  real rate1, rate2, step_s;
+  // Stage phases in ring cycles. Stage A switches where its phase crosses a
+  // multiple of one half and stage B where its own does, a quarter cycle
+  // later in quadrature. The state is kept as the mean phase and the spacing
+  // error, theta_a = mean + error / 2 and theta_b = mean - 1/4 - error / 2.
+  real mean;
+  real error;
+  integer next_a, next_b;       // index of each stage's next half-cycle crossing
+  real now_s, period_s, step_s, rate1, rate2;
   real clock_last_s, clock_period_s, clock_edge_s;
   real clock_count;
-  real latency_s;
-  integer quarter;
 
   function automatic integer ones(input logic [14:0] bits);
     integer k;
@@ -80,98 +83,175 @@ module ring (
     return centre;
   endfunction
 
-  // Adler's equation for ring phase p against the clock's phase c, both in cycles:
-  // dp/dt = centre - half_range * centre * sin(2 pi (2 p - c))
-  function automatic real rate_hz(input real t, input real p);
-    real centre;
-    centre = centre_hz();
-    if (injen && clock_running(t))
-      return centre - state_half * centre * $sin(TWO_PI * (2.0 * p - clock_phase(t)));
+  // Each stage follows dtheta/dt = f (1 +- u) - H f sin(2 pi phi) -+ K sin(2 pi error),
+  // pulled by its own tail injection (phi is twice its phase less the clock's,
+  // stage B injected half a clock cycle later) and by the other stage. Their
+  // mean and difference are
+  //   dmean/dt  = f - H f sin(2 pi phi) cos(2 pi error)
+  //   derror/dt = 2 f u - (2 H f cos(2 pi phi) + 2 K) sin(2 pi error)
+  // with phi = 2 mean - clock. Without injection the mean is the old single
+  // Adler equation, and H is the measured lock half-range.
+  //
+  // The coupling K = 2 f / pi comes from the stage delay. Each stage takes a
+  // quarter of the free-running period, so a stage u faster than the ring
+  // moves the other stage's switching by u / 4 of a period in a free ring,
+  // which is what the small-signal error u f / (2 pi K) gives with that K.
+  function automatic real mean_rate(input real t, input real m, input real centre, input logic injected);
+    if (injected) return centre - state_half * centre * $sin(TWO_PI * (2.0 * m - clock_phase(t))) * $cos(TWO_PI * error);
     return centre;
   endfunction
 
-  // Drive the nodes of one quarter. A node's duty away from one half moves its
-  // rising edge early and its falling edge late by half of it each. Stage B's
-  // edges carry the skew, set so that the I-to-Q rising-edge spacing moves by
-  // spacing_s. The common latency keeps every delay positive.
-  task automatic drive_quarter(input integer k);
-    real stage_b_s, node_i, node_q, node_ib, node_qb;
-    latency_s = period_s / 8.0;
-    node_i = ring_duty(0) - 0.5 + duty_i;
-    node_q = ring_duty(1) - 0.5 + duty_q;
-    node_ib = ring_duty(2) - 0.5 + duty_ib;
-    node_qb = ring_duty(3) - 0.5 + duty_qb;
-    stage_b_s = spacing_s + (node_q - node_i) * period_s / 2.0;
-    case (k)
-      0: begin
-        a_p <= #(delay_ps(latency_s - node_i * period_s / 2.0)) 1'b1;
-        a_n <= #(delay_ps(latency_s + node_ib * period_s / 2.0)) 1'b0;
-      end
-      1: begin
-        b_p <= #(delay_ps(latency_s + stage_b_s - node_q * period_s / 2.0)) 1'b1;
-        b_n <= #(delay_ps(latency_s + stage_b_s + node_qb * period_s / 2.0)) 1'b0;
-      end
-      2: begin
-        a_n <= #(delay_ps(latency_s - node_ib * period_s / 2.0)) 1'b1;
-        a_p <= #(delay_ps(latency_s + node_i * period_s / 2.0)) 1'b0;
-      end
-      3: begin
-        b_n <= #(delay_ps(latency_s + stage_b_s - node_qb * period_s / 2.0)) 1'b1;
-        b_p <= #(delay_ps(latency_s + stage_b_s + node_q * period_s / 2.0)) 1'b0;
-      end
-    endcase
+  function automatic real error_rate(input real centre, input real pull, input real e);
+    return 2.0 * centre * stage_detune - pull * $sin(TWO_PI * e);
+  endfunction
+
+  // Step the spacing error over one step. The coupling settles it in about
+  // a tenth of a cycle, faster than the quarter-cycle step, so the step is
+  // linearly implicit (trapezoidal) where the error is stable, and split when
+  // it moves far, as in a slip.
+  task automatic step_error(input real h, input real centre, input real pull);
+    real change, slope, part;
+    integer n, pieces;
+    change = h * error_rate(centre, pull, error);
+    if (change < 0.0) change = -change;
+    pieces = change > 0.04 ? $rtoi(change / 0.04) + 1 : 1;
+    if (pieces > 64) pieces = 64;
+    part = h / pieces;
+    for (n = 0; n < pieces; n++) begin
+      slope = TWO_PI * pull * $cos(TWO_PI * error);
+      change = part * error_rate(centre, pull, error);
+      error = error + (slope > 0.0 ? change / (1.0 + 0.5 * part * slope) : change);
+    end
   endtask
+
+  // Schedule one stage's crossing. A node's duty away from one half moves its
+  // rising edge early and its falling edge late by half of it each. The
+  // common latency keeps every delay positive.
+  real node_i, node_q, node_ib, node_qb, latency_s;
+
+  function automatic real fraction(input real boundary, input real from, input real to);
+    if (to <= from || boundary <= from) return 0.0;
+    return (boundary - from) / (to - from);
+  endfunction
 
   function automatic real delay_ps(input real delay_s);
     return delay_s > 0.0 ? delay_s * 1.0e12 : 0.0;
   endfunction
 
-  initial begin
+  task automatic drive_a(input integer index, input real at_s);
+    if (index % 2 == 0) begin
+      a_p <= #(delay_ps(at_s + latency_s - node_i * period_s / 2.0)) 1'b1;
+      a_n <= #(delay_ps(at_s + latency_s + node_ib * period_s / 2.0)) 1'b0;
+    end else begin
+      a_n <= #(delay_ps(at_s + latency_s - node_ib * period_s / 2.0)) 1'b1;
+      a_p <= #(delay_ps(at_s + latency_s + node_i * period_s / 2.0)) 1'b0;
+    end
+  endtask
+
+  task automatic drive_b(input integer index, input real at_s);
+    if (index % 2 == 0) begin
+      b_p <= #(delay_ps(at_s + latency_s - node_q * period_s / 2.0)) 1'b1;
+      b_n <= #(delay_ps(at_s + latency_s + node_qb * period_s / 2.0)) 1'b0;
+    end else begin
+      b_n <= #(delay_ps(at_s + latency_s - node_qb * period_s / 2.0)) 1'b1;
+      b_p <= #(delay_ps(at_s + latency_s + node_q * period_s / 2.0)) 1'b0;
+    end
+  endtask
+
+  // Hold the nodes differential, A and B each just past a falling crossing
+  task automatic hold_differential();
     a_p = 1'b0;
     a_n = 1'b1;
     b_p = 1'b0;
     b_n = 1'b1;
-    phase = 0.0;
-    quarter = 0;
+    mean = -0.125;
+    error = 0.0;
+    next_a = 0;
+    next_b = 0;
+  endtask
+
+  initial begin
+    hold_differential();
     period_s = 0.25e-9;
   end
 
-  // Step a quarter cycle at a time, midpoint rule on the Adler equation
-  // Common-mode state, left only through kick or a fresh enable
+  // Common-mode state, left only through kick or a fresh enable. Edges
+  // already scheduled land within a period, so the state is set again after one.
   logic stopped = 1'b0;
 
   always @(posedge stop) stopped = 1'b1;
   always @(posedge kick or posedge enable) stopped = 1'b0;
 
-  always @(posedge stop) begin
+  task automatic common_mode();
     a_p <= 1'b1;
     a_n <= 1'b1;
     b_p <= 1'b1;
     b_n <= 1'b1;
+  endtask
+
+  always @(posedge stop) begin
+    common_mode();
+    #(2.0 * period_s * 1.0e12);
+    if (stopped) common_mode();
   end
+
+  real centre, pull, a_from, a_to, b_from, b_to;
+  logic injected;
 
   always begin
     if (enable !== 1'b1 || kick === 1'b1) begin
+      if (kick === 1'b1) begin
+        #(2.0 * period_s * 1.0e12);
+        if (kick === 1'b1) hold_differential();
+      end
       wait (enable === 1'b1 && kick !== 1'b1);
       #(BIAS_START_S * 1.0e12);
+      if (!stopped) hold_differential();
     end else if (stopped) begin
       @(negedge stopped);
     end else if (^{range_t, band_t, injen} === 1'bx) begin
       @(range_t or band_t or injen);
     end else begin
+      // Advance the mean a quarter cycle, midpoint rule
       now_s = $realtime * 1.0e-12;
-      rate1 = rate_hz(now_s, phase);
-      rate2 = rate_hz(now_s + 0.125 / rate1, phase + 0.125);
+      centre = centre_hz();
+      injected = injen && clock_running(now_s);
+      rate1 = mean_rate(now_s, mean, centre, injected);
+      rate2 = mean_rate(now_s + 0.125 / rate1, mean + 0.125, centre, injected);
       if (!(rate1 > 0.0 && rate2 > 0.0 && rate2 < 1.0e12)) begin
         $display("model: error: ring rate %g Hz at range %b band %b", rate2, range_t, band_t);
         $finish;
       end
       step_s = 0.25 / rate2;
       period_s = 4.0 * step_s;
+
+      // Advance the spacing error with the injection's pull at the midpoint
+      a_from = mean + error / 2.0;
+      b_from = mean - 0.25 - error / 2.0;
+      pull = 4.0 * centre / PI;
+      if (injected)
+        pull = pull + 2.0 * state_half * centre
+                      * $cos(TWO_PI * (2.0 * mean + 0.25 - clock_phase(now_s + step_s / 2.0)));
+      step_error(step_s, centre, pull);
+      mean = mean + 0.25;
+      a_to = mean + error / 2.0;
+      b_to = mean - 0.25 - error / 2.0;
+
+      // Drive every crossing in the step at its own time
+      latency_s = period_s / 8.0;
+      node_i = ring_duty(0) - 0.5 + duty_i;
+      node_q = ring_duty(1) - 0.5 + duty_q;
+      node_ib = ring_duty(2) - 0.5 + duty_ib;
+      node_qb = ring_duty(3) - 0.5 + duty_qb;
+      while (a_to >= 0.5 * next_a) begin
+        drive_a(next_a, step_s * fraction(0.5 * next_a, a_from, a_to));
+        next_a = next_a + 1;
+      end
+      while (b_to >= 0.5 * next_b) begin
+        drive_b(next_b, step_s * fraction(0.5 * next_b, b_from, b_to));
+        next_b = next_b + 1;
+      end
       #(step_s * 1.0e12);
-      phase = phase + 0.25;
-      quarter = (quarter + 1) % 4;
-      drive_quarter(quarter);
     end
   end
 

@@ -4,7 +4,7 @@
 module skew (
   input  real vq,
   input  real vq_area_vs,         // time integral of vq from the pump
-  output real spacing_s,          // change of the I-to-Q rising-edge spacing at the ring nodes
+  output real stage_detune,       // stage A's frequency above the ring's, stage B's below, a fraction
   output real duty_i,             // change of each node's duty, fraction of the period
   output real duty_q,
   output real duty_ib,
@@ -14,18 +14,49 @@ module skew (
 
   `include "model_params.svh"
 
-  real offset_v, end_v;
+  localparam real TWO_PI = 6.283185307179586;
+  localparam real PI = 3.141592653589793;
+
+  real offset_v;
   real offsets [0:SKEW_POINTS - 1];
-  real spacings [0:SKEW_POINTS - 1];
+  real detunes [0:SKEW_POINTS - 1];
   real duties [0:4 * SKEW_POINTS - 1];
   integer n;
   logic loaded;
+
+  // Residual frequency change, square in the skew, as measured at either end
+  function automatic real factor_at(input real offset);
+    real part;
+    part = offset / SKEW_SPAN_V;
+    return 1.0 + (offset > 0.0 ? SKEW_FREQUENCY_SHIFT_UP : SKEW_FREQUENCY_SHIFT_DOWN) * part * part;
+  endfunction
+
+  // Find the stage detune that holds the measured spacing in the ring's
+  // coupled equations, at the state and clock of the skew's locked runs. The
+  // pulse centres are what the stages hold, so the error is the rising-edge
+  // spacing plus half of Q's node duty less I's, in cycles. Mid-rail keeps
+  // its rising edges in quadrature, as the table is taken from there.
+  function automatic real detune_for(input integer k);
+    real half, period, error, factor, pulled, clock_side;
+    half = lock_half_range(SKEW_RANGE, SKEW_BAND);
+    period = 1.0 / (free_running_hz(SKEW_RANGE, SKEW_BAND) * (1.0 + injection_shift(SKEW_RANGE, SKEW_BAND)));
+    error = skew_spacing_s(k) / period
+            + (ring_duty(1) + skew_duty(1, k) - ring_duty(0) - skew_duty(0, k)) / 2.0;
+    factor = factor_at(skew_offset_v(k));
+
+    // The runs held the clock at twice the unskewed centre
+    clock_side = (factor - 1.0) / (half * factor * $cos(TWO_PI * error));
+    if (clock_side > 1.0) clock_side = 1.0;
+    if (clock_side < -1.0) clock_side = -1.0;
+    pulled = half * $sqrt(1.0 - clock_side * clock_side);
+    return (pulled + 2.0 / PI) * $sin(TWO_PI * error);
+  endfunction
 
   // Copy the measured table once: the pump's ends, a small step either side and mid-rail
   initial begin
     for (n = 0; n < SKEW_POINTS; n++) begin
       offsets[n] = skew_offset_v(n);
-      spacings[n] = skew_spacing_s(n);
+      detunes[n] = detune_for(n);
     end
     for (n = 0; n < 4 * SKEW_POINTS; n++) duties[n] = skew_duty(n / SKEW_POINTS, n % SKEW_POINTS);
     loaded = 1'b1;
@@ -85,15 +116,12 @@ module skew (
     for (n = 1; n < SKEW_POINTS - 1; n++)
       if (offset_v >= offsets[n]) at = n;
     part = (offset_v - offsets[at]) / (offsets[at + 1] - offsets[at]);
-    spacing_s = spacings[at] + (spacings[at + 1] - spacings[at]) * part;
+    stage_detune = detunes[at] + (detunes[at + 1] - detunes[at]) * part;
     duty_i = duty_at(0, at, part);
     duty_q = duty_at(1, at, part);
     duty_ib = duty_at(2, at, part);
     duty_qb = duty_at(3, at, part);
-
-    // Residual frequency change, square in the skew, as measured at either end
-    end_v = offset_v / SKEW_SPAN_V;
-    frequency_factor = 1.0 + (offset_v > 0.0 ? SKEW_FREQUENCY_SHIFT_UP : SKEW_FREQUENCY_SHIFT_DOWN) * end_v * end_v;
+    frequency_factor = factor_at(offset_v);
   end
 
 endmodule

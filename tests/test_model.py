@@ -1,6 +1,9 @@
 """Known-answer tests of the model bench's fits and readers."""
 
 import math
+import re
+import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -290,6 +293,115 @@ class Include(unittest.TestCase):
         # Q's duty falling 16%/V against I's 4.6%/V takes 14.25 ps/V off the centre spacing at 8 GHz
         p = {"skew_gain_s_per_v": 29.8e-12, "skew_duty_per_v": {"I": -0.046, "Q": -0.16, "Ib": -0.046, "Qb": -0.16}}
         self.assertAlmostEqual(model.centre_gain(p, 8e9) * 1e12, 15.55, places=2)
+
+
+class CoupledRing(unittest.TestCase):
+    """The model ring alone at the skew's state, with the tt parameters of the logic bench."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        folder = Path(cls.folder.name)
+        shutil.copy(ROOT / "tests" / "cases" / "model_params_tt.svh", folder / "model_params.svh")
+        sources = [ROOT / "tests" / "cases" / "ring_tb.sv"] + [ROOT / "model" / f"{name}.sv" for name in
+                                                              ("forwarded_clock", "skew", "ring", "model_checks")]
+        cls.binary = folder / "ring_tb.vvp"
+        subprocess.run(["iverilog", "-g2012", "-s", "ring_tb", "-I", str(folder), "-o", str(cls.binary)]
+                       + [str(path) for path in sources], check=True)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def run_mode(self, *arguments):
+        result = subprocess.run(["vvp", "-n", str(self.binary)] + [f"+{item}" for item in arguments],
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, check=True)
+        return result.stdout
+
+    def failures(self, text):
+        return int(re.search(r"^result failures (\d+)$", text, re.M).group(1))
+
+    def test_locked_curve_matches_the_skew_table(self):
+        print("coupled ring: locked spacing and duty at each vq of the skew table", flush=True)
+        text = self.run_mode("mode=table")
+        number = r"(-?[\d.]+)"
+        found = re.findall(rf"^result point(\d) spacing_ps {number} duty {number} {number} {number} {number}", text, re.M)
+        table = re.findall(rf"^table point(\d) offset_v \S+ spacing_ps {number} duty {number} {number} {number} "
+                           rf"{number}", text, re.M)
+        self.assertEqual(len(found), len(table))
+        self.assertGreaterEqual(len(found), 5)
+        worst_spacing = worst_duty = 0.0
+        for model_row, table_row in zip(found, table):
+            model_values = [float(value) for value in model_row[1:]]
+            table_values = [float(value) for value in table_row[1:]]
+            worst_spacing = max(worst_spacing, abs(model_values[0] - table_values[0]))
+            # Ib and Qb are timed from a rise after their last fall, so their high time is taken modulo the period
+            worst_duty = max(worst_duty, *(abs((got - want + 0.5) % 1.0 - 0.5)
+                                           for got, want in zip(model_values[1:], table_values[1:])))
+        print(f"coupled ring: worst difference {worst_spacing:.4f} ps of spacing, {worst_duty * 100:.4f}% of duty",
+              flush=True)
+        self.assertLess(worst_spacing, 0.05)
+        self.assertLess(worst_duty, 2e-4)
+        self.assertEqual(self.failures(text), 0)
+
+    def test_stages_pushed_apart_break_the_order(self):
+        print("coupled ring: stage detune of 0.3 holds the order, 1.5 breaks it", flush=True)
+        held = self.run_mode("mode=apart", "detune=0.3")
+        self.assertEqual(self.failures(held), 0)
+        self.assertLess(abs(float(re.search(r"^result error_cycles (\S+)$", held, re.M).group(1))), 0.25)
+        self.assertGreater(self.failures(self.run_mode("mode=apart", "detune=1.5")), 0)
+
+    def test_stop_holds_common_mode_until_kick(self):
+        print("coupled ring: stop, then kick and restart after the bias start", flush=True)
+        text = self.run_mode("mode=stop")
+        self.assertIn("result stop_nodes 1111", text)
+        self.assertIn("result stopped_toggles 0 nodes 1111", text)
+        self.assertIn("result kick_nodes 0101", text)
+        restart = float(re.search(r"^result restart_ps (\S+)$", text, re.M).group(1)) * 1e-12
+        bias = float(re.search(r"BIAS_START_S = (\S+);", (ROOT / "tests" / "cases" / "model_params_tt.svh")
+                               .read_text()).group(1))
+        self.assertGreaterEqual(restart, bias)
+        self.assertLess(restart, bias + 1e-9)
+        self.assertIn("result restarted spacing_ps", text)
+        self.assertEqual(self.failures(text), 0)
+
+
+class LockAgainstLimits(unittest.TestCase):
+    """The testbench's own check of lock against the monitor registers, on the real logic and a planted copy."""
+
+    def compile(self, folder, patch=None):
+        shutil.copytree(ROOT / "model", folder / "model")
+        shutil.copytree(ROOT / "logic", folder / "logic")
+        shutil.copy(ROOT / "tests" / "cases" / "model_params_tt.svh", folder / "model_params.svh")
+        if patch:
+            subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=folder, check=True)
+        model_files = sorted((folder / "model").glob("*.sv"), key=lambda path: path.name != "rc_sections.sv")
+        logic_files = sorted((folder / "logic").glob("*.sv"), key=lambda path: not path.name.endswith("_pkg.sv"))
+        binary = folder / "model.vvp"
+        subprocess.run(["iverilog", "-g2012", "-s", "ourquad_model_tb", "-I", str(folder), "-o", str(binary)]
+                       + [str(path) for path in model_files + logic_files], check=True)
+        return binary
+
+    def cold_start(self, binary):
+        # Limits of 2 codes put every reading out of its limit, so the logic must never hold lock
+        result = subprocess.run(["vvp", "-n", str(binary), "+stop_us=24", "+case=cold", "+ghz=8.0", "+limit_us=6",
+                                 "+limit_duty=2", "+limit_quad=2"], stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True, check=True)
+        values = dict(re.findall(r"^result (\S+) (\S+)$", result.stdout, re.M))
+        return float(values["lock_us"]), int(values["assertion_failures"])
+
+    def test_real_logic_passes_and_planted_fault_fails(self):
+        print("lock against limits: cold start at 8 GHz with 2-code limits, real logic and planted fault", flush=True)
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            lock_us, failures = self.cold_start(self.compile(folder / "real"))
+            self.assertLess(lock_us, 0)
+            self.assertEqual(failures, 0)
+            lock_us, failures = self.cold_start(self.compile(folder / "planted",
+                                                             ROOT / "tests" / "cases" / "lock_ignores_monitor.patch"))
+            print(f"lock against limits: planted fault locked at {lock_us:.3f} us, {failures} assertion failures",
+                  flush=True)
+            self.assertGreater(failures, 0)
 
 
 if __name__ == "__main__":
