@@ -35,4 +35,6 @@ The Icarus CPU of the model bench's twelve cases at tt rose from 110.4 s to 129.
 
 The port reads one register every 390 ns, so each reading is checked about every 3.1 us. A fault that holds lock high with an out-of-limit reading for less than that can pass unseen in a case that ends soon after lock, as the cold starts do.
 
+At ff_cold the coupled model moved which cold starts fail. With the parameters of one design run of the model bench at ff_cold (build/model-ff_cold, schematic block and ring runs, skew measured at range 2 band 5, where the ring left lock at both 30 mV steps), the old model of the previous commit locked the 7.2 GHz start, the retry case and the drift relock (2.699, 2.825 and 2.872 us, Q's trims at rise 30 and fall 2). The coupled model ends all three in duty fail with Q's trims at rise 31 and fall 0, and locks the 8.8 GHz start at 2.227 us, which the old model's runs in CI ended in duty fail. A variant that kept the skew's spacing the same in ps at every state, by scaling the detune with the ring's frequency, gave the same three duty fails (model runs only, build/variant), so the scaling to other states is not the cause. cold_start_us reads 6 at ff_cold either way, and the cause of the shift is not yet found.
+
 The static match is exact at the skew's state and clock only. At other states the skew moves the spacing by the same fraction of the period, not by the same time, so at 7.2 GHz a spacing from the table is about 10% larger in ps. Between table points the detune is interpolated linearly, not the spacing.
