@@ -19,7 +19,7 @@ module ourquad_check
   output logic                   no_clock
 );
 
-  typedef enum logic [1:0] {IDLE, SETTLE_WAIT, COUNTING, PASSED} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE_WAIT, COUNTING, JUDGE, PASSED} state_t;
 
   state_t state;
   logic [COUNT_WIDTH-1:0] previous, delta;
@@ -72,7 +72,9 @@ module ourquad_check
             end
           COUNTING: begin
             accumulator <= sum;
-            if (sum >= 2 || sum <= -2) begin
+            if (sum <= -2 && delta == 0) begin
+              state <= JUDGE;
+            end else if (sum >= 2 || sum <= -2) begin
               state <= IDLE;
               fail <= 1'b1;
             end else if (timer == 0) begin
@@ -81,6 +83,14 @@ module ourquad_check
               timer <= timer - 1'b1;
             end
           end
+
+          // A missing count is a fast ring only if clk_ref returns before no clock
+          JUDGE:
+            if (delta != 0) begin
+              state <= IDLE;
+              fail <= 1'b1;
+            end
+
           PASSED:
             if (sum > 3) accumulator <= 4'sd3;
             else if (sum < -3) accumulator <= -4'sd3;

@@ -34,11 +34,12 @@ module ourquad_logic
   logic [39:0] trims_forced, trims_forced_ring, trims_held;
   logic [7:0] limit_duty, limit_quad, limit_duty_ring, limit_quad_ring;
   logic write_toggle, restart_toggle, restart;
-  logic [7:0] status, status_held;
+  logic [6:0] status, status_held;
+  logic [7:0] status_read;
   logic [31:0] duty_held, quad_held;
 
   // Calibration signals
-  logic core_arst_n, ring_rst_n, ref_rst_n;
+  logic core_arst_n, ring_rst_n, ref_rst_n, watch_rst_n;
   logic [COUNT_WIDTH-1:0] ref_count;
   logic force_band, force_trim, quad_en, duty_en, mon_en;
   logic search_start, search_stop, search_done, search_fail, step_down, step_up;
@@ -49,10 +50,15 @@ module ourquad_logic
   logic [27:0] duty_codes;
   logic mon_run, mon_pass_done, in_limit;
   logic [31:0] duty_readings, quad_readings;
-  logic loss_of_lock, band_fail, busy;
+  logic loss_of_lock, band_fail, busy, lock_ring, qrst_ring;
+
+  // Watchdog signals
+  logic [2:0] beat, beat_count, beat_next;
+  logic kick_toggle, kick_sync, kick_seen, kick_event, locked_kick, lock_gate, ring_stopped, ring_fail, halt;
+  logic cs_ref, gate_held, stopped_held, fail_held;
 
   // Comparator port signals
-  logic duty_request, mon_request, request, accept, result_valid, result;
+  logic duty_request, mon_request, request, accept, duty_accept, mon_accept, result_valid, result;
   logic duty_chop, mon_chop, request_chop;
   logic [2:0] duty_sel, mon_sel_request, request_sel, duty_tag, mon_tag, request_tag, result_tag;
   logic [7:0] mon_dac, request_dac;
@@ -68,17 +74,53 @@ module ourquad_logic
   ourquad_spi u_spi (
     .sclk, .cs_n, .mosi, .rst_n, .miso,
     .ctrl_enable, .ctrl_flags, .band_forced, .trims_forced, .limit_duty, .limit_quad, .write_toggle, .restart_toggle,
-    .status(status_held), .band_in_use(band_held), .trims_in_use(trims_held),
+    .status(status_read), .band_in_use(band_held), .trims_in_use(trims_held),
     .duty_readings(duty_held), .quad_readings(quad_held)
   );
 
   // Bias enable straight from CTRL, which also holds the calibration in reset
   assign enable = ctrl_enable;
-  assign kick = 1'b0;
   assign core_arst_n = rst_n && ctrl_enable;
 
   ourquad_reset_sync u_ring_reset (.clk(clk_ring), .arst_n(core_arst_n), .rst_n(ring_rst_n));
   ourquad_reset_sync u_ref_reset (.clk(clk_ref), .arst_n(rst_n), .rst_n(ref_rst_n));
+  ourquad_reset_sync u_watch_reset (.clk(clk_ref), .arst_n(core_arst_n), .rst_n(watch_rst_n));
+
+  // Heartbeat for the watchdog, a Gray count so that clk_ref can sample it at any ratio below eight
+  assign beat_next = beat_count + 1'b1;
+
+  always_ff @(posedge clk_ring or negedge ring_rst_n)
+    if (!ring_rst_n) begin
+      beat_count <= '0;
+      beat <= '0;
+    end else begin
+      beat_count <= beat_next;
+      beat <= beat_next ^ (beat_next >> 1);
+    end
+
+  ourquad_watchdog u_watchdog (
+    .clk(clk_ref), .rst_n(watch_rst_n), .beat, .restart_toggle, .kick_ack(kick_seen), .locked_kick, .kick,
+    .kick_toggle, .ring_stopped, .ring_fail, .lock_gate
+  );
+
+  // Take each kick into the clk_ring domain, and echo it back with the lock that followed it
+  ourquad_sync u_kick_sync (.clk(clk_ring), .rst_n(ring_rst_n), .d(kick_toggle), .q(kick_sync));
+  ourquad_sync u_fail_sync (.clk(clk_ring), .rst_n(ring_rst_n), .d(ring_fail), .q(halt));
+
+  assign kick_event = kick_sync != kick_seen;
+
+  always_ff @(posedge clk_ring or negedge ring_rst_n)
+    if (!ring_rst_n) begin
+      kick_seen <= 1'b0;
+      locked_kick <= 1'b0;
+    end else begin
+      kick_seen <= kick_sync;
+      if (lock_ring) locked_kick <= kick_seen;
+    end
+
+  // A stopped ring never leaves lock high, and the pump is reset through a kick
+  assign lock = lock_ring && !lock_gate;
+  assign qrst = qrst_ring || kick;
 
   ourquad_regsync u_regsync (
     .clk(clk_ring), .rst_n(ring_rst_n), .cs_n,
@@ -113,23 +155,23 @@ module ourquad_logic
 
   ourquad_sequencer u_sequencer (
     .clk(clk_ring), .rst_n(ring_rst_n), .restart, .force_band, .force_trim, .quad_en, .duty_en, .mon_en,
-    .no_clock, .search_done, .search_fail, .band(searched_band), .check_settling, .check_passed,
+    .no_clock, .kick_event, .halt, .search_done, .search_fail, .band(searched_band), .check_settling, .check_passed,
     .check_fail, .check_slow, .check_slip, .duty_done, .duty_fail, .mon_pass_done, .in_limit,
-    .injen, .qrst, .qhold, .search_start, .search_stop, .step_down, .step_up, .check_start, .check_stop,
-    .duty_start, .duty_stop, .duty_hold, .mon_run, .lock, .loss_of_lock, .band_fail, .busy
+    .injen, .qrst(qrst_ring), .qhold, .search_start, .search_stop, .step_down, .step_up, .check_start, .check_stop,
+    .duty_start, .duty_stop, .duty_hold, .mon_run, .lock(lock_ring), .loss_of_lock, .band_fail, .busy
   );
 
   // Duty loop and monitor share the comparator
   ourquad_duty u_duty (
     .clk(clk_ring), .rst_n(ring_rst_n), .start(duty_start), .stop(duty_stop), .hold(duty_hold),
-    .accept, .result_valid, .result, .result_tag,
+    .accept(duty_accept), .result_valid, .result, .result_tag,
     .request(duty_request), .request_sel(duty_sel), .request_chop(duty_chop), .request_tag(duty_tag),
     .codes(duty_codes), .done(duty_done), .fail(duty_fail)
   );
 
   ourquad_monitor u_monitor (
     .clk(clk_ring), .rst_n(ring_rst_n), .run(mon_run), .limit_duty(limit_duty_ring),
-    .limit_quad(limit_quad_ring), .accept, .result_valid, .result, .result_tag,
+    .limit_quad(limit_quad_ring), .accept(mon_accept), .result_valid, .result, .result_tag,
     .request(mon_request), .request_sel(mon_sel_request), .request_chop(mon_chop), .request_dac(mon_dac),
     .request_tag(mon_tag), .mon_sel, .duty_readings, .quad_readings, .pass_done(mon_pass_done), .in_limit
   );
@@ -139,6 +181,10 @@ module ourquad_logic
   assign request_chop = duty_request ? duty_chop : mon_chop;
   assign request_dac = duty_request ? DAC_MID : mon_dac;
   assign request_tag = duty_request ? duty_tag : mon_tag;
+
+  // Grant the comparator to one block, so each result returns only to the block that asked
+  assign duty_accept = accept && duty_request;
+  assign mon_accept = accept && !duty_request;
 
   ourquad_compare u_compare (
     .clk(clk_ring), .rst_n(ring_rst_n), .cmp, .request, .request_sel, .request_chop, .request_dac,
@@ -173,6 +219,24 @@ module ourquad_logic
       trims_in_use <= trims_next;
     end
 
-  assign status = {1'b0, busy, no_clock, !in_limit, duty_fail, band_fail, loss_of_lock, lock};
+  assign status = {busy, no_clock, !in_limit, duty_fail, band_fail, loss_of_lock, lock_ring};
+
+  // Hold the watchdog's bits on clk_ref for a read, since the clk_ring copy stops with the ring
+  ourquad_sync #(.RESET(1'b1)) u_cs_ref_sync (.clk(clk_ref), .rst_n(watch_rst_n), .d(cs_n), .q(cs_ref));
+
+  always_ff @(posedge clk_ref or negedge watch_rst_n)
+    if (!watch_rst_n) begin
+      gate_held <= 1'b0;
+      stopped_held <= 1'b0;
+      fail_held <= 1'b0;
+    end else if (cs_ref) begin
+      gate_held <= lock_gate;
+      stopped_held <= ring_stopped;
+      fail_held <= ring_fail;
+    end
+
+  // Ring fail reads as ring stopped with busy, lock and the fail and limit bits clear
+  assign status_read = {stopped_held, !fail_held && (status_held[6] || gate_held), status_held[5],
+                        status_held[4:2] & {3{!fail_held}}, status_held[1], status_held[0] && !gate_held};
 
 endmodule

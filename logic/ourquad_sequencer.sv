@@ -12,6 +12,8 @@ module ourquad_sequencer #(
   input  logic       duty_en,
   input  logic       mon_en,
   input  logic       no_clock,
+  input  logic       kick_event,
+  input  logic       halt,
   input  logic       search_done,
   input  logic       search_fail,
   input  logic [3:0] band,
@@ -49,11 +51,20 @@ module ourquad_sequencer #(
   logic [4:0] timer;
   logic retried, mon_allowed, mon_first, lock_seen;
   logic duty_finished, lock_ready, can_step, lost, begin_check, to_fail;
+  logic force_trim_last, duty_en_last, mon_en_last, changed, gap, again, quiet;
 
   assign duty_finished = force_trim || !duty_en || duty_done;
   assign lock_ready = state == TRACK && duty_finished && !duty_fail && (mon_first || !mon_en);
   assign lock = lock_ready && in_limit && !check_slip;
   assign lost = state == TRACK && (check_slip || (lock_seen && !in_limit));
+
+  // A clock gap sends a search or check back to the start, since its counts can no longer judge a band
+  assign gap = no_clock && (state == SEARCH || state == CHECK || state == STEP);
+
+  // Calibrate again after a kick, a gap, a change of the trim or monitor enables, or while the ring has failed
+  assign changed = force_trim != force_trim_last || duty_en != duty_en_last || mon_en != mon_en_last;
+  assign again = lost || gap || kick_event || changed || halt;
+  assign quiet = !restart && !again;
   assign can_step = !retried && !force_band && (check_slow ? band != 4'd0 : band != 4'd15);
   assign begin_check = (state == START && timer == 0 && !no_clock && force_band)
                     || (state == SEARCH && search_done && !search_fail);
@@ -66,14 +77,14 @@ module ourquad_sequencer #(
 
   // Start and stop the blocks on state changes
   always_comb begin
-    search_start = state == START && timer == 0 && !no_clock && !force_band && !restart;
-    check_start = !restart && (begin_check || (state == STEP && timer == 0));
-    duty_start = !restart && begin_check && duty_en && !force_trim;
-    step_down = !restart && state == CHECK && check_fail && can_step && check_slow;
-    step_up = !restart && state == CHECK && check_fail && can_step && !check_slow;
-    search_stop = restart || lost;
-    check_stop = restart || lost;
-    duty_stop = restart || lost || to_fail;
+    search_start = quiet && state == START && timer == 0 && !no_clock && !force_band;
+    check_start = quiet && (begin_check || (state == STEP && timer == 0));
+    duty_start = quiet && begin_check && duty_en && !force_trim;
+    step_down = quiet && state == CHECK && check_fail && can_step && check_slow;
+    step_up = quiet && state == CHECK && check_fail && can_step && !check_slow;
+    search_stop = !quiet;
+    check_stop = !quiet;
+    duty_stop = !quiet || to_fail;
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -89,7 +100,13 @@ module ourquad_sequencer #(
       injen <= 1'b0;
       qrst <= 1'b1;
       qhold <= 1'b1;
+      force_trim_last <= 1'b0;
+      duty_en_last <= 1'b1;
+      mon_en_last <= 1'b1;
     end else begin
+      force_trim_last <= force_trim;
+      duty_en_last <= duty_en;
+      mon_en_last <= mon_en;
 
       // Drive the analog controls from the state
       injen <= state != START;
@@ -100,7 +117,7 @@ module ourquad_sequencer #(
       if (mon_pass_done) mon_first <= 1'b1;
       if ((state == CHECK || state == TRACK) && duty_finished && !check_settling) mon_allowed <= 1'b1;
 
-      if (restart || lost) begin
+      if (!quiet) begin
 
         // Calibrate again from the top
         state <= START;
