@@ -83,11 +83,14 @@ def main():
                 raise BenchError(f"the testbench printed {len(found)} lines of {name}; see {folder / 'run.log'}")
             figures[name] = int(found[0])
         checks = re.findall(r"^reset_tb: check .*: (\d+) unknown of (\d+) output bits$", run.stdout, re.MULTILINE)
-        if len(checks) != 2:
-            raise BenchError(f"expected two reset checks, found {len(checks)}")
+        if len(checks) != 3:
+            raise BenchError(f"expected three reset checks, found {len(checks)}")
 
         # Every output bit of the top must be checked
         declared = output_bits()
+        for unknown, checked in checks:
+            if int(checked) != declared:
+                raise BenchError(f"a check covered {checked} bits, {TOP} has {declared} output bits")
         if figures["checked_bits"] != declared:
             raise BenchError(f"the testbench checked {figures['checked_bits']} bits, {TOP} has {declared} output bits")
     except (BenchError, subprocess.TimeoutExpired, OSError) as error:

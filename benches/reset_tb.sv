@@ -80,6 +80,17 @@ module reset_tb;
     #1;
     check_all("reset, clocks running");
 
+    // Release reset and check again with the clocks running
+    rst_n = 1'b1;
+    repeat (64) begin
+      #1.1 clk_ring = 1'b1;
+      clk_ref = 1'b1;
+      #1.1 clk_ring = 1'b0;
+      clk_ref = 1'b0;
+    end
+    #1;
+    check_all("after release, clocks running");
+
     $display("unknown_bits = %0d", total_unknown);
     $display("checked_bits = %0d", checked);
     $finish;
