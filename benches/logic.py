@@ -22,8 +22,14 @@ MODEL_RUNS = {
     "span": ["span_high", "span_low"],
     "offsets": ["offset_pos", "offset_neg"],
     "limits_on": ["limit_duty_monitor_on", "limit_quad_monitor_on"],
-    "limits_off": ["limit_duty_monitor_off", "limit_quad_monitor_off"],
+    "limits_off_duty": ["limit_duty_monitor_off"],
+    "limits_off_quad": ["limit_quad_monitor_off"],
     "phases": [f"phase_{step}" for step in range(8)],
+    "ring_stop": ["ring_stop_relock", "ring_stop_twice"],
+    "gaps": ["gap_band_search", "gap_injection_check"],
+    "enables": ["enable_duty", "enable_force_trim", "enable_monitor"],
+    "force_trim_decision": ["force_trim_decision"],
+    "between": [f"between_{index}" for index in range(1, 5)],
 }
 BARE_RUNS = {"registers": ["registers"]}
 

@@ -11,7 +11,9 @@ module logic_tb;
   // Register map
   localparam logic [6:0] CTRL = 7'h00, STATUS = 7'h01, BAND = 7'h02, TRIM_FIRST = 7'h03, MON_FIRST = 7'h0B,
                          LIMIT_DUTY = 7'h13, LIMIT_QUAD = 7'h14;
-  localparam int LOCK = 0, LOSS = 1, BAND_FAIL = 2, DUTY_FAIL = 3, OUT_OF_LIMIT = 4, NO_CLOCK = 5;
+  localparam int LOCK = 0, LOSS = 1, BAND_FAIL = 2, DUTY_FAIL = 3, OUT_OF_LIMIT = 4, NO_CLOCK = 5, BUSY = 6,
+               RING_STOPPED = 7;
+  localparam logic [7:0] STATUS_RESET = 8'h40;
   localparam real SCLK_HALF_PS = 5000.0;
   localparam real COLD_LIMIT_PS = 3.0e6;
   localparam real OFFSET_V = 0.015;
@@ -58,14 +60,25 @@ module logic_tb;
   string run_name, name, reasons;
   real start_ps, lock_ps;
   int failures, assertions_before;
+  int limit_violations = 0, limit_violations_before, limit_sweeps = 0, limit_sweeps_before;
 
   // Count lock pulses of zero width
   real lock_rose_ps = -1.0;
   int glitches = 0, glitches_before;
 
+  real lock_fell_ps = -1.0;
+  int lock_falls = 0;
+
   always @(lock) begin
     if (lock === 1'b1) lock_rose_ps = $realtime;
-    else if (lock_rose_ps == $realtime) glitches++;
+    else if (lock_rose_ps == $realtime) begin
+      glitches++;
+      $display("logic_tb:   lock pulse of zero width at %0.4f us, rst_n %b", $realtime / 1.0e6, rst_n);
+    end
+    if (lock === 1'b0) begin
+      lock_fell_ps = $realtime;
+      lock_falls++;
+    end
   end
 
   // Open and close one case of the run
@@ -75,6 +88,8 @@ module logic_tb;
     reasons = "";
     assertions_before = assertion_failures;
     glitches_before = glitches;
+    limit_violations_before = limit_violations;
+    limit_sweeps_before = limit_sweeps;
     $display("logic_tb: case %s", name);
   endtask
 
@@ -82,6 +97,12 @@ module logic_tb;
     if (assertion_failures != assertions_before)
       fail($sformatf("%0d model assertions failed", assertion_failures - assertions_before));
     if (glitches != glitches_before) fail($sformatf("lock made %0d pulses of zero width", glitches - glitches_before));
+`ifndef BARE
+    note($sformatf("%0d monitor register reads through the port with lock high", limit_sweeps - limit_sweeps_before));
+`endif
+    if (limit_violations != limit_violations_before)
+      fail($sformatf("lock was high %0d times with a monitor register beyond the limit written",
+                     limit_violations - limit_violations_before));
     if (failures == 0) $display("logic_tb: PASS %s", name);
     else $display("logic_tb: FAIL %s: %s", name, reasons);
   endtask
@@ -98,30 +119,63 @@ module logic_tb;
     $display("logic_tb:   %s", text);
   endtask
 
-  // Send one SPI frame, mode 0, MSB first
-  task automatic frame(input logic read, input logic [6:0] address, input logic [7:0] data,
-                       output logic [7:0] returned);
-    logic [15:0] bits;
-    bits = {read, address, data};
-    returned = 8'h00;
-    cs_n = 1'b0;
-    #(SCLK_HALF_PS);
-    for (int k = 15; k >= 0; k--) begin
+  // The limit checker and the cases take the port in turn, a frame at a time
+  logic port_busy = 1'b0;
+  real last_edge_ps = -1.0;
+  logic [7:0] limit_duty_copy = 8'd26, limit_quad_copy = 8'd32;
+
+  always @(negedge rst_n) begin
+    limit_duty_copy = 8'd26;
+    limit_quad_copy = 8'd32;
+  end
+
+  task automatic take_port();
+    while (port_busy) @(negedge port_busy);
+    port_busy = 1'b1;
+  endtask
+
+  // Shift bits of a frame, MSB first, mode 0
+  task automatic shift_bits(input logic [15:0] bits, input int first, input int last, inout logic [7:0] returned);
+    for (int k = first; k >= last; k--) begin
       mosi = bits[k];
       #(SCLK_HALF_PS);
       sclk = 1'b1;
       if (k < 8) returned[k] = miso;
+      if (k == 0) last_edge_ps = $realtime;
       #(SCLK_HALF_PS);
       sclk = 1'b0;
     end
+  endtask
+
+  task automatic close_frame();
     #(SCLK_HALF_PS);
     cs_n = 1'b1;
     #(SCLK_HALF_PS);
+
+    // Release the port a step early so that a waiting case gets the next frame ahead of the checker
+    port_busy = 1'b0;
+    #1.0;
   endtask
 
+  // Send one SPI frame
+  task automatic frame(input logic read, input logic [6:0] address, input logic [7:0] data,
+                       output logic [7:0] returned);
+    logic [15:0] bits;
+    take_port();
+    bits = {read, address, data};
+    returned = 8'h00;
+    cs_n = 1'b0;
+    #(SCLK_HALF_PS);
+    shift_bits(bits, 15, 0, returned);
+    close_frame();
+  endtask
+
+  // Keep the bench's own copy of the limits it writes
   task automatic write_register(input logic [6:0] address, input logic [7:0] data);
     logic [7:0] ignored;
     frame(1'b0, address, data, ignored);
+    if (address == LIMIT_DUTY) limit_duty_copy = data;
+    if (address == LIMIT_QUAD) limit_quad_copy = data;
   endtask
 
   task automatic read_register(input logic [6:0] address, output logic [7:0] data);
@@ -142,6 +196,124 @@ module logic_tb;
   function automatic int band_code();
     return ones(dut.band_t);
   endfunction
+
+  // Lock must never be high with a monitor register beyond the limits the bench wrote
+  function automatic int magnitude(input logic [7:0] reading);
+    return reading[7] ? 256 - int'(reading) : int'(reading);
+  endfunction
+
+  task automatic limit_violation(input string text);
+    limit_violations++;
+    $display("logic_tb:   check failed: %s", text);
+  endtask
+
+  task automatic limit_sweep();
+    logic [7:0] status_before, status_after, reading, duty_limit, quad_limit;
+    logic lock_before;
+    int falls_sweep, falls_frame, beyond;
+    string readings;
+    duty_limit = limit_duty_copy;
+    quad_limit = limit_quad_copy;
+    falls_sweep = lock_falls;
+    beyond = 0;
+    readings = "";
+    read_register(STATUS, status_before);
+    for (int k = 0; k < 8; k++) begin
+      falls_frame = lock_falls;
+      lock_before = lock;
+      read_register(MON_FIRST + 7'(k), reading);
+      readings = {readings, $sformatf(" %0d", $signed(reading))};
+      if (lock_before === 1'b1 && lock === 1'b1 && lock_falls == falls_frame) limit_sweeps++;
+      if (magnitude(reading) > int'(k < 4 ? limit_duty_copy : limit_quad_copy)) begin
+        beyond++;
+        if (lock_before === 1'b1 && lock === 1'b1 && lock_falls == falls_frame)
+          limit_violation($sformatf("lock pin high through the read of register 0x%02h = %0d, limit %0d at %0.3f us",
+                                    8'(MON_FIRST) + 8'(k), $signed(reading),
+                                    k < 4 ? limit_duty_copy : limit_quad_copy, $realtime / 1.0e6));
+      end
+    end
+    read_register(STATUS, status_after);
+    if (beyond != 0 && status_before[LOCK] && status_after[LOCK] && lock_falls == falls_sweep
+        && duty_limit == limit_duty_copy && quad_limit == limit_quad_copy)
+      limit_violation($sformatf("STATUS 0x%02h and 0x%02h read lock around readings%s, limits %0d and %0d, at %0.3f us",
+                                status_before, status_after, readings, duty_limit, quad_limit, $realtime / 1.0e6));
+  endtask
+
+  initial begin
+    #1.0;
+    forever begin
+      wait (lock === 1'b1);
+      limit_sweep();
+    end
+  end
+
+  // Bench count of clk_ref against clk_ring, sampled at each clk_ring edge
+  int ref_edges = 0, ring_index = 0, count_start = -1, count_start_ref = 0;
+  int ref_history [4];
+  logic counting_seen = 1'b0;
+
+  always @(posedge clk_ref) ref_edges++;
+
+  // Mark the check's count start, three clk_ring cycles behind its crossing of the count
+  always @(posedge clk_ring) begin
+    ring_index++;
+    ref_history[ring_index % 4] = ref_edges;
+    #1.0;
+    if (`LOGIC.u_check.state == 2 && !counting_seen) begin
+      count_start = ring_index;
+      count_start_ref = ref_history[(ring_index + 1) % 4];
+    end
+    counting_seen = `LOGIC.u_check.state == 2;
+  end
+
+  // Count difference since the check's count start, as it stands at this clk_ring edge
+  function automatic int bench_difference();
+    return ref_history[(ring_index + 1) % 4] - count_start_ref - (ring_index - count_start);
+  endfunction
+
+  // Kicks, their width and the clk_ref cycles since the last clk_ring toggle
+  int kicks = 0, ref_since_toggle = 0, ref_before_kick = -1, kick_width = 0, qrst_low_in_kick = 0;
+  real kick_rose_ps = -1.0, kick_fell_ps = -1.0;
+
+  always @(clk_ring) ref_since_toggle = 0;
+  always @(posedge clk_ref) begin
+    ref_since_toggle++;
+    if (dut.kick === 1'b1) kick_width++;
+  end
+  always @(posedge dut.kick) begin
+    kicks++;
+    kick_rose_ps = $realtime;
+    ref_before_kick = ref_since_toggle;
+    kick_width = 0;
+  end
+  always @(negedge dut.kick) kick_fell_ps = $realtime;
+
+  // qrst sampled in the middle of each kick, once the pump has had time to follow
+  always @(posedge dut.kick) begin
+    #(16 * 2000.0);
+    if (dut.kick === 1'b1 && dut.qrst !== 1'b1) qrst_low_in_kick++;
+  end
+
+  // Band fail and restarts seen on the pins and flags
+  int band_fail_rises = 0, injen_falls = 0, pass_ends = 0;
+  always @(posedge `LOGIC.band_fail) band_fail_rises++;
+  always @(negedge dut.injen) injen_falls++;
+  always @(posedge `LOGIC.mon_pass_done) pass_ends++;
+
+  // Wait for lock from now, giving the time it took or -1
+  task automatic lock_within(input real limit_ps, output real elapsed_ps);
+    real began;
+    began = $realtime;
+    elapsed_ps = -1.0;
+    fork
+      begin
+        if (lock !== 1'b1) @(posedge lock);
+        elapsed_ps = $realtime - began;
+      end
+      #(limit_ps);
+    join_any
+    disable fork;
+  endtask
 
   // Largest stored reading magnitude, duty or quadrature
   function automatic int largest(input logic quadrature);
@@ -332,36 +504,308 @@ module logic_tb;
     end
   endtask
 
-  task automatic limits(input logic monitor);
-    string suffix;
-    suffix = monitor ? "on" : "off";
-    begin_case({"limit_duty_monitor_", suffix});
+  // Write CTRL and wait for lock, whether or not the write restarts calibration
+  task automatic control_then_lock(input logic [7:0] value);
+    real elapsed;
+    write_register(CTRL, value);
+    #0.2e6;
+    lock_within(COLD_LIMIT_PS, elapsed);
+    if (elapsed < 0.0) fail($sformatf("no lock within 3.2 us of writing CTRL 0x%02h", value));
+  endtask
+
+  function automatic string quad_text();
+    return $sformatf("%0d %0d %0d %0d", $signed(`LOGIC.quad_readings[7:0]), $signed(`LOGIC.quad_readings[15:8]),
+                     $signed(`LOGIC.quad_readings[23:16]), $signed(`LOGIC.quad_readings[31:24]));
+  endfunction
+
+  // With the monitor off, a restart clears the loss of lock that the enable change set
+  task automatic limit_duty(input logic monitor);
+    begin_case({"limit_duty_monitor_", monitor ? "on" : "off"});
     cold_start(8.0);
     if (lock_ps >= 0.0 && !monitor) begin
-      write_register(CTRL, 8'h31);
-      #200000.0;
-      if (lock !== 1'b1) fail("lock fell when the monitor was disabled");
+      control_then_lock(8'h31);
+      control_then_lock(8'h33);
     end
     if (lock === 1'b1) lower_limit(1'b0, monitor, 1'b0);
     end_case();
-    begin_case({"limit_quad_monitor_", suffix});
+  endtask
+
+  // Hold the quadrature loop 3 ps off and let the monitor read it twice
+  task automatic limit_quad(input logic monitor);
+    begin_case({"limit_quad_monitor_", monitor ? "on" : "off"});
+    if (!monitor) cold_start(8.0);
     if (lock !== 1'b1) begin
       fail("no lock to start from");
     end else begin
-
-      // Hold the quadrature loop 3 ps off and let the monitor read it twice
       write_register(CTRL, 8'h61);
       dut.pump.vq = dut.pump.vq + QUAD_STEP_S / (dut.pump.SKEW_GAIN_S_PER_V < 0.0 ? -dut.pump.SKEW_GAIN_S_PER_V
                                                                            : dut.pump.SKEW_GAIN_S_PER_V);
       repeat (2) @(posedge `LOGIC.mon_pass_done);
-      if (!monitor) write_register(CTRL, 8'h21);
-      note($sformatf("vq held 3 ps off, quadrature readings %0d %0d %0d %0d",
-                     $signed(`LOGIC.quad_readings[7:0]), $signed(`LOGIC.quad_readings[15:8]),
-                     $signed(`LOGIC.quad_readings[23:16]), $signed(`LOGIC.quad_readings[31:24])));
+      note({"vq held 3 ps off, quadrature readings ", quad_text()});
       if (lock !== 1'b1) fail("lock fell with vq held 3 ps off");
-      else lower_limit(1'b1, monitor, 1'b1);
+      if (!monitor && lock === 1'b1) begin
+        control_then_lock(8'h21);
+        control_then_lock(8'h23);
+        note({"monitor off, quadrature readings kept at ", quad_text()});
+      end
+      if (lock === 1'b1) lower_limit(1'b1, monitor, 1'b1);
     end
     end_case();
+  endtask
+
+  // Pulse the model ring's stop input, which drops it into its common-mode state
+  task automatic stop_ring(output real stopped_ps);
+    stopped_ps = $realtime;
+    ring_stop = 1'b1;
+    #1000.0;
+    ring_stop = 1'b0;
+  endtask
+
+  // Wait for the next kick and its end, up to a limit from now
+  task automatic next_kick(input int kicks_before, input real limit_ps, output logic seen);
+    fork
+      wait (kicks > kicks_before && dut.kick === 1'b0);
+      #(limit_ps);
+    join_any
+    disable fork;
+    seen = kicks > kicks_before && dut.kick === 1'b0;
+  endtask
+
+  task automatic note_kick(input real stopped_ps);
+    note($sformatf("kick %0.1f ns after the stop, %0d clk_ref cycles after the last clk_ring toggle, held %0d clk_ref cycles",
+                   (kick_rose_ps - stopped_ps) / 1.0e3, ref_before_kick, kick_width));
+    if (ref_before_kick < 64) fail($sformatf("kick rose after only %0d clk_ref cycles without a clk_ring toggle",
+                                             ref_before_kick));
+    if (kick_width != 32) fail($sformatf("kick held %0d clk_ref cycles, not 32", kick_width));
+  endtask
+
+  // Stop the ring after lock, and relock after the kick
+  task automatic stop_and_relock();
+    logic [7:0] status;
+    logic seen;
+    real stopped_ps, elapsed;
+    int kicks_before, falls_before, qrst_before;
+    kicks_before = kicks;
+    falls_before = lock_falls;
+    qrst_before = qrst_low_in_kick;
+    stop_ring(stopped_ps);
+    next_kick(kicks_before, 1.0e6, seen);
+    if (!seen) begin
+      fail($sformatf("no kick within 1 us of the ring stopping, lock %b", lock));
+      return;
+    end
+    note_kick(stopped_ps);
+    if (lock_falls == falls_before) fail("lock did not fall while the ring was stopped");
+    else begin
+      note($sformatf("lock fell %0.1f ns after the stop", (lock_fell_ps - stopped_ps) / 1.0e3));
+      if (lock_fell_ps > kick_rose_ps) fail("lock fell only after the kick");
+    end
+    if (qrst_low_in_kick != qrst_before) fail("qrst was low during the kick");
+
+    // A restart is a cold start from the kick's end
+    lock_within(COLD_LIMIT_PS, elapsed);
+    if (elapsed < 0.0) begin
+      fail("no new lock within 3 us of the kick's end");
+      return;
+    end
+    note($sformatf("new lock %0.3f us after the stop, %0.3f us after the kick's end", ($realtime - stopped_ps) / 1.0e6,
+                   elapsed / 1.0e6));
+    hold_lock(0.1e6, "0.1 us after the new lock");
+    read_register(STATUS, status);
+    note($sformatf("STATUS 0x%02h after the new lock", status));
+    if (!status[LOCK]) fail("STATUS does not read lock");
+    if (!status[RING_STOPPED]) fail("the ring-stopped bit is not set");
+    if (status[BAND_FAIL] || status[DUTY_FAIL]) fail("a fail bit is set");
+  endtask
+
+  // Stop the ring after lock, then again after the kick's restart and before the new lock
+  task automatic stop_twice();
+    logic [7:0] status;
+    logic [6:0] range_before;
+    logic [14:0] band_before;
+    logic seen;
+    real stopped_ps;
+    int kicks_before;
+    kicks_before = kicks;
+    stop_ring(stopped_ps);
+    next_kick(kicks_before, 1.0e6, seen);
+    if (!seen) begin
+      fail("no kick within 1 us of the first stop");
+      return;
+    end
+    note_kick(stopped_ps);
+    #0.3e6;
+    if (lock === 1'b1) begin
+      fail("lock returned within 0.3 us of the kick, before the second stop");
+      return;
+    end
+    stop_ring(stopped_ps);
+    note($sformatf("second stop %0.3f us after the first kick's end", (stopped_ps - kick_fell_ps) / 1.0e6));
+    next_kick(kicks_before + 1, 1.0e6, seen);
+    if (!seen) begin
+      fail("no kick within 1 us of the second stop");
+      return;
+    end
+    note_kick(stopped_ps);
+
+    // Calibration must stay stopped with lock low
+    range_before = dut.range_t;
+    band_before = dut.band_t;
+    fork
+      @(posedge lock);
+      #2.0e6;
+    join_any
+    disable fork;
+    read_register(STATUS, status);
+    note($sformatf("STATUS 0x%02h 2 us after the second kick, %0d kicks in all", status, kicks - kicks_before));
+    if (lock !== 1'b0 || status[LOCK]) fail("lock rose after the second kick");
+    if (kicks != kicks_before + 2) fail($sformatf("%0d kicks, not 2", kicks - kicks_before));
+    if (dut.range_t !== range_before || dut.band_t !== band_before)
+      fail("the range or band moved after the second kick, so calibration did not stop");
+    if (!status[RING_STOPPED]) fail("the ring-stopped bit is not set");
+    if (status[BUSY]) fail("STATUS reads busy, so calibration did not stop");
+  endtask
+
+  // A 200 ns gap in the forwarded clock during the band search or the injection check
+  task automatic gap_during(input logic check);
+    real gap_ps, elapsed;
+    int fails_before;
+    forwarded_hz = 8.0e9;
+    fails_before = band_fail_rises;
+    start();
+    fork
+      if (check) wait (`LOGIC.u_check.state == 2);
+      else wait (`LOGIC.u_search.state == 2);
+      #(COLD_LIMIT_PS);
+    join_any
+    disable fork;
+    if (check ? `LOGIC.u_check.state != 2 : `LOGIC.u_search.state != 2) begin
+      fail($sformatf("the %s never began", check ? "injection check's count" : "band search"));
+      return;
+    end
+    #(check ? 100000.0 : 50000.0);
+    gap_ps = $realtime;
+    clock_stop = 1'b1;
+    #200000.0;
+    clock_stop = 1'b0;
+    note($sformatf("clock stopped %0.3f us after reset release for 0.2 us", (gap_ps - start_ps) / 1.0e6));
+    lock_within(COLD_LIMIT_PS, elapsed);
+    if (band_fail_rises != fails_before) fail("band fail rose");
+    if (elapsed < 0.0) begin
+      fail($sformatf("no lock within 3 us of the clock's return (range %0d, band %0d)", range_code(), band_code()));
+      return;
+    end
+    note($sformatf("lock %0.3f us after the clock returned, retried %0d", elapsed / 1.0e6,
+                   `LOGIC.u_sequencer.retried));
+    hold_lock(0.2e6, "0.2 us after lock");
+    check_locked_status();
+  endtask
+
+  // Change one CTRL enable after lock, which must restart calibration with loss of lock, then relock
+  task automatic change_after_lock(input logic [7:0] changed, input string label);
+    logic [7:0] status;
+    real written_ps, elapsed;
+    int falls_before, restarts_before;
+    if (lock !== 1'b1) begin
+      fail("no lock to start from");
+      return;
+    end
+    falls_before = lock_falls;
+    restarts_before = injen_falls;
+    write_register(CTRL, changed);
+    written_ps = last_edge_ps;
+    #0.2e6;
+    if (lock_falls == falls_before) fail($sformatf("lock did not fall within 0.2 us of %s", label));
+    else note($sformatf("lock fell %0.1f ns after %s", (lock_fell_ps - written_ps) / 1.0e3, label));
+    if (injen_falls == restarts_before) fail("calibration did not restart");
+    lock_within(COLD_LIMIT_PS, elapsed);
+    if (elapsed < 0.0) begin
+      fail($sformatf("no new lock within 3.2 us of %s", label));
+      return;
+    end
+    note($sformatf("new lock %0.3f us after %s", ($realtime - written_ps) / 1.0e6, label));
+    hold_lock(0.1e6, "0.1 us after the new lock");
+    read_register(STATUS, status);
+    note($sformatf("STATUS 0x%02h after the new lock", status));
+    if (!status[LOCK]) fail("STATUS does not read lock");
+    if (!status[LOSS]) fail("loss of lock is not set");
+    if (status[BAND_FAIL] || status[DUTY_FAIL] || status[OUT_OF_LIMIT]) fail("a fail bit is set");
+  endtask
+
+  // Return CTRL to its reset value with a restart, which clears loss of lock
+  task automatic restore_control();
+    real elapsed;
+    write_register(CTRL, 8'h73);
+    #0.1e6;
+    lock_within(COLD_LIMIT_PS, elapsed);
+    if (elapsed < 0.0) fail("no lock within 3 us of restoring CTRL");
+  endtask
+
+  // Store the trims in use as the forced ones
+  task automatic keep_trims();
+    logic [7:0] value;
+    for (int k = 0; k < 8; k++) begin
+      read_register(TRIM_FIRST + 7'(k), value);
+      write_register(TRIM_FIRST + 7'(k), value);
+    end
+  endtask
+
+  // Write force trim so that it takes effect while the duty search waits on a decision
+  logic duty_deciding;
+  assign duty_deciding = `LOGIC.u_duty.state == 2;
+
+  task automatic force_trim_in_decision(input int decision);
+    logic [7:0] ignored;
+    logic [15:0] bits;
+    bits = {1'b0, CTRL, 8'h79};
+    take_port();
+    cs_n = 1'b0;
+    #(SCLK_HALF_PS);
+    shift_bits(bits, 15, 1, ignored);
+    repeat (decision) @(posedge duty_deciding);
+    shift_bits(bits, 0, 0, ignored);
+    close_frame();
+  endtask
+
+  // Clock midway, by frequency ratio, between a band's centre and its neighbour's
+  function automatic real centre_hz(input int r, input int b);
+    return 2.0 * dut.core.free_running_hz(r, b) * (1.0 + dut.core.injection_shift(r, b));
+  endfunction
+
+  // The band pair of one range around the clock
+  int between_band, between_other;
+
+  task automatic between_centres(input real near_ghz, input int r, output real ghz, output string pair);
+    real error, best, candidate;
+    int b, other;
+    best = 1.0e9;
+    for (int bb = 0; bb < 16; bb++) begin
+      error = $ln(centre_hz(r, bb) / (near_ghz * 1.0e9));
+      if (error < 0.0) error = -error;
+      if (error < best) begin
+        best = error;
+        b = bb;
+      end
+    end
+
+    // Take the neighbour whose midpoint is nearest the aim and inside 7.2 to 8.8 GHz
+    best = 1.0e9;
+    other = b;
+    ghz = 0.0;
+    for (int neighbour = b - 1; neighbour <= b + 1; neighbour += 2)
+      if (neighbour >= 0 && neighbour <= 15) begin
+        candidate = $sqrt(centre_hz(r, b) * centre_hz(r, neighbour)) * 1.0e-9;
+        error = candidate > near_ghz ? candidate - near_ghz : near_ghz - candidate;
+        if (candidate >= 7.2 && candidate <= 8.8 && error < best) begin
+          best = error;
+          other = neighbour;
+          ghz = candidate;
+        end
+      end
+    pair = $sformatf("range %0d bands %0d and %0d at %0.4f and %0.4f GHz", r, b, other, centre_hz(r, b) * 1.0e-9,
+                     centre_hz(r, other) * 1.0e-9);
+    between_band = b;
+    between_other = other;
   endtask
 
   // Band and range nearest the clock, for the forced-band phase sweep
@@ -446,23 +890,27 @@ module logic_tb;
       read_register(7'(address), value);
       case (address)
         0: expected = 8'h71;
-        1: expected = value & 8'h6E;
+        1: expected = STATUS_RESET;
         2: expected = 8'h0F;
         3, 4, 5, 6, 7, 8, 9, 10: expected = 8'd16;
         19: expected = 8'd26;
         20: expected = 8'd32;
         default: expected = 8'h00;
       endcase
-      if (address == 1) begin
-        if (value[LOSS] || value[BAND_FAIL] || value[DUTY_FAIL])
-          fail($sformatf("STATUS reads 0x%02h after reset", value));
-      end else if (value !== expected) begin
+      if (address == 1) note($sformatf("STATUS reads 0x%02h after reset with the clocks stopped", value));
+      if (value !== expected) begin
         fail($sformatf("register 0x%02h reads 0x%02h after reset, expected 0x%02h", 8'(address), value, expected));
       end
     end
 `ifdef BARE
+    // Calibration starts once the clocks run, so STATUS reads busy alone
     clocks_on = 1'b1;
-    #20000.0;
+    #6000.0;
+    read_register(STATUS, value);
+    note($sformatf("STATUS reads 0x%02h with the clocks running", value));
+    if (value !== STATUS_RESET)
+      fail($sformatf("STATUS reads 0x%02h with the clocks running, expected 0x%02h", value, STATUS_RESET));
+    #14000.0;
 `endif
 
     // Limits, both patterns
@@ -587,7 +1035,7 @@ module logic_tb;
 
     // Cold start, then a glide out of the lock range that must drop lock at a count of two
     else if (run_name == "cold_8g8") begin
-      int ring_edges, ref_edges;
+      int fall_difference, fall_index, fall_accumulator;
       real glide_ps;
       logic [7:0] status;
       begin_case("cold_8g8");
@@ -597,33 +1045,28 @@ module logic_tb;
       if (lock !== 1'b1) begin
         fail("no lock to start from");
       end else begin
-        ring_edges = 0;
-        ref_edges = 0;
         // Glide 8% up, or to 3% of the centre beyond the kept band's fitted lock edge if that is further
         drift_per_us = 0.02;
         forwarded_hz = beyond_lock(forwarded_hz * 1.08);
         glide_ps = $realtime;
         fork
-          forever @(posedge clk_ring) ring_edges++;
-          forever @(posedge clk_ref) ref_edges++;
           begin
-            fork
-              @(negedge lock);
-              #6.0e6;
-            join_any
-            disable fork;
+            @(negedge lock);
+            fall_difference = bench_difference();
+            fall_index = ring_index;
+            fall_accumulator = `LOGIC.u_check.accumulator;
           end
+          #6.0e6;
         join_any
         disable fork;
         if (lock !== 1'b0) begin
           fail("lock stayed high through the glide");
         end else begin
-          note($sformatf("lock fell %0.3f us into the glide, accumulator %0d, %0d clk_ref edges against %0d clk_ring",
-                         ($realtime - glide_ps) / 1.0e6, `LOGIC.u_check.accumulator, ref_edges, ring_edges));
-          if (`LOGIC.u_check.accumulator != 2 && `LOGIC.u_check.accumulator != -2)
-            fail($sformatf("lock fell with the accumulator at %0d, not at 2 or -2", `LOGIC.u_check.accumulator));
-          if (ref_edges - ring_edges < 1 && ring_edges - ref_edges < 1)
-            fail("lock fell before the counts had slipped");
+          note($sformatf("lock fell %0.3f us into the glide, count difference %0d over %0d clk_ring cycles (accumulator %0d)",
+                         ($realtime - glide_ps) / 1.0e6, fall_difference, fall_index - count_start,
+                         fall_accumulator));
+          if (fall_difference != 2 && fall_difference != -2)
+            fail($sformatf("lock fell with the bench's count difference at %0d, not at 2 or -2", fall_difference));
           read_register(STATUS, status);
           if (!status[LOSS]) fail("loss of lock is not set");
         end
@@ -680,11 +1123,117 @@ module logic_tb;
       end
     end
 
-    else if (run_name == "limits_on") limits(1'b1);
-    else if (run_name == "limits_off") limits(1'b0);
+    else if (run_name == "limits_on") begin
+      limit_duty(1'b1);
+      limit_quad(1'b1);
+    end
+    else if (run_name == "limits_off_duty") limit_duty(1'b0);
+    else if (run_name == "limits_off_quad") limit_quad(1'b0);
 
-    else if (run_name == "phases") begin
-      for (int step = 0; step < 8; step++) phase_step(step);
+    // Ring stopped after lock, then twice before the next lock
+    else if (run_name == "ring_stop") begin
+      begin_case("ring_stop_relock");
+      cold_start(8.0);
+      if (lock === 1'b1) stop_and_relock();
+      end_case();
+      begin_case("ring_stop_twice");
+      if (lock !== 1'b1) fail("no lock to start from");
+      else stop_twice();
+      end_case();
+    end
+
+    // Forwarded-clock gaps in the search and the check
+    else if (run_name == "gaps") begin
+      begin_case("gap_band_search");
+      gap_during(1'b0);
+      end_case();
+      begin_case("gap_injection_check");
+      gap_during(1'b1);
+      end_case();
+    end
+
+    // Enables changed after lock
+    else if (run_name == "enables") begin
+      begin_case("enable_duty");
+      cold_start(8.0);
+      change_after_lock(8'h51, "clearing duty loop enable");
+      restore_control();
+      end_case();
+      begin_case("enable_force_trim");
+      if (lock === 1'b1) keep_trims();
+      change_after_lock(8'h79, "setting force trim");
+      restore_control();
+      end_case();
+      begin_case("enable_monitor");
+      change_after_lock(8'h31, "clearing monitor enable");
+      end_case();
+    end
+
+    // Force trim taking effect in the duty search's third decision of a restart
+    else if (run_name == "force_trim_decision") begin
+      real elapsed, restarted_ps;
+      int passes_before;
+      logic [7:0] status;
+      begin_case("force_trim_decision");
+      cold_start(8.0);
+      if (lock === 1'b1) begin
+        keep_trims();
+        write_register(CTRL, 8'h73);
+        restarted_ps = last_edge_ps;
+        passes_before = pass_ends;
+        fork
+          force_trim_in_decision(3);
+          begin
+            @(posedge `LOGIC.force_trim);
+            note($sformatf("force trim took effect %0.3f us after the restart, duty state %0d, comparator request %b",
+                           ($realtime - restarted_ps) / 1.0e6, `LOGIC.u_duty.state, `LOGIC.duty_request));
+            if (!duty_deciding) fail("force trim took effect outside the duty decision");
+          end
+        join
+        lock_within(COLD_LIMIT_PS - ($realtime - restarted_ps), elapsed);
+        if (elapsed < 0.0) fail($sformatf("no lock within 3 us of the restart, %0d monitor passes ended",
+                                          pass_ends - passes_before));
+        else begin
+          note($sformatf("lock %0.3f us after the restart, %0d monitor passes ended", ($realtime - restarted_ps) / 1.0e6,
+                         pass_ends - passes_before));
+          hold_lock(0.2e6, "0.2 us after lock");
+          passes_before = pass_ends;
+          #1.0e6;
+          note($sformatf("%0d monitor passes ended in the next microsecond", pass_ends - passes_before));
+          if (pass_ends == passes_before) fail("the monitor stalled");
+          read_register(STATUS, status);
+          note($sformatf("STATUS 0x%02h", status));
+          if (status !== 8'h01) fail("STATUS is not lock alone");
+        end
+      end else fail("no lock to start from");
+      end_case();
+    end
+
+    // Cold starts between band centres of the range that a start at the aim ends in
+    else if (run_name == "between") begin
+      real ghz;
+      string pair;
+      int picked;
+      for (int k = 0; k < 4; k++) begin
+        begin_case($sformatf("between_%0d", k + 1));
+        ghz = k == 0 ? 7.4 : k == 1 ? 7.9 : k == 2 ? 8.3 : 8.7;
+        forwarded_hz = ghz * 1.0e9;
+        start();
+        wait_lock(COLD_LIMIT_PS, lock_ps);
+        #0.1e6;
+        picked = range_code();
+        note($sformatf("a start at %0.2f GHz ends in range %0d band %0d", ghz, picked, band_code()));
+        between_centres(ghz, picked, ghz, pair);
+        note($sformatf("%0.4f GHz, midway between %s", ghz, pair));
+        if (ghz < 7.2 || ghz > 8.8) fail("no band pair has its midpoint inside 7.2 to 8.8 GHz");
+        else begin
+          cold_start(ghz);
+          if (lock_ps >= 0.0 && range_code() == picked && band_code() != between_band && band_code() != between_other)
+            fail($sformatf("calibration ended in band %0d, outside the pair", band_code()));
+          if (lock_ps >= 0.0 && range_code() != picked) note($sformatf("the range moved to %0d", range_code()));
+        end
+        end_case();
+      end
     end
 `endif
     else begin
