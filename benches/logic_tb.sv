@@ -1235,6 +1235,10 @@ module logic_tb;
         end_case();
       end
     end
+
+    else if (run_name == "phases") begin
+      for (int step = 0; step < 8; step++) phase_step(step);
+    end
 `endif
     else begin
       $display("logic_tb: error: unknown run %s", run_name);

@@ -526,8 +526,10 @@ fails when that state was not reached.
      - with ±15 mV of comparator offset, lock comes within 3 us and every phase
        is within 0.5% of 50% duty
    * - slow_beat
-     - as the clock glides 8% at 2% a microsecond, lock falls with the
-       accumulator at ±2, after the counts have slipped, and loss of lock is set
+     - as the clock glides 8% at 2% a microsecond, lock falls when the
+       bench's own count of clk_ref against clk_ring, taken from the check's
+       count start with the crossing's three-cycle delay, stands at ±2, and
+       loss of lock is set
    * - clock_stop
      - lock falls within 8 cycles of the clock stopping, and no clock and loss
        of lock are set
@@ -542,12 +544,44 @@ fails when that state was not reached.
      - with the clock started at eight phases spread over a clk_ref period and
        the nearest band forced, the count check passes and lock comes within
        1.5 us
+   * - ring_stop_relock
+     - with the model ring dropped into its common-mode state after lock, lock
+       falls before the kick, the kick comes at least 64 clk_ref cycles after
+       the last clk_ring toggle and lasts 32, qrst is high in it, lock returns
+       within 3 us of its end, and STATUS shows lock and ring stopped
+   * - ring_stop_twice
+     - with the ring stopped after lock and again 0.3 us after the kick's end,
+       the second kick is followed by 2 us with no third kick, lock low, the
+       range and band still, and STATUS showing ring stopped and not busy
+   * - gap_band_search, gap_injection_check
+     - with a 200 ns gap in the forwarded clock during the band search or the
+       check's count, band fail never rises and lock comes within 3 us of the
+       clock's return with no fail, loss or no-clock bit
+   * - enable_duty, enable_force_trim, enable_monitor
+     - clearing duty loop enable, setting force trim (with the trims in use
+       written as the forced ones) or clearing monitor enable after lock drops
+       lock within 0.2 us, restarts calibration (injen falls), sets loss of
+       lock, and lock returns within 3.2 us of the write
+   * - force_trim_decision
+     - force trim taking effect while the duty search of a restart waits on a
+       comparator decision, lock still comes within 3 us of the restart, the
+       monitor ends a pass in the microsecond after, and STATUS reads 0x01
+   * - between_1 to between_4
+     - a cold start midway, by frequency ratio, between the centres of two
+       neighbouring bands of the range that a start near 7.4, 7.9, 8.3 or
+       8.7 GHz ends in locks within 3 us in one of the two bands; the retry
+       count is printed
    * - registers
-     - on the logic alone, every register reads its reset value, and every
+     - on the logic alone, every register reads its reset value (STATUS 0x40)
+       with the clocks stopped, STATUS reads 0x40 once they run, and every
        writable register reads back what was written
 
 Every case also fails on a failed model assertion or a lock pulse of zero
-width.
+width. While lock is high, the bench reads the monitor registers and STATUS
+through the register port, frame after frame, and a case fails if the lock
+output stayed high through the read of a register beyond the limit the bench
+last wrote, or if STATUS read lock before and after a pass of readings of
+which one was beyond it.
 
 Logic blocks
 ------------
