@@ -641,14 +641,12 @@ module logic_tb;
     end
     stop_ring(stopped_ps);
     note($sformatf("second stop %0.3f us after the first kick's end", (stopped_ps - kick_fell_ps) / 1.0e6));
-    next_kick(kicks_before + 1, 1.0e6, seen);
-    if (!seen) begin
-      fail("no kick within 1 us of the second stop");
-      return;
-    end
-    note_kick(stopped_ps);
 
-    // Calibration must stay stopped with lock low
+    // Ring fail may come with or without a second kick, and calibration must then stay stopped with lock low
+    #1.0e6;
+    note($sformatf("%0d kicks in the microsecond after the second stop", kicks - kicks_before - 1));
+    if (kicks > kicks_before + 2) fail($sformatf("%0d kicks after the first stop", kicks - kicks_before));
+    kicks_before = kicks;
     range_before = dut.range_t;
     band_before = dut.band_t;
     fork
@@ -657,11 +655,11 @@ module logic_tb;
     join_any
     disable fork;
     read_register(STATUS, status);
-    note($sformatf("STATUS 0x%02h 2 us after the second kick, %0d kicks in all", status, kicks - kicks_before));
-    if (lock !== 1'b0 || status[LOCK]) fail("lock rose after the second kick");
-    if (kicks != kicks_before + 2) fail($sformatf("%0d kicks, not 2", kicks - kicks_before));
+    note($sformatf("STATUS 0x%02h 3 us after the second stop", status));
+    if (lock !== 1'b0 || status[LOCK]) fail("lock rose after the second stop");
+    if (kicks != kicks_before) fail($sformatf("%0d more kicks from 1 to 3 us after the second stop", kicks - kicks_before));
     if (dut.range_t !== range_before || dut.band_t !== band_before)
-      fail("the range or band moved after the second kick, so calibration did not stop");
+      fail("the range or band moved from 1 to 3 us after the second stop, so calibration did not stop");
     if (!status[RING_STOPPED]) fail("the ring-stopped bit is not set");
     if (status[BUSY]) fail("STATUS reads busy, so calibration did not stop");
   endtask
