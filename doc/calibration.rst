@@ -435,7 +435,14 @@ first.
      - no clk_ref edge in the last 8 cycles
    * - 6
      - busy
-     - calibration in progress, or lock conditions not yet met
+     - calibration in progress, or lock conditions not yet met, and set in
+       reset
+   * - 7
+     - ring stopped
+     - sticky, cleared by restart; set when the watchdog finds clk_ring
+       still for 64 clk_ref cycles. With bits 0, 2, 3, 4 and 6 clear it
+       reads as ring fail (``STATUS & 0xDD == 0x80``), the second stall
+       before a lock, after which calibration stops until a restart
 
 Cold start
 ----------

@@ -15,7 +15,8 @@ Rows 29 to 34, 41, 42 and 44 to 46 come from the review of the corners work,
 which read the ring, skew, bias and injection netlists, the loop bench's log at
 each corner and the design-failure notes, and ran ring decks with ideal
 per-stage starve references in place of the skew. Rows 35 to 40 and 43 of that
-review concern the logic and the model and are not in this table yet.
+review concern the logic and the model, and their cases are in the logic and
+model benches.
 The logic and the model that follow the fixes are built, and the fixes to the
 logic are written into Calibration.
 
@@ -453,6 +454,68 @@ yet, and the entry names that part.
        measures its lock and skew figures at the 8 GHz state only. The
        full start set is ``make ring-start``.
      - CI wall time and each bench's time, recorded in the README.
+   * - 35
+     - At two clocks between the bench's clocks, the model's cold start at
+       tt needed a band retry both times (lock at 2.73 and 2.45 us).
+     - Eats the 3 us margin.
+     - The plan's band-search windows (row 39). The logic bench's cold
+       starts between band centres (between_1 to between_4, 7.50 to
+       8.65 GHz) lock in 2.275 to 2.626 us with no retry on the present
+       windows (model, tt parameters).
+     - logic bench between cases. Pending: band-search-windows.
+   * - 36
+     - Every driver of ``lock`` ran on clk_ring, so a ring that stopped
+       after lock left lock high and STATUS stale.
+     - Breaks the invariant on lock, and nothing restarts the ring.
+     - A watchdog on clk_ref gates lock, raises ``kick`` and sets the sticky
+       ring-stopped bit. In ring_stop_relock lock falls with the kick 132 ns
+       after the stop and returns 2.623 us after it, STATUS 0x83 (model).
+     - logic bench ring_stop_relock; design failure "Lock held by a
+       stopped ring".
+   * - 37
+     - A forwarded-clock gap during the search ended in band fail, which
+       had no exit.
+     - A valid link never locks after a glitch.
+     - A gap during the search, step or check returns the sequencer to its
+       start without band fail. The gap cases lock 2.352 and 2.350 us after
+       the clock returns (model).
+     - logic bench gap_band_search and gap_injection_check.
+   * - 38
+     - An enable written after lock dropped lock silently, and force trim
+       written during the duty search's decision stalled the monitor.
+     - Lock lost silently, or never reached.
+     - An enable change restarts calibration and sets loss of lock, and
+       each comparator result goes only to the block that asked. Lock falls
+       7 to 8 ns after each write and returns within 1.60 us, and
+       force_trim_decision locks 2.541 us after the restart (model).
+     - logic bench enable_duty, enable_force_trim, enable_monitor and
+       force_trim_decision.
+   * - 39
+     - The band search counts over 16 and 32 cycles, scales the neighbour's
+       error by 4 and breaks ties towards the farther band.
+     - Wrong band, then a retry.
+     - Not in the logic. With the plan's windows the 7.2 GHz cold starts did
+       not lock within 3 us, because the duty correction and the first
+       monitor pass end 1.847 us after the check starts against the plan's
+       0.97 us, so those steps must be cut first.
+     - Pending: band-search-windows; design failure "Band search windows
+       against the cold-start time".
+   * - 40
+     - Five checks could not fail: the fixed phase order of the model, the
+       restated lock-against-limit assertion, the uncompared STATUS, the
+       reset test before release only, and the slow beat's glide check.
+     - The invariants were not tested.
+     - The model ring is two coupled Adler stages with the skew acting as a
+       stage detune, so a detune of 1.5 breaks the phase order (187
+       failures in 20 ns). The model and logic benches read the monitor
+       through the register port against their own copy of the limits, and
+       a copy of the logic whose lock ignores the monitor gives 1 failure.
+       STATUS is compared, the reset test also checks after release with the
+       clocks running, and the slow beat reads its own count difference of
+       2 at the fall of lock.
+     - model bench assertion_failures, tests.test_model, logic bench
+       registers and slow_beat, reset test; design failure "Model checks
+       that could not fail".
    * - 41
      - Presetting the 10 ps in the trims would end the run where the ring
        is skewed about 10 ps with no re-trim.
@@ -470,6 +533,16 @@ yet, and the entry names that part.
        every picked state cost 280,000 to 370,000 instance-ns a corner and
        is not in the committed bench.
      - ring bench; design failure "Skew reach in the locked ring".
+   * - 43
+     - A stopped ring left the pump in neither hold nor reset, every kick
+       released the ring with vq at a pump end, nothing counted kicks, and
+       the watchdog would kick while ``en`` was low.
+     - A restart that fails again, forever.
+     - ``qrst`` is high in reset and during a kick, the watchdog is held in
+       reset while ``en`` is low, and a second stall before lock raises ring
+       fail and stops calibration. ring_stop_twice ends with STATUS 0x82 and
+       no second kick (model).
+     - logic bench ring_stop_twice.
    * - 44
      - A run of five time constants starts the window one time constant
        after release, with 37% of the step left.

@@ -65,7 +65,7 @@ module ourquad_regsync (
   // Hold the readable values still while a frame is in progress
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      status_held <= '0;
+      status_held <= 7'h40;
       band_held <= 7'h0F;
       trims_held <= {8{5'd16}};
       duty_held <= '0;
