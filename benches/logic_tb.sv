@@ -750,7 +750,10 @@ module logic_tb;
 
   // Write force trim so that it takes effect while the duty search waits on a decision
   logic duty_deciding;
-  assign duty_deciding = `LOGIC.u_duty.state == 2;
+  logic [3:0] duty_asking;
+  assign duty_asking = {`LOGIC.u_duty.g_phase[3].is_asking, `LOGIC.u_duty.g_phase[2].is_asking,
+                        `LOGIC.u_duty.g_phase[1].is_asking, `LOGIC.u_duty.g_phase[0].is_asking};
+  assign duty_deciding = duty_asking != 0;
 
   task automatic force_trim_in_decision(input int decision);
     logic [7:0] ignored;
@@ -1183,8 +1186,8 @@ module logic_tb;
           force_trim_in_decision(3);
           begin
             @(posedge `LOGIC.force_trim);
-            note($sformatf("force trim took effect %0.3f us after the restart, duty state %0d, comparator request %b",
-                           ($realtime - restarted_ps) / 1.0e6, `LOGIC.u_duty.state, `LOGIC.duty_request));
+            note($sformatf("force trim took effect %0.3f us after the restart, phases deciding %b, comparator request %b",
+                           ($realtime - restarted_ps) / 1.0e6, duty_asking, `LOGIC.duty_request));
             if (!duty_deciding) fail("force trim took effect outside the duty decision");
           end
         join

@@ -79,12 +79,11 @@ the range code from the MSB over three trials. A higher range code gives more
 starve current and a faster ring.
 
 Each trial waits 4 cycles after the code changes, so the count pipeline and the
-bias settle, and then counts clk_ref over 16 cycles of clk_ring. A ring at half
-the forwarded clock counts 16. The trial bit is kept while the count stays above
-16, that is while the ring is still slow. The range steps are about 9.6% of
+bias settle, and then counts clk_ref over 32 cycles of clk_ring. A ring at half
+the forwarded clock counts 32. The trial bit is kept while the count stays above
+32, that is while the ring is still slow. The range steps are about 9.6% of
 frequency and band search reaches about ±48% about band 8, so a range one step
-off is harmless and the short window, whose resolution is one count in 16, is
-enough.
+off is harmless and a window whose resolution is one count in 32 is enough.
 
 Band search
 -----------
@@ -98,22 +97,22 @@ so the search needs no correction for the shift. qrst holds vq at mid-rail
 during both searches. A higher band code switches in more capacitance and slows
 the ring.
 
-The 4-bit band code is set from the MSB down in four trials, each a 4-cycle
-wait and a 32-cycle window. The trial bit is kept while the count stays below
-32, that is while the ring is still faster than the target. A band within its
-lock range (±4.5%) counts exactly 32, and any other band is at least 4.5% off,
-which a 32-cycle window resolves with the ±1 count of edge placement.
+The 4-bit band code is set from the MSB down. The first three trials are a
+4-cycle wait and a 64-cycle window, and the trial bit is kept while the count
+stays below 64, that is while the ring is still faster than the target. The
+last trial, band b or b+1 where b is the band kept so far, is counted over 128
+cycles, and it is one of the two bands either side of the clock. The other one
+(the next slower band when the last trial ran fast, the next faster one when it
+ran slow) is then also counted over 128 cycles. When the last trial is band 15
+and runs fast there is no slower band, and band 15 is judged alone.
 
-The search leaves band b as the slowest band found fast and b+1 as the first
-band that is not. The band that the search never measured on its own (band 0
-when no bit was kept, band 15 when every bit was kept), or otherwise b+1, is
-then counted over 128 cycles, and its error is compared with the other
-neighbour's 32-cycle error scaled by four. The nearer band is kept, the measured
-one on a tie. The band steps are equal in frequency ratio (about 5.4%), so the
-nearest band is never more than 2.7% from the target. Band fail rises when the
-kept band is more than 4 counts of 128 away (3.1%, and 5 counts is 3.9%, so the
-threshold sits at the 3.6% between the farthest band and the lock half-range),
-or when the retry of the injection check also fails.
+The band with the smaller count error over its 128 cycles is kept. The band
+steps are equal in frequency ratio (about 5.4%), so the nearest band is never
+more than 2.7% from the target. Equal errors leave the clock within one count
+(0.8%) of midway, where either band locks, and the faster band is kept. Band
+fail rises when the kept band is more than 4 counts of 128 away (3.1%, and 5
+counts is 3.9%, so the one threshold sits at the 3.6% between the farthest band
+and the lock half-range), or when the retry of the injection check also fails.
 
 Note that the IP has no time reference of its own, so a forwarded clock outside
 7.2 to 8.8 GHz but within the tuning span at that corner will lock. Band fail is
@@ -158,57 +157,58 @@ trims follow from the code: a code c gives rise 16 - c//2 and fall
 for c below 0, so each code step moves one edge trim by one step, alternating
 between the rise and fall trims, and a positive code lengthens the high time.
 
-The code is found by two complete successive approximations of 6 steps, the
-first with chop low and the second with chop high. At each step the trial code
-is applied to all four phases at once. After the wait for that step the
-comparator decides once for each phase against rdac at mid-rail (code 128), and
-the trial bit is kept while the average is below the reference. A decision
-takes two cycles (sel and chop set, cmp_clk high for one cycle, cmp read in the
-cycle after the pulse), and the four decisions overlap, so a step's decisions
-take about 11 cycles.
+The code of each phase is found by two complete successive approximations of 6
+steps, one with chop low and one with chop high, and the comparator decides
+against rdac at mid-rail (code 128). The trial bit is kept while the average is
+below the reference. The two searches of a phase try the same code until their
+kept bits differ, and a shared trial is settled once and decided in both chop
+states. Where the kept bits have parted, the step tries the chop-low code, then
+the chop-high code, each after its own wait. Each decision is the one that the
+same trial would get in a search of its own, so the result equals that of two
+searches run one after the other.
+
+The four phases search independently and share only the comparator, which takes
+the lowest open request on every other cycle (sel and chop set, cmp_clk high
+for one cycle, cmp read in the cycle after the pulse). A phase asks as soon as
+its own wait ends, so one phase's decisions overlap the others' waits.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 10 10 10 10 10 10
 
-   * - Step
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-   * - code change before the step, codes
-     - up to 31
+   * - Largest code move of the trial, codes
+     - 32 or more
      - 16
      - 8
      - 4
      - 2
      - 1
    * - wait before deciding, cycles
-     - 40
-     - 36
-     - 28
-     - 20
-     - 14
-     - 10
+     - 32
+     - 26
+     - 22
+     - 16
+     - 11
+     - 6
 
-The waits shrink with the code change because each decision needs the average
-to have settled to about one code of that change. The duty averager is two
-equal RC sections of 8 ns, whose slower mode has a time constant of 21 ns at tt
-and 30 ns at ss_hot. The first step of the chop-low search counts its wait from
-the start of injection, so it also covers the check's 32-cycle wait. At tt and
-7.2 GHz the residual at each decision is under half a code. At ss_hot and
-8.8 GHz, where clk_ring cycles are shortest and the averager slowest, it can
-reach about two codes at step 2, about 0.45% of duty. The waits were set at
-that level to keep the cold start with one retry within 3 us.
+The first trial (code 0) waits 40 cycles from the start of injection, which
+also covers the check's 32-cycle wait and the quadrature loop. After that the
+wait follows the move from the code in use to the next trial, because each
+decision needs the average to have settled to about half a code of that move.
+The duty averager is two equal RC sections of 5 ns, whose slower mode has a
+time constant of 13 ns at tt, and the waits hold the residual under half a code
+at tt with clk_ring at 8.8 GHz. At ss_hot, where res_scale and cap_scale make
+the averager about 1.4 times slower, the residual at 8.8 GHz can reach about
+1.5 codes at the second step, about 0.35% of duty. The waits were set at tt to
+keep the cold start with one retry within 3 us with margin.
 
 A comparator offset moves the end points of the two searches by equal amounts
 in opposite directions, so the duty code is their mean, rounded to the nearest
-code with a half rounded towards zero. Note that the two chop decisions of one
-step must not be summed in place of the two searches. The sum is zero for any
-error smaller than the offset, which leaves a dead zone of ±2.1% of duty for a
-15 mV offset at 0.7 V.
+code with a half rounded towards zero. Each phase takes its mean code as soon
+as its own searches end. Note that the two chop decisions of one trial must not
+be summed in place of the two searches. The sum is zero for any error smaller
+than the offset, which leaves a dead zone of ±2.1% of duty for a 15 mV offset
+at 0.7 V.
 
 Each search must reach the duty error of its phase plus the comparator offset,
 so a large offset narrows the range left for the phase. If either search ends at
@@ -221,17 +221,19 @@ Monitor
 -------
 
 The monitor starts when the duty correction ends, or when the check's wait ends
-if the correction is skipped. It converts the four duty averages (sel 0 to 3)
-and then the four mon_xor pair averages (sel 4, mon_sel 0 to 3 for I to Q,
-Q to Ib, Ib to Qb and Qb to I) against rdac by 8-step successive approximation.
-Each reading is two complete conversions, one with chop low and one with chop
-high, whose decisions alternate so that each conversion's next trial is ready
-when its previous decision arrives. A reading takes 16 decisions in about 35
-cycles. The monitor waits 24 cycles before the first reading of a pass and 20
-cycles after each change of mon_sel. mon_sel moves to the first pair when the
-pass starts, so that pair's averager settles during the duty readings. Passes
-repeat while monitor enable is set. With monitor enable clear no readings are
-taken, and the stored ones stand.
+if the correction is skipped. It converts the four mon_xor pair averages (sel 4,
+mon_sel 0 to 3 for I to Q, Q to Ib, Ib to Qb and Qb to I) and the four duty
+averages (sel 0 to 3) against rdac by 8-step successive approximation, in the
+order pair I to Q, duty I, pair Q to Ib, duty Q and so on. mon_sel moves to the
+next pair as soon as a pair reading ends, so each pair's averager settles during
+the duty reading between, and no reading waits for it. Each reading is two
+complete conversions, one with chop low and one with chop high, whose decisions
+alternate so that each conversion's next trial is ready when its previous
+decision arrives. A reading takes 16 decisions in about 35 cycles, and the next
+starts in the cycle after the last decision. The monitor waits 14 cycles before
+the first reading of a pass, for the last trims to settle. Passes repeat while
+monitor enable is set. With monitor enable clear no readings are taken, and the
+stored ones stand.
 
 The stored reading is the mean of the two codes less the mid-scale code (128),
 rounded with a half towards zero. One rdac step is vdd/1024. A duty average is
@@ -241,7 +243,9 @@ The XOR of two adjacent phases has a duty cycle of twice their centre spacing
 over the period, so a pair reading is the centre-spacing error in steps of
 1/2048 of the output period. The logic turns it into the rising-edge spacing
 error by subtracting half the duty difference of the two phases, which in these
-units is the difference of their duty readings read earlier in the same pass.
+units is the difference of their duty readings from the same pass. The four
+quadrature readings are stored together at the end of the pass, once every duty
+reading of the pass is in.
 For the pair X to Y, where X rises first:
 
    MON_QUAD_XY = pair reading − (MON_DUTY_Y − MON_DUTY_X)
@@ -289,11 +293,15 @@ calibration starts again from the 16-cycle wait when any of these happens:
 
 Before lock is first asserted, an accumulator that reaches ±2 after the
 injection check has passed restarts calibration in the same way, without
-setting loss of lock. Only restart in CTRL clears the loss-of-lock bit. With
-monitor enable clear, the stored readings are not refreshed by the new
-calibration, so a limit written below one of them keeps lock low until you raise
-the limit or enable the monitor. While no clock is set, calibration waits at its
-start for clk_ref to return.
+setting loss of lock. Only restart in CTRL clears the loss-of-lock bit. A change
+of the duty loop, force trim or monitor enable restarts calibration from the top
+and sets loss of lock once lock has been asserted. Before that, the band found
+still holds, so the change starts the injection check, the duty correction and
+the monitor pass again in the same band, and a change during either search
+takes effect when the check starts. With monitor enable clear, the stored
+readings are not refreshed by the new calibration, so a limit written below one
+of them keeps lock low until you raise the limit or enable the monitor. While
+no clock is set, calibration waits at its start for clk_ref to return.
 
 Register port
 -------------
@@ -448,8 +456,10 @@ Cold start
 ----------
 
 The budget is worked at 7.2 GHz, where a clk_ring cycle is 2.22 ns in lock. The
-wait and the searches run at the ring frequency of each trial, which is taken
-here as 2.1 to 3.6 GHz, as at ss_hot.
+wait and the range search run at the ring frequency of each trial, 2.1 to
+3.6 GHz. The times are those of a design run of the logic bench's cold_7g2 and
+retry_7g2 cases on the model with the tt parameters in tests/cases (model, with
+its parameters from schematic block and ring runs), counted from reset release.
 
 .. list-table::
    :header-rows: 1
@@ -460,44 +470,38 @@ here as 2.1 to 3.6 GHz, as at ss_hot.
      - At 7.2 GHz
    * - reset synchroniser and bias wait
      - 18
-     - 0.09 us
-   * - range search, 3 trials of 4 + 16 cycles
-     - 60
-     - 0.18 us
-   * - band search, 4 trials of 4 + 32 cycles and a comparison of 4 + 128
-     - 276
-     - 0.62 us
+     - 0.14 us
+   * - range search, 3 trials of 4 + 32 cycles
+     - 108
+     - 0.28 us
+   * - band search, 3 trials of 4 + 64 cycles and 2 of 4 + 128
+     - 468
+     - 1.04 us
    * - injection check, 32 + 256 cycles, with duty correction alongside
      - (288)
      -
-   * - duty correction, 2 searches of 6 steps, from injection on
-     - 440
-     - 0.98 us
+   * - duty correction, both searches of every phase, from injection on
+     - 213
+     - 0.47 us
    * - first monitor pass, 8 readings, from the end of duty correction
-     - 390
-     - 0.87 us
-   * - total, against 3 us
+     - 306
+     - 0.68 us
+   * - lock, against 3 us
      -
-     - 2.74 us
-   * - a failed check and its retry: band step, held duty step and the
-       retry's wait
-     - up to 87
-     - up to 0.19 us
-   * - total with one retry
+     - 2.61 us
+   * - a check that fails 54 cycles in, its band step and retry wait, and the
+       duty steps held meanwhile
+     - about 100
+     - 0.23 us
+   * - lock with one retry
      -
-     - up to 2.93 us
+     - 2.84 us
 
-The retry case has about 2% of margin. A check fails as soon as its accumulator
-reaches ±2, so a failed check always ends before the duty correction does, and
-the retry adds only the held part of the duty correction.
-
-The logic bench (benches/logic.py) counted the same steps on the model at
-7.2 GHz, with the model's development parameter table, which is set by hand and
-not fitted to a corner. The searches ended 355 cycles (0.82 us) after reset
-release, the check passed 289 cycles after it began, duty correction ended 440
-cycles after injection started, and the monitor pass took 390 cycles. Lock came
-2.67 us after reset release. In the case that forces one retry, the first check
-failed 64 cycles after it began and lock came at 2.77 us.
+A check fails as soon as its accumulator reaches ±2, so a failed check always
+ends before the duty correction does, and the retry adds only the held part of
+the duty correction. The model bench at tt (a design run with the same logic,
+schematic block and ring runs) gave 2.62 us at 7.2 GHz and 2.76 us with one
+retry.
 
 Testbenches
 -----------

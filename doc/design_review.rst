@@ -460,9 +460,9 @@ yet, and the entry names that part.
      - Eats the 3 us margin.
      - The plan's band-search windows (row 39). The logic bench's cold
        starts between band centres (between_1 to between_4, 7.50 to
-       8.65 GHz) lock in 2.275 to 2.626 us with no retry on the present
-       windows (model, tt parameters).
-     - logic bench between cases. Pending: band-search-windows.
+       8.65 GHz) lock in 2.150 to 2.497 us with no retry (design run on the
+       model with the tt parameters in tests/cases).
+     - logic bench between cases.
    * - 36
      - Every driver of ``lock`` ran on clk_ring, so a ring that stopped
        after lock left lock high and STATUS stale.
@@ -494,12 +494,19 @@ yet, and the entry names that part.
      - The band search counts over 16 and 32 cycles, scales the neighbour's
        error by 4 and breaks ties towards the farther band.
      - Wrong band, then a retry.
-     - Not in the logic. With the plan's windows the 7.2 GHz cold starts did
-       not lock within 3 us, because the duty correction and the first
-       monitor pass end 1.847 us after the check starts against the plan's
-       0.97 us, so those steps must be cut first.
-     - Pending: band-search-windows; design failure "Band search windows
-       against the cold-start time".
+     - Range trials of 32 cycles, band trials of 64 from the MSB with the
+       last over 128, the other neighbour over 128, one fail threshold of 4
+       counts in 128, and equal counts to the faster band, which is within
+       one count of as near. To keep the cold start within 3 us, the two
+       chop searches of a phase share their trials until they part, the
+       phases search on their own, duty_det's sections are 5 ns, and the
+       monitor hides its pair settling behind the duty readings (design
+       failure "Band search windows against the cold-start time"). In
+       design runs on the model with the tt parameters in tests/cases,
+       cold_7g2 locks at 2.609 us and retry_7g2 at 2.835 us; the model
+       bench at tt (design run, schematic block and ring runs) gave
+       cold_start_us = 2.758.
+     - logic bench cold, retry and between cases; model bench cold_start.
    * - 40
      - Five checks could not fail: the fixed phase order of the model, the
        restated lock-against-limit assertion, the uncompared STATUS, the

@@ -9,11 +9,11 @@ module ourquad_compare
   input  logic [2:0] request_sel,
   input  logic       request_chop,
   input  logic [7:0] request_dac,
-  input  logic [2:0] request_tag,
+  input  logic [3:0] request_tag,
   output logic       accept,
   output logic       result_valid,
   output logic       result,
-  output logic [2:0] result_tag,
+  output logic [3:0] result_tag,
   output logic [2:0] sel,
   output logic       chop,
   output logic [7:0] dac,
@@ -21,7 +21,7 @@ module ourquad_compare
 );
 
   logic slot, loaded, pulsed;
-  logic [2:0] loaded_tag, pulsed_tag;
+  logic [3:0] loaded_tag, pulsed_tag;
 
   // Take a request on every other edge
   assign accept = request && !slot;

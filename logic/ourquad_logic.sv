@@ -60,7 +60,8 @@ module ourquad_logic
   // Comparator port signals
   logic duty_request, mon_request, request, accept, duty_accept, mon_accept, result_valid, result;
   logic duty_chop, mon_chop, request_chop;
-  logic [2:0] duty_sel, mon_sel_request, request_sel, duty_tag, mon_tag, request_tag, result_tag;
+  logic [2:0] duty_sel, mon_sel_request, request_sel;
+  logic [3:0] duty_tag, mon_tag, request_tag, result_tag;
   logic [7:0] mon_dac, request_dac;
 
   // Codes in use

@@ -3,8 +3,8 @@ module ourquad_search
   import ourquad_pkg::*;
 #(
   parameter int SETTLE = 4,
-  parameter int RANGE_WINDOW = 16,
-  parameter int BAND_WINDOW = 32,
+  parameter int RANGE_WINDOW = 32,
+  parameter int BAND_WINDOW = 64,
   parameter int COMPARE_WINDOW = 128,
   parameter int FAIL_COUNTS = 4
 ) (
@@ -24,49 +24,36 @@ module ourquad_search
   typedef enum logic [2:0] {IDLE, RANGE_SEARCH, BAND_SEARCH, COMPARE} state_t;
 
   state_t state;
-  logic measuring;
+  logic measuring, second;
   logic [7:0] timer;
-  logic [COUNT_WIDTH-1:0] snapshot, window_count;
+  logic [COUNT_WIDTH-1:0] snapshot, window_count, first_error, compare_error;
   logic [2:0] range_kept, range_mask;
-  logic [3:0] band_kept, band_mask, band_other;
-  logic kept_any, rejected_any, other_valid;
-  logic [COUNT_WIDTH-1:0] fast_count, other_count;
-  logic keep;
-  logic [3:0] kept_next;
-  logic [COUNT_WIDTH-1:0] other_difference, other_error, compare_error;
-  logic window_end;
+  logic [3:0] band_kept, band_mask, band_first, kept_next;
+  logic keep, fast, window_end;
 
   assign window_count = count - snapshot;
   assign window_end = measuring && timer == 0;
   assign keep = window_count < COUNT_WIDTH'(BAND_WINDOW);
   assign kept_next = keep ? band_kept | band_mask : band_kept;
 
-  // Error of the other neighbour, scaled to the compare window
-  localparam logic [COUNT_WIDTH-1:0] SCALE = COUNT_WIDTH'(COMPARE_WINDOW / BAND_WINDOW);
-
-  assign other_difference = (other_count >= COUNT_WIDTH'(BAND_WINDOW)) ? other_count - COUNT_WIDTH'(BAND_WINDOW)
-                                                                     : COUNT_WIDTH'(BAND_WINDOW) - other_count;
-  assign other_error = COUNT_WIDTH'(other_difference * SCALE);
-  assign compare_error = (window_count >= COUNT_WIDTH'(COMPARE_WINDOW))
-                           ? window_count - COUNT_WIDTH'(COMPARE_WINDOW)
-                           : COUNT_WIDTH'(COMPARE_WINDOW) - window_count;
+  // Error of a neighbour over the compare window, and whether it runs fast
+  assign fast = window_count < COUNT_WIDTH'(COMPARE_WINDOW);
+  assign compare_error = fast ? COUNT_WIDTH'(COMPARE_WINDOW) - window_count
+                              : window_count - COUNT_WIDTH'(COMPARE_WINDOW);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
       measuring <= 1'b0;
+      second <= 1'b0;
       timer <= '0;
       snapshot <= '0;
+      first_error <= '0;
       range_kept <= '0;
       range_mask <= '0;
       band_kept <= '0;
       band_mask <= '0;
-      band_other <= '0;
-      kept_any <= 1'b0;
-      rejected_any <= 1'b0;
-      other_valid <= 1'b0;
-      fast_count <= '0;
-      other_count <= '0;
+      band_first <= '0;
       range_code <= '0;
       band <= 4'd15;
       done <= 1'b0;
@@ -119,8 +106,6 @@ module ourquad_search
               band_kept <= '0;
               band_mask <= 4'b1000;
               band <= 4'b1000;
-              kept_any <= 1'b0;
-              rejected_any <= 1'b0;
             end else begin
               if (window_count > COUNT_WIDTH'(RANGE_WINDOW)) begin
                 range_kept <= range_kept | range_mask;
@@ -132,51 +117,42 @@ module ourquad_search
             end
           end
 
-          // Keep a band bit while the ring is still fast
+          // Keep a band bit while the ring is still fast; the last bit is tried over the compare window
           BAND_SEARCH: begin
-            if (keep) begin
-              kept_any <= 1'b1;
-              fast_count <= window_count;
-            end else begin
-              rejected_any <= 1'b1;
-            end
             band_kept <= kept_next;
             band_mask <= band_mask >> 1;
-            if (band_mask != 4'b0001) begin
-              band <= kept_next | (band_mask >> 1);
-            end else begin
+            band <= kept_next | (band_mask >> 1);
+            if (band_mask == 4'b0010) begin
               state <= COMPARE;
+              second <= 1'b0;
+            end
+          end
 
-              // Measure the unmeasured or slower neighbour, and hold the other's count
-              if (!(rejected_any || !keep)) begin
-                band <= 4'd15;
-                other_valid <= 1'b0;
-              end else if (!(kept_any || keep)) begin
-                band <= 4'd0;
-                band_other <= 4'd1;
-                other_count <= window_count;
-                other_valid <= 1'b1;
+          // Measure the other neighbour of the clock, keep the nearer and fail when neither is near enough
+          COMPARE:
+            if (!second && fast && band == 4'd15) begin
+              state <= IDLE;
+              timer <= '0;
+              done <= 1'b1;
+              fail <= compare_error > COUNT_WIDTH'(FAIL_COUNTS);
+            end else if (!second) begin
+              second <= 1'b1;
+              first_error <= compare_error;
+              band_first <= band;
+              band <= fast ? band + 1'b1 : band - 1'b1;
+            end else begin
+              state <= IDLE;
+              timer <= '0;
+              done <= 1'b1;
+
+              // A tie leaves the clock within a count of midway, and keeps the faster band
+              if (compare_error < first_error || (compare_error == first_error && band < band_first)) begin
+                fail <= compare_error > COUNT_WIDTH'(FAIL_COUNTS);
               end else begin
-                band <= kept_next + 1'b1;
-                band_other <= kept_next;
-                other_count <= keep ? window_count : fast_count;
-                other_valid <= 1'b1;
+                band <= band_first;
+                fail <= first_error > COUNT_WIDTH'(FAIL_COUNTS);
               end
             end
-          end
-
-          // Keep the nearer neighbour, fail when neither is near enough
-          COMPARE: begin
-            state <= IDLE;
-            timer <= '0;
-            done <= 1'b1;
-            if (other_valid && other_error < compare_error) begin
-              band <= band_other;
-              fail <= other_error > COUNT_WIDTH'(FAIL_COUNTS);
-            end else begin
-              fail <= compare_error > COUNT_WIDTH'(FAIL_COUNTS);
-            end
-          end
 
           default: ;
         endcase

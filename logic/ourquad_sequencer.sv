@@ -51,7 +51,7 @@ module ourquad_sequencer #(
   logic [4:0] timer;
   logic retried, mon_allowed, mon_first, lock_seen;
   logic duty_finished, lock_ready, can_step, lost, begin_check, to_fail;
-  logic force_trim_last, duty_en_last, mon_en_last, changed, gap, again, quiet;
+  logic force_trim_last, duty_en_last, mon_en_last, changed, redo, gap, again, quiet, trim_search;
 
   assign duty_finished = force_trim || !duty_en || duty_done;
   assign lock_ready = state == TRACK && duty_finished && !duty_fail && (mon_first || !mon_en);
@@ -61,9 +61,13 @@ module ourquad_sequencer #(
   // A clock gap sends a search or check back to the start, since its counts can no longer judge a band
   assign gap = no_clock && (state == SEARCH || state == CHECK || state == STEP);
 
-  // Calibrate again after a kick, a gap, a change of the trim or monitor enables, or while the ring has failed
+  // Calibrate again after a kick, a gap, a change of the trim or monitor enables after lock, or while the ring has failed
   assign changed = force_trim != force_trim_last || duty_en != duty_en_last || mon_en != mon_en_last;
-  assign again = lost || gap || kick_event || changed || halt;
+  assign again = lost || gap || kick_event || (changed && (lock_seen || state == FAIL)) || halt;
+
+  // Before lock the band found still holds, so such a change only runs the check, duty correction and monitor again
+  assign redo = changed && !lock_seen && (state == CHECK || state == STEP || state == TRACK);
+  assign trim_search = duty_en && !force_trim;
   assign quiet = !restart && !again;
   assign can_step = !retried && !force_band && (check_slow ? band != 4'd0 : band != 4'd15);
   assign begin_check = (state == START && timer == 0 && !no_clock && force_band)
@@ -78,13 +82,13 @@ module ourquad_sequencer #(
   // Start and stop the blocks on state changes
   always_comb begin
     search_start = quiet && state == START && timer == 0 && !no_clock && !force_band;
-    check_start = quiet && (begin_check || (state == STEP && timer == 0));
-    duty_start = quiet && begin_check && duty_en && !force_trim;
+    check_start = quiet && (begin_check || (state == STEP && timer == 0) || redo);
+    duty_start = quiet && (begin_check || redo) && trim_search;
     step_down = quiet && state == CHECK && check_fail && can_step && check_slow;
     step_up = quiet && state == CHECK && check_fail && can_step && !check_slow;
     search_stop = !quiet;
     check_stop = !quiet;
-    duty_stop = !quiet || to_fail;
+    duty_stop = !quiet || to_fail || (redo && !trim_search);
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -129,6 +133,10 @@ module ourquad_sequencer #(
         band_fail <= 1'b0;
         if (restart) loss_of_lock <= 1'b0;
         else if (lock_seen) loss_of_lock <= 1'b1;
+      end else if (redo) begin
+        state <= CHECK;
+        mon_allowed <= 1'b0;
+        mon_first <= 1'b0;
       end else begin
         case (state)
           START:

@@ -214,31 +214,42 @@ module ourquad_model_tb;
   // in the cycle an out-of-limit reading is stored and takes microseconds to
   // rise again, so lock high at the end of the frame that returned an
   // out-of-limit reading is a failure.
-  integer limit_failures, limit_reported, register;
-  logic [6:0] address;
-  logic [7:0] reading, magnitude;
+  integer limit_failures, limit_reported;
+
+  task automatic check_register(input integer register);
+    logic [6:0] address;
+    logic [7:0] reading, magnitude;
+    address = MON_DUTY_I + register;
+    read_register(address, reading);
+    magnitude = reading[7] ? -reading : reading;
+    if (lock === 1'b1 && magnitude > (register < 4 ? limit_duty : limit_quad)) begin
+      limit_failures = limit_failures + 1;
+      if (limit_reported < 20)
+        $display("model: assertion failed at %0.3f ns: lock is high while register 0x%h reads %0d against %0d",
+                 $realtime / 1000.0, address, $signed(reading),
+                 register < 4 ? limit_duty : limit_quad);
+      limit_reported = limit_reported + 1;
+    end
+  endtask
 
   initial begin
     limit_failures = 0;
     limit_reported = 0;
     wait (checking);
     forever begin
-      for (register = 0; register < 8; register++) begin
-        address = MON_DUTY_I + register;
-        read_register(address, reading);
-        magnitude = reading[7] ? -reading : reading;
-        if (lock === 1'b1 && magnitude > (register < 4 ? limit_duty : limit_quad)) begin
-          limit_failures = limit_failures + 1;
-          if (limit_reported < 20)
-            $display("model: assertion failed at %0.3f ns: lock is high while register 0x%h reads %0d against %0d",
-                     $realtime / 1000.0, address, $signed(reading),
-                     register < 4 ? limit_duty : limit_quad);
-          limit_reported = limit_reported + 1;
-        end
+      for (integer register = 0; register < 8; register++) begin
+        check_register(register);
         #(4.0 * SCLK_HALF_PS);
       end
     end
   end
+
+  // Read every register once more before the report while lock is high, since
+  // a case can end before the running check has read them all with lock high
+  task automatic check_every_register();
+    if (lock === 1'b1)
+      for (integer register = 0; register < 8; register++) check_register(register);
+  endtask
 
   // Wait for lock up to a limit; return its time after start, or -1
   task automatic wait_lock(input real limit_ps, output real elapsed_ps);
@@ -414,6 +425,7 @@ module ourquad_model_tb;
       $finish;
     end
 
+    check_every_register();
     report_state();
     result("lock_rises", lock_rises);
     result("lock_glitches", lock_glitches);

@@ -23,13 +23,13 @@ localparam integer SKEW_BAND = 5;
 localparam real PUMP_CURRENT_A = 1.858393750e-06;
 localparam real PUMP_OFFSET_A = -1.901550000e-08;
 localparam real PUMP_CQ_F = 2.886198532e-15;
-localparam real BUFFER_DELAY_S = 6.632200688e-11;
-localparam real DUTY_R1C1_S = 8.084343812e-09;
-localparam real DUTY_R2C1_S = 8.084343812e-09;
-localparam real DUTY_R2C2_S = 8.084343812e-09;
-localparam real MON_R1C1_S = 8.084343812e-09;
-localparam real MON_R2C1_S = 4.042171906e-09;
-localparam real MON_R2C2_S = 8.084343812e-09;
+localparam real BUFFER_DELAY_S = 6.633544359e-11;
+localparam real DUTY_R1C1_S = 5.073578030e-09;
+localparam real DUTY_R2C1_S = 5.073578030e-09;
+localparam real DUTY_R2C2_S = 5.073578030e-09;
+localparam real MON_R1C1_S = 8.117724847e-09;
+localparam real MON_R2C1_S = 4.058862424e-09;
+localparam real MON_R2C2_S = 8.117724847e-09;
 localparam real RDAC_MID_V = 3.499960000e-01;
 localparam real RDAC_STEP_V = 6.835921569e-04;
 localparam real COMPARATOR_OFFSET_V = 6.250000000e-05;
@@ -96,30 +96,30 @@ endfunction
 
 function automatic real fall_offset_s(input integer phase);
   case (phase)
-    0: return -1.392421202e-13;  // I
-    1: return -1.477371241e-13;  // Q
-    2: return -1.474837061e-13;  // Ib
-    3: return -1.456235224e-13;  // Qb
+    0: return -2.435531835e-13;  // I
+    1: return -2.605202190e-13;  // Q
+    2: return -2.604200214e-13;  // Ib
+    3: return -2.575701371e-13;  // Qb
     default: return 0.0;
   endcase
 endfunction
 
 function automatic real trim_rise_step_s(input integer phase);
   case (phase)
-    0: return 4.635446557e-13;  // I
-    1: return 4.638664125e-13;  // Q
-    2: return 4.640609175e-13;  // Ib
-    3: return 4.640123312e-13;  // Qb
+    0: return 4.679587353e-13;  // I
+    1: return 4.687424499e-13;  // Q
+    2: return 4.689646746e-13;  // Ib
+    3: return 4.688717298e-13;  // Qb
     default: return 0.0;
   endcase
 endfunction
 
 function automatic real trim_fall_step_s(input integer phase);
   case (phase)
-    0: return 4.604072750e-13;  // I
-    1: return 4.609730909e-13;  // Q
-    2: return 4.613980090e-13;  // Ib
-    3: return 4.613170126e-13;  // Qb
+    0: return 4.673705282e-13;  // I
+    1: return 4.686090192e-13;  // Q
+    2: return 4.690763490e-13;  // Ib
+    3: return 4.688016253e-13;  // Qb
     default: return 0.0;
   endcase
 endfunction

@@ -44,7 +44,7 @@ Loop bench (the whole deck from rest, the ring held through `kick` until the bia
 | ff_cold, design run with the preset halfway to the last locked step | 0 | 7.77 | 10.00 (7.12) | 47.45 to 54.69% | 0.357 | not measured | 2,520 s |
 | tt, wire_scale 2 | 1 | 10.48 | 9.44 (9.56) | 46.77 to 53.64% | 0.358 | not measured, the error crosses its final value at 42.5 ns | 2,821 s |
 
-At ff_cold the ring locks with vq held near its balance point, where the quadrature is 0.05 ps, and leaves lock once the loop runs, because the skew's gain there (about 200 ps/V against 55 ps/V at tt and 2 ps/V at ss_hot) turns the pump's ripple into several ps. The logic bench gave 35 cases and 0 failures around the model with the tt parameters in tests/cases (copied from the model bench's design run at tt), in a design run of the merged logic and model, and the reset test 0 unknown bits of 84 in each of its three checks (in reset with the clocks stopped and running, and after release). The model ring is two coupled Adler stages, and a watchdog on the clk_ref side kicks a stopped ring, as Calibration describes. The band search still counts over the earlier 16- and 32-cycle windows, because the plan's windows took the 7.2 GHz cold starts past 3 us (signoff/pending, band-search-windows).
+At ff_cold the ring locks with vq held near its balance point, where the quadrature is 0.05 ps, and leaves lock once the loop runs, because the skew's gain there (about 200 ps/V against 55 ps/V at tt and 2 ps/V at ss_hot) turns the pump's ripple into several ps. The logic bench gave 35 cases and 0 failures around the model with the tt parameters in tests/cases (copied from the model bench's design run at tt), in a design run of the merged logic and model, and the reset test 0 unknown bits of 84 in each of its three checks (in reset with the clocks stopped and running, and after release). The model ring is two coupled Adler stages, and a watchdog on the clk_ref side kicks a stopped ring, as Calibration describes. The band search counts over the plan's windows (32-cycle range trials, 64-cycle band trials and both neighbours over 128), and the duty correction and monitor were shortened to keep the cold start within 3 us, as the design failure "Band search windows against the cold-start time" describes.
 
 What is not met, each with its figure and reason in `signoff/pending`:
 
