@@ -17,7 +17,7 @@ module ourquad_model_tb;
   localparam integer STATUS_BAND_FAIL = 2;
   localparam integer STATUS_DUTY_FAIL = 3;
   localparam integer STATUS_NO_CLOCK = 5;
-  localparam real SCLK_HALF_PS = 10000.0;
+  localparam real SCLK_HALF_PS = 5000.0;
 
   real forwarded_hz, drift_per_us, comparator_offset_v, ring_detune;
   logic clock_stop, ring_stop, rst_n, sclk, cs_n, mosi, miso;
@@ -215,6 +215,9 @@ module ourquad_model_tb;
   // rise again, so lock high at the end of the frame that returned an
   // out-of-limit reading is a failure.
   integer limit_failures, limit_reported;
+  logic [7:0] read_in_lock = '0;
+
+  always @(posedge lock) read_in_lock = '0;
 
   task automatic check_register(input integer register);
     logic [6:0] address;
@@ -222,6 +225,7 @@ module ourquad_model_tb;
     address = MON_DUTY_I + register;
     read_register(address, reading);
     magnitude = reading[7] ? -reading : reading;
+    if (lock === 1'b1) read_in_lock[register] = 1'b1;
     if (lock === 1'b1 && magnitude > (register < 4 ? limit_duty : limit_quad)) begin
       limit_failures = limit_failures + 1;
       if (limit_reported < 20)
@@ -244,11 +248,11 @@ module ourquad_model_tb;
     end
   end
 
-  // Read every register once more before the report while lock is high, since
-  // a case can end before the running check has read them all with lock high
+  // Before the report, read each register that the running check has not yet
+  // read with lock high, since a case can end soon after lock
   task automatic check_every_register();
-    if (lock === 1'b1)
-      for (integer register = 0; register < 8; register++) check_register(register);
+    for (integer register = 0; register < 8; register++)
+      if (lock === 1'b1 && !read_in_lock[register]) check_register(register);
   endtask
 
   // Wait for lock up to a limit; return its time after start, or -1
