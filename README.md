@@ -71,7 +71,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 | `make ring-start` | every latched and common-mode start through `ring_rst` at both ends of the pump's range |
 | `make ring-core`, `make loop-behavioural` | design decks of the ring and of the quadrature loop with behavioural detector and pump |
 
-`.ci/run` installs what the project uses (Icarus Verilog and python3-venv from apt when missing) and runs `make test`. The CI run of commit 0b0471b, with the watchdog, the recovery repairs, the coupled-stage model ring and the 35-case logic bench, took 67 min 15 s of wall time on 8 cores (398 min of user CPU) and ended SIGNOFF OPEN with every failure listed in `signoff/pending`. Its loop bench took 2,901, 3,244 and 2,684 s of wall time at tt, ss_hot and ff_cold (schematic). At ff_cold it gave quad_step 8.19 ps, quad_error 4.38 ps and duty 49.57 to 52.24%, with locked = 0. At tt and ss_hot it gave the same figures as the run of 4821a48. Its model bench gave cold_start 2.903 us at tt and 2.943 us at ss_hot, and 6 us at ff_cold (model, schematic block and ring runs). The logic bench gave 35 cases with 0 failures, and the reset test 0 unknown bits of 84. The tables below still quote the earlier runs. The CI run of commit 4821a48 took 82 min 42 s of wall time on 8 cores (493 min of user CPU; spec check 4,275 s, faults check 676 s) and ended SIGNOFF OPEN with the same row verdicts as the run of 561f6ae. Its figures differ only at ss_hot (quad_step 0.53 ps, quad_error 0.77 ps) and in tt's model_settle_error (25.6%), and at ff_cold its loop gave the design run's row of the table above. Its ring bench took 1,751, 2,007 and 1,807 s at tt, ss_hot and ff_cold, and its loop bench 3,730, 4,111, 3,453 and 2,532 s (tt with wire_scale 2 last). The later commit that takes the starve references' settling from the loaded run alone has no CI run of its own; its model bench at tt, run once in a design run, printed every figure exactly as that CI run did. The CI run of commit 561f6ae took 86 min 7 s of wall time on 8 cores (494 min of user CPU; spec check 4,313 s, faults check 844 s) and ended SIGNOFF OPEN, with every failure listed in `signoff/pending`. From its logs, the ring bench took 1,492 s at tt, 1,747 s at ss_hot, 1,521 s at ff_cold and 936 s at tt with wire_scale 2, which started 25 minutes in, once a slot was free; the model bench about 23 minutes at tt and ss_hot and 43 at ff_cold, where its bias block run took 1,281 s before it was split in two; and the loop bench 3,710 s at tt, 4,166 s at ss_hot, 3,518 s at ff_cold and 2,821 s at tt with wire_scale 2. The loop and ring benches are over the plan's 30 and 15 minutes a corner (see `signoff/pending`), and `signoff run` is within 4 minutes of its 90-minute hold. Earlier runs: the CI run of commit aded8e1 took 68 min 22 s and ended SIGNOFF FAIL, because its 5 mV ring preset margin stopped the ring, model and loop benches at ss_hot, and the CI runs of commits 67a37f0 and 507fe45 took 60 min 54 s and 58 min 58 s before the loop bench ran at every corner.
+`.ci/run` installs what the project uses (Icarus Verilog and python3-venv from apt when missing) and runs `make test`. The CI run of commit b80c88b, with the plan's band-search windows, the shared chop searches, the 5 ns duty_det sections and the reordered monitor, took 138 min of wall time on 8 cores (842 min of user CPU; spec check 6,873 s, faults check 1,383 s), which is over the 90 minutes `signoff run` is held to and the 120 minutes CI gets (signoff/pending, signoff-run-time). It ended SIGNOFF OPEN with every failure listed in `signoff/pending`, and every row met in the run of 0b0471b was met again. Its model bench gave cold_start 2.758 us at tt, 2.749 us at ss_hot and 6 us at ff_cold (model, schematic block and ring runs), the logic bench 35 cases with 0 failures, and the reset test 0 unknown bits of 84. Its loop bench (schematic) gave locked 1, quad_step 10.09 ps and quad_error 5.36 ps at tt, locked 1, quad_step 0.50 ps and quad_error 0.77 ps at ss_hot, and locked 0 at ff_cold, and took 5,788, 6,513, 5,498 and 4,233 s of wall time at tt, ss_hot, ff_cold and tt with wire_scale 2. Its ring bench took 2,638, 3,212, 2,755 and 1,749 s. The CI run of commit 0b0471b, with the watchdog, the recovery repairs, the coupled-stage model ring and the 35-case logic bench, took 67 min 15 s of wall time on 8 cores (398 min of user CPU) and ended SIGNOFF OPEN with every failure listed in `signoff/pending`. Its loop bench took 2,901, 3,244 and 2,684 s of wall time at tt, ss_hot and ff_cold (schematic). At ff_cold it gave quad_step 8.19 ps, quad_error 4.38 ps and duty 49.57 to 52.24%, with locked = 0. At tt and ss_hot it gave the same figures as the run of 4821a48. Its model bench gave cold_start 2.903 us at tt and 2.943 us at ss_hot, and 6 us at ff_cold (model, schematic block and ring runs). The logic bench gave 35 cases with 0 failures, and the reset test 0 unknown bits of 84. The tables below still quote the earlier runs. The CI run of commit 4821a48 took 82 min 42 s of wall time on 8 cores (493 min of user CPU; spec check 4,275 s, faults check 676 s) and ended SIGNOFF OPEN with the same row verdicts as the run of 561f6ae. Its figures differ only at ss_hot (quad_step 0.53 ps, quad_error 0.77 ps) and in tt's model_settle_error (25.6%), and at ff_cold its loop gave the design run's row of the table above. Its ring bench took 1,751, 2,007 and 1,807 s at tt, ss_hot and ff_cold, and its loop bench 3,730, 4,111, 3,453 and 2,532 s (tt with wire_scale 2 last). The later commit that takes the starve references' settling from the loaded run alone has no CI run of its own; its model bench at tt, run once in a design run, printed every figure exactly as that CI run did. The CI run of commit 561f6ae took 86 min 7 s of wall time on 8 cores (494 min of user CPU; spec check 4,313 s, faults check 844 s) and ended SIGNOFF OPEN, with every failure listed in `signoff/pending`. From its logs, the ring bench took 1,492 s at tt, 1,747 s at ss_hot, 1,521 s at ff_cold and 936 s at tt with wire_scale 2, which started 25 minutes in, once a slot was free; the model bench about 23 minutes at tt and ss_hot and 43 at ff_cold, where its bias block run took 1,281 s before it was split in two; and the loop bench 3,710 s at tt, 4,166 s at ss_hot, 3,518 s at ff_cold and 2,821 s at tt with wire_scale 2. The loop and ring benches are over the plan's 30 and 15 minutes a corner (see `signoff/pending`), and `signoff run` is within 4 minutes of its 90-minute hold. Earlier runs: the CI run of commit aded8e1 took 68 min 22 s and ended SIGNOFF FAIL, because its 5 mV ring preset margin stopped the ring, model and loop benches at ss_hot, and the CI runs of commits 67a37f0 and 507fe45 took 60 min 54 s and 58 min 58 s before the loop bench ran at every corner.
 
 ## Files
 
