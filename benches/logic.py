@@ -7,11 +7,14 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.svh"
 BENCH = ROOT / "benches" / "logic_tb.sv"
+# Four simulations at once keep the bench to a few minutes of wall time beside the sign-off's other benches
+WORKERS = 4
 
 # Runs on the model and the cases each one prints; a later case of a run starts from the state the earlier left
 MODEL_RUNS = {
@@ -63,30 +66,32 @@ def compile_image(folder, name, files, defines):
 
 
 def run(folder, image, name, cases):
-    """Run one simulation; return {case: (passed, reason)}, whether it crashed, and its CPU seconds."""
-    before = os.times()
-    result = subprocess.run(["vvp", "-n", str(image), f"+run={name}"], capture_output=True, text=True, cwd=folder)
-    output, code = result.stdout, result.returncode
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    after = os.times()
-    cpu = after.children_user - before.children_user + after.children_system - before.children_system
-    for line in output.splitlines():
-        if line.startswith("logic_tb:   ") or line.startswith("logic_tb: case"):
-            log(f"  {line[len('logic_tb: '):].strip()}")
-    crashed = code != 0
+    """Run one simulation; return its log lines, {case: (passed, reason)}, whether it crashed, and its CPU seconds."""
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as stream:
+        process = subprocess.Popen(["vvp", "-n", str(image), f"+run={name}"], stdout=stream,
+                                   stderr=subprocess.STDOUT, cwd=folder)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    output = log_path.read_text()
+    lines = [f"  {line[len('logic_tb: '):].strip()}" for line in output.splitlines()
+             if line.startswith("logic_tb:   ") or line.startswith("logic_tb: case")]
+    crashed = process.returncode != 0
     verdicts = {}
     for case in cases:
         found = re.findall(rf"^logic_tb: (PASS|FAIL) {re.escape(case)}(?:: (.*))?$", output, re.MULTILINE)
         if len(found) != 1:
-            verdicts[case] = (False, f"{len(found)} verdict lines in run {name}; see {folder / (name + '.log')}")
+            verdicts[case] = (False, f"{len(found)} verdict lines in run {name}; see {log_path}")
             crashed = True
         else:
             verdicts[case] = (found[0][0] == "PASS", found[0][1])
-    return verdicts, crashed, cpu
+    return lines, verdicts, crashed, cpu
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--workers", type=int, default=WORKERS, help="Icarus processes at once")
     parser.add_argument("--parameters", type=Path, default=PARAMETERS,
                         help="model parameter include for a design run (default: the tt table in tests/cases)")
     arguments = parser.parse_args()
@@ -109,12 +114,17 @@ def main():
         model_image = compile_image(folder, "model", logic + sources("model") + [BENCH], [])
         bare_image = compile_image(folder, "bare", logic + [BENCH], ["BARE"])
 
-        # Run every simulation, one at a time
+        # Run the simulations side by side, one Icarus process each, and report them in the table's order
         total_cpu = 0.0
-        for image, runs in ((model_image, MODEL_RUNS), (bare_image, BARE_RUNS)):
-            for name, cases in runs.items():
+        table = [(image, name, cases) for image, runs in ((model_image, MODEL_RUNS), (bare_image, BARE_RUNS))
+                 for name, cases in runs.items()]
+        with ThreadPoolExecutor(arguments.workers) as pool:
+            futures = [pool.submit(run, folder, image, name, cases) for image, name, cases in table]
+            for (_, name, cases), future in zip(table, futures):
+                lines, verdicts, broke, cpu = future.result()
                 log(f"run {name}")
-                verdicts, broke, cpu = run(folder, image, name, cases)
+                for line in lines:
+                    log(line)
                 total_cpu += cpu
                 crashed |= broke
                 for case in cases:

@@ -42,6 +42,10 @@ PRESET_INSIDE = 0.5
 HELD_CYCLES = 32
 AVERAGE_TAU = 2e-9
 EDGE = 25e-12
+# Largest time step of the whole deck. Against 1 ps on the tt closed loop (design failure "Sign-off
+# over its time limits"), 2 ps moved quad_step by 0.10 ps, quad_error by 0.02 ps and duty by 0.07%,
+# and needed 46% fewer time points.
+STEP = "2p"
 TRIM_BASE = 16
 TRIM_MAX = 31
 CODE_BITS = 6
@@ -245,7 +249,7 @@ def control_wave(vdd, intervals, edge=EDGE):
 
 
 def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, ring_release, held_from=None,
-         vq_preset=None, step="1p"):
+         vq_preset=None, step=STEP):
     """Return the whole deck's text.
 
     vq is held at vq_start through the ring's reset and until it has locked,

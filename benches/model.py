@@ -34,7 +34,9 @@ LOW_GHZ, HIGH_GHZ = 3.6, 17.6
 OUT_OF_RANGE = 0.10
 DRIFT_PER_US = 0.08
 QUAD_STEP = 10e-12
-WORKERS = 2
+# ngspice and Icarus processes at once: four keep the block and ring runs, whose longest chain
+# sets the loop bench's start, short when the sign-off's other benches have finished
+WORKERS = 4
 CASE_LIMIT_US = 6.0
 RANGE_LIMIT_US = 8.0
 STOP_US = 24.0

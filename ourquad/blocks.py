@@ -22,6 +22,10 @@ DUTY_STOP = 120e-9
 BIAS_STOP = 100e-9
 BIAS_SETTLE_STOP = 50e-9
 BIAS_SETTLED = 0.01
+# The bias decks carry no clock and their outputs settle over nanoseconds, so a 10 ps
+# largest step still puts hundreds of points on every settling edge; a 1 ps one cost ten
+# times the CPU. The first step stays 1 ps, since the 50 ps supply ramp stalled a 10 ps start.
+BIAS_MAX_STEP = "10p"
 COMPARATOR_PASSES = 9
 COMPARATOR_START = 0.016
 
@@ -643,7 +647,7 @@ def bias_deck(setup, loaded=False):
         "Vq vq 0 pwl(0 0 50p {vdd/2})",
         *wire("en_mid", "en", "ring_rst", *extra),
         ".control",
-        f"tran 1p {stop:.6e} 0 1p uic",
+        f"tran 1p {stop:.6e} 0 {BIAS_MAX_STEP} uic",
         'echo "ourquad: tran done"',
         "rusage everything",
         "set wr_singlescale",

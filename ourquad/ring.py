@@ -24,7 +24,10 @@ PAD_FARADS = 50e-15
 CLOCK_SWING = 0.4
 CLOCK_EDGE = 25e-12
 FIRST_EDGE = 5e-12
-STEP = "1p"
+# Largest time step of the ring decks. Against 1 ps in the model bench at tt (design failure
+# "Sign-off over its time limits"), 2 ps moved the skew points by at most 0.05 ps and 0.05% of duty,
+# the injection shift by 0.03% and the parked frequencies by about 0.03%, and took 45% less CPU.
+STEP = "2p"
 PRESET_MARGIN = 20e-3
 PRESET_RETRIES = (5e-3, 0.0)
 FIRST_STEP_FAILURES = ("initial timepoint", "Transient op failed", "operating point could not be simulated")

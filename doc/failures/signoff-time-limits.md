@@ -1,0 +1,23 @@
+# Sign-off over its time limits
+
+The CI run of commit b80c88b (`.ci/run` in a clean clone, 8 cores, schematic) took 138 minutes of wall time and 842 minutes of user CPU: 6,873 s for the spec check and 1,383 s for the faults check, which runs after it. That is over the 90 minutes that `signoff run` is held to and the 120 minutes that CI gets. The CI run of commit 0b0471b, with the same benches and the older logic, had taken 67 minutes.
+
+## Cause
+
+The spec check ran eight benches at once, and each started up to four ngspice processes, so up to 22 processes shared 8 cores. Summed over the run's ngspice logs, the analysis times came to about 96,000 s: 29,500 s in the ring benches, 28,800 s in the loop benches, 11,200 s in the model benches and 5,700 s in the faults check's three model benches. The ring bench's own count at ff_cold was 4,175 s of CPU against 9,225 s of analysis, so each of its processes had about 45% of a core. With the machine full, the wall time follows the CPU the benches need. Three costs stood out in the logs:
+
+- The block runs of the bias start and the loaded bias settling ran 100 ns and 50 ns with a 1 ps largest step, about 150,000 time points, although they carry no clock. Every model preparation makes them: the three model benches, the four loop benches and the faults check's three model benches.
+- Every ring deck and the whole-deck loop runs also had a 1 ps largest step. The closed loop at tt took 87,315 time points for 80.2 ns, so the limit, not the error control, set nearly every step.
+- The logic bench ran its 16 simulations one after another, 685 s of Icarus CPU and 19 minutes of wall time against its 20-minute limit.
+
+Why the run of b80c88b needed about twice the CPU of the run of 0b0471b was not found. Between the two, only circuits/duty_det.sp changed among the circuits, and the first 6 ns of the tt closed-loop deck ran in 187 s with the new duty_det and 189 s with the old.
+
+## Fix
+
+- The bias decks keep a 1 ps first step and take a 10 ps largest step. A 10 ps first step stalled at the 50 ps supply ramp ("Timestep too small" at 39.6 ps). At tt the bias start and the loaded settling gave the same figures as before, ring_rst falling 49.74 ns after en and the slowest output settling in 18.15 ns. They took 16 s and 30 s instead of 218 s and 344 s.
+- The ring decks and the loop's whole deck take a 2 ps largest step. Against 1 ps:
+  - The model bench at tt (design run, schematic block and ring runs) moved the skew points by at most 0.05 ps and 0.05% of duty. The skew gain went from 54.8 to 54.4 ps/V, the injection shift from +0.56% to +0.59% and the midway clock from 7.9811 to 7.9825 GHz. The ring runs took 568 s of analysis instead of 1,035 s. The cold-start figures moved by at most 5 ns (cold_start 2.763 against 2.758 us). The model's own settling time constant went from 6.81 to 7.45 ns: it follows the centre gain, which moved from -32.4 to -31.0 ps/V.
+  - The ring bench at tt (design run, `python3 benches/ring.py --corner tt`, four ngspice processes, schematic) gave lock_low 6.834 GHz against 6.832, lock_high 9.067 against 9.067, band_overlap 5.96% against 5.98%, injection_shift 0.59% against 0.56%, the skew gain 54.8 against 55.2 ps/V and the start's lock 2.91 ns after the fall of ring_rst as before. The figures against are the CI run of b80c88b. It took 1,572 s of CPU against 3,287 s in that run.
+  - The closed-loop deck of the tt loop bench from that CI run, rerun with the 2 ps limit and read by the bench's own figure code, moved quad_step from 10.09 to 10.19 ps, quad_error from 5.36 to 5.39 ps and duty_min from 48.29% to 48.23%. duty_max stayed at 51.94% and power at 0.321 mW, and the transistors' time constant went from 10.24 to 9.83 ns. It took 47,527 time points instead of 87,315.
+- The model bench and the loop bench's model preparation run four ngspice or Icarus processes instead of two, so their longest chain of runs ends sooner.
+- The logic bench runs four Icarus simulations at once and prints them in its table's order. It took 2 min 53 s of wall time in a design run, with 35 cases and 0 failures.
