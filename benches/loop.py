@@ -376,7 +376,19 @@ class Run:
         self.folder.mkdir(parents=True, exist_ok=True)
         log(f"{name}: {stop * 1e9:.1f} ns of the whole deck in {self.folder}")
         started = time.monotonic()
-        output = spice.run(text, self.folder, name="deck", header=setup.header, netlist=setup.netlist)
+        try:
+            output = spice.run(text, self.folder, name="deck", header=setup.header, netlist=setup.netlist)
+        except spice.SimulationError:
+            if not spice.stalled(self.folder) or STEP == spice.FINE_STEP:
+                raise
+            (self.folder / "deck.log").rename(self.folder / f"deck_step_{STEP}.log")
+            log(f"{name}: the transient stalled on its time step, so it is made again with a {spice.FINE_STEP} "
+                "largest step")
+            coarse = f"tran {STEP} {stop:.6e} 0 {STEP} uic"
+            if coarse not in text:
+                raise BenchError(f"{name}: the deck has no line '{coarse}' to make again with a finer step")
+            text = text.replace(coarse, f"tran {spice.FINE_STEP} {stop:.6e} 0 {spice.FINE_STEP} uic")
+            output = spice.run(text, self.folder, name="deck", header=setup.header, netlist=setup.netlist)
         self.wall = time.monotonic() - started
         match = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.MULTILINE)
         if not match:

@@ -24,7 +24,8 @@ BIAS_SETTLE_STOP = 50e-9
 BIAS_SETTLED = 0.01
 # The bias decks carry no clock and their outputs settle over nanoseconds, so a 10 ps
 # largest step still puts hundreds of points on every settling edge; a 1 ps one cost ten
-# times the CPU. The first step stays 1 ps, since the 50 ps supply ramp stalled a 10 ps start.
+# times the CPU. The first step stays 1 ps, since the 50 ps supply ramp stalled a 10 ps start,
+# and a run that still stalls in the ramp (ff_cold) is made again with 1 ps throughout.
 BIAS_MAX_STEP = "10p"
 COMPARATOR_PASSES = 9
 COMPARATOR_START = 0.016
@@ -100,16 +101,32 @@ def figures(text, names, deck):
 GATE = {"processes": None}
 
 
-def run(setup, name, lines, expect="tran"):
+def run(setup, name, lines, expect="tran", finer=None):
+    """Run a block deck; where finer is given, a run that stalls on its time step is made again with finer(lines)."""
     folder = Path(setup.folder) / "blocks" / name
     folder.mkdir(parents=True, exist_ok=True)
     gate = GATE["processes"] or nullcontext()
     with gate:
         log(f"{name}: running in {folder}")
         start = monotonic()
-        text = spice.run("\n".join(lines) + "\n", folder, name=name, header=setup.header, netlist=setup.netlist,
-                         expect=expect)
+        try:
+            text = spice.run("\n".join(lines) + "\n", folder, name=name, header=setup.header,
+                             netlist=setup.netlist, expect=expect)
+        except spice.SimulationError:
+            if finer is None or not spice.stalled(folder, name):
+                raise
+            (folder / f"{name}.log").rename(folder / f"{name}_stalled.log")
+            log(f"{name}: the transient stalled on its time step, so it is made again with a "
+                f"{spice.FINE_STEP} largest step")
+            text = spice.run("\n".join(finer(lines)) + "\n", folder, name=name, header=setup.header,
+                             netlist=setup.netlist, expect=expect)
     return text, folder, monotonic() - start
+
+
+def finer_bias(lines):
+    """Return a bias deck with the 1 ps largest step."""
+    return [line.replace(f" 0 {BIAS_MAX_STEP} uic", f" 0 {spice.FINE_STEP} uic") if line.startswith("tran ")
+            else line for line in lines]
 
 
 def deck_head(setup, title):
@@ -137,17 +154,23 @@ PHASE_DRIVER = [".subckt phase_drv in out vdd vss",
                 ".ends phase_drv"]
 
 
-def pump_deck(setup):
+PUMP_RUNS = ("late", "early", "free")
+
+
+def pump_deck(setup, kind):
     """Detector and pump at 4 GHz with the skew as the load on vq, as in the qpump design decks.
 
-    Two runs hold vq at mid-rail through an ammeter with Q late and early by
-    the probe skew, which gives the pump current and its offset. The third
-    resets vq, releases it at 4 ns with Q late, and gives Cq from the slope.
+    The late and early runs hold vq at mid-rail through an ammeter with Q
+    late and early by the probe skew, which gives the pump current and its
+    offset. The free run resets vq, releases it at 4 ns with Q late, and
+    gives Cq from the slope. Each is its own deck, so the three run side by
+    side.
     """
+    forced, skew = {"late": (1, PUMP_SKEW), "early": (1, -PUMP_SKEW), "free": (0, PUMP_SKEW)}[kind]
     period = 1 / OUTPUT_HZ
     lines = deck_head(setup, "Pump current, offset and Cq at 4 GHz") + [
         ".option reltol=1e-4 rshunt=1e12",
-        f".param period={period:.6e} edge=15p qskew={PUMP_SKEW:.3e} forced=1",
+        f".param period={period:.6e} edge=15p qskew={skew:.3e} forced={forced}",
         *PHASE_DRIVER,
         "Vdrv vdrv 0 {vdd}",
         "Vdet vdet 0 {vdd}",
@@ -177,27 +200,15 @@ def pump_deck(setup):
         "Rforce vforced vq {1m + (1-forced)*1e15}",
         *wire("i", "q", "ib", "qb", "up", "dn", "vq", "ibias", "rst", "vforced"),
         ".control",
-        "alterparam forced=1",
-        "alterparam qskew=" + f"{PUMP_SKEW:.3e}",
-        "reset",
         "tran 1p 8n 0 1p",
-        "meas tran late avg i(Vam) from=5n to=7.9n",
-        'echo "ourquad: late_a = $&late"',
-        "alterparam qskew=" + f"{-PUMP_SKEW:.3e}",
-        "reset",
-        "tran 1p 8n 0 1p",
-        "meas tran early avg i(Vam) from=5n to=7.9n",
-        'echo "ourquad: early_a = $&early"',
-        "alterparam forced=0",
-        "alterparam qskew=" + f"{PUMP_SKEW:.3e}",
-        "reset",
-        "tran 1p 8n 0 1p",
-        "meas tran v_start find v(vq) at=5n",
-        "meas tran v_stop find v(vq) at=7.9n",
-        "meas tran v_reset find v(vq) at=3.9n",
-        'echo "ourquad: v_start = $&v_start"',
-        'echo "ourquad: v_stop = $&v_stop"',
-        'echo "ourquad: v_reset = $&v_reset"',
+        *{"late": ["meas tran late avg i(Vam) from=5n to=7.9n", 'echo "ourquad: late_a = $&late"'],
+          "early": ["meas tran early avg i(Vam) from=5n to=7.9n", 'echo "ourquad: early_a = $&early"'],
+          "free": ["meas tran v_start find v(vq) at=5n",
+                   "meas tran v_stop find v(vq) at=7.9n",
+                   "meas tran v_reset find v(vq) at=3.9n",
+                   'echo "ourquad: v_start = $&v_start"',
+                   'echo "ourquad: v_stop = $&v_stop"',
+                   'echo "ourquad: v_reset = $&v_reset"']}[kind],
         'echo "ourquad: tran done"',
         "rusage everything",
         ".endc",
@@ -233,14 +244,20 @@ def pump_fit(late_a, early_a, slope_v_per_s, skew_s, period_s):
 
 
 def pump(setup):
-    text, folder, seconds = run(setup, "pump", pump_deck(setup))
-    values = figures(text, ("late_a", "early_a", "v_start", "v_stop", "v_reset"), "pump")
+    names = {"late": ("late_a",), "early": ("early_a",), "free": ("v_start", "v_stop", "v_reset")}
+    with ThreadPoolExecutor(len(PUMP_RUNS)) as pool:
+        runs = {kind: pool.submit(run, setup, f"pump_{kind}", pump_deck(setup, kind)) for kind in PUMP_RUNS}
+        done = {kind: future.result() for kind, future in runs.items()}
+    values = {}
+    for kind, (text, folder, _) in done.items():
+        values |= figures(text, names[kind], f"pump_{kind}")
+    seconds = sum(seconds for _, _, seconds in done.values())
     slope = (values["v_stop"] - values["v_start"]) / 2.9e-9
     current, offset, capacitance = pump_fit(values["late_a"], values["early_a"], slope, PUMP_SKEW, 1 / OUTPUT_HZ)
     log(f"pump: {current * 1e6:.3f} uA, offset {offset * 1e9:+.2f} nA, Cq {capacitance * 1e15:.2f} fF, "
         f"reset level {values['v_reset']:.4f} V ({seconds:.0f} s)")
     return {"pump_current_a": current, "pump_offset_a": offset, "pump_cq_f": capacitance,
-            "runs": {"pump": str(folder)}, "seconds": seconds}
+            "runs": {f"pump_{kind}": str(done[kind][1]) for kind in PUMP_RUNS}, "seconds": seconds}
 
 
 # Buffers, duty at base trim and trim steps
@@ -681,7 +698,7 @@ def settle_time(time, value, start, fraction):
 def bias_start(setup):
     """Return the time from en's rise until ring_rst falls."""
     lines, _ = bias_deck(setup)
-    text, folder, seconds = run(setup, "bias", lines)
+    text, folder, seconds = run(setup, "bias", lines, finer=finer_bias)
     waves = measure.read_wrdata(folder / "waves.txt", ["v(ring_rst)"])
     falls = measure.crossings(waves["time"], waves["v(ring_rst)"], setup.vdd / 2, "fall")
     falls = falls[falls > 2.0e-9]
@@ -696,7 +713,7 @@ def bias_settle(setup):
     """Return the time from en's rise until the bias's and the skew's outputs settle into the stages' load."""
     lines, outputs = bias_deck(setup, loaded=True)
     name = "bias_settle"
-    text, folder, seconds = run(setup, name, lines)
+    text, folder, seconds = run(setup, name, lines, finer=finer_bias)
     waves = measure.read_wrdata(folder / "waves.txt", [f"v({net})" for net in outputs])
     times = {net: settle_time(waves["time"], waves[f"v({net})"], 2.0e-9, BIAS_SETTLED) for net in outputs}
     log(f"{name}: settled to 1% after enable at range 0, stages loading the skew, in "

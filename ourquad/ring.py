@@ -305,7 +305,7 @@ def pulsed(net, rise, fall, vdd):
             f"N{net}_n2 {net} {net}_mid 0 0 nmos_lvt nfin=2 l=20n"]
 
 
-def deck(setup, ring, job, margin=PRESET_MARGIN):
+def deck(setup, ring, job, margin=PRESET_MARGIN, step=STEP):
     """Return the deck text for one job."""
     vdd = setup.vdd
     code, band = job.state
@@ -358,7 +358,7 @@ def deck(setup, ring, job, margin=PRESET_MARGIN):
     lines += [f".option {options}",
               ".control",
               f"save {vectors}",
-              f"tran {STEP} {job.stop:.6e} 0 {STEP}",
+              f"tran {step} {job.stop:.6e} 0 {step}",
               'echo "ourquad: tran done"',
               "rusage everything",
               "set wr_singlescale",
@@ -418,9 +418,12 @@ def simulate(setup, ring, job):
 
     # Retry a run whose operating point fails at its first time step with the preset nearer the rails
     # The preset only chooses which way the ring starts, and no one margin converged at every corner.
+    # A run that stalls on its time step later on is made again with the 1 ps largest step, once.
     margins = (PRESET_MARGIN,) + PRESET_RETRIES
-    for attempt, margin in enumerate(margins):
-        text = deck(setup, ring, job, margin)
+    attempt, step = 0, STEP
+    while True:
+        margin = margins[attempt]
+        text = deck(setup, ring, job, margin, step)
         try:
             if gate is None:
                 output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist)
@@ -430,11 +433,18 @@ def simulate(setup, ring, job):
             break
         except spice.SimulationError:
             log_text = (folder / "deck.log").read_text(errors="replace") if (folder / "deck.log").exists() else ""
-            if attempt + 1 == len(margins) or not any(words in log_text for words in FIRST_STEP_FAILURES):
+            if any(words in log_text for words in FIRST_STEP_FAILURES) and attempt + 1 < len(margins):
+                (folder / "deck.log").rename(folder / f"deck_margin_{margin * 1e3:.0f}mV.log")
+                log(f"{job.name}: the operating point failed with the preset {margin * 1e3:.0f} mV inside the "
+                    f"rails, so the run is made again with {margins[attempt + 1] * 1e3:.0f} mV")
+                attempt += 1
+            elif spice.STALLED in log_text and step != spice.FINE_STEP:
+                (folder / "deck.log").rename(folder / f"deck_step_{step}.log")
+                log(f"{job.name}: the transient stalled on its time step, so it is made again with a "
+                    f"{spice.FINE_STEP} largest step")
+                step = spice.FINE_STEP
+            else:
                 raise
-            (folder / "deck.log").rename(folder / f"deck_margin_{margin * 1e3:.0f}mV.log")
-            log(f"{job.name}: the operating point failed with the preset {margin * 1e3:.0f} mV inside the rails, "
-                f"so the run is made again with {margins[attempt + 1] * 1e3:.0f} mV")
     match = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.MULTILINE)
     if not match:
         raise RingError(f"{job.name}: ngspice printed no analysis time; see {folder / 'deck.log'}")

@@ -98,6 +98,18 @@ FATAL = re.compile(r"^(Error|ERROR)\b|\berror:|Fatal|simulation\(s\) aborted|"
                    r"Timestep too small|(?<!Warning: )singular matrix|doAnalyses", re.MULTILINE)
 
 
+# The words ngspice prints when a transient stalls on its time step
+STALLED = "Timestep too small"
+# The largest step a stalled run is made again with
+FINE_STEP = "1p"
+
+
+def stalled(folder, name="deck"):
+    """Return whether a failed run's log says its transient stalled on the time step."""
+    log = Path(folder) / f"{name}.log"
+    return log.exists() and STALLED in log.read_text(errors="replace")
+
+
 def run(deck_text, folder, name="deck", header=None, netlist=None, expect="tran"):
     """Run one deck in batch mode and return its log; raise on any failure."""
     folder = Path(folder).resolve()

@@ -21,3 +21,14 @@ Why the run of b80c88b needed about twice the CPU of the run of 0b0471b was not 
   - The closed-loop deck of the tt loop bench from that CI run, rerun with the 2 ps limit and read by the bench's own figure code, moved quad_step from 10.09 to 10.19 ps, quad_error from 5.36 to 5.39 ps and duty_min from 48.29% to 48.23%. duty_max stayed at 51.94% and power at 0.321 mW, and the transistors' time constant went from 10.24 to 9.83 ns. It took 47,527 time points instead of 87,315.
 - The model bench and the loop bench's model preparation run four ngspice or Icarus processes instead of two, so their longest chain of runs ends sooner.
 - The logic bench runs four Icarus simulations at once and prints them in its table's order. It took 2 min 53 s of wall time in a design run, with 35 cases and 0 failures.
+
+## Stalls at the coarser steps
+
+The first CI run with the coarser steps (commit ec5e959, stopped by hand once these had shown) failed at ss_hot and ff_cold:
+
+- At ff_cold the bias start and the loaded settling stalled at 37 ps, in the supply ramp ("Timestep too small", trouble with node en_mid), in the model, loop and ring benches alike. Design runs at ff_cold with a 200 ps ramp, and with gear integration, stalled instead at 2.027 ns, at the enable's 20 ps edge.
+- The ring bench's Adler run at range 0 band 8 stalled at 7.6 ns at ff_cold and at 11.9 ns at ss_hot, with trouble at a range control source.
+
+A run that stalls on its time step is now made again once with the 1 ps largest step. This applies to the bias decks, every ring deck and the loop's whole deck. The stalled log is kept beside the new one, and the bench's log says so. At ff_cold the bias decks therefore cost what they did before: in a design run the bias start stalled at 10 ps, was made again with 1 ps, and gave ring_rst falling after 32.05 ns as before.
+
+- The pump's three runs, Q late, Q early and vq free, were one deck run one after another. They are now three decks that run side by side, and with the bias runs shortened they were the longest block run in the model's preparation. In a design run at tt they gave the same figures as before (1.858 uA, offset -19.02 nA, Cq 2.89 fF, reset level 0.3500 V). That run took 116 s of wall time while a CI run loaded the machine.
