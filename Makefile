@@ -5,7 +5,7 @@ CORNER ?= tt
 WORKERS ?= 2
 CONFIG = signoff/ourquad.toml
 
-.PHONY: all build loop loop-duty ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural clean
+.PHONY: all build loop loop-duty ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural lock-transient clean
 
 all: build
 
@@ -30,6 +30,16 @@ ring-start: build
 
 model: build
 	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# Run the loop bench at tt afresh and draw its lock transient (I-to-Q spacing and vq) into doc/
+build/venv-doc/bin/python: requirements-doc.txt
+	$(PYTHON) -m venv build/venv-doc
+	build/venv-doc/bin/python -m pip install --disable-pip-version-check -q -r requirements-doc.txt
+
+lock-transient: build build/venv-doc/bin/python
+	$(PYTHON) benches/loop.py --corner tt
+	build/venv-doc/bin/python benches/lock_plot.py build/design/loop-tt/closed_loop doc/lock_transient.png \
+		--title "Lock transient, design run of the loop bench at tt (schematic)"
 
 # Run the logic bench around the model, and the reset test, in Icarus
 logic: build

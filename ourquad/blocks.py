@@ -24,8 +24,9 @@ BIAS_SETTLE_STOP = 50e-9
 BIAS_SETTLED = 0.01
 # The bias decks carry no clock and their outputs settle over nanoseconds, so a 10 ps
 # largest step still puts hundreds of points on every settling edge; a 1 ps one cost ten
-# times the CPU. The first step stays 1 ps, since the 50 ps supply ramp stalled a 10 ps start,
-# and a run that still stalls in the ramp (ff_cold) is made again with 1 ps throughout.
+# times the CPU. The first step stays 1 ps, since the 50 ps supply ramp stalled a 10 ps start.
+# At ff_cold the runs stall all the same (at 37 ps with 10 ps, and the settling run at 34 ns
+# with 5 ps), so a run that stalls is made again with 1 ps throughout.
 BIAS_MAX_STEP = "10p"
 COMPARATOR_PASSES = 9
 COMPARATOR_START = 0.016

@@ -66,3 +66,17 @@ The ring bench now runs one start through `ring_rst` in place of the eight start
 | CPU, wall time | 1,770 s, 978 s | 1,674 s, 891 s | 1,973 s, 1,026 s |
 
 Calibration keeps 8, 6 and 9 states at tt, ss_hot and ff_cold for clocks from 7.2 to 8.8 GHz, so the go/no-go runs (two at the ends of the range and two at each overlap) and the Adler runs take more than half of the count. At tt the three-point fit of range 0 band 8 did not settle at 2% and was run again at 1%. At ff_cold 3 go/no-go runs were run again with the 40-cycle settle, which makes the go/no-go count the largest of the three corners. The first ff_cold runs stopped at the operating point of the skew's locked run at range 2 band 5 with vq 30 mV above mid-rail, because the deck preset stage A's outputs at exactly the rails that the reset switches tie them to (design failure "Ring operating point lost with the outputs preset at the rails"). With the preset 5 mV inside the rails the bench ran to the end and gave lock_low_ghz 6.974, lock_high_ghz 9.396 and band_overlap_pct 7.40. In that run the skew's 30 mV step run at range 2 band 5 slipped one cycle and was still converging by 0.003 to 0.005 cycles a ring cycle at the end of its 32-cycle settle, so the bench printed no skew gain at ff_cold (skew_step_locked 0). The start run is the longest single run and sets the bench's wall time with four workers, because the reset delay alone is 50 ns at tt and 71 ns at ss_hot. The count stays above the 120,000 instance-ns that the plan budgets. Confirming only the smallest overlap by locked runs would save 12 runs (about 48,000 instance-ns at tt), and starting the CI start case from the bias operating point with kick high, instead of from rest, would save about 35,000, but neither was made, because the plan asks for both.
+
+## Coarser steps and side-by-side runs, CI run of commit 3728823
+
+The ring decks and the loop's whole deck now take a 2 ps largest step, and the bias decks 10 ps, and a run that stalls on its time step is made again with 1 ps. The model's preparation and the logic bench run four processes, and the pump's three runs are separate decks (design failure "Sign-off over its time limits"). In the CI run of commit 3728823 (`.ci/run` in a clean clone, 8 cores, schematic) the whole run took 93 min 16 s and 594 min of user CPU, against 138 min and 842 min in the run of commit b80c88b. The times below are each bench's own log lines from that run.
+
+| Bench | tt | ss_hot | ff_cold | tt, wire_scale 2 |
+|---|---|---|---|---|
+| ring, wall (CPU) | 2,314 s (2,224 s) | 2,783 s (2,549 s) | 2,790 s (2,930 s) | 1,083 s |
+| model, wall | 24 min | 23 min | 28 min | |
+| loop, wall | 4,216 s | 4,602 s | 3,967 s | 2,663 s |
+| loop, model preparation | 1,169 s | 1,193 s | 1,908 s | 839 s |
+| loop, closed deck | 2,996 s, 82.1 ns | 3,349 s, 104.1 ns | 2,001 s, 56.9 ns | 1,799 s, 84.1 ns |
+
+At ff_cold the bias decks stall at the 10 ps step and are made again at 1 ps, and two Adler runs of the ring bench at range 0 band 8 stalled at 2 ps (ss_hot and ff_cold) and were made again at 1 ps. Eight bench runs start at once, so the loop bench at tt with wire_scale 2 started 33 minutes in, once a slot was free, and ended with the loop bench at ss_hot, 77 minutes in.

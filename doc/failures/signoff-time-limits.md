@@ -31,4 +31,17 @@ The first CI run with the coarser steps (commit ec5e959, stopped by hand once th
 
 A run that stalls on its time step is now made again once with the 1 ps largest step. This applies to the bias decks, every ring deck and the loop's whole deck. The stalled log is kept beside the new one, and the bench's log says so. At ff_cold the bias decks therefore cost what they did before: in a design run the bias start stalled at 10 ps, was made again with 1 ps, and gave ring_rst falling after 32.05 ns as before.
 
+## Result
+
+The pump's runs were also split, as below. With that, the CI run of commit 3728823 (`.ci/run` in a clean clone, 8 cores, schematic) took 93 min 16 s of wall time and 594 min of user CPU. The spec check took 4,654 s and the faults check 879 s. It ended SIGNOFF OPEN with every failure listed in `signoff/pending`, and the same 12 of 30 spec items passed as in the run of b80c88b. Against that run:
+
+- The ring bench took 2,224, 2,549 and 2,930 s of CPU at tt, ss_hot and ff_cold, against 3,287, 3,603 and 4,175 s.
+- The model bench finished in 23 to 28 minutes a corner, against 36 to 42.
+- The loop bench took 4,216, 4,602, 3,967 and 2,663 s at tt, ss_hot, ff_cold and tt with wire_scale 2, against 5,788, 6,513, 5,498 and 4,233 s.
+- The logic bench took 9 minutes, against 19.
+
+`signoff run` is still about 2 minutes over the 90 minutes it is held to (signoff/pending, signoff-run-time). The spec check ends with the loop bench, which repeats the model's block and ring runs and has no two-run form yet.
+
+## Other changes
+
 - The pump's three runs, Q late, Q early and vq free, were one deck run one after another. They are now three decks that run side by side, and with the bias runs shortened they were the longest block run in the model's preparation. In a design run at tt they gave the same figures as before (1.858 uA, offset -19.02 nA, Cq 2.89 fF, reset level 0.3500 V). That run took 116 s of wall time while a CI run loaded the machine.
