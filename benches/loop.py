@@ -249,7 +249,7 @@ def control_wave(vdd, intervals, edge=EDGE):
 
 
 def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, ring_release, held_from=None,
-         vq_preset=None, step=STEP):
+         vq_preset=None):
     """Return the whole deck's text.
 
     vq is held at vq_start through the ring's reset and until it has locked,
@@ -356,7 +356,7 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
              ".option method=trap",
              ".control",
              "save v(i) v(q) v(ib) v(qb) v(xdut.ck) v(vq_test) i(vdd_ip)",
-             f"tran {step} {stop:.6e} 0 {step} uic",
+             f"tran {STEP} {stop:.6e} 0 {STEP} uic",
              'echo "ourquad: tran done"',
              "rusage everything",
              "set wr_singlescale",
@@ -376,19 +376,8 @@ class Run:
         self.folder.mkdir(parents=True, exist_ok=True)
         log(f"{name}: {stop * 1e9:.1f} ns of the whole deck in {self.folder}")
         started = time.monotonic()
-        try:
-            output = spice.run(text, self.folder, name="deck", header=setup.header, netlist=setup.netlist)
-        except spice.SimulationError:
-            if not spice.stalled(self.folder) or STEP == spice.FINE_STEP:
-                raise
-            (self.folder / "deck.log").rename(self.folder / f"deck_step_{STEP}.log")
-            log(f"{name}: the transient stalled on its time step, so it is made again with a {spice.FINE_STEP} "
-                "largest step")
-            coarse = f"tran {STEP} {stop:.6e} 0 {STEP} uic"
-            if coarse not in text:
-                raise BenchError(f"{name}: the deck has no line '{coarse}' to make again with a finer step")
-            text = text.replace(coarse, f"tran {spice.FINE_STEP} {stop:.6e} 0 {spice.FINE_STEP} uic")
-            output = spice.run(text, self.folder, name="deck", header=setup.header, netlist=setup.netlist)
+        output = spice.run(text, self.folder, name="deck", header=setup.header, netlist=setup.netlist,
+                           retry_fine=True)
         self.wall = time.monotonic() - started
         match = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.MULTILINE)
         if not match:

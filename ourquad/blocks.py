@@ -102,32 +102,17 @@ def figures(text, names, deck):
 GATE = {"processes": None}
 
 
-def run(setup, name, lines, expect="tran", finer=None):
-    """Run a block deck; where finer is given, a run that stalls on its time step is made again with finer(lines)."""
+def run(setup, name, lines, expect="tran"):
+    """Run a block deck; a run that stalls on its time step is made again with the 1 ps largest step."""
     folder = Path(setup.folder) / "blocks" / name
     folder.mkdir(parents=True, exist_ok=True)
     gate = GATE["processes"] or nullcontext()
     with gate:
         log(f"{name}: running in {folder}")
         start = monotonic()
-        try:
-            text = spice.run("\n".join(lines) + "\n", folder, name=name, header=setup.header,
-                             netlist=setup.netlist, expect=expect)
-        except spice.SimulationError:
-            if finer is None or not spice.stalled(folder, name):
-                raise
-            (folder / f"{name}.log").rename(folder / f"{name}_stalled.log")
-            log(f"{name}: the transient stalled on its time step, so it is made again with a "
-                f"{spice.FINE_STEP} largest step")
-            text = spice.run("\n".join(finer(lines)) + "\n", folder, name=name, header=setup.header,
-                             netlist=setup.netlist, expect=expect)
+        text = spice.run("\n".join(lines) + "\n", folder, name=name, header=setup.header,
+                         netlist=setup.netlist, expect=expect, retry_fine=True)
     return text, folder, monotonic() - start
-
-
-def finer_bias(lines):
-    """Return a bias deck with the 1 ps largest step."""
-    return [line.replace(f" 0 {BIAS_MAX_STEP} uic", f" 0 {spice.FINE_STEP} uic") if line.startswith("tran ")
-            else line for line in lines]
 
 
 def deck_head(setup, title):
@@ -699,7 +684,7 @@ def settle_time(time, value, start, fraction):
 def bias_start(setup):
     """Return the time from en's rise until ring_rst falls."""
     lines, _ = bias_deck(setup)
-    text, folder, seconds = run(setup, "bias", lines, finer=finer_bias)
+    text, folder, seconds = run(setup, "bias", lines)
     waves = measure.read_wrdata(folder / "waves.txt", ["v(ring_rst)"])
     falls = measure.crossings(waves["time"], waves["v(ring_rst)"], setup.vdd / 2, "fall")
     falls = falls[falls > 2.0e-9]
@@ -714,7 +699,7 @@ def bias_settle(setup):
     """Return the time from en's rise until the bias's and the skew's outputs settle into the stages' load."""
     lines, outputs = bias_deck(setup, loaded=True)
     name = "bias_settle"
-    text, folder, seconds = run(setup, name, lines, finer=finer_bias)
+    text, folder, seconds = run(setup, name, lines)
     waves = measure.read_wrdata(folder / "waves.txt", [f"v({net})" for net in outputs])
     times = {net: settle_time(waves["time"], waves[f"v({net})"], 2.0e-9, BIAS_SETTLED) for net in outputs}
     log(f"{name}: settled to 1% after enable at range 0, stages loading the skew, in "

@@ -3,6 +3,7 @@
 import math
 import re
 import threading
+from contextlib import nullcontext
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -305,7 +306,7 @@ def pulsed(net, rise, fall, vdd):
             f"N{net}_n2 {net} {net}_mid 0 0 nmos_lvt nfin=2 l=20n"]
 
 
-def deck(setup, ring, job, margin=PRESET_MARGIN, step=STEP):
+def deck(setup, ring, job, margin=PRESET_MARGIN):
     """Return the deck text for one job."""
     vdd = setup.vdd
     code, band = job.state
@@ -358,7 +359,7 @@ def deck(setup, ring, job, margin=PRESET_MARGIN, step=STEP):
     lines += [f".option {options}",
               ".control",
               f"save {vectors}",
-              f"tran {step} {job.stop:.6e} 0 {step}",
+              f"tran {STEP} {job.stop:.6e} 0 {STEP}",
               'echo "ourquad: tran done"',
               "rusage everything",
               "set wr_singlescale",
@@ -418,18 +419,15 @@ def simulate(setup, ring, job):
 
     # Retry a run whose operating point fails at its first time step with the preset nearer the rails
     # The preset only chooses which way the ring starts, and no one margin converged at every corner.
-    # A run that stalls on its time step later on is made again with the 1 ps largest step, once.
     margins = (PRESET_MARGIN,) + PRESET_RETRIES
-    attempt, step = 0, STEP
+    attempt = 0
     while True:
         margin = margins[attempt]
-        text = deck(setup, ring, job, margin, step)
+        text = deck(setup, ring, job, margin)
         try:
-            if gate is None:
-                output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist)
-            else:
-                with gate:
-                    output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist)
+            with gate or nullcontext():
+                output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist,
+                                   retry_fine=True)
             break
         except spice.SimulationError:
             log_text = (folder / "deck.log").read_text(errors="replace") if (folder / "deck.log").exists() else ""
@@ -438,11 +436,6 @@ def simulate(setup, ring, job):
                 log(f"{job.name}: the operating point failed with the preset {margin * 1e3:.0f} mV inside the "
                     f"rails, so the run is made again with {margins[attempt + 1] * 1e3:.0f} mV")
                 attempt += 1
-            elif spice.STALLED in log_text and step != spice.FINE_STEP:
-                (folder / "deck.log").rename(folder / f"deck_step_{step}.log")
-                log(f"{job.name}: the transient stalled on its time step, so it is made again with a "
-                    f"{spice.FINE_STEP} largest step")
-                step = spice.FINE_STEP
             else:
                 raise
     match = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.MULTILINE)

@@ -102,6 +102,15 @@ FATAL = re.compile(r"^(Error|ERROR)\b|\berror:|Fatal|simulation\(s\) aborted|"
 STALLED = "Timestep too small"
 # The largest step a stalled run is made again with
 FINE_STEP = "1p"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """Return the value of a SPICE number such as 2p, 1.5e-12 or 10meg."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise SimulationError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
 
 
 def stalled(folder, name="deck"):
@@ -110,8 +119,53 @@ def stalled(folder, name="deck"):
     return log.exists() and STALLED in log.read_text(errors="replace")
 
 
-def run(deck_text, folder, name="deck", header=None, netlist=None, expect="tran"):
-    """Run one deck in batch mode and return its log; raise on any failure."""
+def finer(deck_text):
+    """Return the deck with every tran's largest step cut to FINE_STEP, or None where none is coarser."""
+    fine = spice_number(FINE_STEP)
+    changed = False
+    lines = []
+    for line in deck_text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == "tran":
+            flags = [word for word in words[1:] if word.lower() == "uic"]
+            values = [word for word in words[1:] if word.lower() != "uic"]
+            if len(values) < 2:
+                raise SimulationError(f"'{line.strip()}' has no step and stop time")
+            largest = spice_number(values[3]) if len(values) > 3 else spice_number(values[0])
+            if largest > fine * (1 + 1e-9):
+                changed = True
+                values += ["0"] * (3 - len(values))
+                if spice_number(values[0]) > fine:
+                    values[0] = FINE_STEP
+                values = values[:3] + [FINE_STEP] + values[4:]
+                indent = line[:len(line) - len(line.lstrip())]
+                line = indent + " ".join(["tran"] + values + flags)
+        lines.append(line)
+    return "\n".join(lines) + "\n" if changed else None
+
+
+def run(deck_text, folder, name="deck", header=None, netlist=None, expect="tran", retry_fine=False):
+    """Run one deck in batch mode and return its log; raise on any failure.
+
+    With retry_fine, a run whose transient stalls on its time step is made
+    again once, with FINE_STEP as every tran's largest step.
+    """
+    try:
+        return run_once(deck_text, folder, name, header, netlist, expect)
+    except SimulationError:
+        if not retry_fine or not stalled(folder, name):
+            raise
+        text = finer(deck_text)
+        if text is None:
+            raise
+    folder = Path(folder).resolve()
+    (folder / f"{name}.log").rename(folder / f"{name}_stalled.log")
+    print(f"spice: {name} in {folder}: the transient stalled on its time step, so it is made again with a "
+          f"{FINE_STEP} largest step", flush=True)
+    return run_once(text, folder, name, header, netlist, expect)
+
+
+def run_once(deck_text, folder, name, header, netlist, expect):
     folder = Path(folder).resolve()
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"

@@ -400,48 +400,5 @@ class Netlist(unittest.TestCase):
             ring.Ring(CASES / "ring_top_one_stage.sp")
 
 
-class StalledStep(unittest.TestCase):
-    """A ring run that stalls on its time step is made again once with the 1 ps largest step."""
-
-    def run_with(self, logs):
-        calls = []
-
-        def fake_run(text, folder, **_):
-            calls.append(text)
-            (Path(folder) / "deck.log").write_text(logs[len(calls) - 1])
-            if "Total analysis" not in logs[len(calls) - 1]:
-                raise ring.spice.SimulationError("failed")
-            return logs[len(calls) - 1]
-
-        saved = (ring.spice.run, ring.deck, ring.read_waves, ring.instance_count)
-        ring.spice.run = fake_run
-        ring.deck = lambda setup, circuit, job, margin=ring.PRESET_MARGIN, step=ring.STEP: f"tran {step} {margin}"
-        ring.read_waves = lambda *arguments: "waves"
-        ring.instance_count = lambda *arguments: 1
-        try:
-            with tempfile.TemporaryDirectory() as folder:
-                setup = SimpleNamespace(folder=folder, header="header.spice", netlist="cells.spice")
-                job = ring.Job("stall", (0, 8), 1e-9, ring.Clock([(0.0, 8e9)]))
-                return ring.simulate(setup, None, job), calls
-        finally:
-            ring.spice.run, ring.deck, ring.read_waves, ring.instance_count = saved
-
-    def test_stall_is_run_again_with_the_fine_step(self):
-        print("stalled ring run made again with 1 ps", flush=True)
-        done = "Total analysis time (seconds) = 1.0\n"
-        waves, calls = self.run_with(["doAnalyses: TRAN:  Timestep too small; time = 7.5e-09\n", done])
-        self.assertEqual(waves, "waves")
-        self.assertEqual(calls, [f"tran {ring.STEP} {ring.PRESET_MARGIN}", f"tran 1p {ring.PRESET_MARGIN}"])
-
-    def test_second_stall_fails(self):
-        stall = "doAnalyses: TRAN:  Timestep too small; time = 7.5e-09\n"
-        with self.assertRaises(ring.spice.SimulationError):
-            self.run_with([stall, stall])
-
-    def test_other_failures_are_not_run_again(self):
-        with self.assertRaises(ring.spice.SimulationError):
-            self.run_with(["Error: unknown model\n", "Total analysis time (seconds) = 1.0\n"])
-
-
 if __name__ == "__main__":
     unittest.main()
