@@ -1,0 +1,17 @@
+# CI runs
+
+Each row is one run of `.ci/run` in a clean clone with an empty HOME on 8 cores. The README gives the figures of the latest run only. Every figure here simulates the schematic: the loop and ring benches on transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner. The spec and faults check times are the two parts of `signoff run`.
+
+| Commit | Wall time | User CPU | Spec check | Faults check | Verdict | Headline figures |
+|---|---|---|---|---|---|---|
+| 67a37f0 | 60 min 54 s | | | | SIGNOFF OPEN | first run with the loop bench at tt only |
+| 507fe45 | 58 min 58 s | | | | SIGNOFF OPEN | the same benches as 67a37f0 |
+| aded8e1 | 68 min 22 s | | | | SIGNOFF FAIL | the 5 mV ring preset margin stopped the ring, model and loop benches at ss_hot |
+| 561f6ae | 86 min 7 s | 494 min | 4,313 s | 844 s | SIGNOFF OPEN | ring bench 1,492, 1,747, 1,521 and 936 s, loop bench 3,710, 4,166, 3,518 and 2,821 s at tt, ss_hot, ff_cold and tt with wire_scale 2 |
+| 4821a48 | 82 min 42 s | 493 min | 4,275 s | 676 s | SIGNOFF OPEN | ss_hot quad_step 0.53 ps and quad_error 0.77 ps, tt model_settle_error 25.6% |
+| 0b0471b | 67 min 15 s | 398 min | | | SIGNOFF OPEN | ff_cold locked 0 with quad_error 4.38 ps and duty 49.57 to 52.24%; cold_start 2.903 us at tt, 2.943 us at ss_hot and 6 us at ff_cold; logic bench 35 cases, 0 failures |
+| b80c88b | 138 min | 842 min | 6,873 s | 1,383 s | SIGNOFF OPEN | loop tt locked 1, quad_step 10.09 ps, quad_error 5.36 ps; ss_hot locked 1, quad_error 0.77 ps; ff_cold locked 0; cold_start 2.758, 2.749 and 6 us |
+| 3728823 | 93 min 16 s | 594 min | 4,654 s | 879 s | SIGNOFF OPEN, 12 of 30 spec items | loop tt locked 1, quad_step 10.17 ps, quad_error 5.37 ps, duty 48.23 to 51.78%; ss_hot quad_error 0.77 ps; ff_cold locked 0; ring lock 6.834 to 9.067 GHz at tt; cold_start 2.763, 2.749 and 6 us |
+| fa7f382 | 90 min 44 s | | 4,486 s | 907 s | SIGNOFF OPEN, 12 of 30 spec items | every loop, ring and model figure equal to those of 3728823 |
+
+A blank cell is a figure the run's record does not give.
