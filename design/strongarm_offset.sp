@@ -159,13 +159,13 @@ Cw_logic_n7 logic_n7 0 {0.15f*wire_scale}
 let count = 8
 let half = vddv/2
 let offset = vector(count)*0
-let step = 0.032
+let step = 0.064
 let failures = 0
 let first_draw = @n.x0.ninp_a[delvtrand]
 
 * halve the step each pass, moving each input difference towards its own trip point
 let pass = 0
-while pass < 11
+while pass < 9
   let k = 0
   while k < count
     let up = half + offset[k]/2
@@ -174,11 +174,11 @@ while pass < 11
     alter vn$&k dc = $&down
     let k = k + 1
   end
-  tran 1p 4n
+  tran 1p 3n
   let k = 0
   while k < count
     let decision = -1
-    meas tran decision find v(outp$&k) at=3.9n
+    meas tran decision find v(outp$&k) at=2.95n
     if decision < 0
       let const.failures = const.failures + 1
     end

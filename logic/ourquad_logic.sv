@@ -50,7 +50,9 @@ module ourquad_logic
   logic [27:0] duty_codes;
   logic mon_run, mon_pass_done, in_limit;
   logic [31:0] duty_readings, quad_readings;
-  logic loss_of_lock, band_fail, busy, lock_ring, qrst_ring;
+  logic loss_of_lock, band_fail, mon_fail, busy, lock_ring, qrst_ring;
+  logic offset_start, offset_valid;
+  logic [7:0] offset_low, offset_high;
 
   // Watchdog signals
   logic [2:0] beat, beat_count, beat_next;
@@ -58,11 +60,11 @@ module ourquad_logic
   logic cs_ref, gate_held, stopped_held, fail_held;
 
   // Comparator port signals
-  logic duty_request, mon_request, request, accept, duty_accept, mon_accept, result_valid, result;
-  logic duty_chop, mon_chop, request_chop;
-  logic [2:0] duty_sel, mon_sel_request, request_sel;
-  logic [3:0] duty_tag, mon_tag, request_tag, result_tag;
-  logic [7:0] mon_dac, request_dac;
+  logic duty_request, duty_live, mon_request, offset_request, request, accept, duty_accept, mon_accept, offset_accept;
+  logic result_valid, result, duty_chop, mon_chop, offset_chop, request_chop;
+  logic [2:0] duty_sel, mon_sel_request, offset_sel, request_sel;
+  logic [3:0] duty_tag, mon_tag, offset_tag, request_tag, result_tag;
+  logic [7:0] mon_dac, offset_dac, request_dac;
 
   // Codes in use
   logic [2:0] range_in_use;
@@ -157,9 +159,17 @@ module ourquad_logic
   ourquad_sequencer u_sequencer (
     .clk(clk_ring), .rst_n(ring_rst_n), .restart, .force_band, .force_trim, .quad_en, .duty_en, .mon_en,
     .no_clock, .kick_event, .halt, .search_done, .search_fail, .band(searched_band), .check_settling, .check_passed,
-    .check_fail, .check_slow, .check_slip, .duty_done, .duty_fail, .mon_pass_done, .in_limit,
+    .check_fail, .check_slow, .check_slip, .duty_done, .duty_fail, .mon_pass_done, .in_limit, .offset_start,
     .injen, .qrst(qrst_ring), .qhold, .search_start, .search_stop, .step_down, .step_up, .check_start, .check_stop,
-    .duty_start, .duty_stop, .duty_hold, .mon_run, .lock(lock_ring), .loss_of_lock, .band_fail, .busy
+    .duty_start, .duty_stop, .duty_hold, .mon_run, .lock(lock_ring), .loss_of_lock, .band_fail, .mon_fail, .busy
+  );
+
+  // Comparator offset, converted against rdac while the band search leaves the comparator idle
+  ourquad_offset u_offset (
+    .clk(clk_ring), .rst_n(ring_rst_n), .start(offset_start), .accept(offset_accept), .result_valid, .result,
+    .result_tag, .request(offset_request), .request_sel(offset_sel), .request_chop(offset_chop),
+    .request_dac(offset_dac), .request_tag(offset_tag), .code_low(offset_low), .code_high(offset_high),
+    .valid(offset_valid)
   );
 
   // Duty loop and monitor share the comparator
@@ -177,15 +187,19 @@ module ourquad_logic
     .request_tag(mon_tag), .mon_sel, .duty_readings, .quad_readings, .pass_done(mon_pass_done), .in_limit
   );
 
-  assign request = duty_request || mon_request;
-  assign request_sel = duty_request ? duty_sel : mon_sel_request;
-  assign request_chop = duty_request ? duty_chop : mon_chop;
-  assign request_dac = duty_request ? DAC_MID : mon_dac;
-  assign request_tag = duty_request ? duty_tag : mon_tag;
+  // The duty loop compares each average with the codes that null the offset, so it waits for them
+  assign duty_live = duty_request && offset_valid;
+
+  assign request = offset_request || duty_live || mon_request;
+  assign request_sel = offset_request ? offset_sel : duty_live ? duty_sel : mon_sel_request;
+  assign request_chop = offset_request ? offset_chop : duty_live ? duty_chop : mon_chop;
+  assign request_dac = offset_request ? offset_dac : duty_live ? (duty_chop ? offset_high : offset_low) : mon_dac;
+  assign request_tag = offset_request ? offset_tag : duty_live ? duty_tag : mon_tag;
 
   // Grant the comparator to one block, so each result returns only to the block that asked
-  assign duty_accept = accept && duty_request;
-  assign mon_accept = accept && !duty_request;
+  assign offset_accept = accept && offset_request;
+  assign duty_accept = accept && !offset_request && duty_live;
+  assign mon_accept = accept && !offset_request && !duty_live;
 
   ourquad_compare u_compare (
     .clk(clk_ring), .rst_n(ring_rst_n), .cmp, .request, .request_sel, .request_chop, .request_dac,
@@ -220,7 +234,7 @@ module ourquad_logic
       trims_in_use <= trims_next;
     end
 
-  assign status = {busy, no_clock, !in_limit, duty_fail, band_fail, loss_of_lock, lock_ring};
+  assign status = {busy, no_clock, !in_limit || mon_fail, duty_fail, band_fail, loss_of_lock, lock_ring};
 
   // Hold the watchdog's bits on clk_ref for a read, since the clk_ring copy stops with the ring
   ourquad_sync #(.RESET(1'b1)) u_cs_ref_sync (.clk(clk_ref), .rst_n(watch_rst_n), .d(cs_n), .q(cs_ref));

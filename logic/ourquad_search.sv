@@ -5,8 +5,7 @@ module ourquad_search
   parameter int SETTLE = 4,
   parameter int RANGE_WINDOW = 32,
   parameter int BAND_WINDOW = 64,
-  parameter int COMPARE_WINDOW = 128,
-  parameter int FAIL_COUNTS = 4
+  parameter int FAIL_COUNTS = 2
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -21,39 +20,103 @@ module ourquad_search
   output logic                   fail
 );
 
-  typedef enum logic [2:0] {IDLE, RANGE_SEARCH, BAND_SEARCH, COMPARE} state_t;
+  typedef enum logic [2:0] {IDLE, RANGE_SEARCH, BAND_SEARCH, NEIGHBOURS} state_t;
+
+  localparam logic signed [COUNT_WIDTH:0] FAR = {1'b0, {COUNT_WIDTH{1'b1}}};
 
   state_t state;
-  logic measuring, second;
+  logic measuring;
   logic [7:0] timer;
-  logic [COUNT_WIDTH-1:0] snapshot, window_count, first_error, compare_error;
+  logic [COUNT_WIDTH-1:0] snapshot, window_count;
   logic [2:0] range_kept, range_mask;
-  logic [3:0] band_kept, band_mask, band_first, kept_next;
-  logic keep, fast, window_end;
+  logic [3:0] band_kept, band_mask, kept_next, top;
+  logic [4:0] lowest_dropped;
+  logic keep, window_end;
+
+  // Signed count errors of the top band kept, the band above it and the two below it
+  logic signed [COUNT_WIDTH:0] error, error_top, error_above, error_below, error_second;
+  logic have_top, have_above, have_below, have_second;
 
   assign window_count = count - snapshot;
   assign window_end = measuring && timer == 0;
-  assign keep = window_count < COUNT_WIDTH'(BAND_WINDOW);
+  assign error = $signed({1'b0, window_count}) - $signed((COUNT_WIDTH + 1)'(BAND_WINDOW));
+
+  // A locked band counts exactly the target, so an equal count keeps the band
+  assign keep = window_count <= COUNT_WIDTH'(BAND_WINDOW);
   assign kept_next = keep ? band_kept | band_mask : band_kept;
 
-  // Error of a neighbour over the compare window, and whether it runs fast
-  assign fast = window_count < COUNT_WIDTH'(COMPARE_WINDOW);
-  assign compare_error = fast ? COUNT_WIDTH'(COMPARE_WINDOW) - window_count
-                              : window_count - COUNT_WIDTH'(COMPARE_WINDOW);
+  function automatic logic [COUNT_WIDTH:0] size(input logic signed [COUNT_WIDTH:0] value);
+    return value < 0 ? -value : value;
+  endfunction
+
+  // Choice once the counts around the top band are in
+  logic next_known, choice_ready, pick_fail;
+  logic [3:0] next_band, pick;
+
+  always_comb begin
+    next_known = 1'b0;
+    next_band = top;
+    pick = top;
+    if (!have_top) begin
+      next_band = top;
+    end else if (top != 4'd15 && !have_above) begin
+      next_band = top + 1'b1;
+    end else if (error_top > 0) begin
+
+      // Even the fastest band is slow
+      next_known = 1'b1;
+      pick = top;
+    end else if (error_top < 0) begin
+
+      // No band locks, so the smaller pulled error of the two around the clock wins
+      next_known = 1'b1;
+      pick = (top != 4'd15 && size(error_above) < size(error_top)) ? top + 1'b1 : top;
+    end else if (top == 4'd0) begin
+      next_known = 1'b1;
+    end else if (!have_below) begin
+      next_band = top - 1'b1;
+    end else if (error_below != 0) begin
+
+      // The top band locks alone
+      next_known = 1'b1;
+    end else if (top == 4'd1) begin
+      next_known = 1'b1;
+    end else if (!have_second) begin
+      next_band = top - 4'd2;
+    end else begin
+
+      // Three locked bands keep the middle one; of a locked pair, the side whose outer band pulls nearer wins
+      next_known = 1'b1;
+      if (error_second == 0 || size(error_second) <= size(top == 4'd15 ? FAR : error_above)) pick = top - 1'b1;
+      else pick = top;
+    end
+  end
+
+  assign choice_ready = next_known;
+  assign pick_fail = pick == top ? size(error_top) > FAIL_COUNTS
+                   : pick == top + 1'b1 ? size(error_above) > FAIL_COUNTS
+                   : 1'b0;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
       measuring <= 1'b0;
-      second <= 1'b0;
       timer <= '0;
       snapshot <= '0;
-      first_error <= '0;
       range_kept <= '0;
       range_mask <= '0;
       band_kept <= '0;
       band_mask <= '0;
-      band_first <= '0;
+      top <= '0;
+      lowest_dropped <= 5'd16;
+      error_top <= '0;
+      error_above <= '0;
+      error_below <= '0;
+      error_second <= '0;
+      have_top <= 1'b0;
+      have_above <= 1'b0;
+      have_below <= 1'b0;
+      have_second <= 1'b0;
       range_code <= '0;
       band <= 4'd15;
       done <= 1'b0;
@@ -68,11 +131,7 @@ module ourquad_search
         end else if (!measuring) begin
           measuring <= 1'b1;
           snapshot <= count;
-          case (state)
-            RANGE_SEARCH: timer <= 8'(RANGE_WINDOW - 1);
-            BAND_SEARCH:  timer <= 8'(BAND_WINDOW - 1);
-            default:      timer <= 8'(COMPARE_WINDOW - 1);
-          endcase
+          timer <= state == RANGE_SEARCH ? 8'(RANGE_WINDOW - 1) : 8'(BAND_WINDOW - 1);
         end
       end
 
@@ -93,6 +152,13 @@ module ourquad_search
         band <= band - 1'b1;
       end else if (step_up && band != 15) begin
         band <= band + 1'b1;
+      end else if (state == NEIGHBOURS && !measuring && choice_ready) begin
+        state <= IDLE;
+        measuring <= 1'b0;
+        timer <= '0;
+        band <= pick;
+        done <= 1'b1;
+        fail <= pick_fail;
       end else if (window_end) begin
         measuring <= 1'b0;
         timer <= 8'(SETTLE - 1);
@@ -106,6 +172,11 @@ module ourquad_search
               band_kept <= '0;
               band_mask <= 4'b1000;
               band <= 4'b1000;
+              lowest_dropped <= 5'd16;
+              have_top <= 1'b0;
+              have_above <= 1'b0;
+              have_below <= 1'b0;
+              have_second <= 1'b0;
             end else begin
               if (window_count > COUNT_WIDTH'(RANGE_WINDOW)) begin
                 range_kept <= range_kept | range_mask;
@@ -117,45 +188,53 @@ module ourquad_search
             end
           end
 
-          // Keep a band bit while the ring is still fast; the last bit is tried over the compare window
+          // Keep a band bit while the ring is fast or locked, and note the errors of the kept band and the one above
+          // The lowest band dropped is the one above the last kept, and a kept band one below it is the next
           BAND_SEARCH: begin
             band_kept <= kept_next;
             band_mask <= band_mask >> 1;
-            band <= kept_next | (band_mask >> 1);
-            if (band_mask == 4'b0010) begin
-              state <= COMPARE;
-              second <= 1'b0;
+            if (keep) begin
+              have_top <= 1'b1;
+              error_top <= error;
+              have_below <= have_top && band_mask == 4'b0001;
+              error_below <= error_top;
+            end else if ({1'b0, band} < lowest_dropped) begin
+              lowest_dropped <= {1'b0, band};
+              error_above <= error;
+            end
+            if (band_mask == 4'b0001) begin
+              state <= NEIGHBOURS;
+              top <= kept_next;
+              band <= kept_next;
+              have_above <= keep ? lowest_dropped == {1'b0, kept_next} + 5'd1 : {1'b0, band} == {1'b0, kept_next} + 5'd1;
+            end else begin
+              band <= kept_next | (band_mask >> 1);
             end
           end
 
-          // Measure the other neighbour of the clock, keep the nearer and fail when neither is near enough
-          COMPARE:
-            if (!second && fast && band == 4'd15) begin
-              state <= IDLE;
-              timer <= '0;
-              done <= 1'b1;
-              fail <= compare_error > COUNT_WIDTH'(FAIL_COUNTS);
-            end else if (!second) begin
-              second <= 1'b1;
-              first_error <= compare_error;
-              band_first <= band;
-              band <= fast ? band + 1'b1 : band - 1'b1;
+          // Store the count of the band just measured
+          NEIGHBOURS:
+            if (band == top) begin
+              have_top <= 1'b1;
+              error_top <= error;
+            end else if (band == top + 1'b1) begin
+              have_above <= 1'b1;
+              error_above <= error;
+            end else if (band == top - 1'b1) begin
+              have_below <= 1'b1;
+              error_below <= error;
             end else begin
-              state <= IDLE;
-              timer <= '0;
-              done <= 1'b1;
-
-              // A tie leaves the clock within a count of midway, and keeps the faster band
-              if (compare_error < first_error || (compare_error == first_error && band < band_first)) begin
-                fail <= compare_error > COUNT_WIDTH'(FAIL_COUNTS);
-              end else begin
-                band <= band_first;
-                fail <= first_error > COUNT_WIDTH'(FAIL_COUNTS);
-              end
+              have_second <= 1'b1;
+              error_second <= error;
             end
 
           default: ;
         endcase
+      end else if (state == NEIGHBOURS && !measuring && band != next_band) begin
+
+        // Move to the next band to count, and settle there
+        band <= next_band;
+        timer <= 8'(SETTLE - 1);
       end
     end
 

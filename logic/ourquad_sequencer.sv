@@ -26,6 +26,7 @@ module ourquad_sequencer #(
   input  logic       duty_fail,
   input  logic       mon_pass_done,
   input  logic       in_limit,
+  output logic       offset_start,
   output logic       injen,
   output logic       qrst,
   output logic       qhold,
@@ -42,6 +43,7 @@ module ourquad_sequencer #(
   output logic       lock,
   output logic       loss_of_lock,
   output logic       band_fail,
+  output logic       mon_fail,
   output logic       busy
 );
 
@@ -49,8 +51,9 @@ module ourquad_sequencer #(
 
   state_t state;
   logic [4:0] timer;
-  logic retried, mon_allowed, mon_first, lock_seen;
-  logic duty_finished, lock_ready, can_step, lost, begin_check, to_fail;
+  logic retried, mon_allowed, mon_first, lock_seen, pass_judged;
+  logic [1:0] passes_out;
+  logic duty_finished, lock_ready, can_step, lost, begin_check, to_fail, duty_failed, mon_failed;
   logic force_trim_last, duty_en_last, mon_en_last, changed, redo, gap, again, quiet, trim_search;
 
   assign duty_finished = force_trim || !duty_en || duty_done;
@@ -73,6 +76,11 @@ module ourquad_sequencer #(
   assign begin_check = (state == START && timer == 0 && !no_clock && force_band)
                     || (state == SEARCH && search_done && !search_fail);
   assign to_fail = (state == SEARCH && search_done && search_fail) || (state == CHECK && check_fail && !can_step);
+
+  // A failed duty search or a second monitor pass out of limit before lock also ends calibration
+  assign duty_failed = (state == CHECK || state == TRACK) && duty_done && duty_fail && !force_trim && duty_en;
+  assign mon_failed = (state == CHECK || state == TRACK) && pass_judged && !in_limit && !lock_seen
+                      && passes_out == 2'd1;
   assign busy = state != FAIL && !lock_ready;
   assign mon_run = mon_allowed && mon_en;
 
@@ -82,6 +90,7 @@ module ourquad_sequencer #(
   // Start and stop the blocks on state changes
   always_comb begin
     search_start = quiet && state == START && timer == 0 && !no_clock && !force_band;
+    offset_start = quiet && state == START && timer == 0 && !no_clock;
     check_start = quiet && (begin_check || (state == STEP && timer == 0) || redo);
     duty_start = quiet && (begin_check || redo) && trim_search;
     step_down = quiet && state == CHECK && check_fail && can_step && check_slow;
@@ -101,6 +110,9 @@ module ourquad_sequencer #(
       lock_seen <= 1'b0;
       loss_of_lock <= 1'b0;
       band_fail <= 1'b0;
+      mon_fail <= 1'b0;
+      pass_judged <= 1'b0;
+      passes_out <= '0;
       injen <= 1'b0;
       qrst <= 1'b1;
       qhold <= 1'b1;
@@ -119,6 +131,10 @@ module ourquad_sequencer #(
 
       if (lock) lock_seen <= 1'b1;
       if (mon_pass_done) mon_first <= 1'b1;
+
+      // Judge each monitor pass once its readings are stored
+      pass_judged <= mon_pass_done;
+      if (pass_judged && !in_limit && !lock_seen && passes_out != 2'd2) passes_out <= passes_out + 1'b1;
       if ((state == CHECK || state == TRACK) && duty_finished && !check_settling) mon_allowed <= 1'b1;
 
       if (!quiet) begin
@@ -131,12 +147,24 @@ module ourquad_sequencer #(
         mon_first <= 1'b0;
         lock_seen <= 1'b0;
         band_fail <= 1'b0;
+        mon_fail <= 1'b0;
+        passes_out <= '0;
+
+        // Only a written restart clears loss of lock; the restart that follows a loss keeps it
         if (restart) loss_of_lock <= 1'b0;
         else if (lock_seen) loss_of_lock <= 1'b1;
       end else if (redo) begin
         state <= CHECK;
         mon_allowed <= 1'b0;
         mon_first <= 1'b0;
+        passes_out <= '0;
+      end else if (duty_failed) begin
+        state <= FAIL;
+        mon_allowed <= 1'b0;
+      end else if (mon_failed) begin
+        state <= FAIL;
+        mon_allowed <= 1'b0;
+        mon_fail <= 1'b1;
       end else begin
         case (state)
           START:
