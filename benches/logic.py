@@ -23,7 +23,10 @@ MODEL_RUNS = {
     "cold_8g8": ["cold_8g8", "slow_beat"],
     "retry_7g2": ["retry_7g2"],
     "span": ["span_high", "span_low"],
-    "offsets": ["offset_pos", "offset_neg"],
+    "offsets": ["offset_3sigma_pos", "offset_3sigma_neg"],
+    "centres": [f"centre_off_{k}" for k in range(5)] + ["drift_2pct"],
+    "fails": ["monitor_fail", "duty_fail"],
+    "loss": ["loss_kept_by_relock", "loss_cleared_by_restart", "loss_cleared_by_enable"],
     "limits_on": ["limit_duty_monitor_on", "limit_quad_monitor_on"],
     "limits_off_duty": ["limit_duty_monitor_off"],
     "limits_off_quad": ["limit_quad_monitor_off"],
@@ -94,7 +97,13 @@ def main():
     parser.add_argument("--workers", type=int, default=WORKERS, help="Icarus processes at once")
     parser.add_argument("--parameters", type=Path, default=PARAMETERS,
                         help="model parameter include for a design run (default: the tt table in tests/cases)")
+    parser.add_argument("--run", action="append", default=[], metavar="NAME",
+                        help="design runs only: run just this simulation (repeatable)")
     arguments = parser.parse_args()
+    unknown = [name for name in arguments.run if name not in MODEL_RUNS and name not in BARE_RUNS]
+    if unknown:
+        log(f"failed: unknown run {', '.join(unknown)}; runs are {', '.join([*MODEL_RUNS, *BARE_RUNS])}")
+        return 1
     parameters = arguments.parameters.resolve()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic-bench")
     folder.mkdir(parents=True, exist_ok=True)
@@ -117,7 +126,7 @@ def main():
         # Run the simulations side by side, one Icarus process each, and report them in the table's order
         total_cpu = 0.0
         table = [(image, name, cases) for image, runs in ((model_image, MODEL_RUNS), (bare_image, BARE_RUNS))
-                 for name, cases in runs.items()]
+                 for name, cases in runs.items() if not arguments.run or name in arguments.run]
         with ThreadPoolExecutor(arguments.workers) as pool:
             futures = [pool.submit(run, folder, image, name, cases) for image, name, cases in table]
             for (_, name, cases), future in zip(table, futures):

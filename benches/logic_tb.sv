@@ -16,7 +16,9 @@ module logic_tb;
   localparam logic [7:0] STATUS_RESET = 8'h40;
   localparam real SCLK_HALF_PS = 5000.0;
   localparam real COLD_LIMIT_PS = 3.0e6;
-  localparam real OFFSET_V = 0.015;
+  localparam real OFFSET_V = 0.054;
+  localparam real CLIPPED_OFFSET_V = 0.2;
+  localparam real NEAREST_LIMIT = 0.027;
   localparam real QUAD_STEP_S = 3.0e-12;
 
   real forwarded_hz, drift_per_us, comparator_offset_v, ring_detune, vq;
@@ -67,7 +69,9 @@ module logic_tb;
   int glitches = 0, glitches_before;
 
   real lock_fell_ps = -1.0;
-  int lock_falls = 0;
+  int lock_falls = 0, lock_rises = 0;
+
+  always @(posedge lock) lock_rises++;
 
   always @(lock) begin
     if (lock === 1'b1) lock_rose_ps = $realtime;
@@ -424,8 +428,21 @@ module logic_tb;
     end
     note($sformatf("lock %0.3f us after reset release at %0.2f GHz, retried %0d", lock_ps / 1.0e6, ghz,
                    `LOGIC.u_sequencer.retried));
+    band_distance(!`LOGIC.u_sequencer.retried);
     hold_lock(0.2e6, "0.2 us after lock");
     check_locked_status();
+  endtask
+
+  // Distance of the band in use from the clock, which a search without retry keeps within 2.7%
+  task automatic band_distance(input logic judged);
+    real distance;
+    distance = $ln(forwarded_hz / centre_hz(range_code(), band_code()));
+    note($sformatf("range %0d band %0d centre %0.4f GHz, %+0.2f%% from the clock", range_code(), band_code(),
+                   centre_hz(range_code(), band_code()) * 1.0e-9, -100.0 * distance));
+    if (distance < 0.0) distance = -distance;
+    if (judged && distance > NEAREST_LIMIT)
+      fail($sformatf("the band in use is %0.2f%% from the clock, more than %0.1f%%", 100.0 * distance,
+                     100.0 * NEAREST_LIMIT));
   endtask
 
   // Forwarded clock that no range and band reaches
@@ -446,7 +463,59 @@ module logic_tb;
     read_register(STATUS, status);
     note($sformatf("%0.3f GHz ends in range %0d band %0d, STATUS 0x%02h", ghz, range_code(), band_code(), status));
     if (!status[BAND_FAIL]) fail("band fail is not set");
+    if (status[BUSY]) fail("busy is still set after band fail");
     if (status[LOCK] || lock !== 1'b0) fail("lock is high");
+  endtask
+
+  // Wait for busy to clear, polling STATUS, and return the last value read
+  task automatic wait_idle(input real limit_ps, output logic [7:0] status);
+    real began;
+    began = $realtime;
+    read_register(STATUS, status);
+    while (status[BUSY] && $realtime - began < limit_ps) begin
+      #0.1e6;
+      read_register(STATUS, status);
+    end
+  endtask
+
+  // Cold start that must end in one fail flag with busy clear and lock never high
+  task automatic end_in_fail(input int flag, input string label);
+    logic [7:0] status;
+    int rises_before;
+    rises_before = lock_rises;
+    wait_idle(6.0e6, status);
+    note($sformatf("STATUS 0x%02h %0.3f us after reset release", status, ($realtime - start_ps) / 1.0e6));
+    if (status[BUSY]) fail($sformatf("busy is still set 6 us after reset release, with no %s", label));
+    if (!status[flag]) fail($sformatf("%s is not set", label));
+    if (status[LOCK] || lock_rises != rises_before) fail("lock rose");
+  endtask
+
+  // Lower the duty limit under a reading until lock falls, then raise it and wait for the new lock
+  task automatic lose_lock();
+    int biggest;
+    real elapsed;
+    biggest = largest(1'b0);
+    if (biggest == 0) begin
+      fail("every duty reading is 0, so no limit lies below one");
+      return;
+    end
+    write_register(LIMIT_DUTY, 8'(biggest - 1));
+    #0.1e6;
+    if (lock !== 1'b0) fail("lock stayed high under the lowered limit");
+    write_register(LIMIT_DUTY, 8'd26);
+    lock_within(COLD_LIMIT_PS, elapsed);
+    if (elapsed < 0.0) fail("no new lock within 3 us of raising the limit");
+    else note($sformatf("lock fell and returned %0.3f us after the limit was raised", elapsed / 1.0e6));
+  endtask
+
+  // Read loss of lock with lock high
+  task automatic expect_loss(input logic expected, input string label);
+    logic [7:0] status;
+    read_register(STATUS, status);
+    note($sformatf("STATUS 0x%02h %s", status, label));
+    if (!status[LOCK]) fail($sformatf("STATUS does not read lock %s", label));
+    if (status[LOSS] !== expected)
+      fail($sformatf("loss of lock reads %b %s, expected %b", status[LOSS], label, expected));
   endtask
 
   // Lower one limit under a stored reading after lock and time the fall of lock
@@ -1109,8 +1178,8 @@ module logic_tb;
     // Comparator offsets of each sign
     else if (run_name == "offsets") begin
       for (int sign = 1; sign >= -1; sign -= 2) begin
-        if (sign > 0) begin_case("offset_pos");
-        else begin_case("offset_neg");
+        if (sign > 0) begin_case("offset_3sigma_pos");
+        else begin_case("offset_3sigma_neg");
         comparator_offset_v = sign * OFFSET_V;
         cold_start(8.0);
         if (lock_ps >= 0.0) begin
@@ -1122,6 +1191,92 @@ module logic_tb;
         end
         end_case();
       end
+    end
+
+    // Cold starts on a band centre and 1 to 4% off it, then a 2% drift away from the band in use
+    else if (run_name == "centres") begin
+      logic [6:0] state;
+      real centre, aim, away;
+      nearest_state(8.0, state);
+      centre = centre_hz(state[6:4], state[3:0]);
+      for (int k = 0; k <= 4; k++) begin
+        begin_case($sformatf("centre_off_%0d", k));
+        aim = centre * (1.0 + (k % 2 == 0 ? -0.01 : 0.01) * k) * 1.0e-9;
+        note($sformatf("range %0d band %0d centre %0.4f GHz, clock %0.4f GHz", state[6:4], state[3:0],
+                       centre * 1.0e-9, aim));
+        cold_start(aim);
+        end_case();
+      end
+      begin_case("drift_2pct");
+      if (lock !== 1'b1) begin
+        fail("no lock to start from");
+      end else begin
+        away = forwarded_hz > centre_hz(range_code(), band_code()) ? 1.02 : 0.98;
+        drift_per_us = 0.01;
+        forwarded_hz = forwarded_hz * away;
+        note($sformatf("clock drifts to %0.4f GHz at 1%%/us", forwarded_hz * 1.0e-9));
+        if (forwarded_hz < 7.2e9 || forwarded_hz > 8.8e9) fail("the drift leaves 7.2 to 8.8 GHz");
+        hold_lock(2.5e6, "2% drift");
+        band_distance(1'b0);
+        check_locked_status();
+      end
+      end_case();
+    end
+
+    // Tight quadrature limit written before enable, then a comparator offset that clips the duty search
+    else if (run_name == "fails") begin
+      begin_case("monitor_fail");
+      forwarded_hz = 8.0e9;
+      start();
+      write_register(CTRL, 8'h70);
+      write_register(LIMIT_QUAD, 8'd8);
+      write_register(CTRL, 8'h71);
+      end_in_fail(OUT_OF_LIMIT, "monitor out of limit");
+      note({"quadrature readings ", quad_text()});
+      end_case();
+      begin_case("duty_fail");
+      comparator_offset_v = CLIPPED_OFFSET_V;
+      start();
+      end_in_fail(DUTY_FAIL, "duty fail");
+      comparator_offset_v = 0.0;
+      end_case();
+    end
+
+    // Loss of lock survives the automatic restart, and a written restart or clearing enable clears it
+    else if (run_name == "loss") begin
+      begin_case("loss_kept_by_relock");
+      cold_start(8.0);
+      if (lock === 1'b1) begin
+        lose_lock();
+        hold_lock(0.1e6, "0.1 us after the new lock");
+        expect_loss(1'b1, "after the automatic restart");
+      end
+      end_case();
+      begin_case("loss_cleared_by_restart");
+      if (lock !== 1'b1) fail("no lock to start from");
+      else begin
+        restore_control();
+        hold_lock(0.1e6, "0.1 us after the new lock");
+        expect_loss(1'b0, "after a written restart");
+      end
+      end_case();
+      begin_case("loss_cleared_by_enable");
+      if (lock !== 1'b1) fail("no lock to start from");
+      else begin
+        lose_lock();
+        expect_loss(1'b1, "before enable is cleared");
+        write_register(CTRL, 8'h70);
+        #0.1e6;
+        write_register(CTRL, 8'h71);
+        #0.1e6;
+        begin
+          real elapsed;
+          lock_within(COLD_LIMIT_PS, elapsed);
+          if (elapsed < 0.0) fail("no lock within 3 us of setting enable");
+        end
+        if (lock === 1'b1) expect_loss(1'b0, "after enable was cleared and set");
+      end
+      end_case();
     end
 
     else if (run_name == "limits_on") begin

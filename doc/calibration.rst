@@ -97,22 +97,49 @@ so the search needs no correction for the shift. qrst holds vq at mid-rail
 during both searches. A higher band code switches in more capacitance and slows
 the ring.
 
-The 4-bit band code is set from the MSB down. The first three trials are a
-4-cycle wait and a 64-cycle window, and the trial bit is kept while the count
-stays below 64, that is while the ring is still faster than the target. The
-last trial, band b or b+1 where b is the band kept so far, is counted over 128
-cycles, and it is one of the two bands either side of the clock. The other one
-(the next slower band when the last trial ran fast, the next faster one when it
-ran slow) is then also counted over 128 cycles. When the last trial is band 15
-and runs fast there is no slower band, and band 15 is judged alone.
+The 4-bit band code is set from the MSB down over four trials, each a 4-cycle
+wait and a 64-cycle window. A band that locks counts exactly 64, so the trial
+bit is kept while the count is 64 or less, that is while the ring is locked or
+still faster than the target. The search therefore ends on the slowest band
+that locks (the top band), or on the slower of the two bands either side of
+the clock when none locks. The counts of every trial are kept, so the band
+above the top band and, where the last trial was kept, the band below it are
+usually known already.
 
-The band with the smaller count error over its 128 cycles is kept. The band
-steps are equal in frequency ratio (about 5.4%), so the nearest band is never
-more than 2.7% from the target. Equal errors leave the clock within one count
-(0.8%) of midway, where either band locks, and the faster band is kept. Band
-fail rises when the kept band is more than 4 counts of 128 away (3.1%, and 5
-counts is 3.9%, so the one threshold sits at the 3.6% between the farthest band
-and the lock half-range), or when the retry of the injection check also fails.
+The bands next to the top band are then counted over 64 cycles each, only
+where their counts are not yet known, and the band is chosen as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Counts
+     - Band chosen
+   * - the top band runs fast (no band locks)
+     - of the top band and the one above, the one with the smaller count
+       error
+   * - the top band locks and the one below runs fast
+     - the top band, which locks alone
+   * - the top band and the one below lock, and the next below runs fast
+     - of this locked pair, the one on the side whose outer band has the
+       smaller count error, and the faster one on equal errors
+   * - three bands lock
+     - the middle one
+   * - even band 0 runs slow
+     - band 0
+
+Two bands that both lock count exactly and cannot be ordered by their own
+counts, but the bands beyond them are pulled towards the clock by an amount
+that falls with their distance from it, so the outer band nearer the clock has
+the smaller count error and names the side of the nearer band of the pair. With
+equal band steps and lock ranges, a locked run of three has the clock within
+half a step of its middle band. The chosen band is the nearest, so its centre
+is within half a band step of the clock (2.7% at the plan's 5.4% steps, and
+within 2.2% in the tt cases of the logic bench, whose steps are about 4%).
+
+Band fail rises when the chosen band runs fast or slow by more than 2 counts of
+64 (3.1%), or when the retry of the injection check also fails. A missing
+outer band at either end of the code range counts as the farther one.
 
 Note that the IP has no time reference of its own, so a forwarded clock outside
 7.2 to 8.8 GHz but within the tuning span at that corner will lock. Band fail is
@@ -159,7 +186,8 @@ between the rise and fall trims, and a positive code lengthens the high time.
 
 The code of each phase is found by two complete successive approximations of 6
 steps, one with chop low and one with chop high, and the comparator decides
-against rdac at mid-rail (code 128). The trial bit is kept while the average is
+against rdac at the code that nulls its offset in that chop state (see
+Comparator offset below). The trial bit is kept while the average is
 below the reference. The two searches of a phase try the same code until their
 kept bits differ, and a shared trial is settled once and decided in both chop
 states. Where the kept bits have parted, the step tries the chop-low code, then
@@ -202,20 +230,44 @@ the averager about 1.4 times slower, the residual at 8.8 GHz can reach about
 1.5 codes at the second step, about 0.35% of duty. The waits were set at tt to
 keep the cold start with one retry within 3 us with margin.
 
-A comparator offset moves the end points of the two searches by equal amounts
-in opposite directions, so the duty code is their mean, rounded to the nearest
+The duty code is the mean of the two searches' codes, rounded to the nearest
 code with a half rounded towards zero. Each phase takes its mean code as soon
 as its own searches end. Note that the two chop decisions of one trial must not
 be summed in place of the two searches. The sum is zero for any error smaller
 than the offset, which leaves a dead zone of ±2.1% of duty for a 15 mV offset
 at 0.7 V.
 
-Each search must reach the duty error of its phase plus the comparator offset,
-so a large offset narrows the range left for the phase. If either search ends at
-an end of the code range, or the mean code puts a trim at 0 or 31, duty fail
-rises and lock is never asserted. With force trim set in CTRL the trims are
-taken from the TRIM registers, and with the duty loop enable clear every trim
-stays at 16, and in both cases the duty correction is skipped.
+If either search ends at an end of the code range, or the mean code puts a trim
+at 0 or 31, duty fail rises, calibration ends and lock is never asserted. With
+force trim set in CTRL the trims are taken from the TRIM registers, and with the
+duty loop enable clear every trim stays at 16, and in both cases the duty
+correction is skipped.
+
+Comparator offset
+-----------------
+
+Each chopped search on its own sees the phase's duty error plus or minus the
+comparator offset. Spanning three sigma of offset in each search would need
+more than the trims' ±4.6% of duty at ff_cold, so the offset is nulled before
+the duty correction instead. While the band search runs, the comparator is
+otherwise idle, and the logic converts the mid-rail reference against rdac (sel
+5) by 8-step successive approximation, once with chop low and once with chop
+high, 16 decisions in about 40 cycles. The chop-low code sits one offset below
+the reference and the chop-high code one offset above it, and the duty
+correction compares each average with rdac at the code of its chop state. Each
+search then sees the duty error alone, to within one rdac step (0.1% of duty),
+and the mean of the two removes what is left. The conversion starts with the
+range search, and with force band set it runs at the start of the check,
+where the duty correction's 40-cycle first wait covers it. Duty decisions wait
+for the codes, and the conversion takes the comparator ahead of the other
+blocks.
+
+One rdac step is vdd/1024, so the codes reach ±87 mV about the reference. The
+StrongARM's own mismatch run (design run of design/strongarm_offset.sp at tt,
+schematic, dvt_sigma 0.015, eight comparators a run over the header seeds 1 to
+20) gave OFFSET_SUMMARY. The logic bench runs cold starts at ±54 mV of offset.
+An offset beyond the rdac's reach clips both codes, and the duty correction
+then ends in duty fail.
 
 Monitor
 -------
@@ -293,7 +345,9 @@ calibration starts again from the 16-cycle wait when any of these happens:
 
 Before lock is first asserted, an accumulator that reaches ±2 after the
 injection check has passed restarts calibration in the same way, without
-setting loss of lock. Only restart in CTRL clears the loss-of-lock bit. A change
+setting loss of lock. Only a restart written to CTRL or clearing enable clears
+the loss-of-lock bit. The restart that follows a loss keeps it set, so you find
+the bit set after the new lock. A change
 of the duty loop, force trim or monitor enable restarts calibration from the top
 and sets loss of lock once lock has been asserted. Before that, the band found
 still holds, so the change starts the injection check, the duty correction and
@@ -302,6 +356,15 @@ takes effect when the check starts. With monitor enable clear, the stored
 readings are not refreshed by the new calibration, so a limit written below one
 of them keeps lock low until you raise the limit or enable the monitor. While
 no clock is set, calibration waits at its start for clk_ref to return.
+
+Calibration ends in lock or in a fail flag, and busy clears then. The fail
+flags are band fail, duty fail, ring fail and monitor out of limit. The last is
+a fail flag once two monitor passes before the first lock of this calibration
+end with a reading out of its limit, for example after you write a limit
+tighter than the part can meet. Calibration then stops with the readings of the
+second pass stored and monitor out of limit set, until you write a restart,
+clear enable or change an enable. A single pass out of limit before lock is
+followed by another pass, so a reading disturbed once does not end calibration.
 
 Register port
 -------------
@@ -389,7 +452,8 @@ first.
    * - 0
      - enable
      - 1
-     - bias enable; clear holds the calibration in reset
+     - bias enable; clear holds the calibration in reset and clears loss of
+       lock
    * - 1
      - restart
      - 0
@@ -428,7 +492,8 @@ first.
      - the lock output
    * - 1
      - loss of lock
-     - sticky, cleared by restart
+     - sticky, cleared by a written restart or by clearing enable, never by
+       the restart that follows a loss
    * - 2
      - band fail
      - no band locks, or the retry failed
@@ -437,14 +502,15 @@ first.
      - a search or a trim reached an end of its range
    * - 4
      - monitor out of limit
-     - a stored reading exceeds its active limit
+     - a stored reading exceeds its active limit, or, as a fail flag, two
+       passes before lock were out of limit
    * - 5
      - no clock
      - no clk_ref edge in the last 8 cycles
    * - 6
      - busy
-     - calibration in progress, or lock conditions not yet met, and set in
-       reset
+     - calibration in progress, set in reset; clear once calibration ends in
+       lock or in band fail, duty fail, monitor out of limit or ring fail
    * - 7
      - ring stopped
      - sticky, cleared by restart; set when the watchdog finds clk_ring
@@ -460,6 +526,8 @@ wait and the range search run at the ring frequency of each trial, 2.1 to
 3.6 GHz. The times are those of a design run of the logic bench's cold_7g2 and
 retry_7g2 cases on the model with the tt parameters in tests/cases (model, with
 its parameters from schematic block and ring runs), counted from reset release.
+The comparator offset conversion runs alongside the range search and adds no
+time.
 
 .. list-table::
    :header-rows: 1
@@ -474,34 +542,36 @@ its parameters from schematic block and ring runs), counted from reset release.
    * - range search, 3 trials of 4 + 32 cycles
      - 108
      - 0.28 us
-   * - band search, 3 trials of 4 + 64 cycles and 2 of 4 + 128
-     - 468
-     - 1.04 us
+   * - band search, 4 trials of 4 + 64 cycles and one neighbour counted
+       (up to 3 neighbours, 476 cycles and 1.06 us)
+     - 340
+     - 0.78 us
    * - injection check, 32 + 256 cycles, with duty correction alongside
      - (288)
      -
    * - duty correction, both searches of every phase, from injection on
-     - 213
-     - 0.47 us
+     - 243
+     - 0.54 us
    * - first monitor pass, 8 readings, from the end of duty correction
      - 306
      - 0.68 us
    * - lock, against 3 us
      -
-     - 2.61 us
-   * - a check that fails 54 cycles in, its band step and retry wait, and the
-       duty steps held meanwhile
-     - about 100
-     - 0.23 us
+     - 2.42 us
+   * - a check that fails early, its band step and retry wait, and the duty
+       steps held meanwhile
+     - about 35
+     - 0.08 us
    * - lock with one retry
      -
-     - 2.84 us
+     - 2.49 us
 
 A check fails as soon as its accumulator reaches ±2, so a failed check always
 ends before the duty correction does, and the retry adds only the held part of
-the duty correction. The model bench at tt (a design run with the same logic,
-schematic block and ring runs) gave 2.62 us at 7.2 GHz and 2.76 us with one
-retry.
+the duty correction. The band search that counts all three neighbours adds
+0.28 us to these figures, which leaves the retry case at about 2.8 us. The
+model bench figures at tt and ss_hot are those of its own runs, named where
+they are quoted.
 
 Testbenches
 -----------
@@ -524,18 +594,39 @@ fails when that state was not reached.
    * - Case
      - Passes when
    * - cold_7g2, cold_8g0, cold_8g8
-     - lock comes within 3 us of reset release, holds for 0.2 us, and STATUS
-       shows lock with no fail, loss or no-clock bit
+     - lock comes within 3 us of reset release, holds for 0.2 us, STATUS
+       shows lock with no fail, loss or no-clock bit, and the band in use is
+       within 2.7% of the clock (every cold start prints this distance, and
+       judges it unless a retry moved the band)
    * - retry_7g2
      - with the ring detuned half a band step beyond its lock range when the
        check starts, one retry moves the band one code slower and lock still
        comes within 3 us
    * - span_high, span_low
-     - with a clock 10% beyond the fastest or slowest state, band fail is set
-       and lock never rises
-   * - offset_pos, offset_neg
-     - with ±15 mV of comparator offset, lock comes within 3 us and every phase
-       is within 0.5% of 50% duty
+     - with a clock 10% beyond the fastest or slowest state, band fail is set,
+       busy is clear and lock never rises
+   * - offset_3sigma_pos, offset_3sigma_neg
+     - with ±54 mV of comparator offset (three sigma of the StrongARM's
+       mismatch run), lock comes within 3 us and every phase is within 0.5% of
+       50% duty
+   * - centre_off_0 to centre_off_4
+     - with the clock on the centre of the band nearest 8 GHz and 1, 2, 3 and
+       4% off it (alternately above and below), lock comes within 3 us and the
+       band in use is within 2.7% of the clock
+   * - drift_2pct
+     - after centre_off_4, the clock drifts 2% further from the band in use,
+       staying inside 7.2 to 8.8 GHz, and lock holds through 2.5 us
+   * - monitor_fail
+     - with LIMIT_QUAD written to 8 before enable, on the model at about
+       1.2 ps, calibration ends with monitor out of limit set, busy clear and
+       lock never high
+   * - duty_fail
+     - with a 200 mV comparator offset, beyond the rdac's reach, calibration
+       ends with duty fail set, busy clear and lock never high
+   * - loss_kept_by_relock, loss_cleared_by_restart, loss_cleared_by_enable
+     - after a loss of lock and the automatic restart, STATUS reads lock with
+       loss of lock set; a written restart, or clearing and setting enable
+       after a further loss, leaves lock with loss of lock clear
    * - slow_beat
      - as the clock glides 8% at 2% a microsecond, lock falls when the
        bench's own count of clk_ref against clk_ring, taken from the check's
@@ -610,13 +701,17 @@ Logic blocks
    * - ourquad_refcount
      - clk_ref counter in its own domain, Gray crossing and decode
    * - ourquad_search
-     - range and band search and the band comparison
+     - range and band search and the choice of the nearest band
+   * - ourquad_offset
+     - conversion of the comparator offset against rdac
    * - ourquad_check
      - injection check, count accumulator and no clock
    * - ourquad_sequencer
-     - calibration order, retry, band fail, lock and loss of lock
+     - calibration order, retry, band fail, monitor fail, busy, lock and loss
+       of lock
    * - ourquad_compare
-     - comparator port shared by the duty loop and the monitor
+     - comparator port shared by the offset conversion, the duty loop and the
+       monitor
    * - ourquad_duty
      - duty correction
    * - ourquad_monitor
