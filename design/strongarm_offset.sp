@@ -156,6 +156,7 @@ Cw_outn7 outn7 0 {0.15f*wire_scale}
 Cw_logic_p7 logic_p7 0 {0.15f*wire_scale}
 Cw_logic_n7 logic_n7 0 {0.15f*wire_scale}
 .control
+* a mismatch run sets dvt_sigma=0.015 and one header seed per run, since every load of the circuit draws from the header's seed
 let count = 8
 let half = vddv/2
 let offset = vector(count)*0

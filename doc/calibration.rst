@@ -265,7 +265,9 @@ blocks.
 One rdac step is vdd/1024, so the codes reach ±87 mV about the reference. The
 StrongARM's own mismatch run (design run of design/strongarm_offset.sp at tt,
 schematic, dvt_sigma 0.015, eight comparators a run over the header seeds 1 to
-20) gave OFFSET_SUMMARY. The logic bench runs cold starts at ±54 mV of offset.
+20, 160 comparators at 0.25 mV resolution) gave an input-referred offset sigma
+of 15.4 mV, a mean of 1.7 mV and a worst of 43.3 mV, so three sigma is 46 mV.
+The logic bench runs cold starts at ±54 mV of offset, above three sigma.
 An offset beyond the rdac's reach clips both codes, and the duty correction
 then ends in duty fail.
 
@@ -569,9 +571,10 @@ time.
 A check fails as soon as its accumulator reaches ±2, so a failed check always
 ends before the duty correction does, and the retry adds only the held part of
 the duty correction. The band search that counts all three neighbours adds
-0.28 us to these figures, which leaves the retry case at about 2.8 us. The
-model bench figures at tt and ss_hot are those of its own runs, named where
-they are quoted.
+0.28 us to these figures, which leaves the retry case at about 2.8 us. Design
+runs of the model bench with the same logic (schematic block and ring runs)
+gave cold_start_us, the retry case, of 2.567 us at tt and 2.727 us at ss_hot,
+with the 7.2 GHz start at 2.427 and 2.615 us.
 
 Testbenches
 -----------
@@ -606,8 +609,8 @@ fails when that state was not reached.
      - with a clock 10% beyond the fastest or slowest state, band fail is set,
        busy is clear and lock never rises
    * - offset_3sigma_pos, offset_3sigma_neg
-     - with ±54 mV of comparator offset (three sigma of the StrongARM's
-       mismatch run), lock comes within 3 us and every phase is within 0.5% of
+     - with ±54 mV of comparator offset (above the 46 mV three sigma of the
+       StrongARM's mismatch run), lock comes within 3 us and every phase is within 0.5% of
        50% duty
    * - centre_off_0 to centre_off_4
      - with the clock on the centre of the band nearest 8 GHz and 1, 2, 3 and
