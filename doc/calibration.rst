@@ -265,7 +265,8 @@ blocks.
 One rdac step is vdd/1024, so the codes reach ±87 mV about the reference. The
 StrongARM's own mismatch run (design run of design/strongarm_offset.sp at tt,
 schematic, dvt_sigma 0.015, eight comparators a run over the header seeds 1 to
-20, 160 comparators at 0.25 mV resolution) gave an input-referred offset sigma
+20, 160 comparators at 0.25 mV resolution, each seed run as
+``tools/rundeck design/strongarm_offset.sp --set dvt_sigma=0.015 --seed N``) gave an input-referred offset sigma
 of 15.4 mV, a mean of 1.7 mV and a worst of 43.3 mV, so three sigma is 46 mV.
 The logic bench runs cold starts at ±54 mV of offset, above three sigma.
 An offset beyond the rdac's reach clips both codes, and the duty correction
