@@ -8,10 +8,11 @@ Each row is one run of `.ci/run` in a clean clone with an empty HOME on 8 cores.
 | 507fe45 | 58 min 58 s | | | | SIGNOFF OPEN | the same benches as 67a37f0 |
 | aded8e1 | 68 min 22 s | | | | SIGNOFF FAIL | the 5 mV ring preset margin stopped the ring, model and loop benches at ss_hot |
 | 561f6ae | 86 min 7 s | 494 min | 4,313 s | 844 s | SIGNOFF OPEN | ring bench 1,492, 1,747, 1,521 and 936 s, loop bench 3,710, 4,166, 3,518 and 2,821 s at tt, ss_hot, ff_cold and tt with wire_scale 2 |
-| 4821a48 | 82 min 42 s | 493 min | 4,275 s | 676 s | SIGNOFF OPEN | ss_hot quad_step 0.53 ps and quad_error 0.77 ps, tt model_settle_error 25.6% |
-| 0b0471b | 67 min 15 s | 398 min | | | SIGNOFF OPEN | ff_cold locked 0 with quad_error 4.38 ps and duty 49.57 to 52.24%; cold_start 2.903 us at tt, 2.943 us at ss_hot and 6 us at ff_cold; logic bench 35 cases, 0 failures |
-| b80c88b | 138 min | 842 min | 6,873 s | 1,383 s | SIGNOFF OPEN | loop tt locked 1, quad_step 10.09 ps, quad_error 5.36 ps; ss_hot locked 1, quad_error 0.77 ps; ff_cold locked 0; cold_start 2.758, 2.749 and 6 us |
-| 3728823 | 93 min 16 s | 594 min | 4,654 s | 879 s | SIGNOFF OPEN, 12 of 30 spec items | loop tt locked 1, quad_step 10.17 ps, quad_error 5.37 ps, duty 48.23 to 51.78%; ss_hot quad_error 0.77 ps; ff_cold locked 0; ring lock 6.834 to 9.067 GHz at tt; cold_start 2.763, 2.749 and 6 us |
+| 4821a48 | 82 min 42 s | 493 min | 4,275 s | 676 s | SIGNOFF OPEN | the row verdicts of 561f6ae; ss_hot quad_step 0.53 ps and quad_error 0.77 ps, tt model_settle_error 25.6%; ring bench 1,751, 2,007 and 1,807 s at tt, ss_hot and ff_cold, loop bench 3,730, 4,111, 3,453 and 2,532 s with tt at wire_scale 2 last |
+| 0b0471b | 67 min 15 s | 398 min | | | SIGNOFF OPEN | ff_cold locked 0 with quad_step 8.19 ps, quad_error 4.38 ps and duty 49.57 to 52.24%, tt and ss_hot as in 4821a48; cold_start 2.903 us at tt, 2.943 us at ss_hot and 6 us at ff_cold; logic bench 35 cases, 0 failures; reset test 0 unknown bits of 84; loop bench 2,901, 3,244 and 2,684 s at tt, ss_hot and ff_cold |
+| b80c88b | 138 min | 842 min | 6,873 s | 1,383 s | SIGNOFF OPEN | loop tt locked 1, quad_step 10.09 ps, quad_error 5.36 ps; ss_hot locked 1, quad_step 0.50 ps, quad_error 0.77 ps; ff_cold locked 0; cold_start 2.758, 2.749 and 6 us; logic bench 35 cases, 0 failures; loop bench 5,788, 6,513, 5,498 and 4,233 s, ring bench 2,638, 3,212, 2,755 and 1,749 s at tt, ss_hot, ff_cold and tt with wire_scale 2 |
+| 3728823 | 93 min 16 s | 594 min | 4,654 s | 879 s | SIGNOFF OPEN, 12 of 30 spec items | loop tt locked 1, quad_step 10.17 ps, quad_error 5.37 ps, duty 48.23 to 51.78%; ss_hot quad_error 0.77 ps; ff_cold locked 0, duty 47.49 to 54.98%; ring lock 6.834 to 9.067 GHz at tt; cold_start 2.763, 2.749 and 6 us; ring bench 2,314, 2,783 and 2,790 s at tt, ss_hot and ff_cold, loop bench 4,216, 4,602, 3,967 and 2,663 s with tt at wire_scale 2 last |
 | fa7f382 | 90 min 44 s | | 4,486 s | 907 s | SIGNOFF OPEN, 12 of 30 spec items | every loop, ring and model figure equal to those of 3728823 |
+| 3527f23 | 96 min 49 s | | 4,817 s | | SIGNOFF FAIL, 11 of 30 spec items | phase_order lost at ff_cold (0, at least 1), a row with no entry in the pending list; loop ff_cold duty 41.22 to 58.00% and no quad_error; quad_step 0.478 ps at ss_hot; cold_start 2.567 to 6 us, 6 us at ff_cold; 133 known-answer tests passed; `.ci/run` exited 2 |
 
-A blank cell is a figure the run's record does not give.
+A blank cell is a figure the run's record does not give. The record of the run of 3527f23 holds only part of its output, without the faults check's line, the user CPU or any bench's time. A later commit than 4821a48, which takes the starve references' settling from the loaded run alone, has no CI run of its own. Its model bench at tt, run once in a design run, printed every figure exactly as the run of 4821a48 did.
