@@ -19,10 +19,19 @@ review concern the logic and the model, and their cases are in the logic and
 model benches.
 The logic and the model that follow the fixes are built, and the fixes to the
 logic are written into Calibration.
+Rows 47 to 63 come from the review of the repair work (the design review,
+section "Review of the repair work"), which reran CI on a clean clone, reran
+the tt loop bench with the trims found on the transistors, read the pump,
+detector, skew, bias and stage netlists with the design-failure notes, ran
+logic cases of its own around the model, read the revised plan, made a phasor
+reading of the ring, and ran the whole deck with vq held at mid-rail at each
+corner. Their runs simulate the schematic, except the logic cases, which run
+on the model. Each of these rows says whether its fix is merged, built on a
+branch that is not yet merged (which it names), or open.
 
-The figures in the failing cases are hand estimates from the reviews, not
-simulation results. A run marked pending belongs to a part that is not built
-yet, and the entry names that part.
+Unless a row names a run, the figures in its failing case are hand estimates
+from the reviews, not simulation results. A run marked pending belongs to a
+part that is not built yet, and the entry names that part.
 
 .. list-table::
    :header-rows: 1
@@ -578,6 +587,288 @@ yet, and the entry names that part.
        cut stage's common-mode shift, which also loses lock (design failure
        "Skew reach in the locked ring"). The mismatch bench is not built.
      - ring and loop benches. Pending: quad_step, skew-reach.
+
+   * - 47
+     - In the CI run of commit 3728823 the loop bench at tt took its trims
+       from the model's calibration. The transistor duty was then 48.23 to
+       51.78%, vq ran to the pump's low end (0.06 V) and the rising edges
+       sat 5.37 ps off quadrature. The review's rerun with ``make
+       loop-duty`` found trims on the transistors at that point (I 14/19,
+       Q 27/5). With them vq settled at 0.392 V, the duty was I 53.77% and
+       Q 47.28%, and the ring was out of lock with 8.51 ps of quadrature
+       (schematic).
+     - Fails quad_error, duty_low and duty_high at tt, and trims found on
+       the transistors alone do not mend it.
+     - The pump's null is made independent of the outputs' overlap (row
+       51). The loop bench finds the trims on the transistors at its own
+       state, again at each new balance until no code moves by more than
+       one, and prints vq's settled level. The pump is redesigned on branch
+       h19-pump and the trims rounds are built on branch h19-loop, neither
+       merged. In the loop bench's design run at tt on h19-loop (schematic,
+       earlier pump) the codes had not converged after three rounds and vq
+       walked to 0.142 V (design failure "Trims that chase the loop's
+       balance"). The rounds have not been run with the new pump, and
+       sign-off still takes the trims from the model. Open.
+     - loop bench at every corner. Pending: quad_error, duty_low,
+       duty_high, loop-trims-transistor-duty.
+   * - 48
+     - In the CI run of commit 3728823 the loop bench took 66 to 77
+       minutes a corner, 14 to 32 of them repeating the model's whole
+       calibration for one range and band, and ``signoff run`` took 90 to
+       92 minutes before the mismatch, monitor, noise and flow benches
+       exist.
+     - Blocks the rest of the specification in CI.
+     - The two-run form at every corner, with the loop bench's own short
+       runs for the state and the trims and no repeat of the model's
+       calibration, held to 30 minutes a corner, and ``signoff run`` held
+       to 60 minutes with today's benches. The two-run form is built on
+       branch h19-loop and not merged. Its design run at tt took 87 min
+       50 s of wall time and 592,723 instance-ns on the shared machine
+       (design failure "Two-run loop bench over its 30 minutes"). In the
+       CI run of commit 3527f23 the spec check alone took 4,817 s. Open.
+     - CI wall time and each bench's logged time and instance-ns. Pending:
+       loop-two-run-form, loop-bench-time, signoff-run-time.
+   * - 49
+     - The README gave the figures of seven CI runs in one paragraph.
+     - A reader quotes a superseded figure.
+     - The README gives the latest CI run only, with what its record
+       holds, and the older runs are one table in the document "CI runs".
+       Done.
+     - reading.
+   * - 50
+     - At the XOR pair's null the rising edges of I and Q sit T/2 apart
+       per unit of duty difference, 1.25 ps per % at 4 GHz. The detector's
+       duty excess, the overlap of the complementary outputs and the pump's
+       mismatch move the centre null by tenths of a ps, while the skew's
+       centre reach over the pump's whole range is about 1.8 ps. Such
+       shifts take vq from one pump end to the other, where the skew's
+       duty effect sets the rising edges.
+     - The settled point, and with it quad_error, depends on offsets the
+       loop cannot see.
+     - Trims on the transistors (row 47), vq printed beside the loop
+       figures, a detector whose up and dn hold 50% duty at quadrature at
+       every corner, and the skew's redesign (row 53). On branch h19-pump,
+       not merged, the detector's gates pull up through two-high stacks on
+       both networks, and up's duty at exact quadrature is 50.19, 49.74
+       and 50.21% at tt, ss_hot and ff_cold (design runs of
+       design/qdet_duty.sp cut to the zero-skew case, schematic; design
+       failure "Detector duty that held 50% at tt only"). The trims and
+       the printed vq are on branch h19-loop, not merged. The skew's
+       redesign is open.
+     - qdet duty deck at each corner, loop bench. Pending: mismatch bench.
+   * - 51
+     - The pump's steering pairs compared up with dn, so while both were
+       high one source was starved, and the null moved by a quarter of the
+       time both were high or both low, which the overlap of I with Ib and
+       Q with Qb sets. The 3.2 fF of Cq was smaller than the gate
+       capacitance on vq, which changes with vq.
+     - The null moves with every duty change, and the time constant with
+       vq.
+     - The pump's null is equal up and dn duty whatever the overlap, and
+       Cq sets the loop's capacitance. On branch h19-pump, not merged, a
+       fixed source feeds vq and two steered sinks drain it, with 40 fF on
+       the sinks' gate line. From 0 to 10% overlap the null moves by at
+       most 0.02% of duty at every corner, against up to 1.76% at ff_cold
+       before, and the null at zero overlap is -0.48 to +0.24% of duty
+       (design runs of design/qpump_overlap.sp, schematic; design failure
+       "Pump null that moved with the overlap of up and dn"). Cq is 20 fF,
+       17 to 27 times the gate load on vq by the netlist's comment, but that
+       note does not yet give the load that design/qpump_vqload.sp
+       measures.
+     - pump overlap deck at 0, 5 and 10% overlap at each corner, vq load
+       deck.
+   * - 52
+     - At ff_cold the loop preset vq from the skew curve of the ring
+       bench's 8 GHz state (range 2 band 5) while the loop ran at the
+       model's state (range 2 band 4).
+     - The preset and its locked span belonged to another state.
+     - The loop bench picks its state by the band search's rule from its
+       own parked ring runs and fits the locked ring against vq at that
+       state for the preset. Built on branch h19-loop and not merged, and
+       run at tt only (design run, schematic). The committed bench still
+       takes the preset from the ring bench's curve at its 8 GHz state.
+     - loop bench log.
+   * - 53
+     - The skew scales each stage's head and tail by the same fraction
+       while the injection's mean current into the tail stays fixed, so
+       the stage's common mode walks until a starve device reaches its
+       knee. Duty moves about ±0.6% at ss_hot and over ±10% at ff_cold,
+       where lock is lost 30 mV from balance. Each per-stage reference is
+       a single 4-fin device near threshold, so 15 mV of sigma mismatches
+       the two stages by about 30% of current.
+     - Explains the two decades of skew gain over the corners and the loss
+       of lock at ff_cold. The reference mismatch threatens the mismatch
+       row.
+     - A redesign once the rest of the specification stands, with equal
+       head and tail current changes, an effect bounded at either pump end
+       at every corner, and per-stage references of repeated instances at
+       higher overdrive. Not started. The skew's rows stay pending with
+       their three recorded attempts (design failure "Skew reach in the
+       locked ring").
+     - ring bench (lock at both pump ends at every picked state). Pending:
+       mismatch bench, skew-reach, quad_step.
+   * - 54
+     - With injection on, a ring locked in the band under trial counts
+       exactly the target, and the search kept a band bit only while the
+       count was below it, so a locked band was dropped. In the review's
+       logic cases around the model, cold starts on a band's centre ended
+       3.9 and 4.2% from the chosen band's centre, and a 2% drift inside
+       7.2 to 8.8 GHz then dropped lock for 2.5 us.
+     - A link drops on a drift inside its range.
+     - An equal count keeps the band, the nearest band is chosen (row 59),
+       and the logic bench prints the chosen band's distance from the
+       clock. Merged. In the logic bench's centre_off_0 to centre_off_4
+       cases the band in use ended 0.12 to 2.18% from the clock, and
+       drift_2pct held lock (model with the tt parameters in tests/cases;
+       design failure "Band search dropped a locked band").
+     - logic bench centre_off_0 to centre_off_4 and drift_2pct.
+   * - 55
+     - With ±25 mV of comparator offset the duty search ended in duty fail
+       at tt, one chop search clipped at code 0, while ±15 mV passed (the
+       review's logic cases, model).
+     - Duty fail on a chip whose comparator is 1 to 2 sigma off.
+     - Three sigma of the StrongARM's measured offset never ends in duty
+       fail, by the offset nulling of row 60. Merged. The StrongARM's
+       offset sigma is 15.4 mV over 160 comparators (design run of
+       design/strongarm_offset.sp at tt, header seeds 1 to 20, schematic),
+       so three sigma is 46 mV, and the logic bench's cases at ±54 mV lock
+       with every phase within 0.5% of 50% duty (design failure "Duty fail
+       from the comparator offset").
+     - logic bench offset_3sigma_pos and offset_3sigma_neg. Pending:
+       monitor bench cases with that offset (case-chop-dead-zone).
+   * - 56
+     - After duty fail busy stayed high for good, while band fail cleared
+       it, and clearing enable and setting it again left no trace in
+       STATUS.
+     - A driver that polls busy hangs.
+     - busy clears once calibration ends, in lock or in any fail flag (row
+       61 adds the monitor's), and clearing enable clears loss of lock.
+       Duty fail moves the sequencer to its fail state, with the duty block
+       left as it ended so the flag stays readable. Merged (Calibration;
+       design failure "busy left high after a fail").
+     - logic bench duty_fail, span_high, span_low and
+       loss_cleared_by_enable.
+   * - 57
+     - Ten transistor cycles started in lock from the settling run's end
+       have no error left to correct, so they cannot show a correction of
+       the right sign. At ss_hot, with a centre gain of about -1.9 ps/V, a
+       loop running the wrong way at a 10 ns constant would grow from 0.02
+       to 0.15 ps in 20 ns and pass.
+     - A loop that fails on transistors could pass.
+     - Two whole-deck runs side by side. One starts from the settling
+       run's state one time constant after release and runs ten clk_ref
+       cycles, printing both counts and the error's fall and vq's move
+       against the settling run. The other starts from the end state for
+       the 64-cycle and held figures. Built on branch h19-loop and not
+       merged. Its design run at tt made both runs (104,524 and 114,651
+       instance-ns, schematic). The design failure notes on that branch
+       give their cost but not their figures.
+     - loop bench at every corner.
+   * - 58
+     - As first revised, the two-run form came to 45 to 70 minutes a
+       corner against 30, and 70,000 instance-ns for ten mismatch seeds is
+       under one 64-cycle window each.
+     - CI over its limit once the last benches join.
+     - The behavioural stages start in lock, time constants are capped at
+       12 ns, independent runs go side by side, the loop bench is budgeted
+       in instance-ns from its recorded cost, the ring bench is brought to
+       its 120,000 instance-ns first, and the mismatch bench is budgeted at
+       300,000 on 3 workers. The loop bench's form is on branch h19-loop
+       and the ring bench's cuts on branch h19-ring, neither merged. The
+       loop bench's design run at tt took 87 min 50 s, because every
+       whole-deck run spends about 23 ns starting from rest and the trims
+       rounds run in sequence (design failure "Two-run loop bench over its
+       30 minutes"). The ring bench's design run at tt counted 156,846
+       instance-ns against 181,265 before, still 31% over (design failure
+       "Ring bench over its instance-ns budget"). The mismatch bench is not
+       built. Open.
+     - CI wall time and each bench's logged instance-ns. Pending:
+       ring-bench-budget, loop-bench-time.
+   * - 59
+     - With the clock 4.2% above band k, bands k and k+1 both lock and
+       count exactly, so an equal count keeps k, 0.3% inside its lock edge,
+       and a 2% drift still drops lock. Counting both neighbours adds a
+       128-cycle window that takes the retry case to about 3.15 us.
+     - The case of row 54 survives its first fix.
+     - The pulled counts of the bands beyond a locked pair name the
+       clock's side, and the nearer band of the pair is chosen. The trials'
+       counts are kept, so only the missing neighbours are counted, over
+       64 cycles each. Merged (Calibration, Band search). cold_7g2 locks at
+       2.418 us and retry_7g2 at 2.493 us (logic bench design runs, model
+       with the tt parameters in tests/cases), and the model bench gave
+       cold_start 2.567 us at tt and 2.727 us at ss_hot (design runs,
+       schematic block and ring runs). centre_off_4 kept a band 2.18% from
+       the clock where its neighbour was about 1.9% away, both within
+       2.7% (design failure "Band search dropped a locked band").
+     - logic bench centre_off_0 to centre_off_4 (0 to 4% off a band
+       centre), drift_2pct, cold and retry cases; model bench cold_start.
+   * - 60
+     - Spanning three sigma of comparator offset in each chopped search
+       needs 8 to 14% of duty range against the trims' ±4.6% at ff_cold,
+       and one or two more search steps, which take the retry case to
+       about 3.1 us.
+     - The first fix of row 55 cannot be built.
+     - The offset is converted once against rdac in both chop states while
+       the comparator is idle during the band search, and each duty search
+       compares with rdac at its chop state's code. The 16 decisions run
+       beside the range search and add no time. Merged (Calibration;
+       design failure "Duty fail from the comparator offset"). An offset
+       beyond rdac's ±87 mV, 200 mV in the duty_fail case, still ends in
+       duty fail with busy clear.
+     - logic bench offset_3sigma_pos and offset_3sigma_neg at ±54 mV, and
+       duty_fail.
+   * - 61
+     - A tight LIMIT_QUAD written by a driver (8 steps, 0.9 ps at 8.8 GHz,
+       against a chip at 1.2 ps) kept every monitor pass out of limit with
+       no fail flag and busy high for good. "Loss of lock cleared by
+       restart" could be read as the automatic restart that follows every
+       loss. The trims were to be found at the XOR's balance, which moves
+       once they are applied.
+     - A driver hang, a lost sticky bit, trims for a state the loop leaves.
+     - The second out-of-limit monitor pass before lock ends calibration
+       with a monitor fail bit, and loss of lock clears only on a written
+       restart or a cleared enable. Both are merged (design failure "busy
+       left high after a fail"). The trims are found again at each new
+       balance until no code moves by more than one, on branch h19-loop
+       and not merged, and in its design run at tt the codes had not
+       converged after three rounds (row 47). Open for the trims.
+     - logic bench monitor_fail, loss_kept_by_relock,
+       loss_cleared_by_restart and loss_cleared_by_enable; loop bench log.
+   * - 62
+     - A phasor reading of the ring bounds the pulse-centre reach of any
+       stage skew by the injection's pull on each stage, about L·T/4. That
+       is 2.8 ps at the measured lock half-range of 4.5%, against 2.27 ps
+       measured with ideal per-stage references (row 46), and 1.4 ps at
+       half the injection, against 1.41 ps measured. The skew's own
+       strength does not enter.
+     - The loop can correct only about ±2 ps of centre error, whatever the
+       skew's redesign.
+     - The loop's correction is sized from the lock range. The mismatch
+       bench's worst centre error before trim must stay under the smallest
+       reach the ring bench measures, and a wider reach is bought only with
+       a wider lock range. Open. The ring bench prints the skew's reach at
+       its 8 GHz state only, and the mismatch bench is not built.
+     - ring bench (centre reach against lock range). Pending: mismatch
+       bench, skew-prints.
+   * - 63
+     - The review ran the tt whole deck (range 4 band 5) with vq held at
+       mid-rail and the pump frozen. With the trims that the duty loop's
+       algorithm found from that deck's duty (23/9 on every phase), the
+       duty was 49.88 to 49.96% and the rising edges 0.10 ps from
+       quadrature, locked. The same runs gave 0.40 ps at ss_hot (range 6
+       band 6) and 0.02 ps at ff_cold (range 2 band 4), both locked
+       (schematic). The running loop instead took vq to the pump's low end
+       at tt and left 5.37 ps, and left lock at ff_cold.
+     - The detector's and pump's offsets, not the ring, set the
+       quadrature. The loop undoes a ring that is already in quadrature.
+     - The loop's null must sit within the plan's 0.4 ps of the centres'
+       quadrature at every corner, which the pump's overlap-free null and
+       the detector's duty (rows 50 and 51) are for, and a run with vq held
+       at mid-rail is recorded at every corner beside the loop bench's
+       figures. The pump and detector are on branch h19-pump and not
+       merged, no loop bench figure with them is recorded, and the held
+       mid-rail runs are not in the bench. Open.
+     - loop bench at every corner, with the recorded mid-rail runs.
 
 No finding eased a requirement. One printed row was added to the limits
 (injection_shift), and the period limit of the logic clocks was tightened to
