@@ -32,7 +32,7 @@ Only part of that run's output is on record. It gives the following figures, fro
 | cold_start | 6 us at ff_cold, 2.567 to 6 us over the three corners | ff_cold |
 | injection_shift (stretch, printed) | +0.59% at tt, -0.41 to +1.22% over the three corners | no limit |
 
-The rows quad_error_mismatch, mismatch_seeds, monitor_duty and monitor_quad failed because the mismatch and monitor benches are not built. The record does not give the other 7 failed spec items, the faults check's line, the user CPU, any bench's time, the ring bench's figures, the logic bench's and reset test's results, or the corner of most figures in the table above. Where a table below still quotes a figure, it comes from the earlier CI run of commit 3728823, whose figures the run of fa7f382 repeated. Every figure in those tables simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. `signoff/pending` gives the figure and reason of every row it lists. The ring decks and the loop's whole deck run with a 2 ps largest step, and the bias decks with 10 ps. Against 1 ps these steps moved the figures by at most 0.10 ps, 0.07% of duty and 0.03% of frequency, as the design failure "Sign-off over its time limits" records.
+The rows quad_error_mismatch, mismatch_seeds, monitor_duty and monitor_quad failed because the mismatch and monitor benches are not built. The record does not give the other 7 failed spec items, the faults check's line, the user CPU, any bench's time, the ring bench's lock figures, the logic bench's and reset test's results, or the corner of most figures in the table above. Where a table below still quotes a figure, it comes from the earlier CI run of commit 3728823, whose figures the run of fa7f382 repeated. Every figure in those tables simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. `signoff/pending` gives the figure and reason of every row it lists. The ring decks and the loop's whole deck run with a 2 ps largest step, and the bias decks with 10 ps. Against 1 ps these steps moved the figures by at most 0.10 ps, 0.07% of duty and 0.03% of frequency, as the design failure "Sign-off over its time limits" records.
 
 Ring bench, CI run of commit 3728823 (lock by Adler fits of each kept state, confirmed by locked runs at the range ends and at every band overlap; the start through `ring_rst` from rest in the worst case, the common-mode preset at the pump's low end, at the state picked for 8 GHz with the 8 GHz clock):
 
