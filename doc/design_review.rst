@@ -672,9 +672,19 @@ part that is not built yet, and the entry names that part.
        before, and the null at zero overlap is -0.48 to +0.24% of duty
        (design runs of design/qpump_overlap.sp, schematic; design failure
        "Pump null that moved with the overlap of up and dn"). Cq is 20 fF,
-       17 to 27 times the gate load on vq by the netlist's comment, but that
-       note does not yet give the load that design/qpump_vqload.sp
-       measures.
+       10 to 30 times the gate load on vq over the corners
+       (design/qpump_vqload.sp on branch h20-pump, schematic). On branch
+       h20-pump, the same pump merged onto the main line and not merged
+       back, the loop bench at tt (design run, schematic) kept lock, but
+       vq ran to 0.61 V, above the pump's range, with quad_error 9.67 ps
+       and duty 46.14 to 53.08%, against 5.37 ps and 48.23 to 51.78% with
+       the earlier pump. With the pump frozen and vq tied, Q's pulse
+       centre moved later as vq rose, about +9 ps/V, while the model's
+       ring fit has it moving earlier, so on transistors at tt the loop is
+       positive feedback (design failure on branch h20-pump "Closed loop
+       that ran vq to the pump's high end"; pending: loop-sign). The pump
+       stays off the main
+       line until the loop's sign is set. Open.
      - pump overlap deck at 0, 5 and 10% overlap at each corner, vq load
        deck.
    * - 52

@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The latest CI run is of commit 3527f23 (`.ci/run` in a clean clone with an empty HOME, 8 cores). It failed. The known-answer tests passed (133 tests), the lock check passed 2 of 2 items, and the spec check of `signoff run` passed 11 of 30 items in 4,817 s and printed FAIL, so `.ci/run` exited 2 after 96 min 49 s (5,809 s) of wall time. Against the CI run of commit fa7f382 it lost one row, phase_order at ff_cold, which read 0 against at least 1. That row has no entry in `signoff/pending`. The loop bench at ff_cold gave duty 41.22 to 58.00% (47.49 to 54.98% in the earlier run) and printed no quad_error.
+The latest CI run is of commit 3527f23 (`.ci/run` in a clean clone with an empty HOME, 8 cores). It failed. The known-answer tests passed (133 tests), the lock check passed 2 of 2 items, and the spec check of `signoff run` passed 11 of 30 items in 4,817 s and printed FAIL, so `.ci/run` exited 2 after 96 min 49 s (5,809 s) of wall time. Against the CI run of commit fa7f382 it lost one row, phase_order at ff_cold, which read 0 against at least 1. The loop bench at ff_cold gave duty 41.22 to 58.00% (47.49 to 54.98% in the earlier run) and printed no quad_error. A design run of the loop bench at ff_cold on the same commit gave the same figures: the new band search has the model's calibration pick range 2 band 6 there, where the earlier one picked band 4, and at bands 5 and 6 the loop's first swing after the bench's step slows the ring out of lock. The row is now in `signoff/pending`, with three recorded attempts in the design failure "Phase order lost at ff_cold with the band the new search picks".
 
 Only part of that run's output is on record. It gives the following figures, from the schematic (the model bench's cold start from the model, with its parameters from schematic block and ring runs):
 
@@ -63,9 +63,9 @@ The ring bench at tt with wire_scale 2 gave lock from 6.969 to 9.178 GHz in the 
 
 In the runs of 3728823 and earlier, the ring at ff_cold held lock before release and left it once the loop ran, because the skew's gain there (about 200 ps/V against 55 ps/V at tt and 2 ps/V at ss_hot) turns vq's swing into several ps. In the run of 3728823 the logic bench gave 35 cases and 0 failures around the model with the tt parameters in tests/cases, and the reset test 0 unknown bits of 84 in each of its three checks (in reset with the clocks stopped and running, and after release). The cases added since (cold starts on and off a band centre with a 2% drift, comparator offsets of three sigma, monitor and duty fail, and loss of lock through restarts) have no CI figure on record. The model ring is two coupled Adler stages, and a watchdog on the clk_ref side kicks a stopped ring. The range search takes 32-cycle trials and the band search 64-cycle trials. An equal count keeps a band, the nearer band of a locked pair is chosen by the pulled counts of the bands beyond it, and the comparator offset is converted against rdac during the band search and subtracted from the duty readings, as Calibration describes. The duty correction and monitor were shortened to keep the cold start within 3 us, as the design failure "Band search windows against the cold-start time" describes.
 
-These rows are not met. Each item has its figure and reason in `signoff/pending`, except phase_order at ff_cold:
+These rows are not met. Each item has its figure and reason in `signoff/pending`:
 
-- phase_order at ff_cold read 0 in the run of 3527f23, with the loop bench's duty there at 41.22 to 58.00%.
+- phase_order at ff_cold read 0 in the run of 3527f23, with the loop bench's duty there at 41.22 to 58.00%. In the same deck band 4 keeps the order and bands 5 and 6 lose lock (design runs at ff_cold, schematic).
 - The skew cannot give the plan's 10 ps rising-edge preset in lock at ss_hot or ff_cold. Its gain spans about two decades over the corners, which puts the loop's time constant outside 3 to 12 ns at ss_hot and ff_cold, and at ff_cold the ring locks at neither end of the pump's range (design failure "Skew reach in the locked ring").
 - At ff_cold the closed loop leaves lock once it runs, so quadrature and duty fail there, and the model's agreement has no figure at ss_hot or ff_cold. At tt quadrature and duty missed with the trims from the model (run of 3728823).
 - Cold start at ff_cold reads 6 us, the case limit. In the run of 3728823 the 7.2 GHz start and the retry ended in duty fail, because vq moved 49 mV below mid-rail, past the skew's locked 30 mV, and Q's node duty then needed more than its trims reach. The record of the run of 3527f23 does not say which cases failed at ff_cold.
