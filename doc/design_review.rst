@@ -682,8 +682,10 @@ part that is not built yet, and the entry names that part.
        centre moved later as vq rose, about +9 ps/V, while the model's
        ring fit has it moving earlier, so on transistors at tt the loop is
        positive feedback (design failure on branch h20-pump "Closed loop
-       that ran vq to the pump's high end"; pending: loop-sign). The pump
-       stays off the main
+       that ran vq to the pump's high end"; pending: loop-sign). The loop
+       bench at ss_hot on the same branch (design run, schematic) gave
+       quad_error 1.88 ps against the 0.77 ps met with the earlier pump.
+       The pump stays off the main
        line until the loop's sign is set. Open.
      - pump overlap deck at 0, 5 and 10% overlap at each corner, vq load
        deck.

@@ -71,6 +71,7 @@ These rows are not met. Each item has its figure and reason in `signoff/pending`
 - Cold start at ff_cold reads 6 us, the case limit. In the run of 3728823 the 7.2 GHz start and the retry ended in duty fail, because vq moved 49 mV below mid-rail, past the skew's locked 30 mV, and Q's node duty then needed more than its trims reach. The record of the run of 3527f23 does not say which cases failed at ff_cold.
 - The worst start case locks at tt and ss_hot. At ff_cold it oscillates 15% slow with vq at the pump's low end, beyond the state's lock range (run of 3728823).
 - In the run of 3728823 the ring bench counted 170,000 to 203,000 instance-ns and took 39 to 47 minutes a corner against the plan's 120,000 and 15 minutes, and the loop bench took 44 to 77 minutes a corner against 30. The loop bench still makes the closed run in place of the plan's two-run form. In the run of 3527f23 the spec check alone took 4,817 s, against the 60 minutes the plan holds `signoff run` to with today's benches.
+- At tt the quadrature loop finds no null inside the pump's range: with up and dn exchanged at the pump it runs vq to the other end (design run of the loop bench at tt, schematic). A pump whose null ignores the overlap of up and dn, and a detector that holds 50% duty at every corner, are built on branch h20-pump but kept off the main line, because in its design runs (schematic) vq ran to the pump's high end at tt and ss_hot's quad_error rose from 0.77 to 1.88 ps (loop-sign).
 - The mismatch, monitor and noise benches and the logic's flow are not built.
 
 ## Sign-off
