@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 The latest CI run is of commit 3527f23 (`.ci/run` in a clean clone with an empty HOME, 8 cores). It failed. The known-answer tests passed (133 tests), the lock check passed 2 of 2 items, and the spec check of `signoff run` passed 11 of 30 items in 4,817 s and printed FAIL, so `.ci/run` exited 2 after 96 min 49 s (5,809 s) of wall time. Against the CI run of commit fa7f382 it lost one row, phase_order at ff_cold, which read 0 against at least 1. The loop bench at ff_cold gave duty 41.22 to 58.00% (47.49 to 54.98% in the earlier run) and printed no quad_error. A design run of the loop bench at ff_cold on the same commit gave the same figures: the new band search has the model's calibration pick range 2 band 6 there, where the earlier one picked band 4, and at bands 5 and 6 the loop's first swing after the bench's step slows the ring out of lock. The row is now in `signoff/pending`, with three recorded attempts in the design failure "Phase order lost at ff_cold with the band the new search picks".
 
-Only part of that run's output is on record. It gives the following figures, from the schematic (the model bench's cold start from the model, with its parameters from schematic block and ring runs):
+A later run of `.ci/run` in a clean clone of commit ba2f521 with an empty HOME, on 8 cores, which lists phase_order pending with its cause, ended SIGNOFF OPEN and exited 0 after 98 minutes (spec check 4,792 s with 11 of 30 items passed and the same loop figures at ff_cold, faults check 1,017 s); the table of CI runs in doc/ci-runs.md holds its row. Only part of that run's output is on record. It gives the following figures, from the schematic (the model bench's cold start from the model, with its parameters from schematic block and ring runs):
 
 | Row | Figures in the run of 3527f23 | Corners outside the specification's limit |
 |---|---|---|
