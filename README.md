@@ -16,62 +16,48 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The latest CI run is of commit 3527f23 (`.ci/run` in a clean clone with an empty HOME, 8 cores). It failed. The known-answer tests passed (133 tests), the lock check passed 2 of 2 items, and the spec check of `signoff run` passed 11 of 30 items in 4,817 s and printed FAIL, so `.ci/run` exited 2 after 96 min 49 s (5,809 s) of wall time. Against the CI run of commit fa7f382 it lost one row, phase_order at ff_cold, which read 0 against at least 1. The loop bench at ff_cold gave duty 41.22 to 58.00% (47.49 to 54.98% in the earlier run) and printed no quad_error. A design run of the loop bench at ff_cold on the same commit gave the same figures: the new band search has the model's calibration pick range 2 band 6 there, where the earlier one picked band 4, and at bands 5 and 6 the loop's first swing after the bench's step slows the ring out of lock. The row is now in `signoff/pending`, with three recorded attempts in the design failure "Phase order lost at ff_cold with the band the new search picks".
+The figures below come from a run of `.ci/run` in a clean clone of commit ba2f521 beside the project, with an empty HOME, on 8 cores. It took 98 minutes of wall time and ended SIGNOFF OPEN with every failure listed in `signoff/pending`, so it exited 0. The spec check passed 11 of 30 items in 4,792 s, and the faults check 1 of 2 in 1,017 s. The 133 known-answer tests passed. Every figure simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. The ring decks and the loop's whole deck run with a 2 ps largest step, and the bias decks with 10 ps. Against 1 ps these steps moved the figures by at most 0.10 ps, 0.07% of duty and 0.03% of frequency, as the design failure "Sign-off over its time limits" records. Earlier runs are in the table of the document "CI runs".
 
-A later run of `.ci/run` in a clean clone of commit ba2f521 with an empty HOME, on 8 cores, which lists phase_order pending with its cause, ended SIGNOFF OPEN and exited 0 after 98 minutes (spec check 4,792 s with 11 of 30 items passed and the same loop figures at ff_cold, faults check 1,017 s); the table of CI runs in doc/ci-runs.md holds its row. Only part of that run's output is on record. It gives the following figures, from the schematic (the model bench's cold start from the model, with its parameters from schematic block and ring runs):
+Against the CI run of commit fa7f382 the row phase_order is no longer met at ff_cold. It was lost in the CI run of commit 3527f23, which ended SIGNOFF FAIL. The new band search has the model's calibration pick range 2 band 6 at ff_cold, where the earlier one picked band 4, and at bands 5 and 6 the loop's first swing after the bench's step slows the ring out of lock. The row is pending, with three recorded attempts in the design failure "Phase order lost at ff_cold with the band the new search picks". Every other row met in the run of fa7f382 is met again.
 
-| Row | Figures in the run of 3527f23 | Corners outside the specification's limit |
-|---|---|---|
-| phase_order | 0 at ff_cold | ff_cold |
-| lock_every_corner | 0 at ff_cold | ff_cold |
-| quad_step | 0.478 ps at ss_hot, 0.478 to 10.172 ps over the three corners | ss_hot and one more |
-| quad_error | no value at ff_cold, where no quad_error_ps line was printed | no figure at ff_cold |
-| duty_low | 41.22% at ff_cold, 41.22 to 49.73% over the three corners | ff_cold and one more |
-| duty_high | 58.00% at ff_cold, 50.29 to 58.00% over the three corners | ff_cold and one more |
-| model_agreement | no value at two of the three corners, one of them ss_hot | no figure at two corners |
-| cold_start | 6 us at ff_cold, 2.567 to 6 us over the three corners | ff_cold |
-| injection_shift (stretch, printed) | +0.59% at tt, -0.41 to +1.22% over the three corners | no limit |
+Ring bench (lock by Adler fits of each kept state, confirmed by locked runs at the range ends and at every band overlap; the start through `ring_rst` from rest in the worst case, the common-mode preset at the pump's low end, at the state picked for 8 GHz with the 8 GHz clock):
 
-The rows quad_error_mismatch, mismatch_seeds, monitor_duty and monitor_quad failed because the mismatch and monitor benches are not built. The record does not give the other 7 failed spec items, the faults check's line, the user CPU, any bench's time, the ring bench's lock figures, the logic bench's and reset test's results, or the corner of most figures in the table above. Where a table below still quotes a figure, it comes from the earlier CI run of commit 3728823, whose figures the run of fa7f382 repeated. Every figure in those tables simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. `signoff/pending` gives the figure and reason of every row it lists. The ring decks and the loop's whole deck run with a 2 ps largest step, and the bias decks with 10 ps. Against 1 ps these steps moved the figures by at most 0.10 ps, 0.07% of duty and 0.03% of frequency, as the design failure "Sign-off over its time limits" records.
+| Corner | lock_low_ghz | lock_high_ghz | band_overlap_pct | injection_shift_pct | span (forwarded clock) | start | instance-ns | wall time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6.834 | 9.067 | 5.96 | +0.59 | 2.98 to 14.61 GHz | oscillates, locked 2.91 ns after `ring_rst` falls | 170,447 | 2,153 s |
+| ss_hot | 6.939 | 9.081 | 5.96 | -0.41 | 2.50 to 12.03 GHz | oscillates, locked 1.89 ns after the fall | 180,139 | 2,563 s |
+| ff_cold | 6.783 | 9.403 | 7.26 | +1.22 | 4.13 to 18.73 GHz | oscillates, not locked | 202,525 | 2,650 s |
+| tt, wire_scale 2 | 6.969 | 9.178 | 6.51 | -0.42 | 2.96 to 13.12 GHz | oscillates, locked 2.64 ns after the fall | 173,924 | 1,197 s |
 
-Ring bench, CI run of commit 3728823 (lock by Adler fits of each kept state, confirmed by locked runs at the range ends and at every band overlap; the start through `ring_rst` from rest in the worst case, the common-mode preset at the pump's low end, at the state picked for 8 GHz with the 8 GHz clock):
-
-| Corner | lock_low_ghz | lock_high_ghz | band_overlap_pct | injection_shift_pct | span (forwarded clock) | start | wall time |
-|---|---|---|---|---|---|---|---|
-| tt | 6.834 | 9.067 | 5.96 | +0.59 | 2.98 to 14.61 GHz | range 4 band 5: oscillates, locked 2.91 ns after `ring_rst` falls (49.7 ns after en) | 2,314 s |
-| ss_hot | 6.939 | 9.081 | 5.96 | -0.41 | 2.50 to 12.03 GHz | range 6 band 7: oscillates, locked 1.89 ns after the fall (70.7 ns after en) | 2,783 s |
-| ff_cold | 6.783 | 9.403 | 7.26 | +1.22 | 4.13 to 18.73 GHz | range 2 band 5: oscillates, not locked, at 6.83 GHz of forwarded clock | 2,790 s |
-
-Model bench, CI run of commit 3728823, with the logic before the band-choice and offset repairs (cold start includes band search, duty trim and the monitor pass; the worst of 7.2, 8.0 and 8.8 GHz, midway between two bands, and a 7.2 GHz start that forces one band retry):
+Model bench (cold start includes band search, duty trim and the monitor pass; the worst of 7.2, 8.0 and 8.8 GHz, midway between two bands, and a 7.2 GHz start that forces one band retry):
 
 | Corner | cold_start_us | out_of_range_flagged | assertion_failures | model time constant |
 |---|---|---|---|---|
-| tt | 2.763 | 2 | 0 | 7.45 ns |
-| ss_hot | 2.749 | 2 | 0 | 26.8 ns |
-| ff_cold | 6, the case limit: the 7.2 GHz start and the retry end in duty fail, and the 8.0 and 8.8 GHz and midway starts lock at 2.27, 2.11 and 2.26 us | 2 | 0 | 1.61 ns |
+| tt | 2.567 | 2 | 0 | 7.45 ns |
+| ss_hot | 2.727 | 2 | 0 | 26.8 ns |
+| ff_cold | 6, the case limit: the 7.2 GHz start and the retry end in duty fail with Q's trims at rise 31 and fall 2, and the 8.0 and 8.8 GHz and midway starts lock at 2.043, 2.042 and 2.038 us | 2 | 0 | 1.75 ns |
 
-Loop bench, CI run of commit 3728823 (the whole deck from rest, the ring held through `kick` until the bias and skew outputs settle, vq tied to the preset by a bench switch for the 10 ns hold, then three time constants, the 64-cycle window and a window with vq held at its settled value). At ff_cold the run of 3527f23 gave duty 41.22 to 58.00%, no quad_error and phase_order 0 in place of that row's figures.
+Loop bench (the whole deck from rest, the ring held through `kick` until the bias and skew outputs settle, vq tied to the preset by a bench switch for the 10 ns hold, then three time constants, the 64-cycle window and a window with vq held at its settled value):
 
-| Corner | locked | quad_step_ps | quad_error_ps (vq held) | duty | power_mw | model_settle_error_pct | wall time |
-|---|---|---|---|---|---|---|---|
-| tt | 1 | 10.17 | 5.37 (5.38) | 48.23 to 51.78% | 0.321 | 22.5 | 4,216 s |
-| ss_hot | 1 | 0.48 | 0.77 (0.75) | 49.73 to 50.29% | 0.307 | not measured, the step is within 10% by the first cycle | 4,602 s |
-| ff_cold | 0 | 7.55 | 10.77 (9.55) | 47.49 to 54.98% | 0.359 | not measured, the error crosses its final value just after release | 3,967 s |
-| tt, wire_scale 2 | 1 | 11.17 | 10.14 (10.19) | 46.64 to 53.88% | 0.359 | not measured, the error crosses its final value at 42.1 ns | 2,663 s |
+| Corner | locked | quad_step_ps | quad_error_ps (vq held) | duty | phase_order | power_mw | model_settle_error_pct | wall time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 10.17 | 5.37 (5.38) | 48.23 to 51.78% | 1 | 0.321 | 22.5 | 4,231 s |
+| ss_hot | 1 | 0.48 | 0.77 (0.75) | 49.73 to 50.29% | 1 | 0.307 | not measured, the step is within 10% by the first cycle | 4,663 s |
+| ff_cold | 0 | 6.65 | not measured, Q has two rising edges in one cycle of I | 41.22 to 58.00% | 0 | 0.334 | not measured, as quad_error | 4,037 s |
+| tt, wire_scale 2 | 1 | 10.06 | 10.18 (10.20) | 46.87 to 53.95% | 1 | 0.359 | 94.1 | 2,896 s |
 
-The ring bench at tt with wire_scale 2 gave lock from 6.969 to 9.178 GHz in the run of 3728823. The lock transient of the tt loop bench in that run is in doc/lock_transient.png, drawn by benches/lock_plot.py from the run's own waves (`make lock-transient` makes a fresh run and draws it again). After release the loop drives vq to the pump's low end, about 0.06 V, where the rising edges sit 5.4 ps off quadrature. Trims found on the transistors do not mend this alone. In the design review's rerun at tt with `make loop-duty` (schematic) they moved the loop's null, and vq settled at 0.392 V with the ring out of lock (the design review, section "Review of the repair work", finding 47).
+The logic bench gave 46 cases and 0 failures around the model with the tt parameters in tests/cases, and the reset test 0 unknown bits of 84. The lock transient in doc/lock_transient.png comes from the tt loop bench of the CI run of commit 3728823, whose tt figures this run repeated; benches/lock_plot.py drew it from that run's own waves (`make lock-transient` makes a fresh run and draws it again). After release the loop drives vq to the pump's low end, about 0.06 V, where the rising edges sit 5.4 ps off quadrature. Trims found on the transistors do not mend this alone. In the design review's rerun at tt with `make loop-duty` (schematic) they moved the loop's null, and vq settled at 0.392 V with the ring out of lock (the design review, section "Review of the repair work", finding 47).
 
-In the runs of 3728823 and earlier, the ring at ff_cold held lock before release and left it once the loop ran, because the skew's gain there (about 200 ps/V against 55 ps/V at tt and 2 ps/V at ss_hot) turns vq's swing into several ps. In the run of 3728823 the logic bench gave 35 cases and 0 failures around the model with the tt parameters in tests/cases, and the reset test 0 unknown bits of 84 in each of its three checks (in reset with the clocks stopped and running, and after release). The cases added since (cold starts on and off a band centre with a 2% drift, comparator offsets of three sigma, monitor and duty fail, and loss of lock through restarts) have no CI figure on record. The model ring is two coupled Adler stages, and a watchdog on the clk_ref side kicks a stopped ring. The range search takes 32-cycle trials and the band search 64-cycle trials. An equal count keeps a band, the nearer band of a locked pair is chosen by the pulled counts of the bands beyond it, and the comparator offset is converted against rdac during the band search and subtracted from the duty readings, as Calibration describes. The duty correction and monitor were shortened to keep the cold start within 3 us, as the design failure "Band search windows against the cold-start time" describes.
+The model ring is two coupled Adler stages, and a watchdog on the clk_ref side kicks a stopped ring. The range search takes 32-cycle trials and the band search 64-cycle trials. An equal count keeps a band, the nearer band of a locked pair is chosen by the pulled counts of the bands beyond it, and the comparator offset is converted against rdac during the band search and subtracted from the duty readings, as Calibration describes. The duty correction and monitor were shortened to keep the cold start within 3 us, as the design failure "Band search windows against the cold-start time" describes.
 
 These rows are not met. Each item has its figure and reason in `signoff/pending`:
 
-- phase_order at ff_cold read 0 in the run of 3527f23, with the loop bench's duty there at 41.22 to 58.00%. In the same deck band 4 keeps the order and bands 5 and 6 lose lock (design runs at ff_cold, schematic).
+- phase_order and lock at ff_cold: the ring holds lock before release and leaves it within 4 ns of it. In the same deck band 4 keeps the order and bands 5 and 6 lose lock (design runs at ff_cold, schematic). The skew's gain there (about 200 ps/V against 55 ps/V at tt and 2 ps/V at ss_hot) and its -2.4% of frequency at the pump's high end turn the loop's swing into a move of the ring out of its lock range.
 - The skew cannot give the plan's 10 ps rising-edge preset in lock at ss_hot or ff_cold. Its gain spans about two decades over the corners, which puts the loop's time constant outside 3 to 12 ns at ss_hot and ff_cold, and at ff_cold the ring locks at neither end of the pump's range (design failure "Skew reach in the locked ring").
-- At ff_cold the closed loop leaves lock once it runs, so quadrature and duty fail there, and the model's agreement has no figure at ss_hot or ff_cold. At tt quadrature and duty missed with the trims from the model (run of 3728823).
-- Cold start at ff_cold reads 6 us, the case limit. In the run of 3728823 the 7.2 GHz start and the retry ended in duty fail, because vq moved 49 mV below mid-rail, past the skew's locked 30 mV, and Q's node duty then needed more than its trims reach. The record of the run of 3527f23 does not say which cases failed at ff_cold.
-- The worst start case locks at tt and ss_hot. At ff_cold it oscillates 15% slow with vq at the pump's low end, beyond the state's lock range (run of 3728823).
-- In the run of 3728823 the ring bench counted 170,000 to 203,000 instance-ns and took 39 to 47 minutes a corner against the plan's 120,000 and 15 minutes, and the loop bench took 44 to 77 minutes a corner against 30. The loop bench still makes the closed run in place of the plan's two-run form. In the run of 3527f23 the spec check alone took 4,817 s, against the 60 minutes the plan holds `signoff run` to with today's benches.
-- At tt the quadrature loop finds no null inside the pump's range: with up and dn exchanged at the pump it runs vq to the other end (design run of the loop bench at tt, schematic). A pump whose null ignores the overlap of up and dn, and a detector that holds 50% duty at every corner, are built on branch h20-pump but kept off the main line, because in its design runs (schematic) vq ran to the pump's high end at tt and ss_hot's quad_error rose from 0.77 to 1.88 ps (loop-sign).
+- At tt quadrature and duty miss with the trims from the model, and the quadrature loop finds no null inside the pump's range: with up and dn exchanged at the pump it runs vq to the other end (design run of the loop bench at tt, schematic; design failure "Quadrature loop with no null inside the pump's range"). A pump whose null ignores the overlap of up and dn, and a detector that holds 50% duty at every corner, are built on branch h20-pump but kept off the main line, because in its design runs (schematic) vq ran to the pump's high end at tt and ss_hot's quad_error rose from 0.77 to 1.88 ps (loop-sign). The model's agreement has no figure at ss_hot or ff_cold.
+- Cold start at ff_cold reads 6 us, the case limit: the 7.2 GHz start and the retry end in duty fail, because Q's node duty needs more than its trims reach once vq leaves mid-rail.
+- The worst start case locks at tt and ss_hot. At ff_cold it oscillates out of lock.
+- The ring bench counts 170,000 to 203,000 instance-ns and takes 36 to 44 minutes a corner against the plan's 120,000 and 15 minutes, and the loop bench 67 to 78 minutes a corner against 30, still with the closed run in place of the plan's two-run form. `signoff run` takes about 97 minutes against the 60 it is held to until the mismatch, monitor, noise and flow benches join.
 - The mismatch, monitor and noise benches and the logic's flow are not built.
 
 ## Sign-off
@@ -92,7 +78,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 | `make ring-start` | every latched and common-mode start through `ring_rst` at both ends of the pump's range |
 | `make ring-core`, `make loop-behavioural` | design decks of the ring and of the quadrature loop with behavioural detector and pump |
 
-`.ci/run` installs the missing system packages (make, rsync, Icarus Verilog and python3-venv) from apt and the Python packages into build/venv, then runs `make build` and `make test`. The latest run, of commit 3527f23, ended with `signoff run` at FAIL and `.ci/run` exiting 2 after 96 min 49 s (Results gives what is on record). Every earlier CI run, with its wall time, check times, verdict and headline figures, is in the table of the document "CI runs" in `doc/`.
+`.ci/run` installs the missing system packages (make, rsync, Icarus Verilog and python3-venv) from apt and the Python packages into build/venv, then runs `make build` and `make test`. Its latest run, of commit ba2f521 in a clean clone, took 98 minutes of wall time and ended SIGNOFF OPEN (Results). Every earlier CI run, with its wall time, check times, verdict and headline figures, is in the table of the document "CI runs" in `doc/`.
 
 ## Files
 

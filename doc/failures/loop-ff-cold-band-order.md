@@ -4,7 +4,7 @@ The CI run of commit 3527f23 gave phase_order 0 at ff_cold, which the CI runs of
 
 ## What changed
 
-The model's calibration at 8 GHz picks the range and band that the loop bench runs at. With the band search of "Band search dropped a locked band" it picked range 2 band 6 at ff_cold, with the trims I 20/13 and Q 29/3, vq 0.3482 V and a time constant of 1.75 ns. The earlier logic, compiled from commit fa7f382 around the same parameter include and run on the same settle case, picked range 2 band 4 with nearly the same trims (I 20/13, Q 29/3, Ib 20/12, Qb 29/4) and vq 0.3528 V. The parameters give the ring free-running at 4.159, 4.030, 3.901 and 3.774 GHz in bands 4 to 7, with 5.24% of lock half-range and +1.22% of injection shift, so the model sees bands 4 to 7 all locked at 4 GHz. The search ends on the slowest locked band and keeps the middle one of the three it has counted, band 6. The earlier search ended on band 4.
+The model's calibration at 8 GHz picks the range and band that the loop bench runs at. With the band search of "Band search dropped a locked band" it picked range 2 band 6 at ff_cold, with the trims I 20/13 and Q 29/3, vq 0.3482 V and a time constant of 1.75 ns. The earlier logic, compiled from commit fa7f382 around the same parameter include and run on the same settle case, picked range 2 band 4 with nearly the same trims (I 20/13, Q 29/3, Ib 20/12, Qb 29/4) and vq 0.3528 V. The parameters, from that design run's schematic ring runs, give the ring free-running at 4.159, 4.030, 3.901 and 3.774 GHz in bands 4 to 7, with 5.24% of lock half-range and +1.22% of injection shift, so the model sees bands 4 to 7 all locked at 4 GHz. The search ends on the slowest locked band and keeps the middle one of the three it has counted, band 6. The earlier search ended on band 4.
 
 ## Runs
 
