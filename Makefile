@@ -3,9 +3,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 WORKERS ?= 2
+LOOP_WORKERS ?= 3
 CONFIG = signoff/ourquad.toml
 
-.PHONY: all build loop loop-duty ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural lock-transient clean
+.PHONY: all build loop loop-closed loop-duty ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural lock-transient clean
 
 all: build
 
@@ -16,10 +17,14 @@ build:
 
 # Run one bench at one corner and print its figures
 loop: build
-	$(PYTHON) benches/loop.py --corner $(CORNER)
+	$(PYTHON) benches/loop.py --corner $(CORNER) --workers $(LOOP_WORKERS)
+
+# Run the whole closed transistor run from the prepared model, without and with the duty run on transistors
+loop-closed: build
+	$(PYTHON) benches/loop.py --corner $(CORNER) --closed
 
 loop-duty: build
-	$(PYTHON) benches/loop.py --corner $(CORNER) --duty-run
+	$(PYTHON) benches/loop.py --corner $(CORNER) --closed --duty-run
 
 ring: build
 	$(PYTHON) benches/ring.py --corner $(CORNER)
@@ -37,7 +42,7 @@ build/venv-doc/bin/python: requirements-doc.txt
 	build/venv-doc/bin/python -m pip install --disable-pip-version-check -q -r requirements-doc.txt
 
 lock-transient: build build/venv-doc/bin/python
-	$(PYTHON) benches/loop.py --corner tt
+	$(PYTHON) benches/loop.py --corner tt --closed
 	build/venv-doc/bin/python benches/lock_plot.py build/design/loop-tt/closed_loop doc/lock_transient.png \
 		--title "Lock transient, design run of the loop bench at tt (schematic)"
 

@@ -2,18 +2,21 @@
 """Closed-loop bench"""
 
 import argparse
+import contextlib
+import json
 import math
 import os
 import re
 import sys
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ourquad import blocks, measure, ring, spice  # noqa: E402
+from ourquad import blocks, measure, ring, settle, spice  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as model_bench  # noqa: E402
@@ -249,7 +252,7 @@ def control_wave(vdd, intervals, edge=EDGE):
 
 
 def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, ring_release, held_from=None,
-         vq_preset=None):
+         vq_preset=None, saves=()):
     """Return the whole deck's text.
 
     vq is held at vq_start through the ring's reset and until it has locked,
@@ -259,7 +262,7 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
     vdd = setup.vdd
     vq_preset = vq_start if vq_preset is None else vq_preset
     move = (ring_release + PRESET_MOVE[0], ring_release + PRESET_MOVE[1])
-    if move[1] > release:
+    if vq_preset != vq_start and move[1] > release:
         raise BenchError(f"the preset move ends at {move[1] * 1e9:.2f} ns, after the release at {release * 1e9:.2f} ns")
     levels = {"en": True, "injen": injen, "qrst": False, "sel0": False, "sel1": False, "sel2": False,
               "chop": False, "mon_sel0": False, "mon_sel1": False, "cmp_clk": False}
@@ -355,13 +358,13 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
              f".ic v(ckp)={low:.5f} v(ckn)={high:.5f} v(ckp_source)={low:.5f} v(ckn_source)={high:.5f}",
              ".option method=trap",
              ".control",
-             "save v(i) v(q) v(ib) v(qb) v(xdut.ck) v(vq_test) i(vdd_ip)",
+             f"save {' '.join(RUN_VECTORS + tuple(saves))}",
              f"tran {STEP} {stop:.6e} 0 {STEP} uic",
              'echo "ourquad: tran done"',
              "rusage everything",
              "set wr_singlescale",
              "set wr_vecnames",
-             "wrdata waves.txt v(i) v(q) v(ib) v(qb) v(xdut.ck) v(vq_test) i(vdd_ip)",
+             f"wrdata waves.txt {' '.join(RUN_VECTORS + tuple(saves))}",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -369,24 +372,31 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
 
 # One run
 
+RUN_VECTORS = ("v(i)", "v(q)", "v(ib)", "v(qb)", "v(xdut.ck)", "v(vq_test)", "i(vdd_ip)")
+
+
 class Run:
-    def __init__(self, setup, name, text, stop):
+    def __init__(self, setup, name, text, stop, saves=(), kind="the whole deck"):
         self.name = name
         self.folder = setup.folder / name
         self.folder.mkdir(parents=True, exist_ok=True)
-        log(f"{name}: {stop * 1e9:.1f} ns of the whole deck in {self.folder}")
+        log(f"{name}: {stop * 1e9:.1f} ns of {kind} in {self.folder}")
         started = time.monotonic()
-        output = spice.run(text, self.folder, name="deck", header=setup.header, netlist=setup.netlist,
-                           retry_fine=True)
+        gate = ring.PROCESSES["limit"]
+        with gate or contextlib.nullcontext():
+            output = spice.run(text, self.folder, name="deck", header=setup.header, netlist=setup.netlist,
+                               retry_fine=True)
         self.wall = time.monotonic() - started
+        self.instances = deck_instances(text)
+        self.instance_ns = self.instances * stop * 1e9
         match = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.MULTILINE)
         if not match:
             raise BenchError(f"{name}: ngspice printed no analysis time; see {self.folder / 'deck.log'}")
         self.seconds = float(match.group(1))
         setup.seconds += self.seconds
         setup.simulated_ns += stop * 1e9
-        waves = measure.read_wrdata(self.folder / "waves.txt",
-                                    ["v(i)", "v(q)", "v(ib)", "v(qb)", "v(xdut.ck)", "v(vq_test)", "i(vdd_ip)"])
+        waves = measure.read_wrdata(self.folder / "waves.txt", list(RUN_VECTORS + tuple(saves)))
+        self.waves = waves
         self.time = waves["time"]
         if self.time[-1] < stop * (1 - 1e-6):
             raise BenchError(f"{name}: the run ended at {self.time[-1] * 1e9:.4f} ns, short of {stop * 1e9:.4f} ns; "
@@ -397,7 +407,8 @@ class Run:
         self.current = -waves["i(vdd_ip)"]
         self.vq = waves["v(vq_test)"]
         self.stop = stop
-        log(f"{name}: {self.seconds:.0f} s of analysis, {self.wall:.0f} s of wall time")
+        log(f"{name}: {self.seconds:.0f} s of analysis, {self.wall:.0f} s of wall time, {self.instances} instances, "
+            f"{self.instance_ns:.0f} instance-ns")
 
     def mean_vq(self, window):
         inside = (self.time >= window[0]) & (self.time <= window[1])
@@ -738,8 +749,8 @@ def run_corner(bench, fitted, started, duty_run=False):
     if not model_tau:
         log(f"runs sized from the block figures' time constant, {tau * 1e9:.2f} ns")
     if tau > TWO_RUN_TAU:
-        log(f"time constant {tau * 1e9:.2f} ns is over {TWO_RUN_TAU * 1e9:.0f} ns, where the two-run form "
-            "should take the place of the closed run; it is not built, so the closed run is made")
+        log(f"time constant {tau * 1e9:.2f} ns is over {TWO_RUN_TAU * 1e9:.0f} ns, where sign-off takes the "
+            "two-run form in place of this closed run")
     if tau > TAU_CAP:
         log(f"settling run cut to three times {TAU_CAP * 1e9:.0f} ns, the longest time constant the plan allows")
         tau = TAU_CAP
@@ -806,22 +817,579 @@ def run_corner(bench, fitted, started, duty_run=False):
     return figures
 
 
+# Two-run form
+
+FIT_SETTLE = 1
+TRIM_HOLD = 4e-9
+TRIM_SETTLE = (8e-9, 4e-9)
+TRIM_ROUNDS = 3
+SETTLE_HOLD = 10e-9
+SETTLE_FINAL_CYCLES = 16
+SETTLE_MARGIN = 1e-9
+REF_DIVIDE = 16
+TEN_CYCLES = 10
+COMPARE_CYCLES = 4
+A_LOCK = 1e-9
+B_LOCK = 3e-9
+B_SETTLE = 1e-9
+SETTLE_CELLS = ("rx", "bias", "skew", "buf", "qdet", "qpump", "duty_det", "mon_xor")
+# Divider stages whose inputs are the outputs or the clock, kept as loads
+SETTLE_DIVIDERS = ("xring_div2", "xref_div2", "xdummy_q", "xdummy_ib", "xdummy_qb", "xdummy_ckb")
+
+
+def subcircuits():
+    cells = {}
+    for path in list((ROOT / "circuits").glob("*.sp")) + list((ROOT / "benches" / "loads").glob("*.sp")):
+        text = path.read_text().replace("\n+", " ")
+        for name, inner in re.findall(r"^\.subckt (\S+).*?\n(.*?)^\.ends", text, re.MULTILINE | re.DOTALL):
+            cells[name] = inner
+    return cells
+
+
+def deck_instances(text):
+    """Return the element instances (N, R, C and B) in a deck, through its subcircuits."""
+    text = text.replace("\n+", " ")
+    cells = subcircuits()
+    for name, inner in re.findall(r"^\.subckt (\S+).*?\n(.*?)^\.ends", text, re.MULTILINE | re.DOTALL):
+        cells[name] = inner
+    top = re.sub(r"^\.subckt .*?^\.ends.*?$", "", text, flags=re.MULTILINE | re.DOTALL)
+    top = top.split("\n.control")[0]
+
+    def count(body):
+        total = 0
+        for line in body.splitlines():
+            kind = line[:1].upper()
+            if kind in "NRCB":
+                total += 1
+            elif kind == "X":
+                name = line.split()[-1]
+                if name not in cells:
+                    raise BenchError(f"subcircuit {name} is not defined")
+                total += count(cells[name])
+        return total
+    return count(top)
+
+
+class Ledger:
+    """Each step's instance-ns, analysis seconds and wall time."""
+
+    def __init__(self):
+        self.steps = {}
+        self.lock = threading.Lock()
+
+    def add(self, step, instance_ns, seconds, wall):
+        with self.lock:
+            entry = self.steps.setdefault(step, [0.0, 0.0, 0.0])
+            entry[0] += instance_ns
+            entry[1] += seconds
+            entry[2] = max(entry[2], wall)
+        log(f"cost: {step}: {instance_ns:.0f} instance-ns, {seconds:.0f} s of analysis, {wall:.0f} s of wall time")
+
+    def report(self, started):
+        total_ns = sum(entry[0] for entry in self.steps.values())
+        total_s = sum(entry[1] for entry in self.steps.values())
+        log(f"cost: bench total {total_ns:.0f} instance-ns, {total_s:.0f} s of analysis, "
+            f"{time.monotonic() - started:.0f} s of wall time")
+
+
+def ring_cost_since(bench, before):
+    now = ring.cost(bench)
+    return now.instance_ns - before[0], now.seconds - before[1]
+
+
+def ring_snapshot(bench):
+    now = ring.cost(bench)
+    return now.instance_ns, now.seconds
+
+
+def pick_state(bench, core):
+    """Return range, band and the parked frequencies measured, by the range and band search's own rule."""
+    target = FORWARDED_HZ / 2
+    measured = {}
+    while True:
+        band8 = {key[0]: value for key, value in measured.items() if key[1] == 8}
+        try:
+            range_code = ring.choose_range(band8, target)
+            break
+        except measure.MeasurementError as error:
+            found = re.search(r"range (\d+)", str(error))
+            if not found:
+                raise
+            measured |= ring.free_running(bench, [(int(found.group(1)), 8)], 1, ring=core)
+    while True:
+        bands = {key[1]: value for key, value in measured.items() if key[0] == range_code}
+        try:
+            band = ring.choose_band(bands, target)
+            break
+        except ring.MissingBand as error:
+            measured |= ring.free_running(bench, [(range_code, error.band)], 1, ring=core)
+    for state, hertz in sorted(measured.items()):
+        log(f"state: range {state[0]} band {state[1]:2d} parked at {hertz / 1e9:.4f} GHz")
+    return (range_code, band), measured
+
+
+def fit_runs(bench, core, state, parked):
+    """Return the fit's levels and the parked ring's frequency at the pump's ends and mid-rail."""
+    middle = bench.vdd / 2
+    jobs = [model_bench.locked_skew_job(state, FORWARDED_HZ, middle + offset, f"fit_{offset * 1e3:+04.0f}mV",
+                                        FIT_SETTLE) for offset in settle.FIT_OFFSETS]
+    with ThreadPoolExecutor(2) as pool:
+        ends = {offset: pool.submit(ring.free_running, bench, [state], 1, middle + offset, core)
+                for offset in (-ring.PUMP_SPAN, ring.PUMP_SPAN)}
+        waves = ring.run_jobs(bench, core, jobs, len(jobs))
+        free = {middle + offset: future.result()[state] for offset, future in ends.items()}
+    free[middle] = parked
+    levels = []
+    for offset, wave in zip(settle.FIT_OFFSETS, waves):
+        locked = ring.settled(wave)
+        try:
+            lock = ring.judge_lock(wave)
+            note = f"{lock.ratio_error_ppm:+.0f} ppm, drift {lock.drift * 1e12:.2f} ps"
+        except measure.MeasurementError as error:
+            note = str(error)
+        if not locked:
+            log(f"fit: vq {middle + offset:.4f} V not locked ({note})")
+            levels.append(settle.Level(middle + offset, False, {}, {}, math.nan))
+            continue
+        edges = measure.output_edges(wave.time, wave.nodes, bench.vdd)
+        window = (0.0, wave.time[-1])
+        quadrature = measure.quadrature(edges, window, ring.LOCK_CYCLES)
+        duty = measure.duty(edges, window, ring.LOCK_CYCLES).percent
+        period = measure.mean_period(edges, window, ring.LOCK_CYCLES)
+        levels.append(settle.Level(middle + offset, True, quadrature.deviations, duty, period))
+        centre = quadrature.deviations["I-Q"] + (duty["Q"] - duty["I"]) / 100 * period / 2
+        log(f"fit: vq {middle + offset:.4f} V locked ({note}), rising I-Q {quadrature.deviations['I-Q'] * 1e12:+.3f} ps, "
+            f"centre I-Q {centre * 1e12:+.3f} ps, duty " + ", ".join(f"{k} {v:.2f}%" for k, v in duty.items()))
+    for level, hertz in sorted(free.items()):
+        log(f"fit: parked at vq {level:.4f} V: {hertz / 1e9:.4f} GHz")
+    return levels, free
+
+
+def filled_table(measured):
+    """Return every state's parked frequency: measured states as measured, the others from a log-linear fit."""
+    states = sorted(measured)
+    design = np.array([[1.0, r, b] for r, b in states])
+    if np.linalg.matrix_rank(design) < 3:
+        raise BenchError(f"the measured states {states} do not vary both range and band")
+    coefficients = np.linalg.lstsq(design, np.log([measured[state] for state in states]), rcond=None)[0]
+    table = {(r, b): float(np.exp(coefficients @ [1.0, r, b])) for r in range(RANGES) for b in range(BANDS)}
+    table.update(measured)
+    return table
+
+
+def lock_figures(bench, core, state, table):
+    """Return the lock centre's shift and the lock half-range at the state, for the model."""
+    shift = ring.injection_shift(bench, state, 2, table=table, ring=core)
+    half = ring.lock_ranges(bench, table, [state], 1, core, centres={state: shift})[state].half_range
+    log(f"model: range {state[0]} band {state[1]}: injection shift {shift * 100:+.2f}%, lock half-range "
+        f"{half * 100:.2f}%")
+    return shift, half
+
+
+def block_runs(bench):
+    """Run the block measurements the model and the bench need, side by side under the process gate."""
+    blocks.GATE["processes"] = ring.PROCESSES["limit"]
+    steps = [step for step in blocks.MEASUREMENTS if step is not blocks.bias_settle]
+    with ThreadPoolExecutor(len(steps)) as pool:
+        results = [future.result() for future in [pool.submit(step, bench) for step in steps]]
+    merged = {"seconds": 0.0}
+    for result in results:
+        result.pop("runs", None)
+        merged["seconds"] += result.pop("seconds")
+        merged |= result
+    return merged
+
+
+def code_of(trims):
+    for code in range(-(1 << CODE_BITS - 1), 1 << CODE_BITS - 1):
+        if duty_trims(code) == tuple(trims):
+            return code
+    raise BenchError(f"trims {trims} are not a duty code's")
+
+
+def trims_round(bench, number, state, trims, vq_start, settle_time, ring_release, steps):
+    """Run the whole deck with the loop running from vq_start and return the duty loop's trims, the balance vq
+    and the run."""
+    period = 2 / FORWARDED_HZ
+    release = ring_release + TRIM_HOLD
+    stop = release + settle_time + (DUTY_CYCLES + 2) * period
+    run = Run(bench, f"trims_{number}", deck(bench, f"Loop running for the duty codes, round {number}", *state,
+                                              trims, True, vq_start, stop, release, ring_release), stop)
+    p = {"trim_rise_step_s": steps.result()["trim_rise_step_s"], "trim_fall_step_s": steps.result()["trim_fall_step_s"]}
+    found, balance = duty_run_figures(bench, run, release, trims, p, period)
+    return found, balance, run
+
+
+def settle_subcircuit(fit, free, core):
+    """Return the settling run's top: the top netlist's blocks the loop runs through, around the behavioural
+    ring, with the outputs' own loads."""
+    text = (ROOT / "circuits" / "ourquad.sp").read_text().replace("\n+", " ")
+    body = re.search(r"^\.subckt ourquad\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL).group(1).splitlines()
+    ports = body[0].split()
+    kept = []
+    for line in body[1:]:
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0][:1] in "xX" and (words[-1] in SETTLE_CELLS or words[0].lower() in SETTLE_DIVIDERS):
+            kept.append(line)
+    nets = {net for line in kept for net in line.split()[1:-1]} | set(RING_NODES)
+    wires = [line for line in body[1:] if line.lower().startswith("cw_") and line.split()[1] in nets]
+    used = {net for line in kept + wires for net in line.split()[1:]}
+    idle = [f"Ridle_{port} {port} vss 1e9" for port in ports if port not in used and port not in ("vdd", "vss")]
+    lines = [settle.behavioural_ring(fit, FORWARDED_HZ / 2, free),
+             ".subckt ourquad_settle " + " ".join(ports),
+             "Xring vq a_p a_n b_p b_n vdd vss behavioural_ring"] + kept + wires + idle + [".ends ourquad_settle"]
+    return "\n".join(lines) + "\n"
+
+
+def settle_deck(bench, state, trims, fit, free, core, vq_preset, release, ring_release, stop):
+    """Return the settling run's deck: the whole deck's supplies, clock, hold and bench switch around the
+    settling top, started from rest as the whole deck is, with the behavioural ring in lock from the start."""
+    text = deck(bench, "Settling run around the behavioural ring", *state, trims, True, vq_preset, stop, release,
+                ring_release, vq_preset=vq_preset)
+    out = []
+    for line in text.splitlines():
+        if line.startswith("Vkick "):
+            line = "Vkick kick_source 0 0"
+        elif line.startswith("Xdut "):
+            line = line[:-len(" ourquad")] + " ourquad_settle"
+        elif line.startswith(".include") and "circuits/ourquad.sp" in line:
+            line = settle_subcircuit(fit, free, core).rstrip("\n")
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def window_error(edges, start, cycles):
+    """Return the mean I-to-Q rising deviation over cycles from the first I rise after start."""
+    rises = edges["I"].rise
+    bounds = rises[rises >= start][:cycles + 1]
+    if len(bounds) < cycles + 1:
+        raise measure.MeasurementError(f"{max(len(bounds) - 1, 0)} cycles after {start * 1e9:.3f} ns, {cycles} needed")
+    return measure.quadrature_step(edges, bounds[-1], cycles)
+
+
+def ending_error(edges, stop, cycles):
+    return measure.quadrature_step(edges, stop, cycles)
+
+
+def two_run_corner(bench, workers, started, resume):
+    """Run the two-run form at one corner and return the figures."""
+    ledger = Ledger()
+    ring.limit_processes(workers)
+    core = ring.Ring()
+    figures = Figures()
+    saved = bench.folder / "steps.json"
+    steps = json.loads(saved.read_text()) if resume and saved.exists() else {}
+
+    def keep(name, value):
+        steps[name] = value
+        saved.write_text(json.dumps(steps, indent=1))
+
+    # State by the search's rule, the bias's settling alongside
+    moment = time.monotonic()
+    before = ring_snapshot(bench)
+    with ThreadPoolExecutor(1) as pool:
+        bias = pool.submit(blocks.bias_settle, bench)
+        state, measured = pick_state(bench, core)
+        bias_settle = bias.result()
+    ledger.add("state", *ring_cost_since(bench, before), time.monotonic() - moment)
+    ledger.add("bias settling block run", 0.0, bias_settle["seconds"], time.monotonic() - moment)
+    bias_settle = bias_settle["bias_settle_s"]
+    log(f"state: range {state[0]} band {state[1]} for {FORWARDED_HZ / 1e9:g} GHz, from "
+        f"{len(measured)} parked runs; bias settles in {bias_settle * 1e9:.2f} ns")
+    ring_release = SUPPLY_RAMP + BIAS_MARGIN * bias_settle
+    table = filled_table(measured)
+    period = 2 / FORWARDED_HZ
+
+    # Fit, blocks and the model's lock figures alongside the trims
+    pool = ThreadPoolExecutor(3)
+
+    def fit_step():
+        moment, before = time.monotonic(), ring_snapshot(bench)
+        levels, free = fit_runs(bench, core, state, measured[state])
+        shift, half = lock_figures(bench, core, state, table)
+        ledger.add("fit and lock figures", *ring_cost_since(bench, before), time.monotonic() - moment)
+        return levels, free, shift, half
+
+    def block_step():
+        moment = time.monotonic()
+        result = block_runs(bench)
+        ledger.add("block runs", 0.0, result["seconds"], time.monotonic() - moment)
+        return result
+
+    fitting = pool.submit(fit_step)
+    block_future = pool.submit(block_step)
+
+    # Trims at the balance, again until no code moves by more than one
+    trims = {phase: (TRIM_BASE, TRIM_BASE) for phase in PHASES}
+    balance = bench.vdd / 2
+    if "trims" in steps:
+        trims = {phase: tuple(value) for phase, value in steps["trims"].items()}
+        balance = steps["balance"]
+        log("trims and balance taken from the earlier run's steps.json")
+    else:
+        for number in range(1, TRIM_ROUNDS + 1):
+            moment = time.monotonic()
+            try:
+                found, balance, run = trims_round(bench, number, state, trims, balance,
+                                                  TRIM_SETTLE[min(number - 1, 1)], ring_release, block_future)
+            except measure.MeasurementError as error:
+                log(f"trims round {number} gave no duty ({error}), so the trims and balance of the round before "
+                    "are kept")
+                break
+            ledger.add(f"trims round {number}", run.instance_ns, run.seconds, time.monotonic() - moment)
+            moves = {phase: code_of(found[phase]) - code_of(trims[phase]) for phase in PHASES}
+            log(f"trims round {number}: balance vq {balance:.4f} V, codes "
+                + ", ".join(f"{phase} {code_of(found[phase]):+d} ({found[phase][0]}/{found[phase][1]}, "
+                            f"moved {moves[phase]:+d})" for phase in PHASES))
+            trims = found
+            if number > 1 and all(abs(move) <= 1 for move in moves.values()):
+                break
+        else:
+            log(f"trims: a code still moved by more than one after {TRIM_ROUNDS} rounds; the last round's trims are used")
+        keep("trims", {phase: list(value) for phase, value in trims.items()})
+        keep("balance", balance)
+
+    levels, free, shift, half = fitting.result()
+    block = block_future.result()
+    fit = settle.Fit(levels, bench.vdd / 2)
+    log(f"fit: locked span {fit.span[0]:.4f} to {fit.span[1]:.4f} V, centre gain at the balance "
+        f"{fit.gain(balance) * 1e12:+.2f} ps/V, rising-edge gain {fit.gain(balance, 'rise') * 1e12:+.2f} ps/V")
+    if not fit.locked_at(balance):
+        log(f"the balance vq {balance:.4f} V lies outside the locked span; the step is reckoned from its nearer end")
+    vq_preset, move = fit.preset(min(max(balance, fit.span[0]), fit.span[1]), QUAD_OFFSET)
+    if abs(move) < QUAD_OFFSET - 1e-15:
+        log(f"the skew holds no {QUAD_OFFSET * 1e12:.0f} ps step in lock from vq {balance:.4f} V; the largest is "
+            f"{move * 1e12:+.2f} ps at vq {vq_preset:.4f} V")
+    log(f"settling run: vq preset {vq_preset:.4f} V, {move * 1e12:+.2f} ps from the balance on the fit")
+
+    # Time constant from the fit's centre gain and the pump's block figures
+    gain = fit.gain(vq_preset)
+    tau = period * block["pump_cq_f"] / (4 * abs(gain) * block["pump_current_a"]) if gain else math.inf
+    log(f"expected time constant {tau * 1e9:.2f} ns from T Cq / (4 |centre gain| I) with {gain * 1e12:+.2f} ps/V, "
+        f"{block['pump_current_a'] * 1e6:.3f} uA and {block['pump_cq_f'] * 1e15:.2f} fF")
+    tau = min(tau, TAU_CAP)
+
+    # Model settle case alongside the settling run
+    def model_step():
+        moment = time.monotonic()
+        parameters = model_parameters(bench, state, measured, table, levels, free, shift, half, block, bias_settle)
+        model = model_bench.Model(bench, parameters, "the loop bench's own runs")
+        name, arguments = model_bench.settle_case(FORWARDED_HZ, abs(move))
+        results = model.run(name, arguments)
+        log(f"model: calibrated range {results.get('range', float('nan')):.0f} band {results.get('band', float('nan')):.0f}, "
+            f"vq {results.get('vq', float('nan')):.4f} V, lock at {results['lock_us']:.3f} us")
+        if results["lock_us"] < 0:
+            raise BenchError("the model did not lock, so it has no settling time constant")
+        step, model_tau = model_bench.settle_figures(model, results, FORWARDED_HZ)
+        ledger.add("model settle case", 0.0, results["cpu_s"], time.monotonic() - moment)
+        return model_tau
+
+    modelling = pool.submit(model_step)
+
+    # Hold through the bias's settling and the 8 measured cycles, and at least the plan's 10 ns
+    release = max(SETTLE_HOLD, ring_release + (STEP_CYCLES + 2) * period)
+    stop = release + SETTLE_TAUS * tau + (SETTLE_FINAL_CYCLES + 2) * period + SETTLE_MARGIN
+    log(f"settling run: released at {release * 1e9:.2f} ns, {SETTLE_TAUS} time constants of {tau * 1e9:.2f} ns, "
+        f"stop at {stop * 1e9:.2f} ns")
+    moment = time.monotonic()
+    settling = Run(bench, "settling", settle_deck(bench, state, trims, fit, free, core, vq_preset, release,
+                                                  ring_release, stop), stop, kind="the settling deck")
+    ledger.add("settling run", settling.instance_ns, settling.seconds, time.monotonic() - moment)
+
+    def settling_step():
+        before = measure.lock(settling.edges, settling.clock, (0.0, release), STEP_CYCLES)
+        log(f"settling run: before release {before.ratio_error_ppm:+.1f} ppm, drift {before.drift * 1e12:.3f} ps")
+        value = measure.quadrature_step(settling.edges, release, STEP_CYCLES)
+        log(f"settling run: I-to-Q spacing {value * 1e12:+.3f} ps off a quarter period over the {STEP_CYCLES} cycles "
+            "before release")
+        return abs(value) * 1e12
+
+    figures.take("quad_step_ps", settling_step)
+    taus = {}
+
+    def settling_tau():
+        taus["transistor"] = measure.settling_time_constant(settling.edges, release, SETTLE_FINAL_CYCLES)
+        log(f"settling run: time constant {taus['transistor'] * 1e9:.3f} ns")
+        return taus["transistor"]
+
+    try:
+        settling_tau()
+    except measure.MeasurementError as error:
+        log(f"settling run: no time constant: {error}")
+    one_tau = release + taus.get("transistor", tau)
+    settling.one_tau = one_tau
+    inside = (settling.time >= one_tau) & (settling.time <= one_tau + period)
+    vq_one = float(np.mean(settling.vq[inside])) if np.any(inside) else vq_preset
+    first, last = settling.last_cycles((release, stop), SETTLE_FINAL_CYCLES)
+    vq_end = settling.mean_vq((first, last))
+    log(f"settling run: vq {vq_one:.4f} V one time constant after release, {vq_end:.4f} V over the last "
+        f"{SETTLE_FINAL_CYCLES} cycles")
+    try:
+        log(f"settling run: locked over the last {SETTLE_FINAL_CYCLES} cycles: "
+            + str(measure.lock(settling.edges, settling.clock, (release, stop), SETTLE_FINAL_CYCLES)))
+    except measure.MeasurementError as error:
+        log(f"settling run: lock not judged: {error}")
+
+    # Two whole-deck runs side by side
+    def run_a():
+        a_release = ring_release + PRESET_MOVE[1] + A_LOCK
+        a_stop = a_release + TEN_CYCLES * REF_DIVIDE / FORWARDED_HZ + period
+        moment = time.monotonic()
+        run = Run(bench, "ten_cycles", deck(bench, "Ten reference cycles from one time constant after release",
+                                            *state, trims, True, vq_end, a_stop, a_release, ring_release,
+                                            vq_preset=vq_one, saves=("v(clk_ref)", "v(clk_ring)")),
+                  a_stop, saves=("v(clk_ref)", "v(clk_ring)"))
+        ledger.add("ten-cycle run", run.instance_ns, run.seconds, time.monotonic() - moment)
+        return run, a_release, a_stop
+
+    def run_b():
+        b_release = ring_release + B_LOCK
+        held_from = b_release + B_SETTLE + (WINDOW_CYCLES + 2) * period
+        b_stop = held_from + HELD_SETTLE + (HELD_CYCLES + 2) * period
+        moment = time.monotonic()
+        run = Run(bench, "settled", deck(bench, "Loop from the settled state, then vq held", *state, trims, True,
+                                         vq_end, b_stop, b_release, ring_release, held_from=held_from), b_stop)
+        ledger.add("settled run", run.instance_ns, run.seconds, time.monotonic() - moment)
+        return run, b_release, held_from
+
+    with ThreadPoolExecutor(2) as runs:
+        future_a, future_b = runs.submit(run_a), runs.submit(run_b)
+        results = {}
+        for name, future in (("a", future_a), ("b", future_b)):
+            try:
+                results[name] = future.result()
+            except (BenchError, spice.SimulationError, measure.MeasurementError) as error:
+                log(f"{'ten-cycle' if name == 'a' else 'settled'} run gave no waves: {error}")
+
+    if "a" in results:
+        ten_cycle_figures(bench, figures, settling, release, results["a"], vq_one)
+    if "b" in results:
+        run, b_release, held_from = results["b"]
+        found = closed_figures(bench, run, b_release + B_SETTLE, held_from, None)
+        for name in ("locked", "quad_error_ps", "duty_min_pct", "duty_max_pct", "phase_order_ok", "power_mw",
+                     "quad_error_held_ps", "ripple_quad_shift_ps"):
+            if name in found.values:
+                figures.values[name] = found.values[name]
+            elif name in found.missing:
+                figures.missing[name] = f"settled run: {found.missing[name]}"
+        log("settled run gives locked, quad_error_ps, duty_min_pct, duty_max_pct, phase_order_ok, power_mw, "
+            "quad_error_held_ps and ripple_quad_shift_ps")
+    else:
+        for name in ("locked", "quad_error_ps", "duty_min_pct", "duty_max_pct", "phase_order_ok", "power_mw"):
+            figures.missing[name] = "the settled run gave no waves"
+    figures.values["vq_settled_v"] = vq_end
+    log("settling run gives quad_step_ps, vq_settled_v and the transistor time constant")
+
+    # Model against the settling run
+    def agreement():
+        model_tau = modelling.result()
+        if "transistor" not in taus:
+            raise BenchError("the settling run gave no time constant")
+        log(f"model_settle_error_pct: model {model_tau * 1e9:.3f} ns against the settling run's "
+            f"{taus['transistor'] * 1e9:.3f} ns")
+        return abs(model_tau - taus["transistor"]) / taus["transistor"] * 100
+
+    try:
+        figures.take("model_settle_error_pct", agreement)
+    except (model_bench.BenchError, blocks.BlockError, ring.RingError, spice.SimulationError) as error:
+        figures.missing["model_settle_error_pct"] = str(error)
+        log(f"model_settle_error_pct not measured: {error}")
+    pool.shutdown()
+    ledger.report(started)
+    return figures
+
+
+def ten_cycle_figures(bench, figures, settling, release, result, vq_one):
+    """Print the ten-cycle run's counts and its correction against the settling run's over the same time."""
+    run, a_release, a_stop = result
+    for name, vector in (("clk_ref_count", "v(clk_ref)"), ("clk_ring_count", "v(clk_ring)")):
+        def count(vector=vector):
+            rises = measure.crossings(run.time, run.waves[vector], bench.vdd / 2, "rise")
+            return int(np.count_nonzero((rises > a_release) & (rises <= a_stop)))
+        figures.take(name, count)
+
+    def correction():
+        start = window_error(run.edges, a_release, COMPARE_CYCLES)
+        end = ending_error(run.edges, a_stop, COMPARE_CYCLES)
+        vq_start = run.mean_vq((a_release, a_release + COMPARE_CYCLES * 2 / FORWARDED_HZ))
+        vq_stop = run.mean_vq((a_stop - COMPARE_CYCLES * 2 / FORWARDED_HZ, a_stop))
+        span = a_stop - a_release
+        log(f"ten-cycle run: I-to-Q {start * 1e12:+.3f} ps after release, {end * 1e12:+.3f} ps at the end; "
+            f"vq {vq_start:.4f} to {vq_stop:.4f} V (preset {vq_one:.4f} V)")
+        rises = settling.edges["I"].rise
+        origin = rises[rises >= settling.one_tau]
+        if len(origin):
+            s_start = window_error(settling.edges, origin[0], COMPARE_CYCLES)
+            last = min(origin[0] + span, settling.stop)
+            s_end = ending_error(settling.edges, last, COMPARE_CYCLES)
+            s_vq = (settling.mean_vq((origin[0], origin[0] + COMPARE_CYCLES * 2 / FORWARDED_HZ)),
+                    settling.mean_vq((last - COMPARE_CYCLES * 2 / FORWARDED_HZ, last)))
+            log(f"settling run over the same time from one time constant: I-to-Q {s_start * 1e12:+.3f} to "
+                f"{s_end * 1e12:+.3f} ps, vq {s_vq[0]:.4f} to {s_vq[1]:.4f} V")
+        falling = abs(end) < abs(start)
+        log(f"ten-cycle run: the error {'falls' if falling else 'does not fall'} and vq moves "
+            f"{(vq_stop - vq_start) * 1e3:+.1f} mV")
+        return int(falling)
+
+    figures.take("ten_cycle_correction_ok", correction)
+
+
+def model_parameters(bench, state, measured, table, levels, free, shift, half, block, bias_settle):
+    """Return the model's parameters from the bench's own runs at this corner."""
+    middle = bench.vdd / 2
+    by_offset = {round(level.vq - middle, 3): level for level in levels}
+    names = {"low": -ring.PUMP_SPAN, "down": -ring.GAIN_STEP, "middle": 0.0, "step": ring.GAIN_STEP,
+             "high": ring.PUMP_SPAN}
+    points = {}
+    for name, offset in names.items():
+        level = by_offset.get(round(offset, 3))
+        points[name] = None if level is None or not level.locked else {
+            "offset_v": offset, "spacing_s": level.spacings["I-Q"],
+            "duty": {phase: value / 100 for phase, value in level.duty.items()}}
+    skew_points, filled = model_bench.skew_table(points)
+    step = {offset: (spacing, duty) for offset, spacing, duty in skew_points}
+    ends = {"high": free[middle + ring.PUMP_SPAN], "low": free[middle - ring.PUMP_SPAN]}
+    p = dict(block)
+    p |= {"free_running_hz": table, "measured_states": sorted(measured), "table_fit_error": 0.0,
+          "lock_half_range": model_bench.lock_table({state: half}, table), "lock_states": [state],
+          "nominal_state": state, "injection_shift": model_bench.lock_table({state: shift}, table, signed=True),
+          "skew_gain_s_per_v": step[ring.GAIN_STEP][0] / ring.GAIN_STEP, "skew_step_v": ring.GAIN_STEP,
+          "skew_span_v": ring.PUMP_SPAN, "skew_points": skew_points, "skew_filled": filled,
+          "skew_reach_up_s": step[ring.PUMP_SPAN][0], "skew_reach_down_s": step[-ring.PUMP_SPAN][0],
+          "skew_frequency_shift_up": ends["high"] / measured[state] - 1,
+          "skew_frequency_shift_down": ends["low"] / measured[state] - 1,
+          "skew_duty_per_v": {phase: step[ring.GAIN_STEP][1][phase] / ring.GAIN_STEP for phase in PHASES},
+          "ring_duty": points["middle"]["duty"], "bias_settle_s": bias_settle, "vdd": bench.vdd,
+          "corner": bench.corner, "folder": str(bench.folder)}
+    return p
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner for a design run outside sign-off")
     parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
+    parser.add_argument("--workers", type=int, default=3, help="ngspice processes at once")
+    parser.add_argument("--closed", action="store_true",
+                        help="make the whole closed transistor run from the prepared model instead of the two runs")
     parser.add_argument("--duty-run", action="store_true",
-                        help="find the trims from a duty run on transistors before the closed-loop run")
+                        help="with --closed, find the trims from a duty run on transistors before the closed run")
+    parser.add_argument("--resume", action="store_true",
+                        help="take the trims and balance from an earlier run's steps.json in the same folder")
     arguments = parser.parse_args()
     started = time.monotonic()
     try:
         bench = setup(arguments)
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
-        fitted = model_bench.prepare(bench)
-        log(f"model prepared in {time.monotonic() - started:.0f} s of wall time")
-        figures = run_corner(bench, fitted, started, arguments.duty_run)
+        if arguments.closed:
+            fitted = model_bench.prepare(bench)
+            log(f"model prepared in {time.monotonic() - started:.0f} s of wall time")
+            figures = run_corner(bench, fitted, started, arguments.duty_run)
+        else:
+            figures = two_run_corner(bench, arguments.workers, started, arguments.resume)
     except (BenchError, model_bench.BenchError, blocks.BlockError, ring.RingError, spice.SimulationError,
-            measure.MeasurementError) as error:
+            measure.MeasurementError, settle.FitError) as error:
         print(f"loop: error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
     figures.report()
