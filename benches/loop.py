@@ -632,7 +632,8 @@ def duty_run_figures(bench, run, release, trims, p, period):
     return found, balance
 
 
-def closed_figures(bench, run, release, held_from, model_tau):
+def closed_figures(bench, run, release, held_from, model_tau, settled_run=False):
+    """Return the closed run's figures; a settled run takes no step and no time constant."""
     figures = Figures()
     running = (release, held_from)
     edges = clipped(run.edges, held_from)
@@ -663,7 +664,8 @@ def closed_figures(bench, run, release, held_from, model_tau):
             f"{STEP_CYCLES} cycles before release")
         return abs(value) * 1e12
 
-    figures.take("quad_step_ps", step)
+    if not settled_run:
+        figures.take("quad_step_ps", step)
 
     quadrature = {}
 
@@ -708,7 +710,8 @@ def closed_figures(bench, run, release, held_from, model_tau):
             raise BenchError("the model gave no settling time constant at this corner")
         return abs(model_tau - tau) / tau * 100
 
-    figures.take("model_settle_error_pct", agreement)
+    if not settled_run:
+        figures.take("model_settle_error_pct", agreement)
 
     # Ripple check, vq held at its settled value against the loop running
     def held():
@@ -941,7 +944,11 @@ def fit_runs(bench, core, state, parked):
     free[middle] = parked
     levels = []
     for offset, wave in zip(settle.FIT_OFFSETS, waves):
-        locked = ring.settled(wave)
+        try:
+            locked = ring.settled(wave)
+        except measure.MeasurementError as error:
+            log(f"fit: vq {middle + offset:.4f} V not judged ({error})")
+            locked = False
         try:
             lock = ring.judge_lock(wave)
             note = f"{lock.ratio_error_ppm:+.0f} ppm, drift {lock.drift * 1e12:.2f} ps"
@@ -1151,86 +1158,108 @@ def two_run_corner(bench, workers, started, resume):
         keep("trims", {phase: list(value) for phase, value in trims.items()})
         keep("balance", balance)
 
-    levels, free, shift, half = fitting.result()
-    block = block_future.result()
-    fit = settle.Fit(levels, bench.vdd / 2)
-    log(f"fit: locked span {fit.span[0]:.4f} to {fit.span[1]:.4f} V, centre gain at the balance "
-        f"{fit.gain(balance) * 1e12:+.2f} ps/V, rising-edge gain {fit.gain(balance, 'rise') * 1e12:+.2f} ps/V")
-    if not fit.locked_at(balance):
-        log(f"the balance vq {balance:.4f} V lies outside the locked span; the step is reckoned from its nearer end")
-    vq_preset, move = fit.preset(min(max(balance, fit.span[0]), fit.span[1]), QUAD_OFFSET)
-    if abs(move) < QUAD_OFFSET - 1e-15:
-        log(f"the skew holds no {QUAD_OFFSET * 1e12:.0f} ps step in lock from vq {balance:.4f} V; the largest is "
-            f"{move * 1e12:+.2f} ps at vq {vq_preset:.4f} V")
-    log(f"settling run: vq preset {vq_preset:.4f} V, {move * 1e12:+.2f} ps from the balance on the fit")
+    def settle_part():
+        levels, free, shift, half = fitting.result()
+        block = block_future.result()
+        fit = settle.Fit(levels, bench.vdd / 2)
+        log(f"fit: locked span {fit.span[0]:.4f} to {fit.span[1]:.4f} V, centre gain at the balance "
+            f"{fit.gain(balance) * 1e12:+.2f} ps/V, rising-edge gain {fit.gain(balance, 'rise') * 1e12:+.2f} ps/V")
+        if not fit.locked_at(balance):
+            log(f"the balance vq {balance:.4f} V lies outside the locked span; the step is reckoned from its nearer end")
+        vq_preset, move = fit.preset(min(max(balance, fit.span[0]), fit.span[1]), QUAD_OFFSET)
+        if abs(move) < QUAD_OFFSET - 1e-15:
+            log(f"the skew holds no {QUAD_OFFSET * 1e12:.0f} ps step in lock from vq {balance:.4f} V; the largest is "
+                f"{move * 1e12:+.2f} ps at vq {vq_preset:.4f} V")
+        log(f"settling run: vq preset {vq_preset:.4f} V, {move * 1e12:+.2f} ps from the balance on the fit")
 
-    # Time constant from the fit's centre gain and the pump's block figures
-    gain = fit.gain(vq_preset)
-    tau = period * block["pump_cq_f"] / (4 * abs(gain) * block["pump_current_a"]) if gain else math.inf
-    log(f"expected time constant {tau * 1e9:.2f} ns from T Cq / (4 |centre gain| I) with {gain * 1e12:+.2f} ps/V, "
-        f"{block['pump_current_a'] * 1e6:.3f} uA and {block['pump_cq_f'] * 1e15:.2f} fF")
-    tau = min(tau, TAU_CAP)
+        # Time constant from the fit's centre gain over the step and the pump's block figures
+        start = min(max(balance, fit.span[0]), fit.span[1])
+        gain = ((fit.centre_at(vq_preset) - fit.centre_at(start)) / (vq_preset - start) if abs(vq_preset - start) > 1e-4
+                else fit.gain(start))
+        tau = period * block["pump_cq_f"] / (4 * abs(gain) * block["pump_current_a"]) if gain else math.inf
+        log(f"expected time constant {tau * 1e9:.2f} ns from T Cq / (4 |centre gain| I) with {gain * 1e12:+.2f} ps/V, "
+            f"{block['pump_current_a'] * 1e6:.3f} uA and {block['pump_cq_f'] * 1e15:.2f} fF")
+        tau = min(tau, TAU_CAP)
 
-    # Model settle case alongside the settling run
-    def model_step():
+        # Model settle case alongside the settling run
+        def model_step():
+            moment = time.monotonic()
+            parameters = model_parameters(bench, state, measured, table, levels, free, shift, half, block, bias_settle)
+            model = model_bench.Model(bench, parameters, "the loop bench's own runs")
+            name, arguments = model_bench.settle_case(FORWARDED_HZ, abs(move))
+            results = model.run(name, arguments)
+            log(f"model: calibrated range {results.get('range', float('nan')):.0f} band {results.get('band', float('nan')):.0f}, "
+                f"vq {results.get('vq', float('nan')):.4f} V, lock at {results['lock_us']:.3f} us")
+            if results["lock_us"] < 0:
+                raise BenchError("the model did not lock, so it has no settling time constant")
+            step, model_tau = model_bench.settle_figures(model, results, FORWARDED_HZ)
+            ledger.add("model settle case", 0.0, results["cpu_s"], time.monotonic() - moment)
+            return model_tau
+
+        def guarded_model_step():
+            try:
+                return model_step()
+            except (BenchError, model_bench.BenchError, measure.MeasurementError) as error:
+                raise BenchError(f"model: {error}") from None
+            except Exception as error:
+                raise BenchError(f"model: {type(error).__name__}: {error}") from None
+
+        modelling = pool.submit(guarded_model_step)
+
+        # Hold through the bias's settling and the 8 measured cycles, and at least the plan's 10 ns
+        release = max(SETTLE_HOLD, ring_release + (STEP_CYCLES + 2) * period)
+        stop = release + SETTLE_TAUS * tau + (SETTLE_FINAL_CYCLES + 2) * period + SETTLE_MARGIN
+        log(f"settling run: released at {release * 1e9:.2f} ns, {SETTLE_TAUS} time constants of {tau * 1e9:.2f} ns, "
+            f"stop at {stop * 1e9:.2f} ns")
         moment = time.monotonic()
-        parameters = model_parameters(bench, state, measured, table, levels, free, shift, half, block, bias_settle)
-        model = model_bench.Model(bench, parameters, "the loop bench's own runs")
-        name, arguments = model_bench.settle_case(FORWARDED_HZ, abs(move))
-        results = model.run(name, arguments)
-        log(f"model: calibrated range {results.get('range', float('nan')):.0f} band {results.get('band', float('nan')):.0f}, "
-            f"vq {results.get('vq', float('nan')):.4f} V, lock at {results['lock_us']:.3f} us")
-        if results["lock_us"] < 0:
-            raise BenchError("the model did not lock, so it has no settling time constant")
-        step, model_tau = model_bench.settle_figures(model, results, FORWARDED_HZ)
-        ledger.add("model settle case", 0.0, results["cpu_s"], time.monotonic() - moment)
-        return model_tau
+        settling = Run(bench, "settling", settle_deck(bench, state, trims, fit, free, core, vq_preset, release,
+                                                      ring_release, stop), stop, kind="the settling deck")
+        ledger.add("settling run", settling.instance_ns, settling.seconds, time.monotonic() - moment)
 
-    modelling = pool.submit(model_step)
+        def settling_step():
+            before = measure.lock(settling.edges, settling.clock, (0.0, release), STEP_CYCLES)
+            log(f"settling run: before release {before.ratio_error_ppm:+.1f} ppm, drift {before.drift * 1e12:.3f} ps")
+            value = measure.quadrature_step(settling.edges, release, STEP_CYCLES)
+            log(f"settling run: I-to-Q spacing {value * 1e12:+.3f} ps off a quarter period over the {STEP_CYCLES} cycles "
+                "before release")
+            return abs(value) * 1e12
 
-    # Hold through the bias's settling and the 8 measured cycles, and at least the plan's 10 ns
-    release = max(SETTLE_HOLD, ring_release + (STEP_CYCLES + 2) * period)
-    stop = release + SETTLE_TAUS * tau + (SETTLE_FINAL_CYCLES + 2) * period + SETTLE_MARGIN
-    log(f"settling run: released at {release * 1e9:.2f} ns, {SETTLE_TAUS} time constants of {tau * 1e9:.2f} ns, "
-        f"stop at {stop * 1e9:.2f} ns")
-    moment = time.monotonic()
-    settling = Run(bench, "settling", settle_deck(bench, state, trims, fit, free, core, vq_preset, release,
-                                                  ring_release, stop), stop, kind="the settling deck")
-    ledger.add("settling run", settling.instance_ns, settling.seconds, time.monotonic() - moment)
+        figures.take("quad_step_ps", settling_step)
+        taus = {}
 
-    def settling_step():
-        before = measure.lock(settling.edges, settling.clock, (0.0, release), STEP_CYCLES)
-        log(f"settling run: before release {before.ratio_error_ppm:+.1f} ppm, drift {before.drift * 1e12:.3f} ps")
-        value = measure.quadrature_step(settling.edges, release, STEP_CYCLES)
-        log(f"settling run: I-to-Q spacing {value * 1e12:+.3f} ps off a quarter period over the {STEP_CYCLES} cycles "
-            "before release")
-        return abs(value) * 1e12
+        def settling_tau():
+            taus["transistor"] = measure.settling_time_constant(settling.edges, release, SETTLE_FINAL_CYCLES)
+            log(f"settling run: time constant {taus['transistor'] * 1e9:.3f} ns")
+            return taus["transistor"]
 
-    figures.take("quad_step_ps", settling_step)
-    taus = {}
+        try:
+            settling_tau()
+        except measure.MeasurementError as error:
+            log(f"settling run: no time constant: {error}")
+        one_tau = release + taus.get("transistor", tau)
+        settling.one_tau = one_tau
+        inside = (settling.time >= one_tau) & (settling.time <= one_tau + period)
+        vq_one = float(np.mean(settling.vq[inside])) if np.any(inside) else vq_preset
+        first, last = settling.last_cycles((release, stop), SETTLE_FINAL_CYCLES)
+        vq_end = settling.mean_vq((first, last))
+        log(f"settling run: vq {vq_one:.4f} V one time constant after release, {vq_end:.4f} V over the last "
+            f"{SETTLE_FINAL_CYCLES} cycles")
+        try:
+            log(f"settling run: locked over the last {SETTLE_FINAL_CYCLES} cycles: "
+                + str(measure.lock(settling.edges, settling.clock, (release, stop), SETTLE_FINAL_CYCLES)))
+        except measure.MeasurementError as error:
+            log(f"settling run: lock not judged: {error}")
+        return settling, release, vq_one, vq_end, taus, modelling
 
-    def settling_tau():
-        taus["transistor"] = measure.settling_time_constant(settling.edges, release, SETTLE_FINAL_CYCLES)
-        log(f"settling run: time constant {taus['transistor'] * 1e9:.3f} ns")
-        return taus["transistor"]
-
+    # A settling run that can't be made or read leaves the settled run to start from the balance
     try:
-        settling_tau()
-    except measure.MeasurementError as error:
-        log(f"settling run: no time constant: {error}")
-    one_tau = release + taus.get("transistor", tau)
-    settling.one_tau = one_tau
-    inside = (settling.time >= one_tau) & (settling.time <= one_tau + period)
-    vq_one = float(np.mean(settling.vq[inside])) if np.any(inside) else vq_preset
-    first, last = settling.last_cycles((release, stop), SETTLE_FINAL_CYCLES)
-    vq_end = settling.mean_vq((first, last))
-    log(f"settling run: vq {vq_one:.4f} V one time constant after release, {vq_end:.4f} V over the last "
-        f"{SETTLE_FINAL_CYCLES} cycles")
-    try:
-        log(f"settling run: locked over the last {SETTLE_FINAL_CYCLES} cycles: "
-            + str(measure.lock(settling.edges, settling.clock, (release, stop), SETTLE_FINAL_CYCLES)))
-    except measure.MeasurementError as error:
-        log(f"settling run: lock not judged: {error}")
+        settling, release, vq_one, vq_end, taus, modelling = settle_part()
+    except (settle.FitError, BenchError, model_bench.BenchError, measure.MeasurementError, spice.SimulationError,
+            ring.RingError, blocks.BlockError) as error:
+        log(f"settling run not made or not read: {error}; the settled run starts from the balance vq {balance:.4f} V")
+        settling, vq_end, taus, modelling = None, balance, {}, None
+        for name in ("quad_step_ps", "clk_ref_count", "clk_ring_count", "ten_cycle_correction_ok"):
+            figures.missing.setdefault(name, f"no settling run: {error}")
 
     # Two whole-deck runs side by side
     def run_a():
@@ -1255,9 +1284,12 @@ def two_run_corner(bench, workers, started, resume):
         return run, b_release, held_from
 
     with ThreadPoolExecutor(2) as runs:
-        future_a, future_b = runs.submit(run_a), runs.submit(run_b)
+        future_a = runs.submit(run_a) if settling is not None else None
+        future_b = runs.submit(run_b)
         results = {}
         for name, future in (("a", future_a), ("b", future_b)):
+            if future is None:
+                continue
             try:
                 results[name] = future.result()
             except (BenchError, spice.SimulationError, measure.MeasurementError) as error:
@@ -1267,7 +1299,7 @@ def two_run_corner(bench, workers, started, resume):
         ten_cycle_figures(bench, figures, settling, release, results["a"], vq_one)
     if "b" in results:
         run, b_release, held_from = results["b"]
-        found = closed_figures(bench, run, b_release + B_SETTLE, held_from, None)
+        found = closed_figures(bench, run, b_release + B_SETTLE, held_from, None, settled_run=True)
         for name in ("locked", "quad_error_ps", "duty_min_pct", "duty_max_pct", "phase_order_ok", "power_mw",
                      "quad_error_held_ps", "ripple_quad_shift_ps"):
             if name in found.values:
@@ -1284,6 +1316,8 @@ def two_run_corner(bench, workers, started, resume):
 
     # Model against the settling run
     def agreement():
+        if modelling is None:
+            raise BenchError("no settling run, so no step to compare")
         model_tau = modelling.result()
         if "transistor" not in taus:
             raise BenchError("the settling run gave no time constant")
@@ -1309,6 +1343,9 @@ def ten_cycle_figures(bench, figures, settling, release, result, vq_one):
             rises = measure.crossings(run.time, run.waves[vector], bench.vdd / 2, "rise")
             return int(np.count_nonzero((rises > a_release) & (rises <= a_stop)))
         figures.take(name, count)
+    if "clk_ref_count" in figures.values and "clk_ring_count" in figures.values:
+        log(f"ten-cycle run: {figures.values['clk_ref_count']} clk_ref and {figures.values['clk_ring_count']} clk_ring "
+            f"rising edges after release, {'equal' if figures.values['clk_ref_count'] == figures.values['clk_ring_count'] else 'not equal'}")
 
     def correction():
         start = window_error(run.edges, a_release, COMPARE_CYCLES)
@@ -1320,6 +1357,7 @@ def ten_cycle_figures(bench, figures, settling, release, result, vq_one):
             f"vq {vq_start:.4f} to {vq_stop:.4f} V (preset {vq_one:.4f} V)")
         rises = settling.edges["I"].rise
         origin = rises[rises >= settling.one_tau]
+        s_vq = None
         if len(origin):
             s_start = window_error(settling.edges, origin[0], COMPARE_CYCLES)
             last = min(origin[0] + span, settling.stop)
@@ -1329,9 +1367,10 @@ def ten_cycle_figures(bench, figures, settling, release, result, vq_one):
             log(f"settling run over the same time from one time constant: I-to-Q {s_start * 1e12:+.3f} to "
                 f"{s_end * 1e12:+.3f} ps, vq {s_vq[0]:.4f} to {s_vq[1]:.4f} V")
         falling = abs(end) < abs(start)
+        same_way = s_vq is not None and (vq_stop - vq_start) * (s_vq[1] - s_vq[0]) > 0
         log(f"ten-cycle run: the error {'falls' if falling else 'does not fall'} and vq moves "
-            f"{(vq_stop - vq_start) * 1e3:+.1f} mV")
-        return int(falling)
+            f"{(vq_stop - vq_start) * 1e3:+.1f} mV, {'the same way as' if same_way else 'not as'} in the settling run")
+        return int(falling and same_way)
 
     figures.take("ten_cycle_correction_ok", correction)
 
