@@ -198,3 +198,35 @@ class FiguresTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TwoRunHelpersTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        print("\nloop: two-run helpers", flush=True)
+
+    def test_code_round_trip(self):
+        # Code 31 clips its fall trim and shares code 30's trims, so it is left out
+        for code in (-32, -7, -1, 0, 1, 8, 30):
+            self.assertEqual(loop.code_of(loop.duty_trims(code)), code)
+
+    def test_code_of_foreign_trims_fails(self):
+        # Rise and fall three apart is no duty code's pair
+        with self.assertRaises(loop.BenchError):
+            loop.code_of((16, 19))
+
+    def test_filled_table_log_linear(self):
+        # 3.8 GHz at range 4 band 8, 10% a range up and 4% a band down
+        def hertz(state):
+            return 3.8e9 * 1.1 ** (state[0] - 4) * 0.96 ** (state[1] - 8)
+        measured = {state: hertz(state) for state in ((4, 8), (6, 8), (5, 8), (5, 0), (5, 12), (5, 10))}
+        table = loop.filled_table(measured)
+        self.assertEqual(len(table), loop.RANGES * loop.BANDS)
+        self.assertAlmostEqual(table[(0, 15)] / hertz((0, 15)), 1.0, places=9)
+        self.assertAlmostEqual(table[(7, 0)] / hertz((7, 0)), 1.0, places=9)
+        self.assertEqual(table[(5, 12)], measured[(5, 12)])
+
+    def test_filled_table_needs_both_directions(self):
+        with self.assertRaises(loop.BenchError):
+            loop.filled_table({(4, 8): 3.8e9, (6, 8): 4.2e9, (5, 8): 4.0e9})
