@@ -1,0 +1,23 @@
+# Trims that chase the loop's balance
+
+The loop bench finds the trims by the duty loop's algorithm from the transistor duty at the XOR's balance, then again at the balance those trims give, until no duty code moves by more than one. At tt the codes did not converge in three rounds, and vq walked towards the pump's low end.
+
+Each round runs the whole deck at range 4 band 5 with the loop running from the previous round's balance (mid-rail in the first round), 8 ns of settling after release in the first round and 4 ns in the others, and reads the duty and the mean vq over the last 16 cycles.
+
+| Round | Trims run with | vq at the end | Duty I, Q, Ib, Qb | Lock over the 16 cycles | Codes found (I, Q, Ib, Qb) |
+|---|---|---|---|---|---|
+| 1 | every code 0 (16/16) | 0.3178 V, still falling 10 mV between the window's halves | 52.56, 52.35, 52.48, 52.29% | +41 ppm, 0.04 ps | -14, -13, -14, -13 |
+| 2 | round 1's codes | 0.2504 V, falling 24 mV | 48.44, 50.56, 48.38, 50.50% | +818 ppm, 3.19 ps, not locked | -6, -16, -6, -16 |
+| 3 | round 2's codes | 0.1419 V, falling 32 mV | 48.02, 51.01, 47.93, 50.93% | +234 ppm, 1.03 ps, not locked | +4, -22, +5, -21 |
+
+## Cause
+
+The ring's own duty at mid-rail is about 51% on every phase (fit runs with vq held, below), so round 1's equal codes move I and Q together and leave the detector's null where it was. Every later round changes I's and Q's codes by different amounts, because the skew has by then moved I's and Q's duty in opposite directions, and that difference moves the loop's null (design review finding 51), which takes vq further down, where the skew's duty effect is larger. The fit runs at tt (ring deck, vq held, 8 GHz, schematic) show the size of that effect: from 0.35 V to 0.25 V, I's duty falls from 51.07% to 47.70% and Q's rises from 51.07% to 52.87%, 3.4 and 1.8 points against the trims' 0.19% a code.
+
+The rounds after the first also settle for only 4 ns, well under the loop's time constant at tt, so each round's balance is a point on the way and not a settled value. Longer rounds would cost about 15 minutes of wall time each at the measured 11 ms per instance-ns.
+
+## Status
+
+Not fixed. The bench uses the last round's trims and says so in its log, and the settling run reckons its step from the nearer end of the locked span when the balance lies outside it. The convergence rests on the pump's null being independent of the outputs' overlap and on the detector's duty (findings 50 and 51), which are being redesigned in the pump and detector; the trims rounds should be run again on those blocks.
+
+Every run named in this note is the loop bench's design run at tt (`python3 benches/loop.py --corner tt`, 3 workers), schematic; nothing is drawn or extracted.
