@@ -11,7 +11,9 @@ The loop bench in the two-run form is held to 30 minutes a corner. Its design ru
 | trims round 2, whole deck 35.3 ns | 75,209 | 883 s | 885 s | |
 | trims round 3, whole deck 35.3 ns | 75,209 | 898 s | 901 s | |
 | settling run, 1,363 instances, 66.8 ns | 91,016 | 1,105 s | 1,108 s | model settle case (19 s of Icarus) |
-| ten-cycle and settled whole-deck runs, 49.0 and 53.8 ns | 219,185 | about 1,300 s each at the trims rounds' 11.7 ms per instance-ns (estimate) | | each other |
+| ten-cycle run, whole deck 49.0 ns | 104,524 | 1,219 s | 1,222 s | settled run |
+| settled run, whole deck 53.8 ns | 114,651 | 1,291 s | 1,295 s | ten-cycle run |
+| bench total | 592,723 | 7,058 s | 5,270 s (87 min 50 s) | |
 
 ## Cause
 
