@@ -6,7 +6,7 @@ WORKERS ?= 2
 LOOP_WORKERS ?= 3
 CONFIG = signoff/ourquad.toml
 
-.PHONY: all build loop loop-closed loop-duty ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural lock-transient clean
+.PHONY: all build loop loop-two-run loop-duty ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural lock-transient clean
 
 all: build
 
@@ -17,14 +17,14 @@ build:
 
 # Run one bench at one corner and print its figures
 loop: build
-	$(PYTHON) benches/loop.py --corner $(CORNER) --workers $(LOOP_WORKERS)
-
-# Run the whole closed transistor run from the prepared model, without and with the duty run on transistors
-loop-closed: build
-	$(PYTHON) benches/loop.py --corner $(CORNER) --closed
+	$(PYTHON) benches/loop.py --corner $(CORNER)
 
 loop-duty: build
-	$(PYTHON) benches/loop.py --corner $(CORNER) --closed --duty-run
+	$(PYTHON) benches/loop.py --corner $(CORNER) --duty-run
+
+# Run the loop bench's two-run form, which is over its budget and not yet in sign-off
+loop-two-run: build
+	$(PYTHON) benches/loop.py --corner $(CORNER) --two-run --workers $(LOOP_WORKERS)
 
 ring: build
 	$(PYTHON) benches/ring.py --corner $(CORNER)
@@ -42,7 +42,7 @@ build/venv-doc/bin/python: requirements-doc.txt
 	build/venv-doc/bin/python -m pip install --disable-pip-version-check -q -r requirements-doc.txt
 
 lock-transient: build build/venv-doc/bin/python
-	$(PYTHON) benches/loop.py --corner tt --closed
+	$(PYTHON) benches/loop.py --corner tt
 	build/venv-doc/bin/python benches/lock_plot.py build/design/loop-tt/closed_loop doc/lock_transient.png \
 		--title "Lock transient, design run of the loop bench at tt (schematic)"
 

@@ -752,8 +752,9 @@ def run_corner(bench, fitted, started, duty_run=False):
     if not model_tau:
         log(f"runs sized from the block figures' time constant, {tau * 1e9:.2f} ns")
     if tau > TWO_RUN_TAU:
-        log(f"time constant {tau * 1e9:.2f} ns is over {TWO_RUN_TAU * 1e9:.0f} ns, where sign-off takes the "
-            "two-run form in place of this closed run")
+        log(f"time constant {tau * 1e9:.2f} ns is over {TWO_RUN_TAU * 1e9:.0f} ns, where the two-run form "
+            "should take the place of the closed run; it is over its budget (make loop-two-run), so the closed "
+            "run is made")
     if tau > TAU_CAP:
         log(f"settling run cut to three times {TAU_CAP * 1e9:.0f} ns, the longest time constant the plan allows")
         tau = TAU_CAP
@@ -1410,10 +1411,10 @@ def main():
     parser.add_argument("--corner", default="tt", help="corner for a design run outside sign-off")
     parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
     parser.add_argument("--workers", type=int, default=3, help="ngspice processes at once")
-    parser.add_argument("--closed", action="store_true",
-                        help="make the whole closed transistor run from the prepared model instead of the two runs")
+    parser.add_argument("--two-run", action="store_true",
+                        help="make the two-run form instead of the whole closed transistor run")
     parser.add_argument("--duty-run", action="store_true",
-                        help="with --closed, find the trims from a duty run on transistors before the closed run")
+                        help="find the trims from a duty run on transistors before the closed run")
     parser.add_argument("--resume", action="store_true",
                         help="take the trims and balance from an earlier run's steps.json in the same folder")
     arguments = parser.parse_args()
@@ -1421,12 +1422,12 @@ def main():
     try:
         bench = setup(arguments)
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
-        if arguments.closed:
+        if arguments.two_run:
+            figures = two_run_corner(bench, arguments.workers, started, arguments.resume)
+        else:
             fitted = model_bench.prepare(bench)
             log(f"model prepared in {time.monotonic() - started:.0f} s of wall time")
             figures = run_corner(bench, fitted, started, arguments.duty_run)
-        else:
-            figures = two_run_corner(bench, arguments.workers, started, arguments.resume)
     except (BenchError, model_bench.BenchError, blocks.BlockError, ring.RingError, spice.SimulationError,
             measure.MeasurementError, settle.FitError) as error:
         print(f"loop: error: {error}", file=sys.stderr, flush=True)

@@ -1,6 +1,6 @@
 # Two-run loop bench over its 30 minutes
 
-The loop bench in the two-run form is held to 30 minutes a corner. Its design run at tt (`python3 benches/loop.py --corner tt`, 3 workers, the machine shared with other runs, schematic) needed well over an hour. Each step's cost from the bench's log:
+The loop bench in the two-run form is held to 30 minutes a corner. Its design run at tt (`python3 benches/loop.py --corner tt --two-run`, 3 workers, the machine shared with other runs, schematic) needed well over an hour. Each step's cost from the bench's log:
 
 | Step | Instance-ns | Analysis | Wall time | Side by side with |
 |---|---|---|---|---|
@@ -21,4 +21,4 @@ Two things dominate. Every whole-deck run starts from rest and holds the ring in
 
 ## Status
 
-Not fixed. Cutting the start-up needs an operating point for the whole deck, or for the settling deck, which failed (design failures "Closed-loop deck that stalled at its start" and "Settling run that had no operating point"). A bias that settles faster, or a start that presets the bias's outputs, would shorten every run by about 20 ns.
+Not fixed. Sign-off keeps the closed run, and the two-run form is run by `make loop-two-run`. Cutting the start-up needs an operating point for the whole deck, or for the settling deck, which failed (design failures "Closed-loop deck that stalled at its start" and "Settling run that had no operating point"). A bias that settles faster, or a start that presets the bias's outputs, would shorten every run by about 20 ns.

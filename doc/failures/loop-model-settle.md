@@ -19,4 +19,4 @@ The cause was not found. These are the differences that were read but not tested
 
 The figure stays pending with its value, and the first next step is a settling run started 30 mV from the balance, where the fit is nearly linear, beside the model's settle case with the same step.
 
-Every run named in this note is the loop bench's design run at tt (`python3 benches/loop.py --corner tt`, 3 workers), schematic for the transistor runs and the model's Icarus run.
+Every run named in this note is the loop bench's design run at tt (`python3 benches/loop.py --corner tt --two-run`, 3 workers), schematic for the transistor runs and the model's Icarus run.

@@ -20,4 +20,4 @@ The rounds after the first also settle for only 4 ns, well under the loop's time
 
 Not fixed. The bench uses the last round's trims and says so in its log, and the settling run reckons its step from the nearer end of the locked span when the balance lies outside it. The convergence rests on the pump's null being independent of the outputs' overlap and on the detector's duty (findings 50 and 51), which are being redesigned in the pump and detector; the trims rounds should be run again on those blocks.
 
-Every run named in this note is the loop bench's design run at tt (`python3 benches/loop.py --corner tt`, 3 workers), schematic; nothing is drawn or extracted.
+Every run named in this note is the loop bench's design run at tt (`python3 benches/loop.py --corner tt --two-run`, 3 workers), schematic; nothing is drawn or extracted.
