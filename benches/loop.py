@@ -504,12 +504,7 @@ def preset_level(points, balance, offset=QUAD_OFFSET, resolution=1e-4):
         raise BenchError(f"the skew curve needs two or more points in rising vq, got {points}")
     grid = np.arange(levels[0], levels[-1] + resolution / 2, resolution)
     moves = np.interp(grid, levels, spacings) - np.interp(balance, levels, spacings)
-    reaching = np.flatnonzero(np.abs(moves) >= offset - 1e-15)
-    if reaching.size:
-        best = reaching[np.argmin(np.abs(grid[reaching] - balance))]
-    else:
-        best = int(np.argmax(np.abs(moves)))
-    return float(grid[best]), float(moves[best])
+    return settle.nearest_reach(grid, moves, balance, offset)
 
 
 def duty_trims(code):

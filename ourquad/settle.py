@@ -19,6 +19,16 @@ SHARPNESS = 6.0
 LOCK_EDGE_V = 2e-3
 
 
+def nearest_reach(grid, moves, balance, step):
+    """Return the grid level nearest the balance whose move reaches step either way, or else the level of the
+    largest move, and that move."""
+    reaching = np.flatnonzero(np.abs(moves) >= step - 1e-15)
+    if reaching.size:
+        best = reaching[np.argmin(np.abs(grid[reaching] - balance))]
+    else:
+        best = int(np.argmax(np.abs(moves)))
+    return float(grid[best]), float(moves[best])
+
 class FitError(ValueError):
     pass
 
@@ -128,12 +138,7 @@ class Fit:
             raise FitError(f"balance {balance!r} is not a number")
         grid = np.arange(self.span[0], self.span[1] + resolution / 2, resolution)
         moves = np.interp(grid, self.vq, self.rise) - self.rise_at(balance)
-        reaching = np.flatnonzero(np.abs(moves) >= step - 1e-15)
-        if reaching.size:
-            best = reaching[np.argmin(np.abs(grid[reaching] - balance))]
-        else:
-            best = int(np.argmax(np.abs(moves)))
-        return float(grid[best]), float(moves[best])
+        return nearest_reach(grid, moves, balance, step)
 
 
 def _table(argument, xs, ys):
