@@ -621,8 +621,8 @@ part that is not built yet, and the entry names that part.
      - The two-run form at every corner, with the loop bench's own short
        runs for the state and the trims and no repeat of the model's
        calibration, held to 30 minutes a corner, and ``signoff run`` held
-       to 60 minutes with today's benches. The two-run form is built on
-       branch h19-loop and not merged. Its design run at tt took 87 min
+       to 60 minutes with today's benches. The two-run form is built and
+       run by ``make loop-two-run``, outside sign-off. Its design run at tt took 87 min
        50 s of wall time and 592,723 instance-ns on the shared machine
        (design failure "Two-run loop bench over its 30 minutes"). In the
        CI run of commit 3527f23 the spec check alone took 4,817 s. Open.

@@ -72,6 +72,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 |---|---|
 | `make loop`, `make ring`, `make model` | run that bench at tt (set `CORNER=ss_hot` or `ff_cold` for another) and print its figures |
 | `make loop-duty` | the loop bench with the trims found by the duty loop's algorithm from a transistor duty run, as the plan asks; sign-off takes them from the model because of the bench's time |
+| `make loop-two-run` | the loop bench in the plan's two-run form (own state, trims found again at the balance, the fit, the settling run around the fitted behavioural ring, two whole-deck runs); over its 30 minutes a corner, so sign-off makes the closed run |
 | `make logic`, `make reset` | run the logic bench around the model and the reset test in Icarus |
 | `make test` | runs the measurement code's known-answer tests, then `signoff run signoff/ourquad.toml` whole, then prints `signoff/pending` |
 | `make lock-transient` | a fresh loop bench run at tt, then doc/lock_transient.png from its waves (installs matplotlib from `requirements-doc.txt` into `build/venv-doc`) |
