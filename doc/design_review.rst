@@ -603,9 +603,9 @@ part that is not built yet, and the entry names that part.
        51). The loop bench finds the trims on the transistors at its own
        state, again at each new balance until no code moves by more than
        one, and prints vq's settled level. The pump is redesigned on branch
-       h19-pump and the trims rounds are built on branch h19-loop, neither
-       merged. In the loop bench's design run at tt on h19-loop (schematic,
-       earlier pump) the codes had not converged after three rounds and vq
+       qpump-null, not merged, and the trims rounds are built into the
+       loop bench's two-run form (``make loop-two-run``). In its design run
+       at tt (schematic, earlier pump) the codes had not converged after three rounds and vq
        walked to 0.142 V (design failure "Trims that chase the loop's
        balance"). The rounds have not been run with the new pump, and
        sign-off still takes the trims from the model. Open.
@@ -647,13 +647,13 @@ part that is not built yet, and the entry names that part.
        loop cannot see.
      - Trims on the transistors (row 47), vq printed beside the loop
        figures, a detector whose up and dn hold 50% duty at quadrature at
-       every corner, and the skew's redesign (row 53). On branch h19-pump,
+       every corner, and the skew's redesign (row 53). On branch qpump-null,
        not merged, the detector's gates pull up through two-high stacks on
        both networks, and up's duty at exact quadrature is 50.19, 49.74
        and 50.21% at tt, ss_hot and ff_cold (design runs of
        design/qdet_duty.sp cut to the zero-skew case, schematic; design
        failure "Detector duty that held 50% at tt only"). The trims and
-       the printed vq are on branch h19-loop, not merged. The skew's
+       the printed vq are in the two-run form, outside sign-off. The skew's
        redesign is open.
      - qdet duty deck at each corner, loop bench. Pending: mismatch bench.
    * - 51
@@ -665,7 +665,7 @@ part that is not built yet, and the entry names that part.
      - The null moves with every duty change, and the time constant with
        vq.
      - The pump's null is equal up and dn duty whatever the overlap, and
-       Cq sets the loop's capacitance. On branch h19-pump, not merged, a
+       Cq sets the loop's capacitance. On branch qpump-null, not merged, a
        fixed source feeds vq and two steered sinks drain it, with 40 fF on
        the sinks' gate line. From 0 to 10% overlap the null moves by at
        most 0.02% of duty at every corner, against up to 1.76% at ff_cold
@@ -673,15 +673,15 @@ part that is not built yet, and the entry names that part.
        (design runs of design/qpump_overlap.sp, schematic; design failure
        "Pump null that moved with the overlap of up and dn"). Cq is 20 fF,
        10 to 30 times the gate load on vq over the corners
-       (design/qpump_vqload.sp on branch h20-pump, schematic). On branch
-       h20-pump, the same pump merged onto the main line and not merged
+       (design/qpump_vqload.sp on branch qpump-null-loop, schematic). On branch
+       qpump-null-loop, the same pump merged onto the main line and not merged
        back, the loop bench at tt (design run, schematic) kept lock, but
        vq ran to 0.61 V, above the pump's range, with quad_error 9.67 ps
        and duty 46.14 to 53.08%, against 5.37 ps and 48.23 to 51.78% with
        the earlier pump. With the pump frozen and vq tied, Q's pulse
        centre moved later as vq rose, about +9 ps/V, while the model's
        ring fit has it moving earlier, so on transistors at tt the loop is
-       positive feedback (design failure on branch h20-pump "Closed loop
+       positive feedback (design failure on branch qpump-null-loop "Closed loop
        that ran vq to the pump's high end"; pending: loop-sign). The loop
        bench at ss_hot on the same branch (design run, schematic) gave
        quad_error 1.88 ps against the 0.77 ps met with the earlier pump.
@@ -696,8 +696,8 @@ part that is not built yet, and the entry names that part.
      - The preset and its locked span belonged to another state.
      - The loop bench picks its state by the band search's rule from its
        own parked ring runs and fits the locked ring against vq at that
-       state for the preset. Built on branch h19-loop and not merged, and
-       run at tt only (design run, schematic). The committed bench still
+       state for the preset. Built into the two-run form (``make
+       loop-two-run``), outside sign-off, and run at tt only (design run, schematic). The committed bench still
        takes the preset from the ring bench's curve at its 8 GHz state.
      - loop bench log.
    * - 53
@@ -771,8 +771,8 @@ part that is not built yet, and the entry names that part.
        run's state one time constant after release and runs ten clk_ref
        cycles, printing both counts and the error's fall and vq's move
        against the settling run. The other starts from the end state for
-       the 64-cycle and held figures. Built on branch h19-loop and not
-       merged. Its design run at tt made both runs (104,524 and 114,651
+       the 64-cycle and held figures. Built into the two-run form (``make
+       loop-two-run``), outside sign-off. Its design run at tt made both runs (104,524 and 114,651
        instance-ns, schematic). The design failure notes on that branch
        give their cost but not their figures.
      - loop bench at every corner.
@@ -785,8 +785,9 @@ part that is not built yet, and the entry names that part.
        12 ns, independent runs go side by side, the loop bench is budgeted
        in instance-ns from its recorded cost, the ring bench is brought to
        its 120,000 instance-ns first, and the mismatch bench is budgeted at
-       300,000 on 3 workers. The loop bench's form is on branch h19-loop
-       and the ring bench's cuts on branch h19-ring, neither merged. The
+       300,000 on 3 workers. The loop bench's two-run form is built (``make loop-two-run``) and
+       outside sign-off, and the ring bench's cuts are on branch ring-cuts,
+       not merged. The
        loop bench's design run at tt took 87 min 50 s, because every
        whole-deck run spends about 23 ns starting from rest and the trims
        rounds run in sequence (design failure "Two-run loop bench over its
@@ -841,8 +842,8 @@ part that is not built yet, and the entry names that part.
        with a monitor fail bit, and loss of lock clears only on a written
        restart or a cleared enable. Both are merged (design failure "busy
        left high after a fail"). The trims are found again at each new
-       balance until no code moves by more than one, on branch h19-loop
-       and not merged, and in its design run at tt the codes had not
+       balance until no code moves by more than one in the two-run form
+       (``make loop-two-run``), outside sign-off, and in its design run at tt the codes had not
        converged after three rounds (row 47). Open for the trims.
      - logic bench monitor_fail, loss_kept_by_relock,
        loss_cleared_by_restart and loss_cleared_by_enable; loop bench log.
@@ -877,7 +878,7 @@ part that is not built yet, and the entry names that part.
        quadrature at every corner, which the pump's overlap-free null and
        the detector's duty (rows 50 and 51) are for, and a run with vq held
        at mid-rail is recorded at every corner beside the loop bench's
-       figures. The pump and detector are on branch h19-pump and not
+       figures. The pump and detector are on branch qpump-null and not
        merged, no loop bench figure with them is recorded, and the held
        mid-rail runs are not in the bench. Open.
      - loop bench at every corner, with the recorded mid-rail runs.

@@ -54,7 +54,7 @@ These rows are not met. Each item has its figure and reason in `signoff/pending`
 
 - phase_order and lock at ff_cold: the ring holds lock before release and leaves it within 4 ns of it. In the same deck band 4 keeps the order and bands 5 and 6 lose lock (design runs at ff_cold, schematic). The skew's gain there (about 200 ps/V against 55 ps/V at tt and 2 ps/V at ss_hot) and its -2.4% of frequency at the pump's high end turn the loop's swing into a move of the ring out of its lock range.
 - The skew cannot give the plan's 10 ps rising-edge preset in lock at ss_hot or ff_cold. Its gain spans about two decades over the corners, which puts the loop's time constant outside 3 to 12 ns at ss_hot and ff_cold, and at ff_cold the ring locks at neither end of the pump's range (design failure "Skew reach in the locked ring").
-- At tt quadrature and duty miss with the trims from the model, and the quadrature loop finds no null inside the pump's range: with up and dn exchanged at the pump it runs vq to the other end (design run of the loop bench at tt, schematic; design failure "Quadrature loop with no null inside the pump's range"). A pump whose null ignores the overlap of up and dn, and a detector that holds 50% duty at every corner, are built on branch h20-pump but kept off the main line, because in its design runs (schematic) vq ran to the pump's high end at tt and ss_hot's quad_error rose from 0.77 to 1.88 ps (loop-sign). The model's agreement has no figure at ss_hot or ff_cold.
+- At tt quadrature and duty miss with the trims from the model, and the quadrature loop finds no null inside the pump's range: with up and dn exchanged at the pump it runs vq to the other end (design run of the loop bench at tt, schematic; design failure "Quadrature loop with no null inside the pump's range"). A pump whose null ignores the overlap of up and dn, and a detector that holds 50% duty at every corner, are built on branch qpump-null-loop but kept off the main line, because in its design runs (schematic) vq ran to the pump's high end at tt and ss_hot's quad_error rose from 0.77 to 1.88 ps (loop-sign). The model's agreement has no figure at ss_hot or ff_cold.
 - Cold start at ff_cold reads 6 us, the case limit: the 7.2 GHz start and the retry end in duty fail, because Q's node duty needs more than its trims reach once vq leaves mid-rail.
 - The worst start case locks at tt and ss_hot. At ff_cold it oscillates out of lock.
 - The ring bench counts 170,000 to 203,000 instance-ns and takes 36 to 44 minutes a corner against the plan's 120,000 and 15 minutes, and the loop bench 67 to 78 minutes a corner against 30, still with the closed run in place of the plan's two-run form. `signoff run` takes about 97 minutes against the 60 it is held to until the mismatch, monitor, noise and flow benches join.

@@ -15,7 +15,7 @@ Each run is the loop bench's closed-loop deck at ff_cold from the design run abo
 | band 6, as picked (the bench) | 0, +326,269 ppm | 6.65 ps | none, two Q edges in a cycle | 41.22 to 58.00% | 0 |
 | band 5 | 0, +304,749 ppm | 6.84 ps | none, two Q edges in a cycle | 40.16 to 58.81% | 0 |
 | band 4 | 0, -2,978 ppm | 7.48 ps | 1.75 ps (1.40 ps with vq held at 0.3492 V) | 50.09 to 51.95% | 1 |
-| band 6 with the pump and detector of branch h20-pump (6afcfaa) | 0, +218,835 ppm | 6.62 ps | none, no Q edge in one 2.4 ns cycle | 49.66 to 49.92% | 0 |
+| band 6 with the pump and detector of branch qpump-null-loop (6afcfaa) | 0, +218,835 ppm | 6.62 ps | none, no Q edge in one 2.4 ns cycle | 49.66 to 49.92% | 0 |
 | band 6 with the earlier pump's Cq and Cd at 12.8 fF, four times drawn | 0, +15,336 ppm | 6.64 ps | 7.59 ps (15.98 ps with vq held at 0.4049 V) | 48.25 to 54.54% | 1 |
 
 In every run vq first swings up after release, to 0.43 to 0.46 V within 2 ns, while the rising edges move from +6.6 ps to about +1 ps. At band 4 the ring slips once near 29 ns, relocks, and vq comes back to 0.35 V with the rising edges 1.4 ps off. At bands 5 and 6 the ring's period grows by 5 to 30% within 4 ns of release and never recovers, and vq walks on between 0.40 and 0.55 V. The ring bench gives the skew -2.43% of frequency at the pump's high end at ff_cold, so a swing of vq upward slows the ring. Band 4 runs 4% fast of the clock's half and has room for it. Bands 5 and 6 run 0.7% fast and 2.5% slow, so the same swing takes them out of lock.
@@ -27,7 +27,7 @@ Phase order at ff_cold was met in the earlier runs only because the earlier sear
 ## Attempts
 
 1. The band. Bands 4, 5 and 6 in the same deck: only band 4 keeps the order. Choosing the fastest locked band in the logic would restore the row at this corner only by the direction of the bench's step. A step of the other sign would swing vq down and favour the slow bands, so the band choice was not changed.
-2. The pump and detector of branch h20-pump, whose null does not move with the overlap of up and dn: the ring still loses lock at band 6, and stops for about 2 ns near 38 ns.
+2. The pump and detector of branch qpump-null-loop, whose null does not move with the overlap of up and dn: the ring still loses lock at band 6, and stops for about 2 ns near 38 ns.
 3. A slower loop at ff_cold, the earlier pump's Cq and Cd at four times their drawn 3.2 fF, which takes the time constant from the formula's 1.2 ns to about 4.7 ns. vq rose more slowly after release (0.41 V at 29 ns), the ring slipped once near 31 ns and relocked by 34 ns with the rising edges within 1 ps, and the order held through the window. From 36 ns vq climbed again with the rising edges moving later with it, and the ring left lock a second time near 46 ns, so locked stayed 0 with 7.59 ps of quadrature. A Cq four times larger would also move tt's time constant from the model's 7.45 ns to about 30 ns, past the plan's 12 ns, so it was not taken into the product. The climb after relock, vq and the edges moving the same way, is the behaviour the loop shows at tt with its sign reversed (loop-sign).
 
 The row stays open in `signoff/pending` under ourquad:spec:phase_order. Restoring it needs the skew's frequency effect at ff_cold cut, or a loop whose swing after a step stays inside the lock range.

@@ -8,7 +8,7 @@ A copy of the main line with up and dn exchanged at the pump's instance in circu
 
 ## Cause
 
-With either sign the loop ends at an end of the pump's range, so at these trims the detector's reading keeps one sign over the whole range: the pulse-centre null is outside the skew's reach at tt. The skew's centre reach is about 1.8 ps over the range (the design review, section "Review of the repair work", finding 62). The duty that the model's trims leave on the transistors, and the detector's and pump's own offsets, move the centre null by more than that. On branch h20-pump, whose pump and detector hold their nulls within 0.02% and 0.25% of duty, the null came inside the range near the model's balance point, but Q's centre there moves later as vq rises (about +9 ps/V, pump frozen and vq tied, schematic), against the model's fitted -31 ps/V. That loop is positive feedback and runs to the high end.
+With either sign the loop ends at an end of the pump's range, so at these trims the detector's reading keeps one sign over the whole range: the pulse-centre null is outside the skew's reach at tt. The skew's centre reach is about 1.8 ps over the range (the design review, section "Review of the repair work", finding 62). The duty that the model's trims leave on the transistors, and the detector's and pump's own offsets, move the centre null by more than that. On branch qpump-null-loop, whose pump and detector hold their nulls within 0.02% and 0.25% of duty, the null came inside the range near the model's balance point, but Q's centre there moves later as vq rises (about +9 ps/V, pump frozen and vq tied, schematic), against the model's fitted -31 ps/V. That loop is positive feedback and runs to the high end.
 
 ## Fix
 
