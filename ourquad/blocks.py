@@ -28,6 +28,23 @@ BIAS_SETTLED = 0.01
 # At ff_cold the runs stall all the same (at 37 ps with 10 ps, and the settling run at 34 ns
 # with 5 ps), so a run that stalls is made again with 1 ps throughout.
 BIAS_MAX_STEP = "10p"
+# At ff_cold a run with a 10 ps largest step stalls at a fast source edge (the bias decks' supply
+# ramp and enable, the duty detector's step), so those edges are drawn with a point every
+# picosecond until 100 ps after they end. ngspice stops at each point of a source, which holds
+# the step near 1 ps there and leaves the coarse step everywhere else.
+FINE_POINT = 1e-12
+FINE_AFTER_EDGE = 100e-12
+# The pump runs start with the reset on at the operating point and release it at 0.5 ns, two
+# cycles of the 4 GHz phases, so every window keeps its place in the cycle that it had with the
+# 4 ns reset wait.
+PUMP_RELEASE = 0.5e-9
+PUMP_SETTLE = 1e-9
+PUMP_WINDOW = 2.9e-9
+PUMP_MAX_STEP = "1p"
+BUFFER_MAX_STEP = "1p"
+# No clock in the skew and duty detector decks, only a 25 ps step at their input
+SKEW_MAX_STEP = "10p"
+DUTY_MAX_STEP = "10p"
 COMPARATOR_PASSES = 9
 COMPARATOR_START = 0.016
 
@@ -154,6 +171,10 @@ def pump_deck(setup, kind):
     """
     forced, skew = {"late": (1, PUMP_SKEW), "early": (1, -PUMP_SKEW), "free": (0, PUMP_SKEW)}[kind]
     period = 1 / OUTPUT_HZ
+    start = PUMP_RELEASE + PUMP_SETTLE
+    stop = start + PUMP_WINDOW
+    times = {"release": f"{PUMP_RELEASE:.6e}", "start": f"{start:.6e}", "stop": f"{stop:.6e}",
+             "reset": f"{PUMP_RELEASE - 0.1e-9:.6e}", "end": f"{stop + 0.1e-9:.6e}"}
     lines = deck_head(setup, "Pump current, offset and Cq at 4 GHz") + [
         ".option reltol=1e-4 rshunt=1e12",
         f".param period={period:.6e} edge=15p qskew={skew:.3e} forced={forced}",
@@ -176,8 +197,8 @@ def pump_deck(setup, kind):
                                  "vdd": "vdet", "vss": "0"}),
         instance("pump", "qpump", {"up": "up", "dn": "dn", "hold": "0", "rst": "rst", "vq": "vq",
                                    "ibias": "ibias", "vdd": "vpump", "vss": "0"}),
-        "* reset from a logic inverter until 4 ns in the free run",
-        "Vsrst srst 0 pulse(0 {vdd} 4n 50p 50p 1u 2u)",
+        "* reset from a logic inverter, on at the operating point",
+        f"Vsrst srst 0 pulse(0 {{vdd}} {times['release']} 50p 50p 1u 2u)",
         "Nrst_n rst srst 0 0 nmos_lvt nfin=1 l=20n",
         "Nrst_p rst srst vdrv vdrv pmos_lvt nfin=1 l=20n",
         "* vq held through an ammeter in the forced runs",
@@ -186,12 +207,14 @@ def pump_deck(setup, kind):
         "Rforce vforced vq {1m + (1-forced)*1e15}",
         *wire("i", "q", "ib", "qb", "up", "dn", "vq", "ibias", "rst", "vforced"),
         ".control",
-        "tran 1p 8n 0 1p",
-        *{"late": ["meas tran late avg i(Vam) from=5n to=7.9n", 'echo "ourquad: late_a = $&late"'],
-          "early": ["meas tran early avg i(Vam) from=5n to=7.9n", 'echo "ourquad: early_a = $&early"'],
-          "free": ["meas tran v_start find v(vq) at=5n",
-                   "meas tran v_stop find v(vq) at=7.9n",
-                   "meas tran v_reset find v(vq) at=3.9n",
+        f"tran 1p {times['end']} 0 {PUMP_MAX_STEP}",
+        *{"late": [f"meas tran late avg i(Vam) from={times['start']} to={times['stop']}",
+                   'echo "ourquad: late_a = $&late"'],
+          "early": [f"meas tran early avg i(Vam) from={times['start']} to={times['stop']}",
+                    'echo "ourquad: early_a = $&early"'],
+          "free": [f"meas tran v_start find v(vq) at={times['start']}",
+                   f"meas tran v_stop find v(vq) at={times['stop']}",
+                   f"meas tran v_reset find v(vq) at={times['reset']}",
                    'echo "ourquad: v_start = $&v_start"',
                    'echo "ourquad: v_stop = $&v_stop"',
                    'echo "ourquad: v_reset = $&v_reset"']}[kind],
@@ -238,7 +261,7 @@ def pump(setup):
     for kind, (text, folder, _) in done.items():
         values |= figures(text, names[kind], f"pump_{kind}")
     seconds = sum(seconds for _, _, seconds in done.values())
-    slope = (values["v_stop"] - values["v_start"]) / 2.9e-9
+    slope = (values["v_stop"] - values["v_start"]) / PUMP_WINDOW
     current, offset, capacitance = pump_fit(values["late_a"], values["early_a"], slope, PUMP_SKEW, 1 / OUTPUT_HZ)
     log(f"pump: {current * 1e6:.3f} uA, offset {offset * 1e9:+.2f} nA, Cq {capacitance * 1e15:.2f} fF, "
         f"reset level {values['v_reset']:.4f} V ({seconds:.0f} s)")
@@ -300,7 +323,7 @@ def buffer_deck(setup):
                                           "out": "mon", "vdd": "vdd_load", "vss": "0"}),
               *wire("up", "dn", "mon"),
               ".control",
-              f"tran 1p {3 * window:.6e} 0 1p uic",
+              f"tran 1p {3 * window:.6e} 0 {BUFFER_MAX_STEP} uic",
               'echo "ourquad: tran done"',
               "rusage everything",
               "set wr_singlescale",
@@ -399,7 +422,7 @@ def duty_deck(setup):
     lines = deck_head(setup, "Duty detector step response") + [
         "Vdrv vdd_drv 0 {vdd}",
         "Vdet vdd_det 0 {vdd}",
-        f"Vsrc src 0 pwl(0 0 {DUTY_STEP_AT:.6e} 0 {DUTY_STEP_AT + 25e-12:.6e} {{vdd}})",
+        f"Vsrc src 0 {fine_pwl(DUTY_STEP_AT, 25e-12, '0', 'vdd', FINE_AFTER_EDGE)}",
         "* the buffer's last two stages drive the detector",
         "Ndrv_n drive src 0 0 nmos_lvt nfin=2 l=20n",
         "Ndrv_p drive src vdd_drv vdd_drv pmos_lvt nfin=2 l=20n",
@@ -409,7 +432,7 @@ def duty_deck(setup):
         *wire("drive", "phase", "avg"),
         ".ic v(xdet.mid)=0 v(avg)=0",
         ".control",
-        f"tran 1p {DUTY_STOP:.6e} 0 1p",
+        f"tran 1p {DUTY_STOP:.6e} 0 {DUTY_MAX_STEP}",
         'echo "ourquad: tran done"',
         "rusage everything",
         "set wr_singlescale",
@@ -627,7 +650,7 @@ def bias_deck(setup, loaded=False):
     if loaded:
         nets |= {f"g{k}": "0" for k in range(7)}
         outputs += list(SKEW_OUTPUTS)
-        stages = ["Vstage vdd_stage 0 pwl(0 0 50p {vdd})",
+        stages = [f"Vstage vdd_stage 0 {fine_pwl(0, 50e-12, '0', 'vdd')}",
                   "* both stages held still, so the skew's outputs slew into the gate load they have in the ring",
                   instance("stage_a", "ilro_stage", stage_nets("a", "vsna", "vspa", "vdd_stage")),
                   instance("stage_b", "ilro_stage", stage_nets("b", "vsnb", "vspb", "vdd_stage"))]
@@ -636,9 +659,9 @@ def bias_deck(setup, loaded=False):
     stop = BIAS_SETTLE_STOP if loaded else BIAS_STOP
     lines = deck_head(setup, "Bias start-up from enable") + [
         "* supplies ramped, so the run starts from rest and needs no operating point with en low",
-        "Vbias vdd_bias 0 pwl(0 0 50p {vdd})",
-        "Vskew vdd_skew 0 pwl(0 0 50p {vdd})",
-        "Ven en_source 0 pwl(0 0 2n 0 2.02n {vdd})",
+        f"Vbias vdd_bias 0 {fine_pwl(0, 50e-12, '0', 'vdd')}",
+        f"Vskew vdd_skew 0 {fine_pwl(0, 50e-12, '0', 'vdd')}",
+        f"Ven en_source 0 {fine_pwl(2e-9, 20e-12, '0', 'vdd', FINE_AFTER_EDGE)}",
         "* enable from a logic inverter pair",
         "Nen1_n en_mid en_source 0 0 nmos_lvt nfin=1 l=20n",
         "Nen1_p en_mid en_source vdd_bias vdd_bias pmos_lvt nfin=1 l=20n",
@@ -647,7 +670,7 @@ def bias_deck(setup, loaded=False):
         instance("bias", "bias", nets),
         instance("skew", "skew", skew_nets("vdd_skew")),
         *stages,
-        "Vq vq 0 pwl(0 0 50p {vdd/2})",
+        f"Vq vq 0 {fine_pwl(0, 50e-12, '0', 'vdd/2')}",
         *wire("en_mid", "en", "ring_rst", *extra),
         ".control",
         f"tran 1p {stop:.6e} 0 {BIAS_MAX_STEP} uic",
@@ -660,6 +683,20 @@ def bias_deck(setup, loaded=False):
         ".endc",
         ".end"]
     return lines, outputs
+
+
+def fine_pwl(at, edge, low, high, hold=0.0):
+    """Return a pwl from low to high over edge from at, with a point every FINE_POINT through the edge and hold.
+
+    low and high are deck expressions; the points lie on the straight edge, so the wave is the plain ramp's.
+    """
+    points = ["0", f"{{{low}}}"] + ([f"{at:.6e}", f"{{{low}}}"] if at > 0 else [])
+    for index in range(1, round((edge + hold) / FINE_POINT) + 1):
+        time = index * FINE_POINT
+        share = min(time / edge, 1.0)
+        level = high if share == 1.0 else f"{low}+({high}-({low}))*{share:.6f}"
+        points += [f"{at + time:.6e}", f"{{{level}}}"]
+    return "pwl(" + " ".join(points) + ")"
 
 
 def settle_time(time, value, start, fraction):
@@ -736,7 +773,7 @@ def skew_deck(setup):
         instance("stage_b", "ilro_stage", stage_nets("b", "vsnb", "vspb", "vdd_stage")),
         *wire(*SKEW_OUTPUTS, "a_outp", "a_outn", "a_tail", "b_outp", "b_outn", "b_tail"),
         ".control",
-        f"tran 1p {SKEW_STOP:.6e} 0 1p",
+        f"tran 1p {SKEW_STOP:.6e} 0 {SKEW_MAX_STEP}",
         'echo "ourquad: tran done"',
         "rusage everything",
         "set wr_singlescale",

@@ -171,6 +171,28 @@ class SettleTime(unittest.TestCase):
             blocks.settle_time(time, np.zeros(100), 2e-9, 0.01)
 
 
+class FinePwl(unittest.TestCase):
+    def points(self, text, vdd=0.7):
+        words = text[len("pwl("):-1].split()
+        times = [float(word) for word in words[0::2]]
+        values = [eval(word.strip("{}").replace("vdd", repr(vdd))) for word in words[1::2]]
+        return np.array(times), np.array(values)
+
+    def test_rising_edge_on_the_ramp(self):
+        times, values = self.points(blocks.fine_pwl(2e-9, 20e-12, "0", "vdd", 100e-12))
+        self.assertEqual(list(times[:2]), [0.0, 2e-9])
+        self.assertTrue(np.allclose(np.diff(times[1:]), 1e-12))
+        self.assertAlmostEqual(times[-1], 2.12e-9, delta=1e-15)
+        expected = 0.7 * np.clip((times - 2e-9) / 20e-12, 0, 1)
+        self.assertTrue(np.allclose(values, expected, atol=1e-9))
+        self.assertAlmostEqual(float(np.interp(2.01e-9, times, values)), 0.35)
+
+    def test_falling_edge_from_zero(self):
+        times, values = self.points(blocks.fine_pwl(0, 4e-12, "vdd/2", "vdd/2-0.02"))
+        self.assertEqual(len(times), 5)
+        self.assertTrue(np.allclose(values, [0.35, 0.345, 0.34, 0.335, 0.33]))
+
+
 class Readers(unittest.TestCase):
     def test_deck_figures(self):
         text = "ourquad: late_a = -1.5e-07\nourquad: early_a = 1.2e-07\n"
