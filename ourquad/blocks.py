@@ -24,14 +24,12 @@ BIAS_SETTLE_STOP = 50e-9
 BIAS_SETTLED = 0.01
 # The bias decks carry no clock and their outputs settle over nanoseconds, so a 10 ps
 # largest step still puts hundreds of points on every settling edge; a 1 ps one cost ten
-# times the CPU. The first step stays 1 ps, since the 50 ps supply ramp stalled a 10 ps start.
-# At ff_cold the runs stall all the same (at 37 ps with 10 ps, and the settling run at 34 ns
-# with 5 ps), so a run that stalls is made again with 1 ps throughout.
+# times the CPU.
 BIAS_MAX_STEP = "10p"
 # At ff_cold a run with a 10 ps largest step stalls at a fast source edge (the bias decks' supply
-# ramp and enable, the duty detector's step), so those edges are drawn with a point every
-# picosecond until 100 ps after they end. ngspice stops at each point of a source, which holds
-# the step near 1 ps there and leaves the coarse step everywhere else.
+# ramp at 37 ps and their enable, the duty detector's step), so those edges are drawn with a
+# point every picosecond until 100 ps after they end. ngspice stops at each point of a source,
+# which holds the step near 1 ps there and leaves the coarse step everywhere else.
 FINE_POINT = 1e-12
 FINE_AFTER_EDGE = 100e-12
 # The pump runs start with the reset on at the operating point and release it at 0.5 ns, two
@@ -40,12 +38,17 @@ FINE_AFTER_EDGE = 100e-12
 PUMP_RELEASE = 0.5e-9
 PUMP_SETTLE = 1e-9
 PUMP_WINDOW = 2.9e-9
+# The pump and buffers keep 1 ps, because at 2 ps the pump's offset moved by 0.55 nA and the
+# buffers' trim steps by up to 0.006 ps
 PUMP_MAX_STEP = "1p"
 BUFFER_MAX_STEP = "1p"
+BUFFER_WINDOW = 1.5e-9
 # No clock in the skew and duty detector decks, only a 25 ps step at their input
 SKEW_MAX_STEP = "10p"
 DUTY_MAX_STEP = "10p"
 COMPARATOR_PASSES = 9
+# The comparator's decisions were the same at every corner with 2 ps as with 1 ps
+COMPARATOR_MAX_STEP = "2p"
 COMPARATOR_START = 0.016
 
 
@@ -278,7 +281,7 @@ def buffer_deck(setup):
     3 ns, and every fall trim 8 above base until 4.5 ns.
     """
     period = 1 / OUTPUT_HZ
-    window = 1.5e-9
+    window = BUFFER_WINDOW
     lines = deck_head(setup, "Buffer duty at base trim and trim steps at 4 GHz") + [
         "Vbuf vdd_buf 0 pwl(0 0 50p {vdd})",
         "Vsrc vdd_src 0 pwl(0 0 50p {vdd})",
@@ -593,7 +596,7 @@ def comparator_deck(setup):
         "  let down = half - offset/2",
         "  alter vp dc = $&up",
         "  alter vn dc = $&down",
-        "  tran 1p 4n",
+        f"  tran 1p 4n 0 {COMPARATOR_MAX_STEP}",
         "  let decision = -1",
         "  meas tran decision find v(outp) at=3.9n",
         "  if decision < 0",
