@@ -80,3 +80,54 @@ The ring decks and the loop's whole deck now take a 2 ps largest step, and the b
 | loop, closed deck | 2,996 s, 82.1 ns | 3,349 s, 104.1 ns | 2,001 s, 56.9 ns | 1,799 s, 84.1 ns |
 
 At ff_cold the bias decks stall at the 10 ps step and are made again at 1 ps, and two Adler runs of the ring bench at range 0 band 8 stalled at 2 ps (ss_hot and ff_cold) and were made again at 1 ps. Eight bench runs start at once, so the loop bench at tt with wire_scale 2 started 33 minutes in, once a slot was free, and ended with the loop bench at ss_hot, 77 minutes in.
+
+## Block runs of the model's preparation
+
+Every preparation of the model (the model bench, the loop bench and the faults check's model bench, ten in one `signoff run`) makes the same block runs. In the CI run of commit ba2f521 their ngspice analysis came to about 1,710 s at tt and 1,670 s at ss_hot, and to 3,220 s at ff_cold, because the bias start and the loaded settling stalled at their 10 ps step and were made again at 1 ps. Each block run is now sized from what its figure needs:
+
+| Block run | Before | Now |
+|---|---|---|
+| pump, three decks | 8 ns each, reset released at 4 ns, 1 ps step | 4.5 ns each, reset on at the operating point and released at 0.5 ns, 1 ps step |
+| skew response | 10 ns, 1 ps step | 10 ns, 10 ps step |
+| duty detector | 120 ns, 1 ps step | 120 ns, 10 ps step |
+| comparator, nine decisions | 4 ns each, 1 ps step | 4 ns each, 2 ps step |
+| bias start and loaded settling | 100 ns and 50 ns, 10 ps step, made again at 1 ps where they stall | the same, with a point every picosecond on the supply ramp and through the enable edge |
+| buffers | 4.5 ns, 1 ps step | unchanged |
+
+The pump's windows (1 ns after release, then the 2.9 ns average and slope) keep the length they had and start a whole number of 4 GHz cycles later than before, so they sit at the same place in the cycle. The skew's, duty detector's and bias's decks carry no clock, and their outputs move over hundreds of picoseconds. The stall at ff_cold and its fix are in the design failure "Stalls at fast source edges at ff_cold".
+
+These are design runs of each block function in `ourquad/blocks.py` with the bench's corner set-up, before and after each change, at every corner (schematic). The before runs and the after runs shared the machine with up to five other ngspice processes, so the CPU figures are ngspice's "Total analysis time" summed over each block's decks, stalled runs included.
+
+| Figure | tt, before | tt, now | ss_hot, before | ss_hot, now | ff_cold, before | ff_cold, now |
+|---|---|---|---|---|---|---|
+| pump current (uA) | 1.8584 | 1.8584 | 1.4855 | 1.4855 | 2.5907 | 2.5907 |
+| pump offset (nA) | -19.016 | -19.014 | -8.295 | -8.289 | -27.494 | -27.495 |
+| Cq (fF) | 2.886 | 2.886 | 4.158 | 4.158 | 2.839 | 2.839 |
+| skew response, mean of four outputs (ps) | 700.0 | 700.0 | 1195.5 | 1195.5 | 394.2 | 394.2 |
+| duty detector time scale | 1.01472 | 1.01471 | 1.46368 | 1.46368 | 0.64973 | 0.64973 |
+| comparator offset (mV) | +0.0625 | +0.0625 | +0.0625 | +0.0625 | +0.0625 | +0.0625 |
+| ring_rst fall after en (ns) | 49.741 | 49.737 | 70.761 | 70.763 | 32.049 | 32.046 |
+| loaded settling to 1% (ns) | 18.147 | 18.147 | 25.057 | 25.057 | 11.712 | 11.712 |
+
+| CPU of the analysis (s) | tt, before | tt, now | ss_hot, before | ss_hot, now | ff_cold, before | ff_cold, now |
+|---|---|---|---|---|---|---|
+| pump, three decks | 252 | 149 | 237 | 140 | 277 | 147 |
+| skew response | 77 | 9 | 64 | 9 | 227 | 36 |
+| duty detector | 7.3 | 1.1 | 11.0 | 1.2 | 6.6 | 1.2 |
+| comparator | 26 | 14 | 25 | 10 | 28 | 10 |
+| bias start | 25 | 26 | 20 | 22 | 219 (stalled, made again at 1 ps) | 20 |
+| loaded settling | 37 | 38 | 36 | 43 | 600 (stalled, made again at 1 ps) | 104 |
+| sum | 425 | 237 | 394 | 226 | 1,358 | 318 |
+
+A preparation therefore needs about 190 s less CPU at tt, 170 s less at ss_hot and 1,040 s less at ff_cold on this machine. The buffers' run (84 to 96 s) and the reference DAC's operating points are unchanged. The figures moved by at most 0.006 nA of pump offset, 0.0001 fF of Cq, 4 ps of the ring_rst fall and 0.000001 of the duty detector's time scale, each well inside the resolution the bench prints. The skew response, the loaded settling time and the comparator's offset did not move, because they are read on a 1 ps grid or from the same nine decisions.
+
+These settings were tried and not kept, because a figure moved by more than its resolution:
+
+| Setting | Run | Moved |
+|---|---|---|
+| pump at a 2 ps step | tt, 92 s against 149 s | current 1.8584 to 1.8605 uA, offset -19.01 to -18.47 nA, Cq 2.886 to 2.902 fF |
+| buffers at a 2 ps step | tt and ss_hot, 41 and 53 s against 84 and 89 s | rise trim step of I 0.576 to 0.570 ps at ss_hot, delays by 0.2 to 0.3 ps |
+| buffers' three windows of 1.0 ns in place of 1.5 ns | tt and ss_hot, 59 s each | fall offset of Q -0.26 to -0.34 ps at tt and -1.58 to -1.67 ps at ss_hot |
+| bias decks at a 20 ps step | every corner | at ff_cold both stalled at 34.02 ns, as ring_rst falls, and were made again at 1 ps |
+
+The three pump runs stay three decks. One deck for all three was not tried, because it would need a bias block for each pump (two pumps on one bias load its reference), so it would save no element. The model's ring runs were read but not changed. All 25 parked states feed the separable fit that every case's band search and range checks use, every skew level is a point of the model's skew table, and the skew's locked runs are already rerun three times longer where 32 cycles do not settle, so a shorter window would cost more where it matters. Their cost in the CI run at tt was 2,063 s of analysis, of which the five skew runs took 916 s and the 25 parked runs 848 s.

@@ -29,7 +29,7 @@ The first CI run with the coarser steps (commit ec5e959, stopped by hand once th
 - At ff_cold the bias start and the loaded settling stalled at 37 ps, in the supply ramp ("Timestep too small", trouble with node en_mid), in the model, loop and ring benches alike. Design runs at ff_cold with a 200 ps ramp, and with gear integration, stalled instead at 2.027 ns, at the enable's 20 ps edge.
 - The ring bench's Adler run at range 0 band 8 stalled at 7.6 ns at ff_cold and at 11.9 ns at ss_hot, with trouble at a range control source.
 
-A run that stalls on its time step is now made again once with the 1 ps largest step. This applies to the bias decks, every ring deck and the loop's whole deck. The stalled log is kept beside the new one, and the bench's log says so. At ff_cold the bias decks therefore cost what they did before: in a design run the bias start stalled at 10 ps, was made again with 1 ps, and gave ring_rst falling after 32.05 ns as before.
+A run that stalls on its time step is now made again once with the 1 ps largest step. This applies to the bias decks, every ring deck and the loop's whole deck. The stalled log is kept beside the new one, and the bench's log says so. At ff_cold the bias decks therefore cost what they did before: in a design run the bias start stalled at 10 ps, was made again with 1 ps, and gave ring_rst falling after 32.05 ns as before. Points every picosecond on their fast edges have since ended these stalls (design failure "Stalls at fast source edges at ff_cold").
 
 ## Result
 
