@@ -168,7 +168,7 @@ def pump_deck(setup, kind):
 
     The late and early runs hold vq at mid-rail through an ammeter with Q
     late and early by the probe skew, which gives the pump current and its
-    offset. The free run resets vq, releases it at 4 ns with Q late, and
+    offset. The free run resets vq, releases it at PUMP_RELEASE with Q late, and
     gives Cq from the slope. Each is its own deck, so the three run side by
     side.
     """

@@ -103,6 +103,7 @@ These are design runs of each block function in `ourquad/blocks.py` with the ben
 | pump current (uA) | 1.8584 | 1.8584 | 1.4855 | 1.4855 | 2.5907 | 2.5907 |
 | pump offset (nA) | -19.016 | -19.014 | -8.295 | -8.289 | -27.494 | -27.495 |
 | Cq (fF) | 2.886 | 2.886 | 4.158 | 4.158 | 2.839 | 2.839 |
+| vq at the end of the reset (V) | 0.3500 | 0.3500 | 0.3325 | 0.3325 | 0.3675 | 0.3675 |
 | skew response, mean of four outputs (ps) | 700.0 | 700.0 | 1195.5 | 1195.5 | 394.2 | 394.2 |
 | duty detector time scale | 1.01472 | 1.01471 | 1.46368 | 1.46368 | 0.64973 | 0.64973 |
 | comparator offset (mV) | +0.0625 | +0.0625 | +0.0625 | +0.0625 | +0.0625 | +0.0625 |
