@@ -129,6 +129,7 @@ These settings were tried and not kept, because a figure moved by more than its 
 | Setting | Run | Moved |
 |---|---|---|
 | pump at a 2 ps step | tt, 92 s against 149 s | current 1.8584 to 1.8605 uA, offset -19.01 to -18.47 nA, Cq 2.886 to 2.902 fF |
+| pump's windows 0.5 ns after release in place of 1 ns | every corner | Cq 2.886 to 2.991 fF at tt, 4.158 to 4.388 fF at ss_hot and 2.839 to 2.490 fF at ff_cold, offset by up to 0.95 nA |
 | buffers at a 2 ps step | tt and ss_hot, 41 and 53 s against 84 and 89 s | rise trim step of I 0.576 to 0.570 ps at ss_hot, delays by 0.2 to 0.3 ps |
 | buffers' three windows of 1.0 ns in place of 1.5 ns | tt and ss_hot, 59 s each | fall offset of Q -0.26 to -0.34 ps at tt and -1.58 to -1.67 ps at ss_hot |
 | bias decks at a 20 ps step | every corner | at ff_cold both stalled at 34.02 ns, as ring_rst falls, and were made again at 1 ps |
