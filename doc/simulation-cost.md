@@ -122,7 +122,7 @@ These are design runs of each block function in `ourquad/blocks.py` with the ben
 
 A preparation therefore needs about 190 s less CPU at tt, 170 s less at ss_hot and 1,040 s less at ff_cold on this machine. The buffers' run (84 to 96 s) and the reference DAC's operating points are unchanged. The figures moved by at most 0.006 nA of pump offset, 0.0001 fF of Cq, 4 ps of the ring_rst fall and 0.000001 of the duty detector's time scale, each well inside the resolution the bench prints. The skew response, the loaded settling time and the comparator's offset did not move, because they are read on a 1 ps grid or from the same nine decisions.
 
-At tt with wire_scale 2, the loop bench's fourth corner, the same runs gave 1.8630 uA, -21.439 and -21.428 nA of offset and 3.048 fF before and after, a skew response of 705.75 ps, ring_rst falling after 50.041 and 50.040 ns, the loaded settling in 18.187 and 18.188 ns, a duty detector time scale of 1.01863 and the same comparator offset. Their CPU went from 351 s to 201 s. The points on the bias decks' edges add about 700 time points, which cost 2 to 15 s at tt and ss_hot, where the decks did not stall.
+At tt with wire_scale 2, the loop bench's fourth corner, the same runs gave 1.8630 uA, -21.439 and -21.428 nA of offset and 3.048 fF before and after, a skew response of 705.75 ps, ring_rst falling after 50.041 and 50.040 ns, the loaded settling in 18.187 and 18.188 ns, a duty detector time scale of 1.01863 and the same comparator offset. Their CPU went from 351 s to 201 s. The loaded settling took 2 to 15 s longer at tt and ss_hot, where it did not stall, partly for the 727 time points that the points on its edges add and partly for the load on the machine.
 
 The whole model bench with the new block runs (`python3 benches/model.py --corner CORNER --workers 3`, design runs, schematic block and ring runs) printed every figure of the model bench in the CI run of commit ba2f521 again at every corner, apart from the model's time constant, which follows Cq and the pump current: 7.4470 ns against 7.4469 ns at tt, 26.841 ns against 26.815 ns at ss_hot and 1.7526 ns against 1.7519 ns at ff_cold. The expected time constant moved by at most 0.0003 ns. Each corner took about 10 minutes of wall time with three ngspice processes. The bench's sum of the block runs' wall times was 336 s at tt, 315 s at ss_hot and 447 s at ff_cold, against 1,715 s, 1,677 s and 3,231 s in that CI run, which ran them on a fuller machine with four processes a bench.
 
