@@ -96,7 +96,7 @@ Every preparation of the model (the model bench, the loop bench and the faults c
 
 The pump's windows (1 ns after release, then the 2.9 ns average and slope) keep the length they had and start a whole number of 4 GHz cycles later than before, so they sit at the same place in the cycle. The skew's, duty detector's and bias's decks carry no clock, and their outputs move over hundreds of picoseconds. The stall at ff_cold and its fix are in the design failure "Stalls at fast source edges at ff_cold".
 
-These are design runs of each block function in `ourquad/blocks.py` with the bench's corner set-up, before and after each change, at every corner (schematic). The before runs and the after runs shared the machine with up to five other ngspice processes, so the CPU figures are ngspice's "Total analysis time" summed over each block's decks, stalled runs included.
+These are design runs of each block function in `ourquad/blocks.py` with the bench's corner set-up, before and after each change, at every corner (schematic). The CPU figures are ngspice's "Total analysis time" summed over each block's decks, stalled runs included. The before and after runs shared the machine with up to five other ngspice processes.
 
 | Figure | tt, before | tt, now | ss_hot, before | ss_hot, now | ff_cold, before | ff_cold, now |
 |---|---|---|---|---|---|---|
