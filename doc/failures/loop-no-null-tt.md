@@ -10,6 +10,10 @@ A copy of the main line with up and dn exchanged at the pump's instance in circu
 
 With either sign the loop ends at an end of the pump's range, so at these trims the detector's reading keeps one sign over the whole range: the pulse-centre null is outside the skew's reach at tt. The skew's centre reach is about 1.8 ps over the range (the design review, section "Review of the repair work", finding 62). The duty that the model's trims leave on the transistors, and the detector's and pump's own offsets, move the centre null by more than that. On branch qpump-null-loop, whose pump and detector hold their nulls within 0.02% and 0.25% of duty, the null came inside the range near the model's balance point, but Q's centre there moves later as vq rises (about +9 ps/V, pump frozen and vq tied, schematic), against the model's fitted -31 ps/V. That loop is positive feedback and runs to the high end.
 
+## Trims found on the transistors with the redesigned pump
+
+`make loop-duty` at tt on branch qpump-null-loop (commit 910f65e, the pump and detector whose nulls hold within 0.02% and 0.25% of duty; design run, schematic) took range 4 band 5 and the model's trims I 19/13 and Q 21/11 with the balance point 0.3397 V. In the duty run the loop ran vq up to 0.5919 V, where the duty was I 53.08%, Q 46.19%, Ib 53.06% and Qb 46.19% (locked, +45 ppm). The trims found there were I 28/5 and Q 11/21. With them the closed run drove vq down to 0.117 V, where the duty reversed to I 44.73% and Q 55.82%, and the rising edges sat 15.12 ps off quadrature (15.12 ps with vq held at 0.118 V), locked at -7.8 ppm. The run took 4,610 s of wall time. The trims were found at one end of the range and the loop then settled at the other end, so the trims doubled the duty error they were meant to remove. This repeats the design review's run on the earlier pump (finding 47) with a larger swing, because the loop's sign on transistors at tt is positive.
+
 ## Fix
 
 None yet. The loop's sign and the model's centre gain have to come from the transistor deck at each corner, with trims found on the transistors (loop-trims-transistor-duty), and the skew needs the centre reach that finding 62 asks for. The row stays open in `signoff/pending` as loop-sign, with quad_error, duty_low and duty_high.
