@@ -37,6 +37,18 @@ HELD_SETTLE = 2e-9
 PRESET_MOVE = (2e-9, 5e-9)
 SUPPLY_RAMP = 1e-9
 BIAS_MARGIN = 1.2
+START_CLAMP_OPEN = 0.5e-9
+START_RING_RELEASE = 1.5e-9
+# Nodes the start clamps hold, with the fingers of each. Under uic the devices' internal source and drain
+# nodes start at zero, and their first step throws the gate charge of every PMOS onto its gate node: the
+# diode references vsp, vspa and vspb jump about 0.69 V and the pump's replica loop is thrown off for ns.
+START_CLAMPS = {"vsp": 2, "vspa": 2, "vspb": 2, "xqpump.vp": 1, "xqpump.vpg": 1, "xqpump.cz": 1, "xqpump.x": 1,
+                "xqpump.ra_na": 1, "xqpump.ra_nb": 1, "xqpump.ra_pa": 1, "xqpump.ra_pb": 1, "xqpump.ra_tn": 1,
+                "xqpump.ra_tp": 1, "xqpump.ra_fn": 1, "xqpump.ra_fp": 1}
+START_NETS = ("vsn", "vsp", "vinj", "ibias", "vref", "vsna", "vspa", "vsnb", "vspb")
+START_BLOCKS = ("xbias.", "xskew.", "xqpump.")
+# The reset gate follows kick, which is low in the operating point and high at the start
+START_SKIPPED = ("xbias.rstn", "xbias.kx", "xbias.ky")
 # At ff_cold a preset on the ring bench's last locked 30 mV step unlocked the whole deck's ring
 PRESET_INSIDE = 0.5
 HELD_CYCLES = 32
@@ -49,6 +61,7 @@ STEP = "2p"
 TRIM_BASE = 16
 TRIM_MAX = 31
 CODE_BITS = 6
+WAVES = ["v(i)", "v(q)", "v(ib)", "v(qb)", "v(xdut.ck)", "v(vq_test)", "i(vdd_ip)"]
 FIGURES = ("locked", "quad_step_ps", "quad_error_ps", "duty_min_pct", "duty_max_pct", "phase_order_ok", "power_mw",
            "model_settle_error_pct")
 
@@ -182,8 +195,9 @@ def solve_bias(setup, vq, range_code, band):
 
     The whole deck's operating point does not converge in ngspice (Newton fails
     even with gmin and source stepping and pseudo-transient), so the transient
-    runs start from rest with uic, and only the receivers' coupling capacitors
-    are charged from this point. The blocks are placed with the top netlist's
+    runs start with uic from this point, the start clamps holding the nodes
+    that the first step throws; a start from rest takes only the receivers'
+    coupling capacitors from it. The blocks are placed with the top netlist's
     own instance lines, so every internal node is solved; the other values are
     kept in the log for reference.
     """
@@ -235,6 +249,10 @@ def solve_bias(setup, vq, range_code, band):
     return values
 
 
+def chunks(items, size):
+    return [items[start:start + size] for start in range(0, len(items), size)]
+
+
 def control_wave(vdd, intervals, edge=EDGE):
     """Return a pwl source that is high over each (start, stop) interval, with real edges."""
     points = [(0.0, 0.0)]
@@ -248,14 +266,54 @@ def control_wave(vdd, intervals, edge=EDGE):
     return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
 
 
+def start_levels(bias, vdd):
+    """Return the deck nodes that the preset start sets from the bias operating point, with their levels."""
+    levels = {}
+    for node, value in bias.items():
+        if "#" in node or node in START_SKIPPED:
+            continue
+        if node in START_NETS or node.startswith(START_BLOCKS):
+            levels[f"xdut.{node}"] = value
+    missing = [node for node in START_CLAMPS if f"xdut.{node}" not in levels]
+    if missing:
+        raise BenchError(f"the bias operating point has no value for the clamped nodes {', '.join(missing)}")
+    levels |= {f"xdut.{node}": value for node, value in ring_preset(vdd).items()}
+    return levels
+
+
+def start_clamps(levels, vdd):
+    """Return the deck lines of the start clamps, kit switches from the operating-point levels."""
+    lines = ["* start clamps, closed until the references have taken the first step's charge, from a logic-like",
+             "* driver. Each level then follows its node, so the open switch passes no leakage.",
+             f"Vclamp clamp_source 0 {control_wave(vdd, [(0.0, START_CLAMP_OPEN)])}",
+             "Nclamp_p1 clamp_off clamp_source vdd_load vdd_load pmos_lvt nfin=2 l=20n",
+             "Nclamp_n1 clamp_off clamp_source 0 0 nmos_lvt nfin=2 l=20n",
+             "Nclamp_p2 clamp_on clamp_off vdd_load vdd_load pmos_lvt nfin=2 l=20n",
+             "Nclamp_n2 clamp_on clamp_off 0 0 nmos_lvt nfin=2 l=20n"]
+    for node, fingers in START_CLAMPS.items():
+        net, label = f"xdut.{node}", node.replace(".", "_")
+        lines.append(f"Bclamp_{label} clamp_{label} 0 v = time < {START_CLAMP_OPEN:.6e} ? {levels[net]:.6f} : v({net})")
+        for finger in range(fingers):
+            lines.append(f"Nclamp_{label}_n{finger} {net} clamp_on clamp_{label} 0 nmos_lvt nfin=4 l=20n")
+            lines.append(f"Nclamp_{label}_p{finger} {net} clamp_off clamp_{label} vdd_load pmos_lvt nfin=4 l=20n")
+    return lines
+
+
 def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, ring_release, held_from=None,
-         vq_preset=None):
+         vq_preset=None, start="preset", probes=()):
     """Return the whole deck's text.
 
     vq is held at vq_start through the ring's reset and until it has locked,
     then moved to vq_preset (if given) while the ring runs, and held there
-    until release.
+    until release. The deck starts from the bias operating point with the
+    start clamps, or from rest with the supplies ramped; probes are further
+    nodes written to the waves.
     """
+    if start not in ("preset", "rest"):
+        raise BenchError(f"unknown start '{start}', expected preset or rest")
+    if start == "preset" and ring_release < START_CLAMP_OPEN + 0.5e-9:
+        raise BenchError(f"the ring is released at {ring_release * 1e9:.2f} ns, too soon after the start clamps "
+                         f"open at {START_CLAMP_OPEN * 1e9:.2f} ns")
     vdd = setup.vdd
     vq_preset = vq_start if vq_preset is None else vq_preset
     move = (ring_release + PRESET_MOVE[0], ring_release + PRESET_MOVE[1])
@@ -283,15 +341,31 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
     ics = {"xrxp.g": bias["xrxp.g"] - 0.2, "xrxn.g": bias["xrxn.g"] + 0.2}
     low, high = vdd / 2 - 0.2, vdd / 2 + 0.2
     intervals = [(0.0, release)] + ([(held_from, None)] if held_from is not None else [])
+    saved = " ".join(WAVES + [f"v({node})" for node in probes])
+
+    # Start from the bias operating point, or from rest
+    if start == "preset":
+        preset = start_levels(bias, vdd)
+        supplies = ["* supplies, the IP's own measured for power",
+                    f"Vdd_ip vdd_ip 0 {vdd}",
+                    f"Vdd_load vdd_load 0 {vdd}"]
+        initial = ["* start from the operating point of the bias, skew, pump and ring, vq at its preset",
+                   *(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in chunk)
+                     for chunk in chunks(list(preset.items()), 8))]
+        clamps = start_clamps(preset, vdd) + [""]
+    else:
+        supplies = ["* supplies ramped from zero, the IP's own measured for power",
+                    f"Vdd_ip vdd_ip 0 pwl(0 0 {SUPPLY_RAMP:.6e} {vdd})",
+                    f"Vdd_load vdd_load 0 pwl(0 0 {SUPPLY_RAMP:.6e} {vdd})"]
+        initial = ["* start from rest with vq at its preset, the bias settling while kick holds the ring"]
+        clamps = []
     lines = [f"* {title}",
              f".include {setup.header}",
              f".include {setup.netlist}",
              f".include {ROOT}/circuits/ourquad.sp",
              f".include {ROOT}/benches/loads/sampler.sp",
              "",
-             "* supplies ramped from zero, the IP's own measured for power",
-             f"Vdd_ip vdd_ip 0 pwl(0 0 {SUPPLY_RAMP:.6e} {vdd})",
-             f"Vdd_load vdd_load 0 pwl(0 0 {SUPPLY_RAMP:.6e} {vdd})",
+             *supplies,
              "",
              "* forwarded clock, 50 ohm legs with pad capacitance",
              f"Vckp ckp_source 0 pulse({low} {high} 0 {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
@@ -335,6 +409,7 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
              "Nkick_p2 kick kick_mid vdd_load vdd_load pmos_lvt nfin=2 l=20n",
              "Nkick_n2 kick kick_mid 0 0 nmos_lvt nfin=2 l=20n",
              "",
+             *clamps,
              "* IP",
              "Xdut " + " ".join(connections) + " ourquad",
              "",
@@ -344,9 +419,7 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
              "Xsample_ib ib vdd_load 0 sampler",
              "Xsample_qb qb vdd_load 0 sampler",
              "",
-             "* start from rest with vq at its preset",
-             "* An operating-point start with uic left the devices' internal nodes at zero, and their",
-             "* first step kicked the skew's outputs 0.7 V off, which starved the stages for tens of ns.",
+             *initial,
              f".ic v(vq_test)={vq_start:.5f} v(vq_average)={vq_start:.5f}",
              "* Start the bias's reset delay run out, so kick alone sets the ring's reset and the deck",
              "* does not spend the delay's 30 to 70 ns of whole-deck time with the ring held.",
@@ -355,13 +428,13 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
              f".ic v(ckp)={low:.5f} v(ckn)={high:.5f} v(ckp_source)={low:.5f} v(ckn_source)={high:.5f}",
              ".option method=trap",
              ".control",
-             "save v(i) v(q) v(ib) v(qb) v(xdut.ck) v(vq_test) i(vdd_ip)",
+             f"save {saved}",
              f"tran {STEP} {stop:.6e} 0 {STEP} uic",
              'echo "ourquad: tran done"',
              "rusage everything",
              "set wr_singlescale",
              "set wr_vecnames",
-             "wrdata waves.txt v(i) v(q) v(ib) v(qb) v(xdut.ck) v(vq_test) i(vdd_ip)",
+             f"wrdata waves.txt {saved}",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -385,8 +458,7 @@ class Run:
         self.seconds = float(match.group(1))
         setup.seconds += self.seconds
         setup.simulated_ns += stop * 1e9
-        waves = measure.read_wrdata(self.folder / "waves.txt",
-                                    ["v(i)", "v(q)", "v(ib)", "v(qb)", "v(xdut.ck)", "v(vq_test)", "i(vdd_ip)"])
+        waves = measure.read_wrdata(self.folder / "waves.txt", WAVES)
         self.time = waves["time"]
         if self.time[-1] < stop * (1 - 1e-6):
             raise BenchError(f"{name}: the run ended at {self.time[-1] * 1e9:.4f} ns, short of {stop * 1e9:.4f} ns; "
@@ -721,7 +793,7 @@ def closed_figures(bench, run, release, held_from, model_tau):
     return figures
 
 
-def run_corner(bench, fitted, started, duty_run=False):
+def run_corner(bench, fitted, started, duty_run=False, start="preset"):
     """Run the closed-loop deck, after the duty deck if asked, from the prepared model and return the figures."""
     p = fitted.parameters
     calibration = model_calibration(bench, fitted)
@@ -745,12 +817,20 @@ def run_corner(bench, fitted, started, duty_run=False):
         tau = TAU_CAP
     settle = SETTLE_TAUS * tau
 
-    # Hold the ring differential until the bias has settled, then hold vq 10 ns while the ring locks
-    ring_release = SUPPLY_RAMP + BIAS_MARGIN * p["bias_settle_s"]
+    # Hold the ring differential through the start, then hold vq 10 ns while the ring locks
+    rest_release = SUPPLY_RAMP + BIAS_MARGIN * p["bias_settle_s"]
+    if start == "rest":
+        ring_release = rest_release
+        log(f"start from rest: supplies ramped over {SUPPLY_RAMP * 1e9:.1f} ns, ring reset released at "
+            f"{ring_release * 1e9:.2f} ns (bias and skew outputs settle in {p['bias_settle_s'] * 1e9:.2f} ns "
+            "at range 0)")
+    else:
+        ring_release = START_RING_RELEASE
+        log(f"start from the bias operating point: clamps open at {START_CLAMP_OPEN * 1e9:.2f} ns, ring reset "
+            f"released at {ring_release * 1e9:.2f} ns, {(rest_release - ring_release) * 1e9:.2f} ns before a start "
+            "from rest would release it")
     release = ring_release + HOLD
-    log(f"supplies ramped over {SUPPLY_RAMP * 1e9:.1f} ns, ring reset released at {ring_release * 1e9:.2f} ns "
-        f"(bias and skew outputs settle in {p['bias_settle_s'] * 1e9:.2f} ns at range 0), vq released at "
-        f"{release * 1e9:.2f} ns")
+    log(f"vq released at {release * 1e9:.2f} ns")
 
     # Find the trims with vq at its balance point
     duty_stop = release + settle + (DUTY_CYCLES + 2) * period
@@ -761,7 +841,8 @@ def run_corner(bench, fitted, started, duty_run=False):
     else:
         try:
             run = Run(bench, "duty", deck(bench, "Loop settled for the duty codes", range_code, band, model_trims,
-                                          True, calibration["vq"], duty_stop, release, ring_release), duty_stop)
+                                          True, calibration["vq"], duty_stop, release, ring_release, start=start),
+                      duty_stop)
             trims, balance = duty_run_figures(bench, run, release, model_trims, p, period)
             log("trims from the duty run: " + ", ".join(f"{phase} {trims[phase][0]}/{trims[phase][1]}"
                                                         for phase in PHASES))
@@ -793,7 +874,7 @@ def run_corner(bench, fitted, started, duty_run=False):
     stop = held_from + HELD_SETTLE + (HELD_CYCLES + 2) * period
     main_run = Run(bench, "closed_loop", deck(bench, "Closed loop from preset codes", range_code, band, trims,
                                               True, balance, stop, release, ring_release, held_from=held_from,
-                                              vq_preset=vq_preset), stop)
+                                              vq_preset=vq_preset, start=start), stop)
     figures = closed_figures(bench, main_run, release, held_from, model_tau)
 
     # Cost
@@ -812,6 +893,8 @@ def main():
     parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
     parser.add_argument("--duty-run", action="store_true",
                         help="find the trims from a duty run on transistors before the closed-loop run")
+    parser.add_argument("--from-rest", action="store_true",
+                        help="start the whole deck from rest, the bias settling while the ring is held")
     arguments = parser.parse_args()
     started = time.monotonic()
     try:
@@ -819,7 +902,7 @@ def main():
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
         fitted = model_bench.prepare(bench)
         log(f"model prepared in {time.monotonic() - started:.0f} s of wall time")
-        figures = run_corner(bench, fitted, started, arguments.duty_run)
+        figures = run_corner(bench, fitted, started, arguments.duty_run, "rest" if arguments.from_rest else "preset")
     except (BenchError, model_bench.BenchError, blocks.BlockError, ring.RingError, spice.SimulationError,
             measure.MeasurementError) as error:
         print(f"loop: error: {error}", file=sys.stderr, flush=True)

@@ -170,6 +170,50 @@ class ControlWaveTest(unittest.TestCase):
         self.assertEqual(len(points), 3)
 
 
+class StartTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        print("\nloop: preset start", flush=True)
+
+    def bias(self):
+        values = {node: 0.3 for node in loop.START_CLAMPS}
+        return values | {"vsn": 0.31, "xbias.rstn": 0.7, "xbias.nref": 0.24, "n.xbias.ndsp#di": 0.69,
+                         "xrxp.g": 0.35, "ck": 0.35, "xstage_a.x": 0.1}
+
+    def test_levels_picked(self):
+        levels = loop.start_levels(self.bias(), 0.7)
+        self.assertEqual(levels["xdut.vsn"], 0.31)
+        self.assertEqual(levels["xdut.xbias.nref"], 0.24)
+        self.assertEqual(levels["xdut.a_p"], 0.7 - 20e-3)
+        self.assertEqual(levels["xdut.a_n"], 20e-3)
+        for node in ("xdut.xbias.rstn", "xdut.n.xbias.ndsp#di", "xdut.xrxp.g", "xdut.ck", "xdut.xstage_a.x"):
+            self.assertNotIn(node, levels)
+
+    def test_missing_clamped_node(self):
+        bias = self.bias()
+        del bias["vspa"]
+        with self.assertRaises(loop.BenchError):
+            loop.start_levels(bias, 0.7)
+
+    def test_clamps_open_and_follow(self):
+        levels = loop.start_levels(self.bias(), 0.7)
+        lines = loop.start_clamps(levels, 0.7)
+        follower = [line for line in lines if line.startswith("Bclamp_vspa ")]
+        self.assertEqual(follower, [f"Bclamp_vspa clamp_vspa 0 v = time < {loop.START_CLAMP_OPEN:.6e} ? 0.300000 "
+                                    ": v(xdut.vspa)"])
+        switches = [line for line in lines if line.startswith("Nclamp_vspa_")]
+        self.assertEqual(len(switches), 2 * loop.START_CLAMPS["vspa"])
+
+    def test_unknown_start(self):
+        with self.assertRaises(loop.BenchError):
+            loop.deck(None, "title", 4, 5, {}, True, 0.3, 20e-9, 12e-9, 2e-9, start="warm")
+
+    def test_ring_released_under_clamps(self):
+        with self.assertRaises(loop.BenchError):
+            loop.deck(None, "title", 4, 5, {}, True, 0.3, 20e-9, 10.6e-9, loop.START_CLAMP_OPEN, start="preset")
+
+
 class FiguresTest(unittest.TestCase):
 
     @classmethod
