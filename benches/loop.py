@@ -44,7 +44,11 @@ START_RING_RELEASE = 1.5e-9
 # diode references vsp, vspa and vspb jump about 0.69 V and the pump's replica loop is thrown off for ns.
 START_CLAMPS = {"vsp": 2, "vspa": 2, "vspb": 2, "xqpump.vp": 1, "xqpump.vpg": 1, "xqpump.cz": 1, "xqpump.x": 1,
                 "xqpump.ra_na": 1, "xqpump.ra_nb": 1, "xqpump.ra_pa": 1, "xqpump.ra_pb": 1, "xqpump.ra_tn": 1,
-                "xqpump.ra_tp": 1, "xqpump.ra_fn": 1, "xqpump.ra_fp": 1}
+                "xqpump.ra_tp": 1, "xqpump.ra_fn": 1, "xqpump.ra_fp": 1, "xskew.vmid": 1}
+# The duty and monitor averages settle over 10 to 16 ns, so they start at mid-rail, a 50% wave's average
+START_AVERAGES = ("avg_i", "avg_q", "avg_ib", "avg_qb", "xduty_i.mid", "xduty_q.mid", "xduty_ib.mid", "xduty_qb.mid",
+                  "mon", "xmon_xor.chosen", "xmon_xor.pair0_mid", "xmon_xor.pair1_mid", "xmon_xor.pair2_mid",
+                  "xmon_xor.pair3_mid")
 START_NETS = ("vsn", "vsp", "vinj", "ibias", "vref", "vsna", "vspa", "vsnb", "vspb")
 START_BLOCKS = ("xbias.", "xskew.", "xqpump.")
 # The reset gate follows kick, which is low in the operating point and high at the start
@@ -278,6 +282,7 @@ def start_levels(bias, vdd):
     if missing:
         raise BenchError(f"the bias operating point has no value for the clamped nodes {', '.join(missing)}")
     levels |= {f"xdut.{node}": value for node, value in ring_preset(vdd).items()}
+    levels |= {f"xdut.{node}": vdd / 2 for node in START_AVERAGES}
     return levels
 
 
@@ -452,6 +457,12 @@ class Run:
         output = spice.run(text, self.folder, name="deck", header=setup.header, netlist=setup.netlist,
                            retry_fine=True)
         self.wall = time.monotonic() - started
+
+        # Refuse a start that names a node the deck lacks, which ngspice only warns about
+        ignored = re.findall(r"on non-existent node - (\S+)", output)
+        if ignored:
+            raise BenchError(f"{name}: ngspice ignored the initial level of {', '.join(sorted(set(ignored)))}; "
+                             f"see {self.folder / 'deck.log'}")
         match = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.MULTILINE)
         if not match:
             raise BenchError(f"{name}: ngspice printed no analysis time; see {self.folder / 'deck.log'}")

@@ -187,6 +187,8 @@ class StartTest(unittest.TestCase):
         self.assertEqual(levels["xdut.xbias.nref"], 0.24)
         self.assertEqual(levels["xdut.a_p"], 0.7 - 20e-3)
         self.assertEqual(levels["xdut.a_n"], 20e-3)
+        self.assertEqual(levels["xdut.avg_q"], 0.35)
+        self.assertEqual(levels["xdut.xmon_xor.pair3_mid"], 0.35)
         for node in ("xdut.xbias.rstn", "xdut.n.xbias.ndsp#di", "xdut.xrxp.g", "xdut.ck", "xdut.xstage_a.x"):
             self.assertNotIn(node, levels)
 
