@@ -43,7 +43,7 @@ The comparison ran the closed deck of the CI run of commit ba2f521 at each corne
 
 vsn, vsp, vinj, ibias, the range reference and the pump's vp and vpg agree within 0.5 mV at every corner, and the pump's replica node within 1.5 mV. The step moves by 0.11, 0.17 and 0.14 ps. In every run the ring's period is 265 to 623 ppm off twice the clock's over these cycles, with 0.5 to 1.1 ps of drift, so it is still being pulled at the preset, and where the 8 cycles fall in that slow beat moves the spacing by tenths of a ps. Two nodes differ because the start from rest has not settled them by its release: the skew's vmid (a 500k divider, still rising about 0.3 mV a ns at ss_hot) and the bias's vref (0.25, 0.22 and 0.29 V against its 0.35, 0.33 and 0.37 V level, a 25 ns time constant at tt), which only the sense path reads. In a 9 ns run at tt with the new start, clk_ref ran at 2.000 ns from its second edge, and clk_ring at 2.02 and 1.97 ns once the ring ran.
 
-The closed decks of the same CI run were also run whole with the new start (release at 11.5 ns, then three time constants capped at 12 ns, the 64-cycle window and 32 cycles with vq held) and read with the bench's `closed_figures`. At tt they gave locked 1 (-9.9 ppm, 0.035 ps), quad_error 5.353 ps (5.368 ps held), duty 48.25 to 51.79%, phase order 1 and 0.3211 mW, against 5.367 ps (5.378 ps), 48.23 to 51.78% and 0.3213 mW in the CI run, in 1,477 s of analysis for 60.8 ns against 3,109 s for 82.1 ns. The transistor loop's fitted time constant came out 10.43 ns against 9.61 ns, so model_settle_error moved from 22.5 to 28.6%. vq fell 43 mV in the first ns after release against 36 mV from rest, and both runs ended at the pump's low end (0.048 V with this start and 0.054 V from rest, 38 ns after release), so the fit over that transient depends on the pump's state at release, which the two starts leave about 0.4 mV apart on the replica loop's vpg. At ff_cold the ring left lock after release in both runs, with quad_step 6.51 ps against 6.65 ps, duty 41.63 to 58.47% against 41.22 to 58.00%, phase order 0 and 0.3338 mW in both, in 1,198 s of analysis for 43.8 ns against 2,138 s for 57.3 ns.
+The closed decks of the same CI run were also run whole with the new start (release at 11.5 ns, then three time constants capped at 12 ns, the 64-cycle window and 32 cycles with vq held) and read with the bench's `closed_figures`. At tt they gave locked 1 (-9.9 ppm, 0.035 ps), quad_error 5.353 ps (5.368 ps held), duty 48.25 to 51.79%, phase order 1 and 0.3211 mW, against 5.367 ps (5.378 ps), 48.23 to 51.78% and 0.3213 mW in the CI run, in 1,477 s of analysis for 60.8 ns against 3,109 s for 82.1 ns. The transistor loop's fitted time constant came out 10.43 ns against 9.61 ns, so model_settle_error moved from 22.5 to 28.6%. vq fell 43 mV in the first ns after release against 36 mV from rest, and both runs ended at the pump's low end (0.048 V with this start and 0.054 V from rest, 38 ns after release), so the fit over that transient depends on the pump's state at release, which the two starts leave about 0.4 mV apart on the replica loop's vpg. At ss_hot they gave locked 1 (+7.5 ppm, 0.017 ps), quad_step 0.313 ps, quad_error 0.775 ps (0.762 ps held), duty 49.74 to 50.29%, phase order 1, 0.3070 mW and vq settled at 0.1323 V, against 0.478 ps, 0.771 ps (0.755 ps), 49.73 to 50.29%, 0.3071 mW and 0.1314 V in the CI run, in 1,772 s of analysis for 74.5 ns against 3,512 s for 104.1 ns. There the CI run gave no model_settle_error, because its 0.48 ps step was within 10% of its end one cycle after release, while the 0.31 ps step of this start gave a fitted 3.52 ns against the model's 26.8 ns, so 662.8%. A fit to a step of a few tenths of a ps means little either way. At ff_cold the ring left lock after release in both runs, with quad_step 6.51 ps against 6.65 ps, duty 41.63 to 58.47% against 41.22 to 58.00%, phase order 0 and 0.3338 mW in both, in 1,198 s of analysis for 43.8 ns against 2,138 s for 57.3 ns.
 
 The start saves 21.3 ns of simulated time at tt, 29.6 ns at ss_hot and 13.6 ns at ff_cold in each whole-deck run. In these runs that was 523, 743 and 279 s of analysis. At the CI run's own rates for the closed deck (37.9, 33.7 and 37.3 s of analysis a simulated ns) it is about 810, 1,000 and 510 s a whole-deck run.
 
