@@ -137,3 +137,15 @@ These settings were tried and not kept, because a figure moved by more than its 
 | bias decks at a 20 ps step | every corner | at ff_cold both stalled at 34.02 ns, as ring_rst falls, and were made again at 1 ps |
 
 The three pump runs stay three decks. One deck for all three was not tried, because it would need a bias block for each pump (two pumps on one bias load its reference), so it would save no element. The model's ring runs were read but not changed. All 25 parked states feed the separable fit that every case's band search and range checks use, every skew level is a point of the model's skew table, and the skew's locked runs are already rerun three times longer where 32 cycles do not settle, so a shorter window would cost more where it matters. Their cost in the CI run at tt was 2,063 s of analysis, of which the five skew runs took 916 s and the 25 parked runs 848 s.
+
+## Whole-deck start from the bias operating point
+
+The loop bench's whole deck now starts from the operating point of the bias, skew, pump and ring, with bench start clamps on the nodes the first step throws, and lets the ring go at 1.5 ns (design failure "Closed-loop deck that stalled at its start"). A start from rest spent 22.8, 31.1 and 15.1 ns before the ring's release at tt, ss_hot and ff_cold, so each whole-deck run is 21.3, 29.6 and 13.6 ns shorter. The closed decks of the CI run of commit ba2f521, run whole with the new start (design runs, schematic), took:
+
+| Corner | From rest (CI run) | From the operating point |
+|---|---|---|
+| tt | 82.1 ns, 3,109 s of analysis | 60.8 ns, 1,477 s |
+| ss_hot | 104.1 ns, 3,512 s | 74.5 ns, 1,772 s |
+| ff_cold | 57.3 ns, 2,138 s | 43.8 ns, 1,198 s |
+
+The design runs shared the machine with fewer runs than CI does, so they cost 24 to 27 s of analysis a simulated ns against CI's 34 to 38 s. The two-run form (`make loop-two-run`) still starts from rest.
