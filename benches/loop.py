@@ -89,6 +89,9 @@ class Setup:
         self.vdd, self.corner = vdd, corner
         self.seconds = 0.0
         self.simulated_ns = 0.0
+        self.deck_seconds = 0.0
+        self.deck_ns = 0.0
+        self.deck_instance_ns = 0.0
 
 
 def setup(arguments):
@@ -132,33 +135,6 @@ def trim_bits(trims):
             levels[f"trim_rise{5 * index + bit}"] = bool(rise >> bit & 1)
             levels[f"trim_fall{5 * index + bit}"] = bool(fall >> bit & 1)
     return levels
-
-
-def instance_count(text):
-    return sum(1 for line in text.splitlines() if line[:1].upper() in "NRC")
-
-
-def cell_instances():
-    """Transistors and all element instances in one ourquad and in one sampler."""
-    cells = {}
-    for path in list((ROOT / "circuits").glob("*.sp")) + [ROOT / "benches" / "loads" / "sampler.sp"]:
-        body = path.read_text()
-        for name, inner in re.findall(r"^\.subckt (\S+).*?\n(.*?)^\.ends", body, re.MULTILINE | re.DOTALL):
-            cells[name] = inner
-
-    def count(name):
-        transistors = elements = 0
-        for line in cells[name].splitlines():
-            kind = line[:1].upper()
-            if kind in "NRC":
-                elements += 1
-                transistors += kind == "N"
-            elif kind == "X":
-                inner = count(line.split()[-1])
-                transistors += inner[0]
-                elements += inner[1]
-        return transistors, elements
-    return count("ourquad"), count("sampler")
 
 
 BIAS_BLOCKS = ("bias", "skew", "qpump", "rx", "inject", "ilro_stage")
@@ -476,6 +452,9 @@ class Run:
         self.seconds = float(match.group(1))
         setup.seconds += self.seconds
         setup.simulated_ns += stop * 1e9
+        setup.deck_seconds += self.seconds
+        setup.deck_ns += stop * 1e9
+        setup.deck_instance_ns += self.instance_ns
         waves = measure.read_wrdata(self.folder / "waves.txt", list(RUN_VECTORS + tuple(saves)))
         self.waves = waves
         self.time = waves["time"]
@@ -896,12 +875,10 @@ def run_corner(bench, fitted, started, duty_run=False, start="preset"):
                                               vq_preset=vq_preset, start=start), stop)
     figures = closed_figures(bench, main_run, release, held_from, model_tau)
 
-    # Cost
-    ip, sampler = cell_instances()
-    instances = ip[1] + 4 * sampler[1]
-    cost = bench.seconds / (instances * bench.simulated_ns)
-    log(f"{instances} instances in the deck; whole-deck runs {bench.simulated_ns:.1f} ns in {bench.seconds:.0f} s "
-        f"of analysis, {cost * 1e3:.1f} ms per instance-ns, {instances * bench.simulated_ns:.0f} instance-ns")
+    # Cost of the whole-deck runs alone; the model's ring runs are logged with the model
+    cost = bench.deck_seconds / bench.deck_instance_ns
+    log(f"whole-deck runs {bench.deck_ns:.1f} ns in {bench.deck_seconds:.0f} s of analysis, "
+        f"{bench.deck_instance_ns:.0f} instance-ns, {cost * 1e3:.1f} ms per instance-ns")
     log(f"bench wall time {time.monotonic() - started:.0f} s")
     return figures
 
