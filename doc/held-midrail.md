@@ -1,0 +1,81 @@
+# Loop held at mid-rail
+
+With vq held at mid-rail and the pump frozen, the ring, skew and buffers give four phases whose quadrature and duty depend only on the trims. These runs record that open-loop result at every corner, so that you can compare the running loop with it. Where the running loop ends further from quadrature than the same deck held at mid-rail, the detector and pump are moving the skew the wrong way.
+
+## Runs
+
+Each run is the whole deck (ourquad with four lane samplers) started from the bias operating point as the loop bench starts it, with the ring let go at 1.5 ns. The bench switch ties vq to vdd/2 and `qhold` stays high for the whole run, because the deck's release is set at its stop. The figures are read over the 16 output cycles after 11.5 ns, 10 ns after the ring's release, with the loop bench's measure functions (`measure.duty`, `measure.quadrature`, `measure.lock`, `measure.phase_order`). The pulse-centre error is the I-to-Q spacing of the pulse centres off a quarter period, reckoned from the rising-edge spacing and the two duties as the loop bench's two-run form does.
+
+The first run at each corner uses the state and the model's trims of the loop bench in the CI run of commit ba2f521. The duty loop's algorithm (`trims_from_duty`, as in the bench's duty run) then finds the trims from that run's duty, with the buffer trim steps of the same CI run, and the second run uses them. A third run is made only where a code moves by more than one from the second run. Run it with `python3 design/held_midrail.py --corner tt` (add `--band 4` for the other ff_cold band). Every run simulates the schematic, with ngspice's largest step at 2 ps.
+
+## tt, range 4 band 5, vq 0.350 V
+
+| | Model's trims | Trims from the first run's duty |
+|---|---|---|
+| Run | held_r4_b05_1 | held_r4_b05_2 |
+| Trims I, Q, Ib, Qb (rise/fall) | 18/14, 22/10, 18/14, 22/10 | 23/9 on every phase |
+| Duty I, Q, Ib, Qb | 51.810, 50.294, 51.789, 50.290% | 49.971, 49.922, 49.958, 49.920% |
+| Rising-edge spacings I-Q, Q-Ib, Ib-Qb, Qb-I off a quarter period | +1.956, -1.859, +1.892, -1.989 ps | +0.069, +0.013, +0.017, -0.100 ps |
+| Rising-edge error | 1.989 ps | 0.100 ps |
+| Pulse-centre error, I to Q | +0.061 ps | +0.008 ps |
+| Period ratio, drift over 16 cycles | +39.9 ppm, 0.039 ps, locked | +38.8 ppm, 0.034 ps, locked |
+| Phase order | correct | correct |
+| Analysis time for 16 ns | 390 s | 382 s |
+
+The second run's duty gives 23/9 again, so no third run was made.
+
+## ss_hot, range 6 band 6, vq 0.3325 V
+
+| | Model's trims | Trims from the first run's duty |
+|---|---|---|
+| Run | held_r6_b06_1 | held_r6_b06_2 |
+| Trims I, Q, Ib, Qb (rise/fall) | 16/16, 17/16, 16/16, 17/16 | 18/15 on every phase |
+| Duty I, Q, Ib, Qb | 50.498, 50.255, 50.470, 50.238% | 49.840, 49.829, 49.819, 49.813% |
+| Rising-edge spacings I-Q, Q-Ib, Ib-Qb, Qb-I off a quarter period | +0.620, -0.506, +0.543, -0.657 ps | +0.036, +0.064, -0.029, -0.071 ps |
+| Rising-edge error | 0.657 ps | 0.071 ps |
+| Pulse-centre error, I to Q | +0.317 ps | +0.022 ps |
+| Period ratio, drift over 16 cycles | +26.6 ppm, 0.034 ps, locked | +26.6 ppm, 0.034 ps, locked |
+| Phase order | correct | correct |
+| Analysis time for 16 ns | 391 s | 361 s |
+
+The second run's duty gives 18/15 again, so no third run was made.
+
+## ff_cold, range 2 band 6, vq 0.3675 V
+
+| | Model's trims | Trims from the first run's duty |
+|---|---|---|
+| Run | held_r2_b06_1 | held_r2_b06_2 |
+| Trims I, Q, Ib, Qb (rise/fall) | 20/13, 29/3, 20/13, 29/3 | 30/2, 31/2, 30/2, 31/2 |
+| Duty I, Q, Ib, Qb | 53.437, 50.391, 53.447, 50.403% | 50.104, 49.937, 50.112, 49.949% |
+| Rising-edge spacings I-Q, Q-Ib, Ib-Qb, Qb-I off a quarter period | +3.790, -3.756, +3.749, -3.783 ps | +0.418, -0.385, +0.379, -0.412 ps |
+| Rising-edge error | 3.790 ps | 0.418 ps |
+| Pulse-centre error, I to Q | -0.018 ps | +0.209 ps |
+| Period ratio, drift over 16 cycles | +44.2 ppm, 0.060 ps, locked | +44.3 ppm, 0.060 ps, locked |
+| Phase order | correct | correct |
+| Analysis time for 16 ns | 439 s | 383 s |
+
+At this state the codes sit at the top of the rise trim. From the first run the duty loop's search found 31/2 for Q and Qb, and from the second run 31/2 on every phase, so its search ends at the end of its range, where the chip flags a duty fail. The second run's codes moved by one at most (I and Ib from 30/2 to 31/2), so no third run was made. One rise step is 0.165% of duty here, so the algorithm's own linear estimate puts I and Ib at 31/2 near 49.94%. That estimate was not run.
+
+## Against the design review's runs
+
+The design review's runs of the same kind (finding 63 in its section on the repair work) gave at tt, with the model's trims, duty 51.79, 50.30, 51.72 and 50.25% and rising edges 1.98 ps off, and with 23/9 on every phase, duty 49.88 to 49.96%, rising edges 0.10 ps off and a centre error of 0.04 ps, locked at +22 ppm. These runs agree within 0.07% of duty and 0.01 ps of rising-edge error, and found the same 23/9. The centre errors differ by up to 0.05 ps (0.061 and 0.008 ps here against 0.008 and 0.04 ps), and the period ratio reads +39 ppm against +22 ppm. The review does not say how it reckoned the centre error or over how many cycles, so these figures were not compared further.
+
+At ss_hot the review gave 0.40 ps, a centre error of 0.006 ps and duty 49.80 to 49.94% with the trims it found, against 0.071 ps, 0.022 ps and 49.81 to 49.84% here with 18/15. The review does not give its ss_hot trims or its vq level. These runs hold vq at vdd/2 of the corner (0.3325 V at ss_hot and 0.3675 V at ff_cold), and a level of 0.35 V at every corner would move the skew, so the 0.33 ps difference in rising-edge error is not explained by these runs.
+
+At ff_cold the review ran range 2 band 4 and gave 0.02 ps, a centre error of 0.21 ps and duty 49.83 to 50.00%. The runs above are at band 6, the band of the CI run.
+
+## Against the running loop
+
+The loop bench in the CI run of commit ba2f521 ran the same states with the model's trims and the pump running, and read its figures over 64 cycles.
+
+| Corner | Running loop, CI run of commit ba2f521 | Held at mid-rail, model's trims | Held at mid-rail, duty loop's trims |
+|---|---|---|---|
+| tt | quad_error 5.37 ps, duty 48.23 to 51.78%, vq 0.06 V | 1.989 ps, duty 50.29 to 51.81%, locked | 0.100 ps, duty 49.92 to 49.97%, locked |
+| ss_hot | quad_error 0.77 ps, duty 49.73 to 50.29%, vq 0.13 V | 0.657 ps, duty 50.24 to 50.50%, locked | 0.071 ps, duty 49.81 to 49.84%, locked |
+| ff_cold | ring out of lock, duty 41.22 to 58.00%, vq 0.46 V | 3.790 ps, duty 50.39 to 53.45%, locked | 0.418 ps, duty 49.94 to 50.11%, locked |
+
+With the same trims, the running loop ends further from quadrature than the deck held at mid-rail at every corner: 5.37 against 1.99 ps at tt, 0.77 against 0.66 ps at ss_hot, and out of lock against locked at ff_cold. The loop takes vq from mid-rail to near the pump's low end at tt and ss_hot and to 0.46 V at ff_cold, and the error grows as it does so, which is the loop making things worse. With the trims found at mid-rail, the held deck is within 0.42 ps of quadrature and 0.19% of 50% duty at every corner.
+
+The skew that the loop applies also moves the duty. At tt the running loop's duty was I 48.23, Q 51.78, Ib 48.24 and Qb 51.78%, against 51.81, 50.29, 51.79 and 50.29% held at mid-rail with the same trims, so I and Ib lost 3.6% and Q and Qb gained 1.5%. At ss_hot it was 50.29, 49.73, 50.27 and 49.74% against 50.50, 50.26, 50.47 and 50.24%. The vq figures of the running loop are its means over the CI run's power window, read from that run's log.
+
+Every figure here comes from design runs of the schematic. Nothing here is from the model or from an extracted layout.
