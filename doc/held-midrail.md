@@ -56,13 +56,31 @@ The second run's duty gives 18/15 again, so no third run was made.
 
 At this state the codes sit at the top of the rise trim. From the first run the duty loop's search found 31/2 for Q and Qb, and from the second run 31/2 on every phase, so its search ends at the end of its range, where the chip flags a duty fail. The second run's codes moved by one at most (I and Ib from 30/2 to 31/2), so no third run was made. One rise step is 0.165% of duty here, so the algorithm's own linear estimate puts I and Ib at 31/2 near 49.94%. That estimate was not run.
 
+## ff_cold, range 2 band 4, vq 0.3675 V
+
+Band 4 is the band that the band search picked at ff_cold before the search of the CI run of commit ba2f521.
+
+| | Model's trims | Trims from the first run's duty |
+|---|---|---|
+| Run | held_r2_b04_1 | held_r2_b04_2 |
+| Trims I, Q, Ib, Qb (rise/fall) | 20/13, 29/3, 20/13, 29/3 | 27/6, 27/5, 27/6, 27/5 |
+| Duty I, Q, Ib, Qb | 52.259, 49.210, 52.244, 49.209% | 50.019, 49.857, 50.007, 49.856% |
+| Rising-edge spacings I-Q, Q-Ib, Ib-Qb, Qb-I off a quarter period | +3.696, -3.672, +3.664, -3.688 ps | +0.020, +0.001, -0.007, -0.014 ps |
+| Rising-edge error | 3.696 ps | 0.020 ps |
+| Pulse-centre error, I to Q | -0.115 ps | -0.182 ps |
+| Period ratio, drift over 16 cycles | +43.2 ppm, 0.055 ps, locked | +41.8 ppm, 0.050 ps, locked |
+| Phase order | correct | correct |
+| Analysis time for 16 ns | 376 s | 437 s |
+
+From the second run the duty loop's algorithm found 27/5 on every phase, one fall code from I's and Ib's, so no third run was made. Every code is inside its range here.
+
 ## Against the design review's runs
 
 The design review's runs of the same kind (finding 63 in its section on the repair work) gave at tt, with the model's trims, duty 51.79, 50.30, 51.72 and 50.25% and rising edges 1.98 ps off, and with 23/9 on every phase, duty 49.88 to 49.96%, rising edges 0.10 ps off and a centre error of 0.04 ps, locked at +22 ppm. These runs agree within 0.07% of duty and 0.01 ps of rising-edge error, and found the same 23/9. The centre errors differ by up to 0.05 ps (0.061 and 0.008 ps here against 0.008 and 0.04 ps), and the period ratio reads +39 ppm against +22 ppm. The review does not say how it reckoned the centre error or over how many cycles, so these figures were not compared further.
 
 At ss_hot the review gave 0.40 ps, a centre error of 0.006 ps and duty 49.80 to 49.94% with the trims it found, against 0.071 ps, 0.022 ps and 49.81 to 49.84% here with 18/15. The review does not give its ss_hot trims or its vq level. These runs hold vq at vdd/2 of the corner (0.3325 V at ss_hot and 0.3675 V at ff_cold), and a level of 0.35 V at every corner would move the skew, so the 0.33 ps difference in rising-edge error is not explained by these runs.
 
-At ff_cold the review ran range 2 band 4 and gave 0.02 ps, a centre error of 0.21 ps and duty 49.83 to 50.00%. The runs above are at band 6, the band of the CI run.
+At ff_cold the review ran range 2 band 4 and gave 0.02 ps, a centre error of 0.21 ps and duty 49.83 to 50.00%. The band 4 runs here gave 0.020 ps, a centre error of -0.182 ps and duty 49.86 to 50.02%, in agreement within 0.03 ps of centre error if the review gave its magnitude. At band 6, the band of the CI run, the rising edges are 0.418 ps off with the trims at the end of their range.
 
 ## Against the running loop
 
