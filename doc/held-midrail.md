@@ -1,12 +1,12 @@
 # Loop held at mid-rail
 
-With vq held at mid-rail and the pump frozen, the ring, skew and buffers give four phases whose quadrature and duty depend only on the trims. These runs record that open-loop result at every corner, so that you can compare the running loop with it. Where the running loop ends further from quadrature than the same deck held at mid-rail, the detector and pump are moving the skew the wrong way.
+With vq held at mid-rail and the pump frozen, the ring, the skew at its mid-rail setting and the buffers with their trims set the four phases' quadrature and duty alone. These runs record that open-loop result at every corner, so that you can compare the running loop with it. Where the running loop ends further from quadrature than the same deck held at mid-rail, the detector and pump are moving the skew the wrong way.
 
 ## Runs
 
-Each run is the whole deck (ourquad with four lane samplers) started from the bias operating point as the loop bench starts it, with the ring let go at 1.5 ns. The bench switch ties vq to vdd/2 and `qhold` stays high for the whole run, because the deck's release is set at its stop. The figures are read over the 16 output cycles after 11.5 ns, 10 ns after the ring's release, with the loop bench's measure functions (`measure.duty`, `measure.quadrature`, `measure.lock`, `measure.phase_order`). The pulse-centre error is the I-to-Q spacing of the pulse centres off a quarter period, reckoned from the rising-edge spacing and the two duties as the loop bench's two-run form does.
+Each run is the whole deck (ourquad with four lane samplers) started from the bias operating point as the loop bench starts it, with the ring let go at 1.5 ns. The bench switch ties vq to vdd/2 and `qhold` stays high for the whole run, because the deck's release is set at its stop. The run stops at 16 ns, and the figures are read over the last 16 output cycles after 11.5 ns, 10 ns after the ring's release, with the loop bench's measure functions (`measure.duty`, `measure.quadrature`, `measure.lock`, `measure.phase_order`). The pulse-centre error is the I-to-Q spacing of the pulse centres off a quarter period, reckoned from the rising-edge spacing and the two duties as the loop bench's two-run form does.
 
-The first run at each corner uses the state and the model's trims of the loop bench in the CI run of commit ba2f521. The duty loop's algorithm (`trims_from_duty`, as in the bench's duty run) then finds the trims from that run's duty, with the buffer trim steps of the same CI run, and the second run uses them. A third run is made only where a code moves by more than one from the second run. Run it with `python3 design/held_midrail.py --corner tt` (add `--band 4` for the other ff_cold band). Every run simulates the schematic, with ngspice's largest step at 2 ps.
+The first run at each corner uses the state and the model's trims of the loop bench in the CI run of commit ba2f521. The duty loop's algorithm (`trims_from_duty`, as in the bench's duty run) then finds the trims from that run's duty, with the buffer trim steps of the same CI run, and the second run uses them. A third run is made only where a code moves by more than one from the second run. Run it with `python3 design/held_midrail.py --corner tt` (add `--band 4` for the other ff_cold band). Every run simulates the schematic, with ngspice's largest step at 2 ps, and none stalled on its time step.
 
 ## tt, range 4 band 5, vq 0.350 V
 
@@ -92,7 +92,7 @@ The loop bench in the CI run of commit ba2f521 ran the same states with the mode
 | ss_hot | quad_error 0.77 ps, duty 49.73 to 50.29%, vq 0.13 V | 0.657 ps, duty 50.24 to 50.50%, locked | 0.071 ps, duty 49.81 to 49.84%, locked |
 | ff_cold | ring out of lock, duty 41.22 to 58.00%, vq 0.46 V | 3.790 ps, duty 50.39 to 53.45%, locked | 0.418 ps, duty 49.94 to 50.11%, locked |
 
-With the same trims, the running loop ends further from quadrature than the deck held at mid-rail at every corner: 5.37 against 1.99 ps at tt, 0.77 against 0.66 ps at ss_hot, and out of lock against locked at ff_cold. The loop takes vq from mid-rail to near the pump's low end at tt and ss_hot and to 0.46 V at ff_cold, and the error grows as it does so, which is the loop making things worse. With the trims found at mid-rail, the held deck is within 0.42 ps of quadrature and 0.19% of 50% duty at every corner.
+With the same trims, the running loop ends further from quadrature than the deck held at mid-rail at every corner: 5.37 against 1.99 ps at tt, 0.77 against 0.66 ps at ss_hot, and out of lock against locked at ff_cold. The loop takes vq from mid-rail to 0.06 V at tt, 0.13 V at ss_hot and 0.46 V at ff_cold, and ends further from quadrature than where it started, which is the loop making things worse. With the trims found at mid-rail, the held deck is within 0.42 ps of quadrature and 0.19% of 50% duty at every corner.
 
 The skew that the loop applies also moves the duty. At tt the running loop's duty was I 48.23, Q 51.78, Ib 48.24 and Qb 51.78%, against 51.81, 50.29, 51.79 and 50.29% held at mid-rail with the same trims, so I and Ib lost 3.6% and Q and Qb gained 1.5%. At ss_hot it was 50.29, 49.73, 50.27 and 49.74% against 50.50, 50.26, 50.47 and 50.24%. The vq figures of the running loop are its means over the CI run's power window, read from that run's log.
 
