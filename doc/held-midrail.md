@@ -92,7 +92,7 @@ The loop bench in the CI run of commit ba2f521 ran the same states with the mode
 | ss_hot | quad_error 0.77 ps, duty 49.73 to 50.29%, vq 0.13 V | 0.657 ps, duty 50.24 to 50.50%, locked | 0.071 ps, duty 49.81 to 49.84%, locked |
 | ff_cold | ring out of lock, duty 41.22 to 58.00%, vq 0.46 V | 3.790 ps, duty 50.39 to 53.45%, locked | 0.418 ps, duty 49.94 to 50.11%, locked |
 
-With the same trims, the running loop ends further from quadrature than the deck held at mid-rail at every corner: 5.37 against 1.99 ps at tt, 0.77 against 0.66 ps at ss_hot, and out of lock against locked at ff_cold. The loop takes vq from mid-rail to 0.06 V at tt, 0.13 V at ss_hot and 0.46 V at ff_cold, and ends further from quadrature than where it started, which is the loop making things worse. With the trims found at mid-rail, the held deck is within 0.42 ps of quadrature and 0.19% of 50% duty at every corner.
+With the same trims, the running loop ends further from quadrature than the deck held at mid-rail at every corner: 5.37 against 1.99 ps at tt, 0.77 against 0.66 ps at ss_hot, and out of lock against locked at ff_cold. The loop takes vq from mid-rail to 0.06 V at tt, 0.13 V at ss_hot and 0.46 V at ff_cold, and ends further from quadrature than the deck held at mid-rail, which is the loop making things worse. With the trims found at mid-rail, the held deck is within 0.42 ps of quadrature and 0.19% of 50% duty at every corner.
 
 The skew that the loop applies also moves the duty. At tt the running loop's duty was I 48.23, Q 51.78, Ib 48.24 and Qb 51.78%, against 51.81, 50.29, 51.79 and 50.29% held at mid-rail with the same trims, so I and Ib lost 3.6% and Q and Qb gained 1.5%. At ss_hot it was 50.29, 49.73, 50.27 and 49.74% against 50.50, 50.26, 50.47 and 50.24%. The vq figures of the running loop are its means over the CI run's power window, read from that run's log.
 
