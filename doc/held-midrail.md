@@ -76,7 +76,7 @@ From the second run the duty loop's algorithm found 27/5 on every phase, one fal
 
 ## Against the design review's runs
 
-The design review's runs of the same kind (its review of the repair work, row 63) gave at tt, with the model's trims, duty 51.79, 50.30, 51.72 and 50.25% and rising edges 1.98 ps off, and with 23/9 on every phase, duty 49.88 to 49.96%, rising edges 0.10 ps off and a centre error of 0.04 ps, locked at +22 ppm. These runs agree within 0.07% of duty and 0.01 ps of rising-edge error, and found the same 23/9. The centre errors differ by up to 0.05 ps (0.061 and 0.008 ps here against 0.008 and 0.04 ps), and the period ratio reads +39 ppm against +22 ppm. The review does not say how it reckoned the centre error or over how many cycles, so these figures were not compared further.
+The design review's runs of the same kind (design review of the repair work, finding 63) gave at tt, with the model's trims, duty 51.79, 50.30, 51.72 and 50.25% and rising edges 1.98 ps off, and with 23/9 on every phase, duty 49.88 to 49.96%, rising edges 0.10 ps off and a centre error of 0.04 ps, locked at +22 ppm. These runs agree within 0.07% of duty and 0.01 ps of rising-edge error, and found the same 23/9. The centre errors differ by up to 0.05 ps (0.061 and 0.008 ps here against 0.008 and 0.04 ps), and the period ratio reads +39 ppm against +22 ppm. The review does not say how it reckoned the centre error or over how many cycles, so these figures were not compared further.
 
 At ss_hot the review gave 0.40 ps, a centre error of 0.006 ps and duty 49.80 to 49.94% with the trims it found, against 0.071 ps, 0.022 ps and 49.81 to 49.84% here with 18/15. The review does not give its ss_hot trims or its vq level. These runs hold vq at vdd/2 of the corner (0.3325 V at ss_hot and 0.3675 V at ff_cold), and a level of 0.35 V at every corner would move the skew, so the 0.33 ps difference in rising-edge error is not explained by these runs.
 
