@@ -785,13 +785,18 @@ part that is not built yet, and the entry names that part.
        12 ns, independent runs go side by side, the loop bench is budgeted
        in instance-ns from its recorded cost, the ring bench is brought to
        its 120,000 instance-ns first, and the mismatch bench is budgeted at
-       300,000 on 3 workers. The loop bench's two-run form is built (``make loop-two-run``) and
-       outside sign-off, and the ring bench's cuts are on branch ring-cuts,
-       not merged. The
-       loop bench's design run at tt took 87 min 50 s, because every
-       whole-deck run spends about 23 ns starting from rest and the trims
-       rounds run in sequence (design failure "Two-run loop bench over its
-       30 minutes"). The ring bench's design run at tt counted 156,846
+       300,000 on 3 workers. The loop bench's two-run form is built
+       (``make loop-two-run``) and outside sign-off, and the ring bench's
+       cuts are on branch ring-cuts, not merged. The two-run form's design
+       run at tt took 87 min 50 s, because every whole-deck run spent about
+       23 ns starting from rest and the trims rounds run in sequence
+       (design failure "Two-run loop bench over its 30 minutes"). The
+       whole deck now starts from the bias operating point with bench start
+       clamps and lets the ring go at 1.5 ns (design failure "Closed-loop
+       deck that stalled at its start"), which the closed run uses and the
+       two-run form does not yet. With it and the shorter block runs of the
+       model's preparation, the closed-run loop bench's design run at tt
+       took 1,773 s (schematic). The ring bench's design run at tt counted 156,846
        instance-ns against 181,265 before, still 31% over (design failure
        "Ring bench over its instance-ns budget"). The mismatch bench is not
        built. Open.
@@ -879,8 +884,14 @@ part that is not built yet, and the entry names that part.
        the detector's duty (rows 50 and 51) are for, and a run with vq held
        at mid-rail is recorded at every corner beside the loop bench's
        figures. The pump and detector are on branch qpump-null and not
-       merged, no loop bench figure with them is recorded, and the held
-       mid-rail runs are not in the bench. Open.
+       merged. With them `make loop-duty` at tt settled vq at 0.117 V and
+       left 15.12 ps (design failure "Quadrature loop with no null inside
+       the pump's range"). The held mid-rail runs are recorded at every
+       corner in "Loop held at mid-rail" (design runs of
+       design/held_midrail.py, schematic): with the trims found there the
+       rising edges are 0.100, 0.071 and 0.418 ps off at tt, ss_hot and
+       ff_cold (range 2 band 6, where the rise trim ends at its top), and
+       0.020 ps at ff_cold band 4. Open for the loop's null.
      - loop bench at every corner, with the recorded mid-rail runs.
 
 No finding eased a requirement. One printed row was added to the limits
