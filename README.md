@@ -16,18 +16,18 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a clean clone of commit ba2f521 beside the project, with an empty HOME, on 8 cores. It took 98 minutes of wall time and ended SIGNOFF OPEN with every failure listed in `signoff/pending`, so it exited 0. The spec check passed 11 of 30 items in 4,792 s, and the faults check 1 of 2 in 1,017 s. The 133 known-answer tests passed. Every figure simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. The ring decks and the loop's whole deck run with a 2 ps largest step, and the bias decks with 10 ps. Against 1 ps these steps moved the figures by at most 0.10 ps, 0.07% of duty and 0.03% of frequency, as the design failure "Sign-off over its time limits" records. Earlier runs are in the table of the document "CI runs".
+The figures below come from a run of `.ci/run` in a clean clone of commit 9dd605a beside the project, with an empty HOME, on 8 cores. It took 80 minutes of wall time and ended SIGNOFF OPEN with every failure listed in `signoff/pending`, so it exited 0. The spec check passed 11 of 30 items in 4,010 s, and the faults check 1 of 2 in 755 s. The 156 known-answer tests passed. Every figure simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. The ring decks and the loop's whole deck run with a 2 ps largest step, and the bias decks with 10 ps. Against 1 ps these steps moved the figures by at most 0.10 ps, 0.07% of duty and 0.03% of frequency, as the design failure "Sign-off over its time limits" records. Earlier runs are in the table of the document "CI runs".
 
-Against the CI run of commit fa7f382 the row phase_order is no longer met at ff_cold. It was lost in the CI run of commit 3527f23, which ended SIGNOFF FAIL. The new band search has the model's calibration pick range 2 band 6 at ff_cold, where the earlier one picked band 4, and at bands 5 and 6 the loop's first swing after the bench's step slows the ring out of lock. The row is pending, with three recorded attempts in the design failure "Phase order lost at ff_cold with the band the new search picks". Every other row met in the run of fa7f382 is met again.
+Against the CI run of commit ba2f521 the same rows are met. The loop bench's whole deck now starts from the operating point of the bias, skew, pump and ring, with bench start clamps on the nodes that the first step throws, and lets the ring go at 1.5 ns instead of 15 to 31 ns (design failure "Closed-loop deck that stalled at its start"). The model's block runs are shorter, with every model figure as before (the document "Simulation cost"). At tt and ss_hot the loop figures moved by at most 0.17 ps of step, 0.02 ps of quadrature and 0.02% of duty, and the fitted time constant moved from 9.61 to 10.43 ns at tt.
 
 Ring bench (lock by Adler fits of each kept state, confirmed by locked runs at the range ends and at every band overlap; the start through `ring_rst` from rest in the worst case, the common-mode preset at the pump's low end, at the state picked for 8 GHz with the 8 GHz clock):
 
 | Corner | lock_low_ghz | lock_high_ghz | band_overlap_pct | injection_shift_pct | span (forwarded clock) | start | instance-ns | wall time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.834 | 9.067 | 5.96 | +0.59 | 2.98 to 14.61 GHz | oscillates, locked 2.91 ns after `ring_rst` falls | 170,447 | 2,153 s |
-| ss_hot | 6.939 | 9.081 | 5.96 | -0.41 | 2.50 to 12.03 GHz | oscillates, locked 1.89 ns after the fall | 180,139 | 2,563 s |
-| ff_cold | 6.783 | 9.403 | 7.26 | +1.22 | 4.13 to 18.73 GHz | oscillates, not locked | 202,525 | 2,650 s |
-| tt, wire_scale 2 | 6.969 | 9.178 | 6.51 | -0.42 | 2.96 to 13.12 GHz | oscillates, locked 2.64 ns after the fall | 173,924 | 1,197 s |
+| tt | 6.834 | 9.067 | 5.96 | +0.59 | 2.98 to 14.61 GHz | oscillates, locked 2.91 ns after `ring_rst` falls | 170,447 | 2,134 s |
+| ss_hot | 6.939 | 9.081 | 5.96 | -0.41 | 2.50 to 12.03 GHz | oscillates, locked 1.89 ns after the fall | 180,139 | 2,493 s |
+| ff_cold | 6.783 | 9.403 | 7.26 | +1.22 | 4.13 to 18.73 GHz | oscillates, not locked | 202,525 | 2,537 s |
+| tt, wire_scale 2 | 6.969 | 9.178 | 6.51 | -0.42 | 2.96 to 13.12 GHz | oscillates, locked 2.64 ns after the fall | 173,924 | 896 s |
 
 Model bench (cold start includes band search, duty trim and the monitor pass; the worst of 7.2, 8.0 and 8.8 GHz, midway between two bands, and a 7.2 GHz start that forces one band retry):
 
@@ -35,29 +35,31 @@ Model bench (cold start includes band search, duty trim and the monitor pass; th
 |---|---|---|---|---|
 | tt | 2.567 | 2 | 0 | 7.45 ns |
 | ss_hot | 2.727 | 2 | 0 | 26.8 ns |
-| ff_cold | 6, the case limit: the 7.2 GHz start and the retry end in duty fail with Q's trims at rise 31 and fall 2, and the 8.0 and 8.8 GHz and midway starts lock at 2.043, 2.042 and 2.038 us | 2 | 0 | 1.75 ns |
+| ff_cold | 6, the case limit: the 7.2 GHz start and the retry end in duty fail, and the midway start locks at 2.038 us | 2 | 0 | 1.75 ns |
 
-Loop bench (the whole deck from rest, the ring held through `kick` until the bias and skew outputs settle, vq tied to the preset by a bench switch for the 10 ns hold, then three time constants, the 64-cycle window and a window with vq held at its settled value):
+Loop bench (the whole deck from the bias operating point, the ring let go at 1.5 ns, vq tied to the preset by a bench switch for the 10 ns hold, then three time constants capped at 12 ns, the 64-cycle window and a window with vq held at its settled value):
 
-| Corner | locked | quad_step_ps | quad_error_ps (vq held) | duty | phase_order | power_mw | model_settle_error_pct | wall time |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 10.17 | 5.37 (5.38) | 48.23 to 51.78% | 1 | 0.321 | 22.5 | 4,231 s |
-| ss_hot | 1 | 0.48 | 0.77 (0.75) | 49.73 to 50.29% | 1 | 0.307 | not measured, the step is within 10% by the first cycle | 4,663 s |
-| ff_cold | 0 | 6.65 | not measured, Q has two rising edges in one cycle of I | 41.22 to 58.00% | 0 | 0.334 | not measured, as quad_error | 4,037 s |
-| tt, wire_scale 2 | 1 | 10.06 | 10.18 (10.20) | 46.87 to 53.95% | 1 | 0.359 | 94.1 | 2,896 s |
+| Corner | locked | quad_step_ps | quad_error_ps (vq held) | duty | vq settled | phase_order | power_mw | model_settle_error_pct | wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 10.06 | 5.35 (5.37) | 48.25 to 51.79% | 0.063 V | 1 | 0.321 | 28.6 | 3,519 s |
+| ss_hot | 1 | 0.31 | 0.78 (0.76) | 49.74 to 50.29% | 0.132 V | 1 | 0.307 | 663.5, fitted on a 0.31 ps step | 3,748 s |
+| ff_cold | 0 | 6.51 | not measured, Q has two rising edges in one cycle of I | 41.63 to 58.47% | 0.456 V | 0 | 0.334 | not measured, as quad_error | 3,274 s |
+| tt, wire_scale 2 | 1 | 9.88 | 10.17 (10.19) | 46.89 to 53.95% | 0.491 V | 1 | 0.359 | not measured, the error grows after release | 2,216 s |
 
-The logic bench gave 46 cases and 0 failures around the model with the tt parameters in tests/cases, and the reset test 0 unknown bits of 84. The lock transient in doc/lock_transient.png comes from the tt loop bench of the CI run of commit 3728823, whose tt figures this run repeated; benches/lock_plot.py drew it from that run's own waves (`make lock-transient` makes a fresh run and draws it again). After release the loop drives vq to the pump's low end, about 0.06 V, where the rising edges sit 5.4 ps off quadrature. Trims found on the transistors do not mend this alone. In the design review's rerun at tt with `make loop-duty` (schematic) they moved the loop's null, and vq settled at 0.392 V with the ring out of lock (the design review, section "Review of the repair work", finding 47).
+The logic bench gave 46 cases and 0 failures around the model with the tt parameters in tests/cases, and the reset test 0 unknown bits of 84. The lock transient in doc/lock_transient.png comes from the tt loop bench of the CI run of commit 3728823, started from rest; benches/lock_plot.py drew it from that run's own waves (`make lock-transient` makes a fresh run and draws it again). After release the loop drives vq to the pump's low end, about 0.06 V, where the rising edges sit 5.4 ps off quadrature.
+
+The ring itself is in quadrature. With vq held at mid-rail, the pump frozen and the trims found there by the duty loop's algorithm, the whole deck's rising edges sit 0.100 ps off quadrature at tt, 0.071 ps at ss_hot and 0.418 ps at ff_cold, with duty 49.81 to 50.11% (design runs of design/held_midrail.py, schematic; the record "Loop held at mid-rail"). The running loop moves away from that point at every corner.
 
 The model ring is two coupled Adler stages, and a watchdog on the clk_ref side kicks a stopped ring. The range search takes 32-cycle trials and the band search 64-cycle trials. An equal count keeps a band, the nearer band of a locked pair is chosen by the pulled counts of the bands beyond it, and the comparator offset is converted against rdac during the band search and subtracted from the duty readings, as Calibration describes. The duty correction and monitor were shortened to keep the cold start within 3 us, as the design failure "Band search windows against the cold-start time" describes.
 
 These rows are not met. Each item has its figure and reason in `signoff/pending`:
 
-- phase_order and lock at ff_cold: the ring holds lock before release and leaves it within 4 ns of it. In the same deck band 4 keeps the order and bands 5 and 6 lose lock (design runs at ff_cold, schematic). The skew's gain there (about 200 ps/V against 55 ps/V at tt and 2 ps/V at ss_hot) and its -2.4% of frequency at the pump's high end turn the loop's swing into a move of the ring out of its lock range.
+- phase_order and lock at ff_cold: the ring holds lock before release and leaves it after. In the same deck band 4 keeps the order and bands 5 and 6 lose lock (design runs at ff_cold, schematic). The skew's gain there (about 200 ps/V against 55 ps/V at tt and 2 ps/V at ss_hot) and its -2.4% of frequency at the pump's high end turn the loop's swing into a move of the ring out of its lock range.
 - The skew cannot give the plan's 10 ps rising-edge preset in lock at ss_hot or ff_cold. Its gain spans about two decades over the corners, which puts the loop's time constant outside 3 to 12 ns at ss_hot and ff_cold, and at ff_cold the ring locks at neither end of the pump's range (design failure "Skew reach in the locked ring").
-- At tt quadrature and duty miss with the trims from the model, and the quadrature loop finds no null inside the pump's range: with up and dn exchanged at the pump it runs vq to the other end (design run of the loop bench at tt, schematic; design failure "Quadrature loop with no null inside the pump's range"). A pump whose null ignores the overlap of up and dn, and a detector that holds 50% duty at every corner, are built on branch qpump-null-loop but kept off the main line, because in its design runs (schematic) vq ran to the pump's high end at tt and ss_hot's quad_error rose from 0.77 to 1.88 ps (loop-sign). The model's agreement has no figure at ss_hot or ff_cold.
-- Cold start at ff_cold reads 6 us, the case limit: the 7.2 GHz start and the retry end in duty fail, because Q's node duty needs more than its trims reach once vq leaves mid-rail.
+- At tt quadrature and duty miss, and the quadrature loop finds no null inside the pump's range (design failure "Quadrature loop with no null inside the pump's range"). A pump whose null ignores the overlap of up and dn, and a detector that holds 50% duty at every corner, are built on branch qpump-null-loop but kept off the main line: with them vq ran to the pump's high end at tt, and `make loop-duty` found trims there with which the loop settled at the low end, 15.12 ps off (design runs, schematic; loop-sign). The model's agreement is 28.6% at tt and has no meaning at ss_hot, where the skew holds only a 0.31 ps step.
+- Cold start at ff_cold reads 6 us, the case limit: the 7.2 GHz start and the retry end in duty fail, because Q's node duty needs more than its trims reach once vq leaves mid-rail. With vq held at mid-rail at the loop bench's ff_cold state the duty loop's trims also end at the top of the rise trim.
 - The worst start case locks at tt and ss_hot. At ff_cold it oscillates out of lock.
-- The ring bench counts 170,000 to 203,000 instance-ns and takes 36 to 44 minutes a corner against the plan's 120,000 and 15 minutes, and the loop bench 67 to 78 minutes a corner against 30, still with the closed run in place of the plan's two-run form. `signoff run` takes about 97 minutes against the 60 it is held to until the mismatch, monitor, noise and flow benches join.
+- The ring bench counts 170,000 to 203,000 instance-ns and takes 15 to 42 minutes a corner in CI against the plan's 120,000 and 15 minutes, and the loop bench 37 to 62 minutes a corner against 30. The plan's two-run form is built (`make loop-two-run`) but over its budget, so sign-off makes the closed run. `signoff run` takes about 79 minutes against the 60 it is held to until the mismatch, monitor, noise and flow benches join.
 - The mismatch, monitor and noise benches and the logic's flow are not built.
 
 ## Sign-off
