@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -88,15 +89,48 @@ def report(name, trims, figures):
     print(f"{name}: {figures['seconds']:.0f} s of analysis for {figures['stop_ns']:.2f} ns", flush=True)
 
 
+def parse_trims(text):
+    """Return trims from 'RISE/FALL' for every phase or 'I=RISE/FALL,Q=...' per phase."""
+    if "=" not in text:
+        return {phase: tuple(int(code) for code in text.split("/")) for phase in PHASES}
+    trims = {}
+    for item in text.split(","):
+        phase, codes = item.split("=")
+        trims[phase] = tuple(int(code) for code in codes.split("/"))
+    if sorted(trims) != sorted(PHASES) or any(len(codes) != 2 for codes in trims.values()):
+        raise SystemExit(f"trims '{text}' do not give a rise and fall code for each of {', '.join(PHASES)}")
+    return trims
+
+
+def gain_runs(bench, state, band, trims, offsets):
+    """Run the held deck at each vq offset from mid-rail side by side, with the trims fixed."""
+    def one(offset):
+        name = f"held_r{state['range']}_b{band:02d}_vq{offset * 1e3:+.0f}mV"
+        return held_run(bench, name, state, band, trims, bench.vdd / 2 + offset)
+
+    with ThreadPoolExecutor(len(offsets)) as pool:
+        list(pool.map(one, offsets))
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(STATES), required=True)
     parser.add_argument("--band", type=int, help="band instead of the CI run's")
+    parser.add_argument("--trims", help="fixed trims for the vq offset runs, RISE/FALL or I=RISE/FALL,Q=...")
+    parser.add_argument("--offset", type=float, action="append", default=[], metavar="MV",
+                        help="hold vq this far from mid-rail with the fixed trims, instead of the trims search")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
     arguments = parser.parse_args()
     state = STATES[arguments.corner]
     band = state["band"] if arguments.band is None else arguments.band
     bench = loop.setup(arguments)
+    if arguments.offset:
+        if not arguments.trims:
+            raise SystemExit("--offset needs --trims")
+        loop.log(f"{arguments.corner}: range {state['range']} band {band}, vq held "
+                 + ", ".join(f"{offset:+.0f} mV" for offset in arguments.offset) + " from mid-rail")
+        return gain_runs(bench, state, band, parse_trims(arguments.trims), [offset / 1e3 for offset in arguments.offset])
     vq = bench.vdd / 2
     loop.log(f"{arguments.corner}: range {state['range']} band {band}, vq held at {vq:.4f} V")
 

@@ -48,7 +48,7 @@ Loop bench (the whole deck from the bias operating point, the ring let go at 1.5
 
 The logic bench gave 46 cases and 0 failures around the model with the tt parameters in tests/cases, and the reset test 0 unknown bits of 84. The lock transient in doc/lock_transient.png comes from the tt loop bench of the CI run of commit 3728823, started from rest; benches/lock_plot.py drew it from that run's own waves (`make lock-transient` makes a fresh run and draws it again). After release the loop drives vq to the pump's low end, about 0.06 V, where the rising edges sit 5.4 ps off quadrature.
 
-The ring itself is in quadrature. With vq held at mid-rail, the pump frozen and the trims found there by the duty loop's algorithm, the whole deck's rising edges sit 0.100 ps off quadrature at tt, 0.071 ps at ss_hot and 0.418 ps at ff_cold, with duty 49.81 to 50.11% (design runs of design/held_midrail.py, schematic; the record "Loop held at mid-rail"). The running loop moves away from that point at every corner.
+The ring itself is in quadrature. With vq held at mid-rail, the pump frozen and the trims found there by the duty loop's algorithm, the whole deck's rising edges sit 0.100 ps off quadrature at tt, 0.071 ps at ss_hot and 0.418 ps at ff_cold, with duty 49.81 to 50.11% (design runs of design/held_midrail.py, schematic; the record "Loop held at mid-rail"). The running loop moves away from that point at every corner. Held 50 mV either side of mid-rail, the outputs' pulse centres move +9.5 ps/V at tt and +15.5 ps/V at ss_hot, the opposite sign to the model's centre gain, which is fitted at the ring's nodes, so the loop's polarity chosen from the model is positive feedback on transistors.
 
 The model ring is two coupled Adler stages, and a watchdog on the clk_ref side kicks a stopped ring. The range search takes 32-cycle trials and the band search 64-cycle trials. An equal count keeps a band, the nearer band of a locked pair is chosen by the pulled counts of the bands beyond it, and the comparator offset is converted against rdac during the band search and subtracted from the duty readings, as Calibration describes. The duty correction and monitor were shortened to keep the cold start within 3 us, as the design failure "Band search windows against the cold-start time" describes.
 

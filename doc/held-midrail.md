@@ -96,4 +96,21 @@ With the same trims, the running loop ends further from quadrature than the deck
 
 The skew that the loop applies also moves the duty. At tt the running loop's duty was I 48.23, Q 51.78, Ib 48.24 and Qb 51.78%, against 51.81, 50.29, 51.79 and 50.29% held at mid-rail with the same trims, so I and Ib lost 3.6% and Q and Qb gained 1.5%. At ss_hot it was 50.29, 49.73, 50.27 and 49.74% against 50.50, 50.26, 50.47 and 50.24%. The vq figures of the running loop are its means over the CI run's power window, read from that run's log.
 
+## Gains about mid-rail
+
+The same held deck, with the trims found at mid-rail kept fixed, was run with vq held 50 mV below and above mid-rail (`python3 design/held_midrail.py --corner tt --trims 23/9 --offset -50 --offset 50`, and likewise with 18/15 at ss_hot and I=30/2,Q=31/2,Ib=30/2,Qb=31/2 at ff_cold). The gains are the differences over the 100 mV between the two runs.
+
+| Corner | vq | Duty I, Q | I-to-Q rising edges off a quarter period | I-to-Q pulse centres off a quarter period | Lock |
+|---|---|---|---|---|---|
+| tt | 0.300 V | 48.42, 50.86% | -3.532 ps | -0.481 ps | +47.3 ppm, locked |
+| tt | 0.400 V | 50.93, 48.30% | +3.760 ps | +0.468 ps | +34.8 ppm, locked |
+| ss_hot | 0.2825 V | 49.86, 49.68% | -0.525 ps | -0.747 ps | +29.4 ppm, locked |
+| ss_hot | 0.3825 V | 49.70, 49.85% | +0.616 ps | +0.807 ps | +24.9 ppm, locked |
+| ff_cold | 0.3175 V | none, 15 cycles of I in the 16-cycle window | | | out of lock, slow |
+| ff_cold | 0.4175 V | none | +17.919 ps | | +81,893 ppm, out of lock |
+
+At the outputs the rising-edge gain is +73 ps/V at tt and +11.4 ps/V at ss_hot, and the pulse-centre gain +9.5 ps/V at tt and +15.5 ps/V at ss_hot. The centre gain, which the detector reads, has the same sign at both corners, and it is the opposite of the model's fitted -31 and -7.1 ps/V. The model takes its centre gain from the ring bench's node duty and rising edges. At the nodes the duty moves about 3.4% per 100 mV at tt (the model bench's skew table at ±30 mV), and through the buffers only about 2.5%, so the duty term no longer outweighs the rising-edge term at the outputs and the sign turns over. At ff_cold the deck leaves lock 50 mV either side of mid-rail, as the ring bench's 30 mV lock span at that state foretells.
+
+So on transistors a higher vq moves Q's pulse centre later at tt and ss_hot, and a loop whose sign was chosen from the model's gain is positive feedback there. The loop's polarity and the model's centre gain must therefore be taken at the outputs, with the buffers.
+
 Every figure here comes from design runs of the schematic. Nothing here is from the model or from an extracted layout.
