@@ -16,7 +16,7 @@ With either sign the loop ends at an end of the pump's range, so at these trims 
 
 ## The loop's sign taken from the outputs
 
-Held 50 mV either side of mid-rail, the outputs' pulse centres move +9.5 ps/V at tt and +15.5 ps/V at ss_hot, the opposite sign to the model's centre gain (the record "Loop held at mid-rail", section "Gains about mid-rail"). A copy of the main line with the pump and detector of branch qpump-null-loop and up and dn exchanged at the pump's instance in circuits/ourquad.sp (branch swap-trial, commit of the trial) ran the loop bench at tt (`python3 benches/loop.py --corner tt`, design run, schematic, whole deck from the bias operating point). With the model's trims I 19/13 and Q 21/11 and a +9.17 ps step from the balance point 0.3398 V, the loop settled vq at 0.369 V, inside the pump's range, locked (+0.3 ppm, 0.010 ps), with the rising edges 2.69 ps off quadrature (2.41 ps with vq held at 0.368 V), duty I 51.95% and Q 50.02%, and phase order kept. The settling did not reach 10% of the step in the window (24% at its end), so no time constant was fitted. The bench took 1,882 s of wall time.
+Held 50 mV either side of mid-rail, the outputs' pulse centres move +9.5 ps/V at tt and +15.5 ps/V at ss_hot, the opposite sign to the model's centre gain (the record "Loop held at mid-rail", section "Gains about mid-rail"). A copy of the main line with the pump and detector of branch qpump-null-loop and up and dn exchanged at the pump's instance in circuits/ourquad.sp (branch swap-trial, commit fc00f7f) ran the loop bench at tt (`python3 benches/loop.py --corner tt`, design run, schematic, whole deck from the bias operating point). With the model's trims I 19/13 and Q 21/11 and a +9.17 ps step from the balance point 0.3398 V, the loop settled vq at 0.369 V, inside the pump's range, locked (+0.3 ppm, 0.010 ps), with the rising edges 2.69 ps off quadrature (2.41 ps with vq held at 0.368 V), duty I 51.95% and Q 50.02%, and phase order kept. The settling did not reach 10% of the step in the window (24% at its end), so no time constant was fitted. The bench took 1,882 s of wall time.
 
 This is the first run in which the loop finds a null inside the pump's range at tt. The quadrature left is the model's trims' duty error: I's duty is 1.93% above Q's, and at the centres' null the rising edges then sit about 1.25 ps per % apart (the design review, section "Review of the repair work", finding 50), 2.4 ps. With the trims found on the transistors at mid-rail (23/9 on every phase) the held deck is 0.100 ps off, and the loop's balance now sits 19 mV from mid-rail, where the trims found there should hold. That run, ss_hot and ff_cold with the exchanged sign, and the model's centre gain fitted at the outputs are not yet made.
 
