@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -100,6 +101,7 @@ def main():
     parser.add_argument("--run", action="append", default=[], metavar="NAME",
                         help="design runs only: run just this simulation (repeatable)")
     arguments = parser.parse_args()
+    started = time.monotonic()
     unknown = [name for name in arguments.run if name not in MODEL_RUNS and name not in BARE_RUNS]
     if unknown:
         log(f"failed: unknown run {', '.join(unknown)}; runs are {', '.join([*MODEL_RUNS, *BARE_RUNS])}")
@@ -141,7 +143,7 @@ def main():
                     results.append((case, passed, reason))
                     log(f"{'PASS' if passed else 'FAIL'} {case}" + ("" if passed else f": {reason}"))
                 log(f"run {name} took {cpu:.1f} s of CPU")
-        log(f"{total_cpu:.0f} s of simulator CPU in all")
+        log(f"{total_cpu:.0f} s of simulator CPU in all, {time.monotonic() - started:.0f} s of wall time")
     except (BenchError, OSError) as error:
         log(f"failed: {error}")
         return 1

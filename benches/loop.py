@@ -87,8 +87,6 @@ class Setup:
     def __init__(self, folder, header, netlist, vdd, corner):
         self.folder, self.header, self.netlist = Path(folder), header, netlist
         self.vdd, self.corner = vdd, corner
-        self.seconds = 0.0
-        self.simulated_ns = 0.0
         self.deck_seconds = 0.0
         self.deck_ns = 0.0
         self.deck_instance_ns = 0.0
@@ -249,6 +247,14 @@ def control_wave(vdd, intervals, edge=EDGE):
     return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
 
 
+def inverter_pair(name, source, middle, output):
+    """Return two kit inverters in a row, the bench's logic-like driver from a source to a control net."""
+    return [f"N{name}_p1 {middle} {source} vdd_load vdd_load pmos_lvt nfin=2 l=20n",
+            f"N{name}_n1 {middle} {source} 0 0 nmos_lvt nfin=2 l=20n",
+            f"N{name}_p2 {output} {middle} vdd_load vdd_load pmos_lvt nfin=2 l=20n",
+            f"N{name}_n2 {output} {middle} 0 0 nmos_lvt nfin=2 l=20n"]
+
+
 def start_levels(bias, vdd):
     """Return the deck nodes that the preset start sets from the bias operating point, with their levels."""
     levels = {}
@@ -270,10 +276,7 @@ def start_clamps(levels, vdd):
     lines = ["* start clamps, closed until the references have taken the first step's charge, from a logic-like",
              "* driver. Each level then follows its node, so the open switch passes no leakage.",
              f"Vclamp clamp_source 0 {control_wave(vdd, [(0.0, START_CLAMP_OPEN)])}",
-             "Nclamp_p1 clamp_off clamp_source vdd_load vdd_load pmos_lvt nfin=2 l=20n",
-             "Nclamp_n1 clamp_off clamp_source 0 0 nmos_lvt nfin=2 l=20n",
-             "Nclamp_p2 clamp_on clamp_off vdd_load vdd_load pmos_lvt nfin=2 l=20n",
-             "Nclamp_n2 clamp_on clamp_off 0 0 nmos_lvt nfin=2 l=20n"]
+             *inverter_pair("clamp", "clamp_source", "clamp_off", "clamp_on")]
     for node, fingers in START_CLAMPS.items():
         net, label = f"xdut.{node}", node.replace(".", "_")
         lines.append(f"Bclamp_{label} clamp_{label} 0 v = time < {START_CLAMP_OPEN:.6e} ? {levels[net]:.6f} : v({net})")
@@ -361,16 +364,10 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
              "",
              "* quadrature hold from a logic-like driver",
              f"Vhold hold_source 0 {control_wave(vdd, intervals)}",
-             "Nhold_p1 hold_mid hold_source vdd_load vdd_load pmos_lvt nfin=2 l=20n",
-             "Nhold_n1 hold_mid hold_source 0 0 nmos_lvt nfin=2 l=20n",
-             "Nhold_p2 qhold hold_mid vdd_load vdd_load pmos_lvt nfin=2 l=20n",
-             "Nhold_n2 qhold hold_mid 0 0 nmos_lvt nfin=2 l=20n",
+             *inverter_pair("hold", "hold_source", "hold_mid", "qhold"),
              "",
              "* vq bench switch, closed while the pump holds, driven from the same source",
-             "Nswitch_p1 switch_off hold_source vdd_load vdd_load pmos_lvt nfin=2 l=20n",
-             "Nswitch_n1 switch_off hold_source 0 0 nmos_lvt nfin=2 l=20n",
-             "Nswitch_p2 switch_on switch_off vdd_load vdd_load pmos_lvt nfin=2 l=20n",
-             "Nswitch_n2 switch_on switch_off 0 0 nmos_lvt nfin=2 l=20n",
+             *inverter_pair("switch", "hold_source", "switch_off", "switch_on"),
              "* one fin each, so the open switch adds little to Cq",
              "Nswitch_n vq_test switch_on vq_level 0 nmos_lvt nfin=1 l=20n",
              "Nswitch_p vq_test switch_off vq_level vdd_load pmos_lvt nfin=1 l=20n",
@@ -388,10 +385,7 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
              "",
              "* ring reset through the bias's kick input until ring_release, from a logic-like driver",
              f"Vkick kick_source 0 {control_wave(vdd, [(0.0, ring_release)])}",
-             "Nkick_p1 kick_mid kick_source vdd_load vdd_load pmos_lvt nfin=2 l=20n",
-             "Nkick_n1 kick_mid kick_source 0 0 nmos_lvt nfin=2 l=20n",
-             "Nkick_p2 kick kick_mid vdd_load vdd_load pmos_lvt nfin=2 l=20n",
-             "Nkick_n2 kick kick_mid 0 0 nmos_lvt nfin=2 l=20n",
+             *inverter_pair("kick", "kick_source", "kick_mid", "kick"),
              "",
              *clamps,
              "* IP",
@@ -450,8 +444,6 @@ class Run:
         if not match:
             raise BenchError(f"{name}: ngspice printed no analysis time; see {self.folder / 'deck.log'}")
         self.seconds = float(match.group(1))
-        setup.seconds += self.seconds
-        setup.simulated_ns += stop * 1e9
         setup.deck_seconds += self.seconds
         setup.deck_ns += stop * 1e9
         setup.deck_instance_ns += self.instance_ns

@@ -8,6 +8,7 @@ import pickle
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -58,8 +59,6 @@ class Setup:
     def __init__(self, folder, header, netlist, vdd, corner):
         self.folder, self.header, self.netlist = Path(folder), header, netlist
         self.vdd, self.corner = vdd, corner
-        self.seconds = 0.0
-        self.simulated_ns = 0.0
 
 
 def setup(arguments):
@@ -743,6 +742,7 @@ def main():
     parser.add_argument("--reuse", action="store_true",
                         help="design runs only: take the block and ring results saved by the last run at this corner")
     arguments = parser.parse_args()
+    started = time.monotonic()
     try:
         bench = setup(arguments)
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
@@ -767,6 +767,7 @@ def main():
         results = run_cases(model, cases(p), arguments.workers)
         figures, failures = bench_figures(model, results)
         log(f"Icarus CPU of the cases {sum(result.get('cpu_s', 0.0) for result in results.values()):.1f} s")
+        log(f"bench wall time {time.monotonic() - started:.0f} s")
         for name, value in figures.items():
             print(f"{name} = {value:.6g}", flush=True)
         if failures:

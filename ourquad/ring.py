@@ -453,10 +453,6 @@ def simulate(setup, ring, job):
         kind[0] += 1
         kind[1] += job.stop * 1e9 * instance_count(setup, ring)
         kind[2] += seconds
-        if hasattr(setup, "seconds"):
-            setup.seconds += seconds
-        if hasattr(setup, "simulated_ns"):
-            setup.simulated_ns += job.stop * 1e9
     return waves
 
 
