@@ -255,8 +255,9 @@ def inverter_pair(name, source, middle, output):
             f"N{name}_n2 {output} {middle} 0 0 nmos_lvt nfin=2 l=20n"]
 
 
-def start_levels(bias, vdd):
-    """Return the deck nodes that the preset start sets from the bias operating point, with their levels."""
+def start_levels(bias, vdd, ring_nodes=True):
+    """Return the deck nodes that the preset start sets from the bias operating point, with their levels,
+    the ring's preset included unless ring_nodes is false."""
     levels = {}
     for node, value in bias.items():
         if "#" in node or node in START_SKIPPED:
@@ -266,7 +267,8 @@ def start_levels(bias, vdd):
     missing = [node for node in START_CLAMPS if f"xdut.{node}" not in levels]
     if missing:
         raise BenchError(f"the bias operating point has no value for the clamped nodes {', '.join(missing)}")
-    levels |= {f"xdut.{node}": value for node, value in ring_preset(vdd).items()}
+    if ring_nodes:
+        levels |= {f"xdut.{node}": value for node, value in ring_preset(vdd).items()}
     levels |= {f"xdut.{node}": vdd / 2 for node in START_AVERAGES}
     return levels
 
@@ -287,14 +289,15 @@ def start_clamps(levels, vdd):
 
 
 def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, ring_release, held_from=None,
-         vq_preset=None, start="preset", saves=()):
+         vq_preset=None, start="preset", saves=(), ring_nodes=True):
     """Return the whole deck's text.
 
     vq is held at vq_start through the ring's reset and until it has locked,
     then moved to vq_preset (if given) while the ring runs, and held there
     until release. The deck starts from the bias operating point with the
     start clamps, or from rest with the supplies ramped; saves are further
-    vectors written to the waves.
+    vectors written to the waves. ring_nodes false leaves the ring's nodes
+    out of the preset start, for a top whose ring drives them itself.
     """
     if start not in ("preset", "rest"):
         raise BenchError(f"unknown start '{start}', expected preset or rest")
@@ -332,7 +335,7 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
 
     # Start from the bias operating point, or from rest
     if start == "preset":
-        preset = start_levels(bias, vdd)
+        preset = start_levels(bias, vdd, ring_nodes)
         supplies = ["* supplies, the IP's own measured for power",
                     f"Vdd_ip vdd_ip 0 {vdd}",
                     f"Vdd_load vdd_load 0 {vdd}"]
@@ -878,7 +881,9 @@ def run_corner(bench, fitted, started, duty_run=False, start="preset"):
 # Two-run form
 
 FIT_SETTLE = 1
-TRIM_HOLD = 4e-9
+B_LOCK = 3e-9
+# Each trims round holds vq only while the ring locks, as the settled run does
+TRIM_HOLD = B_LOCK
 TRIM_SETTLE = (8e-9, 4e-9)
 TRIM_ROUNDS = 3
 SETTLE_HOLD = 10e-9
@@ -888,7 +893,6 @@ REF_DIVIDE = 16
 TEN_CYCLES = 10
 COMPARE_CYCLES = 4
 A_LOCK = 1e-9
-B_LOCK = 3e-9
 B_SETTLE = 1e-9
 SETTLE_CELLS = ("rx", "bias", "skew", "buf", "qdet", "qpump", "duty_det", "mon_xor")
 # Divider stages whose inputs are the outputs or the clock, kept as loads
@@ -1069,14 +1073,14 @@ def code_of(trims):
     raise BenchError(f"trims {trims} are not a duty code's")
 
 
-def trims_round(bench, number, state, trims, vq_start, settle_time, ring_release, steps):
+def trims_round(bench, number, state, trims, vq_start, settle_time, ring_release, steps, start="preset"):
     """Run the whole deck with the loop running from vq_start and return the duty loop's trims, the balance vq
     and the run."""
     period = 2 / FORWARDED_HZ
     release = ring_release + TRIM_HOLD
     stop = release + settle_time + (DUTY_CYCLES + 2) * period
     run = Run(bench, f"trims_{number}", deck(bench, f"Loop running for the duty codes, round {number}", *state,
-                                              trims, True, vq_start, stop, release, ring_release, start="rest"), stop)
+                                              trims, True, vq_start, stop, release, ring_release, start=start), stop)
     p = {"trim_rise_step_s": steps.result()["trim_rise_step_s"], "trim_fall_step_s": steps.result()["trim_fall_step_s"]}
     found, balance = duty_run_figures(bench, run, release, trims, p, period)
     return found, balance, run
@@ -1105,11 +1109,11 @@ def settle_subcircuit(fit, free, core):
     return "\n".join(lines) + "\n"
 
 
-def settle_deck(bench, state, trims, fit, free, core, vq_preset, release, ring_release, stop):
+def settle_deck(bench, state, trims, fit, free, core, vq_preset, release, ring_release, stop, start="preset"):
     """Return the settling run's deck: the whole deck's supplies, clock, hold and bench switch around the
-    settling top, started from rest as the whole deck is, with the behavioural ring in lock from the start."""
+    settling top, started as the whole deck is, with the behavioural ring in lock from the start."""
     text = deck(bench, "Settling run around the behavioural ring", *state, trims, True, vq_preset, stop, release,
-                ring_release, vq_preset=vq_preset, start="rest")
+                ring_release, vq_preset=vq_preset, start=start, ring_nodes=False)
     out = []
     for line in text.splitlines():
         if line.startswith("Vkick "):
@@ -1135,14 +1139,17 @@ def ending_error(edges, stop, cycles):
     return measure.quadrature_step(edges, stop, cycles)
 
 
-def two_run_corner(bench, workers, started, resume):
+def two_run_corner(bench, workers, started, resume, start="preset"):
     """Run the two-run form at one corner and return the figures.
 
-    Its decks start from rest: the start from the bias operating point has not
-    been run on the settling deck, whose behavioural ring has no ring nodes to preset.
+    Every deck starts from the bias operating point, or from rest. The settling
+    deck's behavioural ring drives its own nodes, so they are left out of its preset.
     """
     ledger = Ledger()
     ring.limit_processes(workers)
+
+    # The bias settling block run goes alongside the state's ring runs, so it takes the same gate
+    blocks.GATE["processes"] = ring.PROCESSES["limit"]
     core = ring.Ring()
     figures = Figures()
     saved = bench.folder / "steps.json"
@@ -1164,7 +1171,15 @@ def two_run_corner(bench, workers, started, resume):
     bias_settle = bias_settle["bias_settle_s"]
     log(f"state: range {state[0]} band {state[1]} for {FORWARDED_HZ / 1e9:g} GHz, from "
         f"{len(measured)} parked runs; bias settles in {bias_settle * 1e9:.2f} ns")
-    ring_release = SUPPLY_RAMP + BIAS_MARGIN * bias_settle
+    rest_release = SUPPLY_RAMP + BIAS_MARGIN * bias_settle
+    if start == "rest":
+        ring_release = rest_release
+        log(f"start from rest: ring reset released at {ring_release * 1e9:.2f} ns")
+    else:
+        ring_release = START_RING_RELEASE
+        log(f"start from the bias operating point: clamps open at {START_CLAMP_OPEN * 1e9:.2f} ns, ring reset "
+            f"released at {ring_release * 1e9:.2f} ns, {(rest_release - ring_release) * 1e9:.2f} ns before a start "
+            "from rest would release it")
     table = filled_table(measured)
     period = 2 / FORWARDED_HZ
 
@@ -1199,7 +1214,8 @@ def two_run_corner(bench, workers, started, resume):
             moment = time.monotonic()
             try:
                 found, balance, run = trims_round(bench, number, state, trims, balance,
-                                                  TRIM_SETTLE[min(number - 1, 1)], ring_release, block_future)
+                                                  TRIM_SETTLE[min(number - 1, 1)], ring_release, block_future,
+                                                  start)
             except measure.MeasurementError as error:
                 log(f"trims round {number} gave no duty ({error}), so the trims and balance of the round before "
                     "are kept")
@@ -1272,7 +1288,7 @@ def two_run_corner(bench, workers, started, resume):
             f"stop at {stop * 1e9:.2f} ns")
         moment = time.monotonic()
         settling = Run(bench, "settling", settle_deck(bench, state, trims, fit, free, core, vq_preset, release,
-                                                      ring_release, stop), stop, kind="the settling deck")
+                                                      ring_release, stop, start), stop, kind="the settling deck")
         ledger.add("settling run", settling.instance_ns, settling.seconds, time.monotonic() - moment)
 
         def settling_step():
@@ -1327,7 +1343,7 @@ def two_run_corner(bench, workers, started, resume):
         moment = time.monotonic()
         run = Run(bench, "ten_cycles", deck(bench, "Ten reference cycles from one time constant after release",
                                             *state, trims, True, vq_end, a_stop, a_release, ring_release,
-                                            vq_preset=vq_one, start="rest", saves=("v(clk_ref)", "v(clk_ring)")),
+                                            vq_preset=vq_one, start=start, saves=("v(clk_ref)", "v(clk_ring)")),
                   a_stop, saves=("v(clk_ref)", "v(clk_ring)"))
         ledger.add("ten-cycle run", run.instance_ns, run.seconds, time.monotonic() - moment)
         return run, a_release, a_stop
@@ -1339,7 +1355,7 @@ def two_run_corner(bench, workers, started, resume):
         moment = time.monotonic()
         run = Run(bench, "settled", deck(bench, "Loop from the settled state, then vq held", *state, trims, True,
                                          vq_end, b_stop, b_release, ring_release, held_from=held_from,
-                                         start="rest"), b_stop)
+                                         start=start), b_stop)
         ledger.add("settled run", run.instance_ns, run.seconds, time.monotonic() - moment)
         return run, b_release, held_from
 
@@ -1485,7 +1501,7 @@ def main():
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
         start = "rest" if arguments.from_rest else "preset"
         if arguments.two_run:
-            figures = two_run_corner(bench, arguments.workers, started, arguments.resume)
+            figures = two_run_corner(bench, arguments.workers, started, arguments.resume, start)
         else:
             fitted = model_bench.prepare(bench)
             log(f"model prepared in {time.monotonic() - started:.0f} s of wall time")

@@ -192,6 +192,13 @@ class StartTest(unittest.TestCase):
         for node in ("xdut.xbias.rstn", "xdut.n.xbias.ndsp#di", "xdut.xrxp.g", "xdut.ck", "xdut.xstage_a.x"):
             self.assertNotIn(node, levels)
 
+    def test_ring_nodes_left_out(self):
+        levels = loop.start_levels(self.bias(), 0.7, ring_nodes=False)
+        for node in ("xdut.a_p", "xdut.a_n", "xdut.b_p", "xdut.b_n"):
+            self.assertNotIn(node, levels)
+        self.assertEqual(levels["xdut.vsn"], 0.31)
+        self.assertEqual(levels["xdut.avg_i"], 0.35)
+
     def test_missing_clamped_node(self):
         bias = self.bias()
         del bias["vspa"]
