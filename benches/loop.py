@@ -1248,9 +1248,9 @@ def two_run_corner(bench, workers, started, resume, start="preset"):
         log(f"settling run: vq preset {vq_preset:.4f} V, {move * 1e12:+.2f} ps from the balance on the fit")
 
         # Time constant from the fit's centre gain over the step and the pump's block figures
-        start = min(max(balance, fit.span[0]), fit.span[1])
-        gain = ((fit.centre_at(vq_preset) - fit.centre_at(start)) / (vq_preset - start) if abs(vq_preset - start) > 1e-4
-                else fit.gain(start))
+        origin = min(max(balance, fit.span[0]), fit.span[1])
+        gain = ((fit.centre_at(vq_preset) - fit.centre_at(origin)) / (vq_preset - origin) if abs(vq_preset - origin) > 1e-4
+                else fit.gain(origin))
         tau = period * block["pump_cq_f"] / (4 * abs(gain) * block["pump_current_a"]) if gain else math.inf
         log(f"expected time constant {tau * 1e9:.2f} ns from T Cq / (4 |centre gain| I) with {gain * 1e12:+.2f} ps/V, "
             f"{block['pump_current_a'] * 1e6:.3f} uA and {block['pump_cq_f'] * 1e15:.2f} fF")
