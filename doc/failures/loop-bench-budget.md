@@ -1,6 +1,10 @@
 # Two-run loop bench over its 30 minutes
 
-The loop bench in the two-run form is held to 30 minutes a corner. Its design run at tt (`python3 benches/loop.py --corner tt --two-run`, 3 workers, the machine shared with other runs, schematic) needed well over an hour. Each step's cost from the bench's log:
+The loop bench in the two-run form is held to 30 minutes a corner. Its design run at tt from rest (`python3 benches/loop.py --corner tt --two-run`, 3 workers, the machine shared with other runs, schematic) took 87 min 50 s. With every whole-deck run and the settling run started from the bias operating point, the same bench at tt on 2 workers takes about 47 minutes.
+
+## Cost of each step
+
+The first table is from the design run from rest. Each step's cost is taken from the bench's log.
 
 | Step | Instance-ns | Analysis | Wall time | Side by side with |
 |---|---|---|---|---|
@@ -15,10 +19,64 @@ The loop bench in the two-run form is held to 30 minutes a corner. Its design ru
 | settled run, whole deck 53.8 ns | 114,651 | 1,291 s | 1,295 s | ten-cycle run |
 | bench total | 592,723 | 7,058 s | 5,270 s (87 min 50 s) | |
 
+The second table is from the design run at tt with the start from the bias operating point (`python3 benches/loop.py --corner tt --two-run --workers 2`, schematic). That run's settling part stopped on a bench fault after the trims rounds (a local name in the settling part hid the deck's start), so the bench was fixed and made again with `--resume`, which takes the trims and balance from the first run's steps.json and makes every other step afresh. The trims rounds below are from the first run and every other row from the second. The machine was shared with one other loop bench on 2 workers.
+
+| Step | Instance-ns | Analysis | Wall time | Side by side with |
+|---|---|---|---|---|
+| state, 6 parked ring runs by the search's rule | 6,595 | 71 s | 72 s | bias settling block run (34 s) |
+| fit (7 locked runs, 2 parked) and the model's lock figures | 41,780 | 490 s | 418 s | block runs (first run: also trims round 1) |
+| block runs | not counted | 267 s | 340 s | fit |
+| trims round 1, whole deck 17.0 ns | 37,247 | 434 s | 740 s | fit, block runs |
+| trims round 2, whole deck 13.0 ns | 28,483 | 304 s | 308 s | |
+| trims round 3, whole deck 13.0 ns | 28,483 | 304 s | 306 s | |
+| settling run, 1,422 instances, 32.9 ns | 46,771 | 514 s | 518 s | model settle case (24 s of Icarus) |
+| ten-cycle run, whole deck 27.8 ns | 60,800 | 734 s | 737 s | settled run |
+| settled run, whole deck 32.5 ns | 71,208 | 862 s | 865 s | ten-cycle run |
+| bench total | 321,367 | 4,039 s | about 2,820 s (47 min) | |
+
+The wall total adds the first run's state and trims rounds (82 s and 1,354 s, the first round's wall time including its wait for a process while the fit and block runs held both) to the second run's settling part and whole-deck runs (1,383 s). The second run alone, without the trims rounds, took 1,873 s. The start clamps add 60 instances to the whole deck (2,191 against 2,131) and 59 to the settling deck, so the instance-ns fall less than the simulated time. The whole-deck runs took 10.7 ms of analysis per instance-ns alone (trims rounds 2 and 3), 11.7 ms beside the fit (trims round 1) and 12.1 ms beside each other, and the settling run 11.0 ms.
+
+## Figures of the run
+
+Every figure is from the runs at tt named above, schematic.
+
+| Figure | Value | Run |
+|---|---|---|
+| locked | 1 (+8.9 ppm, 0.747 ps of drift) | settled run |
+| quad_step_ps | 9.951 | settling run, 8 cycles before release |
+| quad_error_ps | 2.036 | settled run, 64-cycle window |
+| quad_error_held_ps | 5.574, vq held at 0.3622 V | settled run |
+| ripple_quad_shift_ps | 3.603 | settled run |
+| duty_min_pct, duty_max_pct | 49.800, 51.585 (I 51.585, Q 49.800, Ib 51.565, Qb 49.801%) | settled run |
+| phase_order_ok | 1 | settled run |
+| power_mw | 0.3204, vq 0.3354 V over the power window | settled run |
+| model_settle_error_pct | 268.9, model 5.846 ns against 1.585 ns | model settle case and settling run |
+| clk_ref_count, clk_ring_count | 10, 10 | ten-cycle run |
+| ten_cycle_correction_ok | 1, I-to-Q +5.240 to +0.410 ps and vq 0.3820 to 0.2670 V, against +5.059 to +2.738 ps and 0.3637 to 0.3165 V in the settling run | ten-cycle run |
+| vq_settled_v | 0.3165 | settling run, last 16 cycles |
+
+The settling run held lock before release (-77.3 ppm, 0.007 ps) and over its last 16 cycles (-38.3 ppm). The settled run starts from the settling run's end level, 0.3165 V, but its vq was 0.3354 V over the power window and 0.3622 V when held, so the whole deck's loop balances about 45 mV above the behavioural ring's.
+
+The trims did not converge in three rounds. The codes went from every code 0 to I -14, Q -13, Ib -14, Qb -13, then I -10, Q -15, Ib -11, Qb -15, then I +1, Q -20, Ib +1, Qb -20, while the balance vq fell from 0.3246 to 0.2773 to 0.1899 V (design failure "Trims that chase the loop's balance"). The bench used the last round's trims, I and Ib 16/17 and Q and Qb 26/6.
+
 ## Cause
 
-Two things dominate. Every whole-deck run starts from rest and holds the ring in reset until 1.2 times the bias's slowest settling (18.15 ns at tt, bias block run) after the 1 ns supply ramp, so 23 ns of each whole-deck run, and of the settling run's 25 ns hold, are start-up. The trims rounds also run one after another, and they did not converge in three (design failure "Trims that chase the loop's balance").
+Every whole-deck run and the settling run started from rest, and the bias's settling held the ring for about 23 ns of each (1.2 times the bias's slowest settling, 18.15 ns at tt, after the 1 ns supply ramp). The trims rounds also run one after another, on one process while the other stands idle once the fit and block runs are done, and they did not converge in three.
+
+## Start from the operating point
+
+Every run of the two-run form now starts from the bias operating point as the closed run does (design failure "Closed-loop deck that stalled at its start"). The start clamps open at 0.5 ns and the ring is let go at 1.5 ns. The settling deck takes the same start with its behavioural ring's nodes left out of the preset, because that ring drives them itself (design failure "Settling run that had no operating point"). Every window counts from the ring's release or from vq's release, so each run keeps its cycles.
+
+| Run | Ring let go, vq released | Length from rest | Length from the operating point |
+|---|---|---|---|
+| trims round 1 | 1.5 ns, 4.5 ns | 39.3 ns | 17.0 ns |
+| trims rounds 2 and 3 | 1.5 ns, 4.5 ns | 35.3 ns | 13.0 ns |
+| settling run | behavioural ring in lock from the start, 10.0 ns | 66.8 ns | 32.9 ns |
+| ten-cycle run | 1.5 ns, 7.5 ns | 49.0 ns | 27.8 ns |
+| settled run | 1.5 ns, 4.5 ns | 53.8 ns | 32.5 ns |
+
+A trims round holds vq for 3 ns after the ring is let go, the settled run's own lock time, against 4 ns before. The loop then runs 8 ns in round 1 and 4 ns in the later rounds, and the duty and the balance are read over the next 16 cycles plus 2. The running time stays, because a shorter round moves vq less and would let the codes pass the one-code test before the loop has reached its balance. The settling run's hold is now the plan's 10 ns, which covers the 8 measured cycles. Its three time constants came out at 5.80 ns each from the fit's centre gain and the pump's block figures, so the run is also shorter than the earlier 12 ns cap.
 
 ## Status
 
-Not fixed. Sign-off keeps the closed run, and the two-run form is run by `make loop-two-run`. Cutting the start-up needs an operating point for the whole deck, or for the settling deck, which failed (design failures "Closed-loop deck that stalled at its start" and "Settling run that had no operating point"). A bias that settles faster, or a start that presets the bias's outputs, would shorten every run by about 20 ns.
+Not fixed. At tt the bench takes about 47 minutes on 2 workers against its 30, and sign-off keeps the closed run. The trims rounds are the longest part (1,354 s of wall time), then the ten-cycle and settled runs side by side (865 s) and the settling run (518 s). Trims that converge in two rounds would save about 5 minutes, which still leaves the bench about 12 minutes over.
