@@ -19,4 +19,6 @@ The cause was not found. These are the differences that were read but not tested
 
 The figure stays pending with its value, and the first next step is a settling run started 30 mV from the balance, where the fit is nearly linear, beside the model's settle case with the same step.
 
+With every run of the two-run form started from the bias operating point, and the trims of its third round (I and Ib 16/17, Q and Qb 26/6, balance 0.1899 V, not converged), the settling run's step was +9.951 ps from a preset of 0.4890 V and its time constant 1.585 ns, against the model's 5.846 ns, so model_settle_error_pct read 268.9% (design run of `python3 benches/loop.py --corner tt --two-run --workers 2`, schematic for the settling run and the model's Icarus run).
+
 Every run named in this note is the loop bench's design run at tt (`python3 benches/loop.py --corner tt --two-run`, 3 workers), schematic for the transistor runs and the model's Icarus run.
