@@ -26,6 +26,9 @@ SLOWEST = (0, 15)
 FASTEST = (7, 0)
 OVERLAP_CHECK = 0.005
 CHECK_SETTLE = 28
+ADLER_ZERO_CYCLES = ring.ZERO_CYCLES
+ADLER_STEP_CYCLES = ring.STEP_CYCLES
+BUDGET_INSTANCE_NS = 120_000
 
 
 def log(text):
@@ -129,7 +132,8 @@ def main():
             ends = [state for state in extremes if state not in states]
             centres = {state: shifts[state[0]] for state in states}
             centres |= {state: shifts[state[0]] for state in extremes if state[0] in shifts}
-            locks = ring.lock_ranges(bench, table, states + ends, workers, circuit, centres, one_side=True)
+            locks = ring.lock_ranges(bench, table, states + ends, workers, circuit, centres, one_side=True,
+                                     zero_cycles=ADLER_ZERO_CYCLES, step_cycles=ADLER_STEP_CYCLES)
             for state, lock in locks.items():
                 low, high = lock.interval()
                 log(f"range {state[0]} band {state[1]}: parked {ghz(2 * lock.parked_hz)}, centre "
@@ -206,6 +210,9 @@ def main():
         log(f"{ledger.runs} runs, {ledger.simulated_ns:.1f} ns simulated, {ledger.instance_ns:.0f} instance-ns, "
             f"{ledger.seconds:.0f} s of ngspice analysis, {children.ru_utime + children.ru_stime:.0f} s of CPU, "
             f"{time.time() - wall:.0f} s of wall time")
+        log(f"{ledger.instance_ns:.0f} instance-ns against the bench's budget of {BUDGET_INSTANCE_NS:,}, "
+            + ("within it" if ledger.instance_ns <= BUDGET_INSTANCE_NS
+               else f"{ledger.instance_ns / BUDGET_INSTANCE_NS * 100 - 100:.0f}% over it"))
     except (BenchError, model_bench.BenchError, ring.RingError, spice.SimulationError, measure.MeasurementError) as error:
         print(f"ring bench: error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
@@ -225,7 +232,7 @@ def main():
     if start is not None and start.lock_time is not None:
         results["start_lock_ns"] = start.lock_time * 1e9
     results |= {"cpu_s": children.ru_utime + children.ru_stime, "wall_s": time.time() - wall,
-                "instance_ns": ledger.instance_ns}
+                "instance_ns": ledger.instance_ns, "instance_ns_budget": BUDGET_INSTANCE_NS}
     for name, value in results.items():
         print(f"{name} = {value:.6g}", flush=True)
 

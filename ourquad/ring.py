@@ -474,9 +474,12 @@ def run_jobs(setup, ring, jobs, workers):
         return []
     if workers < 1:
         raise RingError(f"workers must be at least 1, got {workers}")
+
+    # Start the longest runs first, so the last one to finish is a short one
+    order = sorted(range(len(jobs)), key=lambda index: -jobs[index].stop)
     with ThreadPoolExecutor(min(workers, len(jobs))) as pool:
-        futures = [pool.submit(simulate, setup, ring, job) for job in jobs]
-    return [future.result() for future in futures]
+        futures = {index: pool.submit(simulate, setup, ring, jobs[index]) for index in order}
+    return [futures[index].result() for index in range(len(jobs))]
 
 
 # Ring crossings
@@ -994,7 +997,8 @@ def preset_clock(setup, state, clock_hz, phase, vq=None):
     return Clock([(0.0, clock_hz)], delay=delay)
 
 
-def lock_ranges(setup, table, states, workers=4, ring=None, centres=None, one_side=False):
+def lock_ranges(setup, table, states, workers=4, ring=None, centres=None, one_side=False,
+                zero_cycles=ZERO_CYCLES, step_cycles=STEP_CYCLES):
     """Return {state: Lock} from Adler's relation, one run a state.
 
     Each run holds the clock at twice the parked frequency for 24 clock
@@ -1007,7 +1011,8 @@ def lock_ranges(setup, table, states, workers=4, ring=None, centres=None, one_si
     within 0.3%. With one_side, a state whose centre is held gets only the
     step away from its centre, and its half range comes from that one
     detuning. A state whose ring does not settle at 2% is run once more at
-    1% with the steps half as long again.
+    1% with the steps half as long again. zero_cycles and step_cycles set the
+    lengths of the first hold and of each step in clock cycles.
     """
     ring = _ring(ring)
     centres = centres or {}
@@ -1019,7 +1024,7 @@ def lock_ranges(setup, table, states, workers=4, ring=None, centres=None, one_si
         jobs = []
         for state in pending:
             centre = 2 * table[state]
-            zero = ZERO_CYCLES * scale / centre
+            zero = zero_cycles * scale / centre
             if one_side and state in centres:
                 steps = [-detuning if centres[state] > 0 else detuning]
             else:
@@ -1027,7 +1032,7 @@ def lock_ranges(setup, table, states, workers=4, ring=None, centres=None, one_si
             segments, bounds = [(0.0, centre)], [zero]
             for step in steps:
                 segments.append((bounds[-1], centre * (1 + step)))
-                bounds.append(bounds[-1] + STEP_CYCLES * scale / (centre * (1 + step)))
+                bounds.append(bounds[-1] + step_cycles * scale / (centre * (1 + step)))
             jobs.append((Job(f"adler_{_label(state)}_{attempt}", state, bounds[-1], Clock(segments)),
                          (bounds, [0.0] + steps)))
         waves = _simulate_all(setup, ring, [job for job, _ in jobs], workers)

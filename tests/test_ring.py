@@ -400,5 +400,28 @@ class Netlist(unittest.TestCase):
             ring.Ring(CASES / "ring_top_one_stage.sp")
 
 
+class Scheduling(unittest.TestCase):
+    def test_longest_runs_start_first_and_return_in_order(self):
+        print("ring run order", flush=True)
+        started = []
+
+        def fake(setup, circuit, job):
+            started.append(job.name)
+            return job.name
+        jobs = [ring.Job(name, (4, 5), stop, ring.Clock([(0.0, 8e9)]))
+                for name, stop in (("short", 1e-9), ("long", 9e-9), ("middle", 4e-9), ("tie", 4e-9))]
+        original = ring.simulate
+        ring.simulate = fake
+        try:
+            self.assertEqual(ring.run_jobs(None, None, jobs, 1), ["short", "long", "middle", "tie"])
+        finally:
+            ring.simulate = original
+        self.assertEqual(started, ["long", "middle", "tie", "short"])
+
+    def test_no_workers_fails(self):
+        with self.assertRaises(ring.RingError):
+            ring.run_jobs(None, None, [ring.Job("one", (4, 5), 1e-9, ring.Clock([(0.0, 8e9)]))], 0)
+
+
 if __name__ == "__main__":
     unittest.main()
