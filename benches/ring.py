@@ -25,9 +25,9 @@ RANGE_BAND = 8
 SLOWEST = (0, 15)
 FASTEST = (7, 0)
 OVERLAP_CHECK = 0.005
-CHECK_SETTLE = 28
-ADLER_ZERO_CYCLES = ring.ZERO_CYCLES
-ADLER_STEP_CYCLES = ring.STEP_CYCLES
+CHECK_SETTLE = 20
+ADLER_CYCLES = (18, 14)
+ENDS_ADLER_CYCLES = (20, 16)
 BUDGET_INSTANCE_NS = 120_000
 
 
@@ -100,7 +100,7 @@ def main():
                 sweep = ring.unvisited(table, LOW_HZ, HIGH_HZ, GRID_HZ)
                 if not sweep:
                     break
-                table |= ring.free_running(bench, sweep, workers, ring=circuit)
+                table |= ring.free_running(bench, sweep, workers, ring=circuit, known=table)
             log(f"{len(table)} states measured")
             log("parked frequencies, forwarded-clock GHz, ranges down, bands across (- not measured):")
             for code in range(ring.RANGES):
@@ -132,8 +132,17 @@ def main():
             ends = [state for state in extremes if state not in states]
             centres = {state: shifts[state[0]] for state in states}
             centres |= {state: shifts[state[0]] for state in extremes if state[0] in shifts}
-            locks = ring.lock_ranges(bench, table, states + ends, workers, circuit, centres, one_side=True,
-                                     zero_cycles=ADLER_ZERO_CYCLES, step_cycles=ADLER_STEP_CYCLES)
+
+            # Fit the range codes' ends beside the kept states, with longer windows
+            # Refitting tt runs from shorter windows, 18 and 14 cycles moved lock_low and lock_high by 5 MHz, but
+            # range 0's three-point half range from 5.35 to 5.70%, and 20 and 16 cycles moved it to 5.42%.
+            with ThreadPoolExecutor(1) as side:
+                fitting = side.submit(ring.lock_ranges, bench, table, ends, workers, circuit, centres,
+                                      one_side=True, zero_cycles=ENDS_ADLER_CYCLES[0],
+                                      step_cycles=ENDS_ADLER_CYCLES[1]) if ends else None
+                locks = ring.lock_ranges(bench, table, states, workers, circuit, centres, one_side=True,
+                                         zero_cycles=ADLER_CYCLES[0], step_cycles=ADLER_CYCLES[1])
+                locks |= fitting.result() if fitting else {}
             for state, lock in locks.items():
                 low, high = lock.interval()
                 log(f"range {state[0]} band {state[1]}: parked {ghz(2 * lock.parked_hz)}, centre "

@@ -886,7 +886,7 @@ def _simulate_all(setup, ring, jobs, workers):
     return run_jobs(setup, ring, jobs, workers)
 
 
-def free_running(setup, states, workers=4, vq=None, ring=None):
+def free_running(setup, states, workers=4, vq=None, ring=None, known=None):
     """Return {(range, band): Hz}, the ring frequency of each state with injection parked.
 
     The frequency is the ring's own, half the forwarded clock it locks to.
@@ -899,7 +899,9 @@ def free_running(setup, states, workers=4, vq=None, ring=None):
     period by about 0.2% over the next 3 ns at range 7 band 0 at tt.
     The first runs, at the extreme states asked for, size the others from a
     log-linear fit in range and band, and a run that ends too early is
-    repeated twice as long, at most three times.
+    repeated twice as long, at most three times. With known, a table of
+    frequencies measured before, every run is sized from it and no state
+    takes the extreme states' long first run.
     """
     ring = _ring(ring)
     states = list(dict.fromkeys(tuple(state) for state in states))
@@ -908,12 +910,13 @@ def free_running(setup, states, workers=4, vq=None, ring=None):
     level = _vq(setup, vq)
     periods = {}
     lengths = {}
+    sizing = {tuple(state): 1 / hertz for state, hertz in (known or {}).items()}
 
-    # Run the extreme states first, long enough for any
+    # Run the extreme states first, long enough for any, unless earlier runs size them
     ranges = [state[0] for state in states]
     bands = [state[1] for state in states]
-    anchors = [state for state in states if state[0] in (min(ranges), max(ranges))
-               and state[1] in (min(bands), max(bands))]
+    anchors = [] if sizing else [state for state in states if state[0] in (min(ranges), max(ranges))
+                                 and state[1] in (min(bands), max(bands))]
     lengths = {state: FREE_FIRST_NS * 1e-9 for state in anchors}
     retries = dict.fromkeys(states, 0)
     pending = anchors
@@ -923,7 +926,7 @@ def free_running(setup, states, workers=4, vq=None, ring=None):
             if not pending:
                 break
             for state in pending:
-                lengths[state] = FREE_PERIODS * 1.1 * _period_estimate(periods, state) + 30e-12
+                lengths[state] = FREE_PERIODS * 1.1 * _period_estimate(sizing | periods, state) + 30e-12
         jobs = [Job(f"free_{_label(state)}_vq{level:.3f}_{retries[state]}", state, lengths[state],
                     Clock([(0.0, PARK_CLOCK_HZ)]), injection=False, vq=level) for state in pending]
         waves = _simulate_all(setup, ring, jobs, workers)
@@ -1190,7 +1193,7 @@ def skew(setup, state, workers=4, table=None, lock=None, ring=None):
     table = dict(table or {})
     if state not in table:
         table.update(free_running(setup, [state], workers, ring=ring))
-    ends = {name: free_running(setup, [state], workers, vq=levels[name], ring=ring)[state]
+    ends = {name: free_running(setup, [state], workers, vq=levels[name], ring=ring, known=table)[state]
             for name in ("high", "low")}
     centre = lock.centre_hz if lock is not None else table[state]
     jobs = [_locked_run(setup, ring, f"skew_{_label(state)}_{name}", state, 2 * centre, level,

@@ -418,6 +418,46 @@ class Scheduling(unittest.TestCase):
             ring.simulate = original
         self.assertEqual(started, ["long", "middle", "tie", "short"])
 
+    def record_jobs(self, call):
+        """Return the jobs of the first batch that call hands to the ring runs."""
+        class Stop(Exception):
+            pass
+        recorded = []
+
+        def fake(setup, circuit, jobs, workers):
+            recorded.extend(jobs)
+            raise Stop()
+        original = ring._simulate_all
+        ring._simulate_all = fake
+        try:
+            with self.assertRaises(Stop):
+                call()
+        finally:
+            ring._simulate_all = original
+        return recorded
+
+    def test_known_table_sizes_parked_runs(self):
+        print("parked run lengths from a known table", flush=True)
+        setup = SimpleNamespace(vdd=0.7)
+        known = {(0, 8): 2e9, (7, 8): 5e9, (0, 15): 1.5e9, (7, 0): 7e9}
+        jobs = self.record_jobs(lambda: ring.free_running(setup, [(0, 8), (4, 5)], 1, ring=object(), known=known))
+        self.assertEqual([job.state for job in jobs], [(0, 8), (4, 5)])
+        self.assertAlmostEqual(jobs[0].stop, ring.FREE_PERIODS * 1.1 / 2e9 + 30e-12, delta=2e-12)
+        self.assertLess(jobs[1].stop, jobs[0].stop)
+        jobs = self.record_jobs(lambda: ring.free_running(setup, [(0, 8), (4, 5)], 1, ring=object()))
+        self.assertEqual([job.stop for job in jobs], [ring.FREE_FIRST_NS * 1e-9] * 2)
+
+    def test_adler_windows_set_the_run_length(self):
+        print("Adler run lengths", flush=True)
+        setup = SimpleNamespace(vdd=0.7)
+        table = {(4, 5): 4e9}
+        jobs = self.record_jobs(lambda: ring.lock_ranges(setup, table, [(4, 5)], 1, object(), {(4, 5): 0.006},
+                                                         one_side=True, zero_cycles=18, step_cycles=14))
+        self.assertAlmostEqual(jobs[0].stop, 18 / 8e9 + 14 / (8e9 * 0.98), delta=1e-15)
+        jobs = self.record_jobs(lambda: ring.lock_ranges(setup, table, [(4, 5)], 1, object(), {(4, 5): -0.006},
+                                                         one_side=True))
+        self.assertAlmostEqual(jobs[0].stop, ring.ZERO_CYCLES / 8e9 + ring.STEP_CYCLES / (8e9 * 1.02), delta=1e-15)
+
     def test_no_workers_fails(self):
         with self.assertRaises(ring.RingError):
             ring.run_jobs(None, None, [ring.Job("one", (4, 5), 1e-9, ring.Clock([(0.0, 8e9)]))], 0)
