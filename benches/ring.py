@@ -61,8 +61,9 @@ def ghz(hertz):
 def start_text(start):
     if start.release is None:
         return "ring_rst did not fall"
-    text = (f"ring_rst fell {(start.release - ring.ENABLE_AT) * 1e9:.2f} ns after en, oscillates "
-            f"{int(start.oscillates)}, locked {int(start.locked)}")
+    held = ", ".join(f"{phase} {level:.3f}" for phase, level in start.held.items())
+    text = (f"ring_rst fell {(start.release - ring.KICK_RELEASE) * 1e12:.0f} ps after kick fell, held at {held} V, "
+            f"oscillates {int(start.oscillates)}, locked {int(start.locked)}")
     if start.swing_time is not None:
         text += f", first ring cycle {start.swing_time * 1e9:.2f} ns after the fall"
     if start.lock_time is not None:
@@ -119,7 +120,7 @@ def main():
             # The start is run at the state the search picks for the centre clock, as a kick restarts a
             # calibrated ring there, so its lock can be judged; the long run starts beside the lock fits
             starting = pool.submit(ring.start_cases, bench, [ring.WORST_START], workers, centre_state, circuit,
-                                   clock_hz=CENTRE_HZ)
+                                   clock_hz=CENTRE_HZ, origin="preset")
             shifts = {centre_state[0]: ring.injection_shift(bench, centre_state, workers, table, None, circuit)}
             others = [state for state in states if state[0] not in shifts]
             shifts |= ring.range_centres(bench, table, others, workers, circuit) if others else {}
@@ -151,14 +152,16 @@ def main():
             try:
                 start = starting.result()[ring.WORST_START]
             except (ring.RingError, spice.SimulationError, measure.MeasurementError) as error:
-                log(f"the start from rest was not measured: {error}")
+                log(f"the start through ring_rst was not measured: {error}")
                 start = None
 
         # Report the start through ring_rst
         case, end = ring.WORST_START
         if start is not None:
-            log(f"start from rest, {case} preset, vq at the pump's {'low' if end < 0 else 'high'} end, range "
-                f"{centre_state[0]} band {centre_state[1]}, {ghz(CENTRE_HZ)}: " + start_text(start))
+            log(f"start from the bias operating point with en high, the reset delay run out and kick holding the "
+                f"ring until {ring.KICK_RELEASE * 1e9:.1f} ns, {case} preset, vq at the pump's "
+                f"{'low' if end < 0 else 'high'} end, range {centre_state[0]} band {centre_state[1]}, "
+                f"{ghz(CENTRE_HZ)}: " + start_text(start))
 
         # Estimate the locked range and the overlaps
         intervals = {state: locks[state].interval() for state in states}

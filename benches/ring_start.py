@@ -22,8 +22,9 @@ def describe(case, start):
     head = f"{name}, vq at the pump's {'low' if end < 0 else 'high'} end"
     if start.release is None:
         return f"{head}: ring_rst did not fall"
-    text = f"{head}: ring_rst fell at {start.release * 1e9:.2f} ns, oscillates {int(start.oscillates)}, " \
-           f"locked {int(start.locked)}"
+    held = ", ".join(f"{phase} {level:.3f}" for phase, level in start.held.items())
+    text = f"{head}: ring_rst fell at {start.release * 1e9:.2f} ns, held at {held} V, " \
+           f"oscillates {int(start.oscillates)}, locked {int(start.locked)}"
     if start.swing_time is not None:
         text += f", first ring cycle {start.swing_time * 1e9:.2f} ns after the fall"
     if start.lock_time is not None:
@@ -43,6 +44,9 @@ def main():
                         help="range and band (default the reset state, range 0 band 15)")
     parser.add_argument("--clock", type=float, default=ring.PARK_CLOCK_HZ / 1e9, metavar="GHZ",
                         help="forwarded clock (default 8 GHz)")
+    parser.add_argument("--start", choices=ring.START_ORIGINS, default="rest",
+                        help="start the bias from rest and raise en (default), or from its operating point "
+                             "with kick holding the ring")
     parser.add_argument("--case", action="append", default=[], metavar="PRESET:END",
                         help="run only this case, such as common_a_low:-1 (default every case)")
     arguments = parser.parse_args()
@@ -68,9 +72,10 @@ def main():
             if len(state) != 2:
                 raise BenchError(f"'--state {arguments.state}' is not RANGE,BAND")
         log(f"corner {bench.corner}, {len(cases)} cases at range {state[0]} band {state[1]}, "
-            f"{arguments.clock:g} GHz, folder {bench.folder}")
+            f"{arguments.clock:g} GHz, start from {'rest' if arguments.start == 'rest' else 'the bias operating point'}, "
+            f"folder {bench.folder}")
         results = ring.start_cases(bench, cases, arguments.workers, state, judge_only=arguments.judge_only,
-                                   clock_hz=arguments.clock * 1e9)
+                                   clock_hz=arguments.clock * 1e9, origin=arguments.start)
         for case, start in results.items():
             log(describe(case, start))
         children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -52,6 +52,9 @@ BEAT_RING_CYCLES = 11
 RESET_NS = 49.7
 RESET_MARGIN = 1.02
 AFTER_RESET_NS = 10.0
+KICK_RELEASE = 1.5e-9
+HELD_WINDOW = 0.5e-9
+START_ORIGINS = ("rest", "preset")
 START_TOLERANCE = 0.02
 START_WINDOW = 0.25
 START_EVENTS = 8
@@ -233,7 +236,8 @@ class Job:
 
     injection is True (injen high) or False (parked). enable_at, when set,
     starts the bias from rest and raises en then. kick, when set, is the
-    (rise, fall) of a kick pulse, and kick is otherwise low. preset maps phase
+    (rise, fall) of a kick pulse, high from the operating point when rise is
+    0, and kick is otherwise low. preset maps phase
     names or nets to starting volts; by default I is high, Ib low and stage B
     at mid-rail, so the ring starts at once.
     """
@@ -328,7 +332,12 @@ def deck(setup, ring, job, margin=PRESET_MARGIN):
         elif net == "injen":
             lines += driven("injen", job.injection, vdd)
         elif net == "kick":
-            lines += driven("kick", False, vdd) if job.kick is None else pulsed("kick", *job.kick, vdd)
+            if job.kick is None:
+                lines += driven("kick", False, vdd)
+            elif job.kick[0] == 0:
+                lines += driven("kick", False, vdd, job.kick[1])
+            else:
+                lines += pulsed("kick", *job.kick, vdd)
         else:
             lines += driven(net, levels[net], vdd)
     lines += ["", "* forwarded clock, 50 ohm legs with pad capacitance"]
@@ -1268,16 +1277,30 @@ class Start:
     lock_time: float
     frequency: float = None
     swing_time: float = None
+    held: dict = None
 
 
-def start_job(setup, name, level, state=RESET_STATE, clock_hz=PARK_CLOCK_HZ):
-    """Return the job of one start case: preset name, vq level, the bias from rest and en raised."""
+def start_job(setup, name, level, state=RESET_STATE, clock_hz=PARK_CLOCK_HZ, origin="rest"):
+    """Return the job of one start case: preset name, vq level and where the bias starts.
+
+    From rest, en is low for the operating point and rises at ENABLE_AT, so
+    the run spends the reset delay with the ring held. From the preset, en is
+    high and kick is high for the operating point, so the bias and the ring's
+    heads and tails are at their operating point, the reset delay has run
+    out and kick alone holds ring_rst until it falls at KICK_RELEASE.
+    """
+    if origin not in START_ORIGINS:
+        raise RingError(f"unknown start '{origin}', expected one of {', '.join(START_ORIGINS)}")
     presets = start_presets(setup.vdd)
-    stop = ENABLE_AT + RESET_NS * 1e-9 * passive_scale(setup) * RESET_MARGIN + AFTER_RESET_NS * 1e-9
     label = "" if (tuple(state), clock_hz) == (RESET_STATE, PARK_CLOCK_HZ) else \
         f"_{_label(state)}_{clock_hz / 1e9:.3f}"
-    return Job(f"start_{name}_vq{level:.3f}{label}", tuple(state), stop, Clock([(0.0, clock_hz)]),
-               vq=level, preset=presets[name], enable_at=ENABLE_AT)
+    if origin == "rest":
+        stop = ENABLE_AT + RESET_NS * 1e-9 * passive_scale(setup) * RESET_MARGIN + AFTER_RESET_NS * 1e-9
+        return Job(f"start_{name}_vq{level:.3f}{label}", tuple(state), stop, Clock([(0.0, clock_hz)]),
+                   vq=level, preset=presets[name], enable_at=ENABLE_AT)
+    stop = KICK_RELEASE + AFTER_RESET_NS * 1e-9
+    return Job(f"start_{name}_vq{level:.3f}{label}_kick", tuple(state), stop, Clock([(0.0, clock_hz)]),
+               vq=level, preset=presets[name], kick=(0.0, KICK_RELEASE))
 
 
 def judge_start(wave):
@@ -1289,7 +1312,9 @@ def judge_start(wave):
     fall to the fourth crossing, one ring cycle. It is locked when
     measure.lock passes over the last 8 ring cycles, and the time to lock
     runs from the fall to the first rise of I from which every later rise
-    stays within 2% of a clock period of its final phase against ck.
+    stays within 2% of a clock period of its final phase against ck. held
+    gives each ring node's mean over the 0.5 ns before the fall, the state
+    the ring leaves reset from.
     """
     vdd = wave.vdd
     falls = measure.crossings(wave.time, wave.reset, vdd / 2, "fall")
@@ -1297,13 +1322,18 @@ def judge_start(wave):
     if not len(falls) or wave.reset[-1] > vdd / 2:
         return Start(None, False, False, None)
     release = float(falls[-1])
+    before = (wave.time >= release - HELD_WINDOW) & (wave.time < release)
+    if not np.any(before):
+        raise measure.MeasurementError(f"{wave.job.name}: no samples in the {HELD_WINDOW * 1e9:.1f} ns before "
+                                       "ring_rst fell")
+    held = {phase: float(np.mean(values[before])) for phase, values in wave.nodes.items()}
     begin = release + (wave.time[-1] - release) * (1 - START_WINDOW)
     late = wave.time >= begin
     crossings = events(wave.time, wave.nodes, vdd)
     swing = np.ptp(wave.differential()[late])
     oscillates = bool(np.sum(crossings >= begin) >= START_EVENTS and swing >= vdd / 2)
     if not oscillates:
-        return Start(release, False, False, None)
+        return Start(release, False, False, None, held=held)
     swings = crossings[crossings > release]
     swing_time = float(swings[3] - release) if len(swings) >= 4 else None
     rises = ring_edges(wave).rise
@@ -1315,16 +1345,16 @@ def judge_start(wave):
         log(f"{wave.job.name}: lock not judged ({error})")
         locked = False
     if not locked:
-        return Start(release, True, False, None, frequency, swing_time)
+        return Start(release, True, False, None, frequency, swing_time, held)
     times, phases = clock_phases(rises[rises > release], clock_rises(wave))
     outside = np.flatnonzero(np.abs(wrap(phases - phases[-1])) >= START_TOLERANCE)
     first = times[outside[-1] + 1] if len(outside) else times[0]
-    return Start(release, True, True, float(first - release), frequency, swing_time)
+    return Start(release, True, True, float(first - release), frequency, swing_time, held)
 
 
 def start_cases(setup, cases, workers=4, state=RESET_STATE, ring=None, judge_only=False,
-                clock_hz=PARK_CLOCK_HZ):
-    """Return {(preset, pump end): Start} for starts through ring_rst with the bias from rest.
+                clock_hz=PARK_CLOCK_HZ, origin="rest"):
+    """Return {(preset, pump end): Start} for starts through ring_rst.
 
     Each case presets the ring nodes in a latched or a common-mode state (the
     latter 1 mV off balance), sets vq at the low (-1) or high (+1) end of the
@@ -1334,11 +1364,14 @@ def start_cases(setup, cases, workers=4, state=RESET_STATE, ring=None, judge_onl
     10 ns after ring_rst is expected to fall. The expected fall is the
     delay measured at tt scaled by the corner's resistor and capacitor
     spread, which it followed within 1% at ss_hot and ff_cold. judge_only
-    reads the waves an earlier run of the same cases left.
+    reads the waves an earlier run of the same cases left. With origin
+    "preset" each case starts instead from the bias operating point with en
+    high and kick holding ring_rst, and runs until 10 ns after kick falls
+    (start_job).
     """
     ring = _ring(ring)
     levels = {-1: _vq(setup, setup.vdd / 2 - PUMP_SPAN), 1: _vq(setup, setup.vdd / 2 + PUMP_SPAN)}
-    jobs = [start_job(setup, name, levels[end], state, clock_hz) for name, end in cases]
+    jobs = [start_job(setup, name, levels[end], state, clock_hz, origin) for name, end in cases]
     if judge_only:
         waves = [read_waves(setup, ring, job) for job in jobs]
     else:

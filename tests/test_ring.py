@@ -350,6 +350,25 @@ class Start(unittest.TestCase):
         self.assertLess(start.swing_time, 0.3e-9)
         self.assertAlmostEqual(start.frequency, 4e9, delta=4e7)
 
+    def test_held_levels_before_the_fall(self):
+        print("start through ring_rst, held levels", flush=True)
+        waves = start_waves(10e-9, 1e-9)
+        held = waves.time < 10e-9
+        waves.nodes["I"] = np.where(held, 0.46, waves.nodes["I"])
+        waves.nodes["Ib"] = np.where(held, 0.15, waves.nodes["Ib"])
+        waves.nodes["Q"] = np.where(held, 0.695, waves.nodes["Q"])
+        waves.nodes["Qb"] = np.where(held, 0.01, waves.nodes["Qb"])
+        start = ring.judge_start(waves)
+        self.assertAlmostEqual(start.held["I"], 0.46, delta=1e-6)
+        self.assertAlmostEqual(start.held["Ib"], 0.15, delta=1e-6)
+        self.assertAlmostEqual(start.held["Q"], 0.695, delta=1e-6)
+        self.assertAlmostEqual(start.held["Qb"], 0.01, delta=1e-6)
+
+    def test_held_levels_need_samples_before_the_fall(self):
+        waves = start_waves(10e-9, 1e-9, step=2e-9)
+        with self.assertRaises(MeasurementError):
+            ring.judge_start(waves)
+
     def test_beating_ring_is_not_locked(self):
         start = ring.judge_start(start_waves(10e-9, None))
         self.assertTrue(start.oscillates)
@@ -394,6 +413,27 @@ class Netlist(unittest.TestCase):
         self.assertIn("Nkick_p2 kick kick_mid vdd vdd pmos_lvt", text)
         with self.assertRaises(ring.RingError):
             ring.pulsed("kick", 4e-10, 2e-10, 0.7)
+
+    def test_start_from_the_operating_point_holds_kick(self):
+        print("start jobs from rest and from the bias operating point", flush=True)
+        circuit = ring.Ring()
+        folder = Path(tempfile.mkdtemp())
+        (folder / "header.spice").write_text(".param res_scale=1.1\n.param cap_scale=1.2\n")
+        setup = SimpleNamespace(header=str(folder / "header.spice"), netlist="cells.spice", vdd=0.7)
+        rest = ring.start_job(setup, "common_a_low", 0.15, (4, 5), 8e9)
+        self.assertAlmostEqual(rest.stop, ring.ENABLE_AT + (49.7 * 1.32 * 1.02 + 10) * 1e-9, delta=1e-12)
+        self.assertEqual(rest.enable_at, ring.ENABLE_AT)
+        self.assertIsNone(rest.kick)
+        preset = ring.start_job(setup, "common_a_low", 0.15, (4, 5), 8e9, "preset")
+        self.assertAlmostEqual(preset.stop, ring.KICK_RELEASE + 10e-9, delta=1e-15)
+        self.assertIsNone(preset.enable_at)
+        self.assertNotEqual(preset.name, rest.name)
+        text = ring.deck(setup, circuit, preset)
+        self.assertIn("Ven en 0 0.7\n", text)
+        self.assertIn("Vkick_source kick_source 0 pwl(0 0.7 1.50000e-09 0.7 1.52000e-09 0)", text)
+        self.assertNotIn("rshunt", text)
+        with self.assertRaises(ring.RingError):
+            ring.start_job(setup, "common_a_low", 0.15, (4, 5), 8e9, "warm")
 
     def test_missing_stage_fails(self):
         with self.assertRaises(ring.RingError):
