@@ -26,8 +26,6 @@ SLOWEST = (0, 15)
 FASTEST = (7, 0)
 OVERLAP_CHECK = 0.005
 CHECK_SETTLE = 20
-ADLER_CYCLES = (18, 14)
-ENDS_ADLER_CYCLES = (20, 16)
 BUDGET_INSTANCE_NS = 120_000
 
 
@@ -134,16 +132,10 @@ def main():
             centres = {state: shifts[state[0]] for state in states}
             centres |= {state: shifts[state[0]] for state in extremes if state[0] in shifts}
 
-            # Fit the range codes' ends beside the kept states, with longer windows
-            # Refitting tt runs from shorter windows, 18 and 14 cycles moved lock_low and lock_high by 5 MHz, but
-            # range 0's three-point half range from 5.35 to 5.70%, and 20 and 16 cycles moved it to 5.42%.
-            with ThreadPoolExecutor(1) as side:
-                fitting = side.submit(ring.lock_ranges, bench, table, ends, workers, circuit, centres,
-                                      one_side=True, zero_cycles=ENDS_ADLER_CYCLES[0],
-                                      step_cycles=ENDS_ADLER_CYCLES[1]) if ends else None
-                locks = ring.lock_ranges(bench, table, states, workers, circuit, centres, one_side=True,
-                                         zero_cycles=ADLER_CYCLES[0], step_cycles=ADLER_CYCLES[1])
-                locks |= fitting.result() if fitting else {}
+            # Shorter Adler windows (18 and 14 cycles) moved lock_low and lock_high by about 5 MHz at tt
+            # and the overlaps by a tenth of a per cent, more than the figures' resolution, so the fits
+            # keep 24 and 18 cycles
+            locks = ring.lock_ranges(bench, table, states + ends, workers, circuit, centres, one_side=True)
             for state, lock in locks.items():
                 low, high = lock.interval()
                 log(f"range {state[0]} band {state[1]}: parked {ghz(2 * lock.parked_hz)}, centre "
