@@ -396,8 +396,9 @@ def instance_count(setup, ring):
     def count(body):
         total = 0
         for line in body.splitlines():
+            # Compare whole letters, because an empty string is in every string and a blank line would count
             kind = line[:1].upper()
-            if kind in "NRC":
+            if kind in ("N", "R", "C"):
                 total += 1
             elif kind == "X":
                 name = line.split()[-1]

@@ -440,6 +440,27 @@ class Netlist(unittest.TestCase):
             ring.Ring(CASES / "ring_top_one_stage.sp")
 
 
+class Instances(unittest.TestCase):
+    def test_blank_lines_and_comments_are_not_instances(self):
+        print("ring deck instance count", flush=True)
+        folder = Path(tempfile.mkdtemp())
+        (folder / "cells.spice").write_text(
+            "* cells\n.subckt pair a b vdd vss\n\n* two devices and a resistor\n"
+            "Nn a b vss vss nmos_lvt nfin=2 l=20n\nNp a b vdd vdd pmos_lvt nfin=2 l=20n\n\n"
+            "Rf a b {1k*res_scale}\n.ends pair\n")
+        circuit = SimpleNamespace(text=lambda: "Xone a b vdd 0 pair\n\nCw_a a 0 {0.15f*wire_scale}\n"
+                                               "* load\nXtwo b a vdd 0 pair\n")
+        setup = SimpleNamespace(netlist=str(folder / "cells.spice"))
+        self.assertEqual(ring.instance_count(setup, circuit), 2 * 3 + 1 + 4)
+
+    def test_unknown_subcircuit_fails(self):
+        folder = Path(tempfile.mkdtemp())
+        (folder / "cells.spice").write_text("* no cells\n")
+        circuit = SimpleNamespace(text=lambda: "Xone a b vdd 0 missing\n")
+        with self.assertRaises(ring.RingError):
+            ring.instance_count(SimpleNamespace(netlist=str(folder / "cells.spice")), circuit)
+
+
 class Scheduling(unittest.TestCase):
     def test_longest_runs_start_first_and_return_in_order(self):
         print("ring run order", flush=True)
