@@ -25,7 +25,9 @@ RANGE_BAND = 8
 SLOWEST = (0, 15)
 FASTEST = (7, 0)
 OVERLAP_CHECK = 0.005
-CHECK_SETTLE = 20
+# A 20-cycle settle passed every go/no-go run at tt, but failed 14 of 22 at ff_cold, whose reruns with the
+# 40-cycle settle cost more than 28 cycles saves elsewhere
+CHECK_SETTLE = 28
 BUDGET_INSTANCE_NS = 120_000
 
 
@@ -116,7 +118,7 @@ def main():
                 + f" for clocks from {ghz(LOW_HZ)} to {ghz(HIGH_HZ)}")
             centre_state = ring.choose_state(table, CENTRE_HZ)
             # The start is run at the state the search picks for the centre clock, as a kick restarts a
-            # calibrated ring there, so its lock can be judged; the long run starts beside the lock fits
+            # calibrated ring there, so its lock can be judged; it runs beside the lock fits
             starting = pool.submit(ring.start_cases, bench, [ring.WORST_START], workers, centre_state, circuit,
                                    clock_hz=CENTRE_HZ, origin="preset")
             shifts = {centre_state[0]: ring.injection_shift(bench, centre_state, workers, table, None, circuit)}
