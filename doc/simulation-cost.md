@@ -149,3 +149,20 @@ The loop bench's whole deck now starts from the operating point of the bias, ske
 | ff_cold | 57.3 ns, 2,138 s | 43.8 ns, 1,198 s |
 
 The design runs shared the machine with fewer runs than CI does, so they cost 24 to 27 s of analysis a simulated ns against CI's 34 to 38 s. The two-run form (`make loop-two-run`) still starts from rest.
+
+## Ring bench from the bias operating point, design runs
+
+The ring bench's start case now starts from the bias operating point with kick holding the ring until 1.5 ns, rather than from rest through the reset delay, and its parked runs are sized from the states already measured. Its ledger no longer counts blank lines of the cells as element instances, so a ring deck counts 638 instances, where the CI run of commit 9dd605a counted 646 and design runs 687. The table gives design runs of `python3 benches/ring.py --corner CORNER --workers 3` (schematic) on the shared 8-core machine, against that CI run's ledger in the corrected count. The cuts tried and left out, and the figures' comparison, are in the design failure "Ring bench over its instance-ns budget".
+
+| Kind of run, instance-ns | tt, CI | tt | ff_cold, CI | ff_cold |
+|---|---|---|---|---|
+| Adler runs | 36,763 | 36,763 | 44,117 | 44,117 |
+| beat runs | 8,107 | 8,107 | 12,653 | 12,653 |
+| parked runs, with the skew's two | 16,759 | 10,422 | 15,654 | 10,105 |
+| go/no-go locked runs | 52,067 | 52,067 | 84,610 | 84,610 |
+| skew's locked runs | 15,790 | 15,790 | 15,776 | 15,776 |
+| start through `ring_rst` | 38,851 | 7,337 | 27,207 | 7,337 |
+| whole bench | 168,336 | 130,485 | 200,017 | 174,599 |
+| ngspice analysis, CPU, wall time | 5,956 s, 2,255 s, 2,134 s | 1,341 s, 1,343 s, 481 s | 7,202 s, 3,002 s, 2,537 s | 2,280 s, 2,331 s, 896 s |
+
+Every figure of the CI run was printed again, apart from the start's time to lock. The count is 9% over the plan's 120,000 at tt and 45% over at ff_cold, and the wall times are inside its 15 minutes on this machine.

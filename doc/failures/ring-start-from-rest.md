@@ -73,4 +73,6 @@ Every preset gave the same figures, because `ring_rst` rises within 41 ps of en 
 
 No case locked, and none can. Range 0 band 15 runs near 2.7 GHz of forwarded clock, so an 8 GHz clock is outside its lock range and no time to lock exists in the reset state. The ring bench therefore prints the fall, whether the ring oscillates and its first cycle, and would print the time to lock only for a case that locks. `benches/ring_start.py --state RANGE,BAND --clock GHZ` runs the cases at another state.
 
+The ring bench's own case now starts from the bias operating point rather than from rest: en and kick are high for the operating point, so the bias, heads and tails are up and the reset delay has run out, and kick alone holds `ring_rst` until it falls at 1.5 ns. The ring then leaves reset from the same held state. At tt, range 4 band 5, the held levels over the 0.5 ns before the fall were I 0.460, Q 0.695, Ib 0.156 and Qb 0.005 V, against 0.460, 0.695, 0.155 and 0.005 V 50 ns after en in the start from rest of the CI run of commit 9dd605a (design failure "Ring bench over its instance-ns budget"). `benches/ring_start.py --start preset` runs the cases in the same way, and `make ring-start` still starts them from rest.
+
 Every run named in this note simulates the schematic; nothing is drawn or extracted.
