@@ -165,4 +165,4 @@ The ring bench's start case now starts from the bias operating point with kick h
 | whole bench | 168,336 | 130,485 | 200,017 | 174,599 |
 | ngspice analysis, CPU, wall time | 5,956 s, 2,255 s, 2,134 s | 1,341 s, 1,343 s, 481 s | 7,202 s, 3,002 s, 2,537 s | 2,280 s, 2,331 s, 896 s |
 
-Every figure of the CI run was printed again, apart from the start's time to lock. The count is 9% over the plan's 120,000 at tt and 45% over at ff_cold, and the wall times are inside its 15 minutes on this machine.
+Every figure of the CI run was printed again, apart from the start's time to lock at tt and the frequency of its unlocked ring at ff_cold. The count is 9% over the plan's 120,000 at tt and 45% over at ff_cold, and the wall times are inside its 15 minutes on this machine.
