@@ -21,7 +21,7 @@ The case judges the same things: the ring leaves reset at the fall of `ring_rst`
 | ff_cold, from rest (CI run of 9dd605a) | 0.506, 0.734, 0.168, 0.001 V | 1 | 0 | none | 3.4136 GHz |
 | ff_cold, operating point | 0.506, 0.734, 0.169, 0.001 V | 1 | 0 | none | 3.4876 GHz |
 
-The runs are the ring bench's design runs at tt and ff_cold named under Result (range 4 band 5 and range 2 band 5, schematic), and the held levels of the runs from rest were read from the CI run's waves with the same code. The time to lock depends on where in the clock's cycle `ring_rst` falls, which the reset delay set in the start from rest. With kick falling at 1.5, 1.53125, 1.5625 and 1.59375 ns (a quarter of a clock cycle apart) the same case at tt locked 3.11, 2.70, 2.42 and 2.64 ns after the fall (design runs of `ring.start_cases` with the start from the operating point, schematic), so the 2.91 ns from rest lies inside that spread, and the time to lock is a printed figure that can move by about 0.4 ns with the release. At ff_cold the ring oscillates but does not lock from either start, because the skew at the pump's low end slows it out of its lock range (the pending row on the start's lock), and the frequency over its last 8 cycles is a point on a beat. `make ring-start` keeps the start from rest, and `benches/ring_start.py --start preset` runs its cases from the operating point.
+The runs are the ring bench's design runs at tt and ff_cold named under Result (range 4 band 5 and range 2 band 5, schematic), and the held levels of the runs from rest were read from the CI run's waves with the same code. The time to lock depends on where in the clock's cycle `ring_rst` falls, which the reset delay set in the start from rest. With kick falling at 1.5, 1.53125, 1.5625 and 1.59375 ns (a quarter of a clock cycle apart) the same case at tt locked 3.11, 2.70, 2.42 and 2.64 ns after the fall (design runs of `ring.start_cases` with the start from the operating point, schematic), so the 2.91 ns from rest lies inside that spread, and the time to lock is a printed figure that can move by about 0.4 ns with the release. At ff_cold the ring oscillates but does not lock from either start, because the skew at the pump's low end slows it out of its lock range (the pending row on the start's lock), and the frequency over its last 8 cycles is a point on a beat. `make ring-start` keeps the start from rest, and `benches/ring_start.py --start preset` runs its cases from the operating point. The same case from rest through `benches/ring_start.py --state 4,5 --case common_a_low:-1` at tt (design run, schematic) gave the CI run's start again, `ring_rst` falling at 49.85 ns and the ring locked 2.91 ns after the fall, in 38,850 instance-ns and 403 s of CPU.
 
 ## Cuts
 
