@@ -25,7 +25,10 @@ RANGE_BAND = 8
 SLOWEST = (0, 15)
 FASTEST = (7, 0)
 OVERLAP_CHECK = 0.005
+# A 20-cycle settle passed every go/no-go run at tt, but failed 14 of 22 at ff_cold, whose reruns with the
+# 40-cycle settle cost more than 28 cycles saves elsewhere
 CHECK_SETTLE = 28
+BUDGET_INSTANCE_NS = 120_000
 
 
 def log(text):
@@ -58,8 +61,9 @@ def ghz(hertz):
 def start_text(start):
     if start.release is None:
         return "ring_rst did not fall"
-    text = (f"ring_rst fell {(start.release - ring.ENABLE_AT) * 1e9:.2f} ns after en, oscillates "
-            f"{int(start.oscillates)}, locked {int(start.locked)}")
+    held = ", ".join(f"{phase} {level:.3f}" for phase, level in start.held.items())
+    text = (f"ring_rst fell {(start.release - ring.KICK_RELEASE) * 1e12:.0f} ps after kick fell, held at {held} V, "
+            f"oscillates {int(start.oscillates)}, locked {int(start.locked)}")
     if start.swing_time is not None:
         text += f", first ring cycle {start.swing_time * 1e9:.2f} ns after the fall"
     if start.lock_time is not None:
@@ -97,7 +101,7 @@ def main():
                 sweep = ring.unvisited(table, LOW_HZ, HIGH_HZ, GRID_HZ)
                 if not sweep:
                     break
-                table |= ring.free_running(bench, sweep, workers, ring=circuit)
+                table |= ring.free_running(bench, sweep, workers, ring=circuit, known=table)
             log(f"{len(table)} states measured")
             log("parked frequencies, forwarded-clock GHz, ranges down, bands across (- not measured):")
             for code in range(ring.RANGES):
@@ -114,9 +118,9 @@ def main():
                 + f" for clocks from {ghz(LOW_HZ)} to {ghz(HIGH_HZ)}")
             centre_state = ring.choose_state(table, CENTRE_HZ)
             # The start is run at the state the search picks for the centre clock, as a kick restarts a
-            # calibrated ring there, so its lock can be judged; the long run starts beside the lock fits
+            # calibrated ring there, so its lock can be judged; it runs beside the lock fits
             starting = pool.submit(ring.start_cases, bench, [ring.WORST_START], workers, centre_state, circuit,
-                                   clock_hz=CENTRE_HZ)
+                                   clock_hz=CENTRE_HZ, origin="preset")
             shifts = {centre_state[0]: ring.injection_shift(bench, centre_state, workers, table, None, circuit)}
             others = [state for state in states if state[0] not in shifts]
             shifts |= ring.range_centres(bench, table, others, workers, circuit) if others else {}
@@ -129,6 +133,10 @@ def main():
             ends = [state for state in extremes if state not in states]
             centres = {state: shifts[state[0]] for state in states}
             centres |= {state: shifts[state[0]] for state in extremes if state[0] in shifts}
+
+            # Shorter Adler windows (18 and 14 cycles) moved lock_low and lock_high by about 5 MHz at tt
+            # and the overlaps by a tenth of a per cent, more than the figures' resolution, so the fits
+            # keep 24 and 18 cycles
             locks = ring.lock_ranges(bench, table, states + ends, workers, circuit, centres, one_side=True)
             for state, lock in locks.items():
                 low, high = lock.interval()
@@ -138,14 +146,16 @@ def main():
             try:
                 start = starting.result()[ring.WORST_START]
             except (ring.RingError, spice.SimulationError, measure.MeasurementError) as error:
-                log(f"the start from rest was not measured: {error}")
+                log(f"the start through ring_rst was not measured: {error}")
                 start = None
 
         # Report the start through ring_rst
         case, end = ring.WORST_START
         if start is not None:
-            log(f"start from rest, {case} preset, vq at the pump's {'low' if end < 0 else 'high'} end, range "
-                f"{centre_state[0]} band {centre_state[1]}, {ghz(CENTRE_HZ)}: " + start_text(start))
+            log(f"start from the bias operating point with en high, the reset delay run out and kick holding the "
+                f"ring until {ring.KICK_RELEASE * 1e9:.1f} ns, {case} preset, vq at the pump's "
+                f"{'low' if end < 0 else 'high'} end, range {centre_state[0]} band {centre_state[1]}, "
+                f"{ghz(CENTRE_HZ)}: " + start_text(start))
 
         # Estimate the locked range and the overlaps
         intervals = {state: locks[state].interval() for state in states}
@@ -206,6 +216,9 @@ def main():
         log(f"{ledger.runs} runs, {ledger.simulated_ns:.1f} ns simulated, {ledger.instance_ns:.0f} instance-ns, "
             f"{ledger.seconds:.0f} s of ngspice analysis, {children.ru_utime + children.ru_stime:.0f} s of CPU, "
             f"{time.time() - wall:.0f} s of wall time")
+        log(f"{ledger.instance_ns:.0f} instance-ns against the bench's budget of {BUDGET_INSTANCE_NS:,}, "
+            + ("within it" if ledger.instance_ns <= BUDGET_INSTANCE_NS
+               else f"{ledger.instance_ns / BUDGET_INSTANCE_NS * 100 - 100:.0f}% over it"))
     except (BenchError, model_bench.BenchError, ring.RingError, spice.SimulationError, measure.MeasurementError) as error:
         print(f"ring bench: error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
@@ -225,7 +238,7 @@ def main():
     if start is not None and start.lock_time is not None:
         results["start_lock_ns"] = start.lock_time * 1e9
     results |= {"cpu_s": children.ru_utime + children.ru_stime, "wall_s": time.time() - wall,
-                "instance_ns": ledger.instance_ns}
+                "instance_ns": ledger.instance_ns, "instance_ns_budget": BUDGET_INSTANCE_NS}
     for name, value in results.items():
         print(f"{name} = {value:.6g}", flush=True)
 
