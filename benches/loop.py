@@ -921,7 +921,7 @@ def deck_instances(text):
         total = 0
         for line in body.splitlines():
             kind = line[:1].upper()
-            if kind in "NRCB":
+            if kind and kind in "NRCB":
                 total += 1
             elif kind == "X":
                 name = line.split()[-1]

@@ -283,3 +283,17 @@ class TwoRunHelpersTest(unittest.TestCase):
     def test_filled_table_needs_both_directions(self):
         with self.assertRaises(loop.BenchError):
             loop.filled_table({(4, 8): 3.8e9, (6, 8): 4.2e9, (5, 8): 4.0e9})
+
+
+class DeckInstancesTest(unittest.TestCase):
+    def test_blank_lines_and_comments_are_not_instances(self):
+        print("loop: deck instance count", flush=True)
+        text = ("* deck\n.subckt pair a b vdd vss\n\n* two devices and a resistor\n"
+                "Nn a b vss vss nmos_lvt nfin=2 l=20n\nNp a b vdd vdd pmos_lvt nfin=2 l=20n\n\n"
+                "Rf a b 1k\n.ends pair\n\nXone a b vdd 0 pair\n\nCw_a a 0 0.15f\n* load\nXtwo b a vdd 0 pair\n"
+                ".control\nrun\n.endc\n")
+        self.assertEqual(loop.deck_instances(text), 2 * 3 + 1)
+
+    def test_unknown_subcircuit_fails(self):
+        with self.assertRaises(loop.BenchError):
+            loop.deck_instances("* deck\nXone a b vdd 0 missing_cell\n")
