@@ -2,97 +2,183 @@
 .subckt qpump up dn hold rst vq ibias vdd vss
 
 * pump current reference
-Nref vp ibias vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sets the pump current, 2 uA a fin against the 4 uA bias diode
+Nref vp ibias vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 2 uA a fin against the 4 uA bias diode; the output arrays multiply it by four
 Npdio vp vp vdd vdd pmos_lvt nfin=2 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ PMOS diode for the copy and the amplifier tails
 Npcpy vn vp vdd vdd pmos_lvt nfin=2 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same as Npdio, hands the reference to the NMOS unit array
 
-* NMOS unit array, two high and four wide
-Nndio_t1 vn vn ndio_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same unit array as the sink, so the copy is 1:1
-Nndio_t2 vn vn ndio_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same unit array as the sink, so the copy is 1:1
-Nndio_t3 vn vn ndio_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same unit array as the sink, so the copy is 1:1
-Nndio_t4 vn vn ndio_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same unit array as the sink, so the copy is 1:1
-Nndio_b1 ndio_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same unit array as the sink, so the copy is 1:1
-Nndio_b2 ndio_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same unit array as the sink, so the copy is 1:1
-Nndio_b3 ndio_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same unit array as the sink, so the copy is 1:1
-Nndio_b4 ndio_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same unit array as the sink, so the copy is 1:1
+* NMOS reference array, two high and four wide
+Nndio_t1 vn vn ndio_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit of the sink array
+Nndio_t2 vn vn ndio_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit of the sink array
+Nndio_t3 vn vn ndio_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit of the sink array
+Nndio_t4 vn vn ndio_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit of the sink array
+Nndio_b1 ndio_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit of the sink array
+Nndio_b2 ndio_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit of the sink array
+Nndio_b3 ndio_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit of the sink array
+Nndio_b4 ndio_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit of the sink array
 
-* sink
-Nnsnk_t1 sn vn nsnk_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance, eight units of 0.5 uA for a low knee and averaged offsets
-Nnsnk_t2 sn vn nsnk_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance, eight units of 0.5 uA for a low knee and averaged offsets
-Nnsnk_t3 sn vn nsnk_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance, eight units of 0.5 uA for a low knee and averaged offsets
-Nnsnk_t4 sn vn nsnk_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance, eight units of 0.5 uA for a low knee and averaged offsets
-Nnsnk_b1 nsnk_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance, eight units of 0.5 uA for a low knee and averaged offsets
-Nnsnk_b2 nsnk_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance, eight units of 0.5 uA for a low knee and averaged offsets
-Nnsnk_b3 nsnk_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance, eight units of 0.5 uA for a low knee and averaged offsets
-Nnsnk_b4 nsnk_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance, eight units of 0.5 uA for a low knee and averaged offsets
+* dn's sink and up's sink, 8 uA each
+Nsnka_t1 sna vn snka_m vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1; two high for output resistance
+Nsnka_t2 sna vn snka_m vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1; two high for output resistance
+Nsnka_t3 sna vn snka_m vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1; two high for output resistance
+Nsnka_t4 sna vn snka_m vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1; two high for output resistance
+Nsnka_b1 snka_m vn vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1
+Nsnka_b2 snka_m vn vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1
+Nsnka_b3 snka_m vn vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1
+Nsnka_b4 snka_m vn vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1
+Nsnkb_t1 snb vn snkb_m vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1; two high for output resistance
+Nsnkb_t2 snb vn snkb_m vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1; two high for output resistance
+Nsnkb_t3 snb vn snkb_m vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1; two high for output resistance
+Nsnkb_t4 snb vn snkb_m vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1; two high for output resistance
+Nsnkb_b1 snkb_m vn vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1
+Nsnkb_b2 snkb_m vn vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1
+Nsnkb_b3 snkb_m vn vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1
+Nsnkb_b4 snkb_m vn vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1
 
-* source, gate set by the replica loop
-Npsrc_t1 psrc_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ eight wide at 0.25 uA a unit keeps the knee low for headroom at the top of the range
-Npsrc_t2 psrc_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ eight wide at 0.25 uA a unit keeps the knee low for headroom at the top of the range
-Npsrc_t3 psrc_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ eight wide at 0.25 uA a unit keeps the knee low for headroom at the top of the range
-Npsrc_t4 psrc_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ eight wide at 0.25 uA a unit keeps the knee low for headroom at the top of the range
-Npsrc_t5 psrc_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ eight wide at 0.25 uA a unit keeps the knee low for headroom at the top of the range
-Npsrc_t6 psrc_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ eight wide at 0.25 uA a unit keeps the knee low for headroom at the top of the range
-Npsrc_t7 psrc_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ eight wide at 0.25 uA a unit keeps the knee low for headroom at the top of the range
-Npsrc_t8 psrc_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ eight wide at 0.25 uA a unit keeps the knee low for headroom at the top of the range
-Npsrc_b1 sp vpg psrc_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
-Npsrc_b2 sp vpg psrc_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
-Npsrc_b3 sp vpg psrc_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
-Npsrc_b4 sp vpg psrc_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
-Npsrc_b5 sp vpg psrc_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
-Npsrc_b6 sp vpg psrc_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
-Npsrc_b7 sp vpg psrc_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
-Npsrc_b8 sp vpg psrc_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+* sources into vq and into the dummy node, 8 uA each, gates set by the replica loop
+Nsrcq_t1 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t2 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t3 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t4 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t5 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t6 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t7 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t8 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t9 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t10 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t11 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t12 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t13 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t14 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t15 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_t16 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcq_b1 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b2 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b3 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b4 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b5 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b6 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b7 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b8 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b9 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b10 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b11 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b12 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b13 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b14 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b15 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcq_b16 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_t1 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t2 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t3 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t4 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t5 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t6 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t7 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t8 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t9 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t10 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t11 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t12 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t13 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t14 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t15 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t16 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_b1 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b2 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b3 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b4 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b5 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b6 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b7 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b8 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b9 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b10 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b11 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b12 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b13 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b14 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b15 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
+Nsrcd_b16 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
 
-* source steering
-Ns1 m1 dn sp vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ one fin keeps the charge on sp small, and with Ns2 it steers at the up-dn crossing
-Nh1 vq frozen m1 vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ opens the vq path in hold and reset, and shields vq from the dn edge
-Ns2 m2 up sp vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ twin of Ns1 into the dummy node
-Nh2 vd vss m2 vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ always on, matches the drop of Nh1
-Nb1 vd run sp vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ takes the source current while frozen
+* true and complement of up and dn, the same cell for both
+Ngup_an up_a up vss vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ input inverter, same load on up and dn
+Ngup_ap up_a up vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ input inverter, same load on up and dn
+Ngup_tn up_t up_a vss vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ true output
+Ngup_tp up_t up_a vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ true output
+Ngup_cn up_c vdd up_a vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ pass gate, one stage of delay like the true output's inverter
+Ngup_cp up_c vss up_a vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ pass gate, one stage of delay like the true output's inverter
+Ngup_kcn up_c up_t vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ cross-coupled pair pulls the two crossings together
+Ngup_kcp up_c up_t vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ cross-coupled pair pulls the two crossings together
+Ngup_ktn up_t up_c vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ cross-coupled pair pulls the two crossings together
+Ngup_ktp up_t up_c vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ cross-coupled pair pulls the two crossings together
+Ngdn_an dn_a dn vss vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ input inverter, same load on up and dn
+Ngdn_ap dn_a dn vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ input inverter, same load on up and dn
+Ngdn_tn dn_t dn_a vss vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ true output
+Ngdn_tp dn_t dn_a vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ true output
+Ngdn_cn dn_c vdd dn_a vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ pass gate, one stage of delay like the true output's inverter
+Ngdn_cp dn_c vss dn_a vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ pass gate, one stage of delay like the true output's inverter
+Ngdn_kcn dn_c dn_t vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ cross-coupled pair pulls the two crossings together
+Ngdn_kcp dn_c dn_t vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ cross-coupled pair pulls the two crossings together
+Ngdn_ktn dn_t dn_c vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ cross-coupled pair pulls the two crossings together
+Ngdn_ktp dn_t dn_c vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ cross-coupled pair pulls the two crossings together
+
+* A fixed source feeds vq and two sinks of the same current drain it, one while dn is high
+* and one while up is low, so the charge a period is I times the up-minus-dn time whatever
+* the time both are high or both low. Both sinks are steered by NMOS pairs from the same
+* cell, so every delay in the cell and the switches enters both alike.
+
+* source into vq
+Ns1 m1 vss spq vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ always on, keeps the drop the replica's one-fin copy sees
+Nh1 vq frozen m1 vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ opens the vq path in hold and reset
+Nb1 vd run spq vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ takes the source current while frozen
 Nk1 vd run m1 vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ holds m1 at the dummy level while frozen, so Nh1 leaks nothing and m1 never floats
 
-* sink steering
-Ns3 m3 dn sn vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ one fin keeps the charge on sn small, and with Ns4 it steers at the up-dn crossing
-Nh3 vq run m3 vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ opens the vq path in hold and reset, and shields vq from the dn edge
-Ns4 m4 up sn vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ twin of Ns3 from the dummy node
-Nh4 vd vdd m4 vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ always on, matches the drop of Nh3
-Nb2 vd frozen sn vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ takes the sink current while frozen
+* source into the dummy node, the twin of the vq path
+Ns2 m2 vss spd vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ twin of Ns1
+Nh2 vd vss m2 vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ always on, matches the drop of Nh1
+
+* dn's sink, from vq while dn is high
+Ns3 m3 dn_t sna vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins hold 2 uA a fin, as the replica's one-fin copy does
+Nh3 vq run m3 vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ opens the vq path in hold and reset
+Ns4 m4 dn_c sna vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ twin of Ns3 from the dummy node
+Nh4 vd vdd m4 vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ always on, matches the drop of Nh3
+Nb2 vd frozen sna vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ takes the sink current while frozen
 Nk3 vd frozen m3 vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ holds m3 at the dummy level while frozen, so Nh3 leaks nothing and m3 never floats
 
-* loop capacitor and dummy node
-Cq vq vss {3.2f*cap_scale}  $ 2 uA into 3.2 fF at 25 ps/V of pulse-centre skew gain (tt, the 8 GHz state) gives a time constant near 4 ns
-Cd vd vss {3.2f*cap_scale}  $ equal to Cq, so the dummy node rides the switching ripple as vq does
+* up's sink, from vq while up is low
+Ns5 m5 up_c snb vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as Ns3
+Nh5 vq run m5 vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as Nh3
+Ns6 m6 up_t snb vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as Ns4
+Nh6 vd vdd m6 vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as Nh4
+Nb3 vd frozen snb vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as Nb2
+Nk5 vd frozen m5 vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as Nk3
 
-* replica branch, the output stage of the replica loop
-Nprep_t1 prep_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_t2 prep_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_t3 prep_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_t4 prep_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_t5 prep_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_t6 prep_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_t7 prep_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_t8 prep_m vpg vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_b1 srp vpg prep_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_b2 srp vpg prep_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_b3 srp vpg prep_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_b4 srp vpg prep_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_b5 srp vpg prep_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_b6 srp vpg prep_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_b7 srp vpg prep_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nprep_b8 srp vpg prep_m vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the source array
-Nrs1 mr1 vss srp vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ on-state copy of Ns1
-Nrh1 x vss mr1 vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ on-state copy of Nh1
-Nrh3 x vdd mr3 vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ on-state copy of Nh3
-Nrs3 mr3 vdd snr vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ on-state copy of Ns3
-Nnrep_t1 snr vn nrep_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the sink array
-Nnrep_t2 snr vn nrep_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the sink array
-Nnrep_t3 snr vn nrep_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the sink array
-Nnrep_t4 snr vn nrep_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the sink array
-Nnrep_b1 nrep_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the sink array
-Nnrep_b2 nrep_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the sink array
-Nnrep_b3 nrep_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the sink array
-Nnrep_b4 nrep_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ copy of the sink array
+* loop capacitor and dummy node
+Cq vq vss {20f*cap_scale}  $ 17 to 27 times the gate load on vq, so Cq sets the loop capacitance; 8 uA at 40 ps/V of centre gain gives near 4 ns
+Cd vd vss {20f*cap_scale}  $ equal to Cq, so the dummy node rides the switching ripple as vq does
+Cvn vn vss {40f*cap_scale}  $ holds the sink gates against the kicks of their switching drains, which otherwise move both sinks with the overlap of up and dn
+
+* replica branch at a quarter of the pump current, the output stage of the replica loop
+Nprep_t1 prep_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the source array
+Nprep_t2 prep_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the source array
+Nprep_t3 prep_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the source array
+Nprep_t4 prep_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the source array
+Nprep_b1 srp vpg prep_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the source array
+Nprep_b2 srp vpg prep_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the source array
+Nprep_b3 srp vpg prep_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the source array
+Nprep_b4 srp vpg prep_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the source array
+Nrs1 mr1 vss srp vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ on-state quarter of Ns1
+Nrh1 x vss mr1 vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ on-state quarter of Nh1
+Nrh3 x vdd mr3 vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ on-state quarter of Nh3
+Nrs3 mr3 vdd snr vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ on-state quarter of Ns3
+Nnrep_t1 snr vn nrep_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the sink array
+Nnrep_t2 snr vn nrep_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the sink array
+Nnrep_t3 snr vn nrep_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the sink array
+Nnrep_t4 snr vn nrep_m vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the sink array
+Nnrep_b1 nrep_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the sink array
+Nnrep_b2 nrep_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the sink array
+Nnrep_b3 nrep_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the sink array
+Nnrep_b4 nrep_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ quarter of the sink array
 
 * replica amplifier, x against vq, both input pairs so it works from 0.15 to 0.55 V
 * Every pair drain sees a diode and the output is formed by mirrors only, so vpg can sit
@@ -151,11 +237,17 @@ Nrst_p vq rstb vmid vdd pmos_lvt nfin=1 l=40n delvtrand={dvt_sigma*agauss(0,1,1)
 Cw_vp vp vss {0.15f*wire_scale}
 Cw_vn vn vss {0.15f*wire_scale}
 Cw_ndio_m ndio_m vss {0.15f*wire_scale}
-Cw_nsnk_m nsnk_m vss {0.15f*wire_scale}
-Cw_psrc_m psrc_m vss {0.15f*wire_scale}
 Cw_vpg vpg vss {0.15f*wire_scale}
-Cw_sp sp vss {0.15f*wire_scale}
-Cw_sn sn vss {0.15f*wire_scale}
+Cw_snka_m snka_m vss {0.15f*wire_scale}
+Cw_snkb_m snkb_m vss {0.15f*wire_scale}
+Cw_srcq_m srcq_m vss {0.15f*wire_scale}
+Cw_srcd_m srcd_m vss {0.15f*wire_scale}
+Cw_spq spq vss {0.15f*wire_scale}
+Cw_spd spd vss {0.15f*wire_scale}
+Cw_sna sna vss {0.15f*wire_scale}
+Cw_snb snb vss {0.15f*wire_scale}
+Cw_m5 m5 vss {0.15f*wire_scale}
+Cw_m6 m6 vss {0.15f*wire_scale}
 Cw_m1 m1 vss {0.15f*wire_scale}
 Cw_m2 m2 vss {0.15f*wire_scale}
 Cw_m3 m3 vss {0.15f*wire_scale}
@@ -181,6 +273,12 @@ Cw_fa_a fa_a vss {0.15f*wire_scale}
 Cw_fa_b fa_b vss {0.15f*wire_scale}
 Cw_fa_tn fa_tn vss {0.15f*wire_scale}
 Cw_fa_tp fa_tp vss {0.15f*wire_scale}
+Cw_up_a up_a vss {0.15f*wire_scale}
+Cw_up_t up_t vss {0.15f*wire_scale}
+Cw_up_c up_c vss {0.15f*wire_scale}
+Cw_dn_a dn_a vss {0.15f*wire_scale}
+Cw_dn_t dn_t vss {0.15f*wire_scale}
+Cw_dn_c dn_c vss {0.15f*wire_scale}
 Cw_holdb holdb vss {0.15f*wire_scale}
 Cw_run run vss {0.15f*wire_scale}
 Cw_frozen frozen vss {0.15f*wire_scale}

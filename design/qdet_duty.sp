@@ -1,9 +1,10 @@
 Quadrature detector duty, skew slope and input charge at 4 GHz
 .include $HEADER
 .include $NETLIST
-.option method=trap reltol=1e-4 rshunt=1e12
-* rshunt gives the detector's stack nodes that sit between two off devices a 1 Tohm path,
-* without which the operating point at ff_cold starts from a singular matrix
+.option method=trap reltol=1e-4 rshunt=1e9
+* rshunt gives the detector's stack nodes that sit between two off devices a 1 Gohm path,
+* without which the operating point at ff_cold fails; 1 Tohm was too weak once every
+* stack of both networks could sit between two off devices
 
 .param period=250p edge=15p qskew=0
 

@@ -155,7 +155,8 @@ def pump_deck(setup, kind):
     forced, skew = {"late": (1, PUMP_SKEW), "early": (1, -PUMP_SKEW), "free": (0, PUMP_SKEW)}[kind]
     period = 1 / OUTPUT_HZ
     lines = deck_head(setup, "Pump current, offset and Cq at 4 GHz") + [
-        ".option reltol=1e-4 rshunt=1e12",
+        # The detector's stack nodes between two off devices need 1 Gohm for an operating point at ff_cold
+        ".option reltol=1e-4 rshunt=1e9",
         f".param period={period:.6e} edge=15p qskew={skew:.3e} forced={forced}",
         *PHASE_DRIVER,
         "Vdrv vdrv 0 {vdd}",
