@@ -154,7 +154,7 @@ Nb3 vd frozen snb vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)} 
 Nk5 vd frozen m5 vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as Nk3
 
 * loop capacitor and dummy node
-Cq vq vss {20f*cap_scale}  $ 17 to 27 times the gate load on vq, so Cq sets the loop capacitance; 8 uA at 40 ps/V of centre gain gives near 4 ns
+Cq vq vss {20f*cap_scale}  $ 16 to 24 times the gate load on vq at tt, 19 to 30 at ss_hot and 10 to 18 at ff_cold over vq 0.15 to 0.55 V, so the gates do not set the loop capacitance; the running pump copies Cc's charge into vq, which leaves 6 to 9 fF effective at tt for slow moves of vq
 Cd vd vss {20f*cap_scale}  $ equal to Cq, so the dummy node rides the switching ripple as vq does
 Cvn vn vss {40f*cap_scale}  $ holds the sink gates against the kicks of their switching drains, which otherwise move both sinks with the overlap of up and dn
 
@@ -201,7 +201,7 @@ Nra_on vpg ra_na vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,
 Nra_ofp vpg ra_fp vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sources the current of Nra_pm
 Nra_op vpg ra_pa vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sinks the current of Nra_pp
 Nra_ofn vpg ra_fn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ sinks the current of Nra_nm
-Cc vpg cz {3f*cap_scale}  $ small Miller capacitor, because the replica PMOS must supply its charge as x follows vq and Npsrc copies that current into vq
+Cc vpg cz {3f*cap_scale}  $ small Miller capacitor, because the replica PMOS must supply its charge as x follows vq and the source array copies four times that current into vq, about -4 Cc on vq
 Rz cz x {20k*res_scale}  $ near 1/gm of the replica PMOS, which moves the Miller zero far out
 
 * dummy follower, vd tracks vq, both input pairs for the full range

@@ -84,7 +84,11 @@ foreach o 0 0.05 0.10
     meas tran iam avg i(Vam) from=$&ta to=$&tb
     let ix = -1*iam
     let ii[j] = ix
-    echo "ourquad: overlap $o set $d duty_up $&dup duty_dn $&ddn diff_pct $&dx i_vq $&ix"
+
+    * pump supply power over the same periods, its input inverters included
+    meas tran isup avg i(Vpump) from=$&ta to=$&tb
+    let pump_uw = -1e6*isup*v(vpump)[0]
+    echo "ourquad: overlap $o set $d duty_up $&dup duty_dn $&ddn diff_pct $&dx i_vq $&ix pump_uw $&pump_uw"
     let j = j + 1
   end
 

@@ -1,7 +1,9 @@
 Capacitance on vq against vq, pump held
 .include $HEADER
 .include $NETLIST
-.option method=trap reltol=1e-4 rshunt=1e12
+.option method=trap reltol=1e-4 rshunt=1e9
+* At ff_cold the bias found no operating point (xbias.enb) with a 1 Tohm shunt. The 1 Gohm
+* shunt on vq draws under 0.6 nA, 0.03% of the ramp's current into 20 fF.
 .csparam cscale={cap_scale}
 
 Vbias vbias 0 {vdd}

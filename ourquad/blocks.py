@@ -208,7 +208,12 @@ def pump_fit(late_a, early_a, slope_v_per_s, skew_s, period_s):
 
     The ammeter currents are positive into the forcing source, so the current
     into vq is their negative. A skew e of Q moves the XOR duty by 2e/T and the
-    net current by I x 4e/T. The free run's slope is that current over Cq.
+    net current by I x 4e/T. The free run's slope is that current over the
+    capacitance the running pump shows on vq, which is not the drawn Cq: the
+    source copies four times the charge of the replica's Miller capacitor into
+    vq as vq moves, and the slope is taken at about 38 mV/ns and 0.40 to
+    0.51 V, away from the forced runs' mid-rail. At tt this reads 14.6 fF
+    against 20.8 fF on the node with the pump held.
     A pump that acts the wrong way gives a negative current, which the model
     carries, so the loop's sign follows the transistors. Only a free run that
     disagrees with the forced runs, which no capacitor explains, is an error.

@@ -24,6 +24,33 @@ The null left at zero overlap (-0.48 to +0.24% of duty over the corners) is a fi
 
 ## Loop capacitance
 
-Cq is 20 fF and the dummy node's capacitor is equal to it. design/qpump_vqload.sp ramps vq at 0.1 V/ns with the pump held and the skew connected and reads the capacitance from the current. With Cq subtracted, the gates on vq add VQLOAD. The pump's current, read from the overlap deck's slope, is 7.38 uA at tt, 5.59 uA at ss_hot and 10.38 uA at ff_cold. With T = 250 ps and the skew's centre gain of 30 to 55 ps/V at tt, T Cq / (4 gain I) gives 5.6 to 3.1 ns (4.2 ns at 40 ps/V).
+Cq is 20 fF and the dummy node's capacitor is equal to it. design/qpump_vqload.sp holds the pump, connects the skew, ramps vq from 0.15 to 0.55 V at 0.1 V/ns and reads the capacitance from the current. At ff_cold the bias found no operating point (xbias.enb) with the deck's 1 Tohm shunt, so the deck now gives every node 1 Gohm, as the detector's decks do, and all three corners were run again with it.
+
+| Corner | Node total | Gates on vq, Cq subtracted | Cq over the gates |
+|---|---|---|---|
+| tt | 20.83 to 21.21 fF | 0.83 to 1.21 fF | 16.5 to 24.2 |
+| ss_hot | 24.80 to 25.26 fF | 0.80 to 1.26 fF | 19.0 to 29.9 |
+| ff_cold | 16.87 to 17.54 fF | 0.87 to 1.54 fF | 10.4 to 18.4 |
+
+The pump's current, read from the overlap deck's slope, is 7.38 uA at tt, 5.59 uA at ss_hot and 10.38 uA at ff_cold. design/qpump_static.sp holds vq at five levels with the detector driven 5 ps late and early at tt, and gives 7.39, 7.51, 7.69, 7.95 and 8.16 uA at 0.33, 0.38, 0.43, 0.48 and 0.53 V, with an offset of -34 to -12 nA.
+
+## Effective capacitance while the pump runs
+
+The model bench's pump measurement (the pump's block runs at tt in the loop bench's run folder) read 7.43 uA, an offset of -36.6 nA and a Cq of 14.6 fF against the 20.8 fF on the node. It reads the right node. Its free run lets vq climb from 0.40 to 0.51 V at about 38 mV/ns and divides the net current of the forced runs at 0.35 V by that slope. The running pump itself lowers the capacitance. The replica amplifier keeps x on vq, so the replica PMOS must also supply the charge of the Miller capacitor Cc (3 fF, through Rz) and of x's own gates as vq moves, and the source array, four times the replica, copies four times that current into vq. The pump thus puts about -4 Cc on vq, a negative capacitance set by a fixed capacitor rather than by vq.
+
+design/qpump_cq.sp and design/qpump_cq_slow.sp sweep vq through an ammeter in both directions at the same speed with the detector driving the pump, and take the capacitance from the difference of the two currents at each level.
+
+| Pump state, sweep speed | Effective capacitance at tt |
+|---|---|
+| held, 40 mV/ns, 0.33 to 0.53 V | 20.80 to 20.97 fF |
+| running, 40 mV/ns, 0.33 to 0.53 V | 15.0 to 24.6 fF |
+| running, 10 mV/ns, 0.40 to 0.46 V | 6.4 to 9.3 fF |
+| running, 10 mV/ns, 0.40 to 0.46 V, Cc cut to 1.5 fF in a copy | 10.5 to 16.4 fF |
+
+With the pump held the sweep agrees with design/qpump_vqload.sp. At 40 mV/ns less of Cc's charge reaches vq and the figure depends on vq. The likely reason is that the amplifier's 0.1 uA tails can move Cc by only about 33 mV/ns, so the replica slews. At 10 mV/ns the replica follows and the effective capacitance is 6 to 9 fF. Halving Cc in a copy of the netlist gave back 4 to 7 fF, close to the 6 fF that four times the removed 1.5 fF predicts, which confirms the path. The model bench's 14.6 fF is therefore the running pump's capacitance at its free run's speed, which is close to the 40 mV/ns sweep's 15.0 to 16.1 fF at 0.38 to 0.43 V, plus about 1 fF that comes from the pump current rising between 0.35 V and the free run's levels. The small-signal figure that sets the loop's settling near its end is smaller. With 7.5 fF, T Cq / (4 gain I) at the centre gain the model bench uses at tt (about 31 ps/V) gives 2.0 ns instead of 4.0 ns, below the plan's 3 ns. This is reckoned from the figures above and was not run. Neither the circuit nor the measurement was changed here, because the closed-loop run below used both as they are. A replica branch at the full source current, or Cc moved off x, would shrink the copied charge. Neither was tried.
+
+## Power
+
+The overlap deck at tt gives the pump's own supply 37.6 to 37.7 uW over the 16 measured periods of each of its six runs (up and dn at 8 GHz with vq held at mid-rail, the input inverters included and the bias block not). The plan's budget for the pump is 0.05 mW, so the pump uses 75% of it. The drawn static currents (the two 8 uA sources, the references, the replica, the follower and the reset divider) add to about 28 uA, or 20 uW, which leaves roughly the rest to the input cells switching at 8 GHz. That split is reckoned from the drawn currents, not measured. The same run reproduced the null figures of the table above at tt (-0.14, -0.12 and -0.13%, shifts +0.02 and +0.01%, 7.38 uA).
 
 Every run in this note simulates the schematic. Nothing is drawn or extracted.
