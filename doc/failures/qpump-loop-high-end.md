@@ -1,0 +1,27 @@
+# Closed loop that ran vq to the pump's high end
+
+With the pump of "Pump null that moved with the overlap of up and dn" and the detector of "Detector duty that held 50% at tt only", the loop bench at tt (`python3 benches/loop.py --corner tt`, design run, schematic) kept lock but took vq above the pump's range, and every quadrature and duty figure came out worse than with the earlier pump. The earlier figures are from the CI run of commit 3728823 (loop bench at tt, schematic).
+
+| Figure | Earlier pump | This pump |
+|---|---|---|
+| locked | 1 | 1 (+11.3 ppm, 0.062 ps of drift) |
+| quad_step_ps | 10.17 | 9.29 |
+| quad_error_ps | 5.37 | 9.67 |
+| quad_error_ps, vq held at its settled value | 5.38 | 9.68 |
+| duty | 48.23 to 51.78% | 46.14 to 53.08% |
+| phase_order_ok | 1 | 1 |
+| power_mw | 0.321 | 0.354 |
+| model_settle_error_pct | 22.5 | 183 |
+| settled vq | 0.06 V, the pump's low end | 0.612 V over the power window, 0.6154 V held |
+
+The run took range 4 band 5 and the trims I 19/13, Q 21/11, Ib 19/13 and Qb 21/11 from the model's calibration, with the model's balance point at vq 0.3397 V and its time constant 10.09 ns. The model bench read the pump as 7.43 uA, -36.6 nA of offset and 14.6 fF (see "Effective capacitance while the pump runs" in the overlap note). From that balance point the skew's curve holds +7.51 ps at the pump's top, 0.55 V, so the preset went there. Before release the rising edges were +9.29 ps off quadrature. After release vq climbed, about 10 mV/ns at first and still 0.5 mV/ns at 60 to 70 ns (0.606 and 0.612 V), above the 0.15 to 0.55 V that the replica amplifier is drawn for. The running window gave spacings of +9.61, -9.60, +9.65 and -9.67 ps and duty I 53.08%, Q 46.14%, Ib 53.06% and Qb 46.14%. The ripple shifted the quadrature by 0.018 ps. The bench fitted a transistor time constant of 3.56 ns against the model's 10.09 ns. The error hardly moved after release, so that fit does not describe the loop's settling.
+
+The pulse centres, read from the run's saved waves by a one-off script that is not part of the project, explain where vq went. At the preset (vq 0.55 V, 30 to 33 ns) Q's centre sat 0.95 ps late of quadrature. A late Q drives vq up through this pump, which is the sense the model bench measured and the model settles with. Raising vq from 0.55 to 0.615 V moved Q's centre only from +0.95 to +0.93 ps, so the skew has no centre reach left there and vq runs on to the pump's end. The model bench's ring fit at this state (+6.96 ps of rising edge, I +1.87% and Q -5.39% of duty at +200 mV) puts Q's centre about 2.1 ps early there, while the transistor deck with the buffers had it 0.95 ps late at +210 mV. If the centres sit near quadrature with vq at mid-rail, as the review's held run at tt found with the model's trims of that time, then the deck's centre moves the other way from the model's and the loop pushes vq away from its balance. That was not measured here, because no run held vq at the balance point in this deck.
+
+The earlier pump's null moved by +1.0% of duty with the overlap at tt, and its loop ended at the other end. Neither end gives the rising edges quadrature, because the skew's centre reach is small (design review finding 62) and at either end its duty effect sets the rising edges.
+
+## Attempts
+
+None yet. The run used the circuits exactly as merged. The next runs to make are a whole-deck run with vq held at the balance point and at 0.45 V with the pump frozen, to read the centre gain on transistors against the model's, and the loop bench with the trims found on the transistors (`make loop-duty`).
+
+Every run in this note simulates the schematic. Nothing is drawn or extracted.
