@@ -47,7 +47,9 @@ design/qpump_cq.sp and design/qpump_cq_slow.sp sweep vq through an ammeter in bo
 | running, 10 mV/ns, 0.40 to 0.46 V | 6.4 to 9.3 fF |
 | running, 10 mV/ns, 0.40 to 0.46 V, Cc cut to 1.5 fF in a copy | 10.5 to 16.4 fF |
 
-With the pump held the sweep agrees with design/qpump_vqload.sp. At 40 mV/ns less of Cc's charge reaches vq and the figure depends on vq. The likely reason is that the amplifier's 0.1 uA tails can move Cc by only about 33 mV/ns, so the replica slews. At 10 mV/ns the replica follows and the effective capacitance is 6 to 9 fF. Halving Cc in a copy of the netlist gave back 4 to 7 fF, close to the 6 fF that four times the removed 1.5 fF predicts, which confirms the path. The model bench's 14.6 fF is therefore the running pump's capacitance at its free run's speed, which is close to the 40 mV/ns sweep's 15.0 to 16.1 fF at 0.38 to 0.43 V, plus about 1 fF that comes from the pump current rising between 0.35 V and the free run's levels. The small-signal figure that sets the loop's settling near its end is smaller. With 7.5 fF, T Cq / (4 gain I) at the centre gain the model bench uses at tt (about 31 ps/V) gives 2.0 ns instead of 4.0 ns, below the plan's 3 ns. This is reckoned from the figures above and was not run. Neither the circuit nor the measurement was changed here, because the closed-loop run below used both as they are. A replica branch at the full source current, or Cc moved off x, would shrink the copied charge. Neither was tried.
+The slow sweep was also run at the other corners, where Cq is 24 fF (ss_hot) and 16 fF (ff_cold) with the corners' capacitor scale. With the pump running it gave 16.4, 16.2 and 27.4 fF at 0.40, 0.43 and 0.46 V at ss_hot, and 5.4, 4.8 and 5.1 fF at ff_cold. At ss_hot the 0.46 V figure is above the node's own 24.8 fF, which the copied charge alone does not explain, so that point is in doubt.
+
+With the pump held the sweep agrees with design/qpump_vqload.sp. At 40 mV/ns less of Cc's charge reaches vq and the figure depends on vq. The likely reason is that the amplifier's 0.1 uA tails can move Cc by only about 33 mV/ns, so the replica slews. At 10 mV/ns the replica follows and the effective capacitance is 6 to 9 fF. Halving Cc in a copy of the netlist gave back 4.0 to 7.0 fF, around the 6 fF that four times the removed 1.5 fF predicts, which supports that path. The model bench's 14.6 fF is therefore the running pump's capacitance at its free run's speed, which is close to the 40 mV/ns sweep's 15.0 to 16.1 fF at 0.38 to 0.43 V, plus just under 1 fF that comes from the pump's net current rising by about 6% between the forced runs' 0.35 V and the free run's levels. The small-signal figure that sets the loop's settling near its end is smaller. With 7.5 fF, T Cq / (4 gain I) at the centre gain the model bench uses at tt (about 31 ps/V) gives 2.0 ns instead of 4.0 ns, below the plan's 3 ns. This is reckoned from the figures above and was not run. Neither the circuit nor the measurement was changed here, because the loop bench's run at tt (see "Closed loop that ran vq to the pump's high end") used both as they are. A replica branch at the full source current, or Cc moved off x, would shrink the copied charge. Neither was tried.
 
 ## Power
 
