@@ -2,8 +2,8 @@ Effective capacitance on vq with the pump running and held
 .include $HEADER
 .include $NETLIST
 .option method=trap reltol=1e-4 rshunt=1e9
-.csparam cscale={cap_scale}
 * rshunt as in the model bench's pump decks, which need it for the detector at ff_cold
+.csparam cscale={cap_scale}
 
 * Q late by the model bench's 5 ps probe skew; hold high freezes the pump; rate is the
 * slope of vq in V/s, positive sweeping up and negative sweeping down, so each level is

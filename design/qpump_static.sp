@@ -2,7 +2,6 @@ Pump current into vq against a fixed vq, pump running
 .include $HEADER
 .include $NETLIST
 .option method=trap reltol=1e-4 rshunt=1e9
-.csparam cscale={cap_scale}
 * rshunt as in the model bench's pump decks, which need it for the detector at ff_cold
 
 * Q late or early by the model bench's 5 ps probe skew, vq held at level
