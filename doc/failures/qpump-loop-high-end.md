@@ -16,7 +16,7 @@ With the pump of "Pump null that moved with the overlap of up and dn" and the de
 
 The run took range 4 band 5 and the trims I 19/13, Q 21/11, Ib 19/13 and Qb 21/11 from the model's calibration, with the model's balance point at vq 0.3397 V and its time constant 10.09 ns. The model bench read the pump as 7.43 uA, -36.6 nA of offset and 14.6 fF (see "Effective capacitance while the pump runs" in the overlap note). From that balance point the skew's curve holds +7.51 ps at the pump's top, 0.55 V, so the preset went there. Before release the rising edges were +9.29 ps off quadrature. After release vq climbed, about 10 mV/ns at first and still 0.5 mV/ns at 60 to 70 ns (0.606 and 0.612 V), above the 0.15 to 0.55 V that the replica amplifier is drawn for. The running window gave spacings of +9.61, -9.60, +9.65 and -9.67 ps and duty I 53.08%, Q 46.14%, Ib 53.06% and Qb 46.14%. The ripple shifted the quadrature by 0.018 ps. The bench fitted a transistor time constant of 3.56 ns against the model's 10.09 ns. The error hardly moved after release, so that fit does not describe the loop's settling.
 
-The pulse centres, read from the run's saved waves by a one-off script that is not part of the project, explain where vq went. At the preset (vq 0.55 V, 30 to 33 ns) Q's centre sat 0.95 ps late of quadrature. A late Q drives vq up through this pump, which is the sense the model bench measured and the model settles with. Raising vq from 0.55 to 0.615 V moved Q's centre only from +0.95 to +0.93 ps, so the skew has no centre reach left there and vq runs on to the pump's end. The model bench's ring fit at this state (+6.96 ps of rising edge, I +1.87% and Q -5.39% of duty at +200 mV) puts Q's centre about 2.1 ps early there, while the transistor deck with the buffers had it 0.95 ps late at +210 mV. Two copies of the bench's closed-loop deck, with the pump frozen and vq tied to a fixed level through the bench switch for the whole run (38 ns, the same start, trims and state), read the centres on transistors over 30 to 37 ns with the same one-off script:
+The pulse centres, read from the run's saved waves by a one-off script that is not part of the project, explain where vq went. At the preset (vq 0.55 V, 30 to 33 ns) Q's centre sat about 0.95 ps late of quadrature. A late Q drives vq up through this pump, which is the sense the model bench measured and the model settles with. Raising vq from 0.55 to 0.615 V moved Q's centre only from +0.95 to +0.93 ps, so the skew has no centre reach left there and vq runs on to the pump's end. The model bench's ring fit at this state (+6.96 ps of rising edge, I +1.87% and Q -5.39% of duty at +200 mV) puts Q's centre about 2.1 ps early there, while the transistor deck with the buffers had it 0.95 ps late at +210 mV. Two copies of the bench's closed-loop deck, with the pump frozen and vq tied to a fixed level through the bench switch for the whole run (38 ns, the same start, trims and state), read the centres on transistors over 30 to 37 ns with the same one-off script:
 
 | vq | Rising edges, I to Q | Pulse centres, I to Q | Duty I / Q |
 |---|---|---|---|
@@ -24,7 +24,7 @@ The pulse centres, read from the run's saved waves by a one-off script that is n
 | 0.45 V | +7.81 ps | +0.83 ps | 52.84 / 47.26% |
 | 0.55 V, the closed-loop run before release | +9.46 ps | +0.94 ps | 53.14 / 46.32% |
 
-On transistors Q's centre moves later as vq rises, about +9 ps/V between 0.34 and 0.45 V, while the model's fit has it moving earlier at about -10 ps/V. The pump raises vq when Q is late, so on transistors the quadrature loop is positive feedback about its balance point at this state, and vq runs to whichever end it starts towards. The model settles because its centre gain has the other sign. The rising edges at the balance point are within 0.32 ps of quadrature with the pump frozen, which agrees with the review's held runs.
+On transistors Q's centre moves later as vq rises, about +9 ps/V between 0.34 and 0.45 V, while the model's fit has it moving earlier at about -10 ps/V. The pump raises vq when Q is late, so on transistors the quadrature loop is positive feedback about its balance point at this state, and vq runs to whichever end it starts towards. The model's loop settles, and its centre gain has the other sign. With the pump frozen at the balance point the rising edges are within 0.32 ps of quadrature, close to the 0.10 ps of design review finding 63.
 
 The earlier pump's null moved by +1.0% of duty with the overlap at tt, and its loop ended at the other end. Neither end gives the rising edges quadrature, because the skew's centre reach is small (design review finding 62) and at either end its duty effect sets the rising edges.
 
