@@ -28,6 +28,12 @@ On transistors Q's centre moves later as vq rises, about +9 ps/V between 0.34 an
 
 The earlier pump's null moved by +1.0% of duty with the overlap at tt, and its loop ended at the other end. Neither end gives the rising edges quadrature, because the skew's centre reach is small (design review finding 62) and at either end its duty effect sets the rising edges.
 
+## The other corners
+
+The loop bench with this pump and detector (commit 6afcfaa of this branch, design runs, schematic) gave at ss_hot locked 1, quad_step 0.90 ps, quad_error 1.88 ps (1.86 ps with vq held at 0.1417 V), duty 50.27 to 50.40%, phase_order 1 and 0.332 mW, with vq settled at 0.140 V from the model's balance point of 0.4899 V. The earlier pump had quad_error 0.77 ps there (CI run of commit 3728823), inside the specification's 1.5 ps, so this pump would lose that figure. At tt with wire_scale 2 it gave locked 1, quad_step 7.87 ps, quad_error 8.09 ps, duty 47.76 to 53.34% and 0.394 mW, with vq at 0.113 V. At ff_cold, in the loop bench's closed-loop deck of main at range 2 band 6 with this branch's circuits, the ring left lock within 15 ns of release and phase_order read 0, as it did with the earlier pump (design failure "Phase order lost at ff_cold with the band the new search picks" on the main line).
+
+On the main line's pump, exchanging up and dn at the pump sent vq to the high end at tt (0.643 V, quad_error 10.77 ps) where the unexchanged loop goes to the low end (0.06 V, 5.37 ps), so there the detector's reading keeps one sign over the pump's whole range (design run of the loop bench at tt on a copy, schematic).
+
 ## Attempts
 
 None yet. The runs used the circuits exactly as merged. The loop's sign has to be set from the transistor deck's centre gain, by exchanging up and dn at the pump or by the skew's polarity, and the model bench's ring fit has to give the centre gain the transistor deck shows before the model can be compared. Neither was tried here, and the earlier pump's run was not rerun to see whether its loop had the same sign.
