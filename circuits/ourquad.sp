@@ -28,7 +28,7 @@ Xbuf_qb b_n qb trim_rise15 trim_rise16 trim_rise17 trim_rise18 trim_rise19 trim_
 
 * quadrature loop
 Xqdet i q ib qb up dn vdd vss qdet
-Xqpump up dn qhold qrst vq ibias vdd vss qpump
+Xqpump dn up qhold qrst vq ibias vdd vss qpump
 
 * duty path and monitor
 Xduty_i i avg_i vdd vss duty_det
