@@ -1469,7 +1469,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner for a design run outside sign-off")
     parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
-    parser.add_argument("--workers", type=int, default=3, help="ngspice processes at once")
+    parser.add_argument("--workers", type=int,
+                        help="ngspice processes at once (3 in the two-run form and 4 while the model is prepared "
+                             "when not given)")
     parser.add_argument("--two-run", action="store_true",
                         help="make the two-run form instead of the whole closed transistor run")
     parser.add_argument("--duty-run", action="store_true",
@@ -1485,9 +1487,9 @@ def main():
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
         start = "rest" if arguments.from_rest else "preset"
         if arguments.two_run:
-            figures = two_run_corner(bench, arguments.workers, started, arguments.resume)
+            figures = two_run_corner(bench, arguments.workers or 3, started, arguments.resume)
         else:
-            fitted = model_bench.prepare(bench)
+            fitted = model_bench.prepare(bench, arguments.workers or model_bench.WORKERS)
             log(f"model prepared in {time.monotonic() - started:.0f} s of wall time")
             figures = run_corner(bench, fitted, started, arguments.duty_run, start)
     except (BenchError, model_bench.BenchError, blocks.BlockError, ring.RingError, spice.SimulationError,
