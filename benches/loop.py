@@ -205,6 +205,8 @@ def solve_bias(setup, vq, range_code, band):
     lines += ["* receiver loads, one divider input each",
               "Ninp ckpad ck vdd_ip vdd_ip pmos_lvt nfin=2 l=20n",
               "Ninn ckpad ck 0 0 nmos_lvt nfin=2 l=20n",
+              "* up and dn reach only the pump's gates here, and at ff_cold Newton fails on them without 1 Gohm",
+              ".option rshunt=1e9",
               ".control",
               "op",
               'echo "ourquad: op done"',
