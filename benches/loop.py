@@ -257,8 +257,9 @@ def inverter_pair(name, source, middle, output):
             f"N{name}_n2 {output} {middle} 0 0 nmos_lvt nfin=2 l=20n"]
 
 
-def start_levels(bias, vdd):
-    """Return the deck nodes that the preset start sets from the bias operating point, with their levels."""
+def start_levels(bias, vdd, ring_nodes=True):
+    """Return the deck nodes that the preset start sets from the bias operating point, with their levels,
+    the ring's preset included unless ring_nodes is false."""
     levels = {}
     for node, value in bias.items():
         if "#" in node or node in START_SKIPPED:
@@ -268,7 +269,8 @@ def start_levels(bias, vdd):
     missing = [node for node in START_CLAMPS if f"xdut.{node}" not in levels]
     if missing:
         raise BenchError(f"the bias operating point has no value for the clamped nodes {', '.join(missing)}")
-    levels |= {f"xdut.{node}": value for node, value in ring_preset(vdd).items()}
+    if ring_nodes:
+        levels |= {f"xdut.{node}": value for node, value in ring_preset(vdd).items()}
     levels |= {f"xdut.{node}": vdd / 2 for node in START_AVERAGES}
     return levels
 
@@ -289,14 +291,15 @@ def start_clamps(levels, vdd):
 
 
 def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, ring_release, held_from=None,
-         vq_preset=None, start="preset", saves=()):
+         vq_preset=None, start="preset", saves=(), ring_nodes=True):
     """Return the whole deck's text.
 
     vq is held at vq_start through the ring's reset and until it has locked,
     then moved to vq_preset (if given) while the ring runs, and held there
     until release. The deck starts from the bias operating point with the
     start clamps, or from rest with the supplies ramped; saves are further
-    vectors written to the waves.
+    vectors written to the waves. ring_nodes false leaves the ring's nodes
+    out of the preset start, for a top whose ring drives them itself.
     """
     if start not in ("preset", "rest"):
         raise BenchError(f"unknown start '{start}', expected preset or rest")
@@ -334,7 +337,7 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
 
     # Start from the bias operating point, or from rest
     if start == "preset":
-        preset = start_levels(bias, vdd)
+        preset = start_levels(bias, vdd, ring_nodes)
         supplies = ["* supplies, the IP's own measured for power",
                     f"Vdd_ip vdd_ip 0 {vdd}",
                     f"Vdd_load vdd_load 0 {vdd}"]
@@ -880,7 +883,9 @@ def run_corner(bench, fitted, started, duty_run=False, start="preset"):
 # Two-run form
 
 FIT_SETTLE = 1
-TRIM_HOLD = 4e-9
+B_LOCK = 3e-9
+# Each trims round holds vq only while the ring locks, as the settled run does
+TRIM_HOLD = B_LOCK
 TRIM_SETTLE = (8e-9, 4e-9)
 TRIM_ROUNDS = 3
 SETTLE_HOLD = 10e-9
@@ -890,7 +895,6 @@ REF_DIVIDE = 16
 TEN_CYCLES = 10
 COMPARE_CYCLES = 4
 A_LOCK = 1e-9
-B_LOCK = 3e-9
 B_SETTLE = 1e-9
 SETTLE_CELLS = ("rx", "bias", "skew", "buf", "qdet", "qpump", "duty_det", "mon_xor")
 # Divider stages whose inputs are the outputs or the clock, kept as loads
@@ -919,7 +923,7 @@ def deck_instances(text):
         total = 0
         for line in body.splitlines():
             kind = line[:1].upper()
-            if kind in "NRCB":
+            if kind and kind in "NRCB":
                 total += 1
             elif kind == "X":
                 name = line.split()[-1]
@@ -1071,14 +1075,14 @@ def code_of(trims):
     raise BenchError(f"trims {trims} are not a duty code's")
 
 
-def trims_round(bench, number, state, trims, vq_start, settle_time, ring_release, steps):
+def trims_round(bench, number, state, trims, vq_start, settle_time, ring_release, steps, start="preset"):
     """Run the whole deck with the loop running from vq_start and return the duty loop's trims, the balance vq
     and the run."""
     period = 2 / FORWARDED_HZ
     release = ring_release + TRIM_HOLD
     stop = release + settle_time + (DUTY_CYCLES + 2) * period
     run = Run(bench, f"trims_{number}", deck(bench, f"Loop running for the duty codes, round {number}", *state,
-                                              trims, True, vq_start, stop, release, ring_release, start="rest"), stop)
+                                              trims, True, vq_start, stop, release, ring_release, start=start), stop)
     p = {"trim_rise_step_s": steps.result()["trim_rise_step_s"], "trim_fall_step_s": steps.result()["trim_fall_step_s"]}
     found, balance = duty_run_figures(bench, run, release, trims, p, period)
     return found, balance, run
@@ -1107,11 +1111,11 @@ def settle_subcircuit(fit, free, core):
     return "\n".join(lines) + "\n"
 
 
-def settle_deck(bench, state, trims, fit, free, core, vq_preset, release, ring_release, stop):
+def settle_deck(bench, state, trims, fit, free, core, vq_preset, release, ring_release, stop, start="preset"):
     """Return the settling run's deck: the whole deck's supplies, clock, hold and bench switch around the
-    settling top, started from rest as the whole deck is, with the behavioural ring in lock from the start."""
+    settling top, started as the whole deck is, with the behavioural ring in lock from the start."""
     text = deck(bench, "Settling run around the behavioural ring", *state, trims, True, vq_preset, stop, release,
-                ring_release, vq_preset=vq_preset, start="rest")
+                ring_release, vq_preset=vq_preset, start=start, ring_nodes=False)
     out = []
     for line in text.splitlines():
         if line.startswith("Vkick "):
@@ -1137,14 +1141,17 @@ def ending_error(edges, stop, cycles):
     return measure.quadrature_step(edges, stop, cycles)
 
 
-def two_run_corner(bench, workers, started, resume):
+def two_run_corner(bench, workers, started, resume, start="preset"):
     """Run the two-run form at one corner and return the figures.
 
-    Its decks start from rest: the start from the bias operating point has not
-    been run on the settling deck, whose behavioural ring has no ring nodes to preset.
+    Every deck starts from the bias operating point, or from rest. The settling
+    deck's behavioural ring drives its own nodes, so they are left out of its preset.
     """
     ledger = Ledger()
     ring.limit_processes(workers)
+
+    # The bias settling block run goes alongside the state's ring runs, so it takes the same gate
+    blocks.GATE["processes"] = ring.PROCESSES["limit"]
     core = ring.Ring()
     figures = Figures()
     saved = bench.folder / "steps.json"
@@ -1166,7 +1173,15 @@ def two_run_corner(bench, workers, started, resume):
     bias_settle = bias_settle["bias_settle_s"]
     log(f"state: range {state[0]} band {state[1]} for {FORWARDED_HZ / 1e9:g} GHz, from "
         f"{len(measured)} parked runs; bias settles in {bias_settle * 1e9:.2f} ns")
-    ring_release = SUPPLY_RAMP + BIAS_MARGIN * bias_settle
+    rest_release = SUPPLY_RAMP + BIAS_MARGIN * bias_settle
+    if start == "rest":
+        ring_release = rest_release
+        log(f"start from rest: ring reset released at {ring_release * 1e9:.2f} ns")
+    else:
+        ring_release = START_RING_RELEASE
+        log(f"start from the bias operating point: clamps open at {START_CLAMP_OPEN * 1e9:.2f} ns, ring reset "
+            f"released at {ring_release * 1e9:.2f} ns, {(rest_release - ring_release) * 1e9:.2f} ns before a start "
+            "from rest would release it")
     table = filled_table(measured)
     period = 2 / FORWARDED_HZ
 
@@ -1201,7 +1216,8 @@ def two_run_corner(bench, workers, started, resume):
             moment = time.monotonic()
             try:
                 found, balance, run = trims_round(bench, number, state, trims, balance,
-                                                  TRIM_SETTLE[min(number - 1, 1)], ring_release, block_future)
+                                                  TRIM_SETTLE[min(number - 1, 1)], ring_release, block_future,
+                                                  start)
             except measure.MeasurementError as error:
                 log(f"trims round {number} gave no duty ({error}), so the trims and balance of the round before "
                     "are kept")
@@ -1234,9 +1250,9 @@ def two_run_corner(bench, workers, started, resume):
         log(f"settling run: vq preset {vq_preset:.4f} V, {move * 1e12:+.2f} ps from the balance on the fit")
 
         # Time constant from the fit's centre gain over the step and the pump's block figures
-        start = min(max(balance, fit.span[0]), fit.span[1])
-        gain = ((fit.centre_at(vq_preset) - fit.centre_at(start)) / (vq_preset - start) if abs(vq_preset - start) > 1e-4
-                else fit.gain(start))
+        origin = min(max(balance, fit.span[0]), fit.span[1])
+        gain = ((fit.centre_at(vq_preset) - fit.centre_at(origin)) / (vq_preset - origin) if abs(vq_preset - origin) > 1e-4
+                else fit.gain(origin))
         tau = period * block["pump_cq_f"] / (4 * abs(gain) * block["pump_current_a"]) if gain else math.inf
         log(f"expected time constant {tau * 1e9:.2f} ns from T Cq / (4 |centre gain| I) with {gain * 1e12:+.2f} ps/V, "
             f"{block['pump_current_a'] * 1e6:.3f} uA and {block['pump_cq_f'] * 1e15:.2f} fF")
@@ -1274,7 +1290,7 @@ def two_run_corner(bench, workers, started, resume):
             f"stop at {stop * 1e9:.2f} ns")
         moment = time.monotonic()
         settling = Run(bench, "settling", settle_deck(bench, state, trims, fit, free, core, vq_preset, release,
-                                                      ring_release, stop), stop, kind="the settling deck")
+                                                      ring_release, stop, start), stop, kind="the settling deck")
         ledger.add("settling run", settling.instance_ns, settling.seconds, time.monotonic() - moment)
 
         def settling_step():
@@ -1329,7 +1345,7 @@ def two_run_corner(bench, workers, started, resume):
         moment = time.monotonic()
         run = Run(bench, "ten_cycles", deck(bench, "Ten reference cycles from one time constant after release",
                                             *state, trims, True, vq_end, a_stop, a_release, ring_release,
-                                            vq_preset=vq_one, start="rest", saves=("v(clk_ref)", "v(clk_ring)")),
+                                            vq_preset=vq_one, start=start, saves=("v(clk_ref)", "v(clk_ring)")),
                   a_stop, saves=("v(clk_ref)", "v(clk_ring)"))
         ledger.add("ten-cycle run", run.instance_ns, run.seconds, time.monotonic() - moment)
         return run, a_release, a_stop
@@ -1341,7 +1357,7 @@ def two_run_corner(bench, workers, started, resume):
         moment = time.monotonic()
         run = Run(bench, "settled", deck(bench, "Loop from the settled state, then vq held", *state, trims, True,
                                          vq_end, b_stop, b_release, ring_release, held_from=held_from,
-                                         start="rest"), b_stop)
+                                         start=start), b_stop)
         ledger.add("settled run", run.instance_ns, run.seconds, time.monotonic() - moment)
         return run, b_release, held_from
 
@@ -1489,7 +1505,7 @@ def main():
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
         start = "rest" if arguments.from_rest else "preset"
         if arguments.two_run:
-            figures = two_run_corner(bench, arguments.workers or 3, started, arguments.resume)
+            figures = two_run_corner(bench, arguments.workers or 3, started, arguments.resume, start)
         else:
             fitted = model_bench.prepare(bench, arguments.workers or model_bench.WORKERS)
             log(f"model prepared in {time.monotonic() - started:.0f} s of wall time")

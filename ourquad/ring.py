@@ -52,6 +52,9 @@ BEAT_RING_CYCLES = 11
 RESET_NS = 49.7
 RESET_MARGIN = 1.02
 AFTER_RESET_NS = 10.0
+KICK_RELEASE = 1.5e-9
+HELD_WINDOW = 0.5e-9
+START_ORIGINS = ("rest", "preset")
 START_TOLERANCE = 0.02
 START_WINDOW = 0.25
 START_EVENTS = 8
@@ -233,7 +236,8 @@ class Job:
 
     injection is True (injen high) or False (parked). enable_at, when set,
     starts the bias from rest and raises en then. kick, when set, is the
-    (rise, fall) of a kick pulse, and kick is otherwise low. preset maps phase
+    (rise, fall) of a kick pulse, high from the operating point when rise is
+    0, and kick is otherwise low. preset maps phase
     names or nets to starting volts; by default I is high, Ib low and stage B
     at mid-rail, so the ring starts at once.
     """
@@ -328,7 +332,12 @@ def deck(setup, ring, job, margin=PRESET_MARGIN):
         elif net == "injen":
             lines += driven("injen", job.injection, vdd)
         elif net == "kick":
-            lines += driven("kick", False, vdd) if job.kick is None else pulsed("kick", *job.kick, vdd)
+            if job.kick is None:
+                lines += driven("kick", False, vdd)
+            elif job.kick[0] == 0:
+                lines += driven("kick", False, vdd, job.kick[1])
+            else:
+                lines += pulsed("kick", *job.kick, vdd)
         else:
             lines += driven(net, levels[net], vdd)
     lines += ["", "* forwarded clock, 50 ohm legs with pad capacitance"]
@@ -387,8 +396,9 @@ def instance_count(setup, ring):
     def count(body):
         total = 0
         for line in body.splitlines():
+            # Compare whole letters, because an empty string is in every string and a blank line would count
             kind = line[:1].upper()
-            if kind in "NRC":
+            if kind in ("N", "R", "C"):
                 total += 1
             elif kind == "X":
                 name = line.split()[-1]
@@ -474,9 +484,12 @@ def run_jobs(setup, ring, jobs, workers):
         return []
     if workers < 1:
         raise RingError(f"workers must be at least 1, got {workers}")
+
+    # Start the longest runs first, so the last one to finish is a short one
+    order = sorted(range(len(jobs)), key=lambda index: -jobs[index].stop)
     with ThreadPoolExecutor(min(workers, len(jobs))) as pool:
-        futures = [pool.submit(simulate, setup, ring, job) for job in jobs]
-    return [future.result() for future in futures]
+        futures = {index: pool.submit(simulate, setup, ring, jobs[index]) for index in order}
+    return [futures[index].result() for index in range(len(jobs))]
 
 
 # Ring crossings
@@ -883,7 +896,7 @@ def _simulate_all(setup, ring, jobs, workers):
     return run_jobs(setup, ring, jobs, workers)
 
 
-def free_running(setup, states, workers=4, vq=None, ring=None):
+def free_running(setup, states, workers=4, vq=None, ring=None, known=None):
     """Return {(range, band): Hz}, the ring frequency of each state with injection parked.
 
     The frequency is the ring's own, half the forwarded clock it locks to.
@@ -896,7 +909,9 @@ def free_running(setup, states, workers=4, vq=None, ring=None):
     period by about 0.2% over the next 3 ns at range 7 band 0 at tt.
     The first runs, at the extreme states asked for, size the others from a
     log-linear fit in range and band, and a run that ends too early is
-    repeated twice as long, at most three times.
+    repeated twice as long, at most three times. With known, a table of
+    frequencies measured before, every run is sized from it and no state
+    takes the extreme states' long first run.
     """
     ring = _ring(ring)
     states = list(dict.fromkeys(tuple(state) for state in states))
@@ -905,12 +920,13 @@ def free_running(setup, states, workers=4, vq=None, ring=None):
     level = _vq(setup, vq)
     periods = {}
     lengths = {}
+    sizing = {tuple(state): 1 / hertz for state, hertz in (known or {}).items()}
 
-    # Run the extreme states first, long enough for any
+    # Run the extreme states first, long enough for any, unless earlier runs size them
     ranges = [state[0] for state in states]
     bands = [state[1] for state in states]
-    anchors = [state for state in states if state[0] in (min(ranges), max(ranges))
-               and state[1] in (min(bands), max(bands))]
+    anchors = [] if sizing else [state for state in states if state[0] in (min(ranges), max(ranges))
+                                 and state[1] in (min(bands), max(bands))]
     lengths = {state: FREE_FIRST_NS * 1e-9 for state in anchors}
     retries = dict.fromkeys(states, 0)
     pending = anchors
@@ -920,7 +936,7 @@ def free_running(setup, states, workers=4, vq=None, ring=None):
             if not pending:
                 break
             for state in pending:
-                lengths[state] = FREE_PERIODS * 1.1 * _period_estimate(periods, state) + 30e-12
+                lengths[state] = FREE_PERIODS * 1.1 * _period_estimate(sizing | periods, state) + 30e-12
         jobs = [Job(f"free_{_label(state)}_vq{level:.3f}_{retries[state]}", state, lengths[state],
                     Clock([(0.0, PARK_CLOCK_HZ)]), injection=False, vq=level) for state in pending]
         waves = _simulate_all(setup, ring, jobs, workers)
@@ -994,7 +1010,8 @@ def preset_clock(setup, state, clock_hz, phase, vq=None):
     return Clock([(0.0, clock_hz)], delay=delay)
 
 
-def lock_ranges(setup, table, states, workers=4, ring=None, centres=None, one_side=False):
+def lock_ranges(setup, table, states, workers=4, ring=None, centres=None, one_side=False,
+                zero_cycles=ZERO_CYCLES, step_cycles=STEP_CYCLES):
     """Return {state: Lock} from Adler's relation, one run a state.
 
     Each run holds the clock at twice the parked frequency for 24 clock
@@ -1007,7 +1024,8 @@ def lock_ranges(setup, table, states, workers=4, ring=None, centres=None, one_si
     within 0.3%. With one_side, a state whose centre is held gets only the
     step away from its centre, and its half range comes from that one
     detuning. A state whose ring does not settle at 2% is run once more at
-    1% with the steps half as long again.
+    1% with the steps half as long again. zero_cycles and step_cycles set the
+    lengths of the first hold and of each step in clock cycles.
     """
     ring = _ring(ring)
     centres = centres or {}
@@ -1019,7 +1037,7 @@ def lock_ranges(setup, table, states, workers=4, ring=None, centres=None, one_si
         jobs = []
         for state in pending:
             centre = 2 * table[state]
-            zero = ZERO_CYCLES * scale / centre
+            zero = zero_cycles * scale / centre
             if one_side and state in centres:
                 steps = [-detuning if centres[state] > 0 else detuning]
             else:
@@ -1027,7 +1045,7 @@ def lock_ranges(setup, table, states, workers=4, ring=None, centres=None, one_si
             segments, bounds = [(0.0, centre)], [zero]
             for step in steps:
                 segments.append((bounds[-1], centre * (1 + step)))
-                bounds.append(bounds[-1] + STEP_CYCLES * scale / (centre * (1 + step)))
+                bounds.append(bounds[-1] + step_cycles * scale / (centre * (1 + step)))
             jobs.append((Job(f"adler_{_label(state)}_{attempt}", state, bounds[-1], Clock(segments)),
                          (bounds, [0.0] + steps)))
         waves = _simulate_all(setup, ring, [job for job, _ in jobs], workers)
@@ -1185,7 +1203,7 @@ def skew(setup, state, workers=4, table=None, lock=None, ring=None):
     table = dict(table or {})
     if state not in table:
         table.update(free_running(setup, [state], workers, ring=ring))
-    ends = {name: free_running(setup, [state], workers, vq=levels[name], ring=ring)[state]
+    ends = {name: free_running(setup, [state], workers, vq=levels[name], ring=ring, known=table)[state]
             for name in ("high", "low")}
     centre = lock.centre_hz if lock is not None else table[state]
     jobs = [_locked_run(setup, ring, f"skew_{_label(state)}_{name}", state, 2 * centre, level,
@@ -1260,16 +1278,30 @@ class Start:
     lock_time: float
     frequency: float = None
     swing_time: float = None
+    held: dict = None
 
 
-def start_job(setup, name, level, state=RESET_STATE, clock_hz=PARK_CLOCK_HZ):
-    """Return the job of one start case: preset name, vq level, the bias from rest and en raised."""
+def start_job(setup, name, level, state=RESET_STATE, clock_hz=PARK_CLOCK_HZ, origin="rest"):
+    """Return the job of one start case: preset name, vq level and where the bias starts.
+
+    From rest, en is low for the operating point and rises at ENABLE_AT, so
+    the run spends the reset delay with the ring held. From the preset, en is
+    high and kick is high for the operating point, so the bias and the ring's
+    heads and tails are at their operating point, the reset delay has run
+    out and kick alone holds ring_rst until it falls at KICK_RELEASE.
+    """
+    if origin not in START_ORIGINS:
+        raise RingError(f"unknown start '{origin}', expected one of {', '.join(START_ORIGINS)}")
     presets = start_presets(setup.vdd)
-    stop = ENABLE_AT + RESET_NS * 1e-9 * passive_scale(setup) * RESET_MARGIN + AFTER_RESET_NS * 1e-9
     label = "" if (tuple(state), clock_hz) == (RESET_STATE, PARK_CLOCK_HZ) else \
         f"_{_label(state)}_{clock_hz / 1e9:.3f}"
-    return Job(f"start_{name}_vq{level:.3f}{label}", tuple(state), stop, Clock([(0.0, clock_hz)]),
-               vq=level, preset=presets[name], enable_at=ENABLE_AT)
+    if origin == "rest":
+        stop = ENABLE_AT + RESET_NS * 1e-9 * passive_scale(setup) * RESET_MARGIN + AFTER_RESET_NS * 1e-9
+        return Job(f"start_{name}_vq{level:.3f}{label}", tuple(state), stop, Clock([(0.0, clock_hz)]),
+                   vq=level, preset=presets[name], enable_at=ENABLE_AT)
+    stop = KICK_RELEASE + AFTER_RESET_NS * 1e-9
+    return Job(f"start_{name}_vq{level:.3f}{label}_kick", tuple(state), stop, Clock([(0.0, clock_hz)]),
+               vq=level, preset=presets[name], kick=(0.0, KICK_RELEASE))
 
 
 def judge_start(wave):
@@ -1281,7 +1313,9 @@ def judge_start(wave):
     fall to the fourth crossing, one ring cycle. It is locked when
     measure.lock passes over the last 8 ring cycles, and the time to lock
     runs from the fall to the first rise of I from which every later rise
-    stays within 2% of a clock period of its final phase against ck.
+    stays within 2% of a clock period of its final phase against ck. held
+    gives each ring node's mean over the 0.5 ns before the fall, the state
+    the ring leaves reset from.
     """
     vdd = wave.vdd
     falls = measure.crossings(wave.time, wave.reset, vdd / 2, "fall")
@@ -1289,13 +1323,18 @@ def judge_start(wave):
     if not len(falls) or wave.reset[-1] > vdd / 2:
         return Start(None, False, False, None)
     release = float(falls[-1])
+    before = (wave.time >= release - HELD_WINDOW) & (wave.time < release)
+    if not np.any(before):
+        raise measure.MeasurementError(f"{wave.job.name}: no samples in the {HELD_WINDOW * 1e9:.1f} ns before "
+                                       "ring_rst fell")
+    held = {phase: float(np.mean(values[before])) for phase, values in wave.nodes.items()}
     begin = release + (wave.time[-1] - release) * (1 - START_WINDOW)
     late = wave.time >= begin
     crossings = events(wave.time, wave.nodes, vdd)
     swing = np.ptp(wave.differential()[late])
     oscillates = bool(np.sum(crossings >= begin) >= START_EVENTS and swing >= vdd / 2)
     if not oscillates:
-        return Start(release, False, False, None)
+        return Start(release, False, False, None, held=held)
     swings = crossings[crossings > release]
     swing_time = float(swings[3] - release) if len(swings) >= 4 else None
     rises = ring_edges(wave).rise
@@ -1307,16 +1346,16 @@ def judge_start(wave):
         log(f"{wave.job.name}: lock not judged ({error})")
         locked = False
     if not locked:
-        return Start(release, True, False, None, frequency, swing_time)
+        return Start(release, True, False, None, frequency, swing_time, held)
     times, phases = clock_phases(rises[rises > release], clock_rises(wave))
     outside = np.flatnonzero(np.abs(wrap(phases - phases[-1])) >= START_TOLERANCE)
     first = times[outside[-1] + 1] if len(outside) else times[0]
-    return Start(release, True, True, float(first - release), frequency, swing_time)
+    return Start(release, True, True, float(first - release), frequency, swing_time, held)
 
 
 def start_cases(setup, cases, workers=4, state=RESET_STATE, ring=None, judge_only=False,
-                clock_hz=PARK_CLOCK_HZ):
-    """Return {(preset, pump end): Start} for starts through ring_rst with the bias from rest.
+                clock_hz=PARK_CLOCK_HZ, origin="rest"):
+    """Return {(preset, pump end): Start} for starts through ring_rst.
 
     Each case presets the ring nodes in a latched or a common-mode state (the
     latter 1 mV off balance), sets vq at the low (-1) or high (+1) end of the
@@ -1326,11 +1365,14 @@ def start_cases(setup, cases, workers=4, state=RESET_STATE, ring=None, judge_onl
     10 ns after ring_rst is expected to fall. The expected fall is the
     delay measured at tt scaled by the corner's resistor and capacitor
     spread, which it followed within 1% at ss_hot and ff_cold. judge_only
-    reads the waves an earlier run of the same cases left.
+    reads the waves an earlier run of the same cases left. With origin
+    "preset" each case starts instead from the bias operating point with en
+    high and kick holding ring_rst, and runs until 10 ns after kick falls
+    (start_job).
     """
     ring = _ring(ring)
     levels = {-1: _vq(setup, setup.vdd / 2 - PUMP_SPAN), 1: _vq(setup, setup.vdd / 2 + PUMP_SPAN)}
-    jobs = [start_job(setup, name, levels[end], state, clock_hz) for name, end in cases]
+    jobs = [start_job(setup, name, levels[end], state, clock_hz, origin) for name, end in cases]
     if judge_only:
         waves = [read_waves(setup, ring, job) for job in jobs]
     else:

@@ -350,6 +350,25 @@ class Start(unittest.TestCase):
         self.assertLess(start.swing_time, 0.3e-9)
         self.assertAlmostEqual(start.frequency, 4e9, delta=4e7)
 
+    def test_held_levels_before_the_fall(self):
+        print("start through ring_rst, held levels", flush=True)
+        waves = start_waves(10e-9, 1e-9)
+        held = waves.time < 10e-9
+        waves.nodes["I"] = np.where(held, 0.46, waves.nodes["I"])
+        waves.nodes["Ib"] = np.where(held, 0.15, waves.nodes["Ib"])
+        waves.nodes["Q"] = np.where(held, 0.695, waves.nodes["Q"])
+        waves.nodes["Qb"] = np.where(held, 0.01, waves.nodes["Qb"])
+        start = ring.judge_start(waves)
+        self.assertAlmostEqual(start.held["I"], 0.46, delta=1e-6)
+        self.assertAlmostEqual(start.held["Ib"], 0.15, delta=1e-6)
+        self.assertAlmostEqual(start.held["Q"], 0.695, delta=1e-6)
+        self.assertAlmostEqual(start.held["Qb"], 0.01, delta=1e-6)
+
+    def test_held_levels_need_samples_before_the_fall(self):
+        waves = start_waves(10e-9, 1e-9, step=2e-9)
+        with self.assertRaises(MeasurementError):
+            ring.judge_start(waves)
+
     def test_beating_ring_is_not_locked(self):
         start = ring.judge_start(start_waves(10e-9, None))
         self.assertTrue(start.oscillates)
@@ -395,9 +414,114 @@ class Netlist(unittest.TestCase):
         with self.assertRaises(ring.RingError):
             ring.pulsed("kick", 4e-10, 2e-10, 0.7)
 
+    def test_start_from_the_operating_point_holds_kick(self):
+        print("start jobs from rest and from the bias operating point", flush=True)
+        circuit = ring.Ring()
+        folder = Path(tempfile.mkdtemp())
+        (folder / "header.spice").write_text(".param res_scale=1.1\n.param cap_scale=1.2\n")
+        setup = SimpleNamespace(header=str(folder / "header.spice"), netlist="cells.spice", vdd=0.7)
+        rest = ring.start_job(setup, "common_a_low", 0.15, (4, 5), 8e9)
+        self.assertAlmostEqual(rest.stop, ring.ENABLE_AT + (49.7 * 1.32 * 1.02 + 10) * 1e-9, delta=1e-12)
+        self.assertEqual(rest.enable_at, ring.ENABLE_AT)
+        self.assertIsNone(rest.kick)
+        preset = ring.start_job(setup, "common_a_low", 0.15, (4, 5), 8e9, "preset")
+        self.assertAlmostEqual(preset.stop, ring.KICK_RELEASE + 10e-9, delta=1e-15)
+        self.assertIsNone(preset.enable_at)
+        self.assertNotEqual(preset.name, rest.name)
+        text = ring.deck(setup, circuit, preset)
+        self.assertIn("Ven en 0 0.7\n", text)
+        self.assertIn("Vkick_source kick_source 0 pwl(0 0.7 1.50000e-09 0.7 1.52000e-09 0)", text)
+        self.assertNotIn("rshunt", text)
+        with self.assertRaises(ring.RingError):
+            ring.start_job(setup, "common_a_low", 0.15, (4, 5), 8e9, "warm")
+
     def test_missing_stage_fails(self):
         with self.assertRaises(ring.RingError):
             ring.Ring(CASES / "ring_top_one_stage.sp")
+
+
+class Instances(unittest.TestCase):
+    def test_blank_lines_and_comments_are_not_instances(self):
+        print("ring deck instance count", flush=True)
+        folder = Path(tempfile.mkdtemp())
+        (folder / "cells.spice").write_text(
+            "* cells\n.subckt pair a b vdd vss\n\n* two devices and a resistor\n"
+            "Nn a b vss vss nmos_lvt nfin=2 l=20n\nNp a b vdd vdd pmos_lvt nfin=2 l=20n\n\n"
+            "Rf a b {1k*res_scale}\n.ends pair\n")
+        circuit = SimpleNamespace(text=lambda: "Xone a b vdd 0 pair\n\nCw_a a 0 {0.15f*wire_scale}\n"
+                                               "* load\nXtwo b a vdd 0 pair\n")
+        setup = SimpleNamespace(netlist=str(folder / "cells.spice"))
+        self.assertEqual(ring.instance_count(setup, circuit), 2 * 3 + 1 + 4)
+
+    def test_unknown_subcircuit_fails(self):
+        folder = Path(tempfile.mkdtemp())
+        (folder / "cells.spice").write_text("* no cells\n")
+        circuit = SimpleNamespace(text=lambda: "Xone a b vdd 0 missing\n")
+        with self.assertRaises(ring.RingError):
+            ring.instance_count(SimpleNamespace(netlist=str(folder / "cells.spice")), circuit)
+
+
+class Scheduling(unittest.TestCase):
+    def test_longest_runs_start_first_and_return_in_order(self):
+        print("ring run order", flush=True)
+        started = []
+
+        def fake(setup, circuit, job):
+            started.append(job.name)
+            return job.name
+        jobs = [ring.Job(name, (4, 5), stop, ring.Clock([(0.0, 8e9)]))
+                for name, stop in (("short", 1e-9), ("long", 9e-9), ("middle", 4e-9), ("tie", 4e-9))]
+        original = ring.simulate
+        ring.simulate = fake
+        try:
+            self.assertEqual(ring.run_jobs(None, None, jobs, 1), ["short", "long", "middle", "tie"])
+        finally:
+            ring.simulate = original
+        self.assertEqual(started, ["long", "middle", "tie", "short"])
+
+    def record_jobs(self, call):
+        """Return the jobs of the first batch that call hands to the ring runs."""
+        class Stop(Exception):
+            pass
+        recorded = []
+
+        def fake(setup, circuit, jobs, workers):
+            recorded.extend(jobs)
+            raise Stop()
+        original = ring._simulate_all
+        ring._simulate_all = fake
+        try:
+            with self.assertRaises(Stop):
+                call()
+        finally:
+            ring._simulate_all = original
+        return recorded
+
+    def test_known_table_sizes_parked_runs(self):
+        print("parked run lengths from a known table", flush=True)
+        setup = SimpleNamespace(vdd=0.7)
+        known = {(0, 8): 2e9, (7, 8): 5e9, (0, 15): 1.5e9, (7, 0): 7e9}
+        jobs = self.record_jobs(lambda: ring.free_running(setup, [(0, 8), (4, 5)], 1, ring=object(), known=known))
+        self.assertEqual([job.state for job in jobs], [(0, 8), (4, 5)])
+        self.assertAlmostEqual(jobs[0].stop, ring.FREE_PERIODS * 1.1 / 2e9 + 30e-12, delta=2e-12)
+        self.assertLess(jobs[1].stop, jobs[0].stop)
+        jobs = self.record_jobs(lambda: ring.free_running(setup, [(0, 8), (4, 5)], 1, ring=object()))
+        self.assertEqual([job.stop for job in jobs], [ring.FREE_FIRST_NS * 1e-9] * 2)
+
+    def test_adler_windows_set_the_run_length(self):
+        print("Adler run lengths", flush=True)
+        setup = SimpleNamespace(vdd=0.7)
+        table = {(4, 5): 4e9}
+        jobs = self.record_jobs(lambda: ring.lock_ranges(setup, table, [(4, 5)], 1, object(), {(4, 5): 0.006},
+                                                         one_side=True, zero_cycles=18, step_cycles=14))
+        self.assertAlmostEqual(jobs[0].stop, 18 / 8e9 + 14 / (8e9 * 0.98), delta=1e-15)
+        jobs = self.record_jobs(lambda: ring.lock_ranges(setup, table, [(4, 5)], 1, object(), {(4, 5): -0.006},
+                                                         one_side=True))
+        self.assertAlmostEqual(jobs[0].stop, ring.ZERO_CYCLES / 8e9 + ring.STEP_CYCLES / (8e9 * 1.02), delta=1e-15)
+
+    def test_no_workers_fails(self):
+        with self.assertRaises(ring.RingError):
+            ring.run_jobs(None, None, [ring.Job("one", (4, 5), 1e-9, ring.Clock([(0.0, 8e9)]))], 0)
 
 
 if __name__ == "__main__":
