@@ -2,6 +2,30 @@
 
 On transistors the outputs' pulse centres move later as vq rises, +9.5 ps/V at tt and +15.5 ps/V at ss_hot (the record "Loop held at mid-rail", section "Gains about mid-rail"), so with the product's wiring the quadrature loop is positive feedback at those corners. Branch swap-trial takes the pump and detector of branch qpump-null-loop (design failures "Pump null that moved with the overlap of up and dn" and "Detector duty that held 50% at tt only") and exchanges up and dn at the pump's instance in circuits/ourquad.sp, so a late Q now lowers vq. Nothing else in the circuits differs from the main line. These runs record that trial at every corner. Each is a design run of the schematic, with ngspice's largest step at 2 ps. No closed deck stalled on its time step. At ff_cold one free-running ring run of the model's preparation (range 4 band 8, vq at mid-rail) stalled and was made again with a 1 ps largest step, in both the loop bench's and the model bench's run. The main-line figures beside them are from the CI run of commit 9dd605a (schematic).
 
+## Closed loop at tt
+
+Two design runs of the loop bench at commit d892aef, after the bias deck's change, with `--workers 2` (schematic). The first takes the model's trims and balance point, as sign-off runs it. The second is `make loop-duty`, which finds the trims by the duty loop's algorithm from a transistor duty run at the balance point before the closed run. Both start at range 4 band 5, the model's state.
+
+| Figure | Model's trims | Trims found on the transistors |
+|---|---|---|
+| Trims I, Q, Ib, Qb | 19/13, 21/11, 19/13, 21/11 | 24/8, 22/11, 24/8, 22/11 |
+| Balance point | 0.3398 V, the model's | 0.3677 V, where the duty run settled (duty I 51.81% and Q 50.17% before the trims) |
+| vq preset | 0.5500 V (+7.51 ps on the curve) | 0.1500 V (-6.20 ps on the curve) |
+| quad_step_ps | 9.172 | 7.664 |
+| locked | 1 (+0.1 ppm, 0.011 ps of drift) | 0 (-154.5 ppm, 2.388 ps of drift) |
+| quad_error_ps | 2.689 | 2.558 |
+| quad_error_held_ps | 2.412, vq held at 0.3684 V | 1.495, vq held at 0.3419 V |
+| ripple_quad_shift_ps | 0.285 | 1.064 |
+| duty_min_pct, duty_max_pct | 50.01, 51.95 | 48.90, 51.08 |
+| vq over the power window | 0.3688 V | 0.3363 V |
+| phase_order_ok | 1 | 1 |
+| power_mw | 0.351 | 0.351 |
+| model_settle_error_pct | not measured, the error ends at 24.3% of the step | not measured, the error ends at 35.2% of the step |
+| Whole-deck runs | closed deck 68.8 ns, 2,040 instances, 140,432 instance-ns, 1,091 s | duty run 46.3 ns, 94,532 instance-ns, 774 s, and the closed deck as the first |
+| Bench wall time | 1,347 s (model prepared in 249 s) | 2,109 s (model prepared in 225 s) |
+
+With the model's trims the loop settles vq inside the pump's range at tt, the first null found there, and holds lock. The quadrature is 2.41 ps with vq held, so most of the 2.69 ps is the model's trims and the skew's duty effect at 0.369 V rather than ripple. The trims found on the transistors bring both duty rows inside the specification's 48.5 to 51.5% and the held quadrature to 1.49 ps, but vq then settles 31 mV below the duty run's balance, the running error is 2.56 ps with 1.06 ps of it between the running and held windows, and the ring drifts 2.39 ps over the window, which the bench's lock rule counts as out of lock. The larger step, from the low end, is still settling at the end of the window, and the trims move the loop's null through the skew's duty effect, as the design failure "Trims that chase the loop's balance" describes.
+
 ## Closed loop at ss_hot
 
 Run with `python3 benches/loop.py --corner ss_hot --workers 2` (loop bench, design run, schematic), with the model's trims and balance point, as sign-off runs it. The skew's curve at this state reaches only +0.50 ps from the model's balance point, so the preset went to the pump's low end, as on the main line.
@@ -130,3 +154,7 @@ At ss_hot cold_start, out_of_range_flag and model_assertions stay met, with the 
 At ff_cold every cold start locks, and cold_start reads 2.423 us (the retry case) where the main line reads the 6 us case limit. The 7.2 GHz start locks at the state where the main line's ends in duty fail. Its case log shows Q's trims at rise 30 and fall 3, one rise code inside the range, with vq at 0.358 V, 9 mV below mid-rail. The main line's traced run of the same case drove vq 49 mV below mid-rail. The 3.6 GHz clock is below the ring's span at ff_cold and is flagged, and the 17.6 GHz clock locks at range 7 band 3.
 
 This ff_cold result does not carry over to the transistors. The model's pump still has the main line's sign (section "Model bench at tt"), and at ff_cold the outputs' centre gain has the model's sign too, so the model's loop settles while the exchanged transistor loop runs to the pump's high end (section "Closed loop at ff_cold"). The met cold_start comes from the model with this branch's pump figures and the main line's wiring. It is not a figure of the exchanged design.
+
+## Merge
+
+The exchange, with the pump and detector of branch qpump-null-loop and the bias deck above, was merged into the main line after these runs (commit 45e9661). The model was not changed with it, so the model's description of the loop stays open.
