@@ -602,13 +602,18 @@ part that is not built yet, and the entry names that part.
      - The pump's null is made independent of the outputs' overlap (row
        51). The loop bench finds the trims on the transistors at its own
        state, again at each new balance until no code moves by more than
-       one, and prints vq's settled level. The pump is redesigned on branch
-       qpump-null, not merged, and the trims rounds are built into the
+       one, and prints vq's settled level. The pump is redesigned and on the main
+       line since commit 45e9661 (row 51), and the trims rounds are built into the
        loop bench's two-run form (``make loop-two-run``). In its design run
        at tt (schematic, earlier pump) the codes had not converged after three rounds and vq
        walked to 0.142 V (design failure "Trims that chase the loop's
        balance"). The rounds have not been run with the new pump, and
-       sign-off still takes the trims from the model. Open.
+       sign-off still takes the trims from the model. With the new pump
+       ``make loop-duty`` at tt found I 24/8 and Q 22/11 with vq at
+       0.3677 V, and with them the loop settled vq at 0.336 V with duty
+       48.90 to 51.08% and 2.56 ps of quadrature, but drifted 2.39 ps over
+       the window (design run at commit d892aef, schematic; design failure
+       "Loop with up and dn exchanged at the pump"). Open.
      - loop bench at every corner. Pending: quad_error, duty_low,
        duty_high, loop-trims-transistor-duty.
    * - 48
@@ -647,8 +652,8 @@ part that is not built yet, and the entry names that part.
        loop cannot see.
      - Trims on the transistors (row 47), vq printed beside the loop
        figures, a detector whose up and dn hold 50% duty at quadrature at
-       every corner, and the skew's redesign (row 53). On branch qpump-null,
-       not merged, the detector's gates pull up through two-high stacks on
+       every corner, and the skew's redesign (row 53). On the main line since
+       commit 45e9661, the detector's gates pull up through two-high stacks on
        both networks, and up's duty at exact quadrature is 50.19, 49.74
        and 50.21% at tt, ss_hot and ff_cold (design runs of
        design/qdet_duty.sp cut to the zero-skew case, schematic; design
@@ -665,8 +670,8 @@ part that is not built yet, and the entry names that part.
      - The null moves with every duty change, and the time constant with
        vq.
      - The pump's null is equal up and dn duty whatever the overlap, and
-       Cq sets the loop's capacitance. On branch qpump-null, not merged, a
-       fixed source feeds vq and two steered sinks drain it, with 40 fF on
+       Cq sets the loop's capacitance. On the main line since
+       commit 45e9661, a fixed source feeds vq and two steered sinks drain it, with 40 fF on
        the sinks' gate line. From 0 to 10% overlap the null moves by at
        most 0.02% of duty at every corner, against up to 1.76% at ff_cold
        before, and the null at zero overlap is -0.48 to +0.24% of duty
@@ -685,8 +690,14 @@ part that is not built yet, and the entry names that part.
        that ran vq to the pump's high end"; pending: loop-sign). The loop
        bench at ss_hot on the same branch (design run, schematic) gave
        quad_error 1.88 ps against the 0.77 ps met with the earlier pump.
-       The pump stays off the main
-       line until the loop's sign is set. Open.
+       With up and dn exchanged at
+       the pump the loop settles inside the pump's range at tt and ss_hot
+       (quad_error 2.69 and 0.715 ps) and runs to the high end at ff_cold,
+       where the outputs' centre gain has the other sign (-16.9 ps/V).
+       That pump and wiring are on the main line since commit 45e9661
+       (design runs of the loop bench at commit d892aef, schematic; design
+       failure "Loop with up and dn exchanged at the pump"). Open for the
+       sign at ff_cold.
      - pump overlap deck at 0, 5 and 10% overlap at each corner, vq load
        deck.
    * - 52
@@ -883,8 +894,9 @@ part that is not built yet, and the entry names that part.
        quadrature at every corner, which the pump's overlap-free null and
        the detector's duty (rows 50 and 51) are for, and a run with vq held
        at mid-rail is recorded at every corner beside the loop bench's
-       figures. The pump and detector are on branch qpump-null and not
-       merged. With them `make loop-duty` at tt settled vq at 0.117 V and
+       figures. The pump and detector are on the main line since commit
+       45e9661, with up and dn exchanged at the pump. Before the
+       exchange, `make loop-duty` at tt with them settled vq at 0.117 V and
        left 15.12 ps (design failure "Quadrature loop with no null inside
        the pump's range"). The held mid-rail runs are recorded at every
        corner in "Loop held at mid-rail" (design runs of
