@@ -16,50 +16,52 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a clean clone of commit 9dd605a beside the project, with an empty HOME, on 8 cores. It took 80 minutes of wall time and ended SIGNOFF OPEN with every failure listed in `signoff/pending`, so it exited 0. The spec check passed 11 of 30 items in 4,010 s, and the faults check 1 of 2 in 755 s. The 156 known-answer tests passed. Every figure simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. The ring decks and the loop's whole deck run with a 2 ps largest step, and the bias decks with 10 ps. Against 1 ps these steps moved the figures by at most 0.10 ps, 0.07% of duty and 0.03% of frequency, as the design failure "Sign-off over its time limits" records. Earlier runs are in the table of the document "CI runs".
+The figures below come from a run of `.ci/run` in a clean clone of commit a614321 beside the project, with an empty HOME, on 8 cores. It took 42 minutes of wall time and ended SIGNOFF OPEN with every failure listed in `signoff/pending`, so it exited 0. The spec check passed 13 of 30 items in 2,109 s, and the faults check 2 of 2 in 383 s. The 168 known-answer tests passed. Every figure simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. The ring decks and the loop's whole deck run with a 2 ps largest step, and the bias decks with 10 ps. Against 1 ps these steps moved the figures by at most 0.10 ps, 0.07% of duty and 0.03% of frequency, as the design failure "Sign-off over its time limits" records. Earlier runs are in the table of the document "CI runs".
 
-Against the CI run of commit ba2f521 the same rows are met. The loop bench's whole deck now starts from the operating point of the bias, skew, pump and ring, with bench start clamps on the nodes that the first step throws, and lets the ring go at 1.5 ns instead of 15 to 31 ns (design failure "Closed-loop deck that stalled at its start"). The model's block runs are shorter, with every model figure as before (the document "Simulation cost"). At tt and ss_hot the loop figures moved by at most 0.17 ps of step, 0.02 ps of quadrature and 0.02% of duty, and the fitted time constant moved from 9.61 to 10.43 ns at tt.
+The quadrature pump now has a null that is equal up and dn duty whatever their overlap, the detector holds 50% duty at exact quadrature at every corner, and up and dn are exchanged at the pump, because on transistors the outputs' pulse centres move later as vq rises at tt and ss_hot (design failure "Loop with up and dn exchanged at the pump"). The loop bench's model preparation takes two ngspice processes a corner, and the ring, logic and model benches run at the lowest priority, so the loop's single-process decks keep whole cores.
 
-Ring bench (lock by Adler fits of each kept state, confirmed by locked runs at the range ends and at every band overlap; the start through `ring_rst` from rest in the worst case, the common-mode preset at the pump's low end, at the state picked for 8 GHz with the 8 GHz clock):
+Ring bench (lock by Adler fits of each kept state, confirmed by locked runs at the range ends and at every band overlap; the start through `ring_rst` from the bias operating point in the worst case, the common-mode preset at the pump's low end, at the state picked for 8 GHz with the 8 GHz clock):
 
 | Corner | lock_low_ghz | lock_high_ghz | band_overlap_pct | injection_shift_pct | span (forwarded clock) | start | instance-ns | wall time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.834 | 9.067 | 5.96 | +0.59 | 2.98 to 14.61 GHz | oscillates, locked 2.91 ns after `ring_rst` falls | 170,447 | 2,134 s |
-| ss_hot | 6.939 | 9.081 | 5.96 | -0.41 | 2.50 to 12.03 GHz | oscillates, locked 1.89 ns after the fall | 180,139 | 2,493 s |
-| ff_cold | 6.783 | 9.403 | 7.26 | +1.22 | 4.13 to 18.73 GHz | oscillates, not locked | 202,525 | 2,537 s |
-| tt, wire_scale 2 | 6.969 | 9.178 | 6.51 | -0.42 | 2.96 to 13.12 GHz | oscillates, locked 2.64 ns after the fall | 173,924 | 896 s |
+| tt | 6.834 | 9.067 | 5.96 | +0.59 | 2.98 to 14.61 GHz | oscillates, locked 3.11 ns after `ring_rst` falls | 130,485 | 845 s |
+| ss_hot | 6.939 | 9.081 | 5.96 | -0.41 | 2.50 to 12.03 GHz | oscillates, locked 2.24 ns after the fall | 125,837 | 1,141 s |
+| ff_cold | 6.783 | 9.403 | 7.26 | +1.22 | 4.13 to 18.73 GHz | oscillates, not locked | 174,599 | 1,258 s |
+| tt, wire_scale 2 | 6.969 | 9.178 | 6.51 | -0.42 | 2.96 to 13.12 GHz | oscillates, locked 2.74 ns after the fall | 133,350 | 403 s |
 
 Model bench (cold start includes band search, duty trim and the monitor pass; the worst of 7.2, 8.0 and 8.8 GHz, midway between two bands, and a 7.2 GHz start that forces one band retry):
 
-| Corner | cold_start_us | out_of_range_flagged | assertion_failures | model time constant |
-|---|---|---|---|---|
-| tt | 2.567 | 2 | 0 | 7.45 ns |
-| ss_hot | 2.727 | 2 | 0 | 26.8 ns |
-| ff_cold | 6, the case limit: the 7.2 GHz start and the retry end in duty fail, and the midway start locks at 2.038 us | 2 | 0 | 1.75 ns |
+| Corner | cold_start_us | out_of_range_flagged | assertion_failures | model time constant | wall time |
+|---|---|---|---|---|---|
+| tt | 2.501, the retry case | 2 | 0 | 10.11 ns | 705 s |
+| ss_hot | 2.736, the retry case | 2 | 0 | 22.52 ns | 692 s |
+| ff_cold | 2.423, the retry case | 2 | 0 | 1.74 ns | 643 s |
 
-Loop bench (the whole deck from the bias operating point, the ring let go at 1.5 ns, vq tied to the preset by a bench switch for the 10 ns hold, then three time constants capped at 12 ns, the 64-cycle window and a window with vq held at its settled value):
+Loop bench (the whole deck from the bias operating point, the ring let go at 1.5 ns, vq tied to the preset by a bench switch for the 10 ns hold, then three time constants capped at 12 ns, the 64-cycle window and a window with vq held at its settled value; trims and balance point from the model's calibration):
 
 | Corner | locked | quad_step_ps | quad_error_ps (vq held) | duty | vq settled | phase_order | power_mw | model_settle_error_pct | wall time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 10.06 | 5.35 (5.37) | 48.25 to 51.79% | 0.063 V | 1 | 0.321 | 28.6 | 3,519 s |
-| ss_hot | 1 | 0.31 | 0.78 (0.76) | 49.74 to 50.29% | 0.132 V | 1 | 0.307 | 663.5, fitted on a 0.31 ps step | 3,748 s |
-| ff_cold | 0 | 6.51 | not measured, Q has two rising edges in one cycle of I | 41.63 to 58.47% | 0.456 V | 0 | 0.334 | not measured, as quad_error | 3,274 s |
-| tt, wire_scale 2 | 1 | 9.88 | 10.17 (10.19) | 46.89 to 53.95% | 0.491 V | 1 | 0.359 | not measured, the error grows after release | 2,216 s |
+| tt | 1 | 9.17 | 2.69 (2.41) | 50.01 to 51.95% | 0.369 V | 1 | 0.351 | not measured, the error ends at 24.3% of the step | 1,265 s |
+| ss_hot | 1 | 0.86 | 0.72 (0.21) | 50.22 to 51.14% | 0.359 V | 1 | 0.332 | not measured, the error ends at 508% of the step | 1,271 s |
+| ff_cold | 0 | 6.17 | 26.08, the ring out of lock | 38.60 to 57.59% | 0.582 V | 1 | 0.385 | not measured, the error ends at 100.2% of the step | 964 s |
+| tt, wire_scale 2 | 0 | 7.64 | 0.32 (0.03) | 51.33 to 51.88% | 0.357 V | 1 | 0.393 | 84.0, transistors 99.0 ns against the model's 15.8 ns | 1,263 s |
 
-The logic bench gave 46 cases and 0 failures around the model with the tt parameters in tests/cases, and the reset test 0 unknown bits of 84. The lock transient in doc/lock_transient.png comes from the tt loop bench of the CI run of commit 3728823, started from rest; benches/lock_plot.py drew it from that run's own waves (`make lock-transient` makes a fresh run and draws it again). After release the loop drives vq to the pump's low end, about 0.06 V, where the rising edges sit 5.4 ps off quadrature.
+At tt with doubled wire loads the loop settles with the rising edges 0.32 ps off quadrature, but I drifts 1.38 ps against ck over the window (-58.9 ppm), over the 1 ps that the lock rule allows, and the highest duty is 0.38% over its limit (stretch rows). The logic bench gave 46 cases and 0 failures around the model with the tt parameters in tests/cases, and the reset test 0 unknown bits of 84. The planted band-7 capacitor took cold_start from 2.501 to 6 us at tt in the faults check, and the planted lock slip failed the logic bench.
 
-The ring itself is in quadrature. With vq held at mid-rail, the pump frozen and the trims found there by the duty loop's algorithm, the whole deck's rising edges sit 0.100 ps off quadrature at tt, 0.071 ps at ss_hot and 0.418 ps at ff_cold, with duty 49.81 to 50.11% (design runs of design/held_midrail.py, schematic; the record "Loop held at mid-rail"). The running loop moves away from that point at every corner. Held 50 mV either side of mid-rail, the outputs' pulse centres move +9.5 ps/V at tt and +15.5 ps/V at ss_hot, the opposite sign to the model's centre gain, which is fitted at the ring's nodes, so the loop's polarity chosen from the model is positive feedback on transistors.
+The lock transient in doc/lock_transient.png comes from the tt loop bench of the CI run of commit 3728823, with the earlier pump and wiring, started from rest; benches/lock_plot.py drew it from that run's own waves (`make lock-transient` makes a fresh run and draws it again). It is not redrawn for the exchanged loop.
+
+The ring itself is in quadrature. With vq held at mid-rail, the pump frozen and the trims found there by the duty loop's algorithm, the whole deck's rising edges sit 0.100 ps off quadrature at tt, 0.071 ps at ss_hot and 0.418 ps at ff_cold, with duty 49.81 to 50.11% (design runs of design/held_midrail.py, schematic; the record "Loop held at mid-rail"). Held either side of mid-rail, the outputs' pulse centres move +9.5 ps/V at tt and +15.5 ps/V at ss_hot, and -16.9 ps/V at ff_cold, so the exchanged loop is negative feedback at tt and ss_hot and positive feedback at ff_cold, where it runs vq up and the ring leaves lock.
 
 The model ring is two coupled Adler stages, and a watchdog on the clk_ref side kicks a stopped ring. The range search takes 32-cycle trials and the band search 64-cycle trials. An equal count keeps a band, the nearer band of a locked pair is chosen by the pulled counts of the bands beyond it, and the comparator offset is converted against rdac during the band search and subtracted from the duty readings, as Calibration describes. The duty correction and monitor were shortened to keep the cold start within 3 us, as the design failure "Band search windows against the cold-start time" describes.
 
 These rows are not met. Each item has its figure and reason in `signoff/pending`:
 
-- phase_order and lock at ff_cold: the ring holds lock before release and leaves it after. In the same deck band 4 keeps the order and bands 5 and 6 lose lock (design runs at ff_cold, schematic). The skew's gain there (about 200 ps/V against 55 ps/V at tt and 2 ps/V at ss_hot) and its -2.4% of frequency at the pump's high end turn the loop's swing into a move of the ring out of its lock range.
-- The skew cannot give the plan's 10 ps rising-edge preset in lock at ss_hot or ff_cold. Its gain spans about two decades over the corners, which puts the loop's time constant outside 3 to 12 ns at ss_hot and ff_cold, and at ff_cold the ring locks at neither end of the pump's range (design failure "Skew reach in the locked ring").
-- At tt quadrature and duty miss, and the quadrature loop finds no null inside the pump's range (design failure "Quadrature loop with no null inside the pump's range"). A pump whose null ignores the overlap of up and dn, and a detector that holds 50% duty at every corner, are built on branch qpump-null-loop but kept off the main line: with them vq ran to the pump's high end at tt, and `make loop-duty` found trims there with which the loop settled at the low end, 15.12 ps off (design runs, schematic; loop-sign). The model's agreement is 28.6% at tt and has no meaning at ss_hot, where the skew holds only a 0.31 ps step.
-- Cold start at ff_cold reads 6 us, the case limit: the 7.2 GHz start and the retry end in duty fail, because Q's node duty needs more than its trims reach once vq leaves mid-rail. With vq held at mid-rail at the loop bench's ff_cold state the duty loop's trims also end at the top of the rise trim.
+- Lock at ff_cold: the outputs' centre gain there has the other sign from tt and ss_hot, so no fixed wiring of up and dn is negative feedback at every corner. That sign, and the skew's reach, wait for the skew's redesign.
+- The skew cannot give the plan's 10 ps rising-edge preset in lock at ss_hot or ff_cold. Its gain spans about two decades over the corners, and at ff_cold the ring locks at neither end of the pump's range (design failure "Skew reach in the locked ring").
+- At tt the quadrature is 2.69 ps and the highest duty 51.95% with the model's trims. With the trims found on the transistors (`make loop-duty`, design run, schematic) the duty is 48.90 to 51.08% and the quadrature 2.56 ps (1.49 ps held), but the ring drifts 2.39 ps over the window.
+- The model does not describe the exchanged wiring: its pump and its centre gain each keep the earlier sign, which cancel at tt and ss_hot. The loop bench fits no transistor time constant at any corner, so model_agreement has no figure.
 - The worst start case locks at tt and ss_hot. At ff_cold it oscillates out of lock.
-- The ring bench counts 170,000 to 203,000 instance-ns and takes 15 to 42 minutes a corner in CI against the plan's 120,000 and 15 minutes, and the loop bench 37 to 62 minutes a corner against 30. The plan's two-run form is built (`make loop-two-run`) but over its budget, so sign-off makes the closed run. `signoff run` takes about 79 minutes against the 60 it is held to until the mismatch, monitor, noise and flow benches join.
+- The ring bench counts 126,000 to 175,000 instance-ns a corner against the plan's 120,000, and takes 19 and 21 minutes at ss_hot and ff_cold against 15. The plan's two-run form of the loop bench is built (`make loop-two-run`) but over its budget, so sign-off makes the closed run, which now takes 16 to 21 minutes a corner.
 - The mismatch, monitor and noise benches and the logic's flow are not built.
 
 ## Sign-off
@@ -81,7 +83,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 | `make ring-start` | every latched and common-mode start through `ring_rst` at both ends of the pump's range |
 | `make ring-core`, `make loop-behavioural` | design decks of the ring and of the quadrature loop with behavioural detector and pump |
 
-`.ci/run` installs the missing system packages (make, rsync, Icarus Verilog and python3-venv) from apt and the Python packages into build/venv, then runs `make build` and `make test`. Its latest run, of commit ba2f521 in a clean clone, took 98 minutes of wall time and ended SIGNOFF OPEN (Results). Every earlier CI run, with its wall time, check times, verdict and headline figures, is in the table of the document "CI runs" in `doc/`.
+`.ci/run` installs the missing system packages (make, rsync, Icarus Verilog and python3-venv) from apt and the Python packages into build/venv, then runs `make build` and `make test`. Its latest run, of commit a614321 in a clean clone, took 42 minutes of wall time and ended SIGNOFF OPEN (Results). Every earlier CI run, with its wall time, check times, verdict and headline figures, is in the table of the document "CI runs" in `doc/`.
 
 ## Files
 

@@ -166,3 +166,18 @@ The ring bench's start case now starts from the bias operating point with kick h
 | ngspice analysis, CPU, wall time | 5,956 s, 2,255 s, 2,134 s | 1,341 s, 1,343 s, 481 s | 7,202 s, 3,002 s, 2,537 s | 2,280 s, 2,331 s, 896 s |
 
 Every figure of the CI run was printed again, apart from the start's time to lock at tt and the frequency of its unlocked ring at ff_cold. The count is 9% over the plan's 120,000 at tt and 45% over at ff_cold, and the wall times are inside its 15 minutes on this machine.
+
+## Priorities in sign-off, CI run of commit a614321
+
+Each corner's closed deck is one ngspice process, the longest run of sign-off, and in earlier CI runs it shared its core with the ring and model benches' processes, which took it to about 18.5 ms of analysis per instance-ns. The loop bench now prepares its model on two processes a corner in sign-off (`--workers 2`), so the four loop runs fill the 8 cores while they prepare, and the ring, logic and model benches run under `nice -n 19`, so they take only the cores the loop leaves. In the CI run of commit a614321 (`.ci/run` in a clean clone, 8 cores, schematic) the whole run took 42 min 4 s and 235 min of user CPU, the spec check 2,109 s and the faults check 383 s, against 80 min, 4,010 s and 755 s in the run of commit 9dd605a. The closed decks ran at 7.4 ms of analysis per instance-ns at tt and 6.9 ms at ss_hot. The times are each bench's own log lines.
+
+| Bench | tt | ss_hot | ff_cold | tt, wire_scale 2 |
+|---|---|---|---|---|
+| loop, wall | 1,265 s | 1,271 s | 964 s | 1,263 s |
+| loop, model preparation | 216 s | 217 s | 286 s | 212 s |
+| loop, closed deck | 1,042 s, 68.8 ns, 140,432 instance-ns | 1,045 s, 74.5 ns, 151,980 instance-ns | 668 s, 43.7 ns, 89,186 instance-ns | 1,042 s, 74.5 ns, 151,980 instance-ns |
+| ring, wall | 845 s | 1,141 s | 1,258 s | 403 s |
+| ring, instance-ns | 130,485 | 125,837 | 174,599 | 133,350 |
+| model, wall | 705 s | 692 s | 643 s | |
+
+Sign-off starts the runs at wire_scale 2 after those at the three corners, so the loop bench at tt with doubled wires began once the first ring or model run had ended and closed the spec check. The ring bench at ss_hot and ff_cold ran over its 15 minutes because it waited for the loop's cores.
