@@ -24,8 +24,20 @@ The ring's own duty at mid-rail is about 51% on every phase (fit runs with vq he
 
 The rounds after the first also settle for only 4 ns, well under the loop's time constant at tt, so each round's balance is a point on the way and not a settled value. Longer rounds would cost about 15 minutes of wall time each at the measured 11 ms per instance-ns.
 
+## Rounds with the exchanged pump
+
+With the pump and detector whose null is the detector's and up and dn exchanged at the pump, the rounds converge at tt (design run of `python3 benches/loop.py --corner tt --two-run --workers 3` at commit 2a8c0b6, schematic). The balance stays near 0.365 V and rises by about 1 mV in each round's window, and round 3 moves no code by more than one.
+
+| Round | Trims run with | vq at the end | Duty I, Q, Ib, Qb | Lock over the 16 cycles | Codes found (I, Q, Ib, Qb) |
+|---|---|---|---|---|---|
+| 1 | every code 0 (16/16) | 0.3621 V, rising 2.2 mV between the window's halves | 52.55, 52.48, 52.53, 52.47% | -29.7 ppm, 0.25 ps | -14, -14, -14, -14 |
+| 2 | round 1's codes | 0.3643 V, rising 1.6 mV | 50.31, 49.54, 50.30, 49.55% | +77.3 ppm, 0.20 ps | -16, -12, -16, -12 |
+| 3 | round 2's codes | 0.3654 V, rising 1.0 mV | 50.02, 49.81, 50.02, 49.82% | +64.4 ppm, 0.14 ps | -17, -11, -17, -12 |
+
+Round 2 still moves I's and Q's codes by two in opposite directions, but the balance moves only 2.2 mV, so the skew's duty effect no longer carries vq away. The rounds were not run at ss_hot or ff_cold.
+
 ## Status
 
-Not fixed. The bench uses the last round's trims and says so in its log, and the settling run reckons its step from the nearer end of the locked span when the balance lies outside it. The convergence rests on the pump's null being independent of the outputs' overlap and on the detector's duty (findings 50 and 51), which are being redesigned in the pump and detector; the trims rounds should be run again on those blocks.
+Converged at tt with the exchanged pump, and not run at ss_hot or ff_cold. The bench uses the last round's trims and says so in its log when a code still moves by more than one, and the settling run reckons its step from the nearer end of the locked span when the balance lies outside it. The convergence rests on the pump's null being independent of the outputs' overlap and on the detector's duty (findings 50 and 51), which the merged pump and detector address.
 
-Every run named in this note is a design run of the loop bench's two-run form at tt (3 workers from rest, 2 workers from the bias operating point), schematic; nothing is drawn or extracted.
+Every run named in this note is a design run of the loop bench's two-run form at tt (3 workers from rest, 2 workers from the bias operating point with the earlier pump, 3 workers with the exchanged pump), schematic. Nothing is drawn or extracted.
