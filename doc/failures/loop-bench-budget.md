@@ -77,6 +77,108 @@ Every run of the two-run form now starts from the bias operating point as the cl
 
 A trims round holds vq for 3 ns after the ring is let go, the settled run's own lock time, against 4 ns before. The loop then runs 8 ns in round 1 and 4 ns in the later rounds, and the duty and the balance are read over the next 16 cycles plus 2. The running time stays, because a shorter round moves vq less and would let the codes pass the one-code test before the loop has reached its balance. The settling run's hold is now the plan's 10 ns, which covers the 8 measured cycles. Its three time constants came out at 5.80 ns each from the fit's centre gain and the pump's block figures, so the run is also shorter than the earlier 12 ns cap.
 
+## Two-run bench at ss_hot
+
+Design run of `python3 benches/loop.py --corner ss_hot --two-run --workers 2` at commit 2a8c0b6, schematic, 2 workers. The circuits are the main line's, with the pump and detector whose null is the detector's and up and dn exchanged at the pump (design failure "Loop with up and dn exchanged at the pump"). The bench ran side by side with the same bench at ff_cold on 2 workers, and a loop bench at tt shared the machine throughout. It ran to its end without an error in 1,936 s of wall time.
+
+| Step | Instance-ns | Analysis | Wall time | Side by side with |
+|---|---|---|---|---|
+| state, 6 parked ring runs by the search's rule | 6,125 | 47 s | 47 s | bias settling block run (18 s) |
+| fit (7 locked runs, 2 parked) and the model's lock figures | 39,114 | 230 s | 219 s | block runs, trims round 1 |
+| block runs | not counted | 147 s | 158 s | fit, trims round 1 |
+| trims round 1, whole deck 17.0 ns | 34,680 | 257 s | 416 s | fit, block runs |
+| trims round 2, whole deck 13.0 ns | 26,520 | 218 s | 219 s | |
+| trims round 3, whole deck 13.0 ns | 26,520 | 214 s | 215 s | |
+| settling run, 1,339 instances, 51.5 ns | 68,959 | 485 s | 486 s | model settle case (8 s of Icarus) |
+| ten-cycle run, whole deck 27.8 ns | 56,610 | 456 s | 460 s | settled run |
+| settled run, whole deck 32.5 ns | 66,300 | 547 s | 552 s | ten-cycle run |
+| bench total | 324,827 | 2,627 s | 1,936 s (32 min 16 s) | |
+
+The whole deck now has 2,040 instances. The whole-deck runs took 8.1 to 8.3 ms of analysis per instance-ns (trims rounds 2 and 3, ten-cycle and settled runs) and 7.4 ms in trims round 1, whose wall time includes about 160 s of waiting for a process while the fit and block runs held both. The settling run took 7.0 ms. Its length comes from the 12 ns cap on the time constant, because the fit's centre gain (-6.06 ps/V over the step) and the pump's block figures (6.098 uA, 23.94 fF) gave 40.46 ns.
+
+| Figure | Value | Run |
+|---|---|---|
+| locked | 1 (-27.5 ppm, 0.154 ps of drift) | settled run |
+| quad_step_ps | 2.531 | settling run, 8 cycles before release (-93.6 ppm, 0.014 ps) |
+| quad_error_ps | 5.017 (I-Q -4.976, Q-Ib +5.017, Ib-Qb -4.956, Qb-I +4.915 ps) | settled run, 64-cycle window |
+| quad_error_held_ps | 1.731, vq held at 0.3302 V | settled run |
+| ripple_quad_shift_ps | 3.295 | settled run |
+| duty_min_pct, duty_max_pct | 48.120, 51.642 (I 48.150, Q 51.642, Ib 48.120, Qb 51.594%) | settled run |
+| phase_order_ok | 1 | settled run |
+| power_mw | 0.3333, vq 0.2782 V over the power window | settled run |
+| model_settle_error_pct | 441.6, model 31.079 ns against 5.739 ns | model settle case and settling run |
+| clk_ref_count, clk_ring_count | 10, 10 | ten-cycle run |
+| ten_cycle_correction_ok | 0, I-to-Q -4.387 to -5.604 ps and vq 0.1488 to 0.2779 V, against -2.466 to -2.438 ps and 0.1420 to 0.1738 V in the settling run | ten-cycle run |
+| vq_settled_v | 0.1979 | settling run, last 16 cycles (locked, -42.2 ppm) |
+
+The state was range 6 band 7 by the search's rule, where the closed bench takes range 6 band 6 from the model. The trims converged in three rounds. Every round ran with the ring locked.
+
+| Round | Trims run with | Balance vq | Duty I, Q, Ib, Qb | Lock over the 16 cycles | Codes found (I, Q, Ib, Qb) |
+|---|---|---|---|---|---|
+| 1 | every code 0 (16/16), vq from 0.3325 V | 0.3713 V, +2.5 mV between the window's halves | 49.374, 49.157, 49.356, 49.123% | -83.0 ppm, 0.190 ps | +2, +3, +2, +3 |
+| 2 | round 1's codes | 0.3928 V, -0.6 mV | 50.018, 49.518, 50.009, 49.496% | +4.3 ppm, 0.106 ps | +1, +5, +1, +5 (Q and Qb moved +2) |
+| 3 | round 2's codes | 0.4158 V, +0.7 mV | 49.865, 49.760, 49.855, 49.740% | +39.0 ppm, 0.034 ps | +1, +6, +1, +6 (no code moved by more than one) |
+
+The bench used I and Ib at 16/17 and Q and Qb at 13/19. The codes passed the one-code test, but the balance still rose 22 to 23 mV a round.
+
+The fit's centre spacing moves only from +0.99 to -1.16 ps over the pump's range at this state, so the settling run's preset went to the pump's low end (0.1325 V, -1.75 ps on the fit from the balance), and the step measured 2.531 ps before release. The behavioural ring's loop then settled near 0.198 V, about 218 mV below the last trims round's balance. The settled run starts from that level, and its vq was still rising, 0.278 V over the power window and 0.330 V when held. Its quad_error, its duty rows and most of the 3.3 ps between the running and the held quadrature are read while the whole deck's loop is still settling towards its own balance. The ten-cycle run shows the same, the error growing from -4.4 to -5.6 ps while vq rose 129 mV.
+
+Against the closed bench's CI run at commit a614321, the loop stays locked in both. quad_step is 2.531 against 0.865 ps and misses its 9 ps in both, because the skew's reach at ss_hot is about 1 ps either way. quad_error is 5.017 against 0.716 ps and duty is 48.12 to 51.64% against 50.22 to 51.14%, so this run misses quad_error and both duty rows, where the closed bench meets them. The two-run form gives a transistor time constant at ss_hot (5.739 ns), which the closed bench's design run could not fit (design failure "Loop with up and dn exchanged at the pump").
+
+## Two-run bench at ff_cold
+
+Design run of `python3 benches/loop.py --corner ff_cold --two-run --workers 2` at commit 2a8c0b6, schematic, 2 workers, side by side with the ss_hot run above. It ran to its end without an error in 1,759 s of wall time. One parked ring run of the state search (range 4 band 8, vq at mid-rail) stalled on its time step and was made again with a 1 ps largest step, and its operating point was then found with the preset 5 mV inside the rails.
+
+| Step | Instance-ns | Analysis | Wall time | Side by side with |
+|---|---|---|---|---|
+| state, 6 parked ring runs by the search's rule | 6,125 | 52 s | 69 s | bias settling block run (38 s) |
+| fit (3 locked runs, 4 out of lock, 2 parked) and the model's lock figures | 38,844 | 252 s | 241 s | block runs, trims round 1 |
+| block runs | not counted | 165 s | 188 s | fit, trims round 1 |
+| trims round 1, whole deck 17.0 ns | 34,680 | 279 s | 456 s | fit, block runs |
+| trims round 2, whole deck 13.0 ns | 26,520 | 243 s | 246 s | |
+| trims round 3, whole deck 13.0 ns | 26,520 | 224 s | 226 s | |
+| settling run, 1,339 instances, 18.2 ns | 24,333 | 184 s | 186 s | model settle case (7 s of Icarus) |
+| ten-cycle run, whole deck 27.8 ns | 56,610 | 488 s | 490 s | settled run |
+| settled run, whole deck 32.5 ns | 66,300 | 573 s | 576 s | ten-cycle run |
+| bench total | 279,932 | 2,505 s | 1,759 s (29 min 19 s) | |
+
+The whole-deck runs took 8.0 to 9.2 ms of analysis per instance-ns and the settling run 7.6 ms. Trims round 1 waited about 177 s for a process.
+
+| Figure | Value | Run |
+|---|---|---|
+| locked | 0, the running window (5.5 to 22.0 ns) holds 57 cycles of I, 64 needed | settled run |
+| quad_step_ps | 16.417 | settling run, 8 cycles before release (-76.7 ppm, 0.031 ps) |
+| quad_error_ps | not measured, 57 cycles of I in the running window | settled run |
+| quad_error_held_ps | not measured, the held window (24.0 to 32.5 ns) holds 29 cycles of I, 32 needed | settled run |
+| ripple_quad_shift_ps | not measured, no running or held quadrature | settled run |
+| duty_min_pct, duty_max_pct | not measured, 57 cycles of I in the running window | settled run |
+| phase_order_ok | not measured, 57 cycles of I in the running window | settled run |
+| power_mw | 0.3838 over 6.0 to 22.0 ns, the window's last 16 ns, vq 0.0868 V | settled run |
+| model_settle_error_pct | not measured, the settling run gave no time constant (its quadrature error crosses its final value in the cycle at 11.30 ns); model 0.841 ns | model settle case and settling run |
+| clk_ref_count, clk_ring_count | 10, 10 | ten-cycle run |
+| ten_cycle_correction_ok | 1, I-to-Q -53.535 to -38.362 ps and vq 0.3559 to 0.0976 V, against -17.354 to -17.328 ps and 0.3222 to 0.0984 V in the settling run | ten-cycle run |
+| vq_settled_v | 0.1227 | settling run, last 16 cycles (not locked, -41,070 ppm) |
+
+The state was range 2 band 5 by the search's rule, where the closed bench takes range 2 band 6 from the model. In every trims round the loop ran towards the pump's high end and the ring left lock.
+
+| Round | Trims run with | Balance vq | Duty I, Q, Ib, Qb | Lock over the 16 cycles | Codes found (I, Q, Ib, Qb) |
+|---|---|---|---|---|---|
+| 1 | every code 0 (16/16), vq from 0.3675 V | 0.4307 V, +20.4 mV between the window's halves | 56.504, 51.674, 56.443, 51.564% | +2,730 ppm, 10.91 ps, not locked | -32, -11, -32, -10 (I and Ib at the end of the range) |
+| 2 | round 1's codes | 0.6105 V, +49.3 mV | 55.300, 37.311, 55.363, 37.501% | +151,816 ppm, 40.77 ps, not locked | -32, +30, -32, +30 (every search at an end) |
+| 3 | round 2's codes | 0.6486 V, +4.4 mV | 56.669, 41.673, 56.683, 41.484% | +214,450 ppm, 10.27 ps, not locked | -32, +30, -32, +30 (every search at an end) |
+
+The bench used I and Ib at 31/0 and Q and Qb at 1/31. No code moved in round 3, but only because every search ended at the end of its range, which the chip flags as duty fail, so the rounds did not converge on a balance.
+
+The fit held lock only from 0.3375 to 0.3975 V, and the balance (0.6486 V) lay above it, so the step was reckoned from the span's upper end and the preset went to 0.3444 V (-10.01 ps on the fit). With the trims at the ends of their range the step measured 16.417 ps before release. After release vq fell in the settling, ten-cycle and settled runs alike, to 0.123, 0.098 and 0.087 V, and the ring left lock. This is the positive feedback that the closed bench met at ff_cold, on the other side of the pulse centres' crossing (0.368 V in this run's fit with every code 0), because this preset lies below it. ten_cycle_correction_ok reads 1 because the error's size fell and vq moved the same way in both runs, but both runs are running away to the pump's low end, so it does not show a correcting loop.
+
+The settled run's running window is 66 periods of the divided clock (16.5 ns), so a ring more than 3% slow holds fewer than 64 cycles of I there, and quad_error, both duty rows and phase order cannot be measured. The ring ran about 14% slow. The closed bench's window also spans three time constants after release, which is why it could read quad_error (26.08 ps), duty (38.60 to 57.59%) and phase order (1) from a ring out of lock. Both benches read locked 0. The closed bench's vq ran to about 0.58 V and this run's to about 0.09 V.
+
+## Corner runs against the 30 minutes
+
+At the 7.4 ms per instance-ns of the closed run's whole deck in the CI run of commit a614321, trims rounds 2 and 3 would take 196 s each and the settled run 491 s. With the other steps as measured, and trims round 1 keeping its wait for a process, the bench would take about 1,830 s (30.5 min) at ss_hot and about 1,590 s (26.6 min) at ff_cold. The ss_hot bench is just over its 30 minutes, mostly because its settling run is sized by the 12 ns cap. The ff_cold bench fits, but only because its settling run is short (a 0.89 ns time constant), and it measures neither quad_error, duty nor phase order.
+
 ## Status
 
 Not fixed. At tt the bench takes about 47 minutes on 2 workers against its 30, and sign-off keeps the closed run. The trims rounds are the longest part (1,354 s of wall time), then the ten-cycle and settled runs side by side (865 s) and the settling run (518 s). Trims that converge in two rounds would save about 5 minutes, which still leaves the bench about 12 minutes over.
+
+At ss_hot and ff_cold, with the pump and detector of the exchanged loop, the bench took 32 and 29 minutes on 2 workers each (sections "Two-run bench at ss_hot" and "Two-run bench at ff_cold"). At ss_hot the settling run's behavioural ring settles about 218 mV below the whole deck's balance, so the settled run is still settling and misses quad_error and both duty rows that the closed run meets. At ff_cold the loop runs away in every run, and the settled run's 66-cycle window is too short to read quad_error, duty or phase order from the slow ring.
