@@ -79,7 +79,7 @@ A trims round holds vq for 3 ns after the ring is let go, the settled run's own 
 
 ## Two-run bench at ss_hot
 
-Design run of `python3 benches/loop.py --corner ss_hot --two-run --workers 2` at commit 2a8c0b6, schematic, 2 workers. The circuits are the main line's, with the pump and detector whose null is the detector's and up and dn exchanged at the pump (design failure "Loop with up and dn exchanged at the pump"). The bench ran side by side with the same bench at ff_cold on 2 workers, and a loop bench at tt shared the machine throughout. It ran to its end without an error in 1,936 s of wall time.
+Every figure in this section is from the design run of `python3 benches/loop.py --corner ss_hot --two-run --workers 2` at commit 2a8c0b6 on 2 workers, schematic. The circuits are the main line's, with the pump and detector whose null is the detector's and up and dn exchanged at the pump (design failure "Loop with up and dn exchanged at the pump"). The bench ran side by side with the same bench at ff_cold on 2 workers, and a loop bench at tt shared the machine throughout. It ran to its end without an error in 1,936 s of wall time.
 
 | Step | Instance-ns | Analysis | Wall time | Side by side with |
 |---|---|---|---|---|
@@ -127,7 +127,7 @@ Against the closed bench's CI run at commit a614321, the loop stays locked in bo
 
 ## Two-run bench at ff_cold
 
-Design run of `python3 benches/loop.py --corner ff_cold --two-run --workers 2` at commit 2a8c0b6, schematic, 2 workers, side by side with the ss_hot run above. It ran to its end without an error in 1,759 s of wall time. One parked ring run of the state search (range 4 band 8, vq at mid-rail) stalled on its time step and was made again with a 1 ps largest step, and its operating point was then found with the preset 5 mV inside the rails.
+Every figure in this section is from the design run of `python3 benches/loop.py --corner ff_cold --two-run --workers 2` at commit 2a8c0b6 on 2 workers, schematic, made side by side with the ss_hot run above. It ran to its end without an error in 1,759 s of wall time. One parked ring run of the state search (range 4 band 8, vq at mid-rail) stalled on its time step and was made again with a 1 ps largest step, and its operating point was then found with the preset 5 mV inside the rails.
 
 | Step | Instance-ns | Analysis | Wall time | Side by side with |
 |---|---|---|---|---|
