@@ -629,10 +629,15 @@ part that is not built yet, and the entry names that part.
        to 60 minutes with today's benches. The two-run form is built and
        run by ``make loop-two-run``, outside sign-off. Its design run at tt took 87 min
        50 s of wall time and 592,723 instance-ns on the shared machine
-       (design failure "Two-run loop bench over its 30 minutes"). In the
-       CI run of commit 3527f23 the spec check alone took 4,817 s. Open.
+       (design failure "Two-run loop bench over its 30 minutes"). In the CI run of commit 3527f23 the spec check alone took 4,817 s.
+       With the exchanged pump its design runs took 1,834, 1,936 and
+       1,759 s at tt, ss_hot and ff_cold (commit 2a8c0b6, schematic), and
+       its settling run does not yet describe the exchanged loop, so
+       sign-off keeps the closed run, which took 964 to 1,271 s a corner
+       in the CI run of commit a614321, where ``signoff run`` took about
+       42 minutes. Open for the two-run form.
      - CI wall time and each bench's logged time and instance-ns. Pending:
-       loop-two-run-form, loop-bench-time, signoff-run-time.
+       loop-two-run-form.
    * - 49
      - The README gave the figures of seven CI runs in one paragraph.
      - A reader quotes a superseded figure.
@@ -708,7 +713,8 @@ part that is not built yet, and the entry names that part.
      - The loop bench picks its state by the band search's rule from its
        own parked ring runs and fits the locked ring against vq at that
        state for the preset. Built into the two-run form (``make
-       loop-two-run``), outside sign-off, and run at tt only (design run, schematic). The committed bench still
+       loop-two-run``), outside sign-off, and run at every corner (design runs at commit
+       2a8c0b6, schematic). The committed bench still
        takes the preset from the ring bench's curve at its 8 GHz state.
      - loop bench log.
    * - 53
@@ -783,9 +789,11 @@ part that is not built yet, and the entry names that part.
        cycles, printing both counts and the error's fall and vq's move
        against the settling run. The other starts from the end state for
        the 64-cycle and held figures. Built into the two-run form (``make
-       loop-two-run``), outside sign-off. Its design run at tt made both runs (104,524 and 114,651
-       instance-ns, schematic). The design failure notes on that branch
-       give their cost but not their figures.
+       loop-two-run``), outside sign-off. Its design runs at every corner with the exchanged pump
+       made both runs. ten_cycle_correction_ok was 0 at tt and ss_hot,
+       where the settling run's loop does not describe the exchange, and 1
+       at ff_cold, where both runs ran away (design failure "Two-run loop
+       bench over its 30 minutes").
      - loop bench at every corner.
    * - 58
      - As first revised, the two-run form came to 45 to 70 minutes a
@@ -810,9 +818,13 @@ part that is not built yet, and the entry names that part.
        took 1,773 s (schematic). The ring bench's design run at tt counted 156,846
        instance-ns against 181,265 before, still 31% over (design failure
        "Ring bench over its instance-ns budget"). The mismatch bench is not
-       built. Open.
+       built. In the CI run of commit a614321 the closed-run loop
+       bench took 964 to 1,271 s a corner and ``signoff run`` about 42
+       minutes, with the ring, logic and model benches at the lowest
+       priority, and the ring bench counted 125,837 to 174,599
+       instance-ns. Open.
      - CI wall time and each bench's logged instance-ns. Pending:
-       ring-bench-budget, loop-bench-time.
+       ring-bench-budget, loop-two-run-form.
    * - 59
      - With the clock 4.2% above band k, bands k and k+1 both lock and
        count exactly, so an equal count keeps k, 0.3% inside its lock edge,
@@ -859,8 +871,10 @@ part that is not built yet, and the entry names that part.
        restart or a cleared enable. Both are merged (design failure "busy
        left high after a fail"). The trims are found again at each new
        balance until no code moves by more than one in the two-run form
-       (``make loop-two-run``), outside sign-off, and in its design run at tt the codes had not
-       converged after three rounds (row 47). Open for the trims.
+       (``make loop-two-run``), outside sign-off, and with the exchanged pump the codes converged in three rounds at
+       tt and ss_hot and ended at their range's limits at ff_cold (design
+       runs at commit 2a8c0b6, schematic). Open for the trims at ff_cold
+       and in sign-off, which takes the model's trims.
      - logic bench monitor_fail, loss_kept_by_relock,
        loss_cleared_by_restart and loss_cleared_by_enable; loop bench log.
    * - 62
