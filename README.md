@@ -48,7 +48,7 @@ Loop bench (the whole deck from the bias operating point, the ring let go at 1.5
 
 At tt with doubled wire loads the loop settles with the rising edges 0.32 ps off quadrature, but I drifts 1.38 ps against ck over the window (-58.9 ppm), over the 1 ps that the lock rule allows, and the highest duty is 0.38% over its limit (stretch rows). The logic bench gave 46 cases and 0 failures around the model with the tt parameters in tests/cases, and the reset test 0 unknown bits of 84. The planted band-7 capacitor took cold_start from 2.501 to 6 us at tt in the faults check, and the planted lock slip failed the logic bench.
 
-The lock transient in doc/lock_transient.png comes from the tt loop bench of the CI run of commit 3728823, with the earlier pump and wiring, started from rest; benches/lock_plot.py drew it from that run's own waves (`make lock-transient` makes a fresh run and draws it again). It is not redrawn for the exchanged loop.
+The lock transient in doc/lock_transient.png comes from a design run of `make lock-transient` at tt at commit d4901c1 (schematic), which made the loop bench's closed run afresh and drew its own waves with benches/lock_plot.py; every loop figure of that run equals the CI run's at tt. The preset holds the I-to-Q spacing about 9 ps off until vq is released at 11.5 ns, the pump then slews vq from 0.55 V down to about 0.37 V, and the spacing settles about 2.5 ps off quadrature by 45 ns.
 
 The ring itself is in quadrature. With vq held at mid-rail, the pump frozen and the trims found there by the duty loop's algorithm, the whole deck's rising edges sit 0.100 ps off quadrature at tt, 0.071 ps at ss_hot and 0.418 ps at ff_cold, with duty 49.81 to 50.11% (design runs of design/held_midrail.py, schematic; the record "Loop held at mid-rail"). Held either side of mid-rail, the outputs' pulse centres move +9.5 ps/V at tt and +15.5 ps/V at ss_hot, and -16.9 ps/V at ff_cold, so the exchanged loop is negative feedback at tt and ss_hot and positive feedback at ff_cold, where it runs vq up and the ring leaves lock.
 
