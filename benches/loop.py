@@ -923,7 +923,7 @@ def deck_instances(text):
         total = 0
         for line in body.splitlines():
             kind = line[:1].upper()
-            if kind and kind in "NRCB":
+            if kind in ("N", "R", "C", "B"):
                 total += 1
             elif kind == "X":
                 name = line.split()[-1]

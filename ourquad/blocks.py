@@ -241,8 +241,10 @@ def pump_fit(late_a, early_a, slope_v_per_s, skew_s, period_s):
     0.51 V, away from the forced runs' mid-rail. At tt this reads 14.6 fF
     against 20.8 fF on the node with the pump held.
     A pump that acts the wrong way gives a negative current, which the model
-    carries, so the loop's sign follows the transistors. Only a free run that
-    disagrees with the forced runs, which no capacitor explains, is an error.
+    carries. The deck wires the detector's up to the pump's up, so the
+    exchange of up and dn at the top's pump instance is not in this figure,
+    and the model keeps the earlier loop sign. Only a free run that disagrees
+    with the forced runs, which no capacitor explains, is an error.
     """
     into_late, into_early = -late_a, -early_a
     gain = 4 * skew_s / period_s

@@ -50,7 +50,7 @@ At tt with doubled wire loads the loop settles with the rising edges 0.32 ps off
 
 The lock transient in doc/lock_transient.png comes from a design run of `make lock-transient` at tt at commit d4901c1 (schematic), which made the loop bench's closed run afresh and drew its own waves with benches/lock_plot.py; every loop figure of that run equals the CI run's at tt. The preset holds the I-to-Q spacing about 9 ps off until vq is released at 11.5 ns, the pump then slews vq from 0.55 V down to about 0.37 V, and the spacing settles about 2.5 ps off quadrature by 45 ns.
 
-The ring itself is in quadrature. With vq held at mid-rail, the pump frozen and the trims found there by the duty loop's algorithm, the whole deck's rising edges sit 0.100 ps off quadrature at tt, 0.071 ps at ss_hot and 0.418 ps at ff_cold, with duty 49.81 to 50.11% (design runs of design/held_midrail.py, schematic; the record "Loop held at mid-rail"). Held either side of mid-rail, the outputs' pulse centres move +9.5 ps/V at tt and +15.5 ps/V at ss_hot, and -16.9 ps/V at ff_cold, so the exchanged loop is negative feedback at tt and ss_hot and positive feedback at ff_cold, where it runs vq up and the ring leaves lock.
+The ring itself is in quadrature. With vq held at mid-rail, the pump frozen and the trims found there by the duty loop's algorithm, the whole deck's rising edges sit 0.100 ps off quadrature at tt, 0.071 ps at ss_hot and 0.418 ps at ff_cold, with duty 49.81 to 50.11% (design runs of design/held_midrail.py, schematic; the record "Loop held at mid-rail"). Held either side of mid-rail, the outputs' pulse centres move +9.5 ps/V at tt and +15.5 ps/V at ss_hot, and -16.9 ps/V at ff_cold (held deck at ff_cold, design run at commit d892aef, schematic; design failure "Loop with up and dn exchanged at the pump"), so the exchanged loop is negative feedback at tt and ss_hot and positive feedback at ff_cold, where it runs vq up and the ring leaves lock.
 
 The model ring is two coupled Adler stages, and a watchdog on the clk_ref side kicks a stopped ring. The range search takes 32-cycle trials and the band search 64-cycle trials. An equal count keeps a band, the nearer band of a locked pair is chosen by the pulled counts of the bands beyond it, and the comparator offset is converted against rdac during the band search and subtracted from the duty readings, as Calibration describes. The duty correction and monitor were shortened to keep the cold start within 3 us, as the design failure "Band search windows against the cold-start time" describes.
 

@@ -45,3 +45,15 @@ The pump's runs were also split, as below. With that, the CI run of commit 37288
 ## Other changes
 
 - The pump's three runs, Q late, Q early and vq free, were one deck run one after another. They are now three decks that run side by side, and with the bias runs shortened they were the longest block run in the model's preparation. In a design run at tt they gave the same figures as before (1.858 uA, offset -19.02 nA, Cq 2.89 fF, reset level 0.3500 V). That run took 116 s of wall time while a CI run loaded the machine.
+
+## Closed decks sharing their cores
+
+In the CI run of commit 9dd605a `signoff run` still took about 79 minutes (spec check 4,010 s, faults check 755 s), over the 60 minutes it is held to until the mismatch, monitor, noise and flow benches join.
+
+### Cause
+
+Each loop corner's closed deck is one ngspice process and the longest run of sign-off, and it shared its core with the ring and model benches' four processes each. It ran at about 18.5 ms of analysis per instance-ns against 11.3 ms alone, and the loop bench took 3,274 to 3,748 s a corner. The loop bench's own model preparation also ignored its `--workers` and ran four processes.
+
+### Fix
+
+The loop bench prepares its model on the processes `--workers` gives, two a corner in sign-off, which fills the 8 cores with the loop's four runs, and the ring, logic and model benches run under `nice -n 19`. In the CI run of commit a614321 the closed decks ran at 6.9 to 7.4 ms per instance-ns, the loop bench took 964 to 1,271 s a corner, and `signoff run` about 42 minutes (spec check 2,109 s, faults check 383 s). The ring bench then took 1,141 and 1,258 s at ss_hot and ff_cold, over its 15 minutes, because it waits for the loop's cores (ring-bench-budget).
