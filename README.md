@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a clean clone of commit 2ecec52 beside the project, with an empty HOME, on 8 cores. It took 41 min 35 s of wall time and ended SIGNOFF OPEN with every failure listed in `signoff/pending`, so it exited 0. The spec check passed 13 of 30 items in 2,076 s, and the faults check 2 of 2 in 388 s. Every figure equals that of the run of commit a614321, which the pending list quotes, and only the bench times differ. The 168 known-answer tests passed. Every figure simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. The ring decks and the loop's whole deck run with a 2 ps largest step, and the bias decks with 10 ps. Against 1 ps these steps moved the figures by at most 0.10 ps, 0.07% of duty and 0.03% of frequency, as the design failure "Sign-off over its time limits" records. Earlier runs are in the table of the document "CI runs".
+The figures below come from a run of `.ci/run` in a clean clone of commit 6f41a45 beside the project, with an empty HOME, on 8 cores. It took 49 min 3 s of wall time and ended SIGNOFF OPEN with every failure listed in `signoff/pending`, so it exited 0. The spec check passed 13 of 30 items in 2,493 s, and the faults check 2 of 2 in 420 s. Every figure equals that of the run of commit a614321, which the pending list quotes, and only the bench times differ: every bench took 10 to 20% longer than in the runs of a614321 and 2ecec52 (42 and 41.5 minutes), with the same benches and figures. The 168 known-answer tests passed. Every figure simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. The ring decks and the loop's whole deck run with a 2 ps largest step, and the bias decks with 10 ps. Against 1 ps these steps moved the figures by at most 0.10 ps, 0.07% of duty and 0.03% of frequency, as the design failure "Sign-off over its time limits" records. Earlier runs are in the table of the document "CI runs".
 
 The quadrature pump now has a null that is equal up and dn duty whatever their overlap, the detector holds 50% duty at exact quadrature at every corner, and up and dn are exchanged at the pump, because on transistors the outputs' pulse centres move later as vq rises at tt and ss_hot (design failure "Loop with up and dn exchanged at the pump"). The loop bench's model preparation takes two ngspice processes a corner, and the ring, logic and model benches run at the lowest priority, so the loop's single-process decks keep whole cores.
 
@@ -24,27 +24,27 @@ Ring bench (lock by Adler fits of each kept state, confirmed by locked runs at t
 
 | Corner | lock_low_ghz | lock_high_ghz | band_overlap_pct | injection_shift_pct | span (forwarded clock) | start | instance-ns | wall time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.834 | 9.067 | 5.96 | +0.59 | 2.98 to 14.61 GHz | oscillates, locked 3.11 ns after `ring_rst` falls | 130,485 | 838 s |
-| ss_hot | 6.939 | 9.081 | 5.96 | -0.41 | 2.50 to 12.03 GHz | oscillates, locked 2.24 ns after the fall | 125,837 | 1,126 s |
-| ff_cold | 6.783 | 9.403 | 7.26 | +1.22 | 4.13 to 18.73 GHz | oscillates, not locked | 174,599 | 1,207 s |
-| tt, wire_scale 2 | 6.969 | 9.178 | 6.51 | -0.42 | 2.96 to 13.12 GHz | oscillates, locked 2.74 ns after the fall | 133,350 | 399 s |
+| tt | 6.834 | 9.067 | 5.96 | +0.59 | 2.98 to 14.61 GHz | oscillates, locked 3.11 ns after `ring_rst` falls | 130,485 | 988 s |
+| ss_hot | 6.939 | 9.081 | 5.96 | -0.41 | 2.50 to 12.03 GHz | oscillates, locked 2.24 ns after the fall | 125,837 | 1,286 s |
+| ff_cold | 6.783 | 9.403 | 7.26 | +1.22 | 4.13 to 18.73 GHz | oscillates, not locked | 174,599 | 1,432 s |
+| tt, wire_scale 2 | 6.969 | 9.178 | 6.51 | -0.42 | 2.96 to 13.12 GHz | oscillates, locked 2.74 ns after the fall | 133,350 | 425 s |
 
 Model bench (cold start includes band search, duty trim and the monitor pass; the worst of 7.2, 8.0 and 8.8 GHz, midway between two bands, and a 7.2 GHz start that forces one band retry):
 
 | Corner | cold_start_us | out_of_range_flagged | assertion_failures | model time constant | wall time |
 |---|---|---|---|---|---|
-| tt | 2.501, the retry case | 2 | 0 | 10.11 ns | 665 s |
-| ss_hot | 2.736, the retry case | 2 | 0 | 22.52 ns | 668 s |
-| ff_cold | 2.423, the retry case | 2 | 0 | 1.74 ns | 648 s |
+| tt | 2.501, the retry case | 2 | 0 | 10.11 ns | 774 s |
+| ss_hot | 2.736, the retry case | 2 | 0 | 22.52 ns | 773 s |
+| ff_cold | 2.423, the retry case | 2 | 0 | 1.74 ns | 754 s |
 
 Loop bench (the whole deck from the bias operating point, the ring let go at 1.5 ns, vq tied to the preset by a bench switch for the 10 ns hold, then three time constants capped at 12 ns, the 64-cycle window and a window with vq held at its settled value; trims and balance point from the model's calibration):
 
 | Corner | locked | quad_step_ps | quad_error_ps (vq held) | duty | vq settled | phase_order | power_mw | model_settle_error_pct | wall time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 9.17 | 2.69 (2.41) | 50.01 to 51.95% | 0.369 V | 1 | 0.351 | not measured, the error ends at 24.3% of the step | 1,237 s |
-| ss_hot | 1 | 0.86 | 0.72 (0.21) | 50.22 to 51.14% | 0.359 V | 1 | 0.332 | not measured, the error ends at 508% of the step | 1,289 s |
-| ff_cold | 0 | 6.17 | 26.08, the ring out of lock | 38.60 to 57.59% | 0.582 V | 1 | 0.385 | not measured, the error ends at 100.2% of the step | 940 s |
-| tt, wire_scale 2 | 0 | 7.64 | 0.32 (0.03) | 51.33 to 51.88% | 0.357 V | 1 | 0.393 | 84.0, transistors 99.0 ns against the model's 15.8 ns | 1,237 s |
+| tt | 1 | 9.17 | 2.69 (2.41) | 50.01 to 51.95% | 0.369 V | 1 | 0.351 | not measured, the error ends at 24.3% of the step | 1,468 s |
+| ss_hot | 1 | 0.86 | 0.72 (0.21) | 50.22 to 51.14% | 0.359 V | 1 | 0.332 | not measured, the error ends at 508% of the step | 1,530 s |
+| ff_cold | 0 | 6.17 | 26.08, the ring out of lock | 38.60 to 57.59% | 0.582 V | 1 | 0.385 | not measured, the error ends at 100.2% of the step | 1,151 s |
+| tt, wire_scale 2 | 0 | 7.64 | 0.32 (0.03) | 51.33 to 51.88% | 0.357 V | 1 | 0.393 | 84.0, transistors 99.0 ns against the model's 15.8 ns | 1,504 s |
 
 At tt with doubled wire loads the loop settles with the rising edges 0.32 ps off quadrature, but I drifts 1.38 ps against ck over the window (-58.9 ppm), over the 1 ps that the lock rule allows, and the highest duty is 0.38% over its limit (stretch rows). The logic bench gave 46 cases and 0 failures around the model with the tt parameters in tests/cases, and the reset test 0 unknown bits of 84. The planted band-7 capacitor took cold_start from 2.501 to 6 us at tt in the faults check, and the planted lock slip failed the logic bench.
 
@@ -61,7 +61,7 @@ These rows are not met. Each item has its figure and reason in `signoff/pending`
 - At tt the quadrature is 2.69 ps and the highest duty 51.95% with the model's trims. With the trims found on the transistors (`make loop-duty`, design run, schematic) the duty is 48.90 to 51.08% and the quadrature 2.56 ps (1.49 ps held), but the ring drifts 2.39 ps over the window.
 - The model does not describe the exchanged wiring: its pump and its centre gain each keep the earlier sign, which cancel at tt and ss_hot. The loop bench fits no transistor time constant at any corner, so model_agreement has no figure.
 - The worst start case locks at tt and ss_hot. At ff_cold it oscillates out of lock.
-- The ring bench counts 126,000 to 175,000 instance-ns a corner against the plan's 120,000, and takes 19 and 20 minutes at ss_hot and ff_cold against 15. The plan's two-run form of the loop bench is built (`make loop-two-run`) but over its budget, so sign-off makes the closed run, which now takes 16 to 21 minutes a corner.
+- The ring bench counts 126,000 to 175,000 instance-ns a corner against the plan's 120,000, and takes 21 and 24 minutes at ss_hot and ff_cold against 15. The plan's two-run form of the loop bench is built (`make loop-two-run`) but over its budget, so sign-off makes the closed run, which now takes 16 to 26 minutes a corner.
 - The mismatch, monitor and noise benches and the logic's flow are not built.
 
 ## Sign-off
@@ -83,7 +83,7 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 | `make ring-start` | every latched and common-mode start through `ring_rst` at both ends of the pump's range |
 | `make ring-core`, `make loop-behavioural` | design decks of the ring and of the quadrature loop with behavioural detector and pump |
 
-`.ci/run` installs the missing system packages (make, rsync, Icarus Verilog and python3-venv) from apt and the Python packages into build/venv, then runs `make build` and `make test`. Its latest run, of commit 2ecec52 in a clean clone, took 41 min 35 s of wall time and ended SIGNOFF OPEN (Results). Every earlier CI run, with its wall time, check times, verdict and headline figures, is in the table of the document "CI runs" in `doc/`.
+`.ci/run` installs the missing system packages (make, rsync, Icarus Verilog and python3-venv) from apt and the Python packages into build/venv, then runs `make build` and `make test`. Its latest run, of commit 6f41a45 in a clean clone, took 49 min 3 s of wall time and ended SIGNOFF OPEN (Results). Every earlier CI run, with its wall time, check times, verdict and headline figures, is in the table of the document "CI runs" in `doc/`.
 
 ## Files
 
