@@ -12,10 +12,14 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.svh"
+CASES = ROOT / "tests" / "cases"
+PARAMETERS = CASES / "model_params_tt.svh"
 BENCH = ROOT / "benches" / "logic_tb.sv"
-# Four simulations at once keep the bench to a few minutes of wall time beside the sign-off's other benches
-WORKERS = 4
+WORKERS = 1
+
+# Cold-start sweeps, one simulation a corner at that corner's model parameters
+CORNERS = ("tt", "ss_hot", "ff_cold")
+SWEEP_RUNS = {f"sweep_{corner}": [f"sweep_{corner}_{k // 10}g{k % 10}" for k in range(72, 89)] for corner in CORNERS}
 
 # Runs on the model and the cases each one prints; a later case of a run starts from the state the earlier left
 MODEL_RUNS = {
@@ -37,6 +41,8 @@ MODEL_RUNS = {
     "enables": ["enable_duty", "enable_force_trim", "enable_monitor"],
     "force_trim_decision": ["force_trim_decision"],
     "between": [f"between_{index}" for index in range(1, 5)],
+    "quad_off": ["quad_loop_off"],
+    "straddle": ["straddle_nearer_fast", "straddle_nearer_slow"],
 }
 BARE_RUNS = {"registers": ["registers"]}
 
@@ -102,9 +108,10 @@ def main():
                         help="design runs only: run just this simulation (repeatable)")
     arguments = parser.parse_args()
     started = time.monotonic()
-    unknown = [name for name in arguments.run if name not in MODEL_RUNS and name not in BARE_RUNS]
+    known = [*SWEEP_RUNS, *MODEL_RUNS, *BARE_RUNS]
+    unknown = [name for name in arguments.run if name not in known]
     if unknown:
-        log(f"failed: unknown run {', '.join(unknown)}; runs are {', '.join([*MODEL_RUNS, *BARE_RUNS])}")
+        log(f"failed: unknown run {', '.join(unknown)}; runs are {', '.join(known)}")
         return 1
     parameters = arguments.parameters.resolve()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic-bench")
@@ -125,13 +132,35 @@ def main():
         model_image = compile_image(folder, "model", logic + sources("model") + [BENCH], [])
         bare_image = compile_image(folder, "bare", logic + [BENCH], ["BARE"])
 
-        # Run the simulations side by side, one Icarus process each, and report them in the table's order
+        # Build one model image a corner for the sweeps; a corner that can't be built fails its cases
+        wanted = [name for name in SWEEP_RUNS if not arguments.run or name in arguments.run]
+        sweeps = []
+        for name in wanted:
+            corner = name[len("sweep_"):]
+            corner_parameters = CASES / f"model_params_{corner}.svh"
+            corner_folder = folder / name
+            try:
+                if not corner_parameters.is_file():
+                    raise BenchError(f"the model parameters {corner_parameters} are missing")
+                corner_folder.mkdir(exist_ok=True)
+                shutil.copyfile(corner_parameters, corner_folder / "model_params.svh")
+                log(f"compiling the {corner} sweep in {corner_folder}")
+                sweeps.append((corner_folder, compile_image(corner_folder, "model", logic + sources("model") + [BENCH],
+                                                            []), name, SWEEP_RUNS[name]))
+            except (BenchError, OSError) as error:
+                log(f"failed: {name}: {error}")
+                for case in SWEEP_RUNS[name]:
+                    results.append((case, False, f"the {corner} sweep did not run"))
+                    log(f"FAIL {case}: the {corner} sweep did not run")
+
+        # Run the simulations side by side, the sweeps first as the longest, and report them in the table's order
         total_cpu = 0.0
-        table = [(image, name, cases) for image, runs in ((model_image, MODEL_RUNS), (bare_image, BARE_RUNS))
-                 for name, cases in runs.items() if not arguments.run or name in arguments.run]
+        table = sweeps + [(folder, image, name, cases)
+                          for image, runs in ((model_image, MODEL_RUNS), (bare_image, BARE_RUNS))
+                          for name, cases in runs.items() if not arguments.run or name in arguments.run]
         with ThreadPoolExecutor(arguments.workers) as pool:
-            futures = [pool.submit(run, folder, image, name, cases) for image, name, cases in table]
-            for (_, name, cases), future in zip(table, futures):
+            futures = [pool.submit(run, where, image, name, cases) for where, image, name, cases in table]
+            for (_, _, name, cases), future in zip(table, futures):
                 lines, verdicts, broke, cpu = future.result()
                 log(f"run {name}")
                 for line in lines:

@@ -20,6 +20,9 @@ module logic_tb;
   localparam real CLIPPED_OFFSET_V = 0.2;
   localparam real NEAREST_LIMIT = 0.027;
   localparam real QUAD_STEP_S = 3.0e-12;
+  localparam real VQ_DISPLACED_V = 0.04;
+  localparam real VQ_SETTLED_V = 0.002;
+  localparam real VQ_KEPT_V = 1.0e-4;
 
   real forwarded_hz, drift_per_us, comparator_offset_v, ring_detune, vq;
   logic clock_stop, ring_stop, rst_n, sclk, cs_n, mosi, miso, lock, i, q, ib, qb, clk_ring, clk_ref;
@@ -945,6 +948,247 @@ module logic_tb;
                          : 0.054;
     return target * (1.0 + half_range + step / 2.0) / centre - 1.0;
   endfunction
+
+  // Band trials of the search, as band:error over each window
+  string trials;
+
+  always @(negedge clk_ring)
+    if (`LOGIC.u_search.window_end && (`LOGIC.u_search.state == 2 || `LOGIC.u_search.state == 3))
+      if (`LOGIC.u_search.straddle)
+        trials = {trials, $sformatf(" %0d:%0d/128", `LOGIC.u_search.band, `LOGIC.u_search.error_long)};
+      else trials = {trials, $sformatf(" %0d:%0d", `LOGIC.u_search.band, `LOGIC.u_search.error)};
+
+  // Cold starts every 0.1 GHz over the range, each to lock, at the corner whose parameters the image holds
+  task automatic sweep(input string corner);
+    real ghz, offset, distance, worst, worst_ghz, latest_ps, latest_ghz;
+    int misses;
+    string locked;
+    worst = -1.0;
+    worst_ghz = 0.0;
+    latest_ps = -1.0;
+    latest_ghz = 0.0;
+    misses = 0;
+    for (int k = 72; k <= 88; k++) begin
+      ghz = k / 10.0;
+      begin_case($sformatf("sweep_%s_%0dg%0d", corner, k / 10, k % 10));
+      forwarded_hz = ghz * 1.0e9;
+      trials = "";
+      start();
+      wait_lock(COLD_LIMIT_PS, lock_ps);
+      offset = -100.0 * $ln(forwarded_hz / centre_hz(range_code(), band_code()));
+      distance = offset < 0.0 ? -offset : offset;
+      locked = "no lock";
+      if (lock_ps >= 0.0) locked = $sformatf("lock %0.3f us", lock_ps / 1.0e6);
+      note($sformatf("%0.1f GHz: range %0d band %0d, %+0.2f%% from the clock, %s, retried %0d, trials%s", ghz,
+                     range_code(), band_code(), offset, locked, `LOGIC.u_sequencer.retried, trials));
+      if (lock_ps < 0.0) fail($sformatf("no lock within 3 us at %0.1f GHz", ghz));
+      else #20000.0;
+      if (lock_ps > latest_ps) begin
+        latest_ps = lock_ps;
+        latest_ghz = ghz;
+      end
+      if (distance > 100.0 * NEAREST_LIMIT) begin
+        misses++;
+        fail($sformatf("the band in use is %0.2f%% from the clock, more than %0.1f%%", distance,
+                       100.0 * NEAREST_LIMIT));
+      end
+      if (distance > worst) begin
+        worst = distance;
+        worst_ghz = ghz;
+      end
+      end_case();
+    end
+    note($sformatf("sweep %s: worst band %0.2f%% from the clock at %0.1f GHz, %0d clocks beyond %0.1f%%, latest lock %0.3f us at %0.1f GHz",
+                   corner, worst, worst_ghz, misses, 100.0 * NEAREST_LIMIT, latest_ps / 1.0e6, latest_ghz));
+  endtask
+
+  // A pair of bands that straddles the clock with neither locked, the nearer one fast or slow. The model's lock
+  // range is narrowed to a tenth of the pair's step, so the clock, 0.35 of a step from the nearer band, lies in
+  // the gap between the two bands' lock ranges.
+  real straddle_half;
+
+  task automatic straddle(input logic nearer_fast);
+    int r, b, picked, nearer;
+    real fast_hz, slow_hz;
+    begin_case(nearer_fast ? "straddle_nearer_fast" : "straddle_nearer_slow");
+    forwarded_hz = 8.0e9;
+    trials = "";
+    start();
+    fork
+      wait (`LOGIC.u_search.state == 2);
+      #(COLD_LIMIT_PS);
+    join_any
+    disable fork;
+    if (`LOGIC.u_search.state != 2) begin
+      fail("the band search never began");
+      end_case();
+      return;
+    end
+
+    // Put the clock 35% of the way from the nearer band of the pair around 8 GHz in the range found
+    r = `LOGIC.u_search.range_code;
+    b = 0;
+    for (int k = 0; k < 15; k++) if (centre_hz(r, k) >= 8.0e9) b = k;
+    fast_hz = centre_hz(r, b);
+    slow_hz = centre_hz(r, b + 1);
+    forwarded_hz = nearer_fast ? $exp(0.65 * $ln(fast_hz) + 0.35 * $ln(slow_hz))
+                               : $exp(0.35 * $ln(fast_hz) + 0.65 * $ln(slow_hz));
+    nearer = nearer_fast ? b : b + 1;
+    straddle_half = 0.1 * $ln(fast_hz / slow_hz);
+    force dut.core.state_half = straddle_half;
+    note($sformatf("range %0d bands %0d and %0d at %0.4f and %0.4f GHz, clock %0.4f GHz, lock half range %0.2f%%", r, b,
+                   b + 1, fast_hz * 1.0e-9, slow_hz * 1.0e-9, forwarded_hz * 1.0e-9, 100.0 * straddle_half));
+    fork
+      @(posedge `LOGIC.u_search.done);
+      #(COLD_LIMIT_PS);
+    join_any
+    disable fork;
+    picked = `LOGIC.u_search.band;
+    release dut.core.state_half;
+    dut.core.state_half = dut.core.lock_half_range(range_code(), band_code());
+    note($sformatf("search done %b in band %0d, trials%s", `LOGIC.u_search.done, picked, trials));
+    if (`LOGIC.u_search.done !== 1'b1) fail("the band search did not end within 3 us");
+    else if (!`LOGIC.u_search.have_long_top || !`LOGIC.u_search.have_long_above)
+      fail("the pair was not compared over the longer window");
+    else if (picked != nearer) fail($sformatf("the search picked band %0d, not the nearer band %0d", picked, nearer));
+    end_case();
+  endtask
+
+  // Mean, lowest and highest vq of each clk_ring cycle while sampling
+  real vq_means [$], vq_lows [$], vq_highs [$];
+  real vq_sum = 0.0, vq_low = 1.0e9, vq_high = -1.0e9;
+  int vq_samples = 0, qhold_falls = 0;
+  logic vq_sampling = 1'b0;
+
+  always @(negedge dut.qhold) qhold_falls++;
+
+  // Sample on an odd grid against the 125 ps ripple, so the mean does not alias
+  initial forever begin
+    wait (vq_sampling === 1'b1);
+    while (vq_sampling === 1'b1) begin
+      vq_sum += vq;
+      vq_samples++;
+      if (vq < vq_low) vq_low = vq;
+      if (vq > vq_high) vq_high = vq;
+      #9.7;
+    end
+  end
+
+  always @(posedge clk_ring)
+    if (vq_sampling === 1'b1 && vq_samples > 0) begin
+      vq_means.push_back(vq_sum / vq_samples);
+      vq_lows.push_back(vq_low);
+      vq_highs.push_back(vq_high);
+      vq_sum = 0.0;
+      vq_samples = 0;
+      vq_low = 1.0e9;
+      vq_high = -1.0e9;
+    end
+
+  task automatic sample_vq();
+    vq_means.delete();
+    vq_lows.delete();
+    vq_highs.delete();
+    vq_sum = 0.0;
+    vq_samples = 0;
+    vq_low = 1.0e9;
+    vq_high = -1.0e9;
+    vq_sampling = 1'b1;
+  endtask
+
+  // Mean and spread of vq over the cycles from first to last, counted back from the latest
+  task automatic vq_window(input int first, input int last, output real mean, output real low, output real high);
+    int size;
+    size = vq_means.size();
+    mean = 0.0;
+    low = 1.0e9;
+    high = -1.0e9;
+    for (int k = size - first; k <= size - last; k++) begin
+      mean += vq_means[k] / (first - last + 1);
+      if (vq_lows[k] < low) low = vq_lows[k];
+      if (vq_highs[k] > high) high = vq_highs[k];
+    end
+  endtask
+
+  // Quadrature loop disabled: the pump settles through the injection check, then qhold keeps vq there
+  task automatic quad_loop_off();
+    real released, earlier, settled, low, high, held, kept, running, ignored, elapsed;
+    int falls_before;
+    logic [7:0] status;
+    begin_case("quad_loop_off");
+    forwarded_hz = 8.0e9;
+    start();
+    write_register(CTRL, 8'h61);
+    fork
+      wait (`LOGIC.u_check.state != 0 && dut.qhold === 1'b0);
+      #(COLD_LIMIT_PS);
+    join_any
+    disable fork;
+    if (dut.qhold !== 1'b0) begin
+      fail("the check never released the pump");
+      end_case();
+      return;
+    end
+
+    // Start the pump away from vref, as the qdelay cells' mismatch leaves vref away from the null
+    dut.pump.vq = vq + VQ_DISPLACED_V;
+    released = vq;
+    note($sformatf("pump released %0.3f us after reset release, vq moved to %0.4f V", ($realtime - start_ps) / 1.0e6,
+                   released));
+    sample_vq();
+    fork
+      @(posedge dut.qhold);
+      #(COLD_LIMIT_PS);
+    join_any
+    disable fork;
+    if (dut.qhold !== 1'b1) begin
+      vq_sampling = 1'b0;
+      fail("qhold did not rise within 3 us of the pump's release");
+      end_case();
+      return;
+    end
+    held = vq;
+    note($sformatf("qhold rose %0.3f us after reset release, sequencer state %0d, check state %0d",
+                   ($realtime - start_ps) / 1.0e6, `LOGIC.u_sequencer.state, `LOGIC.u_check.state));
+    if (`LOGIC.u_sequencer.state != 4 || `LOGIC.u_check.state != 4)
+      fail("qhold rose before the check passed");
+    if (vq_means.size() < 64) fail($sformatf("the pump ran only %0d clk_ring cycles", vq_means.size()));
+    else begin
+      vq_window(64, 33, earlier, ignored, ignored);
+      vq_window(32, 1, settled, low, high);
+      note($sformatf("vq settled at %0.4f V (%0.4f V 32 cycles earlier, %0.4f to %0.4f V over the last 32), held at %0.4f V",
+                     settled, earlier, low, high, held));
+      if (earlier - settled > VQ_SETTLED_V || settled - earlier > VQ_SETTLED_V)
+        fail($sformatf("vq was still moving %0.1f mV in 32 cycles when qhold rose", 1.0e3 * (settled - earlier)));
+      if (held < low || held > high) fail("vq held outside its last 32 cycles' swing");
+    end
+
+    // Lock, then vq must not move for 1 us with qhold high
+    falls_before = qhold_falls;
+    wait_lock(COLD_LIMIT_PS, lock_ps);
+    if (lock_ps < 0.0) fail("no lock within 3 us with the quadrature loop disabled");
+    else note($sformatf("lock %0.3f us after reset release", lock_ps / 1.0e6));
+    hold_lock(1.0e6, "1 us with vq held");
+    kept = vq;
+    note($sformatf("vq %0.4f V 1 us after lock, quadrature readings %s", kept, quad_text()));
+    if (qhold_falls != falls_before) fail("qhold fell with the loop disabled");
+    if (kept - held > VQ_KEPT_V || held - kept > VQ_KEPT_V)
+      fail($sformatf("vq moved %0.2f mV while held", 1.0e3 * (kept - held)));
+    read_register(STATUS, status);
+    if (status !== 8'h01) fail($sformatf("STATUS 0x%02h is not lock alone", status));
+
+    // Enable the loop again: it runs from where it was held and stays there
+    write_register(CTRL, 8'h71);
+    hold_lock(0.3e6, "0.3 us with the loop enabled again");
+    vq_window(64, 1, running, low, high);
+    vq_sampling = 1'b0;
+    note($sformatf("vq %0.4f V with the loop enabled again (%0.4f to %0.4f V), %+0.2f mV from where it settled",
+                   running, low, high, 1.0e3 * (running - settled)));
+    if (dut.qhold !== 1'b0) fail("qhold stayed high with the loop enabled");
+    if (running - settled > VQ_SETTLED_V || settled - running > VQ_SETTLED_V)
+      fail("the running loop's vq is not where the disabled loop settled");
+    end_case();
+  endtask
 `endif
 
   // Register port: reset values, then every writable register written and read back
@@ -1392,6 +1636,13 @@ module logic_tb;
       end
     end
 
+    else if (run_name == "quad_off") quad_loop_off();
+    else if (run_name == "straddle") begin
+      straddle(1'b1);
+      straddle(1'b0);
+    end
+    else if (run_name.len() > 6 && run_name.substr(0, 5) == "sweep_") sweep(run_name.substr(6, run_name.len() - 1));
+
     else if (run_name == "phases") begin
       for (int step = 0; step < 8; step++) phase_step(step);
     end
@@ -1402,10 +1653,14 @@ module logic_tb;
     $finish;
   end
 
-  // Stop a run that goes on too long
+  // Stop a run that goes on too long; a sweep makes 17 cold starts of up to 3 us
   initial begin
-    #40.0e6;
-    $display("logic_tb: FAIL %s: the run passed 40 us", name);
+    string run_given;
+    real limit_us;
+    limit_us = $value$plusargs("run=%s", run_given) && run_given.len() > 6 && run_given.substr(0, 5) == "sweep_"
+               ? 60.0 : 40.0;
+    #(limit_us * 1.0e6);
+    $display("logic_tb: FAIL %s: the run passed %0.0f us", name, limit_us);
     $finish;
   end
 

@@ -3,6 +3,9 @@ module ourquad_search
   import ourquad_pkg::*;
 #(
   parameter int SETTLE = 4,
+  // A band trial waits until the ring has pulled in. The count lags the band code by four clk_ring cycles (band
+  // register, Gray synchronizer and decode), and a band a little inside its lock edge takes about 100 ring cycles.
+  parameter int BAND_SETTLE = 16,
   parameter int RANGE_WINDOW = 32,
   parameter int BAND_WINDOW = 64,
   parameter int FAIL_COUNTS = 2
@@ -33,13 +36,16 @@ module ourquad_search
   logic [4:0] lowest_dropped;
   logic keep, window_end;
 
-  // Signed count errors of the top band kept, the band above it and the two below it
-  logic signed [COUNT_WIDTH:0] error, error_top, error_above, error_below, error_second;
-  logic have_top, have_above, have_below, have_second;
+  // Signed count errors of the top band kept, the band above it and the two below it, and of the top band and the
+  // one above over the longer compare window
+  logic signed [COUNT_WIDTH:0] error, error_long, error_top, error_above, error_below, error_second;
+  logic signed [COUNT_WIDTH:0] long_top, long_above;
+  logic have_top, have_above, have_below, have_second, have_long_top, have_long_above, straddle;
 
   assign window_count = count - snapshot;
   assign window_end = measuring && timer == 0;
   assign error = $signed({1'b0, window_count}) - $signed((COUNT_WIDTH + 1)'(BAND_WINDOW));
+  assign error_long = $signed({1'b0, window_count}) - $signed((COUNT_WIDTH + 1)'(2 * BAND_WINDOW));
 
   // A locked band counts exactly the target, so an equal count keeps the band
   assign keep = window_count <= COUNT_WIDTH'(BAND_WINDOW);
@@ -52,6 +58,9 @@ module ourquad_search
   // Choice once the counts around the top band are in
   logic next_known, choice_ready, pick_fail;
   logic [3:0] next_band, pick;
+
+  // The top band counts under the target and the one above over it, neither exact
+  assign straddle = state == NEIGHBOURS && have_top && have_above && top != 4'd15 && error_top < 0 && error_above > 0;
 
   always_comb begin
     next_known = 1'b0;
@@ -66,11 +75,21 @@ module ourquad_search
       // Even the fastest band is slow
       next_known = 1'b1;
       pick = top;
-    end else if (error_top < 0) begin
+    end else if (error_top < 0 && (top == 4'd15 || error_above <= 0)) begin
 
-      // No band locks, so the smaller pulled error of the two around the clock wins
+      // Even the slowest band is fast, or the band above counts no more than the target
       next_known = 1'b1;
       pick = (top != 4'd15 && size(error_above) < size(error_top)) ? top + 1'b1 : top;
+    end else if (error_top < 0 && !have_long_top) begin
+      next_band = top;
+    end else if (error_top < 0 && !have_long_above) begin
+      next_band = top + 1'b1;
+    end else if (error_top < 0) begin
+
+      // The pair straddles the clock with neither exact, so each is counted again over twice the window, which
+      // resolves their pulled errors to half a count of the trial window, and the smaller wins
+      next_known = 1'b1;
+      pick = size(long_above) < size(long_top) ? top + 1'b1 : top;
     end else if (top == 4'd0) begin
       next_known = 1'b1;
     end else if (!have_below) begin
@@ -113,10 +132,14 @@ module ourquad_search
       error_above <= '0;
       error_below <= '0;
       error_second <= '0;
+      long_top <= '0;
+      long_above <= '0;
       have_top <= 1'b0;
       have_above <= 1'b0;
       have_below <= 1'b0;
       have_second <= 1'b0;
+      have_long_top <= 1'b0;
+      have_long_above <= 1'b0;
       range_code <= '0;
       band <= 4'd15;
       done <= 1'b0;
@@ -131,7 +154,8 @@ module ourquad_search
         end else if (!measuring) begin
           measuring <= 1'b1;
           snapshot <= count;
-          timer <= state == RANGE_SEARCH ? 8'(RANGE_WINDOW - 1) : 8'(BAND_WINDOW - 1);
+          timer <= state == RANGE_SEARCH ? 8'(RANGE_WINDOW - 1) : straddle ? 8'(2 * BAND_WINDOW - 1)
+                 : 8'(BAND_WINDOW - 1);
         end
       end
 
@@ -161,7 +185,7 @@ module ourquad_search
         fail <= pick_fail;
       end else if (window_end) begin
         measuring <= 1'b0;
-        timer <= 8'(SETTLE - 1);
+        timer <= state == RANGE_SEARCH && range_mask != 3'b001 ? 8'(SETTLE - 1) : 8'(BAND_SETTLE - 1);
         case (state)
 
           // Keep a range bit while the ring is still slow
@@ -177,6 +201,8 @@ module ourquad_search
               have_above <= 1'b0;
               have_below <= 1'b0;
               have_second <= 1'b0;
+              have_long_top <= 1'b0;
+              have_long_above <= 1'b0;
             end else begin
               if (window_count > COUNT_WIDTH'(RANGE_WINDOW)) begin
                 range_kept <= range_kept | range_mask;
@@ -214,7 +240,13 @@ module ourquad_search
 
           // Store the count of the band just measured
           NEIGHBOURS:
-            if (band == top) begin
+            if (straddle && band == top) begin
+              have_long_top <= 1'b1;
+              long_top <= error_long;
+            end else if (straddle) begin
+              have_long_above <= 1'b1;
+              long_above <= error_long;
+            end else if (band == top) begin
               have_top <= 1'b1;
               error_top <= error;
             end else if (band == top + 1'b1) begin
@@ -234,7 +266,7 @@ module ourquad_search
 
         // Move to the next band to count, and settle there
         band <= next_band;
-        timer <= 8'(SETTLE - 1);
+        timer <= 8'(BAND_SETTLE - 1);
       end
     end
 

@@ -53,10 +53,14 @@ module ourquad_sequencer #(
   logic [4:0] timer;
   logic retried, mon_allowed, mon_first, lock_seen, pass_judged;
   logic [1:0] passes_out;
-  logic duty_finished, lock_ready, can_step, lost, begin_check, to_fail, duty_failed, mon_failed;
+  logic duty_finished, quad_parked, lock_ready, can_step, lost, begin_check, to_fail, duty_failed, mon_failed;
   logic force_trim_last, duty_en_last, mon_en_last, changed, redo, gap, again, quiet, trim_search;
 
   assign duty_finished = force_trim || !duty_en || duty_done;
+
+  // With the quadrature loop disabled the pump still settles through the check, and is held from the first
+  // cycle in which the check has passed and the trims are final, so vq keeps the null of the trims in use
+  assign quad_parked = !quad_en && state == TRACK && duty_finished;
   assign lock_ready = state == TRACK && duty_finished && !duty_fail && (mon_first || !mon_en);
   assign lock = lock_ready && in_limit && !check_slip;
   assign lost = state == TRACK && (check_slip || (lock_seen && !in_limit));
@@ -127,7 +131,7 @@ module ourquad_sequencer #(
       // Drive the analog controls from the state
       injen <= state != START;
       qrst <= state == START || state == SEARCH || state == STEP;
-      qhold <= state == START || state == SEARCH || state == STEP || state == FAIL || !quad_en;
+      qhold <= state == START || state == SEARCH || state == STEP || state == FAIL || quad_parked;
 
       if (lock) lock_seen <= 1'b1;
       if (mon_pass_done) mon_first <= 1'b1;
