@@ -949,8 +949,11 @@ module logic_tb;
     return target * (1.0 + half_range + step / 2.0) / centre - 1.0;
   endfunction
 
-  // Band trials of the search, as band:error over each window
+  // Band trials of the search, as band:error over each window, and the time the search ended
   string trials;
+  real search_done_ps = -1.0;
+
+  always @(posedge `LOGIC.u_search.done) search_done_ps = $realtime;
 
   always @(negedge clk_ring)
     if (`LOGIC.u_search.window_end && (`LOGIC.u_search.state == 2 || `LOGIC.u_search.state == 3))
@@ -974,11 +977,13 @@ module logic_tb;
       forwarded_hz = ghz * 1.0e9;
       trials = "";
       start();
+      search_done_ps = -1.0;
       wait_lock(COLD_LIMIT_PS, lock_ps);
       offset = -100.0 * $ln(forwarded_hz / centre_hz(range_code(), band_code()));
       distance = offset < 0.0 ? -offset : offset;
       locked = "no lock";
-      if (lock_ps >= 0.0) locked = $sformatf("lock %0.3f us", lock_ps / 1.0e6);
+      if (lock_ps >= 0.0) locked = $sformatf("search %0.3f us, lock %0.3f us", (search_done_ps - start_ps) / 1.0e6,
+                                             lock_ps / 1.0e6);
       note($sformatf("%0.1f GHz: range %0d band %0d, %+0.2f%% from the clock, %s, retried %0d, trials%s", ghz,
                      range_code(), band_code(), offset, locked, `LOGIC.u_sequencer.retried, trials));
       if (lock_ps < 0.0) fail($sformatf("no lock within 3 us at %0.1f GHz", ghz));

@@ -25,8 +25,6 @@ module ourquad_search
 
   typedef enum logic [2:0] {IDLE, RANGE_SEARCH, BAND_SEARCH, NEIGHBOURS} state_t;
 
-  localparam logic signed [COUNT_WIDTH:0] FAR = {1'b0, {COUNT_WIDTH{1'b1}}};
-
   state_t state;
   logic measuring;
   logic [7:0] timer;
@@ -53,6 +51,17 @@ module ourquad_search
 
   function automatic logic [COUNT_WIDTH:0] size(input logic signed [COUNT_WIDTH:0] value);
     return value < 0 ? -value : value;
+  endfunction
+
+  // A band counting W + e over a window of W runs at W / (W + e) of the clock's half, so of a fast band (e < 0)
+  // and a slow one (e > 0) equally far off in frequency ratio the slow one counts fewer; compare the ratios, not the
+  // counts, so (W + e_fast)(W + e_slow) < W^2 puts the slow band nearer
+  function automatic logic slow_nearer(input logic signed [COUNT_WIDTH:0] fast, input logic signed [COUNT_WIDTH:0] slow,
+                                       input int window);
+    logic signed [2*COUNT_WIDTH+3:0] sum, product;
+    sum = $signed((2*COUNT_WIDTH+4)'(window)) * (fast + slow);
+    product = fast * slow;
+    return sum + product < 0;
   endfunction
 
   // Choice once the counts around the top band are in
@@ -87,9 +96,9 @@ module ourquad_search
     end else if (error_top < 0) begin
 
       // The pair straddles the clock with neither exact, so each is counted again over twice the window, which
-      // resolves their pulled errors to half a count of the trial window, and the smaller wins
+      // resolves their pulled errors to half a count of the trial window, and the nearer wins
       next_known = 1'b1;
-      pick = size(long_above) < size(long_top) ? top + 1'b1 : top;
+      pick = slow_nearer(long_top, long_above, 2 * BAND_WINDOW) ? top + 1'b1 : top;
     end else if (top == 4'd0) begin
       next_known = 1'b1;
     end else if (!have_below) begin
@@ -106,7 +115,7 @@ module ourquad_search
 
       // Three locked bands keep the middle one; of a locked pair, the side whose outer band pulls nearer wins
       next_known = 1'b1;
-      if (error_second == 0 || size(error_second) <= size(top == 4'd15 ? FAR : error_above)) pick = top - 1'b1;
+      if (error_second == 0 || top == 4'd15 || !slow_nearer(error_second, error_above, BAND_WINDOW)) pick = top - 1'b1;
       else pick = top;
     end
   end
