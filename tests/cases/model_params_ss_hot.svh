@@ -1,5 +1,5 @@
 // Model parameters at ss_hot for the logic bench's cold-start sweep, copied unchanged from
-// build/model-ss_hot/model/model_params.svh of a design run of benches/model.py --corner ss_hot --workers 1 at commit bbb0802.
+// build/model-ss_hot/model/model_params.svh of a design run of benches/model.py --corner ss_hot --workers 1, with the circuits and model bench of commit bbb0802.
 // Model parameters at ss_hot, written by benches/model.py from the run in build/model-ss_hot
 // Every value comes from that run's block and ring simulations (schematic).
 
