@@ -32,12 +32,14 @@ module ourquad_search
   logic [2:0] range_kept, range_mask;
   logic [3:0] band_kept, band_mask, kept_next, top;
   logic [4:0] lowest_dropped;
+  logic [3:0] prior_band;
+  logic have_prior;
   logic keep, window_end;
 
   // Signed count errors of the top band kept, the band above it and the two below it, and of the top band and the
   // one above over the longer compare window
   logic signed [COUNT_WIDTH:0] error, error_long, error_top, error_above, error_below, error_second;
-  logic signed [COUNT_WIDTH:0] long_top, long_above;
+  logic signed [COUNT_WIDTH:0] long_top, long_above, prior_error;
   logic have_top, have_above, have_below, have_second, have_long_top, have_long_above, straddle;
 
   assign window_count = count - snapshot;
@@ -143,6 +145,9 @@ module ourquad_search
       error_second <= '0;
       long_top <= '0;
       long_above <= '0;
+      prior_band <= '0;
+      prior_error <= '0;
+      have_prior <= 1'b0;
       have_top <= 1'b0;
       have_above <= 1'b0;
       have_below <= 1'b0;
@@ -212,6 +217,7 @@ module ourquad_search
               have_second <= 1'b0;
               have_long_top <= 1'b0;
               have_long_above <= 1'b0;
+              have_prior <= 1'b0;
             end else begin
               if (window_count > COUNT_WIDTH'(RANGE_WINDOW)) begin
                 range_kept <= range_kept | range_mask;
@@ -233,6 +239,9 @@ module ourquad_search
               error_top <= error;
               have_below <= have_top && band_mask == 4'b0001;
               error_below <= error_top;
+              have_prior <= have_top;
+              prior_band <= band_kept;
+              prior_error <= error_top;
             end else if ({1'b0, band} < lowest_dropped) begin
               lowest_dropped <= {1'b0, band};
               error_above <= error;
@@ -242,6 +251,10 @@ module ourquad_search
               top <= kept_next;
               band <= kept_next;
               have_above <= keep ? lowest_dropped == {1'b0, kept_next} + 5'd1 : {1'b0, band} == {1'b0, kept_next} + 5'd1;
+
+              // A kept trial two bands below the last kept one is the second below, so it is not counted again
+              have_second <= !keep && have_prior && prior_band == band_kept - 4'd2;
+              error_second <= prior_error;
             end else begin
               band <= kept_next | (band_mask >> 1);
             end
