@@ -97,8 +97,13 @@ so the search needs no correction for the shift. qrst holds vq at mid-rail
 during both searches. A higher band code switches in more capacitance and slows
 the ring.
 
-The 4-bit band code is set from the MSB down over four trials, each a 4-cycle
-wait and a 64-cycle window. A band that locks counts exactly 64, so the trial
+The 4-bit band code is set from the MSB down over four trials, each a 16-cycle
+wait and a 64-cycle window. The count reaches the search about four cycles
+after the band code changes, so the wait leaves about 12 cycles (about 100 ring
+cycles) for the ring to pull in before the window opens. A shorter wait let a
+band well inside its lock range count one off the target (design failure "Band
+search that took the farther of two bands around the clock"). A band that
+locks counts exactly 64, so the trial
 bit is kept while the count is 64 or less, that is while the ring is locked or
 still faster than the target. The search therefore ends on the slowest band
 that locks (the top band), or on the slower of the two bands either side of
@@ -107,7 +112,8 @@ above the top band and, where the last trial was kept, the band below it are
 usually known already.
 
 The bands next to the top band are then counted over 64 cycles each, only
-where their counts are not yet known, and the band is chosen as follows:
+where their counts are not yet known, each after the same 16-cycle wait, and
+the band is chosen as follows:
 
 .. list-table::
    :header-rows: 1
@@ -115,14 +121,16 @@ where their counts are not yet known, and the band is chosen as follows:
 
    * - Counts
      - Band chosen
-   * - the top band runs fast (no band locks)
-     - of the top band and the one above, the one with the smaller count
-       error
+   * - the top band runs fast and the one above slow, neither exact
+     - both counted again over 128 cycles, and the nearer by frequency
+       ratio, the faster one where they are equally near
+   * - the top band runs fast and the one above is missing or not slow
+     - of the two, the one with the smaller count error
    * - the top band locks and the one below runs fast
      - the top band, which locks alone
    * - the top band and the one below lock, and the next below runs fast
-     - of this locked pair, the one on the side whose outer band has the
-       smaller count error, and the faster one on equal errors
+     - of this locked pair, the one on the side whose outer band is nearer
+       by frequency ratio, and the faster one where they are equally near
    * - three bands lock
      - the middle one
    * - even band 0 runs slow
@@ -131,7 +139,12 @@ where their counts are not yet known, and the band is chosen as follows:
 Two bands that both lock count exactly and cannot be ordered by their own
 counts, but the bands beyond them are pulled towards the clock by an amount
 that falls with their distance from it, so the outer band nearer the clock has
-the smaller count error and names the side of the nearer band of the pair. With
+the smaller error and names the side of the nearer band of the pair. A band
+that counts W + e over a window of W cycles runs at W / (W + e) of half the
+clock, so a fast band and a slow one equally far off in frequency ratio do not
+count equally far from W (61 and 67 counts are 4.8% and 4.6% off). Two bands
+are therefore compared by (W + e_fast)(W + e_slow) against W², and the slow
+one is nearer where the product is smaller. With
 equal band steps and lock ranges, a locked run of three has the clock within
 half a step of its middle band. The chosen band is the nearest, so its centre
 is within half a band step of the clock (2.7% at the plan's 5.4% steps, and
@@ -148,11 +161,19 @@ tested with clocks 10% beyond each end of the span.
 Injection check
 ---------------
 
-Injection stays on in the kept band, and qhold and qrst are released (qhold
-stays high while the quadrature loop enable in CTRL is clear). The ring moves to
-its lock phase, which can lie up to half an input period from where it ran, so
-the check waits 32 cycles before it counts. The quadrature loop, whose time
+Injection stays on in the kept band, and qhold and qrst are released. The
+ring moves to its lock phase, which can lie up to half an input period from
+where it ran, so the check waits 32 cycles before it counts. The quadrature loop, whose time
 constant is near 4 ns, settles in the same wait.
+
+With the quadrature loop enable in CTRL clear, the loop still runs through the
+check, and qhold rises in the first cycle in which the check has passed and the
+duty correction has ended, so vq keeps the level the loop settled at with the
+trims in use. Left at vref, vq would leave the two qdelay cells' mismatch
+(about 1.9 ps sigma of centre error) uncorrected. qrst behaves as with the
+loop enabled, high in reset, in the searches, in a retry's band step and
+during a kick. Setting the enable again after lock releases qhold without a
+restart.
 
 The check then clears an accumulator, and on each cycle adds the increase of
 the clk_ref count and subtracts one. It passes when the accumulator has stayed
@@ -473,7 +494,8 @@ first.
    * - 4
      - quadrature loop enable
      - 1
-     - clear holds qhold high
+     - clear holds vq, from the end of the injection check and duty
+       correction, where the loop settled during the check
    * - 5
      - duty loop enable
      - 1
@@ -545,10 +567,12 @@ time.
    * - range search, 3 trials of 4 + 32 cycles
      - 108
      - 0.28 us
-   * - band search, 4 trials of 4 + 64 cycles and one neighbour counted
-       (up to 3 neighbours, 476 cycles and 1.06 us)
-     - 340
-     - 0.78 us
+   * - band search, 4 trials of 16 + 64 cycles and one neighbour counted
+       (up to 2 neighbours, 480 cycles and 1.07 us, and where a pair
+       straddles the clock 2 counts of 16 + 128 more, 288 cycles and
+       0.64 us)
+     - 400
+     - 0.91 us
    * - injection check, 32 + 256 cycles, with duty correction alongside
      - (288)
      -
@@ -560,22 +584,29 @@ time.
      - 0.68 us
    * - lock, against 3 us
      -
-     - 2.42 us
+     - 2.56 us
    * - a check that fails early, its band step and retry wait, and the duty
        steps held meanwhile
      - about 35
      - 0.08 us
    * - lock with one retry
      -
-     - 2.49 us
+     - 2.68 us
 
 A check fails as soon as its accumulator reaches ±2, so a failed check always
 ends before the duty correction does, and the retry adds only the held part of
-the duty correction. The band search that counts all three neighbours adds
-0.28 us to these figures, which leaves the retry case at about 2.8 us. Design
-runs of the model bench with the same logic (schematic block and ring runs)
-gave cold_start_us, the retry case, of 2.567 us at tt and 2.727 us at ss_hot,
-with the 7.2 GHz start at 2.427 and 2.615 us.
+the duty correction. The band above the top band is always one of the trials,
+so at most the two below it are counted. Counting both adds 0.18 us to these
+figures, which leaves the retry case at about 2.86 us, and a straddling pair in
+the retry case would take it past 3 us. No start of the logic bench's sweeps at
+the three corners' model parameters compared a straddling pair, and their
+latest locks were 2.633 us at tt (7.5 GHz, two neighbours counted), 2.742 us at
+ss_hot and 2.518 us at ff_cold (design runs of benches/logic.py at commit
+c05d441, model). Design runs of the model bench with that logic (schematic
+block and ring runs, with the circuits of commit bbb0802) gave cold_start_us,
+the retry case, of 2.596 us at tt, 2.914 us at ss_hot and 2.561 us at ff_cold,
+with the 7.2 GHz start at 2.498, 2.751 and 2.430 us. The retry case at ss_hot
+keeps 3% of margin.
 
 Testbenches
 -----------
@@ -587,7 +618,10 @@ unknown_bits and checked_bits.
 
 The logic bench (benches/logic.py) closes the logic's loops around the model,
 whose parameters it takes from tests/cases/model_params_tt.svh, and prints PASS
-or FAIL with the reason for each case, then failures and cases. A case that
+or FAIL with the reason for each case, then failures and cases. The cold-start
+sweeps take each corner's parameters from tests/cases/model_params_CORNER.svh
+in their own simulation, and a corner whose file is missing or does not
+compile fails every case of its sweep. A case that
 starts from the state an earlier case left runs in the same simulation, and
 fails when that state was not reached.
 
@@ -677,6 +711,26 @@ fails when that state was not reached.
        neighbouring bands of the range that a start near 7.4, 7.9, 8.3 or
        8.7 GHz ends in locks within 3 us in one of the two bands; the retry
        count is printed
+   * - quad_loop_off
+     - with the quadrature loop enable cleared after reset release and vq
+       moved 40 mV off where the check releases the pump, vq has moved less
+       than 2 mV over the last 32 cycles when qhold rises, which is after the
+       check has passed, vq is held within its last swing, lock comes within
+       3 us, vq moves less than 0.1 mV in the 1 us after lock with qhold high
+       and STATUS reads 0x01, and with the enable set again qhold falls, lock
+       holds and vq runs within 2 mV of where it settled. The bench prints vq
+       settled, held and running
+   * - straddle_nearer_fast, straddle_nearer_slow
+     - with the model's lock range narrowed to a tenth of a band step once the
+       range is found, and the clock 0.35 of a step from the faster or the
+       slower band of the pair around 8 GHz, the search compares the pair over
+       128 cycles and picks the nearer band
+   * - sweep_CORNER_7g2 to sweep_CORNER_8g8, for tt, ss_hot and ff_cold
+     - a cold start every 0.1 GHz from 7.2 to 8.8 GHz at that corner's model
+       parameters locks within 3 us on a band within 2.7% of the clock,
+       retried or not. Each start prints its band's distance from the clock,
+       its lock time and its band trials, and each corner its worst distance
+       and latest lock
    * - registers
      - on the logic alone, every register reads its reset value (STATUS 0x40)
        with the clocks stopped, STATUS reads 0x40 once they run, and every
