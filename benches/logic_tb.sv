@@ -1117,7 +1117,7 @@ module logic_tb;
 
   // Quadrature loop disabled: the pump settles through the injection check, then qhold keeps vq there
   task automatic quad_loop_off();
-    real released, earlier, settled, low, high, held, kept, running, ignored, elapsed;
+    real released, earlier, settled, low, high, held, kept, running, ignored;
     int falls_before;
     logic [7:0] status;
     begin_case("quad_loop_off");
