@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 PARAMETERS = CASES / "model_params_tt.svh"
 BENCH = ROOT / "benches" / "logic_tb.sv"
-WORKERS = 1
+# Four simulations at once keep the bench to a few minutes of wall time beside the sign-off's other benches
+WORKERS = 4
 
 # Cold-start sweeps, one simulation a corner at that corner's model parameters
 CORNERS = ("tt", "ss_hot", "ff_cold")
