@@ -29,7 +29,7 @@ loop-two-run: build
 ring: build
 	$(PYTHON) benches/ring.py --corner $(CORNER)
 
-# Run every latched and common-mode start case through ring_rst at both pump ends
+# Run every latched and common-mode start case through ring_rst
 ring-start: build
 	$(PYTHON) benches/ring_start.py --corner $(CORNER) --workers $(WORKERS)
 

@@ -126,23 +126,17 @@ def main():
             shifts |= ring.range_centres(bench, table, others, workers, circuit) if others else {}
             for code, shift in sorted(shifts.items()):
                 log(f"range {code}: mean frequency {shift * 100:+.2f}% off the parked one with injection on")
-
-            # The ends of the range codes are printed for the datasheet, so their centres come from the
-            # three-point fit rather than from beat runs of their own
-            extremes = [(0, RANGE_BAND), (ring.RANGES - 1, RANGE_BAND)]
-            ends = [state for state in extremes if state not in states]
             centres = {state: shifts[state[0]] for state in states}
-            centres |= {state: shifts[state[0]] for state in extremes if state[0] in shifts}
 
             # Shorter Adler windows (18 and 14 cycles) moved lock_low and lock_high by about 5 MHz at tt
             # and the overlaps by a tenth of a per cent, more than the figures' resolution, so the fits
             # keep 24 and 18 cycles
-            locks = ring.lock_ranges(bench, table, states + ends, workers, circuit, centres, one_side=True)
+            locks = ring.lock_ranges(bench, table, states, workers, circuit, centres, one_side=True)
             for state, lock in locks.items():
                 low, high = lock.interval()
                 log(f"range {state[0]} band {state[1]}: parked {ghz(2 * lock.parked_hz)}, centre "
-                    f"{ghz(2 * lock.centre_hz)}{'' if state in centres else ' (three-point fit)'}, half range "
-                    f"{lock.half_range * 100:.2f}%, locks {ghz(low)} to {ghz(high)} by Adler's relation")
+                    f"{ghz(2 * lock.centre_hz)}, half range {lock.half_range * 100:.2f}%, locks {ghz(low)} to "
+                    f"{ghz(high)} by Adler's relation")
             try:
                 start = starting.result()[ring.WORST_START]
             except (ring.RingError, spice.SimulationError, measure.MeasurementError) as error:
@@ -150,12 +144,10 @@ def main():
                 start = None
 
         # Report the start through ring_rst
-        case, end = ring.WORST_START
         if start is not None:
             log(f"start from the bias operating point with en high, the reset delay run out and kick holding the "
-                f"ring until {ring.KICK_RELEASE * 1e9:.1f} ns, {case} preset, vq at the pump's "
-                f"{'low' if end < 0 else 'high'} end, range {centre_state[0]} band {centre_state[1]}, "
-                f"{ghz(CENTRE_HZ)}: " + start_text(start))
+                f"ring until {ring.KICK_RELEASE * 1e9:.1f} ns, {ring.WORST_START} preset, range {centre_state[0]} "
+                f"band {centre_state[1]}, {ghz(CENTRE_HZ)}: " + start_text(start))
 
         # Estimate the locked range and the overlaps
         intervals = {state: locks[state].interval() for state in states}
@@ -171,17 +163,13 @@ def main():
             log(f"range {slower[0]} band {slower[1]} and range {faster[0]} band {faster[1]} overlap by "
                 f"{fraction * 100:+.2f}% about {ghz(point)}")
 
-        # Check lock at the range ends and the overlap points, and measure injection and skew
+        # Check lock at the range ends and the overlap points
         cases = [(ring.choose_state(table, LOW_HZ), LOW_HZ), (ring.choose_state(table, HIGH_HZ), HIGH_HZ)]
 
         # Lock each pair half the specification's 1% overlap either side of its overlap's centre
         for slower, faster, _, point in pairs:
             cases += [(slower, point * (1 + OVERLAP_CHECK)), (faster, point * (1 - OVERLAP_CHECK))]
-        with ThreadPoolExecutor(2) as pool:
-            checking = pool.submit(ring.go_no_go, bench, cases, workers, locks, circuit, CHECK_SETTLE,
-                                   ring.SETTLE_CYCLES)
-            skewing = pool.submit(ring.skew, bench, centre_state, workers, table, locks[centre_state], circuit)
-            checks, skew = checking.result(), skewing.result()
+        checks = ring.go_no_go(bench, cases, workers, locks, circuit, CHECK_SETTLE, ring.SETTLE_CYCLES)
         for state, clock, result in checks:
             log(f"range {state[0]} band {state[1]} at {ghz(clock)}: locked {int(result.locked)}, period ratio "
                 f"{result.ratio_error_ppm:+.1f} ppm, drift {result.drift * 1e12:.3f} ps")
@@ -196,17 +184,6 @@ def main():
             if kept != fraction:
                 log(f"overlap of range {slower[0]} band {slower[1]} and range {faster[0]} band {faster[1]} is not "
                     "confirmed by its locked runs, so it is reported as no overlap")
-        if skew["gain_s_per_v"] is None:
-            log(f"skew at range {centre_state[0]} band {centre_state[1]}: the ring left lock at mid-rail or at the "
-                f"{ring.GAIN_STEP * 1e3:.0f} mV step (locked {int(skew['locked_middle'])} and "
-                f"{int(skew['locked_step'])}), so no gain, reach or duty change is printed; free-running shift "
-                f"{skew['frequency_shift_low'] * 100:+.2f}% and {skew['frequency_shift_high'] * 100:+.2f}%")
-        else:
-            log(f"skew at range {centre_state[0]} band {centre_state[1]}: {skew['gain_s_per_v'] * 1e12:.1f} ps/V, "
-                f"reach {skew['reach_down_s'] * 1e12:+.2f} and {skew['reach_up_s'] * 1e12:+.2f} ps at the pump's ends "
-                f"(locked {int(skew['locked_low'])} and {int(skew['locked_high'])}), free-running shift "
-                f"{skew['frequency_shift_low'] * 100:+.2f}% and {skew['frequency_shift_high'] * 100:+.2f}%, duty "
-                + ", ".join(f"{p} {v * 100:+.2f}%/V" for p, v in skew["duty_shift"].items()))
 
         # Report the cost
         children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -226,13 +203,7 @@ def main():
     results = {"lock_low_ghz": low / 1e9, "lock_high_ghz": high / 1e9, "band_overlap_pct": min(overlap) * 100,
                "injection_shift_pct": shifts[centre_state[0]] * 100, "measured_states": len(table),
                "span_low_ghz": 2 * table[slowest] / 1e9, "span_high_ghz": 2 * table[fastest] / 1e9,
-               "lock_half_range_r0_pct": locks[extremes[0]].half_range * 100,
-               "lock_half_range_r7_pct": locks[extremes[1]].half_range * 100,
-               "skew_step_locked": int(skew["locked_middle"] and skew["locked_step"]),
-               "skew_frequency_shift_pct": skew["frequency_shift"] * 100,
                "lock_checks_failed": sum(not result.locked for _, _, result in checks)}
-    if skew["gain_s_per_v"] is not None:
-        results |= {"skew_gain_ps_per_v": skew["gain_s_per_v"] * 1e12, "skew_reach_ps": skew["reach_s"] * 1e12}
     if start is not None:
         results |= {"start_oscillates": int(start.oscillates), "start_locked": int(start.locked)}
     if start is not None and start.lock_time is not None:

@@ -17,13 +17,11 @@ def log(text):
     print(f"ring start: {text}", flush=True)
 
 
-def describe(case, start):
-    name, end = case
-    head = f"{name}, vq at the pump's {'low' if end < 0 else 'high'} end"
+def describe(name, start):
     if start.release is None:
-        return f"{head}: ring_rst did not fall"
+        return f"{name}: ring_rst did not fall"
     held = ", ".join(f"{phase} {level:.3f}" for phase, level in start.held.items())
-    text = f"{head}: ring_rst fell at {start.release * 1e9:.2f} ns, held at {held} V, " \
+    text = f"{name}: ring_rst fell at {start.release * 1e9:.2f} ns, held at {held} V, " \
            f"oscillates {int(start.oscillates)}, locked {int(start.locked)}"
     if start.swing_time is not None:
         text += f", first ring cycle {start.swing_time * 1e9:.2f} ns after the fall"
@@ -47,22 +45,14 @@ def main():
     parser.add_argument("--start", choices=ring.START_ORIGINS, default="rest",
                         help="start the bias from rest and raise en (default), or from its operating point "
                              "with kick holding the ring")
-    parser.add_argument("--case", action="append", default=[], metavar="PRESET:END",
-                        help="run only this case, such as common_a_low:-1 (default every case)")
+    parser.add_argument("--case", action="append", default=[], choices=ring.START_CASES,
+                        help="run only this preset (default every case)")
     arguments = parser.parse_args()
     wall = time.time()
     try:
         bench = ring_bench.setup(arguments, "ringstart")
         ring.limit_processes(arguments.workers)
-        cases = ring.all_start_cases()
-        if arguments.case:
-            cases = []
-            for item in arguments.case:
-                name, _, end = item.partition(":")
-                if name not in ring.START_CASES or end not in ("-1", "1"):
-                    raise BenchError(f"'--case {item}' is not PRESET:END with a preset of "
-                                     f"{', '.join(ring.START_CASES)} and an end of -1 or 1")
-                cases.append((name, int(end)))
+        cases = arguments.case or list(ring.START_CASES)
         state = ring.RESET_STATE
         if arguments.state:
             try:
@@ -76,8 +66,8 @@ def main():
             f"folder {bench.folder}")
         results = ring.start_cases(bench, cases, arguments.workers, state, judge_only=arguments.judge_only,
                                    clock_hz=arguments.clock * 1e9, origin=arguments.start)
-        for case, start in results.items():
-            log(describe(case, start))
+        for name, start in results.items():
+            log(describe(name, start))
         children = resource.getrusage(resource.RUSAGE_CHILDREN)
         ledger = ring.cost(bench)
         log(f"{ledger.runs} runs, {ledger.simulated_ns:.1f} ns simulated, {ledger.instance_ns:.0f} instance-ns, "

@@ -16,7 +16,7 @@ ROOT = spice.ROOT
 RANGES = 8
 BANDS = 16
 PHASES = measure.PHASES
-RING_CELLS = {"rx": 2, "inject": 1, "bias": 1, "skew": 1, "ilro_stage": 2}
+RING_CELLS = {"rx": 2, "inject": 1, "bias": 1, "ilro_stage": 2, "qdelay": 2}
 BUFFER_OUTPUTS = {"i": "I", "q": "Q", "ib": "Ib", "qb": "Qb"}
 RESET_STATE = (0, 15)
 
@@ -34,8 +34,11 @@ PRESET_RETRIES = (5e-3, 0.0)
 FIRST_STEP_FAILURES = ("initial timepoint", "Transient op failed", "operating point could not be simulated")
 PARK_CLOCK_HZ = 8e9
 
+# The pump's range about mid-rail and the step of the skew's gain, read by the loop and model benches
 PUMP_SPAN = 0.2
 GAIN_STEP = 0.03
+SKEW_SETTLE_CYCLES = 32
+
 DETUNING = 0.02
 RETRY_DETUNING = 0.01
 FREE_SKIP = 1
@@ -46,7 +49,6 @@ ZERO_CYCLES = 24
 STEP_CYCLES = 18
 SETTLE_CYCLES = 40
 LOCK_CYCLES = 8
-SKEW_SETTLE_CYCLES = 32
 BEAT_OFFSET = 0.4
 BEAT_RING_CYCLES = 11
 RESET_NS = 49.7
@@ -75,7 +77,13 @@ def log(text):
 # Ring part of the top netlist
 
 class Ring:
-    """The ring's blocks as circuits/ourquad.sp wires them, with each buffer's input node."""
+    """The ring's blocks as circuits/ourquad.sp wires them, with the qdelay cells as the ring's load.
+
+    phases maps each output phase to the ring node that feeds it: the
+    qdelay input on the same side as the qdelay output that drives that
+    phase's buffer. loads holds the qdelay outputs, each loaded by one
+    buffer input.
+    """
 
     def __init__(self, path=None):
         path = Path(path or ROOT / "circuits" / "ourquad.sp")
@@ -85,7 +93,8 @@ class Ring:
             raise RingError(f"{path} has no .subckt ourquad")
         lines = re.sub(r"\n\+", " ", match.group(1)).splitlines()
         self.ports = lines[0].split()
-        self.instances, self.phases, self.wires = [], {}, []
+        self.instances, self.wires = [], []
+        buffers = {}
         counts = dict.fromkeys(RING_CELLS, 0)
         for line in lines[1:]:
             tokens = line.split()
@@ -96,27 +105,58 @@ class Ring:
                 self.instances.append(tokens)
                 counts[cell] += 1
             elif cell == "buf" and tokens[2] in BUFFER_OUTPUTS:
-                self.phases[BUFFER_OUTPUTS[tokens[2]]] = tokens[1]
+                buffers[BUFFER_OUTPUTS[tokens[2]]] = tokens[1]
         for cell, count in counts.items():
             if count != RING_CELLS[cell]:
                 raise RingError(f"{path}: {count} instances of {cell}, {RING_CELLS[cell]} expected")
-        if set(self.phases) != set(PHASES):
-            raise RingError(f"{path}: buffers found for {sorted(self.phases)}, all of {PHASES} expected")
+        if set(buffers) != set(PHASES):
+            raise RingError(f"{path}: buffers found for {sorted(buffers)}, all of {PHASES} expected")
+        bias = self._bias(path)
+        references = {port: cell_net(bias, port) for port in ("vsn", "vsp")}
 
-        # Find the clock leg, the skew input and the nets that need sources
+        # Check that both stages take the bias's own starve references
+        stages = [tokens for tokens in self.instances if tokens[-1] == "ilro_stage"]
+        for tokens in stages:
+            for port, net in references.items():
+                if cell_net(tokens, port) != net:
+                    raise RingError(f"{path}: {tokens[0]} takes {cell_net(tokens, port)} on {port}, not the bias's "
+                                    f"{net}, so the ring is not symmetric")
+        ring_nodes = {cell_net(tokens, port) for tokens in stages for port in ("outp", "outn")}
+
+        # Trace each buffer back through its qdelay cell to the ring node
+        self.phases, self.loads = {}, {}
+        for index, tokens in enumerate(self.instances):
+            if tokens[-1] != "qdelay":
+                continue
+            for side in ("p", "n"):
+                node, output = cell_net(tokens, f"in{side}"), cell_net(tokens, f"out{side}")
+                if node not in ring_nodes:
+                    raise RingError(f"{path}: {tokens[0]} takes {node}, which is not a ring stage output")
+                for phase, net in buffers.items():
+                    if net == output:
+                        self.phases[phase], self.loads[phase] = node, output
+
+            # Tie the cell's starve to the bias's references, since the skew that sets it in the top is not
+            # in the ring's deck; the ring sees only the cell's inputs
+            ports = cell_ports("qdelay")
+            self.instances[index] = [references[port] if port in references else token
+                                     for port, token in zip(["name"] + ports, tokens[:-1])] + [tokens[-1]]
+        if set(self.phases) != set(PHASES) or len(set(self.phases.values())) != len(PHASES):
+            raise RingError(f"{path}: the qdelay cells drive buffers {sorted(self.phases)} from ring nodes "
+                            f"{sorted(set(self.phases.values()))}, four of each expected")
+
+        # Find the clock leg and the nets that need sources
         receivers = [tokens for tokens in self.instances if tokens[-1] == "rx"]
         legs = {tokens[1]: tokens[2] for tokens in receivers}
         if "ckp" not in legs:
             raise RingError(f"{path}: no receiver takes ckp")
         self.clock = legs["ckp"]
-        self.vq = next(tokens for tokens in self.instances if tokens[-1] == "skew")[1]
-        resets = {cell_net(tokens, "rst") for tokens in self.instances if tokens[-1] == "ilro_stage"}
-        if len(resets) != 1 or resets != {cell_net(self._bias(path), "ring_rst")}:
+        resets = {cell_net(tokens, "rst") for tokens in stages}
+        if len(resets) != 1 or resets != {cell_net(bias, "ring_rst")}:
             raise RingError(f"{path}: the stages' rst nets {sorted(resets)} are not the one ring_rst of the bias")
         self.reset = resets.pop()
-        nets = {net for tokens in self.instances for net in tokens[1:-1]} | set(self.phases.values())
-        self.controls = sorted(net for net in nets & set(self.ports)
-                               if net not in ("ckp", "ckn", "vdd", "vss", self.vq))
+        nets = {net for tokens in self.instances for net in tokens[1:-1]}
+        self.controls = sorted(net for net in nets & set(self.ports) if net not in ("ckp", "ckn", "vdd", "vss"))
         for net in self.controls:
             if not (net in ("en", "injen", "kick") or re.fullmatch(r"(band|range)_t\d+", net)):
                 raise RingError(f"{path}: top port {net} reaches the ring's blocks but has no source in the ring bench")
@@ -136,7 +176,7 @@ class Ring:
         def ground(tokens):
             return " ".join("0" if token == "vss" else token for token in tokens)
         lines = [ground(tokens) for tokens in self.instances]
-        lines += [f"Xload_{phase.lower()} {node} vdd 0 buf_input" for phase, node in self.phases.items()]
+        lines += [f"Xload_{phase.lower()} {node} vdd 0 buf_input" for phase, node in self.loads.items()]
         lines += [ground(tokens) for tokens in self.wires]
         return "\n".join(lines)
 
@@ -246,7 +286,6 @@ class Job:
     stop: float
     clock: Clock
     injection: bool = True
-    vq: float = None
     preset: dict = None
     enable_at: float = None
     kick: tuple = None
@@ -317,15 +356,13 @@ def deck(setup, ring, job, margin=PRESET_MARGIN):
     if not (0 <= code < RANGES and 0 <= band < BANDS):
         raise RingError(f"state {job.state} is outside ranges 0 to {RANGES - 1} and bands 0 to {BANDS - 1}")
     levels = thermometer("band_t", band, BANDS - 1) | thermometer("range_t", code, RANGES - 1)
-    vq = vdd / 2 if job.vq is None else job.vq
     lines = [f"* Ring, range {code} band {band}, {job.name}",
              f".include {setup.header}",
              f".include {setup.netlist}",
              f".include {ROOT}/benches/loads/buf_input.sp",
              "",
              "* supply and control levels",
-             f"Vdd vdd 0 {vdd}",
-             f"Vq {ring.vq} 0 {vq:.5f}"]
+             f"Vdd vdd 0 {vdd}"]
     for net in ring.controls:
         if net == "en":
             lines += driven("en", True, vdd, job.enable_at)
@@ -342,7 +379,7 @@ def deck(setup, ring, job, margin=PRESET_MARGIN):
             lines += driven(net, levels[net], vdd)
     lines += ["", "* forwarded clock, 50 ohm legs with pad capacitance"]
     lines += job.clock.sources(vdd, job.stop)
-    lines += ["", "* receivers, injection, bias, skew and ring as the top netlist wires them, buffer inputs as load",
+    lines += ["", "* receivers, injection, bias, ring and qdelay cells as the top netlist wires them, buffer inputs as load",
               ring.text(), ""]
 
     # Start the ring away from its balanced state
@@ -350,7 +387,7 @@ def deck(setup, ring, job, margin=PRESET_MARGIN):
 
     # Keep preset nodes inside the rails by the margin. A stage output forced to exactly vdd or vss puts its
     # reset switch at exactly zero drain-source voltage, and at ff_cold the operating point then failed with
-    # singular matrices at the switches' internal nodes (skew_r2_b05_step), while 5 mV lost the first time
+    # singular matrices at the switches' internal nodes (a locked run at range 2 band 5), while 5 mV lost the first time
     # step of parked runs at ss_hot (free_r6_b04) and 20 mV that of a parked run at ff_cold (free_r4_b08).
     preset = {name: min(max(value, margin), vdd - margin) for name, value in preset.items()}
     nodes = {ring.phases.get(name, name): value for name, value in preset.items()}
@@ -835,10 +872,6 @@ FIRST_RISES = {}
 FIRST_RISES_LOCK = threading.Lock()
 
 
-def _vq(setup, vq):
-    return round(setup.vdd / 2 if vq is None else vq, 5)
-
-
 def _label(state):
     return f"r{state[0]}_b{state[1]:02d}"
 
@@ -896,7 +929,7 @@ def _simulate_all(setup, ring, jobs, workers):
     return run_jobs(setup, ring, jobs, workers)
 
 
-def free_running(setup, states, workers=4, vq=None, ring=None, known=None):
+def free_running(setup, states, workers=4, ring=None, known=None):
     """Return {(range, band): Hz}, the ring frequency of each state with injection parked.
 
     The frequency is the ring's own, half the forwarded clock it locks to.
@@ -917,7 +950,6 @@ def free_running(setup, states, workers=4, vq=None, ring=None, known=None):
     states = list(dict.fromkeys(tuple(state) for state in states))
     if not states:
         return {}
-    level = _vq(setup, vq)
     periods = {}
     lengths = {}
     sizing = {tuple(state): 1 / hertz for state, hertz in (known or {}).items()}
@@ -937,8 +969,8 @@ def free_running(setup, states, workers=4, vq=None, ring=None, known=None):
                 break
             for state in pending:
                 lengths[state] = FREE_PERIODS * 1.1 * _period_estimate(sizing | periods, state) + 30e-12
-        jobs = [Job(f"free_{_label(state)}_vq{level:.3f}_{retries[state]}", state, lengths[state],
-                    Clock([(0.0, PARK_CLOCK_HZ)]), injection=False, vq=level) for state in pending]
+        jobs = [Job(f"free_{_label(state)}_{retries[state]}", state, lengths[state],
+                    Clock([(0.0, PARK_CLOCK_HZ)]), injection=False) for state in pending]
         waves = _simulate_all(setup, ring, jobs, workers)
         retry = []
         for state, wave in zip(pending, waves):
@@ -956,7 +988,7 @@ def free_running(setup, states, workers=4, vq=None, ring=None, known=None):
             first = ring_edges(wave).rise
             if len(first):
                 with FIRST_RISES_LOCK:
-                    FIRST_RISES[(id(setup), state, level)] = (float(first[0]), periods[state])
+                    FIRST_RISES[(id(setup), state)] = (float(first[0]), periods[state])
         pending = retry
     missing = [state for state in states if state not in periods]
     if missing:
@@ -996,9 +1028,9 @@ class Lock:
         return (self.reference_phase + math.asin(ratio) / (2 * math.pi)) % 1.0
 
 
-def preset_clock(setup, state, clock_hz, phase, vq=None):
+def preset_clock(setup, state, clock_hz, phase):
     """Return a clock whose first cycles put the ring near a given phase, from its parked start."""
-    key = (id(setup), tuple(state), _vq(setup, vq))
+    key = (id(setup), tuple(state))
     with FIRST_RISES_LOCK:
         known = FIRST_RISES.get(key)
     if known is None or phase is None:
@@ -1095,26 +1127,6 @@ def range_centres(setup, table, states, workers=4, ring=None):
     return {code: future.result() for code, future in futures.items()}
 
 
-def lock_half_range(setup, states, workers=4, table=None, ring=None):
-    """Return {(range, band): lock half range as a fraction of the centre}, from Adler's relation.
-
-    table holds the parked frequencies from free_running; the states missing
-    from it are measured first. The lock centre of each range comes from
-    injection_shift at one of its states, and each state's half range from
-    one Adler run (lock_ranges) with that centre held. Use lock_ranges
-    directly for the centres in Hz.
-    """
-    ring = _ring(ring)
-    states = [tuple(state) for state in states]
-    table = dict(table or {})
-    missing = [state for state in states if state not in table]
-    table.update(free_running(setup, missing, workers, ring=ring))
-    shifts = range_centres(setup, table, states, workers, ring)
-    centres = {state: shifts[state[0]] for state in states}
-    return {state: lock.half_range for state, lock in lock_ranges(setup, table, states, workers, ring,
-                                                                 centres).items()}
-
-
 def injection_shift(setup, state, workers=4, table=None, half_range=None, ring=None):
     """Return the change of the ring's mean frequency when injection starts, as a fraction.
 
@@ -1148,11 +1160,11 @@ def injection_shift(setup, state, workers=4, table=None, half_range=None, ring=N
     return float(np.mean(means) / parked - 1)
 
 
-def _locked_run(setup, ring, name, state, clock_hz, vq, lock, settle=SETTLE_CYCLES):
+def _locked_run(setup, name, state, clock_hz, lock, settle=SETTLE_CYCLES):
     phase = lock.phase_at(clock_hz) if lock is not None else None
-    clock = preset_clock(setup, state, clock_hz, phase, vq)
+    clock = preset_clock(setup, state, clock_hz, phase)
     stop = clock.delay + settle / clock_hz + (LOCK_CYCLES + 1) * 2 / clock_hz
-    return Job(name, state, stop, clock, vq=vq)
+    return Job(name, state, stop, clock)
 
 
 def go_no_go(setup, cases, workers=4, locks=None, ring=None, settle=SETTLE_CYCLES, retry_settle=None):
@@ -1170,82 +1182,23 @@ def go_no_go(setup, cases, workers=4, locks=None, ring=None, settle=SETTLE_CYCLE
     ring = _ring(ring)
     locks = locks or {}
     unique = list(dict.fromkeys((tuple(state), float(clock)) for state, clock in cases))
-    jobs = [_locked_run(setup, ring, f"lock_{_label(state)}_{clock / 1e9:.4f}", state, clock, None,
-                        locks.get(state), settle) for state, clock in unique]
+    jobs = [_locked_run(setup, f"lock_{_label(state)}_{clock / 1e9:.4f}", state, clock, locks.get(state), settle)
+            for state, clock in unique]
     results = dict(zip(unique, (judge_lock(wave) for wave in _simulate_all(setup, ring, jobs, workers))))
     failed = [case for case in unique if not results[case].locked]
     if retry_settle and failed:
         log(f"{len(failed)} locked runs failed after a {settle}-cycle settle and are run again with {retry_settle}")
-        jobs = [_locked_run(setup, ring, f"lock_{_label(state)}_{clock / 1e9:.4f}_long", state, clock, None,
-                            locks.get(state), retry_settle) for state, clock in failed]
+        jobs = [_locked_run(setup, f"lock_{_label(state)}_{clock / 1e9:.4f}_long", state, clock, locks.get(state),
+                            retry_settle) for state, clock in failed]
         results |= dict(zip(failed, (judge_lock(wave) for wave in _simulate_all(setup, ring, jobs, workers))))
     return [(tuple(state), clock, results[(tuple(state), float(clock))]) for state, clock in cases]
-
-
-def skew(setup, state, workers=4, table=None, lock=None, ring=None):
-    """Return the skew's effect on the ring at one state, from locked and parked runs.
-
-    Locked runs at the state's centre (twice lock.centre_hz, or twice the
-    parked frequency) at vq of mid-rail, mid-rail plus 30 mV and the pump's
-    ends (mid-rail plus and minus 0.2 V) give the I-to-Q rising-edge spacing
-    at the ring nodes (gain_s_per_v, from the 30 mV step), its change at
-    either end (reach_up_s, reach_down_s and the smaller, reach_s, zero for
-    an end where the ring does not stay locked), and each phase's duty
-    change per volt (duty_shift, a fraction of the period per volt). Parked
-    runs at the pump's ends give the free-running frequency change
-    (frequency_shift, the larger of the two, signed). Where the ring is not
-    locked at mid-rail or at the step, gain, reach and duty change are None.
-    """
-    ring = _ring(ring)
-    state = tuple(state)
-    middle = _vq(setup, None)
-    levels = {"middle": middle, "step": middle + GAIN_STEP, "high": middle + PUMP_SPAN, "low": middle - PUMP_SPAN}
-    table = dict(table or {})
-    if state not in table:
-        table.update(free_running(setup, [state], workers, ring=ring))
-    ends = {name: free_running(setup, [state], workers, vq=levels[name], ring=ring, known=table)[state]
-            for name in ("high", "low")}
-    centre = lock.centre_hz if lock is not None else table[state]
-    jobs = [_locked_run(setup, ring, f"skew_{_label(state)}_{name}", state, 2 * centre, level,
-                        lock, SKEW_SETTLE_CYCLES) for name, level in levels.items()]
-    waves = dict(zip(levels, _simulate_all(setup, ring, jobs, workers)))
-    figures = {}
-    for name, wave in waves.items():
-        locked = settled(wave)
-        edges = measure.output_edges(wave.time, wave.nodes, setup.vdd)
-        window = (0.0, wave.time[-1])
-        figures[name] = {"locked": locked}
-        if locked:
-            figures[name]["spacing"] = measure.quadrature(edges, window, LOCK_CYCLES).deviations["I-Q"]
-            figures[name]["duty"] = measure.duty(edges, window, LOCK_CYCLES).percent
-    shifts = {name: ends[name] / table[state] - 1 for name in ends}
-    common = {"locked_middle": figures["middle"]["locked"], "locked_step": figures["step"]["locked"],
-              "locked_high": figures["high"]["locked"], "locked_low": figures["low"]["locked"],
-              "frequency_shift": max(shifts.values(), key=abs),
-              "frequency_shift_high": shifts["high"], "frequency_shift_low": shifts["low"]}
-
-    # A ring that leaves lock at mid-rail or at the 30 mV step has no skew gain to give
-    for name in ("middle", "step"):
-        if not figures[name]["locked"]:
-            log(f"{_label(state)}: the ring is not locked at vq {levels[name]:.3f} V, so the skew gain, reach "
-                "and duty change are not measured")
-            return common | {"gain_s_per_v": None, "reach_s": None, "reach_up_s": None, "reach_down_s": None,
-                             "duty_shift": None}
-    base = figures["middle"]["spacing"]
-    reach = {name: figures[name]["spacing"] - base if figures[name]["locked"] else 0.0 for name in ("high", "low")}
-    return common | {
-            "gain_s_per_v": (figures["step"]["spacing"] - base) / GAIN_STEP,
-            "reach_s": min(abs(reach["high"]), abs(reach["low"])),
-            "reach_up_s": reach["high"], "reach_down_s": reach["low"],
-            "duty_shift": {phase: (figures["step"]["duty"][phase] - figures["middle"]["duty"][phase]) / 100 / GAIN_STEP
-                           for phase in PHASES}}
 
 
 START_CASES = ("latched_same", "latched_opposite", "common_a_high", "common_a_low")
 
 # Stage A low and stage B high is the common-mode state the ring stopped in without a reset. The reset holds
-# stage A against its own inputs, so stage A moves first at release, and low vq slows it.
-WORST_START = ("common_a_low", -1)
+# stage A against its own inputs, so stage A moves first at release.
+WORST_START = "common_a_low"
 
 
 def start_presets(vdd):
@@ -1281,8 +1234,8 @@ class Start:
     held: dict = None
 
 
-def start_job(setup, name, level, state=RESET_STATE, clock_hz=PARK_CLOCK_HZ, origin="rest"):
-    """Return the job of one start case: preset name, vq level and where the bias starts.
+def start_job(setup, name, state=RESET_STATE, clock_hz=PARK_CLOCK_HZ, origin="rest"):
+    """Return the job of one start case: preset name and where the bias starts.
 
     From rest, en is low for the operating point and rises at ENABLE_AT, so
     the run spends the reset delay with the ring held. From the preset, en is
@@ -1297,11 +1250,11 @@ def start_job(setup, name, level, state=RESET_STATE, clock_hz=PARK_CLOCK_HZ, ori
         f"_{_label(state)}_{clock_hz / 1e9:.3f}"
     if origin == "rest":
         stop = ENABLE_AT + RESET_NS * 1e-9 * passive_scale(setup) * RESET_MARGIN + AFTER_RESET_NS * 1e-9
-        return Job(f"start_{name}_vq{level:.3f}{label}", tuple(state), stop, Clock([(0.0, clock_hz)]),
-                   vq=level, preset=presets[name], enable_at=ENABLE_AT)
+        return Job(f"start_{name}{label}", tuple(state), stop, Clock([(0.0, clock_hz)]), preset=presets[name],
+                   enable_at=ENABLE_AT)
     stop = KICK_RELEASE + AFTER_RESET_NS * 1e-9
-    return Job(f"start_{name}_vq{level:.3f}{label}_kick", tuple(state), stop, Clock([(0.0, clock_hz)]),
-               vq=level, preset=presets[name], kick=(0.0, KICK_RELEASE))
+    return Job(f"start_{name}{label}_kick", tuple(state), stop, Clock([(0.0, clock_hz)]), preset=presets[name],
+               kick=(0.0, KICK_RELEASE))
 
 
 def judge_start(wave):
@@ -1355,30 +1308,26 @@ def judge_start(wave):
 
 def start_cases(setup, cases, workers=4, state=RESET_STATE, ring=None, judge_only=False,
                 clock_hz=PARK_CLOCK_HZ, origin="rest"):
-    """Return {(preset, pump end): Start} for starts through ring_rst.
+    """Return {preset: Start} for starts through ring_rst.
 
     Each case presets the ring nodes in a latched or a common-mode state (the
-    latter 1 mV off balance), sets vq at the low (-1) or high (+1) end of the
-    pump's range, holds en low for the operating point, raises it at 0.2 ns
-    through two kit inverters and runs with injection on at 8 GHz (clock_hz)
-    in the reset state (state) until
-    10 ns after ring_rst is expected to fall. The expected fall is the
-    delay measured at tt scaled by the corner's resistor and capacitor
-    spread, which it followed within 1% at ss_hot and ff_cold. judge_only
-    reads the waves an earlier run of the same cases left. With origin
-    "preset" each case starts instead from the bias operating point with en
-    high and kick holding ring_rst, and runs until 10 ns after kick falls
-    (start_job).
+    latter 1 mV off balance), holds en low for the operating point, raises it
+    at 0.2 ns through two kit inverters and runs with injection on at 8 GHz
+    (clock_hz) in the reset state (state) until 10 ns after ring_rst is
+    expected to fall. The expected fall is the delay measured at tt scaled by
+    the corner's resistor and capacitor spread, which it followed within 1%
+    at ss_hot and ff_cold. judge_only reads the waves an earlier run of the
+    same cases left. With origin "preset" each case starts instead from the
+    bias operating point with en high and kick holding ring_rst, and runs
+    until 10 ns after kick falls (start_job).
     """
     ring = _ring(ring)
-    levels = {-1: _vq(setup, setup.vdd / 2 - PUMP_SPAN), 1: _vq(setup, setup.vdd / 2 + PUMP_SPAN)}
-    jobs = [start_job(setup, name, levels[end], state, clock_hz, origin) for name, end in cases]
+    unknown = [name for name in cases if name not in START_CASES]
+    if unknown:
+        raise RingError(f"unknown start cases {unknown}, expected some of {', '.join(START_CASES)}")
+    jobs = [start_job(setup, name, state, clock_hz, origin) for name in cases]
     if judge_only:
         waves = [read_waves(setup, ring, job) for job in jobs]
     else:
         waves = _simulate_all(setup, ring, jobs, workers)
-    return {tuple(case): judge_start(wave) for case, wave in zip(cases, waves)}
-
-
-def all_start_cases():
-    return [(name, end) for end in (-1, 1) for name in START_CASES]
+    return {name: judge_start(wave) for name, wave in zip(cases, waves)}

@@ -420,11 +420,11 @@ class Netlist(unittest.TestCase):
         folder = Path(tempfile.mkdtemp())
         (folder / "header.spice").write_text(".param res_scale=1.1\n.param cap_scale=1.2\n")
         setup = SimpleNamespace(header=str(folder / "header.spice"), netlist="cells.spice", vdd=0.7)
-        rest = ring.start_job(setup, "common_a_low", 0.15, (4, 5), 8e9)
+        rest = ring.start_job(setup, "common_a_low", (4, 5), 8e9)
         self.assertAlmostEqual(rest.stop, ring.ENABLE_AT + (49.7 * 1.32 * 1.02 + 10) * 1e-9, delta=1e-12)
         self.assertEqual(rest.enable_at, ring.ENABLE_AT)
         self.assertIsNone(rest.kick)
-        preset = ring.start_job(setup, "common_a_low", 0.15, (4, 5), 8e9, "preset")
+        preset = ring.start_job(setup, "common_a_low", (4, 5), 8e9, "preset")
         self.assertAlmostEqual(preset.stop, ring.KICK_RELEASE + 10e-9, delta=1e-15)
         self.assertIsNone(preset.enable_at)
         self.assertNotEqual(preset.name, rest.name)
@@ -433,7 +433,32 @@ class Netlist(unittest.TestCase):
         self.assertIn("Vkick_source kick_source 0 pwl(0 0.7 1.50000e-09 0.7 1.52000e-09 0)", text)
         self.assertNotIn("rshunt", text)
         with self.assertRaises(ring.RingError):
-            ring.start_job(setup, "common_a_low", 0.15, (4, 5), 8e9, "warm")
+            ring.start_job(setup, "common_a_low", (4, 5), 8e9, "warm")
+        with self.assertRaises(ring.RingError):
+            ring.start_cases(setup, ["common_a_low", "common_b_low"], 1, (4, 5), circuit)
+
+    def test_qdelay_cells_load_the_ring(self):
+        print("ring deck with the qdelay cells as load", flush=True)
+        circuit = ring.Ring(CASES / "ring_top_qdelay.sp")
+        self.assertEqual(circuit.phases, {"I": "a_n", "Ib": "a_p", "Q": "b_p", "Qb": "b_n"})
+        self.assertEqual(circuit.loads, {"I": "da_n", "Ib": "da_p", "Q": "db_p", "Qb": "db_n"})
+        setup = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=0.7)
+        text = ring.deck(setup, circuit, ring.Job("idle", (4, 5), 1e-9, ring.Clock([(0.0, 8e9)])))
+        self.assertIn("Xqdelay_a a_p a_n da_p da_n vsn vsp vdd 0 qdelay\n", text)
+        self.assertIn("Xqdelay_b b_p b_n db_p db_n vsn vsp vdd 0 qdelay\n", text)
+        self.assertIn("Xload_i da_n vdd 0 buf_input\n", text)
+        self.assertIn("Cw_a_p a_p 0 {0.15f*wire_scale}\n", text)
+        self.assertIn("v(a_n) v(b_p) v(a_p) v(b_n)", text)
+        for absent in ("skew", "vsna", "Vq", "vq", "Xbuf"):
+            self.assertNotIn(absent, text)
+
+    def test_skewed_stage_fails(self):
+        with self.assertRaises(ring.RingError):
+            ring.Ring(CASES / "ring_top_skewed_stage.sp")
+
+    def test_one_stage_feeding_both_qdelay_cells_fails(self):
+        with self.assertRaises(ring.RingError):
+            ring.Ring(CASES / "ring_top_one_qdelay_input.sp")
 
     def test_missing_stage_fails(self):
         with self.assertRaises(ring.RingError):
