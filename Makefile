@@ -6,7 +6,7 @@ WORKERS ?= 2
 LOOP_WORKERS ?= 3
 CONFIG = signoff/ourquad.toml
 
-.PHONY: all build loop loop-two-run loop-duty ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural lock-transient clean
+.PHONY: all build loop loop-two-run loop-duty ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural lock-transient clean actuator actuator-crossings
 
 all: build
 
@@ -32,6 +32,15 @@ ring: build
 # Run every latched and common-mode start case through ring_rst at both pump ends
 ring-start: build
 	$(PYTHON) benches/ring_start.py --corner $(CORNER) --workers $(WORKERS)
+
+# Run the actuator's block run, the skew and qdelay cells' curve against vq with the detector and pump
+actuator: build
+	$(PYTHON) benches/actuator.py --corner $(CORNER) --workers $(WORKERS)
+
+# Run the actuator's block run at each crossing of signoff/ourquad.crossings.toml, one after another
+actuator-crossings: build
+	for crossing in ss_cold ff_hot ss_passive_low ff_passive_high; do \
+		$(PYTHON) benches/actuator.py --corner $$crossing --workers $(WORKERS) || exit 1; done
 
 model: build
 	$(PYTHON) benches/model.py --corner $(CORNER)

@@ -85,10 +85,11 @@ Csp vsp vdd {50f*cap_scale}  $ holds the reference against head ripple
 Csn vsn vss {50f*cap_scale}  $ holds the reference against tail ripple
 Cinj vinj vss {50f*cap_scale}  $ holds the reference against injection ripple
 
-* pump reference
-Nswpb rpb enb vdd vdd pmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ supply switch
-Rpb rpb ibias {85k*res_scale}  $ sets 4 uA with the diode near 0.35 V
-Ndpb ibias ibias vss vss nmos_lvt nfin=2 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ reference diode the pump mirrors
+* pump reference, a copy of the range current
+* The cells' gain falls as the range current rises, so a pump current in ratio to it holds the loop's time constant.
+Nmpb ibias vsp vdd vdd pmos_lvt nfin=4 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ the range current, as the 4-fin PMOS reference carries it
+Ndpba ibias ibias vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 8 fins, so a one-fin copy in the pump takes an eighth of the range current
+Ndpbb ibias ibias vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ finger 2 of Ndpb
 Noffpb ibias enb vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ turns the pump off when disabled
 Cpb ibias vss {100f*cap_scale}  $ holds the reference against pump switching
 
@@ -109,7 +110,6 @@ Cw_ky ky vss {0.15f*wire_scale}
 Cw_rstn rstn vss {0.15f*wire_scale}
 Cw_rdr rdr vss {0.15f*wire_scale}
 Cw_nref nref vss {0.15f*wire_scale}
-Cw_rpb rpb vss {0.15f*wire_scale}
 Cw_d0 d0 vss {0.15f*wire_scale}
 Cw_d1 d1 vss {0.15f*wire_scale}
 Cw_d2 d2 vss {0.15f*wire_scale}

@@ -1,8 +1,8 @@
 * Quadrature charge pump
-.subckt qpump up dn hold rst vq ibias vdd vss
+.subckt qpump up dn hold rst vq vref ibias vdd vss
 
 * pump current reference
-Nref vp ibias vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 2 uA a fin against the 4 uA bias diode; the output arrays multiply it by four
+Nref vp ibias vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ an eighth of the range current from the 8-fin bias diode; the output arrays multiply it by four, so the pump gives half the range current
 Npdio vp vp vdd vdd pmos_lvt nfin=2 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ PMOS diode for the copy and the amplifier tails
 Npcpy vn vp vdd vdd pmos_lvt nfin=2 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ same as Npdio, hands the reference to the NMOS unit array
 
@@ -16,7 +16,7 @@ Nndio_b2 ndio_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,
 Nndio_b3 ndio_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit of the sink array
 Nndio_b4 ndio_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ unit of the sink array
 
-* dn's sink and up's sink, 8 uA each
+* dn's sink and up's sink, half the range current each
 Nsnka_t1 sna vn snka_m vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1; two high for output resistance
 Nsnka_t2 sna vn snka_m vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1; two high for output resistance
 Nsnka_t3 sna vn snka_m vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1; two high for output resistance
@@ -34,23 +34,23 @@ Nsnkb_b2 snkb_m vn vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,
 Nsnkb_b3 snkb_m vn vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1
 Nsnkb_b4 snkb_m vn vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four-fin units at the reference's density, so the copy is 4:1
 
-* sources into vq and into the dummy node, 8 uA each, gates set by the replica loop
-Nsrcq_t1 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t2 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t3 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t4 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t5 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t6 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t7 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t8 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t9 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t10 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t11 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t12 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t13 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t14 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t15 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcq_t16 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+* sources into vq and into the dummy node, half the range current each, gates set by the replica loop
+Nsrcq_t1 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t2 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t3 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t4 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t5 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t6 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t7 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t8 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t9 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t10 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t11 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t12 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t13 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t14 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t15 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcq_t16 srcq_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
 Nsrcq_b1 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
 Nsrcq_b2 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
 Nsrcq_b3 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
@@ -67,22 +67,22 @@ Nsrcq_b13 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(
 Nsrcq_b14 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
 Nsrcq_b15 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
 Nsrcq_b16 spq vpg srcq_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
-Nsrcd_t1 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t2 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t3 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t4 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t5 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t6 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t7 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t8 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t9 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t10 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t11 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t12 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t13 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t14 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t15 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
-Nsrcd_t16 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins at 0.125 uA a fin keep the knee low for headroom at the top of the range
+Nsrcd_t1 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t2 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t3 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t4 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t5 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t6 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t7 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t8 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t9 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t10 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t11 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t12 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t13 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t14 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t15 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
+Nsrcd_t16 srcd_m vpg vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 64 fins keep the knee low for headroom at the top of the range
 Nsrcd_b1 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
 Nsrcd_b2 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
 Nsrcd_b3 spd vpg srcd_m vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ two high for output resistance
@@ -138,7 +138,7 @@ Ns2 m2 vss spd vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 
 Nh2 vd vss m2 vdd pmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ always on, matches the drop of Nh1
 
 * dn's sink, from vq while dn is high
-Ns3 m3 dn_t sna vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins hold 2 uA a fin, as the replica's one-fin copy does
+Ns3 m3 dn_t sna vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins at the density of the replica's one-fin copy
 Nh3 vq run m3 vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ opens the vq path in hold and reset
 Ns4 m4 dn_c sna vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ twin of Ns3 from the dummy node
 Nh4 vd vdd m4 vss nmos_lvt nfin=4 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ always on, matches the drop of Nh3
@@ -185,10 +185,10 @@ Nnrep_b4 nrep_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,
 * near 0.4 V whichever pair is conducting.
 Nra_np ra_na x ra_tn vss nmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
 Nra_nm ra_nb vq ra_tn vss nmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
-Nra_nt ra_tn ibias vss vss nmos_lvt nfin=1 l=1600n delvtrand={dvt_sigma*agauss(0,1,1)}  $ long tail for about 0.1 uA, which keeps the amplifier's gm near 3 uS
+Nra_nt ra_tn ibias vss vss nmos_lvt nfin=3 l=1600n delvtrand={dvt_sigma*agauss(0,1,1)}  $ long tail for about 0.1 uA at tt, which keeps the amplifier's gm near 3 uS
 Nra_pp ra_pa x ra_tp vdd pmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
 Nra_pm ra_pb vq ra_tp vdd pmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
-Nra_pt ra_tp vp vdd vdd pmos_lvt nfin=1 l=1600n delvtrand={dvt_sigma*agauss(0,1,1)}  $ long tail for about 0.1 uA, which keeps the amplifier's gm near 3 uS
+Nra_pt ra_tp vp vdd vdd pmos_lvt nfin=3 l=1600n delvtrand={dvt_sigma*agauss(0,1,1)}  $ long tail for about 0.1 uA at tt, which keeps the amplifier's gm near 3 uS
 Nra_dna ra_na ra_na vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode load, one fin keeps its pole well above the loop's unity gain
 Nra_dnb ra_nb ra_nb vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode load, one fin keeps its pole well above the loop's unity gain
 Nra_dpa ra_pa ra_pa vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode load, one fin keeps its pole well above the loop's unity gain
@@ -207,12 +207,13 @@ Rz cz x {20k*res_scale}  $ near 1/gm of the replica PMOS, which moves the Miller
 * dummy follower, vd tracks vq, both input pairs for the full range
 Nfa_np fa_a vq fa_tn vss nmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
 Nfa_nm vd vd fa_tn vss nmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
-Nfa_nt fa_tn ibias vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 2 uA tail from the bias diode
+Nfa_nt fa_tn ibias vss vss nmos_lvt nfin=3 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ three eighths of the range current, about 2.5 uA at tt
 Nfa_pd fa_a fa_a vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four long fins keep the mirror out of its knee with the output 0.15 V from a rail
 Nfa_po vd fa_a vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four long fins keep the mirror out of its knee with the output 0.15 V from a rail
 Nfa_pp fa_b vq fa_tp vdd pmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
 Nfa_pm vd vd fa_tp vdd pmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
-Nfa_pt fa_tp vp vdd vdd pmos_lvt nfin=2 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 2 uA tail, a copy of Npdio
+Nfa_pta fa_tp vp vdd vdd pmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ 6 fins against Npdio's 2, matched to Nfa_nt's current
+Nfa_ptb fa_tp vp vdd vdd pmos_lvt nfin=2 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ finger 2 of Nfa_pt
 Nfa_nd fa_b fa_b vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four long fins keep the mirror out of its knee with the output 0.15 V from a rail
 Nfa_no vd fa_b vss vss nmos_lvt nfin=4 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four long fins keep the mirror out of its knee with the output 0.15 V from a rail
 
@@ -228,10 +229,8 @@ Nfrz_p frozen run vdd vdd pmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,
 Nfrz_n frozen run vss vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ static control, minimum size
 
 * reset to mid-rail
-Rmid_t vdd vmid {200k*res_scale}  $ 1.75 uA divider, 100k source for a 2 ns reset of Cq
-Rmid_b vmid vss {200k*res_scale}  $ equal to Rmid_t for mid-rail
-Nrst_n vq rst vmid vss nmos_lvt nfin=1 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ twice minimum length cuts the off leakage that droops vq in hold
-Nrst_p vq rstb vmid vdd pmos_lvt nfin=1 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ twice minimum length cuts the off leakage that droops vq in hold
+Nrst_n vq rst vref vss nmos_lvt nfin=1 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ twice minimum length cuts the off leakage that droops vq in hold
+Nrst_p vq rstb vref vdd pmos_lvt nfin=1 l=40n delvtrand={dvt_sigma*agauss(0,1,1)}  $ twice minimum length cuts the off leakage that droops vq in hold
 
 * wire loads
 Cw_vp vp vss {0.15f*wire_scale}
@@ -283,5 +282,4 @@ Cw_holdb holdb vss {0.15f*wire_scale}
 Cw_run run vss {0.15f*wire_scale}
 Cw_frozen frozen vss {0.15f*wire_scale}
 Cw_rstb rstb vss {0.15f*wire_scale}
-Cw_vmid vmid vss {0.15f*wire_scale}
 .ends qpump

@@ -200,7 +200,7 @@ def pump_deck(setup, kind):
         instance("det", "qdet", {"i": "i", "q": "q", "ib": "ib", "qb": "qb", "up": "up", "dn": "dn",
                                  "vdd": "vdet", "vss": "0"}),
         instance("pump", "qpump", {"up": "up", "dn": "dn", "hold": "0", "rst": "rst", "vq": "vq",
-                                   "ibias": "ibias", "vdd": "vpump", "vss": "0"}),
+                                   "vref": "vref", "ibias": "ibias", "vdd": "vpump", "vss": "0"}),
         "* reset from a logic inverter, on at the operating point",
         f"Vsrst srst 0 pulse(0 {{vdd}} {times['release']} 50p 50p 1u 2u)",
         "Nrst_n rst srst 0 0 nmos_lvt nfin=1 l=20n",

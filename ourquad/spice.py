@@ -43,7 +43,11 @@ def corner_header(name, overrides=None, seed=1):
     table = corners()
     if name not in table:
         raise SimulationError(f"unknown corner '{name}', known: {', '.join(sorted(table))}")
-    corner = table[name]
+    return crossing_header(table[name], overrides, seed)
+
+
+def crossing_header(corner, overrides=None, seed=1):
+    """Return a deck header for a corner table entry (name, process, vdd, temp, params), as corner_header does."""
     params = dict(corner["params"])
     for key, value in (overrides or {}).items():
         if key not in params and key != "vdd":
@@ -51,7 +55,7 @@ def corner_header(name, overrides=None, seed=1):
         params[key] = value
     vdd = params.pop("vdd", corner["vdd"])
     process = corner["process"].upper()
-    lines = [f"* {name}",
+    lines = [f"* {corner['name']}",
              f".include {pdk_root()}/asap7/models/ngspice/7nm_{process}.pm",
              f".option seed={seed}",
              f".temp {corner['temp']}",
