@@ -86,7 +86,7 @@ def seed_setup(bench, seed):
 
 def pick_state(bench):
     """Return the range and band the search keeps for the 8 GHz clock, from short parked ring runs."""
-    core = ring.Ring(actuator.ring_view(bench.folder))
+    core = ring.Ring()
     target = actuator.FORWARDED_HZ / 2
     measured = {}
     while True:

@@ -67,23 +67,6 @@ def top_instances(path=TOP):
     return kept, wires
 
 
-def ring_view(folder, path=TOP):
-    """Write the top with each buffer fed from its ring node, the form the ring helpers read.
-
-    The qdelay inputs load each ring node with the same gates as the buffer input the ring bench hangs there.
-    """
-    text = Path(path).read_text()
-    _, lines = top_lines(path)
-    for tokens in lines:
-        if tokens[-1] == "qdelay":
-            inp, inn, outp, outn = tokens[1:5]
-            for output, node in ((outp, inp), (outn, inn)):
-                text = re.sub(rf"^(Xbuf_\w+) {output} ", rf"\1 {node} ", text, flags=re.MULTILINE)
-    view = Path(folder) / "ring_view.sp"
-    view.write_text(text)
-    return view
-
-
 # Deck
 
 def levels(vdd):
