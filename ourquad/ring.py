@@ -136,8 +136,9 @@ class Ring:
                     if net == output:
                         self.phases[phase], self.loads[phase] = node, output
 
-            # Tie the cell's starve to the bias's references, since the skew that sets it in the top is not
-            # in the ring's deck; the ring sees only the cell's inputs
+            # Tie the cell's starve to the bias's references, since the skew that sets it in the top is not in
+            # the ring's deck. The cell then carries the range current instead of the skew's larger share at
+            # balance, which moves only its own edges, and the ring sees the cell's input gates either way.
             ports = cell_ports("qdelay")
             self.instances[index] = [references[port] if port in references else token
                                      for port, token in zip(["name"] + ports, tokens[:-1])] + [tokens[-1]]
