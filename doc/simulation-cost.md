@@ -167,6 +167,22 @@ The ring bench's start case now starts from the bias operating point with kick h
 
 Every figure of the CI run was printed again, apart from the start's time to lock at tt and the frequency of its unlocked ring at ff_cold. The count is 9% over the plan's 120,000 at tt and 45% over at ff_cold, and the wall times are inside its 15 minutes on this machine.
 
+## Ring bench with the qdelay cells as load, design runs
+
+The ring bench's deck now holds both stages on the bias's vsn and vsp and the two qdelay cells as the ring's load, with no skew and no vq, so the skew's runs and the start's pump ends are gone. The Adler runs of range 0 and range 7 at band 8, which only the datasheet read, are gone too. A ring deck counts 596 element instances, against 638 with the skew. The table gives design runs of `python3 benches/ring.py --corner CORNER --workers 1` (schematic) at commits 5aa281a (tt) and 9cdcd42 (ff_cold), which differ only in a comment, on the shared 8-core machine. ss_hot was not run.
+
+| Kind of run, instance-ns | tt | ff_cold |
+|---|---|---|
+| Adler runs | 49,547 (13 runs, 6 made again at 1%) | 40,198 (12 runs, 2 made again at 1%) |
+| beat runs | 7,560 | 11,776 |
+| parked runs | 9,214 | 8,866 |
+| go/no-go locked runs | 48,898 (14 runs) | 110,720 (20 runs, 9 made again with the 40-cycle settle) |
+| start through `ring_rst` | 6,854 | 6,854 |
+| whole bench | 122,074 | 178,413 |
+| ngspice analysis, CPU, wall time | 850 s, 851 s, 852 s | 1,464 s, 1,466 s, 1,467 s |
+
+The count is 2% over the plan's 120,000 at tt and 49% over at ff_cold. The Adler runs made again are the design failure "Ring deck with the qdelay cells on the ring's own references". At ff_cold calibration keeps 10 states, so 20 go/no-go runs are made, and 9 of them read +99 to +120 ppm of period ratio after the 28-cycle settle and locked with 40. A go/no-go run of range 2 band 5 at 8.1967 GHz with the cells' heads and tails fully on read 120 ppm as well, so the cells' tie is not what slows those runs.
+
 ## Priorities in sign-off, CI run of commit a614321
 
 Each corner's closed deck is one ngspice process, the longest run of sign-off, and in earlier CI runs it shared its core with the ring and model benches' processes, which took it to about 18.5 ms of analysis per instance-ns. The loop bench now prepares its model on two processes a corner in sign-off (`--workers 2`), so the four loop runs fill the 8 cores while they prepare, and the ring, logic and model benches run under `nice -n 19`, so they take only the cores the loop leaves. In the CI run of commit a614321 (`.ci/run` in a clean clone, 8 cores, schematic) the whole run took 42 min 4 s and 235 min of user CPU, the spec check 2,109 s and the faults check 383 s, against 80 min, 4,010 s and 755 s in the run of commit 9dd605a. The closed decks ran at 7.4 ms of analysis per instance-ns at tt and 6.9 ms at ss_hot. The times are each bench's own log lines.
