@@ -65,3 +65,7 @@ Every figure of the CI run was printed again at both corners: lock_low_ghz 6.833
 The budget is still missed. The bench counts 130,485 instance-ns at tt, 9% over the 120,000, and 174,599 at ff_cold, 45% over. ss_hot was not run, and the CI run's ss_hot ledger with the start at 11.5 ns and the parked runs cut in the same proportion as at tt comes to about 125,000 (an estimate, not a run). What is left at ff_cold is the 20 go/no-go runs of its two range ends and 9 overlaps (84,610) and the 12 Adler runs (44,117), which the plan asks for, and at tt the shorter Adler windows would bring the count to about 123,000, at the cost of moving the lock range. With three ngspice processes the bench took 481 s at tt and 896 s at ff_cold, inside the 15 minutes a corner. The CI run of commit 9dd605a took 12.7 ms of wall time per instance-ns at tt, against 3.7 ms in this run, so under that load the bench would still take about 27 minutes at tt.
 
 Every run named in this note simulates the schematic; nothing is drawn or extracted.
+
+## With the ring symmetric
+
+The stages now take the bias's common vsn and vsp, and the bench runs no skew. The same worst start case (common-mode preset, from the bias operating point) oscillates and locks at both corners run: 1.61 ns after `ring_rst` falls at tt (range 4 band 5) and 1.36 ns at ff_cold (range 2 band 5), in the design runs of `python3 benches/ring.py --workers 1` at commits 5aa281a and 9cdcd42 (schematic). The count without the skew's runs is in the document "Simulation cost", section "Ring bench with the qdelay cells as load", and is still over the budget at both corners.
