@@ -24,6 +24,13 @@ except ImportError as error:
     ring = None
     RING_IMPORT_ERROR = error
 
+try:
+    from ourquad import actuator
+    ACTUATOR_IMPORT_ERROR = None
+except ImportError as error:
+    actuator = None
+    ACTUATOR_IMPORT_ERROR = error
+
 ROOT = spice.ROOT
 PHASES = ("I", "Q", "Ib", "Qb")
 RANGES = 8
@@ -42,7 +49,7 @@ CASE_LIMIT_US = 6.0
 RANGE_LIMIT_US = 8.0
 STOP_US = 24.0
 SETTLE_CYCLES = 64
-MODEL_CASE = ROOT / "tests" / "cases" / "model_params_tt.svh"
+CASE_CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
 class BenchError(RuntimeError):
@@ -134,134 +141,74 @@ def lock_table(measured, table, signed=False):
     return {state: float(np.interp(state[0], ranges, levels)) for state in table}
 
 
-SKEW_LEVELS = (("low", -1), ("down", -2), ("middle", 0), ("step", 2), ("high", 1))
+# Quadrature delay table
 
+def qdelay_table(levels_v, delay_a_s, delay_b_s, duty, fall_offset_s, period_s):
+    """Return the model's qdelay table from the actuator's block run at one state.
 
-def skew_offsets():
-    """Return {name: vq offset from mid-rail} of the skew's locked runs: the pump's ends and a small step either side."""
-    return {name: {-1: -ring.PUMP_SPAN, -2: -ring.GAIN_STEP, 0: 0.0, 2: ring.GAIN_STEP, 1: ring.PUMP_SPAN}[key]
-            for name, key in SKEW_LEVELS}
-
-
-def skew_table(points):
-    """Return the skew's piecewise-linear table from its locked runs.
-
-    points maps each run name of SKEW_LEVELS to None (not locked) or a dict
-    with offset_v, spacing_s and duty {phase: fraction}. Spacing and duty are
-    taken relative to mid-rail. An unlocked small step mirrors the other
-    side's through mid-rail. An unlocked end holds its own side's small-step
-    values, because beyond the last locked run the ring was seen to leave
-    lock and the table has nothing to draw a line through; extending the
-    small-step slope to the pump's end at ff_cold put stage B's edges past
-    stage A's in the model. Mid-rail and at least one small step must be
-    locked.
+    The run gives, at each vq level, the mean delay from the ring nodes to
+    cell A's outputs (I and Ib) and to cell B's (Q and Qb), buffers included,
+    and each output's duty. The model's buffers add their own duty error at
+    base trim (fall_offset_s, seconds), so the table keeps only what the
+    cells add to it. Levels must rise, and every value must be finite.
     """
-    names = [name for name, _ in SKEW_LEVELS]
-    offsets = skew_offsets()
-    middle = points.get("middle")
-    if middle is None:
-        raise BenchError("the ring left lock with vq at mid-rail, so the model has no skew at this corner")
-    if points.get("step") is None and points.get("down") is None:
-        raise BenchError(f"the ring left lock {ring.GAIN_STEP * 1e3:.0f} mV either side of mid-rail, so the model "
-                         "has no skew gain at this corner")
-
-    def relative(point):
-        return {"spacing_s": point["spacing_s"] - middle["spacing_s"],
-                "duty": {phase: point["duty"][phase] - middle["duty"][phase] for phase in PHASES}}
-
-    table = {name: relative(points[name]) for name in names if points.get(name) is not None}
-    filled = []
-
-    # Mirror an unlocked small step through mid-rail
-    for near, far in (("step", "down"), ("down", "step")):
-        if near not in table:
-            scale = offsets[near] / offsets[far]
-            table[near] = {"spacing_s": table[far]["spacing_s"] * scale,
-                           "duty": {phase: table[far]["duty"][phase] * scale for phase in PHASES}}
-            filled.append(near)
-
-    # Hold an unlocked end at its own side's small step
-    for end, near in (("high", "step"), ("low", "down")):
-        if end not in table:
-            table[end] = {"spacing_s": table[near]["spacing_s"], "duty": dict(table[near]["duty"])}
-            filled.append(end)
-    for name in filled:
-        log(f"skew: the ring left lock at vq {offsets[name] * 1e3:+.0f} mV from mid-rail, so the model takes the "
-            "next point in there")
-    return [(offsets[name], table[name]["spacing_s"], table[name]["duty"]) for name in
-            sorted(names, key=lambda item: offsets[item])], filled
+    count = len(levels_v)
+    columns = {"delay_a_s": delay_a_s, "delay_b_s": delay_b_s} | {f"duty {phase}": duty.get(phase) for phase in PHASES}
+    for name, column in columns.items():
+        if column is None or len(column) != count:
+            raise BenchError(f"the qdelay run gives {0 if column is None else len(column)} values of {name} "
+                             f"against {count} levels")
+    if count < 2:
+        raise BenchError(f"the qdelay run has {count} vq levels, at least 2 needed")
+    values = [levels_v, *columns.values()]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for column in values for value in column):
+        raise BenchError("the qdelay run has a value that is not a finite number")
+    if any(later <= earlier for earlier, later in zip(levels_v, levels_v[1:])):
+        raise BenchError(f"the qdelay run's levels {list(levels_v)} do not rise")
+    if min(*delay_a_s, *delay_b_s) <= 0:
+        raise BenchError("the qdelay run has a delay that is not positive")
+    if not all(0 < value < 1 for phase in PHASES for value in duty[phase]):
+        raise BenchError("the qdelay run has a duty outside 0 to 1")
+    return [{"level_v": float(levels_v[k]), "delay_s": (float(delay_a_s[k]), float(delay_b_s[k])),
+             "duty": {phase: float(duty[phase][k]) - fall_offset_s[phase] / period_s for phase in PHASES}}
+            for k in range(count)]
 
 
-SKEW_LONG_SETTLE = 3
+def centre_spacing(point):
+    """Return the pulse-centre I-to-Q spacing that the cells add at one table point."""
+    return point["delay_s"][1] - point["delay_s"][0]
 
 
-def locked_skew_job(state, clock_hz, vq, name, settle=1):
-    """Return a locked run of the ring at one vq, timed as the ring bench's skew runs or settle times longer."""
-    clock = ring.Clock([(0.0, clock_hz)])
-    stop = clock.delay + settle * ring.SKEW_SETTLE_CYCLES / clock_hz + (ring.LOCK_CYCLES + 1) * 2 / clock_hz
-    return ring.Job(name, state, stop, clock, vq=vq)
+def centre_gain(table, level_v):
+    """Return the cells' I-to-Q pulse-centre gain in s/V over the table segment that holds level_v.
 
-
-def skew_runs(setup, state, table, centre_hz, workers):
-    """Measure the skew at one state: locked runs at the SKEW_LEVELS, parked runs at the pump's ends.
-
-    Locked runs with the clock at twice the lock centre give the I-to-Q
-    rising-edge spacing and each node's duty at every level, and parked runs
-    the free-running frequency change at either end. All runs go at once,
-    and the process gate set by ring.limit_processes keeps no more than the
-    bench's workers running.
+    A level beyond the table takes its end segment.
     """
-    core = ring.Ring()
-    middle = setup.vdd / 2
-    offsets = skew_offsets()
-    clock_hz = 2 * centre_hz
-    jobs = [locked_skew_job(state, clock_hz, middle + offsets[name], f"skew_{state_label(state)}_{name}")
-            for name, _ in SKEW_LEVELS]
-    with ThreadPoolExecutor(3) as pool:
-        parked = {name: pool.submit(ring.free_running, setup, [state], 1, middle + offsets[name], core)
-                  for name in ("high", "low")}
-        waves = dict(zip([name for name, _ in SKEW_LEVELS], ring.run_jobs(setup, core, jobs, len(jobs))))
-        ends = {name: future.result()[state] for name, future in parked.items()}
-
-    # Run a small step again, three times longer, where the ring's phase was still moving
-    slow = [name for name in ("down", "step") if not ring.settled(waves[name])]
-    if slow:
-        log(f"skew: the ring's phase still moved at the end of the run at {', '.join(slow)}, so it runs "
-            f"{SKEW_LONG_SETTLE} times longer there")
-        longer = [locked_skew_job(state, clock_hz, middle + offsets[name], f"skew_{state_label(state)}_{name}_long",
-                                  SKEW_LONG_SETTLE) for name in slow]
-        waves.update(zip(slow, ring.run_jobs(setup, core, longer, len(longer))))
-    points = {}
-    for name, wave in waves.items():
-        if not ring.settled(wave):
-            log(f"skew: not locked at vq {offsets[name] * 1e3:+.0f} mV from mid-rail")
-            points[name] = None
-            continue
-        edges = measure.output_edges(wave.time, wave.nodes, setup.vdd)
-        window = (0.0, wave.time[-1])
-        points[name] = {"offset_v": offsets[name],
-                        "spacing_s": measure.quadrature(edges, window, ring.LOCK_CYCLES).deviations["I-Q"],
-                        "duty": {phase: value / 100 for phase, value in
-                                 measure.duty(edges, window, ring.LOCK_CYCLES).percent.items()}}
-    shifts = {name: ends[name] / table[state] - 1 for name in ends}
-    return points, shifts
+    k = max(0, min(len(table) - 2, int(np.searchsorted([point["level_v"] for point in table], level_v)) - 1))
+    first, second = table[k], table[k + 1]
+    return (centre_spacing(second) - centre_spacing(first)) / (second["level_v"] - first["level_v"])
 
 
-def state_label(state):
-    return f"r{state[0]}_b{state[1]:02d}"
+def loop_negative(p):
+    """Return whether the loop is negative feedback: vq moves the centres against the error that moved it.
+
+    With Q late, the detector's up less dn is positive, so vq moves with the
+    sign of the pump current and the spacing with the gain times that.
+    """
+    return p["pump_current_a"] * p["skew_gain_s_per_v"] < 0
 
 
 def ring_parameters(setup, workers=WORKERS):
     """Measure the ring at this corner through ourquad/ring.py.
 
-    The model needs every state's free-running frequency, and the lock range,
-    injection shift, skew and node duty at the state an 8 GHz clock picks.
-    The lock figures of that state stand for every range, because the
-    injection tail copies the range DAC.
+    The model needs every state's free-running frequency, and the lock range
+    and injection shift at the state an 8 GHz clock picks. The lock figures
+    of that state stand for every range, because the injection tail copies
+    the range DAC.
     """
     if ring is None:
         raise BenchError(f"ourquad/ring.py could not be imported ({RING_IMPORT_ERROR}), and the ring's "
-                         "frequencies, lock range, injection shift and skew come from it")
+                         "frequencies, lock range and injection shift come from it")
     queue = 64
     first = [(r, SEARCH_BAND) for r in range(RANGES)] + [(0, BANDS - 1), (RANGES - 1, 0)]
     log(f"ring: free-running frequency of {len(first)} states, injection parked")
@@ -273,58 +220,59 @@ def ring_parameters(setup, workers=WORKERS):
     table, worst = fit_table(measured)
     log(f"ring: separable fit of {len(measured)} measured states, worst error {worst * 100:.2f}%")
 
-    # Lock figures and skew at the 8 GHz state, the skew at the lock centre
+    # Lock figures at the 8 GHz state
     state = ring.choose_state(table, NOMINAL_HZ)
-    log(f"ring: injection shift, lock half-range and skew at range {state[0]} band {state[1]}")
-
+    log(f"ring: injection shift and lock half-range at range {state[0]} band {state[1]}")
     shift = ring.injection_shift(setup, state, queue, table=table)
-    with ThreadPoolExecutor(1) as pool:
-        locking = pool.submit(ring.lock_ranges, setup, table, [state], queue, centres={state: shift})
-        points, frequency_shifts = skew_runs(setup, state, table, table[state] * (1 + shift), queue)
-        half = locking.result()[state].half_range
+    half = ring.lock_ranges(setup, table, [state], queue, centres={state: shift})[state].half_range
     log(f"ring: range {state[0]} band {state[1]}: injection shift {shift * 100:+.2f}%, "
         f"lock half-range {half * 100:.2f}%")
-    skew_points, filled = skew_table(points)
-    step = dict((offset, (spacing, duty)) for offset, spacing, duty in skew_points)
-    gain = step[ring.GAIN_STEP][0] / ring.GAIN_STEP
-    duty_gain = {phase: step[ring.GAIN_STEP][1][phase] / ring.GAIN_STEP for phase in PHASES}
-    duty = points["middle"]["duty"]
-    for offset, spacing, change in skew_points:
-        log(f"ring: skew at {offset * 1e3:+4.0f} mV: I-to-Q {spacing * 1e12:+7.2f} ps, duty "
-            + ", ".join(f"{p} {change[p] * 100:+6.2f}%" for p in PHASES))
-    log(f"ring: skew gain {gain * 1e12:+.1f} ps/V, frequency {frequency_shifts['high'] * 100:+.2f}% and "
-        f"{frequency_shifts['low'] * 100:+.2f}% at the pump's ends")
-    log("ring: node duty at mid-rail vq " + ", ".join(f"{p} {duty[p] * 100:.2f}%" for p in PHASES))
     cost = ring.cost(setup)
     log(f"ring: {cost.runs} runs, {cost.simulated_ns:.0f} ns, {cost.instance_ns:.0f} instance-ns, "
         f"{cost.seconds:.0f} s of analysis")
-    one = {state: half}
     return {"free_running_hz": table, "measured_states": sorted(measured), "table_fit_error": worst,
-            "lock_half_range": lock_table(one, table), "lock_states": [state], "nominal_state": state,
+            "lock_half_range": lock_table({state: half}, table), "lock_states": [state], "nominal_state": state,
             "injection_shift": lock_table({state: shift}, table, signed=True),
-            "skew_gain_s_per_v": gain, "skew_step_v": ring.GAIN_STEP, "skew_span_v": ring.PUMP_SPAN,
-            "skew_points": skew_points, "skew_filled": filled,
-            "skew_reach_up_s": step[ring.PUMP_SPAN][0], "skew_reach_down_s": step[-ring.PUMP_SPAN][0],
-            "skew_frequency_shift_up": frequency_shifts["high"], "skew_frequency_shift_down": frequency_shifts["low"],
-            "skew_duty_per_v": duty_gain, "ring_duty": duty,
             "ring_seconds": cost.seconds, "ring_instance_ns": cost.instance_ns}
 
 
+def qdelay_parameters(setup, state, buffers, workers=WORKERS):
+    """Measure the qdelay cells against vq through ourquad/actuator.py at the loop bench's state."""
+    if actuator is None:
+        raise BenchError(f"ourquad/actuator.py could not be imported ({ACTUATOR_IMPORT_ERROR}), and the qdelay "
+                         "cells' delay against vq comes from it")
+    run = actuator.block_run(setup, state, workers)
+    period = 1 / (run.output_hz)
+    table = qdelay_table(run.levels_v, run.delay_a_s, run.delay_b_s, run.duty, buffers["fall_offset_s"], period)
+    for k, point in enumerate(table):
+        log(f"qdelay: vq {point['level_v']:.4f} V: cell A {point['delay_s'][0] * 1e12:.2f} ps, cell B "
+            f"{point['delay_s'][1] * 1e12:.2f} ps, centre spacing {run.spacing_s[k] * 1e12:+.2f} ps against "
+            f"{centre_spacing(point) * 1e12:+.2f} ps from the delays, duty "
+            + ", ".join(f"{phase} {run.duty[phase][k] * 100:.2f}%" for phase in PHASES))
+    return {"qdelay_table": table, "qdelay_state": tuple(run.state), "qdelay_seconds": run.seconds,
+            "qdelay_instance_ns": run.instance_ns}
+
+
 def measure_parameters(setup, workers=WORKERS):
-    """Measure every model parameter at this corner, the blocks and the ring side by side.
+    """Measure every model parameter at this corner.
 
     One process gate holds the block and ring runs together to the bench's
-    workers, so neither waits for the other to finish.
+    workers. The pump and the qdelay cells wait for the state the ring runs
+    pick, because the pump's current follows its range code.
     """
     if ring is None:
         raise BenchError(f"ourquad/ring.py could not be imported ({RING_IMPORT_ERROR}), and the ring's "
-                         "frequencies, lock range, injection shift and skew come from it")
+                         "frequencies, lock range and injection shift come from it")
     ring.limit_processes(workers)
     log(f"block and ring runs at {setup.corner} in {setup.folder}, {workers} ngspice processes at most")
     with ThreadPoolExecutor(1) as pool:
         block_runs = pool.submit(blocks.measure_all, setup, len(blocks.MEASUREMENTS), ring.PROCESSES["limit"])
         found = ring_parameters(setup, workers)
         found |= block_runs.result()
+    found |= qdelay_parameters(setup, found["nominal_state"], found, workers)
+    state = found["qdelay_state"]
+    found |= blocks.measure_all(setup, 1, ring.PROCESSES["limit"], (lambda bench: blocks.pump(bench, state[0]),))
+    found["skew_gain_s_per_v"] = centre_gain(found["qdelay_table"], found["pump_reset_v"])
     found["vdd"] = setup.vdd
     found["corner"] = setup.corner
     found["folder"] = str(setup.folder)
@@ -340,6 +288,7 @@ def include_text(p, source):
             raise BenchError(f"parameter value {value!r} is not finite")
         return f"{value:.9e}"
 
+    state = p["qdelay_state"]
     lines = [f"// Model parameters at {p['corner']}, written by benches/model.py from {source}",
              "// Every value comes from that run's block and ring simulations (schematic).",
              "",
@@ -348,22 +297,18 @@ def include_text(p, source):
              # the ring runs once ring_rst has fallen and the starve references have settled
              f"localparam real BIAS_START_S = {real(max(p['ring_rst_fall_s'], p['bias_settle_s']))};",
              "",
-             "// ring",
+             "// qdelay cells and pump, at the state of their block runs",
+             f"localparam integer STATE_RANGE = {state[0]};",
+             f"localparam integer STATE_BAND = {state[1]};",
+             "// I-to-Q pulse-centre spacing per volt of vq at the pump's reset level",
              f"localparam real SKEW_GAIN_S_PER_V = {real(p['skew_gain_s_per_v'])};",
-             f"localparam real SKEW_STEP_V = {real(p['skew_step_v'])};",
-             f"localparam real SKEW_SPAN_V = {real(p['skew_span_v'])};",
-             f"localparam real SKEW_REACH_UP_S = {real(p['skew_reach_up_s'])};",
-             f"localparam real SKEW_REACH_DOWN_S = {real(p['skew_reach_down_s'])};",
-             f"localparam real SKEW_FREQUENCY_SHIFT_UP = {real(p['skew_frequency_shift_up'])};",
-             f"localparam real SKEW_FREQUENCY_SHIFT_DOWN = {real(p['skew_frequency_shift_down'])};",
-             f"localparam real SKEW_RESPONSE_S = {real(p['skew_response_s'])};",
-             f"localparam integer SKEW_RANGE = {p['nominal_state'][0]};  // state of the skew's locked runs",
-             f"localparam integer SKEW_BAND = {p['nominal_state'][1]};",
-             "",
-             "// pump, buffers, detectors, DAC and comparator",
+             "// net current into vq per unit of up less dn, signed as the top netlist wires the pump",
              f"localparam real PUMP_CURRENT_A = {real(p['pump_current_a'])};",
              f"localparam real PUMP_OFFSET_A = {real(p['pump_offset_a'])};",
              f"localparam real PUMP_CQ_F = {real(p['pump_cq_f'])};",
+             f"localparam real PUMP_RESET_V = {real(p['pump_reset_v'])};",
+             "",
+             "// buffers, detectors, DAC and comparator",
              f"localparam real BUFFER_DELAY_S = {real(float(np.mean(list(p['buffer_delay_s'].values()))))};",
              f"localparam real DUTY_R1C1_S = {real(p['duty_rc_s'][0])};",
              f"localparam real DUTY_R2C1_S = {real(p['duty_rc_s'][1])};",
@@ -376,21 +321,25 @@ def include_text(p, source):
              f"localparam real COMPARATOR_OFFSET_V = {real(p['comparator_offset_v'])};",
              ""]
 
-    # Skew table, offsets from mid-rail in rising order
-    points = p["skew_points"]
-    lines += [f"localparam integer SKEW_POINTS = {len(points)};", ""]
-    for name, pick in (("skew_offset_v", lambda point: point[0]), ("skew_spacing_s", lambda point: point[1])):
-        lines += [f"function automatic real {name}(input integer k);", "  case (k)"]
-        lines += [f"    {k}: return {real(pick(point))};" for k, point in enumerate(points)]
-        lines += ["    default: return 0.0;", "  endcase", "endfunction", ""]
-    lines += ["function automatic real skew_duty(input integer phase, input integer k);",
-              f"  case (phase * {len(points)} + k)"]
-    lines += [f"    {index * len(points) + k}: return {real(point[2][phase])};  // {phase}"
-              for index, phase in enumerate(PHASES) for k, point in enumerate(points)]
+    # Qdelay table: vq levels, each cell's delay with its buffers, each output's duty less the buffer's own
+    table = p["qdelay_table"]
+    lines += [f"localparam integer QDELAY_POINTS = {len(table)};", "",
+              "function automatic real qdelay_level_v(input integer k);", "  case (k)"]
+    lines += [f"    {k}: return {real(point['level_v'])};" for k, point in enumerate(table)]
+    lines += ["    default: return 0.0;", "  endcase", "endfunction", "",
+              "function automatic real qdelay_delay_s(input integer stage, input integer k);",
+              f"  case (stage * {len(table)} + k)"]
+    lines += [f"    {stage * len(table) + k}: return {real(point['delay_s'][stage])};  // cell {'AB'[stage]}"
+              for stage in range(2) for k, point in enumerate(table)]
+    lines += ["    default: return 0.0;", "  endcase", "endfunction", "",
+              "function automatic real qdelay_duty(input integer phase, input integer k);",
+              f"  case (phase * {len(table)} + k)"]
+    lines += [f"    {index * len(table) + k}: return {real(point['duty'][phase])};  // {phase}"
+              for index, phase in enumerate(PHASES) for k, point in enumerate(table)]
     lines += ["    default: return 0.0;", "  endcase", "endfunction", ""]
 
     # Per-phase figures
-    for name, key in (("ring_duty", "ring_duty"), ("fall_offset_s", "fall_offset_s"),
+    for name, key in (("fall_offset_s", "fall_offset_s"),
                       ("trim_rise_step_s", "trim_rise_step_s"), ("trim_fall_step_s", "trim_fall_step_s")):
         lines += [f"function automatic real {name}(input integer phase);",
                   "  case (phase)"]
@@ -518,17 +467,14 @@ def read_edges(path):
     return {phase: measure.Edges(np.array(times), np.array([])) for phase, times in edges.items()}, release
 
 
-def centre_gain(p, forwarded_hz):
-    """Return the skew's gain on the I-to-Q pulse-centre spacing, which the XOR detector sees, in s/V."""
-    period = 2 / forwarded_hz
-    duty = p["skew_duty_per_v"]
-    return p["skew_gain_s_per_v"] + (duty["Q"] - duty["I"]) * period / 2
-
-
 def expected_tau(p, forwarded_hz):
-    """Return the quadrature loop's time constant from the block figures, T Cq / (4 |centre gain| I)."""
+    """Return the quadrature loop's time constant from the block figures, T Cq / (4 |G I|).
+
+    It is a settling time only where loop_negative(p) holds, and the growth
+    time of the error elsewhere.
+    """
     period = 2 / forwarded_hz
-    return period * p["pump_cq_f"] / (4 * abs(centre_gain(p, forwarded_hz)) * p["pump_current_a"])
+    return period * p["pump_cq_f"] / (4 * abs(p["skew_gain_s_per_v"] * p["pump_current_a"]))
 
 
 def injected_table(p):
@@ -556,13 +502,16 @@ def settle_figures(model, results, forwarded_hz):
     step = measure.quadrature_step(edges, release)
     tau = measure.settling_time_constant(edges, release, SETTLE_CYCLES)
     log(f"settle: step {step * 1e12:.2f} ps at release, time constant {tau * 1e9:.3f} ns, "
-        f"{expected_tau(model.parameters, forwarded_hz) * 1e9:.3f} ns from T Cq / (4 gain I) with the pulse-centre gain")
+        f"{expected_tau(model.parameters, forwarded_hz) * 1e9:.3f} ns from T Cq / (4 G I) with the cells' "
+        "pulse-centre gain")
     return step, tau
 
 
-def settle_case(forwarded_hz, step_s=QUAD_STEP):
+def settle_case(forwarded_hz, step_s=QUAD_STEP, state=None):
+    """Return the settle case: a cold start, then a step of the quadrature from vq preset, in the state given."""
+    chosen = [f"range={state[0]}", f"band={state[1]}"] if state else []
     return ("settle", ["case=settle", f"ghz={forwarded_hz / 1e9:.6f}", f"step_ps={step_s * 1e12:.4f}",
-                       "edges=settle_edges.txt", f"limit_us={CASE_LIMIT_US}"])
+                       "edges=settle_edges.txt", f"limit_us={CASE_LIMIT_US}", *chosen])
 
 
 def prepare(setup, workers=WORKERS, parameters=None):
@@ -589,10 +538,10 @@ def calibrate(setup, forwarded_hz, model=None, workers=WORKERS):
             "skew_gain_s_per_v": model.parameters["skew_gain_s_per_v"], "model_tau_s": tau}
 
 
-def settle_tau(setup, forwarded_hz, step_s=QUAD_STEP, model=None, workers=WORKERS):
-    """Return the model's quadrature settling time constant after a step from the calibrated state."""
+def settle_tau(setup, forwarded_hz, step_s=QUAD_STEP, model=None, workers=WORKERS, state=None):
+    """Return the model's quadrature settling time constant after a step, in state (range, band) or the calibrated one."""
     model = model or prepare(setup, workers)
-    name, arguments = settle_case(forwarded_hz, step_s)
+    name, arguments = settle_case(forwarded_hz, step_s, state)
     return settle_figures(model, model.run(name, arguments), forwarded_hz)[1]
 
 
@@ -706,8 +655,11 @@ def bench_figures(model, results):
             figures["model_tau_ns"] = tau * 1e9
         except measure.MeasurementError as error:
             failures.append(f"settle: no time constant ({error})")
-    figures["expected_tau_ns"] = expected_tau(model.parameters, NOMINAL_HZ) * 1e9
-    figures["centre_gain_ps_per_v"] = centre_gain(model.parameters, NOMINAL_HZ) * 1e12
+    p = model.parameters
+    figures["expected_tau_ns"] = expected_tau(p, NOMINAL_HZ) * 1e9
+    figures["centre_gain_ps_per_v"] = p["skew_gain_s_per_v"] * 1e12
+    figures["pump_current_ua"] = p["pump_current_a"] * 1e6
+    figures["loop_negative_feedback"] = int(loop_negative(p))
 
     # Assertions over every case that ran
     ran = [result for result in results.values() if "assertion_failures" in result]
@@ -720,16 +672,32 @@ def bench_figures(model, results):
     return figures, failures
 
 
+def source_commit():
+    """Return the commit the bench ran from, marked where the worktree had changes."""
+    def git(*arguments):
+        result = subprocess.run(["git", "-C", str(ROOT), *arguments], stdout=subprocess.PIPE,
+                                stderr=subprocess.PIPE, text=True)
+        if result.returncode != 0:
+            raise BenchError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
+        return result.stdout.strip()
+
+    commit = git("rev-parse", "--short=7", "HEAD")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", "circuits", "model", "logic", "ourquad",
+                  "benches")
+    return commit + (" with uncommitted changes" if changed else "")
+
+
 def write_case(model):
-    """Copy the tt include into tests/cases, saying which run wrote it."""
-    if model.setup.corner != "tt":
-        raise BenchError(f"--write-case takes the tt parameters, not {model.setup.corner}")
-    source = model.include.resolve()
-    named = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
-    header = ["// Model parameters at tt for the logic bench, copied by benches/model.py --write-case",
-              f"// from {named}, which follows unchanged."]
-    MODEL_CASE.write_text("\n".join(header) + "\n" + model.include.read_text())
-    log(f"wrote {MODEL_CASE.relative_to(ROOT)}")
+    """Copy this corner's include into tests/cases for the logic bench, naming the run that made it."""
+    corner = model.setup.corner
+    if corner not in CASE_CORNERS:
+        raise BenchError(f"--write-case takes {', '.join(CASE_CORNERS)}, not {corner}")
+    case = ROOT / "tests" / "cases" / f"model_params_{corner}.svh"
+    header = [f"// Model parameters at {corner} for the logic bench, copied by benches/model.py --write-case",
+              f"// from a model bench run at commit {source_commit()} (schematic block and ring runs),",
+              "// whose include follows unchanged."]
+    case.write_text("\n".join(header) + "\n" + model.include.read_text())
+    log(f"wrote {case.relative_to(ROOT)}")
 
 
 def main():
@@ -737,7 +705,7 @@ def main():
     parser.add_argument("--corner", default="tt", help="corner for a design run outside sign-off")
     parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
     parser.add_argument("--write-case", action="store_true",
-                        help="copy the tt parameter include to tests/cases/model_params_tt.svh")
+                        help="copy the parameter include to tests/cases/model_params_CORNER.svh")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice and Icarus runs at once")
     parser.add_argument("--reuse", action="store_true",
                         help="design runs only: take the block and ring results saved by the last run at this corner")

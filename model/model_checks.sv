@@ -27,11 +27,19 @@ module model_checks (
     reported = reported + 1;
   endtask
 
-  // Restart the order where the ring restarts from I or drops to common mode
+  // Restart the order where the ring restarts from I or drops to common mode.
+  // Edges already on their way when the ring drops land in any order, so rises
+  // are not checked until a kick or a fresh enable restarts it.
+  logic stopped = 1'b0;
+
   always @(posedge enable or posedge kick or posedge stop) expected = -1;
+  always @(posedge stop) stopped = 1'b1;
+  always @(posedge enable or posedge kick) stopped = 1'b0;
 
   task automatic rose(input integer phase);
-    if (expected == -1) begin
+    if (stopped) begin
+      expected = -1;
+    end else if (expected == -1) begin
       if (phase == 0) expected = 1;
     end else if (phase != expected) begin
       fail($sformatf("phase %0d rose where phase %0d was due", phase, expected));

@@ -41,8 +41,8 @@ module ourquad_model (
   wire [2:0] sel;
   wire [1:0] mon_sel;
   wire [7:0] dac;
-  wire a_p, a_n, b_p, b_n, up, dn;
-  real vq_area_vs, stage_detune, duty_i, duty_q, duty_ib, duty_qb, frequency_factor;
+  wire a_p, a_n, b_p, b_n, i_node, q_node, ib_node, qb_node, up, dn;
+  real vq_area_vs;
   real avg_i, avg_q, avg_ib, avg_qb, mon, dac_v, reference_v, inp, inn;
 
   // Clock and receivers
@@ -50,18 +50,18 @@ module ourquad_model (
   receiver rx_p (.pad(ckp), .out(ck));
   receiver rx_n (.pad(ckn), .out(ckb));
 
-  // Ring and quadrature loop
-  skew skew_stages (.vq, .vq_area_vs, .stage_detune, .duty_i, .duty_q, .duty_ib, .duty_qb, .frequency_factor);
-  ring core (.enable, .kick, .stop(ring_stop), .range_t, .band_t, .injen, .ck, .stage_detune, .duty_i, .duty_q, .duty_ib, .duty_qb,
-             .frequency_factor, .detune(ring_detune), .a_p, .a_n, .b_p, .b_n);
+  // Ring, quadrature delay cells and loop
+  ring core (.enable, .kick, .stop(ring_stop), .range_t, .band_t, .injen, .ck, .detune(ring_detune),
+             .a_p, .a_n, .b_p, .b_n);
+  qdelay cells (.vq, .vq_area_vs, .a_p, .a_n, .b_p, .b_n, .i_node, .ib_node, .q_node, .qb_node);
   quadrature_detector qdet (.i, .q, .ib, .qb, .up, .dn);
   quadrature_pump pump (.up, .dn, .hold(qhold), .rst(qrst), .vq, .area_vs(vq_area_vs));
 
   // Output buffers
-  output_buffer #(.PHASE(0)) buffer_i  (.in(a_p), .trim_rise(trim_rise[4:0]),   .trim_fall(trim_fall[4:0]),   .out(i));
-  output_buffer #(.PHASE(1)) buffer_q  (.in(b_p), .trim_rise(trim_rise[9:5]),   .trim_fall(trim_fall[9:5]),   .out(q));
-  output_buffer #(.PHASE(2)) buffer_ib (.in(a_n), .trim_rise(trim_rise[14:10]), .trim_fall(trim_fall[14:10]), .out(ib));
-  output_buffer #(.PHASE(3)) buffer_qb (.in(b_n), .trim_rise(trim_rise[19:15]), .trim_fall(trim_fall[19:15]), .out(qb));
+  output_buffer #(.PHASE(0)) buffer_i  (.in(i_node),  .trim_rise(trim_rise[4:0]),   .trim_fall(trim_fall[4:0]),   .out(i));
+  output_buffer #(.PHASE(1)) buffer_q  (.in(q_node),  .trim_rise(trim_rise[9:5]),   .trim_fall(trim_fall[9:5]),   .out(q));
+  output_buffer #(.PHASE(2)) buffer_ib (.in(ib_node), .trim_rise(trim_rise[14:10]), .trim_fall(trim_fall[14:10]), .out(ib));
+  output_buffer #(.PHASE(3)) buffer_qb (.in(qb_node), .trim_rise(trim_rise[19:15]), .trim_fall(trim_fall[19:15]), .out(qb));
 
   // Duty path and monitor
   duty_average average_i  (.in(i),  .avg(avg_i));

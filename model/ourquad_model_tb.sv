@@ -444,21 +444,23 @@ module ourquad_model_tb;
   logic [14:0] held_band;
   logic [19:0] held_rise, held_fall;
   real step_ps, vq_start;
+  integer forced_code;
 
   // Find the vq whose spacing is the locked one plus the step, by bisection
-  // over the pump's span
+  // over the qdelay table's levels
   function automatic real preset_for(input real step_s);
-    real target, low, high, middle;
+    real target, low, high, middle, period;
     integer n;
-    target = dut.skew_stages.spacing_at(dut.pump.vq - dut.pump.VDD / 2.0) + step_s;
-    low = -dut.skew_stages.SKEW_SPAN_V;
-    high = dut.skew_stages.SKEW_SPAN_V;
+    period = dut.cells.period_s;
+    target = dut.cells.spacing_at(dut.pump.vq, period) + step_s;
+    low = dut.cells.qdelay_level_v(0);
+    high = dut.cells.qdelay_level_v(dut.cells.QDELAY_POINTS - 1);
     for (n = 0; n < 50; n++) begin
       middle = (low + high) / 2.0;
-      if ((dut.skew_stages.spacing_at(middle) < target) == (dut.pump.SKEW_GAIN_S_PER_V > 0.0)) low = middle;
+      if ((dut.cells.spacing_at(middle, period) < target) == (dut.pump.SKEW_GAIN_S_PER_V > 0.0)) low = middle;
       else high = middle;
     end
-    return dut.pump.VDD / 2.0 + (low + high) / 2.0;
+    return (low + high) / 2.0;
   endfunction
 
   task automatic settle();
@@ -469,6 +471,8 @@ module ourquad_model_tb;
     end
     held_range = dut.range_t;
     held_band = dut.band_t;
+    if ($value$plusargs("range=%d", forced_code)) held_range = (7'h1 << forced_code) - 7'h1;
+    if ($value$plusargs("band=%d", forced_code)) held_band = (15'h1 << forced_code) - 15'h1;
     held_rise = dut.trim_rise;
     held_fall = dut.trim_fall;
     force dut.range_t = held_range;
@@ -478,6 +482,13 @@ module ourquad_model_tb;
     force dut.injen = 1'b1;
     force dut.qrst = 1'b0;
     force dut.qhold = 1'b1;
+
+    // Let the ring settle in a state the case names before the step
+    if (held_range !== dut.control.range_t || held_band !== dut.control.band_t) begin
+      force dut.qhold = 1'b0;
+      #200000.0;
+      force dut.qhold = 1'b1;
+    end
     vq_start = preset_for(step_ps * 1.0e-12);
     dut.pump.vq = vq_start;
     result("vq_preset", vq_start);

@@ -16,14 +16,15 @@ module quadrature_pump (
   real current_a;
 
   initial begin
-    vq = 0.0;
+    vq = PUMP_RESET_V;
     last_s = 0.0;
     current_a = 0.0;
     area_vs = 0.0;
   end
 
   // Integrate the charge since the last switch change, then take the new state.
-  // up sources the pump current into Cq and dn sinks it.
+  // PUMP_CURRENT_A carries the sign of the top netlist's wiring of up and dn,
+  // so a negative value sinks current while up is high.
   always @(up or dn or hold or rst) begin
     now_s = $realtime * 1.0e-12;
     previous_v = vq;
@@ -34,7 +35,7 @@ module quadrature_pump (
     last_s = now_s;
 
     if (rst) begin
-      vq = VDD / 2.0;
+      vq = PUMP_RESET_V;
       current_a = 0.0;
     end else if (hold) begin
       current_a = 0.0;

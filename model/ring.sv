@@ -9,12 +9,6 @@ module ring (
   input  logic [14:0] band_t,
   input  logic        injen,
   input  logic        ck,
-  input  real         stage_detune,    // stage A runs this fraction faster than the ring, stage B as much slower
-  input  real         duty_i,
-  input  real         duty_q,
-  input  real         duty_ib,
-  input  real         duty_qb,
-  input  real         frequency_factor,
   input  real         detune,          // fractional shift of the free-running frequency
   output logic        a_p,
   output logic        a_n,
@@ -78,84 +72,68 @@ module ring (
   // Centre frequency, with the injection's shift while injen is high
   function automatic real centre_hz();
     real centre;
-    centre = state_hz * frequency_factor * (1.0 + detune);
+    centre = state_hz * (1.0 + detune);
     if (injen) centre = centre * (1.0 + state_shift);
     return centre;
   endfunction
 
-  // Each stage follows dtheta/dt = f (1 +- u) - H f sin(2 pi phi) -+ K sin(2 pi error),
+  // Each stage follows dtheta/dt = f - H f sin(2 pi phi) -+ K sin(2 pi error),
   // pulled by its own tail injection (phi is twice its phase less the clock's,
   // stage B injected half a clock cycle later) and by the other stage. Their
   // mean and difference are
   //   dmean/dt  = f - H f sin(2 pi phi) cos(2 pi error)
-  //   derror/dt = 2 f u - (2 H f cos(2 pi phi) + 2 K) sin(2 pi error)
+  //   derror/dt = -(2 H f cos(2 pi phi) + 2 K) sin(2 pi error)
   // with phi = 2 mean - clock. Without injection the mean is the old single
-  // Adler equation, and H is the measured lock half-range.
+  // Adler equation, and H is the measured lock half-range. Both stages take
+  // the common starve, so neither runs apart from the ring, and an error left
+  // by a restart or a slip decays.
   //
   // The coupling K = 2 f / pi comes from the stage delay. Each stage takes a
   // quarter of the free-running period, so a stage u faster than the ring
-  // moves the other stage's switching by u / 4 of a period in a free ring,
-  // which is what the small-signal error u f / (2 pi K) gives with that K.
+  // would move the other stage's switching by u / 4 of a period in a free
+  // ring, which is what the small-signal error u f / (2 pi K) gives with that K.
   function automatic real mean_rate(input real t, input real m, input real centre, input logic injected);
     if (injected) return centre - state_half * centre * $sin(TWO_PI * (2.0 * m - clock_phase(t))) * $cos(TWO_PI * error);
     return centre;
   endfunction
 
-  function automatic real error_rate(input real centre, input real pull, input real e);
-    return 2.0 * centre * stage_detune - pull * $sin(TWO_PI * e);
+  function automatic real error_rate(input real pull, input real e);
+    return -pull * $sin(TWO_PI * e);
   endfunction
 
   // Step the spacing error over one step. The coupling settles it in about
   // a tenth of a cycle, faster than the quarter-cycle step, so the step is
   // linearly implicit (trapezoidal) where the error is stable, and split when
   // it moves far, as in a slip.
-  task automatic step_error(input real h, input real centre, input real pull);
+  task automatic step_error(input real h, input real pull);
     real change, slope, part;
     integer n, pieces;
-    change = h * error_rate(centre, pull, error);
+    change = h * error_rate(pull, error);
     if (change < 0.0) change = -change;
     pieces = change > 0.04 ? $rtoi(change / 0.04) + 1 : 1;
     if (pieces > 64) pieces = 64;
     part = h / pieces;
     for (n = 0; n < pieces; n++) begin
       slope = TWO_PI * pull * $cos(TWO_PI * error);
-      change = part * error_rate(centre, pull, error);
+      change = part * error_rate(pull, error);
       error = error + (slope > 0.0 ? change / (1.0 + 0.5 * part * slope) : change);
     end
   endtask
-
-  // Schedule one stage's crossing. A node's duty away from one half moves its
-  // rising edge early and its falling edge late by half of it each. The
-  // common latency keeps every delay positive.
-  real node_i, node_q, node_ib, node_qb, latency_s;
 
   function automatic real fraction(input real boundary, input real from, input real to);
     if (to <= from || boundary <= from) return 0.0;
     return (boundary - from) / (to - from);
   endfunction
 
-  function automatic real delay_ps(input real delay_s);
-    return delay_s > 0.0 ? delay_s * 1.0e12 : 0.0;
-  endfunction
-
+  // Schedule one stage's crossings, both nodes at once
   task automatic drive_a(input integer index, input real at_s);
-    if (index % 2 == 0) begin
-      a_p <= #(delay_ps(at_s + latency_s - node_i * period_s / 2.0)) 1'b1;
-      a_n <= #(delay_ps(at_s + latency_s + node_ib * period_s / 2.0)) 1'b0;
-    end else begin
-      a_n <= #(delay_ps(at_s + latency_s - node_ib * period_s / 2.0)) 1'b1;
-      a_p <= #(delay_ps(at_s + latency_s + node_i * period_s / 2.0)) 1'b0;
-    end
+    a_p <= #(at_s * 1.0e12) index % 2 == 0;
+    a_n <= #(at_s * 1.0e12) index % 2 != 0;
   endtask
 
   task automatic drive_b(input integer index, input real at_s);
-    if (index % 2 == 0) begin
-      b_p <= #(delay_ps(at_s + latency_s - node_q * period_s / 2.0)) 1'b1;
-      b_n <= #(delay_ps(at_s + latency_s + node_qb * period_s / 2.0)) 1'b0;
-    end else begin
-      b_n <= #(delay_ps(at_s + latency_s - node_qb * period_s / 2.0)) 1'b1;
-      b_p <= #(delay_ps(at_s + latency_s + node_q * period_s / 2.0)) 1'b0;
-    end
+    b_p <= #(at_s * 1.0e12) index % 2 == 0;
+    b_n <= #(at_s * 1.0e12) index % 2 != 0;
   endtask
 
   // Hold the nodes differential, A and B each just past a falling crossing
@@ -232,17 +210,12 @@ module ring (
       if (injected)
         pull = pull + 2.0 * state_half * centre
                       * $cos(TWO_PI * (2.0 * mean + 0.25 - clock_phase(now_s + step_s / 2.0)));
-      step_error(step_s, centre, pull);
+      step_error(step_s, pull);
       mean = mean + 0.25;
       a_to = mean + error / 2.0;
       b_to = mean - 0.25 - error / 2.0;
 
       // Drive every crossing in the step at its own time
-      latency_s = period_s / 8.0;
-      node_i = ring_duty(0) - 0.5 + duty_i;
-      node_q = ring_duty(1) - 0.5 + duty_q;
-      node_ib = ring_duty(2) - 0.5 + duty_ib;
-      node_qb = ring_duty(3) - 0.5 + duty_qb;
       while (a_to >= 0.5 * next_a) begin
         drive_a(next_a, step_s * fraction(0.5 * next_a, a_from, a_to));
         next_a = next_a + 1;

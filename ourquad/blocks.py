@@ -43,8 +43,7 @@ PUMP_WINDOW = 2.9e-9
 PUMP_MAX_STEP = "1p"
 BUFFER_MAX_STEP = "1p"
 BUFFER_WINDOW = 1.5e-9
-# No clock in the skew and duty detector decks, only a 25 ps step at their input
-SKEW_MAX_STEP = "10p"
+# No clock in the duty detector deck, only a 25 ps step at its input
 DUTY_MAX_STEP = "10p"
 COMPARATOR_PASSES = 9
 # The comparator's decisions were the same at every corner with 2 ps as with 1 ps
@@ -91,16 +90,37 @@ def nominal(cell, element):
     return float(match.group(1)) * {"k": 1e3, "f": 1e-15}[match.group(2)]
 
 
-def bias_nets(supply):
-    nets = {"en": supply, "kick": "0", "vsn": "vsn", "vsp": "vsp", "vinj": "vinj", "ibias": "ibias", "vref": "vref",
-            "vstarve": "vstarve", "ring_rst": "ring_rst", "vdd": supply, "vss": "0"}
-    nets |= {f"g{k}": supply if k < 4 else "0" for k in range(7)}
-    return nets
+def top_nets(name):
+    """Return {port: net} of one instance of the top netlist, circuits/ourquad.sp."""
+    path = ROOT / "circuits" / "ourquad.sp"
+    text = path.read_text().replace("\n+", " ")
+    found = [line.split() for line in text.splitlines() if line.split() and line.split()[0].lower() == name.lower()]
+    if len(found) != 1:
+        raise BlockError(f"{path} has {len(found)} instances named {name}, one expected")
+    tokens = found[0]
+    ports, _ = subcircuit(tokens[-1])
+    nets = tokens[1:-1]
+    if len(nets) != len(ports):
+        raise BlockError(f"{path}: {name} connects {len(nets)} nets to the {len(ports)} ports of {tokens[-1]}")
+    return tokens[-1], dict(zip(ports, nets))
 
 
-def skew_nets(supply):
-    return {"vq": "vq", "vsn": "vsn", "vsp": "vsp", "vsna": "vsna", "vspa": "vspa", "vsnb": "vsnb", "vspb": "vspb",
-            "vsa": "vsa", "vsb": "vsb", "ibias": "ibias", "vdd": supply, "vss": "0"}
+def top_instance(name, renamed, ports=None):
+    """Return the instance line of a top-netlist block with its nets renamed as the deck drives them.
+
+    renamed maps top nets to deck nets and ports maps this instance's own
+    ports to deck nets, so a held block can be cut from its neighbours.
+    """
+    cell, nets = top_nets(name)
+    ports = ports or {}
+    return instance(name.lstrip("Xx"), cell, {port: ports.get(port, renamed.get(net, net))
+                                              for port, net in nets.items()})
+
+
+def control_nets(range_code, supply="vdd"):
+    """Return the renaming of the top's control nets: enabled, no kick, loop running, range_code set."""
+    nets = {"vss": "0", "vdd": supply, "en": supply, "kick": "0", "qhold": "0"}
+    return nets | {f"range_t{k}": supply if k < range_code else "0" for k in range(7)}
 
 
 def figures(text, names, deck):
@@ -163,14 +183,19 @@ PHASE_DRIVER = [".subckt phase_drv in out vdd vss",
 PUMP_RUNS = ("late", "early", "free")
 
 
-def pump_deck(setup, kind):
-    """Detector and pump at 4 GHz with the skew as the load on vq, as in the qpump design decks.
+PUMP_KNOWN_PORTS = {"up", "dn", "hold", "rst", "vq", "vdd", "vss"}
 
-    The late and early runs hold vq at mid-rail through an ammeter with Q
-    late and early by the probe skew, which gives the pump current and its
-    offset. The free run resets vq, releases it at PUMP_RELEASE with Q late, and
-    gives Cq from the slope. Each is its own deck, so the three run side by
-    side.
+
+def pump_deck(setup, kind, range_code):
+    """Detector, pump, bias and skew at 4 GHz, wired and biased as the top netlist wires them.
+
+    Every block is the top's own instance with its own nets, so the detector's
+    outputs reach the pump's up and dn as they do in the chip and the pump's
+    current comes from the same bias at range_code. The late and early runs
+    hold vq at mid-rail through an ammeter with Q late and early by the probe
+    skew, which gives the pump current and its offset. The free run resets vq,
+    releases it at PUMP_RELEASE with Q late, and gives Cq from the slope. Each
+    is its own deck, so the three can run side by side.
     """
     forced, skew = {"late": (1, PUMP_SKEW), "early": (1, -PUMP_SKEW), "free": (0, PUMP_SKEW)}[kind]
     period = 1 / OUTPUT_HZ
@@ -178,47 +203,56 @@ def pump_deck(setup, kind):
     stop = start + PUMP_WINDOW
     times = {"release": f"{PUMP_RELEASE:.6e}", "start": f"{start:.6e}", "stop": f"{stop:.6e}",
              "reset": f"{PUMP_RELEASE - 0.1e-9:.6e}", "end": f"{stop + 0.1e-9:.6e}"}
+
+    # Take the blocks and their nets from the top
+    _, detector = top_nets("Xqdet")
+    _, pump_nets = top_nets("Xqpump")
+    renamed = control_nets(range_code)
+    phases = {port: detector[port] for port in ("i", "q", "ib", "qb")}
+    rst = renamed.get(pump_nets["rst"], pump_nets["rst"])
+    vq = pump_nets["vq"]
+    made = set()
+    for name in ("Xbias", "Xskew"):
+        made |= set(top_nets(name)[1].values())
+    unmade = [f"{port} ({net})" for port, net in pump_nets.items()
+              if port not in PUMP_KNOWN_PORTS and net not in made and net not in renamed]
+    if unmade:
+        raise BlockError(f"the pump's {', '.join(unmade)} come from no block the pump deck holds")
+    internal = sorted({net for name in ("Xbias", "Xskew", "Xqdet", "Xqpump") for net in top_nets(name)[1].values()}
+                      - set(renamed) - {vq, rst, *phases.values()})
     lines = deck_head(setup, "Pump current, offset and Cq at 4 GHz") + [
         # The detector's stack nodes between two off devices need 1 Gohm for an operating point at ff_cold
         ".option reltol=1e-4 rshunt=1e9",
         f".param period={period:.6e} edge=15p qskew={skew:.3e} forced={forced}",
         *PHASE_DRIVER,
-        "Vdrv vdrv 0 {vdd}",
-        "Vdet vdet 0 {vdd}",
-        "Vpump vpump 0 {vdd}",
-        "Vbias vbias 0 {vdd}",
+        "Vdd vdd 0 {vdd}",
         "Vsi si 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})",
         "Vsq sq 0 pulse(0 {vdd} {3*period/4+qskew} {edge} {edge} {period/2-edge} {period})",
         "Vsib sib 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})",
         "Vsqb sqb 0 pulse({vdd} 0 {3*period/4+qskew} {edge} {edge} {period/2-edge} {period})",
-        "Xdi si i vdrv 0 phase_drv",
-        "Xdq sq q vdrv 0 phase_drv",
-        "Xdib sib ib vdrv 0 phase_drv",
-        "Xdqb sqb qb vdrv 0 phase_drv",
-        instance("bias", "bias", bias_nets("vbias")),
-        instance("skew", "skew", skew_nets("vbias")),
-        instance("det", "qdet", {"i": "i", "q": "q", "ib": "ib", "qb": "qb", "up": "up", "dn": "dn",
-                                 "vdd": "vdet", "vss": "0"}),
-        instance("pump", "qpump", {"up": "up", "dn": "dn", "hold": "0", "rst": "rst", "vq": "vq",
-                                   "ibias": "ibias", "vdd": "vpump", "vss": "0"}),
+        f"Xdi si {phases['i']} vdd 0 phase_drv",
+        f"Xdq sq {phases['q']} vdd 0 phase_drv",
+        f"Xdib sib {phases['ib']} vdd 0 phase_drv",
+        f"Xdqb sqb {phases['qb']} vdd 0 phase_drv",
+        *[top_instance(name, renamed) for name in ("Xbias", "Xskew", "Xqdet", "Xqpump")],
         "* reset from a logic inverter, on at the operating point",
         f"Vsrst srst 0 pulse(0 {{vdd}} {times['release']} 50p 50p 1u 2u)",
-        "Nrst_n rst srst 0 0 nmos_lvt nfin=1 l=20n",
-        "Nrst_p rst srst vdrv vdrv pmos_lvt nfin=1 l=20n",
+        f"Nrst_n {rst} srst 0 0 nmos_lvt nfin=1 l=20n",
+        f"Nrst_p {rst} srst vdd vdd pmos_lvt nfin=1 l=20n",
         "* vq held through an ammeter in the forced runs",
         "Vforce vf 0 {vdd/2}",
         "Vam vf vforced 0",
-        "Rforce vforced vq {1m + (1-forced)*1e15}",
-        *wire("i", "q", "ib", "qb", "up", "dn", "vq", "ibias", "rst", "vforced"),
+        f"Rforce vforced {vq} {{1m + (1-forced)*1e15}}",
+        *wire(*phases.values(), vq, rst, "vforced", *internal),
         ".control",
         f"tran 1p {times['end']} 0 {PUMP_MAX_STEP}",
         *{"late": [f"meas tran late avg i(Vam) from={times['start']} to={times['stop']}",
                    'echo "ourquad: late_a = $&late"'],
           "early": [f"meas tran early avg i(Vam) from={times['start']} to={times['stop']}",
                     'echo "ourquad: early_a = $&early"'],
-          "free": [f"meas tran v_start find v(vq) at={times['start']}",
-                   f"meas tran v_stop find v(vq) at={times['stop']}",
-                   f"meas tran v_reset find v(vq) at={times['reset']}",
+          "free": [f"meas tran v_start find v({vq}) at={times['start']}",
+                   f"meas tran v_stop find v({vq}) at={times['stop']}",
+                   f"meas tran v_reset find v({vq}) at={times['reset']}",
                    'echo "ourquad: v_start = $&v_start"',
                    'echo "ourquad: v_stop = $&v_stop"',
                    'echo "ourquad: v_reset = $&v_reset"']}[kind],
@@ -240,11 +274,10 @@ def pump_fit(late_a, early_a, slope_v_per_s, skew_s, period_s):
     vq as vq moves, and the slope is taken at about 38 mV/ns and 0.40 to
     0.51 V, away from the forced runs' mid-rail. At tt this reads 14.6 fF
     against 20.8 fF on the node with the pump held.
-    A pump that acts the wrong way gives a negative current, which the model
-    carries. The deck wires the detector's up to the pump's up, so the
-    exchange of up and dn at the top's pump instance is not in this figure,
-    and the model keeps the earlier loop sign. Only a free run that disagrees
-    with the forced runs, which no capacitor explains, is an error.
+    The deck wires the detector to the pump as the top netlist does, so the
+    current's sign is the top's: negative where the net current falls with Q
+    late. The model carries that sign. Only a free run that disagrees with
+    the forced runs, which no capacitor explains, is an error.
     """
     into_late, into_early = -late_a, -early_a
     gain = 4 * skew_s / period_s
@@ -257,16 +290,14 @@ def pump_fit(late_a, early_a, slope_v_per_s, skew_s, period_s):
         raise BlockError(f"vq slope {slope_v_per_s * 1e-6:+.3f} mV/ns with Q late against a net current of "
                          f"{(current * gain + offset) * 1e9:+.2f} nA from the forced runs, so no capacitance "
                          "explains the free run")
-    if current < 0:
-        log(f"pump: the net current falls with Q late ({current * 1e6:+.3f} uA), so the detector or pump acts "
-            "the wrong way and the quadrature loop is positive feedback")
     return current, offset, capacitance
 
 
-def pump(setup):
+def pump(setup, range_code):
     names = {"late": ("late_a",), "early": ("early_a",), "free": ("v_start", "v_stop", "v_reset")}
     with ThreadPoolExecutor(len(PUMP_RUNS)) as pool:
-        runs = {kind: pool.submit(run, setup, f"pump_{kind}", pump_deck(setup, kind)) for kind in PUMP_RUNS}
+        runs = {kind: pool.submit(run, setup, f"pump_{kind}", pump_deck(setup, kind, range_code))
+                for kind in PUMP_RUNS}
         done = {kind: future.result() for kind, future in runs.items()}
     values = {}
     for kind, (text, folder, _) in done.items():
@@ -274,9 +305,12 @@ def pump(setup):
     seconds = sum(seconds for _, _, seconds in done.values())
     slope = (values["v_stop"] - values["v_start"]) / PUMP_WINDOW
     current, offset, capacitance = pump_fit(values["late_a"], values["early_a"], slope, PUMP_SKEW, 1 / OUTPUT_HZ)
-    log(f"pump: {current * 1e6:.3f} uA, offset {offset * 1e9:+.2f} nA, Cq {capacitance * 1e15:.2f} fF, "
-        f"reset level {values['v_reset']:.4f} V ({seconds:.0f} s)")
+    _, wiring = top_nets("Xqpump")
+    log(f"pump at range {range_code}, wired as the top (up from {wiring['up']}, dn from {wiring['dn']}): "
+        f"{current * 1e6:+.3f} uA per unit of up less dn, offset {offset * 1e9:+.2f} nA, "
+        f"Cq {capacitance * 1e15:.2f} fF, reset level {values['v_reset']:.4f} V ({seconds:.0f} s)")
     return {"pump_current_a": current, "pump_offset_a": offset, "pump_cq_f": capacitance,
+            "pump_reset_v": values["v_reset"], "pump_range": range_code, "pump_wiring": dict(wiring),
             "runs": {f"pump_{kind}": str(done[kind][1]) for kind in PUMP_RUNS}, "seconds": seconds}
 
 
@@ -540,7 +574,7 @@ def rdac_deck(setup):
         "Vbias vdd_bias 0 {vdd}",
         *[f"Vd{k} d{k} 0 0" for k in range(8)],
         instance("dac", "rdac", bits),
-        instance("bias", "bias", bias_nets("vdd_bias")),
+        top_instance("Xbias", control_nets(4, "vdd_bias")),
         "* comparator input on out and on vref as in the chip",
         "Ccmp_out out 0 {0.3f*cap_scale}",
         ".control"]
@@ -644,45 +678,80 @@ def comparator(setup):
 
 # Bias start-up
 
+HELD_CELLS = ("ilro_stage", "qdelay")
+
+
+def held_instances():
+    """Return the top's ring stages and qdelay cells, each cut from its neighbours, and the starve nets they take.
+
+    Each held block's inputs are static and its outputs its own, so it loads
+    the starve references as it does in the chip without oscillating.
+    """
+    lines, starve, own = [], [], []
+    for name in top_instances(HELD_CELLS):
+        cell, nets = top_nets(name)
+        label = name.lstrip("Xx")
+        ports = {"inp": "vdd_stage", "inn": "0", "rst": "0"}
+        for port in nets:
+            if port in ("outp", "outn", "tail"):
+                ports[port] = f"{label}_{port}"
+                own.append(ports[port])
+            elif re.fullmatch(r"t\d+", port):
+                ports[port] = "0"
+        lines.append(top_instance(name, {"vdd": "vdd_stage", "vss": "0"}, ports))
+        starve += [net for port, net in nets.items() if re.fullmatch(r"vs[np]\w*", port) and net not in starve]
+    return lines, starve, own
+
+
+def top_instances(cells):
+    """Return the names of the top netlist's instances of the given cells, in netlist order."""
+    text = (ROOT / "circuits" / "ourquad.sp").read_text().replace("\n+", " ")
+    names = [line.split()[0] for line in text.splitlines()
+             if line.split() and line.split()[0][0] in "Xx" and line.split()[-1] in cells]
+    if not names:
+        raise BlockError(f"circuits/ourquad.sp has no instance of {' or '.join(cells)}")
+    return names
+
+
 def bias_deck(setup, loaded=False):
     """Return the bias start-up deck and the outputs it times.
 
     The plain deck runs the bias and skew at range 4 until ring_rst falls.
-    The loaded deck holds both stages as the skew's gate load and times the
-    skew's outputs too, at range 0, whose references carry the least current
-    and slew slowest, so its time bounds every range the search can pick.
+    The loaded deck holds every ring stage and qdelay cell as the references'
+    gate load and times each starve net they take, at range 0, whose
+    references carry the least current and slew slowest, so its time bounds
+    every range the search can pick.
     """
-    ports, _ = subcircuit("bias")
-    outputs = [port for port in ("vsn", "vsp", "vinj", "vstarve") if port in ports]
+    _, bias_ports = top_nets("Xbias")
+    outputs = [bias_ports[port] for port in ("vsn", "vsp", "vinj") if port in bias_ports]
     if not outputs:
-        raise BlockError("bias has none of the starve outputs vsn, vsp, vinj or vstarve")
-    nets = bias_nets("vdd_bias") | {"en": "en"}
-    stages, extra = [], []
+        raise BlockError("bias has none of the starve outputs vsn, vsp or vinj")
+    renamed = control_nets(0 if loaded else 4, "vdd_bias") | {"en": "en"}
+    held, extra = [], []
     if loaded:
-        nets |= {f"g{k}": "0" for k in range(7)}
-        outputs += list(SKEW_OUTPUTS)
-        stages = [f"Vstage vdd_stage 0 {fine_pwl(0, 50e-12, '0', 'vdd')}",
-                  "* both stages held still, so the skew's outputs slew into the gate load they have in the ring",
-                  instance("stage_a", "ilro_stage", stage_nets("a", "vsna", "vspa", "vdd_stage")),
-                  instance("stage_b", "ilro_stage", stage_nets("b", "vsnb", "vspb", "vdd_stage"))]
-        extra = [*SKEW_OUTPUTS, "a_outp", "a_outn", "a_tail", "b_outp", "b_outn", "b_tail"]
-    probes = outputs + ([] if loaded else ["ring_rst"])
+        held, starve, extra = held_instances()
+        outputs += [net for net in starve if net not in outputs]
+        held = [f"Vstage vdd_stage 0 {fine_pwl(0, 50e-12, '0', 'vdd')}",
+                "* ring stages and qdelay cells held still, so the references slew into the gate load of the chip",
+                *held]
+    probes = outputs + ([] if loaded else [bias_ports["ring_rst"]])
     stop = BIAS_SETTLE_STOP if loaded else BIAS_STOP
+    _, skew_ports = top_nets("Xskew")
+    internal = sorted((set(bias_ports.values()) | set(skew_ports.values())) - set(renamed) - {skew_ports["vq"]})
     lines = deck_head(setup, "Bias start-up from enable") + [
         "* supplies ramped, so the run starts from rest and needs no operating point with en low",
         f"Vbias vdd_bias 0 {fine_pwl(0, 50e-12, '0', 'vdd')}",
-        f"Vskew vdd_skew 0 {fine_pwl(0, 50e-12, '0', 'vdd')}",
         f"Ven en_source 0 {fine_pwl(2e-9, 20e-12, '0', 'vdd', FINE_AFTER_EDGE)}",
         "* enable from a logic inverter pair",
         "Nen1_n en_mid en_source 0 0 nmos_lvt nfin=1 l=20n",
         "Nen1_p en_mid en_source vdd_bias vdd_bias pmos_lvt nfin=1 l=20n",
         "Nen2_n en en_mid 0 0 nmos_lvt nfin=1 l=20n",
         "Nen2_p en en_mid vdd_bias vdd_bias pmos_lvt nfin=1 l=20n",
-        instance("bias", "bias", nets),
-        instance("skew", "skew", skew_nets("vdd_skew")),
-        *stages,
-        f"Vq vq 0 {fine_pwl(0, 50e-12, '0', 'vdd/2')}",
-        *wire("en_mid", "en", "ring_rst", *extra),
+        top_instance("Xbias", renamed),
+        top_instance("Xskew", renamed),
+        *held,
+        f"Vq {skew_ports['vq']} 0 {fine_pwl(0, 50e-12, '0', 'vdd/2')}",
+        *wire("en_mid", "en", *internal, *extra),
         ".control",
         f"tran 1p {stop:.6e} 0 {BIAS_MAX_STEP} uic",
         'echo "ourquad: tran done"',
@@ -733,10 +802,11 @@ def bias_start(setup):
     """Return the time from en's rise until ring_rst falls."""
     lines, _ = bias_deck(setup)
     text, folder, seconds = run(setup, "bias", lines)
-    waves = measure.read_wrdata(folder / "waves.txt", ["v(ring_rst)"])
-    falls = measure.crossings(waves["time"], waves["v(ring_rst)"], setup.vdd / 2, "fall")
+    probe = f"v({top_nets('Xbias')[1]['ring_rst']})"
+    waves = measure.read_wrdata(folder / "waves.txt", [probe])
+    falls = measure.crossings(waves["time"], waves[probe], setup.vdd / 2, "fall")
     falls = falls[falls > 2.0e-9]
-    if not len(falls) or waves["v(ring_rst)"][-1] > setup.vdd / 2:
+    if not len(falls) or waves[probe][-1] > setup.vdd / 2:
         raise BlockError(f"bias: ring_rst did not fall within {BIAS_STOP * 1e9:.0f} ns of en")
     release = float(falls[-1]) - 2.0e-9
     log(f"bias: ring_rst fell after {release * 1e9:.2f} ns ({seconds:.0f} s)")
@@ -744,104 +814,32 @@ def bias_start(setup):
 
 
 def bias_settle(setup):
-    """Return the time from en's rise until the bias's and the skew's outputs settle into the stages' load."""
+    """Return the time from en's rise until every starve reference settles into its gate load."""
     lines, outputs = bias_deck(setup, loaded=True)
     name = "bias_settle"
     text, folder, seconds = run(setup, name, lines)
     waves = measure.read_wrdata(folder / "waves.txt", [f"v({net})" for net in outputs])
     times = {net: settle_time(waves["time"], waves[f"v({net})"], 2.0e-9, BIAS_SETTLED) for net in outputs}
-    log(f"{name}: settled to 1% after enable at range 0, stages loading the skew, in "
+    log(f"{name}: settled to 1% after enable at range 0, into the held stages and qdelay cells, in "
         + ", ".join(f"{net} {value * 1e9:.2f} ns" for net, value in times.items()) + f" ({seconds:.0f} s)")
     return {"bias_settle_s": max(times.values()), "runs": {name: str(folder)}, "seconds": seconds}
 
 
-# Skew response to vq
-
-SKEW_STEP_AT = 1e-9
-SKEW_STOP = 10e-9
-SKEW_PROBE_V = 0.02
-SKEW_OUTPUTS = ("vsna", "vspa", "vsnb", "vspb")
-
-
-def stage_nets(prefix, vsn, vsp, supply):
-    """Return a held ring stage's nets: inputs static, bands off, starve from the skew."""
-    nets = {"inp": supply, "inn": "0", "outp": f"{prefix}_outp", "outn": f"{prefix}_outn", "tail": f"{prefix}_tail",
-            "vsn": vsn, "vsp": vsp, "rst": "0", "vdd": supply, "vss": "0"}
-    return nets | {f"t{k}": "0" for k in range(15)}
-
-
-def skew_deck(setup):
-    """Skew between the bias and both stages' starve gates, vq stepped down from mid-rail."""
-    lines = deck_head(setup, "Skew response to a vq step") + [
-        "Vbias vdd_bias 0 {vdd}",
-        "Vskew vdd_skew 0 {vdd}",
-        "Vstage vdd_stage 0 {vdd}",
-        f"Vq vq 0 pwl(0 {{vdd/2}} {SKEW_STEP_AT:.6e} {{vdd/2}} {SKEW_STEP_AT + 25e-12:.6e} {{vdd/2-{SKEW_PROBE_V}}})",
-        instance("bias", "bias", bias_nets("vdd_bias")),
-        instance("skew", "skew", skew_nets("vdd_skew")),
-        "* both stages held still, so the skew drives the gate load it has in the ring",
-        instance("stage_a", "ilro_stage", stage_nets("a", "vsna", "vspa", "vdd_stage")),
-        instance("stage_b", "ilro_stage", stage_nets("b", "vsnb", "vspb", "vdd_stage")),
-        *wire(*SKEW_OUTPUTS, "a_outp", "a_outn", "a_tail", "b_outp", "b_outn", "b_tail"),
-        ".control",
-        f"tran 1p {SKEW_STOP:.6e} 0 {SKEW_MAX_STEP}",
-        'echo "ourquad: tran done"',
-        "rusage everything",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "linearize " + " ".join(f"v({net})" for net in SKEW_OUTPUTS),
-        "wrdata waves.txt " + " ".join(f"v({net})" for net in SKEW_OUTPUTS),
-        ".endc",
-        ".end"]
-    return lines
-
-
-def response_time(time, value, start):
-    """Return the time after start at which value first covers 1 - 1/e of its step, or None for no step."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    before = value[time <= start]
-    if not len(before):
-        raise BlockError(f"no sample before {start * 1e9:.2f} ns")
-    step = value[-1] - before[-1]
-    if abs(step) < 1e-4:
-        return None
-    tail = time > time[-1] - 0.25 * (time[-1] - start)
-    if np.ptp(value[tail]) > 0.05 * abs(step):
-        raise BlockError(f"the level still moves {np.ptp(value[tail]) * 1e3:.3f} mV in the last quarter of the run")
-    reached = np.flatnonzero((time > start) & (np.abs(value - before[-1]) >= (1 - math.exp(-1)) * abs(step)))
-    if not len(reached):
-        raise BlockError("the level never covers 63% of its step")
-    return float(time[reached[0]] - start)
-
-
-def skew_response(setup):
-    text, folder, seconds = run(setup, "skew", skew_deck(setup))
-    waves = measure.read_wrdata(folder / "waves.txt", [f"v({net})" for net in SKEW_OUTPUTS])
-    times = {net: response_time(waves["time"], waves[f"v({net})"], SKEW_STEP_AT) for net in SKEW_OUTPUTS}
-    moved = {net: value for net, value in times.items() if value is not None}
-    if not moved:
-        raise BlockError(f"no skew output moves by 0.1 mV for a {SKEW_PROBE_V * 1e3:.0f} mV step of vq")
-    mean = float(np.mean(list(moved.values())))
-    log("skew: 63% of a vq step in " + ", ".join(f"{net} {value * 1e12:.1f} ps" for net, value in moved.items())
-        + f", {mean * 1e12:.1f} ps on average ({seconds:.0f} s)")
-    return {"skew_response_s": mean, "runs": {"skew": str(folder)}, "seconds": seconds}
-
-
 # All blocks
 
-MEASUREMENTS = (pump, buffers, bias_start, bias_settle, comparator, skew_response, duty_filter, rdac)
+MEASUREMENTS = (buffers, bias_start, bias_settle, comparator, duty_filter, rdac)
 
 
-def measure_all(setup, workers=2, gate=None):
-    """Run every block measurement, the longest first, and merge the results.
+def measure_all(setup, workers=2, gate=None, steps=MEASUREMENTS):
+    """Run block measurements, the longest first, and merge the results.
 
     gate, a semaphore shared with other runs of the bench, caps the ngspice
-    processes in place of workers.
+    processes in place of workers. The pump is not among them, because its
+    current follows the range code of the state the ring runs pick.
     """
     GATE["processes"] = gate
     with ThreadPoolExecutor(max(1, workers)) as pool:
-        futures = [pool.submit(step, setup) for step in MEASUREMENTS]
+        futures = [pool.submit(step, setup) for step in steps]
         results = [future.result() for future in futures]
     merged = {"runs": {}, "seconds": 0.0}
     for result in results:

@@ -227,133 +227,145 @@ class Readers(unittest.TestCase):
                 model.read_edges(Path(folder) / "missing.txt")
 
 
-class SkewTable(unittest.TestCase):
-    def points(self):
-        # Spacing and I's duty at each run, Q's duty moving the other way
-        runs = {"low": (-0.2, 20e-12, 0.40), "down": (-0.03, 24e-12, 0.47), "middle": (0.0, 25e-12, 0.50),
-                "step": (0.03, 27e-12, 0.52), "high": (0.2, 31e-12, 0.56)}
-        return {name: {"offset_v": offset, "spacing_s": spacing,
-                       "duty": {"I": duty, "Q": 1 - duty, "Ib": duty, "Qb": 1 - duty}}
-                for name, (offset, spacing, duty) in runs.items()}
+PERIOD = 250e-12
+NO_OFFSET = {phase: 0.0 for phase in model.PHASES}
 
+
+def synthetic_table(levels, delay_a, delay_b, duty=None):
+    duty = duty or {phase: [0.5] * len(levels) for phase in model.PHASES}
+    return model.qdelay_table(levels, delay_a, delay_b, duty, NO_OFFSET, PERIOD)
+
+
+def synthetic_parameters(table, gain):
+    """Return a whole parameter set: a separable ring table and plain block figures around the given qdelay table."""
+    states = [(r, b) for r in range(model.RANGES) for b in range(model.BANDS)]
+    frequencies = {state: separable(*state) for state in states}
+    state = min(states, key=lambda item: abs(frequencies[item] - 4e9))
+    return {"corner": "tt", "vdd": 0.7, "vref_v": 0.35, "ring_rst_fall_s": 50e-9, "bias_settle_s": 20e-9,
+            "qdelay_state": state, "qdelay_table": table, "skew_gain_s_per_v": gain,
+            "pump_current_a": -1e-6, "pump_offset_a": 0.0, "pump_cq_f": 10e-15, "pump_reset_v": 0.35,
+            "buffer_delay_s": {phase: 30e-12 for phase in model.PHASES}, "duty_rc_s": [5e-9] * 3,
+            "monitor_rc_s": [8e-9] * 3, "rdac_mid_v": 0.35, "rdac_step_v": 0.7 / 1024, "comparator_offset_v": 0.0,
+            "fall_offset_s": NO_OFFSET, "trim_rise_step_s": {phase: 0.6e-12 for phase in model.PHASES},
+            "trim_fall_step_s": {phase: 0.6e-12 for phase in model.PHASES},
+            "measured_states": states, "lock_states": [state], "free_running_hz": frequencies,
+            "lock_half_range": {item: 0.045 for item in states}, "injection_shift": {item: 0.0 for item in states}}
+
+
+class QdelayTable(unittest.TestCase):
     def test_known_table(self):
-        print("skew table: five locked runs", flush=True)
-        table, filled = model.skew_table(self.points())
-        self.assertEqual(filled, [])
-        self.assertEqual([round(offset, 3) for offset, _, _ in table], [-0.2, -0.03, 0.0, 0.03, 0.2])
-        spacings = [spacing * 1e12 for _, spacing, _ in table]
-        for found, expected in zip(spacings, [-5, -1, 0, 2, 6]):
-            self.assertAlmostEqual(found, expected, places=6)
-        self.assertAlmostEqual(table[0][2]["I"], -0.10, places=9)
-        self.assertAlmostEqual(table[0][2]["Q"], 0.10, places=9)
-        self.assertAlmostEqual(table[3][2]["Qb"], -0.02, places=9)
+        print("qdelay table: three levels, the buffers' own duty taken off", flush=True)
+        duty = {"I": [0.52, 0.51, 0.50], "Q": [0.48, 0.49, 0.50], "Ib": [0.5] * 3, "Qb": [0.5] * 3}
+        offset = {"I": 5e-12, "Q": -2.5e-12, "Ib": 0.0, "Qb": 0.0}
+        table = model.qdelay_table([0.15, 0.35, 0.55], [60e-12, 50e-12, 40e-12], [40e-12, 50e-12, 60e-12], duty,
+                                   offset, PERIOD)
+        self.assertEqual([point["level_v"] for point in table], [0.15, 0.35, 0.55])
+        self.assertAlmostEqual(table[0]["duty"]["I"], 0.50, places=12)
+        self.assertAlmostEqual(table[0]["duty"]["Q"], 0.49, places=12)
+        self.assertAlmostEqual(model.centre_spacing(table[0]) * 1e12, -20, places=9)
+        self.assertAlmostEqual(model.centre_spacing(table[2]) * 1e12, 20, places=9)
 
-    def test_unlocked_end_holds_its_own_side(self):
-        points = self.points()
-        points["high"] = None
-        table, filled = model.skew_table(points)
-        self.assertEqual(filled, ["high"])
-        self.assertAlmostEqual(table[4][0], 0.2, places=9)
-        self.assertAlmostEqual(table[4][1] * 1e12, 2, places=6)
-        self.assertAlmostEqual(table[4][2]["I"], 0.02, places=9)
-        points = self.points()
-        points["low"] = None
-        table, filled = model.skew_table(points)
-        self.assertEqual(filled, ["low"])
-        self.assertAlmostEqual(table[0][1] * 1e12, -1, places=6)
-        self.assertAlmostEqual(table[0][2]["Q"], 0.03, places=9)
-
-    def test_unlocked_step_mirrors_the_other(self):
-        points = self.points()
-        points["down"] = None
-        table, filled = model.skew_table(points)
-        self.assertEqual(filled, ["down"])
-        self.assertAlmostEqual(table[1][1] * 1e12, -2, places=6)
-        self.assertAlmostEqual(table[1][2]["I"], -0.02, places=9)
-
-    def test_unlocked_middle_or_steps_fail(self):
-        points = self.points()
-        points["middle"] = None
+    def test_garbled_runs_fail(self):
+        good = ([0.15, 0.35], [50e-12, 50e-12], [50e-12, 50e-12])
+        cases = {"falling levels": ([0.35, 0.15], *good[1:]),
+                 "one level": ([0.35], [50e-12], [50e-12]),
+                 "short column": (good[0], [50e-12], good[2]),
+                 "not a number": (good[0], [50e-12, float("nan")], good[2]),
+                 "negative delay": (good[0], [50e-12, -1e-12], good[2])}
+        for name, (levels, delay_a, delay_b) in cases.items():
+            with self.subTest(name), self.assertRaises(model.BenchError):
+                synthetic_table(levels, delay_a, delay_b, {phase: [0.5] * len(levels) for phase in model.PHASES})
         with self.assertRaises(model.BenchError):
-            model.skew_table(points)
-        points = self.points()
-        points["step"] = points["down"] = None
+            model.qdelay_table(*good, {"I": [0.5, 0.5]}, NO_OFFSET, PERIOD)
         with self.assertRaises(model.BenchError):
-            model.skew_table(points)
+            synthetic_table(*good, {phase: [0.5, 1.5] for phase in model.PHASES})
 
 
-class SkewResponse(unittest.TestCase):
-    def test_known_time_constant(self):
-        print("skew response: 300 ps and 600 ps steps of either sign", flush=True)
-        time = np.linspace(0, 6e-9, 6001)
-        for tau, sign in ((300e-12, 1), (600e-12, -1)):
-            value = 0.3 + sign * 0.003 * np.where(time > 1e-9, 1 - np.exp(-(time - 1e-9) / tau), 0.0)
-            self.assertAlmostEqual(blocks.response_time(time, value, 1e-9) / tau, 1, places=2)
+class CentreGain(unittest.TestCase):
+    def test_known_gain_in_each_segment(self):
+        print("centre gain: 100 ps/V below 0.35 V and 50 ps/V above, of either sign", flush=True)
+        for sign in (1, -1):
+            table = synthetic_table([0.15, 0.35, 0.55], [50e-12, 50e-12, 50e-12],
+                                    [50e-12 - sign * 20e-12, 50e-12, 50e-12 + sign * 10e-12])
+            self.assertAlmostEqual(model.centre_gain(table, 0.25) * 1e12, sign * 100, places=6)
+            self.assertAlmostEqual(model.centre_gain(table, 0.45) * 1e12, sign * 50, places=6)
+            self.assertAlmostEqual(model.centre_gain(table, 0.05) * 1e12, sign * 100, places=6)
+            self.assertAlmostEqual(model.centre_gain(table, 0.65) * 1e12, sign * 50, places=6)
 
-    def test_flat_is_none_and_unsettled_fails(self):
-        time = np.linspace(0, 4e-9, 4001)
-        self.assertIsNone(blocks.response_time(time, np.full_like(time, 0.3), 1e-9))
-        ramp = 0.3 + 0.01 * np.clip(time - 1e-9, 0, None) / 3e-9
+    def test_loop_sign_and_time_constant(self):
+        print("loop sign: the pump's sign against the gain's; 250 ps, 10 fF, 50 ps/V, 2 uA gives 6.25 ns", flush=True)
+        for current, gain, negative in ((2e-6, -50e-12, True), (-2e-6, 50e-12, True),
+                                        (2e-6, 50e-12, False), (-2e-6, -50e-12, False)):
+            p = {"pump_current_a": current, "skew_gain_s_per_v": gain, "pump_cq_f": 10e-15}
+            self.assertEqual(model.loop_negative(p), negative)
+            self.assertAlmostEqual(model.expected_tau(p, 8e9) * 1e9, 6.25, places=9)
+
+
+class TopWiring(unittest.TestCase):
+    def test_pump_deck_wires_the_detector_as_the_top(self):
+        print("pump deck: the detector reaches the pump's up and dn as in circuits/ourquad.sp", flush=True)
+        _, top = blocks.top_nets("Xqpump")
+        setup = type("Setup", (), {"header": "header.spice", "netlist": "cells.spice"})()
+        deck = blocks.pump_deck(setup, "late", 3)
+        line = next(text for text in deck if text.startswith("Xqpump "))
+        ports, _ = blocks.subcircuit("qpump")
+        nets = dict(zip(ports, line.split()[1:-1]))
+        self.assertEqual((nets["up"], nets["dn"]), (top["up"], top["dn"]))
+        bias = next(text for text in deck if text.startswith("Xbias ")).split()
+        _, bias_top = blocks.top_nets("Xbias")
+        ranges = [bias[1 + list(bias_top).index(port)] for port in bias_top if bias_top[port].startswith("range_t")]
+        self.assertEqual(ranges, ["vdd"] * 3 + ["0"] * 4)
+
+    def test_missing_instance_fails(self):
         with self.assertRaises(blocks.BlockError):
-            blocks.response_time(time, ramp, 1e-9)
+            blocks.top_nets("Xnothing")
 
 
 class Include(unittest.TestCase):
     def test_missing_or_garbled_parameter_fails(self):
         with self.assertRaises(KeyError):
             model.include_text({"corner": "tt", "vdd": 0.7}, "a test")
+        table = synthetic_table([0.15, 0.55], [50e-12, 50e-12], [50e-12, 50e-12])
+        p = synthetic_parameters(table, 0.0)
+        p["vdd"] = float("nan")
         with self.assertRaises(model.BenchError):
-            model.include_text({"corner": "tt", "vdd": float("nan")}, "a test")
-
-    def test_expected_tau(self):
-        # 250 ps output period, 5 fF, 39 ps/V, 2 uA gives 4.0 ns
-        duty = {"I": 0.0, "Q": 0.0, "Ib": 0.0, "Qb": 0.0}
-        p = {"pump_cq_f": 5e-15, "skew_gain_s_per_v": -39e-12, "pump_current_a": 2e-6, "skew_duty_per_v": duty}
-        self.assertAlmostEqual(model.expected_tau(p, 8e9) * 1e9, 4.006, places=3)
-
-    def test_centre_gain(self):
-        # Q's duty falling 16%/V against I's 4.6%/V takes 14.25 ps/V off the centre spacing at 8 GHz
-        p = {"skew_gain_s_per_v": 29.8e-12, "skew_duty_per_v": {"I": -0.046, "Q": -0.16, "Ib": -0.046, "Qb": -0.16}}
-        self.assertAlmostEqual(model.centre_gain(p, 8e9) * 1e12, 15.55, places=2)
+            model.include_text(p, "a test")
 
 
 class CoupledRing(unittest.TestCase):
-    """The model ring alone at the skew's state, with the tt parameters of the logic bench."""
+    """The model ring and qdelay cells alone, locked at the include's state, on made-up tables."""
 
-    @classmethod
-    def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
-        folder = Path(cls.folder.name)
-        shutil.copy(ROOT / "tests" / "cases" / "model_params_tt.svh", folder / "model_params.svh")
+    def compile(self, folder, table, gain):
+        (folder / "model_params.svh").write_text(model.include_text(synthetic_parameters(table, gain), "a test"))
         sources = [ROOT / "tests" / "cases" / "ring_tb.sv"] + [ROOT / "model" / f"{name}.sv" for name in
-                                                              ("forwarded_clock", "skew", "ring", "model_checks")]
-        cls.binary = folder / "ring_tb.vvp"
-        subprocess.run(["iverilog", "-g2012", "-s", "ring_tb", "-I", str(folder), "-o", str(cls.binary)]
+                                                              ("forwarded_clock", "qdelay", "ring", "model_checks")]
+        binary = folder / "ring_tb.vvp"
+        subprocess.run(["iverilog", "-g2012", "-s", "ring_tb", "-I", str(folder), "-o", str(binary)]
                        + [str(path) for path in sources], check=True)
+        return binary
 
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
-
-    def run_mode(self, *arguments):
-        result = subprocess.run(["vvp", "-n", str(self.binary)] + [f"+{item}" for item in arguments],
+    def run_mode(self, binary, *arguments):
+        result = subprocess.run(["vvp", "-n", str(binary)] + [f"+{item}" for item in arguments],
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, check=True)
         return result.stdout
 
-    def failures(self, text):
-        return int(re.search(r"^result failures (\d+)$", text, re.M).group(1))
+    def failures(self, text, name="failures"):
+        return int(re.search(rf"^result {name} (\d+)$", text, re.M).group(1))
 
-    def test_locked_curve_matches_the_skew_table(self):
-        print("coupled ring: locked spacing and duty at each vq of the skew table", flush=True)
-        text = self.run_mode("mode=table")
+    def test_locked_outputs_match_the_table(self):
+        print("coupled ring: spacing and duty at the cells' outputs at each level of a made-up table", flush=True)
+        duty = {"I": [0.47, 0.50, 0.52], "Q": [0.53, 0.50, 0.49], "Ib": [0.50, 0.51, 0.50], "Qb": [0.50, 0.50, 0.48]}
+        table = synthetic_table([0.15, 0.35, 0.55], [70e-12, 60e-12, 50e-12], [50e-12, 60e-12, 70e-12], duty)
+        with tempfile.TemporaryDirectory() as name:
+            text = self.run_mode(self.compile(Path(name), table, 100e-12), "mode=table")
         number = r"(-?[\d.]+)"
         found = re.findall(rf"^result point(\d) spacing_ps {number} duty {number} {number} {number} {number}", text, re.M)
-        table = re.findall(rf"^table point(\d) offset_v \S+ spacing_ps {number} duty {number} {number} {number} "
-                           rf"{number}", text, re.M)
-        self.assertEqual(len(found), len(table))
-        self.assertGreaterEqual(len(found), 5)
+        expected = re.findall(rf"^table point(\d) level_v \S+ spacing_ps {number} duty {number} {number} {number} "
+                              rf"{number}", text, re.M)
+        self.assertEqual(len(found), 3)
+        self.assertEqual(len(expected), 3)
         worst_spacing = worst_duty = 0.0
-        for model_row, table_row in zip(found, table):
+        for model_row, table_row in zip(found, expected):
             model_values = [float(value) for value in model_row[1:]]
             table_values = [float(value) for value in table_row[1:]]
             worst_spacing = max(worst_spacing, abs(model_values[0] - table_values[0]))
@@ -362,28 +374,33 @@ class CoupledRing(unittest.TestCase):
                                            for got, want in zip(model_values[1:], table_values[1:])))
         print(f"coupled ring: worst difference {worst_spacing:.4f} ps of spacing, {worst_duty * 100:.4f}% of duty",
               flush=True)
+        # The first level's rising-edge spacing is -20 ps less 7.5 ps of duty, the last's +20 ps less -3.75 ps
+        self.assertAlmostEqual(float(found[0][1]), -27.5, delta=0.05)
+        self.assertAlmostEqual(float(found[2][1]), 23.75, delta=0.05)
         self.assertLess(worst_spacing, 0.05)
         self.assertLess(worst_duty, 2e-4)
         self.assertEqual(self.failures(text), 0)
+        self.assertEqual(self.failures(text, "ring_failures"), 0)
 
-    def test_stages_pushed_apart_break_the_order(self):
-        print("coupled ring: stage detune of 0.3 holds the order, 1.5 breaks it", flush=True)
-        held = self.run_mode("mode=apart", "detune=0.3")
-        self.assertEqual(self.failures(held), 0)
-        self.assertLess(abs(float(re.search(r"^result error_cycles (\S+)$", held, re.M).group(1))), 0.25)
-        self.assertGreater(self.failures(self.run_mode("mode=apart", "detune=1.5")), 0)
+    def test_cells_pushed_apart_break_the_order(self):
+        print("coupled ring: cell B 100 ps behind cell A breaks the outputs' order, the ring's holds", flush=True)
+        table = synthetic_table([0.15, 0.55], [50e-12, 30e-12], [50e-12, 130e-12])
+        with tempfile.TemporaryDirectory() as name:
+            text = self.run_mode(self.compile(Path(name), table, 250e-12), "mode=table")
+        self.assertGreater(self.failures(text), 0)
+        self.assertEqual(self.failures(text, "ring_failures"), 0)
 
     def test_stop_holds_common_mode_until_kick(self):
         print("coupled ring: stop, then kick and restart after the bias start", flush=True)
-        text = self.run_mode("mode=stop")
+        table = synthetic_table([0.15, 0.55], [50e-12, 50e-12], [50e-12, 50e-12])
+        with tempfile.TemporaryDirectory() as name:
+            text = self.run_mode(self.compile(Path(name), table, 0.0), "mode=stop")
         self.assertIn("result stop_nodes 1111", text)
         self.assertIn("result stopped_toggles 0 nodes 1111", text)
         self.assertIn("result kick_nodes 0101", text)
         restart = float(re.search(r"^result restart_ps (\S+)$", text, re.M).group(1)) * 1e-12
-        bias = float(re.search(r"BIAS_START_S = (\S+);", (ROOT / "tests" / "cases" / "model_params_tt.svh")
-                               .read_text()).group(1))
-        self.assertGreaterEqual(restart, bias)
-        self.assertLess(restart, bias + 1e-9)
+        self.assertGreaterEqual(restart, 50e-9)
+        self.assertLess(restart, 50e-9 + 1e-9)
         self.assertIn("result restarted spacing_ps", text)
         self.assertEqual(self.failures(text), 0)
 
