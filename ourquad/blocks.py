@@ -741,6 +741,8 @@ def bias_deck(setup, loaded=False):
     lines = deck_head(setup, "Bias start-up from enable") + [
         "* supplies ramped, so the run starts from rest and needs no operating point with en low",
         f"Vbias vdd_bias 0 {fine_pwl(0, 50e-12, '0', 'vdd')}",
+        "* the skew on its own supply, because sharing the bias's stalled the run at ring_rst's fall at tt",
+        f"Vskew vdd_skew 0 {fine_pwl(0, 50e-12, '0', 'vdd')}",
         f"Ven en_source 0 {fine_pwl(2e-9, 20e-12, '0', 'vdd', FINE_AFTER_EDGE)}",
         "* enable from a logic inverter pair",
         "Nen1_n en_mid en_source 0 0 nmos_lvt nfin=1 l=20n",
@@ -748,7 +750,7 @@ def bias_deck(setup, loaded=False):
         "Nen2_n en en_mid 0 0 nmos_lvt nfin=1 l=20n",
         "Nen2_p en en_mid vdd_bias vdd_bias pmos_lvt nfin=1 l=20n",
         top_instance("Xbias", renamed),
-        top_instance("Xskew", renamed),
+        top_instance("Xskew", renamed | {"vdd": "vdd_skew"}),
         *held,
         f"Vq {skew_ports['vq']} 0 {fine_pwl(0, 50e-12, '0', 'vdd/2')}",
         *wire("en_mid", "en", *internal, *extra),
