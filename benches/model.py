@@ -236,21 +236,28 @@ def ring_parameters(setup, workers=WORKERS):
             "ring_seconds": cost.seconds, "ring_instance_ns": cost.instance_ns}
 
 
-def qdelay_parameters(setup, state, buffers, workers=WORKERS):
-    """Measure the qdelay cells against vq through ourquad/actuator.py at the loop bench's state."""
+def qdelay_parameters(setup, state, buffers):
+    """Measure the qdelay cells against vq through ourquad/actuator.py at the loop bench's state.
+
+    The run's pump current against vq also gives the loop's sign on the whole
+    loop as the top wires it, which is printed beside the model's own.
+    """
     if actuator is None:
         raise BenchError(f"ourquad/actuator.py could not be imported ({ACTUATOR_IMPORT_ERROR}), and the qdelay "
                          "cells' delay against vq comes from it")
-    run = actuator.block_run(setup, state, workers)
-    period = 1 / (run.output_hz)
-    table = qdelay_table(run.levels_v, run.delay_a_s, run.delay_b_s, run.duty, buffers["fall_offset_s"], period)
+    run = actuator.curve(setup, state, "qdelay")
+    duty = {phase: [level[phase] / 100 for level in run["duty"]] for phase in PHASES}
+    period = float(np.mean(run["period_s"]))
+    table = qdelay_table(run["levels_v"], run["delay_a_s"], run["delay_b_s"], duty, buffers["fall_offset_s"], period)
     for k, point in enumerate(table):
         log(f"qdelay: vq {point['level_v']:.4f} V: cell A {point['delay_s'][0] * 1e12:.2f} ps, cell B "
-            f"{point['delay_s'][1] * 1e12:.2f} ps, centre spacing {run.spacing_s[k] * 1e12:+.2f} ps against "
-            f"{centre_spacing(point) * 1e12:+.2f} ps from the delays, duty "
-            + ", ".join(f"{phase} {run.duty[phase][k] * 100:.2f}%" for phase in PHASES))
-    return {"qdelay_table": table, "qdelay_state": tuple(run.state), "qdelay_seconds": run.seconds,
-            "qdelay_instance_ns": run.instance_ns}
+            f"{point['delay_s'][1] * 1e12:.2f} ps with buffers, centre spacing {run['spacing_s'][k] * 1e12:+.2f} ps "
+            f"({centre_spacing(point) * 1e12:+.2f} ps from the delays), pump {run['pump_a'][k] * 1e9:+.1f} nA, duty "
+            + ", ".join(f"{phase} {duty[phase][k] * 100:.2f}%" for phase in PHASES))
+    slopes = np.diff(run["pump_a"]) / np.diff(run["levels_v"])
+    return {"qdelay_table": table, "qdelay_state": tuple(state), "qdelay_period_s": period,
+            "qdelay_pump_slopes": [float(value) for value in slopes], "qdelay_seconds": run["seconds"],
+            "qdelay_instance_ns": run["instance_ns"]}
 
 
 def measure_parameters(setup, workers=WORKERS):
@@ -269,7 +276,7 @@ def measure_parameters(setup, workers=WORKERS):
         block_runs = pool.submit(blocks.measure_all, setup, len(blocks.MEASUREMENTS), ring.PROCESSES["limit"])
         found = ring_parameters(setup, workers)
         found |= block_runs.result()
-    found |= qdelay_parameters(setup, found["nominal_state"], found, workers)
+    found |= qdelay_parameters(setup, found["nominal_state"], found)
     state = found["qdelay_state"]
     found |= blocks.measure_all(setup, 1, ring.PROCESSES["limit"], (lambda bench: blocks.pump(bench, state[0]),))
     found["skew_gain_s_per_v"] = centre_gain(found["qdelay_table"], found["pump_reset_v"])
@@ -660,6 +667,11 @@ def bench_figures(model, results):
     figures["centre_gain_ps_per_v"] = p["skew_gain_s_per_v"] * 1e12
     figures["pump_current_ua"] = p["pump_current_a"] * 1e6
     figures["loop_negative_feedback"] = int(loop_negative(p))
+    slopes = p["qdelay_pump_slopes"]
+    log("loop sign: the qdelay run's pump current moves " + ", ".join(f"{value * 1e6:+.1f}" for value in slopes)
+        + " nA per mV of vq between its levels, where the model's pump and cells make the loop "
+        + ("negative" if loop_negative(p) else "positive") + " feedback")
+    figures["loop_sign_agrees"] = int(all((value < 0) == loop_negative(p) for value in slopes))
 
     # Assertions over every case that ran
     ran = [result for result in results.values() if "assertion_failures" in result]
@@ -729,7 +741,9 @@ def main():
             if not os.environ.get("SIGNOFF_HEADER"):
                 saved.write_bytes(pickle.dumps(model.parameters))
         p = model.parameters
-        log(f"block runs {p['seconds']:.0f} s, ring runs {p['ring_seconds']:.0f} s of analysis")
+        log(f"block runs {p['seconds']:.0f} s, ring runs {p['ring_seconds']:.0f} s and qdelay run "
+            f"{p['qdelay_seconds']:.0f} s of analysis; ring {p['ring_instance_ns']:.0f} and qdelay "
+            f"{p['qdelay_instance_ns']:.0f} instance-ns")
         if arguments.write_case:
             write_case(model)
         results = run_cases(model, cases(p), arguments.workers)
