@@ -198,6 +198,24 @@ def loop_negative(p):
     return p["pump_current_a"] * p["skew_gain_s_per_v"] < 0
 
 
+def ring_core(setup):
+    """Return the ring's blocks for ourquad/ring.py's runs.
+
+    The ring helpers hang a buffer input on each node that feeds a buffer,
+    and with the qdelay cells in the top those nodes are the cells' outputs,
+    so the runs take the actuator's view of the top, in which each buffer
+    input hangs on its ring node as the cell's input does.
+    """
+    if "qdelay" not in (ROOT / "circuits" / "ourquad.sp").read_text():
+        return ring.Ring()
+    if actuator is None:
+        raise BenchError(f"ourquad/actuator.py could not be imported ({ACTUATOR_IMPORT_ERROR}), and the ring runs "
+                         "take its view of the top")
+    folder = Path(setup.folder) / "ring_view"
+    folder.mkdir(parents=True, exist_ok=True)
+    return ring.Ring(actuator.ring_view(folder))
+
+
 def ring_parameters(setup, workers=WORKERS):
     """Measure the ring at this corner through ourquad/ring.py.
 
@@ -210,21 +228,22 @@ def ring_parameters(setup, workers=WORKERS):
         raise BenchError(f"ourquad/ring.py could not be imported ({RING_IMPORT_ERROR}), and the ring's "
                          "frequencies, lock range and injection shift come from it")
     queue = 64
+    core = ring_core(setup)
     first = [(r, SEARCH_BAND) for r in range(RANGES)] + [(0, BANDS - 1), (RANGES - 1, 0)]
     log(f"ring: free-running frequency of {len(first)} states, injection parked")
-    measured = ring.free_running(setup, first, queue)
+    measured = ring.free_running(setup, first, queue, ring=core)
     middle = ring.choose_range({r: measured[(r, SEARCH_BAND)] for r in range(RANGES)}, NOMINAL_HZ / 2)
     sweep = [(middle, b) for b in range(BANDS) if (middle, b) not in measured]
     log(f"ring: every band of range {middle}, {len(sweep)} more states")
-    measured.update(ring.free_running(setup, sweep, queue))
+    measured.update(ring.free_running(setup, sweep, queue, ring=core))
     table, worst = fit_table(measured)
     log(f"ring: separable fit of {len(measured)} measured states, worst error {worst * 100:.2f}%")
 
     # Lock figures at the 8 GHz state
     state = ring.choose_state(table, NOMINAL_HZ)
     log(f"ring: injection shift and lock half-range at range {state[0]} band {state[1]}")
-    shift = ring.injection_shift(setup, state, queue, table=table)
-    half = ring.lock_ranges(setup, table, [state], queue, centres={state: shift})[state].half_range
+    shift = ring.injection_shift(setup, state, queue, table=table, ring=core)
+    half = ring.lock_ranges(setup, table, [state], queue, ring=core, centres={state: shift})[state].half_range
     log(f"ring: range {state[0]} band {state[1]}: injection shift {shift * 100:+.2f}%, "
         f"lock half-range {half * 100:.2f}%")
     cost = ring.cost(setup)
