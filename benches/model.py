@@ -206,7 +206,9 @@ def ring_core(setup):
     so the runs take the actuator's view of the top, in which each buffer
     input hangs on its ring node as the cell's input does.
     """
-    if "qdelay" not in (ROOT / "circuits" / "ourquad.sp").read_text():
+    try:
+        blocks.top_instances(("qdelay",))
+    except blocks.BlockError:
         return ring.Ring()
     if actuator is None:
         raise BenchError(f"ourquad/actuator.py could not be imported ({ACTUATOR_IMPORT_ERROR}), and the ring runs "
