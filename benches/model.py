@@ -257,7 +257,7 @@ def ring_parameters(setup, workers=WORKERS):
             "ring_seconds": cost.seconds, "ring_instance_ns": cost.instance_ns}
 
 
-def qdelay_parameters(setup, state, buffers):
+def qdelay_parameters(setup, state, buffers, workers=WORKERS):
     """Measure the qdelay cells against vq through ourquad/actuator.py at the loop bench's state.
 
     The run's pump current against vq also gives the loop's sign on the whole
@@ -266,7 +266,7 @@ def qdelay_parameters(setup, state, buffers):
     if actuator is None:
         raise BenchError(f"ourquad/actuator.py could not be imported ({ACTUATOR_IMPORT_ERROR}), and the qdelay "
                          "cells' delay against vq comes from it")
-    run = actuator.curve(setup, state, "qdelay")
+    run = actuator.curve(setup, state, workers=workers)
     duty = {phase: [level[phase] / 100 for level in run["duty"]] for phase in PHASES}
     period = float(np.mean(run["period_s"]))
     table = qdelay_table(run["levels_v"], run["delay_a_s"], run["delay_b_s"], duty, buffers["fall_offset_s"], period)
@@ -297,7 +297,7 @@ def measure_parameters(setup, workers=WORKERS):
         block_runs = pool.submit(blocks.measure_all, setup, len(blocks.MEASUREMENTS), ring.PROCESSES["limit"])
         found = ring_parameters(setup, workers)
         found |= block_runs.result()
-    found |= qdelay_parameters(setup, found["nominal_state"], found)
+    found |= qdelay_parameters(setup, found["nominal_state"], found, workers)
     state = found["qdelay_state"]
     found |= blocks.measure_all(setup, 1, ring.PROCESSES["limit"], (lambda bench: blocks.pump(bench, state[0]),))
     found["skew_gain_s_per_v"] = centre_gain(found["qdelay_table"], found["pump_reset_v"])
