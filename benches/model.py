@@ -201,14 +201,16 @@ def loop_negative(p):
 def ring_core(setup):
     """Return the ring's blocks for ourquad/ring.py's runs.
 
-    The ring helpers hang a buffer input on each node that feeds a buffer,
-    and with the qdelay cells in the top those nodes are the cells' outputs,
-    so the runs take the actuator's view of the top, in which each buffer
-    input hangs on its ring node as the cell's input does.
+    Ring helpers that do not know the qdelay cells hang a buffer input on
+    each node that feeds a buffer, which with the cells in the top is a
+    cell's output, so they take the actuator's view of the top, in which each
+    buffer input hangs on its ring node as the cell's input does.
     """
     try:
         blocks.top_instances(("qdelay",))
     except blocks.BlockError:
+        return ring.Ring()
+    if "qdelay" in ring.RING_CELLS:
         return ring.Ring()
     if actuator is None:
         raise BenchError(f"ourquad/actuator.py could not be imported ({ACTUATOR_IMPORT_ERROR}), and the ring runs "
