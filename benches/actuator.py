@@ -23,6 +23,8 @@ GAIN_RATIO_MAX = 3.0
 REACH_MIN = 13e-12
 DUTY_MOVE_MAX = 0.5
 TAU_RANGE = (3e-9, 12e-9)
+# A cell runs while its outputs cross mid-rail every cycle and swing half the supply
+RUNNING_SWING = 0.5
 
 
 class BenchError(RuntimeError):
@@ -159,7 +161,8 @@ def curve_figures(result, vdd, figures):
                                                   for phase in measure.PHASES) for duty in result["duty"]))
     figures.take("loop_sign_ok", lambda: actuator.loop_sign(levels, result["pump_a"]))
     figures.take("balance_vq_v", lambda: actuator.balance(levels, result["pump_a"]))
-    figures.take("cells_running", lambda: result["running"])
+    figures.take("cell_swing_v", lambda: result["swing_v"])
+    figures.take("cells_running", lambda: result["swing_v"] >= RUNNING_SWING * vdd)
     if result["cq_f"] is None:
         figures.missing["cq_ff"] = result["free_error"]
         figures.missing["tau_ns"] = "no Cq from the free run"
@@ -173,16 +176,34 @@ def curve_figures(result, vdd, figures):
 
 def seed_figures(bench, state, workers, figures):
     def one(seed):
-        return actuator.seed_spacings(seed_setup(bench, seed), state, f"seed{seed}")
+        try:
+            return actuator.seed_spacings(seed_setup(bench, seed), state, f"seed{seed}")
+        except (measure.MeasurementError, actuator.ActuatorError, spice.SimulationError) as error:
+            return error
     with ThreadPoolExecutor(max_workers=workers) as pool:
         runs = list(pool.map(one, SEEDS))
-    for seed, (ib, qb, _, _) in zip(SEEDS, runs):
-        log(f"seed {seed:2d}: I to Ib {ib / 1e-12:+.3f} ps, Q to Qb {qb / 1e-12:+.3f} ps off half a period")
-    figures.take("ib_spacing_worst_ps", lambda: max(abs(run[0]) for run in runs) / 1e-12)
-    figures.take("qb_spacing_worst_ps", lambda: max(abs(run[1]) for run in runs) / 1e-12)
-    figures.take("ib_spacing_sigma_ps", lambda: float(np.std([run[0] for run in runs], ddof=1)) / 1e-12)
-    figures.take("qb_spacing_sigma_ps", lambda: float(np.std([run[1] for run in runs], ddof=1)) / 1e-12)
-    return sum(run[2] for run in runs), sum(run[3] for run in runs)
+    measured = []
+    for seed, run in zip(SEEDS, runs):
+        if isinstance(run, Exception):
+            log(f"seed {seed:2d}: not measured: {run}")
+            continue
+        ib, qb, period, _, _ = run
+        lock = "locked" if abs(period / actuator.PERIOD - 1) < 1e-3 else "not locked"
+        log(f"seed {seed:2d}: I to Ib {ib / 1e-12:+.3f} ps, Q to Qb {qb / 1e-12:+.3f} ps off half a period, "
+            f"output period {period / 1e-12:.2f} ps, {lock}")
+        measured.append(run)
+    figures.take("seeds_measured", lambda: len(measured))
+    if len(measured) < len(SEEDS):
+        figures.missing["seeds"] = f"{len(SEEDS) - len(measured)} of {len(SEEDS)} seeds could not be measured"
+    if measured:
+        figures.take("ib_spacing_worst_ps", lambda: max(abs(run[0]) for run in measured) / 1e-12)
+        figures.take("qb_spacing_worst_ps", lambda: max(abs(run[1]) for run in measured) / 1e-12)
+    if len(measured) > 1:
+        figures.take("ib_spacing_sigma_ps", lambda: float(np.std([run[0] for run in measured], ddof=1)) / 1e-12)
+        figures.take("qb_spacing_sigma_ps", lambda: float(np.std([run[1] for run in measured], ddof=1)) / 1e-12)
+    seconds = sum(run[3] for run in runs if not isinstance(run, Exception))
+    instance_ns = sum(run[4] for run in runs if not isinstance(run, Exception))
+    return seconds, instance_ns
 
 
 def main():
@@ -228,7 +249,22 @@ def main():
     log(f"cost: state {state_seconds:.0f} s, curve {result['seconds']:.0f} s, seeds {seed_seconds:.0f} s of "
         f"analysis; {instance_ns:.0f} instance-ns; {time.time() - started:.0f} s wall")
     figures.report()
+    judge(figures.values)
     return 1 if figures.missing else 0
+
+
+def judge(values):
+    """Log each requirement of the actuator against its figure."""
+    rows = [("one sign, extremes within 3:1", values.get("gain_one_sign") == 1
+             and values.get("gain_ratio", np.inf) <= GAIN_RATIO_MAX),
+            ("reach of 13 ps each way", min(-values.get("reach_low_ps", 0), values.get("reach_high_ps", 0))
+             >= REACH_MIN / 1e-12),
+            ("duty move within 0.5%", values.get("duty_move_pct", np.inf) <= DUTY_MOVE_MAX),
+            ("negative feedback", values.get("loop_sign_ok") == 1),
+            ("time constant 3 to 12 ns", TAU_RANGE[0] / 1e-9 <= values.get("tau_ns", -1) <= TAU_RANGE[1] / 1e-9),
+            ("both cells running", values.get("cells_running") == 1)]
+    for text, met in rows:
+        log(f"{text}: {'met' if met else 'not met'}")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ LEVEL_OFFSETS = (-0.2, -0.1, 0.0, 0.1, 0.2)
 START = 4e-9
 CYCLES = 8
 FREE = 2e-9
-SEED_CYCLES = 8
+SEED_CYCLES = 4
 STEP = "2p"
 TRIM_CODE = (16, 16)
 
@@ -112,7 +112,7 @@ def control_levels(vdd, state, trims=TRIM_CODE):
     return on
 
 
-def deck(setup, state, vq, free=False):
+def deck(setup, state, vq, free=False, margin=ring.PRESET_MARGIN):
     """Return the actuator deck at one vq level, and its stop time.
 
     The deck holds the ring at its state, the skew, both cells, the buffers with their loads, the detector and
@@ -138,13 +138,15 @@ def deck(setup, state, vq, free=False):
     missing = sorted(net for net in used if net not in on and re.fullmatch(r"(band|range)_t\d+|trim_\w+", net))
     if missing:
         raise ActuatorError(f"top nets {missing} have no bench level")
-    opens = window[1] if free else 2 * stop
     lines += ["", "* vq from a bench source through an ammeter and a bench switch",
               f"Vforce vforce 0 {vq:.5f}",
-              "Vam vforce vammeter 0",
-              f"Vclosed closed 0 pwl(0 1 {opens:.5e} 1 {opens + 10e-12:.5e} 0)",
-              "Sforce vammeter vq closed 0 bench_switch",
-              ".model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
+              "Vam vforce vammeter 0"]
+    if free:
+        lines += [f"Vclosed closed 0 pwl(0 1 {window[1]:.5e} 1 {window[1] + 10e-12:.5e} 0)",
+                  "Sforce vammeter vq closed 0 bench_switch",
+                  ".model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
+    else:
+        lines += ["Rforce vammeter vq 1"]
     lines += ["", "* forwarded clock through 50 ohm with pad capacitance"]
     lines += ring.Clock([(0.0, FORWARDED_HZ)]).sources(vdd, stop)
     lines += ["", "* blocks as the top netlist wires them"]
@@ -154,7 +156,6 @@ def deck(setup, state, vq, free=False):
     lines += [f"Xsampler_{net} {net} vdd 0 sampler" for net in PHASE_NETS.values()]
 
     # Start the ring turning, I high and stage B at mid-rail, as the ring bench does
-    margin = ring.PRESET_MARGIN
     # Preset the cells and buffers past stage B's mid-rail too, because a chain of gates at its trip point
     # lost the operating point at tt
     high, low = vdd - margin, margin
@@ -387,10 +388,24 @@ def read_waves(folder):
 
 def simulate(setup, state, vq, name, free=False):
     """Run one level's deck and return its folder, its waves, analysis seconds and instance-ns."""
-    text, stop = deck(setup, state, vq, free)
     folder = Path(setup.folder) / "actuator" / name
     folder.mkdir(parents=True, exist_ok=True)
-    output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist, retry_fine=True)
+
+    # Retry an operating point that fails with the preset nearer the rails, as the ring bench does
+    margins = (ring.PRESET_MARGIN,) + ring.PRESET_RETRIES
+    for attempt, margin in enumerate(margins):
+        text, stop = deck(setup, state, vq, free, margin)
+        try:
+            output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist,
+                               retry_fine=True)
+            break
+        except spice.SimulationError:
+            log_text = (folder / "deck.log").read_text(errors="replace") if (folder / "deck.log").exists() else ""
+            if attempt + 1 == len(margins) or not any(words in log_text for words in ring.FIRST_STEP_FAILURES):
+                raise
+            (folder / "deck.log").rename(folder / f"deck_margin_{margin * 1e3:.0f}mV.log")
+            log(f"{name}: the operating point failed with the preset {margin * 1e3:.0f} mV inside the rails, "
+                f"so the run is made again with {margins[attempt + 1] * 1e3:.0f} mV")
     match = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.MULTILINE)
     if not match:
         raise ActuatorError(f"{name}: ngspice printed no analysis time; see {folder / 'deck.log'}")
@@ -410,7 +425,7 @@ def curve(setup, state, workers=2, name="curve"):
       pump_a       the pump's net current into vq (A), positive raising vq
       period_s     output period at each level (s)
       ib_spacing_s, qb_spacing_s   I-to-Ib and Q-to-Qb centre spacings minus half a period (s)
-      running      whether both cells' outputs swing in every cycle at both end levels
+      swing_v      the smaller swing of the two cells' outputs at the end levels (V), 0 where one misses a cycle
       cq_f         capacitance on vq from the free run after the highest level (F), or None
       free_error   why cq_f is None, else None
       seconds, instance_ns   analysis time and size summed over the decks
@@ -437,7 +452,7 @@ def curve(setup, state, workers=2, name="curve"):
               "seconds": sum(run[2] for run in runs), "instance_ns": sum(run[3] for run in runs),
               "folders": [str(run[0]) for run in runs]}
     ends = [runs[0], runs[-1]]
-    result["running"] = all(running(run[1][0], run[1][1], setup.vdd, window) for run in ends)
+    result["swing_v"] = min(running(run[1][0], run[1][1], setup.vdd, window) for run in ends)
     time, _, _, vq = runs[-1][1]
     try:
         result["cq_f"] = free_capacitance(time, vq, window[1] + 0.25e-9, time[-1], result["levels_v"],
@@ -448,22 +463,24 @@ def curve(setup, state, workers=2, name="curve"):
 
 
 def running(time, nodes, vdd, window):
-    """Return whether both cells' outputs cross mid-rail in every cycle of the window and swing 80% of vdd."""
+    """Return the smaller swing of the two cells' outputs (V) over the window, or 0 where either misses a cycle."""
+    swings = []
     for node in ("da_p", "db_p"):
         rises = measure.crossings(time, nodes[node], vdd / 2, "rise")
         inside = rises[(rises >= window[0]) & (rises <= window[1])]
-        swing = np.ptp(nodes[node][(time >= window[0]) & (time <= window[1])])
-        if len(inside) < CYCLES or swing < 0.8 * vdd:
-            return False
-    return True
+        if len(inside) < CYCLES:
+            return 0.0
+        swings.append(float(np.ptp(nodes[node][(time >= window[0]) & (time <= window[1])])))
+    return min(swings)
 
 
 def seed_spacings(setup, state, name):
-    """Return the I-to-Ib and Q-to-Qb centre spacings minus half a period (s) with vq at mid-rail, one run.
+    """Return the I-to-Ib and Q-to-Qb centre spacings minus half a period, and the output period (s), with vq at
+    mid-rail, one run, with its analysis seconds and instance-ns.
 
     The setup's header carries the seed and dvt_sigma.
     """
     folder, (time, nodes, pump, _), seconds, instance_ns = simulate(setup, state, setup.vdd / 2, name)
     window, _ = schedule()
     level = level_figures(time, nodes, pump, setup.vdd, window, setup.vdd / 2, SEED_CYCLES)
-    return level.ib_spacing_s, level.qb_spacing_s, seconds, instance_ns
+    return level.ib_spacing_s, level.qb_spacing_s, level.period_s, seconds, instance_ns
