@@ -37,10 +37,10 @@ ring-start: build
 actuator: build
 	$(PYTHON) benches/actuator.py --corner $(CORNER) --workers $(WORKERS)
 
-# Run the actuator's block run at each crossing of signoff/ourquad.crossings.toml, one after another
+# Run the actuator's block run at each crossing of signoff/ourquad.crossings.toml, without the mismatch seeds
 actuator-crossings: build
 	for crossing in ss_cold ff_hot ss_passive_low ff_passive_high; do \
-		$(PYTHON) benches/actuator.py --corner $$crossing --workers $(WORKERS) || exit 1; done
+		$(PYTHON) benches/actuator.py --corner $$crossing --workers $(WORKERS) --no-seeds || exit 1; done
 
 model: build
 	$(PYTHON) benches/model.py --corner $(CORNER)

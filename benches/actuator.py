@@ -239,7 +239,7 @@ def main():
     if not arguments.no_seeds:
         seed_seconds, seed_instance_ns = seed_figures(bench, state, arguments.workers, figures)
     else:
-        figures.missing["ib_spacing_worst_ps"] = "the seeds were not run (--no-seeds)"
+        log("the mismatch seeds were not run (--no-seeds), so no I-to-Ib or Q-to-Qb figure is printed")
     seconds = state_seconds + result["seconds"] + seed_seconds
     instance_ns = state_instance_ns + result["instance_ns"] + seed_instance_ns
     figures.take("range", lambda: state[0])

@@ -93,10 +93,11 @@ def levels(vdd):
 def schedule(free=False):
     """Return the measurement window (start, end) of a level's deck and its stop time.
 
-    A deck with the free run opens the bench switch at the window's end and runs FREE longer.
+    A deck with the free run opens the bench switch at the window's end and runs FREE longer after it.
     """
+    # Run a period past the window, so the last pulse that starts in it also ends in the run
     window = (START, START + (CYCLES + 1.5) * PERIOD)
-    return window, window[1] + (FREE if free else 0.0)
+    return window, window[1] + PERIOD + (FREE if free else 0.0)
 
 
 def control_levels(vdd, state, trims=TRIM_CODE):
@@ -142,7 +143,8 @@ def deck(setup, state, vq, free=False, margin=ring.PRESET_MARGIN):
               f"Vforce vforce 0 {vq:.5f}",
               "Vam vforce vammeter 0"]
     if free:
-        lines += [f"Vclosed closed 0 pwl(0 1 {window[1]:.5e} 1 {window[1] + 10e-12:.5e} 0)",
+        opens = window[1] + PERIOD
+        lines += [f"Vclosed closed 0 pwl(0 1 {opens:.5e} 1 {opens + 10e-12:.5e} 0)",
                   "Sforce vammeter vq closed 0 bench_switch",
                   ".model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
     else:
@@ -455,7 +457,7 @@ def curve(setup, state, workers=2, name="curve"):
     result["swing_v"] = min(running(run[1][0], run[1][1], setup.vdd, window) for run in ends)
     time, _, _, vq = runs[-1][1]
     try:
-        result["cq_f"] = free_capacitance(time, vq, window[1] + 0.25e-9, time[-1], result["levels_v"],
+        result["cq_f"] = free_capacitance(time, vq, window[1] + PERIOD + 0.25e-9, time[-1], result["levels_v"],
                                           result["pump_a"])
     except measure.MeasurementError as error:
         result["free_error"] = str(error)
