@@ -16,34 +16,36 @@ With dvt_sigma at 0.015 the bench also runs ten seeds with vq at mid-rail at the
 
 Every figure is from a design run of the actuator bench, schematic, at the commit named in the run row. The spacing is the I-to-Q pulse-centre spacing less a quarter period, reach is the spacing at the end levels against that at mid-rail, and the duty move is the largest change of any phase's duty from its value at mid-rail. The trims are 16/16 on every phase.
 
-| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| Run | `actuator` bench, tt, commit a1e8673 | `actuator` bench, ss_hot, commit 3fdef80 with a1e8673's seed handling | `actuator` bench, ff_cold, commit 3fdef80 with a1e8673's seed handling and swing rule | `actuator` bench, ss_cold, commit a1e8673, no seeds | `actuator` bench, ff_hot, commit 6dcf81d, no seeds |
-| State (range, band) | 4, 5 | 6, 6 | 2, 5 | 7, 5 | not run |
-| vq levels (V) | 0.1500 to 0.5500 | 0.1325 to 0.5325 | 0.1675 to 0.5675 | 0.1325 to 0.5325 | not run |
-| Spacing at each level (ps) | -10.97, -6.76, -0.03, +6.60, +10.61 | -5.66, -3.43, -0.06, +3.08, +4.95 | -13.64, -9.14, +0.01, +9.22, +13.47 | -9.75, -6.89, -0.03, +6.38, +8.97 | not measured |
-| I-to-Q gain at each step (ps/V) | +42.1, +67.3, +66.3, +40.1 | +22.3, +33.7, +31.4, +18.8 | +44.9, +91.6, +92.1, +42.5 | +28.6, +68.7, +64.1, +25.9 | not measured |
-| Cell A delay at each step (ps/V) | -31.3, -42.0, -24.6, -10.2 | -16.4, -21.3, -12.4, -4.8 | -32.7, -57.6, -32.5, -11.8 | -17.0, -42.3, -25.8, -9.6 | not measured |
-| Cell B delay at each step (ps/V) | +10.9, +25.6, +42.1, +30.1 | +6.0, +12.5, +19.0, +14.1 | +12.4, +34.4, +60.4, +30.8 | +11.5, +26.7, +38.6, +16.2 | not measured |
-| gain_ratio (at most 3) | 1.68, one sign | 1.80, one sign | 2.17, one sign | 2.65, one sign | not run |
-| reach_low_ps, reach_high_ps (±13) | -10.94, +10.65 | -5.60, +5.01 | -13.65, +13.46 | -9.72, +9.00 | not run |
-| duty_move_pct (at most 0.5) | 0.78 | 0.76 | 0.81 | 0.39 | not run |
-| Pump net current at each level (nA) | +530, +352, -8, -367, -545 | +450, +269, +54, -142, -239 | +576, +418, -48, -505, -730 | +571, +410, +6, -411, -528 | not measured |
-| loop_sign_ok, balance vq | 1, 0.3477 V | 1, 0.3598 V | 1, 0.3573 V | 1, 0.3340 V | not run |
-| Pump current Ip (uA) | 3.36 | 3.95 | 3.14 | 3.87 | not run |
-| Cq from the free run (fF) | 18.9 | 33.4 | 16.8 | 23.2 | not run |
-| tau_ns (3 to 12) | 5.25 | 16.25 | 3.65 | 5.66 | not run |
-| cells_running, smaller cell swing | 1, 0.560 V | 0 printed under the 80% rule, 0.510 V (see below) | 1, 0.596 V | 1, 0.563 V | not run |
-| Seeds measured of 10 | 3 | 7 | 0 | not run | not run |
-| I-to-Ib worst, sigma (ps) | 2.25, 1.89 | 3.09, 2.18 | not run | not run | not run |
-| Q-to-Qb worst, sigma (ps) | 248.17, 143.57 | 5.43, 2.96 | not run | not run | not run |
-| Instance-ns, CPU s | 91,611, 1,176 | 132,800, 1,409 | 60,642, 787 | 60,667, 1,029 | not run |
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|
+| Run | `actuator` bench, tt, commit a1e8673 | `actuator` bench, ss_hot, commit 3fdef80 with a1e8673's seed handling | `actuator` bench, ff_cold, commit 3fdef80 with a1e8673's seed handling and swing rule | `actuator` bench, ss_cold, commit a1e8673, no seeds | `actuator` bench, ff_hot, commit 6dcf81d, no seeds | `actuator` bench, ss_passive_low, commit 6dcf81d, no seeds | `actuator` bench, ff_passive_high, commit 6dcf81d, no seeds |
+| State (range, band) | 4, 5 | 6, 6 | 2, 5 | 7, 5 | 1, 5 | 3, 7 | not run |
+| vq levels (V) | 0.1500 to 0.5500 | 0.1325 to 0.5325 | 0.1675 to 0.5675 | 0.1325 to 0.5325 | 0.1325 to 0.5325 | 0.1325 to 0.5325 | not run |
+| Spacing at each level (ps) | -10.97, -6.76, -0.03, +6.60, +10.61 | -5.66, -3.43, -0.06, +3.08, +4.95 | -13.64, -9.14, +0.01, +9.22, +13.47 | -9.75, -6.89, -0.03, +6.38, +8.97 | -10.73, -6.66, -0.10, +6.41, +10.32 | -7.54, -4.68, -0.06, +4.44, +7.06 | not measured |
+| I-to-Q gain at each step (ps/V) | +42.1, +67.3, +66.3, +40.1 | +22.3, +33.7, +31.4, +18.8 | +44.9, +91.6, +92.1, +42.5 | +28.6, +68.7, +64.1, +25.9 | +40.6, +65.6, +65.0, +39.1 | +28.6, +46.1, +45.0, +26.2 | not measured |
+| Cell A delay at each step (ps/V) | -31.3, -42.0, -24.6, -10.2 | -16.4, -21.3, -12.4, -4.8 | -32.7, -57.6, -32.5, -11.8 | -17.0, -42.3, -25.8, -9.6 | -29.5, -39.3, -26.7, -10.9 | -21.3, -28.7, -17.9, -6.4 | not measured |
+| Cell B delay at each step (ps/V) | +10.9, +25.6, +42.1, +30.1 | +6.0, +12.5, +19.0, +14.1 | +12.4, +34.4, +60.4, +30.8 | +11.5, +26.7, +38.6, +16.2 | +11.3, +26.7, +38.8, +28.2 | +7.3, +17.7, +27.4, +19.7 | not measured |
+| gain_ratio (at most 3) | 1.68, one sign | 1.80, one sign | 2.17, one sign | 2.65, one sign | 1.68, one sign | 1.76, one sign | not run |
+| reach_low_ps, reach_high_ps (±13) | -10.94, +10.65 | -5.60, +5.01 | -13.65, +13.46 | -9.72, +9.00 | -10.63, +10.42 | -7.47, +7.12 | not run |
+| duty_move_pct (at most 0.5) | 0.78 | 0.76 | 0.81 | 0.39 | 1.38 | 0.64 | not run |
+| Pump net current at each level (nA) | +530, +352, -8, -367, -545 | +450, +269, +54, -142, -239 | +576, +418, -48, -505, -730 | +571, +410, +6, -411, -528 | +459, +335, +81, -193, -372 | +444, +280, +49, -180, -294 | not measured |
+| loop_sign_ok, balance vq | 1, 0.3477 V | 1, 0.3598 V | 1, 0.3573 V | 1, 0.3340 V | 1, 0.3620 V | 1, 0.3538 V | not run |
+| Pump current Ip (uA) | 3.36 | 3.95 | 3.14 | 3.87 | 2.53 | 3.16 | not run |
+| Cq from the free run (fF) | 18.9 | 33.4 | 16.8 | 23.2 | 19.0 | 21.1 | not run |
+| tau_ns (3 to 12) | 5.25 | 16.25 | 3.65 | 5.66 | 7.18 | 9.17 | not run |
+| cells_running, smaller cell swing | 1, 0.560 V | 0 printed under the 80% rule, 0.510 V (see below) | 1, 0.596 V | 1, 0.563 V | 1, 0.470 V | 1, 0.530 V | not run |
+| Seeds measured of 10 | 3 | 7 | 0 | not run | not run | not run | not run |
+| I-to-Ib worst, sigma (ps) | 2.25, 1.89 | 3.09, 2.18 | not run | not run | not run | not run | not run |
+| Q-to-Qb worst, sigma (ps) | 248.17, 143.57 | 5.43, 2.96 | not run | not run | not run | not run | not run |
+| Instance-ns, CPU s | 91,611, 1,176 | 132,800, 1,409 | 60,642, 787 | 60,667, 1,029 | 62,689, 1,012 | 62,689, 1,041 | not run |
 
 At ss_hot the run printed cells_running = 0 under an earlier rule that asked each cell output to swing 80% of vdd. The smaller swing at the end levels is 0.510 V, read from that run's waves with the bench's present rule (half of vdd), so both cells run there. The tt run's I-to-Ib and Q-to-Qb rows come from the three seeds it measured, and one of them (seed 2, ring not locked) puts Q-to-Qb a whole period out, so that row describes the ring, not the cells. The capacitance on vq is read from 2 ns after the switch opens, while the pump is still settling from the forced level, so it is a few fF uncertain at tt and ff_cold and about 8 fF high at ss_hot against 20 fF times cap_scale and the gates.
 
+The crossing ff_passive_high was not measured. Its first parked ring run of the band search (range 4 band 8, `make actuator-crossings`, commit 6dcf81d) failed its operating point in the ring helpers after their preset retries, so the bench stopped before any actuator deck ran.
+
 ## Not met
 
-The reach of ±13 ps is met at ff_cold only. The cells reach about ±11 ps at tt, ±9 ps at ss_cold and ±5 ps at ss_hot, where the range current is highest and the steered fraction, set by 20 kohm against the pairs' tails, is smallest. Each output's duty moves by 0.76 to 0.81% over the pump's range at the three corners against ±0.5%, and by 0.39% at ss_cold. The design failure "Quadrature delay cells short of reach with duty held" records the attempts at tt. The cells' delay is mostly set by the ring's slow edges, so about a third of it follows the starve current, and a slowed cell's outputs shift their common mode with the balance of its head and tail.
+The reach of ±13 ps is met at ff_cold only. The cells reach about ±11 ps at tt and ff_hot, ±9 ps at ss_cold, ±7 ps at ss_passive_low and ±5 ps at ss_hot, where the range current is highest and the steered fraction, set by 20 kohm against the pairs' tails, is smallest. Each output's duty moves by more than ±0.5% over the pump's range at every run but ss_cold (0.39%), up to 1.38% at ff_hot. The design failure "Quadrature delay cells short of reach with duty held" records the attempts at tt. The cells' delay is mostly set by the ring's slow edges, so about a third of it follows the starve current, and a slowed cell's outputs shift their common mode with the balance of its head and tail.
 
 The time constant is 16.3 ns at ss_hot against 12 ns, with the free run's 33.4 fF. With 20 fF times cap_scale and the gates on vq (about 25 fF) it would be about 12 ns, so the figure stands as not met until Cq is read from a settled free run.
 
