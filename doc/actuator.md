@@ -41,7 +41,7 @@ Every figure is from a design run of the actuator bench, schematic, at the commi
 
 At ss_hot the run printed cells_running = 0 under an earlier rule that asked each cell output to swing 80% of vdd. The smaller swing at the end levels is 0.510 V, read from that run's waves with the bench's present rule (half of vdd), so both cells run there. The tt run's I-to-Ib and Q-to-Qb rows come from the three seeds it measured, and one of them (seed 2, ring not locked) puts Q-to-Qb a whole period out, so that row describes the ring, not the cells. The capacitance on vq is read from 2 ns after the switch opens, while the pump is still settling from the forced level, so it is a few fF uncertain at tt and ff_cold and about 8 fF high at ss_hot against 20 fF times cap_scale and the gates.
 
-The crossing ff_passive_high was not measured. Its first parked ring run of the band search (range 4 band 8, `make actuator-crossings`, commit 6dcf81d) failed its operating point in the ring helpers after their preset retries, so the bench stopped before any actuator deck ran.
+The crossing ff_passive_high was not measured. Its first parked ring run of the band search (range 4 band 8, `python3 benches/actuator.py --corner ff_passive_high --workers 3 --no-seeds` at commit 6dcf81d) failed its operating point in the ring helpers after their preset retries, so the bench stopped before any actuator deck ran.
 
 ## Not met
 
