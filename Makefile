@@ -3,10 +3,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 WORKERS ?= 2
-LOOP_WORKERS ?= 3
 CONFIG = signoff/ourquad.toml
 
-.PHONY: all build loop loop-two-run loop-duty ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural lock-transient clean
+.PHONY: all build loop loop-two-run ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural lock-transient clean
 
 all: build
 
@@ -17,14 +16,11 @@ build:
 
 # Run one bench at one corner and print its figures
 loop: build
-	$(PYTHON) benches/loop.py --corner $(CORNER)
+	$(PYTHON) benches/loop.py --corner $(CORNER) --workers $(WORKERS)
 
-loop-duty: build
-	$(PYTHON) benches/loop.py --corner $(CORNER) --duty-run
-
-# Run the loop bench's two-run form, which is over its budget and not yet in sign-off
+# Run the loop bench's two-run form at a corner where the closed run would fit too
 loop-two-run: build
-	$(PYTHON) benches/loop.py --corner $(CORNER) --two-run --workers $(LOOP_WORKERS)
+	$(PYTHON) benches/loop.py --corner $(CORNER) --workers $(WORKERS) --form two-run
 
 ring: build
 	$(PYTHON) benches/ring.py --corner $(CORNER)
@@ -42,7 +38,7 @@ build/venv-doc/bin/python: requirements-doc.txt
 	build/venv-doc/bin/python -m pip install --disable-pip-version-check -q -r requirements-doc.txt
 
 lock-transient: build build/venv-doc/bin/python
-	$(PYTHON) benches/loop.py --corner tt
+	$(PYTHON) benches/loop.py --corner tt --workers $(WORKERS) --form closed
 	build/venv-doc/bin/python benches/lock_plot.py build/design/loop-tt/closed_loop doc/lock_transient.png \
 		--title "Lock transient, design run of the loop bench at tt (schematic)"
 

@@ -3,7 +3,7 @@
 
 import argparse
 import contextlib
-import json
+import copy
 import math
 import os
 import re
@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ourquad import blocks, measure, ring, settle, spice  # noqa: E402
+from ourquad import measure, ring, settle, spice  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as model_bench  # noqa: E402
@@ -30,16 +30,14 @@ RANGES = 8
 QUAD_OFFSET = 10e-12
 HOLD = 10e-9
 SETTLE_TAUS = 3
-TWO_RUN_TAU = 6e-9
-TAU_CAP = 12e-9
+SETTLE_MARGIN = 1e-9
+TAU_RANGE = (3e-9, 12e-9)
 WINDOW_CYCLES = 64
 STEP_CYCLES = 8
 STEP_LOCK_PPM = 1000
 DUTY_CYCLES = 16
 HELD_SETTLE = 2e-9
-PRESET_MOVE = (2e-9, 5e-9)
-SUPPLY_RAMP = 1e-9
-BIAS_MARGIN = 1.2
+CORNER_SECONDS = 30 * 60
 START_CLAMP_OPEN = 0.5e-9
 START_RING_RELEASE = 1.5e-9
 # Nodes the start clamps hold, with the fingers of each. Under uic the devices' internal source and drain
@@ -56,8 +54,6 @@ START_NETS = ("vsn", "vsp", "vinj", "ibias", "vref", "vsna", "vspa", "vsnb", "vs
 START_BLOCKS = ("xbias.", "xskew.", "xqpump.")
 # The reset gate follows kick, which is low in the operating point and high at the start
 START_SKIPPED = ("xbias.rstn", "xbias.kx", "xbias.ky")
-# At ff_cold a preset on the ring bench's last locked 30 mV step unlocked the whole deck's ring
-PRESET_INSIDE = 0.5
 HELD_CYCLES = 32
 AVERAGE_TAU = 2e-9
 EDGE = 25e-12
@@ -135,7 +131,7 @@ def trim_bits(trims):
     return levels
 
 
-BIAS_BLOCKS = ("bias", "skew", "qpump", "rx", "inject", "ilro_stage")
+BIAS_BLOCKS = ("bias", "skew", "qpump", "rx", "inject", "ilro_stage", "qdelay")
 BIAS_PORTS = {"en": True, "kick": False, "qhold": True, "qrst": False, "injen": True}
 RING_NODES = ("a_p", "a_n", "b_p", "b_n")
 
@@ -291,26 +287,23 @@ def start_clamps(levels, vdd):
 
 
 def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, ring_release, held_from=None,
-         vq_preset=None, start="preset", saves=(), ring_nodes=True):
+         vq_steps=(), saves=(), ring_nodes=True):
     """Return the whole deck's text.
 
-    vq is held at vq_start through the ring's reset and until it has locked,
-    then moved to vq_preset (if given) while the ring runs, and held there
-    until release. The deck starts from the bias operating point with the
-    start clamps, or from rest with the supplies ramped; saves are further
-    vectors written to the waves. ring_nodes false leaves the ring's nodes
-    out of the preset start, for a top whose ring drives them itself.
+    The bench switch ties vq to vq_start, and to each (time, level) of
+    vq_steps from its time on, with the pump held, until release. The deck
+    starts from the bias operating point with the start clamps; saves are
+    further vectors written to the waves. ring_nodes false leaves the ring's
+    nodes out of the preset start, for a top whose ring drives them itself.
     """
-    if start not in ("preset", "rest"):
-        raise BenchError(f"unknown start '{start}', expected preset or rest")
-    if start == "preset" and ring_release < START_CLAMP_OPEN + 0.5e-9:
+    if ring_release < START_CLAMP_OPEN + 0.5e-9:
         raise BenchError(f"the ring is released at {ring_release * 1e9:.2f} ns, too soon after the start clamps "
                          f"open at {START_CLAMP_OPEN * 1e9:.2f} ns")
+    times = [0.0] + [moment for moment, _ in vq_steps]
+    if any(later <= earlier + EDGE for earlier, later in zip(times, times[1:])) or (vq_steps and times[-1] >= release):
+        raise BenchError(f"the vq steps at {[round(moment * 1e9, 3) for moment in times[1:]]} ns must rise by more "
+                         f"than an edge and end before the release at {release * 1e9:.2f} ns")
     vdd = setup.vdd
-    vq_preset = vq_start if vq_preset is None else vq_preset
-    move = (ring_release + PRESET_MOVE[0], ring_release + PRESET_MOVE[1])
-    if vq_preset != vq_start and move[1] > release:
-        raise BenchError(f"the preset move ends at {move[1] * 1e9:.2f} ns, after the release at {release * 1e9:.2f} ns")
     levels = {"en": True, "injen": injen, "qrst": False, "sel0": False, "sel1": False, "sel2": False,
               "chop": False, "mon_sel0": False, "mon_sel1": False, "cmp_clk": False}
     levels |= {f"dac{k}": k == 7 for k in range(8)}
@@ -334,30 +327,22 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
     low, high = vdd / 2 - 0.2, vdd / 2 + 0.2
     intervals = [(0.0, release)] + ([(held_from, None)] if held_from is not None else [])
     saved = " ".join(RUN_VECTORS + tuple(saves))
+    points = [(0.0, vq_start)]
+    for moment, level in vq_steps:
+        points += [(moment, points[-1][1]), (moment + EDGE, level)]
+    preset_wave = "pwl(" + " ".join(f"{moment:.6e} {level:.5f}" for moment, level in points) + ")"
 
-    # Start from the bias operating point, or from rest
-    if start == "preset":
-        preset = start_levels(bias, vdd, ring_nodes)
-        supplies = ["* supplies, the IP's own measured for power",
-                    f"Vdd_ip vdd_ip 0 {vdd}",
-                    f"Vdd_load vdd_load 0 {vdd}"]
-        initial = ["* start from the operating point of the bias, skew, pump and ring, vq at its preset",
-                   *(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in chunk)
-                     for chunk in chunks(list(preset.items()), 8))]
-        clamps = start_clamps(preset, vdd) + [""]
-    else:
-        supplies = ["* supplies ramped from zero, the IP's own measured for power",
-                    f"Vdd_ip vdd_ip 0 pwl(0 0 {SUPPLY_RAMP:.6e} {vdd})",
-                    f"Vdd_load vdd_load 0 pwl(0 0 {SUPPLY_RAMP:.6e} {vdd})"]
-        initial = ["* start from rest with vq at its preset, the bias settling while kick holds the ring"]
-        clamps = []
+    # Start from the bias operating point
+    preset = start_levels(bias, vdd, ring_nodes)
     lines = [f"* {title}",
              f".include {setup.header}",
              f".include {setup.netlist}",
              f".include {ROOT}/circuits/ourquad.sp",
              f".include {ROOT}/benches/loads/sampler.sp",
              "",
-             *supplies,
+             "* supplies, the IP's own measured for power",
+             f"Vdd_ip vdd_ip 0 {vdd}",
+             f"Vdd_load vdd_load 0 {vdd}",
              "",
              "* forwarded clock, 50 ohm legs with pad capacitance",
              f"Vckp ckp_source 0 pulse({low} {high} 0 {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
@@ -378,21 +363,20 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
              "Nswitch_p vq_test switch_off vq_level vdd_load pmos_lvt nfin=1 l=20n",
              "",
              "* switch level: the preset until release, then vq's own average over about 2 ns",
-             "* The ring stopped with I and Ib high when let go from reset with vq at the pump's end,",
-             "* so vq starts at its balance point and moves to the preset once the ring has locked.",
              "* Once the switch closes again, vq and its average hold each other, so vq stays at",
              "* the settled value it had; the averager is bench instrumentation, read through Esense.",
              "Esense vq_copy 0 vq_test 0 1",
              f"Raverage vq_copy vq_average {AVERAGE_TAU / 1e-12:.0f}",
              "Caverage vq_average 0 1p",
-             f"Vpreset vq_preset 0 pwl(0 {vq_start:.5f} {move[0]:.6e} {vq_start:.5f} {move[1]:.6e} {vq_preset:.5f})",
+             f"Vpreset vq_preset 0 {preset_wave}",
              f"Blevel vq_level 0 v = time < {release:.6e} ? v(vq_preset) : v(vq_average)",
              "",
              "* ring reset through the bias's kick input until ring_release, from a logic-like driver",
              f"Vkick kick_source 0 {control_wave(vdd, [(0.0, ring_release)])}",
              *inverter_pair("kick", "kick_source", "kick_mid", "kick"),
              "",
-             *clamps,
+             *start_clamps(preset, vdd),
+             "",
              "* IP",
              "Xdut " + " ".join(connections) + " ourquad",
              "",
@@ -402,7 +386,9 @@ def deck(setup, title, range_code, band, trims, injen, vq_start, stop, release, 
              "Xsample_ib ib vdd_load 0 sampler",
              "Xsample_qb qb vdd_load 0 sampler",
              "",
-             *initial,
+             "* start from the operating point of the bias, skew, pump and ring, vq at its first level",
+             *(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in chunk)
+               for chunk in chunks(list(preset.items()), 8)),
              f".ic v(vq_test)={vq_start:.5f} v(vq_average)={vq_start:.5f}",
              "* Start the bias's reset delay run out, so kick alone sets the ring's reset and the deck",
              "* does not spend the delay's 30 to 70 ns of whole-deck time with the ring held.",
@@ -485,83 +471,30 @@ class Run:
 
 # Calibration
 
-def model_calibration(bench, fitted):
-    """Return range, band, trims and vq from the model's calibration, and its time constant if it settled.
-
-    Where the model does not lock, or locks but gives no time constant, the
-    settle case is run once more for the state its search reached, and the
-    bench goes on from there.
-    """
-    p = fitted.parameters
-    try:
-        calibration = model_bench.calibrate(bench, FORWARDED_HZ, model=fitted)
-        calibration["source"] = "the model's calibration"
-        return calibration
-    except (model_bench.BenchError, measure.MeasurementError) as error:
-        log(f"model calibration did not finish: {error}")
-    name, arguments = model_bench.settle_case(FORWARDED_HZ)
-    calibration = {"skew_gain_s_per_v": p["skew_gain_s_per_v"], "model_tau_s": None,
-                   "trims": {phase: (TRIM_BASE, TRIM_BASE) for phase in PHASES}, "vq": bench.vdd / 2}
-    try:
-        results = fitted.run(name, arguments)
-    except model_bench.BenchError as error:
-        results = {}
-        log(f"model settle case did not run again: {error}")
-    if "range" in results and "band" in results and results.get("band_fail") == 0:
-        calibration |= {"range": int(results["range"]), "band": int(results["band"]),
-                        "source": "the model's search, which ended without lock"}
-        if results.get("lock_us", -1) >= 0:
-            calibration["vq"] = results["vq"]
-            calibration["trims"] = {phase: (int(results[f"trim_rise{k}"]), int(results[f"trim_fall{k}"]))
-                                    for k, phase in enumerate(PHASES)}
-    else:
-        calibration["range"], calibration["band"] = p["nominal_state"]
-        calibration["source"] = "the ring table's state for 8 GHz, because the model's search gave none"
-    return calibration
-
-
-def skew_ends_locked(bench, state):
-    """Return whether the ring bench's locked runs at the pump's ends stayed locked."""
-    nodes = ring.Ring()
-    locked = {}
-    for end in ("high", "low"):
-        folder = Path(bench.folder) / "ring" / f"skew_r{state[0]}_b{state[1]:02d}_{end}"
-        names = [f"v({nodes.phases[phase]})" for phase in PHASES] + [f"v({nodes.clock})"]
-        data = measure.read_wrdata(folder / "waves.txt", names)
-        waves = ring.Waves(data["time"], {phase: data[f"v({nodes.phases[phase]})"] for phase in PHASES},
-                           data[f"v({nodes.clock})"], 0.0, None, bench.vdd)
-        locked[end] = ring.settled(waves)
-    return locked
-
-
-def skew_curve(p, vdd, locked):
-    """Return (vq, spacing) points of the ring bench's I-to-Q rising-edge spacing, the model's curve
-    cut at any pump end where the ring left lock.
-
-    On a side whose pump end left lock, the lock edge lies somewhere beyond
-    the step, so the curve stops halfway to it.
-    """
-    middle, step, span, gain = vdd / 2, p["skew_step_v"], p["skew_span_v"], p["skew_gain_s_per_v"]
-    low = step if locked["low"] else PRESET_INSIDE * step
-    high = step if locked["high"] else PRESET_INSIDE * step
-    points = [(middle - low, -gain * low), (middle, 0.0), (middle + high, gain * high)]
-    if locked["low"]:
-        points.insert(0, (middle - span, p["skew_reach_down_s"]))
-    if locked["high"]:
-        points.append((middle + span, p["skew_reach_up_s"]))
-    return points
-
-
-def preset_level(points, balance, offset=QUAD_OFFSET, resolution=1e-4):
-    """Return the vq nearest the balance point that moves the spacing by offset either way along the
-    curve, or else the vq of the largest move the curve holds, and the move it gives."""
-    levels = np.array([point[0] for point in points])
-    spacings = np.array([point[1] for point in points])
-    if len(levels) < 2 or np.any(np.diff(levels) <= 0):
-        raise BenchError(f"the skew curve needs two or more points in rising vq, got {points}")
-    grid = np.arange(levels[0], levels[-1] + resolution / 2, resolution)
-    moves = np.interp(grid, levels, spacings) - np.interp(balance, levels, spacings)
-    return settle.nearest_reach(grid, moves, balance, offset)
+def pick_state(bench, core):
+    """Return range, band and the parked frequencies measured, by the range and band search's own rule."""
+    target = FORWARDED_HZ / 2
+    measured = {}
+    while True:
+        band8 = {key[0]: value for key, value in measured.items() if key[1] == 8}
+        try:
+            range_code = ring.choose_range(band8, target)
+            break
+        except measure.MeasurementError as error:
+            found = re.search(r"range (\d+)", str(error))
+            if not found:
+                raise
+            measured |= ring.free_running(bench, [(int(found.group(1)), 8)], 1, ring=core)
+    while True:
+        bands = {key[1]: value for key, value in measured.items() if key[0] == range_code}
+        try:
+            band = ring.choose_band(bands, target)
+            break
+        except ring.MissingBand as error:
+            measured |= ring.free_running(bench, [(range_code, error.band)], 1, ring=core)
+    for state, hertz in sorted(measured.items()):
+        log(f"state: range {state[0]} band {state[1]:2d} parked at {hertz / 1e9:.4f} GHz")
+    return (range_code, band), measured
 
 
 def duty_trims(code):
@@ -573,6 +506,13 @@ def duty_trims(code):
     else:
         rise, fall = TRIM_BASE + half_up, TRIM_BASE - half_down
     return min(rise, TRIM_MAX), min(fall, TRIM_MAX)
+
+
+def code_of(trims):
+    for code in range(-(1 << CODE_BITS - 1), 1 << CODE_BITS - 1):
+        if duty_trims(code) == tuple(trims):
+            return code
+    raise BenchError(f"trims {trims} are not a duty code's")
 
 
 def duty_search(duty_at):
@@ -627,6 +567,138 @@ def trims_from_duty(percent, trims, rise_steps, fall_steps, period):
     return found, ends
 
 
+def code_moves(found, trims):
+    return {phase: code_of(found[phase]) - code_of(trims[phase]) for phase in PHASES}
+
+
+def trims_text(trims):
+    return ", ".join(f"{phase} {trims[phase][0]}/{trims[phase][1]}" for phase in PHASES)
+
+
+def converged_trims(curve, balance, rise_steps, fall_steps):
+    """Return the trims found at the XOR's balance and found again at each new balance until no code moves by
+    more than one, the balance they lead to, the phases whose search ends at its range's end, and whether the
+    codes converged.
+
+    The curve deck ran at the base trims, and a trim moves its edge by its
+    block step, so the duty and the balance at other trims follow from the
+    curve without another run.
+    """
+    for name, table in (("rise steps", rise_steps), ("fall steps", fall_steps)):
+        missing = [phase for phase in PHASES if phase not in table]
+        if missing:
+            raise BenchError(f"no {name} for {', '.join(missing)}")
+    period = curve.period
+    trims, here = BASE_TRIMS, balance
+    for number in range(1, TRIM_ROUNDS + 1):
+        here = curve.balance_with(balance, settle.trim_moves(trims, BASE_TRIMS, rise_steps, fall_steps))
+        found, ends = trims_from_duty(curve.duty_at(here), BASE_TRIMS, rise_steps, fall_steps, period)
+        moves = code_moves(found, trims)
+        log(f"trims round {number}: balance {here:.4f} V, trims {trims_text(found)}, codes moved "
+            + ", ".join(f"{phase} {move:+d}" for phase, move in moves.items()))
+        trims = found
+        if number > 1 and all(abs(move) <= 1 for move in moves.values()):
+            here = curve.balance_with(balance, settle.trim_moves(trims, BASE_TRIMS, rise_steps, fall_steps))
+            return trims, here, ends, True
+    return trims, here, ends, False
+
+
+# Skew curve from one whole deck
+
+CURVE_OFFSETS = (-0.2, -0.1, 0.0, 0.1, 0.2)
+CURVE_LOCK = 4e-9
+LEVEL_SETTLE = 1.5e-9
+LEVEL_CYCLES = 8
+TRIM_ROUNDS = 6
+BASE_TRIMS = {phase: (TRIM_BASE, TRIM_BASE) for phase in PHASES}
+DETECTOR_NETS = ("v(xdut.up)", "v(xdut.dn)")
+RING_NODES = ("a_p", "a_n", "b_p", "b_n")
+RING_VECTORS = tuple(f"v(xdut.{node})" for node in RING_NODES)
+# The bench switch may take vq this close to either rail, beyond the curve's levels
+PRESET_RAIL_MARGIN = 0.05
+
+
+def curve_schedule(vdd, ring_release):
+    """Return the curve deck's vq levels, the steps that set them, each level's window and the stop."""
+    period = 2 / FORWARDED_HZ
+    levels = [vdd / 2 + offset for offset in CURVE_OFFSETS]
+    steps, windows = [], []
+    moment = ring_release + CURVE_LOCK
+    for number, level in enumerate(levels):
+        begin = moment
+        if number:
+            steps.append((moment, level))
+            begin += LEVEL_SETTLE
+        end = begin + (LEVEL_CYCLES + 1.5) * period
+        windows.append((begin, end))
+        moment = end
+    return levels, steps, windows, moment
+
+
+def curve_run(bench, state, ring_release):
+    """Run the curve deck: the ring locked, the pump held, and the bench switch stepping vq through its levels."""
+    levels, steps, windows, stop = curve_schedule(bench.vdd, ring_release)
+    saves = DETECTOR_NETS + RING_VECTORS
+    text = deck(bench, "Skew curve, vq stepped with the pump held", *state, BASE_TRIMS, True, levels[0], stop,
+                stop, ring_release, vq_steps=steps, saves=saves)
+    run = Run(bench, "curve", text, stop, saves=saves)
+    return run, levels, windows
+
+
+def curve_levels(bench, run, levels, windows):
+    """Return the curve's levels read from the curve deck, leaving out any level that can't be read."""
+    found = []
+    for vq, window in zip(levels, windows):
+        try:
+            quadrature = measure.quadrature(run.edges, window, LEVEL_CYCLES)
+            duty = measure.duty(run.edges, window, LEVEL_CYCLES).percent
+            period = measure.mean_period(run.edges, window, LEVEL_CYCLES)
+            first, last = run.last_cycles(window, LEVEL_CYCLES)
+            try:
+                up = settle.high_fraction(run.time, run.waves["v(xdut.up)"], bench.vdd / 2, (first, last))
+                dn = settle.high_fraction(run.time, run.waves["v(xdut.dn)"], bench.vdd / 2, (first, last))
+                detector = 100 * (up - dn)
+            except settle.FitError as error:
+                log(f"curve: vq {vq:.4f} V: detector duty not read ({error})")
+                up = dn = detector = None
+            lock = measure.lock(run.edges, run.clock, window, LEVEL_CYCLES)
+        except measure.MeasurementError as error:
+            log(f"curve: vq {vq:.4f} V not read: {error}")
+            continue
+        level = settle.Level(vq, quadrature.deviations, duty, period, detector)
+        found.append(level)
+        centre = settle.centre_error(quadrature.deviations, duty, period)
+        log(f"curve: vq {vq:.4f} V, {lock.ratio_error_ppm:+.1f} ppm, drift {lock.drift * 1e12:.2f} ps, rising I-Q "
+            f"{quadrature.deviations['I-Q'] * 1e12:+.3f} ps, centre error {centre * 1e12:+.3f} ps, duty "
+            + ", ".join(f"{phase} {value:.2f}%" for phase, value in duty.items())
+            + ("" if detector is None else f", detector up {up * 100:.2f}% dn {dn * 100:.2f}%"))
+    return found
+
+
+def curve_figures(figures, curve, balance):
+    """Print the curve's gain at the balance, its sign and spread, and its reach over the levels."""
+    gain = curve.gain(balance, "error")
+    low, high = curve.reach(balance, "centre")
+    rise_low, rise_high = curve.reach(balance, "rise")
+    figures.values["curve_gain_ps_per_v"] = gain * 1e12
+    figures.values["curve_reach_low_ps"] = low * 1e12
+    figures.values["curve_reach_high_ps"] = high * 1e12
+    log(f"curve: centre-error gain {gain * 1e12:+.2f} ps/V at the balance, one sign over the levels: "
+        f"{curve.one_sign('error')}, largest over smallest segment gain {curve.gain_ratio('error'):.2f}; "
+        f"I-to-Q centre reach {low * 1e12:+.2f} and {high * 1e12:+.2f} ps, rising-edge reach "
+        f"{rise_low * 1e12:+.2f} and {rise_high * 1e12:+.2f} ps at {curve.vq[0]:.3f} and {curve.vq[-1]:.3f} V")
+
+
+def ring_cycle_of(bench, run, window):
+    """Return one cycle of the ring nodes from the curve deck and its start, for the behavioural ring."""
+    rises = measure.crossings(run.time, run.waves["v(xdut.a_p)"], bench.vdd / 2, "rise")
+    inside = rises[(rises >= window[0]) & (rises <= window[1] - 2 / FORWARDED_HZ)]
+    if not len(inside):
+        raise BenchError(f"no rising crossing of a_p in {window[0] * 1e9:.2f} to {window[1] * 1e9:.2f} ns")
+    nodes = {node: run.waves[f"v(xdut.{node})"] for node in RING_NODES}
+    return settle.ring_cycle(run.time, nodes, float(inside[-1]), 2 / FORWARDED_HZ), float(inside[-1])
+
+
 # Figures
 
 def clipped(edges, stop):
@@ -659,33 +731,11 @@ class Figures:
                 print(f"{name} = {value:.6g}", flush=True)
 
 
-def duty_run_figures(bench, run, release, trims, p, period):
-    """Return the trims that the duty loop's algorithm finds from the duty run, and the balance vq."""
-    window = (release, run.stop)
-    duty = measure.duty(run.edges, window, DUTY_CYCLES)
-    first, last = run.last_cycles(window, DUTY_CYCLES)
-    balance = run.mean_vq((first, last))
-    middle = (first + last) / 2
-    drift = run.mean_vq((middle, last)) - run.mean_vq((first, middle))
-    log(f"duty run: vq moved {drift * 1e3:+.2f} mV between the two halves of the duty window")
-    output_period = measure.mean_period(run.edges, window, DUTY_CYCLES)
-    try:
-        lock = measure.lock(run.edges, run.clock, window, DUTY_CYCLES)
-        log(f"duty run: period ratio {lock.ratio_error_ppm:+.1f} ppm, drift {lock.drift * 1e12:.3f} ps over "
-            f"{DUTY_CYCLES} cycles")
-    except measure.MeasurementError as error:
-        log(f"duty run: lock not judged: {error}")
-    log(f"duty run: vq settled at {balance:.4f} V, duty " + ", ".join(f"{phase} {value:.3f}%"
-                                                                      for phase, value in duty.percent.items()))
-    found, ends = trims_from_duty(duty.percent, trims, p["trim_rise_step_s"], p["trim_fall_step_s"], output_period)
-    for phase in ends:
-        log(f"duty run: the duty loop's search for {phase} ends at the end of its range, which the chip "
-            "flags as duty fail")
-    return found, balance
-
-
 def closed_figures(bench, run, release, held_from, model_tau, settled_run=False):
-    """Return the closed run's figures; a settled run takes no step and no time constant."""
+    """Return the run's figures; a settled run takes no step and no time constant.
+
+    model_tau is a function that returns the model's time constant or raises BenchError.
+    """
     figures = Figures()
     running = (release, held_from)
     edges = clipped(run.edges, held_from)
@@ -741,14 +791,15 @@ def closed_figures(bench, run, release, held_from, model_tau, settled_run=False)
     figures.take("duty_max_pct", lambda: duty("high"))
     figures.take("phase_order_ok", lambda: int(measure.phase_order(edges, running, WINDOW_CYCLES)))
 
-    # Power over the running window's last cycles, or its last 16 ns without them
+    # Power and vq over the running window's last cycles, or its last 16 ns without them
     def power():
         try:
             window = run.last_cycles(running, WINDOW_CYCLES)
         except measure.MeasurementError as error:
             window = (held_from - WINDOW_CYCLES * 2 / FORWARDED_HZ, held_from)
             log(f"power: {error}, so it is taken over {window[0] * 1e9:.2f} to {window[1] * 1e9:.2f} ns")
-        log(f"vq {run.mean_vq(window):.4f} V over the power window")
+        figures.values["vq_settled_v"] = run.mean_vq(window)
+        log(f"vq settled at {figures.values['vq_settled_v']:.4f} V over the window")
         return measure.power(run.time, run.current, bench.vdd, window) * 1e3
 
     figures.take("power_mw", power)
@@ -756,11 +807,11 @@ def closed_figures(bench, run, release, held_from, model_tau, settled_run=False)
     # Time constant against the model's
     def agreement():
         tau = measure.settling_time_constant(edges, release, WINDOW_CYCLES)
-        log(f"settling time constant: transistors {tau * 1e9:.3f} ns"
-            + (f", model {model_tau * 1e9:.3f} ns" if model_tau else ""))
-        if model_tau is None:
-            raise BenchError("the model gave no settling time constant at this corner")
-        return abs(model_tau - tau) / tau * 100
+        figures.values["tau_transistor_ns"] = tau * 1e9
+        theirs = model_tau()
+        figures.values["tau_model_ns"] = theirs * 1e9
+        log(f"settling time constant: transistors {tau * 1e9:.3f} ns, model {theirs * 1e9:.3f} ns")
+        return abs(theirs - tau) / tau * 100
 
     if not settled_run:
         figures.take("model_settle_error_pct", agreement)
@@ -787,119 +838,12 @@ def closed_figures(bench, run, release, held_from, model_tau, settled_run=False)
     return figures
 
 
-def run_corner(bench, fitted, started, duty_run=False, start="preset"):
-    """Run the closed-loop deck, after the duty deck if asked, from the prepared model and return the figures."""
-    p = fitted.parameters
-    calibration = model_calibration(bench, fitted)
-    range_code, band, model_trims = calibration["range"], calibration["band"], calibration["trims"]
-    model_tau = calibration["model_tau_s"]
-    log(f"range {range_code}, band {band} from {calibration['source']}; model trims "
-        + ", ".join(f"{phase} {model_trims[phase][0]}/{model_trims[phase][1]}" for phase in PHASES)
-        + f", model vq {calibration['vq']:.4f} V"
-        + (f", model time constant {model_tau * 1e9:.2f} ns" if model_tau else ", no model time constant"))
-
-    # Size the runs from the corner's time constant
-    period = 2 / FORWARDED_HZ
-    tau = model_tau or model_bench.expected_tau(p, FORWARDED_HZ)
-    if not model_tau:
-        log(f"runs sized from the block figures' time constant, {tau * 1e9:.2f} ns")
-    if tau > TWO_RUN_TAU:
-        log(f"time constant {tau * 1e9:.2f} ns is over {TWO_RUN_TAU * 1e9:.0f} ns, where the two-run form "
-            "should take the place of the closed run; it is over its budget (make loop-two-run), so the closed "
-            "run is made")
-    if tau > TAU_CAP:
-        log(f"settling run cut to three times {TAU_CAP * 1e9:.0f} ns, the longest time constant the plan allows")
-        tau = TAU_CAP
-    settle = SETTLE_TAUS * tau
-
-    # Hold the ring differential through the start, then hold vq 10 ns while the ring locks
-    rest_release = SUPPLY_RAMP + BIAS_MARGIN * p["bias_settle_s"]
-    if start == "rest":
-        ring_release = rest_release
-        log(f"start from rest: supplies ramped over {SUPPLY_RAMP * 1e9:.1f} ns, ring reset released at "
-            f"{ring_release * 1e9:.2f} ns (bias and skew outputs settle in {p['bias_settle_s'] * 1e9:.2f} ns "
-            "at range 0)")
-    else:
-        ring_release = START_RING_RELEASE
-        log(f"start from the bias operating point: clamps open at {START_CLAMP_OPEN * 1e9:.2f} ns, ring reset "
-            f"released at {ring_release * 1e9:.2f} ns, {(rest_release - ring_release) * 1e9:.2f} ns before a start "
-            "from rest would release it")
-    release = ring_release + HOLD
-    log(f"vq released at {release * 1e9:.2f} ns")
-
-    # Find the trims with vq at its balance point
-    duty_stop = release + settle + (DUTY_CYCLES + 2) * period
-    trims, balance = model_trims, calibration["vq"]
-    if not duty_run:
-        log("trims and balance point from the model's calibration; the duty run on transistors, which the plan "
-            "asks for, is made by `make loop-duty` and not in sign-off, because it would put the bench over its budget")
-    else:
-        try:
-            run = Run(bench, "duty", deck(bench, "Loop settled for the duty codes", range_code, band, model_trims,
-                                          True, calibration["vq"], duty_stop, release, ring_release, start=start),
-                      duty_stop)
-            trims, balance = duty_run_figures(bench, run, release, model_trims, p, period)
-            log("trims from the duty run: " + ", ".join(f"{phase} {trims[phase][0]}/{trims[phase][1]}"
-                                                        for phase in PHASES))
-        except measure.MeasurementError as error:
-            log(f"duty run gave no duty ({error}), so the model's trims and vq are kept")
-
-    # Preset the largest step up to 10 ps that the skew holds locked
-    try:
-        locked_ends = skew_ends_locked(bench, p["nominal_state"])
-    except (measure.MeasurementError, ring.RingError) as error:
-        log(f"the ring bench's runs at the pump's ends could not be read ({error}), so the preset stays "
-            "within the 30 mV step")
-        locked_ends = {"high": False, "low": False}
-    points = skew_curve(p, bench.vdd, locked_ends)
-    vq_preset, move = preset_level(points, balance)
-    if not points[0][0] <= balance <= points[-1][0]:
-        log(f"the balance point {balance:.4f} V lies outside the curve's locked span, {points[0][0]:.3f} to "
-            f"{points[-1][0]:.3f} V, so the step is reckoned from the curve's nearer end")
-    log("skew curve from the ring bench at range {} band {}: ".format(*p["nominal_state"])
-        + ", ".join(f"{level:.3f} V {spacing * 1e12:+.2f} ps" for level, spacing in points)
-        + f"; ends locked: high {locked_ends['high']}, low {locked_ends['low']}")
-    if abs(move) < QUAD_OFFSET - 1e-15:
-        log(f"the skew holds no {QUAD_OFFSET * 1e12:.0f} ps step from vq {balance:.4f} V; the largest it holds "
-            f"locked is {move * 1e12:+.2f} ps at vq {vq_preset:.4f} V")
-    log(f"vq preset {vq_preset:.4f} V, {move * 1e12:+.2f} ps from the balance point {balance:.4f} V on the curve")
-
-    # Closed loop: hold, three time constants, the 64-cycle window, then vq held
-    held_from = release + settle + (WINDOW_CYCLES + 2) * period
-    stop = held_from + HELD_SETTLE + (HELD_CYCLES + 2) * period
-    main_run = Run(bench, "closed_loop", deck(bench, "Closed loop from preset codes", range_code, band, trims,
-                                              True, balance, stop, release, ring_release, held_from=held_from,
-                                              vq_preset=vq_preset, start=start), stop)
-    figures = closed_figures(bench, main_run, release, held_from, model_tau)
-
-    # Cost of the whole-deck runs alone; the model's ring runs are logged with the model
-    cost = bench.deck_seconds / bench.deck_instance_ns
-    log(f"whole-deck runs {bench.deck_ns:.1f} ns in {bench.deck_seconds:.0f} s of analysis, "
-        f"{bench.deck_instance_ns:.0f} instance-ns, {cost * 1e3:.1f} ms per instance-ns")
-    log(f"bench wall time {time.monotonic() - started:.0f} s")
-    return figures
+def held_duty(run, held_from):
+    """Return each phase's duty over the held window, where vq sits at its settled value."""
+    return measure.duty(run.edges, (held_from + HELD_SETTLE, run.stop), HELD_CYCLES).percent
 
 
-# Two-run form
-
-FIT_SETTLE = 1
-B_LOCK = 3e-9
-# Each trims round holds vq only while the ring locks, as the settled run does
-TRIM_HOLD = B_LOCK
-TRIM_SETTLE = (8e-9, 4e-9)
-TRIM_ROUNDS = 3
-SETTLE_HOLD = 10e-9
-SETTLE_FINAL_CYCLES = 16
-SETTLE_MARGIN = 1e-9
-REF_DIVIDE = 16
-TEN_CYCLES = 10
-COMPARE_CYCLES = 4
-A_LOCK = 1e-9
-B_SETTLE = 1e-9
-SETTLE_CELLS = ("rx", "bias", "skew", "buf", "qdet", "qpump", "duty_det", "mon_xor")
-# Divider stages whose inputs are the outputs or the clock, kept as loads
-SETTLE_DIVIDERS = ("xring_div2", "xref_div2", "xdummy_q", "xdummy_ib", "xdummy_qb", "xdummy_ckb")
-
+# Cost
 
 def subcircuits():
     cells = {}
@@ -949,6 +893,9 @@ class Ledger:
             entry[2] = max(entry[2], wall)
         log(f"cost: {step}: {instance_ns:.0f} instance-ns, {seconds:.0f} s of analysis, {wall:.0f} s of wall time")
 
+    def run(self, step, run, moment):
+        self.add(step, run.instance_ns, run.seconds, time.monotonic() - moment)
+
     def report(self, started):
         total_ns = sum(entry[0] for entry in self.steps.values())
         total_s = sum(entry[1] for entry in self.steps.values())
@@ -956,139 +903,20 @@ class Ledger:
             f"{time.monotonic() - started:.0f} s of wall time")
 
 
-def ring_cost_since(bench, before):
-    now = ring.cost(bench)
-    return now.instance_ns - before[0], now.seconds - before[1]
+# Two-run form
+
+TEN_CYCLES = 10
+REF_DIVIDE = 16
+COMPARE_CYCLES = 4
+RUN_LOCK = 4e-9
+B_SETTLE = 1e-9
+SETTLE_FINAL_CYCLES = 16
+SETTLE_CELLS = ("rx", "bias", "skew", "qdelay", "buf", "qdet", "qpump", "duty_det", "mon_xor")
+# Divider stages whose inputs are the outputs or the clock, kept as loads
+SETTLE_DIVIDERS = ("xring_div2", "xref_div2", "xdummy_q", "xdummy_ib", "xdummy_qb", "xdummy_ckb")
 
 
-def ring_snapshot(bench):
-    now = ring.cost(bench)
-    return now.instance_ns, now.seconds
-
-
-def pick_state(bench, core):
-    """Return range, band and the parked frequencies measured, by the range and band search's own rule."""
-    target = FORWARDED_HZ / 2
-    measured = {}
-    while True:
-        band8 = {key[0]: value for key, value in measured.items() if key[1] == 8}
-        try:
-            range_code = ring.choose_range(band8, target)
-            break
-        except measure.MeasurementError as error:
-            found = re.search(r"range (\d+)", str(error))
-            if not found:
-                raise
-            measured |= ring.free_running(bench, [(int(found.group(1)), 8)], 1, ring=core)
-    while True:
-        bands = {key[1]: value for key, value in measured.items() if key[0] == range_code}
-        try:
-            band = ring.choose_band(bands, target)
-            break
-        except ring.MissingBand as error:
-            measured |= ring.free_running(bench, [(range_code, error.band)], 1, ring=core)
-    for state, hertz in sorted(measured.items()):
-        log(f"state: range {state[0]} band {state[1]:2d} parked at {hertz / 1e9:.4f} GHz")
-    return (range_code, band), measured
-
-
-def fit_runs(bench, core, state, parked):
-    """Return the fit's levels and the parked ring's frequency at the pump's ends and mid-rail."""
-    middle = bench.vdd / 2
-    jobs = [model_bench.locked_skew_job(state, FORWARDED_HZ, middle + offset, f"fit_{offset * 1e3:+04.0f}mV",
-                                        FIT_SETTLE) for offset in settle.FIT_OFFSETS]
-    with ThreadPoolExecutor(2) as pool:
-        ends = {offset: pool.submit(ring.free_running, bench, [state], 1, middle + offset, core)
-                for offset in (-ring.PUMP_SPAN, ring.PUMP_SPAN)}
-        waves = ring.run_jobs(bench, core, jobs, len(jobs))
-        free = {middle + offset: future.result()[state] for offset, future in ends.items()}
-    free[middle] = parked
-    levels = []
-    for offset, wave in zip(settle.FIT_OFFSETS, waves):
-        try:
-            locked = ring.settled(wave)
-        except measure.MeasurementError as error:
-            log(f"fit: vq {middle + offset:.4f} V not judged ({error})")
-            locked = False
-        try:
-            lock = ring.judge_lock(wave)
-            note = f"{lock.ratio_error_ppm:+.0f} ppm, drift {lock.drift * 1e12:.2f} ps"
-        except measure.MeasurementError as error:
-            note = str(error)
-        if not locked:
-            log(f"fit: vq {middle + offset:.4f} V not locked ({note})")
-            levels.append(settle.Level(middle + offset, False, {}, {}, math.nan))
-            continue
-        edges = measure.output_edges(wave.time, wave.nodes, bench.vdd)
-        window = (0.0, wave.time[-1])
-        quadrature = measure.quadrature(edges, window, ring.LOCK_CYCLES)
-        duty = measure.duty(edges, window, ring.LOCK_CYCLES).percent
-        period = measure.mean_period(edges, window, ring.LOCK_CYCLES)
-        levels.append(settle.Level(middle + offset, True, quadrature.deviations, duty, period))
-        centre = quadrature.deviations["I-Q"] + (duty["Q"] - duty["I"]) / 100 * period / 2
-        log(f"fit: vq {middle + offset:.4f} V locked ({note}), rising I-Q {quadrature.deviations['I-Q'] * 1e12:+.3f} ps, "
-            f"centre I-Q {centre * 1e12:+.3f} ps, duty " + ", ".join(f"{k} {v:.2f}%" for k, v in duty.items()))
-    for level, hertz in sorted(free.items()):
-        log(f"fit: parked at vq {level:.4f} V: {hertz / 1e9:.4f} GHz")
-    return levels, free
-
-
-def filled_table(measured):
-    """Return every state's parked frequency: measured states as measured, the others from a log-linear fit."""
-    states = sorted(measured)
-    design = np.array([[1.0, r, b] for r, b in states])
-    if np.linalg.matrix_rank(design) < 3:
-        raise BenchError(f"the measured states {states} do not vary both range and band")
-    coefficients = np.linalg.lstsq(design, np.log([measured[state] for state in states]), rcond=None)[0]
-    table = {(r, b): float(np.exp(coefficients @ [1.0, r, b])) for r in range(RANGES) for b in range(BANDS)}
-    table.update(measured)
-    return table
-
-
-def lock_figures(bench, core, state, table):
-    """Return the lock centre's shift and the lock half-range at the state, for the model."""
-    shift = ring.injection_shift(bench, state, 2, table=table, ring=core)
-    half = ring.lock_ranges(bench, table, [state], 1, core, centres={state: shift})[state].half_range
-    log(f"model: range {state[0]} band {state[1]}: injection shift {shift * 100:+.2f}%, lock half-range "
-        f"{half * 100:.2f}%")
-    return shift, half
-
-
-def block_runs(bench):
-    """Run the block measurements the model and the bench need, side by side under the process gate."""
-    blocks.GATE["processes"] = ring.PROCESSES["limit"]
-    steps = [step for step in blocks.MEASUREMENTS if step is not blocks.bias_settle]
-    with ThreadPoolExecutor(len(steps)) as pool:
-        results = [future.result() for future in [pool.submit(step, bench) for step in steps]]
-    merged = {"seconds": 0.0}
-    for result in results:
-        result.pop("runs", None)
-        merged["seconds"] += result.pop("seconds")
-        merged |= result
-    return merged
-
-
-def code_of(trims):
-    for code in range(-(1 << CODE_BITS - 1), 1 << CODE_BITS - 1):
-        if duty_trims(code) == tuple(trims):
-            return code
-    raise BenchError(f"trims {trims} are not a duty code's")
-
-
-def trims_round(bench, number, state, trims, vq_start, settle_time, ring_release, steps, start="preset"):
-    """Run the whole deck with the loop running from vq_start and return the duty loop's trims, the balance vq
-    and the run."""
-    period = 2 / FORWARDED_HZ
-    release = ring_release + TRIM_HOLD
-    stop = release + settle_time + (DUTY_CYCLES + 2) * period
-    run = Run(bench, f"trims_{number}", deck(bench, f"Loop running for the duty codes, round {number}", *state,
-                                              trims, True, vq_start, stop, release, ring_release, start=start), stop)
-    p = {"trim_rise_step_s": steps.result()["trim_rise_step_s"], "trim_fall_step_s": steps.result()["trim_fall_step_s"]}
-    found, balance = duty_run_figures(bench, run, release, trims, p, period)
-    return found, balance, run
-
-
-def settle_subcircuit(fit, free, core):
+def settle_subcircuit(cycle, start):
     """Return the settling run's top: the top netlist's blocks the loop runs through, around the behavioural
     ring, with the outputs' own loads."""
     text = (ROOT / "circuits" / "ourquad.sp").read_text().replace("\n+", " ")
@@ -1105,17 +933,17 @@ def settle_subcircuit(fit, free, core):
     wires = [line for line in body[1:] if line.lower().startswith("cw_") and line.split()[1] in nets]
     used = {net for line in kept + wires for net in line.split()[1:]}
     idle = [f"Ridle_{port} {port} vss 1e9" for port in ports if port not in used and port not in ("vdd", "vss")]
-    lines = [settle.behavioural_ring(fit, FORWARDED_HZ / 2, free),
+    lines = [settle.behavioural_ring(cycle, FORWARDED_HZ / 2, start),
              ".subckt ourquad_settle " + " ".join(ports),
-             "Xring vq a_p a_n b_p b_n vdd vss behavioural_ring"] + kept + wires + idle + [".ends ourquad_settle"]
+             "Xring " + " ".join(cycle) + " vdd vss behavioural_ring"] + kept + wires + idle + [".ends ourquad_settle"]
     return "\n".join(lines) + "\n"
 
 
-def settle_deck(bench, state, trims, fit, free, core, vq_preset, release, ring_release, stop, start="preset"):
+def settle_deck(bench, state, trims, cycle, start, vq_preset, release, ring_release, stop):
     """Return the settling run's deck: the whole deck's supplies, clock, hold and bench switch around the
-    settling top, started as the whole deck is, with the behavioural ring in lock from the start."""
+    settling top, started as the whole deck is, with the behavioural ring running from the start."""
     text = deck(bench, "Settling run around the behavioural ring", *state, trims, True, vq_preset, stop, release,
-                ring_release, vq_preset=vq_preset, start=start, ring_nodes=False)
+                ring_release, ring_nodes=False)
     out = []
     for line in text.splitlines():
         if line.startswith("Vkick "):
@@ -1123,7 +951,7 @@ def settle_deck(bench, state, trims, fit, free, core, vq_preset, release, ring_r
         elif line.startswith("Xdut "):
             line = line[:-len(" ourquad")] + " ourquad_settle"
         elif line.startswith(".include") and "circuits/ourquad.sp" in line:
-            line = settle_subcircuit(fit, free, core).rstrip("\n")
+            line = settle_subcircuit(cycle, start).rstrip("\n")
         out.append(line)
     return "\n".join(out) + "\n"
 
@@ -1137,283 +965,7 @@ def window_error(edges, start, cycles):
     return measure.quadrature_step(edges, bounds[-1], cycles)
 
 
-def ending_error(edges, stop, cycles):
-    return measure.quadrature_step(edges, stop, cycles)
-
-
-def two_run_corner(bench, workers, started, resume, start="preset"):
-    """Run the two-run form at one corner and return the figures.
-
-    Every deck starts from the bias operating point, or from rest. The settling
-    deck's behavioural ring drives its own nodes, so they are left out of its preset.
-    """
-    ledger = Ledger()
-    ring.limit_processes(workers)
-
-    # The bias settling block run goes alongside the state's ring runs, so it takes the same gate
-    blocks.GATE["processes"] = ring.PROCESSES["limit"]
-    core = ring.Ring()
-    figures = Figures()
-    saved = bench.folder / "steps.json"
-    steps = json.loads(saved.read_text()) if resume and saved.exists() else {}
-
-    def keep(name, value):
-        steps[name] = value
-        saved.write_text(json.dumps(steps, indent=1))
-
-    # State by the search's rule, the bias's settling alongside
-    moment = time.monotonic()
-    before = ring_snapshot(bench)
-    with ThreadPoolExecutor(1) as pool:
-        bias = pool.submit(blocks.bias_settle, bench)
-        state, measured = pick_state(bench, core)
-        bias_settle = bias.result()
-    ledger.add("state", *ring_cost_since(bench, before), time.monotonic() - moment)
-    ledger.add("bias settling block run", 0.0, bias_settle["seconds"], time.monotonic() - moment)
-    bias_settle = bias_settle["bias_settle_s"]
-    log(f"state: range {state[0]} band {state[1]} for {FORWARDED_HZ / 1e9:g} GHz, from "
-        f"{len(measured)} parked runs; bias settles in {bias_settle * 1e9:.2f} ns")
-    rest_release = SUPPLY_RAMP + BIAS_MARGIN * bias_settle
-    if start == "rest":
-        ring_release = rest_release
-        log(f"start from rest: ring reset released at {ring_release * 1e9:.2f} ns")
-    else:
-        ring_release = START_RING_RELEASE
-        log(f"start from the bias operating point: clamps open at {START_CLAMP_OPEN * 1e9:.2f} ns, ring reset "
-            f"released at {ring_release * 1e9:.2f} ns, {(rest_release - ring_release) * 1e9:.2f} ns before a start "
-            "from rest would release it")
-    table = filled_table(measured)
-    period = 2 / FORWARDED_HZ
-
-    # Fit, blocks and the model's lock figures alongside the trims
-    pool = ThreadPoolExecutor(3)
-
-    def fit_step():
-        moment, before = time.monotonic(), ring_snapshot(bench)
-        levels, free = fit_runs(bench, core, state, measured[state])
-        shift, half = lock_figures(bench, core, state, table)
-        ledger.add("fit and lock figures", *ring_cost_since(bench, before), time.monotonic() - moment)
-        return levels, free, shift, half
-
-    def block_step():
-        moment = time.monotonic()
-        result = block_runs(bench)
-        ledger.add("block runs", 0.0, result["seconds"], time.monotonic() - moment)
-        return result
-
-    fitting = pool.submit(fit_step)
-    block_future = pool.submit(block_step)
-
-    # Trims at the balance, again until no code moves by more than one
-    trims = {phase: (TRIM_BASE, TRIM_BASE) for phase in PHASES}
-    balance = bench.vdd / 2
-    if "trims" in steps:
-        trims = {phase: tuple(value) for phase, value in steps["trims"].items()}
-        balance = steps["balance"]
-        log("trims and balance taken from the earlier run's steps.json")
-    else:
-        for number in range(1, TRIM_ROUNDS + 1):
-            moment = time.monotonic()
-            try:
-                found, balance, run = trims_round(bench, number, state, trims, balance,
-                                                  TRIM_SETTLE[min(number - 1, 1)], ring_release, block_future,
-                                                  start)
-            except measure.MeasurementError as error:
-                log(f"trims round {number} gave no duty ({error}), so the trims and balance of the round before "
-                    "are kept")
-                break
-            ledger.add(f"trims round {number}", run.instance_ns, run.seconds, time.monotonic() - moment)
-            moves = {phase: code_of(found[phase]) - code_of(trims[phase]) for phase in PHASES}
-            log(f"trims round {number}: balance vq {balance:.4f} V, codes "
-                + ", ".join(f"{phase} {code_of(found[phase]):+d} ({found[phase][0]}/{found[phase][1]}, "
-                            f"moved {moves[phase]:+d})" for phase in PHASES))
-            trims = found
-            if number > 1 and all(abs(move) <= 1 for move in moves.values()):
-                break
-        else:
-            log(f"trims: a code still moved by more than one after {TRIM_ROUNDS} rounds; the last round's trims are used")
-        keep("trims", {phase: list(value) for phase, value in trims.items()})
-        keep("balance", balance)
-
-    def settle_part():
-        levels, free, shift, half = fitting.result()
-        block = block_future.result()
-        fit = settle.Fit(levels, bench.vdd / 2)
-        log(f"fit: locked span {fit.span[0]:.4f} to {fit.span[1]:.4f} V, centre gain at the balance "
-            f"{fit.gain(balance) * 1e12:+.2f} ps/V, rising-edge gain {fit.gain(balance, 'rise') * 1e12:+.2f} ps/V")
-        if not fit.locked_at(balance):
-            log(f"the balance vq {balance:.4f} V lies outside the locked span; the step is reckoned from its nearer end")
-        vq_preset, move = fit.preset(min(max(balance, fit.span[0]), fit.span[1]), QUAD_OFFSET)
-        if abs(move) < QUAD_OFFSET - 1e-15:
-            log(f"the skew holds no {QUAD_OFFSET * 1e12:.0f} ps step in lock from vq {balance:.4f} V; the largest is "
-                f"{move * 1e12:+.2f} ps at vq {vq_preset:.4f} V")
-        log(f"settling run: vq preset {vq_preset:.4f} V, {move * 1e12:+.2f} ps from the balance on the fit")
-
-        # Time constant from the fit's centre gain over the step and the pump's block figures
-        origin = min(max(balance, fit.span[0]), fit.span[1])
-        gain = ((fit.centre_at(vq_preset) - fit.centre_at(origin)) / (vq_preset - origin) if abs(vq_preset - origin) > 1e-4
-                else fit.gain(origin))
-        tau = period * block["pump_cq_f"] / (4 * abs(gain) * block["pump_current_a"]) if gain else math.inf
-        log(f"expected time constant {tau * 1e9:.2f} ns from T Cq / (4 |centre gain| I) with {gain * 1e12:+.2f} ps/V, "
-            f"{block['pump_current_a'] * 1e6:.3f} uA and {block['pump_cq_f'] * 1e15:.2f} fF")
-        tau = min(tau, TAU_CAP)
-
-        # Model settle case alongside the settling run
-        def model_step():
-            moment = time.monotonic()
-            parameters = model_parameters(bench, state, measured, table, levels, free, shift, half, block, bias_settle)
-            model = model_bench.Model(bench, parameters, "the loop bench's own runs")
-            name, arguments = model_bench.settle_case(FORWARDED_HZ, abs(move))
-            results = model.run(name, arguments)
-            log(f"model: calibrated range {results.get('range', float('nan')):.0f} band {results.get('band', float('nan')):.0f}, "
-                f"vq {results.get('vq', float('nan')):.4f} V, lock at {results['lock_us']:.3f} us")
-            if results["lock_us"] < 0:
-                raise BenchError("the model did not lock, so it has no settling time constant")
-            step, model_tau = model_bench.settle_figures(model, results, FORWARDED_HZ)
-            ledger.add("model settle case", 0.0, results["cpu_s"], time.monotonic() - moment)
-            return model_tau
-
-        def guarded_model_step():
-            try:
-                return model_step()
-            except (BenchError, model_bench.BenchError, measure.MeasurementError) as error:
-                raise BenchError(f"model: {error}") from None
-            except Exception as error:
-                raise BenchError(f"model: {type(error).__name__}: {error}") from None
-
-        modelling = pool.submit(guarded_model_step)
-
-        # Hold through the bias's settling and the 8 measured cycles, and at least the plan's 10 ns
-        release = max(SETTLE_HOLD, ring_release + (STEP_CYCLES + 2) * period)
-        stop = release + SETTLE_TAUS * tau + (SETTLE_FINAL_CYCLES + 2) * period + SETTLE_MARGIN
-        log(f"settling run: released at {release * 1e9:.2f} ns, {SETTLE_TAUS} time constants of {tau * 1e9:.2f} ns, "
-            f"stop at {stop * 1e9:.2f} ns")
-        moment = time.monotonic()
-        settling = Run(bench, "settling", settle_deck(bench, state, trims, fit, free, core, vq_preset, release,
-                                                      ring_release, stop, start), stop, kind="the settling deck")
-        ledger.add("settling run", settling.instance_ns, settling.seconds, time.monotonic() - moment)
-
-        def settling_step():
-            before = measure.lock(settling.edges, settling.clock, (0.0, release), STEP_CYCLES)
-            log(f"settling run: before release {before.ratio_error_ppm:+.1f} ppm, drift {before.drift * 1e12:.3f} ps")
-            value = measure.quadrature_step(settling.edges, release, STEP_CYCLES)
-            log(f"settling run: I-to-Q spacing {value * 1e12:+.3f} ps off a quarter period over the {STEP_CYCLES} cycles "
-                "before release")
-            return abs(value) * 1e12
-
-        figures.take("quad_step_ps", settling_step)
-        taus = {}
-
-        def settling_tau():
-            taus["transistor"] = measure.settling_time_constant(settling.edges, release, SETTLE_FINAL_CYCLES)
-            log(f"settling run: time constant {taus['transistor'] * 1e9:.3f} ns")
-            return taus["transistor"]
-
-        try:
-            settling_tau()
-        except measure.MeasurementError as error:
-            log(f"settling run: no time constant: {error}")
-        one_tau = release + taus.get("transistor", tau)
-        settling.one_tau = one_tau
-        inside = (settling.time >= one_tau) & (settling.time <= one_tau + period)
-        vq_one = float(np.mean(settling.vq[inside])) if np.any(inside) else vq_preset
-        first, last = settling.last_cycles((release, stop), SETTLE_FINAL_CYCLES)
-        vq_end = settling.mean_vq((first, last))
-        log(f"settling run: vq {vq_one:.4f} V one time constant after release, {vq_end:.4f} V over the last "
-            f"{SETTLE_FINAL_CYCLES} cycles")
-        try:
-            log(f"settling run: locked over the last {SETTLE_FINAL_CYCLES} cycles: "
-                + str(measure.lock(settling.edges, settling.clock, (release, stop), SETTLE_FINAL_CYCLES)))
-        except measure.MeasurementError as error:
-            log(f"settling run: lock not judged: {error}")
-        return settling, release, vq_one, vq_end, taus, modelling
-
-    # A settling run that can't be made or read leaves the settled run to start from the balance
-    try:
-        settling, release, vq_one, vq_end, taus, modelling = settle_part()
-    except (settle.FitError, BenchError, model_bench.BenchError, measure.MeasurementError, spice.SimulationError,
-            ring.RingError, blocks.BlockError) as error:
-        log(f"settling run not made or not read: {error}; the settled run starts from the balance vq {balance:.4f} V")
-        settling, vq_end, taus, modelling = None, balance, {}, None
-        for name in ("quad_step_ps", "clk_ref_count", "clk_ring_count", "ten_cycle_correction_ok"):
-            figures.missing.setdefault(name, f"no settling run: {error}")
-
-    # Two whole-deck runs side by side
-    def run_a():
-        a_release = ring_release + PRESET_MOVE[1] + A_LOCK
-        a_stop = a_release + TEN_CYCLES * REF_DIVIDE / FORWARDED_HZ + period
-        moment = time.monotonic()
-        run = Run(bench, "ten_cycles", deck(bench, "Ten reference cycles from one time constant after release",
-                                            *state, trims, True, vq_end, a_stop, a_release, ring_release,
-                                            vq_preset=vq_one, start=start, saves=("v(clk_ref)", "v(clk_ring)")),
-                  a_stop, saves=("v(clk_ref)", "v(clk_ring)"))
-        ledger.add("ten-cycle run", run.instance_ns, run.seconds, time.monotonic() - moment)
-        return run, a_release, a_stop
-
-    def run_b():
-        b_release = ring_release + B_LOCK
-        held_from = b_release + B_SETTLE + (WINDOW_CYCLES + 2) * period
-        b_stop = held_from + HELD_SETTLE + (HELD_CYCLES + 2) * period
-        moment = time.monotonic()
-        run = Run(bench, "settled", deck(bench, "Loop from the settled state, then vq held", *state, trims, True,
-                                         vq_end, b_stop, b_release, ring_release, held_from=held_from,
-                                         start=start), b_stop)
-        ledger.add("settled run", run.instance_ns, run.seconds, time.monotonic() - moment)
-        return run, b_release, held_from
-
-    with ThreadPoolExecutor(2) as runs:
-        future_a = runs.submit(run_a) if settling is not None else None
-        future_b = runs.submit(run_b)
-        results = {}
-        for name, future in (("a", future_a), ("b", future_b)):
-            if future is None:
-                continue
-            try:
-                results[name] = future.result()
-            except (BenchError, spice.SimulationError, measure.MeasurementError) as error:
-                log(f"{'ten-cycle' if name == 'a' else 'settled'} run gave no waves: {error}")
-
-    if "a" in results:
-        ten_cycle_figures(bench, figures, settling, release, results["a"], vq_one)
-    if "b" in results:
-        run, b_release, held_from = results["b"]
-        found = closed_figures(bench, run, b_release + B_SETTLE, held_from, None, settled_run=True)
-        for name in ("locked", "quad_error_ps", "duty_min_pct", "duty_max_pct", "phase_order_ok", "power_mw",
-                     "quad_error_held_ps", "ripple_quad_shift_ps"):
-            if name in found.values:
-                figures.values[name] = found.values[name]
-            elif name in found.missing:
-                figures.missing[name] = f"settled run: {found.missing[name]}"
-        log("settled run gives locked, quad_error_ps, duty_min_pct, duty_max_pct, phase_order_ok, power_mw, "
-            "quad_error_held_ps and ripple_quad_shift_ps")
-    else:
-        for name in ("locked", "quad_error_ps", "duty_min_pct", "duty_max_pct", "phase_order_ok", "power_mw"):
-            figures.missing[name] = "the settled run gave no waves"
-    figures.values["vq_settled_v"] = vq_end
-    log("settling run gives quad_step_ps, vq_settled_v and the transistor time constant")
-
-    # Model against the settling run
-    def agreement():
-        if modelling is None:
-            raise BenchError("no settling run, so no step to compare")
-        model_tau = modelling.result()
-        if "transistor" not in taus:
-            raise BenchError("the settling run gave no time constant")
-        log(f"model_settle_error_pct: model {model_tau * 1e9:.3f} ns against the settling run's "
-            f"{taus['transistor'] * 1e9:.3f} ns")
-        return abs(model_tau - taus["transistor"]) / taus["transistor"] * 100
-
-    try:
-        figures.take("model_settle_error_pct", agreement)
-    except (model_bench.BenchError, blocks.BlockError, ring.RingError, spice.SimulationError) as error:
-        figures.missing["model_settle_error_pct"] = str(error)
-        log(f"model_settle_error_pct not measured: {error}")
-    pool.shutdown()
-    ledger.report(started)
-    return figures
-
-
-def ten_cycle_figures(bench, figures, settling, release, result, vq_one):
+def ten_cycle_figures(bench, figures, settling, result, vq_one):
     """Print the ten-cycle run's counts and its correction against the settling run's over the same time."""
     run, a_release, a_stop = result
     for name, vector in (("clk_ref_count", "v(clk_ref)"), ("clk_ring_count", "v(clk_ring)")):
@@ -1427,7 +979,7 @@ def ten_cycle_figures(bench, figures, settling, release, result, vq_one):
 
     def correction():
         start = window_error(run.edges, a_release, COMPARE_CYCLES)
-        end = ending_error(run.edges, a_stop, COMPARE_CYCLES)
+        end = measure.quadrature_step(run.edges, a_stop, COMPARE_CYCLES)
         vq_start = run.mean_vq((a_release, a_release + COMPARE_CYCLES * 2 / FORWARDED_HZ))
         vq_stop = run.mean_vq((a_stop - COMPARE_CYCLES * 2 / FORWARDED_HZ, a_stop))
         span = a_stop - a_release
@@ -1439,7 +991,7 @@ def ten_cycle_figures(bench, figures, settling, release, result, vq_one):
         if len(origin):
             s_start = window_error(settling.edges, origin[0], COMPARE_CYCLES)
             last = min(origin[0] + span, settling.stop)
-            s_end = ending_error(settling.edges, last, COMPARE_CYCLES)
+            s_end = measure.quadrature_step(settling.edges, last, COMPARE_CYCLES)
             s_vq = (settling.mean_vq((origin[0], origin[0] + COMPARE_CYCLES * 2 / FORWARDED_HZ)),
                     settling.mean_vq((last - COMPARE_CYCLES * 2 / FORWARDED_HZ, last)))
             log(f"settling run over the same time from one time constant: I-to-Q {s_start * 1e12:+.3f} to "
@@ -1453,65 +1005,292 @@ def ten_cycle_figures(bench, figures, settling, release, result, vq_one):
     figures.take("ten_cycle_correction_ok", correction)
 
 
-def model_parameters(bench, state, measured, table, levels, free, shift, half, block, bias_settle):
-    """Return the model's parameters from the bench's own runs at this corner."""
-    middle = bench.vdd / 2
-    by_offset = {round(level.vq - middle, 3): level for level in levels}
-    names = {"low": -ring.PUMP_SPAN, "down": -ring.GAIN_STEP, "middle": 0.0, "step": ring.GAIN_STEP,
-             "high": ring.PUMP_SPAN}
-    points = {}
-    for name, offset in names.items():
-        level = by_offset.get(round(offset, 3))
-        points[name] = None if level is None or not level.locked else {
-            "offset_v": offset, "spacing_s": level.spacings["I-Q"],
-            "duty": {phase: value / 100 for phase, value in level.duty.items()}}
-    skew_points, filled = model_bench.skew_table(points)
-    step = {offset: (spacing, duty) for offset, spacing, duty in skew_points}
-    ends = {"high": free[middle + ring.PUMP_SPAN], "low": free[middle - ring.PUMP_SPAN]}
-    p = dict(block)
-    p |= {"free_running_hz": table, "measured_states": sorted(measured), "table_fit_error": 0.0,
-          "lock_half_range": model_bench.lock_table({state: half}, table), "lock_states": [state],
-          "nominal_state": state, "injection_shift": model_bench.lock_table({state: shift}, table, signed=True),
-          "skew_gain_s_per_v": step[ring.GAIN_STEP][0] / ring.GAIN_STEP, "skew_step_v": ring.GAIN_STEP,
-          "skew_span_v": ring.PUMP_SPAN, "skew_points": skew_points, "skew_filled": filled,
-          "skew_reach_up_s": step[ring.PUMP_SPAN][0], "skew_reach_down_s": step[-ring.PUMP_SPAN][0],
-          "skew_frequency_shift_up": ends["high"] / measured[state] - 1,
-          "skew_frequency_shift_down": ends["low"] / measured[state] - 1,
-          "skew_duty_per_v": {phase: step[ring.GAIN_STEP][1][phase] / ring.GAIN_STEP for phase in PHASES},
-          "ring_duty": points["middle"]["duty"], "bias_settle_s": bias_settle, "vdd": bench.vdd,
-          "corner": bench.corner, "folder": str(bench.folder)}
-    return p
+def two_run_form(bench, plan, ledger, model_tau):
+    """Make the settling run and the two whole-deck runs beside it, and return the figures."""
+    state, trims, ring_release = plan["state"], plan["trims"], plan["ring_release"]
+    period = 2 / FORWARDED_HZ
+    figures = Figures()
+    release = ring_release + HOLD
+    stop = release + SETTLE_TAUS * plan["tau"] + SETTLE_MARGIN + (SETTLE_FINAL_CYCLES + 2) * period
+
+    # Settling run around the behavioural ring
+    moment = time.monotonic()
+    settling = Run(bench, "settling", settle_deck(bench, state, trims, plan["cycle"], plan["cycle_start"],
+                                                  plan["vq_preset"], release, ring_release, stop),
+                   stop, kind="the settling deck")
+    ledger.run("settling run", settling, moment)
+
+    def settling_step():
+        value = measure.quadrature_step(settling.edges, release, STEP_CYCLES)
+        log(f"settling run: I-to-Q spacing {value * 1e12:+.3f} ps off a quarter period over the {STEP_CYCLES} "
+            "cycles before release")
+        return abs(value) * 1e12
+
+    figures.take("quad_step_ps", settling_step)
+    taus = {}
+    try:
+        taus["transistor"] = measure.settling_time_constant(settling.edges, release, SETTLE_FINAL_CYCLES)
+        figures.values["tau_transistor_ns"] = taus["transistor"] * 1e9
+        log(f"settling run: time constant {taus['transistor'] * 1e9:.3f} ns")
+    except measure.MeasurementError as error:
+        log(f"settling run: no time constant: {error}")
+    settling.one_tau = release + taus.get("transistor", plan["tau"])
+    inside = (settling.time >= settling.one_tau) & (settling.time <= settling.one_tau + period)
+    vq_one = float(np.mean(settling.vq[inside])) if np.any(inside) else plan["vq_preset"]
+    first, last = settling.last_cycles((release, stop), SETTLE_FINAL_CYCLES)
+    vq_end = settling.mean_vq((first, last))
+    log(f"settling run: vq {vq_one:.4f} V one time constant after release, {vq_end:.4f} V over the last "
+        f"{SETTLE_FINAL_CYCLES} cycles")
+
+    # Model's time constant before the two whole decks take both processes
+    def agreement():
+        if "transistor" not in taus:
+            raise BenchError("the settling run gave no time constant")
+        theirs = model_tau()
+        figures.values["tau_model_ns"] = theirs * 1e9
+        log(f"model_settle_error_pct: model {theirs * 1e9:.3f} ns against the settling run's "
+            f"{taus['transistor'] * 1e9:.3f} ns")
+        return abs(theirs - taus["transistor"]) / taus["transistor"] * 100
+
+    figures.take("model_settle_error_pct", agreement)
+
+    # Two whole-deck runs side by side
+    def run_a():
+        a_release = ring_release + RUN_LOCK
+        a_stop = a_release + TEN_CYCLES * REF_DIVIDE / FORWARDED_HZ + period
+        moment = time.monotonic()
+        saves = ("v(clk_ref)", "v(clk_ring)")
+        run = Run(bench, "ten_cycles", deck(bench, "Ten reference cycles from one time constant after release",
+                                            *state, trims, True, vq_one, a_stop, a_release, ring_release,
+                                            saves=saves), a_stop, saves=saves)
+        ledger.run("ten-cycle run", run, moment)
+        return run, a_release, a_stop
+
+    def run_b():
+        b_release = ring_release + RUN_LOCK
+        held_from = b_release + B_SETTLE + (WINDOW_CYCLES + 2) * period
+        b_stop = held_from + HELD_SETTLE + (HELD_CYCLES + 2) * period
+        moment = time.monotonic()
+        run = Run(bench, "settled", deck(bench, "Loop from the settled state, then vq held", *state, trims, True,
+                                         vq_end, b_stop, b_release, ring_release, held_from=held_from), b_stop)
+        ledger.run("settled run", run, moment)
+        return run, b_release, held_from
+
+    results = {}
+    with ThreadPoolExecutor(2) as pool:
+        futures = {"settled": pool.submit(run_b), "ten-cycle": pool.submit(run_a)}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except (BenchError, spice.SimulationError, measure.MeasurementError) as error:
+                log(f"{name} run gave no waves: {error}")
+
+    if "ten-cycle" in results:
+        ten_cycle_figures(bench, figures, settling, results["ten-cycle"], vq_one)
+    if "settled" in results:
+        run, b_release, held_from = results["settled"]
+        found = closed_figures(bench, run, b_release + B_SETTLE, held_from, model_tau, settled_run=True)
+        for name, value in found.values.items():
+            figures.values.setdefault(name, value)
+        for name, reason in found.missing.items():
+            figures.missing[name] = f"settled run: {reason}"
+        plan["held"] = (run, held_from)
+        log("settled run gives locked, quad_error_ps, duty_min_pct, duty_max_pct, phase_order_ok, power_mw, "
+            "vq_settled_v, quad_error_held_ps and ripple_quad_shift_ps; the settling run gives quad_step_ps and "
+            "the transistor time constant")
+    else:
+        for name in ("locked", "quad_error_ps", "duty_min_pct", "duty_max_pct", "phase_order_ok", "power_mw"):
+            figures.missing[name] = "the settled run gave no waves"
+    return figures
+
+
+# Closed form
+
+def closed_form(bench, plan, ledger, model_tau):
+    """Make the closed whole-deck run from the preset and return its figures."""
+    period = 2 / FORWARDED_HZ
+    release = plan["ring_release"] + HOLD
+    held_from = release + SETTLE_TAUS * plan["tau"] + SETTLE_MARGIN + (WINDOW_CYCLES + 2) * period
+    stop = held_from + HELD_SETTLE + (HELD_CYCLES + 2) * period
+    log(f"closed run: vq preset {plan['vq_preset']:.4f} V held until {release * 1e9:.2f} ns, window to "
+        f"{held_from * 1e9:.2f} ns, vq held to {stop * 1e9:.2f} ns")
+    moment = time.monotonic()
+    run = Run(bench, "closed_loop", deck(bench, "Closed loop from preset codes", *plan["state"], plan["trims"], True,
+                                         plan["vq_preset"], stop, release, plan["ring_release"],
+                                         held_from=held_from), stop)
+    ledger.run("closed run", run, moment)
+    plan["held"] = (run, held_from)
+    return closed_figures(bench, run, release, held_from, model_tau)
+
+
+def closed_length(tau):
+    period = 2 / FORWARDED_HZ
+    return (START_RING_RELEASE + HOLD + SETTLE_TAUS * tau + SETTLE_MARGIN + (WINDOW_CYCLES + 2) * period
+            + HELD_SETTLE + (HELD_CYCLES + 2) * period)
+
+
+def trims_check(bench, plan, ledger, rise_steps, fall_steps):
+    """Find the trims again from the duty with vq held at its settled value, and once more on a short held deck
+    where a code moved by more than one."""
+    run, held_from = plan["held"]
+    trims, period = plan["trims"], 2 / FORWARDED_HZ
+    duty = held_duty(run, held_from)
+    found, ends = trims_from_duty(duty, trims, rise_steps, fall_steps, period)
+    moves = code_moves(found, trims)
+    log(f"trims found again from the {run.name} run's held window: {trims_text(found)}, codes moved "
+        + ", ".join(f"{phase} {move:+d}" for phase, move in moves.items()))
+    if all(abs(move) <= 1 for move in moves.values()):
+        log("trims converged: no code moves by more than one at the settled balance")
+        return
+    vq = run.mean_vq((held_from + HELD_SETTLE, run.stop))
+    log(f"trims not converged, so one more round is made with vq held at {vq:.4f} V; the figures above keep the "
+        "trims they ran with")
+    start = START_RING_RELEASE + RUN_LOCK
+    stop = start + (DUTY_CYCLES + 2) * period
+    moment = time.monotonic()
+    extra = Run(bench, "trims_again", deck(bench, "Duty at the settled vq with the trims found again", *plan["state"],
+                                           found, True, vq, stop, stop, START_RING_RELEASE), stop)
+    ledger.run("trims round on a held deck", extra, moment)
+    again, _ = trims_from_duty(measure.duty(extra.edges, (start, stop), DUTY_CYCLES).percent, found, rise_steps,
+                               fall_steps, period)
+    log(f"trims round on the held deck: {trims_text(again)}, codes moved "
+        + ", ".join(f"{phase} {move:+d}" for phase, move in code_moves(again, found).items()))
+
+
+# One corner
+
+def run_corner(bench, workers, form, started):
+    """Pick the state, take the curve and the trims, and make the closed run or the two-run form."""
+    ledger = Ledger()
+    core = ring.Ring()
+    period = 2 / FORWARDED_HZ
+    ring_release = START_RING_RELEASE
+    pool = ThreadPoolExecutor(2)
+
+    # Prepare the model beside the state and the curve, every run under one gate of workers processes
+    ring.limit_processes(workers)
+    gate = ring.PROCESSES["limit"]
+    moment = time.monotonic()
+    preparing = pool.submit(model_bench.prepare, bench, workers)
+    for _ in range(GATE_POLLS):
+        if ring.PROCESSES["limit"] is not gate or preparing.done():
+            break
+        time.sleep(0.05)
+
+    # State by the search's rule, its runs counted apart from the model's
+    searching = copy.copy(bench)
+    state, measured = pick_state(searching, core)
+    counted = ring.cost(searching)
+    ledger.add("state", counted.instance_ns, counted.seconds, time.monotonic() - moment)
+    log(f"state: range {state[0]} band {state[1]} for {FORWARDED_HZ / 1e9:g} GHz, from {len(measured)} parked runs")
+
+    # Curve and the balance's duty from one deck
+    moment = time.monotonic()
+    run, levels, windows = curve_run(bench, state, ring_release)
+    ledger.run("curve deck", run, moment)
+    rate = run.seconds / (run.stop * 1e9)
+    curve = settle.Curve(curve_levels(bench, run, levels, windows), bench.vdd / 2)
+    figures = Figures()
+    try:
+        balance, source = curve.balance()
+    except settle.FitError as error:
+        balance, source = min(max(bench.vdd / 2, curve.vq[0]), curve.vq[-1]), "mid-rail"
+        log(f"curve: {error}, so the balance is taken at {balance:.4f} V")
+    figures.values["balance_vq_v"] = balance
+    log(f"curve: balance {balance:.4f} V from {source}, outputs' duty there "
+        + ", ".join(f"{phase} {value:.2f}%" for phase, value in curve.duty_at(balance).items()))
+    curve_figures(figures, curve, balance)
+
+    # Model's block figures for the trims and the time constant
+    fitted = preparing.result()
+    counted = ring.cost(bench)
+    ledger.add("model preparation, its ring runs", counted.instance_ns, counted.seconds,
+               time.monotonic() - started)
+    log(f"model preparation: block runs {fitted.parameters.get('seconds', math.nan):.0f} s of analysis")
+    p = fitted.parameters
+    rise_steps, fall_steps = p["trim_rise_step_s"], p["trim_fall_step_s"]
+
+    # Trims at the balance, found again until no code moves by more than one
+    trims, balance, ends, converged = converged_trims(curve, balance, rise_steps, fall_steps)
+    log(f"trims {trims_text(trims)}, balance with them {balance:.4f} V, "
+        + ("converged" if converged else f"a code still moved after {TRIM_ROUNDS} rounds") + ", duty there "
+        + ", ".join(f"{phase} {value:.2f}%" for phase, value in curve.duty_at(balance).items()) + " before the trims")
+    for phase in ends:
+        log(f"trims: the duty loop's search for {phase} ends at its range's end, which the chip flags as duty fail")
+
+    # Full preset from this state's curve
+    vq_preset, move, beyond = curve.preset(balance, QUAD_OFFSET, (PRESET_RAIL_MARGIN, bench.vdd - PRESET_RAIL_MARGIN))
+    log(f"preset: vq {vq_preset:.4f} V moves the rising I-to-Q spacing {move * 1e12:+.2f} ps from the balance"
+        + (", beyond the curve's levels on its end segment's slope" if beyond else ""))
+    if abs(move) < QUAD_OFFSET - 1e-15:
+        log(f"preset: no vq within {PRESET_RAIL_MARGIN:.2f} V of the rails gives {QUAD_OFFSET * 1e12:.0f} ps")
+
+    # Time constant from the pump's block run and the curve
+    gain = ((curve.error_at(vq_preset) - curve.error_at(balance)) / (vq_preset - balance)
+            if abs(vq_preset - balance) > 1e-4 and not beyond else curve.gain(balance, "error"))
+    tau = period * p["pump_cq_f"] / (4 * abs(gain) * p["pump_current_a"]) if gain else math.inf
+    figures.values["tau_expected_ns"] = tau * 1e9
+    log(f"expected time constant {tau * 1e9:.2f} ns from T Cq / (4 |gain| I) with {gain * 1e12:+.2f} ps/V, "
+        f"{p['pump_current_a'] * 1e6:.3f} uA and {p['pump_cq_f'] * 1e15:.2f} fF"
+        + ("" if TAU_RANGE[0] <= tau <= TAU_RANGE[1] else
+           f", outside {TAU_RANGE[0] * 1e9:.0f} to {TAU_RANGE[1] * 1e9:.0f} ns"))
+    tau = min(tau, TAU_RANGE[1])
+
+    # Choose the form from this run's cost of the whole deck
+    length = closed_length(tau)
+    projected = time.monotonic() - started + length * 1e9 * rate
+    log(f"the closed run of {length * 1e9:.1f} ns at the curve deck's {rate:.1f} s a simulated ns would end the "
+        f"corner after {projected / 60:.1f} minutes, against {CORNER_SECONDS / 60:.0f}")
+    if form == "auto":
+        form = "closed" if projected <= CORNER_SECONDS else "two-run"
+    log(f"form: {form}")
+    plan = {"state": state, "trims": trims, "vq_preset": vq_preset, "tau": tau, "ring_release": ring_release}
+
+    # Model's settle case beside the transistor runs
+    modelling = pool.submit(model_bench.settle_tau, bench, FORWARDED_HZ, abs(move), fitted)
+
+    def model_tau():
+        try:
+            return modelling.result()
+        except Exception as error:
+            raise BenchError(f"the model's settle case gave no time constant: {type(error).__name__}: {error}") from None
+
+    if form == "closed":
+        found = closed_form(bench, plan, ledger, model_tau)
+    else:
+        plan["cycle"], plan["cycle_start"] = ring_cycle_of(bench, run, windows[0])
+        found = two_run_form(bench, plan, ledger, model_tau)
+    for name, value in found.values.items():
+        figures.values[name] = value
+    figures.missing |= found.missing
+    if "held" in plan:
+        try:
+            trims_check(bench, plan, ledger, rise_steps, fall_steps)
+        except (measure.MeasurementError, BenchError, spice.SimulationError) as error:
+            log(f"trims not found again: {error}")
+    pool.shutdown()
+    ledger.report(started)
+    return figures
+
+
+GATE_POLLS = 100
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner for a design run outside sign-off")
     parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
-    parser.add_argument("--workers", type=int,
-                        help="ngspice processes at once (3 in the two-run form and 4 while the model is prepared "
-                             "when not given)")
-    parser.add_argument("--two-run", action="store_true",
-                        help="make the two-run form instead of the whole closed transistor run")
-    parser.add_argument("--duty-run", action="store_true",
-                        help="find the trims from a duty run on transistors before the closed run")
-    parser.add_argument("--resume", action="store_true",
-                        help="take the trims and balance from an earlier run's steps.json in the same folder")
-    parser.add_argument("--from-rest", action="store_true",
-                        help="start the whole deck from rest, the bias settling while the ring is held")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--form", choices=("auto", "closed", "two-run"), default="auto",
+                        help="the closed run or the two-run form; auto takes the closed run where it fits 30 minutes")
     arguments = parser.parse_args()
     started = time.monotonic()
     try:
         bench = setup(arguments)
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
-        start = "rest" if arguments.from_rest else "preset"
-        if arguments.two_run:
-            figures = two_run_corner(bench, arguments.workers or 3, started, arguments.resume, start)
-        else:
-            fitted = model_bench.prepare(bench, arguments.workers or model_bench.WORKERS)
-            log(f"model prepared in {time.monotonic() - started:.0f} s of wall time")
-            figures = run_corner(bench, fitted, started, arguments.duty_run, start)
-    except (BenchError, model_bench.BenchError, blocks.BlockError, ring.RingError, spice.SimulationError,
-            measure.MeasurementError, settle.FitError) as error:
+        figures = run_corner(bench, arguments.workers, arguments.form, started)
+    except (BenchError, model_bench.BenchError, ring.RingError, spice.SimulationError, measure.MeasurementError,
+            settle.FitError) as error:
         print(f"loop: error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
     figures.report()

@@ -9,6 +9,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ourquad import settle  # noqa: E402
+
 PS = 1e-12
 PERIOD = 250e-12
 PHASES = loop.PHASES
@@ -93,59 +96,6 @@ class DutyTrimsTest(unittest.TestCase):
             loop.trims_from_duty(percent, dict.fromkeys(PHASES, (16, 16)), steps, steps, PERIOD)
 
 
-class PresetTest(unittest.TestCase):
-
-    @classmethod
-    def setUpClass(cls):
-        print("\nloop: vq preset", flush=True)
-
-    def setUp(self):
-        # 47.5 ps/V over the step, +6.5 ps at the high end and -5.2 ps at the low end
-        self.parameters = {"skew_step_v": 0.03, "skew_span_v": 0.2, "skew_gain_s_per_v": 47.5 * PS,
-                           "skew_reach_up_s": 6.5 * PS, "skew_reach_down_s": -5.2 * PS}
-
-    def test_curve_cut_at_unlocked_end(self):
-        # The unlocked side stops halfway to the 30 mV step
-        points = loop.skew_curve(self.parameters, 0.7, {"high": False, "low": True})
-        self.assertAlmostEqual(points[0][0], 0.15)
-        self.assertAlmostEqual(points[-1][0], 0.365)
-        self.assertAlmostEqual(points[-1][1] / PS, 0.7125)
-        self.assertAlmostEqual(points[1][0], 0.32)
-
-    def test_full_step_held(self):
-        # A 40 ps/V line reaches 10 ps 0.25 V from balance, on the nearer side
-        points = [(0.10, -10 * PS), (0.35, 0.0), (0.60, 10 * PS)]
-        level, move = loop.preset_level(points, 0.30)
-        self.assertAlmostEqual(level, 0.55, places=3)
-        self.assertAlmostEqual(move / PS, 10.0, places=2)
-
-    def test_full_step_negative_side(self):
-        points = [(0.10, -10 * PS), (0.35, 0.0), (0.60, 10 * PS)]
-        level, move = loop.preset_level(points, 0.40)
-        self.assertAlmostEqual(level, 0.15, places=3)
-        self.assertAlmostEqual(move / PS, -10.0, places=2)
-
-    def test_largest_held(self):
-        # Neither end reaches 10 ps, so the larger move is taken: +6.5 - 0 at the high end
-        points = loop.skew_curve(self.parameters, 0.7, {"high": True, "low": True})
-        level, move = loop.preset_level(points, 0.35)
-        self.assertAlmostEqual(level, 0.55, places=4)
-        self.assertAlmostEqual(move / PS, 6.5, places=3)
-
-    def test_largest_held_other_order(self):
-        self.parameters["skew_reach_up_s"], self.parameters["skew_reach_down_s"] = 5.2 * PS, -6.5 * PS
-        points = loop.skew_curve(self.parameters, 0.7, {"high": True, "low": True})
-        level, move = loop.preset_level(points, 0.35)
-        self.assertAlmostEqual(level, 0.15, places=4)
-        self.assertAlmostEqual(move / PS, -6.5, places=3)
-
-    def test_garbled_curve(self):
-        with self.assertRaisesRegex(loop.BenchError, "rising vq"):
-            loop.preset_level([(0.4, 0.0), (0.3, 1 * PS)], 0.35)
-        with self.assertRaisesRegex(loop.BenchError, "two or more"):
-            loop.preset_level([(0.35, 0.0)], 0.35)
-
-
 class ControlWaveTest(unittest.TestCase):
 
     @classmethod
@@ -214,13 +164,15 @@ class StartTest(unittest.TestCase):
         switches = [line for line in lines if line.startswith("Nclamp_vspa_")]
         self.assertEqual(len(switches), 2 * loop.START_CLAMPS["vspa"])
 
-    def test_unknown_start(self):
-        with self.assertRaises(loop.BenchError):
-            loop.deck(None, "title", 4, 5, {}, True, 0.3, 20e-9, 12e-9, 2e-9, start="warm")
-
     def test_ring_released_under_clamps(self):
         with self.assertRaises(loop.BenchError):
-            loop.deck(None, "title", 4, 5, {}, True, 0.3, 20e-9, 10.6e-9, loop.START_CLAMP_OPEN, start="preset")
+            loop.deck(None, "title", 4, 5, {}, True, 0.3, 20e-9, 10.6e-9, loop.START_CLAMP_OPEN)
+
+    def test_vq_steps_out_of_order(self):
+        with self.assertRaisesRegex(loop.BenchError, "vq steps"):
+            loop.deck(None, "title", 4, 5, {}, True, 0.3, 20e-9, 20e-9, 1.5e-9, vq_steps=[(8e-9, 0.2), (6e-9, 0.3)])
+        with self.assertRaisesRegex(loop.BenchError, "vq steps"):
+            loop.deck(None, "title", 4, 5, {}, True, 0.3, 20e-9, 12e-9, 1.5e-9, vq_steps=[(12e-9, 0.2)])
 
 
 class FiguresTest(unittest.TestCase):
@@ -249,15 +201,12 @@ class FiguresTest(unittest.TestCase):
             figures.take("locked", lambda: 1 / 0)
 
 
-if __name__ == "__main__":
-    unittest.main()
 
-
-class TwoRunHelpersTest(unittest.TestCase):
+class CodesTest(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        print("\nloop: two-run helpers", flush=True)
+        print("\nloop: duty code round trip", flush=True)
 
     def test_code_round_trip(self):
         # Code 31 clips its fall trim and shares code 30's trims, so it is left out
@@ -268,21 +217,6 @@ class TwoRunHelpersTest(unittest.TestCase):
         # Rise and fall three apart is no duty code's pair
         with self.assertRaises(loop.BenchError):
             loop.code_of((16, 19))
-
-    def test_filled_table_log_linear(self):
-        # 3.8 GHz at range 4 band 8, 10% a range up and 4% a band down
-        def hertz(state):
-            return 3.8e9 * 1.1 ** (state[0] - 4) * 0.96 ** (state[1] - 8)
-        measured = {state: hertz(state) for state in ((4, 8), (6, 8), (5, 8), (5, 0), (5, 12), (5, 10))}
-        table = loop.filled_table(measured)
-        self.assertEqual(len(table), loop.RANGES * loop.BANDS)
-        self.assertAlmostEqual(table[(0, 15)] / hertz((0, 15)), 1.0, places=9)
-        self.assertAlmostEqual(table[(7, 0)] / hertz((7, 0)), 1.0, places=9)
-        self.assertEqual(table[(5, 12)], measured[(5, 12)])
-
-    def test_filled_table_needs_both_directions(self):
-        with self.assertRaises(loop.BenchError):
-            loop.filled_table({(4, 8): 3.8e9, (6, 8): 4.2e9, (5, 8): 4.0e9})
 
 
 class DeckInstancesTest(unittest.TestCase):
@@ -297,3 +231,89 @@ class DeckInstancesTest(unittest.TestCase):
     def test_unknown_subcircuit_fails(self):
         with self.assertRaises(loop.BenchError):
             loop.deck_instances("* deck\nXone a b vdd 0 missing_cell\n")
+
+
+class CurveScheduleTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        print("\nloop: curve deck schedule", flush=True)
+
+    def test_levels_and_windows(self):
+        levels, steps, windows, stop = loop.curve_schedule(0.7, 1.5e-9)
+        self.assertEqual(len(levels), len(loop.CURVE_OFFSETS))
+        self.assertGreaterEqual(len(levels), 3)
+        self.assertAlmostEqual(levels[0], 0.15)
+        self.assertAlmostEqual(levels[-1], 0.55)
+        self.assertEqual([level for _, level in steps], levels[1:])
+        period = 2 / loop.FORWARDED_HZ
+        self.assertAlmostEqual(windows[0][0], 1.5e-9 + loop.CURVE_LOCK)
+        for (moment, _), window in zip(steps, windows[1:]):
+            self.assertAlmostEqual(window[0] - moment, loop.LEVEL_SETTLE)
+        for window in windows:
+            self.assertGreater(window[1] - window[0], (loop.LEVEL_CYCLES + 1) * period)
+        self.assertAlmostEqual(stop, windows[-1][1])
+
+
+class ConvergedTrimsTest(unittest.TestCase):
+    """The trims from a made-up curve whose outputs' duty moves with vq."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("\nloop: trims found again at the balance", flush=True)
+
+    def curve(self, duty_i, duty_q, duty_gain):
+        levels = []
+        for offset in (-0.2, 0.0, 0.2):
+            rise = 40 * PS * offset
+            duty = {"I": duty_i - duty_gain * offset, "Q": duty_q + duty_gain * offset, "Ib": 49.9, "Qb": 49.9}
+            spacings = {"I-Q": rise, "Q-Ib": -rise, "Ib-Qb": rise, "Qb-I": -rise}
+            error = settle.centre_error(spacings, duty, PERIOD)
+            levels.append(settle.Level(0.35 + offset, spacings, duty, PERIOD, 200 * error / PERIOD))
+        return settle.Curve(levels, 0.35)
+
+    def steps(self, size):
+        return {phase: size for phase in PHASES}, {phase: size for phase in PHASES}
+
+    def test_trims_at_balance(self):
+        # The search keeps the last code below 50%: I at 48.7% with 0.6 ps steps (0.24% a code) ends at
+        # code 5 (49.9%) and Q at 51.3% at -6 (49.86%); Ib and Qb at 49.9% stay at code 0
+        curve = self.curve(48.7, 51.3, 0.0)
+        balance, _ = curve.balance()
+        trims, here, ends, converged = loop.converged_trims(curve, balance, *self.steps(0.6 * PS))
+        self.assertEqual(loop.code_of(trims["I"]), 5)
+        self.assertEqual(loop.code_of(trims["Q"]), -6)
+        self.assertEqual(trims["Ib"], (16, 16))
+        self.assertTrue(converged)
+        self.assertEqual(ends, [])
+
+    def test_balance_moves_with_trims(self):
+        # The trims move I's and Q's centres, so the balance moves and the duty there is found again
+        curve = self.curve(48.8, 51.2, 10.0)
+        balance, _ = curve.balance()
+        trims, here, _, converged = loop.converged_trims(curve, balance, *self.steps(0.6 * PS))
+        self.assertTrue(converged)
+        self.assertNotAlmostEqual(here, balance, places=4)
+        moves = settle.trim_moves(trims, loop.BASE_TRIMS, *self.steps(0.6 * PS))
+        self.assertAlmostEqual(curve.balance_with(balance, moves), here, places=9)
+        again, _ = loop.trims_from_duty(curve.duty_at(here), loop.BASE_TRIMS, *self.steps(0.6 * PS), PERIOD)
+        for phase in PHASES:
+            self.assertLessEqual(abs(loop.code_of(again[phase]) - loop.code_of(trims[phase])), 1)
+
+    def test_step_halved_doubles_codes(self):
+        curve = self.curve(48.7, 51.3, 0.0)
+        balance, _ = curve.balance()
+        trims, _, _, _ = loop.converged_trims(curve, balance, *self.steps(0.3 * PS))
+        self.assertEqual(loop.code_of(trims["I"]), 10)
+        self.assertEqual(loop.code_of(trims["Q"]), -11)
+
+    def test_missing_steps_fail(self):
+        curve = self.curve(48.8, 51.2, 0.0)
+        rise, fall = self.steps(0.6 * PS)
+        del fall["Qb"]
+        with self.assertRaises(loop.BenchError):
+            loop.converged_trims(curve, 0.35, rise, fall)
+
+
+if __name__ == "__main__":
+    unittest.main()
