@@ -4,6 +4,7 @@
 import argparse
 import contextlib
 import copy
+import inspect
 import math
 import os
 import re
@@ -1129,6 +1130,10 @@ def closed_length(tau):
             + HELD_SETTLE + (HELD_CYCLES + 2) * period)
 
 
+def trims_round_length():
+    return START_RING_RELEASE + RUN_LOCK + (DUTY_CYCLES + 2) * 2 / FORWARDED_HZ
+
+
 def trims_check(bench, plan, ledger, rise_steps, fall_steps):
     """Find the trims again from the duty with vq held at its settled value, and once more on a short held deck
     where a code moved by more than one."""
@@ -1146,7 +1151,7 @@ def trims_check(bench, plan, ledger, rise_steps, fall_steps):
     log(f"trims not converged, so one more round is made with vq held at {vq:.4f} V; the figures above keep the "
         "trims they ran with")
     start = START_RING_RELEASE + RUN_LOCK
-    stop = start + (DUTY_CYCLES + 2) * period
+    stop = trims_round_length()
     moment = time.monotonic()
     extra = Run(bench, "trims_again", deck(bench, "Duty at the settled vq with the trims found again", *plan["state"],
                                            found, True, vq, stop, stop, START_RING_RELEASE), stop)
@@ -1225,29 +1230,38 @@ def run_corner(bench, workers, form, started):
     if abs(move) < QUAD_OFFSET - 1e-15:
         log(f"preset: no vq within {PRESET_RAIL_MARGIN:.2f} V of the rails gives {QUAD_OFFSET * 1e12:.0f} ps")
 
-    # Time constant from the pump's block run and the curve
-    gain = ((curve.error_at(vq_preset) - curve.error_at(balance)) / (vq_preset - balance)
-            if abs(vq_preset - balance) > 1e-4 and not beyond else curve.gain(balance, "error"))
-    tau = period * p["pump_cq_f"] / (4 * abs(gain) * p["pump_current_a"]) if gain else math.inf
+    # Time constant from the pump's block run and the curve, the run sized from the slower of the step's and
+    # the balance's gain
+    local = curve.gain(balance, "error")
+    across = ((curve.error_at(vq_preset) - curve.error_at(balance)) / (vq_preset - balance)
+              if abs(vq_preset - balance) > 1e-4 and not beyond else local)
+
+    def time_constant(gain):
+        return period * p["pump_cq_f"] / (4 * abs(gain) * p["pump_current_a"]) if gain else math.inf
+
+    tau = time_constant(local)
     figures.values["tau_expected_ns"] = tau * 1e9
-    log(f"expected time constant {tau * 1e9:.2f} ns from T Cq / (4 |gain| I) with {gain * 1e12:+.2f} ps/V, "
-        f"{p['pump_current_a'] * 1e6:.3f} uA and {p['pump_cq_f'] * 1e15:.2f} fF"
+    log(f"expected time constant {tau * 1e9:.2f} ns from T Cq / (4 |gain| I) with {local * 1e12:+.2f} ps/V at the "
+        f"balance, {p['pump_current_a'] * 1e6:.3f} uA and {p['pump_cq_f'] * 1e15:.2f} fF"
         + ("" if TAU_RANGE[0] <= tau <= TAU_RANGE[1] else
-           f", outside {TAU_RANGE[0] * 1e9:.0f} to {TAU_RANGE[1] * 1e9:.0f} ns"))
-    tau = min(tau, TAU_RANGE[1])
+           f", outside {TAU_RANGE[0] * 1e9:.0f} to {TAU_RANGE[1] * 1e9:.0f} ns")
+        + f"; {time_constant(across) * 1e9:.2f} ns with the step's mean gain {across * 1e12:+.2f} ps/V")
+    tau = min(max(tau, time_constant(across)), TAU_RANGE[1])
 
     # Choose the form from this run's cost of the whole deck
+    # The projection counts the held round that follows where the trims have not converged, made or not
     length = closed_length(tau)
-    projected = time.monotonic() - started + length * 1e9 * rate
-    log(f"the closed run of {length * 1e9:.1f} ns at the curve deck's {rate:.1f} s a simulated ns would end the "
-        f"corner after {projected / 60:.1f} minutes, against {CORNER_SECONDS / 60:.0f}")
+    projected = time.monotonic() - started + (length + trims_round_length()) * 1e9 * rate
+    log(f"the closed run of {length * 1e9:.1f} ns and a held trims round at the curve deck's {rate:.1f} s a "
+        f"simulated ns would end the corner after {projected / 60:.1f} minutes, against {CORNER_SECONDS / 60:.0f}")
     if form == "auto":
         form = "closed" if projected <= CORNER_SECONDS else "two-run"
     log(f"form: {form}")
     plan = {"state": state, "trims": trims, "vq_preset": vq_preset, "tau": tau, "ring_release": ring_release}
 
-    # Model's settle case beside the transistor runs
-    modelling = pool.submit(model_bench.settle_tau, bench, FORWARDED_HZ, abs(move), fitted)
+    # Run the model's settle case beside the transistor runs, at this state where the model takes one
+    chosen = {"state": state} if "state" in inspect.signature(model_bench.settle_tau).parameters else {}
+    modelling = pool.submit(model_bench.settle_tau, bench, FORWARDED_HZ, abs(move), fitted, **chosen)
 
     def model_tau():
         try:
