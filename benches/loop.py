@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ourquad import measure, ring, settle, spice  # noqa: E402
+from ourquad import blocks, measure, ring, settle, spice  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as model_bench  # noqa: E402
@@ -1164,6 +1164,15 @@ def trims_check(bench, plan, ledger, rise_steps, fall_steps):
 
 # One corner
 
+def own_block_runs(bench, state):
+    """Return the buffers' trim steps and the pump's figures at the state's range from the bench's own block runs."""
+    blocks.GATE["processes"] = ring.PROCESSES["limit"]
+    found = blocks.buffers(bench)
+    pumped = blocks.pump(bench, state[0])
+    return found | pumped | {"seconds": found["seconds"] + pumped["seconds"]}
+
+
+
 def run_corner(bench, workers, form, started):
     """Pick the state, take the curve and the trims, and make the closed run or the two-run form."""
     ledger = Ledger()
@@ -1188,6 +1197,7 @@ def run_corner(bench, workers, form, started):
     counted = ring.cost(searching)
     ledger.add("state", counted.instance_ns, counted.seconds, time.monotonic() - moment)
     log(f"state: range {state[0]} band {state[1]} for {FORWARDED_HZ / 1e9:g} GHz, from {len(measured)} parked runs")
+    fallback = pool.submit(own_block_runs, bench, state) if preparing.done() and preparing.exception() else None
 
     # Curve and the balance's duty from one deck
     moment = time.monotonic()
@@ -1206,13 +1216,21 @@ def run_corner(bench, workers, form, started):
         + ", ".join(f"{phase} {value:.2f}%" for phase, value in curve.duty_at(balance).items()))
     curve_figures(figures, curve, balance)
 
-    # Model's block figures for the trims and the time constant
-    fitted = preparing.result()
-    counted = ring.cost(bench)
-    ledger.add("model preparation, its ring runs", counted.instance_ns, counted.seconds,
-               time.monotonic() - started)
-    log(f"model preparation: block runs {fitted.parameters.get('seconds', math.nan):.0f} s of analysis")
-    p = fitted.parameters
+    # Block figures for the trims and the time constant, from the model's preparation or the bench's own runs
+    try:
+        fitted = preparing.result()
+        p = fitted.parameters
+        counted = ring.cost(bench)
+        ledger.add("model preparation, its ring runs", counted.instance_ns, counted.seconds,
+                   time.monotonic() - started)
+        log(f"model preparation: block runs {p.get('seconds', math.nan):.0f} s of analysis")
+    except Exception as error:
+        fitted, failure = None, f"{type(error).__name__}: {error}"
+        log(f"the model was not prepared ({failure}), so the trims' steps and the pump's figures come from the "
+            "bench's own block runs and the model's settle case is not run")
+        moment = time.monotonic()
+        p = (fallback or pool.submit(own_block_runs, bench, state)).result()
+        ledger.add("own block runs", 0.0, p["seconds"], time.monotonic() - moment)
     rise_steps, fall_steps = p["trim_rise_step_s"], p["trim_fall_step_s"]
 
     # Trims at the balance, found again until no code moves by more than one
@@ -1261,9 +1279,11 @@ def run_corner(bench, workers, form, started):
 
     # Run the model's settle case beside the transistor runs, at this state where the model takes one
     chosen = {"state": state} if "state" in inspect.signature(model_bench.settle_tau).parameters else {}
-    modelling = pool.submit(model_bench.settle_tau, bench, FORWARDED_HZ, abs(move), fitted, **chosen)
+    modelling = pool.submit(model_bench.settle_tau, bench, FORWARDED_HZ, abs(move), fitted, **chosen) if fitted else None
 
     def model_tau():
+        if modelling is None:
+            raise BenchError(f"the model was not prepared: {failure}")
         try:
             return modelling.result()
         except Exception as error:
@@ -1304,7 +1324,7 @@ def main():
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}")
         figures = run_corner(bench, arguments.workers, arguments.form, started)
     except (BenchError, model_bench.BenchError, ring.RingError, spice.SimulationError, measure.MeasurementError,
-            settle.FitError) as error:
+            settle.FitError, blocks.BlockError) as error:
         print(f"loop: error: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
     figures.report()
