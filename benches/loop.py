@@ -1255,7 +1255,7 @@ def run_corner(bench, workers, form, started):
               if abs(vq_preset - balance) > 1e-4 and not beyond else local)
 
     def time_constant(gain):
-        return period * p["pump_cq_f"] / (4 * abs(gain) * p["pump_current_a"]) if gain else math.inf
+        return period * p["pump_cq_f"] / (4 * abs(gain * p["pump_current_a"])) if gain else math.inf
 
     tau = time_constant(local)
     figures.values["tau_expected_ns"] = tau * 1e9
@@ -1265,6 +1265,13 @@ def run_corner(bench, workers, form, started):
            f", outside {TAU_RANGE[0] * 1e9:.0f} to {TAU_RANGE[1] * 1e9:.0f} ns")
         + f"; {time_constant(across) * 1e9:.2f} ns with the step's mean gain {across * 1e12:+.2f} ps/V")
     tau = min(max(tau, time_constant(across)), TAU_RANGE[1])
+
+    # Check the loop's sign: the pump's current into Cq per unit of up less dn against the detector's slope
+    if curve.detector is not None:
+        slope = float(np.polyfit(curve.vq, curve.detector, 1)[0])
+        log(f"loop sign: pump {p['pump_current_a'] * 1e6:+.3f} uA per unit of up less dn, detector "
+            f"{slope:+.1f}% of up less dn per V, so the loop is "
+            + ("negative feedback" if p["pump_current_a"] * slope < 0 else "positive feedback"))
 
     # Choose the form from this run's cost of the whole deck
     # The projection counts the held round that follows where the trims have not converged, made or not
