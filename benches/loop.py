@@ -1299,7 +1299,10 @@ def run_corner(bench, workers, form, started):
     if form == "closed":
         found = closed_form(bench, plan, ledger, model_tau)
     else:
-        plan["cycle"], plan["cycle_start"] = ring_cycle_of(bench, run, windows[0])
+        # Repeat the ring's cycle from the level nearest the balance, because the qdelay cells load its nodes
+        # differently as vq moves
+        nearest = int(np.argmin([abs(level - balance) for level in levels]))
+        plan["cycle"], plan["cycle_start"] = ring_cycle_of(bench, run, windows[nearest])
         found = two_run_form(bench, plan, ledger, model_tau)
     for name, value in found.values.items():
         figures.values[name] = value
