@@ -181,3 +181,21 @@ Each corner's closed deck is one ngspice process, the longest run of sign-off, a
 | model, wall | 705 s | 692 s | 643 s | |
 
 Sign-off starts the runs at wire_scale 2 after those at the three corners, so the loop bench at tt with doubled wires began once the first ring or model run had ended and closed the spec check. The ring bench at ss_hot and ff_cold ran over its 15 minutes because it waited for the loop's cores.
+
+## Loop bench with the qdelay cells
+
+The ring no longer sees vq, so the loop bench takes its skew curve, the detector's balance and the duty there from one whole deck in which the bench switch holds vq at five levels from 0.2 V below to 0.2 V above mid-rail with the pump held (8 output cycles a level, 1.5 ns for the skew to settle after each step). The trims follow from that duty and the buffers' block steps, found again at each new balance until no code moves by more than one, with no further deck. The model is prepared on the second process meanwhile. The bench then projects the closed run's cost from the curve deck's own analysis seconds a simulated ns, and makes the closed run where the corner ends within 30 minutes, and the two-run form elsewhere.
+
+This is the design run of `python3 benches/loop.py --corner tt --workers 2` at commit f131e83 (schematic), on the shared 8-core machine with other designers' runs. The model was not prepared in that run, so the buffers' and the pump's block runs were made by the bench itself beside the curve deck. The curve deck ran at 22.5 s of analysis a simulated ns, so the projected corner came to 34.1 minutes and the bench took the two-run form.
+
+| Step | Simulated | Instance-ns | Analysis | Wall |
+|---|---|---|---|---|
+| state, 6 parked ring runs | | 5,722 | 49 s | 92 s |
+| curve deck, whole deck, 2,051 instances | 23.4 ns | 47,942 | 526 s | 530 s |
+| buffers and pump block runs, beside the curve deck | | | 136 s | |
+| settling run, behavioural ring, 1,339 instances | 30.8 ns | 41,196 | 453 s | 455 s |
+| ten-cycle run, whole deck | 25.8 ns | 52,813 | 789 s | 792 s |
+| settled run, whole deck, beside the ten-cycle run | 33.5 ns | 68,708 | 1,030 s | 1,037 s |
+| bench | | 216,382 | 2,984 s | 2,114 s |
+
+The whole decks ran at 22 to 31 s of analysis a simulated ns, against 15 s in the CI run of commit a614321, and the settling deck at 14.7 s, so the behavioural ring saves little against the whole deck. At the CI run's rate the tt corner projects to about 24 minutes with the closed run.
