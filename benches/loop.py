@@ -38,7 +38,6 @@ STEP_CYCLES = 8
 STEP_LOCK_PPM = 1000
 DUTY_CYCLES = 16
 HELD_SETTLE = 2e-9
-CORNER_SECONDS = 30 * 60
 START_CLAMP_OPEN = 0.5e-9
 START_RING_RELEASE = 1.5e-9
 # Nodes the start clamps hold, with the fingers of each. Under uic the devices' internal source and drain
@@ -1203,7 +1202,6 @@ def run_corner(bench, workers, form, started):
     moment = time.monotonic()
     run, levels, windows = curve_run(bench, state, ring_release)
     ledger.run("curve deck", run, moment)
-    rate = run.seconds / (run.stop * 1e9)
     curve = settle.Curve(curve_levels(bench, run, levels, windows), bench.vdd / 2)
     figures = Figures()
     try:
@@ -1273,14 +1271,10 @@ def run_corner(bench, workers, form, started):
             f"{slope:+.1f}% of up less dn per V, so the loop is "
             + ("negative feedback" if p["pump_current_a"] * slope < 0 else "positive feedback"))
 
-    # Choose the form from this run's cost of the whole deck
-    # The projection counts the held round that follows where the trims have not converged, made or not
+    # Log the closed run's length; the form is fixed before the run, never chosen from a run's seconds
     length = closed_length(tau)
-    projected = time.monotonic() - started + (length + trims_round_length()) * 1e9 * rate
-    log(f"the closed run of {length * 1e9:.1f} ns and a held trims round at the curve deck's {rate:.1f} s a "
-        f"simulated ns would end the corner after {projected / 60:.1f} minutes, against {CORNER_SECONDS / 60:.0f}")
-    if form == "auto":
-        form = "closed" if projected <= CORNER_SECONDS else "two-run"
+    log(f"the closed run simulates {length * 1e9:.1f} ns, {length * 1e9 * run.instances:.0f} instance-ns at the "
+        f"curve deck's {run.instances} instances")
     log(f"form: {form}")
     plan = {"state": state, "trims": trims, "vq_preset": vq_preset, "tau": tau, "ring_release": ring_release}
 
@@ -1325,8 +1319,10 @@ def main():
     parser.add_argument("--corner", default="tt", help="corner for a design run outside sign-off")
     parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
     parser.add_argument("--workers", type=int, default=2, help="ngspice processes at once")
-    parser.add_argument("--form", choices=("auto", "closed", "two-run"), default="auto",
-                        help="the closed run or the two-run form; auto takes the closed run where it fits 30 minutes")
+    # The two-run form cost more than the closed run at tt with the qdelay cells (design failure "Two-run loop
+    # bench over its 30 minutes"), so sign-off makes the closed run at every corner
+    parser.add_argument("--form", choices=("closed", "two-run"), default="closed",
+                        help="the closed whole-deck run, or the two-run form")
     arguments = parser.parse_args()
     started = time.monotonic()
     try:
