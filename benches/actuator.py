@@ -23,8 +23,6 @@ GAIN_RATIO_MAX = 3.0
 REACH_MIN = 13e-12
 DUTY_MOVE_MAX = 0.5
 TAU_RANGE = (3e-9, 12e-9)
-# A cell runs while its outputs cross mid-rail every cycle and swing half the supply
-RUNNING_SWING = 0.5
 
 
 class BenchError(RuntimeError):
@@ -114,66 +112,6 @@ def pick_state(bench):
     return (code, band), cost.seconds, cost.instance_ns
 
 
-# Figures
-
-class Figures:
-    """Collect each figure, or the reason it could not be measured."""
-
-    def __init__(self):
-        self.values, self.missing = {}, {}
-
-    def take(self, name, compute):
-        try:
-            self.values[name] = float(compute())
-        except (measure.MeasurementError, actuator.ActuatorError, ValueError, ZeroDivisionError) as error:
-            self.missing[name] = str(error)
-
-    def report(self):
-        for name, value in self.values.items():
-            print(f"{name} = {value:.6g}", flush=True)
-        for name, reason in self.missing.items():
-            log(f"{name} could not be measured: {reason}")
-
-
-def curve_figures(result, vdd, figures):
-    levels = np.array(result["levels_v"])
-    spacing = np.array(result["spacing_s"])
-    middle = vdd / 2
-    log("level   vq V    I-Q spacing ps   cell A ps   cell B ps   pump nA    duty I/Q/Ib/Qb %")
-    for index, level in enumerate(levels):
-        duty = result["duty"][index]
-        log(f"{index:5d}   {level:.4f}  {spacing[index] * 1e12:+9.3f}     {result['delay_a_s'][index] * 1e12:8.3f}"
-            f"    {result['delay_b_s'][index] * 1e12:8.3f}   {result['pump_a'][index] * 1e9:+8.1f}   "
-            + "/".join(f"{duty[phase]:.3f}" for phase in measure.PHASES))
-    gains, one_sign, ratio = actuator.gain_figures(levels, spacing)
-    cell_a = actuator.slopes(levels, result["delay_a_s"])
-    cell_b = actuator.slopes(levels, result["delay_b_s"])
-    for index, gain in enumerate(gains):
-        log(f"gain {levels[index]:.3f} to {levels[index + 1]:.3f} V: I-Q {gain / 1e-12:+.2f} ps/V, "
-            f"cell A {cell_a[index] / 1e-12:+.2f} ps/V, cell B {cell_b[index] / 1e-12:+.2f} ps/V")
-    figures.take("gain_ps_per_v", lambda: float(np.polyfit(levels, spacing, 1)[0]) / 1e-12)
-    figures.take("gain_one_sign", lambda: one_sign)
-    figures.take("gain_ratio", lambda: ratio)
-    low, high = actuator.reach(levels, spacing, middle)
-    figures.take("reach_low_ps", lambda: low / 1e-12)
-    figures.take("reach_high_ps", lambda: high / 1e-12)
-    figures.take("duty_move_pct", lambda: max(max(abs(duty[phase] - result["duty"][2][phase])
-                                                  for phase in measure.PHASES) for duty in result["duty"]))
-    figures.take("loop_sign_ok", lambda: actuator.loop_sign(levels, result["pump_a"]))
-    figures.take("balance_vq_v", lambda: actuator.balance(levels, result["pump_a"]))
-    figures.take("cell_swing_v", lambda: result["swing_v"])
-    figures.take("cells_running", lambda: result["swing_v"] >= RUNNING_SWING * vdd)
-    if result["cq_f"] is None:
-        figures.missing["cq_ff"] = result["free_error"]
-        figures.missing["tau_ns"] = "no Cq from the free run"
-    else:
-        tau, current, gain = actuator.time_constant(result["cq_f"], levels, spacing, result["pump_a"],
-                                                    float(np.mean(result["period_s"])), middle)
-        figures.take("cq_ff", lambda: result["cq_f"] / 1e-15)
-        figures.take("pump_current_ua", lambda: current / 1e-6)
-        figures.take("tau_ns", lambda: tau / 1e-9)
-
-
 def seed_figures(bench, state, workers, figures):
     def one(seed):
         try:
@@ -217,7 +155,7 @@ def main():
     bench = setup(arguments)
     ring.limit_processes(arguments.workers)
     log(f"{bench.corner} at {bench.vdd} V in {bench.folder}")
-    figures = Figures()
+    figures = actuator.Figures()
 
     # Pick the state
     if arguments.state:
@@ -232,7 +170,7 @@ def main():
     result = actuator.curve(bench, state, arguments.workers)
     log(f"curve: {result['seconds']:.0f} s of analysis, {result['instance_ns']:.0f} instance-ns, in "
         + ", ".join(result["folders"]))
-    curve_figures(result, bench.vdd, figures)
+    actuator.curve_figures(result, bench.vdd, figures)
 
     # Run the mismatch seeds
     seed_seconds = seed_instance_ns = 0.0

@@ -198,28 +198,6 @@ def loop_negative(p):
     return p["pump_current_a"] * p["skew_gain_s_per_v"] < 0
 
 
-def ring_core(setup):
-    """Return the ring's blocks for ourquad/ring.py's runs.
-
-    Ring helpers that do not know the qdelay cells hang a buffer input on
-    each node that feeds a buffer, which with the cells in the top is a
-    cell's output, so they take the actuator's view of the top, in which each
-    buffer input hangs on its ring node as the cell's input does.
-    """
-    try:
-        blocks.top_instances(("qdelay",))
-    except blocks.BlockError:
-        return ring.Ring()
-    if "qdelay" in ring.RING_CELLS:
-        return ring.Ring()
-    if actuator is None:
-        raise BenchError(f"ourquad/actuator.py could not be imported ({ACTUATOR_IMPORT_ERROR}), and the ring runs "
-                         "take its view of the top")
-    folder = Path(setup.folder) / "ring_view"
-    folder.mkdir(parents=True, exist_ok=True)
-    return ring.Ring(actuator.ring_view(folder))
-
-
 def ring_parameters(setup, workers=WORKERS):
     """Measure the ring at this corner through ourquad/ring.py.
 
@@ -232,7 +210,7 @@ def ring_parameters(setup, workers=WORKERS):
         raise BenchError(f"ourquad/ring.py could not be imported ({RING_IMPORT_ERROR}), and the ring's "
                          "frequencies, lock range and injection shift come from it")
     queue = 64
-    core = ring_core(setup)
+    core = ring.Ring()
     first = [(r, SEARCH_BAND) for r in range(RANGES)] + [(0, BANDS - 1), (RANGES - 1, 0)]
     log(f"ring: free-running frequency of {len(first)} states, injection parked")
     measured = ring.free_running(setup, first, queue, ring=core)
@@ -278,7 +256,11 @@ def qdelay_parameters(setup, state, buffers, workers=WORKERS):
             f"({centre_spacing(point) * 1e12:+.2f} ps from the delays), pump {run['pump_a'][k] * 1e9:+.1f} nA, duty "
             + ", ".join(f"{phase} {duty[phase][k] * 100:.2f}%" for phase in PHASES))
     slopes = np.diff(run["pump_a"]) / np.diff(run["levels_v"])
-    return {"qdelay_table": table, "qdelay_state": tuple(state), "qdelay_period_s": period,
+    block = actuator.Figures()
+    actuator.curve_figures(run, setup.vdd, block)
+    for name, reason in block.missing.items():
+        log(f"actuator: {name} could not be measured: {reason}")
+    return {"actuator_figures": block.values, "qdelay_table": table, "qdelay_state": tuple(state), "qdelay_period_s": period,
             "qdelay_pump_slopes": [float(value) for value in slopes], "qdelay_seconds": run["seconds"],
             "qdelay_instance_ns": run["instance_ns"]}
 
@@ -773,6 +755,7 @@ def main():
             write_case(model)
         results = run_cases(model, cases(p), arguments.workers)
         figures, failures = bench_figures(model, results)
+        figures |= {f"actuator_{name}": value for name, value in p.get("actuator_figures", {}).items()}
         log(f"Icarus CPU of the cases {sum(result.get('cpu_s', 0.0) for result in results.values()):.1f} s")
         log(f"bench wall time {time.monotonic() - started:.0f} s")
         for name, value in figures.items():

@@ -469,3 +469,67 @@ def seed_spacings(setup, state, name):
     window, _ = schedule()
     level = level_figures(time, nodes, pump, setup.vdd, window, setup.vdd / 2, SEED_CYCLES)
     return level.ib_spacing_s, level.qb_spacing_s, level.period_s, seconds, instance_ns
+
+
+# Figures of the curve
+
+# A cell runs while its outputs cross mid-rail every cycle and swing half the supply
+RUNNING_SWING = 0.5
+
+
+class Figures:
+    """Collect each figure, or the reason it could not be measured."""
+
+    def __init__(self):
+        self.values, self.missing = {}, {}
+
+    def take(self, name, compute):
+        try:
+            self.values[name] = float(compute())
+        except (measure.MeasurementError, ActuatorError, ValueError, ZeroDivisionError) as error:
+            self.missing[name] = str(error)
+
+    def report(self):
+        for name, value in self.values.items():
+            print(f"{name} = {value:.6g}", flush=True)
+        for name, reason in self.missing.items():
+            log(f"{name} could not be measured: {reason}")
+
+
+def curve_figures(result, vdd, figures):
+    levels = np.array(result["levels_v"])
+    spacing = np.array(result["spacing_s"])
+    middle = vdd / 2
+    log("level   vq V    I-Q spacing ps   cell A ps   cell B ps   pump nA    duty I/Q/Ib/Qb %")
+    for index, level in enumerate(levels):
+        duty = result["duty"][index]
+        log(f"{index:5d}   {level:.4f}  {spacing[index] * 1e12:+9.3f}     {result['delay_a_s'][index] * 1e12:8.3f}"
+            f"    {result['delay_b_s'][index] * 1e12:8.3f}   {result['pump_a'][index] * 1e9:+8.1f}   "
+            + "/".join(f"{duty[phase]:.3f}" for phase in measure.PHASES))
+    gains, one_sign, ratio = gain_figures(levels, spacing)
+    cell_a = slopes(levels, result["delay_a_s"])
+    cell_b = slopes(levels, result["delay_b_s"])
+    for index, gain in enumerate(gains):
+        log(f"gain {levels[index]:.3f} to {levels[index + 1]:.3f} V: I-Q {gain / 1e-12:+.2f} ps/V, "
+            f"cell A {cell_a[index] / 1e-12:+.2f} ps/V, cell B {cell_b[index] / 1e-12:+.2f} ps/V")
+    figures.take("gain_ps_per_v", lambda: float(np.polyfit(levels, spacing, 1)[0]) / 1e-12)
+    figures.take("gain_one_sign", lambda: one_sign)
+    figures.take("gain_ratio", lambda: ratio)
+    low, high = reach(levels, spacing, middle)
+    figures.take("reach_low_ps", lambda: low / 1e-12)
+    figures.take("reach_high_ps", lambda: high / 1e-12)
+    figures.take("duty_move_pct", lambda: max(max(abs(duty[phase] - result["duty"][2][phase])
+                                                  for phase in measure.PHASES) for duty in result["duty"]))
+    figures.take("loop_sign_ok", lambda: loop_sign(levels, result["pump_a"]))
+    figures.take("balance_vq_v", lambda: balance(levels, result["pump_a"]))
+    figures.take("cell_swing_v", lambda: result["swing_v"])
+    figures.take("cells_running", lambda: result["swing_v"] >= RUNNING_SWING * vdd)
+    if result["cq_f"] is None:
+        figures.missing["cq_ff"] = result["free_error"]
+        figures.missing["tau_ns"] = "no Cq from the free run"
+    else:
+        tau, current, gain = time_constant(result["cq_f"], levels, spacing, result["pump_a"],
+                                           float(np.mean(result["period_s"])), middle)
+        figures.take("cq_ff", lambda: result["cq_f"] / 1e-15)
+        figures.take("pump_current_ua", lambda: current / 1e-6)
+        figures.take("tau_ns", lambda: tau / 1e-9)
