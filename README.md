@@ -1,15 +1,18 @@
 # ourquad
 
-ourquad is receive-clock IP for the die-to-die link of an accelerator chiplet, on the ASAP7 predictive PDK (LVT FinFETs, 0.7 V ±5%, -40 to 125 °C). It takes the forwarded clock at 7.2 to 8.8 GHz and gives the lane samplers four phases at half that rate, I, Q, Ib and Qb, 90 degrees apart with 50% duty cycle. The divider is a two-stage pseudo-differential ring injection-locked at its tails, following the multi-phase injection principle of programmable ring injection-locked dividers (Yu et al., "Sub-mW Multi-GHz CMOS Dual-Modulus Prescalers Based on Programmable Injection-Locked Frequency Dividers", 2008, Section II). An analog loop trims quadrature by skewing the two stages' starve currents, and 5-bit rise and fall trims in the output buffers correct the duty cycle.
+ourquad is receive-clock IP for the die-to-die link of an accelerator chiplet, on the ASAP7 predictive PDK (LVT FinFETs, 0.7 V ±5%, -40 to 125 °C). It takes the forwarded clock at 7.2 to 8.8 GHz and gives the lane samplers four phases at half that rate, I, Q, Ib and Qb, 90 degrees apart with 50% duty cycle. The divider is a two-stage pseudo-differential ring injection-locked at its tails, following the multi-phase injection principle of programmable ring injection-locked dividers (Yu et al., "Sub-mW Multi-GHz CMOS Dual-Modulus Prescalers Based on Programmable Injection-Locked Frequency Dividers", 2008, Section II). An analog loop trims the quadrature after the ring. A delay cell of the ring stage's own topology (qdelay) follows each stage and drives that stage's two buffers, and the quadrature pump steers a copy of the range current between the two cells, so raising vq speeds one cell and slows the other while the ring never sees vq. 5-bit rise and fall trims in the output buffers correct the duty cycle.
+
+The loop acts after the ring because the injection pins each stage's crossings. An earlier design skewed the starve between the two ring stages, and on transistors that moved the outputs' pulse centres by +9.5 ps/V at tt, +15.5 ps/V at ss_hot and -16.9 ps/V at ff_cold, so no wiring of the pump was negative feedback at every corner, and its reach was bounded near 2.8 ps against the 10 ps preset (design failure "Quadrature skew inside the ring"). With vq at mid-rail the symmetric ring is in quadrature by itself within 0.4 ps at every corner (the record "Loop held at mid-rail"), so the qdelay cells only have to trim what mismatch and loads add.
 
 ```
-ckp ─┤rx├─ ck  ─┐                 ┌► buf ─ I  ─┐
-ckn ─┤rx├─ ckb ─┴► inject ─► ilro ┼► buf ─ Q  ─┼─► lane samplers (one each)
-                   vsa, vsb ▲     ├► buf ─ Ib ─┤   every phase also drives qdet,
-                            │     └► buf ─ Qb ─┘   a mon_xor input and a TSPC input
-            skew ◄── qpump ◄── qdet (XOR of I, Q and XNOR of Ib, Qb)
+ckp ─┤rx├─ ck  ─┐                                ┌► buf ─ I  ─┐
+ckn ─┤rx├─ ckb ─┴► inject ─► ilro A ─► qdelay A ─┴► buf ─ Ib ─┤
+                             ilro B ─► qdelay B ─┬► buf ─ Q  ─┼─► lane samplers (one each)
+  bias (range DAC) ─► vsn, vsp, vinj    ▲        └► buf ─ Qb ─┘   every phase also drives qdet,
+            └─► vsp ─► skew ────────────┘ vsna, vspa, vsnb, vspb    a mon_xor input and a TSPC input
+                        ▲ vq ◄── qpump ◄── qdet (XOR of I, Q and XNOR of Ib, Qb)
 duty_det x4 ─► sense ─► strongarm ─► logic ◄── mon_xor, rdac (monitor)
-I ─► tspc /8 ─► clk_ring (logic clock)     ck ─► tspc /16 ─► clk_ref (counted)
+I ─► tspc /8 ─► clk_ring (logic clock)     ck ─► tspc /16 ─► clk_ref (counted, watchdog)
 ```
 
 Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device. `circuits/ourquad.sp` joins them. The logic is SystemVerilog in `logic/`, and the real-number model in `model/`. The flow is not built yet (see `signoff/pending`).
