@@ -87,8 +87,8 @@ def main():
         circuit = ring.Ring()
         log(f"corner {bench.corner}, vdd {bench.vdd} V, folder {bench.folder}, {workers} workers")
         log("deck: receivers, injection, bias and both stages on the bias's vsn and vsp, each ring node loaded by "
-            "its qdelay cell with the cell's starve on the same references and each cell output by one buffer "
-            "input; no skew and no vq")
+            "its qdelay cell on the skew's references, the skew's vq joined to the bias's vref, and each cell "
+            "output by one buffer input")
         # Band 8 of every range and the two ends of the tuning span first, then the bands that the band
         # search visits for clocks in the specification's range
         first = [(code, RANGE_BAND) for code in range(ring.RANGES)] + [SLOWEST, FASTEST]

@@ -16,7 +16,8 @@ ROOT = spice.ROOT
 RANGES = 8
 BANDS = 16
 PHASES = measure.PHASES
-RING_CELLS = {"rx": 2, "inject": 1, "bias": 1, "ilro_stage": 2, "qdelay": 2}
+RING_CELLS = {"rx": 2, "inject": 1, "bias": 1, "ilro_stage": 2, "qdelay": 2, "skew": 1}
+SKEW_PAIRS = (("vsna", "vspa"), ("vsnb", "vspb"))
 BUFFER_OUTPUTS = {"i": "I", "q": "Q", "ib": "Ib", "qb": "Qb"}
 RESET_STATE = (0, 15)
 
@@ -77,12 +78,13 @@ def log(text):
 # Ring part of the top netlist
 
 class Ring:
-    """The ring's blocks as circuits/ourquad.sp wires them, with the qdelay cells as the ring's load.
+    """The ring's blocks as circuits/ourquad.sp wires them, with the qdelay cells and the skew as the ring's load.
 
     phases maps each output phase to the ring node that feeds it: the
     qdelay input on the same side as the qdelay output that drives that
     phase's buffer. loads holds the qdelay outputs, each loaded by one
-    buffer input.
+    buffer input. The skew's vq is joined to the bias's vref, where the
+    quadrature loop holds it when disabled, so the cells are balanced.
     """
 
     def __init__(self, path=None):
@@ -114,6 +116,16 @@ class Ring:
         bias = self._bias(path)
         references = {port: cell_net(bias, port) for port in ("vsn", "vsp")}
 
+        # Join the skew's vq to the bias's vref
+        skew = next(tokens for tokens in self.instances if tokens[-1] == "skew")
+        for port, net in references.items():
+            if cell_net(skew, port) != net:
+                raise RingError(f"{path}: {skew[0]} takes {cell_net(skew, port)} on {port}, not the bias's {net}")
+        tie = {cell_net(skew, "vq"): cell_net(bias, "vref")}
+        self.instances = [[tie.get(token, token) for token in tokens[:-1]] + [tokens[-1]] for tokens in self.instances]
+        skew = next(tokens for tokens in self.instances if tokens[-1] == "skew")
+        starves = [tuple(cell_net(skew, port) for port in pair) for pair in SKEW_PAIRS]
+
         # Check that both stages take the bias's own starve references
         stages = [tokens for tokens in self.instances if tokens[-1] == "ilro_stage"]
         for tokens in stages:
@@ -125,7 +137,8 @@ class Ring:
 
         # Trace each buffer back through its qdelay cell to the ring node
         self.phases, self.loads = {}, {}
-        for index, tokens in enumerate(self.instances):
+        used = set()
+        for tokens in self.instances:
             if tokens[-1] != "qdelay":
                 continue
             for side in ("p", "n"):
@@ -136,12 +149,14 @@ class Ring:
                     if net == output:
                         self.phases[phase], self.loads[phase] = node, output
 
-            # Tie the cell's starve to the bias's references, since the skew that sets it in the top is not in
-            # the ring's deck. The cell then carries the range current instead of the skew's larger share at
-            # balance, which moves only its own edges, and the ring sees the cell's input gates either way.
-            ports = cell_ports("qdelay")
-            self.instances[index] = [references[port] if port in references else token
-                                     for port, token in zip(["name"] + ports, tokens[:-1])] + [tokens[-1]]
+            # Check that the cell hangs on one of the skew's reference pairs
+            starve = (cell_net(tokens, "vsn"), cell_net(tokens, "vsp"))
+            if starve not in starves:
+                raise RingError(f"{path}: {tokens[0]} takes {starve[0]} and {starve[1]} as its starve, not one of "
+                                f"the skew's pairs {starves}")
+            if starve in used:
+                raise RingError(f"{path}: both qdelay cells take the skew's {starve[0]} and {starve[1]}")
+            used.add(starve)
         if set(self.phases) != set(PHASES) or len(set(self.phases.values())) != len(PHASES):
             raise RingError(f"{path}: the qdelay cells drive buffers {sorted(self.phases)} from ring nodes "
                             f"{sorted(set(self.phases.values()))}, four of each expected")
@@ -162,7 +177,7 @@ class Ring:
             if not (net in ("en", "injen", "kick") or re.fullmatch(r"(band|range)_t\d+", net)):
                 raise RingError(f"{path}: top port {net} reaches the ring's blocks but has no source in the ring bench")
         for line in lines[1:]:
-            tokens = line.split()
+            tokens = [tie.get(token, token) for token in line.split()]
             if tokens and tokens[0].lower().startswith("cw_") and tokens[1] in nets:
                 self.wires.append(tokens)
 

@@ -444,13 +444,24 @@ class Netlist(unittest.TestCase):
         self.assertEqual(circuit.loads, {"I": "da_n", "Ib": "da_p", "Q": "db_p", "Qb": "db_n"})
         setup = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=0.7)
         text = ring.deck(setup, circuit, ring.Job("idle", (4, 5), 1e-9, ring.Clock([(0.0, 8e9)])))
-        self.assertIn("Xqdelay_a a_p a_n da_p da_n vsn vsp vdd 0 qdelay\n", text)
-        self.assertIn("Xqdelay_b b_p b_n db_p db_n vsn vsp vdd 0 qdelay\n", text)
+        self.assertIn("Xskew vref vsn vsp vsna vspa vsnb vspb ibias vdd 0 skew\n", text)
+        self.assertIn("Xqdelay_a a_p a_n da_p da_n vsna vspa vdd 0 qdelay\n", text)
+        self.assertIn("Xqdelay_b b_p b_n db_p db_n vsnb vspb vdd 0 qdelay\n", text)
         self.assertIn("Xload_i da_n vdd 0 buf_input\n", text)
         self.assertIn("Cw_a_p a_p 0 {0.15f*wire_scale}\n", text)
+        self.assertIn("Cw_vsna vsna 0 {0.15f*wire_scale}\n", text)
+        self.assertIn("Cw_vq vref 0 {0.15f*wire_scale}\n", text)
         self.assertIn("v(a_n) v(b_p) v(a_p) v(b_n)", text)
-        for absent in ("skew", "vsna", "Vq", "vq", "Xbuf"):
+        for absent in ("Vq", " vq ", "Xbuf"):
             self.assertNotIn(absent, text)
+
+    def test_qdelay_cells_on_one_skew_pair_fail(self):
+        with self.assertRaises(ring.RingError):
+            ring.Ring(CASES / "ring_top_shared_starve.sp")
+
+    def test_qdelay_cell_on_the_bias_references_fails(self):
+        with self.assertRaises(ring.RingError):
+            ring.Ring(CASES / "ring_top_tied_starve.sp")
 
     def test_skewed_stage_fails(self):
         with self.assertRaises(ring.RingError):
