@@ -34,6 +34,10 @@ PRESET_MARGIN = 20e-3
 PRESET_RETRIES = (5e-3, 0.0)
 FIRST_STEP_FAILURES = ("initial timepoint", "Transient op failed", "operating point could not be simulated")
 PARK_CLOCK_HZ = 8e9
+RECEIVER_NODE = "g"
+RECEIVER_CLOCKS = (7.2e9, 8.8e9)
+RECEIVER_NS = 48.0
+RECEIVER_WINDOW = 16
 
 # The pump's range about mid-rail and the step of the skew's gain, read by the loop and model benches
 PUMP_SPAN = 0.2
@@ -365,8 +369,12 @@ def pulsed(net, rise, fall, vdd):
             f"N{net}_n2 {net} {net}_mid 0 0 nmos_lvt nfin=2 l=20n"]
 
 
-def deck(setup, ring, job, margin=PRESET_MARGIN):
-    """Return the deck text for one job."""
+def deck(setup, ring, job, margin=PRESET_MARGIN, receivers=None):
+    """Return the deck text for one job.
+
+    receivers maps each receiver instance to the level its coupled input
+    settles at with the clock running (receiver_levels).
+    """
     vdd = setup.vdd
     code, band = job.state
     if not (0 <= code < RANGES and 0 <= band < BANDS):
@@ -407,6 +415,10 @@ def deck(setup, ring, job, margin=PRESET_MARGIN):
     # step of parked runs at ss_hot (free_r6_b04) and 20 mV that of a parked run at ff_cold (free_r4_b08).
     preset = {name: min(max(value, margin), vdd - margin) for name, value in preset.items()}
     nodes = {ring.phases.get(name, name): value for name, value in preset.items()}
+
+    # Start each receiver's coupled input at its running level, because from the operating point it creeps by
+    # about 5 mV with a 7 ns time constant, and a locked ring's phase follows it by tens of ppm of period
+    nodes |= {f"{instance.lower()}.{RECEIVER_NODE}": level for instance, level in (receivers or {}).items()}
     lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()))
     vectors = " ".join(f"v({ring.phases[phase]})" for phase in PHASES) + f" v({ring.clock}) v({ring.reset})"
 
@@ -486,7 +498,7 @@ def simulate(setup, ring, job):
     attempt = 0
     while True:
         margin = margins[attempt]
-        text = deck(setup, ring, job, margin)
+        text = deck(setup, ring, job, margin, receiver_levels(setup, ring, job.clock.segments[0][1]))
         try:
             with gate or nullcontext():
                 output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist,
@@ -517,6 +529,90 @@ def simulate(setup, ring, job):
         kind[1] += job.stop * 1e9 * instance_count(setup, ring)
         kind[2] += seconds
     return waves
+
+
+RECEIVER_LEVELS = {}
+RECEIVER_LOCK = threading.Lock()
+
+
+def receiver_deck(setup, ring, clock_hz):
+    """Return a deck of the ring's receivers alone on the forwarded clock, long enough for their bias to settle."""
+    receivers = [tokens for tokens in ring.instances if tokens[-1] == "rx"]
+    stop = RECEIVER_NS * 1e-9
+    vectors = " ".join(f"v({tokens[0].lower()}.{RECEIVER_NODE})" for tokens in receivers)
+    lines = [f"* Receivers at {clock_hz / 1e9:.4f} GHz",
+             f".include {setup.header}",
+             f".include {setup.netlist}",
+             "",
+             f"Vdd vdd 0 {setup.vdd}"]
+    lines += Clock([(0.0, clock_hz)]).sources(setup.vdd, stop)
+    lines += [" ".join("0" if token == "vss" else token for token in tokens) for tokens in receivers]
+    lines += [".option method=trap",
+              ".control",
+              f"save {vectors}",
+              f"tran {STEP} {stop:.6e} 0 {STEP}",
+              'echo "ourquad: tran done"',
+              "rusage everything",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata waves.txt {vectors}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", [tokens[0] for tokens in receivers]
+
+
+def receiver_level(setup, ring, clock_hz):
+    """Return {receiver instance: volts}, each coupled input's mean over the last cycles of a receiver run."""
+    text, names = receiver_deck(setup, ring, clock_hz)
+    folder = Path(setup.folder) / "ring" / f"receivers_{clock_hz / 1e9:.4f}"
+    folder.mkdir(parents=True, exist_ok=True)
+    with PROCESSES["limit"] or nullcontext():
+        output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist)
+    match = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.MULTILINE)
+    if not match:
+        raise RingError(f"receivers at {clock_hz / 1e9:.4f} GHz: ngspice printed no analysis time; see {folder}")
+    vectors = [f"v({name.lower()}.{RECEIVER_NODE})" for name in names]
+    data = measure.read_wrdata(folder / "waves.txt", vectors)
+    stop = RECEIVER_NS * 1e-9
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise RingError(f"receivers at {clock_hz / 1e9:.4f} GHz: the run ended at {data['time'][-1] * 1e9:.4f} ns")
+    inside = data["time"] >= stop - RECEIVER_WINDOW / clock_hz
+    levels = {name: float(np.mean(data[vector][inside])) for name, vector in zip(names, vectors)}
+
+    # Count the run, its instances being the receivers and their pads
+    count = sum(1 for line in receiver_cell_lines() if line[:1].upper() in ("N", "R", "C")) * len(names) + 2 * len(names)
+    ledger = cost(setup)
+    with ledger.lock:
+        ledger.runs += 1
+        ledger.seconds += float(match.group(1))
+        ledger.simulated_ns += RECEIVER_NS
+        ledger.instance_ns += RECEIVER_NS * count
+        kind = ledger.kinds.setdefault("receivers", [0, 0.0, 0.0])
+        kind[0] += 1
+        kind[1] += RECEIVER_NS * count
+        kind[2] += float(match.group(1))
+    return levels
+
+
+def receiver_cell_lines():
+    text = re.sub(r"\n\+", " ", (ROOT / "circuits" / "rx.sp").read_text())
+    match = re.search(r"^\.subckt\s+rx\b.*?\n(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match or not re.search(rf"^C\S*\s+in\s+{RECEIVER_NODE}\s", match.group(1), re.MULTILINE):
+        raise RingError(f"circuits/rx.sp has no coupling capacitor from in to {RECEIVER_NODE}")
+    return [line.strip() for line in match.group(1).splitlines() if line.strip()]
+
+
+def receiver_levels(setup, ring, clock_hz):
+    """Return {receiver instance: volts} at a clock, interpolated in frequency between receiver runs at
+    RECEIVER_CLOCKS, which the bench makes once."""
+    key = (id(setup), id(ring))
+    with RECEIVER_LOCK:
+        if key not in RECEIVER_LEVELS:
+            RECEIVER_LEVELS[key] = [receiver_level(setup, ring, hz) for hz in RECEIVER_CLOCKS]
+        low, high = RECEIVER_LEVELS[key]
+    fraction = (clock_hz - RECEIVER_CLOCKS[0]) / (RECEIVER_CLOCKS[1] - RECEIVER_CLOCKS[0])
+    fraction = min(max(fraction, 0.0), 1.0)
+    return {name: low[name] + fraction * (high[name] - low[name]) for name in low}
 
 
 def read_waves(setup, ring, job, seconds=0.0):
