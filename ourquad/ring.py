@@ -571,16 +571,10 @@ def receiver_level(setup, ring, clock_hz):
     match = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.MULTILINE)
     if not match:
         raise RingError(f"receivers at {clock_hz / 1e9:.4f} GHz: ngspice printed no analysis time; see {folder}")
-    vectors = [f"v({name.lower()}.{RECEIVER_NODE})" for name in names]
-    data = measure.read_wrdata(folder / "waves.txt", vectors)
-    stop = RECEIVER_NS * 1e-9
-    if data["time"][-1] < stop * (1 - 1e-6):
-        raise RingError(f"receivers at {clock_hz / 1e9:.4f} GHz: the run ended at {data['time'][-1] * 1e9:.4f} ns")
-    inside = data["time"] >= stop - RECEIVER_WINDOW / clock_hz
-    levels = {name: float(np.mean(data[vector][inside])) for name, vector in zip(names, vectors)}
+    levels = settled_levels(folder / "waves.txt", names, clock_hz, RECEIVER_NS * 1e-9)
 
     # Count the run, its instances being the receivers and their pads
-    count = sum(1 for line in receiver_cell_lines() if line[:1].upper() in ("N", "R", "C")) * len(names) + 2 * len(names)
+    count = (sum(line[:1].upper() in ("N", "R", "C") for line in receiver_cell_lines()) + 2) * len(names)
     ledger = cost(setup)
     with ledger.lock:
         ledger.runs += 1
@@ -594,11 +588,24 @@ def receiver_level(setup, ring, clock_hz):
     return levels
 
 
-def receiver_cell_lines():
-    text = re.sub(r"\n\+", " ", (ROOT / "circuits" / "rx.sp").read_text())
+def settled_levels(path, names, clock_hz, stop):
+    """Return {receiver instance: volts}, the mean of each coupled input over the last RECEIVER_WINDOW clock cycles."""
+    vectors = [f"v({name.lower()}.{RECEIVER_NODE})" for name in names]
+    data = measure.read_wrdata(path, vectors)
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise RingError(f"{path}: the receiver run ended at {data['time'][-1] * 1e9:.4f} ns, "
+                        f"short of {stop * 1e9:.4f} ns")
+    inside = data["time"] >= stop - RECEIVER_WINDOW / clock_hz
+    return {name: float(np.mean(data[vector][inside])) for name, vector in zip(names, vectors)}
+
+
+def receiver_cell_lines(path=None):
+    """Return the element lines of the receiver's subcircuit, checking that it couples in to RECEIVER_NODE."""
+    path = Path(path or ROOT / "circuits" / "rx.sp")
+    text = re.sub(r"\n\+", " ", path.read_text())
     match = re.search(r"^\.subckt\s+rx\b.*?\n(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match or not re.search(rf"^C\S*\s+in\s+{RECEIVER_NODE}\s", match.group(1), re.MULTILINE):
-        raise RingError(f"circuits/rx.sp has no coupling capacitor from in to {RECEIVER_NODE}")
+        raise RingError(f"{path} has no coupling capacitor from in to {RECEIVER_NODE}")
     return [line.strip() for line in match.group(1).splitlines() if line.strip()]
 
 

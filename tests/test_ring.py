@@ -476,6 +476,62 @@ class Netlist(unittest.TestCase):
             ring.Ring(CASES / "ring_top_one_stage.sp")
 
 
+class Receivers(unittest.TestCase):
+    def test_levels_interpolate_in_frequency(self):
+        print("receiver levels between the two receiver runs", flush=True)
+        setup, circuit = SimpleNamespace(), SimpleNamespace()
+        ring.RECEIVER_LEVELS[(id(setup), id(circuit))] = [{"Xrxp": 0.360, "Xrxn": 0.370}, {"Xrxp": 0.380, "Xrxn": 0.350}]
+        middle = ring.receiver_levels(setup, circuit, 8.0e9)
+        self.assertAlmostEqual(middle["Xrxp"], 0.370, places=9)
+        self.assertAlmostEqual(middle["Xrxn"], 0.360, places=9)
+        self.assertAlmostEqual(ring.receiver_levels(setup, circuit, 7.6e9)["Xrxp"], 0.365, places=9)
+        self.assertAlmostEqual(ring.receiver_levels(setup, circuit, 7.6e9)["Xrxn"], 0.365, places=9)
+        self.assertEqual(ring.receiver_levels(setup, circuit, 3e9), {"Xrxp": 0.360, "Xrxn": 0.370})
+        self.assertEqual(ring.receiver_levels(setup, circuit, 18e9), {"Xrxp": 0.380, "Xrxn": 0.350})
+
+    def test_settled_level_is_the_mean_over_the_last_cycles(self):
+        print("receiver level from a settling wave", flush=True)
+        folder = Path(tempfile.mkdtemp())
+        time = np.arange(0.0, 48e-9 + 1e-13, 2e-12)
+        creep = 0.36 + 0.005 * (1 - np.exp(-time / 7e-9))
+        swing = 0.2 * np.sin(2 * math.pi * 8e9 * time)
+        lines = ["time v(xrxp.g) time v(xrxn.g)"]
+        lines += [f"{t:.6e} {a:.7f} {t:.6e} {b:.7f}" for t, a, b in zip(time, creep + swing, 0.7 - creep - swing)]
+        (folder / "waves.txt").write_text("\n".join(lines) + "\n")
+        levels = ring.settled_levels(folder / "waves.txt", ["Xrxp", "Xrxn"], 8e9, 48e-9)
+        self.assertAlmostEqual(levels["Xrxp"], 0.365, delta=2e-5)
+        self.assertAlmostEqual(levels["Xrxn"], 0.335, delta=2e-5)
+        with self.assertRaises(ring.RingError):
+            ring.settled_levels(folder / "waves.txt", ["Xrxp", "Xrxn"], 8e9, 60e-9)
+        with self.assertRaises(MeasurementError):
+            ring.settled_levels(folder / "missing.txt", ["Xrxp", "Xrxn"], 8e9, 48e-9)
+        with self.assertRaises(MeasurementError):
+            ring.settled_levels(folder / "waves.txt", ["Xrxq"], 8e9, 48e-9)
+
+    def test_decks_start_the_receivers_at_their_levels(self):
+        print("receiver levels in the decks", flush=True)
+        circuit = ring.Ring(CASES / "ring_top_qdelay.sp")
+        setup = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=0.7)
+        job = ring.Job("idle", (4, 5), 1e-9, ring.Clock([(0.0, 8e9)]))
+        text = ring.deck(setup, circuit, job, receivers={"Xrxp": 0.3646, "Xrxn": 0.3644})
+        self.assertIn(" v(xrxp.g)=0.36460 v(xrxn.g)=0.36440\n", text)
+        self.assertNotIn("xrxp.g", ring.deck(setup, circuit, job))
+        text, names = ring.receiver_deck(setup, circuit, 7.2e9)
+        self.assertEqual(names, ["Xrxp", "Xrxn"])
+        self.assertIn("Xrxp ckp ck vdd 0 rx\n", text)
+        self.assertIn("Rckp ckp_source ckp 50\n", text)
+        self.assertIn("wrdata waves.txt v(xrxp.g) v(xrxn.g)\n", text)
+        self.assertNotIn("inject", text)
+
+    def test_receiver_without_its_coupling_capacitor_fails(self):
+        self.assertEqual(sum(line[0] in "NRC" for line in ring.receiver_cell_lines()), 8)
+        folder = Path(tempfile.mkdtemp())
+        text = (ring.ROOT / "circuits" / "rx.sp").read_text()
+        (folder / "rx.sp").write_text(text.replace("Cc in g", "Cc in h"))
+        with self.assertRaises(ring.RingError):
+            ring.receiver_cell_lines(folder / "rx.sp")
+
+
 class Instances(unittest.TestCase):
     def test_blank_lines_and_comments_are_not_instances(self):
         print("ring deck instance count", flush=True)
