@@ -1105,9 +1105,10 @@ def free_running(setup, states, workers=4, ring=None, known=None):
                 continue
             periods[state] = period_from_events(crossings)
             first = ring_edges(wave).rise
-            if len(first):
+            delay = receiver_delay(wave)
+            if len(first) and delay is not None:
                 with FIRST_RISES_LOCK:
-                    FIRST_RISES[(id(setup), state)] = (float(first[0]), periods[state])
+                    FIRST_RISES[(id(setup), state)] = (float(first[0]), periods[state], delay)
         pending = retry
     missing = [state for state in states if state not in periods]
     if missing:
@@ -1147,15 +1148,33 @@ class Lock:
         return (self.reference_phase + math.asin(ratio) / (2 * math.pi)) % 1.0
 
 
+def receiver_delay(waves):
+    """Return the median delay from the source's rising mid-rail crossings to ck's, or None without a pair.
+
+    The source's first crossing starts from mid-rail and gives ck no rise of its own, so each ck rise is paired
+    with the latest source rise before it.
+    """
+    sources = waves.job.clock.crossings(waves.time[-1])[0::2]
+    rises = clock_rises(waves)
+    rises = rises[rises > sources[0]] if len(sources) else rises[:0]
+    if not len(rises):
+        return None
+    latest = sources[np.searchsorted(sources, rises, "right") - 1]
+    return float(np.median(rises - latest))
+
+
 def preset_clock(setup, state, clock_hz, phase):
-    """Return a clock whose first cycles put the ring near a given phase, from its parked start."""
+    """Return a clock whose first cycles put the ring near a given phase against ck, from its parked start.
+
+    The phase is taken against ck, so the source's edges are placed the receivers' delay earlier.
+    """
     key = (id(setup), tuple(state))
     with FIRST_RISES_LOCK:
         known = FIRST_RISES.get(key)
     if known is None or phase is None:
         return Clock([(0.0, clock_hz)])
     period = 1 / clock_hz
-    delay = (known[0] - phase * period) % period
+    delay = (known[0] - phase * period - known[2]) % period
     if delay < FIRST_EDGE:
         delay += period
     return Clock([(0.0, clock_hz)], delay=delay)
