@@ -523,6 +523,28 @@ class Receivers(unittest.TestCase):
         self.assertIn("wrdata waves.txt v(xrxp.g) v(xrxn.g)\n", text)
         self.assertNotIn("inject", text)
 
+    def test_receiver_delay_and_clock_placement(self):
+        print("receiver delay and the locked runs' clock placement", flush=True)
+        clock = ring.Clock([(0.0, 8e9)])
+        time = np.arange(0.0, 1e-9, 0.5e-12)
+        for delay in (12e-12, 30e-12):
+            phase = 2 * math.pi * 8e9 * (time - clock.delay - delay)
+            level = np.where(time < clock.delay + delay, 0.35, 0.35 + 0.35 * np.sin(phase))
+            waves = ring.Waves(time, {}, level, 0.0, ring.Job("idle", (4, 5), 1e-9, clock), 0.7)
+            self.assertAlmostEqual(ring.receiver_delay(waves), delay, delta=0.3e-12)
+        flat = ring.Waves(time, {}, np.full_like(time, 0.35), 0.0, ring.Job("idle", (4, 5), 1e-9, clock), 0.7)
+        self.assertIsNone(ring.receiver_delay(flat))
+
+        # Place the source a period fraction and the receiver delay before the ring's first rise
+        setup = SimpleNamespace()
+        ring.FIRST_RISES[(id(setup), (4, 5))] = (200e-12, 250e-12, 12e-12)
+        placed = ring.preset_clock(setup, (4, 5), 8e9, 0.25)
+        self.assertAlmostEqual(placed.delay, 200e-12 - 0.25 * 125e-12 - 12e-12 - 125e-12, delta=1e-15)
+        ring.FIRST_RISES[(id(setup), (4, 5))] = (200e-12, 250e-12, 30e-12)
+        self.assertAlmostEqual(ring.preset_clock(setup, (4, 5), 8e9, 0.25).delay, 200e-12 - 0.25 * 125e-12 - 30e-12 - 125e-12,
+                               delta=1e-15)
+        self.assertEqual(ring.preset_clock(setup, (4, 5), 8e9, None).delay, ring.FIRST_EDGE)
+
     def test_receiver_without_its_coupling_capacitor_fails(self):
         self.assertEqual(sum(line[0] in "NRC" for line in ring.receiver_cell_lines()), 8)
         folder = Path(tempfile.mkdtemp())
