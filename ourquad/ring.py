@@ -16,7 +16,8 @@ ROOT = spice.ROOT
 RANGES = 8
 BANDS = 16
 PHASES = measure.PHASES
-RING_CELLS = {"rx": 2, "inject": 1, "bias": 1, "ilro_stage": 2, "qdelay": 2}
+RING_CELLS = {"rx": 2, "inject": 1, "bias": 1, "ilro_stage": 2, "qdelay": 2, "skew": 1}
+SKEW_PAIRS = (("vsna", "vspa"), ("vsnb", "vspb"))
 BUFFER_OUTPUTS = {"i": "I", "q": "Q", "ib": "Ib", "qb": "Qb"}
 RESET_STATE = (0, 15)
 
@@ -33,6 +34,10 @@ PRESET_MARGIN = 20e-3
 PRESET_RETRIES = (5e-3, 0.0)
 FIRST_STEP_FAILURES = ("initial timepoint", "Transient op failed", "operating point could not be simulated")
 PARK_CLOCK_HZ = 8e9
+RECEIVER_NODE = "g"
+RECEIVER_CLOCKS = (7.2e9, 8.8e9)
+RECEIVER_NS = 48.0
+RECEIVER_WINDOW = 16
 
 # The pump's range about mid-rail and the step of the skew's gain, read by the loop and model benches
 PUMP_SPAN = 0.2
@@ -77,12 +82,13 @@ def log(text):
 # Ring part of the top netlist
 
 class Ring:
-    """The ring's blocks as circuits/ourquad.sp wires them, with the qdelay cells as the ring's load.
+    """The ring's blocks as circuits/ourquad.sp wires them, with the qdelay cells and the skew as the ring's load.
 
     phases maps each output phase to the ring node that feeds it: the
     qdelay input on the same side as the qdelay output that drives that
     phase's buffer. loads holds the qdelay outputs, each loaded by one
-    buffer input.
+    buffer input. The skew's vq is joined to the bias's vref, where the
+    quadrature loop holds it when disabled, so the cells are balanced.
     """
 
     def __init__(self, path=None):
@@ -114,6 +120,16 @@ class Ring:
         bias = self._bias(path)
         references = {port: cell_net(bias, port) for port in ("vsn", "vsp")}
 
+        # Join the skew's vq to the bias's vref
+        skew = next(tokens for tokens in self.instances if tokens[-1] == "skew")
+        for port, net in references.items():
+            if cell_net(skew, port) != net:
+                raise RingError(f"{path}: {skew[0]} takes {cell_net(skew, port)} on {port}, not the bias's {net}")
+        tie = {cell_net(skew, "vq"): cell_net(bias, "vref")}
+        self.instances = [[tie.get(token, token) for token in tokens[:-1]] + [tokens[-1]] for tokens in self.instances]
+        skew = next(tokens for tokens in self.instances if tokens[-1] == "skew")
+        starves = [tuple(cell_net(skew, port) for port in pair) for pair in SKEW_PAIRS]
+
         # Check that both stages take the bias's own starve references
         stages = [tokens for tokens in self.instances if tokens[-1] == "ilro_stage"]
         for tokens in stages:
@@ -125,7 +141,8 @@ class Ring:
 
         # Trace each buffer back through its qdelay cell to the ring node
         self.phases, self.loads = {}, {}
-        for index, tokens in enumerate(self.instances):
+        used = set()
+        for tokens in self.instances:
             if tokens[-1] != "qdelay":
                 continue
             for side in ("p", "n"):
@@ -136,12 +153,14 @@ class Ring:
                     if net == output:
                         self.phases[phase], self.loads[phase] = node, output
 
-            # Tie the cell's starve to the bias's references, since the skew that sets it in the top is not in
-            # the ring's deck. The cell then carries the range current instead of the skew's larger share at
-            # balance, which moves only its own edges, and the ring sees the cell's input gates either way.
-            ports = cell_ports("qdelay")
-            self.instances[index] = [references[port] if port in references else token
-                                     for port, token in zip(["name"] + ports, tokens[:-1])] + [tokens[-1]]
+            # Check that the cell hangs on one of the skew's reference pairs
+            starve = (cell_net(tokens, "vsn"), cell_net(tokens, "vsp"))
+            if starve not in starves:
+                raise RingError(f"{path}: {tokens[0]} takes {starve[0]} and {starve[1]} as its starve, not one of "
+                                f"the skew's pairs {starves}")
+            if starve in used:
+                raise RingError(f"{path}: both qdelay cells take the skew's {starve[0]} and {starve[1]}")
+            used.add(starve)
         if set(self.phases) != set(PHASES) or len(set(self.phases.values())) != len(PHASES):
             raise RingError(f"{path}: the qdelay cells drive buffers {sorted(self.phases)} from ring nodes "
                             f"{sorted(set(self.phases.values()))}, four of each expected")
@@ -162,7 +181,7 @@ class Ring:
             if not (net in ("en", "injen", "kick") or re.fullmatch(r"(band|range)_t\d+", net)):
                 raise RingError(f"{path}: top port {net} reaches the ring's blocks but has no source in the ring bench")
         for line in lines[1:]:
-            tokens = line.split()
+            tokens = [tie.get(token, token) for token in line.split()]
             if tokens and tokens[0].lower().startswith("cw_") and tokens[1] in nets:
                 self.wires.append(tokens)
 
@@ -350,8 +369,12 @@ def pulsed(net, rise, fall, vdd):
             f"N{net}_n2 {net} {net}_mid 0 0 nmos_lvt nfin=2 l=20n"]
 
 
-def deck(setup, ring, job, margin=PRESET_MARGIN):
-    """Return the deck text for one job."""
+def deck(setup, ring, job, margin=PRESET_MARGIN, receivers=None):
+    """Return the deck text for one job.
+
+    receivers maps each receiver instance to the level its coupled input
+    settles at with the clock running (receiver_levels).
+    """
     vdd = setup.vdd
     code, band = job.state
     if not (0 <= code < RANGES and 0 <= band < BANDS):
@@ -392,6 +415,10 @@ def deck(setup, ring, job, margin=PRESET_MARGIN):
     # step of parked runs at ss_hot (free_r6_b04) and 20 mV that of a parked run at ff_cold (free_r4_b08).
     preset = {name: min(max(value, margin), vdd - margin) for name, value in preset.items()}
     nodes = {ring.phases.get(name, name): value for name, value in preset.items()}
+
+    # Start each receiver's coupled input at its running level, because from the operating point it creeps by
+    # about 5 mV with a 7 ns time constant, and a locked ring's phase follows it by tens of ppm of period
+    nodes |= {f"{instance.lower()}.{RECEIVER_NODE}": level for instance, level in (receivers or {}).items()}
     lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items()))
     vectors = " ".join(f"v({ring.phases[phase]})" for phase in PHASES) + f" v({ring.clock}) v({ring.reset})"
 
@@ -471,7 +498,7 @@ def simulate(setup, ring, job):
     attempt = 0
     while True:
         margin = margins[attempt]
-        text = deck(setup, ring, job, margin)
+        text = deck(setup, ring, job, margin, receiver_levels(setup, ring, job.clock.segments[0][1]))
         try:
             with gate or nullcontext():
                 output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist,
@@ -502,6 +529,97 @@ def simulate(setup, ring, job):
         kind[1] += job.stop * 1e9 * instance_count(setup, ring)
         kind[2] += seconds
     return waves
+
+
+RECEIVER_LEVELS = {}
+RECEIVER_LOCK = threading.Lock()
+
+
+def receiver_deck(setup, ring, clock_hz):
+    """Return a deck of the ring's receivers alone on the forwarded clock, long enough for their bias to settle."""
+    receivers = [tokens for tokens in ring.instances if tokens[-1] == "rx"]
+    stop = RECEIVER_NS * 1e-9
+    vectors = " ".join(f"v({tokens[0].lower()}.{RECEIVER_NODE})" for tokens in receivers)
+    lines = [f"* Receivers at {clock_hz / 1e9:.4f} GHz",
+             f".include {setup.header}",
+             f".include {setup.netlist}",
+             "",
+             f"Vdd vdd 0 {setup.vdd}"]
+    lines += Clock([(0.0, clock_hz)]).sources(setup.vdd, stop)
+    lines += [" ".join("0" if token == "vss" else token for token in tokens) for tokens in receivers]
+    lines += [".option method=trap",
+              ".control",
+              f"save {vectors}",
+              f"tran {STEP} {stop:.6e} 0 {STEP}",
+              'echo "ourquad: tran done"',
+              "rusage everything",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata waves.txt {vectors}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", [tokens[0] for tokens in receivers]
+
+
+def receiver_level(setup, ring, clock_hz):
+    """Return {receiver instance: volts}, each coupled input's mean over the last cycles of a receiver run."""
+    text, names = receiver_deck(setup, ring, clock_hz)
+    folder = Path(setup.folder) / "ring" / f"receivers_{clock_hz / 1e9:.4f}"
+    folder.mkdir(parents=True, exist_ok=True)
+    with PROCESSES["limit"] or nullcontext():
+        output = spice.run(text, folder, name="deck", header=setup.header, netlist=setup.netlist)
+    match = re.search(r"^Total analysis time \(seconds\) = (\S+)", output, re.MULTILINE)
+    if not match:
+        raise RingError(f"receivers at {clock_hz / 1e9:.4f} GHz: ngspice printed no analysis time; see {folder}")
+    levels = settled_levels(folder / "waves.txt", names, clock_hz, RECEIVER_NS * 1e-9)
+
+    # Count the run, its instances being the receivers and their pads
+    count = (sum(line[:1].upper() in ("N", "R", "C") for line in receiver_cell_lines()) + 2) * len(names)
+    ledger = cost(setup)
+    with ledger.lock:
+        ledger.runs += 1
+        ledger.seconds += float(match.group(1))
+        ledger.simulated_ns += RECEIVER_NS
+        ledger.instance_ns += RECEIVER_NS * count
+        kind = ledger.kinds.setdefault("receivers", [0, 0.0, 0.0])
+        kind[0] += 1
+        kind[1] += RECEIVER_NS * count
+        kind[2] += float(match.group(1))
+    return levels
+
+
+def settled_levels(path, names, clock_hz, stop):
+    """Return {receiver instance: volts}, the mean of each coupled input over the last RECEIVER_WINDOW clock cycles."""
+    vectors = [f"v({name.lower()}.{RECEIVER_NODE})" for name in names]
+    data = measure.read_wrdata(path, vectors)
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise RingError(f"{path}: the receiver run ended at {data['time'][-1] * 1e9:.4f} ns, "
+                        f"short of {stop * 1e9:.4f} ns")
+    inside = data["time"] >= stop - RECEIVER_WINDOW / clock_hz
+    return {name: float(np.mean(data[vector][inside])) for name, vector in zip(names, vectors)}
+
+
+def receiver_cell_lines(path=None):
+    """Return the element lines of the receiver's subcircuit, checking that it couples in to RECEIVER_NODE."""
+    path = Path(path or ROOT / "circuits" / "rx.sp")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    match = re.search(r"^\.subckt\s+rx\b.*?\n(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match or not re.search(rf"^C\S*\s+in\s+{RECEIVER_NODE}\s", match.group(1), re.MULTILINE):
+        raise RingError(f"{path} has no coupling capacitor from in to {RECEIVER_NODE}")
+    return [line.strip() for line in match.group(1).splitlines() if line.strip()]
+
+
+def receiver_levels(setup, ring, clock_hz):
+    """Return {receiver instance: volts} at a clock, interpolated in frequency between receiver runs at
+    RECEIVER_CLOCKS, which the bench makes once."""
+    key = (id(setup), id(ring))
+    with RECEIVER_LOCK:
+        if key not in RECEIVER_LEVELS:
+            RECEIVER_LEVELS[key] = [receiver_level(setup, ring, hz) for hz in RECEIVER_CLOCKS]
+        low, high = RECEIVER_LEVELS[key]
+    fraction = (clock_hz - RECEIVER_CLOCKS[0]) / (RECEIVER_CLOCKS[1] - RECEIVER_CLOCKS[0])
+    fraction = min(max(fraction, 0.0), 1.0)
+    return {name: low[name] + fraction * (high[name] - low[name]) for name in low}
 
 
 def read_waves(setup, ring, job, seconds=0.0):
@@ -987,9 +1105,10 @@ def free_running(setup, states, workers=4, ring=None, known=None):
                 continue
             periods[state] = period_from_events(crossings)
             first = ring_edges(wave).rise
-            if len(first):
+            delay = receiver_delay(wave)
+            if len(first) and delay is not None:
                 with FIRST_RISES_LOCK:
-                    FIRST_RISES[(id(setup), state)] = (float(first[0]), periods[state])
+                    FIRST_RISES[(id(setup), state)] = (float(first[0]), periods[state], delay)
         pending = retry
     missing = [state for state in states if state not in periods]
     if missing:
@@ -1029,15 +1148,33 @@ class Lock:
         return (self.reference_phase + math.asin(ratio) / (2 * math.pi)) % 1.0
 
 
+def receiver_delay(waves):
+    """Return the median delay from the source's rising mid-rail crossings to ck's, or None without a pair.
+
+    The source's first crossing starts from mid-rail and gives ck no rise of its own, so each ck rise is paired
+    with the latest source rise before it.
+    """
+    sources = waves.job.clock.crossings(waves.time[-1])[0::2]
+    rises = clock_rises(waves)
+    rises = rises[rises > sources[0]] if len(sources) else rises[:0]
+    if not len(rises):
+        return None
+    latest = sources[np.searchsorted(sources, rises, "right") - 1]
+    return float(np.median(rises - latest))
+
+
 def preset_clock(setup, state, clock_hz, phase):
-    """Return a clock whose first cycles put the ring near a given phase, from its parked start."""
+    """Return a clock whose first cycles put the ring near a given phase against ck, from its parked start.
+
+    The phase is taken against ck, so the source's edges are placed the receivers' delay earlier.
+    """
     key = (id(setup), tuple(state))
     with FIRST_RISES_LOCK:
         known = FIRST_RISES.get(key)
     if known is None or phase is None:
         return Clock([(0.0, clock_hz)])
     period = 1 / clock_hz
-    delay = (known[0] - phase * period) % period
+    delay = (known[0] - phase * period - known[2]) % period
     if delay < FIRST_EDGE:
         delay += period
     return Clock([(0.0, clock_hz)], delay=delay)
