@@ -602,19 +602,34 @@ module logic_tb;
     end_case();
   endtask
 
-  // Hold the quadrature loop 3 ps off and let the monitor read it twice
+  // I-to-Q centre error in the stored quadrature readings, in their units
+  function automatic real centre_units();
+    return (real'($signed(`LOGIC.quad_readings[7:0])) - real'($signed(`LOGIC.quad_readings[15:8]))
+            + real'($signed(`LOGIC.quad_readings[23:16])) - real'($signed(`LOGIC.quad_readings[31:24]))) / 4.0;
+  endfunction
+
+  // Hold the outputs 3 ps from quadrature and let the monitor read them twice
   task automatic limit_quad(input logic monitor);
+    real unit_s, settled;
     begin_case({"limit_quad_monitor_", monitor ? "on" : "off"});
     if (!monitor) cold_start(8.0);
     if (lock !== 1'b1) begin
       fail("no lock to start from");
     end else begin
       write_register(CTRL, 8'h61);
-      dut.pump.vq = dut.pump.vq + QUAD_STEP_S / (dut.pump.SKEW_GAIN_S_PER_V < 0.0 ? -dut.pump.SKEW_GAIN_S_PER_V
-                                                                           : dut.pump.SKEW_GAIN_S_PER_V);
+      wait (dut.qhold === 1'b1);
       repeat (2) @(posedge `LOGIC.mon_pass_done);
-      note({"vq held 3 ps off, quadrature readings ", quad_text()});
-      if (lock !== 1'b1) fail("lock fell with vq held 3 ps off");
+
+      // Step vq from the held residual to 3 ps of centre error. The residual is the pump's offset current
+      // plus the point of vq's ripple at which qhold froze it, and a plain 3 ps step would add it to the offset.
+      unit_s = 2.0 / forwarded_hz / 2048.0;
+      settled = centre_units();
+      dut.pump.vq = dut.pump.vq + (QUAD_STEP_S - settled * unit_s) / dut.pump.SKEW_GAIN_S_PER_V;
+      note($sformatf("centre error %0.2f ps with vq held, readings %s, vq stepped %0.1f mV to hold 3 ps",
+                     settled * unit_s * 1.0e12, quad_text(), (QUAD_STEP_S - settled * unit_s) / dut.pump.SKEW_GAIN_S_PER_V * 1.0e3));
+      repeat (2) @(posedge `LOGIC.mon_pass_done);
+      note({"quadrature held 3 ps off, quadrature readings ", quad_text()});
+      if (lock !== 1'b1) fail("lock fell with the quadrature held 3 ps off");
       if (!monitor && lock === 1'b1) begin
         control_then_lock(8'h21);
         control_then_lock(8'h23);
@@ -1165,7 +1180,12 @@ module logic_tb;
                      settled, earlier, low, high, held));
       if (earlier - settled > VQ_SETTLED_V || settled - earlier > VQ_SETTLED_V)
         fail($sformatf("vq was still moving %0.1f mV in 32 cycles when qhold rose", 1.0e3 * (settled - earlier)));
-      if (held < low || held > high) fail("vq held outside its last 32 cycles' swing");
+
+      // Allow 0.1 mV beyond the swing, since qhold freezes a ripple corner of the cycle in progress, which the
+      // completed cycles do not hold, and vq still creeps by microvolts a cycle
+      if (held < low - VQ_KEPT_V || held > high + VQ_KEPT_V)
+        fail($sformatf("vq held %0.3f mV outside its last 32 cycles' swing",
+                       1.0e3 * (held < low ? low - held : held - high)));
     end
 
     // Lock, then vq must not move for 1 us with qhold high
@@ -1478,10 +1498,13 @@ module logic_tb;
       forwarded_hz = 8.0e9;
       start();
       write_register(CTRL, 8'h70);
-      write_register(LIMIT_QUAD, 8'd8);
+
+      // Write a limit of 1, under every reading the loop's residual leaves (about 0.7 ps, 5 units, at tt)
+      write_register(LIMIT_QUAD, 8'd1);
       write_register(CTRL, 8'h71);
       end_in_fail(OUT_OF_LIMIT, "monitor out of limit");
       note({"quadrature readings ", quad_text()});
+      if (largest(1'b1) <= 1) fail("no quadrature reading lies above the limit of 1, so the case cannot fail the monitor");
       end_case();
       begin_case("duty_fail");
       comparator_offset_v = CLIPPED_OFFSET_V;
