@@ -169,7 +169,10 @@ constant is near 4 ns, settles in the same wait.
 With the quadrature loop enable in CTRL clear, the loop still runs through the
 check, and qhold rises in the first cycle in which the check has passed and the
 duty correction has ended, so vq keeps the level the loop settled at with the
-trims in use. Left at vref, vq would leave the two qdelay cells' mismatch
+trims in use. qhold rises at a fixed phase of the pump's ripple, so vq is held
+at a corner of its swing rather than at its mean, which adds half the ripple
+(about 0.5 ps of centre error at tt) to the residual the pump's offset current
+leaves. Left at vref, vq would leave the two qdelay cells' mismatch
 (about 1.9 ps sigma of centre error) uncorrected. qrst behaves as with the
 loop enabled, high in reset, in the searches, in a retry's band step and
 during a kick. Setting the enable again after lock releases qhold without a
@@ -655,9 +658,9 @@ fails when that state was not reached.
      - after centre_off_4, the clock drifts 2% further from the band in use,
        staying inside 7.2 to 8.8 GHz, and lock holds through 2.5 us
    * - monitor_fail
-     - with LIMIT_QUAD written to 8 before enable, on the model at about
-       1.2 ps, calibration ends with monitor out of limit set, busy clear and
-       lock never high
+     - with LIMIT_QUAD written to 1 before enable, under every reading the
+       loop's residual leaves, calibration ends with monitor out of limit set,
+       busy clear and lock never high
    * - duty_fail
      - with a 200 mV comparator offset, beyond the rdac's reach, calibration
        ends with duty fail set, busy clear and lock never high
@@ -678,8 +681,10 @@ fails when that state was not reached.
      - a limit written one below the largest reading takes effect in the same
        cycle as lock falls, loss of lock and monitor out of limit are set, lock
        stays low through a new calibration with the monitor off, and returns
-       once the limit is raised. The quadrature cases hold the quadrature loop
-       3 ps off first, so that a reading lies above zero
+       once the limit is raised. The quadrature cases first clear the
+       quadrature loop enable and, from the readings at the held vq, step vq
+       to 3 ps of centre error, under the default limit of 32 (3.9 ps at
+       8 GHz), so that a reading lies above zero and lock holds
    * - phase_0 to phase_7
      - with the clock started at eight phases spread over a clk_ref period and
        the nearest band forced, the count check passes and lock comes within
@@ -715,7 +720,8 @@ fails when that state was not reached.
      - with the quadrature loop enable cleared after reset release and vq
        moved 40 mV off where the check releases the pump, vq has moved less
        than 2 mV over the last 32 cycles when qhold rises, which is after the
-       check has passed, vq is held within its last swing, lock comes within
+       check has passed, vq is held within its last swing (0.1 mV allowed,
+       since the frozen ripple corner belongs to the cycle in progress), lock comes within
        3 us, vq moves less than 0.1 mV in the 1 us after lock with qhold high
        and STATUS reads 0x01, and with the enable set again qhold falls, lock
        holds and vq runs within 2 mV of where it settled. The bench prints vq
