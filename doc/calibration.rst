@@ -26,9 +26,10 @@ in Gray code through a two-stage synchroniser. In lock both clocks run at 1/16
 of the forwarded clock, 450 MHz at 7.2 GHz and 550 MHz at 8.8 GHz. Waits and
 windows below are counted in clk_ring cycles.
 
-Both logic clocks are constrained at 800 ps. That covers clk_ring at the fastest
-state that calibration visits (the first range trial at ff_cold, about 1 GHz)
-and clk_ref for a 17.6 GHz forwarded clock. The register port runs on SCLK.
+Both logic clocks are to be constrained at 800 ps. That covers clk_ring at the
+fastest state that calibration visits (the first range trial at ff_cold, about
+1 GHz) and clk_ref for a 17.6 GHz forwarded clock. The flow that applies the
+constraint is not built yet, so no timing of the logic has been run. The register port runs on SCLK.
 
 rst_n is asynchronous and active low. It is released into the clk_ring and
 clk_ref domains through their own reset synchronisers, so the logic leaves reset
@@ -310,7 +311,8 @@ complete conversions, one with chop low and one with chop high, whose decisions
 alternate so that each conversion's next trial is ready when its previous
 decision arrives. A reading takes 16 decisions in about 35 cycles, and the next
 starts in the cycle after the last decision. The monitor waits 14 cycles before
-the first reading of a pass, for the last trims to settle. Passes repeat while
+the first reading of its first pass after it starts, for the last trims to
+settle, and later passes follow at once. Passes repeat while
 monitor enable is set. With monitor enable clear no readings are taken, and the
 stored ones stand.
 
@@ -352,7 +354,10 @@ Lock in STATUS, and the lock output, is asserted when all of these hold:
   skipped,
 - the first monitor pass of this calibration is complete, or monitor enable is
   clear,
-- every stored reading is within its active limit.
+- every stored reading is within its active limit,
+- the watchdog is not holding lock low after a stall, which it does from the
+  stall until the clk_ring domain has seen the kick. While it holds, STATUS
+  reads busy set and lock clear, except in ring fail.
 
 The active limits are LIMIT_DUTY and LIMIT_QUAD as held in the clk_ring domain,
 which follow a register write within 4 cycles. Every stored reading is compared
@@ -409,8 +414,10 @@ while cs_n is high, and held while it is low, so a read sees one consistent
 snapshot. The copy stops within 3 clk_ring cycles of cs_n falling (17 ns at the
 slowest clk_ring of a calibration), so the eighth falling SCLK edge must come
 later than that, which any SCLK up to 100 MHz meets. Written registers cross the other way on a toggle that is
-synchronised into the clk_ring domain, and take effect within 4 cycles. While
-clk_ring is stopped (enable clear), reads return the last copy.
+synchronised into the clk_ring domain, and take effect within 4 cycles. The
+holding registers are reset with the clk_ring domain, so while enable is clear
+STATUS reads 0x40, BAND 0x0F, every TRIM register 16 and every monitor reading
+0. A ring that stops with enable still set leaves the last copy readable.
 
 .. list-table::
    :header-rows: 1
@@ -541,8 +548,8 @@ first.
        lock or in band fail, duty fail, monitor out of limit or ring fail
    * - 7
      - ring stopped
-     - sticky, cleared by restart; set when the watchdog finds clk_ring
-       still for 64 clk_ref cycles. With bits 0, 2, 3, 4 and 6 clear it
+     - sticky, cleared by restart, by clearing enable or by rst_n; set when
+       the watchdog finds clk_ring still for 64 clk_ref cycles. With bits 0, 2, 3, 4 and 6 clear it
        reads as ring fail (``STATUS & 0xDD == 0x80``), the second stall
        before a lock, after which calibration stops until a restart
 
