@@ -55,6 +55,7 @@ Cw_qrst qrst 0 {0.15f*wire_scale}
 
 .control
 tran 2p 20n 0 2p
+wrdata waves.txt v(vq) v(xqpump.x) v(xqpump.vpg)
 meas tran v_stop find v(vq) at=6.7n
 meas tran v_min min v(vq) from=6.7n to=20n
 meas tran v_max max v(vq) from=6.7n to=20n
