@@ -154,8 +154,8 @@ Nb3 vd frozen snb vss nmos_lvt nfin=2 l=20n delvtrand={dvt_sigma*agauss(0,1,1)} 
 Nk5 vd frozen m5 vss nmos_lvt nfin=1 l=20n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as Nk3
 
 * loop capacitor and dummy node
-Cq vq vss {20f*cap_scale}  $ 16 to 24 times the gate load on vq at tt, 19 to 30 at ss_hot and 10 to 18 at ff_cold over vq 0.15 to 0.55 V, so the gates do not set the loop capacitance; the running pump copies Cc's charge into vq, which leaves 6 to 9 fF effective at tt for slow moves of vq
-Cd vd vss {20f*cap_scale}  $ equal to Cq, so the dummy node rides the switching ripple as vq does
+Cq vq vss {30f*cap_scale}  $ the replica's node charge reaches vq through the source array at once, which leaves 15.7 fF effective at tt in the loop bench's pump run, so 30 fF holds the time constant near 4.4 ns
+Cd vd vss {30f*cap_scale}  $ equal to Cq, so the dummy node rides the switching ripple as vq does
 Cvn vn vss {40f*cap_scale}  $ holds the sink gates against the kicks of their switching drains, which otherwise move both sinks with the overlap of up and dn
 
 * replica branch at a quarter of the pump current, the output stage of the replica loop
@@ -185,10 +185,10 @@ Nnrep_b4 nrep_m vn vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,
 * near 0.4 V whichever pair is conducting.
 Nra_np ra_na x ra_tn vss nmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
 Nra_nm ra_nb vq ra_tn vss nmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
-Nra_nt ra_tn ibias vss vss nmos_lvt nfin=3 l=1600n delvtrand={dvt_sigma*agauss(0,1,1)}  $ long tail for about 0.1 uA at tt, which keeps the amplifier's gm near 3 uS
+Nra_nt ra_tn ibias vss vss nmos_lvt nfin=3 l=400n delvtrand={dvt_sigma*agauss(0,1,1)}  $ a quarter of the earlier 1600 nm, so the amplifier no longer slews and the replica follows vq while the loop settles
 Nra_pp ra_pa x ra_tp vdd pmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
 Nra_pm ra_pb vq ra_tp vdd pmos_lvt nfin=4 l=30n delvtrand={dvt_sigma*agauss(0,1,1)}  $ four fins near 0.22 V of gate drive, so the pair still conducts at mid-rail
-Nra_pt ra_tp vp vdd vdd pmos_lvt nfin=3 l=1600n delvtrand={dvt_sigma*agauss(0,1,1)}  $ long tail for about 0.1 uA at tt, which keeps the amplifier's gm near 3 uS
+Nra_pt ra_tp vp vdd vdd pmos_lvt nfin=3 l=400n delvtrand={dvt_sigma*agauss(0,1,1)}  $ as Nra_nt
 Nra_dna ra_na ra_na vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode load, one fin keeps its pole well above the loop's unity gain
 Nra_dnb ra_nb ra_nb vdd vdd pmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode load, one fin keeps its pole well above the loop's unity gain
 Nra_dpa ra_pa ra_pa vss vss nmos_lvt nfin=1 l=100n delvtrand={dvt_sigma*agauss(0,1,1)}  $ diode load, one fin keeps its pole well above the loop's unity gain
