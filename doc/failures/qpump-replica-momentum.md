@@ -8,7 +8,7 @@ The pump's source array takes its gate from the replica amplifier, which holds t
 
 ## Fix
 
-The amplifier's tails are 400 nm long instead of 1600 nm, so it no longer slews and x follows vq within about 1 to 5 mV in the same deck at every corner (carry-on 14, 13 and 6 mV at tt, ss_hot and ff_cold, most of it the pump's static offset at the low end of its range). The copied charge then reaches vq at once, as a capacitance of about -14 fF, which left 9 fF effective at tt, so Cq and the dummy node's capacitor go from 20 to 30 fF. The loop bench's pump run then reads 15.7 fF effective at tt. A 160 nm tail followed vq no better at tt, and with it and with 400 nm the replica loop showed no oscillation at ff_cold, where an earlier, faster amplifier had oscillated (design failure "Replica loop oscillating at ff_cold").
+The amplifier's tails are 400 nm long instead of 1600 nm, so it no longer slews and x follows vq within about 1 to 5 mV in the same deck at every corner (carry-on 14, 13 and 6 mV at tt, ss_hot and ff_cold, most of it the pump's static offset at the low end of its range). The copied charge then reaches vq at once, as a capacitance of about -14 fF, which left about 9 fF effective at tt in the same deck with 20 fF, so Cq and the dummy node's capacitor go from 20 to 30 fF. The loop bench's pump run then reads 15.7 fF effective at tt. A 160 nm tail followed vq no better at tt, and with it and with 400 nm the replica loop showed no oscillation at ff_cold, where an earlier, faster amplifier had oscillated (design failure "Replica loop oscillating at ff_cold").
 
 ## Result
 
