@@ -47,7 +47,7 @@ The crossing ff_passive_high was not measured. Its first parked ring run of the 
 
 The reach of ±13 ps is met at ff_cold only. The cells reach about ±11 ps at tt and ff_hot, ±9 ps at ss_cold, ±7 ps at ss_passive_low and ±5 ps at ss_hot, where the range current is highest and the steered fraction, set by 20 kohm against the pairs' tails, is smallest. Each output's duty moves by more than ±0.5% over the pump's range at every run but ss_cold (0.39%), up to 1.38% at ff_hot. The design failure "Quadrature delay cells short of reach with duty held" records the attempts at tt. The cells' delay is mostly set by the ring's slow edges, so about a third of it follows the starve current, and a slowed cell's outputs shift their common mode with the balance of its head and tail.
 
-Every run in the table predates the pump's change of Cq from 20 to 30 fF and of its replica amplifier's tails (design failure "Loop that rang through the pump's replica"), which moves the time constant and no other figure here. The model bench prints the block run's figures with the present pump at every corner in sign-off.
+Every run in the table predates the pump's change of Cq from 20 to 30 fF and of its replica amplifier's tails (design failure "Loop that rang through the pump's replica"), so the rows of Cq, the pump's net current and the time constant describe the earlier pump. The model bench prints the block run's figures with the present pump at every corner in sign-off.
 
 The time constant is 16.3 ns at ss_hot against 12 ns, with the free run's 33.4 fF. With 20 fF times cap_scale and the gates on vq (about 25 fF) it would be about 12 ns, so the figure stands as not met until Cq is read from a settled free run.
 
