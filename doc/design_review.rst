@@ -947,9 +947,14 @@ part that is not built yet, and the entry names that part.
        ±5.3 ps at ss_hot), and each output's duty moves 0.64 to 1.38% over it
        against ±0.5% (design failure "Quadrature delay cells short of reach
        with duty held", eleven variants). Open for the reach and the duty move.
+       With the actuator after the ring the closed loop locked at every
+       corner, with quad_error 0.055, 0.183 and 0.051 ps at tt, ss_hot and
+       ff_cold and duty 49.74 to 50.03% (CI run of commit 06bc5a9,
+       schematic). At ss_hot the preset reaches only 7.59 ps of the 10 ps
+       step (pending quad_step).
      - actuator block run at every corner and crossing; the model bench prints
        its figures from its own curve at every corner in sign-off; loop bench
-       at every corner.
+       at every corner in the CI run of commit 06bc5a9.
    * - 65
      - ±13 ps inside the pump's 0.15 to 0.55 V needs about 65 ps/V. With the
        pump's 7.4 uA and 14.6 fF at tt the time constant would be 1.9 ns, and
@@ -964,7 +969,14 @@ part that is not built yet, and the entry names that part.
        the pump still settled (33.4 fF against about 25 fF on the node). The
        loop bench's own estimate from the pump block run and its curve was
        3.98 ns at tt and 2.25 ns at ff_cold (design runs of benches/loop.py at
-       commit f131e83, schematic). Open at ss_hot and ff_cold.
+       commit f131e83, schematic). The closed loop at tt then rang with a
+       damping ratio near 0.2, because the pump's replica amplifier slewed
+       and carried vq on, so Cq went to 30 fF with faster replica tails
+       (design failure "Loop that rang through the pump's replica"). The
+       loop bench's estimate is then 4.38, 10.01 and 2.71 ns at tt, ss_hot
+       and ff_cold, and the transistor fit 4.60, 21.77 and 2.70 ns (CI run of
+       commit 06bc5a9, schematic). Open at ff_cold, 0.3 ns under 3 ns, and
+       at ss_hot, where the preset outside the pump's range slows the fit.
      - loop bench (expected and fitted time constant), model bench, actuator
        block run.
    * - 66
@@ -978,7 +990,10 @@ part that is not built yet, and the entry names that part.
        deck took 530 s and the two-run form's three runs 2,284 s (design run
        at commit f131e83, schematic), more than a closed run of about 50 ns
        with the new time constant, so sign-off makes the closed run at every
-       corner and the form is never chosen from a run's seconds.
+       corner and the form is never chosen from a run's seconds. With the
+       mended pump the bench took 1,809, 2,459 and 2,183 s at tt, ss_hot and
+       ff_cold on 3 workers in design runs at commits c02f9ff and ea7c85e,
+       over 30 minutes at ss_hot and ff_cold (pending loop-bench-budget).
      - CI: the loop bench's time and instance-ns at every corner.
    * - 67
      - The mismatch bench's 300,000 instance-ns give 18 ns a seed, and the
@@ -1002,7 +1017,9 @@ part that is not built yet, and the entry names that part.
        least 0.47 V at both pump ends at every corner and crossing run. The
        I-to-Ib and Q-to-Qb spacings over 10 seeds are not yet measured at
        every corner, because with mismatch on every device the ring often left
-       lock at the nominal state.
+       lock at the nominal state. In the logic bench's run at commit 87e61d0
+       (model), quad_loop_off settled vq at 0.3628 V, held it at 0.3700 V
+       and locked 2.337 us after reset release.
      - logic bench case quad_loop_off, actuator block run (cells running),
        pending: the seeds and the mismatch bench.
    * - 69
@@ -1016,7 +1033,10 @@ part that is not built yet, and the entry names that part.
        failure "Model loop with the earlier pump wiring"). The model bench
        prints whether its loop is negative feedback and whether that agrees
        with the actuator run: it did at tt, ss_hot and ff_cold (design runs at
-       commit b84713e, schematic block runs, model cases).
+       commit b84713e, schematic block runs, model cases). model_agreement
+       then reads 6.4% at tt and 2.5% at ff_cold, and 46.2% at ss_hot, where
+       the preset sits outside the pump's range (CI run of commit 06bc5a9,
+       pending).
      - model bench at every corner, model_agreement in the loop bench.
    * - 70
      - With ss_hot's model parameters near the top of the range, the nearer
@@ -1030,8 +1050,11 @@ part that is not built yet, and the entry names that part.
        ratio rather than raw count (design failure "Band search that took the
        farther of two bands around the clock"). The logic bench's cold starts sweep 7.2
        to 8.8 GHz every 0.1 GHz at each corner's model parameters. A tie of the
-       two outer bands of a locked pair can still pick the farther band; no
-       sweep start met it with the parameters of commit b84713e.
+       two outer bands of a locked pair can still pick the farther band. No
+       sweep start met it in the logic bench's run at commit 87e61d0 on the
+       parameters of commit b84713e: the worst band was 2.18, 2.40 and 1.65%
+       from the clock at tt, ss_hot and ff_cold, and no clock was more than
+       2.7% from its band (pending case-outer-band-tie).
      - logic bench cases straddle_nearer_fast, straddle_nearer_slow and the
        three cold-start sweeps.
 

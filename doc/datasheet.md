@@ -250,37 +250,72 @@ These are the RTL's counts, in clk_ring cycles unless marked.
 
 ## Results
 
-RESULTS-TO-FILL
+Every figure below simulates the schematic, or the model with its parameters from schematic runs, in the CI run of commit 06bc5a9 (`.ci/run` in a clean clone, 8 cores) unless a row names another run. Nothing is drawn or extracted, so no figure includes layout parasitics beyond the 0.15 fF wire load on every local net.
 
 ### Ring and injection
 
 | Corner | lock_low_ghz | lock_high_ghz | band_overlap_pct | injection_shift_pct | start | Run |
 |---|---|---|---|---|---|---|
+| tt | 6.753 | 9.413 | 5.64 | +0.13 | locked 1.61 ns after `ring_rst` falls | ring bench, CI run of commit 06bc5a9, schematic |
+| ss_hot | 6.890 | 9.115 | 5.80 | -0.60 | locked 2.74 ns after the fall | ring bench, CI run of commit 06bc5a9, schematic |
+| ff_cold | 6.883 | 9.243 | 6.16 | +0.20 | locked 1.61 ns after the fall | ring bench, CI run of commit 06bc5a9, schematic |
+
+The specification asks for a contiguous locked range from at most 7.2 GHz to at least 8.8 GHz and at least 1% of overlap between adjacent bands.
 
 ### Tuning span
 
 | Corner | Forwarded clock, slowest to fastest state | Run |
 |---|---|---|
+| tt | 2.88 GHz (range 0 band 15) to 14.77 GHz (range 7 band 0) | ring bench, CI run of commit 06bc5a9, schematic |
+| ss_hot | 2.41 to 12.14 GHz | ring bench, CI run of commit 06bc5a9, schematic |
+| ff_cold | 3.99 to 18.97 GHz | ring bench, CI run of commit 06bc5a9, schematic |
+
+A clock outside 7.2 to 8.8 GHz but inside this span can lock, because the IP has no time reference of its own.
 
 ### Model
 
 | Corner | cold_start_us | out_of_range_flagged | assertion_failures | model time constant | Run |
 |---|---|---|---|---|---|
+| tt | 2.672 | 2 | 0 | 4.89 ns | model bench, CI run of commit 06bc5a9, model with parameters from schematic runs |
+| ss_hot | 2.656 | 2 | 0 | 11.54 ns | model bench, CI run of commit 06bc5a9, model with parameters from schematic runs |
+| ff_cold | 2.758 | 2 | 0 | 2.77 ns | model bench, CI run of commit 06bc5a9, model with parameters from schematic runs |
+
+The cold start is the worst of starts at 7.2, 8.0 and 8.8 GHz, midway between two bands, and a 7.2 GHz start that forces one band retry, which is the longest at every corner, against 3 us. It includes the range and band search, the injection check, the duty correction and the first monitor pass.
 
 ### Closed loop on transistors
 
 | Corner | locked | quad_step_ps | quad_error_ps (vq held) | duty | vq settled | phase_order | model_settle_error_pct | Run |
 |---|---|---|---|---|---|---|---|---|
+| tt | 1 | 10.52 | 0.055 (0.128) | 49.76 to 49.78% | 0.3506 V | 1 | 6.4 | loop bench, CI run of commit 06bc5a9, schematic |
+| ss_hot | 1 | 7.59, under the 9 ps asked | 0.183 (0.170) | 49.74 to 49.77% | 0.3289 V | 1 | 46.2, over the 20% allowed | loop bench, CI run of commit 06bc5a9, schematic |
+| ff_cold | 1 | 10.54 | 0.051 (0.036) | 50.00 to 50.03% | 0.3677 V | 1 | 2.5 | loop bench, CI run of commit 06bc5a9, schematic |
+
+The quadrature error is the largest deviation of the four rising-edge spacings from a quarter period over 64 output cycles, against 1.5 ps, and the duty is held to 48.5 to 51.5%. The loop's settling time constant was 4.60, 21.77 and 2.70 ns on the transistors at tt, ss_hot and ff_cold.
 
 ### Power
 
 | Corner | power_mw | Run |
 |---|---|---|
+| tt | 0.417 | loop bench, CI run of commit 06bc5a9, schematic |
+| ss_hot | 0.410 | loop bench, CI run of commit 06bc5a9, schematic |
+| ff_cold | 0.456 | loop bench, CI run of commit 06bc5a9, schematic |
+
+Power is the mean supply current of the IP's transistor blocks times vdd in the closed-loop run, without the lane samplers and the clock sources, against 4 mW at tt. The logic's power is not estimated yet, because its flow is not built.
 
 ### Quadrature actuator block run
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
+| I-to-Q centre gain, straight-line fit over the five levels (ps/V) | +56.5 | +27.4 | +72.6 |
+| largest over smallest step gain, one sign | 1.68 | 1.81 | 2.17 |
+| reach inside the pump's range (ps) | -10.93, +10.65 | -5.51, +4.96 | -13.65, +13.46 |
+| largest duty move of any output over that reach | 0.78% | 0.75% | 0.81% |
+| loop sign | negative feedback | negative feedback | negative feedback |
+| smaller cell swing at the pump's ends (V) | 0.560 | 0.513 | 0.596 |
+| time constant from a 2 ns free run of the pump | 6.01 ns | 16.65 ns | 3.20 ns |
+| time constant from the loop bench's pump run | 4.38 ns | 10.01 ns | 2.71 ns |
+
+The first six rows and the free-run time constant are the model bench's own curve of the skew, the qdelay cells and the buffers with their loads and the real detector and pump, in the CI run of commit 06bc5a9 (schematic). The last row is the loop bench's in the same run. The plan asks for ±13 ps of reach, at most ±0.5% of duty move, extremes of gain within 3:1 and a time constant of 3 to 12 ns.
 
 ### Loop-disabled mode
 

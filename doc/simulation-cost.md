@@ -215,3 +215,17 @@ This is the design run of `python3 benches/loop.py --corner tt --workers 2` at c
 | bench | | 216,382 | 2,984 s | 2,114 s |
 
 The whole decks ran at 22 to 31 s of analysis a simulated ns, against 15 s in the CI run of commit a614321, and the settling deck at 14.7 s, so the behavioural ring saves little against the whole deck. At the CI run's rate the tt corner projects to about 24 minutes with the closed run.
+
+## Loop bench with the mended pump, CI run of commit 06bc5a9
+
+These are the loop bench's own cost lines in the CI run of commit 06bc5a9 (`.ci/run` in a clean clone, 8 cores, schematic), with the bench on 3 processes a corner and the ring, model and logic benches at the lowest priority beside it. The model preparation runs beside the state and the curve deck, and the closed run starts once both have ended, so the corner's wall time is about the model preparation plus the closed run.
+
+| Step | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| state, 6 parked ring runs | 8,170 instance-ns, 162 s | 8,170 instance-ns, 155 s | 8,170 instance-ns, 219 s |
+| curve deck, 23.4 ns of the whole deck | 47,942 instance-ns, 739 s | 47,942 instance-ns, 727 s | 47,942 instance-ns, 730 s |
+| model preparation, ring runs and block runs | 25,854 instance-ns of ring runs, 901 s | 35,446, 882 s | 24,363, 950 s |
+| closed run | 54.6 ns, 112,087 instance-ns, 1,395 s | 69.5 ns, 142,581 instance-ns, 1,807 s | 48.3 ns, 99,013 instance-ns, 1,312 s |
+| bench | 194,052 instance-ns, 2,516 s of analysis, 2,296 s | 234,139, 3,028 s, 2,689 s | 179,488, 2,542 s, 2,261 s |
+
+The closed decks ran at 12.4 to 13.2 ms of analysis an instance-ns, against 7.4 ms in the CI run of commit a614321, because the model bench now runs the actuator's curve (56,824 instance-ns a corner) and the ring bench's go/no-go runs overlap the closed runs on the same cores. The ss_hot closed run is the longest, because its expected time constant of 10 ns sets three time constants of settling before the window. In design runs at commits c02f9ff and ea7c85e with the machine less loaded, the same corners took 1,809, 2,459 and 2,183 s.
