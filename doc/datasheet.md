@@ -329,10 +329,29 @@ With vq held, the four quadrature readings 1 us after lock were 7, -10, 11 and -
 
 Nothing is drawn or extracted, so every figure comes from the schematic or the model, and the logic has not been through a synthesis or place-and-route flow. Sign-off stays open while any row of the specification is unmet or has no bench, and each such item is kept with its reason, and its best figure where there is one, in the sign-off pending list (`signoff/pending`). The items stand below as that list gives them.
 
-PENDING-TO-FILL
+| Item | What stands |
+|---|---|
+| quad_step | 7.59 ps at ss_hot against at least 9 ps, because the qdelay cells reach only about ±5 ps inside the pump's range there, so the 10 ps preset runs vq to 0.05 V |
+| model_agreement | 46.2% at ss_hot against at most 20%: the transistor loop leaves the preset outside the pump's range slowly (21.8 ns fitted against the model's 11.7 ns) |
+| quad_error_mismatch, mismatch_seeds | the fixed-seed mismatch bench is not built |
+| monitor_duty, monitor_quad | the monitor bench is not built |
+| flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate, flow_period | the logic's OpenROAD flow is not built |
+| noise | the noise budget is not built |
+| fault-circuit, fault-layout | the planted ring-netlist and flow faults are not written |
+| actuator-reach | ±13 ps of reach is met at ff_cold only (about ±10.8 ps at tt, ±5.2 ps at ss_hot) |
+| actuator-duty | each output's duty moves 0.75 to 0.81% over the pump's range against ±0.5% |
+| actuator-tau | the loop's time constant is 2.71 ns at ff_cold against 3 to 12 ns |
+| actuator-seeds | the I-to-Ib and Q-to-Qb spacings over 10 seeds are not measured at every corner |
+| crossing-ff_passive_high-actuator | the actuator block run did not reach its decks at that crossing |
+| loop-bench-budget, ring-bench-budget, model-bench-budget, logic-bench-budget | the benches run over the plan's time and instance-ns budgets |
+| vq-ripple | the running-against-held difference is 0.32 ps at ss_hot against 0.1 ps |
+| case-chop-dead-zone, case-monitor-limits, case-band-temperature, case-outer-band-tie | bench cases not yet built, or a search tie no sweep start has met |
+| ring-disabled-loads, ring-rst-while-disabled | with en low the ring nodes float and ring_rst stays low, against the plan |
+
+The loop-bench figures are those of the CI run of commit 06bc5a9 (schematic), and `signoff/pending` gives each row's runs and recorded attempts in full.
 
 ## Plots
 
 ![Lock transient at tt](lock_transient.png)
 
-The lock transient in doc/lock_transient.png comes from a design run of `make lock-transient` at tt at commit d4901c1 (schematic), which made the loop bench's closed run afresh and drew its own waves with benches/lock_plot.py. It shows the I-to-Q spacing held off quadrature by the preset until vq is released, then the pump moving vq and the spacing settling.
+The lock transient comes from the closed run of the loop bench's design run at tt at commit 51a56a6 (schematic), whose circuits equal those of commit 06bc5a9, drawn by benches/lock_plot.py from that run's own waves (`make lock-transient` makes the run afresh and draws it). The preset holds the I-to-Q spacing 10.5 ps off quadrature until vq is released at 11.5 ns, and the spacing then settles within 0.1 ps of quadrature by about 30 ns without overshoot.
