@@ -993,7 +993,9 @@ part that is not built yet, and the entry names that part.
        corner and the form is never chosen from a run's seconds. With the
        mended pump the bench took 1,809, 2,459 and 2,183 s at tt, ss_hot and
        ff_cold on 3 workers in design runs at commits c02f9ff and ea7c85e,
-       over 30 minutes at ss_hot and ff_cold (pending loop-bench-budget).
+       and 2,296, 2,689 and 2,261 s in the CI run of commit 06bc5a9, where
+       the spec check took 3,941 s, over 30 minutes a corner and over the
+       60-minute sign-off (pending loop-bench-budget).
      - CI: the loop bench's time and instance-ns at every corner.
    * - 67
      - The mismatch bench's 300,000 instance-ns give 18 ns a seed, and the
