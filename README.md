@@ -19,53 +19,50 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a clean clone of commit 6f41a45 beside the project, with an empty HOME, on 8 cores. It took 49 min 3 s of wall time and ended SIGNOFF OPEN with every failure listed in `signoff/pending`, so it exited 0. The spec check passed 13 of 30 items in 2,493 s, and the faults check 2 of 2 in 420 s. Every figure equals that of the run of commit a614321, which the pending list quotes, and only the bench times differ: every bench took 10 to 20% longer than in the runs of a614321 and 2ecec52 (42 and 41.5 minutes), with the same benches and figures. The 168 known-answer tests passed. Every figure simulates the schematic: the ring bench on the receivers, injection, bias, skew and stages as transistors, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. The ring decks and the loop's whole deck run with a 2 ps largest step, and the bias decks with 10 ps. Against 1 ps these steps moved the figures by at most 0.10 ps, 0.07% of duty and 0.03% of frequency, as the design failure "Sign-off over its time limits" records. Earlier runs are in the table of the document "CI runs".
+The figures below come from a run of `.ci/run` in a clean clone of commit 06bc5a9 beside the project, with an empty HOME, on 8 cores. It took 80 min 59 s of wall time and 541 min of user CPU and ended SIGNOFF OPEN, with every failure listed in `signoff/pending`, so it exited 0. The spec check passed 17 of 30 items in 3,941 s, and the faults check 2 of 2 in 860 s, so `signoff run` took about 80 minutes against the plan's 60. The 203 known-answer tests passed. Every figure simulates the schematic: the ring bench on the receivers, injection, bias, stages and the qdelay cells as their load, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. Earlier runs are in the table of the document "CI runs".
 
-The quadrature pump now has a null that is equal up and dn duty whatever their overlap, the detector holds 50% duty at exact quadrature at every corner, and up and dn are exchanged at the pump, because on transistors the outputs' pulse centres move later as vq rises at tt and ss_hot (design failure "Loop with up and dn exchanged at the pump"). The loop bench's model preparation takes two ngspice processes a corner, and the ring, logic and model benches run at the lowest priority, so the loop's single-process decks keep whole cores.
-
-Ring bench (lock by Adler fits of each kept state, confirmed by locked runs at the range ends and at every band overlap; the start through `ring_rst` from the bias operating point in the worst case, the common-mode preset at the pump's low end, at the state picked for 8 GHz with the 8 GHz clock):
+Ring bench (lock by Adler fits of each kept state, confirmed by locked runs at 7.2 and 8.8 GHz and at every band overlap; the start through `ring_rst` from the bias operating point in the worst case, the common-mode preset, at the state picked for 8 GHz):
 
 | Corner | lock_low_ghz | lock_high_ghz | band_overlap_pct | injection_shift_pct | span (forwarded clock) | start | instance-ns | wall time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.834 | 9.067 | 5.96 | +0.59 | 2.98 to 14.61 GHz | oscillates, locked 3.11 ns after `ring_rst` falls | 130,485 | 988 s |
-| ss_hot | 6.939 | 9.081 | 5.96 | -0.41 | 2.50 to 12.03 GHz | oscillates, locked 2.24 ns after the fall | 125,837 | 1,286 s |
-| ff_cold | 6.783 | 9.403 | 7.26 | +1.22 | 4.13 to 18.73 GHz | oscillates, not locked | 174,599 | 1,432 s |
-| tt, wire_scale 2 | 6.969 | 9.178 | 6.51 | -0.42 | 2.96 to 13.12 GHz | oscillates, locked 2.74 ns after the fall | 133,350 | 425 s |
+| tt | 6.753 | 9.413 | 5.64 | +0.13 | 2.88 to 14.77 GHz | oscillates, locked 1.61 ns after `ring_rst` falls | 124,877 | 2,101 s |
+| ss_hot | 6.890 | 9.115 | 5.80 | -0.60 | 2.41 to 12.14 GHz | oscillates, locked 2.74 ns after the fall | 122,290 | 1,990 s |
+| ff_cold | 6.883 | 9.243 | 6.16 | +0.20 | 3.99 to 18.97 GHz | oscillates, locked 1.61 ns after the fall | 131,942 | 2,255 s |
 
-Model bench (cold start includes band search, duty trim and the monitor pass; the worst of 7.2, 8.0 and 8.8 GHz, midway between two bands, and a 7.2 GHz start that forces one band retry):
+Model bench (cold start includes band search, duty trim and the monitor pass; the worst of 7.2, 8.0 and 8.8 GHz, midway between two bands, and a 7.2 GHz start that forces one band retry; the actuator's figures come from the bench's own curve of the skew and qdelay cells with their buffers and loads):
 
-| Corner | cold_start_us | out_of_range_flagged | assertion_failures | model time constant | wall time |
-|---|---|---|---|---|---|
-| tt | 2.501, the retry case | 2 | 0 | 10.11 ns | 774 s |
-| ss_hot | 2.736, the retry case | 2 | 0 | 22.52 ns | 773 s |
-| ff_cold | 2.423, the retry case | 2 | 0 | 1.74 ns | 754 s |
+| Corner | cold_start_us | out_of_range_flagged | assertion_failures | model time constant | actuator gain ratio, reach | duty move | actuator time constant | wall time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.672, the retry case | 2 | 0 | 4.89 ns | 1.68, -10.93 and +10.65 ps | 0.78% | 6.01 ns | 2,937 s |
+| ss_hot | 2.656, the retry case | 2 | 0 | 11.54 ns | 1.81, -5.51 and +4.96 ps | 0.75% | 16.65 ns | 3,046 s |
+| ff_cold | 2.758, the retry case | 2 | 0 | 2.77 ns | 2.17, -13.65 and +13.46 ps | 0.81% | 3.20 ns | 1,398 s |
 
-Loop bench (the whole deck from the bias operating point, the ring let go at 1.5 ns, vq tied to the preset by a bench switch for the 10 ns hold, then three time constants capped at 12 ns, the 64-cycle window and a window with vq held at its settled value; trims and balance point from the model's calibration):
+The actuator's gain has one sign at every corner and its extremes are within 3:1, the loop is negative feedback, and both cells swing at least 0.51 V at both pump ends. The plan asks for ±13 ps of reach, at most ±0.5% of duty move and a time constant of 3 to 12 ns; the actuator's time constant here takes Cq from a 2 ns free run of the pump, where the loop bench's own pump run gives 4.38, 10.01 and 2.71 ns.
 
-| Corner | locked | quad_step_ps | quad_error_ps (vq held) | duty | vq settled | phase_order | power_mw | model_settle_error_pct | wall time |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 9.17 | 2.69 (2.41) | 50.01 to 51.95% | 0.369 V | 1 | 0.351 | not measured, the error ends at 24.3% of the step | 1,468 s |
-| ss_hot | 1 | 0.86 | 0.72 (0.21) | 50.22 to 51.14% | 0.359 V | 1 | 0.332 | not measured, the error ends at 508% of the step | 1,530 s |
-| ff_cold | 0 | 6.17 | 26.08, the ring out of lock | 38.60 to 57.59% | 0.582 V | 1 | 0.385 | not measured, the error ends at 100.2% of the step | 1,151 s |
-| tt, wire_scale 2 | 0 | 7.64 | 0.32 (0.03) | 51.33 to 51.88% | 0.357 V | 1 | 0.393 | 84.0, transistors 99.0 ns against the model's 15.8 ns | 1,504 s |
+Loop bench (the whole deck from the bias operating point; its own state by the band search's rule; trims found on the transistors at the XOR's balance and found again at the settled balance; the curve from one deck with vq stepped by the bench switch; vq tied to the full 10 ps preset for 10 ns, then three time constants, the 64-cycle window and a window with vq held at its settled value):
 
-At tt with doubled wire loads the loop settles with the rising edges 0.32 ps off quadrature, but I drifts 1.38 ps against ck over the window (-58.9 ppm), over the 1 ps that the lock rule allows, and the highest duty is 0.38% over its limit (stretch rows). The logic bench gave 46 cases and 0 failures around the model with the tt parameters in tests/cases, and the reset test 0 unknown bits of 84. The planted band-7 capacitor took cold_start from 2.501 to 6 us at tt in the faults check, and the planted lock slip failed the logic bench.
+| Corner | locked | quad_step_ps | quad_error_ps (vq held) | duty | vq settled | curve gain, reach | time constant: expected, transistors, model | model_settle_error_pct | power_mw | wall time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 (-1.4 ppm, 0.10 ps drift) | 10.52 | 0.055 (0.128) | 49.76 to 49.78% | 0.3506 V | +66.4 ps/V, -10.95 and +10.63 ps | 4.38, 4.60 and 4.89 ns | 6.4 | 0.417 | 2,296 s |
+| ss_hot | 1 (-44.1 ppm, 0.54 ps drift) | 7.59 | 0.183 (0.170) | 49.74 to 49.77% | 0.3289 V | +30.9 ps/V, -5.52 and +4.94 ps | 10.01, 21.77 and 11.70 ns | 46.2 | 0.410 | 2,689 s |
+| ff_cold | 1 (+19.7 ppm, 0.08 ps drift) | 10.54 | 0.051 (0.036) | 50.00 to 50.03% | 0.3677 V | +92.5 ps/V, -13.61 and +13.43 ps | 2.71, 2.70 and 2.77 ns | 2.5 | 0.456 | 2,261 s |
 
-The lock transient in doc/lock_transient.png comes from a design run of `make lock-transient` at tt at commit d4901c1 (schematic), which made the loop bench's closed run afresh and drew its own waves with benches/lock_plot.py; every loop figure of that run equals the CI run's at tt. The preset holds the I-to-Q spacing about 9 ps off until vq is released at 11.5 ns, the pump then slews vq from 0.55 V down to about 0.37 V, and the spacing settles about 2.5 ps off quadrature by 45 ns.
+With every wire load doubled (tt, wire_scale 2, stretch rows), the loop locked (-9.3 ppm, 0.11 ps drift) with quad_step 10.00 ps, quad_error 0.101 ps (0.160 held), duty 49.85 to 49.87%, vq settled 0.3515 V, curve +55.3 ps/V with reach -9.36 and +8.82 ps, transistors 4.31 ns against the model's 4.25 ns and power 0.504 mW, in 1,685 s. The ring locked from 6.829 to 9.131 GHz with 7.57% of band overlap and -0.96% of injection shift, 117,054 instance-ns in 909 s. Every wire2 row is met.
 
-The ring itself is in quadrature. With vq held at mid-rail, the pump frozen and the trims found there by the duty loop's algorithm, the whole deck's rising edges sit 0.100 ps off quadrature at tt, 0.071 ps at ss_hot and 0.418 ps at ff_cold, with duty 49.81 to 50.11% (design runs of design/held_midrail.py, schematic; the record "Loop held at mid-rail"). Held either side of mid-rail, the outputs' pulse centres move +9.5 ps/V at tt and +15.5 ps/V at ss_hot, and -16.9 ps/V at ff_cold (held deck at ff_cold, design run at commit d892aef, schematic; design failure "Loop with up and dn exchanged at the pump"), so the exchanged loop is negative feedback at tt and ss_hot and positive feedback at ff_cold, where it runs vq up and the ring leaves lock.
+The logic bench gave 100 cases and 0 failures around the model with each corner's parameters in tests/cases (written by model bench runs at commit b84713e). Its cold starts every 0.1 GHz from 7.2 to 8.8 GHz chose bands at most 2.18, 2.40 and 1.65% from the clock at tt, ss_hot and ff_cold, against 2.7%. With the quadrature loop disabled in CTRL, the case quad_loop_off settled vq at 0.3628 V during the injection check and held it there (logic bench in this CI run and in its design run at commit 87e61d0, model). The reset test found 0 unknown bits of 84. The planted band-7 capacitor took cold_start to 6 us at every corner in the faults check, and the planted lock slip failed the logic bench.
 
-The model ring is two coupled Adler stages, and a watchdog on the clk_ref side kicks a stopped ring. The range search takes 32-cycle trials and the band search 64-cycle trials. An equal count keeps a band, the nearer band of a locked pair is chosen by the pulled counts of the bands beyond it, and the comparator offset is converted against rdac during the band search and subtracted from the duty readings, as Calibration describes. The duty correction and monitor were shortened to keep the cold start within 3 us, as the design failure "Band search windows against the cold-start time" describes.
+The loop's actuator is after the ring, so the ring's lock never sees vq, and the loop locked at every corner. The qdelay cells' pulse-centre gain has one sign at every corner, falling as the range current rises, so their reach inside the pump's range is ±10.6 to 10.9 ps at tt, ±13.4 to 13.6 ps at ff_cold, and only -5.5 and +4.9 ps at ss_hot. At ss_hot the full 10 ps preset therefore runs vq to 0.05 V, outside the pump's range, where the step reaches 7.59 ps and the pump's sources leave the preset slowly, so the transistor loop fits 21.8 ns against the model's 11.7 ns.
+
+The closed loop first rang about its null at tt with a damping ratio near 0.2 and drifted 1.2 ps against ck over the window, because the pump's replica amplifier slewed and carried vq on after the detector's null. Its tails are now shorter and Cq is 30 fF (design failure "Loop that rang through the pump's replica").
+
+The lock transient in doc/lock_transient.png comes from the closed run of the loop bench's design run at tt at commit 51a56a6 (schematic), whose circuits equal those of commit 06bc5a9, drawn with benches/lock_plot.py from that run's own waves. The preset holds the I-to-Q spacing 10.5 ps off until vq is released at 11.5 ns, and the spacing settles within 0.1 ps of quadrature by about 30 ns without overshoot.
 
 These rows are not met. Each item has its figure and reason in `signoff/pending`:
 
-- Lock at ff_cold: the outputs' centre gain there has the other sign from tt and ss_hot, so no fixed wiring of up and dn is negative feedback at every corner. That sign, and the skew's reach, wait for the skew's redesign.
-- The skew cannot give the plan's 10 ps rising-edge preset in lock at ss_hot or ff_cold. Its gain spans about two decades over the corners, and at ff_cold the ring locks at neither end of the pump's range (design failure "Skew reach in the locked ring").
-- At tt the quadrature is 2.69 ps and the highest duty 51.95% with the model's trims. With the trims found on the transistors (`make loop-duty`, design run, schematic) the duty is 48.90 to 51.08% and the quadrature 2.56 ps (1.49 ps held), but the ring drifts 2.39 ps over the window.
-- The model does not describe the exchanged wiring: its pump and its centre gain each keep the earlier sign, which cancel at tt and ss_hot. The loop bench fits no transistor time constant at any corner, so model_agreement has no figure.
-- The worst start case locks at tt and ss_hot. At ff_cold it oscillates out of lock.
-- The ring bench counts 126,000 to 175,000 instance-ns a corner against the plan's 120,000, and takes 21 and 24 minutes at ss_hot and ff_cold against 15. The plan's two-run form of the loop bench is built (`make loop-two-run`) but over its budget, so sign-off makes the closed run, which now takes 16 to 26 minutes a corner.
-- The mismatch, monitor and noise benches and the logic's flow are not built.
+- quad_step at ss_hot, 7.59 ps against 9 ps, and model_agreement at ss_hot, 46.2% against 20%: the qdelay cells' reach there is about ±5 ps inside the pump's range (design failure "Quadrature delay cells short of reach with duty held", eleven attempts).
+- The qdelay cells reach ±13 ps at ff_cold only, and each output's duty moves 0.4 to 1.4% over the pump's range against ±0.5%. The loop's time constant is 2.7 ns at ff_cold against at least 3 ns. The I-to-Ib and Q-to-Qb spacings over 10 seeds are not measured at every corner.
+- `signoff run` takes about 80 minutes against 60. The loop bench takes 38 to 45 minutes a corner against 30, the ring bench 33 to 38 minutes at the lowest priority against 15 (8 to 10 minutes alone) and 122,000 to 132,000 instance-ns against 120,000, and the model and logic benches are over their budgets too.
+- The mismatch, monitor and noise benches, the logic's flow, the circuit and layout faults and three bench cases are not built.
 
 ## Sign-off
 
@@ -78,15 +75,15 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 | Command | What it does |
 |---|---|
 | `make loop`, `make ring`, `make model` | run that bench at tt (set `CORNER=ss_hot` or `ff_cold` for another) and print its figures |
-| `make loop-duty` | the loop bench with the trims found by the duty loop's algorithm from a transistor duty run, as the plan asks; sign-off takes them from the model because of the bench's time |
-| `make loop-two-run` | the loop bench in the plan's two-run form (own state, trims found again at the balance, the fit, the settling run around the fitted behavioural ring, two whole-deck runs); over its 30 minutes a corner, so sign-off makes the closed run |
+| `make loop-two-run` | the loop bench in the plan's two-run form (own state, trims found again at the balance, the settling run around a behavioural ring, two whole-deck runs); it cost more than the closed run at tt, so sign-off makes the closed run |
+| `make actuator`, `make actuator-crossings` | the quadrature actuator's block run (skew, qdelay cells, buffers with their loads, detector and pump at the loop bench's state) with its mismatch seeds at a corner, or without seeds at each crossing |
 | `make logic`, `make reset` | run the logic bench around the model and the reset test in Icarus |
 | `make test` | runs the measurement code's known-answer tests, then `signoff run signoff/ourquad.toml` whole, then prints `signoff/pending` |
 | `make lock-transient` | a fresh loop bench run at tt, then doc/lock_transient.png from its waves (installs matplotlib from `requirements-doc.txt` into `build/venv-doc`) |
 | `make ring-start` | every latched and common-mode start through `ring_rst` at both ends of the pump's range |
 | `make ring-core`, `make loop-behavioural` | design decks of the ring and of the quadrature loop with behavioural detector and pump |
 
-`.ci/run` installs the missing system packages (make, rsync, Icarus Verilog and python3-venv) from apt and the Python packages into build/venv, then runs `make build` and `make test`. Its latest run, of commit 6f41a45 in a clean clone, took 49 min 3 s of wall time and ended SIGNOFF OPEN (Results). Every earlier CI run, with its wall time, check times, verdict and headline figures, is in the table of the document "CI runs" in `doc/`.
+`.ci/run` installs the missing system packages (make, rsync, Icarus Verilog and python3-venv) from apt and the Python packages into build/venv, then runs `make build` and `make test`. Its latest run, of commit 06bc5a9 in a clean clone, took 80 min 59 s of wall time and ended SIGNOFF OPEN (Results). Every earlier CI run, with its wall time, check times, verdict and headline figures, is in the table of the document "CI runs" in `doc/`.
 
 ## Files
 
@@ -95,6 +92,6 @@ You need ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with
 | `circuits/` | one subcircuit per block, and the top netlist |
 | `benches/` | the loop, ring, model, logic and reset benches, and the loads they use |
 | `design/` | design decks, run with `tools/rundeck DECK --corner CORNER` |
-| `ourquad/` | deck running and waveform measurement, with tests in `tests/` |
+| `ourquad/` | deck running, waveform measurement and the actuator's block run, with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits' copy and the pending list |
-| `doc/` | the design review, the calibration rules, the CPU cost, the history of CI runs and a note for each design failure |
+| `doc/` | the datasheet, the design review, the calibration rules, the actuator's record, the CPU cost, the history of CI runs and a note for each design failure |

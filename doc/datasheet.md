@@ -321,7 +321,7 @@ The first six rows and the free-run time constant are the model bench's own curv
 
 | Case | vq settled | vq held | vq running again | Run |
 |---|---|---|---|---|
-| 8 GHz, CTRL written 0x61 (quadrature loop disabled), tt model parameters | 0.3628 V mean over the last 32 cycles before qhold, 0.3553 to 0.3701 V | 0.3700 V, lock 2.337 us after reset release | 0.3628 V mean with the loop enabled again, 0.3554 to 0.3701 V | logic bench case quad_loop_off, design run at commit 87e61d0, on the model with the parameters of the model bench run at commit b84713e |
+| 8 GHz, CTRL written 0x61 (quadrature loop disabled), tt model parameters | 0.3628 V mean over the last 32 cycles before qhold, 0.3553 to 0.3701 V | 0.3700 V, lock 2.337 us after reset release | 0.3628 V mean with the loop enabled again, 0.3554 to 0.3701 V | logic bench case quad_loop_off, CI run of commit 06bc5a9 and design run at commit 87e61d0 with the same figures, on the model with the parameters of the model bench run at commit b84713e |
 
 With vq held, the four quadrature readings 1 us after lock were 7, -10, 11 and -9 steps of 1/2048 of the output period, +0.85, -1.22, +1.34 and -1.10 ps at 8 GHz. The model's pump ripple is about 15 mV peak to peak on vq, and qhold caught vq 7 mV above its mean, which the readings show. On the transistors the loop bench's held window gives the same mode's effect directly: with vq held at its settled value the quadrature error is the figure quad_error_held_ps in the loop table above.
 
