@@ -86,30 +86,11 @@ def seed_setup(bench, seed):
 
 def pick_state(bench):
     """Return the range and band the search keeps for the 8 GHz clock, from short parked ring runs."""
-    core = ring.Ring()
-    target = actuator.FORWARDED_HZ / 2
-    measured = {}
-    while True:
-        band8 = {key[0]: value for key, value in measured.items() if key[1] == 8}
-        try:
-            code = ring.choose_range(band8, target)
-            break
-        except measure.MeasurementError as error:
-            found = re.search(r"range (\d+)", str(error))
-            if not found:
-                raise
-            measured |= ring.free_running(bench, [(int(found.group(1)), 8)], 1, ring=core)
-    while True:
-        bands = {key[1]: value for key, value in measured.items() if key[0] == code}
-        try:
-            band = ring.choose_band(bands, target)
-            break
-        except ring.MissingBand as error:
-            measured |= ring.free_running(bench, [(code, error.band)], 1, ring=core)
-    for state, hertz in sorted(measured.items()):
-        log(f"state: range {state[0]} band {state[1]:2d} parked at {hertz / 1e9:.4f} GHz")
+    state, measured = ring.search_state(bench, actuator.FORWARDED_HZ / 2, ring.Ring())
+    for key, hertz in sorted(measured.items()):
+        log(f"state: range {key[0]} band {key[1]:2d} parked at {hertz / 1e9:.4f} GHz")
     cost = ring.cost(bench)
-    return (code, band), cost.seconds, cost.instance_ns
+    return state, cost.seconds, cost.instance_ns
 
 
 def seed_figures(bench, state, workers, figures):

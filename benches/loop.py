@@ -473,28 +473,10 @@ class Run:
 
 def pick_state(bench, core):
     """Return range, band and the parked frequencies measured, by the range and band search's own rule."""
-    target = FORWARDED_HZ / 2
-    measured = {}
-    while True:
-        band8 = {key[0]: value for key, value in measured.items() if key[1] == 8}
-        try:
-            range_code = ring.choose_range(band8, target)
-            break
-        except measure.MeasurementError as error:
-            found = re.search(r"range (\d+)", str(error))
-            if not found:
-                raise
-            measured |= ring.free_running(bench, [(int(found.group(1)), 8)], 1, ring=core)
-    while True:
-        bands = {key[1]: value for key, value in measured.items() if key[0] == range_code}
-        try:
-            band = ring.choose_band(bands, target)
-            break
-        except ring.MissingBand as error:
-            measured |= ring.free_running(bench, [(range_code, error.band)], 1, ring=core)
-    for state, hertz in sorted(measured.items()):
-        log(f"state: range {state[0]} band {state[1]:2d} parked at {hertz / 1e9:.4f} GHz")
-    return (range_code, band), measured
+    state, measured = ring.search_state(bench, FORWARDED_HZ / 2, core)
+    for key, hertz in sorted(measured.items()):
+        log(f"state: range {key[0]} band {key[1]:2d} parked at {hertz / 1e9:.4f} GHz")
+    return state, measured
 
 
 def duty_trims(code):

@@ -369,6 +369,20 @@ def pulsed(net, rise, fall, vdd):
             f"N{net}_n2 {net} {net}_mid 0 0 nmos_lvt nfin=2 l=20n"]
 
 
+def control(vectors, stop):
+    """Return the control block that runs a deck to stop and writes vectors to waves.txt."""
+    return [".control",
+            f"save {vectors}",
+            f"tran {STEP} {stop:.6e} 0 {STEP}",
+            'echo "ourquad: tran done"',
+            "rusage everything",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata waves.txt {vectors}",
+            ".endc",
+            ".end"]
+
+
 def deck(setup, ring, job, margin=PRESET_MARGIN, receivers=None):
     """Return the deck text for one job.
 
@@ -430,17 +444,7 @@ def deck(setup, ring, job, margin=PRESET_MARGIN, receivers=None):
     # devices and the operating point failed; each draws under 1 nA against microamps of bias current
     if job.enable_at is not None:
         options += " rshunt=1e9"
-    lines += [f".option {options}",
-              ".control",
-              f"save {vectors}",
-              f"tran {STEP} {job.stop:.6e} 0 {STEP}",
-              'echo "ourquad: tran done"',
-              "rusage everything",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"wrdata waves.txt {vectors}",
-              ".endc",
-              ".end"]
+    lines += [f".option {options}"] + control(vectors, job.stop)
     return "\n".join(lines) + "\n"
 
 
@@ -547,17 +551,7 @@ def receiver_deck(setup, ring, clock_hz):
              f"Vdd vdd 0 {setup.vdd}"]
     lines += Clock([(0.0, clock_hz)]).sources(setup.vdd, stop)
     lines += [" ".join("0" if token == "vss" else token for token in tokens) for tokens in receivers]
-    lines += [".option method=trap",
-              ".control",
-              f"save {vectors}",
-              f"tran {STEP} {stop:.6e} 0 {STEP}",
-              'echo "ourquad: tran done"',
-              "rusage everything",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"wrdata waves.txt {vectors}",
-              ".endc",
-              ".end"]
+    lines += [".option method=trap"] + control(vectors, stop)
     return "\n".join(lines) + "\n", [tokens[0] for tokens in receivers]
 
 
@@ -860,10 +854,16 @@ def choose_range(band8_hz, target_hz):
     for bit in (4, 2, 1):
         trial = code | bit
         if trial not in band8_hz:
-            raise measure.MeasurementError(f"no band 8 frequency for range {trial}")
+            raise MissingRange(trial)
         if band8_hz[trial] < target_hz:
             code = trial
     return code
+
+
+class MissingRange(measure.MeasurementError):
+    def __init__(self, code):
+        super().__init__(f"no band 8 frequency for range {code}")
+        self.code = code
 
 
 class MissingBand(measure.MeasurementError):
@@ -905,6 +905,23 @@ def unvisited(table, low_hz, high_hz, step_hz):
         except MissingBand as error:
             missing.add((code, error.band))
     return sorted(missing)
+
+
+def search_state(setup, target_hz, ring=None):
+    """Return the state the range and band search keeps for target_hz (half the clock) and {state: Hz} measured.
+
+    Only the states the search visits get a parked run, one at a time in the search's order.
+    """
+    measured = {}
+    while True:
+        try:
+            code = choose_range({key[0]: value for key, value in measured.items() if key[1] == 8}, target_hz)
+            band = choose_band({key[1]: value for key, value in measured.items() if key[0] == code}, target_hz)
+            return (code, band), measured
+        except MissingRange as error:
+            measured |= free_running(setup, [(error.code, 8)], 1, ring=ring)
+        except MissingBand as error:
+            measured |= free_running(setup, [(code, error.band)], 1, ring=ring)
 
 
 def choose_state(table, clock_hz):

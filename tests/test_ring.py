@@ -201,6 +201,26 @@ class Choice(unittest.TestCase):
         with self.assertRaises(ring.MissingBand):
             ring.choose_band({band: 4e9 for band in range(16) if band != 8}, 4e9)
 
+    def test_search_runs_only_the_visited_states(self):
+        table, runs = self.table(), []
+
+        def parked(setup, states, workers=4, ring=None, known=None):
+            runs.extend(states)
+            return {state: table[state] for state in states}
+
+        original = ring.free_running
+        ring.free_running = parked
+        try:
+            state, measured = ring.search_state(None, 4.0e9)
+        finally:
+            ring.free_running = original
+        self.assertEqual(state, ring.choose_state(table, 8.0e9))
+        self.assertEqual(set(runs), set(measured))
+        self.assertEqual(len(runs), len(set(runs)))
+        self.assertEqual([key for key in runs if key[1] == 8][:3], [(4, 8), (6, 8), (5, 8)])
+        with self.assertRaises(ring.MissingRange):
+            ring.choose_range({}, 4.0e9)
+
     def test_unvisited_bands_are_not_needed(self):
         table = self.table()
         clock = 8.0e9
