@@ -534,24 +534,6 @@ def prepare(setup, workers=WORKERS, parameters=None):
     return Model(setup, parameters)
 
 
-def calibrate(setup, forwarded_hz, model=None, workers=WORKERS):
-    """Return the model's calibration at this corner for a forwarded clock.
-
-    The result holds range, band, trims {phase: (rise, fall)}, vq (its mean
-    over 64 locked cycles), skew_gain_s_per_v and model_tau_s, the model's
-    settling time constant after a 10 ps quadrature step from that state.
-    """
-    model = model or prepare(setup, workers)
-    name, arguments = settle_case(forwarded_hz)
-    results = model.run(name, arguments)
-    if results["lock_us"] < 0:
-        raise BenchError(f"the model did not lock at {forwarded_hz / 1e9:g} GHz in {CASE_LIMIT_US} us")
-    _, tau = settle_figures(model, results, forwarded_hz)
-    trims = {phase: (int(results[f"trim_rise{k}"]), int(results[f"trim_fall{k}"])) for k, phase in enumerate(PHASES)}
-    return {"range": int(results["range"]), "band": int(results["band"]), "trims": trims, "vq": results["vq"],
-            "skew_gain_s_per_v": model.parameters["skew_gain_s_per_v"], "model_tau_s": tau}
-
-
 def settle_tau(setup, forwarded_hz, step_s=QUAD_STEP, model=None, workers=WORKERS, state=None):
     """Return the model's quadrature settling time constant after a step, in state (range, band) or the calibrated one."""
     model = model or prepare(setup, workers)

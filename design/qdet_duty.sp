@@ -47,7 +47,7 @@ Vaqb dqb qb 0
 * detector into its pump, held at mid-rail by the pump's own reset
 Xdet i q ib qb up dn vdet 0 qdet
 Xbias vbias 0 0 0 0 0 0 0 0 vsn vsp vinj ibias vref ring_rst vbias 0 bias
-Xpump up dn 0 vbias vq ibias vpump 0 qpump
+Xpump up dn 0 vbias vq vref ibias vpump 0 qpump
 Xskew vq vsn vsp vsna vspa vsnb vspb ibias vbias 0 skew
 
 Cw_i i 0 {0.15f*wire_scale}

@@ -49,7 +49,7 @@ Nhold_p hold shold vdrv vdrv pmos_lvt nfin=1 l=20n
 
 * the skew block is the pump's load on vq
 Xskew vq vsn vsp vsna vspa vsnb vspb ibias vbias 0 skew
-Xpump up dn hold rst vq ibias vpump 0 qpump
+Xpump up dn hold rst vq vref ibias vpump 0 qpump
 
 Cw_i i 0 {0.15f*wire_scale}
 Cw_q q 0 {0.15f*wire_scale}

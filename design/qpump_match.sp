@@ -21,7 +21,7 @@ Vrst rst 0 0
 Vforce vf 0 0.35
 Vam vf vq 0
 
-Xpump up dn hold rst vq ibias vpump 0 qpump
+Xpump up dn hold rst vq vref ibias vpump 0 qpump
 Cw_vq vq 0 {0.15f*wire_scale}
 Cw_ibias ibias 0 {0.15f*wire_scale}
 

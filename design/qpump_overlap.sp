@@ -35,7 +35,7 @@ Xdd pd dn vdrv 0 drv
 
 * bias and pump, vq held at mid-rail through an ammeter
 Xbias vbias 0 0 0 0 0 0 0 0 vsn vsp vinj ibias vref ring_rst vbias 0 bias
-Xpump up dn 0 0 vq ibias vpump 0 qpump
+Xpump up dn 0 0 vq vref ibias vpump 0 qpump
 Vforce vf 0 {vdd/2}
 Vam vf vq 0
 

@@ -47,7 +47,7 @@ Cw_hold hold 0 {0.15f*wire_scale}
 
 * the skew block is the pump's load on vq
 Xskew vq vsn vsp vsna vspa vsnb vspb ibias vbias 0 skew
-Xpump up dn hold 0 vq ibias vpump 0 qpump
+Xpump up dn hold 0 vq vref ibias vpump 0 qpump
 
 * vq held through an ammeter
 Vforce vf 0 {vforce}

@@ -41,7 +41,7 @@ Xdqb sqb qb vdrv 0 phase_drv
 Xbias vbias 0 0 0 0 0 0 0 0 vsn vsp vinj ibias vref ring_rst vbias 0 bias
 Xskew vq vsn vsp vsna vspa vsnb vspb ibias vbias 0 skew
 Xdet i q ib qb up dn vdet 0 qdet
-Xpump up dn hold rst vq ibias vpump 0 qpump
+Xpump up dn hold rst vq vref ibias vpump 0 qpump
 
 * hold level, and reset from a logic inverter until 4 ns
 Vhold hold 0 {holdv*vdd}

@@ -12,7 +12,7 @@ Vpump vpump 0 {vdd}
 * bias, skew and the held pump, as the top netlist connects them
 Xbias vbias 0 0 0 0 0 0 0 0 vsn vsp vinj ibias vref ring_rst vbias 0 bias
 Xskew vq vsn vsp vsna vspa vsnb vspb ibias vbias 0 skew
-Xpump 0 0 vpump 0 vq ibias vpump 0 qpump
+Xpump 0 0 vpump 0 vq vref ibias vpump 0 qpump
 
 * vq ramped at 0.1 V/ns through an ammeter after the bias settles
 Vramp vr 0 pwl(0 0.1 3n 0.1 8n 0.6)

@@ -39,10 +39,6 @@ RECEIVER_CLOCKS = (7.2e9, 8.8e9)
 RECEIVER_NS = 48.0
 RECEIVER_WINDOW = 16
 
-# The pump's range about mid-rail and the step of the skew's gain, read by the loop and model benches
-PUMP_SPAN = 0.2
-GAIN_STEP = 0.03
-SKEW_SETTLE_CYCLES = 32
 
 DETUNING = 0.02
 RETRY_DETUNING = 0.01
