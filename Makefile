@@ -5,7 +5,7 @@ CORNER ?= tt
 WORKERS ?= 2
 CONFIG = signoff/ourquad.toml
 
-.PHONY: all build loop loop-two-run ring model logic reset test kat signoff pending ring-core ring-start loop-behavioural lock-transient clean actuator actuator-crossings
+.PHONY: all build loop loop-two-run ring model logic reset test kat signoff pending ring-start lock-transient clean actuator actuator-crossings
 
 all: build
 
@@ -71,13 +71,6 @@ signoff: build
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
-
-# Design decks, run one at a time while designing
-ring-core:
-	tools/rundeck design/ring_core.sp --corner $(CORNER)
-
-loop-behavioural:
-	tools/rundeck design/loop_behavioural.sp --corner $(CORNER)
 
 clean:
 	rm -rf build

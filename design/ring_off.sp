@@ -36,8 +36,8 @@ Xrxn ckn ckb vddx 0 rx
 Xinject ck ckb injen vinj ta tb vdd 0 inject
 Xbias en kick g0 g1 g2 g3 g4 g5 g6 vsn vsp vinj ibias vref ring_rst vdd 0 bias
 Xskew vq vsn vsp vsna vspa vsnb vspb ibias vdd 0 skew
-Xstage_a b_n b_p a_p a_n ta vsna vspa ring_rst band band band band band band band band band band band band band band band vddr 0 ilro_stage
-Xstage_b a_p a_n b_p b_n tb vsnb vspb ring_rst band band band band band band band band band band band band band band band vddr 0 ilro_stage
+Xstage_a b_n b_p a_p a_n ta vsn vsp ring_rst band band band band band band band band band band band band band band band vddr 0 ilro_stage
+Xstage_b a_p a_n b_p b_n tb vsn vsp ring_rst band band band band band band band band band band band band band band band vddr 0 ilro_stage
 Xload_i a_p vddl 0 buf_input
 Xload_q b_p vddl 0 buf_input
 Xload_ib a_n vddl 0 buf_input

@@ -65,8 +65,8 @@ Xrxn padn ckb vdd 0 rx
 Xbias en 0 g0 g1 g2 g3 g4 g5 g6 vsn vsp vinj ibias vref ring_rst vddb 0 bias
 Xskew vq vsn vsp vsna vspa vsnb vspb ibias vdda 0 skew
 Xinj ck ckb injen vinj ta tb vdda 0 inject
-XA b_n b_p a_p a_n ta vsna vspa ring_rst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddr 0 ilro_stage
-XB a_p a_n b_p b_n tb vsnb vspb ring_rst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddr 0 ilro_stage
+XA b_n b_p a_p a_n ta vsn vsp ring_rst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddr 0 ilro_stage
+XB a_p a_n b_p b_n tb vsn vsp ring_rst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddr 0 ilro_stage
 XL1 a_p vdd 0 bufin
 XL2 a_n vdd 0 bufin
 XL3 b_p vdd 0 bufin

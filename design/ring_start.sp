@@ -59,8 +59,8 @@ Nn3 ckb ck 0 0 nmos_lvt nfin=2 l=20n
 Xbias en 0 g0 g1 g2 g3 g4 g5 g6 vsn vsp vinj ibias vref ring_rst vddr 0 bias
 Xskew vq vsn vsp vsna vspa vsnb vspb ibias vddr 0 skew
 Xinj ck ckb injen vinj ta tb vddr 0 inject
-XA b_n b_p a_p a_n ta vsna vspa ring_rst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddr 0 ilro_stage
-XB a_p a_n b_p b_n tb vsnb vspb ring_rst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddr 0 ilro_stage
+XA b_n b_p a_p a_n ta vsn vsp ring_rst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddr 0 ilro_stage
+XB a_p a_n b_p b_n tb vsn vsp ring_rst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddr 0 ilro_stage
 XL1 a_p vdd 0 firststage
 XL2 a_n vdd 0 firststage
 XL3 b_p vdd 0 firststage
