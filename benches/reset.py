@@ -82,9 +82,12 @@ def main():
             if len(found) != 1:
                 raise BenchError(f"the testbench printed {len(found)} lines of {name}; see {folder / 'run.log'}")
             figures[name] = int(found[0])
+        errors = [line for line in run.stdout.splitlines() if line.startswith("reset_tb: error:")]
+        if errors:
+            raise BenchError(errors[0].split(":", 2)[2].strip())
         checks = re.findall(r"^reset_tb: check .*: (\d+) unknown of (\d+) output bits$", run.stdout, re.MULTILINE)
-        if len(checks) != 3:
-            raise BenchError(f"expected three reset checks, found {len(checks)}")
+        if len(checks) != 4:
+            raise BenchError(f"expected four reset checks, found {len(checks)}")
 
         # Every output bit of the top must be checked
         declared = output_bits()

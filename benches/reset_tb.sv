@@ -91,6 +91,25 @@ module reset_tb;
     #1;
     check_all("after release, clocks running");
 
+    // Leave the register port's frame flops unknown, as at power-up, with cs_n high and the clocks stopped
+    cs_n = 1'b1;
+    #1;
+    force dut.u_spi.bit_count = 'x;
+    force dut.u_spi.shift_in = 'x;
+    force dut.u_spi.shift_out = 'x;
+    #0.1;
+    release dut.u_spi.bit_count;
+    release dut.u_spi.shift_in;
+    release dut.u_spi.shift_out;
+    #1;
+    if (!$isunknown(miso)) $display("reset_tb: error: miso is known with the frame flops unknown, so the case tests nothing");
+
+    // Pulse reset and check in reset
+    rst_n = 1'b0;
+    #20;
+    check_all("reset with cs_n high and the frame flops unknown, clocks stopped");
+    rst_n = 1'b1;
+
     $display("unknown_bits = %0d", total_unknown);
     $display("checked_bits = %0d", checked);
     $finish;
