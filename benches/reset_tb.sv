@@ -94,15 +94,19 @@ module reset_tb;
     // Leave the register port's frame flops unknown, as at power-up, with cs_n high and the clocks stopped
     cs_n = 1'b1;
     #1;
+    force dut.u_spi.fresh = 'x;
     force dut.u_spi.bit_count = 'x;
     force dut.u_spi.shift_in = 'x;
     force dut.u_spi.shift_out = 'x;
     #0.1;
+    release dut.u_spi.fresh;
     release dut.u_spi.bit_count;
     release dut.u_spi.shift_in;
     release dut.u_spi.shift_out;
     #1;
-    if (!$isunknown(miso)) $display("reset_tb: error: miso is known with the frame flops unknown, so the case tests nothing");
+    if (!$isunknown(dut.u_spi.fresh) || !$isunknown(dut.u_spi.bit_count) || !$isunknown(dut.u_spi.shift_in)
+        || !$isunknown(dut.u_spi.shift_out))
+      $display("reset_tb: error: a frame flop is known after it was set unknown, so the case tests nothing");
 
     // Pulse reset and check in reset
     rst_n = 1'b0;

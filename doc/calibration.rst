@@ -33,8 +33,8 @@ constraint is not built yet, so no timing of the logic has been run. The registe
 
 rst_n is asynchronous and active low. It is released into the clk_ring and
 clk_ref domains through their own reset synchronisers, so the logic leaves reset
-two cycles after the first clock edges. The register port's flip-flops take
-rst_n directly, so you must release rst_n while SCLK is idle. Clearing enable in
+two cycles after the first clock edges. The register port's frame and register
+flip-flops take rst_n directly, so you must release rst_n while SCLK is idle. Clearing enable in
 CTRL turns the bias off and holds the clk_ring domain in reset, and setting it
 again starts calibration from the top.
 
@@ -67,7 +67,8 @@ The outputs after reset are:
      -
 
 Every output is known after reset with the clocks stopped and with them
-running, as the reset test (benches/reset.py) checks.
+running, whatever the level of cs_n, as the reset test (benches/reset.py)
+checks.
 
 Range search
 ------------
@@ -406,7 +407,11 @@ rising edge and changed on the falling edge). A frame is 16 bits, MSB first,
 framed by cs_n low: a read bit (1 to read), a 7-bit address and 8 data bits. A
 write takes effect on the sixteenth rising edge. In a read, miso carries the
 register from the falling edge after the eighth rising edge, and is low
-otherwise. cs_n must return high between frames.
+otherwise. cs_n must return high between frames. A high cs_n sets a flag that
+holds miso low and makes the next rising edge start the frame from an empty
+count, and the first falling edge clears it. The flag has no reset, because
+reset clears the frame itself and either value of the flag then starts the next
+frame the same way.
 
 Values from the clk_ring domain (STATUS, BAND, the TRIM registers and the
 monitor readings) are copied into a holding register on every clk_ring cycle
@@ -623,8 +628,10 @@ Testbenches
 
 The reset test (benches/reset.py) compiles the logic in Icarus with every input
 driven, asserts reset and checks every output bit for x or z, once with the
-clocks stopped and once after eight clock edges in reset. It prints
-unknown_bits and checked_bits.
+clocks stopped, once after eight clock edges in reset and once after release
+with the clocks running. It then stops the clocks, sets the register port's
+frame flops unknown with cs_n high, as power-up leaves them, asserts reset
+again and checks once more. It prints unknown_bits and checked_bits.
 
 The logic bench (benches/logic.py) closes the logic's loops around the model,
 whose parameters it takes from tests/cases/model_params_tt.svh, and prints PASS

@@ -23,31 +23,39 @@ module ourquad_spi (
   localparam logic [6:0] CTRL = 7'h00, STATUS = 7'h01, BAND = 7'h02, TRIM_FIRST = 7'h03, TRIM_LAST = 7'h0A,
                          MON_FIRST = 7'h0B, MON_LAST = 7'h12, LIMIT_DUTY = 7'h13, LIMIT_QUAD = 7'h14;
 
-  logic frame_clear;
-  logic [4:0] bit_count;
-  logic [14:0] shift_in;
+  logic fresh;
+  logic [4:0] bit_count, bit_count_next;
+  logic [14:0] shift_in, shift_in_next;
   logic [7:0] shift_out, read_data;
   logic [6:0] address, write_address;
   logic [7:0] write_data;
   logic frame_end;
 
-  // Clear the frame whenever cs_n is high
-  assign frame_clear = cs_n || !rst_n;
+  // Mark the frame fresh while cs_n is high, until the first falling edge
+  // It has no reset because reset clears the frame flops, so either value starts the next frame the same way.
+  always_ff @(negedge sclk or posedge cs_n)
+    if (cs_n) fresh <= 1'b1;
+    else fresh <= 1'b0;
+
+  // Start a fresh frame from an empty count
+  assign bit_count_next = fresh ? 5'd0 : bit_count;
+  assign shift_in_next = fresh ? 15'd0 : shift_in;
 
   // Shift in on the rising edge
-  always_ff @(posedge sclk or posedge frame_clear)
-    if (frame_clear) begin
+  always_ff @(posedge sclk or negedge rst_n)
+    if (!rst_n) begin
       bit_count <= '0;
       shift_in <= '0;
     end else begin
-      shift_in <= {shift_in[13:0], mosi};
-      if (bit_count != 5'd16) bit_count <= bit_count + 1'b1;
+      shift_in <= {shift_in_next[13:0], mosi};
+      if (bit_count_next != 5'd16) bit_count <= bit_count_next + 1'b1;
+      else bit_count <= bit_count_next;
     end
 
   // Write on the sixteenth rising edge
-  assign frame_end = bit_count == 5'd15 && !shift_in[14];
-  assign write_address = shift_in[13:7];
-  assign write_data = {shift_in[6:0], mosi};
+  assign frame_end = bit_count_next == 5'd15 && !shift_in_next[14];
+  assign write_address = shift_in_next[13:7];
+  assign write_data = {shift_in_next[6:0], mosi};
 
   always_ff @(posedge sclk or negedge rst_n)
     if (!rst_n) begin
@@ -98,11 +106,13 @@ module ourquad_spi (
   end
 
   // Shift out on the falling edge, the first data bit after the eighth rising edge
-  always_ff @(negedge sclk or posedge frame_clear)
-    if (frame_clear) shift_out <= '0;
+  always_ff @(negedge sclk or negedge rst_n)
+    if (!rst_n) shift_out <= '0;
+    else if (bit_count < 5'd8) shift_out <= '0;
     else if (bit_count == 5'd8) shift_out <= shift_in[7] ? read_data : 8'h00;
     else shift_out <= {shift_out[6:0], 1'b0};
 
-  assign miso = shift_out[7];
+  // Hold miso low from cs_n rising until the next frame clears shift_out
+  assign miso = shift_out[7] && !fresh;
 
 endmodule

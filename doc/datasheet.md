@@ -82,7 +82,7 @@ The ports of `ourquad_logic`. Bit *k* of each logic bus drives line *k* of the m
 | cmp_clk | output | 1 | 0 | To cmp_clk, high for one clk_ring cycle for each decision. |
 | lock | output | 1 | 0 | Lock flag, the same as STATUS bit 0. |
 
-The reset test (benches/reset.py) checks that every output is known after reset, with the clocks stopped and with them running. The logic is to be timed with both clocks at 800 ps, the constraint that the calibration guide gives. No constraint file or flow for it is built yet.
+The reset test (benches/reset.py) checks that every output is known after reset, with the clocks stopped and with them running, and also when the register port's frame flops start unknown with cs_n high. The logic is to be timed with both clocks at 800 ps, the constraint that the calibration guide gives. No constraint file or flow for it is built yet.
 
 ## Registers
 
