@@ -47,6 +47,8 @@ Loop bench (the whole deck from the bias operating point; its own state by the b
 | ss_hot | 1 (-44.1 ppm, 0.54 ps drift) | 7.59 | 0.183 (0.170) | 49.74 to 49.77% | 0.3289 V | +30.9 ps/V, -5.52 and +4.94 ps | 10.01, 21.77 and 11.70 ns | 46.2 | 0.410 | 2,689 s |
 | ff_cold | 1 (+19.7 ppm, 0.08 ps drift) | 10.54 | 0.051 (0.036) | 50.00 to 50.03% | 0.3677 V | +92.5 ps/V, -13.61 and +13.43 ps | 2.71, 2.70 and 2.77 ns | 2.5 | 0.456 | 2,261 s |
 
+Each quad_error figure above is one loop-bench run's, at that run's own state and trims at 8 GHz. At other states and trims the loop settles with a larger static error of the Q and Qb edges, inside the 1.5 ps limit but not always inside the 0.75 ps stretch.
+
 With every wire load doubled (tt, wire_scale 2, stretch rows), the loop locked (-9.3 ppm, 0.11 ps drift) with quad_step 10.00 ps, quad_error 0.101 ps (0.160 held), duty 49.85 to 49.87%, vq settled 0.3515 V, curve +55.3 ps/V with reach -9.36 and +8.82 ps, transistors 4.31 ns against the model's 4.25 ns and power 0.504 mW, in 1,685 s. The ring locked from 6.829 to 9.131 GHz with 7.57% of band overlap and -0.96% of injection shift, 117,054 instance-ns in 909 s. Every wire2 row is met.
 
 The logic bench gave 100 cases and 0 failures around the model with each corner's parameters in tests/cases (written by model bench runs at commit b84713e). Its cold starts every 0.1 GHz from 7.2 to 8.8 GHz chose bands at most 2.18, 2.40 and 1.65% from the clock at tt, ss_hot and ff_cold, against 2.7%. With the quadrature loop disabled in CTRL, the case quad_loop_off settled vq at 0.3628 V during the injection check and held it there (logic bench in this CI run and in its design run at commit 87e61d0, model). The reset test found 0 unknown bits of 84. The planted band-7 capacitor took cold_start to 6 us at every corner in the faults check, and the planted lock slip failed the logic bench.
@@ -62,6 +64,7 @@ These rows are not met. Each item has its figure and reason in `signoff/pending`
 - quad_step at ss_hot, 7.59 ps against 9 ps, and model_agreement at ss_hot, 46.2% against 20%: the qdelay cells' reach there is about ±5 ps inside the pump's range (design failure "Quadrature delay cells short of reach with duty held", eleven attempts).
 - The qdelay cells reach ±13 ps at ff_cold only, and each output's duty moves 0.4 to 1.4% over the pump's range against ±0.5%. The loop's time constant is 2.7 ns at ff_cold against at least 3 ns. The I-to-Ib and Q-to-Qb spacings over 10 seeds are not measured at every corner.
 - `signoff run` takes about 80 minutes against 60. The loop bench takes 38 to 45 minutes a corner against 30, the ring bench 33 to 38 minutes at the lowest priority against 15 (8 to 10 minutes alone) and 122,000 to 132,000 instance-ns against 120,000, and the model and logic benches are over their budgets too.
+- quad_error_mismatch and mismatch_seeds fail on the built circuit: with the specification's mismatch, samples at tt already lose an output or need more duty correction than the trims reach, because the bias's vsn reference is a single-device copy.
 - The mismatch, monitor and noise benches, the logic's flow, the circuit and layout faults and three bench cases are not built.
 
 ## Sign-off

@@ -290,7 +290,7 @@ The cold start is the worst of starts at 7.2, 8.0 and 8.8 GHz, midway between tw
 | ss_hot | 1 | 7.59, under the 9 ps asked | 0.183 (0.170) | 49.74 to 49.77% | 0.3289 V | 1 | 46.2, over the 20% allowed | loop bench, CI run of commit 06bc5a9, schematic |
 | ff_cold | 1 | 10.54 | 0.051 (0.036) | 50.00 to 50.03% | 0.3677 V | 1 | 2.5 | loop bench, CI run of commit 06bc5a9, schematic |
 
-The quadrature error is the largest deviation of the four rising-edge spacings from a quarter period over 64 output cycles, against 1.5 ps, and the duty is held to 48.5 to 51.5%. The loop's settling time constant was 4.60, 21.77 and 2.70 ns on the transistors at tt, ss_hot and ff_cold.
+The quadrature error is the largest deviation of the four rising-edge spacings from a quarter period over 64 output cycles, against 1.5 ps, and the duty is held to 48.5 to 51.5%. Each quad_error figure is one loop-bench run's, at that run's own state and trims at 8 GHz. At other states and trims the loop settles with a larger static error of the Q and Qb edges, inside the 1.5 ps limit but not always inside the 0.75 ps stretch. The loop's settling time constant was 4.60, 21.77 and 2.70 ns on the transistors at tt, ss_hot and ff_cold.
 
 ### Power
 
@@ -333,7 +333,7 @@ Nothing is drawn or extracted, so every figure comes from the schematic or the m
 |---|---|
 | quad_step | 7.59 ps at ss_hot against at least 9 ps, because the qdelay cells reach only about ±5 ps inside the pump's range there, so the 10 ps preset runs vq to 0.05 V |
 | model_agreement | 46.2% at ss_hot against at most 20%: the transistor loop leaves the preset outside the pump's range slowly (21.8 ns fitted against the model's 11.7 ns) |
-| quad_error_mismatch, mismatch_seeds | the fixed-seed mismatch bench is not built |
+| quad_error_mismatch, mismatch_seeds | fails on the built circuit, because the bias's vsn reference is a single-device copy. With the specification's mismatch, samples at tt already lose an output or need more duty correction than the trims reach. The fixed-seed mismatch bench is not built, so no figure is given |
 | monitor_duty, monitor_quad | the monitor bench is not built |
 | flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate, flow_period | the logic's OpenROAD flow is not built |
 | noise | the noise budget is not built |
