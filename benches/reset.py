@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,6 +52,7 @@ def output_bits():
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "reset")
     folder.mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
     try:
         # Find the simulator
         for tool in ("iverilog", "vvp"):
@@ -100,6 +102,7 @@ def main():
         log(f"failed: {error}")
         return 1
 
+    log(f"bench wall time {time.monotonic() - started:.1f} s")
     print(f"unknown_bits = {figures['unknown_bits']}")
     print(f"checked_bits = {figures['checked_bits']}")
     return 0

@@ -409,9 +409,7 @@ write takes effect on the sixteenth rising edge. In a read, miso carries the
 register from the falling edge after the eighth rising edge, and is low
 otherwise. cs_n must return high between frames. A high cs_n sets a flag that
 holds miso low and makes the next rising edge start the frame from an empty
-count, and the first falling edge clears it. The flag has no reset, because
-reset clears the frame itself and either value of the flag then starts the next
-frame the same way.
+count. The frame's first falling edge clears the flag and shift_out.
 
 Values from the clk_ring domain (STATUS, BAND, the TRIM registers and the
 monitor readings) are copied into a holding register on every clk_ring cycle

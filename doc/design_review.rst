@@ -1059,6 +1059,11 @@ part that is not built yet, and the entry names that part.
        2.7% from its band (pending case-outer-band-tie).
      - logic bench cases straddle_nearer_fast, straddle_nearer_slow and the
        three cold-start sweeps.
+   * - 71
+     - cs_n high through reset left the register port's frame flops, and miso, unknown in Icarus.
+     - Fails the reset test.
+     - rst_n alone clears them; a flag set by cs_n starts each frame.
+     - reset test, fourth check.
 
 No finding eased a requirement. One printed row was added to the limits
 (injection_shift), and the period limit of the logic clocks was tightened to

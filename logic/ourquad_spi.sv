@@ -25,7 +25,8 @@ module ourquad_spi (
 
   logic fresh;
   logic [4:0] bit_count, bit_count_next;
-  logic [14:0] shift_in, shift_in_next;
+  logic [14:0] shift_in;
+  logic [13:0] shift_in_next;
   logic [7:0] shift_out, read_data;
   logic [6:0] address, write_address;
   logic [7:0] write_data;
@@ -39,7 +40,7 @@ module ourquad_spi (
 
   // Start a fresh frame from an empty count
   assign bit_count_next = fresh ? 5'd0 : bit_count;
-  assign shift_in_next = fresh ? 15'd0 : shift_in;
+  assign shift_in_next = fresh ? 14'd0 : shift_in[13:0];
 
   // Shift in on the rising edge
   always_ff @(posedge sclk or negedge rst_n)
@@ -47,15 +48,14 @@ module ourquad_spi (
       bit_count <= '0;
       shift_in <= '0;
     end else begin
-      shift_in <= {shift_in_next[13:0], mosi};
+      shift_in <= {shift_in_next, mosi};
       if (bit_count_next != 5'd16) bit_count <= bit_count_next + 1'b1;
-      else bit_count <= bit_count_next;
     end
 
   // Write on the sixteenth rising edge
-  assign frame_end = bit_count_next == 5'd15 && !shift_in_next[14];
-  assign write_address = shift_in_next[13:7];
-  assign write_data = {shift_in_next[6:0], mosi};
+  assign frame_end = bit_count_next == 5'd15 && !shift_in[14];
+  assign write_address = shift_in[13:7];
+  assign write_data = {shift_in[6:0], mosi};
 
   always_ff @(posedge sclk or negedge rst_n)
     if (!rst_n) begin
@@ -108,7 +108,7 @@ module ourquad_spi (
   // Shift out on the falling edge, the first data bit after the eighth rising edge
   always_ff @(negedge sclk or negedge rst_n)
     if (!rst_n) shift_out <= '0;
-    else if (bit_count < 5'd8) shift_out <= '0;
+    else if (fresh) shift_out <= '0;
     else if (bit_count == 5'd8) shift_out <= shift_in[7] ? read_data : 8'h00;
     else shift_out <= {shift_out[6:0], 1'b0};
 
