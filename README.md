@@ -19,23 +19,23 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a clean clone of commit 65a1e72 beside the project, with an empty HOME, on 8 cores. It took 92 min of wall time and ended SIGNOFF OPEN, with every failure listed in `signoff/pending`, so it exited 0. The spec check passed 17 of 30 items in 4,541 s, and the faults check 2 of 2 in 924 s, so `signoff run` took about 91 minutes against the plan's 60. The 204 known-answer tests passed. Every figure of the ring, model and loop benches equals that of the CI run of commit 06bc5a9, whose circuits and model are the same, while each of those benches took 7 to 18% more wall time at tt, ss_hot and ff_cold on the same instance-ns. Every figure simulates the schematic: the ring bench on the receivers, injection, bias, stages and the qdelay cells as their load, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. Earlier runs are in the table of the document "CI runs".
+The figures below come from a run of `.ci/run` in a clean clone of commit c4d24bd beside the project, with an empty HOME, on 8 cores. It took 65 min 44 s of wall time and 419 min of user CPU and ended SIGNOFF OPEN, with every failure listed in `signoff/pending`, so it exited 0. The spec check passed 17 of 30 items in 3,237 s, and the faults check 2 of 2 in 648 s, so `signoff run` took about 65 minutes against the plan's 60. The 204 known-answer tests passed. Every figure of the ring, model and loop benches equals those of the CI runs of commits 06bc5a9 and 65a1e72, whose circuits and model are the same. Only the wall times differ between those runs, by up to a third on the same instance-ns, with the load of the machine. Every figure simulates the schematic: the ring bench on the receivers, injection, bias, stages and the qdelay cells as their load, the model bench on the real-number model with its parameters from schematic block and ring runs at the same corner, and the loop bench on the whole transistor deck. Nothing is drawn or extracted. Earlier runs are in the table of the document "CI runs".
 
 Ring bench (lock by Adler fits of each kept state, confirmed by locked runs at 7.2 and 8.8 GHz and at every band overlap; the start through `ring_rst` from the bias operating point in the worst case, the common-mode preset, at the state picked for 8 GHz):
 
 | Corner | lock_low_ghz | lock_high_ghz | band_overlap_pct | injection_shift_pct | span (forwarded clock) | start | instance-ns | wall time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.753 | 9.413 | 5.64 | +0.13 | 2.88 to 14.77 GHz | oscillates, locked 1.61 ns after `ring_rst` falls | 124,877 | 2,289 s |
-| ss_hot | 6.890 | 9.115 | 5.80 | -0.60 | 2.41 to 12.14 GHz | oscillates, locked 2.74 ns after the fall | 122,290 | 2,141 s |
-| ff_cold | 6.883 | 9.243 | 6.16 | +0.20 | 3.99 to 18.97 GHz | oscillates, locked 1.61 ns after the fall | 131,942 | 2,417 s |
+| tt | 6.753 | 9.413 | 5.64 | +0.13 | 2.88 to 14.77 GHz | oscillates, locked 1.61 ns after `ring_rst` falls | 124,877 | 1,733 s |
+| ss_hot | 6.890 | 9.115 | 5.80 | -0.60 | 2.41 to 12.14 GHz | oscillates, locked 2.74 ns after the fall | 122,290 | 1,661 s |
+| ff_cold | 6.883 | 9.243 | 6.16 | +0.20 | 3.99 to 18.97 GHz | oscillates, locked 1.61 ns after the fall | 131,942 | 1,836 s |
 
 Model bench (cold start includes band search, duty trim and the monitor pass; the worst of 7.2, 8.0 and 8.8 GHz, midway between two bands, and a 7.2 GHz start that forces one band retry; the actuator's figures come from the bench's own curve of the skew and qdelay cells with their buffers and loads):
 
 | Corner | cold_start_us | out_of_range_flagged | assertion_failures | model time constant | actuator gain ratio, reach | duty move | actuator time constant | wall time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.672, the retry case | 2 | 0 | 4.89 ns | 1.68, -10.93 and +10.65 ps | 0.78% | 6.01 ns | 3,144 s |
-| ss_hot | 2.656, the retry case | 2 | 0 | 11.54 ns | 1.81, -5.51 and +4.96 ps | 0.75% | 16.65 ns | 3,266 s |
-| ff_cold | 2.758, the retry case | 2 | 0 | 2.77 ns | 2.17, -13.65 and +13.46 ps | 0.81% | 3.20 ns | 1,515 s |
+| tt | 2.672, the retry case | 2 | 0 | 4.89 ns | 1.68, -10.93 and +10.65 ps | 0.78% | 6.01 ns | 2,327 s |
+| ss_hot | 2.656, the retry case | 2 | 0 | 11.54 ns | 1.81, -5.51 and +4.96 ps | 0.75% | 16.65 ns | 2,394 s |
+| ff_cold | 2.758, the retry case | 2 | 0 | 2.77 ns | 2.17, -13.65 and +13.46 ps | 0.81% | 3.20 ns | 991 s |
 
 The actuator's gain has one sign at every corner and its extremes are within 3:1, the loop is negative feedback, and both cells swing at least 0.51 V at both pump ends. The plan asks for ±13 ps of reach, at most ±0.5% of duty move and a time constant of 3 to 12 ns; the actuator's time constant here takes Cq from a 2 ns free run of the pump, where the loop bench's own pump run gives 4.38, 10.01 and 2.71 ns.
 
@@ -43,15 +43,15 @@ Loop bench (the whole deck from the bias operating point; its own state by the b
 
 | Corner | locked | quad_step_ps | quad_error_ps (vq held) | duty | vq settled | curve gain, reach | time constant: expected, transistors, model | model_settle_error_pct | power_mw | wall time |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 (-1.4 ppm, 0.10 ps drift) | 10.52 | 0.055 (0.128) | 49.76 to 49.78% | 0.3506 V | +66.4 ps/V, -10.95 and +10.63 ps | 4.38, 4.60 and 4.89 ns | 6.4 | 0.417 | 2,707 s |
-| ss_hot | 1 (-44.1 ppm, 0.54 ps drift) | 7.59 | 0.183 (0.170) | 49.74 to 49.77% | 0.3289 V | +30.9 ps/V, -5.52 and +4.94 ps | 10.01, 21.77 and 11.70 ns | 46.2 | 0.410 | 2,998 s |
-| ff_cold | 1 (+19.7 ppm, 0.08 ps drift) | 10.54 | 0.051 (0.036) | 50.00 to 50.03% | 0.3677 V | +92.5 ps/V, -13.61 and +13.43 ps | 2.71, 2.70 and 2.77 ns | 2.5 | 0.456 | 2,574 s |
+| tt | 1 (-1.4 ppm, 0.10 ps drift) | 10.52 | 0.055 (0.128) | 49.76 to 49.78% | 0.3506 V | +66.4 ps/V, -10.95 and +10.63 ps | 4.38, 4.60 and 4.89 ns | 6.4 | 0.417 | 1,963 s |
+| ss_hot | 1 (-44.1 ppm, 0.54 ps drift) | 7.59 | 0.183 (0.170) | 49.74 to 49.77% | 0.3289 V | +30.9 ps/V, -5.52 and +4.94 ps | 10.01, 21.77 and 11.70 ns | 46.2 | 0.410 | 2,229 s |
+| ff_cold | 1 (+19.7 ppm, 0.08 ps drift) | 10.54 | 0.051 (0.036) | 50.00 to 50.03% | 0.3677 V | +92.5 ps/V, -13.61 and +13.43 ps | 2.71, 2.70 and 2.77 ns | 2.5 | 0.456 | 1,931 s |
 
 Each quad_error figure above is one loop-bench run's, at that run's own state and trims at 8 GHz. At other states and trims the loop settles with a larger static error of the Q and Qb edges, inside the 1.5 ps limit but not always inside the 0.75 ps stretch.
 
-With every wire load doubled (tt, wire_scale 2, stretch rows), the loop locked (-9.3 ppm, 0.11 ps drift) with quad_step 10.00 ps, quad_error 0.101 ps (0.160 held), duty 49.85 to 49.87%, vq settled 0.3515 V, curve +55.3 ps/V with reach -9.36 and +8.82 ps, transistors 4.31 ns against the model's 4.25 ns and power 0.504 mW, in 2,122 s. The ring locked from 6.829 to 9.131 GHz with 7.57% of band overlap and -0.96% of injection shift, 117,054 instance-ns in 854 s. Every wire2 row is met.
+With every wire load doubled (tt, wire_scale 2, stretch rows), the loop locked (-9.3 ppm, 0.11 ps drift) with quad_step 10.00 ps, quad_error 0.101 ps (0.160 held), duty 49.85 to 49.87%, vq settled 0.3515 V, curve +55.3 ps/V with reach -9.36 and +8.82 ps, transistors 4.31 ns against the model's 4.25 ns and power 0.504 mW, in 1,400 s. The ring locked from 6.829 to 9.131 GHz with 7.57% of band overlap and -0.96% of injection shift, 117,054 instance-ns in 559 s. Every wire2 row is met.
 
-The logic bench gave 100 cases and 0 failures around the model with each corner's parameters in tests/cases (written by model bench runs at commit b84713e). Its cold starts every 0.1 GHz from 7.2 to 8.8 GHz chose bands at most 2.18, 2.40 and 1.65% from the clock at tt, ss_hot and ff_cold, against 2.7%. With the quadrature loop disabled in CTRL, the case quad_loop_off settled vq at 0.3628 V during the injection check and held it there (logic bench in this CI run and in its design run at commit 87e61d0, model). The logic bench took 935 s of wall time. The reset test found 0 unknown bits of 84 in each of its four checks, the last with cs_n high and the register port's frame flops set unknown before reset. The planted band-7 capacitor took cold_start to 6 us at every corner in the faults check, and the planted lock slip failed the logic bench.
+The logic bench gave 100 cases and 0 failures around the model with each corner's parameters in tests/cases (written by model bench runs at commit b84713e). Its cold starts every 0.1 GHz from 7.2 to 8.8 GHz chose bands at most 2.18, 2.40 and 1.65% from the clock at tt, ss_hot and ff_cold, against 2.7%. With the quadrature loop disabled in CTRL, the case quad_loop_off settled vq at 0.3628 V during the injection check and held it there (logic bench in this CI run and in its design run at commit 87e61d0, model). The logic bench took 653 s of wall time. The reset test found 0 unknown bits of 84 in each of its four checks, the last with cs_n high and the register port's frame flops set unknown before reset. The planted band-7 capacitor took cold_start to 6 us at every corner in the faults check, and the planted lock slip failed the logic bench.
 
 The loop's actuator is after the ring, so the ring's lock never sees vq, and the loop locked at every corner. The qdelay cells' pulse-centre gain has one sign at every corner, falling as the range current rises, so their reach inside the pump's range is ±10.6 to 10.9 ps at tt, ±13.4 to 13.6 ps at ff_cold, and only -5.5 and +4.9 ps at ss_hot. At ss_hot the full 10 ps preset therefore runs vq to 0.05 V, outside the pump's range, where the step reaches 7.59 ps and the pump's sources leave the preset slowly, so the transistor loop fits 21.8 ns against the model's 11.7 ns.
 
@@ -63,7 +63,7 @@ These rows are not met. Each item has its figure and reason in `signoff/pending`
 
 - quad_step at ss_hot, 7.59 ps against 9 ps, and model_agreement at ss_hot, 46.2% against 20%: the qdelay cells' reach there is about ±5 ps inside the pump's range (design failure "Quadrature delay cells short of reach with duty held", eleven attempts).
 - The qdelay cells reach ±13 ps at ff_cold only, and each output's duty moves 0.4 to 1.4% over the pump's range against ±0.5%. The loop's time constant is 2.7 ns at ff_cold against at least 3 ns. The I-to-Ib and Q-to-Qb spacings over 10 seeds are not measured at every corner.
-- `signoff run` takes 80 to 91 minutes against 60. The loop bench takes 38 to 50 minutes a corner against 30, the ring bench 33 to 40 minutes at the lowest priority against 15 (8 to 10 minutes alone) and 122,000 to 132,000 instance-ns against 120,000, and the model and logic benches are over their budgets too.
+- `signoff run` took 65 minutes in the latest CI run (80 and 91 minutes in the two before it) against 60. The loop bench takes 32 to 50 minutes a corner against 30, the ring bench 28 to 40 minutes at the lowest priority against 15 (8 to 10 minutes alone) and 122,000 to 132,000 instance-ns against 120,000, and the model and logic benches are over their budgets too.
 - quad_error_mismatch and mismatch_seeds fail on the built circuit: with the specification's mismatch, samples at tt already lose an output or need more duty correction than the trims reach, because the bias's vsn reference is a single-device copy.
 - The mismatch, monitor and noise benches, the logic's flow, the circuit and layout faults and three bench cases are not built.
 

@@ -22,5 +22,6 @@ Each row is one run of `.ci/run` in a clean clone with an empty HOME on 8 cores.
 | 6f41a45 | 49 min 3 s | 269 min | 2,493 s | 420 s | SIGNOFF OPEN, 13 of 30 spec items, 2 of 2 fault items | run in a clean clone beside the project with an empty HOME; a docstring, the deck counter's membership test, documents and the pending list's text changed since 2ecec52, and every figure equals that run's; loop bench 1,468, 1,530, 1,151 and 1,504 s, ring bench 988, 1,286, 1,432 and 425 s at tt, ss_hot, ff_cold and tt with wire_scale 2; model bench 774, 773 and 754 s; every bench 10 to 20% slower than in the run of 2ecec52 on the same benches |
 | 06bc5a9 | 80 min 59 s | 541 min | 3,941 s | 860 s | SIGNOFF OPEN, 17 of 30 spec items, 2 of 2 fault items | run in a clean clone beside the project with an empty HOME; the quadrature loop acts on qdelay cells after the ring, and the pump's replica tails and Cq were mended; loop locked at tt, ss_hot and ff_cold with quad_error 0.055, 0.183 and 0.051 ps, duty 49.74 to 50.03%, quad_step 10.52, 7.59 and 10.54 ps, model_settle_error 6.4, 46.2 and 2.5%; tt with wire_scale 2 locked, quad_error 0.101 ps; cold_start 2.672, 2.656 and 2.758 us; ring lock 6.753 to 9.413 GHz at tt; loop bench 2,296, 2,689 and 2,261 s, ring bench 2,101, 1,990 and 2,255 s, model bench 2,937, 3,046 and 1,398 s at tt, ss_hot and ff_cold, and the loop and ring at tt with wire_scale 2 1,685 and 909 s; logic bench 100 cases, 0 failures, 1,017 s; 203 known-answer tests |
 | 65a1e72 | 92 min | | 4,541 s | 924 s | SIGNOFF OPEN, 17 of 30 spec items, 2 of 2 fault items | run in a clean clone beside the project with an empty HOME; the register port's frame flops take rst_n alone and the reset test has a fourth check with cs_n high and those flops unknown, 0 unknown bits of 84; every loop, ring and model figure equal to those of 06bc5a9; logic bench 100 cases, 0 failures, 935 s; loop bench 2,707, 2,998, 2,574 and 2,122 s, ring bench 2,289, 2,141, 2,417 and 854 s at tt, ss_hot, ff_cold and tt with wire_scale 2, model bench 3,144, 3,266 and 1,515 s; 204 known-answer tests passed |
+| c4d24bd | 65 min 44 s | 419 min | 3,237 s | 648 s | SIGNOFF OPEN, 17 of 30 spec items, 2 of 2 fault items | run in a clean clone beside the project with an empty HOME; the register port's frame start simplified, reset test 0 unknown bits of 84 in four checks; every loop, ring and model figure equal to those of 06bc5a9; logic bench 100 cases, 0 failures, 653 s; loop bench 1,963, 2,229, 1,931 and 1,400 s, ring bench 1,733, 1,661, 1,836 and 559 s at tt, ss_hot, ff_cold and tt with wire_scale 2, model bench 2,327, 2,394 and 991 s; 204 known-answer tests passed |
 
 A blank cell is a figure the run's record does not give. The record of the run of 3527f23 holds only part of its output, without the faults check's line, the user CPU or any bench's time. A later commit than 4821a48, which takes the starve references' settling from the loaded run alone, has no CI run of its own. Its model bench at tt, run once in a design run, printed every figure exactly as the run of 4821a48 did.

@@ -250,7 +250,7 @@ These are the RTL's counts, in clk_ring cycles unless marked.
 
 ## Results
 
-Every figure below simulates the schematic, or the model with its parameters from schematic runs, in the CI run of commit 06bc5a9 (`.ci/run` in a clean clone, 8 cores) unless a row names another run. The CI run of commit 65a1e72 printed every figure that this section takes from that run again, unchanged. Nothing is drawn or extracted, so no figure includes layout parasitics beyond the 0.15 fF wire load on every local net.
+Every figure below simulates the schematic, or the model with its parameters from schematic runs, in the CI run of commit 06bc5a9 (`.ci/run` in a clean clone, 8 cores) unless a row names another run. The CI runs of commits 65a1e72 and c4d24bd printed every figure that this section takes from that run again, unchanged. Nothing is drawn or extracted, so no figure includes layout parasitics beyond the 0.15 fF wire load on every local net.
 
 ### Ring and injection
 
